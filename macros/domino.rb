@@ -664,6 +664,7 @@ def main
   File.dirname(out).tap { |d| Dir.mkdir(d) unless Dir.exist?(d) }
   layout.write(out)
   report = { cell: cellname, sites: nsites, width_um: wcell / 1000.0, network: network,
+             columns: cols.select { |c| c[:x] }.map { |c| { kind: c[:kind], role: c[:role], x: c[:x], l: c[:l], n: c[:n].is_a?(Hash) ? c[:n][:gate] : c[:n], p: c[:p].is_a?(Hash) ? c[:p][:gate] : c[:p] } },
              order: seq.map { |it| it[0] == :g ? edges[it[1]][0] : (it[0] == :d ? it[1] : '|') },
              y: { nmos_bottom: yn0, nmos_top: nt, r1: r1, r2: r2, pmos_bottom: pb, zone_a: za_b, zone_b: zb_b } }
   File.write(out.sub(/\.gds\z/, '') + '.place.json', JSON.pretty_generate(report))

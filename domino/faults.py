@@ -1,0 +1,48 @@
+"""Planted faults, made by code on a copy of a freshly built cell; the checkers must catch each one."""
+from __future__ import annotations
+
+from pathlib import Path
+
+import klayout.db as kdb
+
+from . import kit
+
+
+def _open(gds: Path, cell: str):
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    return ly, ly.cell(cell)
+
+
+def _layer(ly, name):
+    ln, dt = kit.layers()[name]
+    return ly.layer(ln, dt)
+
+
+def remove_footer(gds: Path, cell: str, place: dict, out: Path) -> Path:
+    """Delete the footer NMOS: its gate poly over the NMOS diffusion goes, so foot shorts to VSS."""
+    ly, c = _open(gds, cell)
+    clk = next(col for col in place["columns"] if col["role"] == "clk")
+    y = place["y"]
+    poly = _layer(ly, "GatPoly.drawing")
+    half = clk["l"] // 2
+    cut = kdb.Region(kdb.Box(clk["x"] - half, 0, clk["x"] + half, y["r1"][0]))
+    reg = kdb.Region(c.shapes(poly)) - cut
+    c.shapes(poly).clear()
+    c.shapes(poly).insert(reg)
+    ly.write(str(out))
+    return out
+
+
+def cut_spacing(gds: Path, cell: str, pin: str, gap_um: float, out: Path) -> Path:
+    """Put a copy of a pin's Metal1 bar `gap_um` to its right: a Metal1 spacing below M1.b."""
+    ly, c = _open(gds, cell)
+    m1 = _layer(ly, "Metal1.drawing")
+    txt = _layer(ly, kit.row_facts().label_layer)
+    at = next(s.text.trans.disp for s in c.shapes(txt).each() if s.is_text() and s.text.string == pin)
+    bar = next(p for p in kdb.Region(c.shapes(m1)).merged().each() if p.bbox().contains(at))
+    b = bar.bbox()
+    gap = round(gap_um / ly.dbu)
+    c.shapes(m1).insert(kdb.Box(b.right + gap, b.bottom, b.right + gap + b.width(), b.top))
+    ly.write(str(out))
+    return out
