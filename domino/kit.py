@@ -116,9 +116,15 @@ class LefMacro:
 
 
 def parse_lef_sites(text: str) -> dict[str, tuple[float, float]]:
+    """SITE blocks (a line 'SITE name' opening a block, not the 'SITE name ;' inside a MACRO)."""
     return {m.group(1): (float(m.group(2)), float(m.group(3)))
-            for m in re.finditer(r"SITE\s+(\S+)\s.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;.*?END\s+\1",
-                                 text, re.S)}
+            for m in re.finditer(r"^\s*SITE\s+(\S+)\s*$(?:(?!^\s*END).)*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)",
+                                 text, re.S | re.M)}
+
+
+@lru_cache(maxsize=None)
+def kit_sites() -> dict[str, tuple[float, float]]:
+    return parse_lef_sites(stdcell_lef().read_text())
 
 
 def parse_lef_macros(text: str) -> dict[str, LefMacro]:
@@ -231,7 +237,7 @@ def measure_cell(name: str) -> RowFacts:
     cell = ly.cell(name)
     if cell is None:
         raise KeyError(f"kit cell {name} not in {stdcell_gds()}")
-    sites = parse_lef_sites(stdcell_lef().read_text())
+    sites = kit_sites()
     macro = kit_macros()[name]
     site_w, row_h = sites[macro.site]
     W = macro.size[0]
