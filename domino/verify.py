@@ -40,6 +40,18 @@ class CheckError(RuntimeError):
     pass
 
 
+def _run_deck(script: Path, args: list[str], run_dir: Path):
+    """Run one of the kit's deck scripts in a fresh run_dir; its output goes to run_dir/<script>.log."""
+    shutil.rmtree(run_dir, ignore_errors=True)
+    run_dir.mkdir(parents=True)
+    t0 = time.monotonic()
+    proc = subprocess.run([kit.kit_python(), str(script), *args, f"--run_dir={run_dir}"],
+                          capture_output=True, text=True, env=kit.kit_env())
+    seconds = time.monotonic() - t0
+    (run_dir / f"{script.stem}.log").write_text(proc.stdout + proc.stderr)
+    return proc, seconds
+
+
 def count_rdb(path: Path) -> Counter:
     """Items per category in a KLayout report database."""
     db = krdb.ReportDatabase("drc")
@@ -53,14 +65,8 @@ def count_rdb(path: Path) -> Counter:
 def run_drc(gds: Path, topcell: str, run_dir: Path, mode: str = "flat", mp: int = 1) -> DrcResult:
     """Kit run_drc.py with --no_density and its extra (maximal) rules left on."""
     run_dir = Path(run_dir)
-    shutil.rmtree(run_dir, ignore_errors=True)
-    run_dir.mkdir(parents=True)
-    t0 = time.monotonic()
-    proc = subprocess.run([kit.kit_python(), str(kit.drc_script()), f"--path={gds}", f"--topcell={topcell}",
-                           f"--run_dir={run_dir}", "--no_density", f"--run_mode={mode}", f"--mp={mp}"],
-                          capture_output=True, text=True, env=kit.kit_env())
-    seconds = time.monotonic() - t0
-    (run_dir / "run_drc.log").write_text(proc.stdout + proc.stderr)
+    proc, seconds = _run_deck(kit.drc_script(), [f"--path={gds}", f"--topcell={topcell}", "--no_density",
+                                                 f"--run_mode={mode}", f"--mp={mp}"], run_dir)
     reports = sorted(run_dir.glob("*_full.lyrdb"))
     if not reports:
         raise CheckError(f"{topcell}: run_drc.py wrote no *_full.lyrdb (exit {proc.returncode}); see {run_dir}/run_drc.log")
@@ -104,14 +110,8 @@ def lvsdb_verdict(path: Path) -> tuple[bool, list[str]]:
 def run_lvs(gds: Path, cdl: Path, topcell: str, run_dir: Path) -> LvsResult:
     """Kit run_lvs.py (deep mode). It exits 0 on a mismatch, so the verdict comes from the lvsdb."""
     run_dir = Path(run_dir)
-    shutil.rmtree(run_dir, ignore_errors=True)
-    run_dir.mkdir(parents=True)
-    t0 = time.monotonic()
-    proc = subprocess.run([kit.kit_python(), str(kit.lvs_script()), f"--layout={gds}", f"--netlist={cdl}",
-                           f"--topcell={topcell}", f"--run_dir={run_dir}", "--run_mode=deep"],
-                          capture_output=True, text=True, env=kit.kit_env())
-    seconds = time.monotonic() - t0
-    (run_dir / "run_lvs.log").write_text(proc.stdout + proc.stderr)
+    proc, seconds = _run_deck(kit.lvs_script(), [f"--layout={gds}", f"--netlist={cdl}", f"--topcell={topcell}",
+                                                 "--run_mode=deep"], run_dir)
     dbs = sorted(run_dir.glob("*.lvsdb"))
     if not dbs:
         raise CheckError(f"{topcell}: run_lvs.py wrote no .lvsdb (exit {proc.returncode}); see {run_dir}/run_lvs.log")

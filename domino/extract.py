@@ -1,0 +1,73 @@
+"""Magic extraction (devices and parasitic capacitance) of a cell, with ports mapped by name."""
+from __future__ import annotations
+
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import kit
+
+TCL = """gds read {gds}
+load {cell}
+extract all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice format ngspice
+ext2spice -o {out}
+quit -noprompt
+"""
+
+
+class ExtractError(RuntimeError):
+    pass
+
+
+@dataclass
+class Extracted:
+    cell: str
+    spice: Path
+    ports: list[str]          # in the order Magic wrote them
+    devices: int
+    capacitors: int
+
+    def instance_line(self, name: str, conn: dict[str, str]) -> str:
+        """An X line for this subcircuit with nets given by port name (Magic's port order differs)."""
+        missing = [p for p in self.ports if p not in conn]
+        if missing:
+            raise ExtractError(f"{self.cell}: no net given for port(s) {missing}")
+        return f"{name} {' '.join(conn[p] for p in self.ports)} {self.cell}"
+
+
+def magicrc() -> Path:
+    return kit.pdk_root() / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+
+
+def extract(gds: Path, cell: str, out_dir: Path) -> Extracted:
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    out = out_dir / f"{cell}.pex.spice"
+    script = out_dir / "extract.tcl"
+    script.write_text(TCL.format(gds=Path(gds).resolve(), cell=cell, out=out.resolve()))
+    if out.exists():
+        out.unlink()
+    proc = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script.resolve())],
+                          capture_output=True, text=True, cwd=out_dir, env=kit.kit_env(), timeout=300)
+    (out_dir / "extract.log").write_text(proc.stdout + proc.stderr)
+    if not out.exists():
+        raise ExtractError(f"{cell}: Magic wrote no netlist (exit {proc.returncode}); see {out_dir}/extract.log")
+    ex = parse(out, cell)
+    if ex.devices == 0:
+        raise ExtractError(f"{cell}: Magic extracted no transistors from {gds} (is the cell in the GDS?)")
+    return ex
+
+
+def parse(path: Path, cell: str) -> Extracted:
+    text = Path(path).read_text()
+    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
+    if not m:
+        raise ExtractError(f"{path}: no .subckt {cell}")
+    body = text[m.end():]
+    devices = len(re.findall(r"^X\S*\s.*\bsg13_lv_(?:n|p)mos\b", body, re.M))
+    caps = len(re.findall(r"^C\S*\s", body, re.M))
+    return Extracted(cell, Path(path), m.group(1).split(), devices, caps)
