@@ -17,6 +17,8 @@ def main(argv=None) -> int:
     b.add_argument("--no-check", action="store_true", help="draw only")
     a = sub.add_parser("array", help="abutment array of every cell between kit cells, with kit DRC")
     a.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+    be = sub.add_parser("bench", help="ngspice benches, one session per corner; writes reports/bench.md")
+    be.add_argument("--corners", default="typ,slow")
     args = ap.parse_args(argv)
 
     if args.cmd == "build":
@@ -33,6 +35,19 @@ def main(argv=None) -> int:
         res = array.build_and_check(mp=args.jobs)
         print(f"abutment array: {res.errors} DRC errors {res.by_rule or ''} ({res.seconds:.1f} s)")
         return 0 if res.clean else 1
+    if args.cmd == "bench":
+        from . import benchrun
+        results = benchrun.run_all(tuple(args.corners.split(",")))
+        path = benchrun.write_report(results)
+        bad = [f"{f.cell}/{f.view}@{r.corner}" for r in results for f in r.domino if not f.droop_ok]
+        off = [f"{p.cell}/{p.view}@{r.corner} {p.point} {p.edge} {100 * p.error:+.1f} %"
+               for r in results for p in r.controls if abs(p.error) > 0.10]
+        print(f"bench report: {path}")
+        for line in bad:
+            print(f"droop FAIL: {line}", file=sys.stderr)
+        for line in off:
+            print(f"kit control off by more than 10 %: {line}", file=sys.stderr)
+        return 1 if bad or off else 0
     return 2
 
 

@@ -1,0 +1,103 @@
+"""The bench stage: every domino cell (schematic and Magic extraction) and the kit controls, one ngspice
+session per corner, corners in parallel; writes the committed text report reports/bench.md."""
+from __future__ import annotations
+
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import bench, figures, kit, layout
+from .spec import CellSpec, all_specs
+
+ROOT = Path(__file__).resolve().parent.parent
+REPORT = ROOT / "reports" / "bench.md"
+CONTROL_CELLS = ["sg13g2_and2_1", "sg13g2_or4_1", "sg13g2_a21o_1", "sg13g2_fa_1", "sg13g2_mux2_1"]
+
+
+def log(msg: str):
+    print(f"[{time.strftime('%H:%M:%S')}] {msg}", flush=True)
+
+
+def available_controls() -> tuple[list[str], list[str]]:
+    """(controls the kit has, controls it does not have)."""
+    have = {n for n in kit.kit_macros()}
+    return [c for c in CONTROL_CELLS if c in have], [c for c in CONTROL_CELLS if c not in have]
+
+
+@dataclass
+class CornerResult:
+    corner: str
+    seconds: float
+    domino: list[figures.DominoFigures]
+    controls: list[figures.ControlPoint]
+
+
+def run_corner(corner: str, specs: list[CellSpec], gds: dict[str, Path], work: Path,
+               controls: list[str]) -> CornerResult:
+    duts = []
+    for s in specs:
+        duts += figures.domino_duts(s, gds.get(s.name), work / "pex")
+    for c in controls:
+        duts += figures.kit_control_duts(c, corner, work / "pex")
+    log(f"bench {corner}: {len(specs)} cells, {len(controls)} kit controls, one ngspice session")
+    ses = bench.run_session(duts, corner, work / corner)
+    dom = [figures.domino_figures(ses, d.subckt) for d in duts if d.clock]
+    for f in dom:
+        log(f"bench {corner}: {f.cell:12s} {f.view:3s} CLK->Z {f.d_clk_ps:6.1f} ps  droop {f.cs_droop_pct:4.1f} %  "
+            f"{'ok' if f.droop_ok else 'FAIL ' + '; '.join(f.droop_problems)}")
+    ctl = [p for c in controls for p in figures.control_points(ses, c)]
+    log(f"bench {corner}: done in {ses.seconds:.1f} s")
+    return CornerResult(corner, ses.seconds, dom, ctl)
+
+
+def run_all(corners=("typ", "slow"), specs=None, work: Path | None = None) -> list[CornerResult]:
+    specs = specs if specs is not None else all_specs()
+    work = Path(work or layout.BUILD / "bench")
+    gds = {}
+    for s in specs:
+        p = layout.BUILD / s.name / f"{s.name}.gds"
+        gds[s.name] = p if p.exists() else layout.draw(s.name, s.macro_params()).gds
+    controls, _ = available_controls()
+    with ThreadPoolExecutor(len(corners)) as pool:
+        return list(pool.map(lambda c: run_corner(c, specs, gds, work, controls), corners))
+
+
+def write_report(results: list[CornerResult], path: Path = REPORT) -> Path:
+    L = bench.DROOP_LIMIT
+    _, missing = available_controls()
+    out = ["# Bench report", "",
+           f"Written by `make bench`. Conditions: input slew {bench.BENCH_SLEW_NS} ns (20-80 %), load on Z "
+           f"{bench.BENCH_LOAD_PF} pF; a kit Liberty table point. Corners: "
+           + ", ".join(f"{c.name} = {c.section} {c.vdd} V {c.temp:g} C" for c in bench.CORNERS.values()
+                       if c.name in {r.corner for r in results}) + ".",
+           "sch = schematic written from the spec; pex = Magic extraction of the generated layout.", "",
+           f"Droop limit (every corner): X never below {100 * (1 - L.x_peak):.0f} % of VDD; Z never above "
+           f"{100 * L.z_glitch:.0f} % of VDD while it should be low; X back within {100 * L.x_hold:.0f} % of VDD "
+           "at the end of every evaluate phase. Reasons in `domino/bench.py` (DroopLimit).", ""]
+    for r in results:
+        out += [f"## Corner {r.corner} (one ngspice session, {r.seconds:.1f} s)", "",
+                "| cell | view | CLK->Z ps | worst data->Z ps | precharge ps | Z rise/fall ps | E eval / non-eval fJ "
+                "| C in fF (CLK; data max) | leakage pre / eval nW | charge-sharing X min V (pattern) | X end V | hold X end V | Z max V | droop |",
+                "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+        for f in r.domino:
+            worst_pin = max(f.d_data_ps, key=f.d_data_ps.get)
+            data_cap = max(v for k, v in f.cap_ff.items() if k != "CLK")
+            out.append(
+                f"| {f.cell} | {f.view} | {f.d_clk_ps:.1f} ({f.clk_pattern}) | {f.d_data_ps[worst_pin]:.1f} ({worst_pin}) "
+                f"| {f.d_pre_ps:.1f} | {f.tr_z_ps:.1f} / {f.tf_z_ps:.1f} | {f.e_eval_fj:.2f} / {f.e_noneval_fj:.2f} "
+                f"| {f.cap_ff['CLK']:.2f}; {data_cap:.2f} | {f.leak_pre_nw:.3f} / {f.leak_eval_nw:.3f} "
+                f"| {f.cs_x_min:.3f} ({f.cs_pattern}) | {f.cs_x_end:.3f} | {f.hold_x_end:.3f} "
+                f"| {max(f.cs_z_max, f.hold_z_max):.4f} | {'pass' if f.droop_ok else 'FAIL'} |")
+        out += ["", f"Kit controls at {r.corner}: delay measured by the same bench vs the kit's Liberty "
+                "(input transition index, load index).", "",
+                "| kit cell | view | point (slew ns, load pF) | edge | bench ps | Liberty ps | error |", "|---|---|---|---|---|---|---|"]
+        for p in r.controls:
+            out.append(f"| {p.cell} | {p.view} | {p.point} ({p.slew_ns}, {p.load_pf}) | {p.edge} | {p.measured_ps:.1f} "
+                       f"| {p.liberty_ps:.1f} | {100 * p.error:+.1f} % |")
+        out.append("")
+    if missing:
+        out += [f"Not in this kit (no control run): {', '.join(missing)}.", ""]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(out))
+    return path

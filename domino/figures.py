@@ -1,0 +1,177 @@
+"""Devices under test for the benches (our domino cells, the kit's static controls) and the figures
+taken from a bench session: delays, transitions, energy, capacitance, leakage, droop against its limit."""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import bench, extract, kit, liberty, netlist
+from .bench import DROOP_LIMIT, Dut, Session
+from .spec import CellSpec
+
+# Table points of the kit Liberty used for the controls: (input transition index, load index).
+CONTROL_POINTS = [(1, 1), (3, 3), (0, 5)]
+CONTROL_ARCS = {"sg13g2_and2_1": "A", "sg13g2_or4_1": "A", "sg13g2_a21o_1": "A1", "sg13g2_fa_1": "A",
+                "sg13g2_mux2_1": "A0"}
+
+
+def domino_duts(spec: CellSpec, gds: Path | None, work: Path, keeper_fault: bool = False) -> list[Dut]:
+    """The schematic (from the spec) and, given a GDS, the Magic extraction of one domino cell."""
+    duts = []
+    sch = netlist.spice(spec)
+    views = [("sch", sch, spec.name)]
+    if gds is not None:
+        ex = extract.extract(gds, spec.name, Path(work) / f"{spec.name}_pex")
+        views.append(("pex", ex.spice.read_text(), spec.name))
+    for view, text, name in views:
+        sub = f"{name}_{view}{'_nokeeper' if keeper_fault else ''}"
+        text = bench.rename_subckt(text, name, sub)
+        body = _body(text, sub)
+        x = bench.find_dynamic_node(body)
+        if keeper_fault:
+            text = bench.keeper_off(text, x)
+        duts.append(Dut(cell=spec.name, subckt=sub, netlist=text, ports=bench.subckt_ports(text, sub),
+                        inputs=list(spec.inputs), output="Z", function=spec.function, clock="CLK",
+                        xnode=x, view=view + ("+keeper-off" if keeper_fault else "")))
+    return duts
+
+
+def _body(text: str, name: str) -> str:
+    m = re.search(rf"^\.subckt\s+{re.escape(name)}\b.*?^\.ends", text, re.M | re.S | re.I)
+    return m.group(0) if m else text
+
+
+def kit_spice_text(cell: str) -> str:
+    """The kit's schematic netlist of one cell, read in place."""
+    text = (kit.stdcell_dir() / "spice" / "sg13g2_stdcell.spice").read_text()
+    m = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends", text, re.M | re.S | re.I)
+    if not m:
+        raise KeyError(f"{cell} not in the kit's spice netlist")
+    return m.group(0) + "\n"
+
+
+def kit_control_duts(cell: str, corner: str, work: Path) -> list[Dut]:
+    """The kit cell's schematic and a Magic extraction of the kit's own GDS (read in place)."""
+    lib = liberty.kit_lib(corner)
+    out, func = liberty.output_pin(lib, cell)
+    f = liberty.function_to_python(func)
+    pin = CONTROL_ARCS[cell]
+    table = liberty.arc_tables(lib, cell, out, pin)["cell_rise"]
+    ex = extract.extract(kit.stdcell_gds(), cell, Path(work) / f"{cell}_pex")
+    duts = []
+    for view, text in (("sch", kit_spice_text(cell)), ("pex", ex.spice.read_text())):
+        sub = f"{cell}_{view}"
+        text = bench.rename_subckt(text, cell, sub)
+        duts.append(Dut(cell=cell, subckt=sub, netlist=text, ports=bench.subckt_ports(text, sub),
+                        inputs=f.inputs, output=out, function=f, view=view,
+                        arcs=[(pin, CONTROL_POINTS)], slews=table.index_1, loads=table.index_2))
+    return duts
+
+
+@dataclass
+class DominoFigures:
+    cell: str
+    view: str
+    corner: str
+    vdd: float
+    d_clk_ps: float
+    clk_pattern: str
+    d_data_ps: dict[str, float]
+    d_pre_ps: float
+    tr_z_ps: float
+    tf_z_ps: float
+    e_eval_fj: float
+    e_noneval_fj: float
+    cap_ff: dict[str, float]
+    leak_pre_nw: float
+    leak_eval_nw: float
+    cs_x_min: float
+    cs_x_end: float
+    cs_z_max: float
+    cs_pattern: str
+    hold_x_min: float
+    hold_x_end: float
+    hold_z_max: float
+    droop_problems: list[str] = field(default_factory=list)
+
+    @property
+    def droop_ok(self) -> bool:
+        return not self.droop_problems
+
+    @property
+    def cs_droop_pct(self) -> float:
+        return 100 * (self.vdd - self.cs_x_min) / self.vdd
+
+
+def domino_figures(s: Session, subckt: str) -> DominoFigures:
+    probes = [p for p in s.probes if p.dut.subckt == subckt]
+    d = probes[0].dut
+    vdd = s.corner.vdd
+    g = s.get
+    clk = [p for p in probes if p.scenario.startswith("clk_")]
+    worst = max(clk, key=lambda p: g(p, "d_clk"))
+    data = {p.scenario[5:]: g(p, "d_data") * 1e12 for p in probes if p.scenario.startswith("data_")}
+    cap = {p.scenario[5:]: -g(p, "q_pin") / vdd * 1e15 for p in probes if p.scenario.startswith("data_")}
+    cap["CLK"] = -g(worst, "q_clk") / vdd * 1e15
+    non = next(p for p in probes if p.scenario == "noneval")
+    energy = lambda p: (-g(p, "q_vdd") - g(p, "q_clk")) * vdd * 1e15
+    cs = [p for p in probes if p.scenario.startswith("cs_")]
+    cs_worst = min(cs, key=lambda p: g(p, "x_min"))
+    hold = next(p for p in probes if p.scenario == "hold")
+    fig = DominoFigures(
+        cell=d.cell, view=d.view, corner=s.corner.name, vdd=vdd,
+        d_clk_ps=g(worst, "d_clk") * 1e12, clk_pattern=worst.scenario[4:], d_data_ps=data,
+        d_pre_ps=g(worst, "d_pre") * 1e12, tr_z_ps=g(worst, "tr_z") * 1e12, tf_z_ps=g(worst, "tf_z") * 1e12,
+        e_eval_fj=energy(worst), e_noneval_fj=energy(non), cap_ff=cap,
+        leak_pre_nw=-g(non, "i_pre") * vdd * 1e9, leak_eval_nw=-g(hold, "i_eval") * vdd * 1e9,
+        cs_x_min=g(cs_worst, "x_min"), cs_x_end=g(cs_worst, "x_end"), cs_z_max=max(g(p, "z_max") for p in cs),
+        cs_pattern=cs_worst.scenario[3:],
+        hold_x_min=g(hold, "x_min"), hold_x_end=g(hold, "x_end"), hold_z_max=g(hold, "z_max"))
+    fig.droop_problems = droop_problems(fig)
+    return fig
+
+
+def droop_problems(f: DominoFigures) -> list[str]:
+    L, v = DROOP_LIMIT, f.vdd
+    out = []
+    for what, xmin, xend, zmax in (("charge sharing", f.cs_x_min, f.cs_x_end, f.cs_z_max),
+                                   ("hold", f.hold_x_min, f.hold_x_end, f.hold_z_max)):
+        if xmin < v * (1 - L.x_peak):
+            out.append(f"{what}: X fell to {xmin:.3f} V, below {(1 - L.x_peak) * 100:.0f} % of VDD")
+        if abs(xend - v) > v * L.x_hold:
+            out.append(f"{what}: X at {xend:.3f} V at the end of evaluate, not within {L.x_hold * 100:.0f} % of VDD")
+        if zmax > v * L.z_glitch:
+            out.append(f"{what}: Z rose to {zmax:.3f} V, above {L.z_glitch * 100:.0f} % of VDD")
+    return out
+
+
+@dataclass
+class ControlPoint:
+    cell: str
+    view: str
+    corner: str
+    point: tuple[int, int]
+    slew_ns: float
+    load_pf: float
+    edge: str
+    measured_ps: float
+    liberty_ps: float
+
+    @property
+    def error(self) -> float:
+        return self.measured_ps / self.liberty_ps - 1
+
+
+def control_points(s: Session, cell: str) -> list[ControlPoint]:
+    lib = liberty.kit_lib(s.corner.name)
+    out = []
+    for p in (p for p in s.probes if p.dut.cell == cell):
+        pin = p.scenario.split("@")[0]
+        i, j = (int(v) for v in p.scenario.split("@")[1].split(","))
+        tables = liberty.arc_tables(lib, cell, p.dut.output, pin)
+        for key in ("cell_rise", "cell_fall"):
+            t = tables[key]
+            out.append(ControlPoint(cell, p.dut.view, s.corner.name, (i, j), t.index_1[i], t.index_2[j],
+                                    key, s.get(p, key) * 1e12, t.at(i, j) * 1e3))
+    return out
