@@ -7,9 +7,11 @@ JOBS    ?= $(shell nproc)
 export PDK := ihp-sg13g2
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv cells array test clean
+.PHONY: all venv kpex cells array bench test clean
+KPEXV   := .venv-kpex
+PY312   ?= $(shell ls -d /root/.pyenv/versions/3.12*/bin/python 2>/dev/null | head -1 || command -v python3.12)
 
-all: cells array
+all: cells array bench
 
 $(VENV)/.stamp: requirements.txt
 	$(PY) -m venv $(VENV)
@@ -19,6 +21,14 @@ $(VENV)/.stamp: requirements.txt
 
 venv: $(VENV)/.stamp
 
+# klayout-pex (the second extraction engine) wants Python 3.12: its own venv.
+$(KPEXV)/.stamp:
+	$(PY312) -m venv $(KPEXV)
+	$(KPEXV)/bin/python -m pip install --quiet klayout-pex==0.6.12
+	touch $@
+
+kpex: $(KPEXV)/.stamp
+
 # Stage: draw every cell (domino.rb), write its schematic CDL, run the kit's DRC and LVS.
 cells: venv
 	$(VPY) -m domino.cli build --jobs $(JOBS)
@@ -27,7 +37,12 @@ cells: venv
 array: cells
 	$(VPY) -m domino.cli array --jobs $(JOBS)
 
-test: venv
+# Stage: ngspice benches (schematic + Magic extraction, kit controls), one session per corner.
+# Writes the committed report reports/bench.md.
+bench: cells
+	$(VPY) -m domino.cli bench --corners typ,slow
+
+test: venv kpex
 	$(VPY) -m pytest -q tests
 
 clean:

@@ -33,14 +33,10 @@ class CornerResult:
     controls: list[figures.ControlPoint]
 
 
-def run_corner(corner: str, specs: list[CellSpec], gds: dict[str, Path], work: Path,
-               controls: list[str]) -> CornerResult:
-    duts = []
-    for s in specs:
-        duts += figures.domino_duts(s, gds.get(s.name), work / "pex")
-    for c in controls:
-        duts += figures.kit_control_duts(c, corner, work / "pex")
-    log(f"bench {corner}: {len(specs)} cells, {len(controls)} kit controls, one ngspice session")
+def run_corner(corner: str, duts: list, work: Path) -> CornerResult:
+    cells = sorted({d.cell for d in duts if d.clock})
+    controls = sorted({d.cell for d in duts if not d.clock})
+    log(f"bench {corner}: {len(cells)} cells, {len(controls)} kit controls, one ngspice session")
     ses = bench.run_session(duts, corner, work / corner)
     dom = [figures.domino_figures(ses, d.subckt) for d in duts if d.clock]
     for f in dom:
@@ -52,15 +48,20 @@ def run_corner(corner: str, specs: list[CellSpec], gds: dict[str, Path], work: P
 
 
 def run_all(corners=("typ", "slow"), specs=None, work: Path | None = None) -> list[CornerResult]:
+    """Extract once (extraction does not depend on the corner), then one ngspice session per corner."""
     specs = specs if specs is not None else all_specs()
     work = Path(work or layout.BUILD / "bench")
-    gds = {}
+    domino = []
     for s in specs:
         p = layout.BUILD / s.name / f"{s.name}.gds"
-        gds[s.name] = p if p.exists() else layout.draw(s.name, s.macro_params()).gds
+        gds = p if p.exists() else layout.draw(s.name, s.macro_params()).gds
+        domino += figures.domino_duts(s, gds, work / "pex")
+        log(f"bench: {s.name} extracted")
     controls, _ = available_controls()
+    per_corner = {c: domino + [d for k in controls for d in figures.kit_control_duts(k, c, work / "pex" / c)]
+                  for c in corners}
     with ThreadPoolExecutor(len(corners)) as pool:
-        return list(pool.map(lambda c: run_corner(c, specs, gds, work, controls), corners))
+        return list(pool.map(lambda c: run_corner(c, per_corner[c], work), corners))
 
 
 def write_report(results: list[CornerResult], path: Path = REPORT) -> Path:

@@ -71,3 +71,38 @@ def parse(path: Path, cell: str) -> Extracted:
     devices = len(re.findall(r"^X\S*\s.*\bsg13_lv_(?:n|p)mos\b", body, re.M))
     caps = len(re.findall(r"^C\S*\s", body, re.M))
     return Extracted(cell, Path(path), m.group(1).split(), devices, caps)
+
+
+# ---------------------------------------------------------------- klayout-pex (second engine)
+KPEX = Path(__file__).resolve().parent.parent / ".venv-kpex" / "bin" / "kpex"
+
+
+def kpex_available() -> bool:
+    return KPEX.exists()
+
+
+def extract_kpex(gds: Path, cdl: Path, cell: str, out_dir: Path) -> Extracted:
+    """klayout-pex 2.5D extraction (devices plus capacitances), rewritten into names ngspice reads."""
+    if not kpex_available():
+        raise ExtractError(f"klayout-pex is not installed at {KPEX} (run `make kpex`)")
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    proc = subprocess.run([str(KPEX), "extract", "--pdk", "ihp_sg13g2", "--gds", str(Path(gds).resolve()),
+                           "--schematic", str(Path(cdl).resolve()), "--cell", cell, "--2.5D",
+                           "--out-dir", str((out_dir / "kpex").resolve())],
+                          capture_output=True, text=True, cwd=out_dir, env=kit.kit_env(), timeout=600)
+    (out_dir / "kpex.log").write_text(proc.stdout + proc.stderr)
+    found = sorted((out_dir / "kpex").glob(f"*/{cell}_k25d_pex_netlist.spice"))
+    if proc.returncode != 0 or not found:
+        raise ExtractError(f"{cell}: klayout-pex failed (exit {proc.returncode}); see {out_dir}/kpex.log")
+    text = found[0].read_text().replace("\n+", " ")            # join continuation lines
+    text = re.sub(r"\\\$(\w+)", r"kn\1", text)                 # \$4 -> kn4 (internal nets)
+    text = re.sub(r"^([XC])\$(\S+)", r"\1k\2", text, flags=re.M)  # X$1 -> Xk1
+    text = re.sub(r"^\.SUBCKT", ".subckt", text, flags=re.M)
+    text = re.sub(r"^\.ENDS", ".ends", text, flags=re.M)
+    out = out_dir / f"{cell}.kpex.spice"
+    out.write_text(text)
+    ex = parse(out, cell)
+    if ex.devices == 0:
+        raise ExtractError(f"{cell}: klayout-pex extracted no transistors")
+    return ex

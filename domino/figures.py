@@ -16,14 +16,22 @@ CONTROL_ARCS = {"sg13g2_and2_1": "A", "sg13g2_or4_1": "A", "sg13g2_a21o_1": "A1"
                 "sg13g2_mux2_1": "A0"}
 
 
-def domino_duts(spec: CellSpec, gds: Path | None, work: Path, keeper_fault: bool = False) -> list[Dut]:
-    """The schematic (from the spec) and, given a GDS, the Magic extraction of one domino cell."""
+def domino_duts(spec: CellSpec, gds: Path | None, work: Path, keeper_fault: bool = False,
+                kpex: bool = False) -> list[Dut]:
+    """The schematic (from the spec) and, given a GDS, the Magic extraction of one domino cell
+    (and, with kpex=True, the klayout-pex 2.5D extraction as a third view)."""
     duts = []
     sch = netlist.spice(spec)
     views = [("sch", sch, spec.name)]
     if gds is not None:
         ex = extract.extract(gds, spec.name, Path(work) / f"{spec.name}_pex")
         views.append(("pex", ex.spice.read_text(), spec.name))
+    if gds is not None and kpex:
+        cdl = Path(work) / f"{spec.name}_kpex" / f"{spec.name}.cdl"
+        cdl.parent.mkdir(parents=True, exist_ok=True)
+        cdl.write_text(netlist.cdl(spec))
+        ex = extract.extract_kpex(gds, cdl, spec.name, cdl.parent)
+        views.append(("kpex", ex.spice.read_text(), spec.name))
     for view, text, name in views:
         sub = f"{name}_{view}{'_nokeeper' if keeper_fault else ''}"
         text = bench.rename_subckt(text, name, sub)

@@ -52,3 +52,16 @@ def test_instance_line_maps_ports_by_name(built, tmp_path):
 def test_missing_cell_is_an_error(built, tmp_path):
     with pytest.raises(extract.ExtractError):
         extract.extract(built["dom_and2_1"].gds, "dom_nosuch_1", tmp_path)
+
+
+def test_klayout_pex_agrees_with_magic_on_and2(built, tmp_path):
+    """The second engine: klayout-pex 2.5D and Magic give delays within 5 % of each other on dom_and2_1."""
+    from domino import bench, figures
+    assert extract.kpex_available(), "klayout-pex missing: `make kpex` installs it"
+    s = spec.by_name("dom_and2_1")
+    duts = figures.domino_duts(s, built["dom_and2_1"].gds, tmp_path, kpex=True)
+    assert [d.view for d in duts] == ["sch", "pex", "kpex"]
+    ses = bench.run_session(duts, "typ", tmp_path / "typ")
+    f = {d.view: figures.domino_figures(ses, d.subckt) for d in duts}
+    assert abs(f["kpex"].d_clk_ps / f["pex"].d_clk_ps - 1) < 0.05
+    assert f["kpex"].d_clk_ps > f["sch"].d_clk_ps

@@ -21,6 +21,8 @@ Everything is written under `build/`, which git ignores (GDS, DRC and LVS databa
 |---|---|---|
 | `make cells` | `python -m domino.cli build`: for every `cells/dom_*.yaml`, run `macros/domino.rb`, write the schematic CDL from the spec, run kit DRC and LVS. One progress line per cell and stage. | `build/<cell>/<cell>.gds`, `.cdl`, `drc/`, `lvs/`, `build/build_summary.json` |
 | `make array` | every cell between `sg13g2_inv_1` and `sg13g2_fill_1`, next to its own mirror image and to the other cells, in two rows sharing the VDD rail (second row flipped); kit DRC (deep mode) | `build/array/dom_abut_array.gds`, `build/array/drc/` |
+| `make bench` | `python -m domino.cli bench`: ngspice benches of every cell (schematic and Magic extraction) and of the kit controls, one ngspice session per corner (typ and slow, in parallel) | `reports/bench.md` (committed), `build/bench/` |
+| `make kpex` | a Python 3.12 venv `.venv-kpex` with klayout-pex 0.6.12 (second extraction engine) | |
 | `make test` | pytest (see "Tests") | |
 
 `python -m domino.cli build dom_and2_1` builds one cell; `--no-check` draws only.
@@ -39,6 +41,11 @@ Everything is written under `build/`, which git ignores (GDS, DRC and LVS databa
     domino/array.py    the abutment array
     domino/faults.py   planted faults made by code on fresh copies (footer removed, spacing cut)
     domino/render.py   PNG of a layout with the kit's colours
+    domino/extract.py  Magic extraction (ports by name); klayout-pex 2.5D as a second engine
+    domino/bench.py    ngspice decks, one session per corner, `meas`, the droop limit, clear errors
+    domino/figures.py  devices under test (our cells, kit controls) and the figures read from a session
+    domino/liberty.py  reads the kit's Liberty tables and output functions (for the controls)
+    domino/benchrun.py the bench stage and reports/bench.md
     domino/build.py, cli.py   the build stage with progress lines
 
 ## Row facts (measured, not typed in)
@@ -112,6 +119,70 @@ plus widest PMOS <= 1.835 (the PMOS gate stays 0.30 inside pSD, pSD.i). Where `f
 networks), a network NMOS next to an X diffusion must be at least 0.58 wide to keep its contact clear of the foot
 track. One clock finger (footer and precharge) per cell in this release.
 
+## Benches (`domino/bench.py`, `domino/figures.py`, `domino/benchrun.py`)
+
+One ngspice process per corner (`ngspice -b`, the kit's `.spiceinit` beside the deck): the kit models load
+once (0.15 s measured for `.lib cornerMOSlv.lib mos_tt` plus an `op`), and every cell and every scenario is its
+own small circuit with its own supply in that one deck; one transient (19 ns, 5 ps maximum step, gear) and
+ngspice's own `meas` give every figure. Corners: typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C (the
+kit's Liberty corners), fast = mos_ff 1.32 V -40 C available (`--corners typ,slow,fast`).
+
+Conditions: input slew 0.0966 ns (20-80 %, linear ramps) and 0.0234 pF on Z, a point of the kit's Liberty
+tables. CLK: precharge 2 ns, evaluate 2 ns (12 ns in the hold scenario). Views: `sch` (schematic from the
+spec), `pex` (Magic extraction, devices plus capacitance, ports by name), `kpex` (klayout-pex 2.5D).
+
+What is measured (figures per cell, view and corner in `reports/bench.md`):
+- CLK->Z evaluate delay with the inputs ready before CLK rises; every minimal evaluating pattern is run and
+  the slowest reported; precharge delay CLK falling -> Z falling; Z rise and fall transitions (20-80 %);
+- data->Z delay of each input arriving 0.5 ns into evaluate, the others holding a sensitizing pattern;
+- energy per cycle (precharge + evaluate, 4 ns) for an evaluating and a non-evaluating cycle: supply charge
+  plus the charge the CLK source delivers on its rising edge, times VDD (input pins' charge belongs to
+  their drivers);
+- input capacitance: charge drawn by a pin's source over its rising edge / VDD;
+- leakage: precharge from the DC operating point (CLK and inputs low), evaluate at the end of a 12 ns evaluate
+  phase with the network off;
+- droop (a) charge sharing: cycle 1 evaluates with every input high (inner nodes discharged), the inputs fall
+  during precharge (coupling inner nodes below 0 V), then every maximal non-evaluating pattern rises 0.1 ns
+  after CLK; (b) hold: 12 ns of evaluate with the network off; (c) the Z glitch in both.
+
+**Droop limit** (`bench.DroopLimit`, every corner): X never below 85 % of VDD; Z never above 10 % of VDD
+while it should be low (Z drives the next stage's NMOS; 0.12 V at typ is a third of its threshold); X back
+within 2 % of VDD at the end of every evaluate phase, in either direction (a keeper makes X pseudo-static: a
+disturbance must be restored, not kept; without a keeper, CLK feed-through lifts X 4-7 % above VDD and
+charge sharing pulls it down, and nothing brings it back).
+
+Controls: the same bench code runs the kit's sg13g2_and2_1 (A), or4_1 (A), a21o_1 (A1) and mux2_1 (A0), their
+schematic netlists and Magic extractions of the kit's own GDS read in place, at three table points
+((slew, load) indices (1,1), (3,3), (0,5)), both edges, against the kit's typ and slow Liberty. The kit has
+no sg13g2_fa_1, so there is no full-adder control. The controls found a bench error: the falling input edge
+came before the output had settled at the largest loads; it now comes 8 ns after the rising one.
+
+Errors: a measurement that does not trigger or is NaN, a missing model or library section, and a transient
+that does not converge each raise `BenchError` naming the cell, the corner and the measurement or scenario.
+
+Measured on this machine (8 cores), 2026-12-16, defaults sizes:
+
+| cell | typ CLK->Z sch / pex ps | slow CLK->Z sch / pex ps | worst charge-sharing X min, typ / slow (pex) | one-cell session s, typ / slow |
+|---|---|---|---|---|
+| dom_and2_1 | 193.7 / 209.2 | 290.6 / 316.2 | 1.195 / 1.077 V | 6.0 / 6.1 |
+| dom_and3_1 | 228.1 / 247.7 | 346.3 / 378.7 | 1.189 / 1.071 V | 8.5 / 8.7 |
+| dom_and4_1 | 267.2 / 291.1 | 408.3 / 447.8 | 1.186 / 1.067 V | 11.5 / 12.0 |
+| dom_or2_1 | 173.0 / 183.6 | 255.8 / 272.5 | 1.200 / 1.080 V | 5.9 / 6.0 |
+| dom_or4_1 | 188.1 / 197.7 | 281.0 / 295.6 | 1.200 / 1.080 V | 11.3 / 11.4 |
+| dom_ao21_1 | 204.0 / 217.8 | 307.9 / 329.5 | 1.196 / 1.077 V | 8.5 / 8.5 |
+| dom_ao22_1 | 204.0 / 218.1 | 307.9 / 329.8 | 1.187 / 1.070 V | 12.5 / 12.8 |
+
+"One-cell session" is one ngspice run holding that cell's schematic and Magic views with all scenarios. The
+full stage runs every cell and the kit controls in one session per corner: 103 s (typ) and 108 s (slow), the
+two corners in parallel, 2.5 min for `make bench` including the cell rebuild. Every cell passes the droop
+limit at both corners in both views. The kit controls land within 10 % at every point (largest: or4_1 Magic
+extraction, typ, cell_fall at (0.0966 ns, 0.0234 pF): +9.2 %); see `reports/bench.md`.
+
+Extraction engines on dom_and2_1 (typ, CLK->Z / A->Z / precharge, ps): schematic 193.7 / 183.0 / 166.1,
+Magic 209.2 / 199.7 / 177.6, klayout-pex 2.5D 204.8 / 195.6 / 174.3; slow: 290.6, 316.2, 308.8 (CLK->Z).
+Magic is about 2 % slower than klayout-pex, as the kit recipes saw on the kit's and2_1. Magic extracts a cell
+in about 0.5 s, klayout-pex in about 7 s.
+
 ## Schematics not derived from layout
 
 `domino/netlist.py` writes the CDL from the spec's expression: precharge, keeper, footer, the series/parallel
@@ -157,4 +228,4 @@ The sizes are the defaults (stack 0.74, footer 0.74, precharge 0.64, keeper 0.15
 - Each input drives one transistor: majority and mux cells that need an input twice (issue 5) need the pin
   zones to join two gates of one net; the macro refuses them today with a message.
 - One clock finger; wider footers and precharge devices need clock fingers.
-- Benches, extraction, the sizing loop, views and the ACS slice are the next issues.
+- The sizing loop, views and the ACS slice are the next issues.
