@@ -78,17 +78,17 @@ def write_report(results: list[CornerResult], path: Path = REPORT) -> Path:
            "at the end of every evaluate phase. Reasons in `domino/bench.py` (DroopLimit).", ""]
     for r in results:
         out += [f"## Corner {r.corner} (one ngspice session, {r.seconds:.1f} s)", "",
-                "| cell | view | CLK->Z ps | worst data->Z ps | precharge ps | Z rise/fall ps | E eval / non-eval fJ "
-                "| C in fF (CLK; data max) | leakage pre / eval nW | charge-sharing X min V (pattern) | X end V | hold X end V | Z max V | droop |",
+                "| cell | view | CLK->Z ps (pattern) | data->Z ps | precharge ps | Z rise/fall ps | E eval / non-eval fJ "
+                "| C in fF | leakage pre / eval nW | charge-sharing X min V (pattern) | X end V | hold X min / end V | Z max V | droop |",
                 "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
         for f in r.domino:
-            worst_pin = max(f.d_data_ps, key=f.d_data_ps.get)
-            data_cap = max(v for k, v in f.cap_ff.items() if k != "CLK")
+            data = " ".join(f"{k}:{v:.1f}" for k, v in f.d_data_ps.items())
+            caps = " ".join(f"{k}:{v:.2f}" for k, v in f.cap_ff.items())
             out.append(
-                f"| {f.cell} | {f.view} | {f.d_clk_ps:.1f} ({f.clk_pattern}) | {f.d_data_ps[worst_pin]:.1f} ({worst_pin}) "
+                f"| {f.cell} | {f.view} | {f.d_clk_ps:.1f} ({f.clk_pattern}) | {data} "
                 f"| {f.d_pre_ps:.1f} | {f.tr_z_ps:.1f} / {f.tf_z_ps:.1f} | {f.e_eval_fj:.2f} / {f.e_noneval_fj:.2f} "
-                f"| {f.cap_ff['CLK']:.2f}; {data_cap:.2f} | {f.leak_pre_nw:.3f} / {f.leak_eval_nw:.3f} "
-                f"| {f.cs_x_min:.3f} ({f.cs_pattern}) | {f.cs_x_end:.3f} | {f.hold_x_end:.3f} "
+                f"| {caps} | {f.leak_pre_nw:.3f} / {f.leak_eval_nw:.3f} "
+                f"| {f.cs_x_min:.3f} ({f.cs_pattern}) | {f.cs_x_end:.3f} | {f.hold_x_min:.3f} / {f.hold_x_end:.3f} "
                 f"| {max(f.cs_z_max, f.hold_z_max):.4f} | {'pass' if f.droop_ok else 'FAIL'} |")
         out += ["", f"Kit controls at {r.corner}: delay measured by the same bench vs the kit's Liberty "
                 "(input transition index, load index).", "",

@@ -259,10 +259,16 @@ def measure_cell(name: str) -> RowFacts:
         return (full[0][2], full[0][4])
 
     vss, vdd = rail("GROUND"), rail("POWER")
+    # Pin layer: the Metal1 purpose other than drawing whose shapes lie on the LEF pin geometry and touch
+    # every pin.
     pin_layer = label_layer = None
-    for lname in ("Metal1.pin", "Metal1.drawing"):
+    pin_geo = {p.name: kdb.Region([kdb.DBox(*r[1:]).to_itype(dbu) for r in p.rects]) for p in macro.pins.values()}
+    all_geo = kdb.Region()
+    for g in pin_geo.values():
+        all_geo += g
+    for lname in sorted(n for n in layers() if n.startswith("Metal1.") and n != "Metal1.drawing"):
         reg = _region(ly, cell, lname)
-        if not (reg & kdb.Region(kdb.DBox(0, vss[0], W, vss[1]).to_itype(dbu))).is_empty() and lname.endswith(".pin"):
+        if not reg.is_empty() and (reg - all_geo).is_empty() and all(not (reg & g).is_empty() for g in pin_geo.values()):
             pin_layer = lname
     for lname in sorted(n for n in layers() if n.startswith("Metal1.")):
         ln, dt = layers()[lname]

@@ -336,7 +336,6 @@ def main
   add_d.call('VSS', 'X', contact: true, role: :cx)
   add_g.call({ gate: 'CLK', w: p['foot_w'] }, { gate: 'CLK', w: p['pre_w'] }, l, role: :clk)
   add_d.call('foot', 'VDD', contact: true, role: :c3)
-  strip_start = cols.size - 1
   seq[1..-1].each do |it|
     case it[0]
     when :g
@@ -394,7 +393,6 @@ def main
       pitch = [pitch, (g0[:l] + c[:l]) / 2 + 2 * gat_d + nm(0.15)].max if wa != wb
       c[:x] = g0[:x] + pitch
       prev[:x] = (g0[:x] + c[:x]) / 2
-      prev[:gap] = c[:x] - g0[:x] - (g0[:l] + c[:l]) / 2
     end
     c[:x] = snap_up(c[:x]) if c[:x]
   end
@@ -557,7 +555,7 @@ def main
     n.times { |k| cv.box(cont, x - half_cnt, y + k * (cnt + cnt_b), x + half_cnt, y + k * (cnt + cnt_b) + cnt) }
   end
   r1 = [r1b, r1b + r1h]; r2 = [r2b, r2b + r2h]
-  x_net_lo = nil; x_net_hi = nil; foot_xs = []
+  foot_xs = []
   cols.each_with_index do |c, i|
     next unless c[:kind] == :d && c[:contact]
     x = c[:x]
