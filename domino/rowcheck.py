@@ -101,8 +101,8 @@ def check_row_facts(gds: Path, cell: str, pins: list[str]) -> list[str]:
     return problems
 
 
-def pin_shapes(gds: Path, cell: str) -> dict[str, kdb.Region]:
-    """Pin name -> the merged pin-layer polygons its label sits on."""
+def pin_shapes(gds: Path, cell: str) -> tuple[dict[str, kdb.Region], float]:
+    """(pin name -> the pin-layer polygons its label sits on, database unit)."""
     f = kit.row_facts()
     ly, c = _load(gds, cell)
     pinreg = _reg(ly, c, f.pin_layer)

@@ -1,9 +1,7 @@
 import os
-from pathlib import Path
-
 import pytest
 
-from domino import build, layout, spec
+from domino import build, spec
 
 JOBS = max(2, os.cpu_count() or 2)
 
@@ -13,8 +11,3 @@ def built():
     """Every cell rebuilt from source (drawn, kit DRC, kit LVS), once per test session, in parallel."""
     results = build.build_all(spec.all_specs(), jobs=JOBS, check=True)
     return {r.name: r for r in results}
-
-
-@pytest.fixture
-def scratch(tmp_path) -> Path:
-    return tmp_path

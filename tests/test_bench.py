@@ -110,3 +110,13 @@ def test_nan_never_reaches_a_table():
         bench.parse_measurements("m0 = 1.5e-10\nm1 = nan\n", owner, "typ")
     with pytest.raises(bench.BenchError, match="'Z rise transition' did not trigger"):
         bench.parse_measurements("m0 = 1.5e-10\n", owner, "typ")
+
+
+def test_fast_corner_is_available(built, tmp_path):
+    s = spec.by_name("dom_and2_1")
+    duts = figures.domino_duts(s, built["dom_and2_1"].gds, tmp_path)
+    duts += figures.kit_control_duts("sg13g2_and2_1", "fast", tmp_path)
+    ses = bench.run_session(duts, "fast", tmp_path / "fast")
+    f = figures.domino_figures(ses, duts[1].subckt)
+    assert f.vdd == 1.32 and f.droop_ok
+    assert all(abs(p.error) <= 0.10 for p in figures.control_points(ses, "sg13g2_and2_1"))

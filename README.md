@@ -121,8 +121,8 @@ track. One clock finger (footer and precharge) per cell in this release.
 
 ## Benches (`domino/bench.py`, `domino/figures.py`, `domino/benchrun.py`)
 
-One ngspice process per corner (`ngspice -b`, the kit's `.spiceinit` beside the deck): the kit models load
-once (0.15 s measured for `.lib cornerMOSlv.lib mos_tt` plus an `op`), and every cell and every scenario is its
+One ngspice process per corner is the session (`ngspice -b`, the kit's `.spiceinit` beside the deck; no
+libngspice wrapper is needed because every scenario is part of one circuit): the kit models load once (0.15 s measured for `.lib cornerMOSlv.lib mos_tt` plus an `op`), and every cell and every scenario is its
 own small circuit with its own supply in that one deck; one transient (19 ns, 5 ps maximum step, gear) and
 ngspice's own `meas` give every figure. Corners: typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C (the
 kit's Liberty corners), fast = mos_ff 1.32 V -40 C available (`--corners typ,slow,fast`).
