@@ -20,7 +20,6 @@ from __future__ import annotations
 
 import itertools
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -239,7 +238,6 @@ def add_domino(deck: Deck, d: Dut, ramp: float, load: float) -> list[Probe]:
     own = lambda sc, q: (f"{d.cell}/{d.view}", sc, q)
     clk2 = [(2.0, 1), (4.0, 0), (6.0, 1), (8.0, 0)]
     ready = lambda pins: {p: [(1.5, 1), (4.3, 0), (5.5, 1), (8.3, 0)] for p in pins}
-    c_mid = ramp / 2                                   # a ramp crosses 50 % half-way
 
     for v in minimal_true(d.inputs, d.function):
         sc = f"clk_{bits(d.inputs, v)}"

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import bench, figures, kit, layout
-from .spec import CellSpec, all_specs
+from .spec import all_specs
 
 ROOT = Path(__file__).resolve().parent.parent
 REPORT = ROOT / "reports" / "bench.md"
