@@ -1,0 +1,164 @@
+"""One candidate point of the sizing loop, judged for real: a cheap schematic screen first, then layout,
+kit DRC, kit LVS, Magic extraction and the extracted netlist's delay and droop at every corner.
+
+Each verdict says which check rejected the point. Verdicts are cached under build/cache/ by a hash of the
+cell's function, the point, and the versions of the tools and of our own generator, so a rerun with nothing
+changed simulates, draws and checks nothing.
+"""
+from __future__ import annotations
+
+import hashlib
+import json
+import shutil
+import subprocess
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import asdict, dataclass, field
+from functools import lru_cache
+from pathlib import Path
+
+from . import bench, extract, figures, layout, netlist, verify
+from .spec import CellSpec, DEFAULT_SIZES
+
+CACHE = layout.BUILD / "cache"
+ROOT = Path(__file__).resolve().parent.parent
+
+
+@dataclass(frozen=True)
+class Targets:
+    """Delay targets (ps) per corner, at the bench's stated slew and load."""
+    d_clk_ps: dict
+    d_data_ps: dict
+
+    def problems(self, f: figures.DominoFigures) -> list[str]:
+        out = []
+        if f.d_clk_ps > self.d_clk_ps[f.corner]:
+            out.append(f"CLK->Z {f.d_clk_ps:.1f} ps > target {self.d_clk_ps[f.corner]} ps at {f.corner}")
+        latest = max(f.d_data_ps.values())
+        if latest > self.d_data_ps[f.corner]:
+            out.append(f"data->Z {latest:.1f} ps > target {self.d_data_ps[f.corner]} ps at {f.corner}")
+        return out
+
+
+@dataclass
+class Verdict:
+    cell: str
+    point: dict
+    key: str
+    accepted: bool = False
+    rejected_by: str | None = None     # schematic | layout | drc | lvs | extraction | pex
+    reasons: list[str] = field(default_factory=list)
+    sites: int | None = None
+    figures: dict = field(default_factory=dict)   # view -> corner -> {d_clk_ps, d_data_ps, e_eval_fj, x_min}
+    seconds: dict = field(default_factory=dict)   # stage -> wall seconds
+    cached: bool = False
+
+
+@lru_cache(maxsize=None)
+def tool_versions() -> str:
+    """Versions that change a verdict: tools, and the hash of our generator, netlister and benches."""
+    parts = []
+    for cmd in (["klayout", "-v"], ["ngspice", "-v"], ["magic", "--version"]):
+        try:
+            parts.append(subprocess.run(cmd, capture_output=True, text=True, timeout=60).stdout.strip()[:200])
+        except OSError as e:
+            parts.append(f"{cmd[0]}: {e}")
+    for f in ("macros/domino.rb", "domino/netlist.py", "domino/bench.py", "domino/figures.py"):
+        parts.append(hashlib.sha256((ROOT / f).read_bytes()).hexdigest())
+    return "\n".join(parts)
+
+
+def point_key(spec: CellSpec, point: dict, targets: Targets, corners: tuple) -> str:
+    blob = json.dumps({"network": spec.network, "inputs": spec.inputs, "point": point,
+                       "targets": asdict(targets), "corners": list(corners),
+                       "tools": tool_versions()}, sort_keys=True)
+    return hashlib.sha256(blob.encode()).hexdigest()[:24]
+
+
+def _fig_summary(f: figures.DominoFigures) -> dict:
+    return {"d_clk_ps": round(f.d_clk_ps, 2), "d_data_ps": round(max(f.d_data_ps.values()), 2),
+            "e_eval_fj": round(f.e_eval_fj, 3), "x_min": round(min(f.cs_x_min, f.hold_x_min), 4),
+            "droop": f.droop_problems}
+
+
+def _judge(v: Verdict, ses_by_corner: dict, view: str, targets: Targets) -> bool:
+    v.figures[view] = {}
+    for corner, (ses, subckt) in ses_by_corner.items():
+        f = figures.domino_figures(ses, subckt)
+        v.figures[view][corner] = _fig_summary(f)
+        v.reasons += targets.problems(f) + [f"{corner}: {p}" for p in f.droop_problems]
+    return not v.reasons
+
+
+def _per_corner(duts, corners, work: Path, tag: str) -> dict:
+    """One ngspice session per corner, the corners side by side."""
+    with ThreadPoolExecutor(len(corners)) as pool:
+        runs = {c: pool.submit(bench.run_session, duts, c, work / f"{tag}_{c}") for c in corners}
+        return {c: r.result() for c, r in runs.items()}
+
+
+def evaluate(spec: CellSpec, point: dict, targets: Targets, corners=("typ", "slow"),
+             work: Path | None = None, cache: Path = CACHE) -> Verdict:
+    point = {k: point.get(k, DEFAULT_SIZES.get(k)) for k in sorted({**DEFAULT_SIZES, **point})}
+    key = point_key(spec, point, targets, corners)
+    cfile = Path(cache) / spec.name / f"{key}.json"
+    if cfile.exists():
+        v = Verdict(**json.loads(cfile.read_text()))
+        v.cached = True
+        return v
+    v = Verdict(spec.name, point, key)
+    cand = CellSpec(spec.name, spec.network, list(spec.inputs), sizes=dict(point))
+    work = Path(work or layout.BUILD / "points" / spec.name / key)
+    shutil.rmtree(work, ignore_errors=True)
+    work.mkdir(parents=True)
+
+    def stage(name, fn):
+        t0 = time.monotonic()
+        try:
+            return fn()
+        finally:
+            v.seconds[name] = round(time.monotonic() - t0, 2)
+
+    def done() -> Verdict:
+        cfile.parent.mkdir(parents=True, exist_ok=True)
+        data = asdict(v)
+        data.pop("cached")
+        cfile.write_text(json.dumps(data, indent=1, sort_keys=True))
+        return v
+
+    # 1. cheap screen on the schematic: a point that fails here would fail after extraction too
+    sch = figures.domino_duts(cand, None, work)
+    sessions = stage("schematic", lambda: _per_corner(sch, corners, work, "sch"))
+    if not _judge(v, {c: (s, sch[0].subckt) for c, s in sessions.items()}, "sch", targets):
+        v.rejected_by = "schematic"
+        return done()
+    # 2. layout; the macro refuses what it cannot draw
+    try:
+        res = stage("layout", lambda: layout.draw(spec.name, cand.macro_params(), work))
+    except layout.LayoutError as e:
+        v.rejected_by, v.reasons = "layout", [str(e)]
+        return done()
+    v.sites = res.place["sites"]
+    cdl = work / f"{spec.name}.cdl"
+    cdl.write_text(netlist.cdl(cand))
+    # 3. kit DRC, 4. kit LVS
+    drc = stage("drc", lambda: verify.run_drc(res.gds, spec.name, work / "drc"))
+    if not drc.clean:
+        v.rejected_by, v.reasons = "drc", [f"{drc.errors} DRC errors {drc.by_rule}"]
+        return done()
+    lvs = stage("lvs", lambda: verify.run_lvs(res.gds, cdl, spec.name, work / "lvs"))
+    if not lvs.match:
+        v.rejected_by, v.reasons = "lvs", lvs.problems[:8]
+        return done()
+    # 5. extraction and the extracted netlist at every corner
+    try:
+        pex = stage("extraction", lambda: figures.domino_duts(cand, res.gds, work))[1]
+    except extract.ExtractError as e:
+        v.rejected_by, v.reasons = "extraction", [str(e)]
+        return done()
+    sessions = stage("pex", lambda: _per_corner([pex], corners, work, "pex"))
+    if not _judge(v, {c: (s, pex.subckt) for c, s in sessions.items()}, "pex", targets):
+        v.rejected_by = "pex"
+        return done()
+    v.accepted = True
+    return done()

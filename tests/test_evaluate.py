@@ -1,0 +1,44 @@
+"""A sizing-loop point is accepted only after schematic screen, layout, DRC, LVS, extraction and the
+extracted netlist's delay and droop; each rejection names its check; verdicts are cached."""
+import time
+
+from domino import evaluate, spec
+
+LOOSE = evaluate.Targets(d_clk_ps={"typ": 1000, "slow": 1500}, d_data_ps={"typ": 1000, "slow": 1500})
+IMPOSSIBLE = evaluate.Targets(d_clk_ps={"typ": 10, "slow": 15}, d_data_ps={"typ": 1000, "slow": 1500})
+
+
+def test_accepted_point_passed_every_check_and_is_cached(tmp_path):
+    s = spec.by_name("dom_and2_1")
+    v = evaluate.evaluate(s, dict(s.sizes), LOOSE, work=tmp_path / "w", cache=tmp_path / "cache")
+    assert v.accepted and v.rejected_by is None and v.sites == 8
+    assert set(v.seconds) == {"schematic", "layout", "drc", "lvs", "extraction", "pex"}
+    assert set(v.figures["pex"]) == {"typ", "slow"}
+    assert v.figures["pex"]["slow"]["d_clk_ps"] > v.figures["pex"]["typ"]["d_clk_ps"] > 0
+    t0 = time.monotonic()
+    again = evaluate.evaluate(s, dict(s.sizes), LOOSE, work=tmp_path / "w2", cache=tmp_path / "cache")
+    assert again.cached and time.monotonic() - t0 < 5
+    assert (again.key, again.sites, again.figures) == (v.key, v.sites, v.figures)
+    assert not (tmp_path / "w2").exists()          # nothing was drawn or simulated
+
+
+def test_impossible_target_is_rejected_by_the_schematic_screen(tmp_path):
+    s = spec.by_name("dom_and2_1")
+    v = evaluate.evaluate(s, dict(s.sizes), IMPOSSIBLE, work=tmp_path / "w", cache=tmp_path / "cache")
+    assert not v.accepted and v.rejected_by == "schematic"
+    assert any("CLK->Z" in r and "target 10 ps" in r for r in v.reasons)
+    assert "layout" not in v.seconds
+
+
+def test_point_the_macro_refuses_is_rejected_by_layout(tmp_path):
+    s = spec.by_name("dom_and2_1")
+    v = evaluate.evaluate(s, {**s.sizes, "stack_w": 1.2}, LOOSE, work=tmp_path / "w", cache=tmp_path / "cache")
+    assert not v.accepted and v.rejected_by == "layout"
+    assert "NWell spacing limit" in v.reasons[0]
+
+
+def test_key_changes_with_the_point():
+    s = spec.by_name("dom_and2_1")
+    a = evaluate.point_key(s, {"stack_w": 0.74}, LOOSE, ("typ",))
+    b = evaluate.point_key(s, {"stack_w": 0.79}, LOOSE, ("typ",))
+    assert a != b and a == evaluate.point_key(s, {"stack_w": 0.74}, LOOSE, ("typ",))

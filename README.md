@@ -48,6 +48,8 @@ Everything is written under `build/`, which git ignores (GDS, DRC and LVS databa
     domino/figures.py  devices under test (our cells, kit controls) and the figures read from a session
     domino/liberty.py  reads the kit's Liberty tables and output functions (for the controls)
     domino/benchrun.py the bench stage and reports/bench.md
+    domino/evaluate.py one sizing-loop point judged for real (schematic screen, layout, DRC, LVS,
+                       extraction, extracted delay and droop), the rejecting check named, verdicts cached
     domino/build.py, cli.py   the build stage with progress lines
 
 ## Row facts (measured, not typed in)
@@ -241,4 +243,7 @@ The sizes are the defaults (stack 0.74, footer 0.74, precharge 0.64, keeper 0.15
 - Each input drives one transistor: majority and mux cells that need an input twice (issue 5) need the pin
   zones to join two gates of one net; the macro refuses them today with a message.
 - One clock finger; wider footers and precharge devices need clock fingers.
-- The sizing loop, views and the ACS slice are the next issues.
+- The sizing loop (issue 4) has its point evaluator (`domino/evaluate.py`: on dom_or4_1 one point takes
+  schematic 4.7 s, layout 2.1 s, DRC 10.2 s, LVS 2.9 s, extraction 0.3 s, extracted simulation 4.5 s, both
+  corners side by side; a cached rerun does nothing); the search itself, its report and the committed sizes
+  are still to come. Views and the ACS slice follow.
