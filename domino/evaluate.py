@@ -97,18 +97,25 @@ def _per_corner(duts, corners, work: Path, tag: str) -> dict:
         return {c: r.result() for c, r in runs.items()}
 
 
+def screen(spec: CellSpec, point: dict, targets: Targets, corners=("typ", "slow"),
+           work: Path | None = None, cache: Path = CACHE) -> Verdict:
+    """The cheap part only: schematic delay and droop, and the macro run for the site count (no DRC, LVS,
+    extraction). A point that passes is not accepted; `evaluate` decides that."""
+    return evaluate(spec, point, targets, corners, work, cache, full=False)
+
+
 def evaluate(spec: CellSpec, point: dict, targets: Targets, corners=("typ", "slow"),
-             work: Path | None = None, cache: Path = CACHE) -> Verdict:
+             work: Path | None = None, cache: Path = CACHE, full: bool = True) -> Verdict:
     point = {k: point.get(k, DEFAULT_SIZES.get(k)) for k in sorted({**DEFAULT_SIZES, **point})}
     key = point_key(spec, point, targets, corners)
-    cfile = Path(cache) / spec.name / f"{key}.json"
+    cfile = Path(cache) / spec.name / ("full" if full else "screen") / f"{key}.json"
     if cfile.exists():
         v = Verdict(**json.loads(cfile.read_text()))
         v.cached = True
         return v
     v = Verdict(spec.name, point, key)
     cand = CellSpec(spec.name, spec.network, list(spec.inputs), sizes=dict(point))
-    work = Path(work or layout.BUILD / "points" / spec.name / key)
+    work = Path(work or layout.BUILD / "points" / spec.name / f"{key}{'' if full else '_s'}")
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
 
@@ -139,6 +146,8 @@ def evaluate(spec: CellSpec, point: dict, targets: Targets, corners=("typ", "slo
         v.rejected_by, v.reasons = "layout", [str(e)]
         return done()
     v.sites = res.place["sites"]
+    if not full:
+        return done()
     cdl = work / f"{spec.name}.cdl"
     cdl.write_text(netlist.cdl(cand))
     # 3. kit DRC, 4. kit LVS
