@@ -245,5 +245,7 @@ The sizes are the defaults (stack 0.74, footer 0.74, precharge 0.64, keeper 0.15
 - One clock finger; wider footers and precharge devices need clock fingers.
 - The sizing loop (issue 4) has its point evaluator (`domino/evaluate.py`: on dom_or4_1 one point takes
   schematic 4.7 s, layout 2.1 s, DRC 10.2 s, LVS 2.9 s, extraction 0.3 s, extracted simulation 4.5 s, both
-  corners side by side; a cached rerun does nothing); the search itself, its report and the committed sizes
-  are still to come. Views and the ACS slice follow.
+  corners side by side; a cached rerun does nothing). `domino/search.py` is a first draft of the search
+  (grow, descend one grid step at a time, confirm for real); it has not yet reached an accepted point: at
+  about 9 screened points a minute on 8 cores it is too slow. Its report and the committed sizes are still to
+  come. Views and the ACS slice follow.
