@@ -35,19 +35,26 @@ def test_pins_reachable_from_metal2_tracks(built, name):
     assert rowcheck.check_pin_access(built[name].gds, name, s.inputs + ["CLK", "Z"]) == []
 
 
-def test_row_fact_check_catches_a_clipped_nwell(built, tmp_path):
+def _edited_copy(gds, name, layer, edit, out):
+    """A copy of the cell with one layer's shapes replaced by edit(region, cell, layout)."""
     import klayout.db as kdb
     from domino import kit
-    name = "dom_and2_1"
     ly = kdb.Layout()
-    ly.read(str(built[name].gds))
+    ly.read(str(gds))
     c = ly.cell(name)
-    nw = ly.layer(*kit.layers()["NWell.drawing"])
-    reg = kdb.Region(c.shapes(nw)) - kdb.Region(kdb.Box(-1000, 0, 0, 5000))   # clipped at the cell edge
-    c.shapes(nw).clear()
-    c.shapes(nw).insert(reg)
-    bad = tmp_path / "clipped.gds"
-    ly.write(str(bad))
+    li = ly.layer(*kit.layers()[layer])
+    reg = edit(kdb.Region(c.shapes(li)), c, ly)
+    c.shapes(li).clear()
+    c.shapes(li).insert(reg)
+    ly.write(str(out))
+    return out
+
+
+def test_row_fact_check_catches_a_clipped_nwell(built, tmp_path):
+    import klayout.db as kdb
+    name = "dom_and2_1"
+    clip = lambda reg, c, ly: reg - kdb.Region(kdb.Box(-1000, 0, 0, 5000))   # clipped at the cell edge
+    bad = _edited_copy(built[name].gds, name, "NWell.drawing", clip, tmp_path / "clipped.gds")
     problems = rowcheck.check_row_facts(bad, name, ["A", "B", "CLK", "Z"])
     assert any("NWell" in p for p in problems)
 
@@ -57,23 +64,20 @@ def test_pin_access_check_catches_an_off_track_pin(built, tmp_path):
     import klayout.db as kdb
     from domino import kit
     name = "dom_and2_1"
-    ly = kdb.Layout()
-    ly.read(str(built[name].gds))
-    c = ly.cell(name)
-    pin = ly.layer(*kit.layers()["Metal1.pin"])
     shapes, dbu = rowcheck.pin_shapes(built[name].gds, name)
     box = shapes["A"].bbox()
-    reg = kdb.Region(c.shapes(pin)) - kdb.Region(box)
-    reg.insert(kdb.Box(240 + 480 * (box.left // 480) - 80 + 1000, box.bottom, 240 + 480 * (box.left // 480) + 80 + 1000, box.top))
-    c.shapes(pin).clear()
-    c.shapes(pin).insert(reg)
-    # move the label onto the narrowed bar
-    txt = ly.layer(*kit.layers()["Metal1.text"])
-    for s in list(c.shapes(txt).each()):
-        if s.is_text() and s.text.string == "A":
-            s.text = kdb.Text("A", kdb.Trans(240 + 480 * (box.left // 480) + 1000, box.center().y))
-    bad = tmp_path / "offtrack.gds"
-    ly.write(str(bad))
+    x = 240 + 480 * (box.left // 480) + 1000          # 0.28 um past a track, 0.20 um before the next
+
+    def narrow(reg, c, ly):
+        txt = ly.layer(*kit.layers()["Metal1.text"])   # move the label onto the narrowed bar
+        for s in list(c.shapes(txt).each()):
+            if s.is_text() and s.text.string == "A":
+                s.text = kdb.Text("A", kdb.Trans(x, box.center().y))
+        out = reg - kdb.Region(box)
+        out.insert(kdb.Box(x - 80, box.bottom, x + 80, box.top))
+        return out
+
+    bad = _edited_copy(built[name].gds, name, "Metal1.pin", narrow, tmp_path / "offtrack.gds")
     assert rowcheck.check_pin_access(bad, name, ["A"]) != []
 
 
