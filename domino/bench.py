@@ -20,15 +20,22 @@ from __future__ import annotations
 
 import itertools
 import math
+import os
 import re
 import shutil
 import subprocess
+import threading
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable
 
 from . import kit
+
+# ngspice processes at once. On this 8-vCPU machine one session takes 1.6 s alone, 2.4 s with 4 beside it and
+# 20-90 s with 8 beside it (measured), so half the cores; DOMINO_SPICE_SLOTS overrides.
+SPICE_SLOTS = int(os.environ.get("DOMINO_SPICE_SLOTS", max(1, (os.cpu_count() or 2) // 2)))
+_spice_slots = threading.BoundedSemaphore(SPICE_SLOTS)
 
 # ---------------------------------------------------------------- corners and conditions
 @dataclass(frozen=True)
@@ -379,10 +386,12 @@ def run_session(duts: list[Dut], corner: str | Corner, work: Path,
         ".end", ""])
     path = work / f"bench_{c.name}.sp"
     path.write_text(text)
-    t0 = time.monotonic()
-    proc = subprocess.run(["ngspice", "-b", path.name], cwd=work, capture_output=True, text=True,
-                          env=kit.kit_env(), timeout=1800)
-    seconds = time.monotonic() - t0
+    env = {**kit.kit_env(), "OMP_NUM_THREADS": "1"}
+    with _spice_slots:
+        t0 = time.monotonic()
+        proc = subprocess.run(["ngspice", "-b", path.name], cwd=work, capture_output=True, text=True,
+                              env=env, timeout=1800)
+        seconds = time.monotonic() - t0
     log = proc.stdout + proc.stderr
     (work / f"bench_{c.name}.log").write_text(log)
     where = f"corner {c.name} ({', '.join(cells)})"

@@ -1,4 +1,4 @@
-"""`python -m domino.cli build|array` -- the stages, with progress a line per cell and stage."""
+"""`python -m domino.cli build|array|bench|size` -- the stages, with progress a line per cell and stage."""
 from __future__ import annotations
 
 import argparse
@@ -19,6 +19,12 @@ def main(argv=None) -> int:
     a.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
     be = sub.add_parser("bench", help="ngspice benches, one session per corner; writes reports/bench.md")
     be.add_argument("--corners", default="typ,slow")
+    z = sub.add_parser("size", help="the sizing loop: fewest sites meeting the spec's targets; writes "
+                                    "cells/<cell>.sized.json and reports/sizing_<cell>.md")
+    z.add_argument("cells", nargs="+")
+    z.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+    z.add_argument("--start", default="spec", help="'spec' (the spec's sizes), 'oversized' or a JSON object")
+    z.add_argument("--out", default=None, help="folder for the sized JSON and the report (default: cells/, reports/)")
     args = ap.parse_args(argv)
 
     if args.cmd == "build":
@@ -48,6 +54,12 @@ def main(argv=None) -> int:
         for line in off:
             print(f"kit control off by more than 10 %: {line}", file=sys.stderr)
         return 1 if bad or off else 0
+    if args.cmd == "size":
+        from . import sizing
+        rc = 0
+        for name in args.cells:
+            rc |= sizing.size_cell(name, jobs=args.jobs, start=args.start, out=args.out)
+        return rc
     return 2
 
 

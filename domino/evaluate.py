@@ -1,5 +1,5 @@
-"""One candidate point of the sizing loop, judged for real: a cheap schematic screen first, then layout,
-kit DRC, kit LVS, Magic extraction and the extracted netlist's delay and droop at every corner.
+"""One candidate point of the sizing loop, judged for real: the macro run (sites, or a refusal), a cheap
+schematic screen, then kit DRC, kit LVS, Magic extraction and the extracted netlist's delay and droop at every corner.
 
 Each verdict says which check rejected the point. Verdicts are cached under build/cache/ by a hash of the
 cell's function, the point, and the versions of the tools and of our own generator, so a rerun with nothing
@@ -46,7 +46,7 @@ class Verdict:
     point: dict
     key: str
     accepted: bool = False
-    rejected_by: str | None = None     # schematic | layout | drc | lvs | extraction | pex
+    rejected_by: str | None = None     # layout | schematic | drc | lvs | extraction | pex
     reasons: list[str] = field(default_factory=list)
     sites: int | None = None
     figures: dict = field(default_factory=dict)   # view -> corner -> {d_clk_ps, d_data_ps, e_eval_fj, x_min}
@@ -63,7 +63,7 @@ def tool_versions() -> str:
             parts.append(subprocess.run(cmd, capture_output=True, text=True, timeout=60).stdout.strip()[:200])
         except OSError as e:
             parts.append(f"{cmd[0]}: {e}")
-    for f in ("macros/domino.rb", "domino/netlist.py", "domino/bench.py", "domino/figures.py"):
+    for f in ("macros/domino.rb", "domino/netlist.py", "domino/bench.py", "domino/figures.py", "domino/evaluate.py"):
         parts.append(hashlib.sha256((ROOT / f).read_bytes()).hexdigest())
     return "\n".join(parts)
 
@@ -75,10 +75,18 @@ def point_key(spec: CellSpec, point: dict, targets: Targets, corners: tuple) -> 
     return hashlib.sha256(blob.encode()).hexdigest()[:24]
 
 
+def droop_excess(f: figures.DominoFigures) -> float:
+    """How far past the droop limit, as a fraction of VDD (0 within it): the loop's measure of a droop miss."""
+    L, v = bench.DROOP_LIMIT, f.vdd
+    return max(0.0, *(v * (1 - L.x_peak) - xmin for xmin in (f.cs_x_min, f.hold_x_min)),
+               *(abs(xend - v) - v * L.x_hold for xend in (f.cs_x_end, f.hold_x_end)),
+               *(zmax - v * L.z_glitch for zmax in (f.cs_z_max, f.hold_z_max))) / v
+
+
 def _fig_summary(f: figures.DominoFigures) -> dict:
     return {"d_clk_ps": round(f.d_clk_ps, 2), "d_data_ps": round(max(f.d_data_ps.values()), 2),
             "e_eval_fj": round(f.e_eval_fj, 3), "x_min": round(min(f.cs_x_min, f.hold_x_min), 4),
-            "droop": f.droop_problems}
+            "droop": f.droop_problems, "droop_excess": round(droop_excess(f), 5)}
 
 
 def _judge(v: Verdict, ses_by_corner: dict, view: str, targets: Targets) -> bool:
@@ -99,7 +107,7 @@ def _per_corner(duts, corners, work: Path, tag: str) -> dict:
 
 def screen(spec: CellSpec, point: dict, targets: Targets, corners=("typ", "slow"),
            work: Path | None = None, cache: Path = CACHE) -> Verdict:
-    """The cheap part only: schematic delay and droop, and the macro run for the site count (no DRC, LVS,
+    """The cheap part only: the macro run for the site count, schematic delay and droop (no DRC, LVS,
     extraction). A point that passes is not accepted; `evaluate` decides that."""
     return evaluate(spec, point, targets, corners, work, cache, full=False)
 
@@ -133,19 +141,19 @@ def evaluate(spec: CellSpec, point: dict, targets: Targets, corners=("typ", "slo
         cfile.write_text(json.dumps(data, indent=1, sort_keys=True))
         return v
 
-    # 1. cheap screen on the schematic: a point that fails here would fail after extraction too
-    sch = figures.domino_duts(cand, None, work)
-    sessions = stage("schematic", lambda: _per_corner(sch, corners, work, "sch"))
-    if not _judge(v, {c: (s, sch[0].subckt) for c, s in sessions.items()}, "sch", targets):
-        v.rejected_by = "schematic"
-        return done()
-    # 2. layout; the macro refuses what it cannot draw
+    # 1. layout: the macro refuses what the row cannot hold (a point it cannot draw needs no simulation)
     try:
         res = stage("layout", lambda: layout.draw(spec.name, cand.macro_params(), work))
     except layout.LayoutError as e:
         v.rejected_by, v.reasons = "layout", [str(e)]
         return done()
     v.sites = res.place["sites"]
+    # 2. cheap screen on the schematic: a point that fails here would fail after extraction too
+    sch = figures.domino_duts(cand, None, work)
+    sessions = stage("schematic", lambda: _per_corner(sch, corners, work, "sch"))
+    if not _judge(v, {c: (s, sch[0].subckt) for c, s in sessions.items()}, "sch", targets):
+        v.rejected_by = "schematic"
+        return done()
     if not full:
         return done()
     cdl = work / f"{spec.name}.cdl"

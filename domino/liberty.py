@@ -106,7 +106,7 @@ def function_to_python(expr: str):
     py = expr.replace("!", " not ").replace("*", " and ").replace("&", " and ").replace("+", " or ")
     py = py.replace("|", " or ").replace("^", " != ")
     names = sorted(set(re.findall(r"[A-Za-z_]\w*", expr)))
-    code = compile(py, "<liberty function>", "eval")
+    code = compile(py.strip(), "<liberty function>", "eval")
 
     def f(values: dict[str, int]) -> int:
         return int(bool(eval(code, {"__builtins__": {}}, {n: bool(values[n]) for n in names})))

@@ -1,19 +1,23 @@
 """The sizing loop: the fewest 0.48 um sites that meet the delay targets and the droop limit.
 
-Points live on a grid (GRID below). From the start point the loop
-  1. grows, while the start fails the schematic screen, along the one-step move that most reduces the worst
-     target violation (moves that can speed the cell up: stack, footer, inverter PMOS, inverter fingers);
-  2. descends: every one-step move of every parameter (up and down) is screened; the best feasible move by
-     (sites, energy of an evaluating cycle at typ, CLK->Z at typ, parameter order) is taken while it improves;
-  3. confirms: the descent's answer is judged for real (layout, kit DRC, kit LVS, Magic extraction, extracted
-     delay and droop at every corner). If the extraction misses a target, the loop grows from there along the
-     violated target and descends again, keeping the real rejections out of the candidates.
-Every choice is ordered by a key, so the same spec and start give the same answer on 1 job or N.
-If no point meets the targets, the loop reports the best it reached and the binding target (never relaxes it).
+Objective, in this order (so the answer is unique): sites (from the macro's own floorplan), energy of an
+evaluating cycle at typ, CLK->Z at typ, then the point itself (its sorted parameter tuple).
 
-Status: first draft, not yet run to an accepted point. On dom_and2_1 with 8 jobs it screened about 9 points a
-minute (each screen is two ngspice sessions plus a macro run), and one-grid-step descent from the default
-point needs hundreds of screens. Next: a coarse grid first, several candidates per ngspice session.
+A point is screened cheaply first (schematic delay and droop at typ and slow, then the macro run for its
+sites); a point is accepted only by `evaluate.evaluate` (layout, kit DRC, kit LVS, Magic extraction, extracted
+delay and droop at both corners).
+
+  1. grow: while the current point fails the screen, take the one-step move (every parameter, up and down)
+     that most reduces the violation (worst relative excess over a delay target, plus the droop excess);
+     when no move helps, halve the step; when the finest step does not help, the targets are infeasible.
+  2. descend: take the best screen-passing one-step move by the objective while it improves; when none does,
+     halve the step (0.20 -> 0.10 -> 0.05 um; finger count always by one).
+  3. confirm with `evaluate.evaluate`. If the extracted netlist misses a target that the schematic met, the
+     screen's targets are tightened by the measured extracted/schematic ratio (the margin; the real targets are
+     never changed) and the loop grows and descends again from that point.
+A finger-count move comes in two forms: the widths kept, or the total inverter width kept (widths rescaled and
+snapped), so a finger can be traded for width without first passing through slower points.
+Every choice is ordered by a key and each point is its own ngspice run, so 1 job and N jobs give the same cell.
 """
 from __future__ import annotations
 
@@ -25,47 +29,63 @@ from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 from . import evaluate
-from .spec import CELLS, CellSpec
+from .spec import CellSpec, sized_path
 
-# parameter -> (min, max, step); lengths in um.  The macro refuses what the row cannot hold (height limits);
-# such points are rejected by "layout" and never accepted.
+# parameter -> (min, max, grid); lengths in um. The macro refuses what the row cannot hold; such points are
+# rejected by "layout" at the screen and never accepted.
 GRID = {
-    "stack_w": (0.30, 0.96, 0.05),
-    "foot_w": (0.30, 0.96, 0.05),
+    "stack_w": (0.30, 0.95, 0.05),
+    "foot_w": (0.30, 0.95, 0.05),
     "pre_w": (0.30, 1.20, 0.05),
     "keep_w": (0.15, 0.60, 0.05),
     "keep_l": (0.13, 0.63, 0.05),
-    "invn_w": (0.30, 0.96, 0.05),
+    "invn_w": (0.30, 0.95, 0.05),
     "invp_w": (0.30, 1.20, 0.05),
-    "inv_nf": (1, 4, 1),
+    "inv_nf": (1, 6, 1),
 }
-SPEED_UP = ("stack_w", "foot_w", "invp_w", "inv_nf")   # moves that can make the evaluate edge faster
+STEPS = (0.20, 0.10, 0.05)
+CONFIRMS = 6          # confirm attempts before the loop gives up
 
 
-def snap(key: str, v: float):
-    lo, hi, step = GRID[key]
+def snap(key: str, v: float, grid: dict = GRID):
+    lo, hi, step = grid[key]
     if key == "inv_nf":
         return int(min(max(round(v), lo), hi))
     n = round((min(max(v, lo), hi) - lo) / step)
     return round(lo + n * step, 3)
 
 
-def canon(point: dict) -> dict:
-    return {k: snap(k, point[k]) for k in GRID}
+def canon(point: dict, grid: dict = GRID) -> dict:
+    return {k: snap(k, point[k], grid) for k in GRID}
 
 
-def moves(point: dict):
-    """Every one-step neighbour, in a fixed order."""
+def moves(point: dict, step: float = STEPS[-1], grid: dict = GRID):
+    """Every one-step neighbour at this step, in a fixed order: (parameter, direction, point)."""
     for k in GRID:
+        lo, hi, _ = grid[k]
         for d in (-1, 1):
-            lo, hi, step = GRID[k]
+            if k == "inv_nf":
+                nf = point[k] + d
+                if not lo <= nf <= hi:
+                    continue
+                # a finger more or less as it is, and with the total inverter width kept (widths rescaled)
+                scale = point[k] / nf
+                for q in ({**point, k: nf}, {**point, k: nf, "invp_w": snap("invp_w", point["invp_w"] * scale, grid),
+                                             "invn_w": snap("invn_w", point["invn_w"] * scale, grid)}):
+                    yield k, d, q
+                continue
             v = point[k] + d * step
-            if lo - 1e-9 <= v <= hi + 1e-9:
-                yield k, d, {**point, k: snap(k, v)}
+            if not lo - 1e-9 <= v <= hi + 1e-9:
+                continue
+            q = {**point, k: snap(k, v, grid)}
+            if q != point:
+                yield k, d, q
 
 
 class Infeasible(RuntimeError):
-    pass
+    def __init__(self, message: str, best: evaluate.Verdict | None = None):
+        super().__init__(message)
+        self.best = best
 
 
 @dataclass
@@ -78,120 +98,218 @@ class SearchResult:
     points_checked: int
     log: list[dict] = field(default_factory=list)
     seconds: float = 0.0
+    stage_seconds: dict = field(default_factory=dict)
 
 
-def _violation(v: evaluate.Verdict, targets: evaluate.Targets) -> float:
-    """Worst relative excess over a target across views and corners (0 when all met); droop counts 1."""
-    worst = 0.0
+def violation(v: evaluate.Verdict, targets: evaluate.Targets) -> float:
+    """Worst relative excess over a delay target plus the worst droop excess (0 when everything is met)."""
+    if not v.figures:
+        return float("inf")
+    worst, droop = 0.0, 0.0
     for view in v.figures.values():
         for corner, f in view.items():
             worst = max(worst, f["d_clk_ps"] / targets.d_clk_ps[corner] - 1,
-                        f["d_data_ps"] / targets.d_data_ps[corner] - 1, 1.0 if f["droop"] else 0.0)
-    return worst
+                        f["d_data_ps"] / targets.d_data_ps[corner] - 1)
+            droop = max(droop, f.get("droop_excess", 1.0 if f["droop"] else 0.0))
+    return round(worst + 10 * droop, 6)
 
 
-def _score(v: evaluate.Verdict) -> tuple:
+def binding(v: evaluate.Verdict, targets: evaluate.Targets) -> str:
+    """The constraint furthest from being met."""
+    worst = (-1e9, "")
+    for view, corners in v.figures.items():
+        for corner, f in corners.items():
+            for what, val, tgt in (("CLK->Z", f["d_clk_ps"], targets.d_clk_ps[corner]),
+                                   ("data->Z", f["d_data_ps"], targets.d_data_ps[corner])):
+                worst = max(worst, (val / tgt - 1, f"{what} at {corner} ({view}): {val} ps vs target {tgt} ps"))
+            if f["droop"]:
+                worst = max(worst, (10 * f.get("droop_excess", 1), f"droop at {corner} ({view}): {f['droop'][0]}"))
+    return worst[1]
+
+
+def score(v: evaluate.Verdict, point: dict) -> tuple:
     typ = v.figures.get("pex", v.figures.get("sch", {})).get("typ", {})
-    return (v.sites if v.sites is not None else 10 ** 6, typ.get("e_eval_fj", 1e9), typ.get("d_clk_ps", 1e9))
+    return (v.sites if v.sites is not None else 10 ** 6, typ.get("e_eval_fj", 1e9), typ.get("d_clk_ps", 1e9),
+            tuple(point[k] for k in GRID))
+
+
+def scaled(targets: evaluate.Targets, margin: float) -> evaluate.Targets:
+    """Screen targets tightened by the margin learnt from extraction (the real targets are unchanged)."""
+    r = lambda d: {c: round(t / margin, 2) for c, t in d.items()}
+    return evaluate.Targets(r(targets.d_clk_ps), r(targets.d_data_ps))
 
 
 class Loop:
     def __init__(self, spec: CellSpec, targets: evaluate.Targets, jobs: int | None = None,
-                 cache: Path = evaluate.CACHE, log=print):
-        self.spec, self.targets, self.cache = spec, targets, cache
+                 cache: Path = evaluate.CACHE, log=print, grid: dict = GRID):
+        """grid: the search space (GRID unless a test narrows it, e.g. to plant an infeasible target cheaply)."""
+        self.spec, self.targets, self.cache, self.grid = spec, targets, Path(cache), grid
         self.jobs = jobs or os.cpu_count() or 2
         self.log = log
+        self.margin = 1.0
         self.screened: dict[str, evaluate.Verdict] = {}
         self.trace: list[dict] = []
         self.checked = 0
+        self.seconds: dict[str, float] = {}
+        self.fresh = 0          # points really evaluated in this run (not read from the cache)
 
     def _key(self, p):
-        return json.dumps(p, sort_keys=True)
-
-    def screen(self, points: list[dict]) -> list[evaluate.Verdict]:
-        """Schematic screen plus sites (the macro run), points in parallel; results in input order."""
-        todo = [p for p in points if self._key(p) not in self.screened]
-        with ThreadPoolExecutor(self.jobs) as pool:
-            for p, v in zip(todo, pool.map(self._screen_one, todo)):
-                self.screened[self._key(p)] = v
-                self.log(f"  point {self._brief(p)}: {self._say(v)}")
-        return [self.screened[self._key(p)] for p in points]
-
-    def _screen_one(self, p):
-        return evaluate.screen(self.spec, p, self.targets, cache=self.cache)
+        return json.dumps([self.margin, p], sort_keys=True)
 
     def _brief(self, p):
         return " ".join(f"{k}={p[k]}" for k in GRID)
 
+    def _account(self, v: evaluate.Verdict):
+        if not v.cached:
+            self.fresh += 1
+            for k, s in v.seconds.items():
+                self.seconds[k] = round(self.seconds.get(k, 0) + s, 2)
+
+    def screen(self, points: list[dict]) -> list[evaluate.Verdict]:
+        """Schematic screen plus sites, points in parallel; results in input order (job count cannot matter)."""
+        todo = []
+        for p in points:
+            if self._key(p) not in self.screened and p not in todo:
+                todo.append(p)
+        tg = scaled(self.targets, self.margin)
+        one = lambda p: evaluate.screen(self.spec, {**p, "l": self.spec.size("l")}, tg, cache=self.cache)
+        with ThreadPoolExecutor(max(1, self.jobs)) as pool:
+            for p, v in zip(todo, pool.map(one, todo)):
+                self.screened[self._key(p)] = v
+                self._account(v)
+                self.log(f"  {self.spec.name} point {len(self.screened):4d} {self._brief(p)}: {self._say(v)}")
+        return [self.screened[self._key(p)] for p in points]
+
     def _say(self, v):
         if v.rejected_by:
-            return f"rejected by {v.rejected_by}: {'; '.join(v.reasons)[:160]}"
+            return f"rejected by {v.rejected_by}: {'; '.join(v.reasons)[:140]}"
         f = v.figures["sch"]["typ"]
-        return f"ok {v.sites} sites, CLK->Z {f['d_clk_ps']} ps, E {f['e_eval_fj']} fJ (schematic, typ)"
+        return f"ok {v.sites} sites, E {f['e_eval_fj']} fJ, CLK->Z {f['d_clk_ps']} ps (schematic, typ)"
 
-    def grow(self, p: dict) -> dict:
+    def grow(self, p: dict, banned: set) -> dict:
+        tg = scaled(self.targets, self.margin)
         v = self.screen([p])[0]
+        best_seen = v
+        i = 0
         while v.rejected_by:
-            cands = [(k, q) for k, d, q in moves(p) if d > 0 and k in SPEED_UP]
-            if not cands:
-                raise Infeasible(self._infeasible(v))
-            vs = self.screen([q for _, q in cands])
-            best = min(range(len(cands)), key=lambda i: (_violation(vs[i], self.targets) if vs[i].figures else 9, i))
-            if vs[best].figures and _violation(vs[best], self.targets) >= _violation(v, self.targets) and vs[best].rejected_by:
-                raise Infeasible(self._infeasible(v))
-            p, v = cands[best][1], vs[best]
-            self.trace.append({"step": "grow", "move": cands[best][0], "point": p, "verdict": v.rejected_by or "ok"})
+            if i == len(STEPS):
+                raise Infeasible(self._infeasible(best_seen, tg), best_seen)
+            cands = [(k, d, q) for k, d, q in moves(p, STEPS[i], self.grid) if json.dumps(q, sort_keys=True) not in banned]
+            vs = self.screen([q for *_, q in cands])
+            j = min(range(len(cands)), key=lambda n: (not (vs[n].rejected_by in (None, "schematic")),
+                                                      violation(vs[n], tg), n), default=None)
+            if j is None or vs[j].rejected_by not in (None, "schematic") or violation(vs[j], tg) >= violation(v, tg):
+                i += 1
+                continue
+            k, d, p = cands[j]
+            v = vs[j]
+            if violation(v, tg) < violation(best_seen, tg):
+                best_seen = v
+            self.trace.append({"step": "grow", "move": f"{k}{'+' if d > 0 else '-'}{STEPS[i]}", "point": p,
+                               "verdict": v.rejected_by or "ok", "violation": violation(v, tg)})
         return p
 
     def descend(self, p: dict, banned: set) -> dict:
         cur = self.screen([p])[0]
-        while True:
-            cands = [(k, d, q) for k, d, q in moves(p) if self._key(q) not in banned]
+        i = 0
+        while i < len(STEPS):
+            cands = [(k, d, q) for k, d, q in moves(p, STEPS[i], self.grid) if json.dumps(q, sort_keys=True) not in banned]
             vs = self.screen([q for *_, q in cands])
-            ok = [(i, v) for i, v in enumerate(vs) if not v.rejected_by]
-            if not ok:
-                return p
-            i, best = min(ok, key=lambda t: (_score(t[1]), t[0]))
-            if _score(best) >= _score(cur):
-                return p
-            k, d, p = cands[i]
-            cur = best
-            self.trace.append({"step": "descend", "move": f"{k}{'+' if d > 0 else '-'}", "point": p,
-                               "sites": best.sites, "score": list(_score(best))})
+            ok = [(score(v, q), n) for n, (v, (*_, q)) in enumerate(zip(vs, cands)) if not v.rejected_by]
+            if not ok or min(ok)[0] >= score(cur, p):
+                i += 1
+                continue
+            n = min(ok)[1]
+            k, d, p = cands[n]
+            cur = vs[n]
+            self.trace.append({"step": "descend", "move": f"{k}{'+' if d > 0 else '-'}{STEPS[i] if k != 'inv_nf' else 1}",
+                               "point": p, "sites": cur.sites, "e_eval_fj": cur.figures["sch"]["typ"]["e_eval_fj"]})
+        return p
 
     def run(self, start: dict) -> SearchResult:
         t0 = time.monotonic()
-        p = canon(start)
+        p = canon({**self.spec.start, **start}, self.grid)
         banned: set = set()
-        for _ in range(20):
-            p = self.grow(p)
-            p = self.descend(p, banned)
-            self.log(f"{self.spec.name}: checking {self._brief(p)} (layout, DRC, LVS, extraction)")
-            v = evaluate.evaluate(self.spec, p, self.targets, cache=self.cache)
+        for _ in range(CONFIRMS):
+            try:
+                p = self.grow(p, banned)
+                p = self.descend(p, banned)
+            except Infeasible as e:
+                # the margin is only an estimate of the extraction: before giving up, the real check judges
+                # the best point the tightened screen reached (when it met the real targets on the schematic)
+                best = e.best
+                if self.margin == 1.0 or best is None or json.dumps(best_p := {k: best.point[k] for k in GRID},
+                                                                    sort_keys=True) in banned:
+                    raise
+                p = best_p
+            self.log(f"{self.spec.name}: confirming {self._brief(p)} (layout, DRC, LVS, extraction)")
+            v = evaluate.evaluate(self.spec, {**p, "l": self.spec.size("l")}, self.targets, cache=self.cache)
+            self._account(v)
             self.checked += 1
-            self.trace.append({"step": "check", "point": p, "verdict": "accepted" if v.accepted else v.rejected_by,
-                               "reasons": v.reasons})
+            self.trace.append({"step": "confirm", "point": p, "verdict": "accepted" if v.accepted else v.rejected_by,
+                               "reasons": v.reasons, "sites": v.sites})
             if v.accepted:
+                self.log(f"{self.spec.name}: accepted, {v.sites} sites")
                 return SearchResult(self.spec.name, p, v.sites, v.figures, len(self.screened), self.checked,
-                                    self.trace, round(time.monotonic() - t0, 1))
+                                    self.trace, round(time.monotonic() - t0, 1), dict(self.seconds))
             self.log(f"{self.spec.name}: rejected by {v.rejected_by}: {'; '.join(v.reasons)}")
-            banned.add(self._key(p))
-            grown = [q for k, d, q in moves(p) if d > 0 and k in SPEED_UP and self._key(q) not in banned]
-            if not grown:
-                raise Infeasible(f"{self.spec.name}: no point beyond {self._brief(p)}; last rejection: {v.reasons}")
-            p = grown[0]
-        raise Infeasible(f"{self.spec.name}: no accepted point after 20 checks")
+            banned.add(json.dumps(p, sort_keys=True))
+            if v.rejected_by in ("drc", "lvs", "extraction"):
+                # the generator drew something wrong: not a sizing question, stop and say so
+                raise Infeasible(f"{self.spec.name}: {self._brief(p)} rejected by {v.rejected_by}: {v.reasons}", v)
+            if v.rejected_by == "pex":
+                # tighten the screen by how much slower the extraction was than the schematic
+                ratio = max(v.figures["pex"][c][q] / v.figures["sch"][c][q]
+                            for c in v.figures["pex"] for q in ("d_clk_ps", "d_data_ps"))
+                self.margin = round(self.margin * max(ratio, 1.01), 4)
+                self.log(f"{self.spec.name}: screen margin now {self.margin}")
+        raise Infeasible(f"{self.spec.name}: no accepted point after {CONFIRMS} confirmations")
 
-    def _infeasible(self, v: evaluate.Verdict) -> str:
-        return (f"{self.spec.name}: infeasible. Best reached {self._brief(v.point)}: "
-                f"{'; '.join(v.reasons)}; targets CLK->Z {self.targets.d_clk_ps} ps, data->Z {self.targets.d_data_ps} ps")
+    def _infeasible(self, v: evaluate.Verdict, tg: evaluate.Targets) -> str:
+        return (f"{self.spec.name}: infeasible. Best reached: {self._brief(v.point)} "
+                f"(violation {violation(v, tg)}); binding: {binding(v, tg)}; "
+                f"targets CLK->Z {self.targets.d_clk_ps} ps, data->Z {self.targets.d_data_ps} ps "
+                f"(screen margin {self.margin})")
 
 
 def write_result(res: SearchResult, targets: evaluate.Targets, path: Path | None = None) -> Path:
-    path = Path(path or CELLS / f"{res.cell}.sized.json")
+    """The accepted sizes next to the spec. Only what the answer is, not how long it took, so that two runs
+    (1 job or N) write the same bytes."""
+    path = Path(path or sized_path(res.cell))
     data = {"cell": res.cell, "sizes": res.accepted, "sites": res.sites,
             "targets": asdict(targets), "figures": res.figures,
-            "points_screened": res.points_screened, "points_checked": res.points_checked,
-            "trace": res.log}
+            "points_screened": res.points_screened, "points_confirmed": res.points_checked}
     path.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
+    return path
+
+
+def write_report(res: SearchResult, targets: evaluate.Targets, screened: dict, path: Path) -> Path:
+    """A short markdown report: every point tried, its sites, delay, droop, and the check that rejected it."""
+    lines = [f"# Sizing report: {res.cell}", "",
+             f"Targets (ps, at slew {evaluate.bench.BENCH_SLEW_NS} ns, load {evaluate.bench.BENCH_LOAD_PF} pF): "
+             f"CLK->Z {targets.d_clk_ps}, data->Z {targets.d_data_ps}. Droop limit: domino/bench.py DroopLimit.", "",
+             f"Accepted: {json.dumps(res.accepted, sort_keys=True)}, {res.sites} sites.", ""]
+    for view in ("sch", "pex"):
+        for c, f in res.figures.get(view, {}).items():
+            lines.append(f"- {view} {c}: CLK->Z {f['d_clk_ps']} ps, data->Z {f['d_data_ps']} ps, "
+                         f"E {f['e_eval_fj']} fJ, X min {f['x_min']} V, droop {'pass' if not f['droop'] else f['droop']}")
+    lines += ["", f"Points screened: {res.points_screened}; confirmed (layout, DRC, LVS, extraction): "
+              f"{res.points_checked}.", "", "## Path", ""]
+    for t in res.log:
+        lines.append(f"- {t['step']} {t.get('move', '')} {json.dumps(t['point'], sort_keys=True)}"
+                     f" {t.get('verdict', '')} {t.get('sites', '') or ''}".rstrip())
+    lines += ["", "## Every screened point", "", f"point = {' '.join(GRID)}; margin = the screen margin.", "",
+              "| point | sites | CLK->Z typ/slow ps | E fJ | X min V | rejected by |",
+              "|---|---|---|---|---|---|"]
+    for key in sorted(screened):
+        v = screened[key]
+        f = v.figures.get("sch", {})
+        d = "/".join(str(f[c]["d_clk_ps"]) for c in ("typ", "slow") if c in f)
+        e = f.get("typ", {}).get("e_eval_fj", "")
+        x = min((f[c]["x_min"] for c in f), default="")
+        p = json.loads(key)[1]
+        lines.append(f"| {' '.join(str(p[k]) for k in GRID)} | {v.sites or ''} | {d} | {e} | {x} | "
+                     f"{(v.rejected_by or '') + (': ' + v.reasons[0] if v.reasons else '')} |")
+    path = Path(path)
+    path.write_text("\n".join(lines) + "\n")
     return path

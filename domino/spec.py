@@ -1,6 +1,7 @@
 """Cell specs: the logic function (a series/parallel pull-down network), pins, sizes and targets."""
 from __future__ import annotations
 
+import json
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -91,6 +92,8 @@ class CellSpec:
     description: str = ""
     targets: dict = field(default_factory=dict)
     neighbour: str = ""
+    start: dict = field(default_factory=dict)    # the spec's own sizes: where the sizing loop starts
+    sized: bool = False                          # sizes come from the loop's committed result
 
     @property
     def tree(self):
@@ -114,13 +117,22 @@ class CellSpec:
 
 def load(path: Path) -> CellSpec:
     data = yaml.safe_load(Path(path).read_text())
+    start = dict(data.get("sizes") or {})
     spec = CellSpec(name=data["name"], network=data["network"], inputs=list(data["inputs"]),
-                    sizes=dict(data.get("sizes") or {}), description=data.get("description", ""),
-                    targets=dict(data.get("targets") or {}), neighbour=data.get("neighbour", ""))
+                    sizes=dict(start), description=data.get("description", ""),
+                    targets=dict(data.get("targets") or {}), neighbour=data.get("neighbour", ""),
+                    start=start)
+    sized = sized_path(spec.name, Path(path).parent)
+    if sized.exists():      # the sizing loop's accepted point, committed next to the spec
+        spec.sizes, spec.sized = dict(json.loads(sized.read_text())["sizes"]), True
     used = network_inputs(spec.tree)
     if sorted(set(used)) != sorted(spec.inputs):
         raise SpecError(f"{path}: inputs {spec.inputs} differ from the network's {sorted(set(used))}")
     return spec
+
+
+def sized_path(name: str, folder: Path = CELLS) -> Path:
+    return Path(folder) / f"{name}.sized.json"
 
 
 def all_specs() -> list[CellSpec]:

@@ -27,7 +27,7 @@ def test_impossible_target_is_rejected_by_the_schematic_screen(tmp_path):
     v = evaluate.evaluate(s, dict(s.sizes), IMPOSSIBLE, work=tmp_path / "w", cache=tmp_path / "cache")
     assert not v.accepted and v.rejected_by == "schematic"
     assert any("CLK->Z" in r and "target 10 ps" in r for r in v.reasons)
-    assert "layout" not in v.seconds
+    assert "drc" not in v.seconds and v.sites == 8
 
 
 def test_point_the_macro_refuses_is_rejected_by_layout(tmp_path):
@@ -35,6 +35,7 @@ def test_point_the_macro_refuses_is_rejected_by_layout(tmp_path):
     v = evaluate.evaluate(s, {**s.sizes, "stack_w": 1.2}, LOOSE, work=tmp_path / "w", cache=tmp_path / "cache")
     assert not v.accepted and v.rejected_by == "layout"
     assert "NWell spacing limit" in v.reasons[0]
+    assert "schematic" not in v.seconds            # nothing simulated for a point that cannot be drawn
 
 
 def test_key_changes_with_the_point():

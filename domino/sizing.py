@@ -1,0 +1,48 @@
+"""Running the sizing loop for one cell: targets from its spec, start point, outputs, exit status."""
+from __future__ import annotations
+
+import json
+import sys
+import time
+from pathlib import Path
+
+from . import evaluate, search, spec, targets
+from .spec import CELLS, ROOT
+
+REPORTS = ROOT / "reports"
+OVERSIZE = 3.0      # the oversized start: every width this many times the spec's (clamped to the grid)
+
+
+def start_point(s: spec.CellSpec, start: str) -> dict:
+    base = {**spec.DEFAULT_SIZES, **s.start}
+    if start == "spec":
+        return base
+    if start == "oversized":
+        return {k: (v * OVERSIZE if k.endswith("_w") else v) for k, v in base.items()} | {"inv_nf": search.GRID["inv_nf"][1]}
+    return {**base, **json.loads(start)}
+
+
+def size_cell(name: str, jobs: int | None = None, start: str = "spec", out: str | Path | None = None,
+              cache: Path = evaluate.CACHE, log=print, grid: dict = search.GRID,
+              tg: evaluate.Targets | None = None) -> int:
+    """0 when a point was accepted (sizes and report written), 1 when the targets are infeasible (the best
+    point reached, the targets and the binding constraint are printed; nothing is written)."""
+    s = spec.by_name(name)
+    tg = tg or targets.for_spec(s)
+    log(f"{name}: targets CLK->Z {tg.d_clk_ps} ps, data->Z {tg.d_data_ps} ps; start {start}")
+    loop = search.Loop(s, tg, jobs=jobs, cache=cache, log=log, grid=grid)
+    t0 = time.monotonic()
+    try:
+        res = loop.run(start_point(s, start))
+    except search.Infeasible as e:
+        print(f"{name}: INFEASIBLE: {e}", file=sys.stderr)
+        return 1
+    sized = search.write_result(res, tg, Path(out) / f"{name}.sized.json" if out else None)
+    report = search.write_report(res, tg, loop.screened,
+                                 Path(out or REPORTS) / f"sizing_{name}.md")
+    minutes = (time.monotonic() - t0) / 60
+    log(f"{name}: {res.sites} sites; {res.points_screened} points screened, {res.points_checked} confirmed; "
+        f"{loop.fresh} evaluated (the rest cached) in {minutes:.1f} min ({loop.fresh / max(minutes, 1e-9):.0f} "
+        f"points/min); summed stage seconds "
+        f"{json.dumps(loop.seconds, sort_keys=True)}; wrote {sized} and {report}")
+    return 0
