@@ -7,11 +7,11 @@ JOBS    ?= $(shell nproc)
 export PDK := ihp-sg13g2
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv kpex cells array bench test clean
+.PHONY: all venv kpex cells array bench size views test clean
 KPEXV   := .venv-kpex
 PY312   ?= $(shell ls -d /root/.pyenv/versions/3.12*/bin/python 2>/dev/null | head -1 || command -v python3.12)
 
-all: cells array bench
+all: cells array bench views
 
 $(VENV)/.stamp: requirements.txt
 	$(PY) -m venv $(VENV)
@@ -41,6 +41,16 @@ array: cells
 # Writes the committed report reports/bench.md.
 bench: cells
 	$(VPY) -m domino.cli bench --corners typ,slow
+
+# Stage: the cell views written from the layouts (committed under lib/): LEF so far.
+views: venv
+	$(VPY) -m domino.cli views --jobs $(JOBS)
+
+# Stage: the sizing loop on the cells named in SIZE (fewest sites meeting the spec's targets and the droop limit);
+# writes cells/<cell>.sized.json and reports/sizing_<cell>.md. Exits non-zero on an infeasible target.
+SIZE    ?= dom_and2_1 dom_or4_1
+size: venv
+	$(VPY) -m domino.cli size $(SIZE) --jobs $(JOBS)
 
 test: venv kpex
 	$(VPY) -m pytest -q tests

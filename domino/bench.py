@@ -32,9 +32,10 @@ from typing import Callable
 
 from . import kit
 
-# ngspice processes at once. On this 8-vCPU machine one session takes 1.6 s alone, 2.4 s with 4 beside it and
-# 20-90 s with 8 beside it (measured), so half the cores; DOMINO_SPICE_SLOTS overrides.
-SPICE_SLOTS = int(os.environ.get("DOMINO_SPICE_SLOTS", max(1, (os.cpu_count() or 2) // 2)))
+# ngspice processes at once: one per core. Each runs one thread (set num_threads=1 in its .spiceinit): with
+# ngspice's default OpenMP threads, 8 sessions side by side took 20-90 s each against 1.6 s alone on this 8-vCPU
+# machine; single-threaded, 8 side by side take 5.6 s against 4.7 s alone (dom_or4_1, slow; measured).
+SPICE_SLOTS = int(os.environ.get("DOMINO_SPICE_SLOTS", os.cpu_count() or 2))
 _spice_slots = threading.BoundedSemaphore(SPICE_SLOTS)
 
 # ---------------------------------------------------------------- corners and conditions
@@ -360,7 +361,10 @@ def run_session(duts: list[Dut], corner: str | Corner, work: Path,
     c = CORNERS[corner] if isinstance(corner, str) else corner
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit.pdk_root() / "libs.tech" / "ngspice" / ".spiceinit", work / ".spiceinit")
+    # the kit's .spiceinit (OSDI models, source path), plus one thread per ngspice: many small sessions run
+    # side by side, and ngspice's OpenMP threads otherwise fight each other for the cores
+    init = (kit.pdk_root() / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    (work / ".spiceinit").write_text(init + "\nset num_threads=1\n")
     deck = Deck(c)
     ramp = ramp_ns if ramp_ns is not None else BENCH_SLEW_NS / (SLEW_HI - SLEW_LO)
     probes: list[Probe] = []

@@ -25,6 +25,8 @@ def main(argv=None) -> int:
     z.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
     z.add_argument("--start", default="spec", help="'spec' (the spec's sizes), 'oversized' or a JSON object")
     z.add_argument("--out", default=None, help="folder for the sized JSON and the report (default: cells/, reports/)")
+    v = sub.add_parser("views", help="build every cell, write lib/retune_domino.lef from the GDS")
+    v.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
     args = ap.parse_args(argv)
 
     if args.cmd == "build":
@@ -54,6 +56,13 @@ def main(argv=None) -> int:
         for line in off:
             print(f"kit control off by more than 10 %: {line}", file=sys.stderr)
         return 1 if bad or off else 0
+    if args.cmd == "views":
+        from . import lef
+        specs = spec.all_specs()
+        results = {r.name: r for r in build.build_all(specs, jobs=args.jobs, check=False)}
+        path = lef.write([(s, results[s.name].gds) for s in specs], lef.LEF)
+        print(f"wrote {path}")
+        return 0
     if args.cmd == "size":
         from . import sizing
         rc = 0

@@ -290,7 +290,10 @@ def write_report(res: SearchResult, targets: evaluate.Targets, screened: dict, p
              f"CLK->Z {targets.d_clk_ps}, data->Z {targets.d_data_ps}. Droop limit: domino/bench.py DroopLimit.", "",
              f"Accepted: {json.dumps(res.accepted, sort_keys=True)}, {res.sites} sites.", ""]
     for view in ("sch", "pex"):
-        for c, f in res.figures.get(view, {}).items():
+        for c in ("typ", "slow", "fast"):
+            if c not in res.figures.get(view, {}):
+                continue
+            f = res.figures[view][c]
             lines.append(f"- {view} {c}: CLK->Z {f['d_clk_ps']} ps, data->Z {f['d_data_ps']} ps, "
                          f"E {f['e_eval_fj']} fJ, X min {f['x_min']} V, droop {'pass' if not f['droop'] else f['droop']}")
     lines += ["", f"Points screened: {res.points_screened}; confirmed (layout, DRC, LVS, extraction): "

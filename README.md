@@ -2,8 +2,9 @@
 
 Footed domino cells for IHP SG13G2, drawn by our own KLayout Ruby macro, checked with the kit's own DRC and
 LVS decks, in 3.78 um rows that abut `sg13g2_stdcell`. They are for the add-compare-select path of a Viterbi
-equaliser. This release covers the cell generator and the benches (build order steps 1 and 2 of the
-statement of work); the sizing loop, the views and the ACS slice come next.
+equaliser. This release covers the cell generator, the benches and the sizing loop (build order steps 1-3 of
+the statement of work) and the first view (LEF); Liberty, Verilog, datasheets, the full cell set and the ACS
+slice come next.
 
 ## Set-up: two commands
 
@@ -24,6 +25,8 @@ Everything is written under `build/`, which git ignores (GDS, DRC and LVS databa
 | `make cells` | `python -m domino.cli build`: for every `cells/dom_*.yaml`, run `macros/domino.rb`, write the schematic CDL from the spec, run kit DRC and LVS. One progress line per cell and stage. | `build/<cell>/<cell>.gds`, `.cdl`, `drc/`, `lvs/`, `build/build_summary.json` |
 | `make array` | every cell between `sg13g2_inv_1` and `sg13g2_fill_1`, next to its own mirror image and to the other cells, in two rows sharing the VDD rail (second row flipped); kit DRC (deep mode) | `build/array/dom_abut_array.gds`, `build/array/drc/` |
 | `make bench` | `python -m domino.cli bench`: ngspice benches of every cell (schematic and Magic extraction) and of the kit controls, one ngspice session per corner (typ and slow, in parallel) | `reports/bench.md` (committed), `build/bench/` |
+| `make size` | `python -m domino.cli size $(SIZE)` (default `dom_and2_1 dom_or4_1`): the sizing loop, a progress line per point | `cells/<cell>.sized.json`, `reports/sizing_<cell>.md` (both committed) |
+| `make views` | every cell drawn with its committed sizes; the LEF written from the GDS | `lib/retune_domino.lef` (committed) |
 | `make kpex` | a Python 3.12 venv `.venv-kpex` with klayout-pex 0.6.12 (second extraction engine) | |
 | `make test` | pytest (see "Tests") | |
 
@@ -50,6 +53,10 @@ Everything is written under `build/`, which git ignores (GDS, DRC and LVS databa
     domino/benchrun.py the bench stage and reports/bench.md
     domino/evaluate.py one sizing-loop point judged for real (schematic screen, layout, DRC, LVS,
                        extraction, extracted delay and droop), the rejecting check named, verdicts cached
+    domino/targets.py  a spec's delay targets, from its kit neighbour's Liberty (rule stated in the spec)
+    domino/search.py   the sizing loop (grow, descend, confirm) and its report
+    domino/sizing.py   one cell's sizing run: start point, targets, outputs, exit status
+    domino/lef.py      the LEF view (jinja2 template domino/templates/lef.j2) and the LEF-on-GDS check
     domino/build.py, cli.py   the build stage with progress lines
 
 ## Row facts (measured, not typed in)
@@ -238,14 +245,60 @@ With all seven in parallel: DRC 18.7 s and LVS 6.5 s wall per cell, drawing 3.1 
 The sizes are the defaults (stack 0.74, footer 0.74, precharge 0.64, keeper 0.15/0.26, inverter 2 x
 0.56 / 2 x 0.42); the sizing loop (issue 4) will change them.
 
+## The sizing loop (`make size`, `domino/search.py`)
+
+For one cell spec it finds the point with the **fewest 0.48 um sites** that meets the spec's delay targets and
+the droop limit at typ and slow; ties are broken by the energy of an evaluating cycle at typ, then CLK->Z at
+typ, then the parameter tuple, so the answer is unique. Parameters and grid (um): stack, footer 0.30-0.95;
+precharge 0.30-1.20; keeper W 0.15-0.60, L 0.13-0.63; inverter N 0.30-0.95, P 0.30-1.20 per finger,
+1-6 fingers; 0.05 grid.
+
+- **Targets** come from the spec (`targets: {neighbour_fraction: 1.0}`): CLK->Z and the latest data->Z at most
+  the slowest arc of the spec's kit neighbour, read from the kit Liberty at the bench's slew (0.0966 ns) and
+  load (0.0234 pF) at the same corner (`domino/targets.py`). dom_and2_1: 171.4 ps typ / 254.5 ps slow
+  (sg13g2_and2_1); dom_or4_1: 299.5 / 455.7 ps (sg13g2_or4_1).
+- **Screen** (cheap, prunes): the macro run (sites, or the macro's refusal: the row height limits) then the
+  schematic at typ and slow (each point and corner its own ngspice run). **Accept** only after
+  `evaluate.evaluate`: kit DRC 0 errors, kit LVS match, Magic extraction, extracted delay and droop at both
+  corners. The report names the check that rejected each point.
+- **Search**: grow (most violation-reducing one-step move) until the screen passes; descend (best
+  screen-passing move by the objective) at steps 0.20, 0.10, 0.05 um (fingers by one, either keeping the
+  widths or the total inverter width); confirm. If the extraction misses a target that the schematic met, the
+  screen's targets are tightened by the measured extracted/schematic ratio (the margin; the real targets never
+  change) and the loop grows and descends again. If grow cannot improve at the finest step, the loop exits 1 and
+  prints the best point, its violation, the binding constraint and the targets; nothing is written.
+- **Deterministic**: every choice is ordered by a key and every point is simulated alone, so 1 job and N jobs
+  write the same bytes (tested). Verdicts are cached in `build/cache/` by a hash of the point, the targets,
+  the tool versions and our generator, netlister, bench and evaluator sources.
+- **ngspice** runs single-threaded (`set num_threads=1` added to the kit's .spiceinit copy), one process per
+  core: with ngspice's default OpenMP threads 8 sessions side by side took 20-90 s each against 1.6 s alone.
+
+Results (committed; `reports/sizing_<cell>.md` lists every point tried):
+
+| cell | sites (spec start) | sizes | pex CLK->Z typ / slow ps | target ps | droop (X min, pex, typ / slow) |
+|---|---|---|---|---|---|
+| dom_and2_1 | 8 (8) | stack 0.80, foot 0.85, pre 0.30, keeper 0.15/0.33, inverter 2 x 0.90 P / 0.30 N | 168.1 / 251.1 | 171.4 / 254.5 | 1.195 / 1.076 V, pass |
+| dom_or4_1 | 10 (11) | stack 0.60, foot 0.35, pre 0.30, keeper 0.15/0.58, inverter 1 x 0.55 P / 0.30 N | 292.3 / 446.3 | 299.5 / 455.7 | 1.200 / 1.080 V, pass |
+
+Benchmark (this machine, 8 cores, empty cache): dom_and2_1 sized from scratch in 5.9 min, 297 points
+evaluated (50 points/min; 295 screened, 2 confirmed). Stage seconds summed over the parallel workers:
+layout (macro runs) 661, schematic simulation 1232, DRC 18.2, LVS 6.6, extraction 0.5, extracted simulation
+5.9. dom_or4_1 (more scenarios per point) from scratch: 7.1 min, 232 points
+(32 points/min); layout 498, schematic 1618, DRC 19.5, LVS 7.5, extraction 0.6, extracted simulation 10.4 s.
+Both needed one extraction rejection (margin 1.10 for dom_and2_1, 1.07 for dom_or4_1) before the accepted point.
+
+Tests: grid moves; 1 job and 4 jobs write byte-identical results (narrowed grid); a target of 60 % of
+sg13g2_and2_1 (102.8 ps typ) is reported infeasible with exit 1 (narrowed grid); the committed sizes of both
+cells rebuild and pass every check again within 1 % of their committed delays; from an oversized start (every
+width 3x, 6 fingers) the full loop returns the committed cell (dom_and2_1 always, dom_or4_1 on 4 cores or more).
+
 ## Limits of this release, and what comes next
 
 - Each input drives one transistor: majority and mux cells that need an input twice (issue 5) need the pin
   zones to join two gates of one net; the macro refuses them today with a message.
 - One clock finger; wider footers and precharge devices need clock fingers.
-- The sizing loop (issue 4) has its point evaluator (`domino/evaluate.py`: on dom_or4_1 one point takes
-  schematic 4.7 s, layout 2.1 s, DRC 10.2 s, LVS 2.9 s, extraction 0.3 s, extracted simulation 4.5 s, both
-  corners side by side; a cached rerun does nothing). `domino/search.py` is a first draft of the search
-  (grow, descend one grid step at a time, confirm for real); it has not yet reached an accepted point: at
-  about 9 screened points a minute on 8 cores it is too slow. Its report and the committed sizes are still to
-  come. Views and the ACS slice follow.
+- The y-plan is one for the whole cell: the widest NMOS (network included) plus the widest PMOS must fit the
+  row (1.835 um here). That limit binds dom_and2_1's sizing: wider stacks with a wide inverter PMOS were
+  faster on the schematic but cannot be drawn.
+- Views: only the LEF so far; Liberty, Verilog and datasheets (issue 6), the 18-cell set (issue 5) and the
+  ACS slice (issue 7) follow.

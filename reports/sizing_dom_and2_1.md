@@ -4,10 +4,10 @@ Targets (ps, at slew 0.0966 ns, load 0.0234 pF): CLK->Z {'typ': 171.4, 'slow': 2
 
 Accepted: {"foot_w": 0.85, "inv_nf": 2, "invn_w": 0.3, "invp_w": 0.9, "keep_l": 0.33, "keep_w": 0.15, "pre_w": 0.3, "stack_w": 0.8}, 8 sites.
 
-- sch slow: CLK->Z 229.48 ps, data->Z 224.48 ps, E 45.036 fJ, X min 1.0509 V, droop pass
 - sch typ: CLK->Z 154.99 ps, data->Z 153.4 ps, E 56.478 fJ, X min 1.174 V, droop pass
-- pex slow: CLK->Z 251.11 ps, data->Z 245.03 ps, E 47.878 fJ, X min 1.0759 V, droop pass
+- sch slow: CLK->Z 229.48 ps, data->Z 224.48 ps, E 45.036 fJ, X min 1.0509 V, droop pass
 - pex typ: CLK->Z 168.13 ps, data->Z 165.95 ps, E 60.086 fJ, X min 1.1947 V, droop pass
+- pex slow: CLK->Z 251.11 ps, data->Z 245.03 ps, E 47.878 fJ, X min 1.0759 V, droop pass
 
 Points screened: 295; confirmed (layout, DRC, LVS, extraction): 2.
 
