@@ -7,6 +7,7 @@ A point is screened cheaply first (schematic delay and droop at typ and slow, th
 sites); a point is accepted only by `evaluate.evaluate` (layout, kit DRC, kit LVS, Magic extraction, extracted
 delay and droop at both corners).
 
+  0. shrink: a start the macro cannot draw (an oversized one) is shrunk until it can be drawn.
   1. grow: while the current point fails the screen, take the one-step move (every parameter, up and down)
      that most reduces the violation (worst relative excess over a delay target, plus the droop excess);
      when no move helps, halve the step; when the finest step does not help, the targets are infeasible.
@@ -29,7 +30,7 @@ from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 from . import evaluate
-from .spec import CellSpec, sized_path
+from .spec import DEFAULT_SIZES, CellSpec, sized_path
 
 # parameter -> (min, max, grid); lengths in um. The macro refuses what the row cannot hold; such points are
 # rejected by "layout" at the screen and never accepted.
@@ -44,6 +45,7 @@ GRID = {
     "inv_nf": (1, 6, 1),
 }
 STEPS = (0.20, 0.10, 0.05)
+OVERSIZE = 3.0        # the oversized start: every width this many times the spec's, the most fingers
 CONFIRMS = 6          # confirm attempts before the loop gives up
 
 
@@ -53,6 +55,11 @@ def snap(key: str, v: float, grid: dict = GRID):
         return int(min(max(round(v), lo), hi))
     n = round((min(max(v, lo), hi) - lo) / step)
     return round(lo + n * step, 3)
+
+
+def oversized(start: dict) -> dict:
+    base = {**DEFAULT_SIZES, **start}
+    return {**{k: (v * OVERSIZE if k.endswith("_w") else v) for k, v in base.items()}, "inv_nf": GRID["inv_nf"][1]}
 
 
 def canon(point: dict, grid: dict = GRID) -> dict:
@@ -186,8 +193,28 @@ class Loop:
         f = v.figures["sch"]["typ"]
         return f"ok {v.sites} sites, E {f['e_eval_fj']} fJ, CLK->Z {f['d_clk_ps']} ps (schematic, typ)"
 
+    def shrink_to_drawable(self, p: dict) -> dict:
+        """A point the macro cannot draw (an oversized start) has no figures to grow on: take the drawable
+        one-step shrink with the least violation; when none is drawable, shrink every width by the coarse step
+        (and drop a finger) at once, and look again."""
+        for _ in range(50):
+            v = self.screen([p])[0]
+            if v.rejected_by != "layout":
+                return p
+            cands = [(k, q) for k, d, q in moves(p, STEPS[0], self.grid) if d < 0]
+            vs = self.screen([q for _, q in cands])
+            ok = [(violation(w, self.targets), n) for n, w in enumerate(vs) if w.rejected_by != "layout"]
+            if ok:
+                k, p = cands[min(ok)[1]]
+                self.trace.append({"step": "shrink", "move": f"{k}-{STEPS[0]}", "point": p})
+                continue
+            p = {k: (snap(k, p[k] - (1 if k == "inv_nf" else STEPS[0]), self.grid)) for k in GRID}
+            self.trace.append({"step": "shrink", "move": "all-", "point": p})
+        raise Infeasible(f"{self.spec.name}: no drawable point below {self._brief(p)}")
+
     def grow(self, p: dict, banned: set) -> dict:
         tg = scaled(self.targets, self.margin)
+        p = self.shrink_to_drawable(p)
         v = self.screen([p])[0]
         best_seen = v
         i = 0
@@ -227,8 +254,33 @@ class Loop:
         return p
 
     def run(self, start: dict) -> SearchResult:
+        """Multi-start: one path from each of the given start, the spec's own start and the oversized start
+        (each path with its own margin); the best accepted point by the objective wins. Local descent stops in
+        different places from different starts (measured: on dom_or4_1 the spec's start ends at 10 sites with a
+        long keeper, the oversized start at 9 with a short one); the two reference starts are always searched,
+        so the answer does not depend on which of them the run was started from."""
         t0 = time.monotonic()
-        p = canon({**self.spec.start, **start}, self.grid)
+        starts = []
+        for q in (start, self.spec.start, oversized(self.spec.start)):
+            q = canon({**DEFAULT_SIZES, **self.spec.start, **q}, self.grid)
+            if q not in starts:
+                starts.append(q)
+        found, last = [], None
+        for n, p in enumerate(starts):
+            self.margin = 1.0
+            self.log(f"{self.spec.name}: path {n + 1}/{len(starts)} from {self._brief(p)}")
+            try:
+                found.append(self._path(p))
+            except Infeasible as e:
+                last = e
+        if not found:
+            raise last
+        p, v = min(found, key=lambda t: score(t[1], t[0]))
+        self.log(f"{self.spec.name}: accepted {self._brief(p)}, {v.sites} sites")
+        return SearchResult(self.spec.name, p, v.sites, v.figures, len(self.screened), self.checked,
+                            self.trace, round(time.monotonic() - t0, 1), dict(self.seconds))
+
+    def _path(self, p: dict) -> tuple[dict, evaluate.Verdict]:
         banned: set = set()
         for _ in range(CONFIRMS):
             try:
@@ -249,9 +301,8 @@ class Loop:
             self.trace.append({"step": "confirm", "point": p, "verdict": "accepted" if v.accepted else v.rejected_by,
                                "reasons": v.reasons, "sites": v.sites})
             if v.accepted:
-                self.log(f"{self.spec.name}: accepted, {v.sites} sites")
-                return SearchResult(self.spec.name, p, v.sites, v.figures, len(self.screened), self.checked,
-                                    self.trace, round(time.monotonic() - t0, 1), dict(self.seconds))
+                self.log(f"{self.spec.name}: path accepted {v.sites} sites")
+                return p, v
             self.log(f"{self.spec.name}: rejected by {v.rejected_by}: {'; '.join(v.reasons)}")
             banned.add(json.dumps(p, sort_keys=True))
             if v.rejected_by in ("drc", "lvs", "extraction"):
@@ -261,13 +312,14 @@ class Loop:
                 # tighten the screen by how much slower the extraction was than the schematic
                 ratio = max(v.figures["pex"][c][q] / v.figures["sch"][c][q]
                             for c in v.figures["pex"] for q in ("d_clk_ps", "d_data_ps"))
-                self.margin = round(self.margin * max(ratio, 1.01), 4)
+                # the ratio belongs to the layout, so it replaces (never compounds) the margin
+                self.margin = round(max(self.margin * 1.01, ratio), 4)
                 self.log(f"{self.spec.name}: screen margin now {self.margin}")
         raise Infeasible(f"{self.spec.name}: no accepted point after {CONFIRMS} confirmations")
 
     def _infeasible(self, v: evaluate.Verdict, tg: evaluate.Targets) -> str:
         return (f"{self.spec.name}: infeasible. Best reached: {self._brief(v.point)} "
-                f"(violation {violation(v, tg)}); binding: {binding(v, tg)}; "
+                f"(violation {violation(v, tg)}); binding: {binding(v, tg) or 'the row: ' + '; '.join(v.reasons)}; "
                 f"targets CLK->Z {self.targets.d_clk_ps} ps, data->Z {self.targets.d_data_ps} ps "
                 f"(screen margin {self.margin})")
 

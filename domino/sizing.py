@@ -10,7 +10,6 @@ from . import evaluate, search, spec, targets
 from .spec import CELLS, ROOT
 
 REPORTS = ROOT / "reports"
-OVERSIZE = 3.0      # the oversized start: every width this many times the spec's (clamped to the grid)
 
 
 def start_point(s: spec.CellSpec, start: str) -> dict:
@@ -18,7 +17,7 @@ def start_point(s: spec.CellSpec, start: str) -> dict:
     if start == "spec":
         return base
     if start == "oversized":
-        return {k: (v * OVERSIZE if k.endswith("_w") else v) for k, v in base.items()} | {"inv_nf": search.GRID["inv_nf"][1]}
+        return search.oversized(s.start)
     return {**base, **json.loads(start)}
 
 

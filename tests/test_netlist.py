@@ -23,19 +23,26 @@ def same(a: str, b: str, tmp: Path) -> bool:
     return kdb.NetlistComparer().compare(read_cdl(a, tmp / "a"), read_cdl(b, tmp / "b"))
 
 
+def at_spec_start(name: str) -> spec.CellSpec:
+    """The spec at its own sizes (the hand-written CDL has them), not the sizing loop's result."""
+    s = spec.by_name(name)
+    s.sizes = dict(s.start)
+    return s
+
+
 def test_writer_matches_hand_written_and2(tmp_path):
-    s = spec.by_name("dom_and2_1")
+    s = at_spec_start("dom_and2_1")
     assert same(netlist.cdl(s), (CASES / "dom_and2_1.cdl").read_text(), tmp_path)
 
 
 def test_comparison_can_fail_on_a_missing_footer(tmp_path):
-    s = spec.by_name("dom_and2_1")
+    s = at_spec_start("dom_and2_1")
     devs = [d for d in netlist.devices(s) if d.name != "MNfoot"]
     assert not same(netlist.cdl(s, devs), (CASES / "dom_and2_1.cdl").read_text(), tmp_path)
 
 
 def test_comparison_can_fail_on_a_width(tmp_path):
-    s = spec.by_name("dom_and2_1")
+    s = at_spec_start("dom_and2_1")
     s.sizes["w_A"] = 0.84
     assert not same(netlist.cdl(s), (CASES / "dom_and2_1.cdl").read_text(), tmp_path)
 

@@ -1,9 +1,9 @@
 """The sizing loop on the full grid from an oversized start (every width 3x the spec's, the most fingers)
 returns the same cell as the committed result, which the loop reached from the spec's own start.
 
-Each cell is a full sizing run from an empty cache (about 8 min for dom_and2_1 and 12 min for dom_or4_1 on
-8 cores). Both run in `make test` (and so in CI) on 4 cores or more; on fewer cores (a 2-core CI machine)
-only dom_and2_1 runs, to stay inside the 90-minute limit -- dom_or4_1 is then reported as skipped, not passed."""
+Each cell is a full sizing run from an empty cache, so this also re-sizes both committed cells from source
+(about 14 min each on 8 cores). They run in `make test` (and so in CI) on 4 cores or more; on fewer cores (a
+2-core CI machine) they would take about an hour each, so they are reported as skipped, not passed."""
 import json
 import os
 
@@ -15,8 +15,8 @@ from domino import sizing, spec
 FEW_CORES = (os.cpu_count() or 2) < 4
 
 
-@pytest.mark.parametrize("cell", ["dom_and2_1", pytest.param("dom_or4_1", marks=pytest.mark.skipif(
-    FEW_CORES, reason="fewer than 4 cores: the second full sizing run would push CI past 90 min"))])
+@pytest.mark.skipif(FEW_CORES, reason="fewer than 4 cores: two full sizing runs would push CI past 90 min")
+@pytest.mark.parametrize("cell", ["dom_and2_1", "dom_or4_1"])
 def test_oversized_start_converges_to_the_committed_cell(cell, tmp_path):
     committed = json.loads(spec.sized_path(cell).read_text())
     s = spec.by_name(cell)

@@ -2,14 +2,14 @@
 
 Targets (ps, at slew 0.0966 ns, load 0.0234 pF): CLK->Z {'typ': 299.5, 'slow': 455.7}, data->Z {'typ': 299.5, 'slow': 455.7}. Droop limit: domino/bench.py DroopLimit.
 
-Accepted: {"foot_w": 0.35, "inv_nf": 1, "invn_w": 0.3, "invp_w": 0.55, "keep_l": 0.58, "keep_w": 0.15, "pre_w": 0.3, "stack_w": 0.6}, 10 sites.
+Accepted: {"foot_w": 0.55, "inv_nf": 1, "invn_w": 0.3, "invp_w": 0.7, "keep_l": 0.13, "keep_w": 0.2, "pre_w": 0.3, "stack_w": 0.6}, 9 sites.
 
-- sch typ: CLK->Z 274.24 ps, data->Z 252.92 ps, E 49.653 fJ, X min 1.2 V, droop pass
-- sch slow: CLK->Z 418.16 ps, data->Z 385.08 ps, E 39.84 fJ, X min 1.08 V, droop pass
-- pex typ: CLK->Z 292.25 ps, data->Z 269.61 ps, E 53.222 fJ, X min 1.2 V, droop pass
-- pex slow: CLK->Z 446.26 ps, data->Z 410.97 ps, E 42.641 fJ, X min 1.08 V, droop pass
+- sch typ: CLK->Z 246.89 ps, data->Z 236.99 ps, E 55.106 fJ, X min 1.2 V, droop pass
+- sch slow: CLK->Z 370.76 ps, data->Z 350.52 ps, E 43.795 fJ, X min 1.08 V, droop pass
+- pex typ: CLK->Z 261.3 ps, data->Z 250.62 ps, E 58.589 fJ, X min 1.2 V, droop pass
+- pex slow: CLK->Z 393.07 ps, data->Z 372.11 ps, E 46.508 fJ, X min 1.08 V, droop pass
 
-Points screened: 230; confirmed (layout, DRC, LVS, extraction): 2.
+Points screened: 487; confirmed (layout, DRC, LVS, extraction): 3.
 
 ## Path
 
@@ -30,6 +30,26 @@ Points screened: 230; confirmed (layout, DRC, LVS, extraction): 2.
 - descend foot_w-0.1 {"foot_w": 0.4, "inv_nf": 1, "invn_w": 0.3, "invp_w": 0.55, "keep_l": 0.58, "keep_w": 0.15, "pre_w": 0.3, "stack_w": 0.6}  10
 - descend foot_w-0.05 {"foot_w": 0.35, "inv_nf": 1, "invn_w": 0.3, "invp_w": 0.55, "keep_l": 0.58, "keep_w": 0.15, "pre_w": 0.3, "stack_w": 0.6}  10
 - confirm  {"foot_w": 0.35, "inv_nf": 1, "invn_w": 0.3, "invp_w": 0.55, "keep_l": 0.58, "keep_w": 0.15, "pre_w": 0.3, "stack_w": 0.6} accepted 10
+- shrink all- {"foot_w": 0.75, "inv_nf": 5, "invn_w": 0.75, "invp_w": 1.0, "keep_l": 0.13, "keep_w": 0.25, "pre_w": 1.0, "stack_w": 0.75}
+- descend inv_nf-1 {"foot_w": 0.75, "inv_nf": 4, "invn_w": 0.75, "invp_w": 1.0, "keep_l": 0.13, "keep_w": 0.25, "pre_w": 1.0, "stack_w": 0.75}  13
+- descend inv_nf-1 {"foot_w": 0.75, "inv_nf": 3, "invn_w": 0.75, "invp_w": 1.0, "keep_l": 0.13, "keep_w": 0.25, "pre_w": 1.0, "stack_w": 0.75}  12
+- descend inv_nf-1 {"foot_w": 0.75, "inv_nf": 2, "invn_w": 0.75, "invp_w": 1.0, "keep_l": 0.13, "keep_w": 0.25, "pre_w": 1.0, "stack_w": 0.75}  10
+- descend inv_nf-1 {"foot_w": 0.75, "inv_nf": 1, "invn_w": 0.75, "invp_w": 1.0, "keep_l": 0.13, "keep_w": 0.25, "pre_w": 1.0, "stack_w": 0.75}  9
+- descend invn_w-0.2 {"foot_w": 0.75, "inv_nf": 1, "invn_w": 0.55, "invp_w": 1.0, "keep_l": 0.13, "keep_w": 0.25, "pre_w": 1.0, "stack_w": 0.75}  9
+- descend invn_w-0.2 {"foot_w": 0.75, "inv_nf": 1, "invn_w": 0.35, "invp_w": 1.0, "keep_l": 0.13, "keep_w": 0.25, "pre_w": 1.0, "stack_w": 0.75}  9
+- descend pre_w-0.2 {"foot_w": 0.75, "inv_nf": 1, "invn_w": 0.35, "invp_w": 1.0, "keep_l": 0.13, "keep_w": 0.25, "pre_w": 0.8, "stack_w": 0.75}  9
+- descend pre_w-0.2 {"foot_w": 0.75, "inv_nf": 1, "invn_w": 0.35, "invp_w": 1.0, "keep_l": 0.13, "keep_w": 0.25, "pre_w": 0.6, "stack_w": 0.75}  9
+- descend pre_w-0.2 {"foot_w": 0.75, "inv_nf": 1, "invn_w": 0.35, "invp_w": 1.0, "keep_l": 0.13, "keep_w": 0.25, "pre_w": 0.4, "stack_w": 0.75}  9
+- descend invp_w-0.2 {"foot_w": 0.75, "inv_nf": 1, "invn_w": 0.35, "invp_w": 0.8, "keep_l": 0.13, "keep_w": 0.25, "pre_w": 0.4, "stack_w": 0.75}  9
+- descend foot_w-0.2 {"foot_w": 0.55, "inv_nf": 1, "invn_w": 0.35, "invp_w": 0.8, "keep_l": 0.13, "keep_w": 0.25, "pre_w": 0.4, "stack_w": 0.75}  9
+- descend keep_w-0.1 {"foot_w": 0.55, "inv_nf": 1, "invn_w": 0.35, "invp_w": 0.8, "keep_l": 0.13, "keep_w": 0.15, "pre_w": 0.4, "stack_w": 0.75}  9
+- descend stack_w-0.1 {"foot_w": 0.55, "inv_nf": 1, "invn_w": 0.35, "invp_w": 0.8, "keep_l": 0.13, "keep_w": 0.15, "pre_w": 0.4, "stack_w": 0.65}  9
+- descend pre_w-0.1 {"foot_w": 0.55, "inv_nf": 1, "invn_w": 0.35, "invp_w": 0.8, "keep_l": 0.13, "keep_w": 0.15, "pre_w": 0.3, "stack_w": 0.65}  9
+- descend invp_w-0.1 {"foot_w": 0.55, "inv_nf": 1, "invn_w": 0.35, "invp_w": 0.7, "keep_l": 0.13, "keep_w": 0.15, "pre_w": 0.3, "stack_w": 0.65}  9
+- descend stack_w-0.05 {"foot_w": 0.55, "inv_nf": 1, "invn_w": 0.35, "invp_w": 0.7, "keep_l": 0.13, "keep_w": 0.15, "pre_w": 0.3, "stack_w": 0.6}  9
+- descend invn_w-0.05 {"foot_w": 0.55, "inv_nf": 1, "invn_w": 0.3, "invp_w": 0.7, "keep_l": 0.13, "keep_w": 0.15, "pre_w": 0.3, "stack_w": 0.6}  9
+- descend keep_w+0.05 {"foot_w": 0.55, "inv_nf": 1, "invn_w": 0.3, "invp_w": 0.7, "keep_l": 0.13, "keep_w": 0.2, "pre_w": 0.3, "stack_w": 0.6}  9
+- confirm  {"foot_w": 0.55, "inv_nf": 1, "invn_w": 0.3, "invp_w": 0.7, "keep_l": 0.13, "keep_w": 0.2, "pre_w": 0.3, "stack_w": 0.6} accepted 9
 
 ## Every screened point
 
@@ -97,6 +117,7 @@ point = stack_w foot_w pre_w keep_w keep_l invn_w invp_w inv_nf; margin = the sc
 | 0.6 0.35 0.3 0.15 0.58 0.35 0.55 1 | 10 | 276.11/421.17 | 49.93 | 1.08 |  |
 | 0.65 0.35 0.35 0.15 0.58 0.35 0.55 1 | 10 | 278.74/425.7 | 50.62 | 1.08 |  |
 | 0.6 0.35 0.35 0.15 0.58 0.35 0.55 1 | 10 | 276.86/422.59 | 50.147 | 1.08 |  |
+| 0.75 0.35 0.4 0.25 0.13 0.35 0.8 1 | 9 | 299.22/469.5 | 59.784 | 1.08 | schematic: CLK->Z 469.5 ps > target 455.7 ps at slow |
 | 0.75 0.35 0.45 0.15 0.48 0.4 0.35 1 | 10 | 365.65/569.32 | 51.945 | 1.08 | schematic: CLK->Z 365.7 ps > target 299.5 ps at typ |
 | 0.65 0.35 0.45 0.15 0.48 0.4 0.45 1 | 10 | 313.3/481.99 | 51.115 | 1.08 | schematic: CLK->Z 313.3 ps > target 299.5 ps at typ |
 | 0.75 0.35 0.45 0.15 0.48 0.4 0.45 1 | 10 | 317.37/488.91 | 52.074 | 1.08 | schematic: CLK->Z 317.4 ps > target 299.5 ps at typ |
@@ -144,8 +165,87 @@ point = stack_w foot_w pre_w keep_w keep_l invn_w invp_w inv_nf; margin = the sc
 | 0.65 0.45 0.35 0.15 0.48 0.3 0.55 1 | 10 | 261.79/396.81 | 50.702 | 1.08 |  |
 | 0.65 0.45 0.45 0.15 0.48 0.3 0.55 1 | 10 | 262.99/399.02 | 51.127 | 1.08 |  |
 | 0.65 0.45 0.35 0.15 0.58 0.3 0.55 1 | 10 | 261.63/396.57 | 50.693 | 1.08 |  |
+| 0.65 0.45 0.3 0.15 0.13 0.35 0.7 1 | 9 | 266.04/395.9 | 55.956 | 1.08 |  |
+| 0.65 0.45 0.3 0.15 0.13 0.35 0.8 1 | 9 | 251.79/374.08 | 55.975 | 1.08 |  |
+| 0.65 0.45 0.4 0.15 0.13 0.35 0.8 1 | 9 | 253.07/376.4 | 56.428 | 1.08 |  |
+| 0.75 0.45 0.4 0.15 0.13 0.35 0.8 1 | 9 | 253.54/377.84 | 57.323 | 1.08 |  |
+| 0.75 0.45 0.4 0.25 0.13 0.35 0.8 1 | 9 | 263.41/403.65 | 58.938 | 1.08 |  |
 | 0.65 0.45 0.45 0.15 0.48 0.4 0.55 1 | 10 | 266.3/404.33 | 51.687 | 1.08 |  |
 | 0.75 0.45 0.45 0.15 0.48 0.4 0.55 1 | 10 | 269.07/408.72 | 52.634 | 1.08 |  |
+| 0.6 0.5 0.3 0.15 0.13 0.3 0.7 1 | 9 | 254.71/377.65 | 55.122 | 1.08 |  |
+| 0.6 0.5 0.3 0.2 0.13 0.3 0.7 1 | 9 | 254.62/383.41 | 55.11 | 1.08 |  |
+| 0.65 0.5 0.3 0.15 0.13 0.35 0.7 1 | 9 | 256.0/379.97 | 55.872 | 1.08 |  |
+| 0.6 0.5 0.3 0.15 0.13 0.35 0.7 1 | 9 | 256.58/380.64 | 55.455 | 1.08 |  |
+| 0.6 0.55 0.3 0.15 0.13 0.3 0.65 1 | 9 | 255.69/379.17 | 55.141 | 1.08 |  |
+| 0.6 0.55 0.3 0.2 0.13 0.3 0.65 1 | 9 | 255.66/384.54 | 55.123 | 1.08 |  |
+| 0.55 0.55 0.3 0.15 0.13 0.3 0.7 1 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: an X diffusion of the network is too narrow to clear the foot track (stack widths >= 0.58 um) |
+| 0.65 0.55 0.3 0.15 0.13 0.3 0.7 1 | 9 | 246.28/364.71 | 55.526 | 1.08 |  |
+| 0.6 0.55 0.3 0.15 0.13 0.3 0.7 1 | 9 | 246.89/365.55 | 55.11 | 1.08 |  |
+| 0.6 0.55 0.35 0.15 0.13 0.3 0.7 1 | 9 | 247.48/366.6 | 55.334 | 1.08 |  |
+| 0.55 0.55 0.3 0.2 0.13 0.3 0.7 1 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: an X diffusion of the network is too narrow to clear the foot track (stack widths >= 0.58 um) |
+| 0.65 0.55 0.3 0.2 0.13 0.3 0.7 1 | 9 | 246.31/369.65 | 55.524 | 1.08 |  |
+| 0.6 0.55 0.3 0.2 0.13 0.3 0.7 1 | 9 | 246.89/370.76 | 55.106 | 1.08 |  |
+| 0.6 0.55 0.35 0.2 0.13 0.3 0.7 1 | 9 | 247.47/371.81 | 55.33 | 1.08 |  |
+| 0.6 0.55 0.3 0.25 0.13 0.3 0.7 1 | 9 | 256.18/389.05 | 56.681 | 1.08 |  |
+| 0.6 0.55 0.3 0.15 0.18 0.3 0.7 1 | 10 | 231.2/346.08 | 52.493 | 1.08 |  |
+| 0.6 0.55 0.3 0.2 0.18 0.3 0.7 1 | 10 | 234.59/354.51 | 53.111 | 1.08 |  |
+| 0.6 0.55 0.3 0.15 0.13 0.3 0.75 1 | 9 | 239.38/353.99 | 55.114 | 1.08 |  |
+| 0.6 0.55 0.3 0.2 0.13 0.3 0.75 1 | 9 | 239.4/359.06 | 55.122 | 1.08 |  |
+| 0.65 0.55 0.3 0.15 0.13 0.35 0.6 1 | 9 | 267.22/397.35 | 55.967 | 1.08 |  |
+| 0.75 0.55 0.4 0.25 0.13 0.35 0.6 1 | 9 | 276.7/421.04 | 58.886 | 1.08 |  |
+| 0.65 0.55 0.3 0.15 0.13 0.35 0.65 1 | 9 | 256.8/381.11 | 55.888 | 1.08 |  |
+| 0.6 0.55 0.3 0.15 0.13 0.35 0.65 1 | 9 | 257.51/382.08 | 55.474 | 1.08 |  |
+| 0.55 0.55 0.3 0.15 0.13 0.35 0.7 1 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: an X diffusion of the network is too narrow to clear the foot track (stack widths >= 0.58 um) |
+| 0.65 0.55 0.3 0.15 0.13 0.35 0.7 1 | 9 | 247.97/367.42 | 55.854 | 1.08 |  |
+| 0.6 0.55 0.3 0.15 0.13 0.35 0.7 1 | 9 | 248.66/368.38 | 55.44 | 1.08 |  |
+| 0.75 0.55 0.3 0.15 0.13 0.35 0.7 1 | 9 | 247.86/367.59 | 56.732 | 1.08 |  |
+| 0.7 0.55 0.3 0.15 0.13 0.35 0.7 1 | 9 | 247.74/367.22 | 56.286 | 1.08 |  |
+| 0.65 0.55 0.35 0.15 0.13 0.35 0.7 1 | 9 | 248.53/368.43 | 56.079 | 1.08 |  |
+| 0.6 0.55 0.35 0.15 0.13 0.35 0.7 1 | 9 | 249.25/369.42 | 55.665 | 1.08 |  |
+| 0.65 0.55 0.4 0.15 0.13 0.35 0.7 1 | 9 | 249.09/369.42 | 56.3 | 1.08 |  |
+| 0.75 0.55 0.4 0.15 0.13 0.35 0.7 1 | 9 | 248.9/369.45 | 57.179 | 1.08 |  |
+| 0.65 0.55 0.3 0.2 0.13 0.35 0.7 1 | 9 | 248.0/372.4 | 55.851 | 1.08 |  |
+| 0.6 0.55 0.3 0.2 0.13 0.35 0.7 1 | 9 | 248.65/373.63 | 55.434 | 1.08 |  |
+| 0.65 0.55 0.3 0.25 0.13 0.35 0.7 1 | 9 | 256.79/389.67 | 57.406 | 1.08 |  |
+| 0.75 0.55 0.4 0.25 0.13 0.35 0.7 1 | 9 | 256.96/389.71 | 58.696 | 1.08 |  |
+| 0.65 0.55 0.3 0.15 0.18 0.35 0.7 1 | 10 | 233.04/348.84 | 53.251 | 1.08 |  |
+| 0.6 0.55 0.3 0.15 0.18 0.35 0.7 1 | 10 | 232.79/348.63 | 52.796 | 1.08 |  |
+| 0.65 0.55 0.3 0.15 0.23 0.35 0.7 1 | 10 | 228.26/342.21 | 52.42 | 1.08 |  |
+| 0.65 0.55 0.3 0.15 0.13 0.35 0.75 1 | 9 | 240.44/355.8 | 55.856 | 1.08 |  |
+| 0.6 0.55 0.3 0.15 0.13 0.35 0.75 1 | 9 | 241.11/356.74 | 55.442 | 1.08 |  |
+| 0.55 0.55 0.3 0.15 0.13 0.35 0.8 1 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: an X diffusion of the network is too narrow to clear the foot track (stack widths >= 0.58 um) |
+| 0.65 0.55 0.3 0.15 0.13 0.35 0.8 1 | 9 | 233.94/345.84 | 55.887 | 1.08 |  |
+| 0.75 0.55 0.3 0.15 0.13 0.35 0.8 1 | 9 | 233.85/345.99 | 56.763 | 1.08 |  |
+| 0.55 0.55 0.4 0.15 0.13 0.35 0.8 1 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: an X diffusion of the network is too narrow to clear the foot track (stack widths >= 0.58 um) |
+| 0.65 0.55 0.4 0.15 0.13 0.35 0.8 1 | 9 | 235.05/347.82 | 56.337 | 1.08 |  |
+| 0.75 0.55 0.4 0.15 0.13 0.35 0.8 1 | 9 | 234.89/347.85 | 57.214 | 1.08 |  |
+| 0.85 0.55 0.4 0.15 0.13 0.35 0.8 1 | 9 | 235.84/349.74 | 58.136 | 1.08 |  |
+| 0.65 0.55 0.5 0.15 0.13 0.35 0.8 1 | 9 | 236.14/349.78 | 56.775 | 1.08 |  |
+| 0.75 0.55 0.5 0.15 0.13 0.35 0.8 1 | 9 | 235.9/349.67 | 57.653 | 1.08 |  |
+| 0.65 0.55 0.3 0.25 0.13 0.35 0.8 1 | 9 | 242.3/366.94 | 57.376 | 1.08 |  |
+| 0.75 0.55 0.3 0.25 0.13 0.35 0.8 1 | 9 | 241.48/365.12 | 58.214 | 1.08 |  |
+| 0.55 0.55 0.4 0.25 0.13 0.35 0.8 1 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: an X diffusion of the network is too narrow to clear the foot track (stack widths >= 0.58 um) |
+| 0.65 0.55 0.4 0.25 0.13 0.35 0.8 1 | 9 | 243.43/369.02 | 57.831 | 1.08 |  |
+| 0.75 0.55 0.4 0.25 0.13 0.35 0.8 1 | 9 | 242.53/367.04 | 58.67 | 1.08 |  |
+| 0.85 0.55 0.4 0.25 0.13 0.35 0.8 1 | 9 | 243.0/367.67 | 59.57 | 1.08 |  |
+| 0.95 0.55 0.4 0.25 0.13 0.35 0.8 1 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: widest NMOS 0.95 um leaves no room for the input pins (limit 0.855 um) |
+| 0.75 0.55 0.5 0.25 0.13 0.35 0.8 1 | 9 | 243.57/368.94 | 59.113 | 1.08 |  |
+| 0.75 0.55 0.6 0.25 0.13 0.35 0.8 1 | 9 | 244.6/370.81 | 59.548 | 1.08 |  |
+| 0.75 0.55 0.4 0.35 0.13 0.35 0.8 1 | 9 | 266.22/411.68 | 62.998 | 1.08 |  |
+| 0.75 0.55 0.4 0.45 0.13 0.35 0.8 1 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: keep_w=0.45 um must not exceed pre_w and invp_w (keeper is the weak device) |
+| 0.65 0.55 0.3 0.15 0.23 0.35 0.8 1 | 10 | 215.25/321.81 | 52.686 | 1.08 |  |
+| 0.65 0.55 0.4 0.15 0.23 0.35 0.8 1 | 10 | 216.32/323.74 | 53.129 | 1.08 |  |
+| 0.75 0.55 0.4 0.15 0.23 0.35 0.8 1 | 10 | 217.81/325.84 | 54.063 | 1.08 |  |
+| 0.75 0.55 0.4 0.25 0.23 0.35 0.8 1 | 10 | 226.62/342.77 | 55.882 | 1.08 |  |
+| 0.75 0.55 0.4 0.25 0.33 0.35 0.8 1 | 10 | 223.2/336.48 | 55.351 | 1.08 |  |
+| 0.65 0.55 0.3 0.15 0.13 0.35 0.9 1 | 9 | 223.35/329.74 | 56.014 | 1.08 |  |
+| 0.65 0.55 0.4 0.15 0.13 0.35 0.9 1 | 9 | 224.45/331.72 | 56.469 | 1.08 |  |
+| 0.75 0.55 0.4 0.15 0.13 0.35 0.9 1 | 9 | 224.29/331.69 | 57.344 | 1.08 |  |
+| 0.75 0.55 0.4 0.25 0.13 0.35 0.9 1 | 9 | 231.61/350.08 | 58.753 | 1.08 |  |
+| 0.75 0.55 0.4 0.25 0.13 0.35 1.0 1 | 9 | 223.12/337.01 | 58.911 | 1.08 |  |
+| 0.75 0.55 0.6 0.25 0.13 0.35 1.0 1 | 9 | 225.17/340.74 | 59.8 | 1.08 |  |
+| 0.75 0.55 0.8 0.25 0.13 0.35 1.0 1 | 9 | 227.2/344.4 | 60.661 | 1.08 |  |
+| 0.75 0.55 1.0 0.25 0.13 0.35 1.0 1 | 9 | 229.21/348.03 | 61.51 | 1.08 |  |
 | 0.75 0.55 0.45 0.15 0.28 0.4 0.35 1 | 10 | 339.21/523.61 | 53.507 | 1.08 | schematic: CLK->Z 339.2 ps > target 299.5 ps at typ |
 | 0.75 0.55 0.45 0.15 0.48 0.4 0.35 1 | 10 | 336.06/518.92 | 52.61 | 1.08 | schematic: CLK->Z 336.1 ps > target 299.5 ps at typ |
 | 0.55 0.55 0.45 0.15 0.28 0.4 0.55 1 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: an X diffusion of the network is too narrow to clear the foot track (stack widths >= 0.58 um) |
@@ -158,15 +258,87 @@ point = stack_w foot_w pre_w keep_w keep_l invn_w invp_w inv_nf; margin = the sc
 | 0.95 0.55 0.45 0.15 0.48 0.4 0.55 1 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: widest NMOS 0.95 um leaves no room for the input pins (limit 0.855 um) |
 | 0.75 0.55 0.65 0.15 0.48 0.4 0.55 1 | 10 | 259.2/392.58 | 53.828 | 1.08 |  |
 | 0.75 0.55 0.45 0.35 0.48 0.4 0.55 1 | 10 | 279.15/425.7 | 57.336 | 1.08 |  |
+| 0.65 0.55 0.3 0.15 0.13 0.4 0.7 1 | 9 | 249.66/370.12 | 56.179 | 1.08 |  |
+| 0.6 0.55 0.3 0.15 0.13 0.4 0.7 1 | 9 | 250.42/371.18 | 55.768 | 1.08 |  |
 | 0.75 0.55 0.45 0.15 0.28 0.4 0.75 1 | 10 | 223.6/335.29 | 54.044 | 1.08 |  |
 | 0.75 0.55 0.45 0.15 0.48 0.4 0.75 1 | 10 | 221.12/331.62 | 53.645 | 1.08 |  |
+| 0.65 0.55 0.3 0.15 0.13 0.45 0.7 1 | 9 | 251.33/372.79 | 56.502 | 1.08 |  |
+| 0.65 0.55 0.3 0.15 0.13 0.45 0.8 1 | 9 | 237.13/350.94 | 56.525 | 1.08 |  |
+| 0.65 0.55 0.4 0.15 0.13 0.45 0.8 1 | 9 | 238.24/352.94 | 56.976 | 1.08 |  |
+| 0.75 0.55 0.4 0.15 0.13 0.45 0.8 1 | 9 | 237.87/352.64 | 57.847 | 1.08 |  |
+| 0.75 0.55 0.4 0.25 0.13 0.45 0.8 1 | 9 | 245.62/372.16 | 59.318 | 1.08 |  |
+| 0.75 0.55 0.4 0.25 0.13 0.55 0.8 1 | 9 | 248.66/377.19 | 59.956 | 1.08 |  |
+| 0.75 0.55 1.0 0.25 0.13 0.55 1.0 1 | 9 | 234.91/357.47 | 62.771 | 1.08 |  |
 | 0.75 0.55 0.45 0.15 0.28 0.6 0.55 1 | 10 | 265.84/402.48 | 54.689 | 1.08 |  |
 | 0.75 0.55 0.45 0.15 0.48 0.6 0.55 1 | 10 | 262.93/398.15 | 54.09 | 1.08 |  |
+| 0.75 0.55 1.0 0.25 0.13 0.75 1.0 1 | 9 | 240.48/366.64 | 64.003 | 1.08 |  |
 | 0.75 0.55 0.45 0.15 0.28 0.3 0.3 2 | 11 | 253.1/389.21 | 54.819 | 1.08 |  |
 | 0.75 0.55 0.45 0.15 0.48 0.3 0.3 2 | 11 | 250.08/384.61 | 54.267 | 1.08 |  |
+| 0.65 0.55 0.3 0.15 0.13 0.3 0.35 2 | 11 | 257.28/386.97 | 57.568 | 1.08 |  |
+| 0.6 0.55 0.3 0.15 0.13 0.3 0.35 2 | 11 | 258.37/388.6 | 57.168 | 1.08 |  |
+| 0.6 0.55 0.3 0.2 0.13 0.3 0.35 2 | 11 | 258.27/394.27 | 57.152 | 1.08 |  |
+| 0.65 0.55 0.3 0.15 0.13 0.3 0.4 2 | 11 | 242.99/363.33 | 57.574 | 1.08 |  |
+| 0.65 0.55 0.4 0.15 0.13 0.3 0.4 2 | 11 | 244.12/365.36 | 58.028 | 1.08 |  |
+| 0.75 0.55 0.4 0.15 0.13 0.3 0.4 2 | 11 | 243.38/364.44 | 58.886 | 1.08 |  |
+| 0.75 0.55 0.4 0.25 0.13 0.3 0.4 2 | 11 | 251.49/385.26 | 60.402 | 1.08 |  |
+| 0.6 0.55 0.3 0.15 0.13 0.3 0.7 2 | 11 | 204.0/301.63 | 58.499 | 1.08 |  |
+| 0.6 0.55 0.3 0.2 0.13 0.3 0.7 2 | 11 | 204.04/306.19 | 58.563 | 1.08 |  |
+| 0.65 0.55 0.3 0.15 0.13 0.35 0.7 2 | 11 | 205.5/304.0 | 59.488 | 1.08 |  |
+| 0.6 0.55 0.3 0.15 0.13 0.35 0.7 2 | 11 | 206.78/306.08 | 59.097 | 1.08 |  |
+| 0.65 0.55 0.3 0.15 0.13 0.35 0.8 2 | 11 | 199.86/295.48 | 60.138 | 1.08 |  |
+| 0.65 0.55 0.4 0.15 0.13 0.35 0.8 2 | 11 | 200.95/297.45 | 60.624 | 1.08 |  |
+| 0.75 0.55 0.4 0.15 0.13 0.35 0.8 2 | 11 | 199.66/295.42 | 61.456 | 1.08 |  |
+| 0.75 0.55 0.4 0.25 0.13 0.35 0.8 2 | 11 | 206.26/312.41 | 62.751 | 1.08 |  |
 | 0.75 0.55 0.45 0.15 0.28 0.4 0.55 2 | 11 | 203.36/305.15 | 57.468 | 1.08 |  |
 | 0.75 0.55 0.65 0.15 0.28 0.4 0.55 2 | 11 | 205.31/308.69 | 58.34 | 1.08 |  |
 | 0.75 0.55 0.45 0.15 0.48 0.4 0.55 2 | 11 | 200.54/300.85 | 57.129 | 1.08 |  |
+| 0.75 0.55 1.0 0.25 0.13 0.75 1.0 2 | 11 | 223.17/341.92 | 71.431 | 1.08 |  |
+| 0.75 0.55 1.0 0.25 0.13 0.75 1.0 3 | 12 | 232.08/357.64 | 79.543 | 1.08 |  |
+| 0.75 0.55 1.0 0.25 0.13 0.75 1.0 4 | 13 | 247.1/382.69 | 87.966 | 1.08 |  |
+| 0.75 0.55 1.0 0.25 0.13 0.75 1.0 5 | 14 | 264.47/411.19 | 96.706 | 1.08 |  |
+| 0.6 0.6 0.3 0.15 0.13 0.3 0.7 1 | 9 | 240.49/355.81 | 55.143 | 1.08 |  |
+| 0.6 0.6 0.3 0.2 0.13 0.3 0.7 1 | 9 | 240.55/360.6 | 55.145 | 1.08 |  |
+| 0.65 0.6 0.3 0.15 0.13 0.35 0.7 1 | 9 | 241.41/357.32 | 55.884 | 1.08 |  |
+| 0.6 0.6 0.3 0.15 0.13 0.35 0.7 1 | 9 | 242.18/358.5 | 55.471 | 1.08 |  |
+| 0.65 0.65 0.3 0.15 0.13 0.35 0.7 1 | 9 | 235.92/349.02 | 55.946 | 1.08 |  |
+| 0.65 0.65 0.3 0.15 0.13 0.35 0.8 1 | 9 | 222.0/327.55 | 55.987 | 1.08 |  |
+| 0.65 0.65 0.4 0.15 0.13 0.35 0.8 1 | 9 | 223.0/329.33 | 56.436 | 1.08 |  |
+| 0.75 0.65 0.4 0.15 0.13 0.35 0.8 1 | 9 | 222.44/328.42 | 57.304 | 1.08 |  |
+| 0.75 0.65 0.4 0.25 0.13 0.35 0.8 1 | 9 | 228.88/344.07 | 58.669 | 1.08 |  |
+| 0.75 0.75 0.4 0.25 0.13 0.35 0.6 1 | 9 | 252.59/381.21 | 58.969 | 1.08 |  |
+| 0.55 0.75 0.4 0.25 0.13 0.35 0.8 1 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: an X diffusion of the network is too narrow to clear the foot track (stack widths >= 0.58 um) |
+| 0.75 0.75 0.4 0.25 0.13 0.35 0.8 1 | 9 | 219.17/328.37 | 58.803 | 1.08 |  |
+| 0.95 0.75 0.4 0.25 0.13 0.35 0.8 1 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: widest NMOS 0.95 um leaves no room for the input pins (limit 0.855 um) |
+| 0.75 0.75 0.6 0.25 0.13 0.35 0.8 1 | 9 | 220.86/331.38 | 59.676 | 1.08 |  |
+| 0.75 0.75 0.8 0.25 0.13 0.35 0.8 1 | 9 | 222.53/334.32 | 60.526 | 1.08 |  |
+| 0.75 0.75 1.0 0.25 0.13 0.35 0.8 1 | 9 | 224.18/337.23 | 61.364 | 1.08 |  |
+| 0.75 0.75 0.4 0.45 0.13 0.35 0.8 1 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: keep_w=0.45 um must not exceed pre_w and invp_w (keeper is the weak device) |
+| 0.75 0.75 0.4 0.25 0.33 0.35 0.8 1 | 10 | 206.2/308.97 | 55.988 | 1.08 |  |
+| 0.55 0.75 0.4 0.25 0.13 0.35 1.0 1 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: an X diffusion of the network is too narrow to clear the foot track (stack widths >= 0.58 um) |
+| 0.75 0.75 0.4 0.25 0.13 0.35 1.0 1 | 9 | 200.06/298.77 | 59.072 | 1.08 |  |
+| 0.95 0.75 0.4 0.25 0.13 0.35 1.0 1 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: widest NMOS 0.95 um + widest PMOS 1.0 um do not fit the row: their sum must be at most 1.835 um |
+| 0.55 0.75 0.6 0.25 0.13 0.35 1.0 1 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: an X diffusion of the network is too narrow to clear the foot track (stack widths >= 0.58 um) |
+| 0.75 0.75 0.6 0.25 0.13 0.35 1.0 1 | 9 | 201.74/301.75 | 59.957 | 1.08 |  |
+| 0.95 0.75 0.6 0.25 0.13 0.35 1.0 1 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: widest NMOS 0.95 um + widest PMOS 1.0 um do not fit the row: their sum must be at most 1.835 um |
+| 0.55 0.75 0.8 0.25 0.13 0.35 1.0 1 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: an X diffusion of the network is too narrow to clear the foot track (stack widths >= 0.58 um) |
+| 0.75 0.75 0.8 0.25 0.13 0.35 1.0 1 | 9 | 203.39/304.68 | 60.812 | 1.08 |  |
+| 0.95 0.75 0.8 0.25 0.13 0.35 1.0 1 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: widest NMOS 0.95 um + widest PMOS 1.0 um do not fit the row: their sum must be at most 1.835 um |
+| 0.55 0.75 1.0 0.25 0.13 0.35 1.0 1 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: an X diffusion of the network is too narrow to clear the foot track (stack widths >= 0.58 um) |
+| 0.75 0.75 1.0 0.25 0.13 0.35 1.0 1 | 9 | 205.04/307.56 | 61.654 | 1.08 |  |
+| 0.95 0.75 1.0 0.25 0.13 0.35 1.0 1 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: widest NMOS 0.95 um + widest PMOS 1.0 um do not fit the row: their sum must be at most 1.835 um |
+| 0.75 0.75 1.2 0.25 0.13 0.35 1.0 1 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: widest NMOS 0.75 um + widest PMOS 1.2 um do not fit the row: their sum must be at most 1.835 um |
+| 0.75 0.75 0.4 0.45 0.13 0.35 1.0 1 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: keep_w=0.45 um must not exceed pre_w and invp_w (keeper is the weak device) |
+| 0.75 0.75 0.6 0.45 0.13 0.35 1.0 1 | 9 | 236.35/365.22 | 67.605 | 1.08 |  |
+| 0.75 0.75 0.8 0.45 0.13 0.35 1.0 1 | 9 | 238.24/368.73 | 68.508 | 1.08 |  |
+| 0.75 0.75 1.0 0.45 0.13 0.35 1.0 1 | 9 | 240.12/372.22 | 69.396 | 1.08 |  |
+| 0.75 0.75 0.4 0.25 0.33 0.35 1.0 1 | 10 | 187.9/280.49 | 56.611 | 1.08 |  |
+| 0.75 0.75 0.6 0.25 0.33 0.35 1.0 1 | 10 | 189.56/283.4 | 57.489 | 1.08 |  |
+| 0.75 0.75 0.8 0.25 0.33 0.35 1.0 1 | 10 | 191.16/286.21 | 58.332 | 1.08 |  |
+| 0.75 0.75 1.0 0.25 0.33 0.35 1.0 1 | 10 | 192.72/288.95 | 59.159 | 1.08 |  |
+| 0.75 0.75 0.4 0.25 0.13 0.35 1.2 1 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: widest NMOS 0.75 um + widest PMOS 1.2 um do not fit the row: their sum must be at most 1.835 um |
+| 0.75 0.75 0.6 0.25 0.13 0.35 1.2 1 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: widest NMOS 0.75 um + widest PMOS 1.2 um do not fit the row: their sum must be at most 1.835 um |
+| 0.75 0.75 0.8 0.25 0.13 0.35 1.2 1 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: widest NMOS 0.75 um + widest PMOS 1.2 um do not fit the row: their sum must be at most 1.835 um |
+| 0.75 0.75 1.0 0.25 0.13 0.35 1.2 1 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: widest NMOS 0.75 um + widest PMOS 1.2 um do not fit the row: their sum must be at most 1.835 um |
 | 0.75 0.75 0.45 0.15 0.28 0.4 0.35 1 | 10 | 322.71/497.78 | 54.178 | 1.08 | schematic: CLK->Z 322.7 ps > target 299.5 ps at typ |
 | 0.75 0.75 0.65 0.15 0.28 0.4 0.35 1 | 10 | 324.38/500.68 | 55.01 | 1.08 | schematic: CLK->Z 324.4 ps > target 299.5 ps at typ |
 | 0.55 0.75 0.45 0.15 0.28 0.4 0.55 1 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: an X diffusion of the network is too narrow to clear the foot track (stack widths >= 0.58 um) |
@@ -182,12 +354,46 @@ point = stack_w foot_w pre_w keep_w keep_l invn_w invp_w inv_nf; margin = the sc
 | 0.75 0.75 0.65 0.15 0.48 0.4 0.55 1 | 10 | 243.96/368.57 | 54.588 | 1.08 |  |
 | 0.75 0.75 0.45 0.15 0.28 0.4 0.75 1 | 10 | 207.52/309.98 | 54.734 | 1.08 |  |
 | 0.75 0.75 0.65 0.15 0.28 0.4 0.75 1 | 10 | 209.16/312.83 | 55.584 | 1.08 |  |
+| 0.75 0.75 0.4 0.25 0.13 0.55 0.8 1 | 9 | 224.36/336.83 | 60.063 | 1.08 |  |
+| 0.75 0.75 1.0 0.25 0.13 0.55 0.8 1 | 9 | 229.37/345.74 | 62.632 | 1.08 |  |
+| 0.75 0.75 0.4 0.25 0.13 0.55 1.0 1 | 9 | 204.82/306.54 | 60.3 | 1.08 |  |
+| 0.75 0.75 0.6 0.25 0.13 0.55 1.0 1 | 9 | 206.5/309.54 | 61.187 | 1.08 |  |
+| 0.75 0.75 0.8 0.25 0.13 0.55 1.0 1 | 9 | 208.15/312.48 | 62.045 | 1.08 |  |
+| 0.55 0.75 1.0 0.25 0.13 0.55 1.0 1 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: an X diffusion of the network is too narrow to clear the foot track (stack widths >= 0.58 um) |
+| 0.75 0.75 1.0 0.25 0.13 0.55 1.0 1 | 9 | 209.8/315.38 | 62.889 | 1.08 |  |
+| 0.95 0.75 1.0 0.25 0.13 0.55 1.0 1 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: widest NMOS 0.95 um + widest PMOS 1.0 um do not fit the row: their sum must be at most 1.835 um |
+| 0.75 0.75 1.2 0.25 0.13 0.55 1.0 1 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: widest NMOS 0.75 um + widest PMOS 1.2 um do not fit the row: their sum must be at most 1.835 um |
+| 0.75 0.75 1.0 0.45 0.13 0.55 1.0 1 | 9 | 245.85/382.13 | 70.812 | 1.08 |  |
+| 0.75 0.75 1.0 0.25 0.33 0.55 1.0 1 | 10 | 196.91/295.72 | 60.274 | 1.08 |  |
+| 0.75 0.75 1.0 0.25 0.13 0.55 1.2 1 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: widest NMOS 0.75 um + widest PMOS 1.2 um do not fit the row: their sum must be at most 1.835 um |
 | 0.75 0.75 0.45 0.15 0.28 0.6 0.55 1 | 10 | 249.18/376.19 | 55.377 | 1.08 |  |
 | 0.75 0.75 0.65 0.15 0.28 0.6 0.55 1 | 10 | 250.83/379.09 | 56.22 | 1.08 |  |
+| 0.75 0.75 1.0 0.25 0.13 0.75 0.8 1 | 9 | 234.42/354.01 | 63.869 | 1.08 |  |
+| 0.75 0.75 0.8 0.25 0.13 0.75 1.0 1 | 9 | 212.79/320.09 | 63.25 | 1.08 |  |
+| 0.55 0.75 1.0 0.25 0.13 0.75 1.0 1 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: an X diffusion of the network is too narrow to clear the foot track (stack widths >= 0.58 um) |
+| 0.75 0.75 1.0 0.25 0.13 0.75 1.0 1 | 9 | 214.44/322.99 | 64.097 | 1.08 |  |
+| 0.95 0.75 1.0 0.25 0.13 0.75 1.0 1 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: widest NMOS 0.95 um + widest PMOS 1.0 um do not fit the row: their sum must be at most 1.835 um |
+| 0.75 0.75 1.2 0.25 0.13 0.75 1.0 1 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: widest NMOS 0.75 um + widest PMOS 1.2 um do not fit the row: their sum must be at most 1.835 um |
+| 0.75 0.75 1.0 0.45 0.13 0.75 1.0 1 | 9 | 251.4/391.64 | 72.188 | 1.08 |  |
+| 0.75 0.75 1.0 0.25 0.33 0.75 1.0 1 | 10 | 201.01/302.32 | 61.365 | 1.08 |  |
+| 0.75 0.75 1.0 0.25 0.13 0.75 1.2 1 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: widest NMOS 0.75 um + widest PMOS 1.2 um do not fit the row: their sum must be at most 1.835 um |
 | 0.75 0.75 0.65 0.15 0.28 0.8 1.1 1 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: widest NMOS 0.8 um + widest PMOS 1.1 um do not fit the row: their sum must be at most 1.835 um |
+| 0.75 0.75 1.0 0.25 0.13 0.95 1.0 1 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: widest NMOS 0.95 um + widest PMOS 1.0 um do not fit the row: their sum must be at most 1.835 um |
+| 0.75 0.75 1.0 0.25 0.13 0.95 1.2 1 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: widest NMOS 0.95 um + widest PMOS 1.2 um do not fit the row: their sum must be at most 1.835 um |
 | 0.75 0.75 0.45 0.15 0.28 0.3 0.3 2 | 11 | 236.21/362.36 | 55.506 | 1.08 |  |
 | 0.75 0.75 0.65 0.15 0.28 0.3 0.3 2 | 11 | 237.86/365.29 | 56.351 | 1.08 |  |
+| 0.75 0.75 0.4 0.25 0.13 0.3 0.4 2 | 10 | 226.46/343.43 | 60.476 | 1.08 |  |
+| 0.75 0.75 0.4 0.25 0.13 0.3 0.5 2 | 10 | 206.61/310.78 | 60.689 | 1.08 |  |
+| 0.75 0.75 0.6 0.25 0.13 0.3 0.5 2 | 10 | 208.3/313.82 | 61.579 | 1.08 |  |
+| 0.75 0.75 0.8 0.25 0.13 0.3 0.5 2 | 10 | 209.97/316.79 | 62.438 | 1.08 |  |
+| 0.75 0.75 1.0 0.25 0.13 0.3 0.5 2 | 10 | 211.62/319.72 | 63.283 | 1.08 |  |
+| 0.75 0.75 0.4 0.25 0.13 0.35 0.8 2 | 10 | 181.49/271.02 | 62.899 | 1.08 |  |
+| 0.75 0.75 0.4 0.25 0.13 0.35 1.0 2 | 10 | 174.1/259.85 | 64.296 | 1.08 |  |
+| 0.75 0.75 0.6 0.25 0.13 0.35 1.0 2 | 10 | 175.74/262.78 | 65.246 | 1.08 |  |
+| 0.75 0.75 0.8 0.25 0.13 0.35 1.0 2 | 10 | 177.33/265.65 | 66.143 | 1.08 |  |
+| 0.75 0.75 1.0 0.25 0.13 0.35 1.0 2 | 10 | 178.92/268.46 | 67.012 | 1.08 |  |
 | 0.75 0.75 0.65 0.15 0.28 0.4 0.35 2 | 11 | 225.61/343.25 | 57.73 | 1.08 |  |
+| 0.75 0.75 1.0 0.25 0.13 0.4 0.5 2 | 10 | 216.36/327.49 | 64.504 | 1.08 |  |
 | 0.75 0.75 0.45 0.15 0.28 0.4 0.55 2 | 11 | 185.7/276.95 | 58.175 | 1.08 |  |
 | 0.55 0.75 0.65 0.15 0.28 0.4 0.55 2 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: an X diffusion of the network is too narrow to clear the foot track (stack widths >= 0.58 um) |
 | 0.75 0.75 0.65 0.15 0.28 0.4 0.55 2 | 11 | 187.33/279.87 | 59.049 | 1.08 |  |
@@ -196,12 +402,83 @@ point = stack_w foot_w pre_w keep_w keep_l invn_w invp_w inv_nf; margin = the sc
 | 0.75 0.75 0.65 0.35 0.28 0.4 0.55 2 | 11 | 201.38/304.9 | 62.637 | 1.08 |  |
 | 0.75 0.75 0.65 0.15 0.48 0.4 0.55 2 | 11 | 185.54/277.29 | 58.789 | 1.08 |  |
 | 0.75 0.75 0.65 0.15 0.28 0.4 0.75 2 | 11 | 171.03/253.94 | 60.579 | 1.08 |  |
+| 0.75 0.75 1.0 0.25 0.13 0.55 1.0 2 | 10 | 186.42/280.7 | 69.255 | 1.08 |  |
 | 0.75 0.75 0.65 0.15 0.28 0.6 0.55 2 | 11 | 195.13/292.3 | 61.176 | 1.08 |  |
+| 0.75 0.75 1.0 0.25 0.13 0.75 0.8 2 | 10 | 202.24/305.55 | 70.114 | 1.08 |  |
+| 0.75 0.75 0.8 0.25 0.13 0.75 1.0 2 | 10 | 192.24/289.86 | 70.597 | 1.08 |  |
+| 0.55 0.75 1.0 0.25 0.13 0.75 1.0 2 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: an X diffusion of the network is too narrow to clear the foot track (stack widths >= 0.58 um) |
+| 0.75 0.75 1.0 0.25 0.13 0.75 1.0 2 | 10 | 193.84/292.69 | 71.472 | 1.08 |  |
+| 0.95 0.75 1.0 0.25 0.13 0.75 1.0 2 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: widest NMOS 0.95 um + widest PMOS 1.0 um do not fit the row: their sum must be at most 1.835 um |
+| 0.75 0.75 1.2 0.25 0.13 0.75 1.0 2 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: widest NMOS 0.75 um + widest PMOS 1.2 um do not fit the row: their sum must be at most 1.835 um |
+| 0.75 0.75 1.0 0.45 0.13 0.75 1.0 2 | 10 | 227.35/356.13 | 78.615 | 1.08 |  |
+| 0.75 0.75 1.0 0.25 0.33 0.75 1.0 2 | 11 | 180.28/271.06 | 69.115 | 1.08 |  |
+| 0.75 0.75 1.0 0.25 0.13 0.75 1.2 2 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: widest NMOS 0.75 um + widest PMOS 1.2 um do not fit the row: their sum must be at most 1.835 um |
+| 0.75 0.75 1.0 0.25 0.13 0.95 1.0 2 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: widest NMOS 0.95 um + widest PMOS 1.0 um do not fit the row: their sum must be at most 1.835 um |
+| 0.75 0.75 1.0 0.25 0.13 0.95 1.2 2 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: widest NMOS 0.95 um + widest PMOS 1.2 um do not fit the row: their sum must be at most 1.835 um |
 | 0.75 0.75 0.65 0.15 0.28 0.3 0.35 3 | 12 | 192.51/290.52 | 59.444 | 1.08 |  |
 | 0.75 0.75 0.65 0.15 0.28 0.4 0.55 3 | 12 | 174.65/260.42 | 63.303 | 1.08 |  |
+| 0.75 0.75 1.0 0.25 0.13 0.5 0.65 3 | 12 | 195.19/295.12 | 71.381 | 1.08 |  |
+| 0.75 0.75 1.0 0.25 0.13 0.55 1.0 3 | 12 | 188.82/285.85 | 76.161 | 1.08 |  |
+| 0.75 0.75 1.0 0.25 0.13 0.75 0.8 3 | 12 | 202.94/307.93 | 77.136 | 1.08 |  |
+| 0.75 0.75 0.8 0.25 0.13 0.75 1.0 3 | 12 | 197.41/299.33 | 78.52 | 1.08 |  |
+| 0.55 0.75 1.0 0.25 0.13 0.75 1.0 3 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: an X diffusion of the network is too narrow to clear the foot track (stack widths >= 0.58 um) |
+| 0.75 0.75 1.0 0.25 0.13 0.75 1.0 3 | 12 | 198.97/302.11 | 79.42 | 1.08 |  |
+| 0.95 0.75 1.0 0.25 0.13 0.75 1.0 3 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: widest NMOS 0.95 um + widest PMOS 1.0 um do not fit the row: their sum must be at most 1.835 um |
+| 0.75 0.75 1.2 0.25 0.13 0.75 1.0 3 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: widest NMOS 0.75 um + widest PMOS 1.2 um do not fit the row: their sum must be at most 1.835 um |
+| 0.75 0.75 1.0 0.45 0.13 0.75 1.0 3 | 12 | 233.25/367.3 | 86.68 | 1.08 |  |
+| 0.75 0.75 1.0 0.25 0.33 0.75 1.0 3 | 12 | 184.36/278.44 | 76.967 | 1.08 |  |
+| 0.75 0.75 1.0 0.25 0.13 0.75 1.2 3 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: widest NMOS 0.75 um + widest PMOS 1.2 um do not fit the row: their sum must be at most 1.835 um |
+| 0.75 0.75 1.0 0.25 0.13 0.95 1.0 3 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: widest NMOS 0.95 um + widest PMOS 1.0 um do not fit the row: their sum must be at most 1.835 um |
+| 0.75 0.75 1.0 0.25 0.13 0.95 1.2 3 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: widest NMOS 0.95 um + widest PMOS 1.2 um do not fit the row: their sum must be at most 1.835 um |
+| 0.75 0.75 1.0 0.25 0.13 0.55 0.75 4 | 13 | 198.55/301.58 | 79.214 | 1.08 |  |
+| 0.75 0.75 1.0 0.25 0.13 0.55 1.0 4 | 13 | 197.12/300.01 | 83.195 | 1.08 |  |
+| 0.75 0.75 1.0 0.25 0.13 0.75 0.8 4 | 13 | 211.29/322.08 | 84.374 | 1.08 |  |
+| 0.75 0.75 0.8 0.25 0.13 0.75 1.0 4 | 13 | 208.45/317.78 | 86.675 | 1.08 |  |
+| 0.55 0.75 1.0 0.25 0.13 0.75 1.0 4 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: an X diffusion of the network is too narrow to clear the foot track (stack widths >= 0.58 um) |
+| 0.75 0.75 1.0 0.25 0.13 0.75 1.0 4 | 13 | 209.98/320.53 | 87.58 | 1.08 |  |
+| 0.95 0.75 1.0 0.25 0.13 0.75 1.0 4 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: widest NMOS 0.95 um + widest PMOS 1.0 um do not fit the row: their sum must be at most 1.835 um |
+| 0.75 0.75 1.2 0.25 0.13 0.75 1.0 4 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: widest NMOS 0.75 um + widest PMOS 1.2 um do not fit the row: their sum must be at most 1.835 um |
+| 0.75 0.75 1.0 0.45 0.13 0.75 1.0 4 | 13 | 246.23/389.49 | 95.324 | 1.08 |  |
+| 0.75 0.75 1.0 0.25 0.33 0.75 1.0 4 | 13 | 194.06/294.54 | 84.878 | 1.08 |  |
+| 0.75 0.75 1.0 0.25 0.13 0.75 1.2 4 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: widest NMOS 0.75 um + widest PMOS 1.2 um do not fit the row: their sum must be at most 1.835 um |
+| 0.75 0.75 1.0 0.25 0.13 0.95 1.0 4 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: widest NMOS 0.95 um + widest PMOS 1.0 um do not fit the row: their sum must be at most 1.835 um |
+| 0.75 0.75 1.0 0.25 0.13 0.95 1.2 4 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: widest NMOS 0.95 um + widest PMOS 1.2 um do not fit the row: their sum must be at most 1.835 um |
+| 0.75 0.75 1.0 0.25 0.13 0.55 1.0 5 | 14 | 207.62/317.45 | 90.354 | 1.08 |  |
+| 0.75 0.75 1.0 0.25 0.13 0.6 0.8 5 | 14 | 210.35/321.21 | 87.622 | 1.08 |  |
+| 0.75 0.75 1.0 0.25 0.13 0.75 0.8 5 | 14 | 222.51/340.58 | 91.79 | 1.08 |  |
+| 0.75 0.75 0.8 0.25 0.13 0.75 1.0 5 | 14 | 221.67/339.48 | 95.115 | 1.08 |  |
+| 0.55 0.75 1.0 0.25 0.13 0.75 1.0 5 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: an X diffusion of the network is too narrow to clear the foot track (stack widths >= 0.58 um) |
+| 0.75 0.75 1.0 0.25 0.13 0.75 1.0 5 | 14 | 223.2/342.21 | 95.97 | 1.08 |  |
+| 0.95 0.75 1.0 0.25 0.13 0.75 1.0 5 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: widest NMOS 0.95 um + widest PMOS 1.0 um do not fit the row: their sum must be at most 1.835 um |
+| 0.75 0.75 1.2 0.25 0.13 0.75 1.0 5 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: widest NMOS 0.75 um + widest PMOS 1.2 um do not fit the row: their sum must be at most 1.835 um |
+| 0.75 0.75 1.0 0.45 0.13 0.75 1.0 5 | 14 | 261.97/415.88 | 104.401 | 1.08 |  |
+| 0.75 0.75 1.0 0.25 0.33 0.75 1.0 5 | 14 | 205.8/313.76 | 92.926 | 1.08 |  |
+| 0.75 0.75 1.0 0.25 0.13 0.75 1.2 5 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: widest NMOS 0.75 um + widest PMOS 1.2 um do not fit the row: their sum must be at most 1.835 um |
+| 0.75 0.75 1.0 0.25 0.13 0.95 1.0 5 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: widest NMOS 0.95 um + widest PMOS 1.0 um do not fit the row: their sum must be at most 1.835 um |
+| 0.75 0.75 1.0 0.25 0.13 0.6 0.85 6 | 15 | 221.35/339.42 | 95.558 | 1.08 |  |
+| 0.75 0.75 1.0 0.25 0.13 0.75 1.0 6 | 15 | 237.44/365.37 | 104.643 | 1.08 |  |
+| 0.95 0.75 1.2 0.45 0.28 0.95 1.2 6 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: widest NMOS 0.95 um + widest PMOS 1.2 um do not fit the row: their sum must be at most 1.835 um |
+| 0.75 0.95 0.4 0.25 0.13 0.35 0.8 1 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: widest NMOS 0.95 um leaves no room for the input pins (limit 0.855 um) |
+| 0.75 0.95 0.4 0.25 0.13 0.35 1.0 1 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: widest NMOS 0.95 um + widest PMOS 1.0 um do not fit the row: their sum must be at most 1.835 um |
+| 0.75 0.95 0.6 0.25 0.13 0.35 1.0 1 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: widest NMOS 0.95 um + widest PMOS 1.0 um do not fit the row: their sum must be at most 1.835 um |
+| 0.75 0.95 0.8 0.25 0.13 0.35 1.0 1 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: widest NMOS 0.95 um + widest PMOS 1.0 um do not fit the row: their sum must be at most 1.835 um |
+| 0.75 0.95 1.0 0.25 0.13 0.35 1.0 1 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: widest NMOS 0.95 um + widest PMOS 1.0 um do not fit the row: their sum must be at most 1.835 um |
 | 0.75 0.95 0.45 0.15 0.28 0.4 0.55 1 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: widest NMOS 0.95 um leaves no room for the input pins (limit 0.855 um) |
 | 0.75 0.95 0.65 0.15 0.28 0.4 0.55 1 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: widest NMOS 0.95 um leaves no room for the input pins (limit 0.855 um) |
+| 0.75 0.95 1.0 0.25 0.13 0.55 1.0 1 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: widest NMOS 0.95 um + widest PMOS 1.0 um do not fit the row: their sum must be at most 1.835 um |
+| 0.75 0.95 1.0 0.25 0.13 0.75 1.0 1 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: widest NMOS 0.95 um + widest PMOS 1.0 um do not fit the row: their sum must be at most 1.835 um |
 | 0.75 0.95 0.65 0.15 0.28 0.4 0.55 2 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: widest NMOS 0.95 um leaves no room for the input pins (limit 0.855 um) |
+| 0.75 0.95 1.0 0.25 0.13 0.75 1.0 2 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: widest NMOS 0.95 um + widest PMOS 1.0 um do not fit the row: their sum must be at most 1.835 um |
+| 0.75 0.95 1.0 0.25 0.13 0.75 1.0 3 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: widest NMOS 0.95 um + widest PMOS 1.0 um do not fit the row: their sum must be at most 1.835 um |
+| 0.75 0.95 1.0 0.25 0.13 0.75 1.0 4 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: widest NMOS 0.95 um + widest PMOS 1.0 um do not fit the row: their sum must be at most 1.835 um |
+| 0.75 0.95 1.0 0.25 0.13 0.75 1.0 5 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: widest NMOS 0.95 um + widest PMOS 1.0 um do not fit the row: their sum must be at most 1.835 um |
+| 0.95 0.95 1.2 0.45 0.28 0.95 1.2 5 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: widest NMOS 0.95 um + widest PMOS 1.2 um do not fit the row: their sum must be at most 1.835 um |
+| 0.95 0.95 1.2 0.45 0.28 0.75 1.2 6 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: widest NMOS 0.95 um + widest PMOS 1.2 um do not fit the row: their sum must be at most 1.835 um |
+| 0.95 0.95 1.2 0.45 0.28 0.95 1.0 6 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: widest NMOS 0.95 um + widest PMOS 1.2 um do not fit the row: their sum must be at most 1.835 um |
+| 0.95 0.95 1.2 0.25 0.28 0.95 1.2 6 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: widest NMOS 0.95 um + widest PMOS 1.2 um do not fit the row: their sum must be at most 1.835 um |
+| 0.95 0.95 1.0 0.45 0.28 0.95 1.2 6 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: widest NMOS 0.95 um + widest PMOS 1.2 um do not fit the row: their sum must be at most 1.835 um |
+| 0.75 0.95 1.2 0.45 0.28 0.95 1.2 6 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: widest NMOS 0.95 um + widest PMOS 1.2 um do not fit the row: their sum must be at most 1.835 um |
+| 0.95 0.95 1.2 0.45 0.28 0.95 1.2 6 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: widest NMOS 0.95 um + widest PMOS 1.2 um do not fit the row: their sum must be at most 1.835 um |
 | 0.6 0.3 0.3 0.15 0.58 0.3 0.35 1 | 10 | 362.27/564.22 | 49.032 | 1.08 | schematic: CLK->Z 362.3 ps > target 280.06 ps at typ |
 | 0.6 0.3 0.3 0.15 0.38 0.3 0.55 1 | 10 | 287.18/440.57 | 49.733 | 1.08 | schematic: CLK->Z 287.2 ps > target 280.06 ps at typ |
 | 0.4 0.3 0.3 0.15 0.58 0.3 0.55 1 |  |  |  |  | layout: dom_or4_1: macro failed (exit 2): domino.rb: ERROR: an X diffusion of the network is too narrow to clear the foot track (stack widths >= 0.58 um) |
