@@ -557,7 +557,7 @@ MACRO dom_or4_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN dom_or4_1 0 0 ;
-  SIZE 4.8 BY 3.78 ;
+  SIZE 4.32 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN A
@@ -567,7 +567,7 @@ MACRO dom_or4_1
       ANTENNAGATEAREA 0.0780 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.62 2.085 2.985 2.515 ;
+        RECT 2.17 2.085 2.505 2.515 ;
     END
   END A
   PIN B
@@ -577,7 +577,7 @@ MACRO dom_or4_1
       ANTENNAGATEAREA 0.0780 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.13 2.695 3.465 3.125 ;
+        RECT 2.68 2.695 2.985 3.125 ;
     END
   END B
   PIN C
@@ -587,7 +587,7 @@ MACRO dom_or4_1
       ANTENNAGATEAREA 0.0780 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.64 2.085 3.945 2.515 ;
+        RECT 3.19 2.085 3.465 2.515 ;
     END
   END C
   PIN D
@@ -597,27 +597,27 @@ MACRO dom_or4_1
       ANTENNAGATEAREA 0.0780 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 4.15 2.695 4.425 3.125 ;
+        RECT 3.7 2.695 3.945 3.125 ;
     END
   END D
   PIN CLK
     DIRECTION INPUT ;
     USE CLOCK ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.0845 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.1105 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.05 1.695 2.545 1.905 ;
+        RECT 1.6 1.695 2.065 1.905 ;
     END
   END CLK
   PIN Z
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.2890 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.3400 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.18 0.5 0.34 2.595 ;
-        RECT 0.34 1.695 1.53 1.905 ;
+        RECT 0.18 0.5 0.34 2.745 ;
+        RECT 0.34 1.695 1.08 1.905 ;
     END
   END Z
   PIN VDD
@@ -626,7 +626,7 @@ MACRO dom_or4_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 4.8 4 ;
+        RECT 0 3.56 4.32 4 ;
     END
   END VDD
   PIN VSS
@@ -635,23 +635,23 @@ MACRO dom_or4_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 4.8 0.22 ;
+        RECT 0 -0.22 4.32 0.22 ;
     END
   END VSS
   OBS
       LAYER Metal1 ;
-        RECT 0.64 1.24 3.895 1.4 ;
+        RECT 0.64 1.24 3.445 1.4 ;
         RECT 0.69 0.22 0.85 0.76 ;
         RECT 0.69 2.085 0.85 3.56 ;
-        RECT 1.71 0.22 1.87 0.81 ;
-        RECT 1.71 1.4 1.87 2.345 ;
-        RECT 2.25 0.44 4.405 0.6 ;
-        RECT 2.25 0.6 2.41 1.06 ;
-        RECT 2.25 2.085 2.41 3.56 ;
-        RECT 2.875 0.78 3.035 1.24 ;
-        RECT 3.385 0.6 3.545 1.06 ;
-        RECT 3.895 0.78 4.055 1.4 ;
-        RECT 4.405 0.44 4.565 1.06 ;
+        RECT 1.26 0.22 1.42 1.01 ;
+        RECT 1.26 1.4 1.42 2.345 ;
+        RECT 1.8 0.44 3.955 0.6 ;
+        RECT 1.8 0.6 1.96 1.06 ;
+        RECT 1.8 2.085 1.96 3.56 ;
+        RECT 2.425 0.78 2.585 1.24 ;
+        RECT 2.935 0.6 3.095 1.06 ;
+        RECT 3.445 0.78 3.605 1.4 ;
+        RECT 3.955 0.44 4.115 1.06 ;
   END
 END dom_or4_1
 
