@@ -214,6 +214,7 @@ with KLayout's `NetlistComparer`, and shows that the comparison fails when the f
 - the abutment array has 0 DRC errors, and the same array with one faulty cell does not;
 - extraction: Magic's transistors equal the schematic's (W and L compared; a changed width is caught);
   klayout-pex and Magic agree within 5 % on dom_and2_1's CLK->Z delay;
+- sizing loop and LEF: see "The sizing loop" and "LEF" below;
 - benches: the kit controls land within 10 % of the kit's Liberty at every point (typ, slow; schematic and
   extraction), every cell meets the droop limit at both corners, the figures are physical (slow slower than
   typ, extraction slower than schematic, evaluating energy above non-evaluating), the fast corner runs;
@@ -222,7 +223,10 @@ with KLayout's `NetlistComparer`, and shows that the comparison fails when the f
 - bad input: a measurement that never triggers (footer disconnected), a missing model section, a transient
   that cannot converge (two sources fighting) and a NaN each raise an error naming cell, corner and measurement.
 
-The whole suite took 7.5 min here (8 cores), setting up both venvs included.
+The whole suite took 35.8 min here (8 cores, 103 tests): the two oversized-start sizing runs take 25 min of
+it, the 1-vs-4-jobs determinism test 3.5 min, the bench session 2 min. On fewer than 4 cores the two
+oversized-start runs are skipped (reported as skipped); the rest is about 11 min of wall time here, so a
+2-core machine should finish well inside the 90-minute limit (not measured on one).
 
 ## Figures
 
@@ -242,8 +246,9 @@ run_lvs.py deep mode. "alone" is one cell at a time (`domino.cli build --jobs 1`
 
 With all seven in parallel: DRC 18.7 s and LVS 6.5 s wall per cell, drawing 3.1 s (KLayout starts in about
 2.4 s), the whole `make` 63 s including the abutment array (its DRC, deep mode, 26 s).
-The sizes are the defaults (stack 0.74, footer 0.74, precharge 0.64, keeper 0.15/0.26, inverter 2 x
-0.56 / 2 x 0.42); the sizing loop (issue 4) will change them.
+The sizes in this table are the specs' own (stack 0.74, footer 0.74, precharge 0.64, keeper 0.15/0.26,
+inverter 2 x 0.56 / 2 x 0.42). dom_and2_1 and dom_or4_1 now build with their sized points
+(`cells/<cell>.sized.json`, read by `domino/spec.py`): 8 and 9 sites; see "The sizing loop".
 
 ## The sizing loop (`make size`, `domino/search.py`)
 
@@ -261,36 +266,60 @@ precharge 0.30-1.20; keeper W 0.15-0.60, L 0.13-0.63; inverter N 0.30-0.95, P 0.
   schematic at typ and slow (each point and corner its own ngspice run). **Accept** only after
   `evaluate.evaluate`: kit DRC 0 errors, kit LVS match, Magic extraction, extracted delay and droop at both
   corners. The report names the check that rejected each point.
-- **Search**: grow (most violation-reducing one-step move) until the screen passes; descend (best
-  screen-passing move by the objective) at steps 0.20, 0.10, 0.05 um (fingers by one, either keeping the
-  widths or the total inverter width); confirm. If the extraction misses a target that the schematic met, the
-  screen's targets are tightened by the measured extracted/schematic ratio (the margin; the real targets never
-  change) and the loop grows and descends again. If grow cannot improve at the finest step, the loop exits 1 and
-  prints the best point, its violation, the binding constraint and the targets; nothing is written.
+- **Search**: a start the macro cannot draw is first shrunk until it can be; grow (most violation-reducing
+  one-step move) until the screen passes; descend (best screen-passing move by the objective) at steps 0.20,
+  0.10, 0.05 um (fingers by one, either keeping the widths or the total inverter width); confirm. If the
+  extraction misses a target that the schematic met, the screen's targets are tightened to the measured
+  extracted/schematic delay ratio (the margin; the real targets never change) and the loop grows and descends
+  again. If grow cannot improve at the finest step, the path ends; if no path reached an accepted point, the
+  loop exits 1 and prints the best point, its violation, the binding constraint and the targets; nothing is
+  written.
+- **Multi-start**: one path from each of the given start, the spec's own start and the oversized start (every
+  width 3x the spec's, 6 fingers); the best accepted point by the objective wins. The descent is local: on
+  dom_or4_1 the spec's start ends at 10 sites (long keeper, 0.58 um, which costs a site), the oversized start
+  at 9 (short keeper, 0.13 um, wider); on dom_and2_1 the oversized path alone reaches no accepted point
+  (its extraction misses the slow target by 0.6 ps) and the spec's path gives the answer. Because both
+  reference starts are always searched, the answer does not depend on which one the run starts from (the
+  oversized-start test); that is all it shows -- it is not a proof that no better point exists.
 - **Deterministic**: every choice is ordered by a key and every point is simulated alone, so 1 job and N jobs
   write the same bytes (tested). Verdicts are cached in `build/cache/` by a hash of the point, the targets,
   the tool versions and our generator, netlister, bench and evaluator sources.
 - **ngspice** runs single-threaded (`set num_threads=1` added to the kit's .spiceinit copy), one process per
   core: with ngspice's default OpenMP threads 8 sessions side by side took 20-90 s each against 1.6 s alone.
 
-Results (committed; `reports/sizing_<cell>.md` lists every point tried):
+Results (committed; `reports/sizing_<cell>.md` lists the path and every point screened with the check that
+rejected it). Delays on the Magic extraction at 0.0966 ns input slew and 0.0234 pF load:
 
-| cell | sites (spec start) | sizes | pex CLK->Z typ / slow ps | target ps | droop (X min, pex, typ / slow) |
-|---|---|---|---|---|---|
-| dom_and2_1 | 8 (8) | stack 0.80, foot 0.85, pre 0.30, keeper 0.15/0.33, inverter 2 x 0.90 P / 0.30 N | 168.1 / 251.1 | 171.4 / 254.5 | 1.195 / 1.076 V, pass |
-| dom_or4_1 | 10 (11) | stack 0.60, foot 0.35, pre 0.30, keeper 0.15/0.58, inverter 1 x 0.55 P / 0.30 N | 292.3 / 446.3 | 299.5 / 455.7 | 1.200 / 1.080 V, pass |
+| cell | sites (at the spec's sizes) | sizes | CLK->Z typ / slow ps | data->Z typ / slow ps | target ps | X min typ / slow V (limit 1.02 / 0.918) | E eval typ fJ |
+|---|---|---|---|---|---|---|---|
+| dom_and2_1 | 8 (8) | stack 0.80, foot 0.85, pre 0.30, keeper 0.15/0.33, inverter 2 x (0.90 P, 0.30 N) | 168.1 / 251.1 | 166.0 / 245.0 | 171.4 / 254.5 | 1.195 / 1.076 | 60.1 |
+| dom_or4_1 | 9 (11) | stack 0.60, foot 0.55, pre 0.30, keeper 0.20/0.13, inverter 1 x (0.70 P, 0.30 N) | 261.3 / 393.1 | 250.6 / 372.1 | 299.5 / 455.7 | 1.200 / 1.080 | 58.6 |
 
-Benchmark (this machine, 8 cores, empty cache): dom_and2_1 sized from scratch in 5.9 min, 297 points
-evaluated (50 points/min; 295 screened, 2 confirmed). Stage seconds summed over the parallel workers:
-layout (macro runs) 661, schematic simulation 1232, DRC 18.2, LVS 6.6, extraction 0.5, extracted simulation
-5.9. dom_or4_1 (more scenarios per point) from scratch: 7.1 min, 232 points
-(32 points/min); layout 498, schematic 1618, DRC 19.5, LVS 7.5, extraction 0.6, extracted simulation 10.4 s.
-Both needed one extraction rejection (margin 1.10 for dom_and2_1, 1.07 for dom_or4_1) before the accepted point.
+Benchmark (this machine, 8 cores, empty cache), per path: dom_and2_1's spec path 5.9 min, 297 points
+(50 points/min; layout 661 s, schematic simulation 1232 s, DRC 18.2, LVS 6.6, extraction 0.5, extracted
+simulation 5.9 s, summed over the parallel workers); its oversized path about 8.5 min. dom_or4_1 (more
+scenarios per point): spec path 7.1 min, 232 points (32 points/min; layout 498, schematic 1618, DRC 19.5,
+LVS 7.5, extraction 0.6, extracted simulation 10.4 s); oversized path 6.2 min, 250 points (40 points/min).
+The macro runs (KLayout start-up, about 2.2 s each) and the schematic screen are nearly all the time; DRC, LVS
+and extraction run only on the few confirmed points (2-4 per cell).
+A whole sizing run (both reference paths, empty cache, inside the test suite with nothing else running):
+dom_and2_1 13.5 min, dom_or4_1 11.6 min.
 
 Tests: grid moves; 1 job and 4 jobs write byte-identical results (narrowed grid); a target of 60 % of
 sg13g2_and2_1 (102.8 ps typ) is reported infeasible with exit 1 (narrowed grid); the committed sizes of both
-cells rebuild and pass every check again within 1 % of their committed delays; from an oversized start (every
-width 3x, 6 fingers) the full loop returns the committed cell (dom_and2_1 always, dom_or4_1 on 4 cores or more).
+cells rebuild and pass every check again within 1 % of their committed delays; from an oversized start the
+full loop, from an empty cache, returns the committed cell (both cells; skipped on fewer than 4 cores).
+
+## LEF (`make views`, `domino/lef.py`)
+
+`lib/retune_domino.lef` is written from each generated GDS with the jinja2 template
+`domino/templates/lef.j2`: CLASS CORE, SITE CoreSite, SYMMETRY X Y, SIZE from the prBoundary in sites, every
+pin's Metal1 pin shapes (decomposed into rectangles), USE CLOCK on CLK, USE POWER / GROUND and SHAPE ABUTMENT
+on the rails, OBS for the other Metal1, ANTENNAGATEAREA (W x L of the gates on each input, from the schematic)
+and ANTENNADIFFAREA on Z (source/drain area under Z's contacts, from the GDS). Tests: the committed LEF equals
+the regenerated one; OpenROAD reads it after the kit's tech and cell LEFs with no warning or error; every LEF
+pin rectangle lies on the GDS pin shapes of its net, and a pin moved 0.5 um (on dom_and2_1 and dom_or4_1) is
+caught.
 
 ## Limits of this release, and what comes next
 
@@ -300,5 +329,6 @@ width 3x, 6 fingers) the full loop returns the committed cell (dom_and2_1 always
 - The y-plan is one for the whole cell: the widest NMOS (network included) plus the widest PMOS must fit the
   row (1.835 um here). That limit binds dom_and2_1's sizing: wider stacks with a wide inverter PMOS were
   faster on the schematic but cannot be drawn.
+- The sizing loop's descent is local (see multi-start above).
 - Views: only the LEF so far; Liberty, Verilog and datasheets (issue 6), the 18-cell set (issue 5) and the
   ACS slice (issue 7) follow.
