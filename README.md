@@ -56,6 +56,7 @@ Everything is written under `build/`, which git ignores (GDS, DRC and LVS databa
     domino/targets.py  a spec's delay targets, from its kit neighbour's Liberty (rule stated in the spec)
     domino/search.py   the sizing loop (grow, descend, confirm) and its report
     domino/sizing.py   one cell's sizing run: start point, targets, outputs, exit status
+    domino/kitxor.py   the XOR check: no cell of ours is a kit cell under another name
     domino/lef.py      the LEF view (jinja2 template domino/templates/lef.j2) and the LEF-on-GDS check
     domino/build.py, cli.py   the build stage with progress lines
 
@@ -320,6 +321,10 @@ and ANTENNADIFFAREA on Z (source/drain area under Z's contacts, from the GDS). T
 the regenerated one; OpenROAD reads it after the kit's tech and cell LEFs with no warning or error; every LEF
 pin rectangle lies on the GDS pin shapes of its net, and a pin moved 0.5 um (on dom_and2_1 and dom_or4_1) is
 caught.
+
+`domino/kitxor.py`: a KLayout XOR of Activ, GatPoly and Metal1 of each of our cells against every kit cell of
+the same width (flattened) never comes out empty on all three layers (tested on every cell); a kit
+sg13g2_and2_1 copied under the name dom_and2_1 is caught.
 
 ## Limits of this release, and what comes next
 
