@@ -265,16 +265,17 @@ class Loop:
             q = canon({**DEFAULT_SIZES, **self.spec.start, **q}, self.grid)
             if q not in starts:
                 starts.append(q)
-        found, last = [], None
+        found, fails = [], []
         for n, p in enumerate(starts):
             self.margin = 1.0
             self.log(f"{self.spec.name}: path {n + 1}/{len(starts)} from {self._brief(p)}")
             try:
                 found.append(self._path(p))
             except Infeasible as e:
-                last = e
+                fails.append(e)
         if not found:
-            raise last
+            # every path ended infeasible: report the one whose best point came closest
+            raise min(fails, key=lambda e: (violation(e.best, self.targets) if e.best else float("inf"), str(e)))
         p, v = min(found, key=lambda t: score(t[1], t[0]))
         self.log(f"{self.spec.name}: accepted {self._brief(p)}, {v.sites} sites")
         return SearchResult(self.spec.name, p, v.sites, v.figures, len(self.screened), self.checked,

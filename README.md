@@ -224,7 +224,8 @@ with KLayout's `NetlistComparer`, and shows that the comparison fails when the f
 - bad input: a measurement that never triggers (footer disconnected), a missing model section, a transient
   that cannot converge (two sources fighting) and a NaN each raise an error naming cell, corner and measurement.
 
-The whole suite took 35.8 min here (8 cores, 103 tests): the two oversized-start sizing runs take 25 min of
+A clean clone's `.ci/run` (both venvs created) took 32.6 min here (8 cores, 103 tests; the XOR check's two
+tests were added after that run). The whole suite took 35.8 min in the work tree: the two oversized-start sizing runs take 25 min of
 it, the 1-vs-4-jobs determinism test 3.5 min, the bench session 2 min. On fewer than 4 cores the two
 oversized-start runs are skipped (reported as skipped); the rest is about 11 min of wall time here, so a
 2-core machine should finish well inside the 90-minute limit (not measured on one).
