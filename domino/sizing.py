@@ -7,7 +7,7 @@ import time
 from pathlib import Path
 
 from . import evaluate, search, spec, targets
-from .spec import CELLS, ROOT
+from .spec import ROOT
 
 REPORTS = ROOT / "reports"
 

@@ -336,5 +336,7 @@ sg13g2_and2_1 copied under the name dom_and2_1 is caught.
   row (1.835 um here). That limit binds dom_and2_1's sizing: wider stacks with a wide inverter PMOS were
   faster on the schematic but cannot be drawn.
 - The sizing loop's descent is local (see multi-start above).
+- `reports/bench.md` was written before the sizing, at the specs' own sizes; `make bench` rewrites it with
+  the sized points of dom_and2_1 and dom_or4_1 (not rerun in this release).
 - Views: only the LEF so far; Liberty, Verilog and datasheets (issue 6), the 18-cell set (issue 5) and the
   ACS slice (issue 7) follow.
