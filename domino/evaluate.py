@@ -77,10 +77,7 @@ def point_key(spec: CellSpec, point: dict, targets: Targets, corners: tuple) -> 
 
 def droop_excess(f: figures.DominoFigures) -> float:
     """How far past the droop limit, as a fraction of VDD (0 within it): the loop's measure of a droop miss."""
-    L, v = bench.DROOP_LIMIT, f.vdd
-    return max(0.0, *(v * (1 - L.x_peak) - xmin for xmin in (f.cs_x_min, f.hold_x_min)),
-               *(abs(xend - v) - v * L.x_hold for xend in (f.cs_x_end, f.hold_x_end)),
-               *(zmax - v * L.z_glitch for zmax in (f.cs_z_max, f.hold_z_max))) / v
+    return max(0.0, *(excess for excess, _ in figures.droop_checks(f))) / f.vdd
 
 
 def _fig_summary(f: figures.DominoFigures) -> dict:

@@ -140,18 +140,23 @@ def domino_figures(s: Session, subckt: str) -> DominoFigures:
     return fig
 
 
-def droop_problems(f: DominoFigures) -> list[str]:
+def droop_checks(f: DominoFigures) -> list[tuple[float, str]]:
+    """Each droop limit as (how far past it in V, > 0 = violated; the message if violated)."""
     L, v = DROOP_LIMIT, f.vdd
     out = []
     for what, xmin, xend, zmax in (("charge sharing", f.cs_x_min, f.cs_x_end, f.cs_z_max),
                                    ("hold", f.hold_x_min, f.hold_x_end, f.hold_z_max)):
-        if xmin < v * (1 - L.x_peak):
-            out.append(f"{what}: X fell to {xmin:.3f} V, below {(1 - L.x_peak) * 100:.0f} % of VDD")
-        if abs(xend - v) > v * L.x_hold:
-            out.append(f"{what}: X at {xend:.3f} V at the end of evaluate, not within {L.x_hold * 100:.0f} % of VDD")
-        if zmax > v * L.z_glitch:
-            out.append(f"{what}: Z rose to {zmax:.3f} V, above {L.z_glitch * 100:.0f} % of VDD")
+        out.append((v * (1 - L.x_peak) - xmin,
+                    f"{what}: X fell to {xmin:.3f} V, below {(1 - L.x_peak) * 100:.0f} % of VDD"))
+        out.append((abs(xend - v) - v * L.x_hold,
+                    f"{what}: X at {xend:.3f} V at the end of evaluate, not within {L.x_hold * 100:.0f} % of VDD"))
+        out.append((zmax - v * L.z_glitch,
+                    f"{what}: Z rose to {zmax:.3f} V, above {L.z_glitch * 100:.0f} % of VDD"))
     return out
+
+
+def droop_problems(f: DominoFigures) -> list[str]:
+    return [msg for excess, msg in droop_checks(f) if excess > 0]
 
 
 @dataclass

@@ -6,17 +6,13 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from . import kit
+from . import kit, rowcheck
 
 LAYERS = ("Activ.drawing", "GatPoly.drawing", "Metal1.drawing")
 
 
 def _regions(ly: kdb.Layout, cell: kdb.Cell) -> list[kdb.Region]:
-    out = []
-    for name in LAYERS:
-        idx = ly.find_layer(*kit.layers()[name])
-        out.append(kdb.Region() if idx is None else kdb.Region(cell.begin_shapes_rec(idx)).merged())
-    return out
+    return [rowcheck._reg(ly, cell, name) for name in LAYERS]
 
 
 def equal_kit_cells(gds: Path, cell: str) -> list[str]:

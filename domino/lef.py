@@ -8,7 +8,7 @@ from pathlib import Path
 import jinja2
 import klayout.db as kdb
 
-from . import kit, rowcheck
+from . import kit, netlist, rowcheck
 from .spec import CellSpec
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
@@ -32,13 +32,9 @@ def _um(v: int, dbu: float) -> str:
 
 def _gate_areas(spec: CellSpec) -> dict[str, float]:
     """Gate area (um^2) each input pin and CLK drives: W x L of every gate on that net, from the schematic."""
-    from . import netlist
     areas: dict[str, float] = {}
-    for line in netlist.spice(spec).splitlines():
-        m = re.match(r"^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sg13_lv_\w+\s+w=([\d.]+)u\s+l=([\d.]+)u.*m=(\d+)", line)
-        if m:
-            gate, w, l, mult = m.group(2), float(m.group(5)), float(m.group(6)), int(m.group(7))
-            areas[gate] = areas.get(gate, 0.0) + w * l * mult
+    for m in netlist.devices(spec):
+        areas[m.g] = areas.get(m.g, 0.0) + m.w * m.l
     return areas
 
 
