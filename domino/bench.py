@@ -103,6 +103,7 @@ class Dut:
     arcs: list[tuple[str, list[tuple[int, int]]]] = field(default_factory=list)   # static: (pin, points)
     slews: list[float] = field(default_factory=list)   # static: the table's input transitions (ns)
     loads: list[float] = field(default_factory=list)   # static: the table's loads (pF)
+    load_pf: float | None = None   # domino: the load on Z (None: the session's load)
 
 
 def subckt_ports(text: str, name: str) -> list[str]:
@@ -373,7 +374,7 @@ def run_session(duts: list[Dut], corner: str | Corner, work: Path,
         if d.subckt not in seen:
             deck.lines.insert(0, d.netlist)
             seen.add(d.subckt)
-        probes += add_domino(deck, d, ramp, load_pf) if d.clock else add_static(deck, d)
+        probes += add_domino(deck, d, ramp, d.load_pf or load_pf) if d.clock else add_static(deck, d)
     cells = sorted({d.cell for d in duts})
     text = "\n".join([
         f"* retune-domino bench, corner {c.name}: {c.section} {c.vdd} V {c.temp} C; cells {' '.join(cells)}",

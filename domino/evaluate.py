@@ -69,7 +69,7 @@ def tool_versions() -> str:
 
 
 def point_key(spec: CellSpec, point: dict, targets: Targets, corners: tuple) -> str:
-    blob = json.dumps({"network": spec.network, "inputs": spec.inputs, "point": point,
+    blob = json.dumps({"network": spec.network, "inputs": spec.inputs, "drive": spec.drive, "point": point,
                        "targets": asdict(targets), "corners": list(corners),
                        "tools": tool_versions()}, sort_keys=True)
     return hashlib.sha256(blob.encode()).hexdigest()[:24]
@@ -119,7 +119,7 @@ def evaluate(spec: CellSpec, point: dict, targets: Targets, corners=("typ", "slo
         v.cached = True
         return v
     v = Verdict(spec.name, point, key)
-    cand = CellSpec(spec.name, spec.network, list(spec.inputs), sizes=dict(point))
+    cand = CellSpec(spec.name, spec.network, list(spec.inputs), sizes=dict(point), drive=spec.drive)
     work = Path(work or layout.BUILD / "points" / spec.name / f"{key}{'' if full else '_s'}")
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)

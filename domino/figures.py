@@ -41,7 +41,8 @@ def domino_duts(spec: CellSpec, gds: Path | None, work: Path, keeper_fault: bool
             text = bench.keeper_off(text, x)
         duts.append(Dut(cell=spec.name, subckt=sub, netlist=text, ports=bench.subckt_ports(text, sub),
                         inputs=list(spec.inputs), output="Z", function=spec.function, clock="CLK",
-                        xnode=x, view=view + ("+keeper-off" if keeper_fault else "")))
+                        xnode=x, view=view + ("+keeper-off" if keeper_fault else ""),
+                        load_pf=bench.BENCH_LOAD_PF * spec.drive))
     return duts
 
 

@@ -94,6 +94,7 @@ class CellSpec:
     neighbour: str = ""
     start: dict = field(default_factory=dict)    # the spec's own sizes: where the sizing loop starts
     sized: bool = False                          # sizes come from the loop's committed result
+    drive: int = 1                               # benches and targets at drive x the bench load
 
     @property
     def tree(self):
@@ -121,11 +122,13 @@ def load(path: Path) -> CellSpec:
     spec = CellSpec(name=data["name"], network=data["network"], inputs=list(data["inputs"]),
                     sizes=dict(start), description=data.get("description", ""),
                     targets=dict(data.get("targets") or {}), neighbour=data.get("neighbour", ""),
-                    start=start)
+                    start=start, drive=int(data.get("drive", 1)))
     sized = sized_path(spec.name, Path(path).parent)
     if sized.exists():      # the sizing loop's accepted point, committed next to the spec
         spec.sizes, spec.sized = dict(json.loads(sized.read_text())["sizes"]), True
     used = network_inputs(spec.tree)
+    if not re.fullmatch(rf"dom_\w+_{spec.drive}", spec.name):
+        raise SpecError(f"{path}: the name must end in its drive _{spec.drive}")
     if sorted(set(used)) != sorted(spec.inputs):
         raise SpecError(f"{path}: inputs {spec.inputs} differ from the network's {sorted(set(used))}")
     return spec

@@ -41,7 +41,9 @@ def for_spec(spec: CellSpec) -> Targets:
     if "neighbour_fraction" in t:
         if not spec.neighbour:
             raise ValueError(f"{spec.name}: targets from a neighbour, but the spec names none")
-        ps = {c: round(t["neighbour_fraction"] * slowest_arc_ps(spec.neighbour, c), 1) for c in CORNERS}
+        load = bench.BENCH_LOAD_PF * spec.drive
+        ps = {c: round(t["neighbour_fraction"] * slowest_arc_ps(spec.neighbour, c, load_pf=load), 1)
+              for c in CORNERS}
         return Targets(d_clk_ps=dict(ps), d_data_ps=dict(ps))
     if "d_clk_ps" in t:
         return Targets(d_clk_ps=dict(t["d_clk_ps"]), d_data_ps=dict(t.get("d_data_ps", t["d_clk_ps"])))

@@ -245,8 +245,6 @@ def main
   reserved = %w[CLK Z X VDD VSS]
   (inputs & reserved).each { |i| raise ParamError, "inputs: '#{i}' is a reserved net name (#{reserved.join(' ')})" }
   used.each { |i| raise ParamError, "network: unknown input '#{i}' (inputs are #{inputs.join(',')})" unless inputs.include?(i) }
-  dup = used.select { |i| used.count(i) > 1 }.uniq
-  raise ParamError, "network: input #{dup.join(',')} used more than once (limit: each input drives one transistor)" unless dup.empty?
   (inputs - used).each { |i| raise ParamError, "inputs: '#{i}' is not used in the network" }
   raise ParamError, "network: #{inputs.size} inputs (limit 1..8)" if inputs.size > 8
 
@@ -418,21 +416,61 @@ def main
     end
   end
 
-  # ---- pins above the network: alternate zones, bars reach a Metal2 track
+  # ---- pins above the network: two zones, each bar reaches a Metal2 track
   net_left = cols[i_c3][:x] + m1_a / 2 + m1_b      # right of the PMOS VDD strap at c3
+  netgates = cols.select { |c| c[:role] == :net }
+  groups = {}                                      # input -> its gates, left to right
+  netgates.each { |g| (groups[g[:n][:gate]] ||= []) << g }
+  nets = groups.keys
+  pad_pitch = 2 * pad_half + gat_b                 # two poly pads side by side in one zone
+  zone_of = {}
+  if groups.values.all? { |gs| gs.size == 1 }
+    # one gate per input: the zones alternate, so neighbouring pads never share a zone
+    netgates.each_with_index { |g, k| zone_of[g[:n][:gate]] = k.even? ? :a : :b }
+  else
+    # an input that drives several gates joins them with one bar in one zone. In a zone the inputs' spans
+    # must not interleave; two pads of different inputs side by side in one zone need pad_pitch, so the
+    # assignment that needs the least extra room wins (ties: the first in a fixed order).
+    best = nil
+    (0...(1 << nets.size)).each do |mask|
+      z = {}
+      nets.each_with_index { |n, i| z[n] = mask[i] == 0 ? :a : :b }
+      spans = nets.map { |n| [z[n], groups[n].first[:x], groups[n].last[:x]] }
+      next unless spans.combination(2).all? { |u, w| u[0] != w[0] || u[2] < w[1] || w[2] < u[1] }
+      cost = 0
+      netgates.each_cons(2) do |g, h|
+        a, b = g[:n][:gate], h[:n][:gate]
+        cost += [pad_pitch - (h[:x] - g[:x]), 0].max if a != b && z[a] == z[b]
+      end
+      best = [cost, z] if best.nil? || cost < best[0]
+    end
+    raise ParamError, "network '#{network}': its repeated inputs cannot share the two pin zones in this order" unless best
+    zone_of = best[1]
+    netgates.each_cons(2) do |g, h|
+      a, b = g[:n][:gate], h[:n][:gate]
+      next unless a != b && zone_of[a] == zone_of[b]
+      gap = pad_pitch - (h[:x] - g[:x])
+      next if gap <= 0
+      ih = cols.index(h)
+      cols[ih..-1].each { |c| c[:x] += snap_up(gap) if c[:x] }
+      mid = cols[ih - 1]
+      mid[:x] = snap_up((g[:x] + h[:x]) / 2) if mid[:kind] == :d && !mid[:contact]
+    end
+  end
   zone_last = { a: nil, b: nil }
   pins = []
-  netgates = cols.select { |c| c[:role] == :net }
-  netgates.each_with_index do |g, k|
-    zone = k.even? ? :a : :b
+  wmin = snap_up((m1_area + zone_h - 1) / zone_h)
+  nets.sort_by { |n| [groups[n].first[:x], n] }.each do |net|
+    gs = groups[net]
+    zone = zone_of[net]
     yb = zone == :a ? za_b : zb_b
-    gx = g[:x]
+    lo = gs.first[:x] - half_cnt; hi = gs.last[:x] + half_cnt
+    gx = (gs.first[:x] + gs.last[:x]) / 2
     best = nil
     base = ((gx - m2_off).to_f / m2_pitch).round
     [0, -1, 1, -2, 2].map { |d| m2_off + (base + d) * m2_pitch }.sort_by { |t| [(t - gx).abs, t] }.each do |t|
-      bl = [gx - half_cnt, t - via_w / 2].min
-      br = [gx + half_cnt, t + via_w / 2].max
-      wmin = snap_up((m1_area + zone_h - 1) / zone_h)
+      bl = [lo, t - via_w / 2].min
+      br = [hi, t + via_w / 2].max
       if br - bl < wmin
         extra = wmin - (br - bl)
         bl -= extra / 2; br = bl + wmin
@@ -443,9 +481,10 @@ def main
       best = [bl, br]
       break
     end
-    raise ParamError, "no room for the pin of input #{g[:n][:gate]} on a Metal2 track (network too dense)" unless best
+    raise ParamError, "no room for the pin of input #{net} on a Metal2 track (network too dense)" unless best
     zone_last[zone] = best[1]
-    pins << { net: g[:n][:gate], gx: gx, x0: best[0], x1: best[1], y0: yb, y1: yb + zone_h }
+    gs.each { |g| g[:pad_y] = yb + zone_h / 2 }
+    pins << { net: net, gxs: gs.map { |g| g[:x] }, x0: best[0], x1: best[1], y0: yb, y1: yb + zone_h }
   end
 
   # ---- CLK pin bar in R2: from the contact to the first Metal2 track it can cover
@@ -461,7 +500,7 @@ def main
     right = [right, c[:x] + edge_d + margin_act, c[:x] + m1_a / 2 + margin_m1].max if c[:kind] == :d
     right = [right, c[:x] + c[:l] / 2 + margin_poly].max if c[:kind] == :g
   end
-  pins.each { |pn| right = [right, pn[:x1] + margin_m1, pn[:gx] + pad_half + margin_poly].max }
+  pins.each { |pn| right = [right, pn[:x1] + margin_m1, pn[:gxs].max + pad_half + margin_poly].max }
   right = [right, clk_bar_r + margin_m1, clk_pad_r + margin_poly].max
   nsites = (right + site - 1) / site
   raise ParamError, "cell needs #{nsites} sites, more than max_sites=#{max_sites}" if nsites > max_sites
@@ -541,8 +580,6 @@ def main
       c[:pad_y] = r2b + r2h / 2
       cv.box(poly, c[:x] - hl, c[:pad_y] - pad_half, c[:x] + hl, pb + p['keep_w'] + gat_c)
     when :net
-      pin = pins.find { |pn| pn[:gx] == c[:x] }
-      c[:pad_y] = (pin[:y0] + pin[:y1]) / 2
       cv.box(poly, c[:x] - hl, yn0 - gat_c, c[:x] + hl, c[:pad_y] + pad_half)
     end
   end
@@ -640,11 +677,17 @@ def main
   cv.box(m1pin, clk_bar_l, r2[0], clk_bar_r, r2[1])
   cv.text(m1txt, 'CLK', (clk_bar_l + clk_bar_r) / 2, (r2[0] + r2[1]) / 2)
 
-  # ---- input pins
+  # ---- input pins: a pad and contact on every gate of the input, one bar joining them
   pins.each do |pn|
     yc = (pn[:y0] + pn[:y1]) / 2
-    cv.box(poly, pn[:gx] - pad_half, yc - pad_half, pn[:gx] + pad_half, yc + pad_half)
-    cv.box(cont, pn[:gx] - half_cnt, yc - half_cnt, pn[:gx] + half_cnt, yc + half_cnt)
+    pn[:gxs].each do |gx|
+      cv.box(poly, gx - pad_half, yc - pad_half, gx + pad_half, yc + pad_half)
+      cv.box(cont, gx - half_cnt, yc - half_cnt, gx + half_cnt, yc + half_cnt)
+    end
+    # neighbouring pads of one input closer than Gat.b: one poly pad (no other gate lies between them)
+    pn[:gxs].each_cons(2) do |xa, xb|
+      cv.box(poly, xa, yc - pad_half, xb, yc + pad_half) if xb - xa - 2 * pad_half < gat_b
+    end
     cv.box(m1, pn[:x0], pn[:y0], pn[:x1], pn[:y1])
     cv.box(m1pin, pn[:x0], pn[:y0], pn[:x1], pn[:y1])
     cv.text(m1txt, pn[:net], (pn[:x0] + pn[:x1]) / 2, yc)
