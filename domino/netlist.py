@@ -45,8 +45,16 @@ def pull_down(tree, top: str, bot: str, spec: CellSpec, out: list[Mos], counter:
 
 
 def devices(spec: CellSpec) -> list[Mos]:
-    """Every transistor of the footed domino cell (inverter fingers as separate devices)."""
+    """Every transistor of the footed domino cell (inverter fingers as separate devices), or of the clock
+    buffer (A -> Y one finger, Y -> Z inv_nf fingers)."""
     l = spec.size("l")
+    if spec.is_buffer:
+        devs = [Mos("MPbuf", "Y", "A", "VDD", "VDD", PMOS, spec.size("bufp_w"), l),
+                Mos("MNbuf", "Y", "A", "VSS", "VSS", NMOS, spec.size("bufn_w"), l)]
+        for k in range(int(spec.size("inv_nf"))):
+            devs.append(Mos(f"MPinv{k}", "Z", "Y", "VDD", "VDD", PMOS, spec.size("invp_w"), l))
+            devs.append(Mos(f"MNinv{k}", "Z", "Y", "VSS", "VSS", NMOS, spec.size("invn_w"), l))
+        return devs
     devs = [
         Mos("MPpre", "X", "CLK", "VDD", "VDD", PMOS, spec.size("pre_w"), l),
         Mos("MPkeep", "X", "Z", "VDD", "VDD", PMOS, spec.size("keep_w"), spec.size("keep_l")),
@@ -60,6 +68,8 @@ def devices(spec: CellSpec) -> list[Mos]:
 
 
 def ports(spec: CellSpec) -> list[str]:
+    if spec.is_buffer:
+        return list(spec.inputs) + ["Z", "VDD", "VSS"]
     return list(spec.inputs) + PORT_ORDER_TAIL
 
 
@@ -69,7 +79,8 @@ def _fmt(v: float) -> str:
 
 def cdl(spec: CellSpec, devs: list[Mos] | None = None) -> str:
     devs = devices(spec) if devs is None else devs
-    lines = [f"* {spec.name}: footed domino, Z = {spec.network} while CLK is high; written from the spec",
+    what = "clock buffer, Z = A" if spec.is_buffer else f"footed domino, Z = {spec.network} while CLK is high"
+    lines = [f"* {spec.name}: {what}; written from the spec",
              f".SUBCKT {spec.name} {' '.join(ports(spec))}"]
     for m in devs:
         lines.append(f"{m.name} {m.d} {m.g} {m.s} {m.b} {m.model} w={_fmt(m.w)} l={_fmt(m.l)} ng=1 m=1")

@@ -336,10 +336,11 @@ def write_result(res: SearchResult, targets: evaluate.Targets, path: Path | None
     return path
 
 
-def write_report(res: SearchResult, targets: evaluate.Targets, screened: dict, path: Path) -> Path:
+def write_report(res: SearchResult, targets: evaluate.Targets, screened: dict, path: Path,
+                 load_pf: float = evaluate.bench.BENCH_LOAD_PF) -> Path:
     """A short markdown report: every point tried, its sites, delay, droop, and the check that rejected it."""
     lines = [f"# Sizing report: {res.cell}", "",
-             f"Targets (ps, at slew {evaluate.bench.BENCH_SLEW_NS} ns, load {evaluate.bench.BENCH_LOAD_PF} pF): "
+             f"Targets (ps, at slew {evaluate.bench.BENCH_SLEW_NS} ns, load {load_pf:.4g} pF): "
              f"CLK->Z {targets.d_clk_ps}, data->Z {targets.d_data_ps}. Droop limit: domino/bench.py DroopLimit.", "",
              f"Accepted: {json.dumps(res.accepted, sort_keys=True)}, {res.sites} sites.", ""]
     for view in ("sch", "pex"):

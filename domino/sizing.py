@@ -37,8 +37,8 @@ def size_cell(name: str, jobs: int | None = None, start: str = "spec", out: str 
         print(f"{name}: INFEASIBLE: {e}", file=sys.stderr)
         return 1
     sized = search.write_result(res, tg, Path(out) / f"{name}.sized.json" if out else None)
-    report = search.write_report(res, tg, loop.screened,
-                                 Path(out or REPORTS) / f"sizing_{name}.md")
+    report = search.write_report(res, tg, loop.screened, Path(out or REPORTS) / f"sizing_{name}.md",
+                                 load_pf=evaluate.bench.BENCH_LOAD_PF * s.drive)
     minutes = (time.monotonic() - t0) / 60
     log(f"{name}: {res.sites} sites; {res.points_screened} points screened, {res.points_checked} confirmed; "
         f"{loop.fresh} evaluated (the rest cached) in {minutes:.1f} min ({loop.fresh / max(minutes, 1e-9):.0f} "

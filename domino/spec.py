@@ -14,6 +14,8 @@ CELLS = ROOT / "cells"
 # Macro parameters and their defaults (um); the macro refuses values outside its limits.
 DEFAULT_SIZES = {"stack_w": 0.74, "foot_w": 0.74, "pre_w": 0.64, "keep_w": 0.15, "keep_l": 0.26,
                  "invn_w": 0.42, "invp_w": 0.56, "inv_nf": 2, "l": 0.13}
+# The clock buffer: first stage (one finger) and output stage (inv_nf fingers).
+BUFFER_SIZES = {"bufn_w": 0.42, "bufp_w": 0.56, "invn_w": 0.42, "invp_w": 0.56, "inv_nf": 2, "l": 0.13}
 
 
 class SpecError(ValueError):
@@ -95,18 +97,29 @@ class CellSpec:
     start: dict = field(default_factory=dict)    # the spec's own sizes: where the sizing loop starts
     sized: bool = False                          # sizes come from the loop's committed result
     drive: int = 1                               # benches and targets at drive x the bench load
+    kind: str = "domino"                         # 'domino', or 'buffer' (the static clock buffer, Z = A)
+    bench: dict = field(default_factory=dict)    # buffer: its stated load and slew target
 
     @property
     def tree(self):
         return parse_network(self.network)
 
     def size(self, key):
-        return self.sizes.get(key, DEFAULT_SIZES.get(key))
+        return self.sizes.get(key, (BUFFER_SIZES if self.is_buffer else DEFAULT_SIZES).get(key))
 
     def stack_w(self, pin: str) -> float:
         return float(self.sizes.get(f"w_{pin}", self.size("stack_w")))
 
+    @property
+    def is_buffer(self) -> bool:
+        return self.kind == "buffer"
+
     def macro_params(self) -> dict:
+        if self.is_buffer:
+            p = {"kind": "buffer"}
+            for k, v in sorted({**BUFFER_SIZES, **self.sizes}.items()):
+                p[k] = v
+            return p
         p = {"network": self.network, "inputs": ",".join(self.inputs)}
         for k, v in sorted({**DEFAULT_SIZES, **self.sizes}.items()):
             p[k] = v
@@ -122,7 +135,8 @@ def load(path: Path) -> CellSpec:
     spec = CellSpec(name=data["name"], network=data["network"], inputs=list(data["inputs"]),
                     sizes=dict(start), description=data.get("description", ""),
                     targets=dict(data.get("targets") or {}), neighbour=data.get("neighbour", ""),
-                    start=start, drive=int(data.get("drive", 1)))
+                    start=start, drive=int(data.get("drive", 1)), kind=data.get("kind", "domino"),
+                    bench=dict(data.get("bench") or {}))
     sized = sized_path(spec.name, Path(path).parent)
     if sized.exists():      # the sizing loop's accepted point, committed next to the spec
         spec.sizes, spec.sized = dict(json.loads(sized.read_text())["sizes"]), True

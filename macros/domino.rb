@@ -237,7 +237,10 @@ def main
   via_w = nm(f['via1_m1'][1]); via_l = nm(f['via1_m1'][0])   # Metal1 of Via1: 0.21 x 0.29
 
   # ---- cell parameters
-  network = param('network') or raise ParamError, "network=<expression> is required, e.g. network='A*B'"
+  # kind=buffer: the static clock buffer (input A, a one-finger inverter to Y, an inv_nf-finger inverter to Z)
+  buffer = case (param('kind') || 'domino') when 'domino' then false when 'buffer' then true
+           else raise ParamError, "kind=#{param('kind')}: domino or buffer" end
+  network = buffer ? 'A' : (param('network') or raise ParamError, "network=<expression> is required, e.g. network='A*B'")
   tree = NetParser.new(network).parse
   used = collect_inputs(tree)
   inputs = (param('inputs') || used.uniq.join(',')).split(',').map(&:strip)
@@ -257,6 +260,10 @@ def main
   inputs.each { |i| stack_w[i] = nm(num("w_#{i}", p['stack_w'] / 1000.0)) }
   inv_nf = int_param('inv_nf', 2)
   max_sites = int_param('max_sites', 40)
+  if buffer
+    stack_w = {}
+    p['bufn_w'] = nm(num('bufn_w', 0.42)); p['bufp_w'] = nm(num('bufp_w', 0.56))
+  end
 
   # ---- checks on sizes (each names the parameter and its limit)
   w_min = cnt + 2 * cnt_c                            # a contacted diffusion column
@@ -264,6 +271,7 @@ def main
   raise ParamError, "l=#{l / 1000.0} below Gat.a #{gat_a / 1000.0} um" if l < gat_a
   raise ParamError, "keep_l=#{p['keep_l'] / 1000.0} below Gat.a #{gat_a / 1000.0} um" if p['keep_l'] < gat_a
   { 'foot_w' => p['foot_w'], 'pre_w' => p['pre_w'], 'invn_w' => p['invn_w'], 'invp_w' => p['invp_w'] }
+    .merge(buffer ? { 'bufn_w' => p['bufn_w'], 'bufp_w' => p['bufp_w'] } : {})
     .merge(stack_w.map { |i, w| ["w_#{i}", w] }.to_h).each do |k, w|
     raise ParamError, "#{k}=#{w / 1000.0} um is under the contacted minimum #{w_min / 1000.0} um" if w < w_min
   end
@@ -281,8 +289,8 @@ def main
   half_cnt = cnt / 2
   pad_half = half_cnt + cnt_d                        # poly landing pad around a gate contact
   yn0 = [ptap_y[1] + act_b, ptap_y[1] + gat_d + gat_c, ptap_psd_y[1] + rule['pSD_j']].max
-  wn_max = ([p['foot_w'], p['invn_w']] + stack_w.values).max
-  wp_max = [p['pre_w'], p['invp_w'], p['keep_w']].max
+  wn_max = buffer ? [p['invn_w'], p['bufn_w']].max : ([p['foot_w'], p['invn_w']] + stack_w.values).max
+  wp_max = buffer ? [p['invp_w'], p['bufp_w']].max : [p['pre_w'], p['invp_w'], p['keep_w']].max
   nt = yn0 + wn_max
   r1h = m1_a
   r1b = snap_up([nt - cnt_c + m1_c1 + m1_b, nt + gat_d + cnt_d - (r1h - cnt) / 2].max)
@@ -304,7 +312,7 @@ def main
   zone_h = [zone_h, via_l].max
   za_b = r2b + r2h + m1_b
   zb_b = za_b + zone_h + m1_b
-  if zb_b + zone_h > vdd[0] - m1_b
+  if !buffer && zb_b + zone_h > vdd[0] - m1_b
     raise ParamError, "widest NMOS #{wn_max / 1000.0} um leaves no room for the input pins (limit #{(wn_max - (zb_b + zone_h - vdd[0] + m1_b)) / 1000.0} um)"
   end
   # the rail is wider than M1.e_w over a long run: the foot track keeps the wide-metal spacing M1.e
@@ -312,7 +320,7 @@ def main
 
   # ---- network order
   edges = build_edges(tree, 'X', 'foot', [], [0])
-  seq = order_network(edges)
+  seq = buffer ? [[:d, 'foot']] : order_network(edges)
   raise ParamError, "network '#{network}' has no single-row order in this template (an inner net would need its own track)" unless seq
   foot_repeats = seq.count { |it| it == [:d, 'foot'] } > 1
 
@@ -321,19 +329,33 @@ def main
   cols = []
   add_d = ->(nnet, pnet, opts = {}) { cols << { kind: :d, n: nnet, p: pnet }.merge(opts) }
   add_g = ->(ng, pg, len, opts = {}) { cols << { kind: :g, n: ng, p: pg, l: len }.merge(opts) }
+  if buffer
+    # S | A | Y  break  S | Y | Z | Y | S ...   (S: VSS below, VDD above; Y and Z join across the channel)
+    add_d.call('VSS', 'VDD', contact: true, role: :s0)
+    add_g.call({ gate: 'A', w: p['bufn_w'] }, { gate: 'A', w: p['bufp_w'] }, l, role: :bin)
+    add_d.call('Y', 'Y', contact: true, role: :y)
+    cols << { kind: :brk }
+    add_d.call('VSS', 'VDD', contact: true)
+    inv_nf.times do |k|
+      add_g.call({ gate: 'Y', w: p['invn_w'] }, { gate: 'Y', w: p['invp_w'] }, l, role: :bout)
+      add_d.call(k.even? ? 'Z' : 'VSS', k.even? ? 'Z' : 'VDD', contact: true)
+    end
+  end
   inv_n = { gate: 'X', w: p['invn_w'] }; inv_p = { gate: 'X', w: p['invp_w'] }
   start_z = inv_nf.odd?
-  add_d.call(start_z ? 'Z' : 'VSS', start_z ? 'Z' : 'VDD', contact: true)
-  inv_nf.times do |k|
+  add_d.call(start_z ? 'Z' : 'VSS', start_z ? 'Z' : 'VDD', contact: true) unless buffer
+  (buffer ? 0 : inv_nf).times do |k|
     add_g.call(inv_n, inv_p, l, role: :inv)
     z = start_z ? k.even? : k.odd?
     add_d.call(z ? 'VSS' : 'Z', z ? 'VDD' : 'Z', contact: true)
   end
   # cols.last is the shared VSS/VDD column c_v (keeper source, X poly contact sits above it in R1)
-  add_g.call(nil, { gate: 'Z', w: p['keep_w'] }, p['keep_l'], role: :keeper)
-  add_d.call('VSS', 'X', contact: true, role: :cx)
-  add_g.call({ gate: 'CLK', w: p['foot_w'] }, { gate: 'CLK', w: p['pre_w'] }, l, role: :clk)
-  add_d.call('foot', 'VDD', contact: true, role: :c3)
+  unless buffer
+    add_g.call(nil, { gate: 'Z', w: p['keep_w'] }, p['keep_l'], role: :keeper)
+    add_d.call('VSS', 'X', contact: true, role: :cx)
+    add_g.call({ gate: 'CLK', w: p['foot_w'] }, { gate: 'CLK', w: p['pre_w'] }, l, role: :clk)
+    add_d.call('foot', 'VDD', contact: true, role: :c3)
+  end
   seq[1..-1].each do |it|
     case it[0]
     when :g
@@ -396,6 +418,27 @@ def main
   end
 
   ci = ->(role) { cols.index { |c| c[:role] == role } }
+  if buffer
+    # A: contact in R2 left of the Y strap, its bar reaching the first Metal2 track inside the cell.
+    # Y: contact in R1 right of the A gate, on a poly bar over every output-stage gate.
+    pins = []
+    ga = cols[ci.call(:bin)]; yc = cols[ci.call(:y)]
+    t_a = m2_off + (((margin_m1 + via_l / 2 - m2_off).to_f / m2_pitch).ceil) * m2_pitch
+    a_cnt_r = yc[:x] - m1_a / 2 - m1_b - m1_c1
+    short = t_a + via_l / 2 - (a_cnt_r + m1_c1)
+    cols.each { |c| c[:x] += snap_up(short) if c[:x] } if short > 0
+    a_cnt_r = yc[:x] - m1_a / 2 - m1_b - m1_c1
+    a_bar = [[t_a - via_l / 2, a_cnt_r - cnt - m1_c1].min, a_cnt_r + m1_c1]
+    a_bar[0] = [a_bar[0], a_bar[1] - snap_up((m1_area + r2h - 1) / r2h)].min
+    a_pad = [a_cnt_r - cnt - cnt_d, [a_cnt_r + cnt_d, ga[:x] + l / 2].max]
+    outs = cols.select { |c| c[:role] == :bout }
+    y_cnt_x = snap_up([ga[:x] + l / 2 + gat_b + pad_half, yc[:x] + m1_a / 2 + m1_b].max)
+    y_poly = [y_cnt_x - pad_half, outs.last[:x] + l / 2]
+    zx = cols.select { |c| c[:kind] == :d && c[:n] == 'Z' }.map { |c| c[:x] }
+    z_bar = [zx.min - m1_a / 2, zx.max + m1_a / 2]
+    t_z = m2_off + (((z_bar[0] + via_l / 2 - m2_off).to_f / m2_pitch).ceil) * m2_pitch
+    z_bar[1] = snap_up([z_bar[1], t_z + via_l / 2, z_bar[0] + snap_up((m1_area + r2h - 1) / r2h)].max)
+  else
   i_cx = ci.call(:cx); i_clk = ci.call(:clk); i_c3 = ci.call(:c3); i_keep = ci.call(:keeper)
   i_cv = i_keep - 1
   cx = cols[i_cx][:x]
@@ -492,6 +535,7 @@ def main
   t = m2_off + (((clk_bar_l + via_l / 2 - m2_off).to_f / m2_pitch).ceil) * m2_pitch
   clk_bar_r = [clk_bar_r, t + via_l / 2, clk_bar_l + snap_up((m1_area + r2h - 1) / r2h)].max
   clk_bar_r = snap_up(clk_bar_r)
+  end
 
   # ---- cell width
   right = 0
@@ -501,7 +545,8 @@ def main
     right = [right, c[:x] + c[:l] / 2 + margin_poly].max if c[:kind] == :g
   end
   pins.each { |pn| right = [right, pn[:x1] + margin_m1, pn[:gxs].max + pad_half + margin_poly].max }
-  right = [right, clk_bar_r + margin_m1, clk_pad_r + margin_poly].max
+  right = buffer ? [right, z_bar[1] + margin_m1, y_poly[1] + margin_poly].max
+                 : [right, clk_bar_r + margin_m1, clk_pad_r + margin_poly].max
   nsites = (right + site - 1) / site
   raise ParamError, "cell needs #{nsites} sites, more than max_sites=#{max_sites}" if nsites > max_sites
   wcell = nsites * site
@@ -565,13 +610,17 @@ def main
     end
   end
   # NMOS under the keeper: VSS diffusion continues from c_v to c_x
-  cv.box(act, cols[i_cv][:x], yn0, cols[i_cx][:x], yn0 + [w_min, [p['invn_w'], p['foot_w']].min].max)
+  cv.box(act, cols[i_cv][:x], yn0, cols[i_cx][:x], yn0 + [w_min, [p['invn_w'], p['foot_w']].min].max) unless buffer
 
   # ---- poly
   cols.each do |c|
     next unless c[:kind] == :g
     hl = c[:l] / 2
     case c[:role]
+    when :bin
+      cv.box(poly, c[:x] - hl, yn0 - gat_c, c[:x] + hl, pb + p['bufp_w'] + gat_c)
+    when :bout
+      cv.box(poly, c[:x] - hl, yn0 - gat_c, c[:x] + hl, pb + p['invp_w'] + gat_c)
     when :inv
       cv.box(poly, c[:x] - hl, yn0 - gat_c, c[:x] + hl, pb + p['invp_w'] + gat_c)
     when :clk
@@ -610,7 +659,7 @@ def main
       sy0 = ylo - m1_c1; sy1 = yhi + m1_c1
       case net
       when 'VSS' then sy0 = vss[1] - 1
-      when 'Z' then sy1 = pb + cnt_c # joined to the PMOS strap below
+      when 'Z', 'Y' then sy1 = pb + cnt_c # joined to the PMOS strap below
       when 'X' then sy1 = r1[1]
       when 'foot'
         foot_xs << x
@@ -628,7 +677,7 @@ def main
       sy0 = ylo - m1_c1; sy1 = yhi + m1_c1
       case c[:p]
       when 'VDD' then sy1 = vdd[0] + 1
-      when 'Z' then sy0 = yn0 + cnt_c
+      when 'Z', 'Y' then sy0 = yn0 + cnt_c
       when 'X' then sy0 = r1[0]
       end
       cv.box(m1, x - m1_a / 2, sy0, x + m1_a / 2, sy1)
@@ -649,6 +698,24 @@ def main
     cv.box(m1, foot_xs.min - m1_a / 2, foot_track[0], foot_xs.max + m1_a / 2, foot_track[1])
   end
 
+  if buffer
+    r2c0 = r2b + (r2h - cnt) / 2
+    r1c0 = r1b + (r1h - cnt) / 2
+    # A: poly pad from the gate to its contact in R2, pin bar to the first track
+    cv.box(poly, a_pad[0], r2c0 - cnt_d, a_pad[1], r2c0 + cnt + cnt_d)
+    cv.box(cont, a_cnt_r - cnt, r2c0, a_cnt_r, r2c0 + cnt)
+    cv.box(m1, a_bar[0], r2[0], a_bar[1], r2[1])
+    cv.box(m1pin, a_bar[0], r2[0], a_bar[1], r2[1])
+    cv.text(m1txt, 'A', (a_bar[0] + a_bar[1]) / 2, (r2[0] + r2[1]) / 2)
+    # Y: poly bar over the output-stage gates, contact in R1, joined to the Y strap
+    cv.box(poly, y_poly[0], r1c0 - cnt_d, y_poly[1], r1c0 + cnt + cnt_d)
+    cv.box(cont, y_cnt_x - half_cnt, r1c0, y_cnt_x + half_cnt, r1c0 + cnt)
+    cv.box(m1, yc[:x] - m1_a / 2, r1[0], y_cnt_x + half_cnt + m1_c1, r1[1])
+    # Z: R2 bar over every Z strap, reaching a track
+    cv.box(m1, z_bar[0], r2[0], z_bar[1], r2[1])
+    cv.box(m1pin, z_bar[0], r2[0], z_bar[1], r2[1])
+    cv.text(m1txt, 'Z', (z_bar[0] + z_bar[1]) / 2, (r2[0] + r2[1]) / 2)
+  else
   # ---- R1: X.  Inverter gates joined by a poly bar; X contact above c_v; metal to the last X strap.
   inv_cols = cols.select { |c| c[:role] == :inv }
   cvx = cols[i_cv][:x]
@@ -691,6 +758,8 @@ def main
     cv.box(m1, pn[:x0], pn[:y0], pn[:x1], pn[:y1])
     cv.box(m1pin, pn[:x0], pn[:y0], pn[:x1], pn[:y1])
     cv.text(m1txt, pn[:net], (pn[:x0] + pn[:x1]) / 2, yc)
+  end
+
   end
 
   # merge per layer so the GDS is tidy (same geometry)
