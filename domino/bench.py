@@ -57,7 +57,8 @@ CORNERS = {
 BENCH_SLEW_NS = 0.0966
 BENCH_LOAD_PF = 0.0234
 SLEW_LO, SLEW_HI = 0.2, 0.8          # the kit Liberty's slew thresholds
-T_STOP_NS = 19.0
+T_STOP_NS = 19.0      # the long circuit: hold (12 ns of evaluate), static cells, the buffer's DC ramp
+T_SHORT_NS = 9.5      # the short circuit: every other domino scenario ends by 8.3 ns
 MAX_STEP_PS = 5
 
 
@@ -103,7 +104,9 @@ class Dut:
     arcs: list[tuple[str, list[tuple[int, int]]]] = field(default_factory=list)   # static: (pin, points)
     slews: list[float] = field(default_factory=list)   # static: the table's input transitions (ns)
     loads: list[float] = field(default_factory=list)   # static: the table's loads (pF)
-    load_pf: float | None = None   # domino: the load on Z (None: the session's load)
+    load_pf: float | None = None   # domino, buffer: the load on Z (None: the session's load)
+    mode: str = "bench"            # 'bench' (the figures) or 'truth' (every input combination, Z levels)
+    buffer: bool = False           # the static clock buffer (Z = A, no clock)
 
 
 def subckt_ports(text: str, name: str) -> list[str]:
@@ -193,13 +196,25 @@ def pwl(events: list[tuple[float, float]], vdd: float, ramp: float) -> str:
 
 
 class Deck:
+    """Two circuits in one ngspice session: 'short' (9.5 ns) and 'long' (19 ns). All instances share one time
+    step, so the few scenarios that need 19 ns run in their own circuit instead of stretching the others
+    (measured: 1.6x faster on dom_maj3_1's schematic). `circ` says which circuit new lines go to."""
     def __init__(self, corner: Corner):
         self.c = corner
-        self.lines: list[str] = []
-        self.meas: list[str] = []
+        self._lines: dict[str, list[str]] = {"short": [], "long": []}
+        self._meas: dict[str, list[str]] = {"short": [], "long": []}
+        self.circ = "short"
         self.dc: list[str] = []
         self.owner: dict[str, tuple[str, str, str]] = {}   # meas name -> (cell/view, scenario, quantity)
         self.n = 0
+
+    @property
+    def lines(self) -> list[str]:
+        return self._lines[self.circ]
+
+    @property
+    def meas(self) -> list[str]:
+        return self._meas[self.circ]
 
     def tag(self) -> str:
         self.n += 1
@@ -296,6 +311,7 @@ def add_domino(deck: Deck, d: Dut, ramp: float, load: float) -> list[Probe]:
             "z_max": deck.m(own(sc, "Z maximum"), f"max v({nets[d.output]}) from=6.2n to=8n"),
         }))
 
+    deck.circ = "long"
     t, nets = inst("hold", [(2.0, 1), (4.0, 0), (6.0, 1), (18.0, 0)], {})
     x = f"v(X{t}.{d.xnode})"
     probes.append(Probe(d, "hold", {
@@ -304,6 +320,7 @@ def add_domino(deck: Deck, d: Dut, ramp: float, load: float) -> list[Probe]:
         "z_max": deck.m(own("hold", "Z maximum"), f"max v({nets[d.output]}) from=6.2n to=18n"),
         "i_eval": deck.m(own("hold", "evaluate leakage"), f"avg i(V{t}dd) from=17n to=17.95n"),
     }))
+    deck.circ = "short"
     return probes
 
 
@@ -311,7 +328,9 @@ def add_static(deck: Deck, d: Dut) -> list[Probe]:
     """One arc per (pin, table point) of a static cell: pin rises at 1 ns and falls at 9 ns (after the
     output has settled at the largest table load)."""
     vdd, half = deck.c.vdd, deck.c.vdd / 2
+    lo, hi = SLEW_LO * vdd, SLEW_HI * vdd
     probes = []
+    deck.circ = "long"
     for pin, points in d.arcs:
         v = sensitizing(d.inputs, d.function, pin)
         positive = d.function({**v, pin: 1}) == 1
@@ -330,13 +349,83 @@ def add_static(deck: Deck, d: Dut) -> list[Probe]:
             a, z = f"v({nets[pin]})", f"v({nets[d.output]})"
             sc = f"{pin}@{i},{j}"
             out_r, out_f = ("rise", "fall") if positive else ("fall", "rise")
+            own = lambda q: (f"{d.cell}/{d.view}", sc, q)
             names = {
-                f"cell_{out_r}": deck.m((f"{d.cell}/{d.view}", sc, f"{pin} rise -> {d.output} {out_r}"),
+                f"cell_{out_r}": deck.m(own(f"{pin} rise -> {d.output} {out_r}"),
                                         f"trig {a} val={half} rise=1 targ {z} val={half} {out_r}=1"),
-                f"cell_{out_f}": deck.m((f"{d.cell}/{d.view}", sc, f"{pin} fall -> {d.output} {out_f}"),
+                f"cell_{out_f}": deck.m(own(f"{pin} fall -> {d.output} {out_f}"),
                                         f"trig {a} val={half} fall=1 targ {z} val={half} {out_f}=1"),
+                "tr_z": deck.m(own(f"{d.output} rise transition"), f"trig {z} val={lo} rise=1 targ {z} val={hi} rise=1"),
+                "tf_z": deck.m(own(f"{d.output} fall transition"), f"trig {z} val={hi} fall=1 targ {z} val={lo} fall=1"),
+                "q_vdd": deck.m(own("supply charge"), f"integ i(V{t}dd) from=0.5n to=17n"),
+                "q_pin": deck.m(own(f"{pin} charge"), f"integ i(V{t}{pin.lower()}) from=0.95n to={1 + ramp + 0.3}n"),
             }
             probes.append(Probe(d, sc, names))
+    return probes
+
+
+def add_buffer(deck: Deck, d: Dut, ramp: float, load: float) -> list[Probe]:
+    """The clock buffer: A rises at 1 ns and falls at 5 ns (delays, Z transitions, energy of the cycle, A's
+    capacitance); a second copy sees A ramp slowly (8 ns) from 0 to VDD for its DC test: the switching
+    threshold (A where Z crosses VDD/2) and the output levels with A held low and high."""
+    vdd, half = deck.c.vdd, deck.c.vdd / 2
+    lo, hi = SLEW_LO * vdd, SLEW_HI * vdd
+    own = lambda sc, q: (f"{d.cell}/{d.view}", sc, q)
+    probes = []
+    deck.circ = "long"
+    for sc, wave in (("edge", pwl([(1.0, 1), (5.0, 0)], vdd, ramp)),
+                     ("dc", f"PWL(0n 0 9n 0 17n {vdd} 19n {vdd})")):
+        t = deck.tag()
+        nets = {p: f"{p.lower()}_{t}" for p in d.ports}
+        nets["VSS"] = "0"
+        deck.lines.append(f"V{t}dd {nets['VDD']} 0 {vdd}")
+        deck.lines.append(f"V{t}a {nets['A']} 0 {wave}")
+        deck.lines.append(f"X{t} {' '.join(nets[p] for p in d.ports)} {d.subckt}")
+        deck.lines.append(f"C{t}l {nets['Z']} 0 {load}p")
+        a, z = f"v({nets['A']})", f"v({nets['Z']})"
+        if sc == "edge":
+            probes.append(Probe(d, sc, {
+                "d_rise": deck.m(own(sc, "A->Z rise delay"), f"trig {a} val={half} rise=1 targ {z} val={half} rise=1"),
+                "d_fall": deck.m(own(sc, "A->Z fall delay"), f"trig {a} val={half} fall=1 targ {z} val={half} fall=1"),
+                "tr_z": deck.m(own(sc, "Z rise transition"), f"trig {z} val={lo} rise=1 targ {z} val={hi} rise=1"),
+                "tf_z": deck.m(own(sc, "Z fall transition"), f"trig {z} val={hi} fall=1 targ {z} val={lo} fall=1"),
+                "q_vdd": deck.m(own(sc, "supply charge"), f"integ i(V{t}dd) from=0.5n to=9n"),
+                "q_pin": deck.m(own(sc, "A charge"), f"integ i(V{t}a) from=0.95n to={1 + ramp + 0.3}n"),
+            }))
+        else:
+            probes.append(Probe(d, sc, {
+                "vth": deck.m(own(sc, "switching threshold"), f"find {a} when {z}={half} rise=1"),
+                "vol": deck.m(own(sc, "Z with A low"), f"avg {z} from=8n to=8.9n"),
+                "voh": deck.m(own(sc, "Z with A high"), f"avg {z} from=18n to=18.9n"),
+                "i_lo": deck.m(own(sc, "leakage, A low"), f"avg i(V{t}dd) from=8n to=8.9n"),
+            }))
+    return probes
+
+
+def add_truth(deck: Deck, d: Dut, ramp: float, load: float) -> list[Probe]:
+    """Every input combination, each its own copy: two precharge-evaluate cycles (inputs rise before CLK and
+    fall in precharge, as a domino input must). Z is read at the end of each evaluate and each precharge.
+    A cell without a clock (the buffer) holds each combination for the whole run."""
+    vdd = deck.c.vdd
+    probes = []
+    for combo in itertools.product((0, 1), repeat=len(d.inputs)):
+        v = dict(zip(d.inputs, combo))
+        sc = f"truth_{bits(d.inputs, v)}"
+        t = deck.tag()
+        nets = {p: f"{p.lower()}_{t}" for p in d.ports}
+        nets["VSS"] = "0"
+        deck.lines.append(f"V{t}dd {nets['VDD']} 0 {vdd}")
+        if d.clock:
+            deck.lines.append(f"V{t}clk {nets['CLK']} 0 {pwl([(2.0, 1), (4.0, 0), (6.0, 1), (8.0, 0)], vdd, ramp)}")
+        for pin in d.inputs:
+            ev = ([(1.5, 1), (4.3, 0), (5.5, 1), (8.3, 0)] if d.clock else [(0.5, 1)]) if v[pin] else []
+            deck.lines.append(f"V{t}{pin.lower()} {nets[pin]} 0 {pwl(ev, vdd, ramp)}")
+        deck.lines.append(f"X{t} {' '.join(nets[p] for p in d.ports)} {d.subckt}")
+        deck.lines.append(f"C{t}l {nets[d.output]} 0 {load}p")
+        z = f"v({nets[d.output]})"
+        own = lambda q: (f"{d.cell}/{d.view}", sc, q)
+        times = {"eval1": 3.9, "pre": 5.9, "eval2": 7.9, "pre0": 1.9}
+        probes.append(Probe(d, sc, {k: deck.m(own(f"Z at {k}"), f"find {z} at={tt}n") for k, tt in times.items()}))
     return probes
 
 
@@ -369,26 +458,34 @@ def run_session(duts: list[Dut], corner: str | Corner, work: Path,
     deck = Deck(c)
     ramp = ramp_ns if ramp_ns is not None else BENCH_SLEW_NS / (SLEW_HI - SLEW_LO)
     probes: list[Probe] = []
-    seen = set()
+    defs: dict[str, str] = {}
     for d in duts:
-        if d.subckt not in seen:
-            deck.lines.insert(0, d.netlist)
-            seen.add(d.subckt)
-        probes += add_domino(deck, d, ramp, d.load_pf or load_pf) if d.clock else add_static(deck, d)
+        defs.setdefault(d.subckt, d.netlist)
+        if d.mode == "truth":
+            probes += add_truth(deck, d, ramp, d.load_pf or load_pf)
+        elif d.buffer:
+            probes += add_buffer(deck, d, ramp, d.load_pf or load_pf)
+        elif d.clock:
+            probes += add_domino(deck, d, ramp, d.load_pf or load_pf)
+        else:
+            probes += add_static(deck, d)
+        deck.circ = "short"
     cells = sorted({d.cell for d in duts})
-    text = "\n".join([
-        f"* retune-domino bench, corner {c.name}: {c.section} {c.vdd} V {c.temp} C; cells {' '.join(cells)}",
-        f".lib cornerMOSlv.lib {c.section}",
-        f".temp {c.temp}",
-        ".option method=gear",
-        *deck.lines,
-        ".control",
-        f"tran {MAX_STEP_PS / 1000}n {T_STOP_NS}n 0 {MAX_STEP_PS}p",
-        *deck.meas,
-        *(["op", *deck.dc] if deck.dc else []),
-        "echo BENCH-DONE",
-        ".endc",
-        ".end", ""])
+    head = lambda what: [f"* retune-domino bench, corner {c.name} ({what}): {c.section} {c.vdd} V {c.temp} C; "
+                         f"cells {' '.join(cells)}", f".lib cornerMOSlv.lib {c.section}", f".temp {c.temp}",
+                         ".option method=gear", *defs.values()]
+    tran = lambda stop: f"tran {MAX_STEP_PS / 1000}n {stop}n 0 {MAX_STEP_PS}p"
+    short, long_ = deck._lines["short"], deck._lines["long"]
+    control = []
+    if short:
+        control += [tran(T_SHORT_NS), *deck._meas["short"], *(["op", *deck.dc] if deck.dc else [])]
+    if long_:
+        if short:   # the second circuit of the same session: sourced after the first one's measurements
+            (work / f"bench_{c.name}_long.cir").write_text("\n".join(head("long") + long_ + [".end", ""]))
+            control.append(f"source bench_{c.name}_long.cir")
+        control += [tran(T_STOP_NS), *deck._meas["long"]]
+    text = "\n".join(head("short" if short else "long") + (short or long_) + [
+        ".control", *control, "echo BENCH-DONE", ".endc", ".end", ""])
     path = work / f"bench_{c.name}.sp"
     path.write_text(text)
     env = {**kit.kit_env(), "OMP_NUM_THREADS": "1"}

@@ -31,11 +31,12 @@ class CornerResult:
     seconds: float
     domino: list[figures.DominoFigures]
     controls: list[figures.ControlPoint]
+    buffers: list[figures.BufferFigures]
 
 
 def run_corner(corner: str, duts: list, work: Path) -> CornerResult:
     cells = sorted({d.cell for d in duts if d.clock})
-    controls = sorted({d.cell for d in duts if not d.clock})
+    controls = sorted({d.cell for d in duts if not d.clock and not d.buffer})
     log(f"bench {corner}: {len(cells)} cells, {len(controls)} kit controls, one ngspice session")
     ses = bench.run_session(duts, corner, work / corner)
     dom = [figures.domino_figures(ses, d.subckt) for d in duts if d.clock]
@@ -43,8 +44,12 @@ def run_corner(corner: str, duts: list, work: Path) -> CornerResult:
         log(f"bench {corner}: {f.cell:12s} {f.view:3s} CLK->Z {f.d_clk_ps:6.1f} ps  droop {f.cs_droop_pct:4.1f} %  "
             f"{'ok' if f.droop_ok else 'FAIL ' + '; '.join(f.droop_problems)}")
     ctl = [p for c in controls for p in figures.control_points(ses, c)]
+    buf = [figures.buffer_figures(ses, d.subckt) for d in duts if d.buffer]
+    for b in buf:
+        log(f"bench {corner}: {b.cell:12s} {b.view:3s} A->Z {max(b.d_rise_ps, b.d_fall_ps):6.1f} ps  "
+            f"{'ok' if not b.dc_problems() else 'DC FAIL ' + '; '.join(b.dc_problems())}")
     log(f"bench {corner}: done in {ses.seconds:.1f} s")
-    return CornerResult(corner, ses.seconds, dom, ctl)
+    return CornerResult(corner, ses.seconds, dom, ctl, buf)
 
 
 def run_all(corners=("typ", "slow"), specs=None, work: Path | None = None) -> list[CornerResult]:
@@ -69,7 +74,7 @@ def write_report(results: list[CornerResult], path: Path = REPORT) -> Path:
     _, missing = available_controls()
     out = ["# Bench report", "",
            f"Written by `make bench`. Conditions: input slew {bench.BENCH_SLEW_NS} ns (20-80 %), load on Z "
-           f"{bench.BENCH_LOAD_PF} pF; a kit Liberty table point. Corners: "
+           f"{bench.BENCH_LOAD_PF} pF (drive 1; drive 2 cells twice that); a kit Liberty table point. Corners: "
            + ", ".join(f"{c.name} = {c.section} {c.vdd} V {c.temp:g} C" for c in bench.CORNERS.values()
                        if c.name in {r.corner for r in results}) + ".",
            "sch = schematic written from the spec; pex = Magic extraction of the generated layout.", "",
@@ -90,6 +95,15 @@ def write_report(results: list[CornerResult], path: Path = REPORT) -> Path:
                 f"| {caps} | {f.leak_pre_nw:.3f} / {f.leak_eval_nw:.3f} "
                 f"| {f.cs_x_min:.3f} ({f.cs_pattern}) | {f.cs_x_end:.3f} | {f.hold_x_min:.3f} / {f.hold_x_end:.3f} "
                 f"| {max(f.cs_z_max, f.hold_z_max):.4f} | {'pass' if f.droop_ok else 'FAIL'} |")
+        if r.buffers:
+            out += ["", f"Clock buffer at {r.corner} (its stated load; DC test: threshold within 15 % of VDD of "
+                    "VDD/2, output levels within 1 % of the rails):", "",
+                    "| cell | view | load pF | A->Z rise / fall ps | Z rise / fall ps | E cycle fJ | C in fF "
+                    "| threshold V | Z low / high V | leakage nW | DC test |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+            for b in r.buffers:
+                out.append(f"| {b.cell} | {b.view} | {b.load_pf:.4g} | {b.d_rise_ps:.1f} / {b.d_fall_ps:.1f} "
+                           f"| {b.tr_z_ps:.1f} / {b.tf_z_ps:.1f} | {b.e_cycle_fj:.2f} | {b.cap_ff:.2f} | {b.vth:.3f} "
+                           f"| {b.vol:.4f} / {b.voh:.4f} | {b.leak_nw:.3f} | {'pass' if not b.dc_problems() else 'FAIL'} |")
         out += ["", f"Kit controls at {r.corner}: delay measured by the same bench vs the kit's Liberty "
                 "(input transition index, load index).", "",
                 "| kit cell | view | point (slew ns, load pF) | edge | bench ps | Liberty ps | error |", "|---|---|---|---|---|---|---|"]

@@ -25,6 +25,10 @@ def main(argv=None) -> int:
     z.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
     z.add_argument("--start", default="spec", help="'spec' (the spec's sizes), 'oversized' or a JSON object")
     z.add_argument("--out", default=None, help="folder for the sized JSON and the report (default: cells/, reports/)")
+    sub.add_parser("truth", help="every cell's extraction against its truth table, every input combination, "
+                                 "typ and slow")
+    sub.add_parser("table", help="every cell beside its kit neighbour (same benches, extracted layouts, both "
+                                 "corners); writes reports/comparison.md")
     v = sub.add_parser("views", help="build every cell, write lib/retune_domino.lef from the GDS")
     v.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
     args = ap.parse_args(argv)
@@ -56,6 +60,17 @@ def main(argv=None) -> int:
         for line in off:
             print(f"kit control off by more than 10 %: {line}", file=sys.stderr)
         return 1 if bad or off else 0
+    if args.cmd == "truth":
+        from . import functional
+        res = functional.check_cells(spec.all_specs())
+        for c, bad in res.items():
+            for line in bad:
+                print(f"MISMATCH {line}", file=sys.stderr)
+        return 1 if any(res.values()) else 0
+    if args.cmd == "table":
+        from . import table
+        print(f"wrote {table.write(table.run())}")
+        return 0
     if args.cmd == "views":
         from . import lef
         specs = spec.all_specs()

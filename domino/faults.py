@@ -46,3 +46,19 @@ def cut_spacing(gds: Path, cell: str, pin: str, gap_um: float, out: Path) -> Pat
     c.shapes(m1).insert(kdb.Box(b.right + gap, b.bottom, b.right + gap + b.width(), b.top))
     ly.write(str(out))
     return out
+
+
+def swap_pins(gds: Path, cell: str, a: str, b: str, out: Path) -> Path:
+    """Swap the pin labels of two inputs: the layout's input `a` is now called `b` and the other way round
+    (in an asymmetric cell a different function)."""
+    ly, c = _open(gds, cell)
+    txt = _layer(ly, kit.row_facts().label_layer)
+    hit = 0
+    for s in list(c.shapes(txt).each()):
+        if s.is_text() and s.text.string in (a, b):
+            s.text = kdb.Text(b if s.text.string == a else a, s.text.trans)
+            hit += 1
+    if hit != 2:
+        raise ValueError(f"{cell}: expected one label each for {a} and {b}, found {hit}")
+    ly.write(str(out))
+    return out

@@ -16,10 +16,20 @@ CONTROL_ARCS = {"sg13g2_and2_1": "A", "sg13g2_or4_1": "A", "sg13g2_a21o_1": "A1"
                 "sg13g2_mux2_1": "A0"}
 
 
+def load_pf(spec: CellSpec) -> float:
+    """The load on Z: drive x the bench load for a domino cell; the clock buffer's own stated load (its CLK
+    pins), measured when it was sized (clockbuf.py), else its spec's first estimate."""
+    if spec.is_buffer:
+        b = spec.bench
+        return float(b["load_pf"]) if "load_pf" in b else round(1e-3 * (b["fanout"] * 2.0 + b["wire_ff"]), 6)
+    return bench.BENCH_LOAD_PF * spec.drive
+
+
 def domino_duts(spec: CellSpec, gds: Path | None, work: Path, keeper_fault: bool = False,
-                kpex: bool = False) -> list[Dut]:
-    """The schematic (from the spec) and, given a GDS, the Magic extraction of one domino cell
-    (and, with kpex=True, the klayout-pex 2.5D extraction as a third view)."""
+                kpex: bool = False, mode: str = "bench", views_wanted=("sch", "pex", "kpex")) -> list[Dut]:
+    """The schematic (from the spec) and, given a GDS, the Magic extraction of one cell (and, with
+    kpex=True, the klayout-pex 2.5D extraction as a third view). mode='truth': the every-combination check.
+    The clock buffer comes out as a buffer DUT (no clock, no dynamic node)."""
     duts = []
     sch = netlist.spice(spec)
     views = [("sch", sch, spec.name)]
@@ -33,8 +43,15 @@ def domino_duts(spec: CellSpec, gds: Path | None, work: Path, keeper_fault: bool
         ex = extract.extract_kpex(gds, cdl, spec.name, cdl.parent)
         views.append(("kpex", ex.spice.read_text(), spec.name))
     for view, text, name in views:
-        sub = f"{name}_{view}{'_nokeeper' if keeper_fault else ''}"
+        if view not in views_wanted:
+            continue
+        sub = f"{name}_{view}{'_nokeeper' if keeper_fault else ''}{'_truth' if mode == 'truth' else ''}"
         text = bench.rename_subckt(text, name, sub)
+        if spec.is_buffer:
+            duts.append(Dut(cell=spec.name, subckt=sub, netlist=text, ports=bench.subckt_ports(text, sub),
+                            inputs=list(spec.inputs), output="Z", function=spec.function, view=view,
+                            load_pf=load_pf(spec), mode=mode, buffer=True))
+            continue
         body = _body(text, sub)
         x = bench.find_dynamic_node(body)
         if keeper_fault:
@@ -42,7 +59,7 @@ def domino_duts(spec: CellSpec, gds: Path | None, work: Path, keeper_fault: bool
         duts.append(Dut(cell=spec.name, subckt=sub, netlist=text, ports=bench.subckt_ports(text, sub),
                         inputs=list(spec.inputs), output="Z", function=spec.function, clock="CLK",
                         xnode=x, view=view + ("+keeper-off" if keeper_fault else ""),
-                        load_pf=bench.BENCH_LOAD_PF * spec.drive))
+                        load_pf=load_pf(spec), mode=mode))
     return duts
 
 
@@ -189,3 +206,62 @@ def control_points(s: Session, cell: str) -> list[ControlPoint]:
             out.append(ControlPoint(cell, p.dut.view, s.corner.name, (i, j), t.index_1[i], t.index_2[j],
                                     key, s.get(p, key) * 1e12, t.at(i, j) * 1e3))
     return out
+
+
+# ---------------------------------------------------------------- the every-combination check
+def truth_mismatches(s: Session, subckt: str) -> list[str]:
+    """Z against the cell's function for every input combination: Z = f(inputs) at the end of each evaluate
+    (a clocked cell) and Z = 0 at the end of each precharge; a level counts when within 20 % of its rail."""
+    vdd = s.corner.vdd
+    out = []
+    for p in (p for p in s.probes if p.dut.subckt == subckt and p.scenario.startswith("truth_")):
+        d = p.dut
+        v = dict(zip(d.inputs, (int(b) for b in p.scenario[6:])))
+        want = {"eval1": d.function(v), "eval2": d.function(v), "pre": 0, "pre0": 0} if d.clock else \
+               {k: d.function(v) for k in p.names}
+        for k, w in want.items():
+            z = s.get(p, k)
+            ok = z > 0.8 * vdd if w else z < 0.2 * vdd
+            if not ok:
+                out.append(f"{d.cell}/{d.view} at {s.corner.name}: inputs {d.inputs}={p.scenario[6:]}, Z at {k} "
+                           f"is {z:.3f} V, expected {w}")
+    return out
+
+
+@dataclass
+class BufferFigures:
+    cell: str
+    view: str
+    corner: str
+    vdd: float
+    load_pf: float
+    d_rise_ps: float
+    d_fall_ps: float
+    tr_z_ps: float
+    tf_z_ps: float
+    e_cycle_fj: float
+    cap_ff: float
+    vth: float
+    vol: float
+    voh: float
+    leak_nw: float
+
+    def dc_problems(self) -> list[str]:
+        """The stated DC test: threshold within 15 % of VDD/2, output levels within 1 % of the rails."""
+        out = []
+        if abs(self.vth - self.vdd / 2) > 0.15 * self.vdd:
+            out.append(f"switching threshold {self.vth:.3f} V is not within 15 % of VDD of VDD/2")
+        if self.vol > 0.01 * self.vdd or self.voh < 0.99 * self.vdd:
+            out.append(f"output levels {self.vol:.4f} / {self.voh:.4f} V not within 1 % of the rails")
+        return out
+
+
+def buffer_figures(s: Session, subckt: str) -> BufferFigures:
+    probes = {p.scenario: p for p in s.probes if p.dut.subckt == subckt}
+    e, dc = probes["edge"], probes["dc"]
+    d, vdd, g = e.dut, s.corner.vdd, s.get
+    return BufferFigures(
+        cell=d.cell, view=d.view, corner=s.corner.name, vdd=vdd, load_pf=d.load_pf,
+        d_rise_ps=g(e, "d_rise") * 1e12, d_fall_ps=g(e, "d_fall") * 1e12, tr_z_ps=g(e, "tr_z") * 1e12,
+        tf_z_ps=g(e, "tf_z") * 1e12, e_cycle_fj=-g(e, "q_vdd") * vdd * 1e15, cap_ff=-g(e, "q_pin") / vdd * 1e15,
+        vth=g(dc, "vth"), vol=g(dc, "vol"), voh=g(dc, "voh"), leak_nw=-g(dc, "i_lo") * vdd * 1e9)

@@ -54,7 +54,7 @@ def cell_view(spec: CellSpec, gds: Path) -> dict:
     pins, _ = rowcheck.pin_shapes(gds, spec.name)
     m1 = rowcheck._reg(ly, cell, "Metal1.drawing")
     gate = _gate_areas(spec)
-    order = list(spec.inputs) + ["CLK", "Z", "VDD", "VSS"]
+    order = spec.signal_pins + ["VDD", "VSS"]
     missing = [p for p in order if p not in pins or pins[p].is_empty()]
     if missing:
         raise ValueError(f"{spec.name}: no GDS pin shape for {missing}")

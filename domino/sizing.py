@@ -27,6 +27,14 @@ def size_cell(name: str, jobs: int | None = None, start: str = "spec", out: str 
     """0 when a point was accepted (sizes and report written), 1 when the targets are infeasible (the best
     point reached, the targets and the binding constraint are printed; nothing is written)."""
     s = spec.by_name(name)
+    if s.is_buffer:     # no dynamic node: its own small search (clockbuf.py)
+        from . import clockbuf
+        try:
+            clockbuf.size(name, jobs=jobs or 2)
+        except RuntimeError as e:
+            print(f"{name}: INFEASIBLE: {e}", file=sys.stderr)
+            return 1
+        return 0
     tg = tg or targets.for_spec(s)
     log(f"{name}: targets CLK->Z {tg.d_clk_ps} ps, data->Z {tg.d_data_ps} ps; start {start}")
     loop = search.Loop(s, tg, jobs=jobs, cache=cache, log=log, grid=grid)

@@ -114,6 +114,11 @@ class CellSpec:
     def is_buffer(self) -> bool:
         return self.kind == "buffer"
 
+    @property
+    def signal_pins(self) -> list[str]:
+        """Every pin but the supplies: inputs, CLK (domino), Z."""
+        return list(self.inputs) + ([] if self.is_buffer else ["CLK"]) + ["Z"]
+
     def macro_params(self) -> dict:
         if self.is_buffer:
             p = {"kind": "buffer"}
@@ -139,7 +144,10 @@ def load(path: Path) -> CellSpec:
                     bench=dict(data.get("bench") or {}))
     sized = sized_path(spec.name, Path(path).parent)
     if sized.exists():      # the sizing loop's accepted point, committed next to the spec
-        spec.sizes, spec.sized = dict(json.loads(sized.read_text())["sizes"]), True
+        data = json.loads(sized.read_text())
+        spec.sizes, spec.sized = dict(data["sizes"]), True
+        if "load_pf" in data:   # the clock buffer's load, measured when it was sized
+            spec.bench["load_pf"] = data["load_pf"]
     used = network_inputs(spec.tree)
     if not re.fullmatch(rf"dom_\w+_{spec.drive}", spec.name):
         raise SpecError(f"{path}: the name must end in its drive _{spec.drive}")

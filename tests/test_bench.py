@@ -32,7 +32,7 @@ def test_kit_controls_match_the_kit_liberty(benched, corner):
 @pytest.mark.parametrize("corner", ["typ", "slow"])
 def test_every_cell_meets_the_droop_limit(benched, corner):
     figs = benched[corner].domino
-    assert {f.cell for f in figs} == {s.name for s in spec.all_specs()}
+    assert {f.cell for f in figs} == {s.name for s in spec.all_specs() if not s.is_buffer}
     assert {f.view for f in figs} == {"sch", "pex"}
     bad = [(f.cell, f.view, f.droop_problems) for f in figs if not f.droop_ok]
     assert not bad, bad

@@ -26,13 +26,13 @@ def test_lvs_match(built, name):
 @pytest.mark.parametrize("name", NAMES)
 def test_obeys_row_facts(built, name):
     s = spec.by_name(name)
-    assert rowcheck.check_row_facts(built[name].gds, name, s.inputs + ["CLK", "Z"]) == []
+    assert rowcheck.check_row_facts(built[name].gds, name, s.signal_pins) == []
 
 
 @pytest.mark.parametrize("name", NAMES)
 def test_pins_reachable_from_metal2_tracks(built, name):
     s = spec.by_name(name)
-    assert rowcheck.check_pin_access(built[name].gds, name, s.inputs + ["CLK", "Z"]) == []
+    assert rowcheck.check_pin_access(built[name].gds, name, s.signal_pins) == []
 
 
 def _edited_copy(gds, name, layer, edit, out):
