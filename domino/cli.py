@@ -24,6 +24,8 @@ def main(argv=None) -> int:
     z.add_argument("cells", nargs="+")
     z.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
     z.add_argument("--start", default="spec", help="'spec' (the spec's sizes), 'oversized' or a JSON object")
+    z.add_argument("--no-oversized", action="store_true",
+                   help="leave the oversized start out of the multi-start (cheaper; said in the sized JSON)")
     z.add_argument("--out", default=None, help="folder for the sized JSON and the report (default: cells/, reports/)")
     sub.add_parser("truth", help="every cell's extraction against its truth table, every input combination, "
                                  "typ and slow")
@@ -82,7 +84,8 @@ def main(argv=None) -> int:
         from . import sizing
         rc = 0
         for name in args.cells:
-            rc |= sizing.size_cell(name, jobs=args.jobs, start=args.start, out=args.out)
+            rc |= sizing.size_cell(name, jobs=args.jobs, start=args.start, out=args.out,
+                                   oversized_path=not args.no_oversized)
         return rc
     return 2
 

@@ -106,6 +106,8 @@ class SearchResult:
     log: list[dict] = field(default_factory=list)
     seconds: float = 0.0
     stage_seconds: dict = field(default_factory=dict)
+    paths: int = 0
+    oversized_path: bool = True
 
 
 def violation(v: evaluate.Verdict, targets: evaluate.Targets) -> float:
@@ -253,15 +255,16 @@ class Loop:
                                "point": p, "sites": cur.sites, "e_eval_fj": cur.figures["sch"]["typ"]["e_eval_fj"]})
         return p
 
-    def run(self, start: dict) -> SearchResult:
+    def run(self, start: dict, oversized_path: bool = True) -> SearchResult:
         """Multi-start: one path from each of the given start, the spec's own start and the oversized start
         (each path with its own margin); the best accepted point by the objective wins. Local descent stops in
         different places from different starts (measured: on dom_or4_1 the spec's start ends at 10 sites with a
         long keeper, the oversized start at 9 with a short one); the two reference starts are always searched,
-        so the answer does not depend on which of them the run was started from."""
+        so the answer does not depend on which of them the run was started from. oversized_path=False leaves the
+        oversized start out (a cheaper run: its answer is then only as good as the other paths')."""
         t0 = time.monotonic()
         starts = []
-        for q in (start, self.spec.start, oversized(self.spec.start)):
+        for q in (start, self.spec.start) + ((oversized(self.spec.start),) if oversized_path else ()):
             q = canon({**DEFAULT_SIZES, **self.spec.start, **q}, self.grid)
             if q not in starts:
                 starts.append(q)
@@ -279,7 +282,8 @@ class Loop:
         p, v = min(found, key=lambda t: score(t[1], t[0]))
         self.log(f"{self.spec.name}: accepted {self._brief(p)}, {v.sites} sites")
         return SearchResult(self.spec.name, p, v.sites, v.figures, len(self.screened), self.checked,
-                            self.trace, round(time.monotonic() - t0, 1), dict(self.seconds))
+                            self.trace, round(time.monotonic() - t0, 1), dict(self.seconds), len(starts),
+                            oversized_path)
 
     def _path(self, p: dict) -> tuple[dict, evaluate.Verdict]:
         banned: set = set()
@@ -331,7 +335,8 @@ def write_result(res: SearchResult, targets: evaluate.Targets, path: Path | None
     path = Path(path or sized_path(res.cell))
     data = {"cell": res.cell, "sizes": res.accepted, "sites": res.sites,
             "targets": asdict(targets), "figures": res.figures,
-            "points_screened": res.points_screened, "points_confirmed": res.points_checked}
+            "points_screened": res.points_screened, "points_confirmed": res.points_checked,
+            "paths": res.paths, "oversized_path": res.oversized_path}
     path.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
     return path
 
@@ -351,7 +356,8 @@ def write_report(res: SearchResult, targets: evaluate.Targets, screened: dict, p
             lines.append(f"- {view} {c}: CLK->Z {f['d_clk_ps']} ps, data->Z {f['d_data_ps']} ps, "
                          f"E {f['e_eval_fj']} fJ, X min {f['x_min']} V, droop {'pass' if not f['droop'] else f['droop']}")
     lines += ["", f"Points screened: {res.points_screened}; confirmed (layout, DRC, LVS, extraction): "
-              f"{res.points_checked}.", "", "## Path", ""]
+              f"{res.points_checked}; paths searched: {res.paths} "
+              f"({'with' if res.oversized_path else 'without'} the oversized start).", "", "## Path", ""]
     for t in res.log:
         lines.append(f"- {t['step']} {t.get('move', '')} {json.dumps(t['point'], sort_keys=True)}"
                      f" {t.get('verdict', '')} {t.get('sites', '') or ''}".rstrip())

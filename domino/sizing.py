@@ -23,7 +23,7 @@ def start_point(s: spec.CellSpec, start: str) -> dict:
 
 def size_cell(name: str, jobs: int | None = None, start: str = "spec", out: str | Path | None = None,
               cache: Path = evaluate.CACHE, log=print, grid: dict = search.GRID,
-              tg: evaluate.Targets | None = None) -> int:
+              tg: evaluate.Targets | None = None, oversized_path: bool = True) -> int:
     """0 when a point was accepted (sizes and report written), 1 when the targets are infeasible (the best
     point reached, the targets and the binding constraint are printed; nothing is written)."""
     s = spec.by_name(name)
@@ -40,7 +40,7 @@ def size_cell(name: str, jobs: int | None = None, start: str = "spec", out: str 
     loop = search.Loop(s, tg, jobs=jobs, cache=cache, log=log, grid=grid)
     t0 = time.monotonic()
     try:
-        res = loop.run(start_point(s, start))
+        res = loop.run(start_point(s, start), oversized_path=oversized_path)
     except search.Infeasible as e:
         print(f"{name}: INFEASIBLE: {e}", file=sys.stderr)
         return 1
