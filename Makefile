@@ -7,11 +7,11 @@ JOBS    ?= $(shell nproc)
 export PDK := ihp-sg13g2
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv kpex cells array bench size views test clean
+.PHONY: all venv kpex cells array bench truth table size views test clean
 KPEXV   := .venv-kpex
 PY312   ?= $(shell ls -d /root/.pyenv/versions/3.12*/bin/python 2>/dev/null | head -1 || command -v python3.12)
 
-all: cells array bench views
+all: cells array bench truth table views
 
 $(VENV)/.stamp: requirements.txt
 	$(PY) -m venv $(VENV)
@@ -41,6 +41,15 @@ array: cells
 # Writes the committed report reports/bench.md.
 bench: cells
 	$(VPY) -m domino.cli bench --corners typ,slow
+
+# Stage: every cell's Magic extraction against its truth table, every input combination, typ and slow.
+truth: cells
+	$(VPY) -m domino.cli truth
+
+# Stage: every cell beside its nearest kit cell (same benches, extracted layouts, both corners).
+# Writes the committed report reports/comparison.md.
+table: cells
+	$(VPY) -m domino.cli table
 
 # Stage: the cell views written from the layouts (committed under lib/): LEF so far.
 views: venv

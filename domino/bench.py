@@ -105,7 +105,8 @@ class Dut:
     slews: list[float] = field(default_factory=list)   # static: the table's input transitions (ns)
     loads: list[float] = field(default_factory=list)   # static: the table's loads (pF)
     load_pf: float | None = None   # domino, buffer: the load on Z (None: the session's load)
-    mode: str = "bench"            # 'bench' (the figures) or 'truth' (every input combination, Z levels)
+    mode: str = "bench"            # 'bench' (the figures), 'truth' (every input combination, Z levels) or
+                                   # 'char' (the Liberty tables, libchar.py)
     buffer: bool = False           # the static clock buffer (Z = A, no clock)
 
 
@@ -196,17 +197,26 @@ def pwl(events: list[tuple[float, float]], vdd: float, ramp: float) -> str:
 
 
 class Deck:
-    """Two circuits in one ngspice session: 'short' (9.5 ns) and 'long' (19 ns). All instances share one time
-    step, so the few scenarios that need 19 ns run in their own circuit instead of stretching the others
-    (measured: 1.6x faster on dom_maj3_1's schematic). `circ` says which circuit new lines go to."""
+    """Several circuits in one ngspice session: 'short' (9.5 ns), 'long' (19 ns) and any made by `circuit`.
+    All instances of a circuit share one time step, so the few scenarios that need 19 ns run in their own
+    circuit instead of stretching the others (measured: 1.6x faster on dom_maj3_1's schematic). `circ` says
+    which circuit new lines go to; the circuits run one after the other, the models compiled once."""
     def __init__(self, corner: Corner):
         self.c = corner
         self._lines: dict[str, list[str]] = {"short": [], "long": []}
         self._meas: dict[str, list[str]] = {"short": [], "long": []}
+        self.stops: dict[str, float] = {"short": T_SHORT_NS, "long": T_STOP_NS}
         self.circ = "short"
         self.dc: list[str] = []
         self.owner: dict[str, tuple[str, str, str]] = {}   # meas name -> (cell/view, scenario, quantity)
         self.n = 0
+
+    def circuit(self, name: str, stop_ns: float):
+        """Make `name` the circuit new lines go to (created with its stop time; a later stop extends it)."""
+        self._lines.setdefault(name, [])
+        self._meas.setdefault(name, [])
+        self.stops[name] = max(self.stops.get(name, 0.0), stop_ns)
+        self.circ = name
 
     @property
     def lines(self) -> list[str]:
@@ -463,6 +473,9 @@ def run_session(duts: list[Dut], corner: str | Corner, work: Path,
         defs.setdefault(d.subckt, d.netlist)
         if d.mode == "truth":
             probes += add_truth(deck, d, ramp, d.load_pf or load_pf)
+        elif d.mode == "char":
+            from .libchar import add_char      # the Liberty runs (libchar builds on this module)
+            probes += add_char(deck, d)
         elif d.buffer:
             probes += add_buffer(deck, d, ramp, d.load_pf or load_pf)
         elif d.clock:
@@ -474,17 +487,17 @@ def run_session(duts: list[Dut], corner: str | Corner, work: Path,
     head = lambda what: [f"* retune-domino bench, corner {c.name} ({what}): {c.section} {c.vdd} V {c.temp} C; "
                          f"cells {' '.join(cells)}", f".lib cornerMOSlv.lib {c.section}", f".temp {c.temp}",
                          ".option method=gear", *defs.values()]
-    tran = lambda stop: f"tran {MAX_STEP_PS / 1000}n {stop}n 0 {MAX_STEP_PS}p"
-    short, long_ = deck._lines["short"], deck._lines["long"]
+    tran = lambda stop: f"tran {MAX_STEP_PS / 1000}n {stop:.4g}n 0 {MAX_STEP_PS}p"
+    circuits = [k for k, v in deck._lines.items() if v]
     control = []
-    if short:
-        control += [tran(T_SHORT_NS), *deck._meas["short"], *(["op", *deck.dc] if deck.dc else [])]
-    if long_:
-        if short:   # the second circuit of the same session: sourced after the first one's measurements
-            (work / f"bench_{c.name}_long.cir").write_text("\n".join(head("long") + long_ + [".end", ""]))
-            control.append(f"source bench_{c.name}_long.cir")
-        control += [tran(T_STOP_NS), *deck._meas["long"]]
-    text = "\n".join(head("short" if short else "long") + (short or long_) + [
+    for n, k in enumerate(circuits):
+        if n:   # a further circuit of the same session: sourced after the previous one's measurements
+            (work / f"bench_{c.name}_{k}.cir").write_text("\n".join(head(k) + deck._lines[k] + [".end", ""]))
+            control.append(f"source bench_{c.name}_{k}.cir")
+        control += [tran(deck.stops[k]), *deck._meas[k]]
+        if k == "short" and deck.dc:
+            control += ["op", *deck.dc]
+    text = "\n".join(head(circuits[0] if circuits else "empty") + (deck._lines[circuits[0]] if circuits else []) + [
         ".control", *control, "echo BENCH-DONE", ".endc", ".end", ""])
     path = work / f"bench_{c.name}.sp"
     path.write_text(text)

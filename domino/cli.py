@@ -31,8 +31,10 @@ def main(argv=None) -> int:
                                  "typ and slow")
     sub.add_parser("table", help="every cell beside its kit neighbour (same benches, extracted layouts, both "
                                  "corners); writes reports/comparison.md")
-    v = sub.add_parser("views", help="build every cell, write lib/retune_domino.lef from the GDS")
+    v = sub.add_parser("views", help="every cell drawn; lib/: LEF (from the GDS), Liberty typ and slow (our "
+                                     "characterisation), Verilog (delays from the Liberty), datasheets")
     v.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+    v.add_argument("--no-datasheets", action="store_true")
     args = ap.parse_args(argv)
 
     if args.cmd == "build":
@@ -74,11 +76,9 @@ def main(argv=None) -> int:
         print(f"wrote {table.write(table.run())}")
         return 0
     if args.cmd == "views":
-        from . import lef
-        specs = spec.all_specs()
-        results = {r.name: r for r in build.build_all(specs, jobs=args.jobs, check=False)}
-        path = lef.write([(s, results[s.name].gds) for s in specs], lef.LEF)
-        print(f"wrote {path}")
+        from . import views
+        for what, path in views.write_all(jobs=args.jobs, datasheets=not args.no_datasheets).items():
+            print(f"wrote {what}: {path}")
         return 0
     if args.cmd == "size":
         from . import sizing

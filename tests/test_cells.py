@@ -4,11 +4,13 @@ import pytest
 from domino import array, faults, rowcheck, spec
 
 NAMES = [s.name for s in spec.all_specs()]
-ISSUE_CELLS = {"dom_and2_1", "dom_and3_1", "dom_and4_1", "dom_or2_1", "dom_or4_1", "dom_ao21_1", "dom_ao22_1"}
+# issue 5: seven functions in drives 1 and 2, the carry, the comparator bit, the mux and the clock buffer
+ISSUE_CELLS = {f"dom_{f}_{d}" for f in ("and2", "and3", "and4", "or2", "or4", "ao21", "ao22") for d in (1, 2)} | {
+    "dom_maj3_1", "dom_cmp_1", "dom_mux2_1", "dom_clkbuf_1"}
 
 
 def test_the_cell_set_is_complete():
-    assert ISSUE_CELLS <= set(NAMES)
+    assert ISSUE_CELLS <= set(NAMES) and len(ISSUE_CELLS) == 18
 
 
 @pytest.mark.parametrize("name", NAMES)

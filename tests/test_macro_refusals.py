@@ -20,7 +20,7 @@ CASES = [
     ({"network": "A*(B"}, "missing ')'"),
     ({"network": "A**B"}, "unexpected '*'"),
     ({"network": "A*B+"}, "ends too early"),
-    ({"network": "A*B*A"}, "used more than once"),
+    ({"kind": "latch"}, "kind=latch: domino or buffer"),
     ({"inputs": "A,B,C"}, "'C' is not used"),
     ({"inputs": "A,CLK", "network": "A*CLK"}, "reserved net name"),
 ]

@@ -1,0 +1,108 @@
+"""The Verilog view (lib/retune_domino.v): a behavioural model per cell with a specify block whose delays
+come from our Liberty files, written with the jinja2 template templates/verilog.j2."""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+import jinja2
+
+from . import bench, figures, libgen
+from .spec import CellSpec
+
+VERILOG = libgen.LIB_DIR / f"{libgen.LIBRARY}.v"
+
+
+def _expr(network: str) -> str:
+    """'(A*B)+C' -> '(A & B) | C' (the spec's AND/OR expression in Verilog)."""
+    return re.sub(r"\s+", " ", network.replace("*", " & ").replace("+", " | ")).strip()
+
+
+def _mtm(typ: float, slow: float) -> str:
+    return f"{typ:.4f}:{typ:.4f}:{slow:.4f}"
+
+
+def cell_view(s: CellSpec, libs: dict[str, str]) -> dict:
+    load, slew = figures.load_pf(s), bench.BENCH_SLEW_NS
+    at = lambda corner, rel, key: libgen.lookup(libs[corner], s.name, rel, key, slew, load)
+    paths = []
+    for pin in (s.inputs if s.is_buffer else ["CLK"] + list(s.inputs)):
+        rise = _mtm(at("typ", pin, "cell_rise"), at("slow", pin, "cell_rise"))
+        has_fall = s.is_buffer or pin == "CLK"
+        fall = _mtm(at("typ", pin, "cell_fall"), at("slow", pin, "cell_fall")) if has_fall else rise
+        paths.append({"pin": pin, "rise": rise, "fall": fall})
+    inputs = list(s.inputs) + ([] if s.is_buffer else ["CLK"])
+    return {"name": s.name, "ports": inputs + ["Z"], "inputs": inputs, "buffer": s.is_buffer,
+            "expr": _expr(s.network), "paths": paths}
+
+
+def render(specs: list[CellSpec], libs: dict[str, str]) -> str:
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader(libgen.TEMPLATES), keep_trailing_newline=True,
+                             undefined=jinja2.StrictUndefined)
+    return env.get_template("verilog.j2").render(
+        library=libgen.LIBRARY, slew=bench.BENCH_SLEW_NS,
+        cells=[cell_view(s, libs) for s in sorted(specs, key=lambda s: s.name)])
+
+
+def write(specs: list[CellSpec], libs: dict[str, str], path: Path = VERILOG) -> Path:
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(render(specs, libs))
+    return path
+
+
+# ---------------------------------------------------------------- the model check (Icarus)
+def truth_testbench(specs: list[CellSpec]) -> str:
+    """A testbench that drives every cell through every input combination in both phases and prints one
+    MISMATCH line per wrong Z: Z = 0 in precharge; Z = f in evaluate; Z held at 1 when the inputs fall
+    during evaluate (a domino gate does not fall until the next precharge); and the buffer's Z = A."""
+    lines = ["`timescale 1ns/1ps", "module tb;", "  integer errors = 0;"]
+    body = []
+    for s in specs:
+        n = s.name
+        ins = list(s.inputs)
+        lines.append(f"  reg [{len(ins) - 1}:0] in_{n};" if len(ins) > 1 else f"  reg in_{n};")
+        lines.append(f"  wire z_{n};")
+        conn = ", ".join(f".{p}(in_{n}[{len(ins) - 1 - k}])" if len(ins) > 1 else f".{p}(in_{n})"
+                         for k, p in enumerate(ins))
+        if s.is_buffer:
+            lines.append(f"  {n} u_{n} ({conn}, .Z(z_{n}));")
+        else:
+            lines.append(f"  reg clk_{n};")
+            lines.append(f"  {n} u_{n} ({conn}, .CLK(clk_{n}), .Z(z_{n}));")
+        chk = lambda want, what: (f"    if (z_{n} !== 1'b{want}) begin errors = errors + 1; "
+                                  f"$display(\"MISMATCH {n} {' '.join(ins)}=%b {what}: Z=%b expected {want}\", in_{n}, z_{n}); end")
+        for k in range(2 ** len(ins)):
+            v = {p: (k >> (len(ins) - 1 - i)) & 1 for i, p in enumerate(ins)}
+            f = s.function(v)
+            bits = "".join(str(v[p]) for p in ins)
+            body.append(f"    in_{n} = {len(ins)}'b{bits};")
+            if s.is_buffer:
+                body += ["    #5;", chk(f, "static")]
+                continue
+            body += [f"    clk_{n} = 0; #5;", chk(0, "precharge"),
+                     f"    clk_{n} = 1; #5;", chk(f, "evaluate"),
+                     f"    in_{n} = 0; #5;", chk(f, "evaluate, inputs fallen"),
+                     f"    clk_{n} = 0; #5;", chk(0, "next precharge")]
+    lines += ["  initial begin", *body,
+              "    $display(\"DONE %0d errors\", errors);", "    $finish;", "  end", "endmodule", ""]
+    return "\n".join(lines)
+
+
+def check_models(specs: list[CellSpec], library: Path, work: Path) -> tuple[list[str], int]:
+    """(mismatch lines, combinations checked): the library compiled with Icarus (specify delays on)."""
+    import subprocess
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    tb = work / "tb_truth.v"
+    tb.write_text(truth_testbench(specs))
+    exe = work / "tb_truth.vvp"
+    comp = subprocess.run(["iverilog", "-gspecify", "-Ttyp", "-o", str(exe), str(tb), str(library)],
+                          capture_output=True, text=True)
+    if comp.returncode:
+        raise RuntimeError(f"iverilog failed: {comp.stderr.strip()}")
+    run = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True, timeout=600)
+    if "DONE" not in run.stdout:
+        raise RuntimeError(f"vvp did not finish: {run.stdout[-500:]} {run.stderr[-500:]}")
+    bad = [l for l in run.stdout.splitlines() if l.startswith("MISMATCH")]
+    return bad, sum(2 ** len(s.inputs) for s in specs)
