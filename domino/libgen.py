@@ -86,3 +86,39 @@ def lookup(text: str, cell: str, related: str, key: str, slew: float, load: floa
     i1, i2, v = table(text, cell, related, key)
     rows = [np.interp(load, i2, r) for r in v]
     return float(np.interp(slew, i1, rows))
+
+
+# ---------------------------------------------------------------- the re-simulation check
+def resim(text: str, specs: list[CellSpec], domino_figs: dict, buffer_figs: dict) -> list[tuple]:
+    """One arc per cell: the Liberty's CLK->Z rise (the buffer: A->Z rise), looked up at the bench's slew and
+    the cell's own load, against the same arc from an independent bench run of the same extraction
+    (its own waveforms: the second of two cycles). [(cell, liberty ps, bench ps, relative error)]."""
+    from . import figures
+    out = []
+    for s in specs:
+        load = figures.load_pf(s)
+        if s.is_buffer:
+            got, rel = buffer_figs[s.name].d_rise_ps, "A"
+        else:
+            got, rel = domino_figs[s.name].d_clk_ps, "CLK"
+        lib_ps = 1e3 * lookup(text, s.name, rel, "cell_rise", bench.BENCH_SLEW_NS, load)
+        out.append((s.name, round(lib_ps, 2), round(got, 2), round(lib_ps / got - 1, 4)))
+    return out
+
+
+def halve_one_delay(text: str, cell: str, related: str = "CLK") -> str:
+    """Damage for the check: every value of one cell's cell_rise table from `related` halved."""
+    m = re.search(rf"cell \({re.escape(cell)}\) \{{.*?related_pin : \"{related}\";.*?cell_rise \([^)]*\) \{{\s*values \((.*?)\);",
+                  text, re.S)
+    start, end = m.span(1)
+    halved = re.sub(r"[-+]?\d+\.?\d*(?:[eE][-+]?\d+)?", lambda v: _num(float(v.group(0)) / 2), text[start:end])
+    return text[:start] + halved + text[end:]
+
+
+def cap(text: str, cell: str, pin: str) -> float:
+    """An input pin's capacitance (pF) in a Liberty text written by this module."""
+    m = re.search(rf"cell \({re.escape(cell)}\) \{{.*?pin \({re.escape(pin)}\) \{{[^}}]*?capacitance : ([\d.eE+-]+);",
+                  text, re.S)
+    if not m:
+        raise KeyError(f"{cell}/{pin}: no capacitance")
+    return float(m.group(1))

@@ -10,7 +10,7 @@ from __future__ import annotations
 import json
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import asdict, dataclass
 from pathlib import Path
 
 from . import bench, extract, figures, kit, layout, liberty
@@ -19,6 +19,7 @@ from .spec import CellSpec, all_specs
 
 ROOT = Path(__file__).resolve().parent.parent
 REPORT = ROOT / "reports" / "comparison.md"
+FIGURES = ROOT / "reports" / "comparison.json"     # the same figures for the datasheets
 CORNERS = ("typ", "slow")
 
 
@@ -140,4 +141,14 @@ def write(results: dict, specs: list[CellSpec] | None = None, path: Path = REPOR
             "a22o); dom_clkbuf_1 beside sg13g2_buf_2.", ""]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(out))
+    data = {c: {"ours": {n: asdict(f) for n, f in sorted(results[c]["ours"].items())},
+                "kit": {f"{k[0]}@{k[1]:.6g}": asdict(v) for k, v in sorted(results[c]["kit"].items())}}
+            for c in CORNERS}
+    path.with_suffix(".json").write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
     return path
+
+
+def read_figures(path: Path = FIGURES) -> dict:
+    if not Path(path).exists():
+        raise FileNotFoundError(f"{path}: run `make table` first (the datasheets quote its figures)")
+    return json.loads(Path(path).read_text())
