@@ -51,8 +51,9 @@ truth: cells
 table: cells
 	$(VPY) -m domino.cli table
 
-# Stage: the cell views written from the layouts (committed under lib/): LEF so far.
-views: venv
+# Stage: the cell views (committed under lib/): LEF from the GDS, Liberty typ and slow from our own
+# characterisation, Verilog with specify delays from the Liberty, one datasheet per cell (quotes the table).
+views: venv table
 	$(VPY) -m domino.cli views --jobs $(JOBS)
 
 # Stage: the sizing loop on the cells named in SIZE (fewest sites meeting the spec's targets and the droop limit);

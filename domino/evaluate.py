@@ -103,26 +103,49 @@ def _per_corner(duts, corners, work: Path, tag: str) -> dict:
 
 
 def screen(spec: CellSpec, point: dict, targets: Targets, corners=("typ", "slow"),
-           work: Path | None = None, cache: Path = CACHE) -> Verdict:
+           work: Path | None = None, cache: Path = CACHE, drawn=None) -> Verdict:
     """The cheap part only: the macro run for the site count, schematic delay and droop (no DRC, LVS,
     extraction). A point that passes is not accepted; `evaluate` decides that."""
-    return evaluate(spec, point, targets, corners, work, cache, full=False)
+    return evaluate(spec, point, targets, corners, work, cache, full=False, drawn=drawn)
+
+
+def _normal(point: dict) -> dict:
+    return {k: point.get(k, DEFAULT_SIZES.get(k)) for k in sorted({**DEFAULT_SIZES, **point})}
+
+
+def _cache_file(spec: CellSpec, point: dict, targets: Targets, corners, cache: Path, full: bool) -> Path:
+    key = point_key(spec, _normal(point), targets, corners)
+    return Path(cache) / spec.name / ("full" if full else "screen") / f"{key}.json"
+
+
+def is_cached(spec: CellSpec, point: dict, targets: Targets, corners=("typ", "slow"), cache: Path = CACHE,
+              full: bool = False) -> bool:
+    return _cache_file(spec, point, targets, corners, cache, full).exists()
+
+
+def work_dir(spec: CellSpec, point: dict, targets: Targets, corners=("typ", "slow"), full: bool = False) -> Path:
+    """Where a point is drawn and simulated (the macro may have drawn it there already, see `drawn`)."""
+    key = point_key(spec, _normal(point), targets, corners)
+    return layout.BUILD / "points" / spec.name / f"{key}{'' if full else '_s'}"
 
 
 def evaluate(spec: CellSpec, point: dict, targets: Targets, corners=("typ", "slow"),
-             work: Path | None = None, cache: Path = CACHE, full: bool = True) -> Verdict:
-    point = {k: point.get(k, DEFAULT_SIZES.get(k)) for k in sorted({**DEFAULT_SIZES, **point})}
+             work: Path | None = None, cache: Path = CACHE, full: bool = True, drawn=None) -> Verdict:
+    """drawn: the point's layout already drawn into work_dir() by a batch macro run (a DrawResult, or the
+    LayoutError the macro gave), so this does not start KLayout again."""
+    point = _normal(point)
     key = point_key(spec, point, targets, corners)
-    cfile = Path(cache) / spec.name / ("full" if full else "screen") / f"{key}.json"
+    cfile = _cache_file(spec, point, targets, corners, cache, full)
     if cfile.exists():
         v = Verdict(**json.loads(cfile.read_text()))
         v.cached = True
         return v
     v = Verdict(spec.name, point, key)
     cand = CellSpec(spec.name, spec.network, list(spec.inputs), sizes=dict(point), drive=spec.drive)
-    work = Path(work or layout.BUILD / "points" / spec.name / f"{key}{'' if full else '_s'}")
-    shutil.rmtree(work, ignore_errors=True)
-    work.mkdir(parents=True)
+    work = Path(work or work_dir(spec, point, targets, corners, full))
+    if drawn is None:
+        shutil.rmtree(work, ignore_errors=True)
+        work.mkdir(parents=True)
 
     def stage(name, fn):
         t0 = time.monotonic()
@@ -140,7 +163,9 @@ def evaluate(spec: CellSpec, point: dict, targets: Targets, corners=("typ", "slo
 
     # 1. layout: the macro refuses what the row cannot hold (a point it cannot draw needs no simulation)
     try:
-        res = stage("layout", lambda: layout.draw(spec.name, cand.macro_params(), work))
+        if isinstance(drawn, layout.LayoutError):
+            raise drawn
+        res = drawn or stage("layout", lambda: layout.draw(spec.name, cand.macro_params(), work))
     except layout.LayoutError as e:
         v.rejected_by, v.reasons = "layout", [str(e)]
         return done()

@@ -24,12 +24,13 @@ from __future__ import annotations
 
 import json
 import os
+import shutil
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-from . import evaluate
+from . import evaluate, layout
 from .spec import DEFAULT_SIZES, CellSpec, sized_path
 
 # parameter -> (min, max, grid); lengths in um. The macro refuses what the row cannot hold; such points are
@@ -181,13 +182,41 @@ class Loop:
             if self._key(p) not in self.screened and p not in todo:
                 todo.append(p)
         tg = scaled(self.targets, self.margin)
-        one = lambda p: evaluate.screen(self.spec, {**p, "l": self.spec.size("l")}, tg, cache=self.cache)
+        drawn = self._predraw(todo, tg)
+        one = lambda p: evaluate.screen(self.spec, {**p, "l": self.spec.size("l")}, tg, cache=self.cache,
+                                        drawn=drawn.get(json.dumps(p, sort_keys=True)))
         with ThreadPoolExecutor(max(1, self.jobs)) as pool:
             for p, v in zip(todo, pool.map(one, todo)):
                 self.screened[self._key(p)] = v
                 self._account(v)
                 self.log(f"  {self.spec.name} point {len(self.screened):4d} {self._brief(p)}: {self._say(v)}")
         return [self.screened[self._key(p)] for p in points]
+
+    def _predraw(self, points: list[dict], tg: evaluate.Targets) -> dict:
+        """The layouts of the points not yet judged, drawn by `jobs` batch macro runs side by side (KLayout's
+        start-up, about 2 s, paid once a batch instead of once a point; the drawings are the same)."""
+        pts = [p for p in points if not evaluate.is_cached(self.spec, {**p, "l": self.spec.size("l")}, tg,
+                                                           cache=self.cache)]
+        if not pts:
+            return {}
+        n = max(1, min(self.jobs, len(pts)))
+        chunks = [pts[k::n] for k in range(n)]
+        l = self.spec.size("l")
+
+        def draw(chunk):
+            dirs = []
+            for p in chunk:
+                d = evaluate.work_dir(self.spec, {**p, "l": l}, tg)
+                shutil.rmtree(d, ignore_errors=True)
+                dirs.append(d)
+            params = [CellSpec(self.spec.name, self.spec.network, list(self.spec.inputs),
+                               sizes={**p, "l": l}).macro_params() for p in chunk]
+            return layout.draw_batch(self.spec.name, params, dirs)
+        t0 = time.monotonic()
+        with ThreadPoolExecutor(n) as pool:
+            results = list(pool.map(draw, chunks))
+        self.seconds["layout"] = round(self.seconds.get("layout", 0) + (time.monotonic() - t0) * n, 2)
+        return {json.dumps(p, sort_keys=True): r for chunk, res in zip(chunks, results) for p, r in zip(chunk, res)}
 
     def _say(self, v):
         if v.rejected_by:

@@ -21,8 +21,17 @@ def fail!(msg)
 end
 
 # ------------------------------------------------------------------ parameters
+# Batch mode (-rd batch=<json list of parameter sets>): one KLayout start for many cells; each set stands
+# alone (its own out, cell and sizes), only facts, layers and rules are shared.
+SHARED = %w[facts layers rules].freeze
+$item = nil
+
 def param(name, default = nil)
-  v = eval("$#{name}")   # -rd name=value defines the global $name
+  v = if $item.nil? || SHARED.include?(name)
+        eval("$#{name}")   # -rd name=value defines the global $name
+      else
+        $item[name]
+      end
   v.nil? ? default : v
 end
 
@@ -781,8 +790,22 @@ def main
   puts "domino.rb: #{cellname} #{nsites} sites (#{wcell / 1000.0} um) -> #{out}"
 end
 
-begin
-  main
-rescue ParamError => e
-  fail!(e.message)
+if (batch_path = param('batch'))
+  items = JSON.parse(File.read(batch_path))
+  verdicts = items.map do |it|
+    $item = it.map { |k, v| [k, v.to_s] }.to_h
+    begin
+      main
+      { 'ok' => true }
+    rescue ParamError => e
+      { 'ok' => false, 'error' => "domino.rb: ERROR: #{e.message}" }
+    end
+  end
+  File.write(batch_path.sub(/\.json\z/, '') + '.verdicts.json', JSON.generate(verdicts))
+else
+  begin
+    main
+  rescue ParamError => e
+    fail!(e.message)
+  end
 end

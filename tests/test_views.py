@@ -1,0 +1,102 @@
+"""The Liberty and Verilog views: regenerated from source equal to the committed ones; OpenSTA reads the
+Liberty with no error or warning; one arc per cell re-simulates within 10 % of its table (a halved delay is
+caught); the Verilog models match every cell's truth table in Icarus (a wrong model is caught); every cell
+has its datasheet."""
+import re
+import subprocess
+
+import pytest
+
+from domino import kit, libgen, liberty, spec, verilog, views
+
+CORNERS = ("typ", "slow")
+
+
+@pytest.fixture(scope="session")
+def regenerated(built, tmp_path_factory):
+    """Every view written again from source into a scratch lib/ (characterisation included)."""
+    folder = tmp_path_factory.mktemp("lib")
+    out = views.write_all(spec.all_specs(), jobs=max(2, (__import__("os").cpu_count() or 2)), folder=folder,
+                          work=tmp_path_factory.mktemp("views"), datasheets=False)
+    return out
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_committed_liberty_equals_the_regenerated_one(regenerated, corner):
+    assert libgen.lib_path(corner).read_text() == regenerated[f"lib_{corner}"].read_text(), \
+        f"{libgen.lib_path(corner)} is stale: run `make views`"
+
+
+def test_committed_verilog_equals_the_regenerated_one(regenerated):
+    assert verilog.VERILOG.read_text() == regenerated["verilog"].read_text(), "run `make views`"
+
+
+def _sta(script_text, tmp_path):
+    script = tmp_path / "read.tcl"
+    script.write_text(script_text)
+    out = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=300)
+    return out.returncode, out.stdout + out.stderr
+
+
+def test_opensta_reads_our_liberty_and_the_kits_without_warnings(tmp_path):
+    reads = "".join(f"read_liberty {p}\n" for c in CORNERS for p in (liberty.kit_lib(c), libgen.lib_path(c)))
+    rc, log = _sta(reads + 'puts "STA-DONE"\n', tmp_path)
+    assert rc == 0 and "STA-DONE" in log, log
+    assert not re.search(r"(?i)\b(warning|error)\b", log), log
+
+
+def test_opensta_catches_a_broken_liberty(tmp_path):
+    bad = tmp_path / "bad.lib"
+    bad.write_text(libgen.lib_path("typ").read_text().replace("timing_sense : positive_unate;",
+                                                              "timing_sense : sideways;", 1))
+    rc, log = _sta(f"read_liberty {bad}\nputs STA-DONE\n", tmp_path)
+    assert re.search(r"(?i)\b(warning|error)\b", log), log
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_one_arc_per_cell_resimulates_within_10_percent(benched, corner):
+    text = libgen.lib_path(corner).read_text()
+    r = benched[corner]
+    dom = {f.cell: f for f in r.domino if f.view == "pex"}
+    buf = {f.cell: f for f in r.buffers if f.view == "pex"}
+    rows = libgen.resim(text, spec.all_specs(), dom, buf)
+    assert {c for c, *_ in rows} == {s.name for s in spec.all_specs()}
+    bad = [row for row in rows if abs(row[3]) > 0.10]
+    assert not bad, bad
+
+
+def test_a_halved_liberty_delay_is_caught(benched):
+    text = libgen.halve_one_delay(libgen.lib_path("typ").read_text(), "dom_and2_1")
+    dom = {f.cell: f for f in benched["typ"].domino if f.view == "pex"}
+    buf = {f.cell: f for f in benched["typ"].buffers if f.view == "pex"}
+    rows = {c: err for c, _, _, err in libgen.resim(text, spec.all_specs(), dom, buf)}
+    assert rows["dom_and2_1"] < -0.4 and all(abs(e) <= 0.10 for c, e in rows.items() if c != "dom_and2_1")
+
+
+def test_verilog_models_match_every_truth_table(tmp_path):
+    bad, n = verilog.check_models(spec.all_specs(), verilog.VERILOG, tmp_path)
+    assert n == sum(2 ** len(s.inputs) for s in spec.all_specs()) and bad == [], bad
+
+
+def test_a_wrong_verilog_model_is_caught(tmp_path):
+    """dom_and2_1's model computing A | B, and a model that lets Z fall in evaluate."""
+    text = verilog.VERILOG.read_text()
+    wrong = tmp_path / "wrong.v"
+    wrong.write_text(text.replace("else if (A & B) z = 1'b1;", "else if (A | B) z = 1'b1;", 1))
+    bad, _ = verilog.check_models([spec.by_name("dom_and2_1")], wrong, tmp_path / "a")
+    assert any("dom_and2_1" in b and "evaluate" in b for b in bad)
+    leaky = tmp_path / "leaky.v"
+    leaky.write_text(text.replace("else if (A & B) z = 1'b1;", "else z = A & B;", 1))
+    bad, _ = verilog.check_models([spec.by_name("dom_and2_1")], leaky, tmp_path / "b")
+    assert any("inputs fallen" in b for b in bad)
+
+
+@pytest.mark.parametrize("name", [s.name for s in spec.all_specs()])
+def test_every_cell_has_a_datasheet(name):
+    folder = libgen.LIB_DIR / "datasheets"
+    page = (folder / f"{name}.md").read_text()
+    assert (folder / f"{name}_layout.png").stat().st_size > 1000
+    assert (folder / f"{name}_wave.png").stat().st_size > 1000
+    for what in ("## Pins", "## Transistors", "## Figures and the kit neighbour", "**typ**", "**slow**"):
+        assert what in page
+    assert ("## Droop" in page) != spec.by_name(name).is_buffer
