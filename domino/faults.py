@@ -62,3 +62,34 @@ def swap_pins(gds: Path, cell: str, a: str, b: str, out: Path) -> Path:
         raise ValueError(f"{cell}: expected one label each for {a} and {b}, found {hit}")
     ly.write(str(out))
     return out
+
+
+def _cut(gds: Path, cell: str, layer: str, box: kdb.Box, out: Path) -> Path:
+    ly, c = _open(gds, cell)
+    li = _layer(ly, layer)
+    before = kdb.Region(c.shapes(li))
+    reg = before - kdb.Region(box)
+    if reg == before:
+        raise ValueError(f"{cell}: nothing of {layer} inside {box}")
+    c.shapes(li).clear()
+    c.shapes(li).insert(reg)
+    ly.write(str(out))
+    return out
+
+
+def remove_only_contact(gds: Path, cell: str, place: dict, out: Path) -> Path:
+    """Remove the one contact that joins the dynamic node's Metal1 (domino: X; the buffer: Y) to the output
+    stage's gate poly, in channel row R1: the output stage's input is left floating."""
+    y = place["y"]
+    return _cut(gds, cell, "Cont.drawing", kdb.Box(0, y["r1"][0], 10 ** 6, y["r1"][1]), out)
+
+
+def cut_inner_node(gds: Path, cell: str, place: dict, out: Path) -> Path:
+    """Cut the shared diffusion of an inner node of the pull-down stack (the first uncontacted one between
+    two series transistors): the stack is open there."""
+    cols = place["columns"]
+    k = next(i for i, c in enumerate(cols) if c["role"] == "netd" and c["n"] not in ("X", "foot"))
+    left, right = cols[k - 1], cols[k + 1]
+    x0, x1 = left["x"] + left["l"] // 2 + 10, right["x"] - right["l"] // 2 - 10
+    y = place["y"]
+    return _cut(gds, cell, "Activ.drawing", kdb.Box(x0, y["nmos_bottom"] - 10, x1, y["nmos_top"] + 10), out)

@@ -17,11 +17,12 @@ def log(msg: str):
 
 
 def write_all(specs: list[CellSpec] | None = None, jobs: int = 8, folder: Path = libgen.LIB_DIR,
-              work: Path | None = None, datasheets: bool = True) -> dict[str, Path]:
+              work: Path | None = None, datasheets: bool = True, built: dict | None = None) -> dict[str, Path]:
+    """built: the cells already drawn (name -> build.CellBuild); drawn here when not given."""
     specs = specs if specs is not None else all_specs()
     work = Path(work or layout.BUILD / "views")
     t0 = time.monotonic()
-    cells = {r.name: r for r in build.build_all(specs, jobs=jobs, check=False)}
+    cells = built or {r.name: r for r in build.build_all(specs, jobs=jobs, check=False)}
     gds = {n: r.gds for n, r in cells.items()}
     sites = {n: r.sites for n, r in cells.items()}
     out = {"lef": lef.write([(s, gds[s.name]) for s in specs], Path(folder) / lef.LEF.name)}

@@ -1,7 +1,9 @@
 import os
+from concurrent.futures import ThreadPoolExecutor
+
 import pytest
 
-from domino import build, spec
+from domino import benchrun, build, functional, spec, views
 
 JOBS = max(2, os.cpu_count() or 2)
 
@@ -11,3 +13,38 @@ def built():
     """Every cell rebuilt from source (drawn, kit DRC, kit LVS), once per test session, in parallel."""
     results = build.build_all(spec.all_specs(), jobs=JOBS, check=True)
     return {r.name: r for r in results}
+
+
+@pytest.fixture(scope="session")
+def stages(built, tmp_path_factory):
+    """The independent long stages, started side by side as soon as the cells are built: the benches (one
+    ngspice session per corner), the every-combination check (one per corner) and the views regenerated
+    from source (characterisation, `JOBS` sessions at a time). Tests wait only for the stage they need."""
+    specs = spec.all_specs()
+    gds = {n: r.gds for n, r in built.items()}
+    pool = ThreadPoolExecutor(3)
+    futures = {
+        "bench": pool.submit(benchrun.run_all, ("typ", "slow"), specs, tmp_path_factory.mktemp("bench")),
+        "truth": pool.submit(functional.check_cells, specs, tmp_path_factory.mktemp("truth"), gds),
+        "views": pool.submit(views.write_all, specs, JOBS, tmp_path_factory.mktemp("lib"),
+                             tmp_path_factory.mktemp("views"), False, built),
+    }
+    yield futures
+    pool.shutdown(wait=True)
+
+
+@pytest.fixture(scope="session")
+def benched(stages):
+    """Every cell (schematic and Magic extraction) and the kit controls at typ and slow, one session each."""
+    return {r.corner: r for r in stages["bench"].result()}
+
+
+@pytest.fixture(scope="session")
+def truth(stages):
+    return stages["truth"].result()
+
+
+@pytest.fixture(scope="session")
+def regenerated(stages):
+    """Every view written again from source into a scratch lib/ (characterisation included)."""
+    return stages["views"].result()

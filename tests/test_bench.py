@@ -8,13 +8,6 @@ import pytest
 from domino import bench, benchrun, figures, netlist, spec
 
 
-@pytest.fixture(scope="session")
-def benched(built, tmp_path_factory):
-    """Every cell (schematic and Magic extraction) and the kit controls at typ and slow, one session each."""
-    work = tmp_path_factory.mktemp("bench")
-    return {r.corner: r for r in benchrun.run_all(("typ", "slow"), work=work)}
-
-
 @pytest.mark.parametrize("corner", ["typ", "slow"])
 def test_kit_controls_match_the_kit_liberty(benched, corner):
     pts = benched[corner].controls

@@ -5,7 +5,8 @@ import pytest
 
 from domino import faults, kit, layout, netlist, spec, verify
 
-FAULT_CELLS = ["dom_and2_1", "dom_or4_1"]
+FAULT_CELLS = ["dom_and2_1", "dom_or4_1", "dom_maj3_1"]
+STACKED = ["dom_and2_1", "dom_maj3_1"]          # cells with an inner node in their pull-down stack
 
 
 def test_kit_cell_control_passes(tmp_path):
@@ -59,3 +60,31 @@ def test_spacing_cut_fails_drc(fresh, name):
     drc = verify.run_drc(bad, name, d / "drc_spacing")
     assert not drc.clean
     assert drc.by_rule.get("M1.b", 0) >= 1
+
+
+@pytest.mark.parametrize("name", FAULT_CELLS)
+def test_only_contact_removed_fails_lvs(fresh, name):
+    res, cdl, d = fresh[name]
+    bad = faults.remove_only_contact(res.gds, name, res.place, d / "nocontact.gds")
+    assert not verify.run_lvs(bad, cdl, name, d / "lvs_nocontact").match
+
+
+@pytest.mark.parametrize("name", STACKED)
+def test_inner_node_cut_fails_lvs(fresh, name):
+    res, cdl, d = fresh[name]
+    bad = faults.cut_inner_node(res.gds, name, res.place, d / "cut.gds")
+    assert not verify.run_lvs(bad, cdl, name, d / "lvs_cut").match
+
+
+def test_the_kit_lvs_does_not_see_swapped_input_labels(tmp_path):
+    """Measured: dom_ao21_1 is (A*B)+C; with the labels of A and C swapped the layout computes (C*B)+A, and the
+    kit's LVS still reports a match (it pairs the top cell's pins by topology, not by label). This damage is
+    caught by the truth-table check on the extraction instead (ports by name, tests/test_functional.py);
+    this test keeps the finding true: it fails if the kit deck ever starts to catch it."""
+    name = "dom_ao21_1"
+    s = spec.by_name(name)
+    res = layout.draw(name, s.macro_params(), tmp_path)
+    cdl = tmp_path / f"{name}.cdl"
+    cdl.write_text(netlist.cdl(s))
+    bad = faults.swap_pins(res.gds, name, "A", "C", tmp_path / "swapped.gds")
+    assert verify.run_lvs(bad, cdl, name, tmp_path / "lvs_swapped").match

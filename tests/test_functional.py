@@ -5,13 +5,6 @@ import pytest
 from domino import faults, functional, spec
 
 
-@pytest.fixture(scope="module")
-def truth(built, tmp_path_factory):
-    specs = spec.all_specs()
-    return functional.check_cells(specs, tmp_path_factory.mktemp("truth"),
-                                  {s.name: built[s.name].gds for s in specs})
-
-
 @pytest.mark.parametrize("corner", functional.CORNERS)
 def test_every_cell_matches_its_truth_table(truth, corner):
     assert truth[corner] == []

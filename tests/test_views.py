@@ -7,18 +7,9 @@ import subprocess
 
 import pytest
 
-from domino import kit, libgen, liberty, spec, verilog, views
+from domino import libgen, liberty, spec, verilog
 
 CORNERS = ("typ", "slow")
-
-
-@pytest.fixture(scope="session")
-def regenerated(built, tmp_path_factory):
-    """Every view written again from source into a scratch lib/ (characterisation included)."""
-    folder = tmp_path_factory.mktemp("lib")
-    out = views.write_all(spec.all_specs(), jobs=max(2, (__import__("os").cpu_count() or 2)), folder=folder,
-                          work=tmp_path_factory.mktemp("views"), datasheets=False)
-    return out
 
 
 @pytest.mark.parametrize("corner", CORNERS)
