@@ -34,7 +34,7 @@ def test_openroad_reads_it_with_the_kit_lefs_without_warnings(lef_text, tmp_path
     for s in spec.all_specs():
         w, h, pins = masters[s.name]
         assert int(h) == round(f.row_h * 1000) and int(w) % round(f.site_w * 1000) == 0
-        assert int(pins) == len(s.inputs) + 4
+        assert int(pins) == len(s.signal_pins) + 2          # and VDD, VSS
 
 
 def test_every_lef_pin_lies_on_its_gds_pin(built, lef_text):
