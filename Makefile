@@ -63,7 +63,7 @@ size: venv
 	$(VPY) -m domino.cli size $(SIZE) --jobs $(JOBS)
 
 test: venv kpex
-	$(VPY) -m pytest -q tests
+	$(VPY) -m pytest -q --durations=12 tests
 
 clean:
 	rm -rf build

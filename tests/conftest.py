@@ -1,4 +1,5 @@
 import os
+import time
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
@@ -6,12 +7,27 @@ import pytest
 from domino import benchrun, build, functional, spec, views
 
 JOBS = max(2, os.cpu_count() or 2)
+STAGE_SECONDS: dict[str, float] = {}      # printed at the end of the run (pytest_terminal_summary)
+
+
+def _timed(name, fn, *args):
+    t0 = time.monotonic()
+    try:
+        return fn(*args)
+    finally:
+        STAGE_SECONDS[name] = time.monotonic() - t0
+
+
+def pytest_terminal_summary(terminalreporter):
+    if STAGE_SECONDS:
+        terminalreporter.write_line("stage wall times: " + ", ".join(
+            f"{k} {v:.0f} s" for k, v in STAGE_SECONDS.items()))
 
 
 @pytest.fixture(scope="session")
 def built():
     """Every cell rebuilt from source (drawn, kit DRC, kit LVS), once per test session, in parallel."""
-    results = build.build_all(spec.all_specs(), jobs=JOBS, check=True)
+    results = _timed("cells (draw, DRC, LVS)", build.build_all, spec.all_specs(), JOBS, True)
     return {r.name: r for r in results}
 
 
@@ -24,10 +40,12 @@ def stages(built, tmp_path_factory):
     gds = {n: r.gds for n, r in built.items()}
     pool = ThreadPoolExecutor(3)
     futures = {
-        "bench": pool.submit(benchrun.run_all, ("typ", "slow"), specs, tmp_path_factory.mktemp("bench")),
-        "truth": pool.submit(functional.check_cells, specs, tmp_path_factory.mktemp("truth"), gds),
-        "views": pool.submit(views.write_all, specs, JOBS, tmp_path_factory.mktemp("lib"),
-                             tmp_path_factory.mktemp("views"), False, built),
+        "bench": pool.submit(_timed, "benches", benchrun.run_all, ("typ", "slow"), specs,
+                             tmp_path_factory.mktemp("bench")),
+        "truth": pool.submit(_timed, "truth check", functional.check_cells, specs, tmp_path_factory.mktemp("truth"),
+                             gds),
+        "views": pool.submit(_timed, "views (characterisation)", views.write_all, specs, JOBS,
+                             tmp_path_factory.mktemp("lib"), tmp_path_factory.mktemp("views"), False, built),
     }
     yield futures
     pool.shutdown(wait=True)

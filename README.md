@@ -2,9 +2,11 @@
 
 Footed domino cells for IHP SG13G2, drawn by our own KLayout Ruby macro, checked with the kit's own DRC and
 LVS decks, in 3.78 um rows that abut `sg13g2_stdcell`. They are for the add-compare-select path of a Viterbi
-equaliser. This release covers the cell generator, the benches and the sizing loop (build order steps 1-3 of
-the statement of work) and the first view (LEF); Liberty, Verilog, datasheets, the full cell set and the ACS
-slice come next.
+equaliser. This release covers the cell generator, the benches, the sizing loop, the first cell set of 18
+cells (AND2/3/4, OR2/4, AO21, AO22 in drives 1 and 2, a majority/carry cell, the reference's comparator bit, a
+2:1 mux with a dual-rail select and the precharge clock buffer; see "Cell set" for which are sized by the loop
+yet), the comparison table against the kit's cells, and the views (LEF, Liberty typ/slow, Verilog with
+specify blocks, datasheets). The ACS slice comes next.
 
 ## Set-up: two commands
 
@@ -12,7 +14,8 @@ slice come next.
                   # abutment array, benches (reports/bench.md)
     make test     # runs the tests (pytest); CI calls exactly this through .ci/run
 
-Both commands create `.venv` from `requirements.txt` (klayout, numpy, scipy, pytest, jinja2, pyyaml from PyPI)
+Both commands create `.venv` from `requirements.txt` (klayout, numpy, scipy, pytest, jinja2, pyyaml, and
+matplotlib for the datasheets' waveform plots, from PyPI)
 the first time; `make test` also creates `.venv-kpex` (Python 3.12 from pyenv, klayout-pex 0.6.12). They need the tools this machine kind already has: `klayout` (0.30.8, for the Ruby macro),
 the kit in `$PDK_ROOT/ihp-sg13g2` and `$PYTHON_EXE` (the interpreter that runs the kit's `run_drc.py` and
 `run_lvs.py`). The Makefile exports `PDK=ihp-sg13g2` (the shell's default is `sky130A`).
@@ -25,8 +28,10 @@ Everything is written under `build/`, which git ignores (GDS, DRC and LVS databa
 | `make cells` | `python -m domino.cli build`: for every `cells/dom_*.yaml`, run `macros/domino.rb`, write the schematic CDL from the spec, run kit DRC and LVS. One progress line per cell and stage. | `build/<cell>/<cell>.gds`, `.cdl`, `drc/`, `lvs/`, `build/build_summary.json` |
 | `make array` | every cell between `sg13g2_inv_1` and `sg13g2_fill_1`, next to its own mirror image and to the other cells, in two rows sharing the VDD rail (second row flipped); kit DRC (deep mode) | `build/array/dom_abut_array.gds`, `build/array/drc/` |
 | `make bench` | `python -m domino.cli bench`: ngspice benches of every cell (schematic and Magic extraction) and of the kit controls, one ngspice session per corner (typ and slow, in parallel) | `reports/bench.md` (committed), `build/bench/` |
-| `make size` | `python -m domino.cli size $(SIZE)` (default `dom_and2_1 dom_or4_1`): the sizing loop, a progress line per point | `cells/<cell>.sized.json`, `reports/sizing_<cell>.md` (both committed) |
-| `make views` | every cell drawn with its committed sizes; the LEF written from the GDS | `lib/retune_domino.lef` (committed) |
+| `make truth` | `python -m domino.cli truth`: every cell's Magic extraction at every input combination, both phases, typ and slow, against the truth table of its spec | exit 1 and a MISMATCH line each on failure |
+| `make table` | `python -m domino.cli table`: every cell beside its nearest kit cell, both measured by the same benches on extracted layouts, same slew, load and corner | `reports/comparison.md`, `reports/comparison.json` (committed) |
+| `make size` | `python -m domino.cli size $(SIZE)` (default `dom_and2_1 dom_or4_1`): the sizing loop, a progress line per point (`--no-oversized`: without the oversized start; the clock buffer has its own small search, `domino/clockbuf.py`) | `cells/<cell>.sized.json`, `reports/sizing_<cell>.md` (both committed) |
+| `make views` | every cell drawn with its committed sizes; LEF from the GDS, Liberty per corner from our characterisation, Verilog (delays from the Liberty), one datasheet per cell (quotes `reports/comparison.json`, so it runs `make table` first) | `lib/retune_domino.lef`, `lib/retune_domino_typ.lib`, `lib/retune_domino_slow.lib`, `lib/retune_domino.v`, `lib/datasheets/` (committed) |
 | `make kpex` | a Python 3.12 venv `.venv-kpex` with klayout-pex 0.6.12 (second extraction engine) | |
 | `make test` | pytest (see "Tests") | |
 
@@ -44,7 +49,8 @@ Everything is written under `build/`, which git ignores (GDS, DRC and LVS databa
                        from the lyrdb (items per category) and the lvsdb (every circuit/device/net/pin pair)
     domino/rowcheck.py checks a generated cell against the row facts; checks pin access from Metal2 tracks
     domino/array.py    the abutment array
-    domino/faults.py   planted faults made by code on fresh copies (footer removed, spacing cut)
+    domino/faults.py   planted faults made by code on fresh copies (footer removed, spacing cut, the only
+                       X contact removed, an inner stack node cut, two input labels swapped)
     domino/render.py   PNG of a layout with the kit's colours
     domino/extract.py  Magic extraction (ports by name); klayout-pex 2.5D as a second engine
     domino/bench.py    ngspice decks, one session per corner, `meas`, the droop limit, clear errors
@@ -58,6 +64,14 @@ Everything is written under `build/`, which git ignores (GDS, DRC and LVS databa
     domino/sizing.py   one cell's sizing run: start point, targets, outputs, exit status
     domino/kitxor.py   the XOR check: no cell of ours is a kit cell under another name
     domino/lef.py      the LEF view (jinja2 template domino/templates/lef.j2) and the LEF-on-GDS check
+    domino/functional.py  the every-combination check of each extraction against its spec's truth table
+    domino/clockbuf.py the clock buffer's load (measured CLK pins) and its sizing
+    domino/table.py    the comparison with the kit neighbours (reports/comparison.md and .json)
+    domino/libchar.py  the Liberty characterisation (NLDM delay/transition, energy, caps, leakage)
+    domino/libgen.py   the Liberty writer (templates/lib.j2), lookup, the re-simulation check
+    domino/verilog.py  the Verilog models (templates/verilog.j2) and their Icarus truth-table check
+    domino/datasheet.py  one page per cell (templates/datasheet.j2), layout and waveform PNGs
+    domino/views.py    the views stage
     domino/build.py, cli.py   the build stage with progress lines
 
 ## Row facts (measured, not typed in)
@@ -88,6 +102,15 @@ contacted columns); inner nets that appear once share an uncontacted diffusion. 
 - channel row R1 carries X from the inverter's poly contact to the PMOS X diffusion and every network X;
 - channel row R2 carries Z (output pin) to the keeper gate on the left, and the CLK pin on the right;
 - input pins sit above the network (no PMOS there) in two staggered zones, each bar reaching a Metal2 track.
+  An input that drives several gates (the majority and comparator cells) gets one bar over all its gates;
+  the zones are then chosen (every assignment of inputs to the two zones is tried) so that no two inputs'
+  spans interleave in a zone, and where two pads of different inputs sit side by side in one zone the gates
+  are moved apart to 2 x pad + Gat.b. One-gate-per-input cells keep the alternating zones (their layouts are
+  unchanged, checked by XOR).
+
+The clock buffer (`kind=buffer`) uses the same rows and rules: `VSS/VDD | A | Y  break  VSS/VDD | Y | Z | Y | ...`;
+A's contact sits in R2 left of the Y strap with its bar reaching the first Metal2 track, Y's contact sits in
+R1 on a poly bar over every output-stage gate, and Z's bar in R2 joins every Z strap.
 
 NMOS devices are bottom-aligned, PMOS devices are bottom-aligned above R2; the vertical plan is computed from
 the rules and the measured row facts (`build/<cell>/<cell>.place.json` records it). Wells, implants, rails and
@@ -113,7 +136,9 @@ naming the parameter and the limit; no GDS is written.
 |---|---|---|---|
 | `facts`, `layers`, `rules` | required | measured row facts, kit layer table, kit DRC rule file (JSON) | |
 | `cell`, `out` | required | cell name, GDS path | name: letters, digits, `_` |
-| `network` | required | pull-down network: input names, `*` series, `+` parallel, parentheses, e.g. `(A*B)+(C*D)` | well formed; each input once; an order that fits one row (inner nets adjacent) |
+| `kind` | `domino` | `domino`, or `buffer`: the static clock buffer (input A, a one-finger stage to Y, an `inv_nf`-finger stage to Z; sizes `bufn_w`, `bufp_w` (0.42, 0.56) and `invn_w`, `invp_w`) | |
+| `batch` | | a JSON list of parameter sets drawn by one KLayout start (`layout.draw_batch`); each writes its own GDS, and a `<batch>.verdicts.json` says per set whether it was drawn or the macro's refusal message | |
+| `network` | required | pull-down network: input names, `*` series, `+` parallel, parentheses, e.g. `(A*B)+(C*D)` | well formed; an input may drive several gates (majority: `(A*B)+(B*C)+(C*A)`); an order that fits one row (inner nets adjacent) |
 | `inputs` | from `network` | pin order, comma separated | names `A`, `B`, ... not `CLK Z X VDD VSS`; all used; 1..8 |
 | `stack_w` | 0.74 | width of every network NMOS | >= 0.30 (Cont + 2 x Cnt.c); see the height limits below |
 | `w_<pin>` | `stack_w` | width of the NMOS on input `<pin>` | as `stack_w` |
@@ -329,8 +354,6 @@ sg13g2_and2_1 copied under the name dom_and2_1 is caught.
 
 ## Limits of this release, and what comes next
 
-- Each input drives one transistor: majority and mux cells that need an input twice (issue 5) need the pin
-  zones to join two gates of one net; the macro refuses them today with a message.
 - One clock finger; wider footers and precharge devices need clock fingers.
 - The y-plan is one for the whole cell: the widest NMOS (network included) plus the widest PMOS must fit the
   row (1.835 um here). That limit binds dom_and2_1's sizing: wider stacks with a wide inverter PMOS were
