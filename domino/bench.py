@@ -22,7 +22,6 @@ import itertools
 import math
 import os
 import re
-import shutil
 import subprocess
 import threading
 import time
@@ -244,6 +243,19 @@ class Deck:
         return name
 
 
+def edges(deck: Deck, owner: Callable[[str], tuple], trig: str, z: str, keys: tuple[str, str, str, str],
+          labels: tuple[str, str, str, str], n: int = 1) -> dict[str, str]:
+    """The n-th rising and n-th falling edge of z after trig: delay (50 % to 50 %) and z's 20-80 % transition
+    for each, as measurements named by `keys` (rise delay, rise transition, fall delay, fall transition)."""
+    vdd = deck.c.vdd
+    half, lo, hi = vdd / 2, SLEW_LO * vdd, SLEW_HI * vdd
+    texts = (f"trig {trig} val={half} rise={n} targ {z} val={half} rise={n}",
+             f"trig {z} val={lo} rise={n} targ {z} val={hi} rise={n}",
+             f"trig {trig} val={half} fall={n} targ {z} val={half} fall={n}",
+             f"trig {z} val={hi} fall={n} targ {z} val={lo} fall={n}")
+    return {k: deck.m(owner(what), text) for k, what, text in zip(keys, labels, texts)}
+
+
 @dataclass
 class Probe:
     """The measurement names of one scenario instance."""
@@ -254,7 +266,6 @@ class Probe:
 
 def add_domino(deck: Deck, d: Dut, ramp: float, load: float) -> list[Probe]:
     vdd, half = deck.c.vdd, deck.c.vdd / 2
-    lo, hi = SLEW_LO * vdd, SLEW_HI * vdd
     probes = []
 
     def inst(scenario: str, clk_events, in_events: dict[str, list]):
@@ -278,10 +289,8 @@ def add_domino(deck: Deck, d: Dut, ramp: float, load: float) -> list[Probe]:
         t, nets = inst(sc, clk2, ready([p for p in d.inputs if v[p]]))
         z, clk = f"v({nets[d.output]})", f"v({nets['CLK']})"
         names = {
-            "d_clk": deck.m(own(sc, "CLK->Z delay"), f"trig {clk} val={half} rise=2 targ {z} val={half} rise=2"),
-            "tr_z": deck.m(own(sc, "Z rise transition"), f"trig {z} val={lo} rise=2 targ {z} val={hi} rise=2"),
-            "d_pre": deck.m(own(sc, "precharge delay"), f"trig {clk} val={half} fall=2 targ {z} val={half} fall=2"),
-            "tf_z": deck.m(own(sc, "Z fall transition"), f"trig {z} val={hi} fall=2 targ {z} val={lo} fall=2"),
+            **edges(deck, lambda q: own(sc, q), clk, z, ("d_clk", "tr_z", "d_pre", "tf_z"),
+                    ("CLK->Z delay", "Z rise transition", "precharge delay", "Z fall transition"), n=2),
             "q_vdd": deck.m(own(sc, "supply charge"), f"integ i(V{t}dd) from=4n to=8n"),
             "q_clk": deck.m(own(sc, "CLK charge"), f"integ i(V{t}clk) from={6 - 0.1}n to={6 + ramp + 0.3}n"),
         }
@@ -379,7 +388,6 @@ def add_buffer(deck: Deck, d: Dut, ramp: float, load: float) -> list[Probe]:
     capacitance); a second copy sees A ramp slowly (8 ns) from 0 to VDD for its DC test: the switching
     threshold (A where Z crosses VDD/2) and the output levels with A held low and high."""
     vdd, half = deck.c.vdd, deck.c.vdd / 2
-    lo, hi = SLEW_LO * vdd, SLEW_HI * vdd
     own = lambda sc, q: (f"{d.cell}/{d.view}", sc, q)
     probes = []
     deck.circ = "long"
@@ -395,10 +403,8 @@ def add_buffer(deck: Deck, d: Dut, ramp: float, load: float) -> list[Probe]:
         a, z = f"v({nets['A']})", f"v({nets['Z']})"
         if sc == "edge":
             probes.append(Probe(d, sc, {
-                "d_rise": deck.m(own(sc, "A->Z rise delay"), f"trig {a} val={half} rise=1 targ {z} val={half} rise=1"),
-                "d_fall": deck.m(own(sc, "A->Z fall delay"), f"trig {a} val={half} fall=1 targ {z} val={half} fall=1"),
-                "tr_z": deck.m(own(sc, "Z rise transition"), f"trig {z} val={lo} rise=1 targ {z} val={hi} rise=1"),
-                "tf_z": deck.m(own(sc, "Z fall transition"), f"trig {z} val={hi} fall=1 targ {z} val={lo} fall=1"),
+                **edges(deck, lambda q: own(sc, q), a, z, ("d_rise", "tr_z", "d_fall", "tf_z"),
+                        ("A->Z rise delay", "Z rise transition", "A->Z fall delay", "Z fall transition")),
                 "q_vdd": deck.m(own(sc, "supply charge"), f"integ i(V{t}dd) from=0.5n to=9n"),
                 "q_pin": deck.m(own(sc, "A charge"), f"integ i(V{t}a) from=0.95n to={1 + ramp + 0.3}n"),
             }))

@@ -58,8 +58,7 @@ def run_all(corners=("typ", "slow"), specs=None, work: Path | None = None) -> li
     work = Path(work or layout.BUILD / "bench")
     domino = []
     for s in specs:
-        p = layout.BUILD / s.name / f"{s.name}.gds"
-        gds = p if p.exists() else layout.draw(s.name, s.macro_params()).gds
+        gds = layout.built_or_drawn(s)
         domino += figures.domino_duts(s, gds, work / "pex")
         log(f"bench: {s.name} extracted")
     controls, _ = available_controls()

@@ -4,7 +4,6 @@ rendered here), sites, the delay, energy and capacitance figures at both corners
 it (reports/comparison.json, written by `make table`), and the droop limit with the measured droop."""
 from __future__ import annotations
 
-import re
 import subprocess
 from pathlib import Path
 

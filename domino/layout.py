@@ -71,6 +71,12 @@ def draw_batch(cell: str, params: list[dict], out_dirs: list[Path]) -> list[Draw
     return out
 
 
+def built_or_drawn(spec) -> Path:
+    """The cell's GDS from the build stage, drawn now if the build has not run."""
+    p = BUILD / spec.name / f"{spec.name}.gds"
+    return p if p.exists() else draw(spec.name, spec.macro_params()).gds
+
+
 def draw(cell: str, params: dict, out_dir: Path | None = None) -> DrawResult:
     """Draw `cell` with macro parameters `params` (network, widths, fingers) into out_dir/cell.gds."""
     out_dir = Path(out_dir or BUILD / cell)

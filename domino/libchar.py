@@ -30,6 +30,7 @@ from .spec import CellSpec
 SLEWS = (0.0186, 0.0966, 0.3294, 1.263, 2.5074)        # ns, 20-80 %
 LOADS = (0.001, 0.0234, 0.0648, 0.18, 0.3)             # pF
 T0 = 0.1                                               # ns: first edge
+KEYS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
 
 def log(msg: str):
@@ -68,13 +69,11 @@ def add_char(deck: Deck, d: Dut) -> list[Probe]:
                 deck.circuit(f"s{i}", t1 + r + st)
                 t, n = _inst(deck, d, {"A": pwl([(T0, 1), (t1, 0)], vdd, r)}, c)
                 a, z = f"v({n['A']})", f"v({n['Z']})"
-                probes.append(Probe(d, f"A@{i},{j}", {
-                    "cell_rise": deck.m(own(f"A@{i},{j}", "A->Z rise"), f"trig {a} val={half} rise=1 targ {z} val={half} rise=1"),
-                    "rise_transition": deck.m(own(f"A@{i},{j}", "Z rise"), f"trig {z} val={lo} rise=1 targ {z} val={hi} rise=1"),
-                    "cell_fall": deck.m(own(f"A@{i},{j}", "A->Z fall"), f"trig {a} val={half} fall=1 targ {z} val={half} fall=1"),
-                    "fall_transition": deck.m(own(f"A@{i},{j}", "Z fall"), f"trig {z} val={hi} fall=1 targ {z} val={lo} fall=1"),
-                    "e_rise": deck.m(own(f"A@{i},{j}", "supply charge, rise"), f"integ i(V{t}dd) from={T0}n to={t1}n"),
-                    "e_fall": deck.m(own(f"A@{i},{j}", "supply charge, fall"), f"integ i(V{t}dd) from={t1}n to={t1 + r + st}n"),
+                sc = f"A@{i},{j}"
+                probes.append(Probe(d, sc, {
+                    **bench.edges(deck, lambda q: own(sc, q), a, z, KEYS, ("A->Z rise", "Z rise", "A->Z fall", "Z fall")),
+                    "e_rise": deck.m(own(sc, "supply charge, rise"), f"integ i(V{t}dd) from={T0}n to={t1}n"),
+                    "e_fall": deck.m(own(sc, "supply charge, fall"), f"integ i(V{t}dd) from={t1}n to={t1 + r + st}n"),
                 }))
                 continue
             # CLK arcs: inputs of each minimal evaluating pattern ready, CLK rises, evaluates, falls
@@ -89,10 +88,7 @@ def add_char(deck: Deck, d: Dut) -> list[Probe]:
                 t, n = _inst(deck, d, waves, c)
                 k, z = f"v({n['CLK']})", f"v({n['Z']})"
                 probes.append(Probe(d, sc, {
-                    "cell_rise": deck.m(own(sc, "CLK->Z rise"), f"trig {k} val={half} rise=1 targ {z} val={half} rise=1"),
-                    "rise_transition": deck.m(own(sc, "Z rise"), f"trig {z} val={lo} rise=1 targ {z} val={hi} rise=1"),
-                    "cell_fall": deck.m(own(sc, "CLK->Z fall"), f"trig {k} val={half} fall=1 targ {z} val={half} fall=1"),
-                    "fall_transition": deck.m(own(sc, "Z fall"), f"trig {z} val={hi} fall=1 targ {z} val={lo} fall=1"),
+                    **bench.edges(deck, lambda q: own(sc, q), k, z, KEYS, ("CLK->Z rise", "Z rise", "CLK->Z fall", "Z fall")),
                     "e_rise": deck.m(own(sc, "supply charge, evaluate"), f"integ i(V{t}dd) from={t_clk}n to={t_pre}n"),
                     "e_fall": deck.m(own(sc, "supply charge, precharge"), f"integ i(V{t}dd) from={t_pre}n to={t_pre + r + st}n"),
                 }))

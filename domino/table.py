@@ -73,8 +73,7 @@ def run(specs: list[CellSpec] | None = None, work: Path | None = None) -> dict:
     work = Path(work or layout.BUILD / "table")
     ours = []
     for s in specs:
-        p = layout.BUILD / s.name / f"{s.name}.gds"
-        gds = p if p.exists() else layout.draw(s.name, s.macro_params()).gds
+        gds = layout.built_or_drawn(s)
         ours += figures.domino_duts(s, gds, work / "pex", views_wanted=("pex",))
     pairs = sorted({(s.neighbour, figures.load_pf(s)) for s in specs if s.neighbour})
 

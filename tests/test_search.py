@@ -3,8 +3,9 @@
 The loop tests run on a narrowed grid (the real loop code, fewer points) so that CI stays short; the
 oversized-start test runs the full grid (see test_sizing_long.py)."""
 import json
+import os
+from concurrent.futures import ThreadPoolExecutor
 
-import pytest
 
 from domino import evaluate, search, sizing, spec, targets
 
@@ -72,14 +73,29 @@ def test_same_sizes_and_bytes_on_1_and_4_jobs(tmp_path):
     assert res["sites"] == 8 and res["figures"]["pex"]["typ"]["d_clk_ps"] <= targets.for_spec(spec.by_name("dom_and2_1")).d_clk_ps["typ"]
 
 
-@pytest.mark.parametrize("cell", ["dom_and2_1", "dom_or4_1"])
-def test_committed_sizes_rebuild_and_pass_again(cell, tmp_path):
-    """The committed result is real: its point, rebuilt from source, passes every check again."""
-    s = spec.by_name(cell)
-    committed = json.loads(spec.sized_path(cell).read_text())
-    assert s.sized and s.sizes == committed["sizes"]
-    v = evaluate.evaluate(s, {**committed["sizes"], "l": s.size("l")}, targets.for_spec(s), cache=tmp_path)
-    assert v.accepted and v.sites == committed["sites"]
-    for c in ("typ", "slow"):
-        for q in ("d_clk_ps", "d_data_ps"):
-            assert v.figures["pex"][c][q] == pytest.approx(committed["figures"]["pex"][c][q], rel=0.01)
+SIZED = sorted(p.name[: -len(".sized.json")] for p in spec.CELLS.glob("dom_*.sized.json")
+               if not spec.by_name(p.name[: -len(".sized.json")]).is_buffer)
+
+
+def test_every_committed_size_rebuilds_and_passes_again(tmp_path):
+    """Every committed result is real: its point, rebuilt from source, passes every check again (layout, kit
+    DRC, kit LVS, extraction, delay and droop at both corners) within 1 % of its committed delays. The cells
+    are judged side by side."""
+    assert {"dom_and2_1", "dom_or4_1"} <= set(SIZED)
+
+    def judge(cell):
+        s = spec.by_name(cell)
+        committed = json.loads(spec.sized_path(cell).read_text())
+        assert s.sized and s.sizes == committed["sizes"]
+        v = evaluate.evaluate(s, {**committed["sizes"], "l": s.size("l")}, targets.for_spec(s),
+                              cache=tmp_path / cell)
+        problems = [] if v.accepted and v.sites == committed["sites"] else [f"{cell}: {v.rejected_by} {v.reasons}"]
+        for c in ("typ", "slow"):
+            for q in ("d_clk_ps", "d_data_ps"):
+                got, want = v.figures.get("pex", {}).get(c, {}).get(q), committed["figures"]["pex"][c][q]
+                if got is None or abs(got / want - 1) > 0.01:
+                    problems.append(f"{cell} {c} {q}: {got} vs committed {want}")
+        return problems
+    with ThreadPoolExecutor(max(2, (os.cpu_count() or 2) // 2)) as pool:
+        bad = [p for ps in pool.map(judge, SIZED) for p in ps]
+    assert not bad, bad

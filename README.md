@@ -160,8 +160,13 @@ track. One clock finger (footer and precharge) per cell in this release.
 
 One ngspice process per corner is the session (`ngspice -b`, the kit's `.spiceinit` beside the deck; no
 libngspice wrapper is needed because every scenario is part of one circuit): the kit models load once (0.15 s measured for `.lib cornerMOSlv.lib mos_tt` plus an `op`), and every cell and every scenario is its
-own small circuit with its own supply in that one deck; one transient (19 ns, 5 ps maximum step, gear) and
-ngspice's own `meas` give every figure. Corners: typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C (the
+own small circuit with its own supply in that one deck; ngspice's own `meas` gives every figure. The session
+holds two circuits, run one after the other (the second `source`d in the control block after the first's
+measurements): a short one (9.5 ns) with every scenario that ends by 8.3 ns, and a long one (19 ns) with the
+hold scenario, the static kit cells and the buffer's DC ramp. All instances of one circuit share its time
+step (5 ps maximum, gear), so the few long scenarios no longer stretch the others: dom_maj3_1's schematic
+session went from 20.4 s to 13.1 s with the same figures (the hold scenario's measurements identical to the
+printed digits). `Deck.circuit` makes further circuits (the Liberty runs use one per input transition). Corners: typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C (the
 kit's Liberty corners), fast = mos_ff 1.32 V -40 C available (`--corners typ,slow,fast`).
 
 Conditions: input slew 0.0966 ns (20-80 %, linear ramps) and 0.0234 pF on Z, a point of the kit's Liberty
@@ -247,7 +252,25 @@ with KLayout's `NetlistComparer`, and shows that the comparison fails when the f
 - planted fault: the keeper's gate tied to VDD on dom_and2_1 and dom_or4_1 fails the droop check at typ and
   slow, the same cells with their keeper pass;
 - bad input: a measurement that never triggers (footer disconnected), a missing model section, a transient
-  that cannot converge (two sources fighting) and a NaN each raise an error naming cell, corner and measurement.
+  that cannot converge (two sources fighting) and a NaN each raise an error naming cell, corner and measurement;
+- every cell's Magic extraction against its spec's truth table, every input combination, both phases, typ
+  and slow; dom_ao21_1 with the labels of A and C swapped fails it (`test_functional.py`);
+- planted faults on fresh builds (`test_checkers.py`): the footer removed (LVS), a Metal1 spacing of 0.10 um
+  (DRC M1.b), the only contact from X to the output stage's gates removed (LVS) on dom_and2_1, dom_or4_1 and
+  dom_maj3_1; an inner stack node cut (LVS) on dom_and2_1 and dom_maj3_1. Measured: the kit's LVS does not
+  see two swapped input labels (it pairs the top cell's pins by topology): a test keeps that finding, and the
+  truth check is what catches that damage;
+- the clock buffer (`test_clockbuf.py`): its committed load equals the measured one (8 CLK pins + 10 fF), its
+  extraction meets the stated transition and its DC test at typ and slow, and a 10 kOhm leak from Z to VDD
+  fails the DC test;
+- views (`test_views.py`): the committed Liberty (typ, slow) and Verilog equal the ones regenerated from
+  source; OpenSTA reads our Liberty files with the kit's without an error or a warning (and warns on a broken
+  copy); one arc per cell (CLK->Z rise; the buffer A->Z rise) re-simulated by the bench within 10 % of its
+  Liberty value at both corners, and a copy with dom_and2_1's CLK->Z table halved is caught; the Verilog models
+  match every cell's truth table in Icarus (both phases, and Z held when the inputs fall in evaluate), and a
+  model computing A | B or letting Z fall in evaluate is caught; every cell has its datasheet;
+- the sizing loop: every committed sized cell, rebuilt from source, passes every check again within 1 % of its
+  committed delays (all judged side by side).
 
 A clean clone's `.ci/run` (both venvs created) took 32.6 min here (8 cores, 103 tests; the XOR check's two
 tests were added after that run). The whole suite took 35.8 min in the work tree: the two oversized-start sizing runs take 25 min of
