@@ -360,6 +360,74 @@ sg13g2_and2_1 (102.8 ps typ) is reported infeasible with exit 1 (narrowed grid);
 cells rebuild and pass every check again within 1 % of their committed delays; from an oversized start the
 full loop, from an empty cache, returns the committed cell (both cells; skipped on fewer than 4 cores).
 
+## The cell set (`cells/*.yaml`)
+
+| cell | function in evaluate (Z = 0 in precharge) | pins | kit neighbour (table, targets) |
+|---|---|---|---|
+| dom_and2/3/4_1, _2 | A*B, A*B*C, A*B*C*D | A B (C D) CLK Z | sg13g2_and2/3/4_1, _2 |
+| dom_or2_1, _2; dom_or4_1, _2 | A+B, A+B+C+D | | sg13g2_or2/or4_1, _2 |
+| dom_ao21_1, _2 | (A*B)+C | | sg13g2_a21o_1, _2 |
+| dom_ao22_1, _2 | (A*B)+(C*D) | | sg13g2_a22oi_1 (the kit has no a22o) |
+| dom_maj3_1 | majority, the full adder's carry: (A*B)+(B*C)+(C*A) | A B C | sg13g2_a21o_1 (no sg13g2_fa_1 in this kit) |
+| dom_cmp_1 | the reference's comparator bit (references/000_81e7aa90e535b05b.txt, Tabelle 4.10 and Gl. 4.17, lines 1912-1926): C_out = A*BN + C*(A+BN), network (C*A)+(C*BN)+(A*BN) | A = S0,i; BN = not S1,i (dual rail); C = C_in,i | sg13g2_a21o_1 |
+| dom_mux2_1 | (A*S)+(B*SN), dual-rail select | A B S SN | sg13g2_mux2_1 |
+| dom_clkbuf_1 | static buffer Z = A, drives the CLK pins of 8 domino cells | A Z | sg13g2_buf_2 |
+
+Drive 2 (`drive: 2` in the spec) means the benches, the targets and the table use twice the bench load
+(0.0468 pF) and the neighbour's `_2` cell at that load. Delay targets are stated in each spec before sizing:
+`neighbour_fraction: 1.0`, CLK->Z and the latest data->Z no slower than the kit neighbour's slowest arc at the
+same slew, load and corner (its Liberty). The issue suggested 60 %. Not measured on the full grid here: the
+full-grid sizing of dom_and2_1 reached 0.98 of its neighbour (168.1 vs 171.4 ps typ) with the row's height
+limit binding, and 60 % (102.8 ps) is reported infeasible on the loop's narrowed test grid; with one clock
+finger and one y-plan per cell the targets are parity with the static neighbour. A faster target needs the
+template changes listed under "Limits" (clock fingers, a split y-plan), and is then to be stated in the spec.
+
+The precharge clock buffer (`kind: buffer`, `domino/clockbuf.py`): its stated load is `fanout` (8) CLK pins of
+the library's domino cell with the largest clock devices, measured by the schematic bench at typ, plus 10 fF
+of wire; its target is a Z transition (20-80 %) no slower than the 0.0966 ns slew every domino bench assumes,
+at typ and slow, with its DC test passed (switching threshold within 15 % of VDD of VDD/2, output levels within
+1 % of the rails). The search draws a small grid (output fingers 1-4, four output-stage and two first-stage
+sizes), screens all of it in one schematic session per corner, and takes the first by (sites, energy) that
+passes kit DRC, kit LVS and the extracted benches; the measured load and the result are in
+`cells/dom_clkbuf_1.sized.json`.
+
+Every cell, at every input combination and in both phases, is simulated from its Magic extraction at typ and
+slow and compared with the truth table of its spec (`make truth`, `domino/functional.py`): Z = f(inputs) at the
+end of each evaluate and 0 at the end of each precharge, within 20 % of the rail.
+
+## The comparison table (`make table`, `reports/comparison.md`)
+
+Every cell beside its nearest kit cell, both measured by the same benches on Magic extractions (ours from the
+generated GDS, the kit's from its own GDS), at the bench slew, the cell's load and each corner: sites, CLK->Z,
+data->Z, precharge delay, energy per evaluating cycle, input capacitance and droop for ours; sites, slowest arc,
+energy of one rise-fall cycle of that input and largest input capacitance for the kit's. The same figures go to
+`reports/comparison.json` for the datasheets. Reported, not pass marks.
+
+## Liberty, Verilog, datasheets (`make views`)
+
+**Liberty** (`lib/retune_domino_typ.lib`, `lib/retune_domino_slow.lib`; `domino/libchar.py`, `domino/libgen.py`,
+template `domino/templates/lib.j2`): NLDM tables over 5 input transitions x 5 loads spanning the kit's own
+index range (0.0186, 0.0966, 0.3294, 1.263, 2.5074 ns x 0.001, 0.0234, 0.0648, 0.18, 0.3 pF; the bench point is
+on the grid). Arcs: CLK -> Z rise (evaluate; the slowest minimal evaluating pattern at each point) and fall
+(precharge), each data input -> Z rise (the pin rising while CLK is high, the others at a sensitizing
+pattern; Z never falls on a data input), all `positive_unate`; the buffer A -> Z rise and fall. Internal
+energy tables (pJ: supply charge x VDD over the phase, less C_load x VDD^2 on the phase that charges Z), pin
+capacitances and leakage (`when "!CLK"` precharge, `"CLK"` evaluate) from the bench, `clock : true` on CLK,
+the area from the sites, the function `CLK*(network)`. Each (cell, corner) is one ngspice session on its Magic
+extraction; inside it one circuit per input transition with its own stop time; the sessions run one per core.
+
+**Verilog** (`lib/retune_domino.v`, `domino/verilog.py`): a behavioural model per cell: Z = 0 while CLK is 0;
+while CLK is 1, Z rises when the function becomes 1 and stays 1 until the next precharge, as the real gate.
+The specify block's delays are the Liberty's tables at the bench slew and the cell's load, as
+min:typ:max = typ:typ:slow (compile with `iverilog -gspecify`). `verilog.check_models` drives every cell through
+every input combination in both phases (and lets the inputs fall in evaluate: Z must hold).
+
+**Datasheets** (`lib/datasheets/<cell>.md` with `_layout.png` and `_wave.png`; `domino/datasheet.py`): function,
+pins with their capacitance, the transistor list with sizes (from the schematic), a picture of the layout, a
+waveform plot of the extraction over an evaluating and a non-evaluating cycle at typ, sites, the delay,
+energy and capacitance figures at both corners beside the kit neighbour, and the droop limit with the
+measured droop (the buffer: its DC test).
+
 ## LEF (`make views`, `domino/lef.py`)
 
 `lib/retune_domino.lef` is written from each generated GDS with the jinja2 template
