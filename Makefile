@@ -7,11 +7,11 @@ JOBS    ?= $(shell nproc)
 export PDK := ihp-sg13g2
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv kpex cells array bench truth table size views test clean
+.PHONY: all venv kpex cells array bench truth table size views acs test clean
 KPEXV   := .venv-kpex
 PY312   ?= $(shell ls -d /root/.pyenv/versions/3.12*/bin/python 2>/dev/null | head -1 || command -v python3.12)
 
-all: cells array bench truth table views
+all: cells array bench truth table views acs
 
 $(VENV)/.stamp: requirements.txt
 	$(PY) -m venv $(VENV)
@@ -61,6 +61,11 @@ views: venv table
 SIZE    ?= dom_and2_1 dom_or4_1
 size: venv
 	$(VPY) -m domino.cli size $(SIZE) --jobs $(JOBS)
+
+# Stage: the 4-bit ACS slice: its model's exhaustive cases (tests/cases/acs4_cases.txt), the structural netlist
+# of our cells and kit flip-flops (flow/acs4/acs4_domino.v), every case in Icarus with lib/retune_domino.v.
+acs: venv
+	$(VPY) -m domino.cli acs
 
 test: venv kpex
 	$(VPY) -m pytest -q --durations=12 tests

@@ -31,6 +31,8 @@ def main(argv=None) -> int:
                                  "typ and slow")
     sub.add_parser("table", help="every cell beside its kit neighbour (same benches, extracted layouts, both "
                                  "corners); writes reports/comparison.md")
+    sub.add_parser("acs", help="the 4-bit ACS slice: model cases (tests/cases), structural netlist (flow/acs4), "
+                               "the exhaustive Icarus check")
     v = sub.add_parser("views", help="every cell drawn; lib/: LEF (from the GDS), Liberty typ and slow (our "
                                      "characterisation), Verilog (delays from the Liberty), datasheets")
     v.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
@@ -64,6 +66,15 @@ def main(argv=None) -> int:
         for line in off:
             print(f"kit control off by more than 10 %: {line}", file=sys.stderr)
         return 1 if bad or off else 0
+    if args.cmd == "acs":
+        from . import acs, kit, layout, verilog
+        cases, net = acs.write_cases(), acs.write_netlist()
+        print(f"wrote {cases} and {net}: {acs.instance_counts(net.read_text())}")
+        n, errors, lines = acs.run_icarus(net, verilog.VERILOG, kit.stdcell_verilog(), cases,
+                                          layout.BUILD / "acs4" / "icarus")
+        print("\n".join(lines))
+        print(f"acs4: {n} cases checked in Icarus, {errors} mismatches")
+        return 1 if errors or n != 2 ** 14 else 0
     if args.cmd == "truth":
         from . import functional
         res = functional.check_cells(spec.all_specs())

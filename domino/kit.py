@@ -32,6 +32,11 @@ def stdcell_dir() -> Path:
     return pdk_root() / "libs.ref" / "sg13g2_stdcell"
 
 
+def stdcell_verilog() -> list[Path]:
+    """The kit cells' Verilog models and the primitives they use (for Icarus)."""
+    return [stdcell_dir() / "verilog" / "sg13g2_stdcell.v", stdcell_dir() / "verilog" / "sg13g2_udp.v"]
+
+
 def stdcell_lef() -> Path:
     return stdcell_dir() / "lef" / "sg13g2_stdcell.lef"
 
