@@ -10,7 +10,8 @@ from 8-bit path metrics and 6-bit branch metrics to 4 and 3 bits):
 Metric normalisation (keeping the metrics inside 4 bits over many steps) is outside this slice.
 
 Clocking (written down in flow/acs4/README.md): the flip-flops (sg13g2_dfrbp_1) launch on the rising edge of
-`clk`; the domino clock is `clk` inverted (sg13g2_inv_1) and buffered by dom_clkbuf_1 cells, so the domino
+`clk`; the domino clock is `clkd` (the same clock, its own port) inverted (sg13g2_inv_1) and buffered by
+dom_clkbuf_1 cells, so the domino
 gates precharge in the first half of the cycle, while the launched inputs change, and evaluate in the second;
 the results are captured by the next rising edge of `clk`, before the precharge that follows it has reached
 the outputs. Every signal between domino gates is dual rail (true, complement), so each only rises during
@@ -162,19 +163,19 @@ def structural_verilog() -> str:
         flops.append(f"  sg13g2_dfrbp_1 f_out{k} (.CLK(clk), .D({net}), .RESET_B(rst_n), .Q({port}), .Q_N());")
     # the domino clock: clk inverted, then one dom_clkbuf_1 per FANOUT domino gates
     groups = [nl.domino[k:k + FANOUT] for k in range(0, len(nl.domino), FANOUT)]
-    clock = ["  sg13g2_inv_1 u_clkinv (.A(clk), .Y(clk_dom));"]
+    clock = ["  sg13g2_inv_1 u_clkinv (.A(clkd), .Y(clk_dom));"]
     cells = list(nl.cells)
     for g, members in enumerate(groups):
         clock.append(f"  dom_clkbuf_1 u_clkbuf{g} (.A(clk_dom), .Z(clk_dom{g}));")
         for k, line in enumerate(cells):
             if any(f" {m} (" in line for m in members):
                 cells[k] = line.replace("@CLK@", f"clk_dom{g}")
-    wires = sorted({w for line in cells + flops + clock for w in _nets(line)} - {"clk", "rst_n"})
+    wires = sorted({w for line in cells + flops + clock for w in _nets(line)} - {"clk", "clkd", "rst_n"})
     return "\n".join([
         "// acs4_domino: one 4-bit add-compare-select step of domino cells (retune_domino) and kit flip-flops.",
         "// Written by domino/acs.py (structural_verilog); do not edit. Clocking: see flow/acs4/README.md.",
-        "module acs4_domino (clk, rst_n, pm0, pm1, bm0, bm1, pm_out, d_out);",
-        "  input clk, rst_n;", *ports, f"  output [{SUM_BITS - 1}:0] pm_out;", "  output d_out;",
+        "module acs4_domino (clk, clkd, rst_n, pm0, pm1, bm0, bm1, pm_out, d_out);",
+        "  input clk, clkd, rst_n;     // clkd: the domino clock's source, tied to clk outside the block", *ports, f"  output [{SUM_BITS - 1}:0] pm_out;", "  output d_out;",
         *(f"  wire {w};" for w in wires), *flops, *clock, *cells, "endmodule", ""])
 
 
@@ -213,7 +214,7 @@ def testbench(cases: Path, n: int, period_ns: float = 4.0) -> str:
         "  reg [3:0] pm0, pm1; reg [2:0] bm0, bm1;",
         "  wire [4:0] pm_out; wire d_out;",
         "  integer k, errors = 0, checked = 0;",
-        "  acs4_domino dut (.clk(clk), .rst_n(rst_n), .pm0(pm0), .pm1(pm1), .bm0(bm0), .bm1(bm1),",
+        "  acs4_domino dut (.clk(clk), .clkd(clk), .rst_n(rst_n), .pm0(pm0), .pm1(pm1), .bm0(bm0), .bm1(bm1),",
         "                   .pm_out(pm_out), .d_out(d_out));",
         f"  always #{half} clk = ~clk;",
         "  initial begin",

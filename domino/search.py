@@ -370,6 +370,36 @@ def write_result(res: SearchResult, targets: evaluate.Targets, path: Path | None
     return path
 
 
+def _screened_table(screened: dict) -> list[str]:
+    lines = ["## Every screened point", "", f"point = {' '.join(GRID)}; margin = the screen margin.", "",
+             "| point | sites | CLK->Z typ/slow ps | E fJ | X min V | rejected by |",
+             "|---|---|---|---|---|---|"]
+    for key in sorted(screened):
+        v = screened[key]
+        f = v.figures.get("sch", {})
+        d = "/".join(str(f[c]["d_clk_ps"]) for c in ("typ", "slow") if c in f)
+        e = f.get("typ", {}).get("e_eval_fj", "")
+        x = min((f[c]["x_min"] for c in f), default="")
+        p = json.loads(key)[1]
+        lines.append(f"| {' '.join(str(p[k]) for k in GRID)} | {v.sites or ''} | {d} | {e} | {x} | "
+                     f"{(v.rejected_by or '') + (': ' + v.reasons[0] if v.reasons else '')} |")
+    return lines
+
+
+def write_infeasible_report(cell: str, message: str, targets: evaluate.Targets, screened: dict, path: Path,
+                            load_pf: float = evaluate.bench.BENCH_LOAD_PF) -> Path:
+    """The report of a run that reached no accepted point: the target stays, reported infeasible."""
+    lines = [f"# Sizing report: {cell} -- INFEASIBLE", "",
+             f"Targets (ps, at slew {evaluate.bench.BENCH_SLEW_NS} ns, load {load_pf:.4g} pF): "
+             f"CLK->Z {targets.d_clk_ps}, data->Z {targets.d_data_ps}. Droop limit: domino/bench.py DroopLimit.", "",
+             "No point met every target at both corners after extraction; the targets are not relaxed, no sizes are "
+             "written and the cell keeps its spec's sizes.", "", f"The loop: {message}", "",
+             f"Points screened: {len(screened)}.", "", *_screened_table(screened)]
+    path = Path(path)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 def write_report(res: SearchResult, targets: evaluate.Targets, screened: dict, path: Path,
                  load_pf: float = evaluate.bench.BENCH_LOAD_PF) -> Path:
     """A short markdown report: every point tried, its sites, delay, droop, and the check that rejected it."""
@@ -390,18 +420,7 @@ def write_report(res: SearchResult, targets: evaluate.Targets, screened: dict, p
     for t in res.log:
         lines.append(f"- {t['step']} {t.get('move', '')} {json.dumps(t['point'], sort_keys=True)}"
                      f" {t.get('verdict', '')} {t.get('sites', '') or ''}".rstrip())
-    lines += ["", "## Every screened point", "", f"point = {' '.join(GRID)}; margin = the screen margin.", "",
-              "| point | sites | CLK->Z typ/slow ps | E fJ | X min V | rejected by |",
-              "|---|---|---|---|---|---|"]
-    for key in sorted(screened):
-        v = screened[key]
-        f = v.figures.get("sch", {})
-        d = "/".join(str(f[c]["d_clk_ps"]) for c in ("typ", "slow") if c in f)
-        e = f.get("typ", {}).get("e_eval_fj", "")
-        x = min((f[c]["x_min"] for c in f), default="")
-        p = json.loads(key)[1]
-        lines.append(f"| {' '.join(str(p[k]) for k in GRID)} | {v.sites or ''} | {d} | {e} | {x} | "
-                     f"{(v.rejected_by or '') + (': ' + v.reasons[0] if v.reasons else '')} |")
+    lines += ["", *_screened_table(screened)]
     path = Path(path)
     path.write_text("\n".join(lines) + "\n")
     return path

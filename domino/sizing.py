@@ -43,6 +43,10 @@ def size_cell(name: str, jobs: int | None = None, start: str = "spec", out: str 
         res = loop.run(start_point(s, start), oversized_path=oversized_path)
     except search.Infeasible as e:
         print(f"{name}: INFEASIBLE: {e}", file=sys.stderr)
+        # the infeasible target stays in the report (no sizes are written; the cell keeps its spec's sizes)
+        rep = search.write_infeasible_report(name, str(e), tg, loop.screened, Path(out or REPORTS) / f"sizing_{name}.md",
+                                             load_pf=evaluate.bench.BENCH_LOAD_PF * s.drive)
+        log(f"{name}: wrote {rep}")
         return 1
     sized = search.write_result(res, tg, Path(out) / f"{name}.sized.json" if out else None)
     report = search.write_report(res, tg, loop.screened, Path(out or REPORTS) / f"sizing_{name}.md",

@@ -57,7 +57,9 @@ def test_infeasible_target_exits_non_zero_and_names_the_binding_constraint(tmp_p
     assert rc == 1
     assert "INFEASIBLE" in err and "binding:" in err and f"'typ': {tg.d_clk_ps['typ']}" in err
     assert "Best reached:" in err and "ps vs target" in err
-    assert not list(tmp_path.glob("*.sized.json"))          # nothing accepted, nothing written
+    assert not list(tmp_path.glob("*.sized.json"))          # nothing accepted, no sizes written
+    report = (tmp_path / "sizing_dom_and2_1.md").read_text()  # ... but the infeasible target is reported
+    assert "INFEASIBLE" in report and f"'typ': {tg.d_clk_ps['typ']}" in report and "| rejected by |" in report
 
 
 def test_same_sizes_and_bytes_on_1_and_4_jobs(tmp_path):

@@ -1,7 +1,7 @@
 // acs4_domino: one 4-bit add-compare-select step of domino cells (retune_domino) and kit flip-flops.
 // Written by domino/acs.py (structural_verilog); do not edit. Clocking: see flow/acs4/README.md.
-module acs4_domino (clk, rst_n, pm0, pm1, bm0, bm1, pm_out, d_out);
-  input clk, rst_n;
+module acs4_domino (clk, clkd, rst_n, pm0, pm1, bm0, bm1, pm_out, d_out);
+  input clk, clkd, rst_n;     // clkd: the domino clock's source, tied to clk outside the block
   input [3:0] pm0;
   input [3:0] pm1;
   input [2:0] bm0;
@@ -119,7 +119,7 @@ module acs4_domino (clk, rst_n, pm0, pm1, bm0, bm1, pm_out, d_out);
   sg13g2_dfrbp_1 f_out3 (.CLK(clk), .D(pm_3), .RESET_B(rst_n), .Q(pm_out[3]), .Q_N());
   sg13g2_dfrbp_1 f_out4 (.CLK(clk), .D(pm_4), .RESET_B(rst_n), .Q(pm_out[4]), .Q_N());
   sg13g2_dfrbp_1 f_out5 (.CLK(clk), .D(cmp_d), .RESET_B(rst_n), .Q(d_out), .Q_N());
-  sg13g2_inv_1 u_clkinv (.A(clk), .Y(clk_dom));
+  sg13g2_inv_1 u_clkinv (.A(clkd), .Y(clk_dom));
   dom_clkbuf_1 u_clkbuf0 (.A(clk_dom), .Z(clk_dom0));
   dom_clkbuf_1 u_clkbuf1 (.A(clk_dom), .Z(clk_dom1));
   dom_clkbuf_1 u_clkbuf2 (.A(clk_dom), .Z(clk_dom2));
