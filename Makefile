@@ -7,7 +7,7 @@ JOBS    ?= $(shell nproc)
 export PDK := ihp-sg13g2
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv kpex cells array bench truth table size views acs test clean
+.PHONY: all venv kpex cells array bench truth table size views acs acs-flow test clean
 KPEXV   := .venv-kpex
 PY312   ?= $(shell ls -d /root/.pyenv/versions/3.12*/bin/python 2>/dev/null | head -1 || command -v python3.12)
 
@@ -66,6 +66,12 @@ size: venv
 # of our cells and kit flip-flops (flow/acs4/acs4_domino.v), every case in Icarus with lib/retune_domino.v.
 acs: venv
 	$(VPY) -m domino.cli acs
+
+# Stage: the slice and its static baseline through OpenROAD-flow-scripts (flow/acs4, flow/acs4_static); kit DRC
+# and LVS of the merged GDS, STA at typ and slow with the routed parasitics, the routed netlist in Icarus.
+# Writes the committed report reports/acs4.md; routed results stay in build/acs4/.
+acs-flow: views
+	$(VPY) -m domino.cli acs-flow
 
 test: venv kpex
 	$(VPY) -m pytest -q --durations=12 tests

@@ -201,7 +201,8 @@ def instance_counts(text: str) -> dict[str, int]:
 
 
 # ---------------------------------------------------------------- the Icarus check
-def testbench(cases: Path, n: int, period_ns: float = 4.0) -> str:
+def testbench(cases: Path, n: int, period_ns: float = 10.0, top: str = "acs4_domino",
+              vcd: Path | None = None) -> str:
     """Applies case k to the ports after rising edge k; the input flip-flops take it at edge k+1, the domino
     gates evaluate in the second half of that cycle and the output flip-flops hold the result after edge k+2:
     it is checked there (a latency of two edges from the ports)."""
@@ -214,11 +215,13 @@ def testbench(cases: Path, n: int, period_ns: float = 4.0) -> str:
         "  reg [3:0] pm0, pm1; reg [2:0] bm0, bm1;",
         "  wire [4:0] pm_out; wire d_out;",
         "  integer k, errors = 0, checked = 0;",
-        "  acs4_domino dut (.clk(clk), .clkd(clk), .rst_n(rst_n), .pm0(pm0), .pm1(pm1), .bm0(bm0), .bm1(bm1),",
+        f"  {top} dut (.clk(clk), {'.clkd(clk), ' if top == 'acs4_domino' else ''}.rst_n(rst_n), .pm0(pm0), "
+        ".pm1(pm1), .bm0(bm0), .bm1(bm1),",
         "                   .pm_out(pm_out), .d_out(d_out));",
         f"  always #{half} clk = ~clk;",
         "  initial begin",
         f"    $readmemh(\"{cases}\", mem);",
+        *([f"    $dumpfile(\"{vcd}\");", "    $dumpvars(0, tb_acs4.dut);"] if vcd else []),
         "    {pm0, pm1, bm0, bm1} = mem[0][19:6];",
         f"    #{period_ns * 1.5} rst_n = 1;",
         f"    for (k = 0; k <= {n + 1}; k = k + 1) begin",
@@ -241,17 +244,17 @@ def testbench(cases: Path, n: int, period_ns: float = 4.0) -> str:
         "endmodule", ""])
 
 
-def run_icarus(netlist: Path, library: Path, kit_verilog: list[Path], cases: Path, work: Path,
-               period_ns: float = 4.0) -> tuple[int, int, list[str]]:
+def run_icarus(netlist: Path, library: Path | None, kit_verilog: list[Path], cases: Path, work: Path,
+               period_ns: float = 10.0, top: str = "acs4_domino", vcd: Path | None = None) -> tuple[int, int, list[str]]:
     """(cases checked, errors, mismatch lines) of the netlist in Icarus (specify delays on)."""
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     n = sum(1 for line in Path(cases).read_text().splitlines() if line and not line.startswith("//"))
     tb = work / "tb_acs4.v"
-    tb.write_text(testbench(Path(cases).resolve(), n, period_ns))
+    tb.write_text(testbench(Path(cases).resolve(), n, period_ns, top, vcd))
     exe = work / "tb_acs4.vvp"
-    comp = subprocess.run(["iverilog", "-gspecify", "-Ttyp", "-o", str(exe), str(tb), str(netlist), str(library),
-                           *map(str, kit_verilog)], capture_output=True, text=True)
+    comp = subprocess.run(["iverilog", "-gspecify", "-Ttyp", "-o", str(exe), str(tb), str(netlist),
+                           *([str(library)] if library else []), *map(str, kit_verilog)], capture_output=True, text=True)
     if comp.returncode:
         raise RuntimeError(f"iverilog failed: {comp.stderr.strip()[-2000:]}")
     run = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True, timeout=1800)

@@ -37,9 +37,11 @@ def library_files(cells: dict | None = None) -> tuple[Path, Path]:
     LIB_BUILD.mkdir(parents=True, exist_ok=True)
     lib = kdb.Layout()
     lib.dbu = 0.001
+    (LIB_BUILD / "cells").mkdir(parents=True, exist_ok=True)
     for s in specs:
         one = kdb.Layout()
         one.read(str(cells[s.name].gds))
+        one.write(str(LIB_BUILD / "cells" / f"{s.name}.gds"))
         target = lib.create_cell(s.name)
         target.copy_tree(one.cell(s.name))
     gds = LIB_BUILD / "retune_domino.gds"
@@ -70,77 +72,187 @@ def results_dir(work: Path = WORK, design: str = DESIGN) -> Path:
     return Path(work) / "flow" / "results" / "ihp-sg13g2" / design / "base"
 
 
-def run_orfs(config: Path, work: Path = WORK, jobs: int | None = None, lib: Path = libgen.LIB_DIR) -> Path:
+def run_orfs(config: Path, work: Path = WORK, jobs: int | None = None, lib: Path = libgen.LIB_DIR,
+             design: str = DESIGN) -> Path:
     env = {**os.environ, "RETUNE_ROOT": str(ROOT), "RETUNE_LIB": str(lib), "RETUNE_BUILD": str(layout.BUILD),
            "PDK": "ihp-sg13g2"}
     work = Path(work) / "flow"
     work.mkdir(parents=True, exist_ok=True)
     cmd = ["make", "-f", str(flow_home() / "Makefile"), f"DESIGN_CONFIG={config}", f"WORK_HOME={work}",
            f"NUM_CORES={jobs or os.cpu_count() or 2}", f"FLOW_HOME={flow_home()}"]
-    for target in ("finish", str(results_dir(work.parent) / "6_final.cdl")):
+    targets = ["finish"] + ([str(results_dir(work.parent, design) / "6_final.cdl")] if design == DESIGN else [])
+    for target in targets:
         proc = subprocess.run(cmd + [target], cwd=work, env=env, capture_output=True, text=True)
         (work / f"make_{Path(target).name}.log").write_text(proc.stdout + proc.stderr)
         if proc.returncode:
             raise RuntimeError(f"ORFS {target} failed (exit {proc.returncode}); see {work}/make_{Path(target).name}.log:"
                                f"\n{(proc.stdout + proc.stderr)[-3000:]}")
-    return results_dir(work.parent)
+    return results_dir(work.parent, design)
 
 
-def sta(results: Path, corner: str, work: Path, lib: Path = libgen.LIB_DIR, design: str = DESIGN,
-        ours: bool = True) -> tuple[float, float]:
-    """(worst setup slack ns at the SDC period, total power mW) with the routed parasitics."""
+def _sta_script(results: Path, corner: str, design: str, lib: Path, ours: bool, period: float | None,
+                vcd: Path | None = None) -> str:
     libs = [liberty.kit_lib(corner)] + ([libgen.lib_path(corner, lib)] if ours else [])
-    script = Path(work) / f"sta_{corner}.tcl"
-    script.write_text("\n".join([*(f"read_liberty {p}" for p in libs),
-                                 f"read_verilog {results / '6_final.v'}", f"link_design {design}",
-                                 f"read_sdc {results / '6_final.sdc'}", f"read_spef {results / '6_final.spef'}",
-                                 "puts \"WNS [sta::worst_slack -max]\"",
-                                 "report_checks -path_delay max -digits 3",
-                                 "puts \"POWER [lindex [sta::design_power [sta::cmd_corner]] 3]\"",
-                                 "exit", ""]))
+    sdc = (results / "6_final.sdc").read_text()
+    if period is not None:       # the same constraints at another period (delays scale as the SDC wrote them)
+        old = _sdc_period(results / "6_final.sdc")
+        sdc = re.sub(r"-period\s+[\d.]+", f"-period {period:.4f}", sdc)
+        sdc = re.sub(r"(set_(?:input|output)_delay )([\d.]+)",
+                     lambda m: f"{m.group(1)}{float(m.group(2)) * period / old:.4f}", sdc)
+    lines = [*(f"read_liberty {p}" for p in libs), f"read_verilog {results / '6_final.v'}", f"link_design {design}",
+             sdc, f"read_spef {results / '6_final.spef'}", 'puts "WNS [sta::worst_slack -max]"']
+    if vcd is not None:
+        lines += [f"read_vcd -scope tb_acs4/dut {vcd}", "report_power -digits 6"]
+    return "\n".join(lines + ["exit", ""])
+
+
+def _run_sta(text: str, log_path: Path) -> str:
+    script = log_path.with_suffix(".tcl")
+    script.write_text(text)
     proc = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=600)
     out = proc.stdout + proc.stderr
-    (Path(work) / f"sta_{corner}.log").write_text(out)
-    wns = re.search(r"^WNS\s+(\S+)", out, re.M)
-    pwr = re.search(r"^POWER\s+(\S+)", out, re.M)
-    if not wns:
-        raise RuntimeError(f"STA at {corner} gave no slack; see {work}/sta_{corner}.log")
-    return float(wns.group(1)), float(pwr.group(1)) * 1e3 if pwr else float("nan")
+    log_path.write_text(out)
+    return out
 
 
-def run(work: Path = WORK, jobs: int | None = None) -> FlowResult:
-    work = Path(work)
+def min_period(results: Path, corner: str, work: Path, lib: Path = libgen.LIB_DIR, design: str = DESIGN,
+               ours: bool = True) -> float:
+    """The shortest clock period (ns, 5 ps resolution) at which every setup check passes, with the routed
+    parasitics: the SDC's constraints re-scaled to each trial period, bisected."""
+    lo, hi = 0.2, 40.0
+    while hi - lo > 0.005:
+        mid = round((lo + hi) / 2, 4)
+        out = _run_sta(_sta_script(results, corner, design, lib, ours, mid), Path(work) / f"sta_{design}_{corner}.log")
+        m = re.search(r"^WNS\s+(\S+)", out, re.M)
+        if not m:
+            raise RuntimeError(f"STA at {corner} gave no slack; see {work}/sta_{design}_{corner}.log")
+        lo, hi = (lo, mid) if float(m.group(1)) >= 0 else (mid, hi)
+    return round(hi, 3)
+
+
+def power_mw(results: Path, corner: str, work: Path, vcd: Path, lib: Path = libgen.LIB_DIR,
+             design: str = DESIGN, ours: bool = True) -> float:
+    """Total power (mW) with the activity of the exhaustive gate-level simulation (its VCD) at its clock."""
+    out = _run_sta(_sta_script(results, corner, design, lib, ours, None, vcd),
+                   Path(work) / f"power_{design}_{corner}.log")
+    m = re.search(r"^Total\s+\S+\s+\S+\s+\S+\s+(\S+)", out, re.M)
+    if not m:
+        raise RuntimeError(f"no power report; see {work}/power_{design}_{corner}.log")
+    return float(m.group(1)) * 1e3
+
+
+STATIC = "acs4_static"
+SIM_PERIOD_NS = 10.0          # the exhaustive gate-level run's clock: the power figures are at this clock
+
+
+def cell_area_um2(netlist_text: str, lef_texts: list[str]) -> float:
+    """Sum of the placed instances' LEF sizes, fill and decap cells left out."""
+    sizes = {}
+    for text in lef_texts:
+        for m in re.finditer(r"^MACRO (\S+)(.*?)^END \1", text, re.M | re.S):
+            sz = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", m.group(2))
+            if sz:
+                sizes[m.group(1)] = float(sz.group(1)) * float(sz.group(2))
+    counts = acs.instance_counts(netlist_text)
+    return round(sum(sizes[c] * n for c, n in counts.items() if not re.search(r"fill|decap", c)), 2)
+
+
+def run_design(design: str, config: Path, work: Path, jobs: int, check_layout: bool, cdl: Path | None,
+               lib: Path = libgen.LIB_DIR) -> FlowResult:
     res = FlowResult()
-    t0 = time.monotonic()
-    gds, cdl = library_files()
-    res.seconds["library files"] = round(time.monotonic() - t0, 1)
     t = time.monotonic()
-    acs.write_netlist()
-    results = run_orfs(ROOT / "flow" / "acs4" / "config.mk", work, jobs)
+    results = run_orfs(config, work, jobs, lib, design)
     res.seconds["flow"] = round(time.monotonic() - t, 1)
-    log(f"acs4: flow done in {res.seconds['flow']} s")
-    final_gds = results / "6_final.gds"
+    log(f"{design}: flow done in {res.seconds['flow']} s")
+    ours = design == DESIGN
+    if check_layout:
+        final_gds = results / "6_final.gds"
+        t = time.monotonic()
+        drc = verify.run_drc(final_gds, design, work / "drc", mode="deep", mp=jobs)
+        res.drc_errors, res.drc_by_rule = drc.errors, dict(drc.by_rule)
+        res.seconds["drc"] = round(time.monotonic() - t, 1)
+        log(f"{design}: DRC {drc.errors} errors {drc.by_rule or ''}")
+        t = time.monotonic()
+        concat = work / f"{design}_lvs.cdl"          # outside the LVS run folder, which run_lvs.py clears
+        concat.write_text((results / "6_final.cdl").read_text() + "\n" + cdl.read_text())
+        lvs = verify.run_lvs(final_gds, concat, design, work / "lvs")
+        res.lvs_match, res.lvs_problems = lvs.match, lvs.problems[:10]
+        res.seconds["lvs"] = round(time.monotonic() - t, 1)
+        log(f"{design}: LVS {'match' if lvs.match else 'MISMATCH ' + '; '.join(lvs.problems[:3])}")
     t = time.monotonic()
-    drc = verify.run_drc(final_gds, DESIGN, work / "drc", mode="deep", mp=jobs or os.cpu_count() or 2)
-    res.drc_errors, res.drc_by_rule = drc.errors, dict(drc.by_rule)
-    res.seconds["drc"] = round(time.monotonic() - t, 1)
-    log(f"acs4: DRC {drc.errors} errors {drc.by_rule or ''}")
-    t = time.monotonic()
-    concat = work / f"{DESIGN}_lvs.cdl"          # outside the LVS run folder, which run_lvs.py clears
-    concat.write_text((results / "6_final.cdl").read_text() + "\n" + cdl.read_text())
-    lvs = verify.run_lvs(final_gds, concat, DESIGN, work / "lvs")
-    res.lvs_match, res.lvs_problems = lvs.match, lvs.problems[:10]
-    res.seconds["lvs"] = round(time.monotonic() - t, 1)
-    log(f"acs4: LVS {'match' if lvs.match else 'MISMATCH'}")
-    for corner in ("typ", "slow"):
-        wns, pwr = sta(results, corner, work)
-        res.period_ns[corner] = round(_sdc_period(results / "6_final.sdc") - wns, 3)
-        res.power_mw[corner] = round(pwr, 4)
-    n, errors, _ = acs.run_icarus(results / "6_final.v", verilog.VERILOG, kit.stdcell_verilog(), acs.CASES,
-                                  work / "gate_sim")
+    vcd = work / "gate_sim" / f"{design}.vcd"
+    vcd.parent.mkdir(parents=True, exist_ok=True)
+    n, errors, _ = acs.run_icarus(results / "6_final.v", Path(lib) / verilog.VERILOG.name if ours else None,
+                                  kit.stdcell_verilog(),
+                                  acs.CASES, work / "gate_sim", SIM_PERIOD_NS, design, vcd)
     res.gate_sim = (n, errors)
-    res.instances = acs.instance_counts((results / "6_final.v").read_text())
+    res.seconds["gate-level simulation"] = round(time.monotonic() - t, 1)
+    log(f"{design}: routed netlist in Icarus: {n} cases, {errors} mismatches")
+    t = time.monotonic()
+    for corner in ("typ", "slow"):
+        res.period_ns[corner] = min_period(results, corner, work, lib, design, ours)
+        res.power_mw[corner] = round(power_mw(results, corner, work, vcd, lib, design, ours), 4)
+    res.seconds["sta"] = round(time.monotonic() - t, 1)
+    text = (results / "6_final.v").read_text()
+    res.instances = acs.instance_counts(text)
+    lefs = [kit.stdcell_lef().read_text()] + ([(Path(lib) / "retune_domino.lef").read_text()] if ours else [])
+    res.area_um2 = cell_area_um2(text, lefs)
+    log(f"{design}: period {res.period_ns} ns, power {res.power_mw} mW at {SIM_PERIOD_NS} ns, "
+        f"cell area {res.area_um2} um2")
     return res
+
+
+def run(work: Path = WORK, jobs: int | None = None, lib: Path = libgen.LIB_DIR) -> dict[str, FlowResult]:
+    """The domino slice (flow, DRC, LVS, STA, gate-level simulation) and the static baseline (flow, STA,
+    gate-level simulation), side by side."""
+    from concurrent.futures import ThreadPoolExecutor
+    work = Path(work)
+    jobs = jobs or os.cpu_count() or 2
+    gds, cdl = library_files()
+    # the router sees the LEF, the merged layout gets the GDS: they must be the same cells
+    from . import lef
+    text = (Path(lib) / lef.LEF.name).read_text()
+    stale = [p for s in all_specs() for p in lef.check_against_gds(text, s.name, LIB_BUILD / "cells" / f"{s.name}.gds")]
+    if stale:
+        raise RuntimeError(f"{Path(lib) / lef.LEF.name} does not match the cells drawn now (run `make views`): "
+                           f"{stale[:4]}")
+    acs.write_netlist()
+    with ThreadPoolExecutor(2) as pool:
+        dom = pool.submit(run_design, DESIGN, ROOT / "flow" / "acs4" / "config.mk", work / "domino", jobs, True,
+                          cdl, lib)
+        sta_ = pool.submit(run_design, STATIC, ROOT / "flow" / "acs4_static" / "config.mk", work / "static",
+                           max(1, jobs // 2), False, None, lib)
+        return {DESIGN: dom.result(), STATIC: sta_.result()}
+
+
+REPORT = ROOT / "reports" / "acs4.md"
+
+
+def write_report(results: dict[str, FlowResult], path: Path = REPORT) -> Path:
+    d, s = results[DESIGN], results[STATIC]
+    lines = ["# acs4: the add-compare-select slice, domino and static", "",
+             "Written by `make acs-flow` (`python -m domino.cli acs-flow`). Both designs: the same ACS step, the "
+             "same ports and registers, through the same ORFS flow (platform ihp-sg13g2). Clock period: the shortest "
+             "at which every setup check passes in OpenSTA with the routed parasitics (SPEF), bisected to 5 ps. Power: "
+             f"OpenSTA with the activity of the exhaustive gate-level simulation (VCD) at a {SIM_PERIOD_NS} ns clock. "
+             "Area: the placed cells (fill and decap left out).", "",
+             "| design | cells | cell area um2 | period typ / slow ns | power typ / slow mW | gate-level cases (errors) |",
+             "|---|---|---|---|---|---|"]
+    for name, r in ((DESIGN, d), (STATIC, s)):
+        cells = sum(n for c, n in r.instances.items() if not re.search(r"fill|decap", c))
+        lines.append(f"| {name} | {cells} | {r.area_um2} | {r.period_ns['typ']} / {r.period_ns['slow']} "
+                     f"| {r.power_mw['typ']} / {r.power_mw['slow']} | {r.gate_sim[0]} ({r.gate_sim[1]}) |")
+    lines += ["", f"Domino block, merged GDS: kit run_drc.py --no_density (deep): {d.drc_errors} errors "
+              f"{d.drc_by_rule or ''}; kit run_lvs.py (deep) against the routed netlist's CDL plus the kit's and our "
+              f"CDL: {'match' if d.lvs_match else 'MISMATCH ' + '; '.join(d.lvs_problems)}.", "",
+              "Instances: " + "; ".join(f"{name}: " + ", ".join(f"{c} {n}" for c, n in r.instances.items())
+                                         for name, r in ((DESIGN, d), (STATIC, s))) + ".", "",
+              "Wall times (s): " + "; ".join(f"{name}: " + ", ".join(f"{k} {v}" for k, v in r.seconds.items())
+                                             for name, r in ((DESIGN, d), (STATIC, s))) + ".", ""]
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines))
+    return path
 
 
 def _sdc_period(sdc: Path) -> float:

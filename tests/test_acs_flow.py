@@ -1,0 +1,40 @@
+"""The ACS slice through OpenROAD (issue 7): the routed domino block's merged GDS passes the kit's DRC and
+LVS, its routed netlist and the static baseline's pass every case in Icarus, and STA gives both a clock
+period at typ and slow."""
+import pytest
+
+from domino import flow
+
+
+@pytest.fixture(scope="module")
+def routed(tmp_path_factory):
+    return flow.run(tmp_path_factory.mktemp("acs4"))
+
+
+def test_merged_gds_passes_kit_drc_and_lvs(routed):
+    d = routed[flow.DESIGN]
+    assert d.drc_errors == 0, d.drc_by_rule
+    assert d.lvs_match, d.lvs_problems
+
+
+def test_routed_netlists_pass_every_case(routed):
+    assert routed[flow.DESIGN].gate_sim == (2 ** 14, 0)
+    assert routed[flow.STATIC].gate_sim == (2 ** 14, 0)
+
+
+def test_sta_reports_a_period_at_both_corners(routed):
+    for r in routed.values():
+        assert 0.2 < r.period_ns["typ"] < r.period_ns["slow"] < 40
+        assert r.power_mw["typ"] > 0 and r.area_um2 > 0
+    counts = routed[flow.DESIGN].instances
+    assert counts["sg13g2_dfrbp_1"] == 20 and counts["dom_maj3_1"] == 8
+
+
+def test_a_stale_lef_is_refused(tmp_path):
+    """The flow checks that the LEF it routes with matches the cells it merges."""
+    from domino import lef, libgen
+    text = (libgen.LIB_DIR / lef.LEF.name).read_text()
+    bad = tmp_path / lef.LEF.name
+    bad.write_text(text.replace("MACRO dom_and2_1\n", "MACRO dom_and2_1_renamed\n", 1))
+    with pytest.raises(RuntimeError, match="does not match"):
+        flow.run(tmp_path / "run", lib=tmp_path)
