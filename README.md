@@ -428,6 +428,30 @@ waveform plot of the extraction over an evaluating and a non-evaluating cycle at
 energy and capacitance figures at both corners beside the kit neighbour, and the droop limit with the
 measured droop (the buffer: its DC test).
 
+## The 4-bit ACS slice (`make acs`, `make acs-flow`; `domino/acs.py`, `domino/flow.py`, `flow/`)
+
+One add-compare-select step on path metrics, the reference's ACSU scaled to 4-bit path metrics and 3-bit
+branch metrics: S0 = PM0 + BM0, S1 = PM1 + BM1 (5-bit sums, the carry kept: no overflow), D = 1 when
+S1 <= S0 (the reference's tie rule, references/000_81e7aa90e535b05b.txt line 1908), PM = the smaller sum.
+`acs.acs_step` is the Python model; it writes every one of the 2^14 input combinations with its result to
+`tests/cases/acs4_cases.txt`. `acs.structural_verilog` writes `flow/acs4/acs4_domino.v`: two ripple-carry
+adders (dual-rail XOR from two dom_ao22_1, carry dom_maj3_1 on each rail), the linear comparator (LSB first,
+dom_or2_1/dom_and2_1 then dom_cmp_1 on each rail), a dom_mux2_1 per bit, 20 kit sg13g2_dfrbp_1 flip-flops (Q and
+Q_N give the input rails) and one dom_clkbuf_1 per 8 domino gates. The clocking (flip-flops on clk's rising edge,
+the domino gates precharging in clk's high phase and evaluating in its low phase, every inter-gate signal dual
+rail, the capture before the precharge reaches the outputs) is written down in `flow/acs4/README.md`.
+
+`make acs` checks the netlist with our Verilog models and the kit's in Icarus against every case (specify
+delays on, a 10 ns clock, results two edges after the ports). `make acs-flow` runs OpenROAD-flow-scripts on it
+(`flow/acs4/config.mk`: our LEF, GDS and Liberty through `ADDITIONAL_*`; our instances `dont_touch` after
+their supplies are connected; the domino clock on its own port `clkd`, tied to `clk` outside the block and timed
+as data launched by clk's falling edge, so clock tree synthesis leaves our clock buffers alone) and on the same
+step written as plain RTL with kit cells only (`flow/acs4_static`), side by side; then the kit's run_drc.py
+(--no_density, deep) and run_lvs.py (deep, against the routed netlist's CDL plus the kit's and our CDL) on the
+domino block's merged GDS, OpenSTA with both Liberty sets and the routed SPEF (the period bisected to 5 ps at
+typ and slow), the routed gate-level netlists in Icarus against every case, and power from that simulation's
+VCD. It refuses to run when the LEF does not match the cells it merges. Results: `reports/acs4.md`.
+
 ## LEF (`make views`, `domino/lef.py`)
 
 `lib/retune_domino.lef` is written from each generated GDS with the jinja2 template
