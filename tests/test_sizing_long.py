@@ -16,12 +16,22 @@ FEW_CORES = (os.cpu_count() or 2) < 4
 
 
 @pytest.mark.skipif(FEW_CORES, reason="fewer than 4 cores: two full sizing runs would push CI past 90 min")
-@pytest.mark.parametrize("cell", ["dom_and2_1", "dom_or4_1"])
-def test_oversized_start_converges_to_the_committed_cell(cell, tmp_path):
-    committed = json.loads(spec.sized_path(cell).read_text())
-    s = spec.by_name(cell)
-    start = sizing.start_point(s, "oversized")
-    assert all(start[k] >= 2.9 * s.start[k] for k in s.start if k.endswith("_w") and k != "keep_w")
-    assert sizing.size_cell(cell, start="oversized", out=tmp_path, cache=tmp_path / "cache") == 0
-    got = json.loads((tmp_path / f"{cell}.sized.json").read_text())
-    assert got["sizes"] == committed["sizes"] and got["sites"] == committed["sites"]
+def test_oversized_start_converges_to_the_committed_cell(tmp_path):
+    """Both cells side by side (each run is the full multi-start loop from its own empty cache)."""
+    from concurrent.futures import ThreadPoolExecutor
+    cells = ["dom_and2_1", "dom_or4_1"]
+
+    def size(cell):
+        s = spec.by_name(cell)
+        start = sizing.start_point(s, "oversized")
+        assert all(start[k] >= 2.9 * s.start[k] for k in s.start if k.endswith("_w") and k != "keep_w")
+        out = tmp_path / cell
+        out.mkdir()
+        jobs = max(2, (os.cpu_count() or 2) // len(cells))
+        assert sizing.size_cell(cell, jobs=jobs, start="oversized", out=out, cache=out / "cache") == 0
+        return json.loads((out / f"{cell}.sized.json").read_text())
+    with ThreadPoolExecutor(len(cells)) as pool:
+        got = dict(zip(cells, pool.map(size, cells)))
+    for cell in cells:
+        committed = json.loads(spec.sized_path(cell).read_text())
+        assert got[cell]["sizes"] == committed["sizes"] and got[cell]["sites"] == committed["sites"], cell

@@ -471,10 +471,16 @@ sg13g2_and2_1 copied under the name dom_and2_1 is caught.
 
 - One clock finger; wider footers and precharge devices need clock fingers.
 - The y-plan is one for the whole cell: the widest NMOS (network included) plus the widest PMOS must fit the
-  row (1.835 um here). That limit binds dom_and2_1's sizing: wider stacks with a wide inverter PMOS were
-  faster on the schematic but cannot be drawn.
-- The sizing loop's descent is local (see multi-start above).
-- `reports/bench.md` was written before the sizing, at the specs' own sizes; `make bench` rewrites it with
-  the sized points of dom_and2_1 and dom_or4_1 (not rerun in this release).
-- Views: only the LEF so far; Liberty, Verilog and datasheets (issue 6), the 18-cell set (issue 5) and the
-  ACS slice (issue 7) follow.
+  row (1.835 um here). That limit binds the sizing of the AND-type cells: wider stacks with a wide inverter
+  PMOS were faster on the schematic but cannot be drawn. This is why the targets are parity with the kit
+  neighbour, and why a cell can come out infeasible by a fraction of a percent (see "Cell set").
+- The sizing loop's descent is local (see multi-start above); cells sized with `--no-oversized` searched the
+  given and the spec's start only (said in their sized JSON and report).
+- The comparison table's energy for the kit cells is one input rise-fall cycle; for ours an evaluating
+  precharge-evaluate cycle including the clock pin's charge: the same work (Z rises and falls once), but the
+  clock network's energy beyond our CLK pin is not counted.
+- The ACS block's domino clock enters at its own port (`clkd`), to be tied to `clk` outside the block; clock
+  tree synthesis does not balance it against the flip-flops' tree. The launch edge's race (a flip-flop's
+  clock-to-Q against the inverter and buffer delay before precharge starts) is left to STA's hold checks.
+- The ACS slice uses 7 of the 18 cells; a block with every cell (issue 7) and the landing check (issue 8)
+  follow.
