@@ -70,7 +70,7 @@ acs: venv
 # Stage: the slice and its static baseline through OpenROAD-flow-scripts (flow/acs4, flow/acs4_static); kit DRC
 # and LVS of the merged GDS, STA at typ and slow with the routed parasitics, the routed netlist in Icarus.
 # Writes the committed report reports/acs4.md; routed results stay in build/acs4/.
-acs-flow: views
+acs-flow: views acs
 	$(VPY) -m domino.cli acs-flow
 
 test: venv kpex

@@ -23,6 +23,7 @@ from __future__ import annotations
 
 import itertools
 import subprocess
+from functools import lru_cache
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -53,6 +54,17 @@ def case_word(c) -> str:
     pm0, pm1, bm0, bm1, pm, d = c
     inp = (pm0 << 10) | (pm1 << 6) | (bm0 << 3) | bm1
     return f"{(inp << 6) | (pm << 1) | d:05x}"
+
+
+AUX_CASES = ROOT / "tests" / "cases" / "acs4_aux_cases.txt"
+
+
+def write_aux_cases(path: Path = AUX_CASES) -> Path:
+    """The expected aux word of every case, in the same order as acs4_cases.txt."""
+    lines = ["// acs4: expected aux outputs (the library's other cells) of every case, written by domino/acs.py"]
+    lines += [f"{aux_word(*c[:4]):04x}" for c in all_cases()]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)
 
 
 def write_cases(path: Path = CASES) -> Path:
@@ -142,6 +154,41 @@ def _select(nl: Netlist, s0: list[Rail], s1: list[Rail], d: Rail) -> list[str]:
             for i in range(len(s0))]
 
 
+# the slice's own cells; every other cell of the library is placed around it (the block uses every cell)
+SLICE_CELLS = {"dom_and2_1", "dom_or2_1", "dom_ao22_1", "dom_maj3_1", "dom_cmp_1", "dom_mux2_1", "dom_clkbuf_1"}
+# the input flip-flops' true rails, in the order the extra cells take them (name, bit): a different start
+# for each cell so the cells see different inputs
+_TAPS = [("pm0", 0), ("pm1", 0), ("bm0", 0), ("bm1", 0), ("pm0", 1), ("pm1", 1), ("bm0", 1), ("bm1", 1),
+         ("pm0", 2), ("pm1", 2), ("bm0", 2), ("bm1", 2), ("pm0", 3), ("pm1", 3)]
+
+
+@lru_cache(maxsize=None)
+def extra_cells():
+    """[(spec, [(net, (input, bit)) per pin])] for every cell the slice itself does not use."""
+    from .spec import all_specs
+    out = []
+    for k, s in enumerate(x for x in all_specs() if x.name not in SLICE_CELLS):
+        taps = [_TAPS[(k + j) % len(_TAPS)] for j in range(len(s.inputs))]
+        out.append((s, [(f"{name}_q{bit}", (name, bit)) for name, bit in taps]))
+    return out
+
+
+def aux_word(pm0: int, pm1: int, bm0: int, bm1: int) -> int:
+    """The expected aux outputs of one case: each extra cell's function of its inputs."""
+    val = {"pm0": pm0, "pm1": pm1, "bm0": bm0, "bm1": bm1}
+    word = 0
+    for k, (s, pins) in enumerate(extra_cells()):
+        v = {p: (val[name] >> bit) & 1 for p, (_, (name, bit)) in zip(s.inputs, pins)}
+        word |= _function(s.name)(v) << k
+    return word
+
+
+@lru_cache(maxsize=None)
+def _function(name: str):
+    from .spec import by_name
+    return by_name(name).function
+
+
 def structural_verilog() -> str:
     nl = Netlist()
     flops, ports = [], []
@@ -159,6 +206,10 @@ def structural_verilog() -> str:
     d = _compare(nl, s0, s1)
     pm = _select(nl, s0, s1, d)
     outs = [(f"pm_out[{i}]", pm[i]) for i in range(SUM_BITS)] + [("d_out", d[0])]
+    # every other cell of the library, around the slice: fed by input flip-flops' true rails, captured at aux
+    for k, (s, pins) in enumerate(extra_cells()):
+        nl.dom(s.name, {p: n for p, (n, _) in zip(s.inputs, pins)}, f"aux_{k}")
+        outs.append((f"aux[{k}]", f"aux_{k}"))
     for k, (port, net) in enumerate(outs):
         flops.append(f"  sg13g2_dfrbp_1 f_out{k} (.CLK(clk), .D({net}), .RESET_B(rst_n), .Q({port}), .Q_N());")
     # the domino clock: clk inverted, then one dom_clkbuf_1 per FANOUT domino gates
@@ -174,15 +225,17 @@ def structural_verilog() -> str:
     return "\n".join([
         "// acs4_domino: one 4-bit add-compare-select step of domino cells (retune_domino) and kit flip-flops.",
         "// Written by domino/acs.py (structural_verilog); do not edit. Clocking: see flow/acs4/README.md.",
-        "module acs4_domino (clk, clkd, rst_n, pm0, pm1, bm0, bm1, pm_out, d_out);",
-        "  input clk, clkd, rst_n;     // clkd: the domino clock's source, tied to clk outside the block", *ports, f"  output [{SUM_BITS - 1}:0] pm_out;", "  output d_out;",
+        "module acs4_domino (clk, clkd, rst_n, pm0, pm1, bm0, bm1, pm_out, d_out, aux);",
+        "  input clk, clkd, rst_n;     // clkd: the domino clock's source, tied to clk outside the block", *ports,
+        f"  output [{SUM_BITS - 1}:0] pm_out;", "  output d_out;",
+        f"  output [{len(extra_cells()) - 1}:0] aux;     // the library's other cells, around the slice",
         *(f"  wire {w};" for w in wires), *flops, *clock, *cells, "endmodule", ""])
 
 
 def _nets(line: str) -> list[str]:
     import re
     return [n for n in re.findall(r"\.\w+\(([A-Za-z_][\w]*)\)", line)
-            if not re.fullmatch(r"(pm0|pm1|bm0|bm1|pm_out)", n) and n != "d_out"]
+            if not re.fullmatch(r"(pm0|pm1|bm0|bm1|pm_out|aux)", n) and n != "d_out"]
 
 
 def write_netlist(path: Path | None = None) -> Path:
@@ -202,11 +255,20 @@ def instance_counts(text: str) -> dict[str, int]:
 
 # ---------------------------------------------------------------- the Icarus check
 def testbench(cases: Path, n: int, period_ns: float = 10.0, top: str = "acs4_domino",
-              vcd: Path | None = None) -> str:
+              vcd: Path | None = None, aux_cases: Path | None = None) -> str:
     """Applies case k to the ports after rising edge k; the input flip-flops take it at edge k+1, the domino
     gates evaluate in the second half of that cycle and the output flip-flops hold the result after edge k+2:
-    it is checked there (a latency of two edges from the ports)."""
+    it is checked there (a latency of two edges from the ports). With aux_cases the block's aux outputs (the
+    library's other cells) are checked too."""
     half = period_ns / 2
+    na = len(extra_cells()) if aux_cases else 0
+    aux_decl = [f"  reg [{na - 1}:0] auxm [0:{n - 1}];", f"  wire [{na - 1}:0] aux;"] if na else []
+    aux_read = [f"    $readmemh(\"{aux_cases}\", auxm);"] if na else []
+    aux_check = ["        if (aux !== auxm[k - 2]) begin",
+                 "          errors = errors + 1;",
+                 "          if (errors <= 20) $display(\"MISMATCH pm0=%0d pm1=%0d bm0=%0d bm1=%0d: got aux=%b, expected "
+                 "aux=%b\", mem[k-2][19:16], mem[k-2][15:12], mem[k-2][11:9], mem[k-2][8:6], aux, auxm[k-2]);",
+                 "        end"] if na else []
     return "\n".join([
         "`timescale 1ns/1ps",
         "module tb_acs4;",
@@ -215,12 +277,14 @@ def testbench(cases: Path, n: int, period_ns: float = 10.0, top: str = "acs4_dom
         "  reg [3:0] pm0, pm1; reg [2:0] bm0, bm1;",
         "  wire [4:0] pm_out; wire d_out;",
         "  integer k, errors = 0, checked = 0;",
+        *aux_decl,
         f"  {top} dut (.clk(clk), {'.clkd(clk), ' if top == 'acs4_domino' else ''}.rst_n(rst_n), .pm0(pm0), "
         ".pm1(pm1), .bm0(bm0), .bm1(bm1),",
-        "                   .pm_out(pm_out), .d_out(d_out));",
+        f"                   .pm_out(pm_out), .d_out(d_out){', .aux(aux)' if na else ''});",
         f"  always #{half} clk = ~clk;",
         "  initial begin",
         f"    $readmemh(\"{cases}\", mem);",
+        *aux_read,
         *([f"    $dumpfile(\"{vcd}\");", "    $dumpvars(0, tb_acs4.dut);"] if vcd else []),
         "    {pm0, pm1, bm0, bm1} = mem[0][19:6];",
         f"    #{period_ns * 1.5} rst_n = 1;",
@@ -235,6 +299,7 @@ def testbench(cases: Path, n: int, period_ns: float = 10.0, top: str = "acs4_dom
         "expected pm=%0d d=%b\", mem[k-2][19:16], mem[k-2][15:12], mem[k-2][11:9], mem[k-2][8:6], pm_out, "
         "d_out, mem[k-2][5:1], mem[k-2][0]);",
         "        end",
+        *aux_check,
         "      end",
         f"      if (k < {n}) {{pm0, pm1, bm0, bm1}} = mem[k][19:6];",
         "    end",
@@ -245,13 +310,15 @@ def testbench(cases: Path, n: int, period_ns: float = 10.0, top: str = "acs4_dom
 
 
 def run_icarus(netlist: Path, library: Path | None, kit_verilog: list[Path], cases: Path, work: Path,
-               period_ns: float = 10.0, top: str = "acs4_domino", vcd: Path | None = None) -> tuple[int, int, list[str]]:
+               period_ns: float = 10.0, top: str = "acs4_domino", vcd: Path | None = None,
+               aux_cases: Path | None = AUX_CASES) -> tuple[int, int, list[str]]:
     """(cases checked, errors, mismatch lines) of the netlist in Icarus (specify delays on)."""
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     n = sum(1 for line in Path(cases).read_text().splitlines() if line and not line.startswith("//"))
     tb = work / "tb_acs4.v"
-    tb.write_text(testbench(Path(cases).resolve(), n, period_ns, top, vcd))
+    aux = Path(aux_cases).resolve() if aux_cases and top == "acs4_domino" else None
+    tb.write_text(testbench(Path(cases).resolve(), n, period_ns, top, vcd, aux))
     exe = work / "tb_acs4.vvp"
     comp = subprocess.run(["iverilog", "-gspecify", "-Ttyp", "-o", str(exe), str(tb), str(netlist),
                            *([str(library)] if library else []), *map(str, kit_verilog)], capture_output=True, text=True)

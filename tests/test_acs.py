@@ -1,7 +1,7 @@
 """The 4-bit ACS slice (first part of issue 7): the reference model and its tie rule, the exhaustive cases and
 the structural netlist equal to what the code writes, and the netlist of our cells and kit flip-flops against
 every case in Icarus; a damaged netlist (one mux's select rails swapped) is caught."""
-from domino import acs, kit, verilog
+from domino import acs, kit, spec, verilog
 
 
 def test_the_model_adds_compares_and_selects_with_the_references_tie_rule():
@@ -16,12 +16,16 @@ def test_the_model_adds_compares_and_selects_with_the_references_tie_rule():
 
 def test_committed_cases_and_netlist_equal_the_generated_ones(tmp_path):
     assert acs.CASES.read_text() == acs.write_cases(tmp_path / "cases.txt").read_text()
+    assert acs.AUX_CASES.read_text() == acs.write_aux_cases(tmp_path / "aux.txt").read_text()
     net = acs.FLOW / "acs4_domino.v"
     assert net.read_text() == acs.write_netlist(tmp_path / "acs4.v").read_text()
-    counts = acs.instance_counts(net.read_text())
-    assert counts["sg13g2_dfrbp_1"] == 20 and set(counts) <= {
-        "dom_and2_1", "dom_or2_1", "dom_ao22_1", "dom_maj3_1", "dom_cmp_1", "dom_mux2_1", "dom_clkbuf_1",
-        "sg13g2_dfrbp_1", "sg13g2_inv_1"}
+
+
+def test_the_block_uses_every_cell_of_the_library():
+    counts = acs.instance_counts((acs.FLOW / "acs4_domino.v").read_text())
+    ours = {s.name for s in spec.all_specs()}
+    assert ours <= set(counts) and set(counts) - ours == {"sg13g2_dfrbp_1", "sg13g2_inv_1"}
+    assert counts["sg13g2_dfrbp_1"] == 14 + 6 + len(acs.extra_cells())
 
 
 def test_every_case_in_icarus(tmp_path):
@@ -37,3 +41,11 @@ def test_a_damaged_netlist_is_caught_and_named(tmp_path):
     assert bad.read_text() != text
     n, errors, lines = acs.run_icarus(bad, verilog.VERILOG, kit.stdcell_verilog(), acs.CASES, tmp_path / "run")
     assert errors > 0 and lines[0].startswith("MISMATCH pm0=")
+    # one of the cells around the slice fed the wrong input
+    s, pins = acs.extra_cells()[0]
+    line = next(l for l in text.splitlines() if ".Z(aux_0)" in l)
+    wrong = tmp_path / "wrong_aux.v"
+    wrong.write_text(text.replace(line, line.replace(f".{s.inputs[0]}({pins[0][0]})", f".{s.inputs[0]}(pm1_q3)")))
+    assert wrong.read_text() != text
+    n, errors, lines = acs.run_icarus(wrong, verilog.VERILOG, kit.stdcell_verilog(), acs.CASES, tmp_path / "aux")
+    assert errors > 0 and any("aux=" in line for line in lines)

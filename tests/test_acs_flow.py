@@ -27,7 +27,7 @@ def test_sta_reports_a_period_at_both_corners(routed):
         assert 0.2 < r.period_ns["typ"] < r.period_ns["slow"] < 40
         assert r.power_mw["typ"] > 0 and r.area_um2 > 0
     counts = routed[flow.DESIGN].instances
-    assert counts["sg13g2_dfrbp_1"] == 20 and counts["dom_maj3_1"] == 8
+    assert counts["sg13g2_dfrbp_1"] == 31 and counts["dom_maj3_1"] == 8
 
 
 def test_a_stale_lef_is_refused(tmp_path):

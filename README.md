@@ -436,8 +436,10 @@ S1 <= S0 (the reference's tie rule, references/000_81e7aa90e535b05b.txt line 190
 `acs.acs_step` is the Python model; it writes every one of the 2^14 input combinations with its result to
 `tests/cases/acs4_cases.txt`. `acs.structural_verilog` writes `flow/acs4/acs4_domino.v`: two ripple-carry
 adders (dual-rail XOR from two dom_ao22_1, carry dom_maj3_1 on each rail), the linear comparator (LSB first,
-dom_or2_1/dom_and2_1 then dom_cmp_1 on each rail), a dom_mux2_1 per bit, 20 kit sg13g2_dfrbp_1 flip-flops (Q and
-Q_N give the input rails) and one dom_clkbuf_1 per 8 domino gates. The clocking (flip-flops on clk's rising edge,
+dom_or2_1/dom_and2_1 then dom_cmp_1 on each rail), a dom_mux2_1 per bit, kit sg13g2_dfrbp_1 flip-flops (Q and
+Q_N give the input rails) and one dom_clkbuf_1 per 8 domino gates. The 11 cells the slice does not use sit
+around it (inputs from the input flip-flops, each captured onto an `aux` port and checked against its spec's
+function for every case), so the block uses every cell of the library. The clocking (flip-flops on clk's rising edge,
 the domino gates precharging in clk's high phase and evaluating in its low phase, every inter-gate signal dual
 rail, the capture before the precharge reaches the outputs) is written down in `flow/acs4/README.md`.
 
@@ -482,5 +484,5 @@ sg13g2_and2_1 copied under the name dom_and2_1 is caught.
 - The ACS block's domino clock enters at its own port (`clkd`), to be tied to `clk` outside the block; clock
   tree synthesis does not balance it against the flip-flops' tree. The launch edge's race (a flip-flop's
   clock-to-Q against the inverter and buffer delay before precharge starts) is left to STA's hold checks.
-- The ACS slice uses 7 of the 18 cells; a block with every cell (issue 7) and the landing check (issue 8)
-  follow.
+- The ACS slice itself uses 7 of the 18 cells; the other 11 are placed around it with their own inputs and
+  outputs, not as part of the ACS function.

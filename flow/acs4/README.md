@@ -2,9 +2,8 @@
 
 `acs4_domino.v` is written by `domino/acs.py` (`python -m domino.cli acs`); do not edit it. The Python reference
 model (`acs.acs_step`) and its exhaustive cases (`tests/cases/acs4_cases.txt`, every one of the 2^14 input
-combinations) come from the same module. Status: the model, the cases, the structural netlist and its
-exhaustive Icarus check exist; the OpenROAD flow, the merged DRC and LVS, STA with the routed parasitics, the
-gate-level simulation of the routed netlist and the static baseline (issue 7) do not yet.
+combinations) come from the same module. `config.mk` is the OpenROAD-flow-scripts design config, run by
+`domino/flow.py` (`make acs-flow`), next to the static baseline in `../acs4_static/`.
 
 ## The step
 
@@ -42,6 +41,14 @@ dom_mux2_1, dom_clkbuf_1; kit sg13g2_dfrbp_1 and sg13g2_inv_1.
   The same edge launches new inputs while the domino clock is still high for the inverter and buffer delay:
   a hold-like race of the flip-flops' clock-to-Q against that delay, to be checked by STA in the flow.
 - Latency from the ports: two rising edges (input flip-flops, then output flip-flops).
+
+## Every cell of the library
+
+The 11 cells the slice itself does not use (the other drives and functions) sit around it in the same block:
+each takes its inputs from the input flip-flops' true rails (`acs.extra_cells`, a different tap for each
+cell), evaluates with the slice and is captured by its own flip-flop onto the `aux` port. Their expected values
+for every case are in `tests/cases/acs4_aux_cases.txt` (written from the cells' specs) and are checked with
+PM and D.
 
 ## Icarus
 
