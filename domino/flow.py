@@ -202,13 +202,14 @@ def run_design(design: str, config: Path, work: Path, jobs: int, check_layout: b
     return res
 
 
-def run(work: Path = WORK, jobs: int | None = None, lib: Path = libgen.LIB_DIR) -> dict[str, FlowResult]:
+def run(work: Path = WORK, jobs: int | None = None, lib: Path = libgen.LIB_DIR,
+        cells: dict | None = None) -> dict[str, FlowResult]:
     """The domino slice (flow, DRC, LVS, STA, gate-level simulation) and the static baseline (flow, STA,
-    gate-level simulation), side by side."""
+    gate-level simulation), side by side. cells: the cells already drawn (name -> build.CellBuild)."""
     from concurrent.futures import ThreadPoolExecutor
     work = Path(work)
     jobs = jobs or os.cpu_count() or 2
-    gds, cdl = library_files()
+    gds, cdl = library_files(cells)
     # the router sees the LEF, the merged layout gets the GDS: they must be the same cells
     from . import lef
     text = (Path(lib) / lef.LEF.name).read_text()

@@ -7,8 +7,8 @@ from domino import flow
 
 
 @pytest.fixture(scope="module")
-def routed(tmp_path_factory):
-    return flow.run(tmp_path_factory.mktemp("acs4"))
+def routed(built, tmp_path_factory):
+    return flow.run(tmp_path_factory.mktemp("acs4"), cells=built)
 
 
 def test_merged_gds_passes_kit_drc_and_lvs(routed):
@@ -30,11 +30,11 @@ def test_sta_reports_a_period_at_both_corners(routed):
     assert counts["sg13g2_dfrbp_1"] == 31 and counts["dom_maj3_1"] == 8
 
 
-def test_a_stale_lef_is_refused(tmp_path):
+def test_a_stale_lef_is_refused(built, tmp_path):
     """The flow checks that the LEF it routes with matches the cells it merges."""
     from domino import lef, libgen
     text = (libgen.LIB_DIR / lef.LEF.name).read_text()
     bad = tmp_path / lef.LEF.name
     bad.write_text(text.replace("MACRO dom_and2_1\n", "MACRO dom_and2_1_renamed\n", 1))
     with pytest.raises(RuntimeError, match="does not match"):
-        flow.run(tmp_path / "run", lib=tmp_path)
+        flow.run(tmp_path / "run", lib=tmp_path, cells=built)
