@@ -270,7 +270,13 @@ with KLayout's `NetlistComparer`, and shows that the comparison fails when the f
   match every cell's truth table in Icarus (both phases, and Z held when the inputs fall in evaluate), and a
   model computing A | B or letting Z fall in evaluate is caught; every cell has its datasheet;
 - the sizing loop: every committed sized cell, rebuilt from source, passes every check again within 1 % of its
-  committed delays (all judged side by side).
+  committed delays (all judged side by side); an infeasible target writes its report and no sizes;
+- the ACS slice (`test_acs.py`): the model and its tie rule, the committed cases and netlist equal the
+  generated ones, the block uses every cell, every case passes in Icarus, and a mux with its select rails
+  swapped or a cell around the slice fed the wrong input is caught;
+- the flow (`test_acs_flow.py`): the routed domino block's merged GDS has 0 kit DRC errors and matches in the
+  kit's LVS, both routed netlists pass every case in Icarus, STA gives a period at typ and slow, and a LEF that
+  does not match the merged cells is refused.
 
 A clean clone's `.ci/run` (both venvs created) took 32.6 min here (8 cores, 103 tests; the XOR check's two
 tests were added after that run). The whole suite took 35.8 min in the work tree: the two oversized-start sizing runs take 25 min of
