@@ -172,7 +172,11 @@ def evaluate(spec: CellSpec, point: dict, targets: Targets, corners=("typ", "slo
     v.sites = res.place["sites"]
     # 2. cheap screen on the schematic: a point that fails here would fail after extraction too
     sch = figures.domino_duts(cand, None, work)
-    sessions = stage("schematic", lambda: _per_corner(sch, corners, work, "sch"))
+    try:
+        sessions = stage("schematic", lambda: _per_corner(sch, corners, work, "sch"))
+    except bench.BenchError as e:      # e.g. a keeper so strong that Z never switches: a rejection, no figures
+        v.rejected_by, v.reasons = "schematic", [f"the bench failed: {e}"]
+        return done()
     if not _judge(v, {c: (s, sch[0].subckt) for c, s in sessions.items()}, "sch", targets):
         v.rejected_by = "schematic"
         return done()
@@ -195,7 +199,11 @@ def evaluate(spec: CellSpec, point: dict, targets: Targets, corners=("typ", "slo
     except extract.ExtractError as e:
         v.rejected_by, v.reasons = "extraction", [str(e)]
         return done()
-    sessions = stage("pex", lambda: _per_corner([pex], corners, work, "pex"))
+    try:
+        sessions = stage("pex", lambda: _per_corner([pex], corners, work, "pex"))
+    except bench.BenchError as e:
+        v.rejected_by, v.reasons = "pex", [f"the bench failed: {e}"]
+        return done()
     if not _judge(v, {c: (s, pex.subckt) for c, s in sessions.items()}, "pex", targets):
         v.rejected_by = "pex"
         return done()

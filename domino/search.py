@@ -339,7 +339,7 @@ class Loop:
                 return p, v
             self.log(f"{self.spec.name}: rejected by {v.rejected_by}: {'; '.join(v.reasons)}")
             banned.add(json.dumps(p, sort_keys=True))
-            if v.rejected_by in ("drc", "lvs", "extraction"):
+            if v.rejected_by in ("drc", "lvs", "extraction") or (v.rejected_by == "pex" and "pex" not in v.figures):
                 # the generator drew something wrong: not a sizing question, stop and say so
                 raise Infeasible(f"{self.spec.name}: {self._brief(p)} rejected by {v.rejected_by}: {v.reasons}", v)
             if v.rejected_by == "pex":

@@ -43,3 +43,19 @@ def test_key_changes_with_the_point():
     a = evaluate.point_key(s, {"stack_w": 0.74}, LOOSE, ("typ",))
     b = evaluate.point_key(s, {"stack_w": 0.79}, LOOSE, ("typ",))
     assert a != b and a == evaluate.point_key(s, {"stack_w": 0.74}, LOOSE, ("typ",))
+
+
+def test_a_point_whose_bench_fails_is_rejected_not_fatal(tmp_path, monkeypatch):
+    """A point where Z never switches (met in the sizing of dom_and3_2 from its oversized start) makes a
+    measurement fail to trigger: the point is rejected by the schematic with the bench's message and no
+    figures, and the loop goes on."""
+    from domino import bench, search
+    s = spec.by_name("dom_and2_1")
+
+    def no_switch(duts, corner, work, *a, **k):
+        raise bench.BenchError(f"{duts[0].cell}/sch, corner {corner}, scenario clk_11: measurement "
+                               "'CLK->Z delay' did not trigger (m0)")
+    monkeypatch.setattr(bench, "run_session", no_switch)
+    v = evaluate.screen(s, dict(s.sizes), LOOSE, work=tmp_path / "w", cache=tmp_path / "cache")
+    assert v.rejected_by == "schematic" and "did not trigger" in v.reasons[0] and not v.figures
+    assert search.violation(v, LOOSE) == float("inf")
