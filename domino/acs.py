@@ -10,7 +10,7 @@ from 8-bit path metrics and 6-bit branch metrics to 4 and 3 bits):
 Metric normalisation (keeping the metrics inside 4 bits over many steps) is outside this slice.
 
 Clocking (written down in flow/acs4/README.md): the flip-flops (sg13g2_dfrbp_1) launch on the rising edge of
-`clk`; the domino clock is `clkd` (the same clock, its own port) inverted (sg13g2_inv_1) and buffered by
+`clk`; the domino clock is `clkd` (the same clock, its own port) inverted (sg13g2_inv_4) and buffered by
 dom_clkbuf_1 cells, so the domino
 gates precharge in the first half of the cycle, while the launched inputs change, and evaluate in the second;
 the results are captured by the next rising edge of `clk`, before the precharge that follows it has reached
@@ -214,7 +214,7 @@ def structural_verilog() -> str:
         flops.append(f"  sg13g2_dfrbp_1 f_out{k} (.CLK(clk), .D({net}), .RESET_B(rst_n), .Q({port}), .Q_N());")
     # the domino clock: clk inverted, then one dom_clkbuf_1 per FANOUT domino gates
     groups = [nl.domino[k:k + FANOUT] for k in range(0, len(nl.domino), FANOUT)]
-    clock = ["  sg13g2_inv_1 u_clkinv (.A(clkd), .Y(clk_dom));"]
+    clock = ["  sg13g2_inv_4 u_clkinv (.A(clkd), .Y(clk_dom));"]      # drives one dom_clkbuf_1 per 8 gates
     cells = list(nl.cells)
     for g, members in enumerate(groups):
         clock.append(f"  dom_clkbuf_1 u_clkbuf{g} (.A(clk_dom), .Z(clk_dom{g}));")

@@ -24,7 +24,7 @@ def test_committed_cases_and_netlist_equal_the_generated_ones(tmp_path):
 def test_the_block_uses_every_cell_of_the_library():
     counts = acs.instance_counts((acs.FLOW / "acs4_domino.v").read_text())
     ours = {s.name for s in spec.all_specs()}
-    assert ours <= set(counts) and set(counts) - ours == {"sg13g2_dfrbp_1", "sg13g2_inv_1"}
+    assert ours <= set(counts) and set(counts) - ours == {"sg13g2_dfrbp_1", "sg13g2_inv_4"}
     assert counts["sg13g2_dfrbp_1"] == 14 + 6 + len(acs.extra_cells())
 
 

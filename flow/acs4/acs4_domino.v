@@ -144,7 +144,7 @@ module acs4_domino (clk, clkd, rst_n, pm0, pm1, bm0, bm1, pm_out, d_out, aux);
   sg13g2_dfrbp_1 f_out14 (.CLK(clk), .D(aux_8), .RESET_B(rst_n), .Q(aux[8]), .Q_N());
   sg13g2_dfrbp_1 f_out15 (.CLK(clk), .D(aux_9), .RESET_B(rst_n), .Q(aux[9]), .Q_N());
   sg13g2_dfrbp_1 f_out16 (.CLK(clk), .D(aux_10), .RESET_B(rst_n), .Q(aux[10]), .Q_N());
-  sg13g2_inv_1 u_clkinv (.A(clkd), .Y(clk_dom));
+  sg13g2_inv_4 u_clkinv (.A(clkd), .Y(clk_dom));
   dom_clkbuf_1 u_clkbuf0 (.A(clk_dom), .Z(clk_dom0));
   dom_clkbuf_1 u_clkbuf1 (.A(clk_dom), .Z(clk_dom1));
   dom_clkbuf_1 u_clkbuf2 (.A(clk_dom), .Z(clk_dom2));

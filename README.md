@@ -388,6 +388,38 @@ limit binding, and 60 % (102.8 ps) is reported infeasible on the loop's narrowed
 finger and one y-plan per cell the targets are parity with the static neighbour. A faster target needs the
 template changes listed under "Limits" (clock fingers, a split y-plan), and is then to be stated in the spec.
 
+Sizing results (`cells/<cell>.sized.json`, `reports/sizing_<cell>.md`; delays on the Magic extraction at
+0.0966 ns input slew and each cell's load; "spec start only" = run with `--no-oversized`, one path):
+
+| cell | sites | CLK->Z typ / slow ps | latest data->Z typ / slow ps | target typ / slow ps | starts searched |
+|---|---|---|---|---|---|
+| dom_and2_1 | 8 | 168.13 / 251.11 | 165.95 / 245.03 | 171.4 / 254.5 | spec + oversized |
+| dom_and2_2 | 10 | 195.69 / 294.58 | 193.02 / 288.96 | 198.5 / 295.3 | spec start only |
+| dom_and3_1 | 10 | 201.84 / 304.2 | 196.53 / 296.58 | 208.0 / 316.6 | spec start only |
+| dom_and3_2 | 11 | 243.5 / 371.29 | 238.87 / 364.8 | 244.2 / 373.9 | spec + oversized (the spec's start ended infeasible by 0.45 %; the oversized start was accepted) |
+| dom_and4_1 | 11 | 242.56 / 370.31 | 237.92 / 364.41 | 250.8 / 388.7 | spec start only |
+| dom_and4_2 | 10 | 290.26 / 444.33 | 286.52 / 439.22 | 295.9 / 460.8 | spec start only |
+| dom_ao21_1 | 9 | 193.42 / 290.86 | 187.56 / 279.59 | 196.9 / 292.8 | spec start only |
+| dom_ao21_2 | 10 | 228.08 / 345.01 | 222.27 / 334.51 | 235.2 / 350.3 | spec start only |
+| dom_ao22_1 | 9 | 220.7 / 332.96 | 211.45 / 317.81 | 226.0 / 334.4 | spec start only |
+| dom_ao22_2 | 9 | 355.0 / 541.01 | 347.26 / 528.58 | 360.9 / 546.6 | spec start only |
+| dom_maj3_1 | 14 | 195.15 / 292.47 | 185.82 / 278.42 | 196.9 / 292.8 | spec start only |
+| dom_mux2_1 | 10 | 199.02 / 301.09 | 195.39 / 292.22 | 204.8 / 306.4 | spec start only |
+| dom_or2_1 | 8 | 185.15 / 274.38 | 176.62 / 258.58 | 187.6 / 280.0 | spec start only |
+| dom_or2_2 | 9 | 227.78 / 342.27 | 223.43 / 331.21 | 230.2 / 343.3 | spec start only |
+| dom_or4_1 | 9 | 261.3 / 393.07 | 250.62 / 372.11 | 299.5 / 455.7 | spec + oversized |
+| dom_or4_2 | 10 | 359.23 / 547.41 | 339.59 / 517.54 | 363.0 / 552.5 | spec start only |
+| dom_cmp_1 | 12 (spec sizes) | INFEASIBLE | | 196.9 / 292.8 | spec start only |
+| dom_clkbuf_1 | 7 | Z transition 60.74 / 94.26 ps at 31.33 fF | | 96.6 / 96.6 | its own grid (clockbuf.py) |
+
+**dom_cmp_1 is infeasible at parity with sg13g2_a21o_1** from the spec's start: the best point (stack 0.85,
+footer 0.85, precharge 0.30, keeper 0.15/0.63, 3 x (0.95 P / 0.30 N)) is 279.7 ps on the schematic at slow
+against the 270.2 ps the tightened screen needed (the extraction was 8.4 % slower than the schematic); its
+report keeps the target, and the cell ships with its spec's sizes (DRC, LVS and the truth check pass). The same
+function in dom_maj3_1's transistor order, (A*B)+(B*C)+(C*A), met the same target at that very point (14 sites):
+the comparator's order, carry next to X, (C*A)+(C*BN)+(A*BN), draws with more X wiring. Not run: the
+comparator with the oversized start or in the majority's order (a design change to state in its spec).
+
 The precharge clock buffer (`kind: buffer`, `domino/clockbuf.py`): its stated load is `fanout` (8) CLK pins of
 the library's domino cell with the largest clock devices, measured by the schematic bench at typ, plus 10 fF
 of wire; its target is a Z transition (20-80 %) no slower than the 0.0966 ns slew every domino bench assumes,

@@ -21,13 +21,13 @@ Normalising the metrics back into 4 bits across steps is not part of this slice.
 Two ripple-carry adders (half adder at bit 0, full adders at bits 1-2, a half adder of PM's bit 3 and the
 carry), the linear comparator (LSB first: `dom_or2_1`/`dom_and2_1` at bit 0, `dom_cmp_1` above), and a
 `dom_mux2_1` per bit. Cells used: dom_ao22_1 (XOR), dom_maj3_1 (carry), dom_and2_1, dom_or2_1, dom_cmp_1,
-dom_mux2_1, dom_clkbuf_1; kit sg13g2_dfrbp_1 and sg13g2_inv_1.
+dom_mux2_1, dom_clkbuf_1; kit sg13g2_dfrbp_1 and sg13g2_inv_4.
 
 ## Clocking
 
 - `clk` clocks every flip-flop (sg13g2_dfrbp_1) on its rising edge: 14 input flip-flops launch PM0, PM1, BM0,
   BM1; 6 output flip-flops capture PM and D.
-- The domino clock is `clk` inverted (sg13g2_inv_1), buffered by one `dom_clkbuf_1` per 8 domino gates (the
+- The domino clock is `clkd` (its own port, tied to `clk` outside the block) inverted (sg13g2_inv_4), buffered by one `dom_clkbuf_1` per 8 domino gates (the
   buffer's stated load). So the domino gates **precharge in the first half** of each cycle, while the
   inputs launched by the rising edge of `clk` change, and **evaluate in the second half**, when every input
   is stable: an input of a domino gate only rises during evaluate.
