@@ -149,7 +149,7 @@ def cell_area_um2(netlist_text: str, lef_texts: list[str]) -> float:
     """Sum of the placed instances' LEF sizes, fill and decap cells left out."""
     sizes = {}
     for text in lef_texts:
-        for m in re.finditer(r"^MACRO (\S+)(.*?)^END \1", text, re.M | re.S):
+        for m in re.finditer(r"^MACRO (\S+)[ \t]*$(.*?)^END \1[ \t]*$", text, re.M | re.S):
             sz = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", m.group(2))
             if sz:
                 sizes[m.group(1)] = float(sz.group(1)) * float(sz.group(2))
