@@ -17,7 +17,8 @@ def sized():
 def test_the_committed_load_is_the_measured_one(sized, tmp_path):
     load, cell, cap = clockbuf.measured_load(spec.by_name(NAME), tmp_path)
     assert (cell, cap) == (sized["load_from"]["cell"], sized["load_from"]["clk_cap_ff"])
-    assert load == sized["load_pf"] == pytest.approx(1e-3 * (8 * cap + 10.0))
+    # the reported capacitance is rounded to 0.001 fF: 8 of them agree with the load to 8 x 0.0005 fF
+    assert load == sized["load_pf"] == pytest.approx(1e-3 * (8 * cap + 10.0), abs=8 * 0.0005e-3)
 
 
 @pytest.mark.parametrize("corner", clockbuf.CORNERS)
