@@ -4,14 +4,15 @@ Footed domino cells for IHP SG13G2, drawn by our own KLayout Ruby macro, checked
 LVS decks, in 3.78 um rows that abut `sg13g2_stdcell`. They are for the add-compare-select path of a Viterbi
 equaliser. This release covers the cell generator, the benches, the sizing loop, the first cell set of 18
 cells (AND2/3/4, OR2/4, AO21, AO22 in drives 1 and 2, a majority/carry cell, the reference's comparator bit, a
-2:1 mux with a dual-rail select and the precharge clock buffer; see "Cell set" for which are sized by the loop
-yet), the comparison table against the kit's cells, and the views (LEF, Liberty typ/slow, Verilog with
-specify blocks, datasheets). The ACS slice comes next.
+2:1 mux with a dual-rail select and the precharge clock buffer; all sized by the loop but the comparator bit,
+whose target is reported infeasible: see "Cell set"), the comparison table against the kit's cells, the
+views (LEF, Liberty typ/slow, Verilog with specify blocks, datasheets), and the 4-bit add-compare-select
+slice with its static baseline through OpenROAD.
 
 ## Set-up: two commands
 
     make          # builds the library from source: venv + packages, every cell drawn, kit DRC + LVS,
-                  # abutment array, benches (reports/bench.md)
+                  # abutment array, benches, truth check, comparison table, views (lib/), ACS Icarus check
     make test     # runs the tests (pytest); CI calls exactly this through .ci/run
 
 Both commands create `.venv` from `requirements.txt` (klayout, numpy, scipy, pytest, jinja2, pyyaml, and
