@@ -279,11 +279,18 @@ with KLayout's `NetlistComparer`, and shows that the comparison fails when the f
   kit's LVS, both routed netlists pass every case in Icarus, STA gives a period at typ and slow, and a LEF that
   does not match the merged cells is refused.
 
-A clean clone's `.ci/run` (both venvs created) took 32.6 min here (8 cores, 103 tests; the XOR check's two
-tests were added after that run). The whole suite took 35.8 min in the work tree: the two oversized-start sizing runs take 25 min of
-it, the 1-vs-4-jobs determinism test 3.5 min, the bench session 2 min. On fewer than 4 cores the two
-oversized-start runs are skipped (reported as skipped); the rest is about 11 min of wall time here, so a
-2-core machine should finish well inside the 90-minute limit (not measured on one).
+A clean clone's `.ci/run` (both venvs created, about 5 min) on this 8-core machine, at commit a1e57a5: 199
+passed and 2 failed in 60:03 min of pytest. The two failures are fixed since and pass alone: the stale-LEF test
+found that the LEF parser read a renamed macro as the name it begins with (the parser is fixed), and the clock
+buffer's load test compared against rounded capacitances without their rounding. For about 11 min of that run
+another test process of mine shared the machine, so the figure is high. Slowest parts: the oversized-start
+sizing of dom_and2_1 and dom_or4_1 side by side 23.6 min (both returned their committed cells), the
+characterisation of the views regenerated from source 18.4 min (in the background, next to the benches 8.0
+min and the truth check 4.2 min, all started as soon as the cells were built, 2.0 min), the ACS flow with DRC,
+LVS, STA and both gate-level simulations 7.2 min, the 1-vs-4-jobs sizing 3.1 min, the abutment arrays 3.9
+min. The run prints each stage's wall time and the 12 slowest tests at the end. On fewer than 4 cores the
+oversized-start sizing is skipped (reported as skipped); a 2-core run was not measured and, from the
+figures above, may come near the 90-minute limit (the characterisation and the flow dominate it).
 
 ## Figures
 
