@@ -384,8 +384,10 @@ precharge 0.30-1.20; keeper W 0.15-0.60, L 0.13-0.63; inverter N 0.30-0.95, P 0.
 - **ngspice** runs single-threaded (`set num_threads=1` added to the kit's .spiceinit copy), one process per
   core: with ngspice's default OpenMP threads 8 sessions side by side took 20-90 s each against 1.6 s alone.
 
-Results (committed; `reports/sizing_<cell>.md` lists the path and every point screened with the check that
-rejected it). Delays on the Magic extraction at 0.0966 ns input slew and 0.0234 pF load:
+Results of the first two cells, from the release that introduced the loop (committed;
+`reports/sizing_<cell>.md` lists the path and every point screened with the check that rejected it; every
+cell's result is in "The cell set" below). Delays on the Magic extraction at 0.0966 ns input slew and 0.0234 pF
+load:
 
 | cell | sites (at the spec's sizes) | sizes | CLK->Z typ / slow ps | data->Z typ / slow ps | target ps | X min typ / slow V (limit 1.02 / 0.918) | E eval typ fJ |
 |---|---|---|---|---|---|---|---|
@@ -404,8 +406,11 @@ dom_and2_1 13.5 min, dom_or4_1 11.6 min.
 
 Tests: grid moves; 1 job and 4 jobs write byte-identical results (narrowed grid); a target of 60 % of
 sg13g2_and2_1 (102.8 ps typ) is reported infeasible with exit 1 (narrowed grid); the committed sizes of both
-cells rebuild and pass every check again within 1 % of their committed delays; from an oversized start the
-full loop, from an empty cache, returns the committed cell (both cells; skipped on fewer than 4 cores).
+cells rebuild and pass every check again within 1 % of their committed delays (now every sized cell, side by
+side); from an oversized start the full loop, from an empty cache, returns the committed cell (both cells,
+side by side, 23.6 min in the last clean-clone run; skipped on fewer than 4 cores). Since that release the
+screen draws each round's points with one KLayout start per batch (`layout.draw_batch`), and a point whose
+bench fails is a rejection.
 
 ## The cell set (`cells/*.yaml`)
 
