@@ -301,24 +301,24 @@ seconds are per cell with the 18 cells checked 8 at a time while a sizing run us
 
 | cell | function (evaluate) | sites | transistors | DRC errors | LVS | DRC s | LVS s |
 |---|---|---|---|---|---|---|---|
-| dom_and2_1 | A*B | 8 | 9 | None | MISMATCH | None | None |
-| dom_and2_2 | A*B | 10 | 11 | None | MISMATCH | None | None |
-| dom_and3_1 | A*B*C | 10 | 10 | None | MISMATCH | None | None |
-| dom_and3_2 | A*B*C | 11 | 12 | None | MISMATCH | None | None |
-| dom_and4_1 | A*B*C*D | 11 | 11 | None | MISMATCH | None | None |
-| dom_and4_2 | A*B*C*D | 10 | 11 | None | MISMATCH | None | None |
-| dom_ao21_1 | (A*B)+C | 9 | 10 | None | MISMATCH | None | None |
-| dom_ao21_2 | (A*B)+C | 10 | 10 | None | MISMATCH | None | None |
-| dom_ao22_1 | (A*B)+(C*D) | 9 | 9 | None | MISMATCH | None | None |
-| dom_ao22_2 | (A*B)+(C*D) | 9 | 9 | None | MISMATCH | None | None |
-| dom_clkbuf_1 | Z = A (buffer) | 7 | 8 | None | MISMATCH | None | None |
-| dom_cmp_1 | (C*A)+(C*BN)+(A*BN) | 12 | 13 | None | MISMATCH | None | None |
-| dom_maj3_1 | (A*B)+(B*C)+(C*A) | 14 | 15 | None | MISMATCH | None | None |
-| dom_mux2_1 | (A*S)+(B*SN) | 10 | 11 | None | MISMATCH | None | None |
-| dom_or2_1 | A+B | 8 | 7 | None | MISMATCH | None | None |
-| dom_or2_2 | A+B | 9 | 9 | None | MISMATCH | None | None |
-| dom_or4_1 | A+B+C+D | 9 | 9 | None | MISMATCH | None | None |
-| dom_or4_2 | A+B+C+D | 10 | 9 | None | MISMATCH | None | None |
+| dom_and2_1 | A*B | 8 | 9 | 0 | match | 21.0 | 6.4 |
+| dom_and2_2 | A*B | 10 | 11 | 0 | match | 20.3 | 6.8 |
+| dom_and3_1 | A*B*C | 10 | 10 | 0 | match | 21.1 | 6.6 |
+| dom_and3_2 | A*B*C | 11 | 12 | 0 | match | 20.7 | 6.6 |
+| dom_and4_1 | A*B*C*D | 11 | 11 | 0 | match | 20.3 | 6.9 |
+| dom_and4_2 | A*B*C*D | 10 | 11 | 0 | match | 21.3 | 6.4 |
+| dom_ao21_1 | (A*B)+C | 9 | 10 | 0 | match | 20.5 | 6.6 |
+| dom_ao21_2 | (A*B)+C | 10 | 10 | 0 | match | 21.4 | 6.2 |
+| dom_ao22_1 | (A*B)+(C*D) | 9 | 9 | 0 | match | 19.1 | 6.6 |
+| dom_ao22_2 | (A*B)+(C*D) | 9 | 9 | 0 | match | 19.7 | 6.7 |
+| dom_clkbuf_1 | Z = A (buffer) | 7 | 8 | 0 | match | 18.9 | 6.9 |
+| dom_cmp_1 | (C*A)+(C*BN)+(A*BN) | 12 | 13 | 0 | match | 19.1 | 6.4 |
+| dom_maj3_1 | (A*B)+(B*C)+(C*A) | 14 | 15 | 0 | match | 19.4 | 6.5 |
+| dom_mux2_1 | (A*S)+(B*SN) | 10 | 11 | 0 | match | 19.1 | 7.0 |
+| dom_or2_1 | A+B | 8 | 7 | 0 | match | 18.5 | 6.6 |
+| dom_or2_2 | A+B | 9 | 9 | 0 | match | 18.7 | 6.4 |
+| dom_or4_1 | A+B+C+D | 9 | 9 | 0 | match | 17.8 | 5.8 |
+| dom_or4_2 | A+B+C+D | 10 | 9 | 0 | match | 17.8 | 5.6 |
 
 The abutment array (every cell between sg13g2_inv_1 and sg13g2_fill_1, mirrored, two rows sharing VDD): 0 DRC
 errors (deep mode, 73 s). `make` (cells, array, benches, truth check, table, views, ACS Icarus check) took
