@@ -321,7 +321,7 @@ seconds are per cell with the 18 cells checked 8 at a time while a sizing run us
 | dom_or4_2 | A+B+C+D | 10 | 9 | 0 | match | 17.8 | 5.6 |
 
 The abutment array (every cell between sg13g2_inv_1 and sg13g2_fill_1, mirrored, two rows sharing VDD): 0 DRC
-errors (deep mode, 73 s). `make` (cells, array, benches, truth check, table, views, ACS Icarus check) took
+errors (deep mode, 40 s). `make` (cells, array, benches, truth check, table, views, ACS Icarus check) took
 about 25 min of wall time here, most of it the two single-threaded bench sessions (290 s typ, 304 s slow,
 `reports/bench.md`) and the characterisation (818 s of wall time for both corners, 6 sessions at a time; the
 sessions summed to 2398 s at typ and 2060 s at slow, dom_cmp_1 and dom_maj3_1 the longest at 234 s).
