@@ -324,8 +324,8 @@ The abutment array (every cell between sg13g2_inv_1 and sg13g2_fill_1, mirrored,
 errors (deep mode, 40 s). The stages, run here partly side by side: cells, array, benches and truth check 11.5 min in one
 `make` (most of it the two single-threaded bench sessions, 290 s typ and 304 s slow, `reports/bench.md`), the
 table 3.5 min, the views 14 min (the characterisation 818 s of wall time for both corners, 6 sessions at a
-time while the table ran; the sessions summed to 2398 s at typ and 2060 s at slow, dom_cmp_1 and dom_maj3_1
-the longest at 234 s), the ACS Icarus check 15 s. Not timed as one uninterrupted `make`.
+time while the table ran; the sessions summed to 2398 s at typ and 2060 s at slow, the longest dom_maj3_1 at typ,
+234 s), the ACS Icarus check 15 s. Not timed as one uninterrupted `make`.
 Every cell meets the droop limit at both corners in both views (72 rows, none failing); the kit controls land
 within 9.2 % of the kit's Liberty at every point. The truth check: 178 input combinations of 18 cells, 0
 mismatches at typ and at slow. The re-simulation check, computed from the committed Liberty files and
