@@ -243,6 +243,29 @@ class Deck:
         return name
 
 
+def instance(deck: Deck, d: Dut, waves: dict[str, str], load: float) -> tuple[str, dict]:
+    """One copy of the DUT with its own supply, a source per driven pin (in `waves` order) and the load on its
+    output: (tag, nets by port)."""
+    t = deck.tag()
+    nets = {p: f"{p.lower()}_{t}" for p in d.ports}
+    nets["VSS"] = "0"
+    deck.lines.append(f"V{t}dd {nets['VDD']} 0 {deck.c.vdd}")
+    for pin, w in waves.items():
+        deck.lines.append(f"V{t}{pin.lower()} {nets[pin]} 0 {w}")
+    deck.lines.append(f"X{t} {' '.join(nets[p] for p in d.ports)} {d.subckt}")
+    deck.lines.append(f"C{t}l {nets[d.output]} 0 {load}p")
+    return t, nets
+
+
+def spiceinit(work: Path) -> Path:
+    """The kit's .spiceinit (OSDI models, source path) beside a deck, plus one thread per ngspice: many small
+    sessions run side by side, and ngspice's OpenMP threads otherwise fight each other for the cores."""
+    init = (kit.pdk_root() / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    path = Path(work) / ".spiceinit"
+    path.write_text(init + "\nset num_threads=1\n")
+    return path
+
+
 def edges(deck: Deck, owner: Callable[[str], tuple], trig: str, z: str, keys: tuple[str, str, str, str],
           labels: tuple[str, str, str, str], n: int = 1) -> dict[str, str]:
     """The n-th rising and n-th falling edge of z after trig: delay (50 % to 50 %) and z's 20-80 % transition
@@ -393,13 +416,7 @@ def add_buffer(deck: Deck, d: Dut, ramp: float, load: float) -> list[Probe]:
     deck.circ = "long"
     for sc, wave in (("edge", pwl([(1.0, 1), (5.0, 0)], vdd, ramp)),
                      ("dc", f"PWL(0n 0 9n 0 17n {vdd} 19n {vdd})")):
-        t = deck.tag()
-        nets = {p: f"{p.lower()}_{t}" for p in d.ports}
-        nets["VSS"] = "0"
-        deck.lines.append(f"V{t}dd {nets['VDD']} 0 {vdd}")
-        deck.lines.append(f"V{t}a {nets['A']} 0 {wave}")
-        deck.lines.append(f"X{t} {' '.join(nets[p] for p in d.ports)} {d.subckt}")
-        deck.lines.append(f"C{t}l {nets['Z']} 0 {load}p")
+        t, nets = instance(deck, d, {"A": wave}, load)
         a, z = f"v({nets['A']})", f"v({nets['Z']})"
         if sc == "edge":
             probes.append(Probe(d, sc, {
@@ -427,17 +444,11 @@ def add_truth(deck: Deck, d: Dut, ramp: float, load: float) -> list[Probe]:
     for combo in itertools.product((0, 1), repeat=len(d.inputs)):
         v = dict(zip(d.inputs, combo))
         sc = f"truth_{bits(d.inputs, v)}"
-        t = deck.tag()
-        nets = {p: f"{p.lower()}_{t}" for p in d.ports}
-        nets["VSS"] = "0"
-        deck.lines.append(f"V{t}dd {nets['VDD']} 0 {vdd}")
-        if d.clock:
-            deck.lines.append(f"V{t}clk {nets['CLK']} 0 {pwl([(2.0, 1), (4.0, 0), (6.0, 1), (8.0, 0)], vdd, ramp)}")
+        waves = {"CLK": pwl([(2.0, 1), (4.0, 0), (6.0, 1), (8.0, 0)], vdd, ramp)} if d.clock else {}
         for pin in d.inputs:
             ev = ([(1.5, 1), (4.3, 0), (5.5, 1), (8.3, 0)] if d.clock else [(0.5, 1)]) if v[pin] else []
-            deck.lines.append(f"V{t}{pin.lower()} {nets[pin]} 0 {pwl(ev, vdd, ramp)}")
-        deck.lines.append(f"X{t} {' '.join(nets[p] for p in d.ports)} {d.subckt}")
-        deck.lines.append(f"C{t}l {nets[d.output]} 0 {load}p")
+            waves[pin] = pwl(ev, vdd, ramp)
+        t, nets = instance(deck, d, waves, load)
         z = f"v({nets[d.output]})"
         own = lambda q: (f"{d.cell}/{d.view}", sc, q)
         times = {"eval1": 3.9, "pre": 5.9, "eval2": 7.9, "pre0": 1.9}
@@ -467,10 +478,7 @@ def run_session(duts: list[Dut], corner: str | Corner, work: Path,
     c = CORNERS[corner] if isinstance(corner, str) else corner
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
-    # the kit's .spiceinit (OSDI models, source path), plus one thread per ngspice: many small sessions run
-    # side by side, and ngspice's OpenMP threads otherwise fight each other for the cores
-    init = (kit.pdk_root() / "libs.tech" / "ngspice" / ".spiceinit").read_text()
-    (work / ".spiceinit").write_text(init + "\nset num_threads=1\n")
+    spiceinit(work)
     deck = Deck(c)
     ramp = ramp_ns if ramp_ns is not None else BENCH_SLEW_NS / (SLEW_HI - SLEW_LO)
     probes: list[Probe] = []

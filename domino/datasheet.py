@@ -52,8 +52,7 @@ def waveform_png(s: CellSpec, gds: Path, work: Path, png: Path) -> Path:
     xnode = None if s.is_buffer else bench.find_dynamic_node(text)
     c = bench.CORNERS["typ"]
     data = work / "wave.txt"
-    (work / ".spiceinit").write_text((kit.pdk_root() / "libs.tech" / "ngspice" / ".spiceinit").read_text()
-                                     + "\nset num_threads=1\n")
+    bench.spiceinit(work)
     (work / "wave.sp").write_text(_wave_deck(s, text, sub, xnode, c, data))
     subprocess.run(["ngspice", "-b", "wave.sp"], cwd=work, capture_output=True, text=True, env=kit.kit_env(),
                    timeout=600)

@@ -42,18 +42,6 @@ def settle_ns(load_pf: float) -> float:
     return 1.5 + 15.0 * load_pf
 
 
-def _inst(deck: Deck, d: Dut, waves: dict[str, str], load: float) -> tuple[str, dict]:
-    t = deck.tag()
-    nets = {p: f"{p.lower()}_{t}" for p in d.ports}
-    nets["VSS"] = "0"
-    deck.lines.append(f"V{t}dd {nets['VDD']} 0 {deck.c.vdd}")
-    for pin, w in waves.items():
-        deck.lines.append(f"V{t}{pin.lower()} {nets[pin]} 0 {w}")
-    deck.lines.append(f"X{t} {' '.join(nets[p] for p in d.ports)} {d.subckt}")
-    deck.lines.append(f"C{t}l {nets[d.output]} 0 {load}p")
-    return t, nets
-
-
 def add_char(deck: Deck, d: Dut) -> list[Probe]:
     vdd, half = deck.c.vdd, deck.c.vdd / 2
     lo, hi = SLEW_LO * vdd, SLEW_HI * vdd
@@ -67,7 +55,7 @@ def add_char(deck: Deck, d: Dut) -> list[Probe]:
             if d.buffer:
                 t1 = T0 + r + st
                 deck.circuit(f"s{i}", t1 + r + st)
-                t, n = _inst(deck, d, {"A": pwl([(T0, 1), (t1, 0)], vdd, r)}, c)
+                t, n = bench.instance(deck, d, {"A": pwl([(T0, 1), (t1, 0)], vdd, r)}, c)
                 a, z = f"v({n['A']})", f"v({n['Z']})"
                 sc = f"A@{i},{j}"
                 probes.append(Probe(d, sc, {
@@ -85,7 +73,7 @@ def add_char(deck: Deck, d: Dut) -> list[Probe]:
                 waves = {"CLK": pwl([(t_clk, 1), (t_pre, 0)], vdd, r)}
                 for p in d.inputs:
                     waves[p] = pwl([(T0, 1)] if v[p] else [], vdd, rb)
-                t, n = _inst(deck, d, waves, c)
+                t, n = bench.instance(deck, d, waves, c)
                 k, z = f"v({n['CLK']})", f"v({n['Z']})"
                 probes.append(Probe(d, sc, {
                     **bench.edges(deck, lambda q: own(sc, q), k, z, KEYS, ("CLK->Z rise", "Z rise", "CLK->Z fall", "Z fall")),
@@ -101,7 +89,7 @@ def add_char(deck: Deck, d: Dut) -> list[Probe]:
                 waves = {"CLK": pwl([(T0, 1)], vdd, rb)}
                 for p in d.inputs:
                     waves[p] = pwl([(t_data, 1)], vdd, r) if p == pin else pwl([(T0, 1)] if v[p] else [], vdd, rb)
-                t, n = _inst(deck, d, waves, c)
+                t, n = bench.instance(deck, d, waves, c)
                 a, z = f"v({n[pin]})", f"v({n['Z']})"
                 probes.append(Probe(d, sc, {
                     "cell_rise": deck.m(own(sc, f"{pin}->Z rise"), f"trig {a} val={half} rise=1 targ {z} val={half} rise=1"),
