@@ -292,16 +292,9 @@ def add_domino(deck: Deck, d: Dut, ramp: float, load: float) -> list[Probe]:
     probes = []
 
     def inst(scenario: str, clk_events, in_events: dict[str, list]):
-        t = deck.tag()
-        nets = {p: f"{p.lower()}_{t}" for p in d.ports}
-        nets["VSS"] = "0"
-        deck.lines.append(f"V{t}dd {nets['VDD']} 0 {vdd}")
-        deck.lines.append(f"V{t}clk {nets['CLK']} 0 {pwl(clk_events, vdd, ramp)}")
-        for pin in d.inputs:
-            deck.lines.append(f"V{t}{pin.lower()} {nets[pin]} 0 {pwl(in_events.get(pin, []), vdd, ramp)}")
-        deck.lines.append(f"X{t} {' '.join(nets[p] for p in d.ports)} {d.subckt}")
-        deck.lines.append(f"C{t}l {nets[d.output]} 0 {load}p")
-        return t, nets
+        waves = {"CLK": pwl(clk_events, vdd, ramp)}
+        waves.update({pin: pwl(in_events.get(pin, []), vdd, ramp) for pin in d.inputs})
+        return instance(deck, d, waves, load)
 
     own = lambda sc, q: (f"{d.cell}/{d.view}", sc, q)
     clk2 = [(2.0, 1), (4.0, 0), (6.0, 1), (8.0, 0)]
