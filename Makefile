@@ -7,7 +7,7 @@ JOBS    ?= $(shell nproc)
 export PDK := ihp-sg13g2
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv kpex cells array bench truth table size views acs acs-flow test clean
+.PHONY: all venv kpex cells array bench truth table size views acs acs-flow blind test clean
 KPEXV   := .venv-kpex
 PY312   ?= $(shell ls -d /root/.pyenv/versions/3.12*/bin/python 2>/dev/null | head -1 || command -v python3.12)
 
@@ -72,6 +72,11 @@ acs: venv
 # Writes the committed report reports/acs4.md; routed results stay in build/acs4/.
 acs-flow: views acs
 	$(VPY) -m domino.cli acs-flow
+
+# Proof that the damage tests can fail: on scratch copies (build/blind/), one checker's detection removed at a
+# time; its planted-damage tests must fail there and pass on an unchanged copy. Writes reports/blind_checks.md.
+blind: venv
+	$(VPY) -m domino.cli blind
 
 test: venv kpex
 	$(VPY) -m pytest -q --durations=12 tests

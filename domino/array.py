@@ -44,7 +44,6 @@ def make_array(gds_by_cell: dict[str, Path], out: Path) -> Path:
     ly.read(str(kit.stdcell_gds()))
     for path in gds_by_cell.values():
         ly.read(str(path))
-    keep = set(gds_by_cell) | set(KIT_NEIGHBOURS)
     top = ly.create_cell(ARRAY_TOP)
     facts = kit.row_facts()
     h = round(facts.row_h / ly.dbu)

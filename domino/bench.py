@@ -29,12 +29,12 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable
 
-from . import kit
+from . import cores, kit
 
 # ngspice processes at once: one per core. Each runs one thread (set num_threads=1 in its .spiceinit): with
 # ngspice's default OpenMP threads, 8 sessions side by side took 20-90 s each against 1.6 s alone on this 8-vCPU
 # machine; single-threaded, 8 side by side take 5.6 s against 4.7 s alone (dom_or4_1, slow; measured).
-SPICE_SLOTS = int(os.environ.get("DOMINO_SPICE_SLOTS", os.cpu_count() or 2))
+SPICE_SLOTS = int(os.environ.get("DOMINO_SPICE_SLOTS", cores()))
 _spice_slots = threading.BoundedSemaphore(SPICE_SLOTS)
 
 # ---------------------------------------------------------------- corners and conditions

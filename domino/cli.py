@@ -2,10 +2,9 @@
 from __future__ import annotations
 
 import argparse
-import os
 import sys
 
-from . import build, spec
+from . import build, cores, spec
 
 
 def main(argv=None) -> int:
@@ -13,16 +12,16 @@ def main(argv=None) -> int:
     sub = ap.add_subparsers(dest="cmd", required=True)
     b = sub.add_parser("build", help="draw every cell, run kit DRC and LVS")
     b.add_argument("cells", nargs="*", help="cell names (default: every cells/dom_*.yaml)")
-    b.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+    b.add_argument("--jobs", type=int, default=cores())
     b.add_argument("--no-check", action="store_true", help="draw only")
     a = sub.add_parser("array", help="abutment array of every cell between kit cells, with kit DRC")
-    a.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+    a.add_argument("--jobs", type=int, default=cores())
     be = sub.add_parser("bench", help="ngspice benches, one session per corner; writes reports/bench.md")
     be.add_argument("--corners", default="typ,slow")
     z = sub.add_parser("size", help="the sizing loop: fewest sites meeting the spec's targets; writes "
                                     "cells/<cell>.sized.json and reports/sizing_<cell>.md")
     z.add_argument("cells", nargs="+")
-    z.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+    z.add_argument("--jobs", type=int, default=cores())
     z.add_argument("--start", default="spec", help="'spec' (the spec's sizes), 'oversized' or a JSON object")
     z.add_argument("--no-oversized", action="store_true",
                    help="leave the oversized start out of the multi-start (cheaper; said in the sized JSON)")
@@ -37,8 +36,11 @@ def main(argv=None) -> int:
                                "the exhaustive Icarus check")
     v = sub.add_parser("views", help="every cell drawn; lib/: LEF (from the GDS), Liberty typ and slow (our "
                                      "characterisation), Verilog (delays from the Liberty), datasheets")
-    v.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+    v.add_argument("--jobs", type=int, default=cores())
     v.add_argument("--no-datasheets", action="store_true")
+    bl = sub.add_parser("blind", help="each checker's detection removed on a scratch copy: its damage tests "
+                                      "must fail there; writes reports/blind_checks.md")
+    bl.add_argument("--parallel", type=int, default=3, help="scratch copies tested at a time")
     args = ap.parse_args(argv)
 
     if args.cmd == "build":
@@ -77,6 +79,13 @@ def main(argv=None) -> int:
         print("\n".join(lines))
         print(f"acs4: {n} cases checked in Icarus, {errors} mismatches")
         return 1 if errors or n != 2 ** 14 else 0
+    if args.cmd == "blind":
+        from . import blindcheck
+        problems = blindcheck.run_all(args.parallel)
+        print(f"wrote {blindcheck.REPORT}")
+        for p in problems:
+            print(f"blind: {p}")
+        return 1 if problems else 0
     if args.cmd == "acs-flow":
         from . import flow
         res = flow.run()

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from . import acs, build, kit, layout, liberty, libgen, netlist, verify, verilog
+from . import acs, build, cores, kit, layout, liberty, libgen, netlist, verify, verilog
 from .spec import ROOT, all_specs
 
 WORK = layout.BUILD / "acs4"
@@ -33,7 +33,7 @@ def library_files(cells: dict | None = None) -> tuple[Path, Path]:
     """Our cells as one GDS library (every cell drawn by the build) and the CDL the routed netlist is written
     against (the kit's stdcell CDL plus ours, written from the specs)."""
     specs = all_specs()
-    cells = cells or {r.name: r for r in build.build_all(specs, jobs=os.cpu_count() or 2, check=False)}
+    cells = cells or {r.name: r for r in build.build_all(specs, jobs=cores(), check=False)}
     LIB_BUILD.mkdir(parents=True, exist_ok=True)
     lib = kdb.Layout()
     lib.dbu = 0.001
@@ -79,7 +79,7 @@ def run_orfs(config: Path, work: Path = WORK, jobs: int | None = None, lib: Path
     work = Path(work) / "flow"
     work.mkdir(parents=True, exist_ok=True)
     cmd = ["make", "-f", str(flow_home() / "Makefile"), f"DESIGN_CONFIG={config}", f"WORK_HOME={work}",
-           f"NUM_CORES={jobs or os.cpu_count() or 2}", f"FLOW_HOME={flow_home()}"]
+           f"NUM_CORES={jobs or cores()}", f"FLOW_HOME={flow_home()}"]
     targets = ["finish"] + ([str(results_dir(work.parent, design) / "6_final.cdl")] if design == DESIGN else [])
     for target in targets:
         proc = subprocess.run(cmd + [target], cwd=work, env=env, capture_output=True, text=True)
@@ -208,7 +208,7 @@ def run(work: Path = WORK, jobs: int | None = None, lib: Path = libgen.LIB_DIR,
     gate-level simulation), side by side. cells: the cells already drawn (name -> build.CellBuild)."""
     from concurrent.futures import ThreadPoolExecutor
     work = Path(work)
-    jobs = jobs or os.cpu_count() or 2
+    jobs = jobs or cores()
     gds, cdl = library_files(cells)
     # the router sees the LEF, the merged layout gets the GDS: they must be the same cells
     from . import lef

@@ -23,14 +23,13 @@ Every choice is ordered by a key and each point is its own ngspice run, so 1 job
 from __future__ import annotations
 
 import json
-import os
 import shutil
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-from . import evaluate, layout
+from . import cores, evaluate, layout
 from .spec import DEFAULT_SIZES, CellSpec, sized_path
 
 # parameter -> (min, max, grid); lengths in um. The macro refuses what the row cannot hold; such points are
@@ -154,7 +153,7 @@ class Loop:
                  cache: Path = evaluate.CACHE, log=print, grid: dict = GRID):
         """grid: the search space (GRID unless a test narrows it, e.g. to plant an infeasible target cheaply)."""
         self.spec, self.targets, self.cache, self.grid = spec, targets, Path(cache), grid
-        self.jobs = jobs or os.cpu_count() or 2
+        self.jobs = jobs or cores()
         self.log = log
         self.margin = 1.0
         self.screened: dict[str, evaluate.Verdict] = {}

@@ -4,9 +4,10 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from domino import benchrun, build, functional, spec, views
+from domino import benchrun, build, cores, functional, spec, views
 
-JOBS = max(2, os.cpu_count() or 2)
+# DOMINO_JOBS: fewer workers when several test sessions share the machine (make blind)
+JOBS = int(os.environ.get("DOMINO_JOBS") or max(2, cores()))
 STAGE_SECONDS: dict[str, float] = {}      # printed at the end of the run (pytest_terminal_summary)
 
 

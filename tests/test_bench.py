@@ -5,7 +5,7 @@ import re
 
 import pytest
 
-from domino import bench, benchrun, figures, netlist, spec
+from domino import bench, benchrun, figures, spec
 
 
 @pytest.mark.parametrize("corner", ["typ", "slow"])

@@ -3,11 +3,10 @@
 The loop tests run on a narrowed grid (the real loop code, fewer points) so that CI stays short; the
 oversized-start test runs the full grid (see test_sizing_long.py)."""
 import json
-import os
 from concurrent.futures import ThreadPoolExecutor
 
 
-from domino import evaluate, search, sizing, spec, targets
+from domino import cores, evaluate, search, sizing, spec, targets
 
 
 def test_canon_snaps_to_the_grid_and_clamps():
@@ -98,6 +97,6 @@ def test_every_committed_size_rebuilds_and_passes_again(tmp_path):
                 if got is None or abs(got / want - 1) > 0.01:
                     problems.append(f"{cell} {c} {q}: {got} vs committed {want}")
         return problems
-    with ThreadPoolExecutor(max(2, (os.cpu_count() or 2) // 2)) as pool:
+    with ThreadPoolExecutor(max(2, cores() // 2)) as pool:
         bad = [p for ps in pool.map(judge, SIZED) for p in ps]
     assert not bad, bad

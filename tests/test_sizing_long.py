@@ -5,14 +5,13 @@ Each cell is a full sizing run from an empty cache, so this also re-sizes both c
 (about 14 min each on 8 cores). They run in `make test` (and so in CI) on 4 cores or more; on fewer cores (a
 2-core CI machine) they would take about an hour each, so they are reported as skipped, not passed."""
 import json
-import os
 
 import pytest
 
-from domino import sizing, spec
+from domino import cores, sizing, spec
 
 
-FEW_CORES = (os.cpu_count() or 2) < 4
+FEW_CORES = cores() < 4
 
 
 @pytest.mark.skipif(FEW_CORES, reason="fewer than 4 cores: two full sizing runs would push CI past 90 min")
@@ -27,7 +26,7 @@ def test_oversized_start_converges_to_the_committed_cell(tmp_path):
         assert all(start[k] >= 2.9 * s.start[k] for k in s.start if k.endswith("_w") and k != "keep_w")
         out = tmp_path / cell
         out.mkdir()
-        jobs = max(2, (os.cpu_count() or 2) // len(cells))
+        jobs = max(2, cores() // len(cells))
         assert sizing.size_cell(cell, jobs=jobs, start="oversized", out=out, cache=out / "cache") == 0
         return json.loads((out / f"{cell}.sized.json").read_text())
     with ThreadPoolExecutor(len(cells)) as pool:
