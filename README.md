@@ -33,6 +33,7 @@ Everything is written under `build/`, which git ignores (GDS, DRC and LVS databa
 | `make table` | `python -m domino.cli table`: every cell beside its nearest kit cell, both measured by the same benches on extracted layouts, same slew, load and corner | `reports/comparison.md`, `reports/comparison.json` (committed) |
 | `make size` | `python -m domino.cli size $(SIZE)` (default `dom_and2_1 dom_or4_1`): the sizing loop, a progress line per point (`--no-oversized`: without the oversized start; the clock buffer has its own small search, `domino/clockbuf.py`) | `cells/<cell>.sized.json`, `reports/sizing_<cell>.md` (both committed) |
 | `make views` | every cell drawn with its committed sizes; LEF from the GDS, Liberty per corner from our characterisation, Verilog (delays from the Liberty), one datasheet per cell (quotes `reports/comparison.json`, so it runs `make table` first) | `lib/retune_domino.lef`, `lib/retune_domino_typ.lib`, `lib/retune_domino_slow.lib`, `lib/retune_domino.v`, `lib/datasheets/` (committed) |
+| `make blind` | `python -m domino.cli blind`: the proof that the damage tests can fail (see "Blind checks") | `reports/blind_checks.md` (committed), `build/blind/` |
 | `make kpex` | a Python 3.12 venv `.venv-kpex` with klayout-pex 0.6.12 (second extraction engine) | |
 | `make test` | pytest (see "Tests") | |
 
@@ -277,7 +278,23 @@ with KLayout's `NetlistComparer`, and shows that the comparison fails when the f
   swapped or a cell around the slice fed the wrong input is caught;
 - the flow (`test_acs_flow.py`): the routed domino block's merged GDS has 0 kit DRC errors and matches in the
   kit's LVS, both routed netlists pass every case in Icarus, STA gives a period at typ and slow, and a LEF that
-  does not match the merged cells is refused.
+  does not match the merged cells is refused;
+- the blind-check harness (`test_blindcheck.py`): every line it blinds is still in its source exactly once, a
+  line that moved is refused, and its verdict flags a damage still caught, a failing control and a test that
+  did not run.
+
+### Blind checks (`make blind`, `domino/blindcheck.py`)
+
+A planted-damage test proves a check catches its damage; `make blind` proves each such test can fail. For each
+checker (kit DRC verdict, kit LVS verdict, the truth table on the extraction, LEF pins on the GDS pins, the
+Liberty re-simulation, the droop limit, the Verilog model check, the ACS case check, the kit-cell XOR) it makes
+a scratch copy of the committed tree under `build/blind/` (only the four cells the damage tests use:
+dom_and2_1, dom_or4_1, dom_maj3_1, dom_ao21_1), replaces that checker's one detecting line with one that
+detects nothing, and runs its damage tests there: every one must fail. An unchanged copy runs all 22 of them
+and must pass. Three copies run at a time (`--parallel`), each with `DOMINO_JOBS` = cores / 3. It is not part
+of `make test` (it re-runs the damage tests ten times; 15 min on 6 cores). Result, `reports/blind_checks.md`,
+2026-12-16 at d38eb1f: the control passed 22 of 22; with its detection removed, every damage test of every
+checker failed (25 tests, each on an AssertionError of the test's own check, quoted in the report).
 
 A clean clone's `.ci/run` (both venvs created, about 5 min) on this 8-core machine, at commit a1e57a5: 199
 passed and 2 failed in 60:03 min of pytest. The two failures are fixed since and pass alone: the stale-LEF test
