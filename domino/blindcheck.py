@@ -82,7 +82,8 @@ class Outcome:
 
 
 def scratch_copy(dest: Path) -> Path:
-    """The committed tree (git ls-files) copied to dest/main, ../shared beside it, only KEEP's cells."""
+    """The tracked files (git ls-files, as they are in the work tree: run it on a clean tree) copied to
+    dest/main, ../shared beside it, only KEEP's cells."""
     shutil.rmtree(dest, ignore_errors=True)
     main = dest / "main"
     files = subprocess.run(["git", "ls-files", "-z"], cwd=ROOT, capture_output=True, text=True,
