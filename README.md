@@ -296,18 +296,26 @@ of `make test` (it re-runs the damage tests ten times; 15 min on 6 cores). Resul
 2026-12-16 at d38eb1f: the control passed 22 of 22; with its detection removed, every damage test of every
 checker failed (25 tests, each on an AssertionError of the test's own check, quoted in the report).
 
-A clean clone's `.ci/run` (both venvs created, about 5 min) on this 8-core machine, at commit a1e57a5: 199
-passed and 2 failed in 60:03 min of pytest. The two failures are fixed since and pass alone: the stale-LEF test
-found that the LEF parser read a renamed macro as the name it begins with (the parser is fixed), and the clock
-buffer's load test compared against rounded capacitances without their rounding. For about 11 min of that run
-another test process of mine shared the machine, so the figure is high. Slowest parts: the oversized-start
-sizing of dom_and2_1 and dom_or4_1 side by side 23.6 min (both returned their committed cells), the
-characterisation of the views regenerated from source 18.4 min (in the background, next to the benches 8.0
-min and the truth check 4.2 min, all started as soon as the cells were built, 2.0 min), the ACS flow with DRC,
-LVS, STA and both gate-level simulations 7.2 min, the 1-vs-4-jobs sizing 3.1 min, the abutment arrays 3.9
-min. The run prints each stage's wall time and the 12 slowest tests at the end. On fewer than 4 cores the
-oversized-start sizing is skipped (reported as skipped); a 2-core run was not measured and, from the
-figures above, may come near the 90-minute limit (the characterisation and the flow dominate it).
+How long CI takes. The run uses the cores the process may run on (its affinity, as `nproc` counts them, so a
+CI runner's limit or `taskset` is honoured): the cells are built that many at a time, then the benches, the
+every-combination check and the views' characterisation start side by side in the background while the
+other tests run; ngspice runs one session per core. It prints each stage's wall time and the 12 slowest tests
+at the end.
+
+- This machine, 8 cores, nothing else running (`.ci/run` on a clean clone of 6a4289a, both venvs created;
+  2026-12-16): green, 212 passed, pytest 43:04 min, `.ci/run` 44:01 min in all. Stage wall times: cells (draw,
+  DRC, LVS) 69 s, truth check 185 s, benches 394 s, views' characterisation 688 s (in the background).
+  Slowest tests: the oversized-start sizing of dom_and2_1 and dom_or4_1 side by side 1001 s (both returned
+  their committed cells), the ACS flow fixture 254 s, the 1-vs-4-jobs sizing 228 s, the committed sizes
+  rebuilt 140 s, the two abutment arrays 62 + 45 s. The landing CI of 4c0c039 passed in 3232 s.
+- Two cores (`taskset -c 0,1 .ci/run` on a clean clone of d38eb1f, both venvs created; 2026-12-16): green,
+  211 passed and 1 skipped, pytest 59:42 min, `.ci/run` 61:01 min in all. Stage wall times: cells (draw, DRC,
+  LVS) 276 s, truth check 215 s, benches 458 s, views' characterisation 2294 s (in the background). Slowest
+  tests: the ACS flow fixture 693 s, the 1-vs-4-jobs sizing 483 s, the committed sizes rebuilt 338 s, the
+  infeasible-target run 238 s, the two abutment arrays 186 + 151 s. What it does differently there: on fewer
+  than 4 cores the oversized-start sizing of dom_and2_1 and dom_or4_1 (`test_sizing_long.py`, two full sizing
+  runs, about 24 min on 8 cores and an hour each on 2) is reported as skipped, not passed; everything else
+  runs. For the first 15 min of that run `make blind` used the other 6 cores.
 
 ## Figures
 
