@@ -314,7 +314,7 @@ at the end.
   tests: the ACS flow fixture 693 s, the 1-vs-4-jobs sizing 483 s, the committed sizes rebuilt 338 s, the
   infeasible-target run 238 s, the two abutment arrays 186 + 151 s. What it does differently there: on fewer
   than 4 cores the oversized-start sizing of dom_and2_1 and dom_or4_1 (`test_sizing_long.py`, two full sizing
-  runs: 17 min side by side on 8 cores, measured above; not run on 2, where the 4.3x core ratio suggests over an
+  runs: 17 min side by side on 8 cores, measured above; not run on 2, where, with a quarter of the cores, it would likely take over an
   hour) is reported as skipped, not passed; everything else
   runs. For the first 15 min of that run `make blind` used the other 6 cores.
 
