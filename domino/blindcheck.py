@@ -121,7 +121,7 @@ def junit_results(xml: Path) -> tuple[dict[str, str], dict[str, str]]:
                     else "skipped" if "skipped" in kinds else "passed")
         bad = kinds.get("failure", kinds.get("error"))
         if bad is not None:
-            why[tid] = (bad.get("message") or "").splitlines()[0][:90] if bad.get("message") else ""
+            why[tid] = (bad.get("message") or "").split("\n")[0][:90]
     return out, why
 
 

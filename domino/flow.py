@@ -13,7 +13,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from . import acs, build, cores, kit, layout, liberty, libgen, netlist, verify, verilog
+from . import acs, build, cores, kit, layout, lef, liberty, libgen, netlist, verify, verilog
 from .spec import ROOT, all_specs
 
 WORK = layout.BUILD / "acs4"
@@ -149,10 +149,10 @@ def cell_area_um2(netlist_text: str, lef_texts: list[str]) -> float:
     """Sum of the placed instances' LEF sizes, fill and decap cells left out."""
     sizes = {}
     for text in lef_texts:
-        for m in re.finditer(r"^MACRO (\S+)[ \t]*$(.*?)^END \1[ \t]*$", text, re.M | re.S):
-            sz = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", m.group(2))
+        for name, body in lef.macros(text):
+            sz = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", body)
             if sz:
-                sizes[m.group(1)] = float(sz.group(1)) * float(sz.group(2))
+                sizes[name] = float(sz.group(1)) * float(sz.group(2))
     counts = acs.instance_counts(netlist_text)
     return round(sum(sizes[c] * n for c, n in counts.items() if not re.search(r"fill|decap", c)), 2)
 
@@ -211,7 +211,6 @@ def run(work: Path = WORK, jobs: int | None = None, lib: Path = libgen.LIB_DIR,
     jobs = jobs or cores()
     gds, cdl = library_files(cells)
     # the router sees the LEF, the merged layout gets the GDS: they must be the same cells
-    from . import lef
     text = (Path(lib) / lef.LEF.name).read_text()
     stale = [p for s in all_specs() for p in lef.check_against_gds(text, s.name, LIB_BUILD / "cells" / f"{s.name}.gds")]
     if stale:

@@ -89,15 +89,22 @@ def write(specs_and_gds: list[tuple[CellSpec, Path]], path: Path) -> Path:
 
 
 # ---------------------------------------------------------------- the LEF-against-GDS check
+def macros(text: str):
+    """(name, body) of every MACRO in a LEF text; the name is the whole word (dom_and2_1 is not
+    dom_and2_1_renamed)."""
+    for m in re.finditer(r"^MACRO (\S+)[ \t]*$(.*?)^END \1[ \t]*$", text, re.M | re.S):
+        yield m.group(1), m.group(2)
+
+
 def parse_pins(text: str) -> dict[str, dict[str, list[tuple[float, ...]]]]:
     """macro -> pin -> Metal1 RECTs, from a LEF text."""
     out: dict[str, dict[str, list]] = {}
-    for m in re.finditer(r"^MACRO (\S+)[ \t]*$(.*?)^END \1[ \t]*$", text, re.M | re.S):
+    for name, body in macros(text):
         pins = {}
-        for p in re.finditer(r"^\s*PIN (\S+)[ \t]*$(.*?)^\s*END \1[ \t]*$", m.group(2), re.M | re.S):
+        for p in re.finditer(r"^\s*PIN (\S+)[ \t]*$(.*?)^\s*END \1[ \t]*$", body, re.M | re.S):
             pins[p.group(1)] = [tuple(float(v) for v in r.groups())
                                 for r in re.finditer(r"RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*;", p.group(2))]
-        out[m.group(1)] = pins
+        out[name] = pins
     return out
 
 

@@ -2,7 +2,7 @@
 returns the same cell as the committed result, which the loop reached from the spec's own start.
 
 Each cell is a full sizing run from an empty cache, so this also re-sizes both committed cells from source
-(about 14 min each on 8 cores). They run in `make test` (and so in CI) on 4 cores or more; on fewer cores (a
+(both side by side: 1001 s on 8 cores, measured 2026-12-16). They run in `make test` (and so in CI) on 4 cores or more; on fewer cores (a
 2-core CI machine) they would take about an hour each, so they are reported as skipped, not passed."""
 import json
 
