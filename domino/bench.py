@@ -183,6 +183,11 @@ def sensitizing(inputs, f, pin) -> dict | None:
 
 
 # ---------------------------------------------------------------- deck writing
+def ramp_for_slew(slew_ns: float = BENCH_SLEW_NS) -> float:
+    """The full length of a linear input ramp whose 20-80 % time is slew_ns (the bench's by default)."""
+    return slew_ns / (SLEW_HI - SLEW_LO)
+
+
 def pwl(events: list[tuple[float, float]], vdd: float, ramp: float) -> str:
     """Steps at times (ns) to levels (0/1), each a linear ramp of `ramp` ns starting at its time."""
     pts = [(0.0, 0.0)]
@@ -371,7 +376,7 @@ def add_static(deck: Deck, d: Dut) -> list[Probe]:
         positive = d.function({**v, pin: 1}) == 1
         for (i, j) in points:
             slew, load = d.slews[i], d.loads[j]
-            ramp = slew / (SLEW_HI - SLEW_LO)
+            ramp = ramp_for_slew(slew)
             t = deck.tag()
             nets = {p: f"{p.lower()}_{t}" for p in d.ports}
             nets["VSS"] = "0"
@@ -428,24 +433,32 @@ def add_buffer(deck: Deck, d: Dut, ramp: float, load: float) -> list[Probe]:
     return probes
 
 
+# The every-combination check's schedule (ns), one for the ngspice deck (add_truth) and the Verilog model's
+# testbench (verilog.model_samples): two precharge-evaluate cycles. A combination's inputs rise before CLK; in
+# the first cycle they fall in precharge, in the second during evaluate (Z must hold until the next precharge,
+# as the model says). Z is read at the end of each phase. A cell without a clock (the buffer) holds its
+# combination from 0.5 ns on. Each step is a ramp starting at its time (pwl).
+TRUTH_CLK = [(2.0, 1), (4.0, 0), (6.0, 1), (8.0, 0)]
+TRUTH_INPUT = [(1.5, 1), (4.3, 0), (5.5, 1), (7.0, 0)]
+TRUTH_STATIC_INPUT = [(0.5, 1)]
+TRUTH_SAMPLES = {"pre0": 1.9, "eval1": 3.9, "pre": 5.9, "eval2": 7.9}
+
+
 def add_truth(deck: Deck, d: Dut, ramp: float, load: float) -> list[Probe]:
-    """Every input combination, each its own copy: two precharge-evaluate cycles (inputs rise before CLK and
-    fall in precharge, as a domino input must). Z is read at the end of each evaluate and each precharge.
-    A cell without a clock (the buffer) holds each combination for the whole run."""
-    vdd = deck.c.vdd
+    """Every input combination, each its own copy, on the TRUTH_* schedule."""
     probes = []
     for combo in itertools.product((0, 1), repeat=len(d.inputs)):
         v = dict(zip(d.inputs, combo))
         sc = f"truth_{bits(d.inputs, v)}"
-        waves = {"CLK": pwl([(2.0, 1), (4.0, 0), (6.0, 1), (8.0, 0)], vdd, ramp)} if d.clock else {}
+        waves = {"CLK": pwl(TRUTH_CLK, deck.c.vdd, ramp)} if d.clock else {}
         for pin in d.inputs:
-            ev = ([(1.5, 1), (4.3, 0), (5.5, 1), (8.3, 0)] if d.clock else [(0.5, 1)]) if v[pin] else []
-            waves[pin] = pwl(ev, vdd, ramp)
+            ev = (TRUTH_INPUT if d.clock else TRUTH_STATIC_INPUT) if v[pin] else []
+            waves[pin] = pwl(ev, deck.c.vdd, ramp)
         t, nets = instance(deck, d, waves, load)
         z = f"v({nets[d.output]})"
         own = lambda q: (f"{d.cell}/{d.view}", sc, q)
-        times = {"eval1": 3.9, "pre": 5.9, "eval2": 7.9, "pre0": 1.9}
-        probes.append(Probe(d, sc, {k: deck.m(own(f"Z at {k}"), f"find {z} at={tt}n") for k, tt in times.items()}))
+        probes.append(Probe(d, sc, {k: deck.m(own(f"Z at {k}"), f"find {z} at={tt}n")
+                                    for k, tt in TRUTH_SAMPLES.items()}))
     return probes
 
 
@@ -473,7 +486,7 @@ def run_session(duts: list[Dut], corner: str | Corner, work: Path,
     work.mkdir(parents=True, exist_ok=True)
     spiceinit(work)
     deck = Deck(c)
-    ramp = ramp_ns if ramp_ns is not None else BENCH_SLEW_NS / (SLEW_HI - SLEW_LO)
+    ramp = ramp_ns if ramp_ns is not None else ramp_for_slew()
     probes: list[Probe] = []
     defs: dict[str, str] = {}
     for d in duts:

@@ -22,7 +22,7 @@ from . import cores
 ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "blind"
 REPORT = ROOT / "reports" / "blind_checks.md"
-KEEP = ("dom_and2_1", "dom_or4_1", "dom_maj3_1", "dom_ao21_1")     # the cells the damage tests plant faults in
+KEEP = ("dom_and2_1", "dom_or4_1", "dom_maj3_1", "dom_ao21_1", "dom_ao22_1", "dom_clkbuf_1")  # the damage tests' cells
 
 
 @dataclass
@@ -46,10 +46,11 @@ BLINDINGS = [
               "tests/test_checkers.py::test_inner_node_cut_fails_lvs",
               "tests/test_checkers.py::test_lvs_on_the_wrong_netlist_fails"],
              ["tests/test_checkers.py::test_kit_cell_control_passes"]),
-    Blinding("truth table on the extraction", "domino/figures.py",
+    Blinding("the extraction against the Verilog model", "domino/figures.py",
              "            if not ok:\n                out.append(f\"{d.cell}/{d.view} at",
              "            if False:\n                out.append(f\"{d.cell}/{d.view} at",
-             ["tests/test_functional.py::test_swapped_inputs_of_an_asymmetric_cell_are_caught"]),
+             ["tests/test_functional.py::test_swapped_inputs_of_an_asymmetric_cell_are_caught",
+              "tests/test_functional.py::test_a_wrong_verilog_model_is_caught_by_the_extraction"]),
     Blinding("LEF pins against the GDS pins", "domino/lef.py",
              "            if not (box - reg).is_empty():", "            if False:",
              ["tests/test_lef.py::test_a_pin_moved_off_its_shape_is_caught"]),
@@ -60,7 +61,7 @@ BLINDINGS = [
              "        return not self.droop_problems", "        return True",
              ["tests/test_bench.py::test_keeper_shorted_off_fails_the_droop_check"]),
     Blinding("Verilog models against the truth tables", "domino/verilog.py",
-             "    bad = [l for l in run.stdout.splitlines() if l.startswith(\"MISMATCH\")]", "    bad = []",
+             "    bad = [l for l in out.splitlines() if l.startswith(\"MISMATCH\")]", "    bad = []",
              ["tests/test_views.py::test_a_wrong_verilog_model_is_caught"]),
     Blinding("ACS netlist against the model's cases", "domino/acs.py",
              "    return int(m.group(1)), int(m.group(2)), [l for l",

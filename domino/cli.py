@@ -26,7 +26,7 @@ def main(argv=None) -> int:
     z.add_argument("--no-oversized", action="store_true",
                    help="leave the oversized start out of the multi-start (cheaper; said in the sized JSON)")
     z.add_argument("--out", default=None, help="folder for the sized JSON and the report (default: cells/, reports/)")
-    sub.add_parser("truth", help="every cell's extraction against its truth table, every input combination, "
+    sub.add_parser("truth", help="every cell's extraction against its Verilog model (lib/), every input combination, "
                                  "typ and slow")
     sub.add_parser("table", help="every cell beside its kit neighbour (same benches, extracted layouts, both "
                                  "corners); writes reports/comparison.md")

@@ -19,7 +19,7 @@ def _wave_deck(s: CellSpec, ex_text: str, sub: str, xnode: str | None, corner: b
     """Two cycles at the bench's slew and load: the first evaluates (the first minimal evaluating pattern),
     the second does not (inputs low). The buffer: A rises and falls."""
     vdd = corner.vdd
-    ramp = bench.BENCH_SLEW_NS / (bench.SLEW_HI - bench.SLEW_LO)
+    ramp = bench.ramp_for_slew()
     ports = bench.subckt_ports(ex_text, sub)
     lines = [f"* datasheet waveform {s.name}", f".lib cornerMOSlv.lib {corner.section}", f".temp {corner.temp}",
              ".option method=gear", ex_text, f"Vdd vdd 0 {vdd}"]

@@ -209,22 +209,20 @@ def control_points(s: Session, cell: str) -> list[ControlPoint]:
 
 
 # ---------------------------------------------------------------- the every-combination check
-def truth_mismatches(s: Session, subckt: str) -> list[str]:
-    """Z against the cell's function for every input combination: Z = f(inputs) at the end of each evaluate
-    (a clocked cell) and Z = 0 at the end of each precharge; a level counts when within 20 % of its rail."""
+def truth_mismatches(s: Session, subckt: str, model: dict[tuple[str, str], dict]) -> list[str]:
+    """Z against the cell's Verilog model for every input combination, at every sample of the truth schedule
+    (bench.TRUTH_SAMPLES): model = {(cell, input bits): {sample: 0 or 1}} (verilog.model_samples); a level
+    counts when within 20 % of its rail."""
     vdd = s.corner.vdd
     out = []
     for p in (p for p in s.probes if p.dut.subckt == subckt and p.scenario.startswith("truth_")):
         d = p.dut
-        v = dict(zip(d.inputs, (int(b) for b in p.scenario[6:])))
-        want = {"eval1": d.function(v), "eval2": d.function(v), "pre": 0, "pre0": 0} if d.clock else \
-               {k: d.function(v) for k in p.names}
-        for k, w in want.items():
+        for k, w in model[(d.cell, p.scenario[6:])].items():
             z = s.get(p, k)
             ok = z > 0.8 * vdd if w else z < 0.2 * vdd
             if not ok:
                 out.append(f"{d.cell}/{d.view} at {s.corner.name}: inputs {d.inputs}={p.scenario[6:]}, Z at {k} "
-                           f"is {z:.3f} V, expected {w}")
+                           f"is {z:.3f} V, the Verilog model says {w}")
     return out
 
 

@@ -45,11 +45,11 @@ def settle_ns(load_pf: float) -> float:
 def add_char(deck: Deck, d: Dut) -> list[Probe]:
     vdd, half = deck.c.vdd, deck.c.vdd / 2
     lo, hi = SLEW_LO * vdd, SLEW_HI * vdd
-    rb = bench.BENCH_SLEW_NS / (SLEW_HI - SLEW_LO)
+    rb = bench.ramp_for_slew()
     own = lambda sc, q: (f"{d.cell}/{d.view}", sc, q)
     probes = []
     for i, s in enumerate(SLEWS):
-        r = s / (SLEW_HI - SLEW_LO)
+        r = bench.ramp_for_slew(s)
         for j, c in enumerate(LOADS):
             st = settle_ns(c)
             if d.buffer:

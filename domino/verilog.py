@@ -2,7 +2,9 @@
 come from our Liberty files, written with the jinja2 template templates/verilog.j2."""
 from __future__ import annotations
 
+import itertools
 import re
+import subprocess
 from pathlib import Path
 
 import jinja2
@@ -89,20 +91,89 @@ def truth_testbench(specs: list[CellSpec]) -> str:
     return "\n".join(lines)
 
 
-def check_models(specs: list[CellSpec], library: Path, work: Path) -> tuple[list[str], int]:
-    """(mismatch lines, combinations checked): the library compiled with Icarus (specify delays on)."""
-    import subprocess
+def _icarus(testbench: str, library: Path, work: Path, delays: str = "typ") -> str:
+    """Compile a testbench with the library (specify delays on, the min:typ:max column `delays`) and run it:
+    its standard output, which must end with DONE."""
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
-    tb = work / "tb_truth.v"
-    tb.write_text(truth_testbench(specs))
-    exe = work / "tb_truth.vvp"
-    comp = subprocess.run(["iverilog", "-gspecify", "-Ttyp", "-o", str(exe), str(tb), str(library)],
+    tb = work / "tb.v"
+    tb.write_text(testbench)
+    exe = work / "tb.vvp"
+    comp = subprocess.run(["iverilog", "-gspecify", f"-T{delays}", "-o", str(exe), str(tb), str(library)],
                           capture_output=True, text=True)
     if comp.returncode:
         raise RuntimeError(f"iverilog failed: {comp.stderr.strip()}")
     run = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True, timeout=600)
     if "DONE" not in run.stdout:
         raise RuntimeError(f"vvp did not finish: {run.stdout[-500:]} {run.stderr[-500:]}")
-    bad = [l for l in run.stdout.splitlines() if l.startswith("MISMATCH")]
+    return run.stdout
+
+
+def check_models(specs: list[CellSpec], library: Path, work: Path) -> tuple[list[str], int]:
+    """(mismatch lines, combinations checked): the library compiled with Icarus (specify delays on)."""
+    out = _icarus(truth_testbench(specs), library, work)
+    bad = [l for l in out.splitlines() if l.startswith("MISMATCH")]
     return bad, sum(2 ** len(s.inputs) for s in specs)
+
+
+# ---------------------------------------------------------------- the model's answers for the extraction check
+DELAYS = {"typ": "typ", "slow": "max", "fast": "min"}    # the specify column of each corner (typ:typ:slow)
+
+
+def _steps(events: list[tuple[float, int]], half_ramp: float) -> list[tuple[float, int]]:
+    """The bench's ramps (bench.pwl) as steps at their 50 % points."""
+    return [(t + half_ramp, v) for t, v in sorted(events)]
+
+
+def samples_testbench(specs: list[CellSpec]) -> str:
+    """Every cell at every input combination, each its own instance, driven on the ngspice truth check's own
+    schedule (bench.TRUTH_*: steps at the ramps' 50 % points); prints `SAMPLE <cell> <bits> <key> <Z>` at each
+    of the bench's sample times."""
+    half = bench.ramp_for_slew() / 2
+    lines = ["`timescale 1ns/1ps", "module tb;", "  reg clk = 0, din = 0, sin = 0;"]
+    samples = []
+    for s in specs:
+        ins = list(s.inputs)
+        for combo in itertools.product((0, 1), repeat=len(ins)):
+            v = dict(zip(ins, combo))
+            b = bench.bits(ins, v)
+            drive = "sin" if s.is_buffer else "din"
+            conn = [f".{p}({drive})" if v[p] else f".{p}(1'b0)" for p in ins]
+            if not s.is_buffer:
+                conn.append(".CLK(clk)")
+            lines.append(f"  wire z_{s.name}_{b};")
+            lines.append(f"  {s.name} u_{s.name}_{b} ({', '.join(conn)}, .Z(z_{s.name}_{b}));")
+            samples.append((s.name, b))
+
+    def wave(reg, events):
+        body, now = [], 0.0
+        for t, lv in _steps(events, half):
+            body.append(f"#{t - now:.4f} {reg} = 1'b{lv};")
+            now = t
+        return f"  initial begin {' '.join(body)} end"
+    lines += [wave("clk", bench.TRUTH_CLK), wave("din", bench.TRUTH_INPUT), wave("sin", bench.TRUTH_STATIC_INPUT)]
+    lines.append("  initial begin")
+    now = 0.0
+    for key, t in sorted(bench.TRUTH_SAMPLES.items(), key=lambda kv: kv[1]):
+        lines.append(f"    #{t - now:.4f};")
+        now = t
+        lines += [f"    $display(\"SAMPLE {c} {b} {key} %b\", z_{c}_{b});" for c, b in samples]
+    lines += ["    $display(\"DONE\");", "    $finish;", "  end", "endmodule", ""]
+    return "\n".join(lines)
+
+
+def model_samples(specs: list[CellSpec], library: Path, corner: str, work: Path) -> dict[tuple[str, str], dict]:
+    """What the Verilog models say Z is at each sample of the truth check: {(cell, input bits): {key: 0 or 1}},
+    simulated in Icarus with the corner's specify delays. An unknown or missing value is an error."""
+    out: dict[tuple[str, str], dict] = {}
+    for line in _icarus(samples_testbench(specs), library, work, DELAYS[corner]).splitlines():
+        if line.startswith("SAMPLE "):
+            _, cell, b, key, z = line.split()
+            if z not in ("0", "1"):
+                raise RuntimeError(f"the Verilog model of {cell} gives Z={z} for inputs {b} at {key}")
+            out.setdefault((cell, b), {})[key] = int(z)
+    want = {(s.name, bench.bits(s.inputs, dict(zip(s.inputs, c))))
+            for s in specs for c in itertools.product((0, 1), repeat=len(s.inputs))}
+    if set(out) != want or any(set(v) != set(bench.TRUTH_SAMPLES) for v in out.values()):
+        raise RuntimeError(f"the Verilog models' samples are incomplete: {sorted(want - set(out))[:5]}")
+    return out

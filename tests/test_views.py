@@ -56,12 +56,20 @@ def test_one_arc_per_cell_resimulates_within_10_percent(benched, corner):
     assert not bad, bad
 
 
-def test_a_halved_liberty_delay_is_caught(benched):
-    text = libgen.halve_one_delay(libgen.lib_path("typ").read_text(), "dom_and2_1")
-    dom = {f.cell: f for f in benched["typ"].domino if f.view == "pex"}
-    buf = {f.cell: f for f in benched["typ"].buffers if f.view == "pex"}
+# (cell, the arc's related pin): a domino cell of each kind of network and the clock buffer
+HALVED = [("dom_and2_1", "CLK"), ("dom_or4_1", "CLK"), ("dom_clkbuf_1", "A")]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell,related", HALVED)
+def test_a_halved_liberty_delay_is_caught(benched, regenerated, corner, cell, related):
+    """The freshly regenerated Liberty with one cell's arc halved: that cell fails the re-simulation, the
+    others still pass."""
+    text = libgen.halve_one_delay(regenerated[f"lib_{corner}"].read_text(), cell, related)
+    dom = {f.cell: f for f in benched[corner].domino if f.view == "pex"}
+    buf = {f.cell: f for f in benched[corner].buffers if f.view == "pex"}
     rows = {c: err for c, _, _, err in libgen.resim(text, spec.all_specs(), dom, buf)}
-    assert rows["dom_and2_1"] < -0.4 and all(abs(e) <= 0.10 for c, e in rows.items() if c != "dom_and2_1")
+    assert rows[cell] < -0.4 and all(abs(e) <= 0.10 for c, e in rows.items() if c != cell)
 
 
 def test_verilog_models_match_every_truth_table(tmp_path):

@@ -29,7 +29,7 @@ Everything is written under `build/`, which git ignores (GDS, DRC and LVS databa
 | `make cells` | `python -m domino.cli build`: for every `cells/dom_*.yaml`, run `macros/domino.rb`, write the schematic CDL from the spec, run kit DRC and LVS. One progress line per cell and stage. | `build/<cell>/<cell>.gds`, `.cdl`, `drc/`, `lvs/`, `build/build_summary.json` |
 | `make array` | every cell between `sg13g2_inv_1` and `sg13g2_fill_1`, next to its own mirror image and to the other cells, in two rows sharing the VDD rail (second row flipped); kit DRC (deep mode) | `build/array/dom_abut_array.gds`, `build/array/drc/` |
 | `make bench` | `python -m domino.cli bench`: ngspice benches of every cell (schematic and Magic extraction) and of the kit controls, one ngspice session per corner (typ and slow, in parallel) | `reports/bench.md` (committed), `build/bench/` |
-| `make truth` | `python -m domino.cli truth`: every cell's Magic extraction at every input combination, both phases, typ and slow, against the truth table of its spec | exit 1 and a MISMATCH line each on failure |
+| `make truth` | `python -m domino.cli truth`: every cell's Magic extraction at every input combination, both phases, typ and slow, against its Verilog model in `lib/retune_domino.v` (Icarus, same schedule) | exit 1 and a MISMATCH line each on failure |
 | `make table` | `python -m domino.cli table`: every cell beside its nearest kit cell, both measured by the same benches on extracted layouts, same slew, load and corner | `reports/comparison.md`, `reports/comparison.json` (committed) |
 | `make size` | `python -m domino.cli size $(SIZE)` (default `dom_and2_1 dom_or4_1`): the sizing loop, a progress line per point (`--no-oversized`: without the oversized start; the clock buffer has its own small search, `domino/clockbuf.py`) | `cells/<cell>.sized.json`, `reports/sizing_<cell>.md` (both committed) |
 | `make views` | every cell drawn with its committed sizes; LEF from the GDS, Liberty per corner from our characterisation, Verilog (delays from the Liberty), one datasheet per cell (quotes `reports/comparison.json`, so it runs `make table` first) | `lib/retune_domino.lef`, `lib/retune_domino_typ.lib`, `lib/retune_domino_slow.lib`, `lib/retune_domino.v`, `lib/datasheets/` (committed) |
@@ -66,12 +66,13 @@ Everything is written under `build/`, which git ignores (GDS, DRC and LVS databa
     domino/sizing.py   one cell's sizing run: start point, targets, outputs, exit status
     domino/kitxor.py   the XOR check: no cell of ours is a kit cell under another name
     domino/lef.py      the LEF view (jinja2 template domino/templates/lef.j2) and the LEF-on-GDS check
-    domino/functional.py  the every-combination check of each extraction against its spec's truth table
+    domino/functional.py  the every-combination check of each extraction against its Verilog model
     domino/clockbuf.py the clock buffer's load (measured CLK pins) and its sizing
     domino/table.py    the comparison with the kit neighbours (reports/comparison.md and .json)
     domino/libchar.py  the Liberty characterisation (NLDM delay/transition, energy, caps, leakage)
     domino/libgen.py   the Liberty writer (templates/lib.j2), lookup, the re-simulation check
-    domino/verilog.py  the Verilog models (templates/verilog.j2) and their Icarus truth-table check
+    domino/verilog.py  the Verilog models (templates/verilog.j2), their Icarus truth-table check, and their
+                       answers on the extraction check's schedule (model_samples)
     domino/datasheet.py  one page per cell (templates/datasheet.j2), layout and waveform PNGs
     domino/views.py    the views stage
     domino/build.py, cli.py   the build stage with progress lines
@@ -255,8 +256,10 @@ with KLayout's `NetlistComparer`, and shows that the comparison fails when the f
   slow, the same cells with their keeper pass;
 - bad input: a measurement that never triggers (footer disconnected), a missing model section, a transient
   that cannot converge (two sources fighting) and a NaN each raise an error naming cell, corner and measurement;
-- every cell's Magic extraction against its spec's truth table, every input combination, both phases, typ
-  and slow; dom_ao21_1 with the labels of A and C swapped fails it (`test_functional.py`);
+- every cell's Magic extraction against its Verilog model, every input combination, both phases, typ and
+  slow; dom_ao21_1 with the labels of A and C swapped and dom_ao22_1 with B and C swapped fail it, and so does
+  dom_and2_1's layout against a model computing A | B or a model letting Z fall when the inputs fall in
+  evaluate; a model whose Z is unknown is refused (`test_functional.py`);
 - planted faults on fresh builds (`test_checkers.py`): the footer removed (LVS), a Metal1 spacing of 0.10 um
   (DRC M1.b), the only contact from X to the output stage's gates removed (LVS) on dom_and2_1, dom_or4_1 and
   dom_maj3_1; an inner stack node cut (LVS) on dom_and2_1 and dom_maj3_1. Measured: the kit's LVS does not
@@ -268,7 +271,8 @@ with KLayout's `NetlistComparer`, and shows that the comparison fails when the f
 - views (`test_views.py`): the committed Liberty (typ, slow) and Verilog equal the ones regenerated from
   source; OpenSTA reads our Liberty files with the kit's without an error or a warning (and warns on a broken
   copy); one arc per cell (CLK->Z rise; the buffer A->Z rise) re-simulated by the bench within 10 % of its
-  Liberty value at both corners, and a copy with dom_and2_1's CLK->Z table halved is caught; the Verilog models
+  Liberty value at both corners, and the regenerated Liberty with one arc halved (dom_and2_1 and dom_or4_1
+  CLK->Z, dom_clkbuf_1 A->Z; typ and slow) is caught for that cell and no other; the Verilog models
   match every cell's truth table in Icarus (both phases, and Z held when the inputs fall in evaluate), and a
   model computing A | B or letting Z fall in evaluate is caught; every cell has its datasheet;
 - the sizing loop: every committed sized cell, rebuilt from source, passes every check again within 1 % of its
@@ -286,7 +290,7 @@ with KLayout's `NetlistComparer`, and shows that the comparison fails when the f
 ### Blind checks (`make blind`, `domino/blindcheck.py`)
 
 A planted-damage test proves a check catches its damage; `make blind` proves each such test can fail. For each
-checker (kit DRC verdict, kit LVS verdict, the truth table on the extraction, LEF pins on the GDS pins, the
+checker (kit DRC verdict, kit LVS verdict, the extraction against the Verilog model, LEF pins on the GDS pins, the
 Liberty re-simulation, the droop limit, the Verilog model check, the ACS case check, the kit-cell XOR) it makes
 a scratch copy of the committed tree under `build/blind/` (only the four cells the damage tests use:
 dom_and2_1, dom_or4_1, dom_maj3_1, dom_ao21_1), replaces that checker's one detecting line with one that
@@ -503,8 +507,12 @@ passes kit DRC, kit LVS and the extracted benches; the measured load and the res
 `cells/dom_clkbuf_1.sized.json`.
 
 Every cell, at every input combination and in both phases, is simulated from its Magic extraction at typ and
-slow and compared with the truth table of its spec (`make truth`, `domino/functional.py`): Z = f(inputs) at the
-end of each evaluate and 0 at the end of each precharge, within 20 % of the rail.
+slow and compared with its Verilog model (`make truth`, `domino/functional.py`). Both run one schedule
+(`bench.TRUTH_*`): two precharge-evaluate cycles, the inputs rising before CLK, falling in precharge after the
+first evaluate and during the second (where Z must hold); Z is read at the end of every phase. The expected
+values are the committed models' in Icarus, with the corner's specify delays (typ: typ, slow: max) and the
+ngspice ramps as steps at their 50 % points; the extraction's Z must be within 20 % of that rail. The models
+themselves are checked against the specs' truth tables (`test_views.py`).
 
 ## The comparison table (`make table`, `reports/comparison.md`)
 
