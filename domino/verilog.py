@@ -53,44 +53,6 @@ def write(specs: list[CellSpec], libs: dict[str, str], path: Path = VERILOG) -> 
     return path
 
 
-# ---------------------------------------------------------------- the model check (Icarus)
-def truth_testbench(specs: list[CellSpec]) -> str:
-    """A testbench that drives every cell through every input combination in both phases and prints one
-    MISMATCH line per wrong Z: Z = 0 in precharge; Z = f in evaluate; Z held at 1 when the inputs fall
-    during evaluate (a domino gate does not fall until the next precharge); and the buffer's Z = A."""
-    lines = ["`timescale 1ns/1ps", "module tb;", "  integer errors = 0;"]
-    body = []
-    for s in specs:
-        n = s.name
-        ins = list(s.inputs)
-        lines.append(f"  reg [{len(ins) - 1}:0] in_{n};" if len(ins) > 1 else f"  reg in_{n};")
-        lines.append(f"  wire z_{n};")
-        conn = ", ".join(f".{p}(in_{n}[{len(ins) - 1 - k}])" if len(ins) > 1 else f".{p}(in_{n})"
-                         for k, p in enumerate(ins))
-        if s.is_buffer:
-            lines.append(f"  {n} u_{n} ({conn}, .Z(z_{n}));")
-        else:
-            lines.append(f"  reg clk_{n};")
-            lines.append(f"  {n} u_{n} ({conn}, .CLK(clk_{n}), .Z(z_{n}));")
-        chk = lambda want, what: (f"    if (z_{n} !== 1'b{want}) begin errors = errors + 1; "
-                                  f"$display(\"MISMATCH {n} {' '.join(ins)}=%b {what}: Z=%b expected {want}\", in_{n}, z_{n}); end")
-        for k in range(2 ** len(ins)):
-            v = {p: (k >> (len(ins) - 1 - i)) & 1 for i, p in enumerate(ins)}
-            f = s.function(v)
-            bits = "".join(str(v[p]) for p in ins)
-            body.append(f"    in_{n} = {len(ins)}'b{bits};")
-            if s.is_buffer:
-                body += ["    #5;", chk(f, "static")]
-                continue
-            body += [f"    clk_{n} = 0; #5;", chk(0, "precharge"),
-                     f"    clk_{n} = 1; #5;", chk(f, "evaluate"),
-                     f"    in_{n} = 0; #5;", chk(f, "evaluate, inputs fallen"),
-                     f"    clk_{n} = 0; #5;", chk(0, "next precharge")]
-    lines += ["  initial begin", *body,
-              "    $display(\"DONE %0d errors\", errors);", "    $finish;", "  end", "endmodule", ""]
-    return "\n".join(lines)
-
-
 def _icarus(testbench: str, library: Path, work: Path, delays: str = "typ") -> str:
     """Compile a testbench with the library (specify delays on, the min:typ:max column `delays`) and run it:
     its standard output, which must end with DONE."""
@@ -109,15 +71,10 @@ def _icarus(testbench: str, library: Path, work: Path, delays: str = "typ") -> s
     return run.stdout
 
 
-def check_models(specs: list[CellSpec], library: Path, work: Path) -> tuple[list[str], int]:
-    """(mismatch lines, combinations checked): the library compiled with Icarus (specify delays on)."""
-    out = _icarus(truth_testbench(specs), library, work)
-    bad = [l for l in out.splitlines() if l.startswith("MISMATCH")]
-    return bad, sum(2 ** len(s.inputs) for s in specs)
-
-
 # ---------------------------------------------------------------- the model's answers for the extraction check
-DELAYS = {"typ": "typ", "slow": "max", "fast": "min"}    # the specify column of each corner (typ:typ:slow)
+# The specify column each corner's samples use: min:typ:max holds typ:typ:slow (there is no fast column; min
+# holds the typ figures).
+DELAYS = {"typ": "typ", "slow": "max", "fast": "min"}
 
 
 def _steps(events: list[tuple[float, int]], half_ramp: float) -> list[tuple[float, int]]:
@@ -177,3 +134,36 @@ def model_samples(specs: list[CellSpec], library: Path, corner: str, work: Path)
     if set(out) != want or any(set(v) != set(bench.TRUTH_SAMPLES) for v in out.values()):
         raise RuntimeError(f"the Verilog models' samples are incomplete: {sorted(want - set(out))[:5]}")
     return out
+
+
+# ---------------------------------------------------------------- the model check
+def clock_high(t_ns: float) -> bool:
+    """CLK's level at a time of the truth schedule (its steps at their 50 % points)."""
+    level = 0
+    for t, v in _steps(bench.TRUTH_CLK, bench.ramp_for_slew() / 2):
+        if t <= t_ns:
+            level = v
+    return level == 1
+
+
+def spec_samples(s: CellSpec, v: dict) -> dict[str, int]:
+    """What the cell must give at each sample of the truth schedule for inputs v: a domino cell 0 while CLK is
+    low and f(v) while it is high (held when the inputs fall during evaluate: it falls only in the next
+    precharge); the buffer f(v) throughout."""
+    f = s.function(v)
+    return {k: f if s.is_buffer or clock_high(t) else 0 for k, t in bench.TRUTH_SAMPLES.items()}
+
+
+def check_models(specs: list[CellSpec], library: Path, work: Path) -> tuple[list[str], int]:
+    """The models against the specs' truth tables, every cell and input combination, at every sample of the
+    truth schedule (Icarus, typ delays): (MISMATCH lines, combinations checked)."""
+    got = model_samples(specs, library, "typ", work)
+    bad, n = [], 0
+    for s in specs:
+        for combo in itertools.product((0, 1), repeat=len(s.inputs)):
+            v = dict(zip(s.inputs, combo))
+            b = bench.bits(s.inputs, v)
+            n += 1
+            bad += [f"MISMATCH {s.name} {' '.join(s.inputs)}={b} at {k}: Z={got[(s.name, b)][k]} expected {w}"
+                    for k, w in spec_samples(s, v).items() if got[(s.name, b)][k] != w]
+    return bad, n

@@ -83,11 +83,11 @@ def test_a_wrong_verilog_model_is_caught(tmp_path):
     wrong = tmp_path / "wrong.v"
     wrong.write_text(text.replace("else if (A & B) z = 1'b1;", "else if (A | B) z = 1'b1;", 1))
     bad, _ = verilog.check_models([spec.by_name("dom_and2_1")], wrong, tmp_path / "a")
-    assert any("dom_and2_1" in b and "evaluate" in b for b in bad)
+    assert any(b.startswith("MISMATCH dom_and2_1 A B=01 at eval1") for b in bad), bad
     leaky = tmp_path / "leaky.v"
     leaky.write_text(text.replace("else if (A & B) z = 1'b1;", "else z = A & B;", 1))
     bad, _ = verilog.check_models([spec.by_name("dom_and2_1")], leaky, tmp_path / "b")
-    assert any("inputs fallen" in b for b in bad)
+    assert any(b.startswith("MISMATCH dom_and2_1 A B=11 at eval2") for b in bad), bad
 
 
 @pytest.mark.parametrize("name", [s.name for s in spec.all_specs()])

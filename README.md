@@ -541,7 +541,9 @@ extraction; inside it one circuit per input transition with its own stop time; t
 while CLK is 1, Z rises when the function becomes 1 and stays 1 until the next precharge, as the real gate.
 The specify block's delays are the Liberty's tables at the bench slew and the cell's load, as
 min:typ:max = typ:typ:slow (compile with `iverilog -gspecify`). `verilog.check_models` drives every cell through
-every input combination in both phases (and lets the inputs fall in evaluate: Z must hold).
+every input combination on the extraction check's schedule (`verilog.model_samples`: two cycles, the inputs
+falling in precharge after the first and during evaluate in the second, where Z must hold) and compares Z at the
+end of every phase with the spec's truth table: 0 while CLK is low, f(inputs) while it is high.
 
 **Datasheets** (`lib/datasheets/<cell>.md` with `_layout.png` and `_wave.png`; `domino/datasheet.py`): function,
 pins with their capacitance, the transistor list with sizes (from the schematic), a picture of the layout, a
