@@ -300,7 +300,7 @@ runs all 30 of them and must pass. Three copies run at a time (`--parallel`), ea
 2026-12-16 at 5f6ef40, 8 cores shared with a clean-clone CI run: the control passed 30 of 30 (1078 s, most of
 it the regenerated Liberty the halved-delay tests now wait for); with its detection removed, every damage test
 of every checker failed (29 tests, each on an AssertionError of the test's own check, quoted in the report);
-20 min from start to report.
+18 min from start to report.
 
 How long CI takes. The run uses the cores the process may run on (its affinity, as `nproc` counts them, so a
 CI runner's limit or `taskset` is honoured): the cells are built that many at a time, then the benches, the
