@@ -150,24 +150,19 @@ def bits(inputs, values) -> str:
     return "".join(str(values[i]) for i in inputs)
 
 
+def every_combination(inputs) -> list[dict]:
+    """Every input pattern, in counting order ({'A': 0, 'B': 0}, {'A': 0, 'B': 1}, ...)."""
+    return [dict(zip(inputs, combo)) for combo in itertools.product((0, 1), repeat=len(inputs))]
+
+
 def minimal_true(inputs, f) -> list[dict]:
     """Evaluating patterns from which no input can be dropped: one conducting path each."""
-    out = []
-    for combo in itertools.product((0, 1), repeat=len(inputs)):
-        v = dict(zip(inputs, combo))
-        if f(v) and all(not f({**v, i: 0}) for i in inputs if v[i]):
-            out.append(v)
-    return out
+    return [v for v in every_combination(inputs) if f(v) and all(not f({**v, i: 0}) for i in inputs if v[i])]
 
 
 def maximal_false(inputs, f) -> list[dict]:
     """Non-evaluating patterns to which no input can be added: the most inner capacitance on X."""
-    out = []
-    for combo in itertools.product((0, 1), repeat=len(inputs)):
-        v = dict(zip(inputs, combo))
-        if not f(v) and all(f({**v, i: 1}) for i in inputs if not v[i]):
-            out.append(v)
-    return out
+    return [v for v in every_combination(inputs) if not f(v) and all(f({**v, i: 1}) for i in inputs if not v[i])]
 
 
 def sensitizing(inputs, f, pin) -> dict | None:
@@ -447,8 +442,7 @@ TRUTH_SAMPLES = {"pre0": 1.9, "eval1": 3.9, "pre": 5.9, "eval2": 7.9}
 def add_truth(deck: Deck, d: Dut, ramp: float, load: float) -> list[Probe]:
     """Every input combination, each its own copy, on the TRUTH_* schedule."""
     probes = []
-    for combo in itertools.product((0, 1), repeat=len(d.inputs)):
-        v = dict(zip(d.inputs, combo))
+    for v in every_combination(d.inputs):
         sc = f"truth_{bits(d.inputs, v)}"
         waves = {"CLK": pwl(TRUTH_CLK, deck.c.vdd, ramp)} if d.clock else {}
         for pin in d.inputs:

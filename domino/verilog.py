@@ -2,7 +2,6 @@
 come from our Liberty files, written with the jinja2 template templates/verilog.j2."""
 from __future__ import annotations
 
-import itertools
 import re
 import subprocess
 from pathlib import Path
@@ -91,8 +90,7 @@ def samples_testbench(specs: list[CellSpec]) -> str:
     samples = []
     for s in specs:
         ins = list(s.inputs)
-        for combo in itertools.product((0, 1), repeat=len(ins)):
-            v = dict(zip(ins, combo))
+        for v in bench.every_combination(ins):
             b = bench.bits(ins, v)
             drive = "sin" if s.is_buffer else "din"
             conn = [f".{p}({drive})" if v[p] else f".{p}(1'b0)" for p in ins]
@@ -129,8 +127,7 @@ def model_samples(specs: list[CellSpec], library: Path, corner: str, work: Path)
             if z not in ("0", "1"):
                 raise RuntimeError(f"the Verilog model of {cell} gives Z={z} for inputs {b} at {key}")
             out.setdefault((cell, b), {})[key] = int(z)
-    want = {(s.name, bench.bits(s.inputs, dict(zip(s.inputs, c))))
-            for s in specs for c in itertools.product((0, 1), repeat=len(s.inputs))}
+    want = {(s.name, bench.bits(s.inputs, v)) for s in specs for v in bench.every_combination(s.inputs)}
     if set(out) != want or any(set(v) != set(bench.TRUTH_SAMPLES) for v in out.values()):
         raise RuntimeError(f"the Verilog models' samples are incomplete: {sorted(want - set(out))[:5]}")
     return out
@@ -160,8 +157,7 @@ def check_models(specs: list[CellSpec], library: Path, work: Path) -> tuple[list
     got = model_samples(specs, library, "typ", work)
     bad, n = [], 0
     for s in specs:
-        for combo in itertools.product((0, 1), repeat=len(s.inputs)):
-            v = dict(zip(s.inputs, combo))
+        for v in bench.every_combination(s.inputs):
             b = bench.bits(s.inputs, v)
             n += 1
             bad += [f"MISMATCH {s.name} {' '.join(s.inputs)}={b} at {k}: Z={got[(s.name, b)][k]} expected {w}"
