@@ -308,12 +308,14 @@ every-combination check and the views' characterisation start side by side in th
 other tests run; ngspice runs one session per core. It prints each stage's wall time and the 12 slowest tests
 at the end.
 
-- This machine, 8 cores, nothing else running (`.ci/run` on a clean clone of 6a4289a, both venvs created;
-  2026-12-16): green, 212 passed, pytest 43:04 min, `.ci/run` 44:01 min in all. Stage wall times: cells (draw,
-  DRC, LVS) 69 s, truth check 185 s, benches 394 s, views' characterisation 688 s (in the background).
-  Slowest tests: the oversized-start sizing of dom_and2_1 and dom_or4_1 side by side 1001 s (both returned
-  their committed cells), the ACS flow fixture 254 s, the 1-vs-4-jobs sizing 228 s, the committed sizes
-  rebuilt 140 s, the two abutment arrays 62 + 45 s. The landing CI of 4c0c039 passed in 3232 s.
+- This machine, 8 cores, nothing else running (`.ci/run` on a clean clone of aa9dac3 with a copy of ../shared
+  beside it, both venvs created by the run; 2026-12-16): green, 221 passed, pytest 32:02 min, `.ci/run` 1972 s
+  (32:52 min) in all. Stage wall times: cells (draw, DRC, LVS) 55 s, truth check (both corners, against the
+  Verilog models) 128 s, benches 264 s, views' characterisation 449 s (in the background). Slowest tests: the
+  oversized-start sizing of dom_and2_1 and dom_or4_1 side by side 872 s (both returned their committed
+  cells), the benches' wait 264 s, the ACS flow fixture 202 s, the 1-vs-4-jobs sizing 141 s, the committed
+  sizes rebuilt 88 s, the two abutment arrays 42 + 34 s. An earlier session's run of the same kind (6a4289a,
+  212 tests) took 44:01 min; the same stages and tests were 1.15 to 1.6 times slower there.
 - Two cores (`taskset -c 0,1 .ci/run` on a clean clone of d38eb1f, both venvs created; 2026-12-16): green,
   211 passed and 1 skipped, pytest 59:42 min, `.ci/run` 61:01 min in all. Stage wall times: cells (draw, DRC,
   LVS) 276 s, truth check 215 s, benches 458 s, views' characterisation 2294 s (in the background). Slowest
