@@ -362,7 +362,8 @@ time while the table ran; the sessions summed to 2398 s at typ and 2060 s at slo
 234 s), the ACS Icarus check 15 s. Not timed as one uninterrupted `make`.
 Every cell meets the droop limit at both corners in both views (72 rows, none failing); the kit controls land
 within 9.2 % of the kit's Liberty at every point. The truth check: 178 input combinations of 18 cells, 0
-mismatches at typ and at slow. The re-simulation check, computed from the committed Liberty files and
+mismatches at typ and at slow (again 0 with the check against the Verilog models, inputs also falling during
+evaluate, in the clean-clone CI run of aa9dac3). The re-simulation check, computed from the committed Liberty files and
 `reports/bench.md`: largest error +4.6 % (dom_and4_1, slow, CLK->Z rise: Liberty 387.3 ps, bench 370.3 ps; the
 Liberty's run evaluates from a first precharge, the bench's from a second cycle).
 
