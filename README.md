@@ -316,15 +316,17 @@ at the end.
   cells), the benches' wait 264 s, the ACS flow fixture 202 s, the 1-vs-4-jobs sizing 141 s, the committed
   sizes rebuilt 88 s, the two abutment arrays 42 + 34 s. An earlier session's run of the same kind (6a4289a,
   212 tests) took 44:01 min; the same stages and tests were 1.15 to 1.6 times slower there.
-- Two cores (`taskset -c 0,1 .ci/run` on a clean clone of d38eb1f, both venvs created; 2026-12-16): green,
-  211 passed and 1 skipped, pytest 59:42 min, `.ci/run` 61:01 min in all. Stage wall times: cells (draw, DRC,
-  LVS) 276 s, truth check 215 s, benches 458 s, views' characterisation 2294 s (in the background). Slowest
-  tests: the ACS flow fixture 693 s, the 1-vs-4-jobs sizing 483 s, the committed sizes rebuilt 338 s, the
-  infeasible-target run 238 s, the two abutment arrays 186 + 151 s. What it does differently there: on fewer
-  than 4 cores the oversized-start sizing of dom_and2_1 and dom_or4_1 (`test_sizing_long.py`, two full sizing
-  runs: 17 min side by side on 8 cores, measured above; not run on 2, where, with a quarter of the cores, it would likely take over an
-  hour) is reported as skipped, not passed; everything else
-  runs. For the first 15 min of that run `make blind` used the other 6 cores.
+- Two cores (`taskset -c 0,1 .ci/run` on a clean clone of aa9dac3, ../shared beside it, both venvs created by
+  the run, nothing else running; 2026-12-16): green, 220 passed and 1 skipped, pytest 51:37 min, `.ci/run`
+  3142 s (52:22 min) in all. Stage wall times: cells (draw, DRC, LVS) 143 s, truth check 175 s, benches 454 s,
+  views' characterisation 2290 s (in the background). Slowest tests: the benches' wait 454 s, the ACS flow
+  fixture 389 s, the 1-vs-4-jobs sizing 271 s, the committed sizes rebuilt 270 s, the infeasible-target run
+  192 s, the two abutment arrays 145 + 141 s. What it does differently there: on fewer than 4 cores the
+  oversized-start sizing of dom_and2_1 and dom_or4_1 (`test_sizing_long.py`, two full sizing runs: 872 s side
+  by side on 8 cores, above; not run on 2 cores, where with a quarter of the cores it would likely take
+  about an hour and push the run past the 90-minute limit) is reported as skipped, not passed; everything
+  else runs. (An earlier session's 2-core run of d38eb1f took 61:01 min with `make blind` on the other six
+  cores for its first 15 min.)
 
 ## Figures
 
