@@ -56,10 +56,39 @@ def extract(gds: Path, cell: str, out_dir: Path) -> Extracted:
     (out_dir / "extract.log").write_text(proc.stdout + proc.stderr)
     if not out.exists():
         raise ExtractError(f"{cell}: Magic wrote no netlist (exit {proc.returncode}); see {out_dir}/extract.log")
+    out.write_text(canonical_capacitors(out.read_text()))
     ex = parse(out, cell)
     if ex.devices == 0:
         raise ExtractError(f"{cell}: Magic extracted no transistors from {gds} (is the cell in the GDS?)")
     return ex
+
+
+def canonical_capacitors(text: str) -> str:
+    """Magic lists the parasitic capacitors in another order from run to run, and sometimes with a capacitor's
+    two nodes swapped (the same GDS gave four different files in four runs): ngspice then builds its matrix in
+    another order and the figures move in their last digits. Rewritten in one order: in every subcircuit the
+    other lines keep their place, its C lines come last before its `.ends`, each with its node pair sorted,
+    the lines sorted (by nodes, then value) and renumbered C0..Cn. Two extractions of the same GDS are then
+    byte-identical."""
+    out: list[str] = []
+    caps: list[tuple[str, str, str, str]] = []
+
+    def flush():
+        for k, (a, b, value, rest) in enumerate(sorted(caps)):
+            out.append(f"C{k} {a} {b} {value}{rest}")
+        caps.clear()
+
+    for line in text.splitlines():
+        m = re.match(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)(.*)$", line)
+        if m:
+            a, b = sorted(m.group(1, 2))
+            caps.append((a, b, m.group(3), m.group(4).rstrip()))
+            continue
+        if re.match(r"^\.ends\b", line, re.I):
+            flush()
+        out.append(line)
+    flush()                                   # capacitors outside a subcircuit (none in Magic's output)
+    return "\n".join(out) + ("\n" if text.endswith("\n") else "")
 
 
 def parse(path: Path, cell: str) -> Extracted:
