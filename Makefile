@@ -1,15 +1,18 @@
 # retune-domino: `make` builds the library from source, `make test` runs the tests.
 # Both set up their own venv (.venv) from requirements.txt first.
-PY      ?= python3
+# The interpreter the venv is made from: pyenv's 3.11 (found without HOME or pyenv's shims), else python3.
+PY      ?= $(firstword $(wildcard $(PYENV_ROOT)/versions/3.11*/bin/python /root/.pyenv/versions/3.11*/bin/python) python3)
 VENV    := .venv
 VPY     := $(VENV)/bin/python
 JOBS    ?= $(shell nproc)
 export PDK := ihp-sg13g2
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv kpex cells array bench truth table size views acs acs-flow blind test clean
+.PHONY: all venv kpex cells array bench truth table size views acs acs-flow blind test unmet release clean
 KPEXV   := .venv-kpex
-PY312   ?= $(shell ls -d /root/.pyenv/versions/3.12*/bin/python 2>/dev/null | head -1 || command -v python3.12)
+# klayout-pex wants Python 3.12: pyenv's (PYENV_ROOT, or /root/.pyenv where HOME is not root's), else python3.12.
+PY312   ?= $(firstword $(wildcard $(PYENV_ROOT)/versions/3.12*/bin/python /root/.pyenv/versions/3.12*/bin/python) \
+                       $(shell command -v python3.12 2>/dev/null))
 
 all: cells array bench truth table views acs
 
@@ -23,6 +26,8 @@ venv: $(VENV)/.stamp
 
 # klayout-pex (the second extraction engine) wants Python 3.12: its own venv.
 $(KPEXV)/.stamp:
+	@test -n "$(PY312)" || { echo "make kpex: no Python 3.12 found (klayout-pex needs it): looked in" \
+	  "\$$PYENV_ROOT/versions/3.12*, /root/.pyenv/versions/3.12* and python3.12 on PATH; set PY312=/path/to/python3.12" >&2; exit 1; }
 	$(PY312) -m venv $(KPEXV)
 	$(KPEXV)/bin/python -m pip install --quiet klayout-pex==0.6.12
 	touch $@
@@ -80,6 +85,15 @@ blind: venv
 
 test: venv kpex
 	$(VPY) -m pytest -q --durations=12 tests
+
+# Every row of brief.yaml not yet built or met, the measured value beside its target (exit 0: the list reports).
+BRIEF   ?= brief.yaml
+unmet: venv
+	@$(VPY) -m domino.cli unmet --brief $(BRIEF)
+
+# The release archive (build/release/retune_domino-<version>.tar.gz); refused while the unmet list holds a row.
+release: venv
+	$(VPY) -m domino.cli release --brief $(BRIEF)
 
 clean:
 	rm -rf build

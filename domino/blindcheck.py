@@ -83,11 +83,8 @@ class Outcome:
     messages: dict[str, str] = field(default_factory=dict)  # test id -> the first line of its failure
 
 
-def scratch_copy(dest: Path) -> Path:
-    """The tracked files (git ls-files, as they are in the work tree: run it on a clean tree) copied to
-    dest/main, ../shared beside it, only KEEP's cells."""
-    shutil.rmtree(dest, ignore_errors=True)
-    main = dest / "main"
+def copy_tracked(main: Path) -> Path:
+    """The tracked files (git ls-files, as they are in the work tree: run it on a clean tree) copied to main."""
     files = subprocess.run(["git", "ls-files", "-z"], cwd=ROOT, capture_output=True, text=True,
                            check=True).stdout.split("\0")
     for f in filter(None, files):
@@ -96,6 +93,13 @@ def scratch_copy(dest: Path) -> Path:
             continue
         (main / f).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy2(src, main / f)
+    return main
+
+
+def scratch_copy(dest: Path) -> Path:
+    """The tracked files copied to dest/main, ../shared beside it, only KEEP's cells."""
+    shutil.rmtree(dest, ignore_errors=True)
+    main = copy_tracked(dest / "main")
     for y in (main / "cells").glob("dom_*"):
         if not y.name.startswith(tuple(k + "." for k in KEEP)):
             y.unlink()

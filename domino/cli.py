@@ -41,6 +41,13 @@ def main(argv=None) -> int:
     bl = sub.add_parser("blind", help="each checker's detection removed on a scratch copy: its damage tests "
                                       "must fail there; writes reports/blind_checks.md")
     bl.add_argument("--parallel", type=int, default=3, help="scratch copies tested at a time")
+    un = sub.add_parser("unmet", help="print every row of brief.yaml not yet built or met (exit 0: it reports)")
+    rl = sub.add_parser("release", help="the release archive of lib/ and the reports; refused (exit 1, the unmet "
+                                        "list printed) while the unmet list holds a row")
+    for p in (un, rl):
+        p.add_argument("--brief", default=None, help="the brief to read (default: brief.yaml of the checkout)")
+        p.add_argument("--root", default=None, help="the checkout to read (default: this one)")
+    rl.add_argument("--out", default=None, help="folder for the archive (default: build/release)")
     args = ap.parse_args(argv)
 
     if args.cmd == "build":
@@ -108,6 +115,19 @@ def main(argv=None) -> int:
         from . import views
         for what, path in views.write_all(jobs=args.jobs, datasheets=not args.no_datasheets).items():
             print(f"wrote {what}: {path}")
+        return 0
+    if args.cmd == "unmet":
+        from . import unmet
+        print(unmet.render(unmet.rows(args.root or unmet.ROOT, args.brief)), end="")
+        return 0
+    if args.cmd == "release":
+        from . import release, unmet
+        path, rows = release.cut(args.root or unmet.ROOT, args.brief, args.out)
+        if path is None:
+            print(unmet.render(rows), end="")
+            print(f"release refused: {sum(not r.met for r in rows)} rows of the unmet list are left", file=sys.stderr)
+            return 1
+        print(f"release: every row of the brief is met; wrote {path}")
         return 0
     if args.cmd == "size":
         from . import sizing
