@@ -1,24 +1,29 @@
 """The ACS slice through OpenROAD-flow-scripts (flow/acs4/config.mk), then checked with the kit's own decks:
 the merged GDS with run_drc.py --no_density and run_lvs.py (deep) against the routed netlist's CDL plus the
 kit's and our CDL; OpenSTA with our and the kit's Liberty and the routed parasitics at typ and slow; the routed
-gate-level netlist in Icarus against the exhaustive cases. Everything is written under build/acs4/."""
+gate-level netlist in Icarus against the exhaustive cases. Everything is written under the run's own folder
+(build/acs4/ for `make acs-flow`); no tracked file is written: the flow routes the committed netlist
+flow/acs4/acs4_domino.v and refuses to run when it is not the one `make acs` writes."""
 from __future__ import annotations
 
 import os
 import re
-import subprocess
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as kdb
 
-from . import acs, build, cores, kit, layout, lef, liberty, libgen, netlist, verify, verilog
+from . import acs, build, cores, kit, layout, lef, liberty, libgen, netlist, preflight, verify, verilog
 from .spec import ROOT, all_specs
 
 WORK = layout.BUILD / "acs4"
-LIB_BUILD = layout.BUILD / "lib"
 DESIGN = "acs4_domino"
+# Hang guards (s), far above the measured time: ORFS on the slice about 70 s (the whole flow fixture, both
+# designs, 202 s on 8 cores and 389 s on 2); one STA run a few seconds.
+ORFS_GUARD_S = 7200
+STA_GUARD_S = 600
+NETLIST = acs.FLOW / f"{DESIGN}.v"          # committed; config.mk routes this file
 
 
 def log(msg: str):
@@ -29,27 +34,37 @@ def flow_home() -> Path:
     return Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 
 
-def library_files(cells: dict | None = None) -> tuple[Path, Path]:
+def check_netlist(path: Path = NETLIST) -> Path:
+    """The flow routes the committed netlist and never rewrites it (it is tracked): refuse when it is missing
+    or is not the one `acs.structural_verilog` writes today."""
+    path = Path(path)
+    if not path.exists() or path.read_text() != acs.structural_verilog():
+        raise RuntimeError(f"{path} is {'missing' if not path.exists() else 'not the netlist the code writes'}: "
+                           "run `make acs` (it writes the netlist and checks it in Icarus), then the flow")
+    return path
+
+
+def library_files(cells: dict | None = None, folder: Path = WORK / "lib") -> tuple[Path, Path]:
     """Our cells as one GDS library (every cell drawn by the build) and the CDL the routed netlist is written
-    against (the kit's stdcell CDL plus ours, written from the specs)."""
+    against (the kit's stdcell CDL plus ours, written from the specs), in `folder` (the run's own)."""
     specs = all_specs()
     cells = cells or {r.name: r for r in build.build_all(specs, jobs=cores(), check=False)}
-    LIB_BUILD.mkdir(parents=True, exist_ok=True)
+    folder = Path(folder)
+    (folder / "cells").mkdir(parents=True, exist_ok=True)
     lib = kdb.Layout()
     lib.dbu = 0.001
-    (LIB_BUILD / "cells").mkdir(parents=True, exist_ok=True)
     for s in specs:
         one = kdb.Layout()
         one.read(str(cells[s.name].gds))
-        one.write(str(LIB_BUILD / "cells" / f"{s.name}.gds"))
+        one.write(str(folder / "cells" / f"{s.name}.gds"))
         target = lib.create_cell(s.name)
         target.copy_tree(one.cell(s.name))
-    gds = LIB_BUILD / "retune_domino.gds"
+    gds = folder / "retune_domino.gds"
     lib.write(str(gds))
     ours = "".join(netlist.cdl(s) for s in specs)
-    (LIB_BUILD / "retune_domino.cdl").write_text(ours)
+    (folder / "retune_domino.cdl").write_text(ours)
     kit_cdl = (kit.stdcell_dir() / "cdl" / "sg13g2_stdcell.cdl").read_text()
-    cdl = LIB_BUILD / "kit_and_retune_domino.cdl"
+    cdl = folder / "kit_and_retune_domino.cdl"
     cdl.write_text(kit_cdl + "\n" + ours)
     return gds, cdl
 
@@ -73,8 +88,9 @@ def results_dir(work: Path = WORK, design: str = DESIGN) -> Path:
 
 
 def run_orfs(config: Path, work: Path = WORK, jobs: int | None = None, lib: Path = libgen.LIB_DIR,
-             design: str = DESIGN) -> Path:
-    env = {**os.environ, "RETUNE_ROOT": str(ROOT), "RETUNE_LIB": str(lib), "RETUNE_BUILD": str(layout.BUILD),
+             design: str = DESIGN, cells: Path = WORK / "lib") -> Path:
+    """cells: the folder library_files wrote (our merged GDS and the CDL), given to config.mk as RETUNE_CELLS."""
+    env = {**os.environ, "RETUNE_ROOT": str(ROOT), "RETUNE_LIB": str(lib), "RETUNE_CELLS": str(cells),
            "PDK": "ihp-sg13g2"}
     work = Path(work) / "flow"
     work.mkdir(parents=True, exist_ok=True)
@@ -82,7 +98,7 @@ def run_orfs(config: Path, work: Path = WORK, jobs: int | None = None, lib: Path
            f"NUM_CORES={jobs or cores()}", f"FLOW_HOME={flow_home()}"]
     targets = ["finish"] + ([str(results_dir(work.parent, design) / "6_final.cdl")] if design == DESIGN else [])
     for target in targets:
-        proc = subprocess.run(cmd + [target], cwd=work, env=env, capture_output=True, text=True)
+        proc = preflight.run(cmd + [target], guard=ORFS_GUARD_S, cwd=work, env=env)
         (work / f"make_{Path(target).name}.log").write_text(proc.stdout + proc.stderr)
         if proc.returncode:
             raise RuntimeError(f"ORFS {target} failed (exit {proc.returncode}); see {work}/make_{Path(target).name}.log:"
@@ -109,7 +125,7 @@ def _sta_script(results: Path, corner: str, design: str, lib: Path, ours: bool, 
 def _run_sta(text: str, log_path: Path) -> str:
     script = log_path.with_suffix(".tcl")
     script.write_text(text)
-    proc = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=600)
+    proc = preflight.run(["sta", "-no_init", "-exit", str(script)], guard=STA_GUARD_S)
     out = proc.stdout + proc.stderr
     log_path.write_text(out)
     return out
@@ -158,10 +174,10 @@ def cell_area_um2(netlist_text: str, lef_texts: list[str]) -> float:
 
 
 def run_design(design: str, config: Path, work: Path, jobs: int, check_layout: bool, cdl: Path | None,
-               lib: Path = libgen.LIB_DIR) -> FlowResult:
+               lib: Path = libgen.LIB_DIR, cells: Path = WORK / "lib") -> FlowResult:
     res = FlowResult()
     t = time.monotonic()
-    results = run_orfs(config, work, jobs, lib, design)
+    results = run_orfs(config, work, jobs, lib, design, cells)
     res.seconds["flow"] = round(time.monotonic() - t, 1)
     log(f"{design}: flow done in {res.seconds['flow']} s")
     ours = design == DESIGN
@@ -199,6 +215,7 @@ def run_design(design: str, config: Path, work: Path, jobs: int, check_layout: b
     res.area_um2 = cell_area_um2(text, lefs)
     log(f"{design}: period {res.period_ns} ns, power {res.power_mw} mW at {SIM_PERIOD_NS} ns, "
         f"cell area {res.area_um2} um2")
+    log(f"{design}: wall times (s): " + ", ".join(f"{k} {v}" for k, v in res.seconds.items()))
     return res
 
 
@@ -209,17 +226,17 @@ def run(work: Path = WORK, jobs: int | None = None, lib: Path = libgen.LIB_DIR,
     from concurrent.futures import ThreadPoolExecutor
     work = Path(work)
     jobs = jobs or cores()
-    gds, cdl = library_files(cells)
+    check_netlist()
+    gds, cdl = library_files(cells, work / "lib")
     # the router sees the LEF, the merged layout gets the GDS: they must be the same cells
     text = (Path(lib) / lef.LEF.name).read_text()
-    stale = [p for s in all_specs() for p in lef.check_against_gds(text, s.name, LIB_BUILD / "cells" / f"{s.name}.gds")]
+    stale = [p for s in all_specs() for p in lef.check_against_gds(text, s.name, work / "lib" / "cells" / f"{s.name}.gds")]
     if stale:
         raise RuntimeError(f"{Path(lib) / lef.LEF.name} does not match the cells drawn now (run `make views`): "
                            f"{stale[:4]}")
-    acs.write_netlist()
     with ThreadPoolExecutor(2) as pool:
         dom = pool.submit(run_design, DESIGN, ROOT / "flow" / "acs4" / "config.mk", work / "domino", jobs, True,
-                          cdl, lib)
+                          cdl, lib, work / "lib")
         sta_ = pool.submit(run_design, STATIC, ROOT / "flow" / "acs4_static" / "config.mk", work / "static",
                            max(1, jobs // 2), False, None, lib)
         return {DESIGN: dom.result(), STATIC: sta_.result()}
@@ -246,9 +263,7 @@ def write_report(results: dict[str, FlowResult], path: Path = REPORT) -> Path:
               f"{d.drc_by_rule or ''}; kit run_lvs.py (deep) against the routed netlist's CDL plus the kit's and our "
               f"CDL: {'match' if d.lvs_match else 'MISMATCH ' + '; '.join(d.lvs_problems)}.", "",
               "Instances: " + "; ".join(f"{name}: " + ", ".join(f"{c} {n}" for c, n in r.instances.items())
-                                         for name, r in ((DESIGN, d), (STATIC, s))) + ".", "",
-              "Wall times (s): " + "; ".join(f"{name}: " + ", ".join(f"{k} {v}" for k, v in r.seconds.items())
-                                             for name, r in ((DESIGN, d), (STATIC, s))) + ".", ""]
+                                         for name, r in ((DESIGN, d), (STATIC, s))) + ".", ""]
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines))

@@ -38,3 +38,17 @@ def test_a_stale_lef_is_refused(built, tmp_path):
     bad.write_text(text.replace("MACRO dom_and2_1\n", "MACRO dom_and2_1_renamed\n", 1))
     with pytest.raises(RuntimeError, match="does not match"):
         flow.run(tmp_path / "run", lib=tmp_path, cells=built)
+
+
+def test_the_flow_refuses_a_netlist_that_is_not_the_generated_one(tmp_path):
+    """The flow routes the committed flow/acs4/acs4_domino.v and never rewrites it (a tracked file): a netlist
+    that differs from the one `make acs` writes, or none, is refused with the command that fixes it."""
+    assert flow.check_netlist() == flow.NETLIST
+    text = flow.NETLIST.read_text()
+    bad = tmp_path / "acs4_domino.v"
+    bad.write_text(text.replace(".S(cmp_d), .SN(cmp_d_n)", ".S(cmp_d_n), .SN(cmp_d)", 1))
+    assert bad.read_text() != text
+    with pytest.raises(RuntimeError, match="make acs"):
+        flow.check_netlist(bad)
+    with pytest.raises(RuntimeError, match="missing"):
+        flow.check_netlist(tmp_path / "none.v")

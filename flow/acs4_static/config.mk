@@ -9,3 +9,5 @@ export PLACE_DENSITY    = 0.60
 export DONT_BUFFER_PORTS = 1
 export USE_FILL         = 1
 export FILL_CELLS       = sg13g2_fill_1 sg13g2_fill_2
+# A fixed seed, the same as flow/acs4/config.mk (see there: ORFS passes it to detailed_route -or_seed only).
+export OR_SEED          = 42
