@@ -52,13 +52,15 @@ def run_corner(corner: str, duts: list, work: Path) -> CornerResult:
     return CornerResult(corner, ses.seconds, dom, ctl, buf)
 
 
-def run_all(corners=("typ", "slow"), specs=None, work: Path | None = None) -> list[CornerResult]:
-    """Extract once (extraction does not depend on the corner), then one ngspice session per corner."""
+def run_all(corners=("typ", "slow"), specs=None, work: Path | None = None,
+            gds_by_cell: dict | None = None) -> list[CornerResult]:
+    """Extract once (extraction does not depend on the corner), then one ngspice session per corner.
+    gds_by_cell: the cells' GDS (a test session's own build); default the build stage's, drawn if missing."""
     specs = specs if specs is not None else all_specs()
     work = Path(work or layout.BUILD / "bench")
     domino = []
     for s in specs:
-        gds = layout.built_or_drawn(s)
+        gds = Path(gds_by_cell[s.name]) if gds_by_cell else layout.built_or_drawn(s)
         domino += figures.domino_duts(s, gds, work / "pex")
         log(f"bench: {s.name} extracted")
     controls, _ = available_controls()
@@ -81,7 +83,7 @@ def write_report(results: list[CornerResult], path: Path = REPORT) -> Path:
            f"{100 * L.z_glitch:.0f} % of VDD while it should be low; X back within {100 * L.x_hold:.0f} % of VDD "
            "at the end of every evaluate phase. Reasons in `domino/bench.py` (DroopLimit).", ""]
     for r in results:
-        out += [f"## Corner {r.corner} (one ngspice session, {r.seconds:.1f} s)", "",
+        out += [f"## Corner {r.corner} (one ngspice session)", "",
                 "| cell | view | CLK->Z ps (pattern) | data->Z ps | precharge ps | Z rise/fall ps | E eval / non-eval fJ "
                 "| C in fF | leakage pre / eval nW | charge-sharing X min V (pattern) | X end V | hold X min / end V | Z max V | droop |",
                 "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]

@@ -172,23 +172,24 @@ def verdicts(control: Outcome, blinded: list[tuple[Blinding, Outcome]]) -> list[
 
 
 def write_report(control: Outcome, blinded: list[tuple[Blinding, Outcome]], problems: list[str], path=REPORT):
+    """The committed report holds no wall times (they differ from run to run); each copy's time is printed
+    as it finishes (`_one`)."""
     lines = ["# Blind checks: each damage test fails once its checker's detection is removed", "",
              "Written by `make blind` (domino/blindcheck.py). Each row: a scratch copy of the committed tree "
              f"(cells kept: {', '.join(KEEP)}), one detecting line replaced, that checker's damage tests run "
              "there. `slipped` = the damage test failed, i.e. the planted damage went through undetected. "
              "The control row is the same copy with no change.", "",
-             "| detection removed | where | damage test (parametrised ids) | result | its failure | s |",
-             "|---|---|---|---|---|---|"]
+             "| detection removed | where | damage test (parametrised ids) | result | its failure |",
+             "|---|---|---|---|---|"]
     lines.append(f"| none (control) | - | {len(control.results)} tests | "
-                 f"{'all passed' if all(v == 'passed' for v in control.results.values()) else 'FAILURES'} "
-                 f"| | {control.seconds:.0f} |")
+                 f"{'all passed' if all(v == 'passed' for v in control.results.values()) else 'FAILURES'} | |")
     for b, o in blinded:
         for t, v in sorted(o.results.items()):
             word = ("control passed" if base(t) in b.controls and v == "passed" else
                     "slipped" if v == "failed" else f"CAUGHT ({v})" if v == "passed" else v)
             msg = o.messages.get(t, "").replace("|", "\\|").replace("`", "'")
             lines.append(f"| {b.check} | `{b.path}`: `{b.new.strip().splitlines()[0]}` | `{t}` | {word} | "
-                         f"{'`' + msg + '`' if msg else ''} | {o.seconds:.0f} |")
+                         f"{'`' + msg + '`' if msg else ''} |")
     lines += ["", f"Verdict: {'every damage slipped with its detection removed' if not problems else 'PROBLEMS'}"]
     lines += [f"- {p}" for p in problems]
     Path(path).write_text("\n".join(lines) + "\n")

@@ -33,3 +33,18 @@ def test_the_verdict_flags_a_damage_still_caught_and_a_failing_control():
     assert any(p.startswith("control:") for p in blindcheck.verdicts(broken, [(b, slipped)]))
     missing = Outcome("c", {}, 1, 4)
     assert any("did not run" in p for p in blindcheck.verdicts(control, [(b, missing)]))
+
+
+def test_the_report_holds_no_wall_times(tmp_path):
+    """The committed report is the same whatever the copies took (their times are printed, not written)."""
+    b = Blinding("c", "m.py", "a", "b", ["tests/t.py::test_damage"])
+    texts = []
+    for k, seconds in enumerate((3.0, 1078.4)):
+        control = Outcome("control", {"tests/t.py::test_damage[x]": "passed"}, seconds, 0)
+        slipped = Outcome("c", {"tests/t.py::test_damage[x]": "failed"}, seconds * 2, 1,
+                          {"tests/t.py::test_damage[x]": "AssertionError: assert not True"})
+        path = tmp_path / f"r{k}.md"
+        blindcheck.write_report(control, [(b, slipped)], [], path)
+        texts.append(path.read_text())
+    assert texts[0] == texts[1]
+    assert "| 3 |" not in texts[0] and "1078" not in texts[0] and "| s |" not in texts[0]
