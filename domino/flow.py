@@ -8,21 +8,18 @@ from __future__ import annotations
 
 import os
 import re
+import subprocess
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as kdb
 
-from . import acs, build, cores, kit, layout, lef, liberty, libgen, netlist, preflight, verify, verilog
+from . import acs, build, cores, kit, layout, lef, liberty, libgen, netlist, verify, verilog
 from .spec import ROOT, all_specs
 
 WORK = layout.BUILD / "acs4"
 DESIGN = "acs4_domino"
-# Hang guards (s), far above the measured time: ORFS on the slice about 70 s (the whole flow fixture, both
-# designs, 202 s on 8 cores and 389 s on 2); one STA run a few seconds.
-ORFS_GUARD_S = 7200
-STA_GUARD_S = 600
 NETLIST = acs.FLOW / f"{DESIGN}.v"          # committed; config.mk routes this file
 
 
@@ -98,7 +95,7 @@ def run_orfs(config: Path, work: Path = WORK, jobs: int | None = None, lib: Path
            f"NUM_CORES={jobs or cores()}", f"FLOW_HOME={flow_home()}"]
     targets = ["finish"] + ([str(results_dir(work.parent, design) / "6_final.cdl")] if design == DESIGN else [])
     for target in targets:
-        proc = preflight.run(cmd + [target], guard=ORFS_GUARD_S, cwd=work, env=env)
+        proc = subprocess.run(cmd + [target], cwd=work, env=env, capture_output=True, text=True)
         (work / f"make_{Path(target).name}.log").write_text(proc.stdout + proc.stderr)
         if proc.returncode:
             raise RuntimeError(f"ORFS {target} failed (exit {proc.returncode}); see {work}/make_{Path(target).name}.log:"
@@ -125,7 +122,7 @@ def _sta_script(results: Path, corner: str, design: str, lib: Path, ours: bool, 
 def _run_sta(text: str, log_path: Path) -> str:
     script = log_path.with_suffix(".tcl")
     script.write_text(text)
-    proc = preflight.run(["sta", "-no_init", "-exit", str(script)], guard=STA_GUARD_S)
+    proc = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=600)
     out = proc.stdout + proc.stderr
     log_path.write_text(out)
     return out
