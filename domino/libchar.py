@@ -154,11 +154,13 @@ def collect(ses: bench.Session, d: Dut, bench_fig) -> CellChar:
 
 
 def characterise(s: CellSpec, gds: Path, corner: str, work: Path) -> CellChar:
-    """One cell at one corner: the Liberty runs and the bench (pin capacitance, leakage) in one session."""
-    work = Path(work)
+    """One cell at one corner: the Liberty runs and the bench (pin capacitance, leakage) in one session.
+    Everything of this worker (its extraction and its session) lands in work/<corner>: the typ and the slow
+    worker of one cell run side by side and must not share a folder."""
+    work = Path(work) / corner
     pex = figures.domino_duts(s, gds, work / "pex", views_wanted=("pex",))[0]
     char = Dut(**{**pex.__dict__, "mode": "char", "subckt": pex.subckt})
-    ses = bench.run_session([pex, char], corner, work / corner)
+    ses = bench.run_session([pex, char], corner, work)
     fig = figures.buffer_figures(ses, pex.subckt) if s.is_buffer else figures.domino_figures(ses, pex.subckt)
     return collect(ses, char, fig)
 

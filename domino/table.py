@@ -10,7 +10,7 @@ from __future__ import annotations
 import json
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import asdict, dataclass
+from dataclasses import asdict, dataclass, fields, replace
 from pathlib import Path
 
 from . import bench, extract, figures, kit, layout, liberty
@@ -21,6 +21,31 @@ ROOT = Path(__file__).resolve().parent.parent
 REPORT = ROOT / "reports" / "comparison.md"
 FIGURES = ROOT / "reports" / "comparison.json"     # the same figures for the datasheets
 CORNERS = ("typ", "slow")
+
+# The precision (decimal places) of every figure in reports/comparison.json and reports/comparison.md: about
+# the resolution ngspice's `meas` gives them (7 significant digits: 1.681322e-10 s is 168.1322 ps, 1.194712 V),
+# so rounding removes the float noise of the unit conversions (168.13219999999998) and keeps what the
+# measurement resolves. Coarser is not safe: this table and the datasheets print ps, fJ to 0.1, fF, nW to 0.01,
+# V to 1 mV (the buffer's levels 0.1 mV) and derive droop % and ours/kit from the figures; rounded first to ps
+# 0.01, fJ 0.001, fF 0.001, V 1e-4, nW 1e-3, 8 printed figures of the committed table and 13 of the datasheets
+# moved by one in their last digit (a value rounded twice), with these none did. Both files are written from
+# the same rounded figures; a figure not named here is refused (`rounded`).
+PRECISION = {
+    # ps
+    "d_clk_ps": 4, "d_data_ps": 4, "d_pre_ps": 4, "tr_z_ps": 4, "tf_z_ps": 4, "d_rise_ps": 4, "d_fall_ps": 4,
+    "delay_ps": 4,
+    # fJ
+    "e_eval_fj": 4, "e_noneval_fj": 4, "e_cycle_fj": 4,
+    # fF
+    "cap_ff": 5,
+    # nW
+    "leak_pre_nw": 6, "leak_eval_nw": 6, "leak_nw": 6,
+    # V
+    "vdd": 6, "cs_x_min": 6, "cs_x_end": 6, "cs_z_max": 6, "hold_x_min": 6, "hold_x_end": 6, "hold_z_max": 6,
+    "vth": 6, "vol": 6, "voh": 6,
+    # pF (a stated load, as the specs give it)
+    "load_pf": 6,
+}
 
 
 def log(msg: str):
@@ -67,13 +92,21 @@ def kit_figures(s: bench.Session, d: Dut) -> KitFigures:
                       round(macro.size[0] / kit.row_facts().site_w))
 
 
-def run(specs: list[CellSpec] | None = None, work: Path | None = None) -> dict:
-    """{corner: {'ours': {cell: figures}, 'kit': {(kit cell, load): KitFigures}}}, one session per corner."""
+def _sites(gds: Path, cell: str) -> int:
+    """The site count the macro recorded beside the GDS it drew."""
+    return json.loads((Path(gds).parent / f"{cell}.place.json").read_text())["sites"]
+
+
+def run(specs: list[CellSpec] | None = None, work: Path | None = None, built: dict | None = None) -> dict:
+    """{corner: {'ours': {cell: figures}, 'kit': {(kit cell, load): KitFigures}, 'sites': {cell: sites}}}, one
+    session per corner. built: the cells already drawn (name -> build.CellBuild, e.g. a test session's own);
+    default the build stage's cells (drawn if missing). Sites come from the same cells as the figures."""
     specs = specs if specs is not None else all_specs()
     work = Path(work or layout.BUILD / "table")
-    ours = []
+    ours, sites = [], {}
     for s in specs:
-        gds = layout.built_or_drawn(s)
+        gds = built[s.name].gds if built else layout.built_or_drawn(s)
+        sites[s.name] = built[s.name].sites if built else _sites(gds, s.name)
         ours += figures.domino_duts(s, gds, work / "pex", views_wanted=("pex",))
     pairs = sorted({(s.neighbour, figures.load_pf(s)) for s in specs if s.neighbour})
 
@@ -85,19 +118,34 @@ def run(specs: list[CellSpec] | None = None, work: Path | None = None) -> dict:
         mine = {d.cell: (figures.buffer_figures(ses, d.subckt) if d.buffer else figures.domino_figures(ses, d.subckt))
                 for d in ours}
         return {"ours": mine, "kit": {(d.cell, d.loads[0]): kit_figures(ses, d) for d in kit_duts},
-                "seconds": ses.seconds}
+                "sites": dict(sites), "seconds": ses.seconds}
 
     with ThreadPoolExecutor(len(CORNERS)) as pool:
         return dict(zip(CORNERS, pool.map(corner_run, CORNERS)))
 
 
-def sites_of(cell: str) -> int:
-    p = layout.BUILD / cell / f"{cell}.place.json"
-    return json.loads(p.read_text())["sites"]
+def rounded(fig):
+    """A copy of a figures dataclass with every float (and every float of a per-pin dict) rounded to its
+    field's PRECISION; a float field PRECISION does not name is an error, so no new figure goes out unrounded."""
+    changes = {}
+    for f in fields(fig):
+        v = getattr(fig, f.name)
+        floats = isinstance(v, float) or (isinstance(v, dict) and any(isinstance(x, float) for x in v.values()))
+        if not floats:
+            continue
+        if f.name not in PRECISION:
+            raise KeyError(f"{type(fig).__name__}.{f.name}: no precision stated in table.PRECISION")
+        n = PRECISION[f.name]
+        changes[f.name] = round(v, n) if isinstance(v, float) else {k: round(x, n) for k, x in v.items()}
+    return replace(fig, **changes)
 
 
 def write(results: dict, specs: list[CellSpec] | None = None, path: Path = REPORT) -> Path:
+    """reports/comparison.md and .json, both from the figures rounded to PRECISION (the same bytes from a
+    rebuild of the same cells)."""
     specs = specs if specs is not None else all_specs()
+    results = {c: {**results[c], "ours": {n: rounded(f) for n, f in results[c]["ours"].items()},
+                   "kit": {k: rounded(v) for k, v in results[c]["kit"].items()}} for c in CORNERS}
     L = bench.DROOP_LIMIT
     out = ["# Domino cells beside their kit neighbours", "",
            "Written by `make table` (`python -m domino.cli table`). Both sides measured by the same ngspice benches "
@@ -125,13 +173,13 @@ def write(results: dict, specs: list[CellSpec] | None = None, path: Path = REPOR
             if s.is_buffer:
                 d = max(f.d_rise_ps, f.d_fall_ps)
                 ratio = f"{d / k.delay_ps:.2f}" if k else "-"
-                out.append(f"| {s.name} | {load:.4g} | {sites_of(s.name)} | - | A->Z {d:.1f} (Z rise/fall "
+                out.append(f"| {s.name} | {load:.4g} | {r['sites'][s.name]} | - | A->Z {d:.1f} (Z rise/fall "
                            f"{f.tr_z_ps:.0f}/{f.tf_z_ps:.0f}) | - | {f.e_cycle_fj:.1f} | {f.cap_ff:.2f} | - "
                            f"{kit_cols}| {ratio} |")
                 continue
             ratio = f"{f.d_clk_ps / k.delay_ps:.2f}" if k else "-"
             cin = max(v for p, v in f.cap_ff.items() if p != "CLK")
-            out.append(f"| {s.name} | {load:.4g} | {sites_of(s.name)} | {f.d_clk_ps:.1f} | {max(f.d_data_ps.values()):.1f} "
+            out.append(f"| {s.name} | {load:.4g} | {r['sites'][s.name]} | {f.d_clk_ps:.1f} | {max(f.d_data_ps.values()):.1f} "
                        f"| {f.d_pre_ps:.1f} | {f.e_eval_fj:.1f} | {cin:.2f} ({f.cap_ff['CLK']:.2f}) "
                        f"| {f.cs_droop_pct:.1f} {kit_cols}| {ratio} |")
         out.append("")

@@ -4,7 +4,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from domino import benchrun, build, cores, functional, spec, views
+from domino import benchrun, build, cores, functional, spec, table, treeguard, views
 
 # DOMINO_JOBS: fewer workers when several test sessions share the machine (make blind)
 JOBS = int(os.environ.get("DOMINO_JOBS") or max(2, cores()))
@@ -19,10 +19,16 @@ def _timed(name, fn, *args):
         STAGE_SECONDS[name] = time.monotonic() - t0
 
 
+# Every git-tracked file hashed when the session starts and when it ends: a difference fails the run (the
+# tests must not write the committed tree; domino/treeguard.py).
+from domino.treeguard import pytest_sessionfinish, pytest_sessionstart  # noqa: E402,F401
+
+
 def pytest_terminal_summary(terminalreporter):
     if STAGE_SECONDS:
         terminalreporter.write_line("stage wall times: " + ", ".join(
             f"{k} {v:.0f} s" for k, v in STAGE_SECONDS.items()))
+    treeguard.summary(terminalreporter)
 
 
 @pytest.fixture(scope="session")
@@ -35,18 +41,20 @@ def built():
 @pytest.fixture(scope="session")
 def stages(built, tmp_path_factory):
     """The independent long stages, started side by side as soon as the cells are built: the benches (one
-    ngspice session per corner), the every-combination check (one per corner) and the views regenerated
-    from source (characterisation, `JOBS` sessions at a time). Tests wait only for the stage they need."""
+    ngspice session per corner), the every-combination check (one per corner), the views regenerated
+    from source (characterisation, `JOBS` sessions at a time) and the comparison table (one session per corner).
+    Every stage reads this session's own cells (`built`). Tests wait only for the stage they need."""
     specs = spec.all_specs()
     gds = {n: r.gds for n, r in built.items()}
-    pool = ThreadPoolExecutor(3)
+    pool = ThreadPoolExecutor(4)
     futures = {
         "bench": pool.submit(_timed, "benches", benchrun.run_all, ("typ", "slow"), specs,
-                             tmp_path_factory.mktemp("bench")),
+                             tmp_path_factory.mktemp("bench"), gds),
         "truth": pool.submit(_timed, "truth check", functional.check_cells, specs, tmp_path_factory.mktemp("truth"),
                              gds),
         "views": pool.submit(_timed, "views (characterisation)", views.write_all, specs, JOBS,
                              tmp_path_factory.mktemp("lib"), tmp_path_factory.mktemp("views"), False, built),
+        "table": pool.submit(_timed, "comparison table", table.run, specs, tmp_path_factory.mktemp("table"), built),
     }
     yield futures
     pool.shutdown(wait=True)
@@ -61,6 +69,12 @@ def benched(stages):
 @pytest.fixture(scope="session")
 def truth(stages):
     return stages["truth"].result()
+
+
+@pytest.fixture(scope="session")
+def tabled(stages):
+    """Every cell beside its kit neighbour at typ and slow (as `make table`), from this session's cells."""
+    return stages["table"].result()
 
 
 @pytest.fixture(scope="session")
