@@ -92,8 +92,9 @@ unmet: venv
 	@$(VPY) -m domino.cli unmet --brief $(BRIEF)
 
 # The release archive (build/release/retune_domino-<version>.tar.gz); refused while the unmet list holds a row.
+RELEASE_DIR ?= build/release
 release: venv
-	$(VPY) -m domino.cli release --brief $(BRIEF)
+	$(VPY) -m domino.cli release --brief $(BRIEF) --out $(RELEASE_DIR)
 
 clean:
 	rm -rf build

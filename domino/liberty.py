@@ -49,10 +49,17 @@ def _read(path: Path) -> str:
     return Path(path).read_text()
 
 
+@lru_cache(maxsize=None)
+def _cell_bodies(path: Path) -> dict[str, str]:
+    """Every cell group of a Liberty file, by name: one pass over the file (a kit file holds about 80 cells)."""
+    return dict(groups(_read(path), "cell"))
+
+
 def cell_body(path: Path, cell: str) -> str:
-    for _, body in groups(_read(path), "cell", cell):
-        return body
-    raise KeyError(f"{cell} not in {path}")
+    try:
+        return _cell_bodies(path)[cell]
+    except KeyError:
+        raise KeyError(f"{cell} not in {path}") from None
 
 
 def _floats(s: str) -> list[float]:

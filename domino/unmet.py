@@ -253,6 +253,7 @@ def m_droop_margin(root: Path, cell: str) -> tuple[float, str]:
     """How far the cell's droop is past its nearest limit, in % of VDD (<= 0: inside every limit), every corner
     of the table (bench.DroopLimit: X min, X back at the end of evaluate, Z glitch)."""
     from . import figures
+    _spec(root, cell)           # a cell without its spec is not in the library, whatever an old table says
     worst = (-1e9, "")
     for corner in ("typ", "slow"):
         d = _ours(root, cell, corner)

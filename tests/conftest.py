@@ -81,3 +81,7 @@ def tabled(stages):
 def regenerated(stages):
     """Every view written again from source into a scratch lib/ (characterisation included)."""
     return stages["views"].result()
+
+
+# No test may be skipped or marked xfail: either is reported as a failure (domino/noskip.py).
+from domino.noskip import pytest_runtest_makereport  # noqa: E402,F401
