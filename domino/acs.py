@@ -22,11 +22,11 @@ the swapped rails (not maj(a, not b, c) = maj(not a, b, not c)).
 from __future__ import annotations
 
 import itertools
-import subprocess
 from functools import lru_cache
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import preflight, write_atomic
 from .spec import ROOT
 
 PM_BITS, BM_BITS, SUM_BITS = 4, 3, 5
@@ -63,17 +63,14 @@ def write_aux_cases(path: Path = AUX_CASES) -> Path:
     """The expected aux word of every case, in the same order as acs4_cases.txt."""
     lines = ["// acs4: expected aux outputs (the library's other cells) of every case, written by domino/acs.py"]
     lines += [f"{aux_word(*c[:4]):04x}" for c in all_cases()]
-    Path(path).write_text("\n".join(lines) + "\n")
-    return Path(path)
+    return write_atomic(path, "\n".join(lines) + "\n")
 
 
 def write_cases(path: Path = CASES) -> Path:
     lines = ["// acs4: every input combination of one ACS step, written by domino/acs.py (acs_step).",
              "// word = pm0[19:16] pm1[15:12] bm0[11:9] bm1[8:6] pm[5:1] d[0]"]
     lines += [case_word(c) for c in all_cases()]
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    return write_atomic(path, "\n".join(lines) + "\n")
 
 
 # ---------------------------------------------------------------- the structural netlist
@@ -240,9 +237,7 @@ def _nets(line: str) -> list[str]:
 
 def write_netlist(path: Path | None = None) -> Path:
     path = Path(path or FLOW / "acs4_domino.v")
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(structural_verilog())
-    return path
+    return write_atomic(path, structural_verilog())
 
 
 def instance_counts(text: str) -> dict[str, int]:
@@ -309,6 +304,9 @@ def testbench(cases: Path, n: int, period_ns: float = 10.0, top: str = "acs4_dom
         "endmodule", ""])
 
 
+ICARUS_GUARD_S = 1800     # hang guard (s) of iverilog and of vvp: the 2**14 cases take about 15 s (measured)
+
+
 def run_icarus(netlist: Path, library: Path | None, kit_verilog: list[Path], cases: Path, work: Path,
                period_ns: float = 10.0, top: str = "acs4_domino", vcd: Path | None = None,
                aux_cases: Path | None = AUX_CASES) -> tuple[int, int, list[str]]:
@@ -320,11 +318,11 @@ def run_icarus(netlist: Path, library: Path | None, kit_verilog: list[Path], cas
     aux = Path(aux_cases).resolve() if aux_cases and top == "acs4_domino" else None
     tb.write_text(testbench(Path(cases).resolve(), n, period_ns, top, vcd, aux))
     exe = work / "tb_acs4.vvp"
-    comp = subprocess.run(["iverilog", "-gspecify", "-Ttyp", "-o", str(exe), str(tb), str(netlist),
-                           *([str(library)] if library else []), *map(str, kit_verilog)], capture_output=True, text=True)
+    comp = preflight.run(["iverilog", "-gspecify", "-Ttyp", "-o", str(exe), str(tb), str(netlist),
+                          *([str(library)] if library else []), *map(str, kit_verilog)], guard=ICARUS_GUARD_S)
     if comp.returncode:
         raise RuntimeError(f"iverilog failed: {comp.stderr.strip()[-2000:]}")
-    run = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True, timeout=1800)
+    run = preflight.run(["vvp", "-n", str(exe)], guard=ICARUS_GUARD_S)
     import re
     m = re.search(r"ACS4 DONE checked=(\d+) errors=(\d+)", run.stdout)
     if not m:

@@ -22,20 +22,22 @@ import itertools
 import math
 import os
 import re
-import subprocess
 import threading
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable
 
-from . import cores, kit
+from . import cores, kit, preflight
 
 # ngspice processes at once: one per core. Each runs one thread (set num_threads=1 in its .spiceinit): with
 # ngspice's default OpenMP threads, 8 sessions side by side took 20-90 s each against 1.6 s alone on this 8-vCPU
 # machine; single-threaded, 8 side by side take 5.6 s against 4.7 s alone (dom_or4_1, slow; measured).
 SPICE_SLOTS = int(os.environ.get("DOMINO_SPICE_SLOTS", cores()))
 _spice_slots = threading.BoundedSemaphore(SPICE_SLOTS)
+# Hang guard (s) of one ngspice session, far above the measured time: the full bench stage's sessions took
+# 290-304 s in `make` on 8 cores (454 s for the stage on 2 cores), the longest characterisation session 234 s.
+SESSION_GUARD_S = 3600
 
 # ---------------------------------------------------------------- corners and conditions
 @dataclass(frozen=True)
@@ -518,8 +520,7 @@ def run_session(duts: list[Dut], corner: str | Corner, work: Path,
     env = {**kit.kit_env(), "OMP_NUM_THREADS": "1"}
     with _spice_slots:
         t0 = time.monotonic()
-        proc = subprocess.run(["ngspice", "-b", path.name], cwd=work, capture_output=True, text=True,
-                              env=env, timeout=1800)
+        proc = preflight.run(["ngspice", "-b", path.name], guard=SESSION_GUARD_S, cwd=work, env=env)
         seconds = time.monotonic() - t0
     log = proc.stdout + proc.stderr
     (work / f"bench_{c.name}.log").write_text(log)

@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import bench, figures, kit, layout
+from . import bench, figures, kit, layout, write_atomic
 from .spec import all_specs
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -114,6 +114,4 @@ def write_report(results: list[CornerResult], path: Path = REPORT) -> Path:
         out.append("")
     if missing:
         out += [f"Not in this kit (no control run): {', '.join(missing)}.", ""]
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(out))
-    return path
+    return write_atomic(path, "\n".join(out))

@@ -16,7 +16,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import bench, figures, layout, netlist, verify
+from . import bench, figures, layout, netlist, verify, write_atomic
 from .spec import CELLS, CellSpec, all_specs, by_name, sized_path
 
 GRID = {"inv_nf": (1, 2, 3, 4),
@@ -119,7 +119,7 @@ def size(name: str = "dom_clkbuf_1", jobs: int = 8, work: Path | None = None) ->
                                    "vth": round(f.vth, 4), "e_cycle_fj": round(f.e_cycle_fj, 3)}
                               for cn, f in figs.items()},
                   "candidates": len(pts), "screen_passed": len(ranked)}
-        sized_path(name, CELLS).write_text(json.dumps(result, indent=1, sort_keys=True) + "\n")
+        write_atomic(sized_path(name, CELLS), json.dumps(result, indent=1, sort_keys=True) + "\n")
         return result
     raise RuntimeError(f"{name}: infeasible: no candidate meets a {slew_ps:.1f} ps transition at "
                        f"{load * 1e3:.2f} fF with its DC test at {', '.join(CORNERS)}")

@@ -4,12 +4,11 @@ rendered here), sites, the delay, energy and capacitance figures at both corners
 it (reports/comparison.json, written by `make table`), and the droop limit with the measured droop."""
 from __future__ import annotations
 
-import subprocess
 from pathlib import Path
 
 import jinja2
 
-from . import bench, extract, figures, kit, libgen, netlist, render, table
+from . import bench, extract, figures, kit, libgen, netlist, preflight, render, replacing, table, write_atomic
 from .spec import CellSpec
 
 WAVE_NS = 8.6
@@ -39,6 +38,9 @@ def _wave_deck(s: CellSpec, ex_text: str, sub: str, xnode: str | None, corner: b
     return "\n".join(lines)
 
 
+WAVE_GUARD_S = 600      # hang guard (s) of the waveform's ngspice run: one cell's 8 ns transient, about a second
+
+
 def waveform_png(s: CellSpec, gds: Path, work: Path, png: Path) -> Path:
     import matplotlib
     matplotlib.use("Agg")
@@ -54,8 +56,7 @@ def waveform_png(s: CellSpec, gds: Path, work: Path, png: Path) -> Path:
     data = work / "wave.txt"
     bench.spiceinit(work)
     (work / "wave.sp").write_text(_wave_deck(s, text, sub, xnode, c, data))
-    subprocess.run(["ngspice", "-b", "wave.sp"], cwd=work, capture_output=True, text=True, env=kit.kit_env(),
-                   timeout=600)
+    preflight.run(["ngspice", "-b", "wave.sp"], guard=WAVE_GUARD_S, cwd=work, env=kit.kit_env())
     raw = np.loadtxt(data)
     names = (["A", "Z"] if s.is_buffer else ["CLK"] + list(s.inputs) + ["X", "Z"])
     fig, axes = plt.subplots(len(names), 1, figsize=(6, 0.55 * len(names) + 0.6), sharex=True)
@@ -67,7 +68,8 @@ def waveform_png(s: CellSpec, gds: Path, work: Path, png: Path) -> Path:
     axes[-1].set_xlabel("ns (typ, Magic extraction)", fontsize=8)
     fig.tight_layout(h_pad=0.1)
     png.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(png, dpi=80, metadata={"Software": None})
+    with replacing(png) as tmp:
+        fig.savefig(tmp, dpi=80, metadata={"Software": None})
     plt.close(fig)
     return png
 
@@ -96,7 +98,8 @@ def write_all(specs: list[CellSpec], libs: dict[str, str], gds: dict[str, Path],
                              undefined=jinja2.StrictUndefined)
     tpl = env.get_template("datasheet.j2")
     for s in specs:
-        render.render_png(gds[s.name], folder / f"{s.name}_layout.png", 480, 360)
+        with replacing(folder / f"{s.name}_layout.png") as tmp:
+            render.render_png(gds[s.name], tmp, 480, 360)
         waveform_png(s, gds[s.name], Path(work) / s.name, folder / f"{s.name}_wave.png")
-        (folder / f"{s.name}.md").write_text(tpl.render(**cell_page(s, libs, sites[s.name], figs, folder)))
+        write_atomic(folder / f"{s.name}.md", tpl.render(**cell_page(s, libs, sites[s.name], figs, folder)))
     return folder

@@ -10,14 +10,13 @@ from __future__ import annotations
 import hashlib
 import json
 import shutil
-import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, field
 from functools import lru_cache
 from pathlib import Path
 
-from . import bench, extract, figures, layout, netlist, verify
+from . import bench, extract, figures, layout, netlist, preflight, verify
 from .spec import CellSpec, DEFAULT_SIZES
 
 CACHE = layout.BUILD / "cache"
@@ -60,8 +59,8 @@ def tool_versions() -> str:
     parts = []
     for cmd in (["klayout", "-v"], ["ngspice", "-v"], ["magic", "--version"]):
         try:
-            parts.append(subprocess.run(cmd, capture_output=True, text=True, timeout=60).stdout.strip()[:200])
-        except OSError as e:
+            parts.append(preflight.run(cmd, guard=60).stdout.strip()[:200])   # hang guard; 0.2 s measured
+        except (OSError, preflight.MissingTool) as e:
             parts.append(f"{cmd[0]}: {e}")
     for f in ("macros/domino.rb", "domino/netlist.py", "domino/bench.py", "domino/figures.py", "domino/evaluate.py"):
         parts.append(hashlib.sha256((ROOT / f).read_bytes()).hexdigest())

@@ -2,11 +2,14 @@
 from __future__ import annotations
 
 import re
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit
+from . import kit, preflight
+
+# Hang guards (s), far above the measured time: Magic extracts a cell in about 0.5 s, klayout-pex in 6-13 s.
+MAGIC_GUARD_S = 300
+KPEX_GUARD_S = 600
 
 TCL = """gds read {gds}
 load {cell}
@@ -51,8 +54,8 @@ def extract(gds: Path, cell: str, out_dir: Path) -> Extracted:
     script.write_text(TCL.format(gds=Path(gds).resolve(), cell=cell, out=out.resolve()))
     if out.exists():
         out.unlink()
-    proc = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script.resolve())],
-                          capture_output=True, text=True, cwd=out_dir, env=kit.kit_env(), timeout=300)
+    proc = preflight.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script.resolve())],
+                         guard=MAGIC_GUARD_S, cwd=out_dir, env=kit.kit_env())
     (out_dir / "extract.log").write_text(proc.stdout + proc.stderr)
     if not out.exists():
         raise ExtractError(f"{cell}: Magic wrote no netlist (exit {proc.returncode}); see {out_dir}/extract.log")
@@ -116,10 +119,10 @@ def extract_kpex(gds: Path, cdl: Path, cell: str, out_dir: Path) -> Extracted:
         raise ExtractError(f"klayout-pex is not installed at {KPEX} (run `make kpex`)")
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
-    proc = subprocess.run([str(KPEX), "extract", "--pdk", "ihp_sg13g2", "--gds", str(Path(gds).resolve()),
-                           "--schematic", str(Path(cdl).resolve()), "--cell", cell, "--2.5D",
-                           "--out-dir", str((out_dir / "kpex").resolve())],
-                          capture_output=True, text=True, cwd=out_dir, env=kit.kit_env(), timeout=600)
+    proc = preflight.run([str(KPEX), "extract", "--pdk", "ihp_sg13g2", "--gds", str(Path(gds).resolve()),
+                          "--schematic", str(Path(cdl).resolve()), "--cell", cell, "--2.5D",
+                          "--out-dir", str((out_dir / "kpex").resolve())],
+                         guard=KPEX_GUARD_S, cwd=out_dir, env=kit.kit_env())
     (out_dir / "kpex.log").write_text(proc.stdout + proc.stderr)
     found = sorted((out_dir / "kpex").glob(f"*/{cell}_k25d_pex_netlist.spice"))
     if proc.returncode != 0 or not found:

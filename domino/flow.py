@@ -8,18 +8,21 @@ from __future__ import annotations
 
 import os
 import re
-import subprocess
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as kdb
 
-from . import acs, build, cores, kit, layout, lef, liberty, libgen, netlist, verify, verilog
+from . import acs, build, cores, kit, layout, lef, liberty, libgen, netlist, preflight, verify, verilog
 from .spec import ROOT, all_specs
 
 WORK = layout.BUILD / "acs4"
 DESIGN = "acs4_domino"
+# Hang guards (s), far above the measured time: ORFS on the slice about 70 s (the whole flow fixture, both
+# designs, 202 s on 8 cores and 389 s on 2); one STA run (not timed alone) is a small part of that.
+ORFS_GUARD_S = 7200
+STA_GUARD_S = 600
 NETLIST = acs.FLOW / f"{DESIGN}.v"          # committed; config.mk routes this file
 
 
@@ -95,7 +98,7 @@ def run_orfs(config: Path, work: Path = WORK, jobs: int | None = None, lib: Path
            f"NUM_CORES={jobs or cores()}", f"FLOW_HOME={flow_home()}"]
     targets = ["finish"] + ([str(results_dir(work.parent, design) / "6_final.cdl")] if design == DESIGN else [])
     for target in targets:
-        proc = subprocess.run(cmd + [target], cwd=work, env=env, capture_output=True, text=True)
+        proc = preflight.run(cmd + [target], guard=ORFS_GUARD_S, cwd=work, env=env)
         (work / f"make_{Path(target).name}.log").write_text(proc.stdout + proc.stderr)
         if proc.returncode:
             raise RuntimeError(f"ORFS {target} failed (exit {proc.returncode}); see {work}/make_{Path(target).name}.log:"
@@ -122,7 +125,7 @@ def _sta_script(results: Path, corner: str, design: str, lib: Path, ours: bool, 
 def _run_sta(text: str, log_path: Path) -> str:
     script = log_path.with_suffix(".tcl")
     script.write_text(text)
-    proc = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=600)
+    proc = preflight.run(["sta", "-no_init", "-exit", str(script)], guard=STA_GUARD_S)
     out = proc.stdout + proc.stderr
     log_path.write_text(out)
     return out

@@ -6,7 +6,6 @@ sg13g2_stdcell.lef / sg13g2_stdcell.gds, and the layer numbers from the kit's ow
 from __future__ import annotations
 
 import json
-import os
 import re
 import xml.etree.ElementTree as ET
 from dataclasses import dataclass, asdict, field
@@ -15,17 +14,17 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-PDK_NAME = "ihp-sg13g2"
+from . import preflight
+from .preflight import PDK_NAME   # the project's kit, whatever the shell's PDK says
+
 # Kit cells the row facts are measured on; they must all agree (tests check it).
 REFERENCE_CELLS = ("sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_and2_1", "sg13g2_a21o_1", "sg13g2_nor2_1",
                    "sg13g2_or4_1", "sg13g2_mux2_1")
 
 
 def pdk_root() -> Path:
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / PDK_NAME
-    if not root.is_dir():
-        raise FileNotFoundError(f"process kit not found at {root} (set PDK_ROOT)")
-    return root
+    """$PDK_ROOT/ihp-sg13g2; a missing kit is preflight.MissingKit (one line naming the folder)."""
+    return preflight.kit_root()
 
 
 def stdcell_dir() -> Path:
@@ -72,12 +71,11 @@ def rules_json() -> Path:
 
 def kit_python() -> str:
     """The interpreter that runs the kit's decks (it has klayout, docopt, pandas)."""
-    return os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+    return preflight.python_exe()
 
 
 def kit_env() -> dict:
-    env = dict(os.environ)
-    env["PDK"] = PDK_NAME          # the shell defaults to sky130A
+    env = preflight.child_env()    # PDK=ihp-sg13g2: the shell defaults to sky130A
     env["PDK_ROOT"] = str(pdk_root().parent)
     return env
 

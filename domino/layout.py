@@ -2,11 +2,10 @@
 from __future__ import annotations
 
 import json
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit
+from . import kit, preflight
 
 ROOT = Path(__file__).resolve().parent.parent
 MACRO = ROOT / "macros" / "domino.rb"
@@ -15,6 +14,22 @@ BUILD = ROOT / "build"
 
 class LayoutError(RuntimeError):
     pass
+
+
+class MacroRefusal(LayoutError):
+    """The macro refused a parameter set (exit 2) with its own message: bad input, nothing drawn."""
+
+
+# Hang guards (s) of one KLayout run, far above the measured time: one cell draws in about 2 s (most of it
+# KLayout's start-up); a batch adds a fraction of a second per parameter set.
+DRAW_GUARD_S = 600
+BATCH_GUARD_S = 3600
+
+
+def _macro_message(log: str) -> str:
+    """The macro's own ERROR line(s) when it printed any, else its whole output."""
+    errors = [line.strip() for line in log.splitlines() if "domino.rb: ERROR:" in line]
+    return " ".join(errors) if errors else log.strip()
 
 
 def write_tech_inputs(build: Path = BUILD) -> tuple[Path, Path]:
@@ -57,7 +72,7 @@ def draw_batch(cell: str, params: list[dict], out_dirs: list[Path]) -> list[Draw
         items.append({**{k: v for k, v in p.items()}, "cell": cell, "out": str(gds)})
     batch = Path(out_dirs[0]) / f"{cell}.batch.json"
     batch.write_text(json.dumps(items))
-    proc = subprocess.run(_base_args() + ["-rd", f"batch={batch}"], capture_output=True, text=True)
+    proc = preflight.run(_base_args() + ["-rd", f"batch={batch}"], guard=BATCH_GUARD_S)
     verdicts_file = batch.with_name(f"{cell}.batch.verdicts.json")
     if proc.returncode != 0 or not verdicts_file.exists():
         raise LayoutError(f"{cell}: batch macro run failed (exit {proc.returncode}): {(proc.stdout + proc.stderr).strip()}")
@@ -67,7 +82,7 @@ def draw_batch(cell: str, params: list[dict], out_dirs: list[Path]) -> list[Draw
         if v["ok"]:
             out.append(DrawResult(gds, json.loads(gds.with_name(f"{cell}.place.json").read_text()), ""))
         else:
-            out.append(LayoutError(f"{cell}: macro failed (exit 2): {v['error']}"))
+            out.append(MacroRefusal(f"{cell}: macro failed (exit 2): {v['error']}"))
     return out
 
 
@@ -80,15 +95,21 @@ def built_or_drawn(spec) -> Path:
 def draw(cell: str, params: dict, out_dir: Path | None = None) -> DrawResult:
     """Draw `cell` with macro parameters `params` (network, widths, fingers) into out_dir/cell.gds."""
     out_dir = Path(out_dir or BUILD / cell)
-    out_dir.mkdir(parents=True, exist_ok=True)
-    gds = out_dir / f"{cell}.gds"
-    args = _base_args() + ["-rd", f"cell={cell}", "-rd", f"out={gds}"]
+    args = _base_args() + ["-rd", f"cell={cell}", "-rd", f"out={out_dir / f'{cell}.gds'}"]
     for k, v in params.items():
         args += ["-rd", f"{k}={v}"]
+    new_dir = not out_dir.exists()
+    out_dir.mkdir(parents=True, exist_ok=True)
+    gds = out_dir / f"{cell}.gds"
     if gds.exists():
         gds.unlink()
-    proc = subprocess.run(args, capture_output=True, text=True)
+    try:
+        proc = preflight.run(args, guard=DRAW_GUARD_S)
+    finally:
+        if new_dir and not any(out_dir.iterdir()):     # a refused or failed cell leaves no empty folder behind
+            out_dir.rmdir()
     log = proc.stdout + proc.stderr
     if proc.returncode != 0:
-        raise LayoutError(f"{cell}: macro failed (exit {proc.returncode}): {log.strip()}")
+        cls = MacroRefusal if proc.returncode == 2 else LayoutError
+        raise cls(f"{cell}: macro failed (exit {proc.returncode}): {_macro_message(log)}")
     return DrawResult(gds, json.loads((out_dir / f"{cell}.place.json").read_text()), log)

@@ -8,7 +8,7 @@ from pathlib import Path
 import jinja2
 import klayout.db as kdb
 
-from . import kit, netlist, rowcheck
+from . import kit, netlist, rowcheck, write_atomic
 from .spec import CellSpec
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
@@ -83,9 +83,7 @@ def render(views: list[dict]) -> str:
 def write(specs_and_gds: list[tuple[CellSpec, Path]], path: Path) -> Path:
     views = [cell_view(s, g) for s, g in sorted(specs_and_gds, key=lambda t: t[0].name)]
     path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(render(views))
-    return path
+    return write_atomic(path, render(views))
 
 
 # ---------------------------------------------------------------- the LEF-against-GDS check

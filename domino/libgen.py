@@ -9,7 +9,7 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
-from . import bench, kit, libchar
+from . import bench, kit, libchar, write_atomic
 from .spec import CellSpec
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -59,9 +59,7 @@ def write(corner: str, specs: list[CellSpec], chars: dict[str, libchar.CellChar]
           folder: Path = LIB_DIR) -> Path:
     views = [cell_view(s, chars[s.name], sites[s.name]) for s in sorted(specs, key=lambda s: s.name)]
     path = lib_path(corner, folder)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(render(corner, views))
-    return path
+    return write_atomic(path, render(corner, views))
 
 
 # ---------------------------------------------------------------- reading our own Liberty back

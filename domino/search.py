@@ -29,7 +29,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-from . import cores, evaluate, layout
+from . import cores, evaluate, layout, write_atomic
 from .spec import DEFAULT_SIZES, CellSpec, sized_path
 
 # parameter -> (min, max, grid); lengths in um. The macro refuses what the row cannot hold; such points are
@@ -365,8 +365,7 @@ def write_result(res: SearchResult, targets: evaluate.Targets, path: Path | None
             "targets": asdict(targets), "figures": res.figures,
             "points_screened": res.points_screened, "points_confirmed": res.points_checked,
             "paths": res.paths, "oversized_path": res.oversized_path}
-    path.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
-    return path
+    return write_atomic(path, json.dumps(data, indent=1, sort_keys=True) + "\n")
 
 
 def _screened_table(screened: dict) -> list[str]:
@@ -394,9 +393,7 @@ def write_infeasible_report(cell: str, message: str, targets: evaluate.Targets, 
              "No point met every target at both corners after extraction; the targets are not relaxed, no sizes are "
              "written and the cell keeps its spec's sizes.", "", f"The loop: {message}", "",
              f"Points screened: {len(screened)}.", "", *_screened_table(screened)]
-    path = Path(path)
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    return write_atomic(path, "\n".join(lines) + "\n")
 
 
 def write_report(res: SearchResult, targets: evaluate.Targets, screened: dict, path: Path,
@@ -420,6 +417,4 @@ def write_report(res: SearchResult, targets: evaluate.Targets, screened: dict, p
         lines.append(f"- {t['step']} {t.get('move', '')} {json.dumps(t['point'], sort_keys=True)}"
                      f" {t.get('verdict', '')} {t.get('sites', '') or ''}".rstrip())
     lines += ["", *_screened_table(screened)]
-    path = Path(path)
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    return write_atomic(path, "\n".join(lines) + "\n")

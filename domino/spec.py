@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import json
+import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -24,18 +25,29 @@ class SpecError(ValueError):
 
 # ---------------------------------------------------------------- the network expression
 def parse_network(text: str):
-    """'(A*B)+C' -> ('par', [('ser', [('in','A'), ('in','B')]), ('in','C')]). '*' series, '+' parallel."""
-    toks = re.findall(r"[A-Za-z_]\w*|[()+*]|\S", text)
+    """'(A*B)+C' -> ('par', [('ser', [('in','A'), ('in','B')]), ('in','C')]). '*' series, '+' parallel.
+    A malformed expression is a SpecError saying what was expected and where (column, from 1)."""
+    if not isinstance(text, str):
+        raise SpecError(f"network {text!r} is not a text (e.g. \"(A*B)+C\")")
+    toks = [(m.group(), m.start() + 1) for m in re.finditer(r"[A-Za-z_]\w*|[()+*]|\S", text)]
     pos = 0
 
     def peek():
-        return toks[pos] if pos < len(toks) else None
+        return toks[pos][0] if pos < len(toks) else None
 
     def take():
         nonlocal pos
         t = peek()
         pos += 1
         return t
+
+    def where(expected: str):
+        """'ends early' or 'unexpected X at column N', with what was expected there."""
+        if pos >= len(toks):
+            after = f" after {toks[-1][0]!r} (column {toks[-1][1]})" if toks else ""
+            return f"network {text!r}: the expression ends early{after}: expected {expected}"
+        t, col = toks[pos]
+        return f"network {text!r}: unexpected {t!r} at column {col}: expected {expected}"
 
     def expr():
         items = [term()]
@@ -52,21 +64,26 @@ def parse_network(text: str):
         return items[0] if len(items) == 1 else ("ser", items)
 
     def factor():
-        t = take()
+        t = peek()
         if t == "(":
+            col = toks[pos][1]
+            take()
             e = expr()
-            if take() != ")":
-                raise SpecError(f"network {text!r}: missing ')'")
+            if peek() != ")":
+                raise SpecError(where(f"')' closing the '(' at column {col}" +
+                                      (", or '*' or '+'" if pos < len(toks) else "")))
+            take()
             return e
         if t and re.fullmatch(r"[A-Za-z_]\w*", t):
+            take()
             return ("in", t)
-        raise SpecError(f"network {text!r}: unexpected {t!r}")
+        raise SpecError(where("an input name or '('"))
 
     if not toks:
-        raise SpecError("empty network")
+        raise SpecError("network is empty: expected input names joined by '*' (series) and '+' (parallel)")
     tree = expr()
     if pos != len(toks):
-        raise SpecError(f"network {text!r}: trailing {toks[pos]!r}")
+        raise SpecError(where("'*', '+' or the end of the expression"))
     return tree
 
 
@@ -134,25 +151,140 @@ class CellSpec:
         return evaluate(self.tree, values)
 
 
+SPEC_KEYS = ("name", "description", "kind", "network", "inputs", "drive", "neighbour", "sizes", "targets", "bench")
+REQUIRED_KEYS = ("name", "network", "inputs")
+KINDS = ("domino", "buffer")
+RESERVED_NETS = ("CLK", "Z", "X", "VDD", "VSS")
+GRID_UM = 0.005                      # the kit's layout grid: every length in um is a multiple of it
+WHOLE_SIZES = ("inv_nf",)            # counts (fingers), not lengths
+
+
+def _rel(path: Path) -> str:
+    path = Path(path)
+    try:
+        return str(path.resolve().relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
+def size_keys(kind: str = "domino", inputs=()) -> list[str]:
+    """The size names a spec of this kind may give (the macro's parameters; w_<pin> for one input's NMOS)."""
+    if kind == "buffer":
+        return list(BUFFER_SIZES)
+    return list(DEFAULT_SIZES) + [f"w_{i}" for i in inputs]
+
+
+def check_sizes(sizes, kind: str = "domino", inputs=(), where: str = "sizes") -> dict:
+    """Known keys only; lengths positive numbers on the 0.005 um grid; fingers whole numbers >= 1. The macro's
+    own limits (minimum widths, what fits the row) stay the macro's: it refuses with its own message."""
+    if not isinstance(sizes, dict):
+        raise SpecError(f"{where}: sizes must be a mapping of size names to numbers, not {sizes!r}")
+    known = size_keys(kind, inputs)
+    unknown = [str(k) for k in sizes if k not in known]
+    if unknown:
+        raise SpecError(f"{where}: unknown size key(s) {', '.join(unknown)} (a {kind} cell knows {', '.join(known)})")
+    for k, v in sizes.items():
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+            raise SpecError(f"{where}: {k}={v!r} is not a number")
+        if k in WHOLE_SIZES:
+            if v != int(v) or v < 1:
+                raise SpecError(f"{where}: {k}={v!r} must be a whole number >= 1")
+        elif v <= 0:
+            raise SpecError(f"{where}: {k}={v!r} um must be positive")
+        elif abs(v / GRID_UM - round(v / GRID_UM)) > 1e-6:
+            raise SpecError(f"{where}: {k}={v!r} um is off the {GRID_UM} um grid")
+    return sizes
+
+
+def _check(data, path: Path) -> None:
+    """A spec file's keys, name, kind, drive, network, inputs and sizes, before anything is built from it."""
+    where = _rel(path)
+    if not isinstance(data, dict):
+        raise SpecError(f"{where}: a spec is a mapping of keys ({', '.join(REQUIRED_KEYS)}, ...), not "
+                        f"{type(data).__name__}")
+    missing = [k for k in REQUIRED_KEYS if k not in data]
+    if missing:
+        raise SpecError(f"{where}: missing key(s) {', '.join(missing)}")
+    unknown = [str(k) for k in data if k not in SPEC_KEYS]
+    if unknown:
+        raise SpecError(f"{where}: unknown key(s) {', '.join(unknown)} (known: {', '.join(SPEC_KEYS)})")
+    name, kind, drive = data["name"], data.get("kind", "domino"), data.get("drive", 1)
+    if not isinstance(name, str) or not re.fullmatch(r"dom_[a-z0-9_]+", name):
+        raise SpecError(f"{where}: name {name!r} must be dom_ and lower-case letters, digits and '_'")
+    if name != Path(path).stem:
+        raise SpecError(f"{where}: name {name!r} differs from its file name {Path(path).name}")
+    if kind not in KINDS:
+        raise SpecError(f"{where}: kind {kind!r} must be one of {', '.join(KINDS)}")
+    if isinstance(drive, bool) or not isinstance(drive, int) or drive < 1:
+        raise SpecError(f"{where}: drive {drive!r} must be a whole number >= 1")
+    if not name.endswith(f"_{drive}"):
+        raise SpecError(f"{where}: the name {name} must end in its drive _{drive}")
+    try:
+        used = network_inputs(parse_network(data["network"]))
+    except SpecError as e:
+        raise SpecError(f"{where}: {e}") from None
+    inputs = data["inputs"]
+    if not isinstance(inputs, list) or not inputs:
+        raise SpecError(f"{where}: inputs must be a list of pin names, e.g. [A, B], not {inputs!r}")
+    for i in inputs:
+        if not isinstance(i, str) or not re.fullmatch(r"[A-Z][A-Z0-9]*", i):
+            raise SpecError(f"{where}: input {i!r} is not a pin name (A, B, C ...: capitals and digits)")
+        if i in RESERVED_NETS:
+            raise SpecError(f"{where}: input {i!r} is a reserved net name ({' '.join(RESERVED_NETS)})")
+    if len(set(inputs)) != len(inputs):
+        raise SpecError(f"{where}: inputs {inputs} name a pin twice")
+    if sorted(set(used)) != sorted(inputs):
+        raise SpecError(f"{where}: inputs {inputs} differ from the network's {sorted(set(used))}")
+    for k, what in (("description", str), ("neighbour", str), ("targets", dict), ("bench", dict)):
+        if data.get(k) is not None and not isinstance(data[k], what):
+            raise SpecError(f"{where}: {k} must be a {'text' if what is str else 'mapping'}, not {data[k]!r}")
+    check_sizes(data.get("sizes") or {}, kind, inputs, where)
+
+
+def read_sized(path: Path, spec: CellSpec) -> dict:
+    """The sizing loop's committed result for `spec` (cells/<name>.sized.json), checked like a spec's sizes."""
+    where = _rel(path)
+    try:
+        data = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as e:
+        raise SpecError(f"{where}: not readable JSON ({e})") from None
+    if not isinstance(data, dict):
+        raise SpecError(f"{where}: a sized result is a JSON object, not {type(data).__name__}")
+    missing = [k for k in ("cell", "sizes") if k not in data]
+    if missing:
+        raise SpecError(f"{where}: missing key(s) {', '.join(missing)}")
+    if data["cell"] != spec.name:
+        raise SpecError(f"{where}: cell {data['cell']!r} is not {spec.name!r}")
+    check_sizes(data["sizes"], spec.kind, spec.inputs, where)
+    if "load_pf" in data:
+        v = data["load_pf"]
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not v > 0:
+            raise SpecError(f"{where}: load_pf={v!r} must be a positive number (pF)")
+    return data
+
+
 def load(path: Path) -> CellSpec:
-    data = yaml.safe_load(Path(path).read_text())
+    """A cell spec, checked (SpecError naming the file and the problem), with its committed sizes if any."""
+    path = Path(path)
+    try:
+        data = yaml.safe_load(path.read_text())
+    except OSError as e:
+        raise SpecError(f"{_rel(path)}: cannot read the spec ({e.strerror or e})") from None
+    except yaml.YAMLError as e:
+        raise SpecError(f"{_rel(path)}: not valid YAML ({' '.join(str(e).split())})") from None
+    _check(data, path)
     start = dict(data.get("sizes") or {})
     spec = CellSpec(name=data["name"], network=data["network"], inputs=list(data["inputs"]),
-                    sizes=dict(start), description=data.get("description", ""),
-                    targets=dict(data.get("targets") or {}), neighbour=data.get("neighbour", ""),
-                    start=start, drive=int(data.get("drive", 1)), kind=data.get("kind", "domino"),
+                    sizes=dict(start), description=data.get("description") or "",
+                    targets=dict(data.get("targets") or {}), neighbour=data.get("neighbour") or "",
+                    start=start, drive=data.get("drive", 1), kind=data.get("kind", "domino"),
                     bench=dict(data.get("bench") or {}))
-    sized = sized_path(spec.name, Path(path).parent)
+    sized = sized_path(spec.name, path.parent)
     if sized.exists():      # the sizing loop's accepted point, committed next to the spec
-        data = json.loads(sized.read_text())
+        data = read_sized(sized, spec)
         spec.sizes, spec.sized = dict(data["sizes"]), True
         if "load_pf" in data:   # the clock buffer's load, measured when it was sized
             spec.bench["load_pf"] = data["load_pf"]
-    used = network_inputs(spec.tree)
-    if not re.fullmatch(rf"dom_\w+_{spec.drive}", spec.name):
-        raise SpecError(f"{path}: the name must end in its drive _{spec.drive}")
-    if sorted(set(used)) != sorted(spec.inputs):
-        raise SpecError(f"{path}: inputs {spec.inputs} differ from the network's {sorted(set(used))}")
     return spec
 
 
@@ -164,5 +296,14 @@ def all_specs() -> list[CellSpec]:
     return [load(p) for p in sorted(CELLS.glob("dom_*.yaml"))]
 
 
+def known_cells() -> list[str]:
+    return [p.stem for p in sorted(CELLS.glob("dom_*.yaml"))]
+
+
 def by_name(name: str) -> CellSpec:
-    return load(CELLS / f"{name}.yaml")
+    """The spec of one cell; an unknown name is a SpecError naming it, where specs live and the known cells."""
+    path = CELLS / f"{name}.yaml"
+    if not re.fullmatch(r"[A-Za-z0-9_]+", str(name)) or not path.is_file():
+        raise SpecError(f"unknown cell {name!r}: no spec {CELLS}/{name}.yaml (specs live in {CELLS}; known cells: "
+                        f"{', '.join(known_cells()) or 'none'})")
+    return load(path)

@@ -13,7 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, fields, replace
 from pathlib import Path
 
-from . import bench, extract, figures, kit, layout, liberty
+from . import bench, extract, figures, kit, layout, liberty, write_atomic
 from .bench import Dut
 from .spec import CellSpec, all_specs
 
@@ -186,12 +186,11 @@ def write(results: dict, specs: list[CellSpec] | None = None, path: Path = REPOR
     out += ["No sg13g2_fa_1 exists in this kit: the carry (dom_maj3_1) and the comparator bit (dom_cmp_1) are set "
             "beside sg13g2_a21o_1, the kit's nearest AND-OR cell; dom_ao22 beside sg13g2_a22oi_1 (the kit has no "
             "a22o); dom_clkbuf_1 beside sg13g2_buf_2.", ""]
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(out))
+    write_atomic(path, "\n".join(out))
     data = {c: {"ours": {n: asdict(f) for n, f in sorted(results[c]["ours"].items())},
                 "kit": {f"{k[0]}@{k[1]:.6g}": asdict(v) for k, v in sorted(results[c]["kit"].items())}}
             for c in CORNERS}
-    path.with_suffix(".json").write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
+    write_atomic(path.with_suffix(".json"), json.dumps(data, indent=1, sort_keys=True) + "\n")
     return path
 
 

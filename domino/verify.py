@@ -2,7 +2,6 @@
 from __future__ import annotations
 
 import shutil
-import subprocess
 import time
 from collections import Counter
 from dataclasses import dataclass, field
@@ -11,7 +10,11 @@ from pathlib import Path
 import klayout.db as kdb
 import klayout.rdb as krdb
 
-from . import kit
+from . import kit, preflight
+
+# Hang guard (s) of one kit deck run, far above the measured time: DRC about 12 s a cell, 40 s the abutment array
+# (deep), 50 s the routed ACS block on 8 cores; LVS 3-5 s a cell, 10 s the block.
+DECK_GUARD_S = 3600
 
 
 @dataclass
@@ -45,8 +48,8 @@ def _run_deck(script: Path, args: list[str], run_dir: Path):
     shutil.rmtree(run_dir, ignore_errors=True)
     run_dir.mkdir(parents=True)
     t0 = time.monotonic()
-    proc = subprocess.run([kit.kit_python(), str(script), *args, f"--run_dir={run_dir}"],
-                          capture_output=True, text=True, env=kit.kit_env())
+    proc = preflight.run([kit.kit_python(), str(script), *args, f"--run_dir={run_dir}"], guard=DECK_GUARD_S,
+                         env=kit.kit_env())
     seconds = time.monotonic() - t0
     (run_dir / f"{script.stem}.log").write_text(proc.stdout + proc.stderr)
     return proc, seconds

@@ -3,12 +3,11 @@ come from our Liberty files, written with the jinja2 template templates/verilog.
 from __future__ import annotations
 
 import re
-import subprocess
 from pathlib import Path
 
 import jinja2
 
-from . import bench, figures, libgen
+from . import bench, figures, libgen, preflight, write_atomic
 from .spec import CellSpec
 
 VERILOG = libgen.LIB_DIR / f"{libgen.LIBRARY}.v"
@@ -48,8 +47,10 @@ def render(specs: list[CellSpec], libs: dict[str, str]) -> str:
 def write(specs: list[CellSpec], libs: dict[str, str], path: Path = VERILOG) -> Path:
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(render(specs, libs))
-    return path
+    return write_atomic(path, render(specs, libs))
+
+
+ICARUS_GUARD_S = 600     # hang guard (s) of iverilog and of vvp: every cell's samples take 0.2 s (measured)
 
 
 def _icarus(testbench: str, library: Path, work: Path, delays: str = "typ") -> str:
@@ -60,11 +61,11 @@ def _icarus(testbench: str, library: Path, work: Path, delays: str = "typ") -> s
     tb = work / "tb.v"
     tb.write_text(testbench)
     exe = work / "tb.vvp"
-    comp = subprocess.run(["iverilog", "-gspecify", f"-T{delays}", "-o", str(exe), str(tb), str(library)],
-                          capture_output=True, text=True)
+    comp = preflight.run(["iverilog", "-gspecify", f"-T{delays}", "-o", str(exe), str(tb), str(library)],
+                         guard=ICARUS_GUARD_S)
     if comp.returncode:
         raise RuntimeError(f"iverilog failed: {comp.stderr.strip()}")
-    run = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True, timeout=600)
+    run = preflight.run(["vvp", "-n", str(exe)], guard=ICARUS_GUARD_S)
     if "DONE" not in run.stdout:
         raise RuntimeError(f"vvp did not finish: {run.stdout[-500:]} {run.stderr[-500:]}")
     return run.stdout

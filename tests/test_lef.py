@@ -1,11 +1,10 @@
 """The LEF view: written from the GDS, read by OpenROAD with the kit's LEFs, its pins on the GDS pins,
 the committed file equal to the regenerated one."""
 import re
-import subprocess
 
 import pytest
 
-from domino import kit, lef, spec
+from domino import kit, lef, preflight, spec
 
 
 @pytest.fixture(scope="module")
@@ -24,8 +23,7 @@ def test_openroad_reads_it_with_the_kit_lefs_without_warnings(lef_text, tmp_path
     script.write_text(f"read_lef {kit.tech_lef()}\nread_lef {kit.stdcell_lef()}\nread_lef {lef_text}\n"
                       "foreach m [[[ord::get_db] findLib retune_domino] getMasters] "
                       "{ puts \"MASTER [$m getName] [$m getWidth] [$m getHeight] [llength [$m getMTerms]]\" }\n")
-    out = subprocess.run(["openroad", "-exit", "-no_init", str(script)], capture_output=True, text=True,
-                         timeout=120)
+    out = preflight.run(["openroad", "-exit", "-no_init", str(script)], guard=120)   # hang guard; 0.1 s measured
     log = out.stdout + out.stderr
     assert out.returncode == 0, log
     assert not re.search(r"WARNING|ERROR", log), log

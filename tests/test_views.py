@@ -3,11 +3,10 @@ Liberty with no error or warning; one arc per cell re-simulates within 10 % of i
 caught); the Verilog models match every cell's truth table in Icarus (a wrong model is caught); every cell
 has its datasheet."""
 import re
-import subprocess
 
 import pytest
 
-from domino import libgen, liberty, spec, verilog
+from domino import libgen, liberty, preflight, spec, verilog
 
 CORNERS = ("typ", "slow")
 
@@ -25,7 +24,7 @@ def test_committed_verilog_equals_the_regenerated_one(regenerated):
 def _sta(script_text, tmp_path):
     script = tmp_path / "read.tcl"
     script.write_text(script_text)
-    out = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=300)
+    out = preflight.run(["sta", "-no_init", "-exit", str(script)], guard=300)   # hang guard; 0.2 s measured
     return out.returncode, out.stdout + out.stderr
 
 

@@ -22,6 +22,15 @@ the kit in `$PDK_ROOT/ihp-sg13g2` and `$PYTHON_EXE` (the interpreter that runs t
 `run_lvs.py`). The Makefile exports `PDK=ihp-sg13g2` (the shell's default is `sky130A`).
 Everything is written under `build/`, which git ignores (GDS, DRC and LVS databases, logs).
 
+`python3 -m domino.preflight` (standard library only; `.ci/run` calls it first) checks the kit, the tools
+(klayout, magic, ngspice, netgen, openroad, sta, iverilog, vvp, yosys), `$FLOW_HOME` and `$PYTHON_EXE` with its
+klayout module, and prints one line naming everything missing (exit 1) or one "set-up ok" line (exit 0). Every
+`domino.cli` verb checks its input (each named cell, every spec and sized result, its options) and the kit and
+tools it starts before it writes anything; bad input, a missing kit or tool ends in one line
+`domino: error: <message>` (exit 2; a failed stage exits 1), never a traceback. The project always uses
+ihp-sg13g2: another `PDK` in the environment is overridden, said once on stderr. Every tool runs through
+`preflight.run` with a hang guard far above its measured time; a guard that fires is an error, never a verdict.
+
 ## Stages
 
 | target | what it does | output |
@@ -238,6 +247,11 @@ with KLayout's `NetlistComparer`, and shows that the comparison fails when the f
 
 - row facts agree across the reference kit cells; adding `sg13g2_buf_1` makes the agreement check fail;
 - every bad parameter above is refused with its message and no GDS;
+- bad input at the command line (`test_bad_input.py`, the CLI in a subprocess on a scratch copy): an unknown
+  cell, a malformed network, an unknown, negative, off-grid or non-numeric size, bad keys, names, inputs, kind
+  or drive, a size the macro refuses (its own message), a bad sized result, bad options, a missing kit or tool:
+  each one line, no traceback, nothing written; `PDK=nokit` is overridden once and the command works; the
+  set-up check names what is missing; a hang guard that fires is an error naming the command;
 - the CDL writer equals the hand-written AND2 (and the comparison can fail);
 - controls: kit `sg13g2_and2_1` passes our DRC and LVS wrappers; kit and2_1 against kit or2_1's schematic
   is read as a mismatch (run_lvs.py itself exits 0);
