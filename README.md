@@ -15,12 +15,27 @@ slice with its static baseline through OpenROAD.
                   # abutment array, benches, truth check, comparison table, views (lib/), ACS Icarus check
     make test     # runs the tests (pytest); CI calls exactly this through .ci/run
 
+    make unmet    # what is not yet built or met (brief.yaml), the measured value beside each target
+    make release  # the release archive; refused while `make unmet` lists a row
+
 Both commands create `.venv` from `requirements.txt` (klayout, numpy, scipy, pytest, jinja2, pyyaml, and
-matplotlib for the datasheets' waveform plots, from PyPI)
-the first time; `make test` also creates `.venv-kpex` (Python 3.12 from pyenv, klayout-pex 0.6.12). They need the tools this machine kind already has: `klayout` (0.30.8, for the Ruby macro),
-the kit in `$PDK_ROOT/ihp-sg13g2` and `$PYTHON_EXE` (the interpreter that runs the kit's `run_drc.py` and
-`run_lvs.py`). The Makefile exports `PDK=ihp-sg13g2` (the shell's default is `sky130A`).
-Everything is written under `build/`, which git ignores (GDS, DRC and LVS databases, logs).
+matplotlib for the datasheets' waveform plots, from PyPI) the first time, from pyenv's Python 3.11 (found
+through `$PYENV_ROOT` or `/root/.pyenv`, so an empty HOME does not hide it; else `python3`); `make test` also
+creates `.venv-kpex` (klayout-pex 0.6.12, which wants Python 3.12: pyenv's 3.12, else `python3.12` on PATH; when
+there is none it stops with one line saying where it looked and that `PY312=` names one). They need the tools
+this machine kind already has: `klayout` (0.30.8, for the Ruby macro), `magic`, `ngspice`, `netgen`, `openroad`,
+`sta`, `yosys`, `iverilog`, ORFS in `$FLOW_HOME`, the kit in `$PDK_ROOT/ihp-sg13g2` and `$PYTHON_EXE` (the
+interpreter that runs the kit's `run_drc.py` and `run_lvs.py`, with its klayout module). The Makefile exports
+`PDK=ihp-sg13g2` (the shell's default is `sky130A`). Everything is written under `build/`, which git ignores
+(GDS, DRC and LVS databases, logs).
+
+`.ci/run` (CI: `make test` on a clean checkout with `../shared` beside it) sets itself up: it gives the run a
+fresh empty HOME (`mktemp -d`), installs with `apt-get` any Debian package it uses that is missing (make, git,
+time for ORFS, python3-venv), runs `python3 -m domino.preflight` (below), which stops the run with one line
+naming whatever is missing, then `make test`; it records the run's wall time, cores and exit status in
+`build/ci/last_run.json`, and prints the unmet list as its last block whether the tests passed or failed. Its exit
+status is the tests'. `tests/test_ci_setup.py` runs it on a scratch copy with `make`, `dpkg-query` and
+`apt-get` stubbed.
 
 `python3 -m domino.preflight` (standard library only; `.ci/run` calls it first) checks the kit, the tools
 (klayout, magic, ngspice, netgen, openroad, sta, iverilog, vvp, yosys), `$FLOW_HOME` and `$PYTHON_EXE` with its
@@ -30,6 +45,35 @@ tools it starts before it writes anything; bad input, a missing kit or tool ends
 `domino: error: <message>` (exit 2; a failed stage exits 1), never a traceback. The project always uses
 ihp-sg13g2: another `PDK` in the environment is overridden, said once on stderr. Every tool runs through
 `preflight.run` with a hang guard far above its measured time; a guard that fires is an error, never a verdict.
+
+## What is not met yet (`make unmet`, `brief.yaml`)
+
+`brief.yaml` holds one row for every item the library owes: each build step, each first-release cell, each
+next-release item (dual-rail XOR and sum cells, carry-lookahead and tree-carry adders, minimum-select cell, C2MOS
+latch, hot and slow corners, keeper Monte Carlo), each acceptance line, each CI check and planted fault of the
+statement of work, every figure an issue sets as a target (its value, unit and the file the measured value is read
+from), and the rows of issue 14 itself. Each row has a machine check (`domino/unmet.py`): files that must exist,
+tests that must be defined (they run in CI, and none may be skipped), text a file must hold or lack, a cell through
+the whole pipeline (spec, sized result, LEF macro, Liberty at every corner, Verilog module, datasheet, comparison
+row), or a measured figure against its target. The figures are read from committed reports, never typed in:
+`reports/comparison.json` (Magic extraction, 0.0966 ns input slew, each cell's load, typ and slow) for the cells'
+delay targets, droop, ratios to their kit neighbours, input capacitance and precharge delay; `reports/acs4.md`
+for the ACS periods; `build/ci/last_run.json` for the CI time (60 min on 8 cores, 100 min on fewer).
+
+`make unmet` (`python -m domino.cli unmet`) prints every row that is not built or not met, with the measured
+value beside its target, and exits 0: the list reports, the tests decide CI. An empty list is one line.
+`make release` writes `build/release/retune_domino-<version>.tar.gz` (lib/, reports/, cells/, brief.yaml, README;
+byte-identical for the same inputs) only when the list is empty; otherwise it prints the list and exits 1.
+A later issue adds its rows to `brief.yaml`; a row leaves the list only when its check holds.
+
+At this commit the list holds these rows (`make unmet`): dom_cmp_1 (not sized: its parity target is infeasible,
+1.31 x its target at slow), the next release (XOR, sum, carry-lookahead, tree carry, minimum select, C2MOS latch,
+hot corner, keeper Monte Carlo), the fast, hot and contention corners and the fast kit controls (issue 20), the
+three cells' speed targets of issue 16 (0.45 / 0.80 / 0.80 x and the kept 0.36 / 0.70 / 0.70 x) and dom_maj3_1's
+input capacitance (1.29 x a21o_1's), the typ Liberty standing in for the fast one in the ACS flow and the missing
+RC corners (issue 17), the static block's area without its flip-flops (issue 18), the clock pulse widths (issue
+21), the ACS period ratios (0.7 x and 0.6 x, issue 22), the Monte Carlo sample count (issue 23) and the 8-bit ACS
+period (issue 27). The CI time row is met only after a CI run in the same checkout.
 
 ## Stages
 
@@ -44,6 +88,8 @@ ihp-sg13g2: another `PDK` in the environment is overridden, said once on stderr.
 | `make views` | every cell drawn with its committed sizes; LEF from the GDS, Liberty per corner from our characterisation, Verilog (delays from the Liberty), one datasheet per cell (quotes `reports/comparison.json`, so it runs `make table` first) | `lib/retune_domino.lef`, `lib/retune_domino_typ.lib`, `lib/retune_domino_slow.lib`, `lib/retune_domino.v`, `lib/datasheets/` (committed) |
 | `make blind` | `python -m domino.cli blind`: the proof that the damage tests can fail (see "Blind checks") | `reports/blind_checks.md` (committed), `build/blind/` |
 | `make kpex` | a Python 3.12 venv `.venv-kpex` with klayout-pex 0.6.12 (second extraction engine) | |
+| `make unmet` | `python -m domino.cli unmet`: every row of `brief.yaml` not yet built or met, measured beside target | printed (exit 0) |
+| `make release` | `python -m domino.cli release`: refused (exit 1, the list printed) while the unmet list holds a row | `build/release/retune_domino-<version>.tar.gz` |
 | `make test` | pytest (see "Tests") | |
 
 `python -m domino.cli build dom_and2_1` builds one cell; `--no-check` draws only.
@@ -84,7 +130,13 @@ ihp-sg13g2: another `PDK` in the environment is overridden, said once on stderr.
                        answers on the extraction check's schedule (model_samples)
     domino/datasheet.py  one page per cell (templates/datasheet.j2), layout and waveform PNGs
     domino/views.py    the views stage
-    domino/build.py, cli.py   the build stage with progress lines
+    domino/build.py, cli.py   the build stage with progress lines; the command line (one-line errors)
+    domino/preflight.py the set-up check (kit, tools, flow, $PYTHON_EXE) and `run`, which starts every tool
+                       with PDK=ihp-sg13g2 and a hang guard (standard library only)
+    domino/unmet.py    the unmet list: brief.yaml's rows checked against the checkout
+    domino/release.py  the release archive, refused while the unmet list holds a row
+    domino/noskip.py   the pytest hook that turns any skip or xfail into a failure
+    domino/treeguard.py  the pytest hooks that fail a test session which changed a tracked file
 
 ## Row facts (measured, not typed in)
 
