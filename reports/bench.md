@@ -5,7 +5,7 @@ sch = schematic written from the spec; pex = Magic extraction of the generated l
 
 Droop limit (every corner): X never below 85 % of VDD; Z never above 10 % of VDD while it should be low; X back within 2 % of VDD at the end of every evaluate phase. Reasons in `domino/bench.py` (DroopLimit).
 
-## Corner typ (one ngspice session, 289.8 s)
+## Corner typ (one ngspice session)
 
 | cell | view | CLK->Z ps (pattern) | data->Z ps | precharge ps | Z rise/fall ps | E eval / non-eval fJ | C in fF | leakage pre / eval nW | charge-sharing X min V (pattern) | X end V | hold X min / end V | Z max V | droop |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -104,7 +104,7 @@ Kit controls at typ: delay measured by the same bench vs the kit's Liberty (inpu
 | sg13g2_or4_1 | pex | (0, 5) (0.0186, 0.18) | cell_rise | 578.3 | 574.0 | +0.8 % |
 | sg13g2_or4_1 | pex | (0, 5) (0.0186, 0.18) | cell_fall | 663.1 | 635.9 | +4.3 % |
 
-## Corner slow (one ngspice session, 304.4 s)
+## Corner slow (one ngspice session)
 
 | cell | view | CLK->Z ps (pattern) | data->Z ps | precharge ps | Z rise/fall ps | E eval / non-eval fJ | C in fF | leakage pre / eval nW | charge-sharing X min V (pattern) | X end V | hold X min / end V | Z max V | droop |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
