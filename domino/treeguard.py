@@ -1,6 +1,8 @@
-"""The tests must not write the committed tree. A test session records a hash of every git-tracked file when
-it starts and again when it ends; any difference fails the run (exit status 1, the files named at the end).
-tests/conftest.py wires the hooks in; a test runs them on a scratch repository."""
+"""The tests must not write the committed tree. A test session records a hash and the modification time of every
+git-tracked file when it starts and again when it ends; any difference fails the run (exit status 1, the files
+named at the end). The time catches a file rewritten with the same bytes too (the flow used to rewrite
+flow/acs4/acs4_domino.v that way). tests/conftest.py wires the hooks in; a test runs them on a scratch
+repository."""
 from __future__ import annotations
 
 import hashlib
@@ -23,8 +25,9 @@ def _is_git_top(root: Path) -> bool:
 
 
 def tracked_files(root: Path) -> dict[str, str]:
-    """sha256 of every git-tracked file as it is in the work tree ('missing' for one deleted). Where root is not
-    the top of a git work tree, every file under it but build/ and the caches (NOT_TRACKED)."""
+    """sha256 and modification time (ns) of every git-tracked file as it is in the work tree ('missing' for one
+    deleted). Where root is not the top of a git work tree, every file under it but build/ and the caches
+    (NOT_TRACKED)."""
     root = Path(root).resolve()
     if _is_git_top(root):
         names = subprocess.run(["git", "ls-files", "-z"], cwd=root, capture_output=True, text=True,
@@ -35,7 +38,8 @@ def tracked_files(root: Path) -> dict[str, str]:
     out = {}
     for n in sorted(filter(None, names)):
         p = root / n
-        out[n] = hashlib.sha256(p.read_bytes()).hexdigest() if p.is_file() else "missing"
+        out[n] = (f"{hashlib.sha256(p.read_bytes()).hexdigest()} {p.stat().st_mtime_ns}" if p.is_file()
+                  else "missing")
     return out
 
 
@@ -64,8 +68,8 @@ def summary(terminalreporter) -> None:
     """The failure's message, for pytest_terminal_summary."""
     if CHANGED:
         terminalreporter.write_line(
-            f"FAILED: {len(CHANGED)} tracked file(s) changed during the tests (a test must not write the committed "
-            f"tree; its output belongs in its tmp folder): {', '.join(CHANGED[:20])}", red=True, bold=True)
+            f"FAILED: {len(CHANGED)} tracked file(s) changed or rewritten during the tests (a test must not write the "
+            f"committed tree; its output belongs in its tmp folder): {', '.join(CHANGED[:20])}", red=True, bold=True)
 
 
 def pytest_terminal_summary(terminalreporter):

@@ -125,9 +125,12 @@ def _pytest(root: Path) -> subprocess.CompletedProcess:
 def test_a_test_that_writes_a_tracked_file_fails_the_run(tmp_path):
     clean = _pytest(_scratch_repo(tmp_path / "clean", "assert Path('data.txt').read_text() == 'committed\\n'"))
     assert clean.returncode == 0 and "1 passed" in clean.stdout and "tracked file" not in clean.stdout, clean.stdout
-    writes = _pytest(_scratch_repo(tmp_path / "writes", "Path('data.txt').write_text('changed\\n')"))
-    assert writes.returncode == 1 and "1 passed" in writes.stdout, writes.stdout + writes.stderr
-    assert "1 tracked file(s) changed during the tests" in writes.stdout and "data.txt" in writes.stdout
+    for name, body in (("writes", "Path('data.txt').write_text('changed\\n')"),
+                       ("rewrites", "import time; time.sleep(0.05); Path('data.txt').write_text('committed\\n')")):
+        run = _pytest(_scratch_repo(tmp_path / name, body))
+        assert run.returncode == 1 and "1 passed" in run.stdout, run.stdout + run.stderr
+        assert "1 tracked file(s) changed or rewritten during the tests" in run.stdout, run.stdout
+        assert "data.txt" in run.stdout
 
 
 def test_the_guard_hashes_a_copy_without_git(tmp_path):
