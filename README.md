@@ -109,7 +109,8 @@ period (issue 27). The CI time row is met only after a CI run in the same checko
     domino/faults.py   planted faults made by code on fresh copies (footer removed, spacing cut, the only
                        X contact removed, an inner stack node cut, two input labels swapped)
     domino/render.py   PNG of a layout with the kit's colours
-    domino/extract.py  Magic extraction (ports by name); klayout-pex 2.5D as a second engine
+    domino/extract.py  Magic extraction (ports by name; capacitors in one canonical order, so two extractions
+                       of one GDS are byte-identical); klayout-pex 2.5D as a second engine
     domino/bench.py    ngspice decks, one session per corner, `meas`, the droop limit, clear errors
     domino/figures.py  devices under test (our cells, kit controls) and the figures read from a session
     domino/liberty.py  reads the kit's Liberty tables and output functions (for the controls)
@@ -123,7 +124,8 @@ period (issue 27). The CI time row is met only after a CI run in the same checko
     domino/lef.py      the LEF view (jinja2 template domino/templates/lef.j2) and the LEF-on-GDS check
     domino/functional.py  the every-combination check of each extraction against its Verilog model
     domino/clockbuf.py the clock buffer's load (measured CLK pins) and its sizing
-    domino/table.py    the comparison with the kit neighbours (reports/comparison.md and .json)
+    domino/table.py    the comparison with the kit neighbours (reports/comparison.md and .json, every figure
+                       rounded to its stated precision, table.PRECISION)
     domino/libchar.py  the Liberty characterisation (NLDM delay/transition, energy, caps, leakage)
     domino/libgen.py   the Liberty writer (templates/lib.j2), lookup, the re-simulation check
     domino/verilog.py  the Verilog models (templates/verilog.j2), their Icarus truth-table check, and their
@@ -313,7 +315,10 @@ with KLayout's `NetlistComparer`, and shows that the comparison fails when the f
   a Metal1 spacing of 0.10 um fails DRC (M1.b);
 - the abutment array has 0 DRC errors, and the same array with one faulty cell does not;
 - extraction: Magic's transistors equal the schematic's (W and L compared; a changed width is caught);
-  klayout-pex and Magic agree within 5 % on dom_and2_1's CLK->Z delay;
+  klayout-pex and Magic agree within 5 % on dom_and2_1's CLK->Z delay; two extractions of one GDS are
+  byte-identical (Magic writes its capacitors in another order from run to run, sometimes with the two nodes
+  swapped: four raw runs on dom_or4_1 gave four files; `extract.canonical_capacitors` sorts each node pair and
+  the lines and renumbers them), and the canonical order comes out of shuffled and swapped input;
 - sizing loop and LEF: see "The sizing loop" and "LEF" below;
 - benches: the kit controls land within 10 % of the kit's Liberty at every point (typ, slow; schematic and
   extraction), every cell meets the droop limit at both corners, the figures are physical (slow slower than
@@ -348,7 +353,16 @@ with KLayout's `NetlistComparer`, and shows that the comparison fails when the f
   swapped or a cell around the slice fed the wrong input is caught;
 - the flow (`test_acs_flow.py`): the routed domino block's merged GDS has 0 kit DRC errors and matches in the
   kit's LVS, both routed netlists pass every case in Icarus, STA gives a period at typ and slow, and a LEF that
-  does not match the merged cells is refused;
+  does not match the merged cells is refused, and so is a netlist that is not the one `make acs` writes;
+- committed reports and run folders (`test_reports.py`): `reports/bench.md`, `reports/comparison.md` and
+  `reports/comparison.json` written again from the session's own bench and table runs (the table is a fourth
+  background stage beside the benches, the truth check and the views, all on the session's own cells) equal the
+  committed files byte for byte, and a copy with one digit changed is caught on that line alone; every figure of
+  the table has a stated precision; the typ and slow characterisation of dom_clkbuf_1 side by side (two workers
+  on one cell, each in its own folder) give the committed Liberty's cell byte for byte; a test that writes or
+  rewrites a tracked file fails the run. That last guard is on every session (`domino/treeguard.py`, wired in
+  `tests/conftest.py`): the hash and modification time of every git-tracked file at the start and the end of
+  the session, any difference named and the exit status set to 1;
 - the blind-check harness (`test_blindcheck.py`): every line it blinds is still in its source exactly once, a
   line that moved is refused, and its verdict flags a damage still caught, a failing control and a test that
   did not run.
@@ -424,7 +438,7 @@ seconds are per cell with the 18 cells checked 8 at a time while a sizing run us
 
 The abutment array (every cell between sg13g2_inv_1 and sg13g2_fill_1, mirrored, two rows sharing VDD): 0 DRC
 errors (deep mode, 40 s). The stages, run here partly side by side: cells, array, benches and truth check 11.5 min in one
-`make` (most of it the two single-threaded bench sessions, 290 s typ and 304 s slow, `reports/bench.md`), the
+`make` (most of it the two single-threaded bench sessions, 290 s typ and 304 s slow as `make bench` printed them), the
 table 3.5 min, the views 14 min (the characterisation 818 s of wall time for both corners, 6 sessions at a
 time while the table ran; the sessions summed to 2398 s at typ and 2060 s at slow, the longest dom_maj3_1 at typ,
 234 s), the ACS Icarus check 15 s. Not timed as one uninterrupted `make`.
@@ -448,8 +462,10 @@ list --, 31 flip-flops and 4 kit inverters; 3050 um2) routes with 0 kit DRC erro
 power at a 10 ns clock with the exhaustive simulation's activity 0.684 / 0.533 mW against 0.411 / 0.332 mW.
 The domino gates get half of the cycle (they evaluate in clk's low phase) and their clock reaches them through
 an inverter and a clock buffer; the static block spends the whole cycle. Both routed netlists pass all 16384
-cases. Flow wall time: ORFS 83 s, DRC 65 s, LVS 15 s for the domino block (the first, cold run took 155 s
-of flow).
+cases. Flow wall time (printed by `make acs-flow`; the report holds no times): ORFS 83 s, DRC 65 s, LVS 15 s
+for the domino block (the first, cold run took 155 s of flow); the run that regenerated the report with
+`OR_SEED = 42` (a clean clone of acc7e82, other work on the machine): ORFS 109 s, DRC 44 s, LVS 8 s, and every
+figure of `reports/acs4.md` as before.
 
 ## The sizing loop (`make size`, `domino/search.py`)
 
@@ -593,7 +609,11 @@ Every cell beside its nearest kit cell, both measured by the same benches on Mag
 generated GDS, the kit's from its own GDS), at the bench slew, the cell's load and each corner: sites, CLK->Z,
 data->Z, precharge delay, energy per evaluating cycle, input capacitance and droop for ours; sites, slowest arc,
 energy of one rise-fall cycle of that input and largest input capacitance for the kit's. The same figures go to
-`reports/comparison.json` for the datasheets. Reported, not pass marks.
+`reports/comparison.json` for the datasheets. Reported, not pass marks. Both files are written from the figures
+rounded to one stated precision per field (`table.PRECISION`: ps and fJ to 1e-4, fF to 1e-5, nW and V to 1e-6,
+about the 7 digits ngspice's `meas` gives), so a rebuild of the same cells gives the same bytes (tested) and the
+datasheets print what the table prints. Coarser rounding (ps 0.01, fJ 0.001, fF 0.001, V 1e-4, nW 1e-3) moved 8
+printed figures of the table and 13 of the datasheets by one in their last digit (a value rounded twice).
 
 ## Liberty, Verilog, datasheets (`make views`)
 
@@ -646,7 +666,13 @@ step written as plain RTL with kit cells only (`flow/acs4_static`), side by side
 (--no_density, deep) and run_lvs.py (deep, against the routed netlist's CDL plus the kit's and our CDL) on the
 domino block's merged GDS, OpenSTA with both Liberty sets and the routed SPEF (the period bisected to 5 ps at
 typ and slow), the routed gate-level netlists in Icarus against every case, and power from that simulation's
-VCD. It refuses to run when the LEF does not match the cells it merges. Results: `reports/acs4.md`.
+VCD. It refuses to run when the LEF does not match the cells it merges, and when `flow/acs4/acs4_domino.v` is not
+the netlist `make acs` writes: it routes the committed file and writes no tracked file (our merged GDS and the CDL
+go to the run's own folder, given to `config.mk` as `RETUNE_CELLS`). Both configs set `OR_SEED = 42`: ORFS reads
+it in one place, `scripts/detail_route.tcl`, as `detailed_route -or_seed` (unset, the router takes -1; no other
+ORFS script reads a seed, so placement is not seeded by it); with it every figure of the report stayed the same.
+`make acs-flow` runs ORFS and the kit DRC on all the process's cores (`JOBS` does not reach it).
+Results: `reports/acs4.md`.
 
 ## LEF (`make views`, `domino/lef.py`)
 
