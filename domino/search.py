@@ -47,6 +47,7 @@ GRID = {
 STEPS = (0.20, 0.10, 0.05)
 OVERSIZE = 3.0        # the oversized start: every width this many times the spec's, the most fingers
 CONFIRMS = 6          # confirm attempts before the loop gives up
+PATHS = ("given", "spec", "oversized")   # the multi-start's paths, in the order they are searched
 
 
 def snap(key: str, v: float, grid: dict = GRID):
@@ -93,6 +94,11 @@ class Infeasible(RuntimeError):
     def __init__(self, message: str, best: evaluate.Verdict | None = None):
         super().__init__(message)
         self.best = best
+
+
+class PointBudgetExceeded(RuntimeError):
+    """The run would screen more points than its budget (a count) allows. An error of the run, not a verdict on
+    the targets: nothing is accepted or reported infeasible because of it."""
 
 
 @dataclass
@@ -150,9 +156,12 @@ def scaled(targets: evaluate.Targets, margin: float) -> evaluate.Targets:
 
 class Loop:
     def __init__(self, spec: CellSpec, targets: evaluate.Targets, jobs: int | None = None,
-                 cache: Path = evaluate.CACHE, log=print, grid: dict = GRID):
-        """grid: the search space (GRID unless a test narrows it, e.g. to plant an infeasible target cheaply)."""
+                 cache: Path = evaluate.CACHE, log=print, grid: dict = GRID, max_points: int | None = None):
+        """grid: the search space (GRID unless a test narrows it, e.g. to plant an infeasible target cheaply).
+        max_points: the most points the run may screen (a count; None: no limit). A round of moves that would
+        take the run past it raises PointBudgetExceeded before anything of that round is screened."""
         self.spec, self.targets, self.cache, self.grid = spec, targets, Path(cache), grid
+        self.max_points = max_points
         self.jobs = jobs or cores()
         self.log = log
         self.margin = 1.0
@@ -180,6 +189,10 @@ class Loop:
         for p in points:
             if self._key(p) not in self.screened and p not in todo:
                 todo.append(p)
+        if self.max_points is not None and len(self.screened) + len(todo) > self.max_points:
+            raise PointBudgetExceeded(
+                f"{self.spec.name}: the point budget of {self.max_points} screened points is exceeded: "
+                f"{len(self.screened)} screened, the next round asks for {len(todo)} more")
         tg = scaled(self.targets, self.margin)
         drawn = self._predraw(todo, tg)
         one = lambda p: evaluate.screen(self.spec, {**p, "l": self.spec.size("l")}, tg, cache=self.cache,
@@ -283,19 +296,26 @@ class Loop:
                                "point": p, "sites": cur.sites, "e_eval_fj": cur.figures["sch"]["typ"]["e_eval_fj"]})
         return p
 
-    def run(self, start: dict, oversized_path: bool = True) -> SearchResult:
+    def run(self, start: dict, oversized_path: bool = True, paths: tuple = PATHS) -> SearchResult:
         """Multi-start: one path from each of the given start, the spec's own start and the oversized start
         (each path with its own margin); the best accepted point by the objective wins. Local descent stops in
         different places from different starts (measured: on dom_or4_1 the spec's start ends at 10 sites with a
         long keeper, the oversized start at 9 with a short one); the two reference starts are always searched,
         so the answer does not depend on which of them the run was started from. oversized_path=False leaves the
-        oversized start out (a cheaper run: its answer is then only as good as the other paths')."""
+        oversized start out (a cheaper run: its answer is then only as good as the other paths'). paths: which
+        of PATHS to search (a test runs ("given",) alone to follow one path from its start)."""
+        if not paths or set(paths) - set(PATHS):
+            raise ValueError(f"paths: a non-empty choice of {PATHS}, not {paths}")
         t0 = time.monotonic()
+        named = {"given": start, "spec": self.spec.start, "oversized": oversized(self.spec.start)}
         starts = []
-        for q in (start, self.spec.start) + ((oversized(self.spec.start),) if oversized_path else ()):
-            q = canon({**DEFAULT_SIZES, **self.spec.start, **q}, self.grid)
+        for name in PATHS:
+            if name not in paths or (name == "oversized" and not oversized_path):
+                continue
+            q = canon({**DEFAULT_SIZES, **self.spec.start, **named[name]}, self.grid)
             if q not in starts:
                 starts.append(q)
+        big = canon({**DEFAULT_SIZES, **self.spec.start, **named["oversized"]}, self.grid)
         found, fails = [], []
         for n, p in enumerate(starts):
             self.margin = 1.0
@@ -311,7 +331,7 @@ class Loop:
         self.log(f"{self.spec.name}: accepted {self._brief(p)}, {v.sites} sites")
         return SearchResult(self.spec.name, p, v.sites, v.figures, len(self.screened), self.checked,
                             self.trace, round(time.monotonic() - t0, 1), dict(self.seconds), len(starts),
-                            oversized_path)
+                            big in starts)
 
     def _path(self, p: dict) -> tuple[dict, evaluate.Verdict]:
         banned: set = set()

@@ -23,9 +23,12 @@ def start_point(s: spec.CellSpec, start: str) -> dict:
 
 def size_cell(name: str, jobs: int | None = None, start: str = "spec", out: str | Path | None = None,
               cache: Path = evaluate.CACHE, log=print, grid: dict = search.GRID,
-              tg: evaluate.Targets | None = None, oversized_path: bool = True) -> int:
+              tg: evaluate.Targets | None = None, oversized_path: bool = True, paths: tuple = search.PATHS,
+              max_points: int | None = None) -> int:
     """0 when a point was accepted (sizes and report written), 1 when the targets are infeasible (the best
-    point reached, the targets and the binding constraint are printed; nothing is written)."""
+    point reached, the targets and the binding constraint are printed; nothing is written), 2 when the run
+    would screen more than max_points points (the budget, a count, is named; nothing is written: no answer,
+    not an infeasible verdict either). paths: which of search.PATHS the multi-start searches."""
     s = spec.by_name(name)
     if s.is_buffer:     # no dynamic node: its own small search (clockbuf.py)
         from . import clockbuf
@@ -37,10 +40,13 @@ def size_cell(name: str, jobs: int | None = None, start: str = "spec", out: str 
         return 0
     tg = tg or targets.for_spec(s)
     log(f"{name}: targets CLK->Z {tg.d_clk_ps} ps, data->Z {tg.d_data_ps} ps; start {start}")
-    loop = search.Loop(s, tg, jobs=jobs, cache=cache, log=log, grid=grid)
+    loop = search.Loop(s, tg, jobs=jobs, cache=cache, log=log, grid=grid, max_points=max_points)
     t0 = time.monotonic()
     try:
-        res = loop.run(start_point(s, start), oversized_path=oversized_path)
+        res = loop.run(start_point(s, start), oversized_path=oversized_path, paths=paths)
+    except search.PointBudgetExceeded as e:
+        print(f"{name}: ERROR: {e}", file=sys.stderr)
+        return 2
     except search.Infeasible as e:
         print(f"{name}: INFEASIBLE: {e}", file=sys.stderr)
         # the infeasible target stays in the report (no sizes are written; the cell keeps its spec's sizes)

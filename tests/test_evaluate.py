@@ -1,25 +1,46 @@
 """A sizing-loop point is accepted only after schematic screen, layout, DRC, LVS, extraction and the
 extracted netlist's delay and droop; each rejection names its check; verdicts are cached."""
-import time
-
-from domino import evaluate, spec
+from domino import bench, evaluate, extract, layout, spec, verify
 
 LOOSE = evaluate.Targets(d_clk_ps={"typ": 1000, "slow": 1500}, d_data_ps={"typ": 1000, "slow": 1500})
 IMPOSSIBLE = evaluate.Targets(d_clk_ps={"typ": 10, "slow": 15}, d_data_ps={"typ": 1000, "slow": 1500})
 
 
-def test_accepted_point_passed_every_check_and_is_cached(tmp_path):
+def count_calls(monkeypatch, targets) -> dict:
+    """Wrap each (module, function name) so that its calls are counted; the function still runs."""
+    calls = {}
+    for mod, name in targets:
+        real = getattr(mod, name)
+        key = f"{mod.__name__.rsplit('.', 1)[-1]}.{name}"
+        calls[key] = 0
+
+        def counted(*a, _real=real, _key=key, **k):
+            calls[_key] += 1
+            return _real(*a, **k)
+        monkeypatch.setattr(mod, name, counted)
+    return calls
+
+
+def test_accepted_point_passed_every_check_and_is_cached(tmp_path, monkeypatch):
     s = spec.by_name("dom_and2_1")
+    work = [(layout, "draw"), (layout, "draw_batch"), (bench, "run_session"), (verify, "run_drc"),
+            (verify, "run_lvs"), (extract, "extract"), (extract, "extract_kpex")]
+    first = count_calls(monkeypatch, work)
     v = evaluate.evaluate(s, dict(s.sizes), LOOSE, work=tmp_path / "w", cache=tmp_path / "cache")
     assert v.accepted and v.rejected_by is None and v.sites == 8
     assert set(v.seconds) == {"schematic", "layout", "drc", "lvs", "extraction", "pex"}
     assert set(v.figures["pex"]) == {"typ", "slow"}
     assert v.figures["pex"]["slow"]["d_clk_ps"] > v.figures["pex"]["typ"]["d_clk_ps"] > 0
-    t0 = time.monotonic()
+    # the counters see the real work (so that the zeros below mean something): one drawing, the schematic
+    # and the extraction at typ and slow, DRC, LVS, one Magic extraction
+    assert first == {"layout.draw": 1, "layout.draw_batch": 0, "bench.run_session": 4, "verify.run_drc": 1,
+                     "verify.run_lvs": 1, "extract.extract": 1, "extract.extract_kpex": 0}, first
+    again_calls = count_calls(monkeypatch, work)
     again = evaluate.evaluate(s, dict(s.sizes), LOOSE, work=tmp_path / "w2", cache=tmp_path / "cache")
-    assert again.cached and time.monotonic() - t0 < 5
+    assert again.cached
+    assert again_calls == dict.fromkeys(again_calls, 0), again_calls   # nothing drawn, simulated or checked
     assert (again.key, again.sites, again.figures) == (v.key, v.sites, v.figures)
-    assert not (tmp_path / "w2").exists()          # nothing was drawn or simulated
+    assert not (tmp_path / "w2").exists()
 
 
 def test_impossible_target_is_rejected_by_the_schematic_screen(tmp_path):

@@ -61,6 +61,30 @@ def test_infeasible_target_exits_non_zero_and_names_the_binding_constraint(tmp_p
     assert "INFEASIBLE" in report and f"'typ': {tg.d_clk_ps['typ']}" in report and "| rejected by |" in report
 
 
+def test_point_budget_exceeded_is_an_error_naming_the_budget(tmp_path, capsys):
+    """A run that would screen more points than its budget (a count) stops with an error naming the budget:
+    exit 2, no sizes, no report, not an infeasible verdict. The round that would pass the budget is not
+    screened at all."""
+    grid = narrow(AND2, {"stack_w": (0.7, 0.8), "invp_w": (0.8, 0.9)})
+    lines = []
+    rc = sizing.size_cell("dom_and2_1", jobs=2, out=tmp_path, cache=tmp_path / "cache", grid=grid,
+                          max_points=1, log=lines.append)
+    err = capsys.readouterr().err
+    assert rc == 2
+    assert "point budget of 1 screened points is exceeded" in err and "INFEASIBLE" not in err
+    assert sum(line.startswith("  dom_and2_1 point ") for line in lines) == 1      # the start only
+    assert not list(tmp_path.glob("*.sized.json")) and not list(tmp_path.glob("*.md"))
+    s = spec.by_name("dom_and2_1")
+    loop = search.Loop(s, targets.for_spec(s), grid=grid, cache=tmp_path / "cache")
+    for paths in ((), ("given", "elsewhere")):
+        try:
+            loop.run(s.start, paths=paths)
+        except ValueError as e:
+            assert "paths" in str(e)
+        else:
+            raise AssertionError(f"paths={paths} was accepted")
+
+
 def test_same_sizes_and_bytes_on_1_and_4_jobs(tmp_path):
     grid = narrow(AND2, {"stack_w": (0.7, 0.8), "invp_w": (0.8, 0.9)})
     outs = []
@@ -72,6 +96,8 @@ def test_same_sizes_and_bytes_on_1_and_4_jobs(tmp_path):
     assert outs[0] == outs[1]
     res = json.loads(outs[0][0])
     assert res["sites"] == 8 and res["figures"]["pex"]["typ"]["d_clk_ps"] <= targets.for_spec(spec.by_name("dom_and2_1")).d_clk_ps["typ"]
+    # the narrowed grid holds the committed point, and the loop on it returns the committed cell
+    assert res["sizes"] == json.loads(spec.sized_path("dom_and2_1").read_text())["sizes"]
 
 
 SIZED = sorted(p.name[: -len(".sized.json")] for p in spec.CELLS.glob("dom_*.sized.json")
