@@ -6,8 +6,8 @@ oversized start given). That path is the one that found dom_or4_1's committed an
 the spec's own path ends at 10 sites. The grid is `search.GRID` unchanged (checked below against the grid the
 committed sizing used), the steps are `search.STEPS`, and the run has a point budget by count: it screened
 257 points and confirmed 1 (measured 2026-12-17); the budget is 280, and a run that would screen more fails
-with an error naming the budget. Measured: 11.5 min under `taskset -c 0,1` with other work on the machine
-(load average 3.5), on 8 cores see the README.
+with an error naming the budget. Measured 2026-12-17, with other sessions' work on the machine: 10.9 min under
+`taskset -c 0,1` (load average about 9 on the 8 cores), 6.2 min on 8 cores (load average about 10).
 
 dom_and2_1 is not run here: its oversized path alone reaches no accepted point (its extraction misses the slow
 target by 0.6 ps) and its committed answer comes from the spec's path. What covers it elsewhere:
