@@ -146,6 +146,9 @@ def _main(argv=None) -> int:
     z.add_argument("cells", nargs="+")
     z.add_argument("--jobs", type=_count, default=cores())
     z.add_argument("--start", default="spec", help="'spec' (the spec's sizes), 'oversized' or a JSON object")
+    z.add_argument("--max-points", type=_count, default=None,
+                   help="the most points the loop may screen (a count); past it the run stops with an error naming "
+                        "it (exit 2, nothing written)")
     z.add_argument("--no-oversized", action="store_true",
                    help="leave the oversized start out of the multi-start (cheaper; said in the sized JSON)")
     z.add_argument("--out", default=None, help="folder for the sized JSON and the report (default: cells/, reports/)")
@@ -259,7 +262,7 @@ def _main(argv=None) -> int:
         rc = 0
         for name in args.cells:
             rc |= sizing.size_cell(name, jobs=args.jobs, start=args.start, out=args.out,
-                                   oversized_path=not args.no_oversized)
+                                   oversized_path=not args.no_oversized, max_points=args.max_points)
         return rc
     return 2
 

@@ -500,7 +500,13 @@ precharge 0.30-1.20; keeper W 0.15-0.60, L 0.13-0.63; inverter N 0.30-0.95, P 0.
   oversized-start test); that is all it shows -- it is not a proof that no better point exists.
 - **Deterministic**: every choice is ordered by a key and every point is simulated alone, so 1 job and N jobs
   write the same bytes (tested). Verdicts are cached in `build/cache/` by a hash of the point, the targets,
-  the tool versions and our generator, netlister, bench and evaluator sources.
+  the tool versions and our generator, netlister, bench and evaluator sources; a rerun with nothing changed
+  simulates, draws and checks nothing (tested by counting: zero drawings, ngspice sessions, DRC, LVS and
+  extractions).
+- **Point budget, paths**: `Loop`/`size_cell` take `max_points` (`--max-points N`), a budget by count of screened
+  points; a round of moves that would pass it is not screened, and the run stops with an error naming the budget
+  (exit 2, nothing written; not an infeasible verdict). `paths` chooses which of the given, the spec's and the
+  oversized start are searched (default all three). No loop decision depends on wall time.
 - **ngspice** runs single-threaded (`set num_threads=1` added to the kit's .spiceinit copy), one process per
   core: with ngspice's default OpenMP threads 8 sessions side by side took 20-90 s each against 1.6 s alone.
 
@@ -527,8 +533,14 @@ dom_and2_1 13.5 min, dom_or4_1 11.6 min.
 Tests: grid moves; 1 job and 4 jobs write byte-identical results (narrowed grid); a target of 60 % of
 sg13g2_and2_1 (102.8 ps typ) is reported infeasible with exit 1 (narrowed grid); the committed sizes of both
 cells rebuild and pass every check again within 1 % of their committed delays (now every sized cell, side by
-side); from an oversized start the full loop, from an empty cache, returns the committed cell (both cells,
-side by side, 23.6 min in the last clean-clone run; skipped on fewer than 4 cores). Since that release the
+side); from the oversized start, dom_or4_1's oversized path alone (`paths=("given",)`), on the full grid
+(`search.GRID`, checked against the committed grid), from an empty cache and with a budget of 280 screened points,
+returns the committed cell (same sizes, 9 sites; it screens 257 points and confirms 1): 10.9 min under
+`taskset -c 0,1` and 6.2 min on 8 cores, both measured 2026-12-17 with other sessions' work on the machine (load
+average 9-10). dom_and2_1's oversized path alone reaches no accepted point; its committed point is rebuilt and
+re-judged, and the 1-vs-4-jobs run (narrowed grid holding the committed point, from the spec's and the oversized
+start) asserts its committed sizes; its full-grid multi-start run is not in the tests (about 13.5 min on 8 cores,
+too long for a 2-core CI). Since that release the
 screen draws each round's points with one KLayout start per batch (`layout.draw_batch`), and a point whose
 bench fails is a rejection.
 
