@@ -130,10 +130,15 @@ def test_an_empty_list_is_one_line(tmp_path):
         "Unmet list: empty -- every one of the 2 rows of brief.yaml is built and met."], run.stdout
 
 
+def _make(*args):
+    """The Makefile's own target, run with this interpreter (its venv is the one running the tests)."""
+    return subprocess.run(["make", "-s", "-C", str(ROOT), "-o", ".venv/.stamp", f"VPY={sys.executable}", *args],
+                          capture_output=True, text=True)
+
+
 def test_make_release_refuses_while_a_row_is_left(tmp_path):
     out = tmp_path / "rel"
-    run = subprocess.run(["make", "-s", "-C", str(ROOT), "release", f"RELEASE_DIR={out}"], capture_output=True,
-                         text=True)
+    run = _make("release", f"RELEASE_DIR={out}")
     assert run.returncode != 0
     assert "Unmet list: " in run.stdout and "release refused" in run.stderr
     assert not out.exists()                       # nothing written
@@ -141,8 +146,7 @@ def test_make_release_refuses_while_a_row_is_left(tmp_path):
 
 def test_a_release_is_cut_when_every_row_is_met_and_is_byte_identical(tmp_path):
     brief = _all_met_brief(tmp_path / "brief.yaml")
-    run = subprocess.run(["make", "-s", "-C", str(ROOT), "release", f"BRIEF={brief}", f"RELEASE_DIR={tmp_path / 'a'}"],
-                         capture_output=True, text=True)
+    run = _make("release", f"BRIEF={brief}", f"RELEASE_DIR={tmp_path / 'a'}")
     assert run.returncode == 0, run.stdout + run.stderr
     path, rows = release.cut(ROOT, brief, tmp_path / "b")
     a = tmp_path / "a" / path.name
