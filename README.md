@@ -682,7 +682,9 @@ VCD. It refuses to run when the LEF does not match the cells it merges, and when
 the netlist `make acs` writes: it routes the committed file and writes no tracked file (our merged GDS and the CDL
 go to the run's own folder, given to `config.mk` as `RETUNE_CELLS`). Both configs set `OR_SEED = 42`: ORFS reads
 it in one place, `scripts/detail_route.tcl`, as `detailed_route -or_seed` (unset, the router takes -1; no other
-ORFS script reads a seed, so placement is not seeded by it); with it every figure of the report stayed the same.
+ORFS script reads a seed, so placement is not seeded by it); with it every figure of the report stayed the same,
+and the domino block's routed `6_final.def` and `6_final.v` came out byte-identical with `OR_SEED` unset and with
+NUM_CORES 4 or 8 (measured on acc7e82's cells).
 `make acs-flow` runs ORFS and the kit DRC on all the process's cores (`JOBS` does not reach it).
 Results: `reports/acs4.md`.
 
