@@ -76,7 +76,7 @@ acs: venv
 # and LVS of the merged GDS, STA at typ and slow with the routed parasitics, the routed netlist in Icarus.
 # Writes the committed report reports/acs4.md; routed results stay in build/acs4/.
 acs-flow: views acs
-	$(VPY) -m domino.cli acs-flow
+	$(VPY) -m domino.cli acs-flow --jobs $(JOBS)
 
 # Proof that the damage tests can fail: on scratch copies (build/blind/), one checker's detection removed at a
 # time; its planted-damage tests must fail there and pass on an unchanged copy. Writes reports/blind_checks.md.

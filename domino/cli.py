@@ -156,8 +156,9 @@ def _main(argv=None) -> int:
                                  "typ and slow")
     sub.add_parser("table", help="every cell beside its kit neighbour (same benches, extracted layouts, both "
                                  "corners); writes reports/comparison.md")
-    sub.add_parser("acs-flow", help="the ACS slice and its static baseline through ORFS; kit DRC and LVS of the "
-                                    "merged GDS, STA, the routed netlist in Icarus; writes reports/acs4.md")
+    af = sub.add_parser("acs-flow", help="the ACS slice and its static baseline through ORFS; kit DRC and LVS of "
+                                         "the merged GDS, STA, the routed netlist in Icarus; writes reports/acs4.md")
+    af.add_argument("--jobs", type=_count, default=cores())
     sub.add_parser("acs", help="the 4-bit ACS slice: model cases (tests/cases), structural netlist (flow/acs4), "
                                "the exhaustive Icarus check")
     v = sub.add_parser("views", help="every cell drawn; lib/: LEF (from the GDS), Liberty typ and slow (our "
@@ -223,7 +224,7 @@ def _main(argv=None) -> int:
         return 1 if problems else 0
     if args.cmd == "acs-flow":
         from . import flow
-        res = flow.run()
+        res = flow.run(jobs=args.jobs)
         print(f"wrote {flow.write_report(res)}")
         d = res[flow.DESIGN]
         ok = d.drc_errors == 0 and d.lvs_match and all(r.gate_sim == (2 ** 14, 0) for r in res.values())

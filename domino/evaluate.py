@@ -16,7 +16,7 @@ from dataclasses import asdict, dataclass, field
 from functools import lru_cache
 from pathlib import Path
 
-from . import bench, extract, figures, layout, netlist, preflight, verify
+from . import bench, extract, figures, layout, netlist, preflight, verify, write_atomic
 from .spec import CellSpec, DEFAULT_SIZES
 
 CACHE = layout.BUILD / "cache"
@@ -62,7 +62,8 @@ def tool_versions() -> str:
             parts.append(preflight.run(cmd, guard=60).stdout.strip()[:200])   # hang guard; 0.2 s measured
         except (OSError, preflight.MissingTool) as e:
             parts.append(f"{cmd[0]}: {e}")
-    for f in ("macros/domino.rb", "domino/netlist.py", "domino/bench.py", "domino/figures.py", "domino/evaluate.py"):
+    for f in ("macros/domino.rb", "domino/netlist.py", "domino/extract.py", "domino/bench.py", "domino/figures.py",
+              "domino/evaluate.py"):
         parts.append(hashlib.sha256((ROOT / f).read_bytes()).hexdigest())
     return "\n".join(parts)
 
@@ -122,10 +123,12 @@ def is_cached(spec: CellSpec, point: dict, targets: Targets, corners=("typ", "sl
     return _cache_file(spec, point, targets, corners, cache, full).exists()
 
 
-def work_dir(spec: CellSpec, point: dict, targets: Targets, corners=("typ", "slow"), full: bool = False) -> Path:
-    """Where a point is drawn and simulated (the macro may have drawn it there already, see `drawn`)."""
+def work_dir(spec: CellSpec, point: dict, targets: Targets, corners=("typ", "slow"), full: bool = False,
+             cache: Path = CACHE) -> Path:
+    """Where a point is drawn and simulated (the macro may have drawn it there already, see `drawn`): beside the
+    run's own verdict cache, so two runs with their own caches never share a work folder."""
     key = point_key(spec, _normal(point), targets, corners)
-    return layout.BUILD / "points" / spec.name / f"{key}{'' if full else '_s'}"
+    return Path(cache) / spec.name / "work" / f"{key}{'' if full else '_s'}"
 
 
 def evaluate(spec: CellSpec, point: dict, targets: Targets, corners=("typ", "slow"),
@@ -141,7 +144,7 @@ def evaluate(spec: CellSpec, point: dict, targets: Targets, corners=("typ", "slo
         return v
     v = Verdict(spec.name, point, key)
     cand = CellSpec(spec.name, spec.network, list(spec.inputs), sizes=dict(point), drive=spec.drive)
-    work = Path(work or work_dir(spec, point, targets, corners, full))
+    work = Path(work or work_dir(spec, point, targets, corners, full, cache))
     if drawn is None:
         shutil.rmtree(work, ignore_errors=True)
         work.mkdir(parents=True)
@@ -154,10 +157,9 @@ def evaluate(spec: CellSpec, point: dict, targets: Targets, corners=("typ", "slo
             v.seconds[name] = round(time.monotonic() - t0, 2)
 
     def done() -> Verdict:
-        cfile.parent.mkdir(parents=True, exist_ok=True)
         data = asdict(v)
         data.pop("cached")
-        cfile.write_text(json.dumps(data, indent=1, sort_keys=True))
+        write_atomic(cfile, json.dumps(data, indent=1, sort_keys=True))     # a reader never sees half a verdict
         return v
 
     # 1. layout: the macro refuses what the row cannot hold (a point it cannot draw needs no simulation)

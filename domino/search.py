@@ -218,7 +218,7 @@ class Loop:
         def draw(chunk):
             dirs = []
             for p in chunk:
-                d = evaluate.work_dir(self.spec, {**p, "l": l}, tg)
+                d = evaluate.work_dir(self.spec, {**p, "l": l}, tg, cache=self.cache)
                 shutil.rmtree(d, ignore_errors=True)
                 dirs.append(d)
             params = [CellSpec(self.spec.name, self.spec.network, list(self.spec.inputs),
