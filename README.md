@@ -384,29 +384,20 @@ of every checker failed (29 tests, each on an AssertionError of the test's own c
 
 How long CI takes. The run uses the cores the process may run on (its affinity, as `nproc` counts them, so a
 CI runner's limit or `taskset` is honoured): the cells are built that many at a time, then the benches, the
-every-combination check and the views' characterisation start side by side in the background while the
-other tests run; ngspice runs one session per core. It prints each stage's wall time and the 12 slowest tests
-at the end.
+every-combination check, the views' characterisation and the comparison table start side by side in the
+background while the other tests run; ngspice runs one session per core. It prints each stage's wall time and
+the 12 slowest tests at the end, then the unmet list. Nothing is skipped on any number of cores.
 
-- This machine, 8 cores, nothing else running (`.ci/run` on a clean clone of aa9dac3 with a copy of ../shared
-  beside it, both venvs created by the run; 2026-12-16): green, 221 passed, pytest 32:02 min, `.ci/run` 1972 s
-  (32:52 min) in all. Stage wall times: cells (draw, DRC, LVS) 55 s, truth check (both corners, against the
-  Verilog models) 128 s, benches 264 s, views' characterisation 449 s (in the background). Slowest tests: the
-  oversized-start sizing of dom_and2_1 and dom_or4_1 side by side 872 s (both returned their committed
-  cells), the benches' wait 264 s, the ACS flow fixture 202 s, the 1-vs-4-jobs sizing 141 s, the committed
-  sizes rebuilt 88 s, the two abutment arrays 42 + 34 s. An earlier session's run of the same kind (6a4289a,
-  212 tests) took 44:01 min; the same stages and tests were 1.15 to 1.6 times slower there.
-- Two cores (`taskset -c 0,1 .ci/run` on a clean clone of aa9dac3, ../shared beside it, both venvs created by
-  the run, nothing else running; 2026-12-16): green, 220 passed and 1 skipped, pytest 51:37 min, `.ci/run`
-  3142 s (52:22 min) in all. Stage wall times: cells (draw, DRC, LVS) 143 s, truth check 175 s, benches 454 s,
-  views' characterisation 2290 s (in the background). Slowest tests: the benches' wait 454 s, the ACS flow
-  fixture 389 s, the 1-vs-4-jobs sizing 271 s, the committed sizes rebuilt 270 s, the infeasible-target run
-  192 s, the two abutment arrays 145 + 141 s. What it does differently there: on fewer than 4 cores the
-  oversized-start sizing of dom_and2_1 and dom_or4_1 (`test_sizing_long.py`, two full sizing runs: 872 s side
-  by side on 8 cores, above; not run on 2 cores, where with a quarter of the cores it would likely take
-  about an hour and push the run past the 90-minute limit) is reported as skipped, not passed; everything
-  else runs. (An earlier session's 2-core run of d38eb1f took 61:01 min with `make blind` on the other six
-  cores for its first 15 min.)
+- This machine, 8 cores, nothing else running (`.ci/run` on a clean clone of 6deb82e with a copy of ../shared
+  beside it, both venvs created by the run; 2026-12-17): green, 299 passed, none skipped, pytest 27:47 min,
+  `.ci/run` 1721 s (28:41 min) in all, the unmet list (39 rows) printed last. Stage wall times: cells (draw,
+  DRC, LVS) 59 s, truth check 116 s, comparison table 173 s, benches 242 s, views' characterisation 480 s (in
+  the background). Slowest tests: the oversized-start sizing (dom_or4_1's oversized path, 257 points) 311 s,
+  the benches' wait 242 s, the 1-vs-4-jobs sizing 223 s, the ACS flow fixture 211 s, the committed sizes
+  rebuilt 133 s, the two abutment arrays 48 + 43 s.
+- Two cores (`taskset -c 0,1 .ci/run`): see the closing lines of this section once measured at this release;
+  the previous release's run (aa9dac3, 52:22 min) skipped the oversized-start sizing, which now runs (one path
+  of one cell: 10.9 min under `taskset -c 0,1` with other work on the machine).
 
 ## Figures
 
