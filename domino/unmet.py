@@ -126,8 +126,10 @@ def _text(root: Path, spec: dict, want: bool) -> str | None:
 def _cell(root: Path, name: str) -> str | None:
     """Built = its spec, the loop's sized result, its LEF macro, its Liberty cell at every corner the library
     has, its Verilog module, its datasheet, and its row beside its kit neighbour in the comparison table."""
-    if not (root / "cells" / f"{name}.yaml").is_file():
-        return f"no cells/{name}.yaml"
+    try:
+        _spec(root, name)                     # the spec exists and reads as a spec
+    except Unmeasured as e:
+        return str(e)
     missing = []
     if not (root / "cells" / f"{name}.sized.json").is_file():
         infeasible = root / "reports" / f"sizing_{name}.md"
@@ -187,7 +189,10 @@ def _spec(root: Path, cell: str):
     path = root / "cells" / f"{cell}.yaml"
     if not path.is_file():
         raise Unmeasured(f"no cells/{cell}.yaml")
-    return spec.load(path)
+    try:
+        return spec.load(path)
+    except spec.SpecError as e:
+        raise Unmeasured(str(e)) from None
 
 
 def _neighbour(root: Path, cell: str, corner: str) -> dict:
@@ -227,7 +232,10 @@ def m_precharge_ps(root: Path, cell: str, corner: str) -> tuple[float, str]:
 def m_delay_vs_target(root: Path, cell: str) -> tuple[float, str]:
     """The worst of our delays over the spec's own targets, at every corner of the table."""
     from . import targets
-    tg = targets.for_spec(_spec(root, cell))
+    try:
+        tg = targets.for_spec(_spec(root, cell))
+    except ValueError as e:        # the spec states no targets (or names no neighbour to take them from)
+        raise Unmeasured(str(e)) from None
     worst = (0.0, "")
     for corner in sorted(tg.d_clk_ps):
         f = _ours(root, cell, corner)

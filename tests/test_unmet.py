@@ -4,6 +4,7 @@ row appear (just inside, it stays away). `make release` refuses while the list h
 list and exits 0; an empty list is one line."""
 import json
 import os
+import re
 import subprocess
 import sys
 
@@ -74,6 +75,17 @@ def _set(copy, cell, corner, key, value):
     data = json.loads(path.read_text())
     data[corner]["ours"][cell][key] = value
     path.write_text(json.dumps(data))
+
+
+def test_a_broken_spec_or_a_spec_without_targets_is_its_rows_reason(copy):
+    (copy / "cells" / "dom_or2_2.yaml").write_text((copy / "cells" / "dom_or2_2.yaml").read_text()
+                                                   .replace('network: "A+B"', 'network: "A+(B"'))
+    spec_text = (copy / "cells" / "dom_and3_1.yaml").read_text()
+    (copy / "cells" / "dom_and3_1.yaml").write_text(re.sub(r"(?m)^targets:.*$", "", spec_text))
+    rows = {r.id: r for r in unmet.rows(copy)}
+    assert not rows["target.dom_or2_2"].met and "ends early" in rows["target.dom_or2_2"].detail
+    assert not rows["droop.dom_or2_2"].met and not rows["sow.build.4-cell.dom_or2_2"].met
+    assert not rows["target.dom_and3_1"].met and "states no delay targets" in rows["target.dom_and3_1"].detail
 
 
 @pytest.mark.parametrize("factor,listed", [(1.001, True), (0.999, False)])
