@@ -83,10 +83,12 @@ class Outcome:
     messages: dict[str, str] = field(default_factory=dict)  # test id -> the first line of its failure
 
 
-def copy_tracked(main: Path) -> Path:
-    """The tracked files (git ls-files, as they are in the work tree: run it on a clean tree) copied to main."""
-    files = subprocess.run(["git", "ls-files", "-z"], cwd=ROOT, capture_output=True, text=True,
-                           check=True).stdout.split("\0")
+def copy_tracked(main: Path, untracked: bool = False) -> Path:
+    """The tracked files (git ls-files, as they are in the work tree: run it on a clean tree) copied to main;
+    untracked=True adds the new files git does not ignore (a change not yet committed)."""
+    files = subprocess.run(["git", "ls-files", "-z"] + (["--cached", "--others", "--exclude-standard"] if untracked
+                                                         else []),
+                           cwd=ROOT, capture_output=True, text=True, check=True).stdout.split("\0")
     for f in filter(None, files):
         src = ROOT / f
         if not src.is_file():

@@ -6,13 +6,12 @@ hang guard is an error naming the command and the guard."""
 import hashlib
 import os
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-from domino import kit, preflight
+from domino import blindcheck, kit, preflight
 
 ROOT = Path(__file__).resolve().parent.parent
 CLI_GUARD_S = 600       # hang guard of one CLI run here: each takes 1-6 s (measured)
@@ -31,14 +30,7 @@ sizes: {{{sizes}}}
 @pytest.fixture
 def repo(tmp_path):
     """The checkout's files (tracked, and new ones not ignored) copied to a scratch folder."""
-    listed = subprocess.run(["git", "ls-files", "-z", "--cached", "--others", "--exclude-standard"], cwd=ROOT,
-                            capture_output=True, text=True, check=True).stdout.split("\0")
-    dest = tmp_path / "repo"
-    for f in filter(None, listed):
-        src = ROOT / f
-        if src.is_file():
-            (dest / f).parent.mkdir(parents=True, exist_ok=True)
-            shutil.copy2(src, dest / f)
+    dest = blindcheck.copy_tracked(tmp_path / "repo", untracked=True)
     assert (dest / "cells" / "dom_and2_1.yaml").is_file() and (dest / "domino" / "preflight.py").is_file()
     return dest
 
