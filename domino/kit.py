@@ -313,12 +313,18 @@ def measure_cell(name: str) -> RowFacts:
     )
 
 
+def agreed_row_facts(cells: tuple[str, ...]) -> RowFacts:
+    """The row facts measured on each of `cells`; they must agree on every one (a ValueError names the first
+    cell that differs and how)."""
+    facts = [measure_cell(c) for c in cells]
+    for name, f in zip(cells[1:], facts[1:]):
+        if f != facts[0]:
+            diff = {k: (v, getattr(f, k)) for k, v in facts[0].as_dict().items() if getattr(f, k) != v}
+            raise ValueError(f"row facts of {name} differ from {cells[0]}: {diff}")
+    return facts[0]
+
+
 @lru_cache(maxsize=None)
 def row_facts() -> RowFacts:
     """The row facts, measured on the reference kit cells; they must agree on every one."""
-    facts = [measure_cell(c) for c in REFERENCE_CELLS]
-    for name, f in zip(REFERENCE_CELLS[1:], facts[1:]):
-        if f != facts[0]:
-            diff = {k: (v, getattr(f, k)) for k, v in facts[0].as_dict().items() if getattr(f, k) != v}
-            raise ValueError(f"row facts of {name} differ from {REFERENCE_CELLS[0]}: {diff}")
-    return facts[0]
+    return agreed_row_facts(REFERENCE_CELLS)

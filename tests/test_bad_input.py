@@ -44,7 +44,8 @@ def run(repo: Path, *args, env: dict | None = None, module: str = "domino.cli", 
     """(exit status, stdout, stderr) of `python -m module args` in `repo` (PDK=ihp-sg13g2 unless env says)."""
     full = {**os.environ, "PYTHONPATH": str(repo), "PYTHONDONTWRITEBYTECODE": "1", "PDK": "ihp-sg13g2",
             **(env or {})}
-    proc = preflight.run([*python, "-m", module, *args], guard=CLI_GUARD_S, project_pdk=False, cwd=repo, env=full)
+    proc = preflight.run([*python, *(["-m", module] if module else []), *args], guard=CLI_GUARD_S, project_pdk=False,
+                         cwd=repo, env=full)
     return proc.returncode, proc.stdout, proc.stderr
 
 
@@ -190,10 +191,12 @@ def test_tools_get_the_projects_pdk_whatever_the_environment_says(monkeypatch):
     assert kit.kit_env()["PDK"] == "ihp-sg13g2"
 
 
-def test_a_missing_kit_in_the_library_is_a_setup_error(monkeypatch, tmp_path):
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    with pytest.raises(preflight.MissingKit, match="missing: the process kit ihp-sg13g2"):
-        kit.pdk_root()
+def test_a_missing_kit_in_the_library_is_a_setup_error(tmp_path):
+    """In a child process: this one's PDK_ROOT stays as it is for the session's background stages."""
+    probe = ("from domino import kit, preflight\ntry:\n    kit.pdk_root()\nexcept preflight.MissingKit as e:\n"
+             "    print('MissingKit:', e)\n")
+    rc, out, err = run(ROOT, "-c", probe, env={"PDK_ROOT": str(tmp_path)}, module=None)
+    assert rc == 0 and out.startswith("MissingKit: missing: the process kit ihp-sg13g2"), (rc, out, err)
 
 
 def test_preflight_names_what_is_missing(tmp_path):

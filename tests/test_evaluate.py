@@ -6,16 +6,23 @@ LOOSE = evaluate.Targets(d_clk_ps={"typ": 1000, "slow": 1500}, d_data_ps={"typ":
 IMPOSSIBLE = evaluate.Targets(d_clk_ps={"typ": 10, "slow": 15}, d_data_ps={"typ": 1000, "slow": 1500})
 
 
-def count_calls(monkeypatch, targets) -> dict:
-    """Wrap each (module, function name) so that its calls are counted; the function still runs."""
-    calls = {}
+def count_calls(monkeypatch, targets, folder) -> dict:
+    """Wrap each (module, function name) so that its calls on work under `folder` are counted; the function
+    still runs. Only calls with a path under `folder` count: the session's background stages (characterisation,
+    table) call the same functions at the same time on a machine with few cores. The typ and slow sessions start
+    from two threads at once, so the count is taken under a lock (a bare += can lose one)."""
+    import threading
+    calls, lock = {}, threading.Lock()
     for mod, name in targets:
         real = getattr(mod, name)
         key = f"{mod.__name__.rsplit('.', 1)[-1]}.{name}"
         calls[key] = 0
 
         def counted(*a, _real=real, _key=key, **k):
-            calls[_key] += 1
+            args = [y for x in [*a, *k.values()] for y in (x if isinstance(x, (list, tuple)) else [x])]
+            if any(str(x).startswith(str(folder)) for x in args):
+                with lock:
+                    calls[_key] += 1
             return _real(*a, **k)
         monkeypatch.setattr(mod, name, counted)
     return calls
@@ -25,7 +32,7 @@ def test_accepted_point_passed_every_check_and_is_cached(tmp_path, monkeypatch):
     s = spec.by_name("dom_and2_1")
     work = [(layout, "draw"), (layout, "draw_batch"), (bench, "run_session"), (verify, "run_drc"),
             (verify, "run_lvs"), (extract, "extract"), (extract, "extract_kpex")]
-    first = count_calls(monkeypatch, work)
+    first = count_calls(monkeypatch, work, tmp_path)
     v = evaluate.evaluate(s, dict(s.sizes), LOOSE, work=tmp_path / "w", cache=tmp_path / "cache")
     assert v.accepted and v.rejected_by is None and v.sites == 8
     assert set(v.seconds) == {"schematic", "layout", "drc", "lvs", "extraction", "pex"}
@@ -35,7 +42,7 @@ def test_accepted_point_passed_every_check_and_is_cached(tmp_path, monkeypatch):
     # and the extraction at typ and slow, DRC, LVS, one Magic extraction
     assert first == {"layout.draw": 1, "layout.draw_batch": 0, "bench.run_session": 4, "verify.run_drc": 1,
                      "verify.run_lvs": 1, "extract.extract": 1, "extract.extract_kpex": 0}, first
-    again_calls = count_calls(monkeypatch, work)
+    again_calls = count_calls(monkeypatch, work, tmp_path)
     again = evaluate.evaluate(s, dict(s.sizes), LOOSE, work=tmp_path / "w2", cache=tmp_path / "cache")
     assert again.cached
     assert again_calls == dict.fromkeys(again_calls, 0), again_calls   # nothing drawn, simulated or checked
@@ -73,7 +80,11 @@ def test_a_point_whose_bench_fails_is_rejected_not_fatal(tmp_path, monkeypatch):
     from domino import bench, search
     s = spec.by_name("dom_and2_1")
 
+    real = bench.run_session
+
     def no_switch(duts, corner, work, *a, **k):
+        if not str(work).startswith(str(tmp_path)):   # the session's background stages run on, unharmed
+            return real(duts, corner, work, *a, **k)
         raise bench.BenchError(f"{duts[0].cell}/sch, corner {corner}, scenario clk_11: measurement "
                                "'CLK->Z delay' did not trigger (m0)")
     monkeypatch.setattr(bench, "run_session", no_switch)

@@ -30,12 +30,10 @@ def test_site_comes_from_the_lef():
     assert sites[f.site] == (f.site_w, f.row_h)
 
 
-def test_disagreeing_cell_is_detected(monkeypatch):
-    """The agreement check can fail: sg13g2_buf_1's pSD overhang (0.065) differs from the others (0.07)."""
-    monkeypatch.setattr(kit, "REFERENCE_CELLS", kit.REFERENCE_CELLS + ("sg13g2_buf_1",))
-    kit.row_facts.cache_clear()
-    try:
-        with pytest.raises(ValueError, match="psd_ext"):
-            kit.row_facts()
-    finally:
-        kit.row_facts.cache_clear()
+def test_disagreeing_cell_is_detected():
+    """The agreement check can fail: sg13g2_buf_1's pSD overhang (0.065) differs from the others (0.07). (The
+    check is called on its own cell list: the cached facts the session's background stages read stay as they
+    are.)"""
+    assert kit.agreed_row_facts(kit.REFERENCE_CELLS) == kit.row_facts()
+    with pytest.raises(ValueError, match="row facts of sg13g2_buf_1 differ .*psd_ext"):
+        kit.agreed_row_facts(kit.REFERENCE_CELLS + ("sg13g2_buf_1",))
