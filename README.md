@@ -72,7 +72,7 @@ hot corner, keeper Monte Carlo), the fast, hot and contention corners and the fa
 three cells' speed targets of issue 16 (0.45 / 0.80 / 0.80 x and the kept 0.36 / 0.70 / 0.70 x) and dom_maj3_1's
 input capacitance (1.29 x a21o_1's), the typ Liberty standing in for the fast one in the ACS flow and the missing
 RC corners (issue 17), the static block's area without its flip-flops (issue 18), the clock pulse widths (issue
-21), the ACS period ratios (0.7 x and 0.6 x, issue 22), the Monte Carlo sample count (issue 23) and the 8-bit ACS
+21), the ACS period ratios (0.7 x and 0.6 x) and hold, never checked on the routed slice (issue 22), the Monte Carlo sample count (issue 23) and the 8-bit ACS
 period (issue 27). The CI time row is met only after a CI run in the same checkout.
 
 ## Stages
