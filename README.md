@@ -388,16 +388,23 @@ every-combination check, the views' characterisation and the comparison table st
 background while the other tests run; ngspice runs one session per core. It prints each stage's wall time and
 the 12 slowest tests at the end, then the unmet list. Nothing is skipped on any number of cores.
 
-- This machine, 8 cores, nothing else running (`.ci/run` on a clean clone of 6deb82e with a copy of ../shared
-  beside it, both venvs created by the run; 2026-12-17): green, 299 passed, none skipped, pytest 27:47 min,
-  `.ci/run` 1721 s (28:41 min) in all, the unmet list (39 rows) printed last. Stage wall times: cells (draw,
-  DRC, LVS) 59 s, truth check 116 s, comparison table 173 s, benches 242 s, views' characterisation 480 s (in
-  the background). Slowest tests: the oversized-start sizing (dom_or4_1's oversized path, 257 points) 311 s,
-  the benches' wait 242 s, the 1-vs-4-jobs sizing 223 s, the ACS flow fixture 211 s, the committed sizes
-  rebuilt 133 s, the two abutment arrays 48 + 43 s.
-- Two cores (`taskset -c 0,1 .ci/run`): see the closing lines of this section once measured at this release;
-  the previous release's run (aa9dac3, 52:22 min) skipped the oversized-start sizing, which now runs (one path
-  of one cell: 10.9 min under `taskset -c 0,1` with other work on the machine).
+- This machine, 8 cores, nothing else running (`.ci/run` on a clean clone of 48579e3 with a copy of ../shared
+  beside it, both venvs created by the run; 2026-12-17): green, 300 passed, none skipped, pytest 20:55 min,
+  `.ci/run` 1304 s (21:44 min) in all, the unmet list (40 rows) printed last. Stage wall times: cells (draw,
+  DRC, LVS) 44 s, truth check 115 s, comparison table 200 s, benches 205 s, views' characterisation 392 s (in the
+  background). Slowest tests: the oversized-start sizing (dom_or4_1's oversized path, 257 points) 254 s, the
+  benches' wait 205 s, the ACS flow fixture 161 s, the 1-vs-4-jobs sizing 143 s, the committed sizes rebuilt
+  80 s, the two abutment arrays 44 + 33 s. An earlier clean-clone run of 6deb82e took 1721 s (299 passed).
+- Two cores (`taskset -c 0,1 .ci/run` on a clean clone of 95feeb4, which differs from 48579e3 in one README
+  line; ../shared beside it, both venvs created by the run, nothing else running; 2026-12-17): green, 300
+  passed, none skipped, pytest 48:59 min, `.ci/run` 2976 s (49:36 min) in all, the unmet list (40 rows) printed
+  last. Stage wall times: cells 133 s, truth check 118 s, benches 265 s, comparison table 343 s, views'
+  characterisation 1553 s (in the background). Slowest tests: the oversized-start sizing 648 s, the ACS flow
+  fixture 315 s, the benches' wait 265 s, the committed sizes rebuilt 220 s, the 1-vs-4-jobs sizing 164 s, the
+  infeasible-target run 152 s. The run before it (773c7a3) failed one test on 2 cores only: the cached-rerun
+  test counted every ngspice session and extraction in the process, and the characterisation still running
+  beside it on 2 cores added 2 sessions and 2 extractions; the counters now count only the test's own folder,
+  and tests no longer patch what the background stages read (the row facts' cell list, PDK_ROOT).
 
 ## Figures
 
