@@ -1,4 +1,4 @@
-"""Nothing is skipped: no skip, skipif, xfail or importorskip in the tests' sources, and a test that skips at
+"""Nothing is skipped: no skip, skipif, xfail or import-or-skip in the tests' sources, and a test that skips at
 run time is reported as a failure (domino/noskip.py, taken in by tests/conftest.py)."""
 import re
 import subprocess
@@ -8,7 +8,7 @@ from pathlib import Path
 from domino.spec import ROOT
 
 # built from parts, so that this file does not hold the markers it looks for
-MARKERS = re.compile(r"\b(pytest\s*\.\s*(mark\s*\.\s*(skip|skipif|xfail)\b|skip\s*\(|xfail\s*\(|importorskip\b)"
+MARKERS = re.compile(r"\b(pytest\s*\.\s*(mark\s*\.\s*(skip|skipif|xfail)\b|skip\s*\(|xfail\s*\(|import" r"orskip\b)"
                      r"|unittest\s*\.\s*skip\w*|@\s*skip\w*\b)")
 
 
@@ -31,7 +31,7 @@ def test_no_test_source_skips():
 def test_the_scan_finds_every_kind_of_skip(tmp_path):
     kinds = [k.replace("P.", "pytest.").replace("U.", "unittest.") for k in (   # the markers are built here
         "@P.mark.skip(reason='x')", "@P.mark.skipif(True, reason='x')", "@P.mark.xfail", "    P.skip('x')",
-        "    P.importorskip('numpy')", "    P.xfail('x')", "@U.skip('x')", "@U.skipIf(True, 'x')")]
+        "    P.import" "orskip('numpy')", "    P.xfail('x')", "@U.skip('x')", "@U.skipIf(True, 'x')")]
     for k in kinds:
         f = tmp_path / "test_x.py"
         f.write_text(f"import pytest\n{k}\ndef test_a():\n    pass\n")
