@@ -308,14 +308,11 @@ class Loop:
             raise ValueError(f"paths: a non-empty choice of {PATHS}, not {paths}")
         t0 = time.monotonic()
         named = {"given": start, "spec": self.spec.start, "oversized": oversized(self.spec.start)}
+        named = {n: canon({**DEFAULT_SIZES, **self.spec.start, **q}, self.grid) for n, q in named.items()}
         starts = []
         for name in PATHS:
-            if name not in paths or (name == "oversized" and not oversized_path):
-                continue
-            q = canon({**DEFAULT_SIZES, **self.spec.start, **named[name]}, self.grid)
-            if q not in starts:
-                starts.append(q)
-        big = canon({**DEFAULT_SIZES, **self.spec.start, **named["oversized"]}, self.grid)
+            if name in paths and (name != "oversized" or oversized_path) and named[name] not in starts:
+                starts.append(named[name])
         found, fails = [], []
         for n, p in enumerate(starts):
             self.margin = 1.0
@@ -331,7 +328,7 @@ class Loop:
         self.log(f"{self.spec.name}: accepted {self._brief(p)}, {v.sites} sites")
         return SearchResult(self.spec.name, p, v.sites, v.figures, len(self.screened), self.checked,
                             self.trace, round(time.monotonic() - t0, 1), dict(self.seconds), len(starts),
-                            big in starts)
+                            named["oversized"] in starts)
 
     def _path(self, p: dict) -> tuple[dict, evaluate.Verdict]:
         banned: set = set()

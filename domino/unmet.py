@@ -281,8 +281,7 @@ def m_acs_period_ratio(root: Path, report: str, domino: str, static: str, corner
     head = next((l for l in lines if l.startswith("|") and "period" in l), None)
     if head is None:
         raise Unmeasured(f"{report} has no period column")
-    col = [c.strip() for c in head.strip("|").split("|")].index(
-        next(c.strip() for c in head.strip("|").split("|") if "period" in c))
+    col = next(i for i, c in enumerate(head.strip("|").split("|")) if "period" in c)
     per = {}
     for l in lines:
         cells = [c.strip() for c in l.strip("|").split("|")]
