@@ -395,7 +395,8 @@ the 12 slowest tests at the end, then the unmet list. Nothing is skipped on any 
   background). Slowest tests: the oversized-start sizing (dom_or4_1's oversized path, 257 points) 254 s, the
   benches' wait 205 s, the ACS flow fixture 161 s, the 1-vs-4-jobs sizing 143 s, the committed sizes rebuilt
   80 s, the two abutment arrays 44 + 33 s. An earlier clean-clone run of 6deb82e took 1721 s (299 passed); a
-  last one of 7cf7bf5 (a test's wording changed since 48579e3): green, 300 passed, none skipped, 1280 s.
+  later one of 7cf7bf5 (a test's wording changed since 48579e3): green, 300 passed, none skipped, 1280 s; and of
+  400c696 (two small simplifications in search.py and unmet.py): green, 300 passed, none skipped, 1289 s.
 - Two cores (`taskset -c 0,1 .ci/run` on a clean clone of 95feeb4, which differs from 48579e3 in one README
   line; ../shared beside it, both venvs created by the run, nothing else running; 2026-12-17): green, 300
   passed, none skipped, pytest 48:59 min, `.ci/run` 2976 s (49:36 min) in all, the unmet list (40 rows) printed
