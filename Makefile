@@ -8,7 +8,7 @@ JOBS    ?= $(shell nproc)
 export PDK := ihp-sg13g2
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv kpex cells array bench truth table size views acs acs-flow blind test unmet release clean
+.PHONY: all venv kpex cells array bench truth table size views acs acs-flow blind test test-quick unmet release clean
 KPEXV   := .venv-kpex
 # klayout-pex wants Python 3.12: pyenv's (PYENV_ROOT, or /root/.pyenv where HOME is not root's), else python3.12.
 PY312   ?= $(firstword $(wildcard $(PYENV_ROOT)/versions/3.12*/bin/python /root/.pyenv/versions/3.12*/bin/python) \
@@ -85,6 +85,11 @@ blind: venv
 
 test: venv kpex
 	$(VPY) -m pytest -q --durations=12 tests
+
+# The quick tests alone (marked `quick`: parsers, netlists, macro refusals, bad input, the unmet list, the package's
+# import layers): none of the session's long fixtures, about two minutes.
+test-quick: venv
+	$(VPY) -m pytest -q -m quick tests
 
 # Every row of brief.yaml not yet built or met, the measured value beside its target (exit 0: the list reports).
 BRIEF   ?= brief.yaml

@@ -15,7 +15,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import build, cores, preflight, spec
+from . import cores, corners, preflight, spec
+from .cell import build
 
 EXIT_FAILED, EXIT_BAD_INPUT = 1, 2
 # What each verb starts (preflight names: the kit, tools on PATH, "python" = $PYTHON_EXE with klayout.db,
@@ -69,12 +70,12 @@ def _check_inputs(args) -> list:
     every = spec.all_specs()
     named = [spec.by_name(c) for c in dict.fromkeys(getattr(args, "cells", None) or [])]
     if args.cmd == "bench":
-        from . import bench
-        corners = args.corners.split(",")
-        bad = [c for c in corners if c not in bench.CORNERS]
-        if bad or not corners:
+        from .sim import bench
+        asked = args.corners.split(",")
+        bad = [c for c in asked if c not in corners.CORNERS]
+        if bad or not asked:
             raise spec.SpecError(f"--corners {args.corners!r}: unknown corner(s) {', '.join(bad) or '(none given)'} "
-                                 f"(known: {', '.join(bench.CORNERS)})")
+                                 f"(known: {', '.join(corners.CORNERS)})")
     if args.cmd == "size" and args.start not in ("spec", "oversized"):
         try:
             start = json.loads(args.start)
@@ -110,7 +111,10 @@ def _ours(e: BaseException) -> bool:
 
 def main(argv=None) -> int:
     """The verbs, with every known error as one line on stderr (exit 2 bad input, 1 a failed stage)."""
-    from . import bench, extract, layout, unmet, verify
+    from .sim import bench, extract
+    from .cell import layout
+    from .project import unmet
+    from .check import verify
     try:
         return _main(argv)
     except KeyboardInterrupt:
@@ -189,12 +193,12 @@ def _main(argv=None) -> int:
         print(f"built {len(results)} cells")
         return 0
     if args.cmd == "array":
-        from . import array
+        from .cell import array
         res = array.build_and_check(mp=args.jobs)
         print(f"abutment array: {res.errors} DRC errors {res.by_rule or ''} ({res.seconds:.1f} s)")
         return 0 if res.clean else 1
     if args.cmd == "bench":
-        from . import benchrun
+        from .sim import benchrun
         results = benchrun.run_all(tuple(args.corners.split(",")))
         path = benchrun.write_report(results)
         bad = [f"{f.cell}/{f.view}@{r.corner}" for r in results for f in r.domino if not f.droop_ok]
@@ -207,7 +211,10 @@ def _main(argv=None) -> int:
             print(f"kit control off by more than 10 %: {line}", file=sys.stderr)
         return 1 if bad or off else 0
     if args.cmd == "acs":
-        from . import acs, kit, layout, verilog
+        from .blocks import acs
+        from . import kit
+        from .cell import layout
+        from .views.stage import verilog
         cases, net = acs.write_cases(), acs.write_netlist()
         print(f"wrote {cases} and {net}: {acs.instance_counts(net.read_text())}")
         n, errors, lines = acs.run_icarus(net, verilog.VERILOG, kit.stdcell_verilog(), cases,
@@ -216,41 +223,41 @@ def _main(argv=None) -> int:
         print(f"acs4: {n} cases checked in Icarus, {errors} mismatches")
         return 1 if errors or n != 2 ** 14 else 0
     if args.cmd == "blind":
-        from . import blindcheck
+        from .project import blindcheck
         problems = blindcheck.run_all(args.parallel)
         print(f"wrote {blindcheck.REPORT}")
         for p in problems:
             print(f"blind: {p}")
         return 1 if problems else 0
     if args.cmd == "acs-flow":
-        from . import flow
+        from .blocks import flow
         res = flow.run(jobs=args.jobs)
         print(f"wrote {flow.write_report(res)}")
         d = res[flow.DESIGN]
         ok = d.drc_errors == 0 and d.lvs_match and all(r.gate_sim == (2 ** 14, 0) for r in res.values())
         return 0 if ok else 1
     if args.cmd == "truth":
-        from . import functional
-        res = functional.check_cells(spec.all_specs())
+        from .sim import truth
+        res = truth.check_cells(spec.all_specs())
         for c, bad in res.items():
             for line in bad:
                 print(f"MISMATCH {line}", file=sys.stderr)
         return 1 if any(res.values()) else 0
     if args.cmd == "table":
-        from . import table
+        from .sim import table
         print(f"wrote {table.write(table.run())}")
         return 0
     if args.cmd == "views":
-        from . import views
+        from .views.stage import stage as views
         for what, path in views.write_all(jobs=args.jobs, datasheets=not args.no_datasheets).items():
             print(f"wrote {what}: {path}")
         return 0
     if args.cmd == "unmet":
-        from . import unmet
+        from .project import unmet
         print(unmet.render(unmet.rows(args.root or unmet.ROOT, args.brief)), end="")
         return 0
     if args.cmd == "release":
-        from . import release, unmet
+        from .project import release, unmet
         path, rows = release.cut(args.root or unmet.ROOT, args.brief, args.out)
         if path is None:
             print(unmet.render(rows), end="")
@@ -259,7 +266,7 @@ def _main(argv=None) -> int:
         print(f"release: every row of the brief is met; wrote {path}")
         return 0
     if args.cmd == "size":
-        from . import sizing
+        from .size import sizing
         rc = 0
         for name in args.cells:
             rc |= sizing.size_cell(name, jobs=args.jobs, start=args.start, out=args.out,

@@ -187,20 +187,60 @@ def via1_m1_enclosure() -> tuple[float, float]:
     return round(x1 - x0, 4), round(y1 - y0, 4)
 
 
-# ---------------------------------------------------------------- GDS measurement
+# ---------------------------------------------------------------- GDS by the kit's layer names
+# One way for every stage (checks, views, planted faults, the row facts below) to read and edit a layout.
+def open_cell(gds: Path, cell: str) -> tuple[kdb.Layout, kdb.Cell]:
+    """The layout read from `gds` and its cell `cell` (a KeyError when the GDS has no such cell)."""
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    c = ly.cell(cell)
+    if c is None:
+        raise KeyError(f"{cell} not in {gds}")
+    return ly, c
+
+
+def layer_index(ly: kdb.Layout, name: str, create: bool = False) -> int | None:
+    """The layout's index of a kit layer ('Metal1.pin'); None when it has no such layer, unless create."""
+    ln, dt = layers()[name]
+    return ly.layer(ln, dt) if create else ly.find_layer(ln, dt)
+
+
+def region(ly: kdb.Layout, cell: kdb.Cell, name: str, merged: bool = True) -> kdb.Region:
+    """Every shape of a kit layer in `cell` and below it (empty when the layout has no such layer), merged unless
+    asked not to (the row facts count the kit's own shapes one by one)."""
+    idx = layer_index(ly, name)
+    if idx is None:
+        return kdb.Region()
+    reg = kdb.Region(cell.begin_shapes_rec(idx))
+    return reg.merged() if merged else reg
+
+
+def texts(ly: kdb.Layout, cell: kdb.Cell, name: str) -> list[tuple[str, kdb.Point]]:
+    """The labels (text, position) on a kit layer in `cell` itself, in the layout's order."""
+    idx = layer_index(ly, name)
+    if idx is None:
+        return []
+    return [(s.text.string, s.text.trans.disp) for s in cell.shapes(idx).each() if s.is_text()]
+
+
+def edit_layer(gds: Path, cell: str, name: str, edit, out: Path) -> Path:
+    """A copy of `gds` written to `out` with the shapes of one kit layer in `cell` itself replaced by
+    edit(region, cell, layout) (the planted faults and the damage tests)."""
+    ly, c = open_cell(gds, cell)
+    li = layer_index(ly, name, create=True)
+    reg = edit(kdb.Region(c.shapes(li)), c, ly)
+    c.shapes(li).clear()
+    c.shapes(li).insert(reg)
+    ly.write(str(out))
+    return Path(out)
+
+
+# ---------------------------------------------------------------- the row facts, measured on kit cells
 @lru_cache(maxsize=None)
 def kit_layout() -> kdb.Layout:
     ly = kdb.Layout()
     ly.read(str(stdcell_gds()))
     return ly
-
-
-def _region(ly: kdb.Layout, cell: kdb.Cell, name: str) -> kdb.Region:
-    ln, dt = layers()[name]
-    idx = ly.find_layer(ln, dt)
-    if idx is None:
-        return kdb.Region()
-    return kdb.Region(cell.begin_shapes_rec(idx))
 
 
 def _um(v: int, ly: kdb.Layout) -> float:
@@ -249,7 +289,7 @@ def measure_cell(name: str) -> RowFacts:
     # Boundary: the prBoundary.* layer holding exactly the (0,0)-(W,H) box.
     boundary = None
     for lname in sorted(n for n in layers() if n.startswith("prBoundary.")):
-        reg = _region(ly, cell, lname)
+        reg = region(ly, cell, lname, merged=False)
         if reg.count() == 1 and reg.bbox() == kdb.DBox(0, 0, W, row_h).to_itype(dbu):
             boundary = lname
     if boundary is None:
@@ -270,12 +310,11 @@ def measure_cell(name: str) -> RowFacts:
     for g in pin_geo.values():
         all_geo += g
     for lname in sorted(n for n in layers() if n.startswith("Metal1.") and n != "Metal1.drawing"):
-        reg = _region(ly, cell, lname)
+        reg = region(ly, cell, lname, merged=False)
         if not reg.is_empty() and (reg - all_geo).is_empty() and all(not (reg & g).is_empty() for g in pin_geo.values()):
             pin_layer = lname
     for lname in sorted(n for n in layers() if n.startswith("Metal1.")):
-        ln, dt = layers()[lname]
-        idx = ly.find_layer(ln, dt)
+        idx = layer_index(ly, lname)
         if idx is None:
             continue
         texts = {s.text.string for s in cell.shapes(idx).each() if s.is_text()}
@@ -284,10 +323,10 @@ def measure_cell(name: str) -> RowFacts:
     if not pin_layer or not label_layer:
         raise ValueError(f"{name}: pin or label layer not found")
 
-    nw = _region(ly, cell, "NWell.drawing").bbox()
-    psd = _region(ly, cell, "pSD.drawing")
-    act = _region(ly, cell, "Activ.drawing")
-    cont = _region(ly, cell, "Cont.drawing")
+    nw = region(ly, cell, "NWell.drawing", merged=False).bbox()
+    psd = region(ly, cell, "pSD.drawing", merged=False)
+    act = region(ly, cell, "Activ.drawing", merged=False)
+    cont = region(ly, cell, "Cont.drawing", merged=False)
     full_w = [p.bbox() for p in act.each() if p.bbox().left <= 0 and p.bbox().right >= round(W / dbu)]
     ptap = min(full_w, key=lambda b: b.bottom)
     ntap = max(full_w, key=lambda b: b.bottom)

@@ -9,7 +9,8 @@ from pathlib import Path
 
 import yaml
 
-ROOT = Path(__file__).resolve().parent.parent
+from . import ROOT
+
 CELLS = ROOT / "cells"
 
 # Macro parameters and their defaults (um); the macro refuses values outside its limits.

@@ -4,7 +4,11 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from domino import benchrun, build, cores, functional, spec, table, treeguard, views
+from domino import cores, spec
+from domino.cell import build
+from domino.project import treeguard
+from domino.sim import benchrun, table, truth
+from domino.views import stage as views
 
 # DOMINO_JOBS: fewer workers when several test sessions share the machine (make blind)
 JOBS = int(os.environ.get("DOMINO_JOBS") or max(2, cores()))
@@ -20,8 +24,8 @@ def _timed(name, fn, *args):
 
 
 # Every git-tracked file hashed when the session starts and when it ends: a difference fails the run (the
-# tests must not write the committed tree; domino/treeguard.py).
-from domino.treeguard import pytest_sessionfinish, pytest_sessionstart  # noqa: E402,F401
+# tests must not write the committed tree; domino/project/treeguard.py).
+from domino.project.treeguard import pytest_sessionfinish, pytest_sessionstart  # noqa: E402,F401
 
 
 def pytest_terminal_summary(terminalreporter):
@@ -50,7 +54,7 @@ def stages(built, tmp_path_factory):
     futures = {
         "bench": pool.submit(_timed, "benches", benchrun.run_all, ("typ", "slow"), specs,
                              tmp_path_factory.mktemp("bench"), gds),
-        "truth": pool.submit(_timed, "truth check", functional.check_cells, specs, tmp_path_factory.mktemp("truth"),
+        "truth": pool.submit(_timed, "truth check", truth.check_cells, specs, tmp_path_factory.mktemp("truth"),
                              gds),
         "views": pool.submit(_timed, "views (characterisation)", views.write_all, specs, JOBS,
                              tmp_path_factory.mktemp("lib"), tmp_path_factory.mktemp("views"), False, built),
@@ -67,7 +71,7 @@ def benched(stages):
 
 
 @pytest.fixture(scope="session")
-def truth(stages):
+def truth_results(stages):
     return stages["truth"].result()
 
 
@@ -83,5 +87,9 @@ def regenerated(stages):
     return stages["views"].result()
 
 
-# No test may be skipped or marked xfail: either is reported as a failure (domino/noskip.py).
-from domino.noskip import pytest_runtest_makereport  # noqa: E402,F401
+# No test may be skipped or marked xfail: either is reported as a failure (domino/project/noskip.py).
+from domino.project.noskip import pytest_runtest_makereport  # noqa: E402,F401
+
+# `pytest -m quick`: the tests that need none of the long fixtures above; a quick test asking for one is an error
+# at collection (domino/project/quick.py).
+from domino.project.quick import pytest_collection_modifyitems, pytest_configure  # noqa: E402,F401

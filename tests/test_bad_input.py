@@ -11,7 +11,10 @@ from pathlib import Path
 
 import pytest
 
-from domino import blindcheck, kit, preflight
+from domino.project import blindcheck
+from domino import kit, preflight
+
+pytestmark = pytest.mark.quick
 
 ROOT = Path(__file__).resolve().parent.parent
 CLI_GUARD_S = 600       # hang guard of one CLI run here: each takes 1-6 s (measured)

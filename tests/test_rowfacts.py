@@ -3,6 +3,8 @@ import pytest
 
 from domino import kit
 
+pytestmark = pytest.mark.quick
+
 
 def test_facts_agree_across_reference_cells():
     facts = [kit.measure_cell(c) for c in kit.REFERENCE_CELLS]

@@ -1,5 +1,5 @@
 // acs4_domino: one 4-bit add-compare-select step of domino cells (retune_domino) and kit flip-flops.
-// Written by domino/acs.py (structural_verilog); do not edit. Clocking: see flow/acs4/README.md.
+// Written by domino/blocks/acs.py (structural_verilog); do not edit. Clocking: see flow/acs4/README.md.
 module acs4_domino (clk, clkd, rst_n, pm0, pm1, bm0, bm1, pm_out, d_out, aux);
   input clk, clkd, rst_n;     // clkd: the domino clock's source, tied to clk outside the block
   input [3:0] pm0;

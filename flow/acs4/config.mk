@@ -1,4 +1,4 @@
-# ORFS design config of the ACS slice (run by domino/flow.py: make -f $FLOW_HOME/Makefile DESIGN_CONFIG=<this>).
+# ORFS design config of the ACS slice (run by domino/blocks/flow.py: make -f $FLOW_HOME/Makefile DESIGN_CONFIG=<this>).
 # RETUNE_ROOT (the repository), RETUNE_LIB (its lib/ views) and RETUNE_CELLS (the run's own folder holding our
 # merged GDS and the CDL, written by flow.library_files) come from the driver's environment. The netlist routed is
 # the committed one (flow.py refuses to run when it is not what `make acs` writes; the flow never rewrites it).

@@ -1,4 +1,4 @@
-# ORFS design config of the static baseline: the ACS step as plain RTL, kit cells only (domino/flow.py).
+# ORFS design config of the static baseline: the ACS step as plain RTL, kit cells only (domino/blocks/flow.py).
 export DESIGN_NAME     = acs4_static
 export DESIGN_NICKNAME = acs4_static
 export PLATFORM        = ihp-sg13g2

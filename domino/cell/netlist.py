@@ -1,0 +1,98 @@
+"""Schematic netlists written from a cell's spec (its logic), never from its layout.
+
+CDL with M device lines for the kit's KLayout LVS; the same topology as X lines for ngspice / netgen.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from ..spec import CellSpec
+
+NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
+PORT_ORDER_TAIL = ["CLK", "Z", "VDD", "VSS"]
+
+
+@dataclass(frozen=True)
+class Mos:
+    name: str
+    d: str
+    g: str
+    s: str
+    b: str
+    model: str
+    w: float
+    l: float
+
+
+def pull_down(tree, top: str, bot: str, spec: CellSpec, out: list[Mos], counter: list[int]):
+    """The NMOS network between `top` and `bot`: series stacks and parallel groups of the expression."""
+    kind = tree[0]
+    if kind == "in":
+        pin = tree[1]
+        out.append(Mos(f"MN{pin}{sum(1 for m in out if m.g == pin) or ''}", top, pin, bot, "VSS", NMOS,
+                       spec.stack_w(pin), spec.size("l")))
+    elif kind == "par":
+        for child in tree[1]:
+            pull_down(child, top, bot, spec, out, counter)
+    else:
+        nets = [top]
+        for _ in tree[1][:-1]:
+            counter[0] += 1
+            nets.append(f"n{counter[0]}")
+        nets.append(bot)
+        for child, a, b in zip(tree[1], nets, nets[1:]):
+            pull_down(child, a, b, spec, out, counter)
+
+
+def devices(spec: CellSpec) -> list[Mos]:
+    """Every transistor of the footed domino cell (inverter fingers as separate devices), or of the clock
+    buffer (A -> Y one finger, Y -> Z inv_nf fingers)."""
+    l = spec.size("l")
+    if spec.is_buffer:
+        devs = [Mos("MPbuf", "Y", "A", "VDD", "VDD", PMOS, spec.size("bufp_w"), l),
+                Mos("MNbuf", "Y", "A", "VSS", "VSS", NMOS, spec.size("bufn_w"), l)]
+        for k in range(int(spec.size("inv_nf"))):
+            devs.append(Mos(f"MPinv{k}", "Z", "Y", "VDD", "VDD", PMOS, spec.size("invp_w"), l))
+            devs.append(Mos(f"MNinv{k}", "Z", "Y", "VSS", "VSS", NMOS, spec.size("invn_w"), l))
+        return devs
+    devs = [
+        Mos("MPpre", "X", "CLK", "VDD", "VDD", PMOS, spec.size("pre_w"), l),
+        Mos("MPkeep", "X", "Z", "VDD", "VDD", PMOS, spec.size("keep_w"), spec.size("keep_l")),
+        Mos("MNfoot", "foot", "CLK", "VSS", "VSS", NMOS, spec.size("foot_w"), l),
+    ]
+    pull_down(spec.tree, "X", "foot", spec, devs, [0])
+    for k in range(int(spec.size("inv_nf"))):
+        devs.append(Mos(f"MPinv{k}", "Z", "X", "VDD", "VDD", PMOS, spec.size("invp_w"), l))
+        devs.append(Mos(f"MNinv{k}", "Z", "X", "VSS", "VSS", NMOS, spec.size("invn_w"), l))
+    return devs
+
+
+def ports(spec: CellSpec) -> list[str]:
+    if spec.is_buffer:
+        return list(spec.inputs) + ["Z", "VDD", "VSS"]
+    return list(spec.inputs) + PORT_ORDER_TAIL
+
+
+def _fmt(v: float) -> str:
+    return f"{v:.3f}".rstrip("0").rstrip(".") + "u"
+
+
+def cdl(spec: CellSpec, devs: list[Mos] | None = None) -> str:
+    devs = devices(spec) if devs is None else devs
+    what = "clock buffer, Z = A" if spec.is_buffer else f"footed domino, Z = {spec.network} while CLK is high"
+    lines = [f"* {spec.name}: {what}; written from the spec",
+             f".SUBCKT {spec.name} {' '.join(ports(spec))}"]
+    for m in devs:
+        lines.append(f"{m.name} {m.d} {m.g} {m.s} {m.b} {m.model} w={_fmt(m.w)} l={_fmt(m.l)} ng=1 m=1")
+    lines += [f".ENDS {spec.name}", ""]
+    return "\n".join(lines)
+
+
+def spice(spec: CellSpec, devs: list[Mos] | None = None) -> str:
+    """The same circuit with X lines (the kit's ngspice models are subcircuits)."""
+    devs = devices(spec) if devs is None else devs
+    lines = [f".subckt {spec.name} {' '.join(ports(spec))}"]
+    for m in devs:
+        lines.append(f"X{m.name} {m.d} {m.g} {m.s} {m.b} {m.model} w={_fmt(m.w)} l={_fmt(m.l)} ng=1 m=1")
+    lines += [f".ends {spec.name}", ""]
+    return "\n".join(lines)

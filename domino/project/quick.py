@@ -1,0 +1,23 @@
+"""The quick tests: `pytest -m quick` (`make test-quick`) runs the tests that need none of the test session's long
+fixtures (the cells built, the benches, the truth check, the views and the comparison table), in about a
+minute. A test marked quick that asks for one of them is an error at collection, so the marker cannot drift
+into a long run. tests/conftest.py takes these hooks in; tests/project/test_quick.py shows the error."""
+from __future__ import annotations
+
+import pytest
+
+MARKER = "quick"
+# the session fixtures of tests/conftest.py that build or simulate the whole library
+LONG_FIXTURES = ("built", "stages", "benched", "truth_results", "tabled", "regenerated")
+
+
+def pytest_configure(config):
+    config.addinivalue_line("markers", f"{MARKER}: runs alone in seconds, without the session's long fixtures "
+                                       f"({', '.join(LONG_FIXTURES)})")
+
+
+def pytest_collection_modifyitems(session, config, items):
+    bad = [f"{item.nodeid} uses {', '.join(sorted(set(item.fixturenames) & set(LONG_FIXTURES)))}"
+           for item in items if item.get_closest_marker(MARKER) and set(item.fixturenames) & set(LONG_FIXTURES)]
+    if bad:
+        raise pytest.UsageError(f"a test marked {MARKER} uses a long session fixture: {'; '.join(bad)}")

@@ -1,0 +1,202 @@
+"""One candidate point of the sizing loop, judged for real: the macro run (sites, or a refusal), a cheap
+schematic screen, then kit DRC, kit LVS, Magic extraction and the extracted netlist's delay and droop at every corner.
+
+Each verdict says which check rejected the point. Verdicts are cached under build/cache/ by a hash of the
+cell's function, the point, and the versions of the tools and of our own generator, so a rerun with nothing
+changed simulates, draws and checks nothing.
+"""
+from __future__ import annotations
+
+import hashlib
+import json
+import shutil
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import asdict, dataclass, field
+from functools import lru_cache
+from pathlib import Path
+
+from .. import BUILD, ROOT, preflight, write_atomic
+from ..corners import LIBRARY_CORNERS
+from ..spec import CellSpec, DEFAULT_SIZES
+from ..check import verify
+from ..cell import layout, netlist
+from ..sim import bench, extract, figures
+from .targets import Targets
+
+CACHE = BUILD / "cache"
+
+
+@dataclass
+class Verdict:
+    cell: str
+    point: dict
+    key: str
+    accepted: bool = False
+    rejected_by: str | None = None     # layout | schematic | drc | lvs | extraction | pex
+    reasons: list[str] = field(default_factory=list)
+    sites: int | None = None
+    figures: dict = field(default_factory=dict)   # view -> corner -> {d_clk_ps, d_data_ps, e_eval_fj, x_min}
+    seconds: dict = field(default_factory=dict)   # stage -> wall seconds
+    cached: bool = False
+
+
+@lru_cache(maxsize=None)
+def tool_versions() -> str:
+    """Versions that change a verdict: tools, and the hash of our generator, netlister and benches."""
+    parts = []
+    for cmd in (["klayout", "-v"], ["ngspice", "-v"], ["magic", "--version"]):
+        try:
+            parts.append(preflight.run(cmd, guard=60).stdout.strip()[:200])   # hang guard; 0.2 s measured
+        except (OSError, preflight.MissingTool) as e:
+            parts.append(f"{cmd[0]}: {e}")
+    ours = sorted(ROOT.glob("macros/**/*.rb")) + [ROOT / "domino" / f for f in (
+        "corners.py", "cell/netlist.py", "sim/extract.py", "sim/bench.py", "sim/figures.py", "size/targets.py",
+        "size/evaluate.py")]
+    for f in ours:
+        parts.append(hashlib.sha256(f.read_bytes()).hexdigest())
+    return "\n".join(parts)
+
+
+def point_key(spec: CellSpec, point: dict, targets: Targets, corners: tuple) -> str:
+    blob = json.dumps({"network": spec.network, "inputs": spec.inputs, "drive": spec.drive, "point": point,
+                       "targets": asdict(targets), "corners": list(corners),
+                       "tools": tool_versions()}, sort_keys=True)
+    return hashlib.sha256(blob.encode()).hexdigest()[:24]
+
+
+def droop_excess(f: figures.DominoFigures) -> float:
+    """How far past the droop limit, as a fraction of VDD (0 within it): the loop's measure of a droop miss."""
+    return max(0.0, *(excess for excess, _ in figures.droop_checks(f))) / f.vdd
+
+
+def _fig_summary(f: figures.DominoFigures) -> dict:
+    return {"d_clk_ps": round(f.d_clk_ps, 2), "d_data_ps": round(max(f.d_data_ps.values()), 2),
+            "e_eval_fj": round(f.e_eval_fj, 3), "x_min": round(min(f.cs_x_min, f.hold_x_min), 4),
+            "droop": f.droop_problems, "droop_excess": round(droop_excess(f), 5)}
+
+
+def _judge(v: Verdict, ses_by_corner: dict, view: str, targets: Targets) -> bool:
+    v.figures[view] = {}
+    for corner, (ses, subckt) in ses_by_corner.items():
+        f = figures.domino_figures(ses, subckt)
+        v.figures[view][corner] = _fig_summary(f)
+        v.reasons += targets.problems(f) + [f"{corner}: {p}" for p in f.droop_problems]
+    return not v.reasons
+
+
+def _per_corner(duts, corners, work: Path, tag: str) -> dict:
+    """One ngspice session per corner, the corners side by side."""
+    with ThreadPoolExecutor(len(corners)) as pool:
+        runs = {c: pool.submit(bench.run_session, duts, c, work / f"{tag}_{c}") for c in corners}
+        return {c: r.result() for c, r in runs.items()}
+
+
+def screen(spec: CellSpec, point: dict, targets: Targets, corners=LIBRARY_CORNERS,
+           work: Path | None = None, cache: Path = CACHE, drawn=None) -> Verdict:
+    """The cheap part only: the macro run for the site count, schematic delay and droop (no DRC, LVS,
+    extraction). A point that passes is not accepted; `evaluate` decides that."""
+    return evaluate(spec, point, targets, corners, work, cache, full=False, drawn=drawn)
+
+
+def _normal(point: dict) -> dict:
+    return {k: point.get(k, DEFAULT_SIZES.get(k)) for k in sorted({**DEFAULT_SIZES, **point})}
+
+
+def _cache_file(spec: CellSpec, point: dict, targets: Targets, corners, cache: Path, full: bool) -> Path:
+    key = point_key(spec, _normal(point), targets, corners)
+    return Path(cache) / spec.name / ("full" if full else "screen") / f"{key}.json"
+
+
+def is_cached(spec: CellSpec, point: dict, targets: Targets, corners=LIBRARY_CORNERS, cache: Path = CACHE,
+              full: bool = False) -> bool:
+    return _cache_file(spec, point, targets, corners, cache, full).exists()
+
+
+def work_dir(spec: CellSpec, point: dict, targets: Targets, corners=LIBRARY_CORNERS, full: bool = False,
+             cache: Path = CACHE) -> Path:
+    """Where a point is drawn and simulated (the macro may have drawn it there already, see `drawn`): beside the
+    run's own verdict cache, so two runs with their own caches never share a work folder."""
+    key = point_key(spec, _normal(point), targets, corners)
+    return Path(cache) / spec.name / "work" / f"{key}{'' if full else '_s'}"
+
+
+def evaluate(spec: CellSpec, point: dict, targets: Targets, corners=LIBRARY_CORNERS,
+             work: Path | None = None, cache: Path = CACHE, full: bool = True, drawn=None) -> Verdict:
+    """drawn: the point's layout already drawn into work_dir() by a batch macro run (a DrawResult, or the
+    LayoutError the macro gave), so this does not start KLayout again."""
+    point = _normal(point)
+    key = point_key(spec, point, targets, corners)
+    cfile = _cache_file(spec, point, targets, corners, cache, full)
+    if cfile.exists():
+        v = Verdict(**json.loads(cfile.read_text()))
+        v.cached = True
+        return v
+    v = Verdict(spec.name, point, key)
+    cand = CellSpec(spec.name, spec.network, list(spec.inputs), sizes=dict(point), drive=spec.drive)
+    work = Path(work or work_dir(spec, point, targets, corners, full, cache))
+    if drawn is None:
+        shutil.rmtree(work, ignore_errors=True)
+        work.mkdir(parents=True)
+
+    def stage(name, fn):
+        t0 = time.monotonic()
+        try:
+            return fn()
+        finally:
+            v.seconds[name] = round(time.monotonic() - t0, 2)
+
+    def done() -> Verdict:
+        data = asdict(v)
+        data.pop("cached")
+        write_atomic(cfile, json.dumps(data, indent=1, sort_keys=True))     # a reader never sees half a verdict
+        return v
+
+    # 1. layout: the macro refuses what the row cannot hold (a point it cannot draw needs no simulation)
+    try:
+        if isinstance(drawn, layout.LayoutError):
+            raise drawn
+        res = drawn or stage("layout", lambda: layout.draw(spec.name, cand.macro_params(), work))
+    except layout.LayoutError as e:
+        v.rejected_by, v.reasons = "layout", [str(e)]
+        return done()
+    v.sites = res.place["sites"]
+    # 2. cheap screen on the schematic: a point that fails here would fail after extraction too
+    sch = figures.domino_duts(cand, None, work)
+    try:
+        sessions = stage("schematic", lambda: _per_corner(sch, corners, work, "sch"))
+    except bench.BenchError as e:      # e.g. a keeper so strong that Z never switches: a rejection, no figures
+        v.rejected_by, v.reasons = "schematic", [f"the bench failed: {e}"]
+        return done()
+    if not _judge(v, {c: (s, sch[0].subckt) for c, s in sessions.items()}, "sch", targets):
+        v.rejected_by = "schematic"
+        return done()
+    if not full:
+        return done()
+    cdl = work / f"{spec.name}.cdl"
+    cdl.write_text(netlist.cdl(cand))
+    # 3. kit DRC, 4. kit LVS
+    drc = stage("drc", lambda: verify.run_drc(res.gds, spec.name, work / "drc"))
+    if not drc.clean:
+        v.rejected_by, v.reasons = "drc", [f"{drc.errors} DRC errors {drc.by_rule}"]
+        return done()
+    lvs = stage("lvs", lambda: verify.run_lvs(res.gds, cdl, spec.name, work / "lvs"))
+    if not lvs.match:
+        v.rejected_by, v.reasons = "lvs", lvs.problems[:8]
+        return done()
+    # 5. extraction and the extracted netlist at every corner
+    try:
+        pex = stage("extraction", lambda: figures.domino_duts(cand, res.gds, work))[1]
+    except extract.ExtractError as e:
+        v.rejected_by, v.reasons = "extraction", [str(e)]
+        return done()
+    try:
+        sessions = stage("pex", lambda: _per_corner([pex], corners, work, "pex"))
+    except bench.BenchError as e:
+        v.rejected_by, v.reasons = "pex", [f"the bench failed: {e}"]
+        return done()
+    if not _judge(v, {c: (s, pex.subckt) for c, s in sessions.items()}, "pex", targets):
+        v.rejected_by = "pex"
+        return done()
+    v.accepted = True
+    return done()

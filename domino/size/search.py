@@ -1,0 +1,441 @@
+"""The sizing loop: the fewest 0.48 um sites that meet the delay targets and the droop limit.
+
+Objective, in this order (so the answer is unique): sites (from the macro's own floorplan), energy of an
+evaluating cycle at typ, CLK->Z at typ, then the point itself (its sorted parameter tuple).
+
+A point is screened cheaply first (schematic delay and droop at typ and slow, then the macro run for its
+sites); a point is accepted only by `evaluate.evaluate` (layout, kit DRC, kit LVS, Magic extraction, extracted
+delay and droop at both corners).
+
+  0. shrink: a start the macro cannot draw (an oversized one) is shrunk until it can be drawn.
+  1. grow: while the current point fails the screen, take the one-step move (every parameter, up and down)
+     that most reduces the violation (worst relative excess over a delay target, plus the droop excess);
+     when no move helps, halve the step; when the finest step does not help, the targets are infeasible.
+  2. descend: take the best screen-passing one-step move by the objective while it improves; when none does,
+     halve the step (0.20 -> 0.10 -> 0.05 um; finger count always by one).
+  3. confirm with `evaluate.evaluate`. If the extracted netlist misses a target that the schematic met, the
+     screen's targets are tightened by the measured extracted/schematic ratio (the margin; the real targets are
+     never changed) and the loop grows and descends again from that point.
+A finger-count move comes in two forms: the widths kept, or the total inverter width kept (widths rescaled and
+snapped), so a finger can be traded for width without first passing through slower points.
+Every choice is ordered by a key and each point is its own ngspice run, so 1 job and N jobs give the same cell.
+"""
+from __future__ import annotations
+
+import json
+import shutil
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+from .. import cores, write_atomic
+from ..spec import DEFAULT_SIZES, CellSpec, sized_path
+from ..cell import layout
+from ..sim import bench
+from . import evaluate
+from .targets import Targets
+
+# parameter -> (min, max, grid); lengths in um. The macro refuses what the row cannot hold; such points are
+# rejected by "layout" at the screen and never accepted.
+GRID = {
+    "stack_w": (0.30, 0.95, 0.05),
+    "foot_w": (0.30, 0.95, 0.05),
+    "pre_w": (0.30, 1.20, 0.05),
+    "keep_w": (0.15, 0.60, 0.05),
+    "keep_l": (0.13, 0.63, 0.05),
+    "invn_w": (0.30, 0.95, 0.05),
+    "invp_w": (0.30, 1.20, 0.05),
+    "inv_nf": (1, 6, 1),
+}
+STEPS = (0.20, 0.10, 0.05)
+OVERSIZE = 3.0        # the oversized start: every width this many times the spec's, the most fingers
+CONFIRMS = 6          # confirm attempts before the loop gives up
+PATHS = ("given", "spec", "oversized")   # the multi-start's paths, in the order they are searched
+
+
+def snap(key: str, v: float, grid: dict = GRID):
+    lo, hi, step = grid[key]
+    if key == "inv_nf":
+        return int(min(max(round(v), lo), hi))
+    n = round((min(max(v, lo), hi) - lo) / step)
+    return round(lo + n * step, 3)
+
+
+def oversized(start: dict) -> dict:
+    base = {**DEFAULT_SIZES, **start}
+    return {**{k: (v * OVERSIZE if k.endswith("_w") else v) for k, v in base.items()}, "inv_nf": GRID["inv_nf"][1]}
+
+
+def canon(point: dict, grid: dict = GRID) -> dict:
+    return {k: snap(k, point[k], grid) for k in GRID}
+
+
+def moves(point: dict, step: float = STEPS[-1], grid: dict = GRID):
+    """Every one-step neighbour at this step, in a fixed order: (parameter, direction, point)."""
+    for k in GRID:
+        lo, hi, _ = grid[k]
+        for d in (-1, 1):
+            if k == "inv_nf":
+                nf = point[k] + d
+                if not lo <= nf <= hi:
+                    continue
+                # a finger more or less as it is, and with the total inverter width kept (widths rescaled)
+                scale = point[k] / nf
+                for q in ({**point, k: nf}, {**point, k: nf, "invp_w": snap("invp_w", point["invp_w"] * scale, grid),
+                                             "invn_w": snap("invn_w", point["invn_w"] * scale, grid)}):
+                    yield k, d, q
+                continue
+            v = point[k] + d * step
+            if not lo - 1e-9 <= v <= hi + 1e-9:
+                continue
+            q = {**point, k: snap(k, v, grid)}
+            if q != point:
+                yield k, d, q
+
+
+class Infeasible(RuntimeError):
+    def __init__(self, message: str, best: evaluate.Verdict | None = None):
+        super().__init__(message)
+        self.best = best
+
+
+class PointBudgetExceeded(RuntimeError):
+    """The run would screen more points than its budget (a count) allows. An error of the run, not a verdict on
+    the targets: nothing is accepted or reported infeasible because of it."""
+
+
+@dataclass
+class SearchResult:
+    cell: str
+    accepted: dict | None
+    sites: int | None
+    figures: dict
+    points_screened: int
+    points_checked: int
+    log: list[dict] = field(default_factory=list)
+    seconds: float = 0.0
+    stage_seconds: dict = field(default_factory=dict)
+    paths: int = 0
+    oversized_path: bool = True
+
+
+def violation(v: evaluate.Verdict, targets: Targets) -> float:
+    """Worst relative excess over a delay target plus the worst droop excess (0 when everything is met)."""
+    if not v.figures:
+        return float("inf")
+    worst, droop = 0.0, 0.0
+    for view in v.figures.values():
+        for corner, f in view.items():
+            worst = max(worst, f["d_clk_ps"] / targets.d_clk_ps[corner] - 1,
+                        f["d_data_ps"] / targets.d_data_ps[corner] - 1)
+            droop = max(droop, f.get("droop_excess", 1.0 if f["droop"] else 0.0))
+    return round(worst + 10 * droop, 6)
+
+
+def binding(v: evaluate.Verdict, targets: Targets) -> str:
+    """The constraint furthest from being met."""
+    worst = (-1e9, "")
+    for view, corners in v.figures.items():
+        for corner, f in corners.items():
+            for what, val, tgt in (("CLK->Z", f["d_clk_ps"], targets.d_clk_ps[corner]),
+                                   ("data->Z", f["d_data_ps"], targets.d_data_ps[corner])):
+                worst = max(worst, (val / tgt - 1, f"{what} at {corner} ({view}): {val} ps vs target {tgt} ps"))
+            if f["droop"]:
+                worst = max(worst, (10 * f.get("droop_excess", 1), f"droop at {corner} ({view}): {f['droop'][0]}"))
+    return worst[1]
+
+
+def score(v: evaluate.Verdict, point: dict) -> tuple:
+    typ = v.figures.get("pex", v.figures.get("sch", {})).get("typ", {})
+    return (v.sites if v.sites is not None else 10 ** 6, typ.get("e_eval_fj", 1e9), typ.get("d_clk_ps", 1e9),
+            tuple(point[k] for k in GRID))
+
+
+def scaled(targets: Targets, margin: float) -> Targets:
+    """Screen targets tightened by the margin learnt from extraction (the real targets are unchanged)."""
+    r = lambda d: {c: round(t / margin, 2) for c, t in d.items()}
+    return Targets(r(targets.d_clk_ps), r(targets.d_data_ps))
+
+
+class Loop:
+    def __init__(self, spec: CellSpec, targets: Targets, jobs: int | None = None,
+                 cache: Path = evaluate.CACHE, log=print, grid: dict = GRID, max_points: int | None = None):
+        """grid: the search space (GRID unless a test narrows it, e.g. to plant an infeasible target cheaply).
+        max_points: the most points the run may screen (a count; None: no limit). A round of moves that would
+        take the run past it raises PointBudgetExceeded before anything of that round is screened."""
+        self.spec, self.targets, self.cache, self.grid = spec, targets, Path(cache), grid
+        self.max_points = max_points
+        self.jobs = jobs or cores()
+        self.log = log
+        self.margin = 1.0
+        self.screened: dict[str, evaluate.Verdict] = {}
+        self.trace: list[dict] = []
+        self.checked = 0
+        self.seconds: dict[str, float] = {}
+        self.fresh = 0          # points really evaluated in this run (not read from the cache)
+
+    def _key(self, p):
+        return json.dumps([self.margin, p], sort_keys=True)
+
+    def _brief(self, p):
+        return " ".join(f"{k}={p[k]}" for k in GRID)
+
+    def _account(self, v: evaluate.Verdict):
+        if not v.cached:
+            self.fresh += 1
+            for k, s in v.seconds.items():
+                self.seconds[k] = round(self.seconds.get(k, 0) + s, 2)
+
+    def screen(self, points: list[dict]) -> list[evaluate.Verdict]:
+        """Schematic screen plus sites, points in parallel; results in input order (job count cannot matter)."""
+        todo = []
+        for p in points:
+            if self._key(p) not in self.screened and p not in todo:
+                todo.append(p)
+        if self.max_points is not None and len(self.screened) + len(todo) > self.max_points:
+            raise PointBudgetExceeded(
+                f"{self.spec.name}: the point budget of {self.max_points} screened points is exceeded: "
+                f"{len(self.screened)} screened, the next round asks for {len(todo)} more")
+        tg = scaled(self.targets, self.margin)
+        drawn = self._predraw(todo, tg)
+        one = lambda p: evaluate.screen(self.spec, {**p, "l": self.spec.size("l")}, tg, cache=self.cache,
+                                        drawn=drawn.get(json.dumps(p, sort_keys=True)))
+        with ThreadPoolExecutor(max(1, self.jobs)) as pool:
+            for p, v in zip(todo, pool.map(one, todo)):
+                self.screened[self._key(p)] = v
+                self._account(v)
+                self.log(f"  {self.spec.name} point {len(self.screened):4d} {self._brief(p)}: {self._say(v)}")
+        return [self.screened[self._key(p)] for p in points]
+
+    def _predraw(self, points: list[dict], tg: Targets) -> dict:
+        """The layouts of the points not yet judged, drawn by `jobs` batch macro runs side by side (KLayout's
+        start-up, about 2 s, paid once a batch instead of once a point; the drawings are the same)."""
+        pts = [p for p in points if not evaluate.is_cached(self.spec, {**p, "l": self.spec.size("l")}, tg,
+                                                           cache=self.cache)]
+        if not pts:
+            return {}
+        n = max(1, min(self.jobs, len(pts)))
+        chunks = [pts[k::n] for k in range(n)]
+        l = self.spec.size("l")
+
+        def draw(chunk):
+            dirs = []
+            for p in chunk:
+                d = evaluate.work_dir(self.spec, {**p, "l": l}, tg, cache=self.cache)
+                shutil.rmtree(d, ignore_errors=True)
+                dirs.append(d)
+            params = [CellSpec(self.spec.name, self.spec.network, list(self.spec.inputs),
+                               sizes={**p, "l": l}).macro_params() for p in chunk]
+            return layout.draw_batch(self.spec.name, params, dirs)
+        t0 = time.monotonic()
+        with ThreadPoolExecutor(n) as pool:
+            results = list(pool.map(draw, chunks))
+        self.seconds["layout"] = round(self.seconds.get("layout", 0) + (time.monotonic() - t0) * n, 2)
+        return {json.dumps(p, sort_keys=True): r for chunk, res in zip(chunks, results) for p, r in zip(chunk, res)}
+
+    def _say(self, v):
+        if v.rejected_by:
+            return f"rejected by {v.rejected_by}: {'; '.join(v.reasons)[:140]}"
+        f = v.figures["sch"]["typ"]
+        return f"ok {v.sites} sites, E {f['e_eval_fj']} fJ, CLK->Z {f['d_clk_ps']} ps (schematic, typ)"
+
+    def shrink_to_drawable(self, p: dict) -> dict:
+        """A point the macro cannot draw (an oversized start) has no figures to grow on: take the drawable
+        one-step shrink with the least violation; when none is drawable, shrink every width by the coarse step
+        (and drop a finger) at once, and look again."""
+        for _ in range(50):
+            v = self.screen([p])[0]
+            if v.rejected_by != "layout":
+                return p
+            cands = [(k, q) for k, d, q in moves(p, STEPS[0], self.grid) if d < 0]
+            vs = self.screen([q for _, q in cands])
+            ok = [(violation(w, self.targets), n) for n, w in enumerate(vs) if w.rejected_by != "layout"]
+            if ok:
+                k, p = cands[min(ok)[1]]
+                self.trace.append({"step": "shrink", "move": f"{k}-{STEPS[0]}", "point": p})
+                continue
+            p = {k: (snap(k, p[k] - (1 if k == "inv_nf" else STEPS[0]), self.grid)) for k in GRID}
+            self.trace.append({"step": "shrink", "move": "all-", "point": p})
+        raise Infeasible(f"{self.spec.name}: no drawable point below {self._brief(p)}")
+
+    def grow(self, p: dict, banned: set) -> dict:
+        tg = scaled(self.targets, self.margin)
+        p = self.shrink_to_drawable(p)
+        v = self.screen([p])[0]
+        best_seen = v
+        i = 0
+        while v.rejected_by:
+            if i == len(STEPS):
+                raise Infeasible(self._infeasible(best_seen, tg), best_seen)
+            cands = [(k, d, q) for k, d, q in moves(p, STEPS[i], self.grid) if json.dumps(q, sort_keys=True) not in banned]
+            vs = self.screen([q for *_, q in cands])
+            j = min(range(len(cands)), key=lambda n: (not (vs[n].rejected_by in (None, "schematic")),
+                                                      violation(vs[n], tg), n), default=None)
+            if j is None or vs[j].rejected_by not in (None, "schematic") or violation(vs[j], tg) >= violation(v, tg):
+                i += 1
+                continue
+            k, d, p = cands[j]
+            v = vs[j]
+            if violation(v, tg) < violation(best_seen, tg):
+                best_seen = v
+            self.trace.append({"step": "grow", "move": f"{k}{'+' if d > 0 else '-'}{STEPS[i]}", "point": p,
+                               "verdict": v.rejected_by or "ok", "violation": violation(v, tg)})
+        return p
+
+    def descend(self, p: dict, banned: set) -> dict:
+        cur = self.screen([p])[0]
+        i = 0
+        while i < len(STEPS):
+            cands = [(k, d, q) for k, d, q in moves(p, STEPS[i], self.grid) if json.dumps(q, sort_keys=True) not in banned]
+            vs = self.screen([q for *_, q in cands])
+            ok = [(score(v, q), n) for n, (v, (*_, q)) in enumerate(zip(vs, cands)) if not v.rejected_by]
+            if not ok or min(ok)[0] >= score(cur, p):
+                i += 1
+                continue
+            n = min(ok)[1]
+            k, d, p = cands[n]
+            cur = vs[n]
+            self.trace.append({"step": "descend", "move": f"{k}{'+' if d > 0 else '-'}{STEPS[i] if k != 'inv_nf' else 1}",
+                               "point": p, "sites": cur.sites, "e_eval_fj": cur.figures["sch"]["typ"]["e_eval_fj"]})
+        return p
+
+    def run(self, start: dict, oversized_path: bool = True, paths: tuple = PATHS) -> SearchResult:
+        """Multi-start: one path from each of the given start, the spec's own start and the oversized start
+        (each path with its own margin); the best accepted point by the objective wins. Local descent stops in
+        different places from different starts (measured: on dom_or4_1 the spec's start ends at 10 sites with a
+        long keeper, the oversized start at 9 with a short one); the two reference starts are always searched,
+        so the answer does not depend on which of them the run was started from. oversized_path=False leaves the
+        oversized start out (a cheaper run: its answer is then only as good as the other paths'). paths: which
+        of PATHS to search (a test runs ("given",) alone to follow one path from its start)."""
+        if not paths or set(paths) - set(PATHS):
+            raise ValueError(f"paths: a non-empty choice of {PATHS}, not {paths}")
+        t0 = time.monotonic()
+        named = {"given": start, "spec": self.spec.start, "oversized": oversized(self.spec.start)}
+        named = {n: canon({**DEFAULT_SIZES, **self.spec.start, **q}, self.grid) for n, q in named.items()}
+        starts = []
+        for name in PATHS:
+            if name in paths and (name != "oversized" or oversized_path) and named[name] not in starts:
+                starts.append(named[name])
+        found, fails = [], []
+        for n, p in enumerate(starts):
+            self.margin = 1.0
+            self.log(f"{self.spec.name}: path {n + 1}/{len(starts)} from {self._brief(p)}")
+            try:
+                found.append(self._path(p))
+            except Infeasible as e:
+                fails.append(e)
+        if not found:
+            # every path ended infeasible: report the one whose best point came closest
+            raise min(fails, key=lambda e: (violation(e.best, self.targets) if e.best else float("inf"), str(e)))
+        p, v = min(found, key=lambda t: score(t[1], t[0]))
+        self.log(f"{self.spec.name}: accepted {self._brief(p)}, {v.sites} sites")
+        return SearchResult(self.spec.name, p, v.sites, v.figures, len(self.screened), self.checked,
+                            self.trace, round(time.monotonic() - t0, 1), dict(self.seconds), len(starts),
+                            named["oversized"] in starts)
+
+    def _path(self, p: dict) -> tuple[dict, evaluate.Verdict]:
+        banned: set = set()
+        for _ in range(CONFIRMS):
+            try:
+                p = self.grow(p, banned)
+                p = self.descend(p, banned)
+            except Infeasible as e:
+                # the margin is only an estimate of the extraction: before giving up, the real check judges
+                # the best point the tightened screen reached (when it met the real targets on the schematic)
+                best = e.best
+                if self.margin == 1.0 or best is None or json.dumps(best_p := {k: best.point[k] for k in GRID},
+                                                                    sort_keys=True) in banned:
+                    raise
+                p = best_p
+            self.log(f"{self.spec.name}: confirming {self._brief(p)} (layout, DRC, LVS, extraction)")
+            v = evaluate.evaluate(self.spec, {**p, "l": self.spec.size("l")}, self.targets, cache=self.cache)
+            self._account(v)
+            self.checked += 1
+            self.trace.append({"step": "confirm", "point": p, "verdict": "accepted" if v.accepted else v.rejected_by,
+                               "reasons": v.reasons, "sites": v.sites})
+            if v.accepted:
+                self.log(f"{self.spec.name}: path accepted {v.sites} sites")
+                return p, v
+            self.log(f"{self.spec.name}: rejected by {v.rejected_by}: {'; '.join(v.reasons)}")
+            banned.add(json.dumps(p, sort_keys=True))
+            if v.rejected_by in ("drc", "lvs", "extraction") or (v.rejected_by == "pex" and "pex" not in v.figures):
+                # the generator drew something wrong: not a sizing question, stop and say so
+                raise Infeasible(f"{self.spec.name}: {self._brief(p)} rejected by {v.rejected_by}: {v.reasons}", v)
+            if v.rejected_by == "pex":
+                # tighten the screen by how much slower the extraction was than the schematic
+                ratio = max(v.figures["pex"][c][q] / v.figures["sch"][c][q]
+                            for c in v.figures["pex"] for q in ("d_clk_ps", "d_data_ps"))
+                # the ratio belongs to the layout, so it replaces (never compounds) the margin
+                self.margin = round(max(self.margin * 1.01, ratio), 4)
+                self.log(f"{self.spec.name}: screen margin now {self.margin}")
+        raise Infeasible(f"{self.spec.name}: no accepted point after {CONFIRMS} confirmations")
+
+    def _infeasible(self, v: evaluate.Verdict, tg: Targets) -> str:
+        return (f"{self.spec.name}: infeasible. Best reached: {self._brief(v.point)} "
+                f"(violation {violation(v, tg)}); binding: {binding(v, tg) or 'the row: ' + '; '.join(v.reasons)}; "
+                f"targets CLK->Z {self.targets.d_clk_ps} ps, data->Z {self.targets.d_data_ps} ps "
+                f"(screen margin {self.margin})")
+
+
+def write_result(res: SearchResult, targets: Targets, path: Path | None = None) -> Path:
+    """The accepted sizes next to the spec. Only what the answer is, not how long it took, so that two runs
+    (1 job or N) write the same bytes."""
+    path = Path(path or sized_path(res.cell))
+    data = {"cell": res.cell, "sizes": res.accepted, "sites": res.sites,
+            "targets": asdict(targets), "figures": res.figures,
+            "points_screened": res.points_screened, "points_confirmed": res.points_checked,
+            "paths": res.paths, "oversized_path": res.oversized_path}
+    return write_atomic(path, json.dumps(data, indent=1, sort_keys=True) + "\n")
+
+
+def _screened_table(screened: dict) -> list[str]:
+    lines = ["## Every screened point", "", f"point = {' '.join(GRID)}; margin = the screen margin.", "",
+             "| point | sites | CLK->Z typ/slow ps | E fJ | X min V | rejected by |",
+             "|---|---|---|---|---|---|"]
+    for key in sorted(screened):
+        v = screened[key]
+        f = v.figures.get("sch", {})
+        d = "/".join(str(f[c]["d_clk_ps"]) for c in ("typ", "slow") if c in f)
+        e = f.get("typ", {}).get("e_eval_fj", "")
+        x = min((f[c]["x_min"] for c in f), default="")
+        p = json.loads(key)[1]
+        lines.append(f"| {' '.join(str(p[k]) for k in GRID)} | {v.sites or ''} | {d} | {e} | {x} | "
+                     f"{(v.rejected_by or '') + (': ' + v.reasons[0] if v.reasons else '')} |")
+    return lines
+
+
+def write_infeasible_report(cell: str, message: str, targets: Targets, screened: dict, path: Path,
+                            load_pf: float = bench.BENCH_LOAD_PF) -> Path:
+    """The report of a run that reached no accepted point: the target stays, reported infeasible."""
+    lines = [f"# Sizing report: {cell} -- INFEASIBLE", "",
+             f"Targets (ps, at slew {bench.BENCH_SLEW_NS} ns, load {load_pf:.4g} pF): "
+             f"CLK->Z {targets.d_clk_ps}, data->Z {targets.d_data_ps}. Droop limit: domino/sim/bench.py DroopLimit.", "",
+             "No point met every target at both corners after extraction; the targets are not relaxed, no sizes are "
+             "written and the cell keeps its spec's sizes.", "", f"The loop: {message}", "",
+             f"Points screened: {len(screened)}.", "", *_screened_table(screened)]
+    return write_atomic(path, "\n".join(lines) + "\n")
+
+
+def write_report(res: SearchResult, targets: Targets, screened: dict, path: Path,
+                 load_pf: float = bench.BENCH_LOAD_PF) -> Path:
+    """A short markdown report: every point tried, its sites, delay, droop, and the check that rejected it."""
+    lines = [f"# Sizing report: {res.cell}", "",
+             f"Targets (ps, at slew {bench.BENCH_SLEW_NS} ns, load {load_pf:.4g} pF): "
+             f"CLK->Z {targets.d_clk_ps}, data->Z {targets.d_data_ps}. Droop limit: domino/sim/bench.py DroopLimit.", "",
+             f"Accepted: {json.dumps(res.accepted, sort_keys=True)}, {res.sites} sites.", ""]
+    for view in ("sch", "pex"):
+        for c in ("typ", "slow", "fast"):
+            if c not in res.figures.get(view, {}):
+                continue
+            f = res.figures[view][c]
+            lines.append(f"- {view} {c}: CLK->Z {f['d_clk_ps']} ps, data->Z {f['d_data_ps']} ps, "
+                         f"E {f['e_eval_fj']} fJ, X min {f['x_min']} V, droop {'pass' if not f['droop'] else f['droop']}")
+    lines += ["", f"Points screened: {res.points_screened}; confirmed (layout, DRC, LVS, extraction): "
+              f"{res.points_checked}; paths searched: {res.paths} "
+              f"({'with' if res.oversized_path else 'without'} the oversized start).", "", "## Path", ""]
+    for t in res.log:
+        lines.append(f"- {t['step']} {t.get('move', '')} {json.dumps(t['point'], sort_keys=True)}"
+                     f" {t.get('verdict', '')} {t.get('sites', '') or ''}".rstrip())
+    lines += ["", *_screened_table(screened)]
+    return write_atomic(path, "\n".join(lines) + "\n")

@@ -1,0 +1,66 @@
+"""The CDL writer (from the spec's logic) is equivalent to a hand-written schematic."""
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from domino import ROOT, spec
+from domino.cell import netlist
+
+pytestmark = pytest.mark.quick
+
+CASES = ROOT / "tests" / "cases"
+
+
+def read_cdl(text: str, tmp: Path) -> kdb.Netlist:
+    p = tmp / "n.cdl"
+    p.write_text(text)
+    nl = kdb.Netlist()
+    nl.read(str(p), kdb.NetlistSpiceReader())
+    nl.combine_devices()   # parallel inverter fingers compare as one device, as in the kit's LVS
+    return nl
+
+
+def same(a: str, b: str, tmp: Path) -> bool:
+    (tmp / "a").mkdir()
+    (tmp / "b").mkdir()
+    return kdb.NetlistComparer().compare(read_cdl(a, tmp / "a"), read_cdl(b, tmp / "b"))
+
+
+def at_spec_start(name: str) -> spec.CellSpec:
+    """The spec at its own sizes (the hand-written CDL has them), not the sizing loop's result."""
+    s = spec.by_name(name)
+    s.sizes = dict(s.start)
+    return s
+
+
+def test_writer_matches_hand_written_and2(tmp_path):
+    s = at_spec_start("dom_and2_1")
+    assert same(netlist.cdl(s), (CASES / "dom_and2_1.cdl").read_text(), tmp_path)
+
+
+def test_comparison_can_fail_on_a_missing_footer(tmp_path):
+    s = at_spec_start("dom_and2_1")
+    devs = [d for d in netlist.devices(s) if d.name != "MNfoot"]
+    assert not same(netlist.cdl(s, devs), (CASES / "dom_and2_1.cdl").read_text(), tmp_path)
+
+
+def test_comparison_can_fail_on_a_width(tmp_path):
+    s = at_spec_start("dom_and2_1")
+    s.sizes["w_A"] = 0.84
+    assert not same(netlist.cdl(s), (CASES / "dom_and2_1.cdl").read_text(), tmp_path)
+
+
+def test_device_counts_follow_the_function():
+    for name, n_stack in [("dom_and4_1", 4), ("dom_or4_1", 4), ("dom_ao22_1", 4), ("dom_ao21_1", 3)]:
+        s = spec.by_name(name)
+        devs = netlist.devices(s)
+        stack = [d for d in devs if d.g in s.inputs]
+        assert len(stack) == n_stack
+        assert len(devs) == n_stack + 3 + 2 * int(s.size("inv_nf"))
+
+
+def test_truth_of_specs():
+    s = spec.by_name("dom_ao22_1")
+    assert s.function({"A": 1, "B": 1, "C": 0, "D": 0}) == 1
+    assert s.function({"A": 1, "B": 0, "C": 0, "D": 1}) == 0

@@ -1,0 +1,92 @@
+"""The DRC and LVS checkers: kit cells pass (the control), planted faults fail."""
+from concurrent.futures import ThreadPoolExecutor
+
+import pytest
+
+from domino.check import faults, verify
+from domino import kit, spec
+from domino.cell import layout, netlist
+
+FAULT_CELLS = ["dom_and2_1", "dom_or4_1", "dom_maj3_1"]
+STACKED = ["dom_and2_1", "dom_maj3_1"]          # cells with an inner node in their pull-down stack
+
+
+def test_kit_cell_control_passes(tmp_path):
+    with ThreadPoolExecutor(2) as pool:
+        drc = pool.submit(verify.run_drc, kit.stdcell_gds(), "sg13g2_and2_1", tmp_path / "drc")
+        lvs = pool.submit(verify.run_lvs, kit.stdcell_gds(), kit.stdcell_cdl(), "sg13g2_and2_1", tmp_path / "lvs")
+        drc, lvs = drc.result(), lvs.result()
+    assert drc.clean, drc.by_rule
+    assert lvs.match, lvs.problems
+
+
+def test_lvs_on_the_wrong_netlist_fails(tmp_path):
+    """Kit and2_1 layout against kit or2_1 schematic renamed: the verdict must be a mismatch."""
+    text = kit.stdcell_cdl().read_text()
+    start = text.index(".SUBCKT sg13g2_or2_1")
+    body = text[start:text.index(".ENDS", start) + 5]
+    wrong = tmp_path / "wrong.cdl"
+    wrong.write_text(body.replace("sg13g2_or2_1", "sg13g2_and2_1") + "\n")
+    res = verify.run_lvs(kit.stdcell_gds(), wrong, "sg13g2_and2_1", tmp_path / "lvs")
+    assert not res.match and res.problems
+
+
+@pytest.fixture(scope="module")
+def fresh(tmp_path_factory):
+    out = {}
+    for name in FAULT_CELLS:
+        s = spec.by_name(name)
+        d = tmp_path_factory.mktemp(name)
+        res = layout.draw(name, s.macro_params(), d)
+        cdl = d / f"{name}.cdl"
+        cdl.write_text(netlist.cdl(s))
+        out[name] = (res, cdl, d)
+    return out
+
+
+@pytest.mark.parametrize("name", FAULT_CELLS)
+def test_footer_removed_fails_lvs(fresh, name):
+    res, cdl, d = fresh[name]
+    good = verify.run_lvs(res.gds, cdl, name, d / "lvs_good")
+    assert good.match, good.problems
+    bad = faults.remove_footer(res.gds, name, res.place, d / "nofoot.gds")
+    lvs = verify.run_lvs(bad, cdl, name, d / "lvs_nofoot")
+    assert not lvs.match
+    assert any("device" in p for p in lvs.problems)
+
+
+@pytest.mark.parametrize("name", FAULT_CELLS)
+def test_spacing_cut_fails_drc(fresh, name):
+    res, cdl, d = fresh[name]
+    bad = faults.cut_spacing(res.gds, name, "A", 0.10, d / "spacing.gds")
+    drc = verify.run_drc(bad, name, d / "drc_spacing")
+    assert not drc.clean
+    assert drc.by_rule.get("M1.b", 0) >= 1
+
+
+@pytest.mark.parametrize("name", FAULT_CELLS)
+def test_only_contact_removed_fails_lvs(fresh, name):
+    res, cdl, d = fresh[name]
+    bad = faults.remove_only_contact(res.gds, name, res.place, d / "nocontact.gds")
+    assert not verify.run_lvs(bad, cdl, name, d / "lvs_nocontact").match
+
+
+@pytest.mark.parametrize("name", STACKED)
+def test_inner_node_cut_fails_lvs(fresh, name):
+    res, cdl, d = fresh[name]
+    bad = faults.cut_inner_node(res.gds, name, res.place, d / "cut.gds")
+    assert not verify.run_lvs(bad, cdl, name, d / "lvs_cut").match
+
+
+def test_the_kit_lvs_does_not_see_swapped_input_labels(tmp_path):
+    """Measured: dom_ao21_1 is (A*B)+C; with the labels of A and C swapped the layout computes (C*B)+A, and the
+    kit's LVS still reports a match (it pairs the top cell's pins by topology, not by label). This damage is
+    caught by the truth-table check on the extraction instead (ports by name, tests/sim/test_truth.py);
+    this test keeps the finding true: it fails if the kit deck ever starts to catch it."""
+    name = "dom_ao21_1"
+    s = spec.by_name(name)
+    res = layout.draw(name, s.macro_params(), tmp_path)
+    cdl = tmp_path / f"{name}.cdl"
+    cdl.write_text(netlist.cdl(s))
+    bad = faults.swap_pins(res.gds, name, "A", "C", tmp_path / "swapped.gds")
+    assert verify.run_lvs(bad, cdl, name, tmp_path / "lvs_swapped").match

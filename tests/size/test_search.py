@@ -1,0 +1,134 @@
+"""The sizing loop: grid moves, determinism on 1 and N jobs, the infeasible target, the committed sizes.
+
+The loop tests run on a narrowed grid (the real loop code, fewer points) so that CI stays short; the
+oversized-start test runs the full grid (see test_sizing_long.py)."""
+import json
+from concurrent.futures import ThreadPoolExecutor
+
+import pytest
+
+
+from domino import cores, spec
+from domino.size import evaluate, search, sizing, targets
+
+
+@pytest.mark.quick
+def test_canon_snaps_to_the_grid_and_clamps():
+    p = search.canon({"stack_w": 0.77, "foot_w": 5.0, "pre_w": 0.1, "keep_w": 0.15, "keep_l": 0.26,
+                      "invn_w": 0.42, "invp_w": 0.56, "inv_nf": 9})
+    assert p["stack_w"] == 0.75 and p["keep_l"] == 0.28 and p["foot_w"] == 0.95 and p["pre_w"] == 0.3
+    assert p["inv_nf"] == search.GRID["inv_nf"][1]
+
+
+@pytest.mark.quick
+def test_moves_are_one_step_in_a_fixed_order():
+    p = search.canon({k: lo for k, (lo, hi, st) in search.GRID.items()})
+    first = list(search.moves(p, 0.2))
+    assert first == list(search.moves(p, 0.2))
+    assert all(d == 1 for _, d, _ in first)          # nothing below the minimum
+    for k, d, q in first:
+        assert q[k] > p[k]
+        if k != "inv_nf":
+            assert sum(q[j] != p[j] for j in p) == 1 and abs(q[k] - p[k] - 0.2) < 1e-9
+
+
+@pytest.mark.quick
+def test_finger_moves_keep_either_the_widths_or_the_total_width():
+    p = search.canon({**spec.DEFAULT_SIZES, "inv_nf": 2, "invp_w": 0.9, "invn_w": 0.6})
+    nf = [q for k, d, q in search.moves(p) if k == "inv_nf" and d == 1]
+    assert {(q["invp_w"], q["invn_w"]) for q in nf} == {(0.9, 0.6), (0.6, 0.4)}
+
+
+def narrow(point: dict, free: dict) -> dict:
+    """A grid fixed at `point` except the `free` parameters (name -> (lo, hi))."""
+    g = {k: (point[k], point[k], search.GRID[k][2]) for k in search.GRID}
+    g.update({k: (lo, hi, search.GRID[k][2]) for k, (lo, hi) in free.items()})
+    return g
+
+
+AND2 = {"stack_w": 0.75, "foot_w": 0.85, "pre_w": 0.3, "keep_w": 0.15, "keep_l": 0.33, "invn_w": 0.3,
+        "invp_w": 0.9, "inv_nf": 2}
+
+
+def test_infeasible_target_exits_non_zero_and_names_the_binding_constraint(tmp_path, capsys):
+    """60 % of the kit and2_1's slowest arc (the statement of work's suggested ambition) cannot be met here."""
+    s = spec.by_name("dom_and2_1")
+    real = targets.for_spec(s)
+    tg = targets.Targets({c: round(0.6 * v, 1) for c, v in real.d_clk_ps.items()},
+                          {c: round(0.6 * v, 1) for c, v in real.d_data_ps.items()})
+    grid = narrow(AND2, {"stack_w": (0.7, 0.8), "inv_nf": (2, 3)})
+    rc = sizing.size_cell("dom_and2_1", jobs=4, out=tmp_path, cache=tmp_path / "cache", grid=grid, tg=tg)
+    err = capsys.readouterr().err
+    assert rc == 1
+    assert "INFEASIBLE" in err and "binding:" in err and f"'typ': {tg.d_clk_ps['typ']}" in err
+    assert "Best reached:" in err and "ps vs target" in err
+    assert not list(tmp_path.glob("*.sized.json"))          # nothing accepted, no sizes written
+    report = (tmp_path / "sizing_dom_and2_1.md").read_text()  # ... but the infeasible target is reported
+    assert "INFEASIBLE" in report and f"'typ': {tg.d_clk_ps['typ']}" in report and "| rejected by |" in report
+
+
+def test_point_budget_exceeded_is_an_error_naming_the_budget(tmp_path, capsys):
+    """A run that would screen more points than its budget (a count) stops with an error naming the budget:
+    exit 2, no sizes, no report, not an infeasible verdict. The round that would pass the budget is not
+    screened at all."""
+    grid = narrow(AND2, {"stack_w": (0.7, 0.8), "invp_w": (0.8, 0.9)})
+    lines = []
+    rc = sizing.size_cell("dom_and2_1", jobs=2, out=tmp_path, cache=tmp_path / "cache", grid=grid,
+                          max_points=1, log=lines.append)
+    err = capsys.readouterr().err
+    assert rc == 2
+    assert "point budget of 1 screened points is exceeded" in err and "INFEASIBLE" not in err
+    assert sum(line.startswith("  dom_and2_1 point ") for line in lines) == 1      # the start only
+    assert not list(tmp_path.glob("*.sized.json")) and not list(tmp_path.glob("*.md"))
+    s = spec.by_name("dom_and2_1")
+    loop = search.Loop(s, targets.for_spec(s), grid=grid, cache=tmp_path / "cache")
+    for paths in ((), ("given", "elsewhere")):
+        try:
+            loop.run(s.start, paths=paths)
+        except ValueError as e:
+            assert "paths" in str(e)
+        else:
+            raise AssertionError(f"paths={paths} was accepted")
+
+
+def test_same_sizes_and_bytes_on_1_and_4_jobs(tmp_path):
+    grid = narrow(AND2, {"stack_w": (0.7, 0.8), "invp_w": (0.8, 0.9)})
+    outs = []
+    for jobs in (1, 4):
+        out = tmp_path / f"j{jobs}"
+        out.mkdir()
+        assert sizing.size_cell("dom_and2_1", jobs=jobs, out=out, cache=out / "cache", grid=grid) == 0
+        outs.append(((out / "dom_and2_1.sized.json").read_bytes(), (out / "sizing_dom_and2_1.md").read_bytes()))
+    assert outs[0] == outs[1]
+    res = json.loads(outs[0][0])
+    assert res["sites"] == 8 and res["figures"]["pex"]["typ"]["d_clk_ps"] <= targets.for_spec(spec.by_name("dom_and2_1")).d_clk_ps["typ"]
+    # the narrowed grid holds the committed point, and the loop on it returns the committed cell
+    assert res["sizes"] == json.loads(spec.sized_path("dom_and2_1").read_text())["sizes"]
+
+
+SIZED = sorted(p.name[: -len(".sized.json")] for p in spec.CELLS.glob("dom_*.sized.json")
+               if not spec.by_name(p.name[: -len(".sized.json")]).is_buffer)
+
+
+def test_every_committed_size_rebuilds_and_passes_again(tmp_path):
+    """Every committed result is real: its point, rebuilt from source, passes every check again (layout, kit
+    DRC, kit LVS, extraction, delay and droop at both corners) within 1 % of its committed delays. The cells
+    are judged side by side."""
+    assert {"dom_and2_1", "dom_or4_1"} <= set(SIZED)
+
+    def judge(cell):
+        s = spec.by_name(cell)
+        committed = json.loads(spec.sized_path(cell).read_text())
+        assert s.sized and s.sizes == committed["sizes"]
+        v = evaluate.evaluate(s, {**committed["sizes"], "l": s.size("l")}, targets.for_spec(s),
+                              cache=tmp_path / cell)
+        problems = [] if v.accepted and v.sites == committed["sites"] else [f"{cell}: {v.rejected_by} {v.reasons}"]
+        for c in ("typ", "slow"):
+            for q in ("d_clk_ps", "d_data_ps"):
+                got, want = v.figures.get("pex", {}).get(c, {}).get(q), committed["figures"]["pex"][c][q]
+                if got is None or abs(got / want - 1) > 0.01:
+                    problems.append(f"{cell} {c} {q}: {got} vs committed {want}")
+        return problems
+    with ThreadPoolExecutor(max(2, cores() // 2)) as pool:
+        bad = [p for ps in pool.map(judge, SIZED) for p in ps]
+    assert not bad, bad

@@ -1,0 +1,81 @@
+"""The Liberty and Verilog views: regenerated from source equal to the committed ones; OpenSTA reads the
+Liberty with no error or warning; one arc per cell re-simulates within 10 % of its table (a halved delay is
+caught); every cell has its datasheet. (The Verilog models against the truth tables: tests/sim/test_truth.py.)"""
+import re
+
+import pytest
+
+from domino.views import libgen, verilog
+from domino import LIB, liberty, preflight, spec
+from domino.corners import LIBRARY_CORNERS as CORNERS
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_committed_liberty_equals_the_regenerated_one(regenerated, corner):
+    assert libgen.lib_path(corner).read_text() == regenerated[f"lib_{corner}"].read_text(), \
+        f"{libgen.lib_path(corner)} is stale: run `make views`"
+
+
+def test_committed_verilog_equals_the_regenerated_one(regenerated):
+    assert verilog.VERILOG.read_text() == regenerated["verilog"].read_text(), "run `make views`"
+
+
+def _sta(script_text, tmp_path):
+    script = tmp_path / "read.tcl"
+    script.write_text(script_text)
+    out = preflight.run(["sta", "-no_init", "-exit", str(script)], guard=300)   # hang guard; 0.2 s measured
+    return out.returncode, out.stdout + out.stderr
+
+
+def test_opensta_reads_our_liberty_and_the_kits_without_warnings(tmp_path):
+    reads = "".join(f"read_liberty {p}\n" for c in CORNERS for p in (liberty.kit_lib(c), libgen.lib_path(c)))
+    rc, log = _sta(reads + 'puts "STA-DONE"\n', tmp_path)
+    assert rc == 0 and "STA-DONE" in log, log
+    assert not re.search(r"(?i)\b(warning|error)\b", log), log
+
+
+def test_opensta_catches_a_broken_liberty(tmp_path):
+    bad = tmp_path / "bad.lib"
+    bad.write_text(libgen.lib_path("typ").read_text().replace("timing_sense : positive_unate;",
+                                                              "timing_sense : sideways;", 1))
+    rc, log = _sta(f"read_liberty {bad}\nputs STA-DONE\n", tmp_path)
+    assert re.search(r"(?i)\b(warning|error)\b", log), log
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_one_arc_per_cell_resimulates_within_10_percent(benched, corner):
+    text = libgen.lib_path(corner).read_text()
+    r = benched[corner]
+    dom = {f.cell: f for f in r.domino if f.view == "pex"}
+    buf = {f.cell: f for f in r.buffers if f.view == "pex"}
+    rows = libgen.resim(text, spec.all_specs(), dom, buf)
+    assert {c for c, *_ in rows} == {s.name for s in spec.all_specs()}
+    bad = [row for row in rows if abs(row[3]) > 0.10]
+    assert not bad, bad
+
+
+# (cell, the arc's related pin): a domino cell of each kind of network and the clock buffer
+HALVED = [("dom_and2_1", "CLK"), ("dom_or4_1", "CLK"), ("dom_clkbuf_1", "A")]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell,related", HALVED)
+def test_a_halved_liberty_delay_is_caught(benched, regenerated, corner, cell, related):
+    """The freshly regenerated Liberty with one cell's arc halved: that cell fails the re-simulation, the
+    others still pass."""
+    text = libgen.halve_one_delay(regenerated[f"lib_{corner}"].read_text(), cell, related)
+    dom = {f.cell: f for f in benched[corner].domino if f.view == "pex"}
+    buf = {f.cell: f for f in benched[corner].buffers if f.view == "pex"}
+    rows = {c: err for c, _, _, err in libgen.resim(text, spec.all_specs(), dom, buf)}
+    assert rows[cell] < -0.4 and all(abs(e) <= 0.10 for c, e in rows.items() if c != cell)
+
+
+@pytest.mark.parametrize("name", [s.name for s in spec.all_specs()])
+def test_every_cell_has_a_datasheet(name):
+    folder = LIB / "datasheets"
+    page = (folder / f"{name}.md").read_text()
+    assert (folder / f"{name}_layout.png").stat().st_size > 1000
+    assert (folder / f"{name}_wave.png").stat().st_size > 1000
+    for what in ("## Pins", "## Transistors", "## Figures and the kit neighbour", "**typ**", "**slow**"):
+        assert what in page
+    assert ("## Droop" in page) != spec.by_name(name).is_buffer

@@ -1,9 +1,9 @@
 # acs4: one 4-bit add-compare-select step of domino cells
 
-`acs4_domino.v` is written by `domino/acs.py` (`python -m domino.cli acs`); do not edit it. The Python reference
+`acs4_domino.v` is written by `domino/blocks/acs.py` (`python -m domino.cli acs`); do not edit it. The Python reference
 model (`acs.acs_step`) and its exhaustive cases (`tests/cases/acs4_cases.txt`, every one of the 2^14 input
 combinations) come from the same module. `config.mk` is the OpenROAD-flow-scripts design config, run by
-`domino/flow.py` (`make acs-flow`), next to the static baseline in `../acs4_static/`.
+`domino/blocks/flow.py` (`make acs-flow`), next to the static baseline in `../acs4_static/`.
 
 ## The step
 
