@@ -211,14 +211,13 @@ def _main(argv=None) -> int:
             print(f"kit control off by more than 10 %: {line}", file=sys.stderr)
         return 1 if bad or off else 0
     if args.cmd == "acs":
+        from . import BUILD, kit
         from .blocks import acs
-        from . import kit
-        from .cell import layout
-        from .views.stage import verilog
+        from .views import verilog
         cases, net = acs.write_cases(), acs.write_netlist()
         print(f"wrote {cases} and {net}: {acs.instance_counts(net.read_text())}")
         n, errors, lines = acs.run_icarus(net, verilog.VERILOG, kit.stdcell_verilog(), cases,
-                                          layout.BUILD / "acs4" / "icarus")
+                                          BUILD / "acs4" / "icarus")
         print("\n".join(lines))
         print(f"acs4: {n} cases checked in Icarus, {errors} mismatches")
         return 1 if errors or n != 2 ** 14 else 0
@@ -248,7 +247,7 @@ def _main(argv=None) -> int:
         print(f"wrote {table.write(table.run())}")
         return 0
     if args.cmd == "views":
-        from .views.stage import stage as views
+        from .views import stage as views
         for what, path in views.write_all(jobs=args.jobs, datasheets=not args.no_datasheets).items():
             print(f"wrote {what}: {path}")
         return 0

@@ -30,7 +30,8 @@ def parse_network(text: str):
     A malformed expression is a SpecError saying what was expected and where (column, from 1)."""
     if not isinstance(text, str):
         raise SpecError(f"network {text!r} is not a text (e.g. \"(A*B)+C\")")
-    toks = [(m.group(), m.start() + 1) for m in re.finditer(r"[A-Za-z_]\w*|[()+*]|\S", text)]
+    # ASCII only, as the macro's parser (Ruby's \w and \s): a non-ASCII letter or space is a bad character
+    toks = [(m.group(), m.start() + 1) for m in re.finditer(r"[A-Za-z_]\w*|[()+*]|\S", text, re.ASCII)]
     pos = 0
 
     def peek():
@@ -75,7 +76,7 @@ def parse_network(text: str):
                                       (", or '*' or '+'" if pos < len(toks) else "")))
             take()
             return e
-        if t and re.fullmatch(r"[A-Za-z_]\w*", t):
+        if t and re.fullmatch(r"[A-Za-z_]\w*", t, re.ASCII):
             take()
             return ("in", t)
         raise SpecError(where("an input name or '('"))
@@ -103,11 +104,26 @@ def evaluate(tree, values: dict[str, int]) -> int:
 
 
 # ---------------------------------------------------------------- the spec file
+DIRECTIONS = ("input", "output", "inout")
+USES = ("data", "clock", "power", "ground")
+# which uses go with which direction (a power or ground pin is an inout rail, as in the kit's LEF)
+USES_BY_DIRECTION = {"input": ("data", "clock"), "output": ("data",), "inout": ("power", "ground")}
+PORT_KEYS = ("name", "direction", "use")
+
+
+@dataclass(frozen=True)
+class Port:
+    """One pin of the cell, as the spec lists it (its place in `CellSpec.ports` is its place in the subcircuit)."""
+    name: str
+    direction: str      # input, output, inout
+    use: str            # data, clock, power, ground
+
+
 @dataclass
 class CellSpec:
     name: str
     network: str
-    inputs: list[str]
+    ports: list[Port]                            # every pin, in the cell's port order (from the spec file)
     sizes: dict = field(default_factory=dict)
     description: str = ""
     targets: dict = field(default_factory=dict)
@@ -117,6 +133,11 @@ class CellSpec:
     drive: int = 1                               # benches and targets at drive x the bench load
     kind: str = "domino"                         # 'domino', or 'buffer' (the static clock buffer, Z = A)
     bench: dict = field(default_factory=dict)    # buffer: its stated load and slew target
+
+    def __post_init__(self):
+        if not isinstance(self.ports, (list, tuple)) or not all(isinstance(p, Port) for p in self.ports):
+            raise TypeError(f"{self.name}: ports must be Port objects (a spec's own, or those of the spec a "
+                            f"candidate comes from), not {self.ports!r}")
 
     @property
     def tree(self):
@@ -132,10 +153,30 @@ class CellSpec:
     def is_buffer(self) -> bool:
         return self.kind == "buffer"
 
+    def pins(self, direction: str | None = None, use: str | None = None) -> list[Port]:
+        """The ports of this direction and/or use, in port order."""
+        return [p for p in self.ports if direction in (None, p.direction) and use in (None, p.use)]
+
+    @property
+    def port_names(self) -> list[str]:
+        """Every pin, in port order (the subcircuit's, the LEF's)."""
+        return [p.name for p in self.ports]
+
+    @property
+    def inputs(self) -> list[str]:
+        """The data inputs, in port order (the network's inputs)."""
+        return [p.name for p in self.pins("input", "data")]
+
+    @property
+    def clock(self) -> str | None:
+        """The clock input's name (CLK), or None (the clock buffer has none)."""
+        clocks = self.pins("input", "clock")
+        return clocks[0].name if clocks else None
+
     @property
     def signal_pins(self) -> list[str]:
-        """Every pin but the supplies: inputs, CLK (domino), Z."""
-        return list(self.inputs) + ([] if self.is_buffer else ["CLK"]) + ["Z"]
+        """Every pin but the supplies, in port order."""
+        return [p.name for p in self.ports if p.use not in ("power", "ground")]
 
     def macro_params(self) -> dict:
         if self.is_buffer:
@@ -152,8 +193,8 @@ class CellSpec:
         return evaluate(self.tree, values)
 
 
-SPEC_KEYS = ("name", "description", "kind", "network", "inputs", "drive", "neighbour", "sizes", "targets", "bench")
-REQUIRED_KEYS = ("name", "network", "inputs")
+SPEC_KEYS = ("name", "description", "kind", "network", "ports", "drive", "neighbour", "sizes", "targets", "bench")
+REQUIRED_KEYS = ("name", "network", "ports")
 KINDS = ("domino", "buffer")
 RESERVED_NETS = ("CLK", "Z", "X", "VDD", "VSS")
 GRID_UM = 0.005                      # the kit's layout grid: every length in um is a multiple of it
@@ -198,7 +239,7 @@ def check_sizes(sizes, kind: str = "domino", inputs=(), where: str = "sizes") ->
 
 
 def _check(data, path: Path) -> None:
-    """A spec file's keys, name, kind, drive, network, inputs and sizes, before anything is built from it."""
+    """A spec file's keys, name, kind, drive, network, ports and sizes, before anything is built from it."""
     where = _rel(path)
     if not isinstance(data, dict):
         raise SpecError(f"{where}: a spec is a mapping of keys ({', '.join(REQUIRED_KEYS)}, ...), not "
@@ -224,22 +265,59 @@ def _check(data, path: Path) -> None:
         used = network_inputs(parse_network(data["network"]))
     except SpecError as e:
         raise SpecError(f"{where}: {e}") from None
-    inputs = data["inputs"]
-    if not isinstance(inputs, list) or not inputs:
-        raise SpecError(f"{where}: inputs must be a list of pin names, e.g. [A, B], not {inputs!r}")
-    for i in inputs:
-        if not isinstance(i, str) or not re.fullmatch(r"[A-Z][A-Z0-9]*", i):
-            raise SpecError(f"{where}: input {i!r} is not a pin name (A, B, C ...: capitals and digits)")
-        if i in RESERVED_NETS:
-            raise SpecError(f"{where}: input {i!r} is a reserved net name ({' '.join(RESERVED_NETS)})")
-    if len(set(inputs)) != len(inputs):
-        raise SpecError(f"{where}: inputs {inputs} name a pin twice")
-    if sorted(set(used)) != sorted(inputs):
-        raise SpecError(f"{where}: inputs {inputs} differ from the network's {sorted(set(used))}")
+    inputs = _check_ports(data["ports"], used, kind, where)
     for k, what in (("description", str), ("neighbour", str), ("targets", dict), ("bench", dict)):
         if data.get(k) is not None and not isinstance(data[k], what):
             raise SpecError(f"{where}: {k} must be a {'text' if what is str else 'mapping'}, not {data[k]!r}")
     check_sizes(data.get("sizes") or {}, kind, inputs, where)
+
+
+def _check_ports(ports, used: list[str], kind: str, where: str) -> list[str]:
+    """A spec's ports: one {name, direction, use} mapping per pin; the data inputs the network's inputs; a domino
+    cell's one clock input CLK (the buffer has none); one data output Z; the rails VDD (power) and VSS (ground).
+    Returns the data inputs, in port order."""
+    example = "- {name: A, direction: input, use: data}"
+    if not isinstance(ports, list) or not ports:
+        raise SpecError(f"{where}: ports must be a list of pins, one mapping each ({example}), not {ports!r}")
+    for k, p in enumerate(ports, 1):
+        if not isinstance(p, dict) or sorted(map(str, p)) != sorted(PORT_KEYS):
+            raise SpecError(f"{where}: port {k} {p!r} must be a mapping of exactly {', '.join(PORT_KEYS)} "
+                            f"({example})")
+        name, direction, use = p["name"], p["direction"], p["use"]
+        if not isinstance(name, str) or not re.fullmatch(r"[A-Z][A-Z0-9]*", name):
+            raise SpecError(f"{where}: port {k} name {name!r} is not a pin name (A, B, C ...: capitals and digits)")
+        if direction not in DIRECTIONS:
+            raise SpecError(f"{where}: port {name}: direction {direction!r} must be one of {', '.join(DIRECTIONS)}")
+        if use not in USES:
+            raise SpecError(f"{where}: port {name}: use {use!r} must be one of {', '.join(USES)}")
+        if use not in USES_BY_DIRECTION[direction]:
+            raise SpecError(f"{where}: port {name}: an {direction} is of use "
+                            f"{' or '.join(USES_BY_DIRECTION[direction])}, not {use}")
+    names = [p["name"] for p in ports]
+    twice = sorted({n for n in names if names.count(n) > 1})
+    if twice:
+        raise SpecError(f"{where}: port(s) {', '.join(twice)} listed twice")
+    of = lambda direction, use: [p["name"] for p in ports if p["direction"] == direction and p["use"] == use]
+    inputs = of("input", "data")
+    for i in inputs:
+        if i in RESERVED_NETS:
+            raise SpecError(f"{where}: data input {i!r} is a reserved net name ({' '.join(RESERVED_NETS)})")
+    if sorted(inputs) != sorted(set(used)):
+        raise SpecError(f"{where}: data inputs {inputs} differ from the network's {sorted(set(used))}")
+    clocks = of("input", "clock")
+    if kind == "buffer" and clocks:
+        raise SpecError(f"{where}: a buffer has no clock, but ports give clock input(s) {', '.join(clocks)}")
+    if kind != "buffer" and clocks != ["CLK"]:
+        raise SpecError(f"{where}: a domino cell has exactly one clock input, CLK (direction input, use clock), "
+                        f"not {clocks}")
+    outputs = [p["name"] for p in ports if p["direction"] == "output"]
+    if outputs != ["Z"]:
+        raise SpecError(f"{where}: a cell has exactly one output, Z (direction output, use data), not {outputs}")
+    for rail, use in (("VDD", "power"), ("VSS", "ground")):
+        if of("inout", use) != [rail]:
+            raise SpecError(f"{where}: a cell has exactly one {use} pin, {rail} (direction inout, use {use}), "
+                            f"not {of('inout', use)}")
+    return inputs
 
 
 def read_sized(path: Path, spec: CellSpec) -> dict:
@@ -275,7 +353,7 @@ def load(path: Path) -> CellSpec:
         raise SpecError(f"{_rel(path)}: not valid YAML ({' '.join(str(e).split())})") from None
     _check(data, path)
     start = dict(data.get("sizes") or {})
-    spec = CellSpec(name=data["name"], network=data["network"], inputs=list(data["inputs"]),
+    spec = CellSpec(name=data["name"], network=data["network"], ports=[Port(**p) for p in data["ports"]],
                     sizes=dict(start), description=data.get("description") or "",
                     targets=dict(data.get("targets") or {}), neighbour=data.get("neighbour") or "",
                     start=start, drive=data.get("drive", 1), kind=data.get("kind", "domino"),

@@ -87,6 +87,19 @@ def regenerated(stages):
     return stages["views"].result()
 
 
+@pytest.fixture
+def and2_b_first(tmp_path):
+    """dom_and2_1 read from a scratch copy of its spec whose data inputs are listed B first (its own sizes): every
+    writer must give its pins in that order."""
+    text = (spec.CELLS / "dom_and2_1.yaml").read_text()
+    a, b = "  - {name: A, direction: input, use: data}\n", "  - {name: B, direction: input, use: data}\n"
+    assert a + b in text
+    (tmp_path / "dom_and2_1.yaml").write_text(text.replace(a + b, b + a))
+    s = spec.load(tmp_path / "dom_and2_1.yaml")
+    assert s.port_names == ["B", "A", "CLK", "Z", "VDD", "VSS"] and s.inputs == ["B", "A"]
+    return s
+
+
 # No test may be skipped or marked xfail: either is reported as a failure (domino/project/noskip.py).
 from domino.project.noskip import pytest_runtest_makereport  # noqa: E402,F401
 

@@ -12,7 +12,7 @@ from pathlib import Path
 import pytest
 
 from domino.project import blindcheck
-from domino import kit, preflight
+from domino import kit, preflight, spec
 
 pytestmark = pytest.mark.quick
 
@@ -21,11 +21,20 @@ CLI_GUARD_S = 600       # hang guard of one CLI run here: each takes 1-6 s (meas
 # The tech inputs every drawing verb writes under build/ before it starts the macro (not outputs of a cell).
 TECH_INPUTS = {"build/rowfacts.json", "build/layers.json"}
 
+# A domino cell's ports, one line each, in port order (as cells/dom_and2_1.yaml gives them).
+PORTS = ["{name: A, direction: input, use: data}", "{name: B, direction: input, use: data}",
+         "{name: CLK, direction: input, use: clock}", "{name: Z, direction: output, use: data}",
+         "{name: VDD, direction: inout, use: power}", "{name: VSS, direction: inout, use: ground}"]
+
+
+def ports_block(ports=PORTS) -> str:
+    return "ports:\n" + "".join(f"  - {p}\n" for p in ports)
+
+
 GOOD_SPEC = """name: dom_bad_1
 description: a planted spec
 network: "{network}"
-inputs: [A, B]
-neighbour: sg13g2_and2_1
+""" + ports_block().replace("{", "{{").replace("}", "}}") + """neighbour: sg13g2_and2_1
 sizes: {{{sizes}}}
 """
 
@@ -107,18 +116,109 @@ def test_a_bad_spec_stops_a_verb_that_reads_every_spec(repo):
     refused(repo, "truth", words=("cells/dom_bad_1.yaml", "ends early"))
 
 
+HEAD = "name: dom_bad_1\nnetwork: \"A*B\"\n"
+
+
 @pytest.mark.parametrize("text,words", [
-    ("name: dom_bad_1\nnetwork: \"A*B\"\n", ("missing key(s) inputs",)),
-    ("name: dom_bad_1\nnetwork: \"A*B\"\ninputs: [A, B]\nsize: {stack_w: 0.74}\n", ("unknown key(s) size",)),
-    ("name: dom_bad_1\nnetwork: \"A*B\"\ninputs: [A, CLK]\n", ("'CLK' is a reserved net name",)),
-    ("name: dom_bad_1\nnetwork: \"A*B\"\ninputs: [A, B]\nkind: latch\n", ("kind 'latch'",)),
-    ("name: dom_bad_1\nnetwork: \"A*B\"\ninputs: [A, B]\ndrive: 2\n", ("must end in its drive _2",)),
-    ("name: dom_bad_2\nnetwork: \"A*B\"\ninputs: [A, B]\n", ("differs from its file name",)),
+    (HEAD, ("missing key(s) ports",)),
+    (HEAD + "inputs: [A, B]\n", ("missing key(s) ports",)),                # a spec of the old format
+    (HEAD + ports_block() + "inputs: [A, B]\n", ("unknown key(s) inputs",)),
+    (HEAD + ports_block() + "size: {stack_w: 0.74}\n", ("unknown key(s) size",)),
+    (HEAD + ports_block() + "kind: latch\n", ("kind 'latch'",)),
+    (HEAD + ports_block() + "drive: 2\n", ("must end in its drive _2",)),
+    ("name: dom_bad_2\nnetwork: \"A*B\"\n" + ports_block(), ("differs from its file name",)),
     ("name: dom_bad_1\nnetwork: [A\n", ("not valid YAML",)),
-], ids=["missing inputs", "unknown key", "reserved name", "kind", "drive", "name", "yaml"])
-def test_bad_keys_names_inputs_kind_and_drive(repo, text, words):
+], ids=["missing ports", "inputs instead of ports", "inputs beside ports", "unknown key", "kind", "drive", "name",
+        "yaml"])
+def test_bad_keys_names_kind_and_drive(repo, text, words):
     (repo / "cells" / "dom_bad_1.yaml").write_text(text)
     refused(repo, "build", "dom_bad_1", "--no-check", words=("cells/dom_bad_1.yaml",) + words)
+
+
+def one_off(k: int | None = None, line: str | None = None, network: str = "A*B", kind: str = "",
+            ports=PORTS) -> str:
+    """The good domino spec (or `ports`) with port line k replaced by `line` (None: removed; k None: `line` added
+    last, if any)."""
+    ports = list(ports)
+    if k is None:
+        ports += [line] if line else []
+    elif line is None:
+        del ports[k]
+    else:
+        ports[k] = line
+    return f"name: dom_bad_1\nnetwork: \"{network}\"\n{kind}" + ports_block(ports)
+
+
+BUFFER_PORTS = ["{name: A, direction: input, use: data}", "{name: Z, direction: output, use: data}",
+                "{name: VDD, direction: inout, use: power}", "{name: VSS, direction: inout, use: ground}"]
+# Each a spec one step off a good one, and the words its one error line must hold.
+BAD_PORTS = [
+    ("not a list", "name: dom_bad_1\nnetwork: \"A*B\"\nports: {A: input, B: input}\n",
+     ("ports must be a list of pins, one mapping each",)),
+    ("names only", "name: dom_bad_1\nnetwork: \"A*B\"\nports: [A, B, CLK, Z, VDD, VSS]\n",
+     ("port 1 'A' must be a mapping of exactly name, direction, use",)),
+    ("key missing", one_off(3, "{name: Z, direction: output}"),
+     ("port 4", "must be a mapping of exactly name, direction, use")),
+    ("key extra", one_off(0, "{name: A, direction: input, use: data, cap: 2}"),
+     ("port 1", "must be a mapping of exactly name, direction, use")),
+    ("pin name", one_off(1, "{name: b, direction: input, use: data}"), ("port 2 name 'b' is not a pin name",)),
+    ("direction", one_off(3, "{name: Z, direction: out, use: data}"),
+     ("port Z: direction 'out' must be one of input, output, inout",)),
+    ("use", one_off(2, "{name: CLK, direction: input, use: clk}"),
+     ("port CLK: use 'clk' must be one of data, clock, power, ground",)),
+    ("use of the direction", one_off(4, "{name: VDD, direction: input, use: power}"),
+     ("port VDD: an input is of use data or clock, not power",)),
+    ("name twice", one_off(None, "{name: A, direction: input, use: data}"), ("port(s) A listed twice",)),
+    ("reserved name", one_off(1, "{name: X, direction: input, use: data}", network="A*X"),
+     ("data input 'X' is a reserved net name",)),
+    ("input missing", one_off(1, None), ("data inputs ['A'] differ from the network's ['A', 'B']",)),
+    ("input not in the network", one_off(1, "{name: C, direction: input, use: data}"),
+     ("data inputs ['A', 'C'] differ from the network's ['A', 'B']",)),
+    ("no clock", one_off(2, None), ("a domino cell has exactly one clock input, CLK", "not []")),
+    ("clock renamed", one_off(2, "{name: CK, direction: input, use: clock}"), ("exactly one clock input, CLK",
+                                                                              "not ['CK']")),
+    ("two clocks", one_off(None, "{name: CLK2, direction: input, use: clock}"), ("not ['CLK', 'CLK2']",)),
+    ("clock as data", one_off(2, "{name: CLK, direction: input, use: data}"),
+     ("data input 'CLK' is a reserved net name",)),
+    ("buffer with a clock", one_off(network="A", kind="kind: buffer\n", ports=BUFFER_PORTS[:1] + [PORTS[2]] +
+                                    BUFFER_PORTS[1:]), ("a buffer has no clock, but ports give clock input(s) CLK",)),
+    ("no output", one_off(3, None), ("exactly one output, Z", "not []")),
+    ("output renamed", one_off(3, "{name: Y, direction: output, use: data}"), ("exactly one output, Z", "not ['Y']")),
+    ("two outputs", one_off(None, "{name: ZN, direction: output, use: data}"), ("not ['Z', 'ZN']",)),
+    ("output of use clock", one_off(3, "{name: Z, direction: output, use: clock}"),
+     ("port Z: an output is of use data, not clock",)),
+    ("no power", one_off(4, None), ("exactly one power pin, VDD (direction inout, use power), not []",)),
+    ("ground renamed", one_off(5, "{name: GND, direction: inout, use: ground}"),
+     ("exactly one ground pin, VSS", "not ['GND']")),
+    ("rail as input", one_off(5, "{name: VSS, direction: input, use: ground}"),
+     ("port VSS: an input is of use data or clock, not ground",)),
+]
+
+
+@pytest.mark.parametrize("text,words", [(t, w) for _, t, w in BAD_PORTS], ids=[i for i, _, _ in BAD_PORTS])
+def test_bad_ports_are_one_line_naming_the_problem(repo, text, words):
+    (repo / "cells" / "dom_bad_1.yaml").write_text(text)
+    refused(repo, "build", "dom_bad_1", "--no-check", words=("cells/dom_bad_1.yaml",) + words)
+
+
+@pytest.mark.parametrize("kind,text", [("domino", one_off()),
+                                       ("buffer", one_off(network="A", kind="kind: buffer\n", ports=BUFFER_PORTS))])
+def test_the_good_specs_the_bad_ports_are_one_step_off_are_good(tmp_path, kind, text):
+    """The refusals above come from their one step: the spec they start from loads (its ports as given)."""
+    (tmp_path / "dom_bad_1.yaml").write_text(text)
+    s = spec.load(tmp_path / "dom_bad_1.yaml")
+    assert s.kind == kind and s.port_names == (["A", "B", "CLK", "Z", "VDD", "VSS"] if kind == "domino"
+                                                else ["A", "Z", "VDD", "VSS"])
+
+
+def test_a_spec_built_in_code_carries_ports():
+    """A CellSpec has no made-up ports: a list of input names (the old third argument) is refused; a candidate
+    built from a spec passes that spec's ports on."""
+    with pytest.raises(TypeError, match="ports must be Port objects"):
+        spec.CellSpec("dom_and2_1", "A*B", ["A", "B"])
+    s = spec.by_name("dom_and2_1")
+    cand = spec.CellSpec(s.name, s.network, ports=list(s.ports), sizes={"stack_w": 0.8})
+    assert cand.port_names == s.port_names and cand.macro_params()["inputs"] == "A,B"
 
 
 def test_a_size_the_macro_refuses_is_its_own_message_on_one_line(repo):

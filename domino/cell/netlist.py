@@ -9,7 +9,6 @@ from dataclasses import dataclass
 from ..spec import CellSpec
 
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
-PORT_ORDER_TAIL = ["CLK", "Z", "VDD", "VSS"]
 
 
 @dataclass(frozen=True)
@@ -68,9 +67,8 @@ def devices(spec: CellSpec) -> list[Mos]:
 
 
 def ports(spec: CellSpec) -> list[str]:
-    if spec.is_buffer:
-        return list(spec.inputs) + ["Z", "VDD", "VSS"]
-    return list(spec.inputs) + PORT_ORDER_TAIL
+    """The subcircuit's ports: the spec's ports, in its order."""
+    return spec.port_names
 
 
 def _fmt(v: float) -> str:

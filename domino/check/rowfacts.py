@@ -20,6 +20,7 @@ def on_label(region: kdb.Region, at: kdb.Point) -> kdb.Region:
 
 
 def check_row_facts(gds: Path, cell: str, pins: list[str]) -> list[str]:
+    """`pins`: every pin of the cell (its spec's ports, the rails too), each to have its label on a pin shape."""
     f = kit.row_facts()
     ly, c = kit.open_cell(gds, cell)
     problems = []
@@ -77,7 +78,7 @@ def check_row_facts(gds: Path, cell: str, pins: list[str]) -> list[str]:
     for text, at in kit.texts(ly, c, f.label_layer):
         labels.setdefault(text, []).append(at)
     pinreg = kit.region(ly, c, f.pin_layer)
-    for pin in pins + ["VDD", "VSS"]:
+    for pin in pins:
         pts = labels.get(pin)
         if not pts:
             problems.append(f"pin {pin}: no label on {f.label_layer}")

@@ -6,11 +6,14 @@ never one above; and no chain of imports may lead back to where it started (with
 import counts, those inside functions too. A new top-level module or subpackage must be given its layer here.
 
 `problems(package_dir)` reads the sources with `ast` (nothing is imported) and returns one line per upward
-import, circle or unplaced module; tests/project/test_layering.py runs it on the package and on copies with a planted
+import, circle or unplaced module; `unresolved(package_dir)` imports what every `from ... import` names (the
+command line's verbs import their stage inside the function, where nothing else would try it); tests/project/test_layering.py runs it on the package and on copies with a planted
 fault."""
 from __future__ import annotations
 
 import ast
+import importlib
+import importlib.util
 from pathlib import Path
 
 PACKAGE = "domino"
@@ -134,3 +137,31 @@ def problems(package_dir: Path) -> list[str]:
 
 def _name(n: int) -> str:
     return "the foundation" if n == 0 else STAGES[n - 1] if n <= len(STAGES) else "the command line"
+
+
+def unresolved(package_dir: Path) -> list[tuple[str, str]]:
+    """(file:line, what) for every `from <this package> import name`, at any depth, whose module does not import
+    or has no such name. Imports the package as the running interpreter finds it."""
+    out = []
+    for module, path in modules(package_dir).items():
+        here = module.split(".") if path.name == "__init__.py" else module.split(".")[:-1]
+        for node in ast.walk(ast.parse(Path(path).read_text(), str(path))):
+            if not isinstance(node, ast.ImportFrom):
+                continue
+            if node.level:
+                target = ".".join(here[:len(here) - node.level + 1] + ([node.module] if node.module else []))
+            elif (node.module or "").split(".")[0] == PACKAGE:
+                target = node.module
+            else:
+                continue
+            where = f"{Path(path).relative_to(Path(package_dir).parent)}:{node.lineno}"
+            try:
+                mod = importlib.import_module(target)
+            except ImportError as e:
+                out.append((where, f"{target} does not import: {e}"))
+                continue
+            for a in node.names:
+                submodule = hasattr(mod, "__path__") and importlib.util.find_spec(f"{target}.{a.name}") is not None
+                if not hasattr(mod, a.name) and not submodule:
+                    out.append((where, f"{target} has no {a.name}"))
+    return out

@@ -59,7 +59,7 @@ def domino_duts(spec: CellSpec, gds: Path | None, work: Path, keeper_fault: bool
         if keeper_fault:
             text = bench.keeper_off(text, x)
         duts.append(Dut(cell=spec.name, subckt=sub, netlist=text, ports=bench.subckt_ports(text, sub),
-                        inputs=list(spec.inputs), output="Z", function=spec.function, clock="CLK",
+                        inputs=list(spec.inputs), output="Z", function=spec.function, clock=spec.clock,
                         xnode=x, view=view + ("+keeper-off" if keeper_fault else ""),
                         load_pf=load_pf(spec), mode=mode))
     return duts

@@ -10,7 +10,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
-from .. import BUILD, LIB, LIBRARY, corners, log, preflight
+from .. import BUILD, LIB, LIBRARY, log, preflight
+from ..corners import LIBRARY_CORNERS
 from ..spec import CellSpec
 from . import bench, figures
 from .bench import Deck, Dut, Probe, Session, bits, every_combination, instance, pwl
@@ -46,11 +47,10 @@ def add_truth(deck: Deck, d: Dut, ramp: float, load: float) -> list[Probe]:
     return probes
 
 
-
 def truth_mismatches(s: Session, subckt: str, model: dict[tuple[str, str], dict]) -> list[str]:
     """Z against the cell's Verilog model for every input combination, at every sample of the truth schedule
-    (TRUTH_SAMPLES): model = {(cell, input bits): {sample: 0 or 1}} (model_samples); a level
-    counts when within 20 % of its rail."""
+    (TRUTH_SAMPLES): model = {(cell, input bits): {sample: 0 or 1}} (model_samples); a level counts when
+    within 20 % of its rail."""
     vdd = s.corner.vdd
     out = []
     for p in (p for p in s.probes if p.dut.subckt == subckt and p.scenario.startswith("truth_")):
@@ -191,7 +191,7 @@ def truth_duts(specs: list[CellSpec], gds_by_cell: dict, work: Path) -> list[ben
 
 
 def check(duts: list[bench.Dut], specs: list[CellSpec], model: Path, work: Path,
-          corners=corners.LIBRARY_CORNERS) -> dict[str, list[str]]:
+          corners=LIBRARY_CORNERS) -> dict[str, list[str]]:
     """{corner: mismatches} -- an empty list at every corner means every cell agrees with its model."""
     def one(c):
         want = model_samples(specs, model, c, Path(work) / f"model_{c}")
@@ -205,7 +205,7 @@ def check(duts: list[bench.Dut], specs: list[CellSpec], model: Path, work: Path,
 
 
 def check_cells(specs: list[CellSpec], work: Path | None = None, gds_by_cell: dict | None = None,
-                corners=corners.LIBRARY_CORNERS, model: Path = MODEL) -> dict[str, list[str]]:
+                corners=LIBRARY_CORNERS, model: Path = MODEL) -> dict[str, list[str]]:
     """The check on the cells' GDS (the built ones by default) against the committed Verilog models (or
     `model`, a library of them)."""
     work = Path(work or BUILD / "truth")

@@ -15,7 +15,8 @@ import json
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .. import BUILD, corners, log, write_atomic
+from .. import BUILD, log, write_atomic
+from ..corners import LIBRARY_CORNERS
 from ..spec import CELLS, CellSpec, all_specs, by_name, sized_path
 from ..check import verify
 from ..cell import layout, netlist
@@ -58,7 +59,7 @@ def size(name: str = "dom_clkbuf_1", jobs: int = 8, work: Path | None = None) ->
     log(f"{name}: load {load * 1e3:.2f} fF = {s.bench['fanout']} x {cap} fF (CLK of {ref}) + "
         f"{s.bench['wire_ff']} fF wire; Z transition target {slew_ps:.1f} ps")
     pts = candidates()
-    specs = [CellSpec(name, s.network, list(s.inputs), sizes=dict(p), kind="buffer", bench=dict(s.bench))
+    specs = [CellSpec(name, s.network, ports=list(s.ports), sizes=dict(p), kind="buffer", bench=dict(s.bench))
              for p in pts]
     def draw(k):
         try:
@@ -77,12 +78,13 @@ def size(name: str = "dom_clkbuf_1", jobs: int = 8, work: Path | None = None) ->
         d.netlist = bench.rename_subckt(d.netlist, f"{name}_sch", d.subckt)
         d.ports = bench.subckt_ports(d.netlist, d.subckt)
         duts.append(d)
-    with ThreadPoolExecutor(len(corners.LIBRARY_CORNERS)) as pool:
-        ses = dict(zip(corners.LIBRARY_CORNERS, pool.map(lambda c: bench.run_session(duts, c, work / f"screen_{c}"), corners.LIBRARY_CORNERS)))
+    with ThreadPoolExecutor(len(LIBRARY_CORNERS)) as pool:
+        ses = dict(zip(LIBRARY_CORNERS,
+                       pool.map(lambda c: bench.run_session(duts, c, work / f"screen_{c}"), LIBRARY_CORNERS)))
     ranked = []
     for d in duts:
         k = int(d.subckt.rsplit("_p", 1)[1])
-        figs = [figures.buffer_figures(ses[c], d.subckt) for c in corners.LIBRARY_CORNERS]
+        figs = [figures.buffer_figures(ses[c], d.subckt) for c in LIBRARY_CORNERS]
         probs = [p for f in figs for p in _problems(f, slew_ps)]
         sites = drawn[k].place["sites"]
         log(f"  {name} p{k} {json.dumps(pts[k], sort_keys=True)}: {sites} sites, "
@@ -100,7 +102,7 @@ def size(name: str = "dom_clkbuf_1", jobs: int = 8, work: Path | None = None) ->
             continue
         pex = figures.domino_duts(c, gds, work / f"p{k}")[1]
         figs = {cn: figures.buffer_figures(bench.run_session([pex], cn, work / f"p{k}" / cn), pex.subckt)
-                for cn in corners.LIBRARY_CORNERS}
+                for cn in LIBRARY_CORNERS}
         probs = [p for f in figs.values() for p in _problems(f, slew_ps)]
         if probs:
             log(f"  {name} p{k}: extraction misses: {'; '.join(probs)}")
@@ -118,4 +120,4 @@ def size(name: str = "dom_clkbuf_1", jobs: int = 8, work: Path | None = None) ->
         write_atomic(sized_path(name, CELLS), json.dumps(result, indent=1, sort_keys=True) + "\n")
         return result
     raise RuntimeError(f"{name}: infeasible: no candidate meets a {slew_ps:.1f} ps transition at "
-                       f"{load * 1e3:.2f} fF with its DC test at {', '.join(corners.LIBRARY_CORNERS)}")
+                       f"{load * 1e3:.2f} fF with its DC test at {', '.join(LIBRARY_CORNERS)}")

@@ -133,7 +133,7 @@ def evaluate(spec: CellSpec, point: dict, targets: Targets, corners=LIBRARY_CORN
         v.cached = True
         return v
     v = Verdict(spec.name, point, key)
-    cand = CellSpec(spec.name, spec.network, list(spec.inputs), sizes=dict(point), drive=spec.drive)
+    cand = CellSpec(spec.name, spec.network, ports=list(spec.ports), sizes=dict(point), drive=spec.drive)
     work = Path(work or work_dir(spec, point, targets, corners, full, cache))
     if drawn is None:
         shutil.rmtree(work, ignore_errors=True)

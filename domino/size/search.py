@@ -225,7 +225,7 @@ class Loop:
                 d = evaluate.work_dir(self.spec, {**p, "l": l}, tg, cache=self.cache)
                 shutil.rmtree(d, ignore_errors=True)
                 dirs.append(d)
-            params = [CellSpec(self.spec.name, self.spec.network, list(self.spec.inputs),
+            params = [CellSpec(self.spec.name, self.spec.network, ports=list(self.spec.ports),
                                sizes={**p, "l": l}).macro_params() for p in chunk]
             return layout.draw_batch(self.spec.name, params, dirs)
         t0 = time.monotonic()
@@ -410,7 +410,8 @@ def write_infeasible_report(cell: str, message: str, targets: Targets, screened:
     """The report of a run that reached no accepted point: the target stays, reported infeasible."""
     lines = [f"# Sizing report: {cell} -- INFEASIBLE", "",
              f"Targets (ps, at slew {bench.BENCH_SLEW_NS} ns, load {load_pf:.4g} pF): "
-             f"CLK->Z {targets.d_clk_ps}, data->Z {targets.d_data_ps}. Droop limit: domino/sim/bench.py DroopLimit.", "",
+             f"CLK->Z {targets.d_clk_ps}, data->Z {targets.d_data_ps}. "
+             "Droop limit: domino/sim/bench.py DroopLimit.", "",
              "No point met every target at both corners after extraction; the targets are not relaxed, no sizes are "
              "written and the cell keeps its spec's sizes.", "", f"The loop: {message}", "",
              f"Points screened: {len(screened)}.", "", *_screened_table(screened)]
@@ -422,7 +423,8 @@ def write_report(res: SearchResult, targets: Targets, screened: dict, path: Path
     """A short markdown report: every point tried, its sites, delay, droop, and the check that rejected it."""
     lines = [f"# Sizing report: {res.cell}", "",
              f"Targets (ps, at slew {bench.BENCH_SLEW_NS} ns, load {load_pf:.4g} pF): "
-             f"CLK->Z {targets.d_clk_ps}, data->Z {targets.d_data_ps}. Droop limit: domino/sim/bench.py DroopLimit.", "",
+             f"CLK->Z {targets.d_clk_ps}, data->Z {targets.d_data_ps}. "
+             "Droop limit: domino/sim/bench.py DroopLimit.", "",
              f"Accepted: {json.dumps(res.accepted, sort_keys=True)}, {res.sites} sites.", ""]
     for view in ("sch", "pex"):
         for c in ("typ", "slow", "fast"):

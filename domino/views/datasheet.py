@@ -83,12 +83,13 @@ def cell_page(s: CellSpec, libs: dict[str, str], sites: int, figs: dict, folder:
         ours = figs[c]["ours"][s.name]
         kit_key = f"{s.neighbour}@{figures.load_pf(s):.6g}"
         kitf = figs[c]["kit"].get(kit_key)
-        caps = {p: libgen.cap(libs[c], s.name, p) for p in (s.signal_pins[:-1])}
+        caps = {p.name: libgen.cap(libs[c], s.name, p.name) for p in s.pins("input")}
         pages.append({"name": c, "corner": corners.CORNERS[c], "ours": ours, "kit": kitf, "caps": caps})
     return {"s": s, "sites": sites, "width": round(sites * f.site_w, 3), "height": f.row_h,
+            "pins": {"inputs": s.pins("input"), "outputs": s.pins("output"), "rails": s.pins("inout")},
             "devices": netlist.devices(s), "corners": pages, "droop": bench.DROOP_LIMIT,
             "load": figures.load_pf(s), "slew": bench.BENCH_SLEW_NS,
-            "function": s.network if s.is_buffer else f"CLK & ({s.network})"}
+            "function": f"{s.clock} & ({s.network})" if s.clock else s.network}
 
 
 def write_all(specs: list[CellSpec], libs: dict[str, str], gds: dict[str, Path], sites: dict[str, int],

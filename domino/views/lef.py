@@ -14,6 +14,7 @@ from ..cell import netlist
 from . import templates
 
 LEF = LIB / f"{LIBRARY}.lef"
+LEF_USE = {"data": "SIGNAL", "clock": "CLOCK", "power": "POWER", "ground": "GROUND"}   # a spec port's use -> USE
 
 
 def _rects(region: kdb.Region, dbu: float) -> list[tuple[str, ...]]:
@@ -30,7 +31,7 @@ def _um(v: int, dbu: float) -> str:
 
 
 def _gate_areas(spec: CellSpec) -> dict[str, float]:
-    """Gate area (um^2) each input pin and CLK drives: W x L of every gate on that net, from the schematic."""
+    """Gate area (um^2) each input pin (data and clock) drives: W x L of every gate on that net, from the schematic."""
     areas: dict[str, float] = {}
     for m in netlist.devices(spec):
         areas[m.g] = areas.get(m.g, 0.0) + m.w * m.l
@@ -53,14 +54,13 @@ def cell_view(spec: CellSpec, gds: Path) -> dict:
     pins, _ = pincheck.pin_shapes(gds, spec.name)
     m1 = kit.region(ly, cell, "Metal1.drawing")
     gate = _gate_areas(spec)
-    order = spec.signal_pins + ["VDD", "VSS"]
+    order = spec.port_names
     missing = [p for p in order if p not in pins or pins[p].is_empty()]
     if missing:
         raise ValueError(f"{spec.name}: no GDS pin shape for {missing}")
     view_pins = []
-    for name in order:
-        use = {"CLK": "CLOCK", "VDD": "POWER", "VSS": "GROUND"}.get(name, "SIGNAL")
-        direction = "OUTPUT" if name == "Z" else "INOUT" if use in ("POWER", "GROUND") else "INPUT"
+    for port in spec.ports:
+        name, use, direction = port.name, LEF_USE[port.use], port.direction.upper()
         view_pins.append({
             "name": name, "use": use, "direction": direction, "rects": _rects(pins[name], dbu),
             "gate_area": f"{gate[name]:.4f}" if direction == "INPUT" else None,

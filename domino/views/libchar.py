@@ -132,7 +132,7 @@ def collect(ses: bench.Session, d: Dut, bench_fig) -> CellChar:
         i, j = (int(x) for x in p.scenario.split("@")[1].split(","))
         by.setdefault(pin, {}).setdefault((i, j), []).append(p)
     arcs = []
-    for pin in (["A"] if d.buffer else ["CLK"] + list(d.inputs)):
+    for pin in ([d.clock] if d.clock else []) + list(d.inputs):      # the clock's arc first, then the data's
         pts = by[pin]
         # the slowest pattern at each point (several minimal evaluating patterns on CLK)
         worst = {ij: max(ps, key=lambda p: ses.get(p, "cell_rise")) for ij, ps in pts.items()}

@@ -26,10 +26,8 @@ def _num(v: float) -> str:
 def cell_view(s: CellSpec, ch: libchar.CellChar, sites: int) -> dict:
     f = kit.row_facts()
     expr = s.network
-    function = f"({expr})" if s.is_buffer else f"(CLK*({expr}))"
-    inputs = [{"name": p, "cap": _num(ch.caps[p]), "clock": False} for p in s.inputs]
-    if not s.is_buffer:
-        inputs.append({"name": "CLK", "cap": _num(ch.caps["CLK"]), "clock": True})
+    function = f"({s.clock}*({expr}))" if s.clock else f"({expr})"     # Z is 0 while the clock is low
+    inputs = [{"name": p.name, "cap": _num(ch.caps[p.name]), "clock": p.use == "clock"} for p in s.pins("input")]
     leak = list(ch.leak_pw.items())
     return {"name": s.name, "area": _num(round(sites * f.site_w * f.row_h, 4)),
             "footprint": s.name.rsplit("_", 1)[0], "function": function,

@@ -25,14 +25,18 @@ def _mtm(typ: float, slow: float) -> str:
 def cell_view(s: CellSpec, libs: dict[str, str]) -> dict:
     load, slew = figures.load_pf(s), bench.BENCH_SLEW_NS
     at = lambda corner, rel, key: libgen.lookup(libs[corner], s.name, rel, key, slew, load)
+    out = s.pins("output")[0].name          # the one output (the spec check sees to it)
     paths = []
-    for pin in (s.inputs if s.is_buffer else ["CLK"] + list(s.inputs)):
-        rise = _mtm(at("typ", pin, "cell_rise"), at("slow", pin, "cell_rise"))
-        has_fall = s.is_buffer or pin == "CLK"
-        fall = _mtm(at("typ", pin, "cell_fall"), at("slow", pin, "cell_fall")) if has_fall else rise
-        paths.append({"pin": pin, "rise": rise, "fall": fall})
-    inputs = list(s.inputs) + ([] if s.is_buffer else ["CLK"])
-    return {"name": s.name, "ports": inputs + ["Z"], "inputs": inputs, "buffer": s.is_buffer,
+    # a path from the clock (first) and from every data input; a fall arc from the clock, and from every input
+    # of a cell without a clock (a domino cell's data inputs only make Z rise)
+    for p in s.pins("input", "clock") + s.pins("input", "data"):
+        rise = _mtm(at("typ", p.name, "cell_rise"), at("slow", p.name, "cell_rise"))
+        has_fall = p.use == "clock" or not s.clock
+        fall = _mtm(at("typ", p.name, "cell_fall"), at("slow", p.name, "cell_fall")) if has_fall else rise
+        paths.append({"pin": p.name, "out": out, "rise": rise, "fall": fall})
+    # the module's ports: the spec's, in its order, but the rails (a behavioural model has no supplies)
+    return {"name": s.name, "ports": s.signal_pins, "inputs": [p.name for p in s.pins("input")],
+            "outputs": [out], "buffer": s.is_buffer,
             "expr": _expr(s.network), "paths": paths}
 
 

@@ -30,7 +30,7 @@ def test_lvs_match(built, name):
 @pytest.mark.parametrize("name", NAMES)
 def test_obeys_row_facts(built, name):
     s = spec.by_name(name)
-    assert rowfacts.check_row_facts(built[name].gds, name, s.signal_pins) == []
+    assert rowfacts.check_row_facts(built[name].gds, name, s.port_names) == []
 
 
 @pytest.mark.parametrize("name", NAMES)
@@ -44,7 +44,7 @@ def test_row_fact_check_catches_a_clipped_nwell(built, tmp_path):
     name = "dom_and2_1"
     clip = lambda reg, c, ly: reg - kdb.Region(kdb.Box(-1000, 0, 0, 5000))   # clipped at the cell edge
     bad = kit.edit_layer(built[name].gds, name, "NWell.drawing", clip, tmp_path / "clipped.gds")
-    problems = rowfacts.check_row_facts(bad, name, ["A", "B", "CLK", "Z"])
+    problems = rowfacts.check_row_facts(bad, name, spec.by_name(name).port_names)
     assert any("NWell" in p for p in problems)
 
 

@@ -64,3 +64,12 @@ def test_truth_of_specs():
     s = spec.by_name("dom_ao22_1")
     assert s.function({"A": 1, "B": 1, "C": 0, "D": 0}) == 1
     assert s.function({"A": 1, "B": 0, "C": 0, "D": 1}) == 0
+
+
+def test_the_subcircuit_ports_are_the_specs_in_its_order(and2_b_first):
+    """The port list comes from the spec's ports: data inputs listed B first give B first; nothing else moves."""
+    s = and2_b_first
+    assert netlist.cdl(s).splitlines()[1] == ".SUBCKT dom_and2_1 B A CLK Z VDD VSS"
+    assert netlist.spice(s).splitlines()[0] == ".subckt dom_and2_1 B A CLK Z VDD VSS"
+    assert netlist.devices(s) == netlist.devices(at_spec_start("dom_and2_1"))
+    assert netlist.ports(spec.by_name("dom_clkbuf_1")) == ["A", "Z", "VDD", "VSS"]

@@ -1,6 +1,9 @@
 """The package imports one way (a stage only from the stages below it and the foundation) and never in a
 circle; the checker catches a planted upward import, a planted circle and a module with no layer."""
+import os
 import shutil
+import subprocess
+import sys
 
 import pytest
 
@@ -63,3 +66,22 @@ def test_a_module_with_no_layer_is_caught(tmp_path):
     found = layering.problems(pkg)
     assert any(p.startswith("domino.helpers: not placed") for p in found), found
     assert any(p.startswith("domino.extras: not placed") for p in found), found
+
+
+
+def test_every_import_of_the_package_resolves():
+    assert layering.unresolved(PACKAGE) == []
+
+
+def test_an_import_that_names_nothing_is_found(tmp_path):
+    """A verb importing a module under a name it does not have (as the views verb once did) is found; the copy is
+    checked in its own process, so this session's modules stay as they are."""
+    pkg = _copy(tmp_path)
+    cli = pkg / "cli.py"
+    cli.write_text(cli.read_text().replace("        from .views import stage as views\n",
+                                           "        from .views.stage import stage as views\n", 1))
+    run = subprocess.run([sys.executable, "-c", "import sys; from domino.project import layering; "
+                          "print(layering.unresolved(sys.argv[1]))", str(pkg)],
+                         capture_output=True, text=True, env={**os.environ, "PYTHONPATH": str(tmp_path)})
+    assert run.returncode == 0, run.stderr
+    assert "domino.views.stage has no stage" in run.stdout, run.stdout

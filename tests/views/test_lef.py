@@ -1,7 +1,9 @@
 """The LEF view: written from the GDS, read by OpenROAD with the kit's LEFs, its pins on the GDS pins,
 the committed file equal to the regenerated one."""
 import re
+from pathlib import Path
 
+import klayout.db as kdb
 import pytest
 
 from domino import kit, preflight, spec
@@ -33,7 +35,7 @@ def test_openroad_reads_it_with_the_kit_lefs_without_warnings(lef_text, tmp_path
     for s in spec.all_specs():
         w, h, pins = masters[s.name]
         assert int(h) == round(f.row_h * 1000) and int(w) % round(f.site_w * 1000) == 0
-        assert int(pins) == len(s.signal_pins) + 2          # and VDD, VSS
+        assert int(pins) == len(s.ports)                    # every port, the rails too
 
 
 def test_every_lef_pin_lies_on_its_gds_pin(built, lef_text):
@@ -59,3 +61,35 @@ def test_a_pin_moved_off_its_shape_is_caught(built, lef_text, cell, pin):
     assert damaged != text
     problems = lef.check_against_gds(damaged, cell, built[cell].gds)
     assert any(f"{cell}/{pin}" in p and "not on the GDS pin" in p for p in problems), problems
+
+
+def pin_bars_gds(s: spec.CellSpec, path: Path) -> Path:
+    """A stand-in layout of `s` (nothing drawn by the macro): its boundary and one Metal1 pin bar with its label
+    per port, placed in the reverse of the spec's order (the LEF's order must come from the spec, not the GDS)."""
+    f = kit.row_facts()
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    c = ly.create_cell(s.name)
+    n = len(s.ports)
+    c.shapes(kit.layer_index(ly, f.boundary_layer, create=True)).insert(kdb.DBox(0, 0, n * f.site_w, f.row_h))
+    for k, name in enumerate(reversed(s.port_names)):
+        bar = kdb.DBox(k * f.site_w + 0.16, 1.0, k * f.site_w + 0.32, 2.0)
+        for layer in ("Metal1.drawing", f.pin_layer):
+            c.shapes(kit.layer_index(ly, layer, create=True)).insert(bar)
+        label = kdb.DText(name, bar.center().x, bar.center().y)
+        c.shapes(kit.layer_index(ly, f.label_layer, create=True)).insert(label)
+    ly.write(str(path))
+    return path
+
+
+@pytest.mark.quick
+def test_lef_pins_come_from_the_spec_ports(and2_b_first, tmp_path):
+    """PIN order, DIRECTION and USE are the spec's ports: data inputs listed B first give PIN B first."""
+    s = and2_b_first
+    text = lef.render([lef.cell_view(s, pin_bars_gds(s, tmp_path / "bars.gds"))])
+    pins = re.findall(r"^  PIN (\S+)\n    DIRECTION (\S+) ;\n    USE (\S+) ;", text, re.M)
+    assert pins == [("B", "INPUT", "SIGNAL"), ("A", "INPUT", "SIGNAL"), ("CLK", "INPUT", "CLOCK"),
+                    ("Z", "OUTPUT", "SIGNAL"), ("VDD", "INOUT", "POWER"), ("VSS", "INOUT", "GROUND")]
+    antenna = dict(re.findall(r"^  PIN (\S+)\n(?:(?!  END).*\n)*?\s+(ANTENNA\w+AREA)", text, re.M))
+    assert antenna == {"B": "ANTENNAGATEAREA", "A": "ANTENNAGATEAREA", "CLK": "ANTENNAGATEAREA",
+                       "Z": "ANTENNADIFFAREA"}

@@ -5,9 +5,10 @@ import re
 
 import pytest
 
-from domino.views import libgen, verilog
+from domino.views import datasheet, libchar, libgen, templates, verilog
 from domino import LIB, liberty, preflight, spec
 from domino.corners import LIBRARY_CORNERS as CORNERS
+from domino.sim import table
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -79,3 +80,45 @@ def test_every_cell_has_a_datasheet(name):
     for what in ("## Pins", "## Transistors", "## Figures and the kit neighbour", "**typ**", "**slow**"):
         assert what in page
     assert ("## Droop" in page) != spec.by_name(name).is_buffer
+
+
+def _committed_libs() -> dict[str, str]:
+    return {c: libgen.lib_path(c).read_text() for c in CORNERS}
+
+
+@pytest.mark.quick
+def test_verilog_ports_and_paths_come_from_the_spec_ports(and2_b_first):
+    """The module's ports and inputs in the spec's order (data inputs listed B first); a path from the clock and
+    every data input, a fall arc from the clock only; the buffer: its one input, with a fall arc."""
+    s = and2_b_first
+    v = verilog.cell_view(s, _committed_libs())
+    assert (v["ports"], v["inputs"], v["outputs"]) == (["B", "A", "CLK", "Z"], ["B", "A", "CLK"], ["Z"])
+    assert [p["pin"] for p in v["paths"]] == ["CLK", "B", "A"]
+    assert [p["fall"] != p["rise"] for p in v["paths"]] == [True, False, False]
+    text = verilog.render([s], _committed_libs())
+    assert "module dom_and2_1 (B, A, CLK, Z);\n  input B, A, CLK;\n  output Z;\n" in text
+    b = verilog.cell_view(spec.by_name("dom_clkbuf_1"), _committed_libs())
+    assert (b["ports"], b["inputs"], [p["pin"] for p in b["paths"]]) == (["A", "Z"], ["A"], ["A"])
+    assert b["paths"][0]["fall"] != b["paths"][0]["rise"]
+
+
+@pytest.mark.quick
+def test_liberty_pins_and_function_come_from_the_spec_ports(and2_b_first):
+    """The pin groups are the input ports in the spec's order, `clock : true` from the clock's use; the function
+    holds the clock when the cell has one."""
+    char = lambda caps, leak: libchar.CellChar("x", "typ", 1.2, [], caps, leak)
+    view = libgen.cell_view(and2_b_first, char({"A": 0.002, "B": 0.0021, "CLK": 0.003}, {"!CLK": 1.0, "CLK": 2.0}), 6)
+    assert [(p["name"], p["cap"], p["clock"]) for p in view["inputs"]] == [
+        ("B", "0.0021", False), ("A", "0.002", False), ("CLK", "0.003", True)]
+    assert view["function"] == "(CLK*(A*B))"
+    buf = libgen.cell_view(spec.by_name("dom_clkbuf_1"), char({"A": 0.0035}, {"": 1.0}), 7)
+    assert [(p["name"], p["clock"]) for p in buf["inputs"]] == [("A", False)] and buf["function"] == "(A)"
+
+
+@pytest.mark.quick
+def test_datasheet_pins_come_from_the_spec_ports(and2_b_first, tmp_path):
+    page = datasheet.cell_page(and2_b_first, _committed_libs(), 6, table.read_figures(), tmp_path)
+    md = templates.get("datasheet.j2").render(**page)
+    rows = re.search(r"## Pins\n\n.*?\n.*?\n((?:\|.*\n)+)", md).group(1).splitlines()
+    assert [r.split(" | ")[:2] for r in rows] == [["| B", "input"], ["| A", "input"], ["| CLK", "input (clock)"],
+                                                 ["| Z", "output"], ["| VDD, VSS", "supply (rails, abutting)"]]

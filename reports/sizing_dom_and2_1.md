@@ -1,6 +1,6 @@
 # Sizing report: dom_and2_1
 
-Targets (ps, at slew 0.0966 ns, load 0.0234 pF): CLK->Z {'typ': 171.4, 'slow': 254.5}, data->Z {'typ': 171.4, 'slow': 254.5}. Droop limit: domino/bench.py DroopLimit.
+Targets (ps, at slew 0.0966 ns, load 0.0234 pF): CLK->Z {'typ': 171.4, 'slow': 254.5}, data->Z {'typ': 171.4, 'slow': 254.5}. Droop limit: domino/sim/bench.py DroopLimit.
 
 Accepted: {"foot_w": 0.85, "inv_nf": 2, "invn_w": 0.3, "invp_w": 0.9, "keep_l": 0.33, "keep_w": 0.15, "pre_w": 0.3, "stack_w": 0.8}, 8 sites.
 

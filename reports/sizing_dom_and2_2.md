@@ -1,6 +1,6 @@
 # Sizing report: dom_and2_2
 
-Targets (ps, at slew 0.0966 ns, load 0.0468 pF): CLK->Z {'typ': 198.5, 'slow': 295.3}, data->Z {'typ': 198.5, 'slow': 295.3}. Droop limit: domino/bench.py DroopLimit.
+Targets (ps, at slew 0.0966 ns, load 0.0468 pF): CLK->Z {'typ': 198.5, 'slow': 295.3}, data->Z {'typ': 198.5, 'slow': 295.3}. Droop limit: domino/sim/bench.py DroopLimit.
 
 Accepted: {"foot_w": 0.85, "inv_nf": 3, "invn_w": 0.3, "invp_w": 0.95, "keep_l": 0.63, "keep_w": 0.15, "pre_w": 0.3, "stack_w": 0.85}, 10 sites.
 

@@ -1,6 +1,6 @@
 # Sizing report: dom_ao21_1
 
-Targets (ps, at slew 0.0966 ns, load 0.0234 pF): CLK->Z {'typ': 196.9, 'slow': 292.8}, data->Z {'typ': 196.9, 'slow': 292.8}. Droop limit: domino/bench.py DroopLimit.
+Targets (ps, at slew 0.0966 ns, load 0.0234 pF): CLK->Z {'typ': 196.9, 'slow': 292.8}, data->Z {'typ': 196.9, 'slow': 292.8}. Droop limit: domino/sim/bench.py DroopLimit.
 
 Accepted: {"foot_w": 0.75, "inv_nf": 2, "invn_w": 0.3, "invp_w": 0.75, "keep_l": 0.28, "keep_w": 0.15, "pre_w": 0.3, "stack_w": 0.7}, 9 sites.
 

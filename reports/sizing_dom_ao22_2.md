@@ -1,6 +1,6 @@
 # Sizing report: dom_ao22_2
 
-Targets (ps, at slew 0.0966 ns, load 0.0468 pF): CLK->Z {'typ': 360.9, 'slow': 546.6}, data->Z {'typ': 360.9, 'slow': 546.6}. Droop limit: domino/bench.py DroopLimit.
+Targets (ps, at slew 0.0966 ns, load 0.0468 pF): CLK->Z {'typ': 360.9, 'slow': 546.6}, data->Z {'typ': 360.9, 'slow': 546.6}. Droop limit: domino/sim/bench.py DroopLimit.
 
 Accepted: {"foot_w": 0.6, "inv_nf": 1, "invn_w": 0.3, "invp_w": 0.7, "keep_l": 0.38, "keep_w": 0.15, "pre_w": 0.3, "stack_w": 0.6}, 9 sites.
 

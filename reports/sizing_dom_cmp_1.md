@@ -1,6 +1,6 @@
 # Sizing report: dom_cmp_1 -- INFEASIBLE
 
-Targets (ps, at slew 0.0966 ns, load 0.0234 pF): CLK->Z {'typ': 196.9, 'slow': 292.8}, data->Z {'typ': 196.9, 'slow': 292.8}. Droop limit: domino/bench.py DroopLimit.
+Targets (ps, at slew 0.0966 ns, load 0.0234 pF): CLK->Z {'typ': 196.9, 'slow': 292.8}, data->Z {'typ': 196.9, 'slow': 292.8}. Droop limit: domino/sim/bench.py DroopLimit.
 
 No point met every target at both corners after extraction; the targets are not relaxed, no sizes are written and the cell keeps its spec's sizes.
 

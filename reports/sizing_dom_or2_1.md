@@ -1,6 +1,6 @@
 # Sizing report: dom_or2_1
 
-Targets (ps, at slew 0.0966 ns, load 0.0234 pF): CLK->Z {'typ': 187.6, 'slow': 280.0}, data->Z {'typ': 187.6, 'slow': 280.0}. Droop limit: domino/bench.py DroopLimit.
+Targets (ps, at slew 0.0966 ns, load 0.0234 pF): CLK->Z {'typ': 187.6, 'slow': 280.0}, data->Z {'typ': 187.6, 'slow': 280.0}. Droop limit: domino/sim/bench.py DroopLimit.
 
 Accepted: {"foot_w": 0.55, "inv_nf": 1, "invn_w": 0.3, "invp_w": 1.05, "keep_l": 0.43, "keep_w": 0.15, "pre_w": 0.3, "stack_w": 0.6}, 8 sites.
 

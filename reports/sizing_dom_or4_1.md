@@ -1,6 +1,6 @@
 # Sizing report: dom_or4_1
 
-Targets (ps, at slew 0.0966 ns, load 0.0234 pF): CLK->Z {'typ': 299.5, 'slow': 455.7}, data->Z {'typ': 299.5, 'slow': 455.7}. Droop limit: domino/bench.py DroopLimit.
+Targets (ps, at slew 0.0966 ns, load 0.0234 pF): CLK->Z {'typ': 299.5, 'slow': 455.7}, data->Z {'typ': 299.5, 'slow': 455.7}. Droop limit: domino/sim/bench.py DroopLimit.
 
 Accepted: {"foot_w": 0.55, "inv_nf": 1, "invn_w": 0.3, "invp_w": 0.7, "keep_l": 0.13, "keep_w": 0.2, "pre_w": 0.3, "stack_w": 0.6}, 9 sites.
 

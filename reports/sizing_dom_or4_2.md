@@ -1,6 +1,6 @@
 # Sizing report: dom_or4_2
 
-Targets (ps, at slew 0.0966 ns, load 0.0468 pF): CLK->Z {'typ': 363.0, 'slow': 552.5}, data->Z {'typ': 363.0, 'slow': 552.5}. Droop limit: domino/bench.py DroopLimit.
+Targets (ps, at slew 0.0966 ns, load 0.0468 pF): CLK->Z {'typ': 363.0, 'slow': 552.5}, data->Z {'typ': 363.0, 'slow': 552.5}. Droop limit: domino/sim/bench.py DroopLimit.
 
 Accepted: {"foot_w": 0.4, "inv_nf": 1, "invn_w": 0.3, "invp_w": 0.7, "keep_l": 0.63, "keep_w": 0.15, "pre_w": 0.3, "stack_w": 0.6}, 10 sites.
 
