@@ -1,4 +1,4 @@
-# retune_domino: footed domino cells for IHP SG13G2 (retune-domino). Written by domino/lef.py from the
+# retune_domino: footed domino cells for IHP SG13G2 (retune-domino). Written by domino/views/lef.py from the
 # generated GDS; do not edit. Read with the kit's sg13g2_tech.lef.
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;

@@ -1,5 +1,5 @@
 // retune_domino: behavioural models of the footed domino cells and the clock buffer (retune-domino).
-// Written by domino/verilog.py; do not edit. A domino cell's Z is 0 while CLK is 0 (precharge); while CLK is 1
+// Written by domino/views/verilog.py; do not edit. A domino cell's Z is 0 while CLK is 0 (precharge); while CLK is 1
 // (evaluate) Z rises when its function becomes 1 and then, like the real gate, stays 1 until the next
 // precharge. Specify delays (min:typ:max = typ:typ:slow, ns) are the Liberty's tables at the bench's input
 // transition (0.0966 ns) and each cell's own load. Compile with iverilog -gspecify to use them.

@@ -70,6 +70,13 @@ BLINDINGS = [
     Blinding("XOR against the kit's cells", "domino/check/kitxor.py",
              "        if all((a ^ b).is_empty() for a, b in zip(mine, theirs)):", "        if False:",
              ["tests/check/test_kitxor.py::test_a_renamed_kit_cell_is_caught"]),
+    Blinding("imports running up a layer", "domino/project/layering.py",
+             "            if lm is not None and lt is not None and lt > lm:", "            if False:",
+             ["tests/project/test_layering.py::test_a_planted_upward_import_is_caught"],
+             ["tests/project/test_layering.py::test_a_planted_circle_inside_a_stage_is_caught"]),
+    Blinding("a quick test using a long fixture", "domino/project/quick.py",
+             "    if bad:", "    if False:",
+             ["tests/project/test_quick.py::test_a_quick_test_using_a_long_fixture_is_an_error"]),
 ]
 
 

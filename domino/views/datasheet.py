@@ -11,7 +11,7 @@ from .. import corners, kit, preflight, replacing, write_atomic
 from ..spec import CellSpec
 from ..cell import netlist, render
 from ..sim import bench, extract, figures, table
-from . import libgen, templates
+from . import jinja, libgen
 
 WAVE_NS = 8.6
 
@@ -97,7 +97,7 @@ def write_all(specs: list[CellSpec], libs: dict[str, str], gds: dict[str, Path],
     figs = table.read_figures(figures_json)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    tpl = templates.get("datasheet.j2")
+    tpl = jinja.get("datasheet.j2")
     for s in specs:
         with replacing(folder / f"{s.name}_layout.png") as tmp:
             render.render_png(gds[s.name], tmp, 480, 360)

@@ -11,7 +11,7 @@ from .. import LIB, LIBRARY, kit, write_atomic
 from ..spec import CellSpec
 from ..check import pins as pincheck
 from ..cell import netlist
-from . import templates
+from . import jinja
 
 LEF = LIB / f"{LIBRARY}.lef"
 LEF_USE = {"data": "SIGNAL", "clock": "CLOCK", "power": "POWER", "ground": "GROUND"}   # a spec port's use -> USE
@@ -74,7 +74,7 @@ def cell_view(spec: CellSpec, gds: Path) -> dict:
 
 
 def render(views: list[dict]) -> str:
-    return templates.get("lef.j2").render(library=LIBRARY, cells=views)
+    return jinja.get("lef.j2").render(library=LIBRARY, cells=views)
 
 
 def write(specs_and_gds: list[tuple[CellSpec, Path]], path: Path) -> Path:

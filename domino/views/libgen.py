@@ -11,7 +11,7 @@ import numpy as np
 from .. import LIB, LIBRARY, corners, kit, write_atomic
 from ..spec import CellSpec
 from ..sim import bench
-from . import libchar, templates
+from . import jinja, libchar
 
 
 
@@ -43,7 +43,7 @@ def cell_view(s: CellSpec, ch: libchar.CellChar, sites: int) -> dict:
 
 
 def render(corner: str, views: list[dict]) -> str:
-    return templates.get("lib.j2").render(library=LIBRARY, corner=corners.CORNERS[corner],
+    return jinja.get("lib.j2").render(library=LIBRARY, corner=corners.CORNERS[corner],
                                              slews=[_num(v) for v in libchar.SLEWS],
                                              loads=[_num(v) for v in libchar.LOADS], cells=views)
 

@@ -8,7 +8,7 @@ from pathlib import Path
 from .. import LIB, LIBRARY, write_atomic
 from ..spec import CellSpec
 from ..sim import bench, figures
-from . import libgen, templates
+from . import jinja, libgen
 
 VERILOG = LIB / f"{LIBRARY}.v"
 
@@ -41,7 +41,7 @@ def cell_view(s: CellSpec, libs: dict[str, str]) -> dict:
 
 
 def render(specs: list[CellSpec], libs: dict[str, str]) -> str:
-    return templates.get("verilog.j2").render(
+    return jinja.get("verilog.j2").render(
         library=LIBRARY, slew=bench.BENCH_SLEW_NS,
         cells=[cell_view(s, libs) for s in sorted(specs, key=lambda s: s.name)])
 

@@ -34,7 +34,7 @@ fresh empty HOME (`mktemp -d`), installs with `apt-get` any Debian package it us
 time for ORFS, python3-venv), runs `python3 -m domino.preflight` (below), which stops the run with one line
 naming whatever is missing, then `make test`; it records the run's wall time, cores and exit status in
 `build/ci/last_run.json`, and prints the unmet list as its last block whether the tests passed or failed. Its exit
-status is the tests'. `tests/test_ci_setup.py` runs it on a scratch copy with `make`, `dpkg-query` and
+status is the tests'. `tests/project/test_ci_setup.py` runs it on a scratch copy with `make`, `dpkg-query` and
 `apt-get` stubbed.
 
 `python3 -m domino.preflight` (standard library only; `.ci/run` calls it first) checks the kit, the tools
@@ -52,7 +52,7 @@ ihp-sg13g2: another `PDK` in the environment is overridden, said once on stderr.
 next-release item (dual-rail XOR and sum cells, carry-lookahead and tree-carry adders, minimum-select cell, C2MOS
 latch, hot and slow corners, keeper Monte Carlo), each acceptance line, each CI check and planted fault of the
 statement of work, every figure an issue sets as a target (its value, unit and the file the measured value is read
-from), and the rows of issue 14 itself. Each row has a machine check (`domino/unmet.py`): files that must exist,
+from), and the rows of issue 14 itself. Each row has a machine check (`domino/project/unmet.py`): files that must exist,
 tests that must be defined (they run in CI, and none may be skipped), text a file must hold or lack, a cell through
 the whole pipeline (spec, sized result, LEF macro, Liberty at every corner, Verilog module, datasheet, comparison
 row), or a measured figure against its target. The figures are read from committed reports, never typed in:
@@ -84,61 +84,111 @@ period (issue 27). The CI time row is met only after a CI run in the same checko
 | `make bench` | `python -m domino.cli bench`: ngspice benches of every cell (schematic and Magic extraction) and of the kit controls, one ngspice session per corner (typ and slow, in parallel) | `reports/bench.md` (committed), `build/bench/` |
 | `make truth` | `python -m domino.cli truth`: every cell's Magic extraction at every input combination, both phases, typ and slow, against its Verilog model in `lib/retune_domino.v` (Icarus, same schedule) | exit 1 and a MISMATCH line each on failure |
 | `make table` | `python -m domino.cli table`: every cell beside its nearest kit cell, both measured by the same benches on extracted layouts, same slew, load and corner | `reports/comparison.md`, `reports/comparison.json` (committed) |
-| `make size` | `python -m domino.cli size $(SIZE)` (default `dom_and2_1 dom_or4_1`): the sizing loop, a progress line per point (`--no-oversized`: without the oversized start; the clock buffer has its own small search, `domino/clockbuf.py`) | `cells/<cell>.sized.json`, `reports/sizing_<cell>.md` (both committed) |
+| `make size` | `python -m domino.cli size $(SIZE)` (default `dom_and2_1 dom_or4_1`): the sizing loop, a progress line per point (`--no-oversized`: without the oversized start; the clock buffer has its own small search, `domino/size/clockbuf.py`) | `cells/<cell>.sized.json`, `reports/sizing_<cell>.md` (both committed) |
 | `make views` | every cell drawn with its committed sizes; LEF from the GDS, Liberty per corner from our characterisation, Verilog (delays from the Liberty), one datasheet per cell (quotes `reports/comparison.json`, so it runs `make table` first) | `lib/retune_domino.lef`, `lib/retune_domino_typ.lib`, `lib/retune_domino_slow.lib`, `lib/retune_domino.v`, `lib/datasheets/` (committed) |
 | `make blind` | `python -m domino.cli blind`: the proof that the damage tests can fail (see "Blind checks") | `reports/blind_checks.md` (committed), `build/blind/` |
 | `make kpex` | a Python 3.12 venv `.venv-kpex` with klayout-pex 0.6.12 (second extraction engine) | |
 | `make unmet` | `python -m domino.cli unmet`: every row of `brief.yaml` not yet built or met, measured beside target | printed (exit 0) |
 | `make release` | `python -m domino.cli release`: refused (exit 1, the list printed) while the unmet list holds a row | `build/release/retune_domino-<version>.tar.gz` |
 | `make test` | pytest (see "Tests") | |
+| `make test-quick` | `pytest -m quick`: the tests that need none of the long session fixtures (see "How the code is laid out"), about 2.5 min | |
 
 `python -m domino.cli build dom_and2_1` builds one cell; `--no-check` draws only.
 
 ## How the code is laid out
 
-    macros/domino.rb   KLayout Ruby: parses the network, orders it into diffusion strips, places, draws
-    domino/kit.py      kit paths, layer names (from the kit's sg13g2.lyp), rules (the DRC deck's own
-                       sg13g2_tech_default.json), and the ROW FACTS MEASURED from sg13g2_stdcell.lef/.gds
-    domino/spec.py     cell specs (cells/<name>.yaml): function as a series/parallel network, sizes
-    domino/netlist.py  schematic CDL (M lines) and ngspice X-line netlists, written from the spec's logic
-    domino/layout.py   runs the macro (passes it the measured row facts), returns the GDS
-    domino/verify.py   kit run_drc.py (--no_density, extra rules on) and run_lvs.py (deep); verdicts read
-                       from the lyrdb (items per category) and the lvsdb (every circuit/device/net/pin pair)
-    domino/rowcheck.py checks a generated cell against the row facts; checks pin access from Metal2 tracks
-    domino/array.py    the abutment array
-    domino/faults.py   planted faults made by code on fresh copies (footer removed, spacing cut, the only
-                       X contact removed, an inner stack node cut, two input labels swapped)
-    domino/render.py   PNG of a layout with the kit's colours
-    domino/extract.py  Magic extraction (ports by name; capacitors in one canonical order, so two extractions
-                       of one GDS are byte-identical); klayout-pex 2.5D as a second engine
-    domino/bench.py    ngspice decks, one session per corner, `meas`, the droop limit, clear errors
-    domino/figures.py  devices under test (our cells, kit controls) and the figures read from a session
-    domino/liberty.py  reads the kit's Liberty tables and output functions (for the controls)
-    domino/benchrun.py the bench stage and reports/bench.md
-    domino/evaluate.py one sizing-loop point judged for real (schematic screen, layout, DRC, LVS,
-                       extraction, extracted delay and droop), the rejecting check named, verdicts cached
-    domino/targets.py  a spec's delay targets, from its kit neighbour's Liberty (rule stated in the spec)
-    domino/search.py   the sizing loop (grow, descend, confirm) and its report
-    domino/sizing.py   one cell's sizing run: start point, targets, outputs, exit status
-    domino/kitxor.py   the XOR check: no cell of ours is a kit cell under another name
-    domino/lef.py      the LEF view (jinja2 template domino/templates/lef.j2) and the LEF-on-GDS check
-    domino/functional.py  the every-combination check of each extraction against its Verilog model
-    domino/clockbuf.py the clock buffer's load (measured CLK pins) and its sizing
-    domino/table.py    the comparison with the kit neighbours (reports/comparison.md and .json, every figure
-                       rounded to its stated precision, table.PRECISION)
-    domino/libchar.py  the Liberty characterisation (NLDM delay/transition, energy, caps, leakage)
-    domino/libgen.py   the Liberty writer (templates/lib.j2), lookup, the re-simulation check
-    domino/verilog.py  the Verilog models (templates/verilog.j2), their Icarus truth-table check, and their
-                       answers on the extraction check's schedule (model_samples)
-    domino/datasheet.py  one page per cell (templates/datasheet.j2), layout and waveform PNGs
-    domino/views.py    the views stage
-    domino/build.py, cli.py   the build stage with progress lines; the command line (one-line errors)
-    domino/preflight.py the set-up check (kit, tools, flow, $PYTHON_EXE) and `run`, which starts every tool
-                       with PDK=ihp-sg13g2 and a hang guard (standard library only)
-    domino/unmet.py    the unmet list: brief.yaml's rows checked against the checkout
-    domino/release.py  the release archive, refused while the unmet list holds a row
-    domino/noskip.py   the pytest hook that turns any skip or xfail into a failure
-    domino/treeguard.py  the pytest hooks that fail a test session which changed a tracked file
+The package has the shape of the flow: a foundation that every stage may use, then one subpackage per stage in
+the order of the flow, then the command line. Imports run one way: a stage imports the foundation and the
+stages before it, never one after it, and no chain of imports comes back to where it started, inside a stage
+either (`domino/project/layering.py`; `tests/project/test_layering.py` checks the package and sees a planted
+upward import, a planted circle and a module with no layer caught). So a change in a stage can reach only the
+stages after it, and the checks never import the generator they check.
+
+    domino/                the foundation, under every stage
+      __init__.py          ROOT, BUILD, REPORTS, LIB, LIBRARY; cores(), log() (the progress line), write_atomic()
+      preflight.py         the set-up check and `run`, which starts every tool with PDK=ihp-sg13g2 and a hang
+                           guard (standard library only: .ci/run calls it before the venv exists)
+      kit.py               kit paths, the layer table (sg13g2.lyp), the rules (the DRC deck's own
+                           sg13g2_tech_default.json), LEF reading, GDS by the kit's layer names (open_cell,
+                           region, texts, edit_layer), and the ROW FACTS MEASURED from sg13g2_stdcell.lef/.gds
+      liberty.py           reads the kit's Liberty: NLDM tables and output functions (controls, neighbours, targets)
+      corners.py           the process corners (model section, VDD, temperature) and the corners the library is
+                           built at (LIBRARY_CORNERS: typ, slow)
+      spec.py              cell specs (cells/<name>.yaml): ports, the network grammar, sizes, targets; their checks
+      cli.py               the command line, on top of every stage (one-line errors)
+    domino/check/          physical checks of a drawn cell; they read only the kit and the GDS
+      verify.py            kit run_drc.py (--no_density, extra rules on) and run_lvs.py (deep); verdicts read
+                           from the lyrdb (items per category) and the lvsdb (every circuit/device/net/pin pair)
+      rowfacts.py          a generated cell against the row facts (boundary, rails, wells, implants, ties, labels)
+      pins.py              the pin shapes under the labels; every signal pin takes a Via1 on a Metal2 track
+      kitxor.py            no cell of ours is a kit cell under another name (XOR of Activ, GatPoly, Metal1)
+      faults.py            planted faults made by code on fresh copies (footer removed, spacing cut, the only
+                           X contact removed, an inner stack node cut, two input labels swapped)
+    domino/cell/           a cell from its spec
+      netlist.py           schematic CDL (M lines) and ngspice X-line netlists, written from the spec's logic
+      layout.py            runs the macro (passes it the measured row facts), returns the GDS; batch drawing
+      build.py             the build stage: draw, CDL, kit DRC and LVS, a progress line per cell and stage
+      array.py             the abutment array (every cell between kit cells, mirrored, two rows)
+      render.py            a PNG of a layout with the kit's colours
+    domino/sim/            simulation of drawn cells
+      extract.py           Magic extraction (ports by name; capacitors in one canonical order, so two extractions
+                           of one GDS are byte-identical); klayout-pex 2.5D as a second engine
+      bench.py             ngspice decks and sessions (one per corner), `meas`, the droop limit, clear errors; a
+                           device under test may bring its own scenario writer (the truth check, the
+                           characterisation), so this module imports none of them
+      figures.py           devices under test (our cells, kit controls) and the figures read from a session
+      truth.py             the every-combination check: the schedule, its deck, the Verilog models' answers in
+                           Icarus, the extraction against them, and the models against the specs' truth tables
+      benchrun.py          the bench stage and reports/bench.md
+      table.py             the comparison with the kit neighbours (reports/comparison.md and .json, every figure
+                           rounded to its stated precision, table.PRECISION)
+    domino/size/           the sizing loop
+      targets.py           a spec's delay targets (Targets), from its kit neighbour's Liberty (rule in the spec)
+      evaluate.py          one point judged for real (schematic screen, layout, DRC, LVS, extraction, extracted
+                           delay and droop), the rejecting check named, verdicts cached
+      search.py            the loop (shrink, grow, descend, confirm; multi-start) and its report
+      sizing.py            one cell's sizing run: start point, targets, outputs, exit status
+      clockbuf.py          the clock buffer's load (measured CLK pins) and its own small search
+    domino/views/          the library's views
+      lef.py               the LEF view and the LEF-on-GDS check
+      libchar.py           the Liberty characterisation (NLDM delay/transition, energy, caps, leakage)
+      libgen.py            the Liberty writer, the table lookup, the one-arc re-simulation check
+      verilog.py           the Verilog models with specify delays from the Liberty
+      datasheet.py         one page per cell, with layout and waveform PNGs
+      jinja.py             the jinja2 templates loaded one way (strict) for every writer
+      templates/           lef.j2, lib.j2, verilog.j2, datasheet.j2
+      stage.py             the views stage: LEF, Liberty per corner, Verilog, datasheets into lib/
+    domino/blocks/         blocks of our cells
+      acs.py               the 4-bit ACS slice: model, cases, structural netlist, the Icarus check
+      flow.py              the slice and its static baseline through ORFS; kit DRC/LVS, STA, gate-level run
+    domino/project/        what the project proves of itself
+      unmet.py             the unmet list: brief.yaml's rows checked against the checkout
+      release.py           the release archive, refused while the unmet list holds a row
+      blindcheck.py        the blind checks: each damage test fails once its checker's detection is removed
+      layering.py          the import layers above, and that every import of the package resolves
+      noskip.py            the pytest hook that turns any skip or xfail into a failure
+      treeguard.py         the pytest hooks that fail a test session which changed a tracked file
+      quick.py             the `quick` marker and its guard (a quick test may not use a long fixture)
+    macros/                the KLayout Ruby macro, by stage (one `cell` hash passed from each to the next)
+      domino.rb            the entry: the -rd parameters, batch mode, the stages in order, exit 2 on a refusal
+      domino/params.rb     parameters, kit rules and row facts in nm, every size checked against its limit
+      domino/network.rb    the network grammar (NetParser) and the pull-down's order into diffusion strips
+      domino/vertical.rb   the vertical plan: NMOS and PMOS bands, channel rows R1 and R2, pin zones
+      domino/columns.rb    the column list, left to right
+      domino/placement.rb  x of every column, and the width in sites
+      domino/pins.rb       the CLK bar and the input pin zones, or the buffer's A, Y and Z
+      domino/draw.rb       every shape, the GDS and <cell>.place.json
+      domino/lengths.rb    nm and grid snapping;  domino/refusal.rb  the refusal (ParamError)
+    tests/                 mirror the packages: tests/<stage>/test_*.py; the foundation's at the top
+      conftest.py          the session's long fixtures: the cells built, then the benches, the truth check,
+                           the views and the comparison table side by side in the background
+      cases/               inputs the project writes itself (the ACS cases, a hand-written CDL, the network
+                           expressions both parsers are tested against)
+
+The quick tests (`make test-quick`, `pytest -m quick`: the parsers and the network table, netlists, macro
+refusals, bad input, row facts, the unmet list and release, the import layers, the test-session guards) run
+alone in about two and a half minutes, without the session's long fixtures; a test marked quick that asks for
+one of them is an error at collection (`tests/project/test_quick.py` shows it).
 
 ## Row facts (measured, not typed in)
 
@@ -154,7 +204,7 @@ instead of 0.07; it is left out of the reference set and a test uses it to show 
 Metal2 tracks (pitch 0.48, offset 0) and the Metal1 size of the default Via1 (0.29 x 0.21) come from
 `sg13g2_tech.lef`.
 
-## The cell template (what `domino.rb` draws)
+## The cell template (what `macros/domino.rb` draws)
 
     PMOS:  Z|X|VDD|X|Z ... VDD [keeper, gate Z] X [precharge, CLK] VDD
     NMOS:  Z|X|VSS|X|Z ... VSS  (no gate)      VSS [footer,  CLK] foot [pull-down network ...] X
@@ -184,7 +234,7 @@ ties are drawn full width exactly as measured, so cells abut kit cells and each 
 
 ### Drawing one cell by hand
 
-    make venv && PYTHONPATH=. .venv/bin/python -c "from domino import layout; layout.write_tech_inputs()"
+    make venv && PYTHONPATH=. .venv/bin/python -c "from domino.cell import layout; layout.write_tech_inputs()"
     klayout -b -r macros/domino.rb \
         -rd facts=build/rowfacts.json -rd layers=build/layers.json \
         -rd rules=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json \
@@ -205,7 +255,7 @@ naming the parameter and the limit; no GDS is written.
 | `kind` | `domino` | `domino`, or `buffer`: the static clock buffer (input A, a one-finger stage to Y, an `inv_nf`-finger stage to Z; sizes `bufn_w`, `bufp_w` (0.42, 0.56) and `invn_w`, `invp_w`) | |
 | `batch` | | a JSON list of parameter sets drawn by one KLayout start (`layout.draw_batch`); each writes its own GDS, and a `<batch>.verdicts.json` says per set whether it was drawn or the macro's refusal message | |
 | `network` | required | pull-down network: input names, `*` series, `+` parallel, parentheses, e.g. `(A*B)+(C*D)` | well formed; an input may drive several gates (majority: `(A*B)+(B*C)+(C*A)`); an order that fits one row (inner nets adjacent) |
-| `inputs` | from `network` | pin order, comma separated | names `A`, `B`, ... not `CLK Z X VDD VSS`; all used; 1..8 |
+| `inputs` | from `network` | pin order, comma separated (the spec's data input ports) | names `A`, `B`, ... not `CLK Z X VDD VSS`; all used; 1..8 |
 | `stack_w` | 0.74 | width of every network NMOS | >= 0.30 (Cont + 2 x Cnt.c); see the height limits below |
 | `w_<pin>` | `stack_w` | width of the NMOS on input `<pin>` | as `stack_w` |
 | `foot_w` | 0.74 | footer NMOS width | >= 0.30 |
@@ -222,7 +272,7 @@ plus widest PMOS <= 1.835 (the PMOS gate stays 0.30 inside pSD, pSD.i). Where `f
 networks), a network NMOS next to an X diffusion must be at least 0.58 wide to keep its contact clear of the foot
 track. One clock finger (footer and precharge) per cell in this release.
 
-## Benches (`domino/bench.py`, `domino/figures.py`, `domino/benchrun.py`)
+## Benches (`domino/sim/bench.py`, `domino/sim/figures.py`, `domino/sim/benchrun.py`)
 
 One ngspice process per corner is the session (`ngspice -b`, the kit's `.spiceinit` beside the deck; no
 libngspice wrapper is needed because every scenario is part of one circuit): the kit models load once (0.15 s measured for `.lib cornerMOSlv.lib mos_tt` plus an `op`), and every cell and every scenario is its
@@ -293,12 +343,23 @@ in about 0.5 s, klayout-pex in about 7 s.
 
 ## Schematics not derived from layout
 
-`domino/netlist.py` writes the CDL from the spec's expression: precharge, keeper, footer, the series/parallel
+`domino/cell/netlist.py` writes the CDL from the spec's expression: precharge, keeper, footer, the series/parallel
 stack, and `inv_nf` inverter fingers. `tests/cases/dom_and2_1.cdl` was written by hand; a test compares the two
 with KLayout's `NetlistComparer`, and shows that the comparison fails when the footer is dropped or a width changes.
 
 ## Tests (`make test`)
 
+- the package's shape (`tests/project/test_layering.py`): imports run one way and in no circle, every
+  `from domino... import` resolves (a verb's lazy import too); a planted upward import (check -> views,
+  sim -> views as the old bench/libchar circle, the foundation -> cell, size -> blocks), a planted circle inside
+  a stage, a module with no layer and an import that names nothing are each caught;
+- the network grammar (`tests/cell/test_network_grammar.py`): one table of 71 expressions
+  (`tests/cases/network_expressions.yaml`: every cell's network, precedence, nesting, whitespace, long chains,
+  malformed and non-ASCII ones) against both parsers, Python's `spec.parse_network` and the macro's `NetParser`
+  (one KLayout run), and each comparison shown to report a wrong expectation;
+- the ports (`tests/test_bad_input.py`, `tests/cell/test_netlist.py`, `tests/views/`): each kind of bad port
+  list refused in one line; a spec listing B before A gives that order in the CDL, the LEF, the Liberty, the
+  Verilog module and the datasheet;
 - row facts agree across the reference kit cells; adding `sg13g2_buf_1` makes the agreement check fail;
 - every bad parameter above is refused with its message and no GDS;
 - bad input at the command line (`test_bad_input.py`, the CLI in a subprocess on a scratch copy): an unknown
@@ -330,16 +391,16 @@ with KLayout's `NetlistComparer`, and shows that the comparison fails when the f
 - every cell's Magic extraction against its Verilog model, every input combination, both phases, typ and
   slow; dom_ao21_1 with the labels of A and C swapped and dom_ao22_1 with B and C swapped fail it, and so does
   dom_and2_1's layout against a model computing A | B or a model letting Z fall when the inputs fall in
-  evaluate; a model whose Z is unknown is refused (`test_functional.py`);
-- planted faults on fresh builds (`test_checkers.py`): the footer removed (LVS), a Metal1 spacing of 0.10 um
+  evaluate; a model whose Z is unknown is refused (`tests/sim/test_truth.py`);
+- planted faults on fresh builds (`tests/check/test_checkers.py`): the footer removed (LVS), a Metal1 spacing of 0.10 um
   (DRC M1.b), the only contact from X to the output stage's gates removed (LVS) on dom_and2_1, dom_or4_1 and
   dom_maj3_1; an inner stack node cut (LVS) on dom_and2_1 and dom_maj3_1. Measured: the kit's LVS does not
   see two swapped input labels (it pairs the top cell's pins by topology): a test keeps that finding, and the
   truth check is what catches that damage;
-- the clock buffer (`test_clockbuf.py`): its committed load equals the measured one (8 CLK pins + 10 fF), its
+- the clock buffer (`tests/size/test_clockbuf.py`): its committed load equals the measured one (8 CLK pins + 10 fF), its
   extraction meets the stated transition and its DC test at typ and slow, and a 10 kOhm leak from Z to VDD
   fails the DC test;
-- views (`test_views.py`): the committed Liberty (typ, slow) and Verilog equal the ones regenerated from
+- views (`tests/views/test_views.py`): the committed Liberty (typ, slow) and Verilog equal the ones regenerated from
   source; OpenSTA reads our Liberty files with the kit's without an error or a warning (and warns on a broken
   copy); one arc per cell (CLK->Z rise; the buffer A->Z rise) re-simulated by the bench within 10 % of its
   Liberty value at both corners, and the regenerated Liberty with one arc halved (dom_and2_1 and dom_or4_1
@@ -348,26 +409,26 @@ with KLayout's `NetlistComparer`, and shows that the comparison fails when the f
   model computing A | B or letting Z fall in evaluate is caught; every cell has its datasheet;
 - the sizing loop: every committed sized cell, rebuilt from source, passes every check again within 1 % of its
   committed delays (all judged side by side); an infeasible target writes its report and no sizes;
-- the ACS slice (`test_acs.py`): the model and its tie rule, the committed cases and netlist equal the
+- the ACS slice (`tests/blocks/test_acs.py`): the model and its tie rule, the committed cases and netlist equal the
   generated ones, the block uses every cell, every case passes in Icarus, and a mux with its select rails
   swapped or a cell around the slice fed the wrong input is caught;
-- the flow (`test_acs_flow.py`): the routed domino block's merged GDS has 0 kit DRC errors and matches in the
+- the flow (`tests/blocks/test_acs_flow.py`): the routed domino block's merged GDS has 0 kit DRC errors and matches in the
   kit's LVS, both routed netlists pass every case in Icarus, STA gives a period at typ and slow, and a LEF that
   does not match the merged cells is refused, and so is a netlist that is not the one `make acs` writes;
-- committed reports and run folders (`test_reports.py`): `reports/bench.md`, `reports/comparison.md` and
+- committed reports and run folders (`tests/project/test_reports.py`): `reports/bench.md`, `reports/comparison.md` and
   `reports/comparison.json` written again from the session's own bench and table runs (the table is a fourth
   background stage beside the benches, the truth check and the views, all on the session's own cells) equal the
   committed files byte for byte, and a copy with one digit changed is caught on that line alone; every figure of
   the table has a stated precision; the typ and slow characterisation of dom_clkbuf_1 side by side (two workers
   on one cell, each in its own folder) give the committed Liberty's cell byte for byte; a test that writes or
-  rewrites a tracked file fails the run. That last guard is on every session (`domino/treeguard.py`, wired in
+  rewrites a tracked file fails the run. That last guard is on every session (`domino/project/treeguard.py`, wired in
   `tests/conftest.py`): the hash and modification time of every git-tracked file at the start and the end of
   the session, any difference named and the exit status set to 1;
-- the blind-check harness (`test_blindcheck.py`): every line it blinds is still in its source exactly once, a
+- the blind-check harness (`tests/project/test_blindcheck.py`): every line it blinds is still in its source exactly once, a
   line that moved is refused, and its verdict flags a damage still caught, a failing control and a test that
   did not run.
 
-### Blind checks (`make blind`, `domino/blindcheck.py`)
+### Blind checks (`make blind`, `domino/project/blindcheck.py`)
 
 A planted-damage test proves a check catches its damage; `make blind` proves each such test can fail. For each
 checker (kit DRC verdict, kit LVS verdict, the extraction against the Verilog model, LEF pins on the GDS pins, the
@@ -467,7 +528,7 @@ for the domino block (the first, cold run took 155 s of flow); the run that rege
 `OR_SEED = 42` (a clean clone of acc7e82, other work on the machine): ORFS 109 s, DRC 44 s, LVS 8 s, and every
 figure of `reports/acs4.md` as before.
 
-## The sizing loop (`make size`, `domino/search.py`)
+## The sizing loop (`make size`, `domino/size/search.py`)
 
 For one cell spec it finds the point with the **fewest 0.48 um sites** that meets the spec's delay targets and
 the droop limit at typ and slow; ties are broken by the energy of an evaluating cycle at typ, then CLK->Z at
@@ -477,7 +538,7 @@ precharge 0.30-1.20; keeper W 0.15-0.60, L 0.13-0.63; inverter N 0.30-0.95, P 0.
 
 - **Targets** come from the spec (`targets: {neighbour_fraction: 1.0}`): CLK->Z and the latest data->Z at most
   the slowest arc of the spec's kit neighbour, read from the kit Liberty at the bench's slew (0.0966 ns) and
-  load (0.0234 pF) at the same corner (`domino/targets.py`). dom_and2_1: 171.4 ps typ / 254.5 ps slow
+  load (0.0234 pF) at the same corner (`domino/size/targets.py`). dom_and2_1: 171.4 ps typ / 254.5 ps slow
   (sg13g2_and2_1); dom_or4_1: 299.5 / 455.7 ps (sg13g2_or4_1).
 - **Screen** (cheap, prunes): the macro run (sites, or the macro's refusal: the row height limits) then the
   schematic at typ and slow (each point and corner its own ngspice run). **Accept** only after
@@ -557,6 +618,15 @@ bench fails is a rejection.
 | dom_mux2_1 | (A*S)+(B*SN), dual-rail select | A B S SN | sg13g2_mux2_1 |
 | dom_clkbuf_1 | static buffer Z = A, drives the CLK pins of 8 domino cells | A Z | sg13g2_buf_2 |
 
+Each spec lists its ports in the cell's port order, one `{name, direction, use}` line per pin, as the
+SkyWater libraries' `definition.json` files do (direction input, output or inout; use data, clock, power or
+ground): the data inputs, `CLK` (input, clock), `Z` (output, data), `VDD` (inout, power), `VSS` (inout, ground);
+the clock buffer has no clock. The spec check refuses a bad port list in one line (an unknown direction or use,
+a use that does not go with its direction, a name twice, data inputs other than the network's, no or a second
+clock, output or rail). The schematic netlists, the LEF (DIRECTION, USE), the Liberty pin groups (`clock :
+true`; the function `CLK*(network)` when the cell has a clock), the Verilog module and its specify paths and the
+datasheet's pin table all read the ports; nothing else makes up a pin list.
+
 Drive 2 (`drive: 2` in the spec) means the benches, the targets and the table use twice the bench load
 (0.0468 pF) and the neighbour's `_2` cell at that load. Delay targets are stated in each spec before sizing:
 `neighbour_fraction: 1.0`, CLK->Z and the latest data->Z no slower than the kit neighbour's slowest arc at the
@@ -598,7 +668,7 @@ function in dom_maj3_1's transistor order, (A*B)+(B*C)+(C*A), met the same targe
 the comparator's order, carry next to X, (C*A)+(C*BN)+(A*BN), draws with more X wiring. Not run: the
 comparator with the oversized start or in the majority's order (a design change to state in its spec).
 
-The precharge clock buffer (`kind: buffer`, `domino/clockbuf.py`): its stated load is `fanout` (8) CLK pins of
+The precharge clock buffer (`kind: buffer`, `domino/size/clockbuf.py`): its stated load is `fanout` (8) CLK pins of
 the library's domino cell with the largest clock devices, measured by the schematic bench at typ, plus 10 fF
 of wire; its target is a Z transition (20-80 %) no slower than the 0.0966 ns slew every domino bench assumes,
 at typ and slow, with its DC test passed (switching threshold within 15 % of VDD of VDD/2, output levels within
@@ -608,12 +678,12 @@ passes kit DRC, kit LVS and the extracted benches; the measured load and the res
 `cells/dom_clkbuf_1.sized.json`.
 
 Every cell, at every input combination and in both phases, is simulated from its Magic extraction at typ and
-slow and compared with its Verilog model (`make truth`, `domino/functional.py`). Both run one schedule
-(`bench.TRUTH_*`): two precharge-evaluate cycles, the inputs rising before CLK, falling in precharge after the
+slow and compared with its Verilog model (`make truth`, `domino/sim/truth.py`). Both run one schedule
+(`truth.TRUTH_*`): two precharge-evaluate cycles, the inputs rising before CLK, falling in precharge after the
 first evaluate and during the second (where Z must hold); Z is read at the end of every phase. The expected
 values are the committed models' in Icarus, with the corner's specify delays (typ: typ, slow: max) and the
 ngspice ramps as steps at their 50 % points; the extraction's Z must be within 20 % of that rail. The models
-themselves are checked against the specs' truth tables (`test_views.py`).
+themselves are checked against the specs' truth tables (`tests/sim/test_truth.py`).
 
 ## The comparison table (`make table`, `reports/comparison.md`)
 
@@ -629,8 +699,8 @@ printed figures of the table and 13 of the datasheets by one in their last digit
 
 ## Liberty, Verilog, datasheets (`make views`)
 
-**Liberty** (`lib/retune_domino_typ.lib`, `lib/retune_domino_slow.lib`; `domino/libchar.py`, `domino/libgen.py`,
-template `domino/templates/lib.j2`): NLDM tables over 5 input transitions x 5 loads spanning the kit's own
+**Liberty** (`lib/retune_domino_typ.lib`, `lib/retune_domino_slow.lib`; `domino/views/libchar.py`, `domino/views/libgen.py`,
+template `domino/views/templates/lib.j2`): NLDM tables over 5 input transitions x 5 loads spanning the kit's own
 index range (0.0186, 0.0966, 0.3294, 1.263, 2.5074 ns x 0.001, 0.0234, 0.0648, 0.18, 0.3 pF; the bench point is
 on the grid). Arcs: CLK -> Z rise (evaluate; the slowest minimal evaluating pattern at each point) and fall
 (precharge), each data input -> Z rise (the pin rising while CLK is high, the others at a sensitizing
@@ -640,21 +710,21 @@ capacitances and leakage (`when "!CLK"` precharge, `"CLK"` evaluate) from the be
 the area from the sites, the function `CLK*(network)`. Each (cell, corner) is one ngspice session on its Magic
 extraction; inside it one circuit per input transition with its own stop time; the sessions run one per core.
 
-**Verilog** (`lib/retune_domino.v`, `domino/verilog.py`): a behavioural model per cell: Z = 0 while CLK is 0;
+**Verilog** (`lib/retune_domino.v`, `domino/views/verilog.py`): a behavioural model per cell: Z = 0 while CLK is 0;
 while CLK is 1, Z rises when the function becomes 1 and stays 1 until the next precharge, as the real gate.
 The specify block's delays are the Liberty's tables at the bench slew and the cell's load, as
-min:typ:max = typ:typ:slow (compile with `iverilog -gspecify`). `verilog.check_models` drives every cell through
-every input combination on the extraction check's schedule (`verilog.model_samples`: two cycles, the inputs
+min:typ:max = typ:typ:slow (compile with `iverilog -gspecify`). `truth.check_models` drives every cell through
+every input combination on the extraction check's schedule (`truth.model_samples`: two cycles, the inputs
 falling in precharge after the first and during evaluate in the second, where Z must hold) and compares Z at the
 end of every phase with the spec's truth table: 0 while CLK is low, f(inputs) while it is high.
 
-**Datasheets** (`lib/datasheets/<cell>.md` with `_layout.png` and `_wave.png`; `domino/datasheet.py`): function,
+**Datasheets** (`lib/datasheets/<cell>.md` with `_layout.png` and `_wave.png`; `domino/views/datasheet.py`): function,
 pins with their capacitance, the transistor list with sizes (from the schematic), a picture of the layout, a
 waveform plot of the extraction over an evaluating and a non-evaluating cycle at typ, sites, the delay,
 energy and capacitance figures at both corners beside the kit neighbour, and the droop limit with the
 measured droop (the buffer: its DC test).
 
-## The 4-bit ACS slice (`make acs`, `make acs-flow`; `domino/acs.py`, `domino/flow.py`, `flow/`)
+## The 4-bit ACS slice (`make acs`, `make acs-flow`; `domino/blocks/acs.py`, `domino/blocks/flow.py`, `flow/`)
 
 One add-compare-select step on path metrics, the reference's ACSU scaled to 4-bit path metrics and 3-bit
 branch metrics: S0 = PM0 + BM0, S1 = PM1 + BM1 (5-bit sums, the carry kept: no overflow), D = 1 when
@@ -688,10 +758,10 @@ NUM_CORES 4 or 8 (measured on acc7e82's cells).
 `make acs-flow` runs ORFS and the kit DRC on all the process's cores (`JOBS` does not reach it).
 Results: `reports/acs4.md`.
 
-## LEF (`make views`, `domino/lef.py`)
+## LEF (`make views`, `domino/views/lef.py`)
 
 `lib/retune_domino.lef` is written from each generated GDS with the jinja2 template
-`domino/templates/lef.j2`: CLASS CORE, SITE CoreSite, SYMMETRY X Y, SIZE from the prBoundary in sites, every
+`domino/views/templates/lef.j2`: CLASS CORE, SITE CoreSite, SYMMETRY X Y, SIZE from the prBoundary in sites, every
 pin's Metal1 pin shapes (decomposed into rectangles), USE CLOCK on CLK, USE POWER / GROUND and SHAPE ABUTMENT
 on the rails, OBS for the other Metal1, ANTENNAGATEAREA (W x L of the gates on each input, from the schematic)
 and ANTENNADIFFAREA on Z (source/drain area under Z's contacts, from the GDS). Tests: the committed LEF equals
@@ -699,7 +769,7 @@ the regenerated one; OpenROAD reads it after the kit's tech and cell LEFs with n
 pin rectangle lies on the GDS pin shapes of its net, and a pin moved 0.5 um (on dom_and2_1 and dom_or4_1) is
 caught.
 
-`domino/kitxor.py`: a KLayout XOR of Activ, GatPoly and Metal1 of each of our cells against every kit cell of
+`domino/check/kitxor.py`: a KLayout XOR of Activ, GatPoly and Metal1 of each of our cells against every kit cell of
 the same width (flattened) never comes out empty on all three layers (tested on every cell); a kit
 sg13g2_and2_1 copied under the name dom_and2_1 is caught.
 

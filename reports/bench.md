@@ -3,7 +3,7 @@
 Written by `make bench`. Conditions: input slew 0.0966 ns (20-80 %), load on Z 0.0234 pF (drive 1; drive 2 cells twice that); a kit Liberty table point. Corners: typ = mos_tt 1.2 V 25 C, slow = mos_ss 1.08 V 125 C.
 sch = schematic written from the spec; pex = Magic extraction of the generated layout.
 
-Droop limit (every corner): X never below 85 % of VDD; Z never above 10 % of VDD while it should be low; X back within 2 % of VDD at the end of every evaluate phase. Reasons in `domino/bench.py` (DroopLimit).
+Droop limit (every corner): X never below 85 % of VDD; Z never above 10 % of VDD while it should be low; X back within 2 % of VDD at the end of every evaluate phase. Reasons in `domino/sim/bench.py` (DroopLimit).
 
 ## Corner typ (one ngspice session)
 
