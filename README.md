@@ -432,16 +432,16 @@ with KLayout's `NetlistComparer`, and shows that the comparison fails when the f
 
 A planted-damage test proves a check catches its damage; `make blind` proves each such test can fail. For each
 checker (kit DRC verdict, kit LVS verdict, the extraction against the Verilog model, LEF pins on the GDS pins, the
-Liberty re-simulation, the droop limit, the Verilog model check, the ACS case check, the kit-cell XOR) it makes
-a scratch copy of the committed tree under `build/blind/` (only the six cells the damage tests use:
-dom_and2_1, dom_or4_1, dom_maj3_1, dom_ao21_1, dom_ao22_1, dom_clkbuf_1), replaces that checker's one detecting
-line with one that detects nothing, and runs its damage tests there: every one must fail. An unchanged copy
-runs all 30 of them and must pass. Three copies run at a time (`--parallel`), each with `DOMINO_JOBS` = cores /
-3. It is not part of `make test` (it re-runs the damage tests ten times). The report holds no times (they are
-printed). Result, `reports/blind_checks.md`, 2026-12-17 at 716aaf4 (this machine, 8 cores, nothing else
-running): the control passed 30 of 30 (610 s); with its detection removed, every damage test of every checker
-failed (29 tests, each on an AssertionError of the test's own check, quoted in the report); about 9.5 min from
-start to report.
+Liberty re-simulation, the droop limit, the Verilog model check, the ACS case check, the kit-cell XOR, the import
+layers, the quick marker's guard) it makes a scratch copy of the committed tree under `build/blind/` (only the six
+cells the damage tests use: dom_and2_1, dom_or4_1, dom_maj3_1, dom_ao21_1, dom_ao22_1, dom_clkbuf_1), replaces
+that checker's one detecting line with one that detects nothing, and runs its damage tests there: every one must
+fail. An unchanged copy runs all 36 of them and must pass. Three copies run at a time (`--parallel`), each with
+`DOMINO_JOBS` = cores / 3. It is not part of `make test` (it re-runs the damage tests eleven times). The report
+holds no times (they are printed). Result, `reports/blind_checks.md`, 2026-12-17 at 5418817 (this machine, 8
+cores, nothing else running): the control passed 36 of 36 (1440 s); with its detection removed, every damage test
+of every checker failed (34 tests, each on an AssertionError of the test's own check, quoted in the report);
+24 min from start to report.
 
 How long CI takes. The run uses the cores the process may run on (its affinity, as `nproc` counts them, so a
 CI runner's limit or `taskset` is honoured): the cells are built that many at a time, then the benches, the
