@@ -1,7 +1,9 @@
 """The quick tests: `pytest -m quick` (`make test-quick`) runs the tests that need none of the test session's long
-fixtures (the cells built, the benches, the truth check, the views and the comparison table), in about a
-minute. A test marked quick that asks for one of them is an error at collection, so the marker cannot drift
-into a long run. tests/conftest.py takes these hooks in; tests/project/test_quick.py shows the error."""
+fixtures (the cells built, the benches, the truth check, the views and the comparison table), in about two and a
+half minutes. A test marked quick that asks for one of them is an error at collection, so the marker cannot
+drift into a long run. tests/conftest.py takes the marker in and calls `refuse_long_fixtures` from its own
+collection hook; tests/project/test_quick.py shows the error in a scratch session that takes these hooks in
+whole."""
 from __future__ import annotations
 
 import pytest
@@ -16,8 +18,13 @@ def pytest_configure(config):
                                        f"({', '.join(LONG_FIXTURES)})")
 
 
-def pytest_collection_modifyitems(session, config, items):
+def refuse_long_fixtures(items) -> None:
+    """A pytest.UsageError naming every test marked quick that asks for a long fixture."""
     bad = [f"{item.nodeid} uses {', '.join(sorted(set(item.fixturenames) & set(LONG_FIXTURES)))}"
            for item in items if item.get_closest_marker(MARKER) and set(item.fixturenames) & set(LONG_FIXTURES)]
     if bad:
         raise pytest.UsageError(f"a test marked {MARKER} uses a long session fixture: {'; '.join(bad)}")
+
+
+def pytest_collection_modifyitems(session, config, items):
+    refuse_long_fixtures(items)

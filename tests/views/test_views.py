@@ -5,7 +5,7 @@ import re
 
 import pytest
 
-from domino.views import datasheet, libchar, libgen, templates, verilog
+from domino.views import datasheet, jinja, libchar, libgen, verilog
 from domino import LIB, liberty, preflight, spec
 from domino.corners import LIBRARY_CORNERS as CORNERS
 from domino.sim import table
@@ -118,7 +118,7 @@ def test_liberty_pins_and_function_come_from_the_spec_ports(and2_b_first):
 @pytest.mark.quick
 def test_datasheet_pins_come_from_the_spec_ports(and2_b_first, tmp_path):
     page = datasheet.cell_page(and2_b_first, _committed_libs(), 6, table.read_figures(), tmp_path)
-    md = templates.get("datasheet.j2").render(**page)
+    md = jinja.get("datasheet.j2").render(**page)
     rows = re.search(r"## Pins\n\n.*?\n.*?\n((?:\|.*\n)+)", md).group(1).splitlines()
     assert [r.split(" | ")[:2] for r in rows] == [["| B", "input"], ["| A", "input"], ["| CLK", "input (clock)"],
                                                  ["| Z", "output"], ["| VDD, VSS", "supply (rails, abutting)"]]
