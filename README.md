@@ -91,7 +91,7 @@ period (issue 27). The CI time row is met only after a CI run in the same checko
 | `make unmet` | `python -m domino.cli unmet`: every row of `brief.yaml` not yet built or met, measured beside target | printed (exit 0) |
 | `make release` | `python -m domino.cli release`: refused (exit 1, the list printed) while the unmet list holds a row | `build/release/retune_domino-<version>.tar.gz` |
 | `make test` | pytest (see "Tests") | |
-| `make test-quick` | `pytest -m quick`: the tests that need none of the long session fixtures (see "How the code is laid out"), about 2.5 min | |
+| `make test-quick` | `pytest -m quick`: the tests that need none of the long session fixtures (see "How the code is laid out"), 158 tests in 3:44 min | |
 
 `python -m domino.cli build dom_and2_1` builds one cell; `--no-check` draws only.
 
@@ -187,7 +187,8 @@ stages after it, and the checks never import the generator they check.
 
 The quick tests (`make test-quick`, `pytest -m quick`: the parsers and the network table, netlists, macro
 refusals, bad input, row facts, the unmet list and release, the import layers, the test-session guards) run
-alone in about two and a half minutes, without the session's long fixtures; a test marked quick that asks for
+alone (158 tests, 3:44 min on 8 cores on 2026-12-17, while the machine ran at the speed of the CI runs below),
+without the session's long fixtures; a test marked quick that asks for
 one of them is an error at collection (`tests/project/test_quick.py` shows it).
 
 ## Row facts (measured, not typed in)
@@ -449,6 +450,22 @@ every-combination check, the views' characterisation and the comparison table st
 background while the other tests run; ngspice runs one session per core. It prints each stage's wall time and
 the 12 slowest tests at the end, then the unmet list. Nothing is skipped on any number of cores.
 
+- After the restructure (issue 15), this machine, 8 cores, nothing else running, 2026-12-17 (`.ci/run` on clean
+  clones with a copy of ../shared beside them, both venvs created by the run). The machine ran about twice as
+  slow that afternoon as in the runs below (the cell build 133 s against 44 s), so the same-hour run of the
+  commit before the restructure is the comparison: **b378829: green, 352 passed, none skipped, pytest 48:18 min,
+  `.ci/run` 2971 s**, the unmet list (41 rows: the 40 below and the CI time row, which `make unmet` in a checkout
+  that ran no CI lists) printed last; stage wall times: cells 133 s, truth check 379 s, comparison table 536 s,
+  benches 752 s, views' characterisation 1340 s; slowest: the ACS flow fixture 583 s, the oversized-start sizing
+  579 s, the 1-vs-4-jobs sizing 369 s, the committed sizes rebuilt 197 s. **bf83c29 (before the restructure),
+  run right after it: green, 300 passed, pytest 49:23 min, `.ci/run` 3082 s**; cells 94 s, truth 304 s, table
+  433 s, benches 522 s, views' characterisation 952 s; slowest: the oversized-start sizing 594 s, the benches'
+  wait 522 s, the ACS flow fixture 396 s, the 1-vs-4-jobs sizing 379 s. An earlier run of the restructure
+  (fd4cdb3) took 3014 s with one failure (a test still importing the renamed `views/templates` module, which
+  resolved to the templates folder): with the tests in folders, the first test waiting for a background stage
+  came after a dozen long foreground files, so the stages started 12 minutes in; the stages now start as soon as
+  the cells are built when any test of the session waits for one, and the waiting tests run last
+  (`tests/conftest.py`).
 - This machine, 8 cores, nothing else running (`.ci/run` on a clean clone of 48579e3 with a copy of ../shared
   beside it, both venvs created by the run; 2026-12-17): green, 300 passed, none skipped, pytest 20:55 min,
   `.ci/run` 1304 s (21:44 min) in all, the unmet list (40 rows) printed last. Stage wall times: cells (draw,
