@@ -46,11 +46,13 @@ def _stage_rank(item) -> int:
     return max((STAGE_RANK.get(f, 0) for f in item.fixturenames), default=0)
 
 
+@pytest.hookimpl(trylast=True)
 def pytest_collection_modifyitems(session, config, items):
     """Refuse a quick test that uses a long fixture (domino/project/quick.py); then run the tests that wait for
     no background stage first and those that do last, in the order their stages end (a stable sort: the
     folders' order otherwise). With the stages started as soon as the cells are built (`built`), the foreground
-    tests run while the stages compute, whatever the folders' names."""
+    tests run while the stages compute, whatever the folders' names. Last of the collection hooks, so it sees
+    the tests left after -k and -m: a run that deselects every waiting test starts no stage."""
     quick.refuse_long_fixtures(items)
     items.sort(key=_stage_rank)
     _STAGES["wanted"] = any(_stage_rank(i) for i in items)

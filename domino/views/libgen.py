@@ -44,8 +44,8 @@ def cell_view(s: CellSpec, ch: libchar.CellChar, sites: int) -> dict:
 
 def render(corner: str, views: list[dict]) -> str:
     return jinja.get("lib.j2").render(library=LIBRARY, corner=corners.CORNERS[corner],
-                                             slews=[_num(v) for v in libchar.SLEWS],
-                                             loads=[_num(v) for v in libchar.LOADS], cells=views)
+                                      slews=[_num(v) for v in libchar.SLEWS],
+                                      loads=[_num(v) for v in libchar.LOADS], cells=views)
 
 
 def write(corner: str, specs: list[CellSpec], chars: dict[str, libchar.CellChar], sites: dict[str, int],
