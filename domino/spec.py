@@ -14,8 +14,10 @@ from . import ROOT
 CELLS = ROOT / "cells"
 
 # Macro parameters and their defaults (um); the macro refuses values outside its limits.
+# Fingers: inv_nf the output inverter's; clk_nf the footer's (odd), the precharge on the first pre_nf of them;
+# net_nf parallel copies of the pull-down network (macros/domino/columns.rb, network.rb).
 DEFAULT_SIZES = {"stack_w": 0.74, "foot_w": 0.74, "pre_w": 0.64, "keep_w": 0.15, "keep_l": 0.26,
-                 "invn_w": 0.42, "invp_w": 0.56, "inv_nf": 2, "l": 0.13}
+                 "invn_w": 0.42, "invp_w": 0.56, "inv_nf": 2, "clk_nf": 1, "pre_nf": 1, "net_nf": 1, "l": 0.13}
 # The clock buffer: first stage (one finger) and output stage (inv_nf fingers).
 BUFFER_SIZES = {"bufn_w": 0.42, "bufp_w": 0.56, "invn_w": 0.42, "invp_w": 0.56, "inv_nf": 2, "l": 0.13}
 
@@ -198,7 +200,7 @@ REQUIRED_KEYS = ("name", "network", "ports")
 KINDS = ("domino", "buffer")
 RESERVED_NETS = ("CLK", "Z", "X", "VDD", "VSS")
 GRID_UM = 0.005                      # the kit's layout grid: every length in um is a multiple of it
-WHOLE_SIZES = ("inv_nf",)            # counts (fingers), not lengths
+WHOLE_SIZES = ("inv_nf", "clk_nf", "pre_nf", "net_nf")   # counts (fingers), not lengths
 
 
 def _rel(path: Path) -> str:

@@ -32,8 +32,15 @@ def list_columns(cell)
   unless buffer
     add_g.call(nil, { gate: 'Z', w: p['keep_w'] }, p['keep_l'], role: :keeper)
     add_d.call('VSS', 'X', contact: true, role: :cx)
-    add_g.call({ gate: 'CLK', w: p['foot_w'] }, { gate: 'CLK', w: p['pre_w'] }, l, role: :clk)
-    add_d.call('foot', 'VDD', contact: true, role: :c3)
+    # clock fingers: NMOS VSS|foot|VSS|foot..., PMOS X|VDD|X|VDD... while the precharge has fingers left;
+    # the last clock column (:c3) is the foot the network starts from, the ones before it are :cf
+    clk_nf, pre_nf = cell.values_at(:clk_nf, :pre_nf)
+    clk_nf.times do |k|
+      pre = k < pre_nf
+      add_g.call({ gate: 'CLK', w: p['foot_w'] }, pre ? { gate: 'CLK', w: p['pre_w'] } : nil, l, role: :clk)
+      pnet = pre ? (k.even? ? 'VDD' : 'X') : nil
+      add_d.call(k.even? ? 'foot' : 'VSS', pnet, contact: true, role: k == clk_nf - 1 ? :c3 : :cf)
+    end
   end
   seq[1..-1].each do |it|
     case it[0]
@@ -51,7 +58,8 @@ def list_columns(cell)
   cell[:cols] = cols
 end
 
-# Index of the first column with this role (roles :s0 :bin :y :bout :inv :keeper :cx :clk :c3 :net :netd).
+# Index of the first column with this role (roles :s0 :bin :y :bout :inv :keeper :cx :clk :cf :c3
+# :net :netd).
 def column_index(cols, role)
   cols.index { |c| c[:role] == role }
 end

@@ -156,7 +156,9 @@ def draw_poly(cv, cell)
     when :inv
       cv.box(POLY, c[:x] - hl, yn0 - gat_c, c[:x] + hl, pb + p['invp_w'] + gat_c)
     when :clk
-      cv.box(POLY, c[:x] - hl, yn0 - gat_c, c[:x] + hl, pb + p['pre_w'] + gat_c)
+      # a footer finger without precharge ends at the poly bar joining the clock gates in R2
+      top = c[:p] ? pb + p['pre_w'] + gat_c : clk_bar_top(cell)
+      cv.box(POLY, c[:x] - hl, yn0 - gat_c, c[:x] + hl, top)
     when :keeper
       cv.box(POLY, c[:x] - hl, c[:pad_y] - pad_half, c[:x] + hl, pb + p['keep_w'] + gat_c)
     when :net
@@ -165,10 +167,29 @@ def draw_poly(cv, cell)
   end
 end
 
+# The top of the poly pad (and of the bar joining the clock gates) in R2.
+def clk_bar_top(cell)
+  cnt, cnt_d = cell[:rules].values_at(:cnt, :cnt_d)
+  r2 = cell[:y][:r2]
+  r2[0] + (r2[1] - r2[0] - cnt) / 2 + cnt + cnt_d
+end
+
+# With footer fingers the foot columns among them (VSS between) are joined by the foot bridge, a Metal1 bar
+# along the top of the NMOS band, level with the tallest NMOS strap; the VSS columns under it keep their
+# contacts below it.  [bottom, top] in nm.
+def foot_bridge(cell)
+  cnt_c, m1_a, m1_c1 = cell[:rules].values_at(:cnt_c, :m1_a, :m1_c1)
+  top = cell[:y][:nmos_top] - cnt_c + m1_c1
+  [top - m1_a, top]
+end
+
 # Contacts in every contacted diffusion column and the Metal1 strap over them (to a rail, a channel row or
-# across the channel); bridges across breaks; the foot track.
+# across the channel); bridges across breaks; the foot track; the foot bridge over the footer fingers.
 def draw_contacts_and_straps(cv, cell)
   cols, foot_repeats, foot_track, row = cell.values_at(:cols, :foot_repeats, :foot_track, :row)
+  fingered = cell[:clk_nf] > 1
+  bridge = foot_bridge(cell)
+  i_c3 = cell[:buffer] ? nil : column_index(cols, :c3)
   grid, cnt, cnt_b, cnt_c, m1_a, m1_b, m1_c1, w_min, half_cnt =
     cell[:rules].values_at(:grid, :cnt, :cnt_b, :cnt_c, :m1_a, :m1_b, :m1_c1, :w_min, :half_cnt)
   yn0, pb, r1 = cell[:y].values_at(:nmos_bottom, :pmos_bottom, :r1)
@@ -190,6 +211,10 @@ def draw_contacts_and_straps(cv, cell)
       h = [lg, rg, w_min].max
       ylo = yn0 + cnt_c; yhi = yn0 + h - cnt_c
       net = c[:n]
+      if net == 'VSS' && c[:role] == :cf
+        yhi = [yhi, bridge[0] - cell[:rules][:m1_b] - m1_c1].min
+        raise ParamError, "clk_nf=#{cell[:clk_nf]}: a footer VSS column has no room for a contact under the foot bridge (widest NMOS >= #{(2 * cnt_c + cnt + cell[:rules][:m1_b] + m1_a) / 1000.0} um)" if yhi - ylo < cnt
+      end
       if net == 'X' && foot_repeats
         ylo = [ylo, foot_track[1] + m1_b + m1_c1].max
         raise ParamError, "an X diffusion of the network is too narrow to clear the foot track (stack widths >= #{(foot_track[1] + m1_b + m1_c1 + cnt + cnt_c - yn0) / 1000.0} um)" if yhi - ylo < cnt
@@ -201,8 +226,11 @@ def draw_contacts_and_straps(cv, cell)
       when 'Z', 'Y' then sy1 = pb + cnt_c # joined to the PMOS strap below
       when 'X' then sy1 = r1[1]
       when 'foot'
-        foot_xs << x
-        sy0 = foot_track[0] if foot_repeats
+        if i >= i_c3            # the network's foot columns share the foot track
+          foot_xs << x
+          sy0 = foot_track[0] if foot_repeats
+        end
+        sy1 = [sy1, bridge[1]].max if fingered && i <= i_c3
       end
       cv.box(METAL1, x - m1_a / 2, sy0, x + m1_a / 2, sy1)
       cv.box(m1pin, x - m1_a / 2, sy0, x + m1_a / 2, sy1) if net == 'Z'
@@ -235,6 +263,10 @@ def draw_contacts_and_straps(cv, cell)
   # the foot's strips joined along the foot track (the X contacts above keep clear of it)
   if foot_repeats
     cv.box(METAL1, foot_xs.min - m1_a / 2, foot_track[0], foot_xs.max + m1_a / 2, foot_track[1])
+  end
+  if fingered
+    fx = cols.each_with_index.select { |c, i| c[:kind] == :d && c[:n] == 'foot' && i <= i_c3 }.map { |c, _| c[:x] }
+    cv.box(METAL1, fx.min - m1_a / 2, bridge[0], fx.max + m1_a / 2, bridge[1])
   end
 end
 
@@ -301,7 +333,7 @@ def draw_domino_routing(cv, cell)
   # R2 right: CLK contact and pin bar
   clk_x = cols[column_index(cols, :clk)][:x]
   clk_cnt_l, clk_pad_r, (clk_bar_l, clk_bar_r) = cell[:clk_pin].values_at(:cnt_l, :pad_r, :bar)
-  cv.box(POLY, clk_x - l / 2, r2c0 - cnt_d, clk_pad_r, r2c0 + cnt + cnt_d)
+  cv.box(POLY, clk_x - l / 2, r2c0 - cnt_d, clk_pad_r, r2c0 + cnt + cnt_d)   # joins every clock gate
   cv.box(CONT, clk_cnt_l, r2c0, clk_cnt_l + cnt, r2c0 + cnt)
   cv.box(METAL1, clk_bar_l, r2[0], clk_bar_r, r2[1])
   cv.box(m1pin, clk_bar_l, r2[0], clk_bar_r, r2[1])

@@ -114,12 +114,15 @@ def read_sizes(cell)
   stack_w = {}
   cell[:inputs].each { |i| stack_w[i] = nm(num("w_#{i}", sizes['stack_w'] / 1000.0)) }
   inv_nf = int_param('inv_nf', 2)
+  # fingers: the footer (clk_nf, odd: the last clock column is the foot the network starts from), the
+  # precharge on the first pre_nf of those clock fingers, an OR network's transistors in net_nf fingers each
+  fingers = { clk_nf: int_param('clk_nf', 1), pre_nf: int_param('pre_nf', 1), net_nf: int_param('net_nf', 1) }
   max_sites = int_param('max_sites', 40)
   if cell[:buffer]
     stack_w = {}
     sizes['bufn_w'] = nm(num('bufn_w', 0.42)); sizes['bufp_w'] = nm(num('bufp_w', 0.56))
   end
-  cell.merge!(l: l, sizes: sizes, stack_w: stack_w, inv_nf: inv_nf, max_sites: max_sites)
+  cell.merge!(l: l, sizes: sizes, stack_w: stack_w, inv_nf: inv_nf, max_sites: max_sites, **fingers)
 end
 
 # Checks on sizes (each names the parameter and its limit).
@@ -142,5 +145,14 @@ def check_sizes(cell)
     raise ParamError, "#{k}=#{v / 1000.0} um: gate lengths must be a multiple of #{2 * grid / 1000.0} um (both gate edges on grid)" if v % (2 * grid) != 0
   end
   raise ParamError, "inv_nf=#{inv_nf}: output inverter fingers must be 1..8" unless (1..8).include?(inv_nf)
+  clk_nf, pre_nf, net_nf = cell.values_at(:clk_nf, :pre_nf, :net_nf)
+  unless [1, 3, 5, 7].include?(clk_nf)
+    raise ParamError, "clk_nf=#{clk_nf}: footer fingers must be 1, 3, 5 or 7 (odd: the network starts at a foot column)"
+  end
+  raise ParamError, "pre_nf=#{pre_nf}: precharge fingers must be 1..clk_nf (#{clk_nf})" unless (1..clk_nf).include?(pre_nf)
+  raise ParamError, "net_nf=#{net_nf}: network fingers must be 1..3" unless (1..3).include?(net_nf)
+  if buffer && [clk_nf, pre_nf, net_nf] != [1, 1, 1]
+    raise ParamError, "clk_nf, pre_nf, net_nf: the clock buffer has no clock or network fingers"
+  end
   raise ParamError, "keep_w=#{p['keep_w'] / 1000.0} um must not exceed pre_w and invp_w (keeper is the weak device)" if p['keep_w'] > [p['pre_w'], p['invp_w']].min
 end

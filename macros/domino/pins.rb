@@ -60,11 +60,14 @@ def place_clk_pin(cell)
                            :half_cnt, :pad_half, :edge_d)
   r2h = cell[:y][:r2][1] - cell[:y][:r2][0]
   i_c3 = column_index(cols, :c3)
-  cx = cols[column_index(cols, :cx)][:x]
-  clk = cols[column_index(cols, :clk)]
-  clk_bar_l = cx + m1_a / 2 + m1_b
+  # the bar starts right of the last PMOS X strap (it runs down through R2 to R1): the one at c_x, or the
+  # precharge fingers' last; the contact sits on the clock gate right of it, the clock gates joined in R2
+  i_xs = (column_index(cols, :cx)..i_c3).select { |i| cols[i][:kind] == :d && cols[i][:p] == 'X' }.max
+  clk_gates = cols.select { |c| c[:role] == :clk }
+  clk = clk_gates.find { |c| c[:x] > cols[i_xs][:x] }
+  clk_bar_l = cols[i_xs][:x] + m1_a / 2 + m1_b
   clk_cnt_l = snap_up([clk_bar_l + m1_c1, clk[:x] - half_cnt].max, grid)
-  clk_pad_r = clk_cnt_l + cnt + cnt_d
+  clk_pad_r = [clk_cnt_l + cnt + cnt_d, clk_gates.last[:x] + clk_gates.last[:l] / 2].max
   first_net_g = cols[(i_c3 + 1)..-1].find { |c| c[:kind] == :g }
   if first_net_g
     # ... and its pin contact, which may sit level with the PMOS band, keeps Cnt.e from the PMOS Activ
