@@ -70,3 +70,11 @@ def cut_inner_node(gds: Path, cell: str, place: dict, out: Path) -> Path:
     x0, x1 = left["x"] + left["l"] // 2 + 10, right["x"] - right["l"] // 2 - 10
     y = place["y"]
     return _cut(gds, cell, "Activ.drawing", kdb.Box(x0, y["nmos_bottom"] - 10, x1, y["nmos_top"] + 10), out)
+
+
+def cut_foot_bridge(gds: Path, cell: str, place: dict, out: Path) -> Path:
+    """Cut the foot bridge (the Metal1 bar joining the footer fingers' foot columns) over the first VSS column
+    between them: the first footer finger's foot is cut off from the network."""
+    y0, y1 = place["y"]["foot_bridge"]
+    vss = next(c for c in place["columns"] if c["role"] == "cf" and c["n"] == "VSS")
+    return _cut(gds, cell, "Metal1.drawing", kdb.Box(vss["x"] - 20, y0 - 5, vss["x"] + 20, y1 + 5), out)

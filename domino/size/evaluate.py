@@ -72,6 +72,7 @@ def droop_excess(f: figures.DominoFigures) -> float:
 
 def _fig_summary(f: figures.DominoFigures) -> dict:
     return {"d_clk_ps": round(f.d_clk_ps, 2), "d_data_ps": round(max(f.d_data_ps.values()), 2),
+            "d_pre_ps": round(f.d_pre_ps, 2), "c_in_ff": round(max(v for k, v in f.cap_ff.items() if k != "CLK"), 3),
             "e_eval_fj": round(f.e_eval_fj, 3), "x_min": round(min(f.cs_x_min, f.hold_x_min), 4),
             "droop": f.droop_problems, "droop_excess": round(droop_excess(f), 5)}
 

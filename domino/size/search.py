@@ -47,7 +47,12 @@ GRID = {
     "invn_w": (0.30, 0.95, 0.05),
     "invp_w": (0.30, 1.20, 0.05),
     "inv_nf": (1, 6, 1),
+    "clk_nf": (1, 5, 2),      # footer fingers (odd); the precharge on the first pre_nf of them
+    "pre_nf": (1, 3, 1),
+    "net_nf": (1, 2, 1),      # an OR network's fingers (the macro refuses them on a stack)
 }
+# A finger count and the width it multiplies: a move of the count comes with and without that width rescaled.
+FINGERS = {"inv_nf": ("invn_w", "invp_w"), "clk_nf": ("foot_w",), "pre_nf": ("pre_w",), "net_nf": ("stack_w",)}
 STEPS = (0.20, 0.10, 0.05)
 OVERSIZE = 3.0        # the oversized start: every width this many times the spec's, the most fingers
 CONFIRMS = 6          # confirm attempts before the loop gives up
@@ -56,13 +61,15 @@ PATHS = ("given", "spec", "oversized")   # the multi-start's paths, in the order
 
 def snap(key: str, v: float, grid: dict = GRID):
     lo, hi, step = grid[key]
-    if key == "inv_nf":
-        return int(min(max(round(v), lo), hi))
+    if key in FINGERS:
+        return int(lo + step * round((min(max(v, lo), hi) - lo) / step))
     n = round((min(max(v, lo), hi) - lo) / step)
     return round(lo + n * step, 3)
 
 
 def oversized(start: dict) -> dict:
+    """Every width OVERSIZE times the start's, the most inverter fingers; the clock and network finger counts
+    stay the start's (the spec's choice of floor plan)."""
     base = {**DEFAULT_SIZES, **start}
     return {**{k: (v * OVERSIZE if k.endswith("_w") else v) for k, v in base.items()}, "inv_nf": GRID["inv_nf"][1]}
 
@@ -74,16 +81,16 @@ def canon(point: dict, grid: dict = GRID) -> dict:
 def moves(point: dict, step: float = STEPS[-1], grid: dict = GRID):
     """Every one-step neighbour at this step, in a fixed order: (parameter, direction, point)."""
     for k in GRID:
-        lo, hi, _ = grid[k]
+        lo, hi, fstep = grid[k]
         for d in (-1, 1):
-            if k == "inv_nf":
-                nf = point[k] + d
+            if k in FINGERS:
+                nf = point[k] + d * fstep
                 if not lo <= nf <= hi:
                     continue
-                # a finger more or less as it is, and with the total inverter width kept (widths rescaled)
+                # fingers more or less as they are, and with the total width kept (the widths rescaled)
                 scale = point[k] / nf
-                for q in ({**point, k: nf}, {**point, k: nf, "invp_w": snap("invp_w", point["invp_w"] * scale, grid),
-                                             "invn_w": snap("invn_w", point["invn_w"] * scale, grid)}):
+                kept = {**point, k: nf, **{w: snap(w, point[w] * scale, grid) for w in FINGERS[k]}}
+                for q in ({**point, k: nf}, kept):
                     yield k, d, q
                 continue
             v = point[k] + d * step
@@ -127,8 +134,7 @@ def violation(v: evaluate.Verdict, targets: Targets) -> float:
     worst, droop = 0.0, 0.0
     for view in v.figures.values():
         for corner, f in view.items():
-            worst = max(worst, f["d_clk_ps"] / targets.d_clk_ps[corner] - 1,
-                        f["d_data_ps"] / targets.d_data_ps[corner] - 1)
+            worst = max(worst, *(got / want - 1 for _, got, want, _ in targets.limits(f, corner)))
             droop = max(droop, f.get("droop_excess", 1.0 if f["droop"] else 0.0))
     return round(worst + 10 * droop, 6)
 
@@ -138,9 +144,8 @@ def binding(v: evaluate.Verdict, targets: Targets) -> str:
     worst = (-1e9, "")
     for view, corners in v.figures.items():
         for corner, f in corners.items():
-            for what, val, tgt in (("CLK->Z", f["d_clk_ps"], targets.d_clk_ps[corner]),
-                                   ("data->Z", f["d_data_ps"], targets.d_data_ps[corner])):
-                worst = max(worst, (val / tgt - 1, f"{what} at {corner} ({view}): {val} ps vs target {tgt} ps"))
+            for what, val, tgt, unit in targets.limits(f, corner):
+                worst = max(worst, (val / tgt - 1, f"{what} at {corner} ({view}): {val} {unit} vs target {tgt} {unit}"))
             if f["droop"]:
                 worst = max(worst, (10 * f.get("droop_excess", 1), f"droop at {corner} ({view}): {f['droop'][0]}"))
     return worst[1]
@@ -154,8 +159,8 @@ def score(v: evaluate.Verdict, point: dict) -> tuple:
 
 def scaled(targets: Targets, margin: float) -> Targets:
     """Screen targets tightened by the margin learnt from extraction (the real targets are unchanged)."""
-    r = lambda d: {c: round(t / margin, 2) for c, t in d.items()}
-    return Targets(r(targets.d_clk_ps), r(targets.d_data_ps))
+    r = lambda d: d and {c: round(t / margin, 2 if d is not targets.c_in_ff else 4) for c, t in d.items()}
+    return Targets(r(targets.d_clk_ps), r(targets.d_data_ps), r(targets.c_in_ff), r(targets.d_pre_ps))
 
 
 class Loop:
@@ -255,7 +260,7 @@ class Loop:
                 k, p = cands[min(ok)[1]]
                 self.trace.append({"step": "shrink", "move": f"{k}-{STEPS[0]}", "point": p})
                 continue
-            p = {k: (snap(k, p[k] - (1 if k == "inv_nf" else STEPS[0]), self.grid)) for k in GRID}
+            p = {k: (snap(k, p[k] - (self.grid[k][2] if k in FINGERS else STEPS[0]), self.grid)) for k in GRID}
             self.trace.append({"step": "shrink", "move": "all-", "point": p})
         raise Infeasible(f"{self.spec.name}: no drawable point below {self._brief(p)}")
 
@@ -296,7 +301,7 @@ class Loop:
             n = min(ok)[1]
             k, d, p = cands[n]
             cur = vs[n]
-            self.trace.append({"step": "descend", "move": f"{k}{'+' if d > 0 else '-'}{STEPS[i] if k != 'inv_nf' else 1}",
+            self.trace.append({"step": "descend", "move": f"{k}{'+' if d > 0 else '-'}{STEPS[i] if k not in FINGERS else self.grid[k][2]}",
                                "point": p, "sites": cur.sites, "e_eval_fj": cur.figures["sch"]["typ"]["e_eval_fj"]})
         return p
 
@@ -364,8 +369,9 @@ class Loop:
                 raise Infeasible(f"{self.spec.name}: {self._brief(p)} rejected by {v.rejected_by}: {v.reasons}", v)
             if v.rejected_by == "pex":
                 # tighten the screen by how much slower the extraction was than the schematic
-                ratio = max(v.figures["pex"][c][q] / v.figures["sch"][c][q]
-                            for c in v.figures["pex"] for q in ("d_clk_ps", "d_data_ps"))
+                limited = ("d_clk_ps", "d_data_ps") + (("c_in_ff",) if self.targets.c_in_ff else ()) + \
+                    (("d_pre_ps",) if self.targets.d_pre_ps else ())
+                ratio = max(v.figures["pex"][c][q] / v.figures["sch"][c][q] for c in v.figures["pex"] for q in limited)
                 # the ratio belongs to the layout, so it replaces (never compounds) the margin
                 self.margin = round(max(self.margin * 1.01, ratio), 4)
                 self.log(f"{self.spec.name}: screen margin now {self.margin}")
@@ -389,6 +395,16 @@ def write_result(res: SearchResult, targets: Targets, path: Path | None = None) 
     return write_atomic(path, json.dumps(data, indent=1, sort_keys=True) + "\n")
 
 
+def _limits_text(targets: Targets) -> str:
+    """The optional limits, as the report states them (nothing when the spec sets none)."""
+    out = ""
+    if targets.c_in_ff:
+        out += f", largest data-input capacitance (fF) {targets.c_in_ff}"
+    if targets.d_pre_ps:
+        out += f", precharge (ps) {targets.d_pre_ps}"
+    return out
+
+
 def _screened_table(screened: dict) -> list[str]:
     lines = ["## Every screened point", "", f"point = {' '.join(GRID)}; margin = the screen margin.", "",
              "| point | sites | CLK->Z typ/slow ps | E fJ | X min V | rejected by |",
@@ -410,7 +426,7 @@ def write_infeasible_report(cell: str, message: str, targets: Targets, screened:
     """The report of a run that reached no accepted point: the target stays, reported infeasible."""
     lines = [f"# Sizing report: {cell} -- INFEASIBLE", "",
              f"Targets (ps, at slew {bench.BENCH_SLEW_NS} ns, load {load_pf:.4g} pF): "
-             f"CLK->Z {targets.d_clk_ps}, data->Z {targets.d_data_ps}. "
+             f"CLK->Z {targets.d_clk_ps}, data->Z {targets.d_data_ps}{_limits_text(targets)}. "
              "Droop limit: domino/sim/bench.py DroopLimit.", "",
              "No point met every target at both corners after extraction; the targets are not relaxed, no sizes are "
              "written and the cell keeps its spec's sizes.", "", f"The loop: {message}", "",
@@ -423,7 +439,7 @@ def write_report(res: SearchResult, targets: Targets, screened: dict, path: Path
     """A short markdown report: every point tried, its sites, delay, droop, and the check that rejected it."""
     lines = [f"# Sizing report: {res.cell}", "",
              f"Targets (ps, at slew {bench.BENCH_SLEW_NS} ns, load {load_pf:.4g} pF): "
-             f"CLK->Z {targets.d_clk_ps}, data->Z {targets.d_data_ps}. "
+             f"CLK->Z {targets.d_clk_ps}, data->Z {targets.d_data_ps}{_limits_text(targets)}. "
              "Droop limit: domino/sim/bench.py DroopLimit.", "",
              f"Accepted: {json.dumps(res.accepted, sort_keys=True)}, {res.sites} sites.", ""]
     for view in ("sch", "pex"):
@@ -431,7 +447,9 @@ def write_report(res: SearchResult, targets: Targets, screened: dict, path: Path
             if c not in res.figures.get(view, {}):
                 continue
             f = res.figures[view][c]
-            lines.append(f"- {view} {c}: CLK->Z {f['d_clk_ps']} ps, data->Z {f['d_data_ps']} ps, "
+            extra = "".join(f"{what} {f[k]} {unit}, " for k, what, unit in (
+                ("d_pre_ps", "precharge", "ps"), ("c_in_ff", "C in", "fF")) if k in f)
+            lines.append(f"- {view} {c}: CLK->Z {f['d_clk_ps']} ps, data->Z {f['d_data_ps']} ps, {extra}"
                          f"E {f['e_eval_fj']} fJ, X min {f['x_min']} V, droop {'pass' if not f['droop'] else f['droop']}")
     lines += ["", f"Points screened: {res.points_screened}; confirmed (layout, DRC, LVS, extraction): "
               f"{res.points_checked}; paths searched: {res.paths} "

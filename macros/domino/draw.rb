@@ -72,6 +72,7 @@ def write_place(cell)
              order: seq.map { |it| it[0] == :g ? edges[it[1]][0] : (it[0] == :d ? it[1] : '|') },
              y: { nmos_bottom: y[:nmos_bottom], nmos_top: y[:nmos_top], r1: y[:r1], r2: y[:r2],
                   pmos_bottom: y[:pmos_bottom], zone_a: y[:zone_a], zone_b: y[:zone_b] } }
+  report[:y][:foot_bridge] = foot_bridge(cell) if !cell[:buffer] && cell[:clk_nf] > 1
   File.write(cell[:out].sub(/\.gds\z/, '') + '.place.json', JSON.pretty_generate(report))
 end
 

@@ -25,6 +25,24 @@ CASES = [
     ({"kind": "latch"}, "kind=latch: domino or buffer"),
     ({"inputs": "A,B,C"}, "'C' is not used"),
     ({"inputs": "A,CLK", "network": "A*CLK"}, "reserved net name"),
+    # fingers: the footer's count odd (its last column is the foot), the precharge on at most as many, the
+    # network's only on parallel inputs, none on the buffer; the foot bridge needs room above a VSS contact
+    ({"clk_nf": 2}, "clk_nf=2: footer fingers must be 1, 3, 5 or 7"),
+    ({"clk_nf": 9}, "clk_nf=9: footer fingers must be 1, 3, 5 or 7"),
+    ({"clk_nf": 3, "pre_nf": 4}, "pre_nf=4: precharge fingers must be 1..clk_nf (3)"),
+    ({"pre_nf": 0}, "pre_nf=0: precharge fingers must be 1..clk_nf (1)"),
+    ({"network": "A+B", "net_nf": 4}, "net_nf=4: network fingers must be 1..3"),
+    ({"net_nf": 2}, "net_nf=2: network 'A*B' has a series stack"),
+    ({"kind": "buffer", "inputs": "A", "clk_nf": 3}, "the clock buffer has no clock or network fingers"),
+    ({"clk_nf": 3, "stack_w": 0.635, "foot_w": 0.635, "invn_w": 0.42},
+     "no room for a contact under the foot bridge (widest NMOS >= 0.64 um)"),
+]
+
+# just inside each finger limit: drawn
+INSIDE = [
+    {"clk_nf": 3, "stack_w": 0.64, "foot_w": 0.64, "invn_w": 0.42},
+    {"clk_nf": 7, "pre_nf": 7},
+    {"network": "A+B", "net_nf": 3},
 ]
 
 
@@ -41,3 +59,18 @@ def test_bad_parameter_is_refused(tmp_path, change, message):
 def test_good_parameters_draw(tmp_path):
     res = layout.draw("dom_good", GOOD, tmp_path)
     assert res.gds.exists() and res.place["sites"] >= 1
+
+
+@pytest.mark.parametrize("change", INSIDE, ids=[" ".join(f"{k}={v}" for k, v in c.items()) for c in INSIDE])
+def test_fingers_just_inside_their_limits_draw(tmp_path, change):
+    res = layout.draw("dom_good", {**GOOD, **change}, tmp_path)
+    assert res.gds.exists()
+    roles = [c["role"] for c in res.place["columns"]]
+    assert roles.count("clk") == change.get("clk_nf", 1)
+
+
+def test_network_fingers_sit_side_by_side(tmp_path):
+    """An OR's transistors in two fingers each: A A B B C C D D, each pair sharing its X (or foot)."""
+    res = layout.draw("dom_good", {"network": "A+B+C+D", "inputs": "A,B,C,D", "net_nf": 2}, tmp_path)
+    assert res.place["order"] == ["foot", "A", "X", "A", "foot", "B", "X", "B", "foot", "C", "X", "C", "foot",
+                                  "D", "X", "D", "foot"]

@@ -55,9 +55,41 @@ def test_device_counts_follow_the_function():
     for name, n_stack in [("dom_and4_1", 4), ("dom_or4_1", 4), ("dom_ao22_1", 4), ("dom_ao21_1", 3)]:
         s = spec.by_name(name)
         devs = netlist.devices(s)
+        nf = {k: int(s.size(k)) for k in ("inv_nf", "clk_nf", "pre_nf", "net_nf")}
         stack = [d for d in devs if d.g in s.inputs]
-        assert len(stack) == n_stack
-        assert len(devs) == n_stack + 3 + 2 * int(s.size("inv_nf"))
+        assert len(stack) == n_stack * nf["net_nf"]
+        assert len([d for d in devs if d.g == "CLK"]) == nf["clk_nf"] + nf["pre_nf"]
+        assert len(devs) == n_stack * nf["net_nf"] + nf["pre_nf"] + 1 + nf["clk_nf"] + 2 * nf["inv_nf"]
+
+
+FINGERED_OR2 = {"stack_w": 0.6, "foot_w": 0.7, "pre_w": 0.4, "keep_w": 0.15, "keep_l": 0.26, "invn_w": 0.42,
+                "invp_w": 0.56, "inv_nf": 2, "clk_nf": 3, "pre_nf": 2, "net_nf": 2}
+
+
+def fingered_or2() -> spec.CellSpec:
+    s = spec.by_name("dom_or2_1")
+    s.sizes = dict(FINGERED_OR2)
+    return s
+
+
+def test_writer_matches_hand_written_fingers(tmp_path):
+    """Footer, precharge and network fingers as the hand-written schematic has them."""
+    assert same(netlist.cdl(fingered_or2()), (CASES / "dom_or2_fingers.cdl").read_text(), tmp_path)
+
+
+@pytest.mark.parametrize("drop", ["MNfoot2", "MPpre1", "MNA1"])
+def test_comparison_can_fail_on_a_missing_finger(tmp_path, drop):
+    s = fingered_or2()
+    devs = [d for d in netlist.devices(s) if d.name != drop]
+    assert len(devs) == len(netlist.devices(s)) - 1
+    assert not same(netlist.cdl(s, devs), (CASES / "dom_or2_fingers.cdl").read_text(), tmp_path)
+
+
+@pytest.mark.parametrize("key,value", [("clk_nf", 5), ("pre_nf", 1), ("net_nf", 1)])
+def test_comparison_can_fail_on_a_finger_count(tmp_path, key, value):
+    s = fingered_or2()
+    s.sizes[key] = value
+    assert not same(netlist.cdl(s), (CASES / "dom_or2_fingers.cdl").read_text(), tmp_path)
 
 
 def test_truth_of_specs():

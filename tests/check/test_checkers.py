@@ -90,3 +90,40 @@ def test_the_kit_lvs_does_not_see_swapped_input_labels(tmp_path):
     cdl.write_text(netlist.cdl(s))
     bad = faults.swap_pins(res.gds, name, "A", "C", tmp_path / "swapped.gds")
     assert verify.run_lvs(bad, cdl, name, tmp_path / "lvs_swapped").match
+
+
+# every finger mechanism in one cell: footer in 5 fingers, precharge on 2, the OR's transistors in 2 each
+FINGERED = ("dom_or4_1", {"stack_w": 0.7, "foot_w": 0.7, "pre_w": 0.4, "keep_w": 0.15, "keep_l": 0.26,
+                          "invn_w": 0.3, "invp_w": 0.8, "inv_nf": 2, "clk_nf": 5, "pre_nf": 2, "net_nf": 2})
+
+
+@pytest.fixture(scope="module")
+def fingered(tmp_path_factory):
+    name, sizes = FINGERED
+    s = spec.by_name(name)
+    s.sizes = dict(sizes)
+    d = tmp_path_factory.mktemp("fingered")
+    res = layout.draw(name, s.macro_params(), d)
+    cdl = d / f"{name}.cdl"
+    cdl.write_text(netlist.cdl(s))
+    return res, cdl, d
+
+
+def test_fingered_cell_is_drc_clean_and_matches(fingered):
+    res, cdl, d = fingered
+    name = FINGERED[0]
+    with ThreadPoolExecutor(2) as pool:
+        drc = pool.submit(verify.run_drc, res.gds, name, d / "drc")
+        lvs = pool.submit(verify.run_lvs, res.gds, cdl, name, d / "lvs")
+        drc, lvs = drc.result(), lvs.result()
+    assert drc.clean, drc.by_rule
+    assert lvs.match, lvs.problems
+    assert [c["role"] for c in res.place["columns"]].count("clk") == 5
+
+
+def test_foot_bridge_cut_fails_lvs(fingered):
+    res, cdl, d = fingered
+    name = FINGERED[0]
+    bad = faults.cut_foot_bridge(res.gds, name, res.place, d / "nobridge.gds")
+    lvs = verify.run_lvs(bad, cdl, name, d / "lvs_nobridge")
+    assert not lvs.match and lvs.problems

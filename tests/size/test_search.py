@@ -15,9 +15,10 @@ from domino.size import evaluate, search, sizing, targets
 @pytest.mark.quick
 def test_canon_snaps_to_the_grid_and_clamps():
     p = search.canon({"stack_w": 0.77, "foot_w": 5.0, "pre_w": 0.1, "keep_w": 0.15, "keep_l": 0.26,
-                      "invn_w": 0.42, "invp_w": 0.56, "inv_nf": 9})
+                      "invn_w": 0.42, "invp_w": 0.56, "inv_nf": 9, "clk_nf": 4, "pre_nf": 0, "net_nf": 7})
     assert p["stack_w"] == 0.75 and p["keep_l"] == 0.28 and p["foot_w"] == 0.95 and p["pre_w"] == 0.3
-    assert p["inv_nf"] == search.GRID["inv_nf"][1]
+    assert p["inv_nf"] == search.GRID["inv_nf"][1] and p["net_nf"] == search.GRID["net_nf"][1]
+    assert p["clk_nf"] in (3, 5) and p["clk_nf"] % 2 == 1 and p["pre_nf"] == 1     # the footer's count stays odd
 
 
 @pytest.mark.quick
@@ -28,8 +29,10 @@ def test_moves_are_one_step_in_a_fixed_order():
     assert all(d == 1 for _, d, _ in first)          # nothing below the minimum
     for k, d, q in first:
         assert q[k] > p[k]
-        if k != "inv_nf":
+        if k not in search.FINGERS:
             assert sum(q[j] != p[j] for j in p) == 1 and abs(q[k] - p[k] - 0.2) < 1e-9
+        else:
+            assert q[k] - p[k] == search.GRID[k][2]       # a finger count moves by its own step
 
 
 @pytest.mark.quick
@@ -37,6 +40,10 @@ def test_finger_moves_keep_either_the_widths_or_the_total_width():
     p = search.canon({**spec.DEFAULT_SIZES, "inv_nf": 2, "invp_w": 0.9, "invn_w": 0.6})
     nf = [q for k, d, q in search.moves(p) if k == "inv_nf" and d == 1]
     assert {(q["invp_w"], q["invn_w"]) for q in nf} == {(0.9, 0.6), (0.6, 0.4)}
+    # the footer: 1 -> 3 fingers with the finger's width kept, or the total footer width kept
+    p = search.canon({**spec.DEFAULT_SIZES, "foot_w": 0.9, "clk_nf": 1})
+    nf = [q for k, d, q in search.moves(p) if k == "clk_nf" and d == 1]
+    assert {(q["clk_nf"], q["foot_w"]) for q in nf} == {(3, 0.9), (3, 0.3)}
 
 
 def narrow(point: dict, free: dict) -> dict:
