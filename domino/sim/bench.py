@@ -280,22 +280,34 @@ class Probe:
     names: dict[str, str]
 
 
-def add_domino(deck: Deck, d: Dut, ramp: float, load: float) -> list[Probe]:
-    vdd, half = deck.c.vdd, deck.c.vdd / 2
+# A domino cell's two precharge-evaluate cycles (ns): evaluate from 2 and from 6 ns, every figure read in the
+# second; an input "ready" for an evaluate phase rises before CLK and falls in the precharge after it.
+CLK2 = [(2.0, 1), (4.0, 0), (6.0, 1), (8.0, 0)]
+
+
+def _ready(pins) -> dict[str, list]:
+    return {p: [(1.5, 1), (4.3, 0), (5.5, 1), (8.3, 0)] for p in pins}
+
+
+def _domino_instance(deck: Deck, d: Dut, ramp: float, load: float, clk_events, in_events: dict[str, list]):
+    vdd = deck.c.vdd
+    waves = {"CLK": pwl(clk_events, vdd, ramp)}
+    waves.update({pin: pwl(in_events.get(pin, []), vdd, ramp) for pin in d.inputs})
+    return instance(deck, d, waves, load)
+
+
+def add_domino_delays(deck: Deck, d: Dut, ramp: float, load: float) -> list[Probe]:
+    """The delay scenarios of a domino cell alone (clk_<pattern>, data_<pin>), in the deck's current circuit:
+    the first part of `add_domino`, and what a DUT run only for its delays brings as its scenario writer (the
+    comparison table's light load)."""
+    half = deck.c.vdd / 2
     probes = []
-
-    def inst(scenario: str, clk_events, in_events: dict[str, list]):
-        waves = {"CLK": pwl(clk_events, vdd, ramp)}
-        waves.update({pin: pwl(in_events.get(pin, []), vdd, ramp) for pin in d.inputs})
-        return instance(deck, d, waves, load)
-
+    inst = lambda sc, clk_events, in_events: _domino_instance(deck, d, ramp, load, clk_events, in_events)
     own = lambda sc, q: (f"{d.cell}/{d.view}", sc, q)
-    clk2 = [(2.0, 1), (4.0, 0), (6.0, 1), (8.0, 0)]
-    ready = lambda pins: {p: [(1.5, 1), (4.3, 0), (5.5, 1), (8.3, 0)] for p in pins}
 
     for v in minimal_true(d.inputs, d.function):
         sc = f"clk_{bits(d.inputs, v)}"
-        t, nets = inst(sc, clk2, ready([p for p in d.inputs if v[p]]))
+        t, nets = inst(sc, CLK2, _ready([p for p in d.inputs if v[p]]))
         z, clk = f"v({nets[d.output]})", f"v({nets['CLK']})"
         names = {
             **edges(deck, lambda q: own(sc, q), clk, z, ("d_clk", "tr_z", "d_pre", "tf_z"),
@@ -310,17 +322,25 @@ def add_domino(deck: Deck, d: Dut, ramp: float, load: float) -> list[Probe]:
         if v is None:
             continue
         sc = f"data_{pin}"
-        ev = ready([p for p in d.inputs if p != pin and v[p]])
+        ev = _ready([p for p in d.inputs if p != pin and v[p]])
         ev[pin] = [(2.5, 1), (4.3, 0), (6.5, 1), (8.3, 0)]
-        t, nets = inst(sc, clk2, ev)
+        t, nets = inst(sc, CLK2, ev)
         z, a = f"v({nets[d.output]})", f"v({nets[pin]})"
         names = {
             "d_data": deck.m(own(sc, f"{pin}->Z delay"), f"trig {a} val={half} rise=2 targ {z} val={half} rise=2"),
             "q_pin": deck.m(own(sc, f"{pin} charge"), f"integ i(V{t}{pin.lower()}) from={6.5 - 0.05}n to={6.5 + ramp + 0.3}n"),
         }
         probes.append(Probe(d, sc, names))
+    return probes
 
-    t, nets = inst("noneval", clk2, {})
+
+def add_domino(deck: Deck, d: Dut, ramp: float, load: float) -> list[Probe]:
+    """Every scenario of a domino cell: the delays (`add_domino_delays`), then noneval, cs_<pattern> and hold."""
+    probes = add_domino_delays(deck, d, ramp, load)
+    inst = lambda sc, clk_events, in_events: _domino_instance(deck, d, ramp, load, clk_events, in_events)
+    own = lambda sc, q: (f"{d.cell}/{d.view}", sc, q)
+
+    t, nets = inst("noneval", CLK2, {})
     probes.append(Probe(d, "noneval", {
         "q_vdd": deck.m(own("noneval", "supply charge"), f"integ i(V{t}dd) from=4n to=8n"),
         "q_clk": deck.m(own("noneval", "CLK charge"), f"integ i(V{t}clk) from={6 - 0.1}n to={6 + ramp + 0.3}n"),
@@ -331,7 +351,7 @@ def add_domino(deck: Deck, d: Dut, ramp: float, load: float) -> list[Probe]:
     for v in maximal_false(d.inputs, d.function):
         sc = f"cs_{bits(d.inputs, v)}"
         ev = {p: [(1.5, 1), (4.3, 0)] + ([(6.1, 1), (8.3, 0)] if v[p] else []) for p in d.inputs}
-        t, nets = inst(sc, clk2, ev)
+        t, nets = inst(sc, CLK2, ev)
         x = f"v(X{t}.{d.xnode})"
         probes.append(Probe(d, sc, {
             "x_min": deck.m(own(sc, "X minimum"), f"min {x} from=6n to=8n"),
@@ -352,13 +372,13 @@ def add_domino(deck: Deck, d: Dut, ramp: float, load: float) -> list[Probe]:
     return probes
 
 
-def add_static(deck: Deck, d: Dut) -> list[Probe]:
+def add_static(deck: Deck, d: Dut, circuit: str = "long") -> list[Probe]:
     """One arc per (pin, table point) of a static cell: pin rises at 1 ns and falls at 9 ns (after the
-    output has settled at the largest table load)."""
+    output has settled at the largest table load). `circuit`: the deck's circuit they go to (19 ns or longer)."""
     vdd, half = deck.c.vdd, deck.c.vdd / 2
     lo, hi = SLEW_LO * vdd, SLEW_HI * vdd
     probes = []
-    deck.circ = "long"
+    deck.circ = circuit
     for pin, points in d.arcs:
         v = sensitizing(d.inputs, d.function, pin)
         positive = d.function({**v, pin: 1}) == 1
@@ -392,16 +412,18 @@ def add_static(deck: Deck, d: Dut) -> list[Probe]:
     return probes
 
 
-def add_buffer(deck: Deck, d: Dut, ramp: float, load: float) -> list[Probe]:
+def add_buffer(deck: Deck, d: Dut, ramp: float, load: float, circuit: str = "long",
+               dc: bool = True) -> list[Probe]:
     """The clock buffer: A rises at 1 ns and falls at 5 ns (delays, Z transitions, energy of the cycle, A's
-    capacitance); a second copy sees A ramp slowly (8 ns) from 0 to VDD for its DC test: the switching
-    threshold (A where Z crosses VDD/2) and the output levels with A held low and high."""
+    capacitance; ends by 9 ns); a second copy sees A ramp slowly (8 ns) from 0 to VDD for its DC test: the
+    switching threshold (A where Z crosses VDD/2) and the output levels with A held low and high (19 ns).
+    `circuit`: the deck's circuit they go to; dc=False: the edge alone (the comparison table's light load)."""
     vdd, half = deck.c.vdd, deck.c.vdd / 2
     own = lambda sc, q: (f"{d.cell}/{d.view}", sc, q)
     probes = []
-    deck.circ = "long"
+    deck.circ = circuit
     for sc, wave in (("edge", pwl([(1.0, 1), (5.0, 0)], vdd, ramp)),
-                     ("dc", f"PWL(0n 0 9n 0 17n {vdd} 19n {vdd})")):
+                     ("dc", f"PWL(0n 0 9n 0 17n {vdd} 19n {vdd})"))[:2 if dc else 1]:
         t, nets = instance(deck, d, {"A": wave}, load)
         a, z = f"v({nets['A']})", f"v({nets['Z']})"
         if sc == "edge":

@@ -4,17 +4,23 @@ the same input slew, the same load and the same corner. Figures are reported, no
 
 For a kit cell: its slowest arc (every input, both edges, sensitized by the fewest other inputs high), the
 energy of one input cycle (rise and fall) of that slowest input, and its largest input capacitance.
+
+Beside the kit (issue 16), for every cell: both sides' delay at a light load (LIGHT_LOAD_PF) in the same session
+(copies of the same extractions, run for their delays alone, in circuits of their own), our largest data-input
+and CLK capacitance beside the neighbour's largest input, and both sides' total transistor width from their
+schematic netlists (ours written from the spec, the kit's its own).
 """
 from __future__ import annotations
 
 import json
+import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, fields, replace
 from pathlib import Path
 
 from .. import BUILD, REPORTS, corners, kit, liberty, log, write_atomic
 from ..spec import CellSpec, all_specs
-from ..cell import layout
+from ..cell import layout, netlist
 from . import bench, extract, figures
 from .bench import Dut
 
@@ -42,8 +48,23 @@ PRECISION = {
     "vdd": 6, "cs_x_min": 6, "cs_x_end": 6, "cs_z_max": 6, "hold_x_min": 6, "hold_x_end": 6, "hold_z_max": 6,
     "vth": 6, "vol": 6, "voh": 6,
     # pF (a stated load, as the specs give it)
-    "load_pf": 6,
+    "load_pf": 6, "light_load_pf": 6,
+    # beside the kit (BesideKit): ps, fF as above; um of transistor width to 1e-5 (0.01 nm, the finest the
+    # kit's netlist writes: w=640.00n; ours are written to 1 nm); the ratios to 1e-4 (printed to 0.01)
+    "light_clk_ps": 4, "light_data_ps": 4, "light_ps": 4, "kit_light_ps": 4,
+    "cap_data_ff": 5, "cap_clk_ff": 5, "kit_cap_ff": 5,
+    "width_um": 5, "kit_width_um": 5,
+    "light_ratio": 4, "cap_ratio": 4, "width_ratio": 4,
 }
+
+# Issue 16's light load on Z (pF), for every cell and its neighbour at the bench slew and each corner. Not a point
+# of the kit's Liberty tables (their loads are 0.001, 0.0234, 0.039, ... pF): measured, never interpolated.
+LIGHT_LOAD_PF = 0.004
+# The session's circuits (name, stop ns) that hold the light-load copies: apart from the bench-load circuits
+# ('short', 'long'), whose instances share a time step, so adding them moves none of the bench-load figures.
+# The domino delays and the buffer's edge end by 9 ns; the kit's static arcs need 19 ns (bench.add_static).
+LIGHT_CIRCUIT = ("light", bench.T_SHORT_NS)
+LIGHT_STATIC_CIRCUIT = ("light_static", bench.T_STOP_NS)
 
 
 def neighbour_dut(cell: str, load_pf: float, corner: str, work: Path) -> Dut:
@@ -86,15 +107,149 @@ def kit_figures(s: bench.Session, d: Dut) -> KitFigures:
                       round(macro.size[0] / kit.row_facts().site_w))
 
 
+def _light_scenarios(deck: bench.Deck, d: Dut, ramp: float, load: float) -> list:
+    """The scenario writer of a light-load copy: its delays alone (a domino cell: the clk_ and data_ scenarios;
+    the buffer: its edge, not its DC ramp; a kit cell: its arcs), in the light circuits."""
+    if d.clock:
+        deck.circuit(*LIGHT_CIRCUIT)
+        return bench.add_domino_delays(deck, d, ramp, load)
+    if d.buffer:
+        deck.circuit(*LIGHT_CIRCUIT)
+        return bench.add_buffer(deck, d, ramp, load, circuit=LIGHT_CIRCUIT[0], dc=False)
+    deck.circuit(*LIGHT_STATIC_CIRCUIT)
+    return bench.add_static(deck, d, circuit=LIGHT_STATIC_CIRCUIT[0])
+
+
+def at_light_load(d: Dut, load_pf: float = LIGHT_LOAD_PF) -> Dut:
+    """A copy of a table DUT (ours or a kit neighbour; the same extraction) at `load_pf`, run for its delays
+    alone, under a subcircuit name of its own (the figures are read by subcircuit)."""
+    sub = f"{d.cell}_{d.view}_{round(load_pf * 1e4)}"
+    text = bench.rename_subckt(d.netlist, d.subckt, sub)
+    return replace(d, subckt=sub, netlist=text, ports=bench.subckt_ports(text, sub), load_pf=load_pf,
+                   loads=[load_pf] if d.loads else [], scenarios=_light_scenarios)
+
+
+def light_figures(s: bench.Session, d: Dut) -> dict:
+    """A light-load copy of ours: light_clk_ps (the slowest minimal evaluating pattern), light_data_ps (the
+    latest input), light_ps, the slower of the two, and light_what, which one (CLK->Z or <pin>->Z); the clock
+    buffer has no clock: its slower A->Z edge."""
+    probes = [p for p in s.probes if p.dut.subckt == d.subckt]
+    if d.buffer:
+        e = next(p for p in probes if p.scenario == "edge")
+        return {"light_clk_ps": None, "light_data_ps": None, "light_what": "A->Z",
+                "light_ps": max(s.get(e, "d_rise"), s.get(e, "d_fall")) * 1e12}
+    clk = max(s.get(p, "d_clk") for p in probes if p.scenario.startswith("clk_")) * 1e12
+    pin, data = max(((p.scenario[5:], s.get(p, "d_data") * 1e12) for p in probes if p.scenario.startswith("data_")),
+                    key=lambda x: x[1])
+    return {"light_clk_ps": clk, "light_data_ps": data, "light_ps": max(clk, data),
+            "light_what": "CLK->Z" if clk >= data else f"{pin}->Z"}
+
+
+# ---------------------------------------------------------------- transistor width
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "mil": 25.4e-6, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+         "f": 1e-15, "a": 1e-18}
+_VALUE = re.compile(rf"({bench.NUM})(meg|mil|[tgkmunpfa])?", re.I)
+
+
+def spice_value(text: str) -> float:
+    """A SPICE number in SI units: '640.00n' is 6.4e-7, '1.12u' 1.12e-6, a bare '6.4e-07' is taken as it is,
+    'm' is milli (not metres) and 'meg' mega. Anything else after the number (a unit, a typo) is refused rather
+    than ignored as SPICE would: a width read in the wrong unit must not pass silently."""
+    m = _VALUE.fullmatch(text.strip())
+    if not m:
+        raise ValueError(f"{text!r} is not a SPICE number with a scale factor")
+    return float(m.group(1)) * (SCALE[m.group(2).lower()] if m.group(2) else 1.0)
+
+
+def netlist_width_um(text: str) -> float:
+    """The total transistor width (um) of a netlist's MOS devices (X or M lines `name d g s b <model with mos in
+    its name> params`; other devices, such as the kit's antenna diodes, are not transistors): the sum of w x m.
+    The kit's w is a device's width over all its ng fingers (sg13g2_buf_2's output NMOS, w=1.48u ng=2, is two
+    0.74 um fingers in the kit's GDS as Magic extracts it), so ng is not a factor."""
+    total, n = 0.0, 0
+    for line in re.sub(r"\n\+", " ", text).splitlines():        # continuation lines joined
+        f = line.split()
+        if len(f) < 6 or f[0][0] not in "XxMm" or "mos" not in f[5].lower():
+            continue
+        params = dict(p.split("=", 1) for p in f if "=" in p)
+        params = {k.lower(): v for k, v in params.items()}
+        if "w" not in params:
+            raise ValueError(f"no w= on the device line {line.strip()!r}")
+        total += spice_value(params["w"]) * spice_value(params.get("m", "1"))
+        n += 1
+    if not n:
+        raise ValueError("no MOS device lines in the netlist")
+    return total * 1e6
+
+
+def schematic_width_um(spec: CellSpec) -> float:
+    """Our total transistor width (um): W summed over the schematic's devices, every finger counted."""
+    return sum(m.w for m in netlist.devices(spec))
+
+
+def kit_width_um(cell: str) -> float:
+    """The kit cell's total transistor width (um), from the kit's own schematic netlist."""
+    return netlist_width_um(figures.kit_spice_text(cell))
+
+
+@dataclass
+class BesideKit:
+    """One cell's figures of issue 16 beside its kit neighbour at one corner: the delays at the light load (ours:
+    the slower of CLK->Z and the latest data->Z, the buffer its A->Z; the kit's: its slowest arc), our largest
+    data-input and CLK capacitance and the neighbour's largest input at the cell's own load (the clock buffer's
+    A in cap_data_ff, no CLK), the total transistor widths, and the three ratios ours/kit. The kit fields are
+    None for a cell without a neighbour."""
+    cell: str
+    corner: str
+    kit_cell: str | None
+    light_load_pf: float
+    light_clk_ps: float | None
+    light_data_ps: float | None
+    light_ps: float
+    light_what: str
+    kit_light_ps: float | None
+    kit_light_arc: str | None
+    light_ratio: float | None
+    cap_data_ff: float
+    cap_clk_ff: float | None
+    kit_cap_ff: float | None
+    cap_ratio: float | None
+    width_um: float
+    kit_width_um: float | None
+    width_ratio: float | None
+
+
+def beside_kit(spec: CellSpec, corner: str, ours, light: dict, kit_bench: KitFigures | None,
+               kit_light: KitFigures | None) -> BesideKit:
+    """The BesideKit record from our figures at the cell's load (DominoFigures or BufferFigures), our light-load
+    figures (light_figures) and the neighbour's KitFigures at the cell's load and at the light load."""
+    if spec.is_buffer:
+        cap_data, cap_clk = ours.cap_ff, None
+    else:
+        cap_data, cap_clk = max(v for p, v in ours.cap_ff.items() if p != "CLK"), ours.cap_ff["CLK"]
+    width = schematic_width_um(spec)
+    kit_w = kit_width_um(spec.neighbour) if spec.neighbour else None
+    ratio = lambda a, b: a / b if b else None
+    return BesideKit(
+        cell=spec.name, corner=corner, kit_cell=spec.neighbour, light_load_pf=LIGHT_LOAD_PF, **light,
+        kit_light_ps=kit_light.delay_ps if kit_light else None, kit_light_arc=kit_light.arc if kit_light else None,
+        light_ratio=ratio(light["light_ps"], kit_light.delay_ps if kit_light else None),
+        cap_data_ff=cap_data, cap_clk_ff=cap_clk, kit_cap_ff=kit_bench.cap_ff if kit_bench else None,
+        cap_ratio=ratio(cap_data, kit_bench.cap_ff if kit_bench else None),
+        width_um=width, kit_width_um=kit_w, width_ratio=ratio(width, kit_w))
+
+
 def _sites(gds: Path, cell: str) -> int:
     """The site count the macro recorded beside the GDS it drew."""
     return json.loads((Path(gds).parent / f"{cell}.place.json").read_text())["sites"]
 
 
 def run(specs: list[CellSpec] | None = None, work: Path | None = None, built: dict | None = None) -> dict:
-    """{corner: {'ours': {cell: figures}, 'kit': {(kit cell, load): KitFigures}, 'sites': {cell: sites}}}, one
-    session per corner. built: the cells already drawn (name -> build.CellBuild, e.g. a test session's own);
-    default the build stage's cells (drawn if missing). Sites come from the same cells as the figures."""
+    """{corner: {'ours': {cell: figures}, 'kit': {(kit cell, load): KitFigures}, 'beside_kit': {cell: BesideKit},
+    'sites': {cell: sites}}}, one session per corner: the bench-load DUTs and their light-load copies (one per
+    cell of ours, one per neighbour). built: the cells already drawn (name -> build.CellBuild, e.g. a test
+    session's own); default the build stage's cells (drawn if missing). Sites come from the same cells as the
+    figures."""
     specs = specs if specs is not None else all_specs()
     work = Path(work or BUILD / "table")
     ours, sites = [], {}
@@ -103,16 +258,26 @@ def run(specs: list[CellSpec] | None = None, work: Path | None = None, built: di
         sites[s.name] = built[s.name].sites if built else _sites(gds, s.name)
         ours += figures.domino_duts(s, gds, work / "pex", views_wanted=("pex",))
     pairs = sorted({(s.neighbour, figures.load_pf(s)) for s in specs if s.neighbour})
+    light_ours = [at_light_load(d) for d in ours]
 
     def corner_run(c):
         kit_duts = [neighbour_dut(n, load, c, work / "kit" / c) for n, load in pairs]
-        log(f"table {c}: {len(ours)} cells, {len(kit_duts)} kit neighbours, one ngspice session")
-        ses = bench.run_session(ours + kit_duts, c, work / c)
+        first = {}                      # one light-load copy per neighbour (a neighbour may stand at two loads)
+        for d in kit_duts:
+            first.setdefault(d.cell, d)
+        light_kit = [at_light_load(d) for d in first.values()]
+        log(f"table {c}: {len(ours)} cells, {len(kit_duts)} kit neighbours, and {len(light_ours)} + "
+            f"{len(light_kit)} at {LIGHT_LOAD_PF} pF, one ngspice session")
+        ses = bench.run_session(ours + kit_duts + light_ours + light_kit, c, work / c)
         log(f"table {c}: done in {ses.seconds:.1f} s")
         mine = {d.cell: (figures.buffer_figures(ses, d.subckt) if d.buffer else figures.domino_figures(ses, d.subckt))
                 for d in ours}
-        return {"ours": mine, "kit": {(d.cell, d.loads[0]): kit_figures(ses, d) for d in kit_duts},
-                "sites": dict(sites), "seconds": ses.seconds}
+        kit = {(d.cell, d.loads[0]): kit_figures(ses, d) for d in kit_duts}
+        kit_light = {d.cell: kit_figures(ses, d) for d in light_kit}
+        light = {d.cell: light_figures(ses, d) for d in light_ours}
+        beside = {s.name: beside_kit(s, c, mine[s.name], light[s.name], kit.get((s.neighbour, figures.load_pf(s))),
+                                     kit_light.get(s.neighbour)) for s in specs}
+        return {"ours": mine, "kit": kit, "beside_kit": beside, "sites": dict(sites), "seconds": ses.seconds}
 
     with ThreadPoolExecutor(len(corners.LIBRARY_CORNERS)) as pool:
         return dict(zip(corners.LIBRARY_CORNERS, pool.map(corner_run, corners.LIBRARY_CORNERS)))
@@ -139,7 +304,9 @@ def write(results: dict, specs: list[CellSpec] | None = None, path: Path = REPOR
     rebuild of the same cells)."""
     specs = specs if specs is not None else all_specs()
     results = {c: {**results[c], "ours": {n: rounded(f) for n, f in results[c]["ours"].items()},
-                   "kit": {k: rounded(v) for k, v in results[c]["kit"].items()}} for c in corners.LIBRARY_CORNERS}
+                   "kit": {k: rounded(v) for k, v in results[c]["kit"].items()},
+                   "beside_kit": {n: rounded(v) for n, v in results[c]["beside_kit"].items()}}
+               for c in corners.LIBRARY_CORNERS}
     L = bench.DROOP_LIMIT
     out = ["# Domino cells beside their kit neighbours", "",
            "Written by `make table` (`python -m domino.cli table`). Both sides measured by the same ngspice benches "
@@ -150,7 +317,14 @@ def write(results: dict, specs: list[CellSpec] | None = None, path: Path = REPOR
            "evaluate, precharge = CLK falling -> Z falling, E = energy of an evaluating precharge-evaluate cycle "
            "(supply plus clock charge), C in = largest data-input capacitance (CLK in brackets), droop = worst "
            f"charge-sharing dip of X (limit {100 * L.x_peak:.0f} % of VDD). Kit: its slowest arc (every input, both "
-           "edges), the energy of one rise-fall cycle of that input, its largest input capacitance.", ""]
+           "edges), the energy of one rise-fall cycle of that input, its largest input capacitance.", "",
+           f"Second table of each corner: both sides again at a light load of {LIGHT_LOAD_PF} pF on Z (same slew, "
+           "corner and extractions, the same ngspice session): our CLK->Z and latest data->Z, the kit's slowest arc, "
+           "and delay ours/kit = the slower of ours over the kit's (which of ours in brackets); the clock buffer its "
+           "A->Z over its neighbour's slowest arc. C data and C CLK = our largest data-input and CLK capacitance "
+           "(the buffer: its A), kit C in = the neighbour's largest input, all at the row's load as above. W = total "
+           "transistor width, the sum of W over the schematic's devices (ours written from the spec, every finger "
+           "counted; the kit's from its own netlist, w x m).", ""]
     for c in corners.LIBRARY_CORNERS:
         r = results[c]
         corner = corners.CORNERS[c]
@@ -176,16 +350,37 @@ def write(results: dict, specs: list[CellSpec] | None = None, path: Path = REPOR
             out.append(f"| {s.name} | {load:.4g} | {r['sites'][s.name]} | {f.d_clk_ps:.1f} | {max(f.d_data_ps.values()):.1f} "
                        f"| {f.d_pre_ps:.1f} | {f.e_eval_fj:.1f} | {cin:.2f} ({f.cap_ff['CLK']:.2f}) "
                        f"| {f.cs_droop_pct:.1f} {kit_cols}| {ratio} |")
-        out.append("")
+        out += [""] + _beside_kit_table(specs, r["beside_kit"], c) + [""]
     out += ["No sg13g2_fa_1 exists in this kit: the carry (dom_maj3_1) and the comparator bit (dom_cmp_1) are set "
             "beside sg13g2_a21o_1, the kit's nearest AND-OR cell; dom_ao22 beside sg13g2_a22oi_1 (the kit has no "
             "a22o); dom_clkbuf_1 beside sg13g2_buf_2.", ""]
     write_atomic(path, "\n".join(out))
     data = {c: {"ours": {n: asdict(f) for n, f in sorted(results[c]["ours"].items())},
-                "kit": {f"{k[0]}@{k[1]:.6g}": asdict(v) for k, v in sorted(results[c]["kit"].items())}}
+                "kit": {f"{k[0]}@{k[1]:.6g}": asdict(v) for k, v in sorted(results[c]["kit"].items())},
+                "beside_kit": {n: asdict(v) for n, v in sorted(results[c]["beside_kit"].items())}}
             for c in corners.LIBRARY_CORNERS}
     write_atomic(path.with_suffix(".json"), json.dumps(data, indent=1, sort_keys=True) + "\n")
     return path
+
+
+def _beside_kit_table(specs: list[CellSpec], beside: dict, corner: str) -> list[str]:
+    """A corner's second table: the light load, the input capacitances and the transistor widths (rounded)."""
+    num = lambda v, fmt: "-" if v is None else format(v, fmt)
+    out = [f"{corner}, at {LIGHT_LOAD_PF} pF on Z; input capacitance at the row's load; transistor width:", "",
+           f"| cell | kit cell | CLK->Z ps, {LIGHT_LOAD_PF} pF | data->Z ps, {LIGHT_LOAD_PF} pF "
+           f"| kit delay ps (arc), {LIGHT_LOAD_PF} pF | delay ours/kit, {LIGHT_LOAD_PF} pF | C data fF | C CLK fF "
+           "| kit C in fF | C data ours/kit | W um | kit W um | W ours/kit |",
+           "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for s in specs:
+        b = beside[s.name]
+        data = f"A->Z {b.light_ps:.1f}" if s.is_buffer else num(b.light_data_ps, ".1f")
+        kit_d = f"{b.kit_light_ps:.1f} ({b.kit_light_arc})" if b.kit_cell else "-"
+        ratio = f"{b.light_ratio:.2f} ({b.light_what})" if b.light_ratio is not None else "-"
+        out.append(f"| {s.name} | {b.kit_cell or '-'} | {num(b.light_clk_ps, '.1f')} | {data} | {kit_d} | {ratio} "
+                   f"| {b.cap_data_ff:.2f}{' (A)' if s.is_buffer else ''} | {num(b.cap_clk_ff, '.2f')} "
+                   f"| {num(b.kit_cap_ff, '.2f')} | {num(b.cap_ratio, '.2f')} | {b.width_um:.2f} "
+                   f"| {num(b.kit_width_um, '.2f')} | {num(b.width_ratio, '.2f')} |")
+    return out
 
 
 def read_figures(path: Path = FIGURES) -> dict:

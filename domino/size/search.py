@@ -157,10 +157,14 @@ def score(v: evaluate.Verdict, point: dict) -> tuple:
             tuple(point[k] for k in GRID))
 
 
-def scaled(targets: Targets, margin: float) -> Targets:
-    """Screen targets tightened by the margin learnt from extraction (the real targets are unchanged)."""
-    r = lambda d: d and {c: round(t / margin, 2 if d is not targets.c_in_ff else 4) for c, t in d.items()}
-    return Targets(r(targets.d_clk_ps), r(targets.d_data_ps), r(targets.c_in_ff), r(targets.d_pre_ps))
+def scaled(targets: Targets, margin: float, limit_margin: dict | None = None) -> Targets:
+    """Screen targets tightened by the margins learnt from extraction (the real targets are unchanged): the
+    delays by `margin`, each stated limit by its own (the extraction adds wiring to an input's capacitance that
+    the schematic does not have, a ratio that says nothing about the delays)."""
+    lm = limit_margin or {}
+    r = lambda d, m, nd: d and {c: round(t / m, nd) for c, t in d.items()}
+    return Targets(r(targets.d_clk_ps, margin, 2), r(targets.d_data_ps, margin, 2),
+                   r(targets.c_in_ff, lm.get("c_in_ff", 1.0), 4), r(targets.d_pre_ps, lm.get("d_pre_ps", 1.0), 2))
 
 
 class Loop:
@@ -174,6 +178,7 @@ class Loop:
         self.jobs = jobs or cores()
         self.log = log
         self.margin = 1.0
+        self.limit_margin: dict = {}    # a stated limit's own margin (c_in_ff, d_pre_ps), when one was learnt
         self.screened: dict[str, evaluate.Verdict] = {}
         self.trace: list[dict] = []
         self.checked = 0
@@ -181,7 +186,8 @@ class Loop:
         self.fresh = 0          # points really evaluated in this run (not read from the cache)
 
     def _key(self, p):
-        return json.dumps([self.margin, p], sort_keys=True)
+        return json.dumps([self.margin, self.limit_margin, p] if self.limit_margin else [self.margin, p],
+                          sort_keys=True)
 
     def _brief(self, p):
         return " ".join(f"{k}={p[k]}" for k in GRID)
@@ -202,7 +208,7 @@ class Loop:
             raise PointBudgetExceeded(
                 f"{self.spec.name}: the point budget of {self.max_points} screened points is exceeded: "
                 f"{len(self.screened)} screened, the next round asks for {len(todo)} more")
-        tg = scaled(self.targets, self.margin)
+        tg = scaled(self.targets, self.margin, self.limit_margin)
         drawn = self._predraw(todo, tg)
         one = lambda p: evaluate.screen(self.spec, {**p, "l": self.spec.size("l")}, tg, cache=self.cache,
                                         drawn=drawn.get(json.dumps(p, sort_keys=True)))
@@ -265,7 +271,7 @@ class Loop:
         raise Infeasible(f"{self.spec.name}: no drawable point below {self._brief(p)}")
 
     def grow(self, p: dict, banned: set) -> dict:
-        tg = scaled(self.targets, self.margin)
+        tg = scaled(self.targets, self.margin, self.limit_margin)
         p = self.shrink_to_drawable(p)
         v = self.screen([p])[0]
         best_seen = v
@@ -324,7 +330,7 @@ class Loop:
                 starts.append(named[name])
         found, fails = [], []
         for n, p in enumerate(starts):
-            self.margin = 1.0
+            self.margin, self.limit_margin = 1.0, {}
             self.log(f"{self.spec.name}: path {n + 1}/{len(starts)} from {self._brief(p)}")
             try:
                 found.append(self._path(p))
@@ -349,7 +355,7 @@ class Loop:
                 # the margin is only an estimate of the extraction: before giving up, the real check judges
                 # the best point the tightened screen reached (when it met the real targets on the schematic)
                 best = e.best
-                if self.margin == 1.0 or best is None or json.dumps(best_p := {k: best.point[k] for k in GRID},
+                if (self.margin == 1.0 and not self.limit_margin) or best is None or json.dumps(best_p := {k: best.point[k] for k in GRID},
                                                                     sort_keys=True) in banned:
                     raise
                 p = best_p
@@ -369,19 +375,24 @@ class Loop:
                 raise Infeasible(f"{self.spec.name}: {self._brief(p)} rejected by {v.rejected_by}: {v.reasons}", v)
             if v.rejected_by == "pex":
                 # tighten the screen by how much slower the extraction was than the schematic
-                limited = ("d_clk_ps", "d_data_ps") + (("c_in_ff",) if self.targets.c_in_ff else ()) + \
-                    (("d_pre_ps",) if self.targets.d_pre_ps else ())
-                ratio = max(v.figures["pex"][c][q] / v.figures["sch"][c][q] for c in v.figures["pex"] for q in limited)
+                pex, sch = v.figures["pex"], v.figures["sch"]
+                ratio = lambda qs: max(pex[c][q] / sch[c][q] for c in pex for q in qs)
                 # the ratio belongs to the layout, so it replaces (never compounds) the margin
-                self.margin = round(max(self.margin * 1.01, ratio), 4)
-                self.log(f"{self.spec.name}: screen margin now {self.margin}")
+                self.margin = round(max(self.margin * 1.01, ratio(("d_clk_ps", "d_data_ps"))), 4)
+                missed = {w for c in pex for w, got, want, _ in self.targets.limits(pex[c], c) if got > want}
+                for q, what in (("c_in_ff", "data-input capacitance"), ("d_pre_ps", "precharge")):
+                    if getattr(self.targets, q):
+                        old = self.limit_margin.get(q, 1.0)
+                        self.limit_margin[q] = round(max(old * (1.01 if what in missed else 1.0), ratio((q,))), 4)
+                self.log(f"{self.spec.name}: screen margin now {self.margin}"
+                         + (f", limits {json.dumps(self.limit_margin, sort_keys=True)}" if self.limit_margin else ""))
         raise Infeasible(f"{self.spec.name}: no accepted point after {CONFIRMS} confirmations")
 
     def _infeasible(self, v: evaluate.Verdict, tg: Targets) -> str:
         return (f"{self.spec.name}: infeasible. Best reached: {self._brief(v.point)} "
                 f"(violation {violation(v, tg)}); binding: {binding(v, tg) or 'the row: ' + '; '.join(v.reasons)}; "
                 f"targets CLK->Z {self.targets.d_clk_ps} ps, data->Z {self.targets.d_data_ps} ps "
-                f"(screen margin {self.margin})")
+                f"(screen margin {self.margin}{', limits ' + json.dumps(self.limit_margin, sort_keys=True) if self.limit_margin else ''})")
 
 
 def write_result(res: SearchResult, targets: Targets, path: Path | None = None) -> Path:

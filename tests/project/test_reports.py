@@ -1,6 +1,7 @@
 """Committed reports are deterministic: reports/bench.md, reports/comparison.md and reports/comparison.json
 written again from this session's own runs (the `benched` and `tabled` stages, the same runs as `make bench`
-and `make table`) equal the committed files byte for byte, and the comparison sees one changed digit. Two
+and `make table`) equal the committed files byte for byte, and the comparison sees one changed digit; every
+cell's figures beside the kit (light load, capacitances, widths) are there and physical. Two
 characterisation workers on one cell side by side give the committed Liberty's numbers. A test that writes a
 tracked file fails the run (domino/project/treeguard.py)."""
 import os
@@ -11,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from domino.sim import benchrun, table
+from domino.sim import benchrun, figures, table
 from domino.views import libchar, libgen
 from domino import spec
 from domino.project import treeguard
@@ -80,11 +81,28 @@ def test_a_damaged_comparison_is_caught(tabled, tmp_path, which, anchor):
 
 def test_every_comparison_figure_has_a_stated_precision(tabled):
     for c in CORNERS:
-        for f in [*tabled[c]["ours"].values(), *tabled[c]["kit"].values()]:
+        for f in [*tabled[c]["ours"].values(), *tabled[c]["kit"].values(), *tabled[c]["beside_kit"].values()]:
             table.rounded(f)                    # raises KeyError for a float field without a precision
     with pytest.raises(KeyError, match="no precision stated"):
         from dataclasses import make_dataclass
         table.rounded(make_dataclass("F", [("new_figure_ps", float)])(1.23456789))
+
+
+def test_every_cell_has_its_light_load_capacitances_and_widths(tabled):
+    """Every cell and its neighbour at the light load, both faster there than at the cell's own load (ours: the
+    slower of CLK->Z and the latest data->Z, the clock buffer its A->Z); the capacitances are the bench-load
+    figures; the widths the schematics'."""
+    for c in CORNERS:
+        assert set(tabled[c]["beside_kit"]) == {s.name for s in spec.all_specs()}
+        for s in spec.all_specs():
+            f, b = tabled[c]["ours"][s.name], tabled[c]["beside_kit"][s.name]
+            k = tabled[c]["kit"][(s.neighbour, figures.load_pf(s))]
+            bench_ps = max(f.d_rise_ps, f.d_fall_ps) if s.is_buffer else max(f.d_clk_ps, *f.d_data_ps.values())
+            assert 20 < b.light_ps < bench_ps and 20 < b.kit_light_ps < k.delay_ps, (c, b)
+            assert b.light_ratio == pytest.approx(b.light_ps / b.kit_light_ps, rel=1e-12)
+            assert b.kit_cap_ff == k.cap_ff and b.cap_data_ff == (f.cap_ff if s.is_buffer else
+                                                                   max(v for p, v in f.cap_ff.items() if p != "CLK"))
+            assert b.width_um == table.schematic_width_um(s) > 0 and b.kit_width_um == table.kit_width_um(s.neighbour)
 
 
 def _cell_block(lib_text: str, cell: str) -> str:

@@ -49,9 +49,12 @@ def test_the_loop_counts_capacitance_and_precharge_as_violations():
     assert "precharge at slow" in search.binding(V, TG)
 
 
-def test_the_screen_margin_tightens_every_stated_limit():
-    tight = search.scaled(TG, 1.1)
-    assert tight.c_in_ff["typ"] == round(3.7 / 1.1, 4) and tight.d_pre_ps["slow"] == round(460.0 / 1.1, 2)
+def test_the_screen_margins_tighten_each_stated_figure_by_its_own():
+    tight = search.scaled(TG, 1.1, {"c_in_ff": 1.25, "d_pre_ps": 1.05})
+    assert tight.d_clk_ps["typ"] == round(150.0 / 1.1, 2) and tight.d_data_ps["slow"] == round(230.0 / 1.1, 2)
+    assert tight.c_in_ff["typ"] == round(3.7 / 1.25, 4) and tight.d_pre_ps["slow"] == round(460.0 / 1.05, 2)
+    same = search.scaled(TG, 1.1)          # no limit margin learnt: the limits stay as stated
+    assert same.c_in_ff == TG.c_in_ff and same.d_pre_ps == TG.d_pre_ps
     assert search.scaled(targets.Targets({"typ": 1.0}, {"typ": 1.0}), 1.1).c_in_ff is None
 
 

@@ -83,7 +83,7 @@ period (issue 27). The CI time row is met only after a CI run in the same checko
 | `make array` | every cell between `sg13g2_inv_1` and `sg13g2_fill_1`, next to its own mirror image and to the other cells, in two rows sharing the VDD rail (second row flipped); kit DRC (deep mode) | `build/array/dom_abut_array.gds`, `build/array/drc/` |
 | `make bench` | `python -m domino.cli bench`: ngspice benches of every cell (schematic and Magic extraction) and of the kit controls, one ngspice session per corner (typ and slow, in parallel) | `reports/bench.md` (committed), `build/bench/` |
 | `make truth` | `python -m domino.cli truth`: every cell's Magic extraction at every input combination, both phases, typ and slow, against its Verilog model in `lib/retune_domino.v` (Icarus, same schedule) | exit 1 and a MISMATCH line each on failure |
-| `make table` | `python -m domino.cli table`: every cell beside its nearest kit cell, both measured by the same benches on extracted layouts, same slew, load and corner | `reports/comparison.md`, `reports/comparison.json` (committed) |
+| `make table` | `python -m domino.cli table`: every cell beside its nearest kit cell, both measured by the same benches on extracted layouts, same slew, load and corner; both again at a light load (0.004 pF), the input capacitances and the total transistor widths | `reports/comparison.md`, `reports/comparison.json` (committed) |
 | `make size` | `python -m domino.cli size $(SIZE)` (default `dom_and2_1 dom_or4_1`): the sizing loop, a progress line per point (`--no-oversized`: without the oversized start; the clock buffer has its own small search, `domino/size/clockbuf.py`) | `cells/<cell>.sized.json`, `reports/sizing_<cell>.md` (both committed) |
 | `make views` | every cell drawn with its committed sizes; LEF from the GDS, Liberty per corner from our characterisation, Verilog (delays from the Liberty), one datasheet per cell (quotes `reports/comparison.json`, so it runs `make table` first) | `lib/retune_domino.lef`, `lib/retune_domino_typ.lib`, `lib/retune_domino_slow.lib`, `lib/retune_domino.v`, `lib/datasheets/` (committed) |
 | `make blind` | `python -m domino.cli blind`: the proof that the damage tests can fail (see "Blind checks") | `reports/blind_checks.md` (committed), `build/blind/` |
@@ -135,13 +135,14 @@ stages after it, and the checks never import the generator they check.
                            of one GDS are byte-identical); klayout-pex 2.5D as a second engine
       bench.py             ngspice decks and sessions (one per corner), `meas`, the droop limit, clear errors; a
                            device under test may bring its own scenario writer (the truth check, the
-                           characterisation), so this module imports none of them
+                           characterisation, the table's light load), so this module imports none of them
       figures.py           devices under test (our cells, kit controls) and the figures read from a session
       truth.py             the every-combination check: the schedule, its deck, the Verilog models' answers in
                            Icarus, the extraction against them, and the models against the specs' truth tables
       benchrun.py          the bench stage and reports/bench.md
       table.py             the comparison with the kit neighbours (reports/comparison.md and .json, every figure
-                           rounded to its stated precision, table.PRECISION)
+                           rounded to its stated precision, table.PRECISION): at each cell's load, at the light
+                           load (copies run for their delays alone), capacitances, transistor widths
     domino/size/           the sizing loop
       targets.py           a spec's delay targets (Targets), from its kit neighbour's Liberty (rule in the spec)
       evaluate.py          one point judged for real (schematic screen, layout, DRC, LVS, extraction, extracted
@@ -210,12 +211,23 @@ Metal2 tracks (pitch 0.48, offset 0) and the Metal1 size of the default Via1 (0.
     PMOS:  Z|X|VDD|X|Z ... VDD [keeper, gate Z] X [precharge, CLK] VDD
     NMOS:  Z|X|VSS|X|Z ... VSS  (no gate)      VSS [footer,  CLK] foot [pull-down network ...] X
 
+    with clock fingers (clk_nf = 3, pre_nf = 2):
+    PMOS:  ... VDD [keeper] X [pre] VDD [pre] X [  ]  .
+    NMOS:  ... VSS (no gate) VSS [foot] foot [foot] VSS [foot] foot [pull-down network ...]
+                                     |____ foot bridge ____|
+
 Left to right: the static output inverter (`inv_nf` fingers, gates joined by a poly bar), the keeper (PMOS
 only), the precharge PMOS over the footer NMOS on one CLK poly, then the pull-down network on the NMOS side
-only. The network is ordered into diffusion strips by a deterministic search (fewest breaks, then fewest
-contacted columns); inner nets that appear once share an uncontacted diffusion. Routing is Metal1 only:
+only. The footer may have `clk_nf` fingers (odd, so the last clock column is the foot the network starts
+from) and the precharge sits on the first `pre_nf` of them; the clock gates are joined by a poly bar in R2, and
+the footer's foot columns by the foot bridge, a Metal1 bar along the top of the NMOS band (level with the
+tallest NMOS strap) over the VSS columns between them, whose contacts stay below it. An OR-type network (every
+transistor between X and foot) may have `net_nf` fingers per transistor, the fingers of one input side by side
+sharing their X and foot (`foot A X A foot B X B foot ...`). The network is ordered into diffusion strips by a
+deterministic search (fewest breaks, then fewest contacted columns); inner nets that appear once share an
+uncontacted diffusion. Routing is Metal1 only:
 
-- a foot track under the NMOS (only when `foot` appears more than once, e.g. OR networks);
+- a foot track under the NMOS (only when `foot` appears more than once in the network, e.g. OR networks);
 - channel row R1 carries X from the inverter's poly contact to the PMOS X diffusion and every network X;
 - channel row R2 carries Z (output pin) to the keeper gate on the left, and the CLK pin on the right;
 - input pins sit above the network (no PMOS there) in two staggered zones, each bar reaching a Metal2 track.
@@ -265,13 +277,18 @@ naming the parameter and the limit; no GDS is written.
 | `keep_l` | 0.26 | keeper PMOS length | >= 0.13 (Gat.a), multiple of 0.01 |
 | `invn_w`, `invp_w` | 0.42, 0.56 | output inverter NMOS / PMOS width per finger | >= 0.30 |
 | `inv_nf` | 2 | output inverter fingers | 1..8 |
+| `clk_nf` | 1 | footer fingers (`foot_w` each) | 1, 3, 5 or 7; with more than one, the widest NMOS >= 0.64 (a VSS contact below the foot bridge) |
+| `pre_nf` | 1 | precharge fingers (`pre_w` each), on the first clock fingers | 1..`clk_nf` |
+| `net_nf` | 1 | fingers of every network transistor (`w_<pin>` each) | 1..3; only a network of parallel inputs (`A+B+...`): two copies of a stack are twins whose inner nets the kit's LVS pairs only by guessing (MatchWithWarning), and one stack's fingers sharing an inner net would need a track the row does not have |
 | `l` | 0.13 | length of every other device | >= 0.13, multiple of 0.01 |
 | `max_sites` | 40 | refuse cells wider than this | |
 
 Height limits (the row is 3.78 um): widest NMOS <= 0.96 (NMOS top 0.31 below the NWell edge, NW.d); widest NMOS
 plus widest PMOS <= 1.835 (the PMOS gate stays 0.30 inside pSD, pSD.i). Where `foot` repeats (OR-type
 networks), a network NMOS next to an X diffusion must be at least 0.58 wide to keep its contact clear of the foot
-track. One clock finger (footer and precharge) per cell in this release.
+track. The pin zones above the network must fit below the VDD rail: the widest NMOS at most 0.855 in a cell
+with input pins in both zones. The y-plan is one for the whole cell (a wide footer lifts the channel rows over
+the network too); clock fingers are the way to a stronger footer.
 
 ## Benches (`domino/sim/bench.py`, `domino/sim/figures.py`, `domino/sim/benchrun.py`)
 
@@ -389,6 +406,15 @@ with KLayout's `NetlistComparer`, and shows that the comparison fails when the f
   slow, the same cells with their keeper pass;
 - bad input: a measurement that never triggers (footer disconnected), a missing model section, a transient
   that cannot converge (two sources fighting) and a NaN each raise an error naming cell, corner and measurement;
+- the comparison table beside the kit (`tests/sim/test_table.py`): our width equals the hand-written
+  dom_and2_1 CDL's as KLayout reads it (nine devices, the inverter fingers counted each) and what Magic extracts
+  from every built cell; the kit's equals its own CDL as KLayout reads it, for every kit cell, and Magic's
+  extraction of its GDS for the neighbours with fingered devices; `spice_value` reads the scale factors and
+  refuses anything else, and a parser that drops them (640.00n read as 640 um) is caught by the CDL comparison;
+  dom_and2_1 and sg13g2_and2_1 in the table's own run are faster at the light load than at the bench load at typ
+  and slow, the ratio is the two delays' and the bench-load figures equal a session's without the light copies;
+  with the whole table (`tests/project/test_reports.py`), every cell and neighbour is faster at the light load
+  and every new figure has its precision;
 - every cell's Magic extraction against its Verilog model, every input combination, both phases, typ and
   slow; dom_ao21_1 with the labels of A and C swapped and dom_ao22_1 with B and C swapped fail it, and so does
   dom_and2_1's layout against a model computing A | B or a model letting Z fall when the inputs fall in
@@ -551,26 +577,34 @@ For one cell spec it finds the point with the **fewest 0.48 um sites** that meet
 the droop limit at typ and slow; ties are broken by the energy of an evaluating cycle at typ, then CLK->Z at
 typ, then the parameter tuple, so the answer is unique. Parameters and grid (um): stack, footer 0.30-0.95;
 precharge 0.30-1.20; keeper W 0.15-0.60, L 0.13-0.63; inverter N 0.30-0.95, P 0.30-1.20 per finger,
-1-6 fingers; 0.05 grid.
+1-6 fingers; 0.05 grid; footer fingers 1, 3, 5; precharge fingers 1-3 (at most the footer's); network fingers
+1-2 (OR-type networks only: the macro refuses them on a stack, a cheap rejection at the screen).
 
 - **Targets** come from the spec (`targets: {neighbour_fraction: 1.0}`): CLK->Z and the latest data->Z at most
   the slowest arc of the spec's kit neighbour, read from the kit Liberty at the bench's slew (0.0966 ns) and
-  load (0.0234 pF) at the same corner (`domino/size/targets.py`). dom_and2_1: 171.4 ps typ / 254.5 ps slow
-  (sg13g2_and2_1); dom_or4_1: 299.5 / 455.7 ps (sg13g2_or4_1).
+  load (0.0234 pF) at the same corner (`domino/size/targets.py`). dom_and2_2 ... dom_mux2_1 (the cells not
+  re-sized by issue 16) keep these parity targets. A spec may instead take the neighbour's slowest arc as the
+  comparison table measures it (`neighbour_measured: true`: our bench on the kit's own GDS, read from
+  `reports/comparison.json`), and add two limits checked at the screen and after extraction like the delays:
+  `input_cap_vs_neighbour` (every data input's capacitance at most that fraction of the neighbour's largest
+  input capacitance, as the table measures it) and `precharge_ps` (CLK falling -> Z falling, per corner). The
+  three cells of issue 16 state them (see "The cell set").
 - **Screen** (cheap, prunes): the macro run (sites, or the macro's refusal: the row height limits) then the
   schematic at typ and slow (each point and corner its own ngspice run). **Accept** only after
   `evaluate.evaluate`: kit DRC 0 errors, kit LVS match, Magic extraction, extracted delay and droop at both
   corners. The report names the check that rejected each point.
 - **Search**: a start the macro cannot draw is first shrunk until it can be; grow (most violation-reducing
   one-step move) until the screen passes; descend (best screen-passing move by the objective) at steps 0.20,
-  0.10, 0.05 um (fingers by one, either keeping the widths or the total inverter width); confirm. If the
+  0.10, 0.05 um (a finger count by its step, either keeping the finger's width or the total width: the
+  inverter's widths, the footer's, the precharge's, the network's); confirm. If the
   extraction misses a target that the schematic met, the screen's targets are tightened to the measured
-  extracted/schematic delay ratio (the margin; the real targets never change) and the loop grows and descends
+  extracted/schematic ratio of the stated figures (the margin; the real targets never change) and the loop grows and descends
   again. If grow cannot improve at the finest step, the path ends; if no path reached an accepted point, the
   loop exits 1 and prints the best point, its violation, the binding constraint and the targets; nothing is
   written.
 - **Multi-start**: one path from each of the given start, the spec's own start and the oversized start (every
-  width 3x the spec's, 6 fingers); the best accepted point by the objective wins. The descent is local: on
+  width 3x the spec's, 6 inverter fingers, the spec's clock and network finger counts); the best accepted point
+  by the objective wins. The descent is local: on
   dom_or4_1 the spec's start ends at 10 sites (long keeper, 0.58 um, which costs a site), the oversized start
   at 9 (short keeper, 0.13 um, wider); on dom_and2_1 the oversized path alone reaches no accepted point
   (its extraction misses the slow target by 0.6 ps) and the spec's path gives the answer. Because both
@@ -713,6 +747,34 @@ rounded to one stated precision per field (`table.PRECISION`: ps and fJ to 1e-4,
 about the 7 digits ngspice's `meas` gives), so a rebuild of the same cells gives the same bytes (tested) and the
 datasheets print what the table prints. Coarser rounding (ps 0.01, fJ 0.001, fF 0.001, V 1e-4, nW 1e-3) moved 8
 printed figures of the table and 13 of the datasheets by one in their last digit (a value rounded twice).
+
+Beside the kit (issue 16), each corner has a second table, and `reports/comparison.json` a `beside_kit` entry per
+corner and cell (`table.BesideKit`; the `ours` and `kit` entries are unchanged):
+- **at the light load, 0.004 pF on Z** (`table.LIGHT_LOAD_PF`; not a point of the kit's Liberty tables: measured,
+  never interpolated), at the bench slew (0.0966 ns) and each corner (typ, slow): our CLK->Z (slowest minimal
+  evaluating pattern) and latest data->Z, the neighbour's slowest arc (every input, both edges), and delay
+  ours/kit (`light_ratio`) = the slower of ours over the kit's, with which of ours it is (`light_what`). The clock
+  buffer has no domino delay: its row gives its slower A->Z edge over sg13g2_buf_2's slowest arc, both at
+  0.004 pF. Measured in the table's own ngspice session per corner, on the same Magic extractions: each cell and
+  each neighbour gets a copy at 0.004 pF (`table.at_light_load`) that brings its own scenario writer with the
+  delay scenarios alone (our `clk_` and `data_` scenarios, `bench.add_domino_delays`; the buffer's edge without
+  its DC ramp; the kit cell's arcs), in two circuits of their own (9.5 ns; 19 ns for the static arcs). The
+  bench-load circuits, whose instances share a time step, are untouched: the bench-load figures are the same to
+  the digit with and without the copies (tested). Table stage on dom_and2_1 + dom_clkbuf_1 and their neighbours
+  (`table.run`, 2 ngspice at a time, on a machine loaded by other jobs): median 11.8 s before (9 runs, 9.3-13.4 s;
+  sessions 5.0-8.7 s), 15.6 s with the light load (9 runs, 13.4-18.3 s; sessions 8.2-13.2 s); copies with every
+  scenario instead of the delays alone took 19.5 s (5 runs, 18.3-21.8 s; sessions 13.3-17.4 s).
+- **input capacitance**, at the row's own load: our largest data input (`cap_data_ff`; the buffer: its A) and our
+  CLK (`cap_clk_ff`) as separate numbers beside the neighbour's largest input (`kit_cap_ff`, the kit C in of the
+  first table), and C data ours/kit (`cap_ratio`);
+- **total transistor width** (um; the same at every corner): ours the sum of W over the schematic's devices
+  written from the spec (`netlist.devices`, every finger a device), the neighbour's the sum of w x m over the
+  kit's own SPICE netlist of that cell (`figures.kit_spice_text`; w read with its SPICE scale factor, 640.00n =
+  0.64 um, anything else after the number refused; the kit's w spans its ng fingers, as Magic's extraction of the
+  kit's GDS shows), and W ours/kit (`width_ratio`).
+
+Precisions of the new figures (`table.PRECISION`): ps 1e-4, fF 1e-5, widths 1e-5 um (the kit's netlist writes
+w to 0.01 nm), ratios 1e-4.
 
 ## Liberty, Verilog, datasheets (`make views`)
 
