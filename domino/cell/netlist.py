@@ -43,6 +43,14 @@ def pull_down(tree, top: str, bot: str, spec: CellSpec, out: list[Mos], counter:
             pull_down(child, a, b, spec, out, counter)
 
 
+def finger_leaves(tree, nf: int):
+    """Every transistor of the network in nf parallel fingers between the same nets (macros/domino/network.rb
+    finger_leaves)."""
+    if tree[0] == "in":
+        return ("par", [tree] * nf) if nf > 1 else tree
+    return (tree[0], [finger_leaves(c, nf) for c in tree[1]])
+
+
 def _nth(k: int) -> str:
     """The k-th finger's name suffix: none for the first (so one-finger cells keep their device names)."""
     return str(k) if k else ""
@@ -59,16 +67,14 @@ def devices(spec: CellSpec) -> list[Mos]:
             devs.append(Mos(f"MPinv{k}", "Z", "Y", "VDD", "VDD", PMOS, spec.size("invp_w"), l))
             devs.append(Mos(f"MNinv{k}", "Z", "Y", "VSS", "VSS", NMOS, spec.size("invn_w"), l))
         return devs
-    # clock and network fingers as separate devices: the footer clk_nf, the precharge pre_nf, each transistor
-    # of an OR network net_nf times (the macro refuses network fingers on a stack)
+    # clock and network fingers as separate devices: the footer clk_nf, the precharge pre_nf, each network
+    # transistor net_nf times between the same two nets (a stack's fingers share its inner nets)
     devs = [Mos(f"MPpre{_nth(k)}", "X", "CLK", "VDD", "VDD", PMOS, spec.size("pre_w"), l)
             for k in range(int(spec.size("pre_nf")))]
     devs.append(Mos("MPkeep", "X", "Z", "VDD", "VDD", PMOS, spec.size("keep_w"), spec.size("keep_l")))
     devs += [Mos(f"MNfoot{_nth(k)}", "foot", "CLK", "VSS", "VSS", NMOS, spec.size("foot_w"), l)
              for k in range(int(spec.size("clk_nf")))]
-    counter = [0]
-    for _ in range(int(spec.size("net_nf"))):
-        pull_down(spec.tree, "X", "foot", spec, devs, counter)
+    pull_down(finger_leaves(spec.tree, int(spec.size("net_nf"))), "X", "foot", spec, devs, [0])
     for k in range(int(spec.size("inv_nf"))):
         devs.append(Mos(f"MPinv{k}", "Z", "X", "VDD", "VDD", PMOS, spec.size("invp_w"), l))
         devs.append(Mos(f"MNinv{k}", "Z", "X", "VSS", "VSS", NMOS, spec.size("invn_w"), l))

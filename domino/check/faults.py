@@ -78,3 +78,13 @@ def cut_foot_bridge(gds: Path, cell: str, place: dict, out: Path) -> Path:
     y0, y1 = place["y"]["foot_bridge"]
     vss = next(c for c in place["columns"] if c["role"] == "cf" and c["n"] == "VSS")
     return _cut(gds, cell, "Metal1.drawing", kdb.Box(vss["x"] - 20, y0 - 5, vss["x"] + 20, y1 + 5), out)
+
+
+def cut_inner_bridge(gds: Path, cell: str, place: dict, out: Path) -> Path:
+    """Cut the bridge joining a folded stack's inner net over the network's column between its two ends (the
+    foot column after the break): the two fingers' inner nets are apart."""
+    y0, y1 = place["y"]["foot_bridge"]
+    cols = place["columns"]
+    i_brk = next(i for i, c in enumerate(cols) if c["kind"] == "brk")
+    mid = next(c for c in cols[i_brk + 1:] if c["kind"] == "d" and c["n"] == "foot")
+    return _cut(gds, cell, "Metal1.drawing", kdb.Box(mid["x"] - 20, y0 - 5, mid["x"] + 20, y1 + 5), out)

@@ -49,7 +49,7 @@ def list_columns(cell)
       add_g.call({ gate: e[0], w: stack_w[e[0]] }, nil, l, role: :net)
     when :d
       net = it[1]
-      single = (net != 'X' && net != 'foot')
+      single = (net != 'X' && net != 'foot') && !cell[:bridged].include?(net)
       add_d.call(net, nil, contact: !single, role: :netd)
     when :brk
       cols << { kind: :brk }

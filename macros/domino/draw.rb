@@ -72,7 +72,7 @@ def write_place(cell)
              order: seq.map { |it| it[0] == :g ? edges[it[1]][0] : (it[0] == :d ? it[1] : '|') },
              y: { nmos_bottom: y[:nmos_bottom], nmos_top: y[:nmos_top], r1: y[:r1], r2: y[:r2],
                   pmos_bottom: y[:pmos_bottom], zone_a: y[:zone_a], zone_b: y[:zone_b] } }
-  report[:y][:foot_bridge] = foot_bridge(cell) if !cell[:buffer] && cell[:clk_nf] > 1
+  report[:y][:foot_bridge] = foot_bridge(cell) if !cell[:buffer] && (cell[:clk_nf] > 1 || cell[:bridged].any?)
   File.write(cell[:out].sub(/\.gds\z/, '') + '.place.json', JSON.pretty_generate(report))
 end
 
@@ -191,6 +191,13 @@ def draw_contacts_and_straps(cv, cell)
   fingered = cell[:clk_nf] > 1
   bridge = foot_bridge(cell)
   i_c3 = cell[:buffer] ? nil : column_index(cols, :c3)
+  # the network's bridges: an inner net's two columns, joined along the foot bridge's height; a contacted
+  # column between them keeps its contacts below the bar
+  spans = (cell[:bridged] || []).map do |net|
+    cols.each_index.select { |i| i > i_c3 && cols[i][:kind] == :d && cols[i][:n] == net }
+  end
+  under = spans.flat_map { |a, b| ((a + 1)...b).to_a }
+  ends = spans.flatten
   grid, cnt, cnt_b, cnt_c, m1_a, m1_b, m1_c1, w_min, half_cnt =
     cell[:rules].values_at(:grid, :cnt, :cnt_b, :cnt_c, :m1_a, :m1_b, :m1_c1, :w_min, :half_cnt)
   yn0, pb, r1 = cell[:y].values_at(:nmos_bottom, :pmos_bottom, :r1)
@@ -216,6 +223,14 @@ def draw_contacts_and_straps(cv, cell)
         yhi = [yhi, bridge[0] - cell[:rules][:m1_b] - m1_c1].min
         raise ParamError, "clk_nf=#{cell[:clk_nf]}: a footer VSS column has no room for a contact under the foot bridge (widest NMOS >= #{(2 * cnt_c + cnt + cell[:rules][:m1_b] + m1_a) / 1000.0} um)" if yhi - ylo < cnt
       end
+      if under.include?(i)
+        yhi = [yhi, bridge[0] - cell[:rules][:m1_b] - m1_c1].min
+        raise ParamError, "net_nf=#{cell[:net_nf]}: a #{net} column under an inner net's bridge has no room for a contact (widest NMOS >= #{(2 * cnt_c + cnt + cell[:rules][:m1_b] + m1_a) / 1000.0} um)" if yhi - ylo < cnt
+      end
+      if ends.include?(i) && foot_repeats
+        ylo = [ylo, foot_track[1] + m1_b + m1_c1].max
+        raise ParamError, "net_nf=#{cell[:net_nf]}: a bridged #{net} diffusion is too narrow to clear the foot track (stack widths >= #{(foot_track[1] + m1_b + m1_c1 + cnt + cnt_c - yn0) / 1000.0} um)" if yhi - ylo < cnt
+      end
       if net == 'X' && foot_repeats
         ylo = [ylo, foot_track[1] + m1_b + m1_c1].max
         raise ParamError, "an X diffusion of the network is too narrow to clear the foot track (stack widths >= #{(foot_track[1] + m1_b + m1_c1 + cnt + cnt_c - yn0) / 1000.0} um)" if yhi - ylo < cnt
@@ -233,6 +248,7 @@ def draw_contacts_and_straps(cv, cell)
         end
         sy1 = [sy1, bridge[1]].max if fingered && i <= i_c3
       end
+      sy1 = [sy1, bridge[1]].max if ends.include?(i)
       cv.box(METAL1, x - m1_a / 2, sy0, x + m1_a / 2, sy1)
       cv.box(m1pin, x - m1_a / 2, sy0, x + m1_a / 2, sy1) if net == 'Z'
     end
@@ -269,6 +285,7 @@ def draw_contacts_and_straps(cv, cell)
     fx = cols.each_with_index.select { |c, i| c[:kind] == :d && c[:n] == 'foot' && i <= i_c3 }.map { |c, _| c[:x] }
     cv.box(METAL1, fx.min - m1_a / 2, bridge[0], fx.max + m1_a / 2, bridge[1])
   end
+  spans.each { |a, b| cv.box(METAL1, cols[a][:x] - m1_a / 2, bridge[0], cols[b][:x] + m1_a / 2, bridge[1]) }
 end
 
 # Buffer: A (poly pad, contact and pin bar in R2), Y (poly bar and contact in R1), Z (pin bar in R2).

@@ -80,10 +80,10 @@ end
 # every internal net must appear once, or twice side by side across a break.  Among legal orders the one
 # with the fewest breaks wins, then the narrowest; ties keep the first found, so the result is deterministic.
 #
-# Three short cuts that change no answer: an inner net never enters the row a second time except as the other
-# side of a break (chain_cost would refuse the order), of two identical transistors (same gate, same nets: the
-# copies of a fingered network) only the first is tried at a step, and a row without a break ends the search
-# (every such row has the same number of contacted columns, so the first one found is the one kept).
+# Three short cuts that change no answer: an inner net never enters the row a third time (chain_cost would
+# refuse the order), of two identical transistors (same gate, same nets: fingers) only the first is tried at a
+# step, and a row without a bridge or a break ends the search (every such row has the same number of contacted
+# columns, so the first one found is the one kept).
 def order_network(edges)
   best = nil
   n = edges.size
@@ -93,7 +93,7 @@ def order_network(edges)
   seq = []   # items: [:d, net] [:g, edge_index] [:brk]
   done = false
   enter = lambda do |net, across_break|
-    return false if inner.call(net) && seen[net] > 0 && !across_break
+    return false if inner.call(net) && seen[net] > 1
     seen[net] += 1 if inner.call(net)
     true
   end
@@ -103,7 +103,7 @@ def order_network(edges)
     if count == n
       cost = chain_cost(seq, edges)
       best = [cost, seq.dup] if cost && (best.nil? || (cost <=> best[0]) < 0)
-      done = true if cost && cost[0] == 0
+      done = true if cost && cost[0] == 0 && cost[1] == 0
       return
     end
     cont = (0...n).select { |i| !used[i] && (edges[i][1] == cur || edges[i][2] == cur) }
@@ -144,41 +144,57 @@ def order_network(edges)
   best && best[1]
 end
 
-# [breaks, contacted columns] or nil when an internal net would need a routing row.
+# [bridges, breaks, contacted columns] or nil when an internal net would need a routing row.  An inner net
+# may appear twice joined by a bridge (a Metal1 bar along the top of the NMOS band, as the footer's foot
+# bridge) when nothing between its two columns straps up (no X) and no other bridge overlaps it; a row
+# without bridges always wins over one with them, so a network that needs none draws as before.
 def chain_cost(seq, edges)
   occ = Hash.new { |h, k| h[k] = [] }
   seq.each_with_index { |it, i| occ[it[1]] << i if it[0] == :d }
+  spans = []
   occ.each do |net, idx|
     next if net == 'X' || net == 'foot'
     next if idx.size == 1 && seq[idx[0] - 1] && seq[idx[0] - 1][0] == :g && seq[idx[0] + 1]
     # twice, side by side across one break: d brk d
     next if idx.size == 2 && idx[1] - idx[0] == 2 && seq[idx[0] + 1][0] == :brk
-    return nil
+    return nil unless idx.size == 2 && (idx[0]..idx[1]).none? { |i| seq[i] == [:d, 'X'] }
+    spans << idx
   end
+  return nil if spans.combination(2).any? { |a, b| a[0] <= b[1] && b[0] <= a[1] }
   breaks = seq.count { |it| it[0] == :brk }
-  contacted = occ.sum { |net, idx| (net == 'X' || net == 'foot') ? idx.size : 0 }
-  [breaks, contacted]
+  contacted = occ.sum { |net, idx| (net == 'X' || net == 'foot' || idx.size == 2) ? idx.size : 0 }
+  [spans.size, breaks, contacted]
+end
+
+# The inner nets joined by a bridge: those twice in the row and not side by side across a break.
+def bridged_nets(seq)
+  occ = Hash.new { |h, k| h[k] = [] }
+  seq.each_with_index { |it, i| occ[it[1]] << i if it[0] == :d }
+  occ.select { |net, idx| net != 'X' && net != 'foot' && idx.size == 2 && !(idx[1] - idx[0] == 2 && seq[idx[0] + 1][0] == :brk) }
+     .keys
+end
+
+# Every transistor of the network in nf fingers side by side (parallel, sharing both its nets).
+def finger_leaves(e, nf)
+  case e[0]
+  when :in then nf > 1 ? [:par, [e] * nf] : e
+  else [e[0], e[1].map { |c| finger_leaves(c, nf) }]
+  end
 end
 
 # The cell's network in one row: cell[:edges] (transistors), cell[:order] (the row, from the foot), and
 # whether the foot appears more than once (then a foot track joins its strips).  The buffer has no network.
 #
-# net_nf > 1: an OR-type network (every transistor between X and foot) is drawn with net_nf fingers per
-# transistor, listed gate by gate, so the fingers of one input sit side by side sharing their X and foot.  A
-# network with a stack is refused: copies of a stack are twins whose inner nets the kit's LVS pairs only by
-# guessing (MatchWithWarning), and one stack's fingers sharing an inner net would need a track the row lacks.
-# The schematic writes the same fingers.
+# net_nf > 1: every transistor in net_nf fingers, sharing both its nets (an OR's fingers share their X and
+# foot, a stack's share their inner net: `foot | X A n1 B foot B n1 A X`, n1 joined by a bridge).  The
+# schematic writes the same fingers.
 def order_pull_down(cell)
   nf = cell[:net_nf] || 1
-  tree = nf > 1 ? [:par, [cell[:tree]] * nf] : cell[:tree]
-  edges = build_edges(tree, 'X', 'foot', [], [0])
-  if nf > 1 && edges.any? { |e| [e[1], e[2]].sort != %w[X foot] }
-    raise ParamError, "net_nf=#{nf}: network '#{cell[:network]}' has a series stack; only a network of parallel inputs (A+B+...) takes network fingers in this template"
-  end
-  edges = edges.each_with_index.sort_by { |e, i| [e[0], i] }.map(&:first) if nf > 1
+  edges = build_edges(finger_leaves(cell[:tree], nf), 'X', 'foot', [], [0])
   seq = cell[:buffer] ? [[:d, 'foot']] : order_network(edges)
   raise ParamError, "network '#{cell[:network]}' has no single-row order in this template (an inner net would need its own track)" unless seq
   cell[:edges] = edges
   cell[:order] = seq
   cell[:foot_repeats] = seq.count { |it| it == [:d, 'foot'] } > 1
+  cell[:bridged] = bridged_nets(seq)
 end

@@ -115,7 +115,7 @@ def read_sizes(cell)
   cell[:inputs].each { |i| stack_w[i] = nm(num("w_#{i}", sizes['stack_w'] / 1000.0)) }
   inv_nf = int_param('inv_nf', 2)
   # fingers: the footer (clk_nf, odd: the last clock column is the foot the network starts from), the
-  # precharge on the first pre_nf of those clock fingers, an OR network's transistors in net_nf fingers each
+  # precharge on the first pre_nf of those clock fingers, every network transistor in net_nf fingers
   fingers = { clk_nf: int_param('clk_nf', 1), pre_nf: int_param('pre_nf', 1), net_nf: int_param('net_nf', 1) }
   max_sites = int_param('max_sites', 40)
   if cell[:buffer]

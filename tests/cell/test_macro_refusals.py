@@ -32,7 +32,8 @@ CASES = [
     ({"clk_nf": 3, "pre_nf": 4}, "pre_nf=4: precharge fingers must be 1..clk_nf (3)"),
     ({"pre_nf": 0}, "pre_nf=0: precharge fingers must be 1..clk_nf (1)"),
     ({"network": "A+B", "net_nf": 4}, "net_nf=4: network fingers must be 1..3"),
-    ({"net_nf": 2}, "net_nf=2: network 'A*B' has a series stack"),
+    ({"net_nf": 3}, "network 'A*B' has no single-row order"),                       # n1 three times
+    ({"network": "A*B*C", "inputs": "A,B,C", "net_nf": 2}, "has no single-row order"),   # bridges nested
     ({"kind": "buffer", "inputs": "A", "clk_nf": 3}, "the clock buffer has no clock or network fingers"),
     ({"clk_nf": 3, "stack_w": 0.635, "foot_w": 0.635, "invn_w": 0.42},
      "no room for a contact under the foot bridge (widest NMOS >= 0.64 um)"),
@@ -74,3 +75,13 @@ def test_network_fingers_sit_side_by_side(tmp_path):
     res = layout.draw("dom_good", {"network": "A+B+C+D", "inputs": "A,B,C,D", "net_nf": 2}, tmp_path)
     assert res.place["order"] == ["foot", "A", "X", "A", "foot", "B", "X", "B", "foot", "C", "X", "C", "foot",
                                   "D", "X", "D", "foot"]
+
+
+def test_stack_fingers_draw(tmp_path):
+    """A two-high stack in two fingers sharing its inner net: `foot | X A n1 B foot B n1 A X`, the two n1 columns
+    joined by a bridge along the top of the NMOS band over the foot column between them (place.json records the
+    bridge's height). Its kit DRC and LVS: tests/check/test_checkers.py."""
+    res = layout.draw("dom_good", {**GOOD, "net_nf": 2}, tmp_path)
+    assert res.place["order"] == ["foot", "|", "X", "A", "n1", "B", "foot", "B", "n1", "A", "X"]
+    lo, hi = res.place["y"]["foot_bridge"]
+    assert res.place["y"]["nmos_bottom"] < lo < hi <= res.place["y"]["r1"][0]

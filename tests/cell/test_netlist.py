@@ -105,3 +105,21 @@ def test_the_subcircuit_ports_are_the_specs_in_its_order(and2_b_first):
     assert netlist.spice(s).splitlines()[0] == ".subckt dom_and2_1 B A CLK Z VDD VSS"
     assert netlist.devices(s) == netlist.devices(at_spec_start("dom_and2_1"))
     assert netlist.ports(spec.by_name("dom_clkbuf_1")) == ["A", "Z", "VDD", "VSS"]
+
+
+def test_a_stacks_fingers_share_its_inner_net(tmp_path):
+    """net_nf=2 on A*B: each transistor twice between the same nets (one inner net), which compares equal to the
+    stack of double width and not to two separate stacks."""
+    s = at_spec_start("dom_and2_1")
+    s.sizes["net_nf"] = 2
+    devs = [d for d in netlist.devices(s) if d.g in ("A", "B")]
+    assert sorted((d.g, d.d, d.s) for d in devs) == [("A", "X", "n1"), ("A", "X", "n1"), ("B", "n1", "foot"),
+                                                      ("B", "n1", "foot")]
+    wide = at_spec_start("dom_and2_1")
+    wide.sizes["stack_w"] = 2 * s.size("stack_w")
+    assert same(netlist.cdl(s), netlist.cdl(wide), tmp_path)
+    apart = [d if d.name not in ("MNA1", "MNB1") else
+             netlist.Mos(d.name, d.d if d.d != "n1" else "n2", d.g, d.s if d.s != "n1" else "n2", d.b, d.model, d.w, d.l)
+             for d in netlist.devices(s)]
+    (tmp_path / "apart").mkdir()
+    assert not same(netlist.cdl(s, apart), netlist.cdl(wide), tmp_path / "apart")

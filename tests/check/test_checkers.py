@@ -121,6 +121,37 @@ def test_fingered_cell_is_drc_clean_and_matches(fingered):
     assert [c["role"] for c in res.place["columns"]].count("clk") == 5
 
 
+@pytest.fixture(scope="module")
+def folded(tmp_path_factory):
+    """dom_and2_1's stack in two fingers sharing their inner net, on a 3-finger footer."""
+    s = spec.by_name("dom_and2_1")
+    s.sizes = {**FINGERED[1], "stack_w": 0.8, "foot_w": 0.8, "clk_nf": 3, "pre_nf": 1, "net_nf": 2}
+    d = tmp_path_factory.mktemp("folded")
+    res = layout.draw(s.name, s.macro_params(), d)
+    cdl = d / f"{s.name}.cdl"
+    cdl.write_text(netlist.cdl(s))
+    return res, cdl, d
+
+
+def test_folded_stack_is_drc_clean_and_matches(folded):
+    res, cdl, d = folded
+    with ThreadPoolExecutor(2) as pool:
+        drc = pool.submit(verify.run_drc, res.gds, "dom_and2_1", d / "drc")
+        lvs = pool.submit(verify.run_lvs, res.gds, cdl, "dom_and2_1", d / "lvs")
+        drc, lvs = drc.result(), lvs.result()
+    assert drc.clean, drc.by_rule
+    assert lvs.match, lvs.problems
+
+
+def test_inner_net_bridge_cut_fails_lvs(folded):
+    """The bridge joining the stack fingers' inner net, cut over the foot column between them: the two fingers
+    no longer share n1 (two stacks, not one folded stack)."""
+    res, cdl, d = folded
+    bad = faults.cut_inner_bridge(res.gds, "dom_and2_1", res.place, d / "nobridge.gds")
+    lvs = verify.run_lvs(bad, cdl, "dom_and2_1", d / "lvs_nobridge")
+    assert not lvs.match and lvs.problems
+
+
 def test_foot_bridge_cut_fails_lvs(fingered):
     res, cdl, d = fingered
     name = FINGERED[0]

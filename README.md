@@ -221,11 +221,14 @@ only), the precharge PMOS over the footer NMOS on one CLK poly, then the pull-do
 only. The footer may have `clk_nf` fingers (odd, so the last clock column is the foot the network starts
 from) and the precharge sits on the first `pre_nf` of them; the clock gates are joined by a poly bar in R2, and
 the footer's foot columns by the foot bridge, a Metal1 bar along the top of the NMOS band (level with the
-tallest NMOS strap) over the VSS columns between them, whose contacts stay below it. An OR-type network (every
-transistor between X and foot) may have `net_nf` fingers per transistor, the fingers of one input side by side
-sharing their X and foot (`foot A X A foot B X B foot ...`). The network is ordered into diffusion strips by a
-deterministic search (fewest breaks, then fewest contacted columns); inner nets that appear once share an
-uncontacted diffusion. Routing is Metal1 only:
+tallest NMOS strap) over the VSS columns between them, whose contacts stay below it. Every network transistor
+may have `net_nf` fingers between the same two nets: an OR's fingers sit side by side sharing their X and foot
+(`foot A X A foot B X B foot ...`); a two-high stack folds around its foot, `foot | X A n1 B foot B n1 A X`, its
+inner net's two columns joined by a bridge like the footer's (over the foot column, whose contacts stay below
+it). The network is ordered into diffusion strips by a deterministic search (fewest bridges, then fewest
+breaks, then fewest contacted columns: a network that needs no bridge draws as before); inner nets that appear
+once share an uncontacted diffusion; an inner net may appear twice, side by side across a break, or bridged
+when nothing between its columns straps up to X and no two bridges overlap. Routing is Metal1 only:
 
 - a foot track under the NMOS (only when `foot` appears more than once in the network, e.g. OR networks);
 - channel row R1 carries X from the inverter's poly contact to the PMOS X diffusion and every network X;
@@ -279,7 +282,7 @@ naming the parameter and the limit; no GDS is written.
 | `inv_nf` | 2 | output inverter fingers | 1..8 |
 | `clk_nf` | 1 | footer fingers (`foot_w` each) | 1, 3, 5 or 7; with more than one, the widest NMOS >= 0.64 (a VSS contact below the foot bridge) |
 | `pre_nf` | 1 | precharge fingers (`pre_w` each), on the first clock fingers | 1..`clk_nf` |
-| `net_nf` | 1 | fingers of every network transistor (`w_<pin>` each) | 1..3; only a network of parallel inputs (`A+B+...`): two copies of a stack are twins whose inner nets the kit's LVS pairs only by guessing (MatchWithWarning), and one stack's fingers sharing an inner net would need a track the row does not have |
+| `net_nf` | 1 | fingers of every network transistor (`w_<pin>` each), sharing its two nets | 1..3; a row order must exist: an OR network takes 1-3, a two-high stack 2 (folded, one bridge), a deeper stack or the majority none (their bridges would nest or cross an X column). Two separate copies of a stack are not drawn: they are twins whose inner nets the kit's LVS pairs only by guessing (MatchWithWarning) |
 | `l` | 0.13 | length of every other device | >= 0.13, multiple of 0.01 |
 | `max_sites` | 40 | refuse cells wider than this | |
 
@@ -854,11 +857,13 @@ sg13g2_and2_1 copied under the name dom_and2_1 is caught.
 
 ## Limits of this release, and what comes next
 
-- One clock finger; wider footers and precharge devices need clock fingers.
+- Clock fingers (footer and precharge), an OR network's fingers and a two-high stack's are drawn; a deeper
+  stack does not fold (its bridges would nest: one bridge row), and an inner net of three transistors (the
+  majority's five-transistor form A*(B+C)+B*C) has no single-row order with two pin zones: both stay in the
+  unmet list.
 - The y-plan is one for the whole cell: the widest NMOS (network included) plus the widest PMOS must fit the
-  row (1.835 um here). That limit binds the sizing of the AND-type cells: wider stacks with a wide inverter
-  PMOS were faster on the schematic but cannot be drawn. This is why the targets are parity with the kit
-  neighbour, and why a cell can come out infeasible by a fraction of a percent (see "Cell set").
+  row (1.835 um here), and a wide footer lifts the channel rows over the network too. Footer fingers relieve
+  the footer; the stack and the inverter PMOS still share the one height budget.
 - The sizing loop's descent is local (see multi-start above); cells sized with `--no-oversized` searched the
   given and the spec's start only (said in their sized JSON and report).
 - The comparison table's energy for the kit cells is one input rise-fall cycle; for ours an evaluating
