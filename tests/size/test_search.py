@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 
-from domino import cores, spec
+from domino import REPORTS, cores, spec
 from domino.size import evaluate, search, sizing, targets
 
 
@@ -54,7 +54,13 @@ def narrow(point: dict, free: dict) -> dict:
 
 
 AND2 = {"stack_w": 0.75, "foot_w": 0.85, "pre_w": 0.3, "keep_w": 0.15, "keep_l": 0.33, "invn_w": 0.3,
-        "invp_w": 0.9, "inv_nf": 2}
+        "invp_w": 0.9, "inv_nf": 2, "clk_nf": 1, "pre_nf": 1, "net_nf": 1}
+
+
+def committed_targets(cell: str) -> targets.Targets:
+    """The targets a committed sized result met (dom_and2_1's: parity with sg13g2_and2_1; its spec's issue-16
+    targets are reported infeasible, and the cell keeps the sizes it had)."""
+    return targets.Targets(**json.loads(spec.sized_path(cell).read_text())["targets"])
 
 
 def test_infeasible_target_exits_non_zero_and_names_the_binding_constraint(tmp_path, capsys):
@@ -101,16 +107,18 @@ def test_point_budget_exceeded_is_an_error_naming_the_budget(tmp_path, capsys):
 def test_same_sizes_and_bytes_on_1_and_4_jobs(tmp_path):
     grid = narrow(AND2, {"stack_w": (0.7, 0.8), "invp_w": (0.8, 0.9)})
     outs = []
+    tg = committed_targets("dom_and2_1")
     for jobs in (1, 4):
         out = tmp_path / f"j{jobs}"
         out.mkdir()
-        assert sizing.size_cell("dom_and2_1", jobs=jobs, out=out, cache=out / "cache", grid=grid) == 0
+        assert sizing.size_cell("dom_and2_1", jobs=jobs, out=out, cache=out / "cache", grid=grid, tg=tg) == 0
         outs.append(((out / "dom_and2_1.sized.json").read_bytes(), (out / "sizing_dom_and2_1.md").read_bytes()))
     assert outs[0] == outs[1]
     res = json.loads(outs[0][0])
-    assert res["sites"] == 8 and res["figures"]["pex"]["typ"]["d_clk_ps"] <= targets.for_spec(spec.by_name("dom_and2_1")).d_clk_ps["typ"]
+    assert res["sites"] == 8 and res["figures"]["pex"]["typ"]["d_clk_ps"] <= tg.d_clk_ps["typ"]
     # the narrowed grid holds the committed point, and the loop on it returns the committed cell
-    assert res["sizes"] == json.loads(spec.sized_path("dom_and2_1").read_text())["sizes"]
+    committed = json.loads(spec.sized_path("dom_and2_1").read_text())["sizes"]
+    assert res["sizes"] == {**committed, **{k: AND2[k] for k in ("clk_nf", "pre_nf", "net_nf")}}
 
 
 SIZED = sorted(p.name[: -len(".sized.json")] for p in spec.CELLS.glob("dom_*.sized.json")
@@ -119,16 +127,23 @@ SIZED = sorted(p.name[: -len(".sized.json")] for p in spec.CELLS.glob("dom_*.siz
 
 def test_every_committed_size_rebuilds_and_passes_again(tmp_path):
     """Every committed result is real: its point, rebuilt from source, passes every check again (layout, kit
-    DRC, kit LVS, extraction, delay and droop at both corners) within 1 % of its committed delays. The cells
-    are judged side by side."""
+    DRC, kit LVS, extraction, delay and droop at both corners, and every limit it was sized for) within 1 % of
+    its committed delays. A result sized for targets other than its spec's states now stands only where the
+    spec's targets were reported infeasible (its sizing report is the INFEASIBLE one, with those targets): the
+    cell keeps the sizes it had, judged against the targets it met, and the unmet list keeps the spec's. The
+    cells are judged side by side."""
     assert {"dom_and2_1", "dom_or4_1"} <= set(SIZED)
 
     def judge(cell):
         s = spec.by_name(cell)
         committed = json.loads(spec.sized_path(cell).read_text())
         assert s.sized and s.sizes == committed["sizes"]
-        v = evaluate.evaluate(s, {**committed["sizes"], "l": s.size("l")}, targets.for_spec(s),
-                              cache=tmp_path / cell)
+        stated, met = targets.for_spec(s), targets.Targets(**committed["targets"])
+        if met != stated:
+            report = (REPORTS / f"sizing_{cell}.md").read_text()
+            assert report.startswith(f"# Sizing report: {cell} -- INFEASIBLE"), cell
+            assert f"CLK->Z {stated.d_clk_ps}" in report and f"{stated.c_in_ff}" in report, cell
+        v = evaluate.evaluate(s, {**committed["sizes"], "l": s.size("l")}, met, cache=tmp_path / cell)
         problems = [] if v.accepted and v.sites == committed["sites"] else [f"{cell}: {v.rejected_by} {v.reasons}"]
         for c in ("typ", "slow"):
             for q in ("d_clk_ps", "d_data_ps"):
