@@ -426,7 +426,7 @@ def _screened_table(screened: dict) -> list[str]:
         d = "/".join(str(f[c]["d_clk_ps"]) for c in ("typ", "slow") if c in f)
         e = f.get("typ", {}).get("e_eval_fj", "")
         x = min((f[c]["x_min"] for c in f), default="")
-        p = json.loads(key)[1]
+        p = json.loads(key)[-1]          # the key: [margin, (limit margins,) point]
         lines.append(f"| {' '.join(str(p[k]) for k in GRID)} | {v.sites or ''} | {d} | {e} | {x} | "
                      f"{(v.rejected_by or '') + (': ' + v.reasons[0] if v.reasons else '')} |")
     return lines
