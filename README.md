@@ -518,7 +518,8 @@ the 12 slowest tests at the end, then the unmet list. Nothing is skipped on any 
 ## Figures
 
 Measured on this machine (8 cores) by `make` on 2026-12-16, every cell at its committed sizes (sized or, for
-dom_cmp_1, its spec's). Sites are 0.48 um; transistor counts include every inverter finger. DRC is the kit's
+dom_cmp_1, its spec's); dom_or4_1's row re-measured on 2026-12-17 after its issue-16 sizing (`python -m
+domino.cli build --jobs 8`, all 18 cells 0 DRC errors and LVS match in 104 s). Sites are 0.48 um; transistor counts include every inverter finger. DRC is the kit's
 run_drc.py `--no_density` with the extra rules on, flat mode; LVS is run_lvs.py deep mode. The DRC and LVS
 seconds are per cell with the 18 cells checked 8 at a time while a sizing run used the other cores.
 
@@ -534,13 +535,13 @@ seconds are per cell with the 18 cells checked 8 at a time while a sizing run us
 | dom_ao21_2 | (A*B)+C | 10 | 10 | 0 | match | 21.4 | 6.2 |
 | dom_ao22_1 | (A*B)+(C*D) | 9 | 9 | 0 | match | 19.1 | 6.6 |
 | dom_ao22_2 | (A*B)+(C*D) | 9 | 9 | 0 | match | 19.7 | 6.7 |
-| dom_clkbuf_1 | Z = A (buffer) | 7 | 8 | 0 | match | 18.9 | 6.9 |
+| dom_clkbuf_1 | Z = A (buffer) | 9 | 12 | 0 | match | 18.9 | 6.9 |
 | dom_cmp_1 | (C*A)+(C*BN)+(A*BN) | 12 | 13 | 0 | match | 19.1 | 6.4 |
 | dom_maj3_1 | (A*B)+(B*C)+(C*A) | 14 | 15 | 0 | match | 19.4 | 6.5 |
 | dom_mux2_1 | (A*S)+(B*SN) | 10 | 11 | 0 | match | 19.1 | 7.0 |
 | dom_or2_1 | A+B | 8 | 7 | 0 | match | 18.5 | 6.6 |
 | dom_or2_2 | A+B | 9 | 9 | 0 | match | 18.7 | 6.4 |
-| dom_or4_1 | A+B+C+D | 9 | 9 | 0 | match | 17.8 | 5.8 |
+| dom_or4_1 | A+B+C+D (footer in 3 fingers) | 13 | 13 | 0 | match | 24.3 | 6.2 |
 | dom_or4_2 | A+B+C+D | 10 | 9 | 0 | match | 17.8 | 5.6 |
 
 The abutment array (every cell between sg13g2_inv_1 and sg13g2_fill_1, mirrored, two rows sharing VDD): 0 DRC
@@ -633,7 +634,8 @@ load:
 | cell | sites (at the spec's sizes) | sizes | CLK->Z typ / slow ps | data->Z typ / slow ps | target ps | X min typ / slow V (limit 1.02 / 0.918) | E eval typ fJ |
 |---|---|---|---|---|---|---|---|
 | dom_and2_1 | 8 (8) | stack 0.80, foot 0.85, pre 0.30, keeper 0.15/0.33, inverter 2 x (0.90 P, 0.30 N) | 168.1 / 251.1 | 166.0 / 245.0 | 171.4 / 254.5 | 1.195 / 1.076 | 60.1 |
-| dom_or4_1 | 9 (11) | stack 0.60, foot 0.55, pre 0.30, keeper 0.20/0.13, inverter 1 x (0.70 P, 0.30 N) | 261.3 / 393.1 | 250.6 / 372.1 | 299.5 / 455.7 | 1.200 / 1.080 | 58.6 |
+| dom_or4_1 (before issue 16) | 9 (11) | stack 0.60, foot 0.55, pre 0.30, keeper 0.20/0.13, inverter 1 x (0.70 P, 0.30 N) | 261.3 / 393.1 | 250.6 / 372.1 | 299.5 / 455.7 | 1.200 / 1.080 | 58.6 |
+| dom_or4_1 (issue 16) | 13 | stack 0.70, foot 3 x 0.50, pre 0.35, keeper 0.15/0.38, inverter 2 x (1.10 P, 0.30 N) | 140.1 / 209.2 | 140.6 / 201.4 | 144.4 / 223.9 | 1.200 / 1.080 | 67.3 |
 
 Benchmark (this machine, 8 cores, empty cache), per path: dom_and2_1's spec path 5.9 min, 297 points
 (50 points/min; layout 661 s, schematic simulation 1232 s, DRC 18.2, LVS 6.6, extraction 0.5, extracted
@@ -686,16 +688,41 @@ Drive 2 (`drive: 2` in the spec) means the benches, the targets and the table us
 `neighbour_fraction: 1.0`, CLK->Z and the latest data->Z no slower than the kit neighbour's slowest arc at the
 same slew, load and corner (its Liberty). The issue suggested 60 %. Not measured on the full grid here: the
 full-grid sizing of dom_and2_1 reached 0.98 of its neighbour (168.1 vs 171.4 ps typ) with the row's height
-limit binding, and 60 % (102.8 ps) is reported infeasible on the loop's narrowed test grid; with one clock
-finger and one y-plan per cell the targets are parity with the static neighbour. A faster target needs the
-template changes listed under "Limits" (clock fingers, a split y-plan), and is then to be stated in the spec.
+limit binding, and 60 % (102.8 ps) is reported infeasible on the loop's narrowed test grid.
+
+**Issue 16: three cells sized to beat their neighbours.** With clock and network fingers in the template (and
+in the loop's grid), three specs state faster targets before sizing, on the Magic extraction at the bench point,
+typ and slow: dom_or4_1 at most 0.45 x sg13g2_or4_1, dom_and2_1 at most 0.80 x sg13g2_and2_1, dom_maj3_1 at most
+0.80 x sg13g2_a21o_1 (each neighbour's slowest arc as the comparison table measures it), every data input's
+capacitance no larger than the neighbour's largest input, and a precharge delay no slower than the cell before
+(the values of reports/comparison.json before the issue, rounded up). Results (2026-12-17, the loop on the full
+grid, logs in `reports/sizing_<cell>.md`):
+
+- **dom_or4_1: met.** 13 sites (was 9): footer 3 x 0.50, stack 0.70, precharge 0.35, keeper 0.15/0.38, inverter
+  2 x (1.10 P / 0.30 N); CLK->Z 140.1 / 209.2 ps and data->Z 140.6 / 201.4 ps (typ / slow) against 144.4 / 223.9;
+  precharge 323.3 / 498.0 ps (limits 333.5 / 528.2); largest data input 2.05 fF (or4_1: 3.68). 1273 points
+  screened, 5 confirmed; the spec's path found it; the oversized path alone ended infeasible 1 % over on data->Z
+  at typ (the unmet list keeps that).
+- **dom_and2_1: infeasible** from both starts. Binding: the data-input capacitance (3.70 fF at typ: a folded
+  stack doubles the input's gate, and the extraction adds 37 % of wiring to the schematic's), then data->Z; the
+  closest confirmed extraction was 145.8 ps at typ against 140.2 (0.83 x) with stack 0.85, footer 5 x 0.75,
+  inverter 3 fingers (14 sites). The cell keeps the sizes it was sized with for parity (8 sites, 0.96 x); its
+  sized JSON names those targets.
+- **dom_maj3_1: infeasible** from the spec's start (`--no-oversized`). Binding: the data-input capacitance (each
+  input drives two gates joined by one pin bar: 4.57 fF extracted against a21o_1's 4.015), then delay (175.6 ps
+  typ, 0.86 x, at 15 sites with a 3-finger footer). It keeps its parity sizes. The five-transistor form
+  A*(B+C)+B*C has no row order in this template (an inner net of three transistors with two pin zones); the
+  unmet list keeps it.
+
+The unmet list keeps the three targets' rows, the two cells' input capacitance and the further targets
+(0.36 / 0.70 / 0.70 x) until they are met.
 
 Sizing results (`cells/<cell>.sized.json`, `reports/sizing_<cell>.md`; delays on the Magic extraction at
 0.0966 ns input slew and each cell's load; "spec start only" = run with `--no-oversized`, one path):
 
 | cell | sites | CLK->Z typ / slow ps | latest data->Z typ / slow ps | target typ / slow ps | starts searched |
 |---|---|---|---|---|---|
-| dom_and2_1 | 8 | 168.13 / 251.11 | 165.95 / 245.03 | 171.4 / 254.5 | spec + oversized |
+| dom_and2_1 | 8 | 168.13 / 251.11 | 165.95 / 245.03 | 171.4 / 254.5 (parity; issue 16's 140.2 / 209.5 with its input limit INFEASIBLE) | spec + oversized |
 | dom_and2_2 | 10 | 195.69 / 294.58 | 193.02 / 288.96 | 198.5 / 295.3 | spec start only |
 | dom_and3_1 | 10 | 201.84 / 304.2 | 196.53 / 296.58 | 208.0 / 316.6 | spec start only |
 | dom_and3_2 | 11 | 243.5 / 371.29 | 238.87 / 364.8 | 244.2 / 373.9 | spec + oversized (the spec's start ended infeasible by 0.45 %; the oversized start was accepted) |
@@ -705,14 +732,14 @@ Sizing results (`cells/<cell>.sized.json`, `reports/sizing_<cell>.md`; delays on
 | dom_ao21_2 | 10 | 228.08 / 345.01 | 222.27 / 334.51 | 235.2 / 350.3 | spec start only |
 | dom_ao22_1 | 9 | 220.7 / 332.96 | 211.45 / 317.81 | 226.0 / 334.4 | spec start only |
 | dom_ao22_2 | 9 | 355.0 / 541.01 | 347.26 / 528.58 | 360.9 / 546.6 | spec start only |
-| dom_maj3_1 | 14 | 195.15 / 292.47 | 185.82 / 278.42 | 196.9 / 292.8 | spec start only |
+| dom_maj3_1 | 14 | 195.15 / 292.47 | 185.82 / 278.42 | 196.9 / 292.8 (parity; issue 16's 162.9 / 245.7 with its input limit INFEASIBLE) | spec start only |
 | dom_mux2_1 | 10 | 199.02 / 301.09 | 195.39 / 292.22 | 204.8 / 306.4 | spec start only |
 | dom_or2_1 | 8 | 185.15 / 274.38 | 176.62 / 258.58 | 187.6 / 280.0 | spec start only |
 | dom_or2_2 | 9 | 227.78 / 342.27 | 223.43 / 331.21 | 230.2 / 343.3 | spec start only |
-| dom_or4_1 | 9 | 261.3 / 393.07 | 250.62 / 372.11 | 299.5 / 455.7 | spec + oversized |
+| dom_or4_1 | 13 | 140.14 / 209.15 | 140.64 / 201.41 | 144.4 / 223.9 (0.45 x or4_1, measured; input and precharge limits met) | spec + oversized (the spec's path) |
 | dom_or4_2 | 10 | 359.23 / 547.41 | 339.59 / 517.54 | 363.0 / 552.5 | spec start only |
 | dom_cmp_1 | 12 (spec sizes) | INFEASIBLE | | 196.9 / 292.8 | spec start only |
-| dom_clkbuf_1 | 7 | Z transition 60.74 / 94.26 ps at 31.33 fF | | 96.6 / 96.6 | its own grid (clockbuf.py) |
+| dom_clkbuf_1 | 9 | Z transition 60.1 / 95.29 ps (fall; rise 56.86 / 88.42) at 39.56 fF | | 96.6 / 96.6 | its own grid (clockbuf.py); re-sized for issue 16: 8 CLK pins of dom_or4_1 (3.695 fF each, its 3-finger footer) instead of dom_cmp_1's (2.666 fF), 5 output fingers instead of 3 (the grid's 1-4 fingers could not reach the 96.6 ps transition at the new load: the best extraction fell in 98.2 ps at slow) |
 
 **dom_cmp_1 is infeasible at parity with sg13g2_a21o_1** from the spec's start: the best point (stack 0.85,
 footer 0.85, precharge 0.30, keeper 0.15/0.63, 3 x (0.95 P / 0.30 N)) is 279.7 ps on the schematic at slow
@@ -723,10 +750,10 @@ the comparator's order, carry next to X, (C*A)+(C*BN)+(A*BN), draws with more X 
 comparator with the oversized start or in the majority's order (a design change to state in its spec).
 
 The precharge clock buffer (`kind: buffer`, `domino/size/clockbuf.py`): its stated load is `fanout` (8) CLK pins of
-the library's domino cell with the largest clock devices, measured by the schematic bench at typ, plus 10 fF
+the library's domino cell with the largest clock devices (footer and precharge width, every finger counted), measured by the schematic bench at typ, plus 10 fF
 of wire; its target is a Z transition (20-80 %) no slower than the 0.0966 ns slew every domino bench assumes,
 at typ and slow, with its DC test passed (switching threshold within 15 % of VDD of VDD/2, output levels within
-1 % of the rails). The search draws a small grid (output fingers 1-4, four output-stage and two first-stage
+1 % of the rails). The search draws a small grid (output fingers 1-6, four output-stage and two first-stage
 sizes), screens all of it in one schematic session per corner, and takes the first by (sites, energy) that
 passes kit DRC, kit LVS and the extracted benches; the measured load and the result are in
 `cells/dom_clkbuf_1.sized.json`.
