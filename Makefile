@@ -87,7 +87,7 @@ test: venv kpex
 	$(VPY) -m pytest -q --durations=12 tests
 
 # The quick tests alone (marked `quick`: parsers, netlists, macro refusals, bad input, the unmet list, the package's
-# import layers): none of the session's long fixtures, 158 tests in about four minutes.
+# import layers): none of the session's long fixtures, 195 tests in about four minutes.
 test-quick: venv
 	$(VPY) -m pytest -q -m quick tests
 

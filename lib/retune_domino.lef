@@ -941,7 +941,7 @@ MACRO dom_clkbuf_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN dom_clkbuf_1 0 0 ;
-  SIZE 3.36 BY 3.78 ;
+  SIZE 4.32 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN A
@@ -957,13 +957,15 @@ MACRO dom_clkbuf_1
   PIN Z
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 1.1520 LAYER Metal1 ;
+    ANTENNADIFFAREA 1.7600 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.825 0.5 1.985 1.695 ;
-        RECT 1.825 1.695 2.845 1.905 ;
+        RECT 1.825 1.695 3.865 1.905 ;
         RECT 1.825 1.905 1.985 3.045 ;
-        RECT 2.845 0.5 3.005 3.045 ;
+        RECT 2.845 0.5 3.005 1.695 ;
+        RECT 2.845 1.905 3.005 3.045 ;
+        RECT 3.865 0.5 4.025 3.045 ;
     END
   END Z
   PIN VDD
@@ -972,7 +974,7 @@ MACRO dom_clkbuf_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 3.36 4 ;
+        RECT 0 3.56 4.32 4 ;
     END
   END VDD
   PIN VSS
@@ -981,7 +983,7 @@ MACRO dom_clkbuf_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 3.36 0.22 ;
+        RECT 0 -0.22 4.32 0.22 ;
     END
   END VSS
   OBS
@@ -994,6 +996,8 @@ MACRO dom_clkbuf_1
         RECT 1.315 2.085 1.475 3.56 ;
         RECT 2.335 0.22 2.495 1.06 ;
         RECT 2.335 2.085 2.495 3.56 ;
+        RECT 3.355 0.22 3.515 1.06 ;
+        RECT 3.355 2.085 3.515 3.56 ;
   END
 END dom_clkbuf_1
 
@@ -1454,67 +1458,67 @@ MACRO dom_or4_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN dom_or4_1 0 0 ;
-  SIZE 4.32 BY 3.78 ;
+  SIZE 6.24 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.0780 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.0910 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.17 2.085 2.505 2.515 ;
+        RECT 3.95 2.185 4.425 2.615 ;
     END
   END A
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.0780 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.0910 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.68 2.695 2.985 3.125 ;
+        RECT 4.215 2.795 4.62 3.225 ;
     END
   END B
   PIN C
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.0780 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.0910 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.19 2.085 3.465 2.515 ;
+        RECT 4.97 2.185 5.385 2.615 ;
     END
   END C
   PIN D
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.0780 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.0910 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.7 2.695 3.945 3.125 ;
+        RECT 5.48 2.795 5.865 3.225 ;
     END
   END D
   PIN CLK
     DIRECTION INPUT ;
     USE CLOCK ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.1105 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.2405 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.6 1.695 2.065 1.905 ;
+        RECT 2.36 1.795 3.025 2.005 ;
     END
   END CLK
   PIN Z
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.3400 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.5320 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.18 0.5 0.34 2.745 ;
-        RECT 0.34 1.695 1.08 1.905 ;
+        RECT 0.69 0.5 0.85 3.245 ;
+        RECT 0.85 1.795 1.84 2.005 ;
     END
   END Z
   PIN VDD
@@ -1523,7 +1527,7 @@ MACRO dom_or4_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 4.32 4 ;
+        RECT 0 3.56 6.24 4 ;
     END
   END VDD
   PIN VSS
@@ -1532,23 +1536,28 @@ MACRO dom_or4_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 4.32 0.22 ;
+        RECT 0 -0.22 6.24 0.22 ;
     END
   END VSS
   OBS
       LAYER Metal1 ;
-        RECT 0.64 1.24 3.445 1.4 ;
-        RECT 0.69 0.22 0.85 0.76 ;
-        RECT 0.69 2.085 0.85 3.56 ;
-        RECT 1.26 0.22 1.42 1.01 ;
-        RECT 1.26 1.4 1.42 2.345 ;
-        RECT 1.8 0.44 3.955 0.6 ;
-        RECT 1.8 0.6 1.96 1.06 ;
-        RECT 1.8 2.085 1.96 3.56 ;
-        RECT 2.425 0.78 2.585 1.24 ;
-        RECT 2.935 0.6 3.095 1.06 ;
-        RECT 3.445 0.78 3.605 1.4 ;
-        RECT 3.955 0.44 4.115 1.06 ;
+        RECT 0.18 0.22 0.34 0.76 ;
+        RECT 0.18 2.185 0.34 3.56 ;
+        RECT 1.15 1.34 5.225 1.5 ;
+        RECT 1.2 0.22 1.36 0.76 ;
+        RECT 1.2 2.185 1.36 3.56 ;
+        RECT 2.02 0.22 2.18 0.96 ;
+        RECT 2.02 1.5 2.18 2.495 ;
+        RECT 2.53 0.5 2.69 1 ;
+        RECT 2.53 1 3.58 1.16 ;
+        RECT 2.53 2.185 2.69 3.56 ;
+        RECT 3.04 0.22 3.2 0.82 ;
+        RECT 3.58 0.44 5.735 0.6 ;
+        RECT 3.58 0.6 3.74 1.16 ;
+        RECT 4.205 0.78 4.365 1.34 ;
+        RECT 4.715 0.6 4.875 1.16 ;
+        RECT 5.225 0.78 5.385 1.5 ;
+        RECT 5.735 0.44 5.895 1.16 ;
   END
 END dom_or4_1
 

@@ -54,8 +54,10 @@ def test_the_brief_has_a_row_for_every_item_of_the_statement_of_work():
 def test_todays_list_holds_what_is_known_to_be_missing():
     left = unmet_ids(ROOT)
     assert {"sow.build.4-cell.dom_cmp_1", "target.dom_cmp_1", "sow.next.xor2", "sow.next.hot-corner",
-            "issue20.corner.fast", "issue16.dom_or4_1.typ"} <= left
-    assert "sow.build.4-cell.dom_and2_1" not in left and "target.dom_and2_1" not in left
+            "issue20.corner.fast", "issue16.dom_and2_1.typ", "target.dom_and2_1", "issue16.maj5",
+            "sow.accept.oversized-start"} <= left
+    assert not {"sow.build.4-cell.dom_and2_1", "issue16.dom_or4_1.typ", "issue16.dom_or4_1.slow", "target.dom_or4_1",
+                "issue16.cap.dom_or4_1.typ", "issue16.precharge.dom_or4_1.typ", "issue16.fold-stacks"} & left
 
 
 def test_removing_a_cell_spec_a_test_or_a_report_makes_its_row_appear(copy):
@@ -69,7 +71,7 @@ def test_removing_a_cell_spec_a_test_or_a_report_makes_its_row_appear(copy):
     assert after - before == {"sow.build.4-cell.dom_or2_2", "target.dom_or2_2", "droop.dom_or2_2",
                               "sow.fault.spacing", "sow.fault.only-contact", "sow.fault.inner-node",
                               "sow.accept.footer-fault", "sow.build.6-acs4", "sow.build.4-cell.dom_ao21_1",
-                              "sow.build.2-droop-stated.dom_ao21_1"}
+                              "sow.build.2-droop-stated.dom_ao21_1", "issue16.fold-stacks"}
 
 
 def _set(copy, cell, corner, key, value):
@@ -94,9 +96,9 @@ def test_a_broken_spec_or_a_spec_without_targets_is_its_rows_reason(copy):
 def test_a_delay_just_past_its_target_makes_its_row_appear(copy, factor, listed):
     from domino import spec
     from domino.size import targets
-    tg = targets.for_spec(spec.by_name("dom_and2_1"))
-    _set(copy, "dom_and2_1", "slow", "d_clk_ps", tg.d_clk_ps["slow"] * factor)
-    row = next(r for r in unmet.rows(copy) if r.id == "target.dom_and2_1")
+    tg = targets.for_spec(spec.by_name("dom_or4_1"))      # a cell that meets its targets (issue 16's 0.45 x)
+    _set(copy, "dom_or4_1", "slow", "d_clk_ps", tg.d_clk_ps["slow"] * factor)
+    row = next(r for r in unmet.rows(copy) if r.id == "target.dom_or4_1")
     assert (not row.met) == listed, row
     if listed:
         assert f"target {tg.d_clk_ps['slow']} ps" in row.detail and "reports/comparison.json" in row.detail

@@ -10,7 +10,7 @@ run that would screen more fails with an error naming the budget.
 The oversized start (every width 3x the spec's, 6 inverter fingers) no longer converges to the committed cell:
 with the finger counts in the grid, that path reached 3 footer fingers but its best confirmed point missed the
 typ data->Z target by 1.3 ps (145.7 against 144.4) and it ended infeasible. brief.yaml keeps that as a row of the
-unmet list (issue16.oversized-converges) until a test of this file shows it converging again.
+unmet list (sow.accept.oversized-start, the statement of work's acceptance line) until a test of this file shows it converging again.
 
 dom_and2_1 is not run here: its issue-16 targets are reported infeasible and it keeps the sizes it was sized
 with for parity; test_every_committed_size_rebuilds_and_passes_again re-judges that point from source and

@@ -66,14 +66,18 @@ value beside its target, and exits 0: the list reports, the tests decide CI. An 
 byte-identical for the same inputs) only when the list is empty; otherwise it prints the list and exits 1.
 A later issue adds its rows to `brief.yaml`; a row leaves the list only when its check holds.
 
-At this commit the list holds these rows (`make unmet`): dom_cmp_1 (not sized: its parity target is infeasible,
-1.31 x its target at slow), the next release (XOR, sum, carry-lookahead, tree carry, minimum select, C2MOS latch,
-hot corner, keeper Monte Carlo), the fast, hot and contention corners and the fast kit controls (issue 20), the
-three cells' speed targets of issue 16 (0.45 / 0.80 / 0.80 x and the kept 0.36 / 0.70 / 0.70 x) and dom_maj3_1's
-input capacitance (1.29 x a21o_1's), the typ Liberty standing in for the fast one in the ACS flow and the missing
-RC corners (issue 17), the static block's area without its flip-flops (issue 18), the clock pulse widths (issue
-21), the ACS period ratios (0.7 x and 0.6 x) and hold, never checked on the routed slice (issue 22), the Monte Carlo sample count (issue 23) and the 8-bit ACS
-period (issue 27). The CI time row is met only after a CI run in the same checkout.
+At this commit the list holds these rows (`make unmet`, 44 in a checkout without a CI record): dom_cmp_1 (not
+sized: its parity target is infeasible, 1.31 x its target at slow), the next release (XOR, sum, carry-lookahead,
+tree carry, minimum select, C2MOS latch, hot corner, keeper Monte Carlo), the statement of work's oversized-start
+acceptance (with the finger counts in the grid, dom_or4_1's oversized path ends infeasible, 1 % over), issue 16's
+targets for dom_and2_1 and dom_maj3_1 (0.80 x, reported infeasible: those two cells keep their parity sizes,
+so their spec targets are unmet too) and the kept 0.36 / 0.70 / 0.70 x, dom_maj3_1's input capacitance (1.29 x
+a21o_1's), a deeper stack's fingers and the five-transistor majority (not drawable in this template), the fast,
+hot and contention corners and the fast kit controls (issue 20), the typ Liberty standing in for the fast one in
+the ACS flow and the missing RC corners (issue 17), the static block's area without its flip-flops (issue 18),
+the clock pulse widths (issue 21), the ACS period ratios (0.7 x and 0.6 x) and hold, never checked on the routed
+slice (issue 22), the Monte Carlo sample count (issue 23) and the 8-bit ACS period (issue 27). dom_or4_1's
+issue-16 rows (0.45 x at typ and slow, its input capacitance and its precharge) are met. The CI time row is met only after a CI run in the same checkout.
 
 ## Stages
 
@@ -91,7 +95,7 @@ period (issue 27). The CI time row is met only after a CI run in the same checko
 | `make unmet` | `python -m domino.cli unmet`: every row of `brief.yaml` not yet built or met, measured beside target | printed (exit 0) |
 | `make release` | `python -m domino.cli release`: refused (exit 1, the list printed) while the unmet list holds a row | `build/release/retune_domino-<version>.tar.gz` |
 | `make test` | pytest (see "Tests") | |
-| `make test-quick` | `pytest -m quick`: the tests that need none of the long session fixtures (see "How the code is laid out"), 158 tests in 3:44 min | |
+| `make test-quick` | `pytest -m quick`: the tests that need none of the long session fixtures (see "How the code is laid out"), 195 tests in 4:13 min | |
 
 `python -m domino.cli build dom_and2_1` builds one cell; `--no-check` draws only.
 
@@ -188,7 +192,7 @@ stages after it, and the checks never import the generator they check.
 
 The quick tests (`make test-quick`, `pytest -m quick`: the parsers and the network table, netlists, macro
 refusals, bad input, row facts, the unmet list and release, the import layers, the test-session guards) run
-alone (158 tests, 3:44 min on 8 cores on 2026-12-17, while the machine ran at the speed of the CI runs below),
+alone (195 tests, 4:13 min on 8 cores on 2026-12-17, measured while the views stage ran beside them),
 without the session's long fixtures; a test marked quick that asks for
 one of them is an error at collection (`tests/project/test_quick.py` shows it).
 
@@ -565,9 +569,11 @@ input cycle, input capacitance (data pins) lower, because the data inputs drive 
 
 The ACS slice (`reports/acs4.md`): the domino block (115 cells: 66 domino gates, 14 dom_clkbuf_1 -- 9 of
 ours, 5 that the resizer inserted, since its Liberty function is a buffer and it is not on the don't-use
-list --, 31 flip-flops and 4 kit inverters; 3050 um2) routes with 0 kit DRC errors and an LVS match; STA periods
-2.26 ns typ / 3.635 ns slow against 1.546 / 2.445 ns for the static RTL with kit cells (90 cells, 922 um2);
-power at a 10 ns clock with the exhaustive simulation's activity 0.684 / 0.533 mW against 0.411 / 0.332 mW.
+list --, 31 flip-flops and 4 kit inverters; 3108 um2 since issue 16 re-sized the clock buffer to 9 sites, 3050
+before) routes with 0 kit DRC errors and an LVS match; STA periods 2.279 ns typ / 3.649 ns slow (2.26 / 3.635
+before issue 16; the re-sized clock buffer is slower from A to Z at its new load, 176.5 against 152.2 ps at typ) against 1.546 / 2.445 ns for
+the static RTL with kit cells (90 cells, 922 um2); power at a 10 ns clock with the exhaustive simulation's
+activity 0.722 / 0.563 mW (0.684 / 0.533 before) against 0.411 / 0.332 mW.
 The domino gates get half of the cycle (they evaluate in clk's low phase) and their clock reaches them through
 an inverter and a clock buffer; the static block spends the whole cycle. Both routed netlists pass all 16384
 cases. Flow wall time (printed by `make acs-flow`; the report holds no times): ORFS 83 s, DRC 65 s, LVS 15 s
@@ -650,14 +656,15 @@ dom_and2_1 13.5 min, dom_or4_1 11.6 min.
 Tests: grid moves; 1 job and 4 jobs write byte-identical results (narrowed grid); a target of 60 % of
 sg13g2_and2_1 (102.8 ps typ) is reported infeasible with exit 1 (narrowed grid); the committed sizes of both
 cells rebuild and pass every check again within 1 % of their committed delays (now every sized cell, side by
-side); from the oversized start, dom_or4_1's oversized path alone (`paths=("given",)`), on the full grid
-(`search.GRID`, checked against the committed grid), from an empty cache and with a budget of 280 screened points,
-returns the committed cell (same sizes, 9 sites; it screens 257 points and confirms 1): 10.9 min under
-`taskset -c 0,1` and 6.2 min on 8 cores, both measured 2026-12-17 with other sessions' work on the machine (load
-average 9-10). dom_and2_1's oversized path alone reaches no accepted point; its committed point is rebuilt and
-re-judged, and the 1-vs-4-jobs run (narrowed grid holding the committed point, from the spec's and the oversized
-start) asserts its committed sizes; its full-grid multi-start run is not in the tests (about 13.5 min on 8 cores,
-too long for a 2-core CI). Since that release the
+side; a result sized for other targets than its spec's states stands only beside an INFEASIBLE report of the
+spec's, and is judged against the targets it met); from the spec's start, dom_or4_1's spec path alone
+(`paths=("given",)`), on the full grid (`search.GRID`, checked against the committed grid), from an empty cache
+and with a budget of 680 screened points, returns the committed cell (issue 16's: same sizes, 13 sites; the
+committed run's path screened 643 points and confirmed 3). Before issue 16 this test followed the oversized
+path (257 points, 6.2 min on 8 cores, 10.9 min on 2); with the finger counts in the grid that path ends
+infeasible (1 % over on data->Z at typ), a row of the unmet list. dom_and2_1's committed point (its parity
+sizing) is rebuilt and re-judged, and the 1-vs-4-jobs run (narrowed grid holding that point, at the targets it
+met) asserts its committed sizes; its full-grid multi-start run is not in the tests. Since that release the
 screen draws each round's points with one KLayout start per batch (`layout.draw_batch`), and a point whose
 bench fails is a rejection.
 

@@ -4,6 +4,8 @@ Written by `make table` (`python -m domino.cli table`). Both sides measured by t
 
 Ours: CLK->Z = evaluate delay (slowest minimal evaluating pattern), data->Z = the latest input arriving in evaluate, precharge = CLK falling -> Z falling, E = energy of an evaluating precharge-evaluate cycle (supply plus clock charge), C in = largest data-input capacitance (CLK in brackets), droop = worst charge-sharing dip of X (limit 15 % of VDD). Kit: its slowest arc (every input, both edges), the energy of one rise-fall cycle of that input, its largest input capacitance.
 
+Second table of each corner: both sides again at a light load of 0.004 pF on Z (same slew, corner and extractions, the same ngspice session): our CLK->Z and latest data->Z, the kit's slowest arc, and delay ours/kit = the slower of ours over the kit's (which of ours in brackets); the clock buffer its A->Z over its neighbour's slowest arc. C data and C CLK = our largest data-input and CLK capacitance (the buffer: its A), kit C in = the neighbour's largest input, all at the row's load as above. W = total transistor width, the sum of W over the schematic's devices (ours written from the spec, every finger counted; the kit's from its own netlist, w x m).
+
 ## typ: mos_tt, 1.2 V, 25 C
 
 | cell | load pF | sites | CLK->Z ps | data->Z ps | precharge ps | E fJ | C in fF | droop % | kit cell | kit sites | kit delay ps (arc) | kit E fJ | kit C in fF | delay ours/kit |
@@ -18,14 +20,37 @@ Ours: CLK->Z = evaluate delay (slowest minimal evaluating pattern), data->Z = th
 | dom_ao21_2 | 0.0468 | 10 | 228.1 | 222.3 | 377.4 | 94.8 | 2.07 (2.60) | 0.2 | sg13g2_a21o_2 | 8 | 241.6 (A2 cell_fall) | 96.4 | 4.25 | 0.94 |
 | dom_ao22_1 | 0.0234 | 9 | 220.7 | 211.4 | 331.6 | 54.5 | 1.81 (2.26) | 1.4 | sg13g2_a22oi_1 | 6 | 185.2 (A2 cell_rise) | 46.6 | 5.22 | 1.19 |
 | dom_ao22_2 | 0.0468 | 9 | 355.0 | 347.3 | 452.0 | 88.2 | 1.81 (2.36) | 1.5 | sg13g2_a22oi_1 | 6 | 289.3 (A2 cell_rise) | 80.4 | 4.88 | 1.23 |
-| dom_clkbuf_1 | 0.03133 | 7 | - | A->Z 152.2 (Z rise/fall 61/59) | - | 73.2 | 3.46 | - | sg13g2_buf_2 | 5 | 146.8 (A cell_fall) | 69.8 | 3.99 | 1.04 |
+| dom_clkbuf_1 | 0.03956 | 9 | - | A->Z 176.5 (Z rise/fall 57/60) | - | 100.4 | 3.47 | - | sg13g2_buf_2 | 5 | 156.5 (A cell_fall) | 81.9 | 3.99 | 1.13 |
 | dom_cmp_1 | 0.0234 | 12 | 251.0 | 245.2 | 214.8 | 66.3 | 4.73 (3.19) | 0.9 | sg13g2_a21o_1 | 7 | 203.6 (A2 cell_fall) | 53.7 | 4.01 | 1.23 |
 | dom_maj3_1 | 0.0234 | 14 | 195.2 | 185.8 | 409.3 | 74.1 | 5.16 (2.75) | 0.2 | sg13g2_a21o_1 | 7 | 203.6 (A2 cell_fall) | 53.7 | 4.01 | 0.96 |
 | dom_mux2_1 | 0.0234 | 10 | 199.0 | 195.4 | 282.9 | 58.4 | 1.99 (2.85) | 1.0 | sg13g2_mux2_1 | 10 | 220.0 (A1 cell_fall) | 54.4 | 6.98 | 0.90 |
 | dom_or2_1 | 0.0234 | 8 | 185.2 | 176.6 | 318.8 | 53.3 | 1.82 (2.25) | 0.0 | sg13g2_or2_1 | 5 | 196.0 (A cell_fall) | 50.2 | 3.44 | 0.94 |
 | dom_or2_2 | 0.0468 | 9 | 227.8 | 223.4 | 334.2 | 90.8 | 1.82 (2.52) | 0.0 | sg13g2_or2_2 | 6 | 239.1 (A cell_fall) | 92.9 | 3.56 | 0.95 |
-| dom_or4_1 | 0.0234 | 9 | 261.3 | 250.6 | 333.4 | 58.6 | 1.77 (2.18) | 0.0 | sg13g2_or4_1 | 8 | 320.9 (A cell_fall) | 56.6 | 3.68 | 0.81 |
+| dom_or4_1 | 0.0234 | 13 | 140.2 | 140.6 | 323.3 | 67.3 | 2.05 (4.57) | 0.0 | sg13g2_or4_1 | 8 | 320.9 (A cell_fall) | 56.6 | 3.68 | 0.44 |
 | dom_or4_2 | 0.0468 | 10 | 359.2 | 339.6 | 467.8 | 88.3 | 1.76 (1.88) | 0.0 | sg13g2_or4_2 | 9 | 387.9 (A cell_fall) | 99.2 | 3.72 | 0.93 |
+
+typ, at 0.004 pF on Z; input capacitance at the row's load; transistor width:
+
+| cell | kit cell | CLK->Z ps, 0.004 pF | data->Z ps, 0.004 pF | kit delay ps (arc), 0.004 pF | delay ours/kit, 0.004 pF | C data fF | C CLK fF | kit C in fF | C data ours/kit | W um | kit W um | W ours/kit |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| dom_and2_1 | sg13g2_and2_1 | 125.3 | 123.2 | 118.0 (B cell_rise) | 1.06 (CLK->Z) | 2.30 | 2.89 | 3.70 | 0.62 | 5.30 | 4.82 | 1.10 |
+| dom_and2_2 | sg13g2_and2_2 | 134.6 | 132.0 | 131.2 (B cell_rise) | 1.03 (CLK->Z) | 2.41 | 2.77 | 3.70 | 0.65 | 6.75 | 6.68 | 1.01 |
+| dom_and3_1 | sg13g2_and3_1 | 152.7 | 147.4 | 156.9 (C cell_rise) | 0.97 (CLK->Z) | 2.30 | 2.62 | 3.77 | 0.61 | 6.05 | 6.30 | 0.96 |
+| dom_and3_2 | sg13g2_and3_2 | 170.5 | 165.9 | 172.7 (C cell_rise) | 0.99 (CLK->Z) | 2.19 | 2.56 | 3.76 | 0.58 | 7.20 | 8.16 | 0.88 |
+| dom_and4_1 | sg13g2_and4_1 | 190.1 | 185.6 | 202.1 (D cell_rise) | 0.94 (CLK->Z) | 2.10 | 2.46 | 3.68 | 0.57 | 6.65 | 7.78 | 0.85 |
+| dom_and4_2 | sg13g2_and4_2 | 187.0 | 183.4 | 225.4 (D cell_rise) | 0.83 (CLK->Z) | 2.08 | 2.57 | 3.59 | 0.58 | 6.60 | 9.64 | 0.68 |
+| dom_ao21_1 | sg13g2_a21o_1 | 141.7 | 135.9 | 150.5 (A2 cell_fall) | 0.94 (CLK->Z) | 2.03 | 2.70 | 4.01 | 0.51 | 5.40 | 6.78 | 0.80 |
+| dom_ao21_2 | sg13g2_a21o_2 | 139.9 | 134.1 | 172.3 (A2 cell_fall) | 0.81 (CLK->Z) | 2.07 | 2.60 | 4.25 | 0.49 | 5.70 | 8.94 | 0.64 |
+| dom_ao22_1 | sg13g2_a22oi_1 | 150.3 | 141.0 | 98.1 (A2 cell_rise) | 1.53 (CLK->Z) | 1.81 | 2.26 | 5.22 | 0.35 | 4.70 | 7.44 | 0.63 |
+| dom_ao22_2 | sg13g2_a22oi_1 | 151.8 | 144.0 | 98.1 (A2 cell_rise) | 1.55 (CLK->Z) | 1.81 | 2.36 | 4.88 | 0.37 | 4.45 | 7.44 | 0.60 |
+| dom_clkbuf_1 | sg13g2_buf_2 | - | A->Z 142.3 | 108.8 (A cell_fall) | 1.31 (A->Z) | 3.47 (A) | - | 3.99 | 0.87 | 9.50 | 5.36 | 1.77 |
+| dom_cmp_1 | sg13g2_a21o_1 | 176.8 | 171.1 | 150.5 (A2 cell_fall) | 1.18 (CLK->Z) | 4.73 | 3.19 | 4.01 | 1.18 | 7.93 | 6.78 | 1.17 |
+| dom_maj3_1 | sg13g2_a21o_1 | 158.8 | 149.7 | 150.5 (A2 cell_fall) | 1.06 (CLK->Z) | 5.16 | 2.75 | 4.01 | 1.29 | 10.15 | 6.78 | 1.50 |
+| dom_mux2_1 | sg13g2_mux2_1 | 139.5 | 135.9 | 159.7 (A1 cell_fall) | 0.87 (CLK->Z) | 1.99 | 2.85 | 6.98 | 0.29 | 5.70 | 10.21 | 0.56 |
+| dom_or2_1 | sg13g2_or2_1 | 122.8 | 114.2 | 142.9 (A cell_fall) | 0.86 (CLK->Z) | 1.82 | 2.25 | 3.44 | 0.53 | 3.55 | 4.64 | 0.77 |
+| dom_or2_2 | sg13g2_or2_2 | 119.0 | 114.6 | 168.3 (A cell_fall) | 0.71 (CLK->Z) | 1.82 | 2.52 | 3.56 | 0.51 | 4.25 | 6.50 | 0.65 |
+| dom_or4_1 | sg13g2_or4_1 | 106.9 | 107.3 | 249.2 (A cell_fall) | 0.43 (A->Z) | 2.05 | 4.57 | 3.68 | 0.56 | 7.60 | 8.06 | 0.94 |
+| dom_or4_2 | sg13g2_or4_2 | 161.0 | 141.2 | 291.5 (A cell_fall) | 0.55 (CLK->Z) | 1.76 | 1.88 | 3.72 | 0.47 | 4.25 | 9.92 | 0.43 |
 
 ## slow: mos_ss, 1.08 V, 125 C
 
@@ -41,13 +66,36 @@ Ours: CLK->Z = evaluate delay (slowest minimal evaluating pattern), data->Z = th
 | dom_ao21_2 | 0.0468 | 10 | 345.0 | 334.5 | 590.1 | 75.9 | 1.97 (2.46) | 0.2 | sg13g2_a21o_2 | 8 | 364.3 (A2 cell_fall) | 77.7 | 4.07 | 0.95 |
 | dom_ao22_1 | 0.0234 | 9 | 333.0 | 317.8 | 522.2 | 43.5 | 1.73 (2.15) | 1.2 | sg13g2_a22oi_1 | 6 | 273.1 (A2 cell_rise) | 37.8 | 4.72 | 1.22 |
 | dom_ao22_2 | 0.0468 | 9 | 541.0 | 528.6 | 724.1 | 70.5 | 1.73 (2.25) | 1.4 | sg13g2_a22oi_1 | 6 | 436.9 (A2 cell_rise) | 65.1 | 4.37 | 1.24 |
-| dom_clkbuf_1 | 0.03133 | 7 | - | A->Z 218.0 (Z rise/fall 94/95) | - | 59.0 | 3.31 | - | sg13g2_buf_2 | 5 | 210.7 (A cell_fall) | 56.5 | 3.82 | 1.03 |
+| dom_clkbuf_1 | 0.03956 | 9 | - | A->Z 254.2 (Z rise/fall 88/95) | - | 80.7 | 3.30 | - | sg13g2_buf_2 | 5 | 226.7 (A cell_fall) | 66.2 | 3.81 | 1.12 |
 | dom_cmp_1 | 0.0234 | 12 | 382.9 | 372.5 | 325.3 | 52.7 | 4.45 (3.00) | 0.8 | sg13g2_a21o_1 | 7 | 307.1 (A2 cell_fall) | 43.4 | 3.84 | 1.25 |
 | dom_maj3_1 | 0.0234 | 14 | 292.5 | 278.4 | 610.7 | 58.6 | 4.77 (2.56) | 0.3 | sg13g2_a21o_1 | 7 | 307.1 (A2 cell_fall) | 43.4 | 3.84 | 0.95 |
 | dom_mux2_1 | 0.0234 | 10 | 301.1 | 292.2 | 438.8 | 46.5 | 1.90 (2.70) | 0.9 | sg13g2_mux2_1 | 10 | 333.6 (A1 cell_fall) | 44.2 | 6.63 | 0.90 |
 | dom_or2_1 | 0.0234 | 8 | 274.4 | 258.6 | 506.0 | 42.6 | 1.75 (2.14) | 0.0 | sg13g2_or2_1 | 5 | 296.9 (A cell_fall) | 40.6 | 3.30 | 0.92 |
 | dom_or2_2 | 0.0468 | 9 | 342.3 | 331.2 | 528.1 | 72.8 | 1.75 (2.40) | 0.0 | sg13g2_or2_2 | 6 | 362.3 (A cell_fall) | 75.0 | 3.41 | 0.94 |
-| dom_or4_1 | 0.0234 | 9 | 393.1 | 372.1 | 528.1 | 46.5 | 1.69 (2.07) | 0.0 | sg13g2_or4_1 | 8 | 497.6 (A cell_fall) | 45.7 | 3.49 | 0.79 |
+| dom_or4_1 | 0.0234 | 13 | 209.2 | 201.4 | 497.9 | 53.7 | 1.97 (4.32) | 0.0 | sg13g2_or4_1 | 8 | 497.6 (A cell_fall) | 45.7 | 3.49 | 0.42 |
 | dom_or4_2 | 0.0468 | 10 | 547.4 | 517.5 | 752.2 | 70.8 | 1.69 (1.80) | 0.0 | sg13g2_or4_2 | 9 | 600.0 (A cell_fall) | 79.9 | 3.53 | 0.91 |
+
+slow, at 0.004 pF on Z; input capacitance at the row's load; transistor width:
+
+| cell | kit cell | CLK->Z ps, 0.004 pF | data->Z ps, 0.004 pF | kit delay ps (arc), 0.004 pF | delay ours/kit, 0.004 pF | C data fF | C CLK fF | kit C in fF | C data ours/kit | W um | kit W um | W ours/kit |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| dom_and2_1 | sg13g2_and2_1 | 184.9 | 178.8 | 172.2 (B cell_rise) | 1.07 (CLK->Z) | 2.19 | 2.74 | 3.54 | 0.62 | 5.30 | 4.82 | 1.10 |
+| dom_and2_2 | sg13g2_and2_2 | 199.8 | 194.2 | 193.8 (B cell_rise) | 1.03 (CLK->Z) | 2.27 | 2.61 | 3.52 | 0.64 | 6.75 | 6.68 | 1.01 |
+| dom_and3_1 | sg13g2_and3_1 | 228.0 | 220.4 | 240.3 (C cell_rise) | 0.95 (CLK->Z) | 2.15 | 2.47 | 3.59 | 0.60 | 6.05 | 6.30 | 0.96 |
+| dom_and3_2 | sg13g2_and3_2 | 257.8 | 251.3 | 265.7 (C cell_rise) | 0.97 (CLK->Z) | 2.04 | 2.41 | 3.55 | 0.58 | 7.20 | 8.16 | 0.88 |
+| dom_and4_1 | sg13g2_and4_1 | 288.7 | 282.9 | 316.5 (D cell_rise) | 0.91 (CLK->Z) | 1.91 | 2.30 | 3.47 | 0.55 | 6.65 | 7.78 | 0.85 |
+| dom_and4_2 | sg13g2_and4_2 | 284.2 | 279.1 | 353.8 (D cell_rise) | 0.80 (CLK->Z) | 1.94 | 2.42 | 3.35 | 0.58 | 6.60 | 9.64 | 0.68 |
+| dom_ao21_1 | sg13g2_a21o_1 | 210.7 | 199.5 | 220.9 (A2 cell_fall) | 0.95 (CLK->Z) | 1.93 | 2.56 | 3.84 | 0.50 | 5.40 | 6.78 | 0.80 |
+| dom_ao21_2 | sg13g2_a21o_2 | 208.2 | 197.6 | 253.3 (A2 cell_fall) | 0.82 (CLK->Z) | 1.97 | 2.46 | 4.07 | 0.49 | 5.70 | 8.94 | 0.64 |
+| dom_ao22_1 | sg13g2_a22oi_1 | 223.8 | 208.6 | 138.2 (A2 cell_fall) | 1.62 (CLK->Z) | 1.73 | 2.15 | 4.72 | 0.37 | 4.70 | 7.44 | 0.63 |
+| dom_ao22_2 | sg13g2_a22oi_1 | 226.1 | 212.5 | 138.2 (A2 cell_fall) | 1.64 (CLK->Z) | 1.73 | 2.25 | 4.37 | 0.40 | 4.45 | 7.44 | 0.60 |
+| dom_clkbuf_1 | sg13g2_buf_2 | - | A->Z 199.7 | 149.1 (A cell_fall) | 1.34 (A->Z) | 3.30 (A) | - | 3.81 | 0.87 | 9.50 | 5.36 | 1.77 |
+| dom_cmp_1 | sg13g2_a21o_1 | 267.1 | 256.8 | 220.9 (A2 cell_fall) | 1.21 (CLK->Z) | 4.45 | 3.00 | 3.84 | 1.16 | 7.93 | 6.78 | 1.17 |
+| dom_maj3_1 | sg13g2_a21o_1 | 235.7 | 222.0 | 220.9 (A2 cell_fall) | 1.07 (CLK->Z) | 4.77 | 2.56 | 3.84 | 1.24 | 10.15 | 6.78 | 1.50 |
+| dom_mux2_1 | sg13g2_mux2_1 | 208.5 | 199.7 | 236.4 (A1 cell_fall) | 0.88 (CLK->Z) | 1.90 | 2.70 | 6.63 | 0.29 | 5.70 | 10.21 | 0.56 |
+| dom_or2_1 | sg13g2_or2_1 | 177.5 | 161.5 | 210.7 (A cell_fall) | 0.84 (CLK->Z) | 1.75 | 2.14 | 3.30 | 0.53 | 3.55 | 4.64 | 0.77 |
+| dom_or2_2 | sg13g2_or2_2 | 172.6 | 161.4 | 249.0 (A cell_fall) | 0.69 (CLK->Z) | 1.75 | 2.40 | 3.41 | 0.51 | 4.25 | 6.50 | 0.65 |
+| dom_or4_1 | sg13g2_or4_1 | 157.4 | 149.6 | 382.8 (A cell_fall) | 0.41 (CLK->Z) | 1.97 | 4.32 | 3.49 | 0.56 | 7.60 | 8.06 | 0.94 |
+| dom_or4_2 | sg13g2_or4_2 | 239.3 | 208.1 | 446.0 (A cell_fall) | 0.54 (CLK->Z) | 1.69 | 1.80 | 3.53 | 0.48 | 4.25 | 9.92 | 0.43 |
 
 No sg13g2_fa_1 exists in this kit: the carry (dom_maj3_1) and the comparator bit (dom_cmp_1) are set beside sg13g2_a21o_1, the kit's nearest AND-OR cell; dom_ao22 beside sg13g2_a22oi_1 (the kit has no a22o); dom_clkbuf_1 beside sg13g2_buf_2.

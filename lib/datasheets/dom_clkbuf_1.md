@@ -3,8 +3,8 @@
 Precharge clock buffer: a static non-inverting buffer (Z = A) that drives the CLK pins of a group of domino cells. Stated load: the CLK pins of 8 domino cells of this library (the largest measured CLK pin capacitance, times 8) plus 10 fF of wire. Target: a Z transition (20-80 %) no slower than the 0.0966 ns input slew every domino bench assumes, at typ and slow. No dynamic node: its DC test is the switching threshold (within 15 % of VDD/2) and full output levels (within 1 % of the rails).
 
 **Function:** Z = A.
-**Size:** 7 sites of 0.48 um, 3.36 x 3.78 um, CoreSite rows of sg13g2_stdcell.
-**Figures below:** Magic extraction, input slew 0.0966 ns (20-80 %), load 0.031326 pF on Z.
+**Size:** 9 sites of 0.48 um, 4.32 x 3.78 um, CoreSite rows of sg13g2_stdcell.
+**Figures below:** Magic extraction, input slew 0.0966 ns (20-80 %), load 0.039559 pF on Z.
 
 | layout | waveform (typ) |
 |---|---|
@@ -14,7 +14,7 @@ Precharge clock buffer: a static non-inverting buffer (Z = A) that drives the CL
 
 | pin | direction | capacitance typ / slow fF |
 |---|---|---|
-| A | input | 3.46 / 3.31 |
+| A | input | 3.47 / 3.30 |
 | Z | output | |
 | VDD, VSS | supply (rails, abutting) | |
 
@@ -30,16 +30,20 @@ Precharge clock buffer: a static non-inverting buffer (Z = A) that drives the CL
 | MNinv1 | Z | Y | VSS | sg13_lv_nmos | 0.6 | 0.13 |
 | MPinv2 | Z | Y | VDD | sg13_lv_pmos | 1.0 | 0.13 |
 | MNinv2 | Z | Y | VSS | sg13_lv_nmos | 0.6 | 0.13 |
+| MPinv3 | Z | Y | VDD | sg13_lv_pmos | 1.0 | 0.13 |
+| MNinv3 | Z | Y | VSS | sg13_lv_nmos | 0.6 | 0.13 |
+| MPinv4 | Z | Y | VDD | sg13_lv_pmos | 1.0 | 0.13 |
+| MNinv4 | Z | Y | VSS | sg13_lv_nmos | 0.6 | 0.13 |
 
 ## Figures and the kit neighbour (sg13g2_buf_2)
 
 **typ** (mos_tt, 1.2 V, 25.0 C):
-A->Z 139.1 / 152.2 ps (rise / fall), Z transition 60.7 / 58.5 ps, energy per cycle 73.2 fJ, switching threshold 0.702 V, Z low / high 0.0000 / 1.2000 V.
-Kit sg13g2_buf_2 (5 sites) at the same slew and load: slowest arc 146.8 ps (A cell_fall), 69.8 fJ per input cycle, largest input 3.99 fF.
+A->Z 155.6 / 176.5 ps (rise / fall), Z transition 56.9 / 60.1 ps, energy per cycle 100.4 fJ, switching threshold 0.722 V, Z low / high 0.0000 / 1.2000 V.
+Kit sg13g2_buf_2 (5 sites) at the same slew and load: slowest arc 156.5 ps (A cell_fall), 81.9 fJ per input cycle, largest input 3.99 fF.
 
 **slow** (mos_ss, 1.08 V, 125.0 C):
-A->Z 198.2 / 218.0 ps (rise / fall), Z transition 94.3 / 94.6 ps, energy per cycle 59.0 fJ, switching threshold 0.672 V, Z low / high 0.0000 / 1.0800 V.
-Kit sg13g2_buf_2 (5 sites) at the same slew and load: slowest arc 210.7 ps (A cell_fall), 56.5 fJ per input cycle, largest input 3.82 fF.
+A->Z 225.4 / 254.2 ps (rise / fall), Z transition 88.4 / 95.3 ps, energy per cycle 80.7 fJ, switching threshold 0.696 V, Z low / high 0.0000 / 1.0800 V.
+Kit sg13g2_buf_2 (5 sites) at the same slew and load: slowest arc 226.7 ps (A cell_fall), 66.2 fJ per input cycle, largest input 3.81 fF.
 
 
 ## DC test
