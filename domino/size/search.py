@@ -49,7 +49,7 @@ GRID = {
     "inv_nf": (1, 6, 1),
     "clk_nf": (1, 5, 2),      # footer fingers (odd); the precharge on the first pre_nf of them
     "pre_nf": (1, 3, 1),
-    "net_nf": (1, 2, 1),      # an OR network's fingers (the macro refuses them on a stack)
+    "net_nf": (1, 2, 1),      # every network transistor's fingers (the macro refuses networks it cannot fold)
 }
 # A finger count and the width it multiplies: a move of the count comes with and without that width rescaled.
 FINGERS = {"inv_nf": ("invn_w", "invp_w"), "clk_nf": ("foot_w",), "pre_nf": ("pre_w",), "net_nf": ("stack_w",)}

@@ -588,7 +588,8 @@ the droop limit at typ and slow; ties are broken by the energy of an evaluating 
 typ, then the parameter tuple, so the answer is unique. Parameters and grid (um): stack, footer 0.30-0.95;
 precharge 0.30-1.20; keeper W 0.15-0.60, L 0.13-0.63; inverter N 0.30-0.95, P 0.30-1.20 per finger,
 1-6 fingers; 0.05 grid; footer fingers 1, 3, 5; precharge fingers 1-3 (at most the footer's); network fingers
-1-2 (OR-type networks only: the macro refuses them on a stack, a cheap rejection at the screen).
+1-2 (an OR network or a two-high stack; the macro refuses the networks it cannot fold, a cheap rejection at the
+screen).
 
 - **Targets** come from the spec (`targets: {neighbour_fraction: 1.0}`): CLK->Z and the latest data->Z at most
   the slowest arc of the spec's kit neighbour, read from the kit Liberty at the bench's slew (0.0966 ns) and
