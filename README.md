@@ -483,6 +483,13 @@ every-combination check, the views' characterisation and the comparison table st
 background while the other tests run; ngspice runs one session per core. It prints each stage's wall time and
 the 12 slowest tests at the end, then the unmet list. Nothing is skipped on any number of cores.
 
+- Issue 16 (clean clone of 1d9dd38, ../shared beside it, both venvs created by the run, 8 cores, nothing else
+  running, 2026-12-17): **green, 396 passed, none skipped, pytest 68:21 min, `.ci/run` 4195 s (69.9 min): over
+  the customer's 60 minutes** (the CI time row of the unmet list, 44 rows printed last). The slowest test is the
+  full-grid sizing from dom_or4_1's spec start, 1647 s (643 points from an empty cache; the oversized path it
+  replaced took 579 s in the run below), then the ACS flow fixture 647 s, the 1-vs-4-jobs sizing 361 s, the
+  committed sizes rebuilt 204 s; stage wall times: cells 126 s, truth check 416 s, comparison table 745 s
+  (with its light-load copies), benches 761 s, views' characterisation 1404 s. Not measured on 2 cores.
 - After the restructure (issue 15), this machine, 8 cores, nothing else running, 2026-12-17 (`.ci/run` on clean
   clones with a copy of ../shared beside them, both venvs created by the run). The machine ran about twice as
   slow that afternoon as in the runs below (the cell build 133 s against 44 s), so the same-hour run of the
