@@ -72,19 +72,23 @@ def cut_inner_node(gds: Path, cell: str, place: dict, out: Path) -> Path:
     return _cut(gds, cell, "Activ.drawing", kdb.Box(x0, y["nmos_bottom"] - 10, x1, y["nmos_top"] + 10), out)
 
 
+def _cut_bridge_over(gds: Path, cell: str, place: dict, col: dict, out: Path) -> Path:
+    """Cut a bridge (the Metal1 bar along the top of the NMOS band, place.json's y.foot_bridge) over a column."""
+    y0, y1 = place["y"]["foot_bridge"]
+    return _cut(gds, cell, "Metal1.drawing", kdb.Box(col["x"] - 20, y0 - 5, col["x"] + 20, y1 + 5), out)
+
+
 def cut_foot_bridge(gds: Path, cell: str, place: dict, out: Path) -> Path:
     """Cut the foot bridge (the Metal1 bar joining the footer fingers' foot columns) over the first VSS column
     between them: the first footer finger's foot is cut off from the network."""
-    y0, y1 = place["y"]["foot_bridge"]
     vss = next(c for c in place["columns"] if c["role"] == "cf" and c["n"] == "VSS")
-    return _cut(gds, cell, "Metal1.drawing", kdb.Box(vss["x"] - 20, y0 - 5, vss["x"] + 20, y1 + 5), out)
+    return _cut_bridge_over(gds, cell, place, vss, out)
 
 
 def cut_inner_bridge(gds: Path, cell: str, place: dict, out: Path) -> Path:
     """Cut the bridge joining a folded stack's inner net over the network's column between its two ends (the
     foot column after the break): the two fingers' inner nets are apart."""
-    y0, y1 = place["y"]["foot_bridge"]
     cols = place["columns"]
     i_brk = next(i for i, c in enumerate(cols) if c["kind"] == "brk")
     mid = next(c for c in cols[i_brk + 1:] if c["kind"] == "d" and c["n"] == "foot")
-    return _cut(gds, cell, "Metal1.drawing", kdb.Box(mid["x"] - 20, y0 - 5, mid["x"] + 20, y1 + 5), out)
+    return _cut_bridge_over(gds, cell, place, mid, out)

@@ -77,8 +77,9 @@ end
 # Order the transistors into diffusion strips, starting at 'foot' (shared with the footer's drain).
 # Each strip is a trail: neighbours share a diffusion.  Between strips there is a break; if both sides of a
 # break are the same net they are bridged locally.  X and foot may appear anywhere (they have routing rows);
-# every internal net must appear once, or twice side by side across a break.  Among legal orders the one
-# with the fewest breaks wins, then the narrowest; ties keep the first found, so the result is deterministic.
+# every internal net must appear once, or twice (side by side across a break, or bridged: chain_cost).  Among
+# legal orders the one with the fewest bridges wins, then the fewest breaks, then the narrowest; ties keep the
+# first found, so the result is deterministic.
 #
 # Three short cuts that change no answer: an inner net never enters the row a third time (chain_cost would
 # refuse the order), of two identical transistors (same gate, same nets: fingers) only the first is tried at a
@@ -92,7 +93,7 @@ def order_network(edges)
   inner = ->(net) { net != 'X' && net != 'foot' }
   seq = []   # items: [:d, net] [:g, edge_index] [:brk]
   done = false
-  enter = lambda do |net, across_break|
+  enter = lambda do |net|
     return false if inner.call(net) && seen[net] > 1
     seen[net] += 1 if inner.call(net)
     true
@@ -110,7 +111,7 @@ def order_network(edges)
     cont = cont.uniq { |i| [edges[i][0], [edges[i][1], edges[i][2]].sort] }
     cont.each do |i|
       other = edges[i][1] == cur ? edges[i][2] : edges[i][1]
-      next unless enter.call(other, false)
+      next unless enter.call(other)
       used[i] = true
       seq.push([:g, i], [:d, other])
       search.call(other, count + 1)
@@ -124,8 +125,8 @@ def order_network(edges)
       [edges[i][1], edges[i][2]].uniq.each do |start|
         next if start == cur && !cont.empty?
         other = edges[i][1] == start ? edges[i][2] : edges[i][1]
-        next unless enter.call(start, start == cur)
-        unless enter.call(other, false)
+        next unless enter.call(start)
+        unless enter.call(other)
           leave.call(start)
           next
         end

@@ -138,7 +138,7 @@ def test_every_committed_size_rebuilds_and_passes_again(tmp_path):
         s = spec.by_name(cell)
         committed = json.loads(spec.sized_path(cell).read_text())
         assert s.sized and s.sizes == committed["sizes"]
-        stated, met = targets.for_spec(s), targets.Targets(**committed["targets"])
+        stated, met = targets.for_spec(s), committed_targets(cell)
         if met != stated:
             report = (REPORTS / f"sizing_{cell}.md").read_text()
             assert report.startswith(f"# Sizing report: {cell} -- INFEASIBLE"), cell
