@@ -8,7 +8,7 @@ JOBS    ?= $(shell nproc)
 export PDK := ihp-sg13g2
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv kpex cells array bench truth table size views acs acs-flow blind test test-quick unmet release clean
+.PHONY: all venv kpex cells array bench truth table size size-fixtures views acs acs-flow blind test test-quick unmet release clean
 KPEXV   := .venv-kpex
 # klayout-pex wants Python 3.12: pyenv's (PYENV_ROOT, or /root/.pyenv where HOME is not root's), else python3.12.
 PY312   ?= $(firstword $(wildcard $(PYENV_ROOT)/versions/3.12*/bin/python /root/.pyenv/versions/3.12*/bin/python) \
@@ -66,6 +66,13 @@ views: venv table
 SIZE    ?= dom_and2_1 dom_or4_1
 size: venv
 	$(VPY) -m domino.cli size $(SIZE) --jobs $(JOBS)
+
+# Record the sizing runs the tests replay (tests/size/runs.py): each run for real from an empty cache, every verdict
+# it read written to tests/size/fixtures/<run>.json. RUNS names some of them (default: all). A test fails on a
+# fixture that an input has outdated (a source, the macro, the kit, a tool) and names this command.
+RUNS    ?=
+size-fixtures: venv
+	$(VPY) -m tests.size.runs --jobs $(JOBS) $(RUNS)
 
 # Stage: the 4-bit ACS slice: its model's exhaustive cases (tests/cases/acs4_cases.txt), the structural netlist
 # of our cells and kit flip-flops (flow/acs4/acs4_domino.v), every case in Icarus with lib/retune_domino.v.

@@ -1,12 +1,14 @@
 """One candidate point of the sizing loop, judged for real: the macro run (sites, or a refusal), a cheap
 schematic screen, then kit DRC, kit LVS, Magic extraction and the extracted netlist's delay and droop at every corner.
 
-Each verdict says which check rejected the point. Verdicts are cached under build/cache/ by a hash of the
-cell's function, the point, and the versions of the tools and of our own generator, so a rerun with nothing
-changed simulates, draws and checks nothing.
+Each verdict says which check rejected the point. Verdicts are cached under build/cache/ by a digest of
+every input that decides them (`point_key`: the cell, the point, the targets, the corners, and `inputs()`: the
+tools' versions, our deciding sources, the macro and the kit's files), so a rerun with nothing changed
+simulates, draws and checks nothing.
 """
 from __future__ import annotations
 
+import ast
 import hashlib
 import json
 import shutil
@@ -16,7 +18,9 @@ from dataclasses import asdict, dataclass, field
 from functools import lru_cache
 from pathlib import Path
 
-from .. import BUILD, ROOT, preflight, write_atomic
+import klayout
+
+from .. import BUILD, ROOT, kit, preflight, write_atomic
 from ..corners import LIBRARY_CORNERS
 from ..spec import CellSpec, DEFAULT_SIZES
 from ..check import verify
@@ -41,27 +45,68 @@ class Verdict:
     cached: bool = False
 
 
+# Our sources that decide a verdict: every module this one imports, at any depth (tests/size/test_replay.py
+# holds this list against the imports), and the macro's Ruby files.
+DECIDING_MODULES = ("__init__.py", "preflight.py", "kit.py", "liberty.py", "corners.py", "spec.py",
+                    "check/verify.py", "cell/layout.py", "cell/netlist.py", "sim/bench.py", "sim/extract.py",
+                    "sim/figures.py", "size/targets.py", "size/evaluate.py")
+# The kit's files a verdict reads: the models and ngspice's set-up, the DRC and LVS decks, the layer table, Magic's
+# technology, and the standard cells' LEF and GDS that the row facts are measured from.
+KIT_INPUTS = ("libs.tech/ngspice", "libs.tech/klayout/tech/drc", "libs.tech/klayout/tech/lvs",
+              "libs.tech/klayout/tech/sg13g2.lyp", "libs.tech/magic", "libs.ref/sg13g2_stdcell/lef",
+              "libs.ref/sg13g2_stdcell/gds")
+
+
+def python_digest(path: Path) -> str:
+    """A module's syntax tree without its docstrings: a comment, a docstring or a line break decides no verdict."""
+    tree = ast.parse(path.read_text(), str(path))
+    for node in ast.walk(tree):
+        body = getattr(node, "body", None)
+        if (isinstance(node, (ast.Module, ast.ClassDef, ast.FunctionDef, ast.AsyncFunctionDef)) and body
+                and isinstance(body[0], ast.Expr) and isinstance(body[0].value, ast.Constant)
+                and isinstance(body[0].value.value, str)):
+            node.body = body[1:]
+    return hashlib.sha256(ast.dump(tree).encode()).hexdigest()
+
+
+def tree_digest(path: Path) -> str:
+    """Every file under a folder (or the one file): its path relative to the folder and its bytes."""
+    h = hashlib.sha256()
+    for f in sorted(q for q in ([path] if path.is_file() else path.rglob("*")) if q.is_file()):
+        h.update(f.relative_to(path.parent if path.is_file() else path).as_posix().encode() + b"\0")
+        h.update(hashlib.sha256(f.read_bytes()).digest())
+    return h.hexdigest()
+
+
 @lru_cache(maxsize=None)
-def tool_versions() -> str:
-    """Versions that change a verdict: tools, and the hash of our generator, netlister and benches."""
-    parts = []
+def inputs() -> dict:
+    """Everything besides the cell, the point and the targets that decides a verdict, name -> version or
+    digest: the tools' versions (and the klayout module's, which reads the LVS databases and the kit's LEF and
+    GDS), our deciding sources, the macro, and the kit's files. A missing kit folder is an error, never a
+    digest of nothing."""
+    out = {}
     for cmd in (["klayout", "-v"], ["ngspice", "-v"], ["magic", "--version"]):
         try:
-            parts.append(preflight.run(cmd, guard=60).stdout.strip()[:200])   # hang guard; 0.2 s measured
+            out[cmd[0]] = preflight.run(cmd, guard=60).stdout.strip()[:200]   # hang guard; 0.2 s measured
         except (OSError, preflight.MissingTool) as e:
-            parts.append(f"{cmd[0]}: {e}")
-    ours = sorted(ROOT.glob("macros/**/*.rb")) + [ROOT / "domino" / f for f in (
-        "corners.py", "cell/netlist.py", "sim/extract.py", "sim/bench.py", "sim/figures.py", "size/targets.py",
-        "size/evaluate.py")]
-    for f in ours:
-        parts.append(hashlib.sha256(f.read_bytes()).hexdigest())
-    return "\n".join(parts)
+            out[cmd[0]] = f"{cmd[0]}: {e}"
+    out["klayout module"] = klayout.__version__
+    for rel in DECIDING_MODULES:
+        out[f"domino/{rel}"] = python_digest(ROOT / "domino" / rel)
+    for f in sorted((ROOT / "macros").glob("**/*.rb")):
+        out[f.relative_to(ROOT).as_posix()] = hashlib.sha256(f.read_bytes()).hexdigest()
+    for rel in KIT_INPUTS:
+        path = kit.pdk_root() / rel
+        if not path.exists():
+            raise FileNotFoundError(f"the kit's {rel} is missing ({path}): a verdict cannot be keyed without it")
+        out[f"kit {rel}"] = tree_digest(path)
+    return out
 
 
 def point_key(spec: CellSpec, point: dict, targets: Targets, corners: tuple) -> str:
-    blob = json.dumps({"network": spec.network, "inputs": spec.inputs, "drive": spec.drive, "point": point,
-                       "targets": asdict(targets), "corners": list(corners),
-                       "tools": tool_versions()}, sort_keys=True)
+    blob = json.dumps({"cell": spec.name, "network": spec.network, "ports": [asdict(p) for p in spec.ports],
+                       "drive": spec.drive, "point": point, "targets": asdict(targets), "corners": list(corners),
+                       "inputs": inputs()}, sort_keys=True)
     return hashlib.sha256(blob.encode()).hexdigest()[:24]
 
 
@@ -100,12 +145,13 @@ def screen(spec: CellSpec, point: dict, targets: Targets, corners=LIBRARY_CORNER
     return evaluate(spec, point, targets, corners, work, cache, full=False, drawn=drawn)
 
 
-def _normal(point: dict) -> dict:
+def normal_point(point: dict) -> dict:
+    """The point with every size the macro takes (the spec defaults for those it leaves out), as keyed."""
     return {k: point.get(k, DEFAULT_SIZES.get(k)) for k in sorted({**DEFAULT_SIZES, **point})}
 
 
 def _cache_file(spec: CellSpec, point: dict, targets: Targets, corners, cache: Path, full: bool) -> Path:
-    key = point_key(spec, _normal(point), targets, corners)
+    key = point_key(spec, normal_point(point), targets, corners)
     return Path(cache) / spec.name / ("full" if full else "screen") / f"{key}.json"
 
 
@@ -118,7 +164,7 @@ def work_dir(spec: CellSpec, point: dict, targets: Targets, corners=LIBRARY_CORN
              cache: Path = CACHE) -> Path:
     """Where a point is drawn and simulated (the macro may have drawn it there already, see `drawn`): beside the
     run's own verdict cache, so two runs with their own caches never share a work folder."""
-    key = point_key(spec, _normal(point), targets, corners)
+    key = point_key(spec, normal_point(point), targets, corners)
     return Path(cache) / spec.name / "work" / f"{key}{'' if full else '_s'}"
 
 
@@ -126,7 +172,7 @@ def evaluate(spec: CellSpec, point: dict, targets: Targets, corners=LIBRARY_CORN
              work: Path | None = None, cache: Path = CACHE, full: bool = True, drawn=None) -> Verdict:
     """drawn: the point's layout already drawn into work_dir() by a batch macro run (a DrawResult, or the
     LayoutError the macro gave), so this does not start KLayout again."""
-    point = _normal(point)
+    point = normal_point(point)
     key = point_key(spec, point, targets, corners)
     cfile = _cache_file(spec, point, targets, corners, cache, full)
     if cfile.exists():

@@ -102,9 +102,11 @@ def moves(point: dict, step: float = STEPS[-1], grid: dict = GRID):
 
 
 class Infeasible(RuntimeError):
-    def __init__(self, message: str, best: evaluate.Verdict | None = None):
+    """best: the best point the path reached; margin, limit_margin: the screen margins it was judged with."""
+    def __init__(self, message: str, best: evaluate.Verdict | None = None, margin: float = 1.0,
+                 limit_margin: dict | None = None):
         super().__init__(message)
-        self.best = best
+        self.best, self.margin, self.limit_margin = best, margin, dict(limit_margin or {})
 
 
 class PointBudgetExceeded(RuntimeError):
@@ -125,6 +127,8 @@ class SearchResult:
     stage_seconds: dict = field(default_factory=dict)
     paths: int = 0
     oversized_path: bool = True
+    margin: float = 1.0                # the screen margins of the path that found the answer
+    limit_margin: dict = field(default_factory=dict)
 
 
 def violation(v: evaluate.Verdict, targets: Targets) -> float:
@@ -169,17 +173,22 @@ def scaled(targets: Targets, margin: float, limit_margin: dict | None = None) ->
 
 class Loop:
     def __init__(self, spec: CellSpec, targets: Targets, jobs: int | None = None,
-                 cache: Path = evaluate.CACHE, log=print, grid: dict = GRID, max_points: int | None = None):
+                 cache: Path = evaluate.CACHE, log=print, grid: dict = GRID, max_points: int | None = None,
+                 replay=None):
         """grid: the search space (GRID unless a test narrows it, e.g. to plant an infeasible target cheaply).
         max_points: the most points the run may screen (a count; None: no limit). A round of moves that would
-        take the run past it raises PointBudgetExceeded before anything of that round is screened."""
+        take the run past it raises PointBudgetExceeded before anything of that round is screened.
+        replay: a recorded run's verdicts (replay.Fixture): every verdict is read from it, nothing is drawn or
+        simulated, and a point it does not hold is an error (replay.StaleFixture), never evaluated."""
         self.spec, self.targets, self.cache, self.grid = spec, targets, Path(cache), grid
         self.max_points = max_points
         self.jobs = jobs or cores()
         self.log = log
         self.margin = 1.0
         self.limit_margin: dict = {}    # a stated limit's own margin (c_in_ff, d_pre_ps), when one was learnt
+        self.replay = replay
         self.screened: dict[str, evaluate.Verdict] = {}
+        self.confirmed: dict[str, evaluate.Verdict] = {}    # every confirmed point's verdict, by point
         self.trace: list[dict] = []
         self.checked = 0
         self.seconds: dict[str, float] = {}
@@ -209,9 +218,12 @@ class Loop:
                 f"{self.spec.name}: the point budget of {self.max_points} screened points is exceeded: "
                 f"{len(self.screened)} screened, the next round asks for {len(todo)} more")
         tg = scaled(self.targets, self.margin, self.limit_margin)
-        drawn = self._predraw(todo, tg)
-        one = lambda p: evaluate.screen(self.spec, {**p, "l": self.spec.size("l")}, tg, cache=self.cache,
-                                        drawn=drawn.get(json.dumps(p, sort_keys=True)))
+        if self.replay:
+            one = lambda p: self.replay.verdict(self.spec, {**p, "l": self.spec.size("l")}, tg, full=False)
+        else:
+            drawn = self._predraw(todo, tg)
+            one = lambda p: evaluate.screen(self.spec, {**p, "l": self.spec.size("l")}, tg, cache=self.cache,
+                                            drawn=drawn.get(json.dumps(p, sort_keys=True)))
         with ThreadPoolExecutor(max(1, self.jobs)) as pool:
             for p, v in zip(todo, pool.map(one, todo)):
                 self.screened[self._key(p)] = v
@@ -278,7 +290,7 @@ class Loop:
         i = 0
         while v.rejected_by:
             if i == len(STEPS):
-                raise Infeasible(self._infeasible(best_seen, tg), best_seen)
+                raise Infeasible(self._infeasible(best_seen, tg), best_seen, self.margin, self.limit_margin)
             cands = [(k, d, q) for k, d, q in moves(p, STEPS[i], self.grid) if json.dumps(q, sort_keys=True) not in banned]
             vs = self.screen([q for *_, q in cands])
             j = min(range(len(cands)), key=lambda n: (not (vs[n].rejected_by in (None, "schematic")),
@@ -339,13 +351,13 @@ class Loop:
         if not found:
             # every path ended infeasible: report the one whose best point came closest
             raise min(fails, key=lambda e: (violation(e.best, self.targets) if e.best else float("inf"), str(e)))
-        p, v = min(found, key=lambda t: score(t[1], t[0]))
+        p, v, margin, limit_margin = min(found, key=lambda t: score(t[1], t[0]))
         self.log(f"{self.spec.name}: accepted {self._brief(p)}, {v.sites} sites")
         return SearchResult(self.spec.name, p, v.sites, v.figures, len(self.screened), self.checked,
                             self.trace, round(time.monotonic() - t0, 1), dict(self.seconds), len(starts),
-                            named["oversized"] in starts)
+                            named["oversized"] in starts, margin, limit_margin)
 
-    def _path(self, p: dict) -> tuple[dict, evaluate.Verdict]:
+    def _path(self, p: dict) -> tuple[dict, evaluate.Verdict, float, dict]:
         banned: set = set()
         for _ in range(CONFIRMS):
             try:
@@ -360,14 +372,17 @@ class Loop:
                     raise
                 p = best_p
             self.log(f"{self.spec.name}: confirming {self._brief(p)} (layout, DRC, LVS, extraction)")
-            v = evaluate.evaluate(self.spec, {**p, "l": self.spec.size("l")}, self.targets, cache=self.cache)
+            full = {**p, "l": self.spec.size("l")}
+            v = (self.replay.verdict(self.spec, full, self.targets, full=True) if self.replay
+                 else evaluate.evaluate(self.spec, full, self.targets, cache=self.cache))
+            self.confirmed[json.dumps(p, sort_keys=True)] = v
             self._account(v)
             self.checked += 1
             self.trace.append({"step": "confirm", "point": p, "verdict": "accepted" if v.accepted else v.rejected_by,
                                "reasons": v.reasons, "sites": v.sites})
             if v.accepted:
                 self.log(f"{self.spec.name}: path accepted {v.sites} sites")
-                return p, v
+                return p, v, self.margin, dict(self.limit_margin)
             self.log(f"{self.spec.name}: rejected by {v.rejected_by}: {'; '.join(v.reasons)}")
             banned.add(json.dumps(p, sort_keys=True))
             if v.rejected_by in ("drc", "lvs", "extraction") or (v.rejected_by == "pex" and "pex" not in v.figures):

@@ -1,15 +1,18 @@
-"""The sizing loop: grid moves, determinism on 1 and N jobs, the infeasible target, the committed sizes.
+"""The sizing loop: grid moves, determinism on 1 and N jobs, the infeasible target, the point budget, the
+committed sizes.
 
-The loop tests run on a narrowed grid (the real loop code, fewer points) so that CI stays short; the
-oversized-start test runs the full grid (see test_sizing_long.py)."""
+The loop tests run on a narrowed grid (the real loop code, fewer points) and replay their recorded runs
+(tests/size/runs.py, `make size-fixtures`): every verdict is read from the fixture and the points that decide the
+answer are judged again for real (`replay.decisive`); the full grid is replayed in test_replay.py. The point
+budget and the committed sizes are judged for real."""
 import json
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-
 from domino import REPORTS, cores, spec
-from domino.size import evaluate, search, sizing, targets
+from domino.size import evaluate, replay, search, sizing, targets
+from tests.size.runs import AND2, committed_targets, narrow, replayed, sixty_percent
 
 
 @pytest.mark.quick
@@ -46,31 +49,25 @@ def test_finger_moves_keep_either_the_widths_or_the_total_width():
     assert {(q["clk_nf"], q["foot_w"]) for q in nf} == {(3, 0.9), (3, 0.3)}
 
 
-def narrow(point: dict, free: dict) -> dict:
-    """A grid fixed at `point` except the `free` parameters (name -> (lo, hi))."""
-    g = {k: (point[k], point[k], search.GRID[k][2]) for k in search.GRID}
-    g.update({k: (lo, hi, search.GRID[k][2]) for k, (lo, hi) in free.items()})
-    return g
+def judged_again(s, items, jobs, real_cache, work) -> list[str]:
+    """The decisive points judged for real (the confirmations in the session's cache, the screens in `work` at
+    `jobs`), and every difference from their recorded verdicts."""
+    items = [d for d in items if d.full] + [d for d in items if not d.full]
+    real = [*replay.reevaluate(s, [d for d in items if d.full], jobs, real_cache),
+            *replay.reevaluate(s, [d for d in items if not d.full], jobs, work)]
+    assert all(not v.cached for d, v in zip(items, real) if not d.full)
+    return replay.differences(items, real)
 
 
-AND2 = {"stack_w": 0.75, "foot_w": 0.85, "pre_w": 0.3, "keep_w": 0.15, "keep_l": 0.33, "invn_w": 0.3,
-        "invp_w": 0.9, "inv_nf": 2, "clk_nf": 1, "pre_nf": 1, "net_nf": 1}
-
-
-def committed_targets(cell: str) -> targets.Targets:
-    """The targets a committed sized result met (dom_and2_1's: parity with sg13g2_and2_1; its spec's issue-16
-    targets are reported infeasible, and the cell keeps the sizes it had)."""
-    return targets.Targets(**json.loads(spec.sized_path(cell).read_text())["targets"])
-
-
-def test_infeasible_target_exits_non_zero_and_names_the_binding_constraint(tmp_path, capsys):
-    """60 % of the kit and2_1's slowest arc (the statement of work's suggested ambition) cannot be met here."""
+def test_infeasible_target_exits_non_zero_and_names_the_binding_constraint(tmp_path, capsys, real_cache):
+    """60 % of the spec's delay targets (the statement of work's suggested ambition) cannot be met here. The
+    decisive points: the best point reached and every one-step neighbour at the finest step."""
     s = spec.by_name("dom_and2_1")
-    real = targets.for_spec(s)
-    tg = targets.Targets({c: round(0.6 * v, 1) for c, v in real.d_clk_ps.items()},
-                          {c: round(0.6 * v, 1) for c, v in real.d_data_ps.items()})
-    grid = narrow(AND2, {"stack_w": (0.7, 0.8), "inv_nf": (2, 3)})
-    rc = sizing.size_cell("dom_and2_1", jobs=4, out=tmp_path, cache=tmp_path / "cache", grid=grid, tg=tg)
+    tg = sixty_percent("dom_and2_1")
+    outcome, fx, _ = replayed("dom_and2_1_infeasible", tmp_path, jobs=4)
+    rc = outcome.rc
+    assert outcome.loop.targets == tg
+    fx.check_all_read()
     err = capsys.readouterr().err
     assert rc == 1
     assert "INFEASIBLE" in err and "binding:" in err and f"'typ': {tg.d_clk_ps['typ']}" in err
@@ -78,6 +75,9 @@ def test_infeasible_target_exits_non_zero_and_names_the_binding_constraint(tmp_p
     assert not list(tmp_path.glob("*.sized.json"))          # nothing accepted, no sizes written
     report = (tmp_path / "sizing_dom_and2_1.md").read_text()  # ... but the infeasible target is reported
     assert "INFEASIBLE" in report and f"'typ': {tg.d_clk_ps['typ']}" in report and "| rejected by |" in report
+    items = replay.decisive(outcome)
+    assert items[0].why == "best reached" and len(items) >= 3
+    assert judged_again(s, items, cores(), real_cache, tmp_path / "real") == []
 
 
 def test_point_budget_exceeded_is_an_error_naming_the_budget(tmp_path, capsys):
@@ -104,15 +104,22 @@ def test_point_budget_exceeded_is_an_error_naming_the_budget(tmp_path, capsys):
             raise AssertionError(f"paths={paths} was accepted")
 
 
-def test_same_sizes_and_bytes_on_1_and_4_jobs(tmp_path):
-    grid = narrow(AND2, {"stack_w": (0.7, 0.8), "invp_w": (0.8, 0.9)})
+def test_same_sizes_and_bytes_on_1_and_4_jobs(tmp_path, real_cache):
+    """The recorded run replayed on 1 and on 4 jobs writes the same bytes; its decisive points (the accepted
+    point and its one-step-cheaper neighbours) judged for real, the screens drawn and simulated on 1 and on 4
+    jobs (one batch macro run, or four), equal the recorded verdicts."""
+    s = spec.by_name("dom_and2_1")
     outs = []
     tg = committed_targets("dom_and2_1")
     for jobs in (1, 4):
         out = tmp_path / f"j{jobs}"
-        out.mkdir()
-        assert sizing.size_cell("dom_and2_1", jobs=jobs, out=out, cache=out / "cache", grid=grid, tg=tg) == 0
+        outcome, fx, _ = replayed("dom_and2_1_narrow", out, jobs=jobs)
+        assert outcome.rc == 0 and outcome.loop.targets == tg
+        fx.check_all_read()
         outs.append(((out / "dom_and2_1.sized.json").read_bytes(), (out / "sizing_dom_and2_1.md").read_bytes()))
+        items = replay.decisive(outcome)
+        assert [d.why for d in items] == ["accepted", "stack_w one step cheaper", "invp_w one step cheaper"]
+        assert judged_again(s, items, jobs, real_cache, out / "real") == []
     assert outs[0] == outs[1]
     res = json.loads(outs[0][0])
     assert res["sites"] == 8 and res["figures"]["pex"]["typ"]["d_clk_ps"] <= tg.d_clk_ps["typ"]
@@ -125,13 +132,14 @@ SIZED = sorted(p.name[: -len(".sized.json")] for p in spec.CELLS.glob("dom_*.siz
                if not spec.by_name(p.name[: -len(".sized.json")]).is_buffer)
 
 
-def test_every_committed_size_rebuilds_and_passes_again(tmp_path):
+def test_every_committed_size_rebuilds_and_passes_again(real_cache):
     """Every committed result is real: its point, rebuilt from source, passes every check again (layout, kit
     DRC, kit LVS, extraction, delay and droop at both corners, and every limit it was sized for) within 1 % of
     its committed delays. A result sized for targets other than its spec's states now stands only where the
     spec's targets were reported infeasible (its sizing report is the INFEASIBLE one, with those targets): the
     cell keeps the sizes it had, judged against the targets it met, and the unmet list keeps the spec's. The
-    cells are judged side by side."""
+    cells are judged side by side, in the session's cache of real confirmations (a replayed run's accepted point
+    judged there already is read back, not judged twice)."""
     assert {"dom_and2_1", "dom_or4_1"} <= set(SIZED)
 
     def judge(cell):
@@ -143,7 +151,7 @@ def test_every_committed_size_rebuilds_and_passes_again(tmp_path):
             report = (REPORTS / f"sizing_{cell}.md").read_text()
             assert report.startswith(f"# Sizing report: {cell} -- INFEASIBLE"), cell
             assert f"CLK->Z {stated.d_clk_ps}" in report and f"{stated.c_in_ff}" in report, cell
-        v = evaluate.evaluate(s, {**committed["sizes"], "l": s.size("l")}, met, cache=tmp_path / cell)
+        v = evaluate.evaluate(s, {**committed["sizes"], "l": s.size("l")}, met, cache=real_cache)
         problems = [] if v.accepted and v.sites == committed["sites"] else [f"{cell}: {v.rejected_by} {v.reasons}"]
         for c in ("typ", "slow"):
             for q in ("d_clk_ps", "d_data_ps"):

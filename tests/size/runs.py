@@ -1,0 +1,119 @@
+"""The sizing runs the tests replay, and their recorder.
+
+Each run is one call of the loop (`sizing.run`) on fixed settings. `make size-fixtures` (this module as a
+program) runs each named run for real from an empty cache (build/size-fixtures/<run>/) and writes every verdict
+it read to tests/size/fixtures/<run>.json (`replay.write`); the tests replay it (`replay.Fixture`) and judge its
+decisive points for real. A run that stops on its point budget writes no fixture.
+
+    python -m tests.size.runs [--jobs N] [RUN ...]      (all runs when none is named)
+"""
+from __future__ import annotations
+
+import json
+import shutil
+import sys
+import time
+from pathlib import Path
+
+from domino import BUILD, cores, spec
+from domino.size import replay, search, sizing, targets
+
+
+def narrow(point: dict, free: dict) -> dict:
+    """A grid fixed at `point` except the `free` parameters (name -> (lo, hi))."""
+    g = {k: (point[k], point[k], search.GRID[k][2]) for k in search.GRID}
+    g.update({k: (lo, hi, search.GRID[k][2]) for k, (lo, hi) in free.items()})
+    return g
+
+
+# dom_and2_1's committed point (its parity sizing) with the clock and network finger counts it was drawn with
+AND2 = {"stack_w": 0.75, "foot_w": 0.85, "pre_w": 0.3, "keep_w": 0.15, "keep_l": 0.33, "invn_w": 0.3,
+        "invp_w": 0.9, "inv_nf": 2, "clk_nf": 1, "pre_nf": 1, "net_nf": 1}
+
+
+def committed_targets(cell: str) -> targets.Targets:
+    """The targets a committed sized result met (dom_and2_1's: parity with sg13g2_and2_1; its spec's targets are
+    reported infeasible, and the cell keeps the sizes it had)."""
+    return targets.Targets(**json.loads(spec.sized_path(cell).read_text())["targets"])
+
+
+def sixty_percent(cell: str) -> targets.Targets:
+    """60 % of the spec's delay targets (the statement of work's suggested ambition), no other limit."""
+    real = targets.for_spec(spec.by_name(cell))
+    return targets.Targets({c: round(0.6 * v, 1) for c, v in real.d_clk_ps.items()},
+                           {c: round(0.6 * v, 1) for c, v in real.d_data_ps.items()})
+
+
+# run -> (cell, the loop's settings). Targets are computed when the run is, from the committed files they name.
+RUNS = {
+    # dom_or4_1 from its spec's start, the spec's path alone, the full grid: the path that found its committed
+    # answer (643 points screened, 3 confirmed); the budget, a count, is the long test's.
+    "dom_or4_1_spec_path": ("dom_or4_1", lambda: dict(start="spec", grid=search.GRID, paths=("given",),
+                                                      max_points=680)),
+    # dom_and2_1 on a grid narrowed around its committed point, at the targets it met (the 1-vs-4-jobs test)
+    "dom_and2_1_narrow": ("dom_and2_1", lambda: dict(grid=narrow(AND2, {"stack_w": (0.7, 0.8), "invp_w": (0.8, 0.9)}),
+                                                     tg=committed_targets("dom_and2_1"))),
+    # dom_and2_1 at 60 % of its spec's delay targets, on a narrowed grid: infeasible (exit 1)
+    "dom_and2_1_infeasible": ("dom_and2_1", lambda: dict(grid=narrow(AND2, {"stack_w": (0.7, 0.8), "inv_nf": (2, 3)}),
+                                                         tg=sixty_percent("dom_and2_1"))),
+}
+
+
+def run(name: str, out, jobs: int, fixture: replay.Fixture | None = None, cache=None, log=print) -> sizing.Outcome:
+    """One run: replayed from `fixture` when given (nothing drawn or simulated), else for real in `cache`."""
+    cell, settings = RUNS[name]
+    return sizing.run(cell, jobs=jobs, out=out, cache=cache or out / "cache", log=log, replay=fixture, **settings())
+
+
+def fixture_path(name: str) -> Path:
+    return replay.FIXTURES / f"{name}.json"
+
+
+def replayed(name: str, out: Path, jobs: int = 4, path: Path | None = None):
+    """The run replayed from its fixture (or a copy at `path`): (outcome, fixture, log lines)."""
+    fx = replay.Fixture.load(path or fixture_path(name))
+    out.mkdir(parents=True, exist_ok=True)
+    lines = []
+    outcome = run(name, out, jobs, fixture=fx, log=lines.append)
+    return outcome, fx, lines
+
+
+def edited_copy(name: str, tmp_path: Path, edit) -> Path:
+    """A copy of a run's fixture (same file name: the run is named by it) with `edit(data)` applied."""
+    data = json.loads(fixture_path(name).read_text())
+    edit(data)
+    path = tmp_path / "edited" / f"{name}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data))
+    return path
+
+
+def record(name: str, jobs: int) -> int:
+    work = BUILD / "size-fixtures" / name
+    shutil.rmtree(work, ignore_errors=True)
+    work.mkdir(parents=True)
+    t0 = time.monotonic()
+    outcome = run(name, work, jobs, log=lambda line: print(f"[{name}] {line}", flush=True))
+    if outcome.rc == 2:
+        print(f"{name}: the run passed its point budget: no fixture written", file=sys.stderr)
+        return 1
+    path = replay.write(replay.FIXTURES / f"{name}.json", name, outcome.loop)
+    print(f"{name}: exit {outcome.rc}, {len(outcome.loop.screened)} screened and {len(outcome.loop.confirmed)} "
+          f"confirmed verdicts in {time.monotonic() - t0:.0f} s on {jobs} jobs; wrote {path}", flush=True)
+    return 0
+
+
+def main(argv: list[str]) -> int:
+    jobs = cores()
+    if argv[:1] == ["--jobs"]:
+        jobs, argv = int(argv[1]), argv[2:]
+    names = argv or list(RUNS)
+    unknown = [n for n in names if n not in RUNS]
+    if unknown:
+        print(f"size-fixtures: unknown run {', '.join(unknown)} (runs: {', '.join(RUNS)})", file=sys.stderr)
+        return 2
+    return max(record(n, jobs) for n in names)
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,237 @@
+"""The sizing loop's recorded runs: dom_or4_1 replayed on the full grid from its spec's start converges to the
+committed cell, its decisive points judged again for real equal their recorded verdicts; a fixture that is
+stale, garbled, missing, short of a point, holding a point the replay never reads, or holding a wrong verdict
+fails.
+
+The run (tests/size/runs.py, `dom_or4_1_spec_path`): the path from the spec's own start alone (`paths=("given",)`),
+on `search.GRID` unchanged (checked against the grid of the committed sizing), with a point budget of 680 screened
+points; the recorded run screened 643 points and confirmed 3 (`make size-fixtures` records it again, from an
+empty cache, in about 25 minutes on 8 cores). The decisive points (`replay.decisive`): the accepted point (kit
+DRC, kit LVS, extraction, both corners) and its one-step-cheaper neighbour in each parameter, screened again by
+the loop's own batch drawing and ngspice.
+
+The oversized start (every width 3x the spec's, 6 inverter fingers) no longer converges to the committed cell:
+with the finger counts in the grid, that path reached 3 footer fingers but its best confirmed point missed the
+typ data->Z target by 1.3 ps (145.7 against 144.4) and it ended infeasible. brief.yaml keeps that as a row of
+the unmet list (sow.accept.oversized-start, the statement of work's acceptance line) until a test shows it
+converging again."""
+import json
+import shutil
+from dataclasses import asdict
+from pathlib import Path
+
+import pytest
+
+from domino import cores, spec
+from domino.project import layering
+from domino.size import evaluate, replay, search
+from domino.size.targets import Targets
+from tests.size import runs
+from tests.size.runs import edited_copy, fixture_path, replayed
+
+CELL = "dom_or4_1"
+RUN = "dom_or4_1_spec_path"
+BUDGET = 680          # screened points; the recorded run needs 643
+
+# the grid and steps the committed sizing searched (README, "The sizing loop"): the test must not narrow them
+COMMITTED_GRID = {
+    "stack_w": (0.30, 0.95, 0.05),
+    "foot_w": (0.30, 0.95, 0.05),
+    "pre_w": (0.30, 1.20, 0.05),
+    "keep_w": (0.15, 0.60, 0.05),
+    "keep_l": (0.13, 0.63, 0.05),
+    "invn_w": (0.30, 0.95, 0.05),
+    "invp_w": (0.30, 1.20, 0.05),
+    "inv_nf": (1, 6, 1),
+    "clk_nf": (1, 5, 2),
+    "pre_nf": (1, 3, 1),
+    "net_nf": (1, 2, 1),
+}
+
+
+@pytest.fixture(scope="module")
+def or4(tmp_path_factory, real_cache):
+    """dom_or4_1's run replayed, and its decisive points judged for real (the confirmation in the session's
+    cache, the screens drawn by the loop's batch macro runs on every core)."""
+    tmp = tmp_path_factory.mktemp("or4_replay")
+    outcome, fx, lines = replayed(RUN, tmp / "out")
+    items = replay.decisive(outcome)
+    s = spec.by_name(CELL)
+    items = [d for d in items if d.full] + [d for d in items if not d.full]     # as judged: confirmations first
+    real = [*replay.reevaluate(s, [d for d in items if d.full], cores(), real_cache),
+            *replay.reevaluate(s, [d for d in items if not d.full], cores(), tmp / "real")]
+    return outcome, fx, lines, items, real, tmp
+
+
+def test_spec_start_converges_to_the_committed_cell(or4):
+    assert search.GRID == COMMITTED_GRID and search.STEPS == (0.20, 0.10, 0.05)
+    outcome, fx, lines, items, real, tmp = or4
+    assert outcome.rc == 0, lines[-3:]
+    fx.check_all_read()                              # the replay took the recorded path, point for point
+    got = json.loads((tmp / "out" / f"{CELL}.sized.json").read_text())
+    committed = json.loads(spec.sized_path(CELL).read_text())
+    assert got["sizes"] == committed["sizes"] and got["sites"] == committed["sites"], (got["sizes"], got["sites"])
+    assert got["targets"] == committed["targets"] and got["figures"] == committed["figures"]
+    assert got["paths"] == 1 and not got["oversized_path"] and got["points_screened"] <= BUDGET
+    assert outcome.loop.fresh == 0                    # the replay drew and simulated nothing
+    # the decisive points: the accepted confirmation and each parameter's one-step-cheaper neighbour that the
+    # grid holds (keep_w, invn_w, pre_nf and net_nf sit at their minimum), judged for real
+    assert [d.why for d in items if d.full] == ["accepted"] and items[0].point == committed["sizes"]
+    assert {d.why for d in items if not d.full} == {f"{k} one step cheaper" for k in (
+        "stack_w", "foot_w", "pre_w", "keep_l", "invp_w", "inv_nf", "clk_nf")}
+    # each neighbour was rejected by the loop: by a check, or by the objective (no better than the accepted point)
+    res = outcome.result
+    mine = outcome.loop.screened[json.dumps([res.margin, res.limit_margin, res.accepted] if res.limit_margin
+                                            else [res.margin, res.accepted], sort_keys=True)]
+    assert all(d.recorded.rejected_by or search.score(d.recorded, d.point) > search.score(mine, res.accepted)
+               for d in items[1:])
+    assert replay.differences(items, real) == []
+    assert real[0].accepted and all(not v.cached for v in real[1:])
+
+
+def test_a_wrong_verdict_is_caught_by_the_real_judgement(or4, tmp_path):
+    """The accepted point's recorded typ CLK->Z after extraction halved (still accepted: the loop's path and
+    answer are unchanged) and a rejected neighbour's recorded schematic delays swapped between typ and slow:
+    the replay reads the copy, and the real verdicts name both points, and only them."""
+    outcome, fx, lines, items, real, tmp = or4
+    acc = items[0].recorded.key
+    near = next(d for d in items[1:] if d.recorded.rejected_by == "schematic")
+
+    def plant(data):
+        for row in data["verdicts"]:
+            v = row["verdict"]
+            if row["full"] and v["key"] == acc:
+                v["figures"]["pex"]["typ"]["d_clk_ps"] = round(v["figures"]["pex"]["typ"]["d_clk_ps"] / 2, 2)
+            if not row["full"] and v["key"] == near.recorded.key:
+                sch = v["figures"]["sch"]
+                sch["typ"]["d_clk_ps"], sch["slow"]["d_clk_ps"] = sch["slow"]["d_clk_ps"], sch["typ"]["d_clk_ps"]
+    outcome2, fx2, _ = replayed(RUN, tmp_path / "out", path=edited_copy(RUN, tmp_path, plant))
+    assert outcome2.rc == 0 and outcome2.result.accepted == outcome.result.accepted
+    planted = replay.decisive(outcome2)
+    planted = [d for d in planted if d.full] + [d for d in planted if not d.full]
+    assert [d.point for d in planted] == [d.point for d in items]
+    diffs = replay.differences(planted, real)
+    assert len(diffs) == 2, diffs
+    assert diffs[0].startswith("accepted (") and "figures" in diffs[0]
+    assert diffs[1].startswith(near.why) and "figures" in diffs[1]
+
+
+# ---------------------------------------------------------------- the fixture's gate, on the small runs
+
+SMALL = "dom_and2_1_narrow"
+
+
+@pytest.mark.quick
+def test_every_committed_fixture_is_current():
+    for run in runs.RUNS:
+        fx = replay.Fixture.load(fixture_path(run))
+        assert fx.cell == runs.RUNS[run][0] and fx.entries, run
+
+
+@pytest.mark.quick
+def test_a_changed_input_makes_the_fixture_stale_naming_it_and_the_command(tmp_path):
+    def bench_changed(data):
+        data["inputs"]["domino/sim/bench.py"] = "0" * 64
+    with pytest.raises(replay.StaleFixture) as e:
+        replay.Fixture.load(edited_copy(SMALL, tmp_path, bench_changed))
+    msg = str(e.value)
+    assert "\n" not in msg and "stale: domino/sim/bench.py changed" in msg
+    assert f"`make size-fixtures RUNS={SMALL}`" in msg
+
+
+@pytest.mark.quick
+def test_a_stale_entry_fails_naming_the_command(tmp_path):
+    """One verdict's point moved one step without its digest: the entry is not under its own digest."""
+    def moved(data):
+        v = data["verdicts"][0]["verdict"]
+        v["point"]["stack_w"] = round(v["point"]["stack_w"] + 0.05, 2)
+    with pytest.raises(replay.StaleFixture) as e:
+        replay.Fixture.load(edited_copy(SMALL, tmp_path, moved))
+    assert "verdict 0" in str(e.value) and "not under its own digest" in str(e.value)
+    assert f"`make size-fixtures RUNS={SMALL}`" in str(e.value)
+
+
+@pytest.mark.quick
+def test_a_missing_or_garbled_fixture_fails_in_one_line(tmp_path):
+    with pytest.raises(replay.FixtureError) as e:
+        replay.Fixture.load(tmp_path / f"{SMALL}.json")
+    assert "no such fixture" in str(e.value) and f"RUNS={SMALL}" in str(e.value)
+    text = fixture_path(SMALL).read_text()
+    for n, garbled in enumerate((text[: len(text) // 2], "", "[]", text.replace('"verdicts"', '"verdict"'),
+                                 text.replace('"targets": 0', '"targets": 99', 1))):
+        path = tmp_path / f"g{n}" / f"{SMALL}.json"
+        path.parent.mkdir()
+        path.write_text(garbled)
+        with pytest.raises(replay.FixtureError) as e:
+            replay.Fixture.load(path)
+        assert "\n" not in str(e.value) and f"RUNS={SMALL}" in str(e.value), (n, str(e.value))
+
+
+@pytest.mark.quick
+def test_a_point_the_fixture_does_not_hold_is_never_evaluated(tmp_path, monkeypatch):
+    """One recorded screen removed: the replay stops on it with the command that records the run again, and
+    nothing is evaluated in its place."""
+    data = json.loads(fixture_path(SMALL).read_text())
+    last = next(n for n, row in enumerate(data["verdicts"]) if not row["full"])
+
+    def drop(data):
+        del data["verdicts"][last]
+    monkeypatch.setattr(evaluate, "evaluate", lambda *a, **k: pytest.fail("a missing verdict was evaluated"))
+    with pytest.raises(replay.StaleFixture) as e:
+        replayed(SMALL, tmp_path / "out", path=edited_copy(SMALL, tmp_path, drop))
+    assert "does not hold" in str(e.value) and f"RUNS={SMALL}" in str(e.value)
+
+
+@pytest.mark.quick
+def test_a_verdict_the_replay_never_reads_is_stale(tmp_path):
+    """A valid extra verdict (a recorded screen under targets 10 % tighter, keyed as the loop would key it): the
+    fixture loads and the replay answers, but it read fewer verdicts than the fixture holds."""
+    def extra(data):
+        row = next(r for r in data["verdicts"] if not r["full"])
+        tg = Targets(**data["targets"][row["targets"]])
+        tighter = search.scaled(tg, 1.1)
+        data["targets"].append(asdict(tighter))
+        v = json.loads(json.dumps(row["verdict"]))
+        v["key"] = evaluate.point_key(spec.by_name(data["cell"]), v["point"], tighter, tuple(data["corners"]))
+        data["verdicts"].append({"full": False, "targets": len(data["targets"]) - 1, "verdict": v})
+    outcome, fx, _ = replayed(SMALL, tmp_path / "out", path=edited_copy(SMALL, tmp_path, extra))
+    assert outcome.rc == 0
+    with pytest.raises(replay.StaleFixture) as e:
+        fx.check_all_read()
+    assert "read" in str(e.value) and f"RUNS={SMALL}" in str(e.value)
+
+
+@pytest.mark.quick
+def test_the_key_names_every_deciding_source():
+    """evaluate.DECIDING_MODULES is every module that evaluate.py imports, at any depth (so a change to any of
+    them outdates the verdicts and the fixtures); the macro's Ruby files and the kit's folders are in the
+    inputs."""
+    mods = layering.modules(Path(evaluate.__file__).parents[1])
+    seen, todo = set(), ["domino.size.evaluate"]
+    while todo:
+        m = todo.pop()
+        if m not in seen:
+            seen.add(m)
+            todo += [t for t, _ in layering.imports(m, mods[m], set(mods))]
+    files = {mods[m].relative_to(Path(evaluate.__file__).parents[1]).as_posix() for m in seen}
+    assert files == set(evaluate.DECIDING_MODULES)
+    names = set(evaluate.inputs())
+    assert {"klayout", "ngspice", "magic", "macros/domino.rb", "macros/domino/draw.rb"} <= names
+    assert {f"kit {k}" for k in evaluate.KIT_INPUTS} <= names
+
+
+@pytest.mark.quick
+def test_a_python_digest_ignores_comments_and_docstrings_not_code(tmp_path):
+    a, b, c = (tmp_path / f"{n}.py" for n in "abc")
+    a.write_text('"""Doc."""\nX = 1  # one\n\n\ndef f():\n    """Doc."""\n    return X\n')
+    b.write_text('X = 1\ndef f():\n    return X\n')
+    c.write_text('X = 2\ndef f():\n    return X\n')
+    assert evaluate.python_digest(a) == evaluate.python_digest(b) != evaluate.python_digest(c)
+    d = tmp_path / "kit"
+    (d / "sub").mkdir(parents=True)
+    (d / "sub" / "m.lib").write_text("x")
+    first = evaluate.tree_digest(d)
+    (d / "sub" / "m.lib").write_text("y")
+    assert evaluate.tree_digest(d) != first
+    shutil.rmtree(d / "sub")
+    assert evaluate.tree_digest(d) != first

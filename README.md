@@ -89,6 +89,7 @@ issue-16 rows (0.45 x at typ and slow, its input capacitance and its precharge) 
 | `make truth` | `python -m domino.cli truth`: every cell's Magic extraction at every input combination, both phases, typ and slow, against its Verilog model in `lib/retune_domino.v` (Icarus, same schedule) | exit 1 and a MISMATCH line each on failure |
 | `make table` | `python -m domino.cli table`: every cell beside its nearest kit cell, both measured by the same benches on extracted layouts, same slew, load and corner; both again at a light load (0.004 pF), the input capacitances and the total transistor widths | `reports/comparison.md`, `reports/comparison.json` (committed) |
 | `make size` | `python -m domino.cli size $(SIZE)` (default `dom_and2_1 dom_or4_1`): the sizing loop, a progress line per point (`--no-oversized`: without the oversized start; the clock buffer has its own small search, `domino/size/clockbuf.py`) | `cells/<cell>.sized.json`, `reports/sizing_<cell>.md` (both committed) |
+| `make size-fixtures` | `python -m tests.size.runs`: the sizing runs the tests replay, each for real from an empty cache (`RUNS=` names some; default all three), a progress line per point | `tests/size/fixtures/<run>.json` (committed), `build/size-fixtures/` |
 | `make views` | every cell drawn with its committed sizes; LEF from the GDS, Liberty per corner from our characterisation, Verilog (delays from the Liberty), one datasheet per cell (quotes `reports/comparison.json`, so it runs `make table` first) | `lib/retune_domino.lef`, `lib/retune_domino_typ.lib`, `lib/retune_domino_slow.lib`, `lib/retune_domino.v`, `lib/datasheets/` (committed) |
 | `make blind` | `python -m domino.cli blind`: the proof that the damage tests can fail (see "Blind checks") | `reports/blind_checks.md` (committed), `build/blind/` |
 | `make kpex` | a Python 3.12 venv `.venv-kpex` with klayout-pex 0.6.12 (second extraction engine) | |
@@ -153,6 +154,8 @@ stages after it, and the checks never import the generator they check.
                            delay and droop), the rejecting check named, verdicts cached
       search.py            the loop (shrink, grow, descend, confirm; multi-start) and its report
       sizing.py            one cell's sizing run: start point, targets, outputs, exit status
+      replay.py            recorded runs: a run's verdicts as a fixture, its gate, the replay, the decisive
+                           points judged again for real
       clockbuf.py          the clock buffer's load (measured CLK pins) and its own small search
     domino/views/          the library's views
       lef.py               the LEF view and the LEF-on-GDS check
@@ -442,7 +445,10 @@ with KLayout's `NetlistComparer`, and shows that the comparison fails when the f
   match every cell's truth table in Icarus (both phases, and Z held when the inputs fall in evaluate), and a
   model computing A | B or letting Z fall in evaluate is caught; every cell has its datasheet;
 - the sizing loop: every committed sized cell, rebuilt from source, passes every check again within 1 % of its
-  committed delays (all judged side by side); an infeasible target writes its report and no sizes;
+  committed delays (all judged side by side); the recorded runs replayed (dom_or4_1 on the full grid to its
+  committed cell, dom_and2_1 on 1 and 4 jobs to the same bytes, an infeasible target writing its report and no
+  sizes), their decisive points judged again for real, and a stale, garbled, short or wrong fixture failing
+  (see "The sizing loop");
 - the ACS slice (`tests/blocks/test_acs.py`): the model and its tie rule, the committed cases and netlist equal the
   generated ones, the block uses every cell, every case passes in Icarus, and a mux with its select rails
   swapped or a cell around the slice fed the wrong input is caught;
@@ -661,20 +667,52 @@ and extraction run only on the few confirmed points (2-4 per cell).
 A whole sizing run (both reference paths, empty cache, inside the test suite with nothing else running):
 dom_and2_1 13.5 min, dom_or4_1 11.6 min.
 
-Tests: grid moves; 1 job and 4 jobs write byte-identical results (narrowed grid); a target of 60 % of
-sg13g2_and2_1 (102.8 ps typ) is reported infeasible with exit 1 (narrowed grid); the committed sizes of both
-cells rebuild and pass every check again within 1 % of their committed delays (now every sized cell, side by
-side; a result sized for other targets than its spec's states stands only beside an INFEASIBLE report of the
-spec's, and is judged against the targets it met); from the spec's start, dom_or4_1's spec path alone
-(`paths=("given",)`), on the full grid (`search.GRID`, checked against the committed grid), from an empty cache
-and with a budget of 680 screened points, returns the committed cell (issue 16's: same sizes, 13 sites; the
-committed run's path screened 643 points and confirmed 3). Before issue 16 this test followed the oversized
-path (257 points, 6.2 min on 8 cores, 10.9 min on 2); with the finger counts in the grid that path ends
-infeasible (1 % over on data->Z at typ), a row of the unmet list. dom_and2_1's committed point (its parity
-sizing) is rebuilt and re-judged, and the 1-vs-4-jobs run (narrowed grid holding that point, at the targets it
-met) asserts its committed sizes; its full-grid multi-start run is not in the tests. Since that release the
-screen draws each round's points with one KLayout start per batch (`layout.draw_batch`), and a point whose
-bench fails is a rejection.
+Tests: grid moves; the point budget (a real run stopped after its first point); the committed sizes of every
+sized cell rebuilt from source pass every check again within 1 % of their committed delays (side by side; a
+result sized for other targets than its spec's states stands only beside an INFEASIBLE report of the spec's, and
+is judged against the targets it met). The runs of the loop are **replayed from recorded verdicts**:
+
+- **The recorded runs** (`tests/size/runs.py`): `dom_or4_1_spec_path` (dom_or4_1 from its spec's start, the spec's
+  path alone, on the full grid `search.GRID`, checked against the committed grid, with a budget of 680 screened
+  points: the path that found its committed cell, 13 sites), `dom_and2_1_narrow` (dom_and2_1 on a grid narrowed
+  around its committed point, at the targets it met) and `dom_and2_1_infeasible` (60 % of dom_and2_1's spec
+  targets on a narrowed grid: reported infeasible, exit 1). `make size-fixtures` (`RUNS=` names some) runs each
+  for real from an empty cache (`build/size-fixtures/<run>/`) and writes every verdict the loop read to
+  `tests/size/fixtures/<run>.json` (committed): the point, the targets it was judged against (the screen
+  margin of the moment), screen or confirmation, the verdict without its seconds, each under its digest.
+- **The digest** (`evaluate.point_key`, also the key of `build/cache/`): the cell (name, network, ports, drive),
+  the point, the targets, the corners and `evaluate.inputs()`: the versions of klayout, ngspice, Magic and the
+  klayout module; our deciding sources (`evaluate.DECIDING_MODULES`, every module `evaluate.py` imports at any
+  depth, as a test checks; a Python module by its syntax tree, so a comment or a docstring changes nothing);
+  every `macros/**/*.rb`; the kit's ngspice folder, DRC and LVS decks, layer table, Magic technology and the
+  standard cells' LEF and GDS.
+- **The gate** (`domino/size/replay.py`): a fixture that is missing, not JSON or of another shape, one whose
+  recorded inputs differ from today's (the changed ones named), one holding an entry not under its own digest,
+  a replay that asks for a point the fixture does not hold (never evaluated instead) and a fixture holding a
+  verdict the replay never read each fail in one line naming `make size-fixtures RUNS=<run>`.
+- **The decisive points**, judged again for real after each replay and compared field by field with their
+  recorded verdicts (`replay.decisive`, `replay.reevaluate`, `replay.differences`): the accepted point (layout,
+  kit DRC, kit LVS, Magic extraction, both corners) and, for each parameter, its one-step-cheaper neighbour
+  (0.05 um, or one finger fewer with the widths kept) as the loop judged it at the accepted path's screen
+  margin, screened again by the loop's own batch drawing and ngspice; for the infeasible run, the best point
+  reached and every one-step neighbour. dom_or4_1: the accepted point and 7 neighbours (keep_w, invn_w,
+  pre_nf and net_nf sit at their minimum); dom_and2_1's narrowed run: the accepted point and 2 neighbours,
+  screened on 1 and on 4 jobs, and the two replays write the same bytes.
+- **Planted in copies of the fixtures** (`tests/size/test_replay.py`): a changed source, an entry moved off its
+  digest, a missing file and four garbled ones, a screen removed, an extra valid verdict, and two wrong
+  verdicts (dom_or4_1's accepted typ CLK->Z halved, a rejected neighbour's schematic CLK->Z swapped between
+  typ and slow): each fails, the wrong verdicts on exactly the two points planted.
+
+What the replay does not show: that the loop, run for real, still takes the recorded path. A fixture is current
+only while every input of its digest is; any change to them fails the tests until `make size-fixtures` records
+the runs again (about NN minutes for the three on 8 cores, measured below). The full searches (the multi-start
+from every start) stay in `make size`.
+
+The oversized start no longer converges to the committed dom_or4_1: with the finger counts in the grid, that
+path reaches 3 footer fingers but its best confirmed point misses the typ data->Z target by 1.3 ps (145.7 against
+144.4) and it ends infeasible, a row of the unmet list (`sow.accept.oversized-start`). Since the release that
+introduced the loop the screen draws each round's points with one KLayout start per batch
+(`layout.draw_batch`), and a point whose bench fails is a rejection.
 
 ## The cell set (`cells/*.yaml`)
 
