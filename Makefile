@@ -90,8 +90,9 @@ acs-flow: views acs
 blind: venv
 	$(VPY) -m domino.cli blind
 
+# The 12 slowest tests are printed; every test's time is written to build/test-times.xml (JUnit XML).
 test: venv kpex
-	$(VPY) -m pytest -q --durations=12 tests
+	$(VPY) -m pytest -q --durations=12 --junitxml=build/test-times.xml tests
 
 # The quick tests alone (marked `quick`: parsers, netlists, macro refusals, bad input, the unmet list, the package's
 # import layers): none of the session's long fixtures, 195 tests in about four minutes.
