@@ -26,6 +26,7 @@ class CellBuild:
     drc: verify.DrcResult | None
     lvs: verify.LvsResult | None
     draw_s: float
+    params: dict            # the macro parameters it was drawn with
 
     @property
     def ok(self) -> bool:
@@ -35,7 +36,8 @@ class CellBuild:
 def build_cell(spec: CellSpec, check: bool = True, out_dir: Path | None = None) -> CellBuild:
     out_dir = Path(out_dir or BUILD / spec.name)
     t0 = time.monotonic()
-    res = layout.draw(spec.name, spec.macro_params(), out_dir)
+    params = spec.macro_params()
+    res = layout.draw(spec.name, params, out_dir)
     draw_s = time.monotonic() - t0
     devs = netlist.devices(spec)
     cdl = out_dir / f"{spec.name}.cdl"
@@ -47,7 +49,7 @@ def build_cell(spec: CellSpec, check: bool = True, out_dir: Path | None = None) 
         log(f"{spec.name:14s} DRC     {drc.errors} errors {drc.by_rule or ''}  {drc.seconds:5.1f} s")
         lvs = verify.run_lvs(res.gds, cdl, spec.name, out_dir / "lvs")
         log(f"{spec.name:14s} LVS     {'match' if lvs.match else 'MISMATCH ' + '; '.join(lvs.problems[:4])}  {lvs.seconds:5.1f} s")
-    return CellBuild(spec.name, res.place["sites"], len(devs), res.gds, cdl, drc, lvs, draw_s)
+    return CellBuild(spec.name, res.place["sites"], len(devs), res.gds, cdl, drc, lvs, draw_s, params)
 
 
 def build_all(specs: list[CellSpec] | None = None, jobs: int = 4, check: bool = True) -> list[CellBuild]:

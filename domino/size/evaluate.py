@@ -169,9 +169,12 @@ def work_dir(spec: CellSpec, point: dict, targets: Targets, corners=LIBRARY_CORN
 
 
 def evaluate(spec: CellSpec, point: dict, targets: Targets, corners=LIBRARY_CORNERS,
-             work: Path | None = None, cache: Path = CACHE, full: bool = True, drawn=None) -> Verdict:
+             work: Path | None = None, cache: Path = CACHE, full: bool = True, drawn=None, checked=None) -> Verdict:
     """drawn: the point's layout already drawn into work_dir() by a batch macro run (a DrawResult, or the
-    LayoutError the macro gave), so this does not start KLayout again."""
+    LayoutError the macro gave), so this does not start KLayout again.
+    checked: the point already drawn and through the kit's DRC and LVS (a cell.build.CellBuild, e.g. the test
+    session's build of a committed cell): its GDS and both verdicts are taken, not drawn or run again. A build of
+    other macro parameters or another schematic, or one not checked, is refused (ValueError)."""
     point = normal_point(point)
     key = point_key(spec, point, targets, corners)
     cfile = _cache_file(spec, point, targets, corners, cache, full)
@@ -181,6 +184,10 @@ def evaluate(spec: CellSpec, point: dict, targets: Targets, corners=LIBRARY_CORN
         return v
     v = Verdict(spec.name, point, key)
     cand = CellSpec(spec.name, spec.network, ports=list(spec.ports), sizes=dict(point), drive=spec.drive)
+    if checked is not None and (checked.params != cand.macro_params() or not (checked.drc and checked.lvs)
+                                or Path(checked.cdl).read_text() != netlist.cdl(cand)):
+        raise ValueError(f"{spec.name}: the build given as checked is not this point's drawing and schematic, "
+                         f"or was not checked")
     work = Path(work or work_dir(spec, point, targets, corners, full, cache))
     if drawn is None:
         shutil.rmtree(work, ignore_errors=True)
@@ -203,7 +210,8 @@ def evaluate(spec: CellSpec, point: dict, targets: Targets, corners=LIBRARY_CORN
     try:
         if isinstance(drawn, layout.LayoutError):
             raise drawn
-        res = drawn or stage("layout", lambda: layout.draw(spec.name, cand.macro_params(), work))
+        res = drawn or (layout.DrawResult(checked.gds, {"sites": checked.sites}, "") if checked else
+                        stage("layout", lambda: layout.draw(spec.name, cand.macro_params(), work)))
     except layout.LayoutError as e:
         v.rejected_by, v.reasons = "layout", [str(e)]
         return done()
@@ -222,12 +230,12 @@ def evaluate(spec: CellSpec, point: dict, targets: Targets, corners=LIBRARY_CORN
         return done()
     cdl = work / f"{spec.name}.cdl"
     cdl.write_text(netlist.cdl(cand))
-    # 3. kit DRC, 4. kit LVS
-    drc = stage("drc", lambda: verify.run_drc(res.gds, spec.name, work / "drc"))
+    # 3. kit DRC, 4. kit LVS (or the verdicts of the build given as checked)
+    drc = checked.drc if checked else stage("drc", lambda: verify.run_drc(res.gds, spec.name, work / "drc"))
     if not drc.clean:
         v.rejected_by, v.reasons = "drc", [f"{drc.errors} DRC errors {drc.by_rule}"]
         return done()
-    lvs = stage("lvs", lambda: verify.run_lvs(res.gds, cdl, spec.name, work / "lvs"))
+    lvs = checked.lvs if checked else stage("lvs", lambda: verify.run_lvs(res.gds, cdl, spec.name, work / "lvs"))
     if not lvs.match:
         v.rejected_by, v.reasons = "lvs", lvs.problems[:8]
         return done()

@@ -50,9 +50,10 @@ COMMITTED_GRID = {
 
 
 @pytest.fixture(scope="module")
-def or4(tmp_path_factory, real_cache):
-    """dom_or4_1's run replayed, and its decisive points judged for real (the confirmation in the session's
-    cache, the screens drawn by the loop's batch macro runs on every core)."""
+def or4(tmp_path_factory, real_cache, committed_verdicts):
+    """dom_or4_1's run replayed, and its decisive points judged for real: the accepted point, the committed cell,
+    in the session's cache of real confirmations (`committed_verdicts` judged it there), the neighbours
+    screened by the loop's batch macro runs on every core."""
     tmp = tmp_path_factory.mktemp("or4_replay")
     outcome, fx, lines = replayed(RUN, tmp / "out")
     items = replay.decisive(outcome)

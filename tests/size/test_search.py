@@ -5,13 +5,14 @@ The loop tests run on a narrowed grid (the real loop code, fewer points) and rep
 (tests/size/runs.py, `make size-fixtures`): every verdict is read from the fixture and the points that decide the
 answer are judged again for real (`replay.decisive`); the full grid is replayed in test_replay.py. The point
 budget and the committed sizes are judged for real."""
+import dataclasses
 import json
-from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
 from domino import REPORTS, cores, spec
 from domino.size import evaluate, replay, search, sizing, targets
+from tests.size.conftest import SIZED
 from tests.size.runs import AND2, committed_targets, narrow, replayed, sixty_percent
 
 
@@ -50,8 +51,8 @@ def test_finger_moves_keep_either_the_widths_or_the_total_width():
 
 
 def judged_again(s, items, jobs, real_cache, work) -> list[str]:
-    """The decisive points judged for real (the confirmations in the session's cache, the screens in `work` at
-    `jobs`), and every difference from their recorded verdicts."""
+    """The decisive points judged for real (the confirmations in the session's cache of real confirmations, the
+    screens in `work` at `jobs`), and every difference from their recorded verdicts."""
     items = [d for d in items if d.full] + [d for d in items if not d.full]
     real = [*replay.reevaluate(s, [d for d in items if d.full], jobs, real_cache),
             *replay.reevaluate(s, [d for d in items if not d.full], jobs, work)]
@@ -104,7 +105,7 @@ def test_point_budget_exceeded_is_an_error_naming_the_budget(tmp_path, capsys):
             raise AssertionError(f"paths={paths} was accepted")
 
 
-def test_same_sizes_and_bytes_on_1_and_4_jobs(tmp_path, real_cache):
+def test_same_sizes_and_bytes_on_1_and_4_jobs(tmp_path, real_cache, committed_verdicts):
     """The recorded run replayed on 1 and on 4 jobs writes the same bytes; its decisive points (the accepted
     point and its one-step-cheaper neighbours) judged for real, the screens drawn and simulated on 1 and on 4
     jobs (one batch macro run, or four), equal the recorded verdicts."""
@@ -128,21 +129,17 @@ def test_same_sizes_and_bytes_on_1_and_4_jobs(tmp_path, real_cache):
     assert res["sizes"] == {**committed, **{k: AND2[k] for k in ("clk_nf", "pre_nf", "net_nf")}}
 
 
-SIZED = sorted(p.name[: -len(".sized.json")] for p in spec.CELLS.glob("dom_*.sized.json")
-               if not spec.by_name(p.name[: -len(".sized.json")]).is_buffer)
-
-
-def test_every_committed_size_rebuilds_and_passes_again(real_cache):
+def test_every_committed_size_rebuilds_and_passes_again(committed_verdicts):
     """Every committed result is real: its point, rebuilt from source, passes every check again (layout, kit
     DRC, kit LVS, extraction, delay and droop at both corners, and every limit it was sized for) within 1 % of
     its committed delays. A result sized for targets other than its spec's states now stands only where the
     spec's targets were reported infeasible (its sizing report is the INFEASIBLE one, with those targets): the
     cell keeps the sizes it had, judged against the targets it met, and the unmet list keeps the spec's. The
-    cells are judged side by side, in the session's cache of real confirmations (a replayed run's accepted point
-    judged there already is read back, not judged twice)."""
-    assert {"dom_and2_1", "dom_or4_1"} <= set(SIZED)
-
-    def judge(cell):
+    drawing, DRC and LVS are the session's build of each cell from its spec (tests/size/conftest.py,
+    `committed_verdicts`)."""
+    assert {"dom_and2_1", "dom_or4_1"} <= set(SIZED) and set(committed_verdicts) == set(SIZED)
+    bad = []
+    for cell, v in committed_verdicts.items():
         s = spec.by_name(cell)
         committed = json.loads(spec.sized_path(cell).read_text())
         assert s.sized and s.sizes == committed["sizes"]
@@ -151,14 +148,28 @@ def test_every_committed_size_rebuilds_and_passes_again(real_cache):
             report = (REPORTS / f"sizing_{cell}.md").read_text()
             assert report.startswith(f"# Sizing report: {cell} -- INFEASIBLE"), cell
             assert f"CLK->Z {stated.d_clk_ps}" in report and f"{stated.c_in_ff}" in report, cell
-        v = evaluate.evaluate(s, {**committed["sizes"], "l": s.size("l")}, met, cache=real_cache)
-        problems = [] if v.accepted and v.sites == committed["sites"] else [f"{cell}: {v.rejected_by} {v.reasons}"]
+        if not (v.accepted and v.sites == committed["sites"]):
+            bad.append(f"{cell}: {v.rejected_by} {v.reasons}")
         for c in ("typ", "slow"):
             for q in ("d_clk_ps", "d_data_ps"):
                 got, want = v.figures.get("pex", {}).get(c, {}).get(q), committed["figures"]["pex"][c][q]
                 if got is None or abs(got / want - 1) > 0.01:
-                    problems.append(f"{cell} {c} {q}: {got} vs committed {want}")
-        return problems
-    with ThreadPoolExecutor(max(2, cores() // 2)) as pool:
-        bad = [p for ps in pool.map(judge, SIZED) for p in ps]
+                    bad.append(f"{cell} {c} {q}: {got} vs committed {want}")
     assert not bad, bad
+
+
+def test_a_build_of_another_drawing_is_refused_as_checked(built, tmp_path):
+    """`evaluate` takes a build's DRC and LVS only for the drawing and schematic of the point it judges: a point
+    one step off the build's, another cell's build, the build with another schematic and the build unchecked
+    are each refused before anything runs."""
+    s = spec.by_name("dom_and2_1")
+    point = {**json.loads(spec.sized_path("dom_and2_1").read_text())["sizes"], "l": s.size("l")}
+    and2 = built["dom_and2_1"]
+    other_cdl = tmp_path / "other.cdl"
+    other_cdl.write_text(built["dom_and2_1"].cdl.read_text().replace("w=", "w=1", 1))
+    cases = [({**point, "stack_w": round(point["stack_w"] - 0.05, 2)}, and2), (point, built["dom_or4_1"]),
+             (point, dataclasses.replace(and2, cdl=other_cdl)), (point, dataclasses.replace(and2, lvs=None))]
+    for n, (p, b) in enumerate(cases):
+        with pytest.raises(ValueError, match="not this point's drawing"):
+            evaluate.evaluate(s, p, committed_targets("dom_and2_1"), cache=tmp_path / str(n), checked=b)
+        assert not (tmp_path / str(n)).exists()

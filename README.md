@@ -632,11 +632,13 @@ screen).
   dom_or4_1 the spec's start ends at 10 sites (long keeper, 0.58 um, which costs a site), the oversized start
   at 9 (short keeper, 0.13 um, wider); on dom_and2_1 the oversized path alone reaches no accepted point
   (its extraction misses the slow target by 0.6 ps) and the spec's path gives the answer. Because both
-  reference starts are always searched, the answer does not depend on which one the run starts from (the
-  oversized-start test); that is all it shows -- it is not a proof that no better point exists.
+  reference starts are always searched, the answer does not depend on which one the run starts from; no test
+  shows that today (the oversized path alone ends infeasible since the finger counts joined the grid, a row of
+  the unmet list), and it would not prove that no better point exists.
 - **Deterministic**: every choice is ordered by a key and every point is simulated alone, so 1 job and N jobs
-  write the same bytes (tested). Verdicts are cached in `build/cache/` by a hash of the point, the targets,
-  the tool versions and our generator, netlister, bench and evaluator sources; a rerun with nothing changed
+  write the same bytes (tested). Verdicts are cached in `build/cache/` by their digest (`evaluate.point_key`:
+  the cell, the point, the targets, the corners, the tools, our deciding sources, the macro and the kit's files,
+  see the tests below); a rerun with nothing changed
   simulates, draws and checks nothing (tested by counting: zero drawings, ngspice sessions, DRC, LVS and
   extractions).
 - **Point budget, paths**: `Loop`/`size_cell` take `max_points` (`--max-points N`), a budget by count of screened
