@@ -90,31 +90,46 @@ def test_spec_start_converges_to_the_committed_cell(or4):
     assert real[0].accepted and all(not v.cached for v in real[1:])
 
 
-def test_a_wrong_verdict_is_caught_by_the_real_judgement(or4, tmp_path):
-    """The accepted point's recorded typ CLK->Z after extraction halved (still accepted: the loop's path and
-    answer are unchanged) and a rejected neighbour's recorded schematic delays swapped between typ and slow:
-    the replay reads the copy, and the real verdicts name both points, and only them."""
-    outcome, fx, lines, items, real, tmp = or4
-    acc = items[0].recorded.key
-    near = next(d for d in items[1:] if d.recorded.rejected_by == "schematic")
+def _halve_typ_clk(v):
+    v["figures"]["pex"]["typ"]["d_clk_ps"] = round(v["figures"]["pex"]["typ"]["d_clk_ps"] / 2, 2)
 
-    def plant(data):
+
+def _slow_data_one_digit(v):
+    v["figures"]["pex"]["slow"]["d_data_ps"] = round(v["figures"]["pex"]["slow"]["d_data_ps"] + 0.01, 2)
+
+
+def _swap_corners(v):
+    sch = v["figures"]["sch"]
+    sch["typ"]["d_clk_ps"], sch["slow"]["d_clk_ps"] = sch["slow"]["d_clk_ps"], sch["typ"]["d_clk_ps"]
+
+
+# (what is planted, on which decisive point, how): each leaves the loop's path and answer unchanged
+WRONG = {"accepted typ CLK->Z halved": ("accepted", _halve_typ_clk),
+         "accepted slow data->Z one digit (0.01 ps) off": ("accepted", _slow_data_one_digit),
+         "a rejected neighbour's schematic CLK->Z swapped between typ and slow": ("neighbour", _swap_corners)}
+
+
+@pytest.mark.parametrize("wrong", WRONG)
+def test_a_wrong_verdict_is_caught_by_the_real_judgement(or4, tmp_path, wrong):
+    """One decisive point's recorded verdict made wrong in a copy of the fixture (a factor of 2, the figure's
+    last digit, two corners swapped) while every other verdict stays right: the replay reads the copy, takes the
+    same path to the same answer, and the real judgement names that point alone."""
+    outcome, fx, lines, items, real, tmp = or4
+    which, plant = WRONG[wrong]
+    target = items[0] if which == "accepted" else next(d for d in items[1:] if d.recorded.rejected_by == "schematic")
+
+    def edit(data):
         for row in data["verdicts"]:
-            v = row["verdict"]
-            if row["full"] and v["key"] == acc:
-                v["figures"]["pex"]["typ"]["d_clk_ps"] = round(v["figures"]["pex"]["typ"]["d_clk_ps"] / 2, 2)
-            if not row["full"] and v["key"] == near.recorded.key:
-                sch = v["figures"]["sch"]
-                sch["typ"]["d_clk_ps"], sch["slow"]["d_clk_ps"] = sch["slow"]["d_clk_ps"], sch["typ"]["d_clk_ps"]
-    outcome2, fx2, _ = replayed(RUN, tmp_path / "out", path=edited_copy(RUN, tmp_path, plant))
+            if row["full"] == target.full and row["verdict"]["key"] == target.recorded.key:
+                plant(row["verdict"])
+    outcome2, fx2, _ = replayed(RUN, tmp_path / "out", path=edited_copy(RUN, tmp_path, edit))
     assert outcome2.rc == 0 and outcome2.result.accepted == outcome.result.accepted
+    fx2.check_all_read()
     planted = replay.decisive(outcome2)
     planted = [d for d in planted if d.full] + [d for d in planted if not d.full]
     assert [d.point for d in planted] == [d.point for d in items]
     diffs = replay.differences(planted, real)
-    assert len(diffs) == 2, diffs
-    assert diffs[0].startswith("accepted (") and "figures" in diffs[0]
-    assert diffs[1].startswith(near.why) and "figures" in diffs[1]
+    assert len(diffs) == 1 and diffs[0].startswith(f"{target.why} (") and ": figures recorded" in diffs[0], diffs
 
 
 # ---------------------------------------------------------------- the fixture's gate, on the small runs

@@ -487,7 +487,19 @@ How long CI takes. The run uses the cores the process may run on (its affinity, 
 CI runner's limit or `taskset` is honoured): the cells are built that many at a time, then the benches, the
 every-combination check, the views' characterisation and the comparison table start side by side in the
 background while the other tests run; ngspice runs one session per core. It prints each stage's wall time and
-the 12 slowest tests at the end, then the unmet list. Nothing is skipped on any number of cores.
+the 12 slowest tests at the end, then the unmet list. Nothing is skipped on any number of cores. Every test's
+time is written to `build/test-times.xml`.
+
+- With the sizing runs replayed (clean clones of 6b25bc9, ../shared beside them, an empty HOME, both venvs
+  created by the run, `/usr/bin/time -v bash .ci/run`, 2026-12-17):
+  - **8 cores, nothing else running: green, 406 passed, none skipped, pytest 31:00 min, `.ci/run` 1945 s
+    (32.4 min), 10,798 CPU-seconds** (user 10,541, system 257); the unmet list (43 rows) printed last. Stage
+    wall times: cells 102 s, truth check 383 s, comparison table 675 s, benches 697 s, views'
+    characterisation 1259 s. Slowest: the ACS flow fixture 587 s, the two abutment arrays 98 + 95 s, the
+    dom_or4_1 replay with the committed cells judged again 92 s. `tests/size` took 218 s in all (JUnit times:
+    the dom_or4_1 replay 92 s, the full evaluation test 47 s, the 1-vs-4-jobs replay 22 s, the infeasible
+    replay 10 s, the point budget 9 s, the committed sizes' verdicts 2 s once judged).
+  - **2 cores (`taskset -c 0,1`)**: see below.
 
 - Issue 16 (clean clone of 1d9dd38, ../shared beside it, both venvs created by the run, 8 cores, nothing else
   running, 2026-12-17): **green, 396 passed, none skipped, pytest 68:21 min, `.ci/run` 4195 s (69.9 min): over
@@ -672,7 +684,10 @@ dom_and2_1 13.5 min, dom_or4_1 11.6 min.
 Tests: grid moves; the point budget (a real run stopped after its first point); the committed sizes of every
 sized cell rebuilt from source pass every check again within 1 % of their committed delays (side by side; a
 result sized for other targets than its spec's states stands only beside an INFEASIBLE report of the spec's, and
-is judged against the targets it met). The runs of the loop are **replayed from recorded verdicts**:
+is judged against the targets it met). Their drawing and kit DRC and LVS verdicts are the test session's build of
+each cell from its spec (`evaluate(checked=...)` takes a build only when its macro parameters and schematic are
+the point's, and refuses it otherwise, tested); the schematic screen, Magic extraction and extracted delay and
+droop run in the test. The runs of the loop are **replayed from recorded verdicts**:
 
 - **The recorded runs** (`tests/size/runs.py`): `dom_or4_1_spec_path` (dom_or4_1 from its spec's start, the spec's
   path alone, on the full grid `search.GRID`, checked against the committed grid, with a budget of 680 screened
@@ -701,14 +716,18 @@ is judged against the targets it met). The runs of the loop are **replayed from 
   pre_nf and net_nf sit at their minimum); dom_and2_1's narrowed run: the accepted point and 2 neighbours,
   screened on 1 and on 4 jobs, and the two replays write the same bytes.
 - **Planted in copies of the fixtures** (`tests/size/test_replay.py`): a changed source, an entry moved off its
-  digest, a missing file and four garbled ones, a screen removed, an extra valid verdict, and two wrong
-  verdicts (dom_or4_1's accepted typ CLK->Z halved, a rejected neighbour's schematic CLK->Z swapped between
-  typ and slow): each fails, the wrong verdicts on exactly the two points planted.
+  digest, a missing file and five garbled ones, a screen removed, an extra valid verdict, and three wrong
+  verdicts, one at a time among right ones (dom_or4_1's accepted typ CLK->Z halved, its slow data->Z off by
+  its last digit, 0.01 ps, and a rejected neighbour's schematic CLK->Z swapped between typ and slow): each
+  fails, a wrong verdict on exactly the point planted. The comparison is exact: the recorded and the real
+  verdicts agreed to the last digit on every decisive point.
 
 What the replay does not show: that the loop, run for real, still takes the recorded path. A fixture is current
 only while every input of its digest is; any change to them fails the tests until `make size-fixtures` records
-the runs again (about NN minutes for the three on 8 cores, measured below). The full searches (the multi-start
-from every start) stay in `make size`.
+the runs again: `make size-fixtures` on this machine, 8 cores, nothing else running, 2026-12-17, the sources of
+6b25bc9: dom_or4_1_spec_path 1816 s (643 screened, 3 confirmed), dom_and2_1_narrow 169 s, dom_and2_1_infeasible
+35 s. Recorded twice that day (before and after a change to `evaluate.py`), every verdict came out identical and
+only the digests moved. The full searches (the multi-start from every start) stay in `make size`.
 
 The oversized start no longer converges to the committed dom_or4_1: with the finger counts in the grid, that
 path reaches 3 footer fingers but its best confirmed point misses the typ data->Z target by 1.3 ps (145.7 against
