@@ -95,7 +95,7 @@ test: venv kpex
 	$(VPY) -m pytest -q --durations=12 --junitxml=build/test-times.xml tests
 
 # The quick tests alone (marked `quick`: parsers, netlists, macro refusals, bad input, the unmet list, the package's
-# import layers): none of the session's long fixtures, 195 tests in about four minutes.
+# import layers): none of the session's long fixtures, 203 tests in about five minutes.
 test-quick: venv
 	$(VPY) -m pytest -q -m quick tests
 

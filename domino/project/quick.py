@@ -1,5 +1,5 @@
 """The quick tests: `pytest -m quick` (`make test-quick`) runs the tests that need none of the test session's long
-fixtures (the cells built, the benches, the truth check, the views and the comparison table): 195 tests in 4:13
+fixtures (the cells built, the benches, the truth check, the views and the comparison table): 203 tests in 5:08
 min measured. A test marked quick that asks for one of them is an error at collection, so the marker cannot
 drift into a long run. tests/conftest.py takes the marker in and calls `refuse_long_fixtures` from its own
 collection hook; tests/project/test_quick.py shows the error in a scratch session that takes these hooks in

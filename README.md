@@ -77,7 +77,8 @@ hot and contention corners and the fast kit controls (issue 20), the typ Liberty
 the ACS flow and the missing RC corners (issue 17), the static block's area without its flip-flops (issue 18),
 the clock pulse widths (issue 21), the ACS period ratios (0.7 x and 0.6 x) and hold, never checked on the routed
 slice (issue 22), the Monte Carlo sample count (issue 23) and the 8-bit ACS period (issue 27). dom_or4_1's
-issue-16 rows (0.45 x at typ and slow, its input capacitance and its precharge) are met. The CI time row is met only after a CI run in the same checkout.
+issue-16 rows (0.45 x at typ and slow, its input capacitance and its precharge) are met. The CI time row is judged on the checkout's own CI record: after the clean-clone runs of 6b25bc9 (32.4 min on 8
+cores, 96.8 min on 2) it was met and the list printed 43 rows.
 
 ## Stages
 
@@ -96,7 +97,7 @@ issue-16 rows (0.45 x at typ and slow, its input capacitance and its precharge) 
 | `make unmet` | `python -m domino.cli unmet`: every row of `brief.yaml` not yet built or met, measured beside target | printed (exit 0) |
 | `make release` | `python -m domino.cli release`: refused (exit 1, the list printed) while the unmet list holds a row | `build/release/retune_domino-<version>.tar.gz` |
 | `make test` | pytest (see "Tests") | |
-| `make test-quick` | `pytest -m quick`: the tests that need none of the long session fixtures (see "How the code is laid out"), 195 tests in 4:13 min | |
+| `make test-quick` | `pytest -m quick`: the tests that need none of the long session fixtures (see "How the code is laid out"), 203 tests in 5:08 min | |
 
 `python -m domino.cli build dom_and2_1` builds one cell; `--no-check` draws only.
 
@@ -192,10 +193,12 @@ stages after it, and the checks never import the generator they check.
                            the views and the comparison table side by side in the background
       cases/               inputs the project writes itself (the ACS cases, a hand-written CDL, the network
                            expressions both parsers are tested against)
+      size/runs.py         the sizing runs the tests replay, and their recorder (`make size-fixtures`)
+      size/fixtures/       their recorded verdicts, one JSON file a run (`domino/size/replay.py` reads them)
 
 The quick tests (`make test-quick`, `pytest -m quick`: the parsers and the network table, netlists, macro
 refusals, bad input, row facts, the unmet list and release, the import layers, the test-session guards) run
-alone (195 tests, 4:13 min on 8 cores on 2026-12-17, measured while the views stage ran beside them),
+alone (203 tests, 5:08 min on 8 cores on 2026-12-18 at b9d05da, nothing else running),
 without the session's long fixtures; a test marked quick that asks for
 one of them is an error at collection (`tests/project/test_quick.py` shows it).
 
@@ -498,8 +501,19 @@ time is written to `build/test-times.xml`.
     characterisation 1259 s. Slowest: the ACS flow fixture 587 s, the two abutment arrays 98 + 95 s, the
     dom_or4_1 replay with the committed cells judged again 92 s. `tests/size` took 218 s in all (JUnit times:
     the dom_or4_1 replay 92 s, the full evaluation test 47 s, the 1-vs-4-jobs replay 22 s, the infeasible
-    replay 10 s, the point budget 9 s, the committed sizes' verdicts 2 s once judged).
-  - **2 cores (`taskset -c 0,1`)**: see below.
+    replay 10 s, the point budget 9 s, the committed sizes' verdicts 1 s once judged); the four tests that
+    replaced the searches (the dom_or4_1 replay, the rebuild, 1 vs 4 jobs, the infeasible target) 125 s,
+    against 1647 + 204 + 361 s (and the infeasible run) before.
+  - **2 cores (`taskset -c 0,1 bash .ci/run`, started right after the 8-core run; for about 4 of its 97
+    minutes one replay test ran on the other six cores): green, 406 passed, none skipped, pytest 95:02 min,
+    `.ci/run` 5808 s (96.8 min), 11,345 CPU-seconds** (user 11,088, system 256); the unmet list (43 rows)
+    printed last. Stage wall times: cells 339 s, truth check 630 s, benches 1463 s, comparison table 1874 s,
+    views' characterisation 4966 s. Slowest: the ACS flow fixture 1439 s, the dom_or4_1 replay with the
+    committed cells judged again 690 s (it ran while the characterisation held both cores), the light-load
+    table test 306 s, the full evaluation test 287 s. `tests/size` took 1420 s in all; the four tests that
+    replaced the searches (the dom_or4_1 replay, the rebuild, 1 vs 4 jobs, the infeasible target) 739 s,
+    against 4880 + 503 + 387 + 474 s for the searches on 2 cores before. The ngspice stages (characterisation
+    4966 s) are now what sets the 2-core time.
 
 - Issue 16 (clean clone of 1d9dd38, ../shared beside it, both venvs created by the run, 8 cores, nothing else
   running, 2026-12-17): **green, 396 passed, none skipped, pytest 68:21 min, `.ci/run` 4195 s (69.9 min): over
