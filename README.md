@@ -514,6 +514,10 @@ time is written to `build/test-times.xml`.
     replaced the searches (the dom_or4_1 replay, the rebuild, 1 vs 4 jobs, the infeasible target) 739 s,
     against 4880 + 503 + 387 + 474 s for the searches on 2 cores before. The ngspice stages (characterisation
     4966 s) are now what sets the 2-core time.
+  - **8 cores again, clean clone of 5d61b35** (the wrong-verdict test in three plants, figures in the docs),
+    2026-12-18, nothing else running: green, 408 passed, none skipped, `.ci/run` 2119 s (35.3 min), 12,150
+    CPU-seconds; stages: cells 115 s, truth 423 s, table 771 s, benches 788 s, characterisation 1414 s;
+    `tests/size` 201 s; the unmet list 43 rows.
 
 - Issue 16 (clean clone of 1d9dd38, ../shared beside it, both venvs created by the run, 8 cores, nothing else
   running, 2026-12-17): **green, 396 passed, none skipped, pytest 68:21 min, `.ci/run` 4195 s (69.9 min): over
