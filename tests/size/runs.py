@@ -88,6 +88,15 @@ def edited_copy(name: str, tmp_path: Path, edit) -> Path:
     return path
 
 
+def judged_again(s, items: list, jobs: int, real_cache: Path, work: Path) -> tuple[list, list]:
+    """A run's decisive points, confirmations first, and their real verdicts: the confirmations in the session's
+    cache of real confirmations, the screens in `work`, judged at `jobs`."""
+    items = [d for d in items if d.full] + [d for d in items if not d.full]
+    real = [*replay.reevaluate(s, [d for d in items if d.full], jobs, real_cache),
+            *replay.reevaluate(s, [d for d in items if not d.full], jobs, work)]
+    return items, real
+
+
 def record(name: str, jobs: int) -> int:
     work = BUILD / "size-fixtures" / name
     shutil.rmtree(work, ignore_errors=True)

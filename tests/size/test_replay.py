@@ -27,7 +27,7 @@ from domino.project import layering
 from domino.size import evaluate, replay, search
 from domino.size.targets import Targets
 from tests.size import runs
-from tests.size.runs import edited_copy, fixture_path, replayed
+from tests.size.runs import edited_copy, fixture_path, judged_again, replayed
 
 CELL = "dom_or4_1"
 RUN = "dom_or4_1_spec_path"
@@ -56,11 +56,7 @@ def or4(tmp_path_factory, real_cache, committed_verdicts):
     screened by the loop's batch macro runs on every core."""
     tmp = tmp_path_factory.mktemp("or4_replay")
     outcome, fx, lines = replayed(RUN, tmp / "out")
-    items = replay.decisive(outcome)
-    s = spec.by_name(CELL)
-    items = [d for d in items if d.full] + [d for d in items if not d.full]     # as judged: confirmations first
-    real = [*replay.reevaluate(s, [d for d in items if d.full], cores(), real_cache),
-            *replay.reevaluate(s, [d for d in items if not d.full], cores(), tmp / "real")]
+    items, real = judged_again(spec.by_name(CELL), replay.decisive(outcome), cores(), real_cache, tmp / "real")
     return outcome, fx, lines, items, real, tmp
 
 

@@ -13,7 +13,7 @@ import pytest
 from domino import REPORTS, cores, spec
 from domino.size import evaluate, replay, search, sizing, targets
 from tests.size.conftest import SIZED
-from tests.size.runs import AND2, committed_targets, narrow, replayed, sixty_percent
+from tests.size.runs import AND2, committed_targets, judged_again, narrow, replayed, sixty_percent
 
 
 @pytest.mark.quick
@@ -50,12 +50,10 @@ def test_finger_moves_keep_either_the_widths_or_the_total_width():
     assert {(q["clk_nf"], q["foot_w"]) for q in nf} == {(3, 0.9), (3, 0.3)}
 
 
-def judged_again(s, items, jobs, real_cache, work) -> list[str]:
-    """The decisive points judged for real (the confirmations in the session's cache of real confirmations, the
-    screens in `work` at `jobs`), and every difference from their recorded verdicts."""
-    items = [d for d in items if d.full] + [d for d in items if not d.full]
-    real = [*replay.reevaluate(s, [d for d in items if d.full], jobs, real_cache),
-            *replay.reevaluate(s, [d for d in items if not d.full], jobs, work)]
+def differences_from_real(s, items, jobs, real_cache, work) -> list[str]:
+    """The decisive points judged for real (`runs.judged_again`): every difference from their recorded
+    verdicts; the screens must have been judged here, not read from a cache."""
+    items, real = judged_again(s, items, jobs, real_cache, work)
     assert all(not v.cached for d, v in zip(items, real) if not d.full)
     return replay.differences(items, real)
 
@@ -78,7 +76,7 @@ def test_infeasible_target_exits_non_zero_and_names_the_binding_constraint(tmp_p
     assert "INFEASIBLE" in report and f"'typ': {tg.d_clk_ps['typ']}" in report and "| rejected by |" in report
     items = replay.decisive(outcome)
     assert items[0].why == "best reached" and len(items) >= 3
-    assert judged_again(s, items, cores(), real_cache, tmp_path / "real") == []
+    assert differences_from_real(s, items, cores(), real_cache, tmp_path / "real") == []
 
 
 def test_point_budget_exceeded_is_an_error_naming_the_budget(tmp_path, capsys):
@@ -120,7 +118,7 @@ def test_same_sizes_and_bytes_on_1_and_4_jobs(tmp_path, real_cache, committed_ve
         outs.append(((out / "dom_and2_1.sized.json").read_bytes(), (out / "sizing_dom_and2_1.md").read_bytes()))
         items = replay.decisive(outcome)
         assert [d.why for d in items] == ["accepted", "stack_w one step cheaper", "invp_w one step cheaper"]
-        assert judged_again(s, items, jobs, real_cache, out / "real") == []
+        assert differences_from_real(s, items, jobs, real_cache, out / "real") == []
     assert outs[0] == outs[1]
     res = json.loads(outs[0][0])
     assert res["sites"] == 8 and res["figures"]["pex"]["typ"]["d_clk_ps"] <= tg.d_clk_ps["typ"]

@@ -51,8 +51,8 @@ ihp-sg13g2: another `PDK` in the environment is overridden, said once on stderr.
 `brief.yaml` holds one row for every item the library owes: each build step, each first-release cell, each
 next-release item (dual-rail XOR and sum cells, carry-lookahead and tree-carry adders, minimum-select cell, C2MOS
 latch, hot and slow corners, keeper Monte Carlo), each acceptance line, each CI check and planted fault of the
-statement of work, every figure an issue sets as a target (its value, unit and the file the measured value is read
-from), and the rows of issue 14 itself. Each row has a machine check (`domino/project/unmet.py`): files that must exist,
+statement of work, every figure the library sets itself as a target (its value, unit and the file the measured value is read
+from), and the project's own checks. Each row has a machine check (`domino/project/unmet.py`): files that must exist,
 tests that must be defined (they run in CI, and none may be skipped), text a file must hold or lack, a cell through
 the whole pipeline (spec, sized result, LEF macro, Liberty at every corner, Verilog module, datasheet, comparison
 row), or a measured figure against its target. The figures are read from committed reports, never typed in:
@@ -64,20 +64,20 @@ for the ACS periods; `build/ci/last_run.json` for the CI time (60 min on 8 cores
 value beside its target, and exits 0: the list reports, the tests decide CI. An empty list is one line.
 `make release` writes `build/release/retune_domino-<version>.tar.gz` (lib/, reports/, cells/, brief.yaml, README;
 byte-identical for the same inputs) only when the list is empty; otherwise it prints the list and exits 1.
-A later issue adds its rows to `brief.yaml`; a row leaves the list only when its check holds.
+A new item of the specification adds its rows to `brief.yaml`; a row leaves the list only when its check holds.
 
 At this commit the list holds these rows (`make unmet`, 44 in a checkout without a CI record): dom_cmp_1 (not
 sized: its parity target is infeasible, 1.31 x its target at slow), the next release (XOR, sum, carry-lookahead,
 tree carry, minimum select, C2MOS latch, hot corner, keeper Monte Carlo), the statement of work's oversized-start
-acceptance (with the finger counts in the grid, dom_or4_1's oversized path ends infeasible, 1 % over), issue 16's
+acceptance (with the finger counts in the grid, dom_or4_1's oversized path ends infeasible, 1 % over), the speed
 targets for dom_and2_1 and dom_maj3_1 (0.80 x, reported infeasible: those two cells keep their parity sizes,
 so their spec targets are unmet too) and the kept 0.36 / 0.70 / 0.70 x, dom_maj3_1's input capacitance (1.29 x
 a21o_1's), a deeper stack's fingers and the five-transistor majority (not drawable in this template), the fast,
-hot and contention corners and the fast kit controls (issue 20), the typ Liberty standing in for the fast one in
-the ACS flow and the missing RC corners (issue 17), the static block's area without its flip-flops (issue 18),
-the clock pulse widths (issue 21), the ACS period ratios (0.7 x and 0.6 x) and hold, never checked on the routed
-slice (issue 22), the Monte Carlo sample count (issue 23) and the 8-bit ACS period (issue 27). dom_or4_1's
-issue-16 rows (0.45 x at typ and slow, its input capacitance and its precharge) are met. The CI time row is judged on the checkout's own CI record: after the clean-clone runs of 6b25bc9 (32.4 min on 8
+hot and contention corners and the fast kit controls, the typ Liberty standing in for the fast one in
+the ACS flow and the missing RC corners, the static block's area without its flip-flops,
+the clock pulse widths, the ACS period ratios (0.7 x and 0.6 x) and hold, never checked on the routed
+slice, the Monte Carlo sample count and the 8-bit ACS period. dom_or4_1's
+speed-target rows (0.45 x at typ and slow, its input capacitance and its precharge) are met. The CI time row is judged on the checkout's own CI record: after the clean-clone runs of 6b25bc9 (32.4 min on 8
 cores, 96.8 min on 2) it was met and the list printed 43 rows.
 
 ## Stages
@@ -762,7 +762,7 @@ introduced the loop the screen draws each round's points with one KLayout start 
 | dom_ao21_1, _2 | (A*B)+C | | sg13g2_a21o_1, _2 |
 | dom_ao22_1, _2 | (A*B)+(C*D) | | sg13g2_a22oi_1 (the kit has no a22o) |
 | dom_maj3_1 | majority, the full adder's carry: (A*B)+(B*C)+(C*A) | A B C | sg13g2_a21o_1 (no sg13g2_fa_1 in this kit) |
-| dom_cmp_1 | the reference's comparator bit (references/000_81e7aa90e535b05b.txt, Tabelle 4.10 and Gl. 4.17, lines 1912-1926): C_out = A*BN + C*(A+BN), network (C*A)+(C*BN)+(A*BN) | A = S0,i; BN = not S1,i (dual rail); C = C_in,i | sg13g2_a21o_1 |
+| dom_cmp_1 | the comparator bit of the equaliser thesis ("Digitaler elektronischer Entzerrer für die optische Datenübertragung mit bis zu 43 Gbit/s", section 4.2.6.1 "Linearer Komparator", Tabelle 4.10 and Gl. 4.17): C_out = A*BN + C*(A+BN), network (C*A)+(C*BN)+(A*BN) | A = S0,i; BN = not S1,i (dual rail); C = C_in,i | sg13g2_a21o_1 |
 | dom_mux2_1 | (A*S)+(B*SN), dual-rail select | A B S SN | sg13g2_mux2_1 |
 | dom_clkbuf_1 | static buffer Z = A, drives the CLK pins of 8 domino cells | A Z | sg13g2_buf_2 |
 
@@ -929,7 +929,7 @@ measured droop (the buffer: its DC test).
 
 One add-compare-select step on path metrics, the reference's ACSU scaled to 4-bit path metrics and 3-bit
 branch metrics: S0 = PM0 + BM0, S1 = PM1 + BM1 (5-bit sums, the carry kept: no overflow), D = 1 when
-S1 <= S0 (the reference's tie rule, references/000_81e7aa90e535b05b.txt line 1908), PM = the smaller sum.
+S1 <= S0 (the equaliser thesis's tie rule, section 4.2.6.1 "Linearer Komparator"), PM = the smaller sum.
 `acs.acs_step` is the Python model; it writes every one of the 2^14 input combinations with its result to
 `tests/cases/acs4_cases.txt`. `acs.structural_verilog` writes `flow/acs4/acs4_domino.v`: two ripple-carry
 adders (dual-rail XOR from two dom_ao22_1, carry dom_maj3_1 on each rail), the linear comparator (LSB first,
