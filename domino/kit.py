@@ -269,9 +269,34 @@ class RowFacts:
     tie_x0: float                        # x of the first tie contact's left edge
     tie_size: float
     ntap_has_psd: bool
+    cont_size: float                     # the one square size of every Cont.drawing shape in the kit's GDS
 
     def as_dict(self) -> dict:
         return asdict(self)
+
+
+def one_contact_size(ly: kdb.Layout) -> float:
+    """The side (um) of the one square every Cont.drawing shape of `ly` is, each cell's own shapes counted once;
+    a ValueError naming the sizes found (and where, a few) when they are not all one square size."""
+    li = layer_index(ly, "Cont.drawing")
+    found: dict[tuple, list[str]] = {}
+    for cell in ly.each_cell():
+        for p in (kdb.Region(cell.shapes(li)).each() if li is not None else ()):
+            b = p.bbox()
+            key = (_um(b.width(), ly), _um(b.height(), ly), p.is_box())
+            found.setdefault(key, []).append(f"{cell.name} ({_um(b.left, ly)}, {_um(b.bottom, ly)})")
+    (w, h, box), = found if len(found) == 1 else ((None, None, False),)
+    if not box or w != h:
+        sizes = "; ".join(f"{w} x {h} um{'' if box else ' (not a rectangle)'}: {len(at)}, e.g. {', '.join(at[:3])}"
+                          for (w, h, box), at in sorted(found.items(), key=lambda kv: -len(kv[1])))
+        raise ValueError(f"the kit's contacts (Cont.drawing) are not all one square size: {sizes or 'none found'}")
+    return w
+
+
+@lru_cache(maxsize=None)
+def kit_contact_size() -> float:
+    """The kit's contact size, measured on every cell of its standard-cell GDS."""
+    return one_contact_size(kit_layout())
 
 
 def measure_cell(name: str) -> RowFacts:
@@ -348,7 +373,7 @@ def measure_cell(name: str) -> RowFacts:
         ptap_psd_y=(_um(ptap_psd.bottom, ly), _um(ptap_psd.top, ly)),
         ntap_y=(_um(ntap.bottom, ly), _um(ntap.top, ly)),
         tie_pitch=_um(pitch, ly), tie_x0=_um(ties[0] % pitch, ly), tie_size=_um(tie_size, ly),
-        ntap_has_psd=ntap_has_psd,
+        ntap_has_psd=ntap_has_psd, cont_size=kit_contact_size(),
     )
 
 

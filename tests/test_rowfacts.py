@@ -1,7 +1,12 @@
 """The row facts are measured from the kit's LEF and GDS and agree on every reference cell."""
+import json
+
+import klayout.db as kdb
 import pytest
 
-from domino import kit
+from domino import kit, spec
+from domino.cell import layout
+from domino.check import rowfacts, verify
 
 pytestmark = pytest.mark.quick
 
@@ -39,3 +44,64 @@ def test_disagreeing_cell_is_detected():
     assert kit.agreed_row_facts(kit.REFERENCE_CELLS) == kit.row_facts()
     with pytest.raises(ValueError, match="row facts of sg13g2_buf_1 differ .*psd_ext"):
         kit.agreed_row_facts(kit.REFERENCE_CELLS + ("sg13g2_buf_1",))
+
+
+def test_contact_size_is_measured_on_every_kit_contact():
+    """Every Cont.drawing shape of the kit's GDS is one 0.16 um square, the deck's Cnt.a."""
+    assert kit.row_facts().cont_size == kit.kit_contact_size() == 0.16 == kit.rules()["Cnt_a"]
+
+
+def test_a_kit_of_two_contact_sizes_is_refused():
+    ly = kdb.Layout()
+    ly.read(str(kit.stdcell_gds()))          # a copy: the cached kit layout stays as it is
+    li = kit.layer_index(ly, "Cont.drawing")
+    shape = next(iter(ly.cell("sg13g2_inv_1").shapes(li).each()))
+    shape.box = kdb.Box(shape.box.left, shape.box.bottom, shape.box.right, shape.box.top - 20)
+    with pytest.raises(ValueError, match=r"not all one square size: 0.16 x 0.16 um: \d+, .*; 0.16 x 0.14 um: 1, "
+                                         r"e.g. sg13g2_inv_1"):
+        kit.one_contact_size(ly)
+
+
+def test_the_macro_inputs_carry_the_contact_size(tmp_path):
+    facts, _ = layout.write_tech_inputs(tmp_path)
+    assert json.loads(facts.read_text())["cont_size"] == kit.row_facts().cont_size
+
+
+CELL = "dom_and2_1"
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    return layout.draw(CELL, spec.by_name(CELL).macro_params(), tmp_path_factory.mktemp("drawn")).gds
+
+
+def resized_tie_contact(gds, w, h, out):
+    # A deliberate damage used by a test: the first ptap tie contact redrawn w x h um (left edge and centre kept).
+    f = kit.row_facts()
+    cy = (f.ptap_y[0] + f.ptap_y[1]) / 2
+
+    def edit(reg, c, ly):
+        old = kdb.DBox(f.tie_x0, cy - f.tie_size / 2, f.tie_x0 + f.tie_size, cy + f.tie_size / 2).to_itype(ly.dbu)
+        assert [p.bbox() for p in reg.each() if p.bbox() == old] == [old]
+        new = reg - kdb.Region(old)
+        new.insert(kdb.DBox(f.tie_x0, cy - h / 2, f.tie_x0 + w, cy + h / 2).to_itype(ly.dbu))
+        return new
+
+    return kit.edit_layer(gds, CELL, "Cont.drawing", edit, out)
+
+
+def test_the_drawn_cell_has_only_kit_size_contacts(drawn):
+    assert rowfacts.check_row_facts(drawn, CELL, spec.by_name(CELL).port_names) == []
+
+
+def test_a_shrunk_tie_contact_passes_the_kit_drc_but_not_the_row_facts(drawn, tmp_path):
+    bad = resized_tie_contact(drawn, 0.16, 0.14, tmp_path / "shrunk.gds")
+    assert verify.run_drc(bad, CELL, tmp_path / "drc").clean      # the kit deck size-checks squares and bars only
+    assert rowfacts.check_row_facts(bad, CELL, spec.by_name(CELL).port_names) == [
+        "Cont.drawing: 1 contact(s) not the kit's 0.16 x 0.16 um: 0.16 x 0.14 um at (0.16, -0.07)"]
+
+
+def test_a_contact_one_nm_too_wide_fails_the_row_facts(drawn, tmp_path):
+    bad = resized_tie_contact(drawn, 0.161, 0.16, tmp_path / "wide.gds")
+    assert rowfacts.check_row_facts(bad, CELL, spec.by_name(CELL).port_names) == [
+        "Cont.drawing: 1 contact(s) not the kit's 0.16 x 0.16 um: 0.161 x 0.16 um at (0.16, -0.08)"]

@@ -47,7 +47,8 @@ def check_netlist(path: Path = NETLIST) -> Path:
 
 def library_files(cells: dict | None = None, folder: Path = WORK / "lib") -> tuple[Path, Path]:
     """Our cells as one GDS library (every cell drawn by the build) and the CDL the routed netlist is written
-    against (the kit's stdcell CDL plus ours, written from the specs), in `folder` (the run's own)."""
+    against (the kit's stdcell CDL plus ours, written from the specs, each in a subcircuit of the views' port
+    order), in `folder` (the run's own)."""
     specs = all_specs()
     cells = cells or {r.name: r for r in build.build_all(specs, jobs=cores(), check=False)}
     folder = Path(folder)
@@ -66,7 +67,9 @@ def library_files(cells: dict | None = None, folder: Path = WORK / "lib") -> tup
     (folder / "retune_domino.cdl").write_text(ours)
     kit_cdl = (kit.stdcell_dir() / "cdl" / "sg13g2_stdcell.cdl").read_text()
     cdl = folder / "kit_and_retune_domino.cdl"
-    cdl.write_text(kit_cdl + "\n" + ours)
+    # our cells wrapped in the views' port order: the routed netlist's instances are written against the wrappers'
+    # headers, and a library header in another order wires the devices to other pins (netlist.lvs_schematic)
+    cdl.write_text(kit_cdl + "\n" + netlist.lvs_schematic(ours, {s.name: netlist.ports(s) for s in specs}))
     return gds, cdl
 
 

@@ -1,4 +1,5 @@
-"""Build stage: draw every cell from its spec, write its schematic CDL, run kit DRC and LVS.
+"""Build stage: draw every cell from its spec, write its schematic CDL, run kit DRC and LVS (against the CDL
+wrapped in the views' port order: netlist.lvs_schematic).
 
 One line of progress per cell and stage. Cells run in parallel (each check is its own process).
 """
@@ -27,6 +28,7 @@ class CellBuild:
     lvs: verify.LvsResult | None
     draw_s: float
     params: dict            # the macro parameters it was drawn with
+    lvs_cdl: Path | None = None     # the schematic its LVS compared against (netlist.lvs_schematic)
 
     @property
     def ok(self) -> bool:
@@ -40,16 +42,15 @@ def build_cell(spec: CellSpec, check: bool = True, out_dir: Path | None = None) 
     res = layout.draw(spec.name, params, out_dir)
     draw_s = time.monotonic() - t0
     devs = netlist.devices(spec)
-    cdl = out_dir / f"{spec.name}.cdl"
-    cdl.write_text(netlist.cdl(spec, devs))
+    cdl, lvs_cdl = netlist.write_cdl(spec, out_dir)
     log(f"{spec.name:14s} layout  {res.place['sites']:3d} sites  {len(devs)} transistors  {draw_s:5.1f} s")
     drc = lvs = None
     if check:
         drc = verify.run_drc(res.gds, spec.name, out_dir / "drc")
         log(f"{spec.name:14s} DRC     {drc.errors} errors {drc.by_rule or ''}  {drc.seconds:5.1f} s")
-        lvs = verify.run_lvs(res.gds, cdl, spec.name, out_dir / "lvs")
+        lvs = verify.run_lvs(res.gds, lvs_cdl, spec.name, out_dir / "lvs")
         log(f"{spec.name:14s} LVS     {'match' if lvs.match else 'MISMATCH ' + '; '.join(lvs.problems[:4])}  {lvs.seconds:5.1f} s")
-    return CellBuild(spec.name, res.place["sites"], len(devs), res.gds, cdl, drc, lvs, draw_s, params)
+    return CellBuild(spec.name, res.place["sites"], len(devs), res.gds, cdl, drc, lvs, draw_s, params, lvs_cdl)
 
 
 def build_all(specs: list[CellSpec] | None = None, jobs: int = 4, check: bool = True) -> list[CellBuild]:

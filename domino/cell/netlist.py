@@ -4,7 +4,9 @@ CDL with M device lines for the kit's KLayout LVS; the same topology as X lines 
 """
 from __future__ import annotations
 
+import re
 from dataclasses import dataclass
+from pathlib import Path
 
 from ..spec import CellSpec
 
@@ -82,7 +84,8 @@ def devices(spec: CellSpec) -> list[Mos]:
 
 
 def ports(spec: CellSpec) -> list[str]:
-    """The subcircuit's ports: the spec's ports, in its order."""
+    """The subcircuit's ports: the spec's ports, in its order, the order every view states (the Verilog module's
+    ports are these without the rails; the Liberty and LEF pins are these)."""
     return spec.port_names
 
 
@@ -99,6 +102,49 @@ def cdl(spec: CellSpec, devs: list[Mos] | None = None) -> str:
         lines.append(f"{m.name} {m.d} {m.g} {m.s} {m.b} {m.model} w={_fmt(m.w)} l={_fmt(m.l)} ng=1 m=1")
     lines += [f".ENDS {spec.name}", ""]
     return "\n".join(lines)
+
+
+# The suffix of a library subcircuit's name inside an LVS schematic (lvs_schematic)
+LIBRARY_SUFFIX = "__cdl"
+SUBCKT = re.compile(r"^(\.SUBCKT\s+)(\S+)(.*)$", re.I | re.M)
+ENDS = re.compile(r"^(\.ENDS)(?:[ \t]+(\S+))?[ \t]*$", re.I | re.M)
+
+
+def lvs_schematic(library: str, cells: dict[str, list[str]]) -> str:
+    """The schematic LVS compares against: the library CDL with each cell named in `cells` renamed
+    <cell>__cdl and, in its place, a subcircuit <cell> with the ports the views state (`cells[cell]`, in order)
+    holding one instance of it, connected by position. The kit's LVS flattens <cell>__cdl into <cell> (no layout
+    cell bears its name), so the header's order is part of what it compares: two ports swapped in the header
+    wire the devices to each other's pins. The header alone would not show it: its port names, not their order,
+    tie it to the body."""
+    headers = {m.group(2): m for m in SUBCKT.finditer(library)}
+    for cell, want in cells.items():
+        m = headers.get(cell)
+        if m is None:
+            raise ValueError(f"{cell}: no .SUBCKT {cell} in the library CDL")
+        have = m.group(3).split()
+        if len(have) != len(want):
+            raise ValueError(f"{cell}: the library's .SUBCKT line has {len(have)} ports ({' '.join(have)}), "
+                             f"the views state {len(want)} ({' '.join(want)})")
+    rename = lambda name: name + LIBRARY_SUFFIX if name in cells else name
+    body = SUBCKT.sub(lambda m: m.group(1) + rename(m.group(2)) + m.group(3), library)
+    body = ENDS.sub(lambda m: m.group(1) + (" " + rename(m.group(2)) if m.group(2) else ""), body)
+    wrappers = []
+    for cell, want in cells.items():
+        pins = " ".join(want)
+        wrappers += [f"* {cell}: its ports in the views' order, the library's subcircuit by position",
+                     f".SUBCKT {cell} {pins}", f"X{cell} {pins} {cell}{LIBRARY_SUFFIX}", f".ENDS {cell}"]
+    return "\n".join(wrappers) + "\n" + body
+
+
+def write_cdl(spec: CellSpec, folder: Path) -> tuple[Path, Path]:
+    """The cell's library CDL (<cell>.cdl) and the schematic its LVS compares against (<cell>.lvs.cdl)."""
+    folder = Path(folder)
+    text = cdl(spec)
+    lib, lvs = folder / f"{spec.name}.cdl", folder / f"{spec.name}.lvs.cdl"
+    lib.write_text(text)
+    lvs.write_text(lvs_schematic(text, {spec.name: ports(spec)}))
+    return lib, lvs
 
 
 def spice(spec: CellSpec, devs: list[Mos] | None = None) -> str:

@@ -1,6 +1,6 @@
 """The check that a generated cell obeys the row facts measured from the kit: boundary, rails, wells, implants,
-tie strips and contacts, and a label on a pin shape for every pin. Returns a list of problems (empty = pass);
-tests feed it broken copies to see it fail."""
+tie strips and contacts, every contact the kit's one size, and a label on a pin shape for every pin. Returns a
+list of problems (empty = pass); tests feed it broken copies to see it fail."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -73,6 +73,19 @@ def check_row_facts(gds: Path, cell: str, pins: list[str]) -> list[str]:
             x += f.tie_pitch
         if xs != want:
             problems.append(f"{what} tie contacts at {xs}, expected {want}")
+    # every contact the kit's one square size: the kit deck size-checks its squares and bars, not a smaller contact
+    size = f.cont_size
+    odd = []
+    for p in kit.region(ly, c, "Cont.drawing").each():
+        b = p.bbox().to_dtype(ly.dbu)
+        w, h = round(b.width(), 4), round(b.height(), 4)
+        if not p.is_box() or (w, h) != (size, size):
+            odd.append(f"{w} x {h} um{'' if p.is_box() else ' (not a rectangle)'} at ({round(b.left, 4)}, "
+                       f"{round(b.bottom, 4)})")
+    if odd:
+        more = f"; and {len(odd) - 3} more" if len(odd) > 3 else ""
+        problems.append(f"Cont.drawing: {len(odd)} contact(s) not the kit's {size} x {size} um: "
+                        f"{'; '.join(odd[:3])}{more}")
     # labels on the label layer inside a pin shape, for every pin
     labels = {}
     for text, at in kit.texts(ly, c, f.label_layer):

@@ -9,6 +9,8 @@ one machine check, read here from the files of a checkout (never typed in):
             test: <tests/x.py::test_name>     the test function exists (CI runs it; nothing may be skipped)
             text: {file: <glob>, has: <re>}   every matching file (at least one) contains the pattern
             lacks: {file: <glob>, has: <re>}  no matching file contains the pattern
+            kit_lacks: {file: <glob>, has: <re>}  the same on the kit's files ($PDK_ROOT/ihp-sg13g2): a finding in
+                                              a kit file we may not change stays listed while the kit has it
             cell: <name>                      the cell through the pipeline (see `_cell`)
   figure: {measure: <name below>, ..., target: {max|min: v} or {by_cores: {cores: max}}, unit, source}
 
@@ -27,7 +29,7 @@ from pathlib import Path
 
 import yaml
 
-from .. import ROOT
+from .. import ROOT, preflight
 from ..corners import LIBRARY_CORNERS
 
 BRIEF = ROOT / "brief.yaml"
@@ -163,6 +165,7 @@ def _built(root: Path, checks: list) -> str | None:
         (kind, arg), = check.items()
         why = {"file": lambda: _file(root, arg), "test": lambda: _test(root, arg),
                "text": lambda: _text(root, arg, True), "lacks": lambda: _text(root, arg, False),
+               "kit_lacks": lambda: _text(preflight.kit_dir(), arg, False),
                "cell": lambda: _cell(root, arg)}.get(kind, lambda: f"unknown check {kind!r}")()
         if why:
             return why

@@ -94,10 +94,9 @@ def size(name: str = "dom_clkbuf_1", jobs: int = 8, work: Path | None = None) ->
             ranked.append((sites, round(figs[0].e_cycle_fj, 3), json.dumps(pts[k], sort_keys=True), k))
     for sites, _, _, k in sorted(ranked):
         c, gds = specs[k], drawn[k].gds
-        cdl = work / f"p{k}" / f"{name}.cdl"
-        cdl.write_text(netlist.cdl(c))
+        lvs_cdl = netlist.write_cdl(c, work / f"p{k}")[1]
         drc = verify.run_drc(gds, name, work / f"p{k}" / "drc")
-        lvs = verify.run_lvs(gds, cdl, name, work / f"p{k}" / "lvs")
+        lvs = verify.run_lvs(gds, lvs_cdl, name, work / f"p{k}" / "lvs")
         if not (drc.clean and lvs.match):
             log(f"  {name} p{k}: DRC {drc.errors} errors, LVS {'match' if lvs.match else 'mismatch'}")
             continue

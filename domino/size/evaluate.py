@@ -228,14 +228,13 @@ def evaluate(spec: CellSpec, point: dict, targets: Targets, corners=LIBRARY_CORN
         return done()
     if not full:
         return done()
-    cdl = work / f"{spec.name}.cdl"
-    cdl.write_text(netlist.cdl(cand))
+    lvs_cdl = netlist.write_cdl(cand, work)[1]
     # 3. kit DRC, 4. kit LVS (or the verdicts of the build given as checked)
     drc = checked.drc if checked else stage("drc", lambda: verify.run_drc(res.gds, spec.name, work / "drc"))
     if not drc.clean:
         v.rejected_by, v.reasons = "drc", [f"{drc.errors} DRC errors {drc.by_rule}"]
         return done()
-    lvs = checked.lvs if checked else stage("lvs", lambda: verify.run_lvs(res.gds, cdl, spec.name, work / "lvs"))
+    lvs = checked.lvs if checked else stage("lvs", lambda: verify.run_lvs(res.gds, lvs_cdl, spec.name, work / "lvs"))
     if not lvs.match:
         v.rejected_by, v.reasons = "lvs", lvs.problems[:8]
         return done()

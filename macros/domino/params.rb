@@ -155,4 +155,39 @@ def check_sizes(cell)
     raise ParamError, "clk_nf, pre_nf, net_nf: the clock buffer has no clock or network fingers"
   end
   raise ParamError, "keep_w=#{p['keep_w'] / 1000.0} um must not exceed pre_w and invp_w (keeper is the weak device)" if p['keep_w'] > [p['pre_w'], p['invp_w']].min
+  check_stack_widths(cell) unless buffer
+end
+
+# One width per series stack: neighbours in a stack share an uncontacted diffusion too short for an Activ step
+# Act.c from the wider gate. A parallel branch of a stack may have its own width.
+def check_stack_widths(cell)
+  stack_w, tree = cell.values_at(:stack_w, :tree)
+  series_stacks(tree).each do |stack, members|
+    # the one to name: an input off stack_w, or off the first input when none is on it
+    ref = cell[:sizes]['stack_w']
+    ref = stack_w[members[0]] unless members.any? { |i| stack_w[i] == ref }
+    odd = members.find { |i| stack_w[i] != ref }
+    next unless odd
+    same = members.uniq.select { |i| stack_w[i] == ref }.map { |i| "w_#{i}=#{ref / 1000.0}" }.join(', ')
+    raise ParamError, "cell #{cell[:name]}: w_#{odd}=#{stack_w[odd] / 1000.0} um differs from #{same} um in the " \
+                      "series stack #{network_text(stack)} (a series stack's transistors must share one width)"
+  end
+end
+
+# [node, inputs] of every series stack: a series node's inputs, series inside series included, parallel branches not.
+def series_stacks(e, parent = nil, out = [])
+  return out if e[0] == :in
+  out << [e, series_members(e)] if e[0] == :ser && parent != :ser
+  e[1].each { |c| series_stacks(c, e[0], out) }
+  out
+end
+
+def series_members(e)
+  e[1].flat_map { |c| c[0] == :in ? [c[1]] : c[0] == :ser ? series_members(c) : [] }
+end
+
+def network_text(e, inside = nil)
+  return e[1] if e[0] == :in
+  text = e[1].map { |c| network_text(c, e[0]) }.join(e[0] == :ser ? '*' : '+')
+  inside && inside != e[0] ? "(#{text})" : text
 end

@@ -44,12 +44,9 @@ def place_columns(cell)
             when [:brk, :d] then prev[:x] + edge_d
             end
     if c[:kind] == :g && prev[:kind] == :d && prev[:x].nil?
+      # two gates of one series stack: one width (params.rb check_stack_widths), so no Activ step between them
       g0 = cols[i - 2]
-      wa = g0[:n] && g0[:n][:w]; wb = c[:n] && c[:n][:w]
-      pitch = unc_pitch.call(g0[:l], c[:l])
-      # unequal widths: room for the Activ step clear of both gates
-      pitch = [pitch, (g0[:l] + c[:l]) / 2 + 2 * gat_d + nm(0.15)].max if wa != wb
-      c[:x] = g0[:x] + pitch
+      c[:x] = g0[:x] + unc_pitch.call(g0[:l], c[:l])
       prev[:x] = (g0[:x] + c[:x]) / 2
     end
     c[:x] = snap_up(c[:x], grid) if c[:x]

@@ -1,21 +1,47 @@
 """The ACS slice through OpenROAD (issue 7): the routed domino block's merged GDS passes the kit's DRC and
 LVS, its routed netlist and the static baseline's pass every case in Icarus, and STA gives both a clock
 period at typ and slow."""
+import re
+
 import pytest
 
 from domino import LIB
 from domino.blocks import flow
+from domino.check import verify
+from tests.check import lvs_damages as damage
 
 
 @pytest.fixture(scope="module")
-def routed(built, tmp_path_factory):
-    return flow.run(tmp_path_factory.mktemp("acs4"), cells=built)
+def routed_work(tmp_path_factory):
+    return tmp_path_factory.mktemp("acs4")
+
+
+@pytest.fixture(scope="module")
+def routed(built, routed_work):
+    return flow.run(routed_work, cells=built)
 
 
 def test_merged_gds_passes_kit_drc_and_lvs(routed):
     d = routed[flow.DESIGN]
     assert d.drc_errors == 0, d.drc_by_rule
     assert d.lvs_match, d.lvs_problems
+
+
+def test_a_library_header_swapped_fails_the_block_lvs(routed, routed_work, tmp_path):
+    """dom_maj3_1's .SUBCKT line in the library the block's LVS reads, with A and B swapped (not interchangeable:
+    the majority's networks differ); the routed netlist's instances were written against the wrappers in the
+    views' port order and stay as they are. The block's LVS fails on the copy (the original matches:
+    test_merged_gds_passes_kit_drc_and_lvs)."""
+    work = routed_work / "domino"
+    text = (work / f"{flow.DESIGN}_lvs.cdl").read_text()
+    assert re.search(r"^X\S+ .* dom_maj3_1$", text, re.M | re.I), "no instance of dom_maj3_1's wrapper"
+    assert not re.search(r"^X\S+ .* dom_maj3_1__cdl$", (flow.results_dir(work) / "6_final.cdl").read_text(),
+                         re.M | re.I), "the routed netlist instantiates the library's subcircuit itself"
+    bad = tmp_path / "swapped.cdl"
+    bad.write_text(damage.swap_header_ports(text, "dom_maj3_1__cdl", "A", "B"))
+    assert bad.read_text() != text
+    lvs = verify.run_lvs(flow.results_dir(work) / "6_final.gds", bad, flow.DESIGN, tmp_path / "lvs")
+    assert not lvs.match and lvs.problems
 
 
 def test_routed_netlists_pass_every_case(routed):

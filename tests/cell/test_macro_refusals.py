@@ -1,8 +1,11 @@
 """Bad parameters make domino.rb exit non-zero with a message naming the parameter and its limit,
 and no GDS is written."""
+from concurrent.futures import ThreadPoolExecutor
+
 import pytest
 
 from domino.cell import layout
+from domino.check import verify
 
 pytestmark = pytest.mark.quick
 
@@ -37,6 +40,13 @@ CASES = [
     ({"kind": "buffer", "inputs": "A", "clk_nf": 3}, "the clock buffer has no clock or network fingers"),
     ({"clk_nf": 3, "stack_w": 0.635, "foot_w": 0.635, "invn_w": 0.42},
      "no room for a contact under the foot bridge (widest NMOS >= 0.64 um)"),
+    # one width per series stack (drawn, a 5 nm step in the Activ between two stacked gates broke Act.c)
+    ({"w_A": 0.745}, "cell dom_bad: w_A=0.745 um differs from w_B=0.74 um in the series stack A*B"),
+    ({"w_A": 0.735}, "cell dom_bad: w_A=0.735 um differs from w_B=0.74 um in the series stack A*B"),
+    ({"network": "A*(B*C)", "inputs": "A,B,C", "w_C": 0.79},
+     "cell dom_bad: w_C=0.79 um differs from w_A=0.74, w_B=0.74 um in the series stack A*B*C"),
+    ({"network": "(A*B)+C", "inputs": "A,B,C", "w_B": 0.69, "w_C": 0.69},
+     "cell dom_bad: w_B=0.69 um differs from w_A=0.74 um in the series stack A*B"),
 ]
 
 # just inside each finger limit: drawn
@@ -85,3 +95,25 @@ def test_stack_fingers_draw(tmp_path):
     assert res.place["order"] == ["foot", "|", "X", "A", "n1", "B", "foot", "B", "n1", "A", "X"]
     lo, hi = res.place["y"]["foot_bridge"]
     assert res.place["y"]["nmos_bottom"] < lo < hi <= res.place["y"]["r1"][0]
+
+
+def test_a_stack_of_equal_widths_given_per_input_draws_as_the_stack_width(tmp_path):
+    plain = layout.draw("dom_good", GOOD, tmp_path / "plain")
+    given = layout.draw("dom_good", {**GOOD, "w_A": 0.74, "w_B": 0.74}, tmp_path / "given")
+    assert given.gds.exists() and given.place == plain.place
+
+
+# parallel branches with their own widths: the OR's inputs, and a branch in parallel inside a stack
+PARALLEL = [
+    {"network": "A+B", "w_A": 0.745},
+    {"network": "A*(B+C)", "inputs": "A,B,C", "w_B": 0.79, "w_C": 0.64},
+]
+
+
+def test_parallel_inputs_of_their_own_width_draw_kit_drc_clean(tmp_path):
+    cases = [{**GOOD, **c} for c in PARALLEL]
+    res = [layout.draw("dom_good", p, tmp_path / str(k)) for k, p in enumerate(cases)]
+    with ThreadPoolExecutor(2) as pool:
+        drc = list(pool.map(lambda k: verify.run_drc(res[k].gds, "dom_good", tmp_path / f"drc{k}"), range(len(res))))
+    for p, d in zip(cases, drc):
+        assert d.clean, (p, d.by_rule)

@@ -38,8 +38,7 @@ def fresh(tmp_path_factory):
         s = spec.by_name(name)
         d = tmp_path_factory.mktemp(name)
         res = layout.draw(name, s.macro_params(), d)
-        cdl = d / f"{name}.cdl"
-        cdl.write_text(netlist.cdl(s))
+        cdl = netlist.write_cdl(s, d)[1]
         out[name] = (res, cdl, d)
     return out
 
@@ -78,18 +77,18 @@ def test_inner_node_cut_fails_lvs(fresh, name):
     assert not verify.run_lvs(bad, cdl, name, d / "lvs_cut").match
 
 
-def test_the_kit_lvs_does_not_see_swapped_input_labels(tmp_path):
-    """Measured: dom_ao21_1 is (A*B)+C; with the labels of A and C swapped the layout computes (C*B)+A, and the
-    kit's LVS still reports a match (it pairs the top cell's pins by topology, not by label). This damage is
-    caught by the truth-table check on the extraction instead (ports by name, tests/sim/test_truth.py);
-    this test keeps the finding true: it fails if the kit deck ever starts to catch it."""
+def test_swapped_input_labels_fail_lvs(tmp_path):
+    """dom_ao21_1 is (A*B)+C; with the labels of A and C swapped the layout computes (C*B)+A. The kit's LVS
+    compares in strict port mode and says so in its lvsdb's log and its summary, which the verdict reads (every
+    pair status is still a match). Every cell's case: tests/check/test_lvs.py."""
     name = "dom_ao21_1"
     s = spec.by_name(name)
     res = layout.draw(name, s.macro_params(), tmp_path)
-    cdl = tmp_path / f"{name}.cdl"
-    cdl.write_text(netlist.cdl(s))
+    cdl = netlist.write_cdl(s, tmp_path)[1]
     bad = faults.swap_pins(res.gds, name, "A", "C", tmp_path / "swapped.gds")
-    assert verify.run_lvs(bad, cdl, name, tmp_path / "lvs_swapped").match
+    lvs = verify.run_lvs(bad, cdl, name, tmp_path / "lvs_swapped")
+    assert not lvs.match
+    assert "lvsdb log error: Port mismatch 'A' vs. 'C'" in lvs.problems and "kit summary: Status FAIL" in lvs.problems
 
 
 # every finger mechanism in one cell: footer in 5 fingers, precharge on 2, the OR's transistors in 2 each
@@ -104,8 +103,7 @@ def fingered(tmp_path_factory):
     s.sizes = dict(sizes)
     d = tmp_path_factory.mktemp("fingered")
     res = layout.draw(name, s.macro_params(), d)
-    cdl = d / f"{name}.cdl"
-    cdl.write_text(netlist.cdl(s))
+    cdl = netlist.write_cdl(s, d)[1]
     return res, cdl, d
 
 
@@ -128,8 +126,7 @@ def folded(tmp_path_factory):
     s.sizes = {**FINGERED[1], "stack_w": 0.8, "foot_w": 0.8, "clk_nf": 3, "pre_nf": 1, "net_nf": 2}
     d = tmp_path_factory.mktemp("folded")
     res = layout.draw(s.name, s.macro_params(), d)
-    cdl = d / f"{s.name}.cdl"
-    cdl.write_text(netlist.cdl(s))
+    cdl = netlist.write_cdl(s, d)[1]
     return res, cdl, d
 
 

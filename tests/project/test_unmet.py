@@ -185,3 +185,19 @@ def test_a_broken_brief_is_refused(tmp_path):
     bad.write_text("rows:\n- {id: 'x', what: y, asked: z, built: [{file: a}], for_each: {c: [1, 1]}}\n")
     with pytest.raises(unmet.BriefError, match="duplicate row ids"):
         unmet.load_brief(bad)
+
+
+def test_a_kit_finding_stays_listed_while_the_kit_file_has_it(tmp_path, monkeypatch):
+    """kit_lacks reads the kit's own files: the rectangular-contact finding is listed today; on a copy of the kit
+    file without the pattern it is met; with the file gone it is listed (never met by a missing file)."""
+    assert "kit.drc-rectangular-contact" in unmet_ids(ROOT)
+    check = next(r for r in unmet.load_brief() if r["id"] == "kit.drc-rectangular-contact")["built"][0]["kit_lacks"]
+    kit = tmp_path / "kit"
+    deck = kit / check["file"]
+    deck.parent.mkdir(parents=True)
+    monkeypatch.setattr(unmet.preflight, "kit_dir", lambda: kit)
+    assert unmet._built(ROOT, [{"kit_lacks": check}]) == f"no {check['file']}"
+    deck.write_text("cnt_a_l = cont_sq.without_bbox_width(cnt_a_value.um)\n")
+    assert unmet._built(ROOT, [{"kit_lacks": check}]) == f"{check['file']} has /{check['has']}/"
+    deck.write_text("cnt_a_l = cont.without_bbox_width(cnt_a_value.um)\n")
+    assert unmet._built(ROOT, [{"kit_lacks": check}]) is None

@@ -124,8 +124,9 @@ stages after it, and the checks never import the generator they check.
       cli.py               the command line, on top of every stage (one-line errors)
     domino/check/          physical checks of a drawn cell; they read only the kit and the GDS
       verify.py            kit run_drc.py (--no_density, extra rules on) and run_lvs.py (deep); verdicts read
-                           from the lyrdb (items per category) and the lvsdb (every circuit/device/net/pin pair)
-      rowfacts.py          a generated cell against the row facts (boundary, rails, wells, implants, ties, labels)
+                           from the lyrdb (items per category), the lvsdb (every circuit/device/net/pin pair
+                           and its log) and run_lvs.py's own summary (see "LVS: what it compares")
+      rowfacts.py          a generated cell against the row facts (boundary, rails, wells, implants, ties, contact size, labels)
       pins.py              the pin shapes under the labels; every signal pin takes a Via1 on a Metal2 track
       kitxor.py            no cell of ours is a kit cell under another name (XOR of Activ, GatPoly, Metal1)
       faults.py            planted faults made by code on fresh copies (footer removed, spacing cut, the only
@@ -283,7 +284,7 @@ naming the parameter and the limit; no GDS is written.
 | `network` | required | pull-down network: input names, `*` series, `+` parallel, parentheses, e.g. `(A*B)+(C*D)` | well formed; an input may drive several gates (majority: `(A*B)+(B*C)+(C*A)`); an order that fits one row (inner nets adjacent) |
 | `inputs` | from `network` | pin order, comma separated (the spec's data input ports) | names `A`, `B`, ... not `CLK Z X VDD VSS`; all used; 1..8 |
 | `stack_w` | 0.74 | width of every network NMOS | >= 0.30 (Cont + 2 x Cnt.c); see the height limits below |
-| `w_<pin>` | `stack_w` | width of the NMOS on input `<pin>` | as `stack_w` |
+| `w_<pin>` | `stack_w` | width of the NMOS on input `<pin>` | as `stack_w`; the same as every other input of its series stack (an Activ step between two stacked gates breaks Act.c); a parallel branch may differ |
 | `foot_w` | 0.74 | footer NMOS width | >= 0.30 |
 | `pre_w` | 0.64 | precharge PMOS width | >= 0.30 |
 | `keep_w` | 0.15 | keeper PMOS width (drawn as a dogbone) | >= 0.15 (model minimum), <= `pre_w` and `invp_w` |
@@ -378,6 +379,61 @@ in about 0.5 s, klayout-pex in about 7 s.
 stack, and `inv_nf` inverter fingers. `tests/cases/dom_and2_1.cdl` was written by hand; a test compares the two
 with KLayout's `NetlistComparer`, and shows that the comparison fails when the footer is dropped or a width changes.
 
+## LVS: what it compares, and what it cannot
+
+Every LVS here is the kit's `run_lvs.py` in deep mode (`domino/check/verify.py` `run_lvs`), on a cell (the build,
+the sizing loop, the clock buffer's search) or on the routed ACS block. The kit deck compares in strict port
+mode (`compare && flag_missing_ports`): a top-level pin whose label is on another net, on no device or on a
+swapped pin fails. The script exits 0 on a mismatch, so the verdict is read from what the run writes, and any one
+of these is a mismatch:
+- the lvsdb's cross-reference: every circuit, device, net and pin pair must be a plain `Match`
+  (`MatchWithWarning`, `NoMatch`, `Mismatch`, `Skipped` are problems);
+- the lvsdb's log entries (its `log(entry(...))`, short form `L(M(...))`; no Python API reads them in KLayout
+  0.30, so `lvsdb_log` parses the text): an error or a warning is a problem (e.g. "Port mismatch 'A' vs. 'C'");
+- the summary table run_lvs.py writes to `lvs_run_*.log`: Status must be PASS, its error and warning counts 0.
+A summary that is missing, says neither PASS nor FAIL, or ran in another mode than COMPARE, a missing or
+unreadable lvsdb, or a run folder with two, is an error, never a pass (`read_lvs_run`).
+
+**The schematic LVS reads.** A subcircuit's header order is invisible to LVS on its own: the port names, not
+their order, tie the header to the body, so a copy of `dom_ao21_1`'s `.SUBCKT` line with A and C swapped matches
+the layout (`test_the_header_read_alone_cannot_see_the_swap`), while a user whose tools connect our cells by the
+Verilog or Liberty order would get a miswired block. So LVS never reads the library's header alone:
+`netlist.lvs_schematic` renames the library's subcircuit `<cell>__cdl` and puts in its place a subcircuit `<cell>`
+whose ports are in the views' order (the spec's ports: the Verilog module's, in order, plus the rails; the LEF's
+and the Liberty's pins; a quick test compares them with the committed views), holding one instance of
+`<cell>__cdl` connected by position. The kit deck's `align` flattens `<cell>__cdl` into `<cell>` (no layout cell
+bears its name), so a header in another order wires the devices to other pins and fails. The build writes both
+files (`build/<cell>/<cell>.cdl`, the library's; `<cell>.lvs.cdl`, the one LVS compares). The routed block gets
+the same protection: the CDL ORFS writes the routed netlist against, and the block's LVS reads, holds our cells
+in the same wrapped form, so the routed netlist's instances follow the views' order, not the header under test.
+
+**Tolerance.** The kit deck gives its MOS device classes no parameter compare (it sets tolerances only for its
+inductors, 5 %, and diodes, 1 %), so KLayout's default applies: W and L must agree within 1e-6 of the two values'
+mean (KLayout's default device parameter compare, `EqualDeviceParameters`, for every primary parameter).
+Measured on dom_and2_1's keeper and A transistor: W or L times 1 + 1e-6 matches, times 1 + 1.2e-6 does not. The
+drawn layout is on a 1 nm grid, so any drawn W or L that differs from the schematic's fails.
+
+**What the tests hold** (`tests/check/test_lvs.py`, the damages in `tests/check/lvs_damages.py`, each on a copy):
+- the verdict's terms one at a time on copies of a real run's files: the summary's Status FAIL, one error, one
+  warning, each alone, fail it; a log entry (error or warning) written into an otherwise clean lvsdb fails it, an
+  info entry does not; an undecided, garbled or missing summary, a missing, truncated or doubled lvsdb is an error;
+- two labels swapped on every one of the 18 cells (the first pair of its inputs, then its output, that is not
+  interchangeable) fail; the inputs of an OR (the same devices in parallel) are interchangeable: `same_circuit`
+  shows the swap maps the schematic onto itself (KLayout's `NetlistComparer`, each pin forced onto its
+  namesake), and LVS matches, as it should; a series stack's two inputs are not interchangeable (their order in
+  the stack differs);
+- an input's pin shape and label moved onto a new Metal1 island (kit DRC clean on dom_and2_1) fail on
+  dom_and2_1, dom_ao21_1, dom_mux2_1 and dom_clkbuf_1; moved onto the output's or the clock's metal, on
+  dom_and2_1 and dom_ao21_1;
+- W and L of the keeper and a network transistor of dom_and2_1 and dom_ao21_1, times 1 +- 2e-6, fail; times
+  1 +- 5e-7, match (32 copies);
+- two ports swapped in the library's `.SUBCKT` line: an input and the output, two inputs that are not
+  interchangeable (dom_and2_1, dom_ao21_1, dom_mux2_1) fail; the two inputs of dom_or2_1 match (the same circuit);
+  in the routed block, dom_maj3_1's header with A and B swapped fails the block's LVS
+  (`tests/blocks/test_acs_flow.py`).
+What LVS cannot see: anything not in the netlist (a pin shape's size or access, a contact's exact size: the row
+facts; wire resistance and coupling: the extraction), and a swap of two pins that are interchangeable.
+
 ## Tests (`make test`)
 
 - the package's shape (`tests/project/test_layering.py`): imports run one way and in no circle, every
@@ -434,9 +490,9 @@ with KLayout's `NetlistComparer`, and shows that the comparison fails when the f
   evaluate; a model whose Z is unknown is refused (`tests/sim/test_truth.py`);
 - planted faults on fresh builds (`tests/check/test_checkers.py`): the footer removed (LVS), a Metal1 spacing of 0.10 um
   (DRC M1.b), the only contact from X to the output stage's gates removed (LVS) on dom_and2_1, dom_or4_1 and
-  dom_maj3_1; an inner stack node cut (LVS) on dom_and2_1 and dom_maj3_1. Measured: the kit's LVS does not
-  see two swapped input labels (it pairs the top cell's pins by topology): a test keeps that finding, and the
-  truth check is what catches that damage;
+  dom_maj3_1; an inner stack node cut (LVS) on dom_and2_1 and dom_maj3_1; dom_ao21_1 with the labels of A and C
+  swapped fails LVS (the kit's port check, read from the lvsdb's log and its summary); the LVS damages of
+  "LVS: what it compares" above;
 - the clock buffer (`tests/size/test_clockbuf.py`): its committed load equals the measured one (8 CLK pins + 10 fF), its
   extraction meets the stated transition and its DC test at typ and slow, and a 10 kOhm leak from Z to VDD
   fails the DC test;
