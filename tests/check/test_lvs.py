@@ -106,6 +106,21 @@ def test_an_lvsdb_log_entry_alone_fails_the_verdict(good_run, tmp_path, entry, l
     assert not match and len(problems) == 1 and problems[0].startswith(f"lvsdb log {level}: ")
 
 
+def test_a_pair_status_alone_fails_the_verdict(good_run, tmp_path):
+    """One device pair of the top circuit's cross-reference set from match (1) to mismatch (0); no log entry and
+    the summary PASS: the pair status alone fails it."""
+    run = tmp_path / "lvs"
+    shutil.copytree(good_run, run)
+    db = next(run.glob("*.lvsdb"))
+    text = db.read_text()
+    top = text.index(" X(dom_and2_1 DOM_AND2_1 1\n")
+    m = re.compile(r"^(   D\(\d+ \d+ )1\)$", re.M).search(text, top)
+    assert m, "no device pair in the top circuit's cross-reference"
+    db.write_text(text[:m.start()] + m.group(1) + "0)" + text[m.end():])
+    match, problems, _ = verify.read_lvs_run(run, "dom_and2_1")
+    assert not match and len(problems) == 1 and problems[0].endswith(": Mismatch") and "device" in problems[0]
+
+
 def test_an_info_entry_is_not_a_problem(good_run, tmp_path):
     run = tmp_path / "lvs"
     shutil.copytree(good_run, run)
@@ -231,13 +246,14 @@ def test_scale_device_writes_every_digit():
 
 # ---- two ports swapped in a subcircuit line ------------------------------------------------------------------------
 
+# cells of the blind checks' copy (domino/project/blindcheck.py KEEP)
 HEADER_SWAPS = [("dom_and2_1", "A", "Z"), ("dom_and2_1", "A", "B"), ("dom_ao21_1", "A", "C"),
-                ("dom_ao21_1", "C", "Z"), ("dom_mux2_1", "A", "S"), ("dom_or2_1", "A", "B")]
+                ("dom_ao21_1", "C", "Z"), ("dom_maj3_1", "A", "B"), ("dom_or4_1", "A", "C")]
 
 
 def test_two_ports_swapped_in_the_subcircuit_line_fail_lvs(built, tmp_path):
     """An input and the output, and two inputs that are not interchangeable, swapped in the library's .SUBCKT
-    line (body unchanged): LVS fails. The two inputs of an OR are interchangeable: the same circuit, and a match."""
+    line (body unchanged): LVS fails. Two inputs of an OR are interchangeable: the same circuit, and a match."""
     jobs, want = [], {}
     for cell, a, b in HEADER_SWAPS:
         lib = netlist.cdl(spec.by_name(cell))
@@ -247,7 +263,7 @@ def test_two_ports_swapped_in_the_subcircuit_line_fail_lvs(built, tmp_path):
         jobs.append((tag, built[cell].gds, path, cell))
         want[tag] = damage.same_circuit(lib, cell, a, b, tmp_path)
     assert want == {"dom_and2_1_AZ": False, "dom_and2_1_AB": False, "dom_ao21_1_AC": False, "dom_ao21_1_CZ": False,
-                    "dom_mux2_1_AS": False, "dom_or2_1_AB": True}
+                    "dom_maj3_1_AB": False, "dom_or4_1_AC": True}
     got = _lvs_all(jobs, tmp_path)
     assert {t: r.match for t, r in got.items()} == want
 

@@ -416,7 +416,8 @@ drawn layout is on a 1 nm grid, so any drawn W or L that differs from the schema
 **What the tests hold** (`tests/check/test_lvs.py`, the damages in `tests/check/lvs_damages.py`, each on a copy):
 - the verdict's terms one at a time on copies of a real run's files: the summary's Status FAIL, one error, one
   warning, each alone, fail it; a log entry (error or warning) written into an otherwise clean lvsdb fails it, an
-  info entry does not; an undecided, garbled or missing summary, a missing, truncated or doubled lvsdb is an error;
+  info entry does not; one device pair's status set to mismatch fails it; `make blind` removes each term's
+  reading in turn (and the port-order wrapper) and expects that term's test to fail; an undecided, garbled or missing summary, a missing, truncated or doubled lvsdb is an error;
 - two labels swapped on every one of the 18 cells (the first pair of its inputs, then its output, that is not
   interchangeable) fail; the inputs of an OR (the same devices in parallel) are interchangeable: `same_circuit`
   shows the swap maps the schematic onto itself (KLayout's `NetlistComparer`, each pin forced onto its
@@ -428,7 +429,7 @@ drawn layout is on a 1 nm grid, so any drawn W or L that differs from the schema
 - W and L of the keeper and a network transistor of dom_and2_1 and dom_ao21_1, times 1 +- 2e-6, fail; times
   1 +- 5e-7, match (32 copies);
 - two ports swapped in the library's `.SUBCKT` line: an input and the output, two inputs that are not
-  interchangeable (dom_and2_1, dom_ao21_1, dom_mux2_1) fail; the two inputs of dom_or2_1 match (the same circuit);
+  interchangeable (dom_and2_1, dom_ao21_1, dom_maj3_1) fail; A and C of dom_or4_1 match (the same circuit);
   in the routed block, dom_maj3_1's header with A and B swapped fails the block's LVS
   (`tests/blocks/test_acs_flow.py`).
 What LVS cannot see: anything not in the netlist (a pin shape's size or access, a contact's exact size: the row
