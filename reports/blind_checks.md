@@ -4,20 +4,33 @@ Written by `make blind` (domino/project/blindcheck.py). Each row: a scratch copy
 
 | detection removed | where | damage test (parametrised ids) | result | its failure |
 |---|---|---|---|---|
-| none (control) | - | 36 tests | all passed | |
+| none (control) | - | 47 tests | all passed | |
 | DRC: the rdb's error count | `domino/check/verify.py`: `return True` | `tests/check/test_checkers.py::test_spacing_cut_fails_drc[dom_and2_1]` | slipped | `AssertionError: assert not True` |
 | DRC: the rdb's error count | `domino/check/verify.py`: `return True` | `tests/check/test_checkers.py::test_spacing_cut_fails_drc[dom_maj3_1]` | slipped | `AssertionError: assert not True` |
 | DRC: the rdb's error count | `domino/check/verify.py`: `return True` | `tests/check/test_checkers.py::test_spacing_cut_fails_drc[dom_or4_1]` | slipped | `AssertionError: assert not True` |
-| LVS: the lvsdb verdict | `domino/check/verify.py`: `return True, []` | `tests/check/test_checkers.py::test_footer_removed_fails_lvs[dom_and2_1]` | slipped | `AssertionError: assert not True` |
-| LVS: the lvsdb verdict | `domino/check/verify.py`: `return True, []` | `tests/check/test_checkers.py::test_footer_removed_fails_lvs[dom_maj3_1]` | slipped | `AssertionError: assert not True` |
-| LVS: the lvsdb verdict | `domino/check/verify.py`: `return True, []` | `tests/check/test_checkers.py::test_footer_removed_fails_lvs[dom_or4_1]` | slipped | `AssertionError: assert not True` |
-| LVS: the lvsdb verdict | `domino/check/verify.py`: `return True, []` | `tests/check/test_checkers.py::test_inner_node_cut_fails_lvs[dom_and2_1]` | slipped | `AssertionError: assert not True` |
-| LVS: the lvsdb verdict | `domino/check/verify.py`: `return True, []` | `tests/check/test_checkers.py::test_inner_node_cut_fails_lvs[dom_maj3_1]` | slipped | `AssertionError: assert not True` |
-| LVS: the lvsdb verdict | `domino/check/verify.py`: `return True, []` | `tests/check/test_checkers.py::test_kit_cell_control_passes` | control passed |  |
-| LVS: the lvsdb verdict | `domino/check/verify.py`: `return True, []` | `tests/check/test_checkers.py::test_lvs_on_the_wrong_netlist_fails` | slipped | `AssertionError: assert (not True)` |
-| LVS: the lvsdb verdict | `domino/check/verify.py`: `return True, []` | `tests/check/test_checkers.py::test_only_contact_removed_fails_lvs[dom_and2_1]` | slipped | `AssertionError: assert not True` |
-| LVS: the lvsdb verdict | `domino/check/verify.py`: `return True, []` | `tests/check/test_checkers.py::test_only_contact_removed_fails_lvs[dom_maj3_1]` | slipped | `AssertionError: assert not True` |
-| LVS: the lvsdb verdict | `domino/check/verify.py`: `return True, []` | `tests/check/test_checkers.py::test_only_contact_removed_fails_lvs[dom_or4_1]` | slipped | `AssertionError: assert not True` |
+| LVS: the verdict | `domino/check/verify.py`: `return True, [], dbs[0]` | `tests/check/test_checkers.py::test_footer_removed_fails_lvs[dom_and2_1]` | slipped | `AssertionError: assert not True` |
+| LVS: the verdict | `domino/check/verify.py`: `return True, [], dbs[0]` | `tests/check/test_checkers.py::test_footer_removed_fails_lvs[dom_maj3_1]` | slipped | `AssertionError: assert not True` |
+| LVS: the verdict | `domino/check/verify.py`: `return True, [], dbs[0]` | `tests/check/test_checkers.py::test_footer_removed_fails_lvs[dom_or4_1]` | slipped | `AssertionError: assert not True` |
+| LVS: the verdict | `domino/check/verify.py`: `return True, [], dbs[0]` | `tests/check/test_checkers.py::test_inner_node_cut_fails_lvs[dom_and2_1]` | slipped | `AssertionError: assert not True` |
+| LVS: the verdict | `domino/check/verify.py`: `return True, [], dbs[0]` | `tests/check/test_checkers.py::test_inner_node_cut_fails_lvs[dom_maj3_1]` | slipped | `AssertionError: assert not True` |
+| LVS: the verdict | `domino/check/verify.py`: `return True, [], dbs[0]` | `tests/check/test_checkers.py::test_kit_cell_control_passes` | control passed |  |
+| LVS: the verdict | `domino/check/verify.py`: `return True, [], dbs[0]` | `tests/check/test_checkers.py::test_lvs_on_the_wrong_netlist_fails` | slipped | `AssertionError: assert (not True)` |
+| LVS: the verdict | `domino/check/verify.py`: `return True, [], dbs[0]` | `tests/check/test_checkers.py::test_only_contact_removed_fails_lvs[dom_and2_1]` | slipped | `AssertionError: assert not True` |
+| LVS: the verdict | `domino/check/verify.py`: `return True, [], dbs[0]` | `tests/check/test_checkers.py::test_only_contact_removed_fails_lvs[dom_maj3_1]` | slipped | `AssertionError: assert not True` |
+| LVS: the verdict | `domino/check/verify.py`: `return True, [], dbs[0]` | `tests/check/test_checkers.py::test_only_contact_removed_fails_lvs[dom_or4_1]` | slipped | `AssertionError: assert not True` |
+| LVS: the verdict | `domino/check/verify.py`: `return True, [], dbs[0]` | `tests/check/test_checkers.py::test_swapped_input_labels_fail_lvs` | slipped | `AssertionError: assert not True` |
+| LVS: the verdict | `domino/check/verify.py`: `return True, [], dbs[0]` | `tests/check/test_lvs.py::test_one_device_w_or_l_just_past_the_tolerance_fails_lvs` | slipped | `AssertionError: assert {'dom_and2_1_...5': True, ...} == {'dom_and2_1_...5': True, ...}` |
+| LVS: the lvsdb's pair statuses | `domino/check/verify.py`: `for cp in []:` | `tests/check/test_lvs.py::test_a_pair_status_alone_fails_the_verdict` | slipped | `assert (not True)` |
+| LVS: the lvsdb's pair statuses | `domino/check/verify.py`: `for cp in []:` | `tests/check/test_lvs.py::test_the_original_run_reads_as_a_match` | control passed |  |
+| LVS: the lvsdb's log | `domino/check/verify.py`: `problems += []` | `tests/check/test_lvs.py::test_an_lvsdb_log_entry_alone_fails_the_verdict[M(E B('Port mismatch \\'A\\' vs. \\'B\\''))-error]` | slipped | `assert (not True)` |
+| LVS: the lvsdb's log | `domino/check/verify.py`: `problems += []` | `tests/check/test_lvs.py::test_an_lvsdb_log_entry_alone_fails_the_verdict[M(W B('Net A is not matched unambiguously'))-warning]` | slipped | `assert (not True)` |
+| LVS: the lvsdb's log | `domino/check/verify.py`: `problems += []` | `tests/check/test_lvs.py::test_the_original_run_reads_as_a_match` | control passed |  |
+| LVS: the kit's summary | `domino/check/verify.py`: `problems += []` | `tests/check/test_lvs.py::test_the_kit_summary_alone_fails_the_verdict[Errors-1-1 errors]` | slipped | `assert (not True)` |
+| LVS: the kit's summary | `domino/check/verify.py`: `problems += []` | `tests/check/test_lvs.py::test_the_kit_summary_alone_fails_the_verdict[Status-FAIL-Status FAIL]` | slipped | `assert (not True)` |
+| LVS: the kit's summary | `domino/check/verify.py`: `problems += []` | `tests/check/test_lvs.py::test_the_kit_summary_alone_fails_the_verdict[Warnings-1-1 warnings]` | slipped | `assert (not True)` |
+| LVS: the kit's summary | `domino/check/verify.py`: `problems += []` | `tests/check/test_lvs.py::test_the_original_run_reads_as_a_match` | control passed |  |
+| LVS: the schematic in the views' port order | `domino/cell/netlist.py`: `return library` | `tests/check/test_lvs.py::test_the_header_read_alone_cannot_see_the_swap` | control passed |  |
+| LVS: the schematic in the views' port order | `domino/cell/netlist.py`: `return library` | `tests/check/test_lvs.py::test_two_ports_swapped_in_the_subcircuit_line_fail_lvs` | slipped | `AssertionError: assert {'dom_and2_1_...Z': True, ...} == {'dom_and2_1_...': False, ...}` |
 | the extraction against the Verilog model | `domino/sim/truth.py`: `if False:` | `tests/sim/test_truth.py::test_a_wrong_verilog_model_is_caught_by_the_extraction[else if (A | B) z = 1'b1;-=01, Z at eval1]` | slipped | `AssertionError: {'typ': []}` |
 | the extraction against the Verilog model | `domino/sim/truth.py`: `if False:` | `tests/sim/test_truth.py::test_a_wrong_verilog_model_is_caught_by_the_extraction[else z = A & B;-=11, Z at eval2]` | slipped | `AssertionError: {'typ': []}` |
 | the extraction against the Verilog model | `domino/sim/truth.py`: `if False:` | `tests/sim/test_truth.py::test_swapped_inputs_of_an_asymmetric_cell_are_caught[dom_ao21_1-A-C-001]` | slipped | `AssertionError: {'typ': []}` |
