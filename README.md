@@ -966,7 +966,31 @@ pattern; Z never falls on a data input), all `positive_unate`; the buffer A -> Z
 energy tables (pJ: supply charge x VDD over the phase, less C_load x VDD^2 on the phase that charges Z), pin
 capacitances and leakage (`when "!CLK"` precharge, `"CLK"` evaluate) from the bench, `clock : true` on CLK,
 the area from the sites, the function `CLK*(network)`. Each (cell, corner) is one ngspice session on its Magic
-extraction; inside it one circuit per input transition with its own stop time; the sessions run one per core.
+extraction; the sessions run one per core.
+
+*How it is simulated, and how precisely.* Inside a session one circuit holds one instance per scenario (each
+minimal evaluating pattern on CLK, each data pin; the buffer's A) and runs once per table point: between the
+transients, ngspice's `alter` gives every load capacitor the point's load and every ramp the point's slew, and
+each transient has the point's own stop time (the load's settling) and its own step bound `libchar.STEP_PS`:
+the smaller of a bound per slew (5, 8, 12, 25, 50 ps; it keeps the cell's inner edges, and so the energies)
+and a tenth of the fastest Z edge measured at that point at a 1 ps step on dom_ao21_1 (typ, slow), dom_and2_2 and
+dom_clkbuf_1 (typ), never below the 5 ps every point had before. Until this release every point ran at 5 ps in
+one circuit per slew shared by all five loads, for as long as the heaviest load needed. A bound coarser
+everywhere is wrong: at 20 ps the 20-35 ps edges at the lightest load moved by 15-30 % (ngspice's error control
+does not refine them; the measurement interpolates between points).
+Stated precision (`libchar.PRECISION_PS`, `PRECISION_PJ`, `PRECISION_REL`): every delay and transition within
+1.5 ps or 1.5 %, whichever is larger, and every energy within 0.1 fJ or 1.5 %, whichever is larger (an internal
+energy left after the load's C x VDD^2 is taken off can be near zero), of the same point at a 1 ps step. Measured on the four
+cell-corners above, every entry of the full tables (scripts run outside the repository on 2026-12-18): the worst
+delay or transition below 100 ps off by 0.79 ps, above 100 ps by 1.06 % (dom_ao21_1 typ, C -> Z rise transition
+at 1.263 ns, 0.0234 pF), the worst energy by 0.86 % (dom_clkbuf_1 typ). The old 5 ps bound was itself 0.79 ps
+(3.8 %) off the 1 ps step on dom_ao21_1's fastest edge, and its energies up to 0.29 %. `tests/views/test_libchar.py` holds dom_and2_1 at typ on five table points (its
+corners and centre) at 1 ps against the production step within that precision, shows four times the step bounds
+outside it, and tries the comparison on each side of each limit. The committed Liberty was regenerated with these
+steps (`python -m domino.cli views --jobs 4`, 2026-12-18, 8-core machine, other runs beside it): against the
+previous one, of 6750 table values a corner, delays and transitions below 100 ps moved by at most 0.73 ps, above
+it by at most 0.87 % (typ; 0.13 ps and 0.51 % at slow), energies by at most 0.76 % or 0.1 fJ: within the stated
+precision. The Verilog's specify delays, read from the Liberty, moved with it; LEF and datasheets are unchanged.
 
 **Verilog** (`lib/retune_domino.v`, `domino/views/verilog.py`): a behavioural model per cell: Z = 0 while CLK is 0;
 while CLK is 1, Z rises when the function becomes 1 and stays 1 until the next precharge, as the real gate.
