@@ -7,14 +7,14 @@ points of each, the ends, the bench's point and two between, so the bench point 
 Arcs of a domino cell (the related pin's transition is the table's first index; the others switch at the
 bench slew):
   CLK -> Z rise (evaluate) with the inputs of a minimal evaluating pattern ready (the slowest pattern at each
-  point), CLK -> Z fall (precharge) in the same run, and <pin> -> Z rise for each input arriving while CLK is
-  high, the other inputs at a sensitizing pattern. Z never falls on a data input (it falls only in precharge).
+  point), CLK -> Z fall (precharge) of the same pattern from its settled evaluated state, and <pin> -> Z rise for
+  each input arriving while CLK is high, the other inputs at a sensitizing pattern. Z never falls on a data input
+  (it falls only in precharge).
 The buffer: A -> Z rise and fall.
 
-One ngspice session per cell and corner (the sessions side by side, one per core). Inside it one circuit holds
-one instance per scenario and runs once per table point (add_char): its own stop time (the point's load settles)
-and its own step bound (step_ps), the circuit and its models parsed once. Energies (pJ = V x pC): internal = supply charge x VDD over the phase, less the load's C x VDD^2
-on the phase that charges Z.
+One ngspice session per cell and corner (the sessions side by side, one per core); inside it one edge per run,
+each circuit run once per table point with its own stop time and step bound (add_char). Energies (pJ = V x pC):
+on a rise of Z the internal charge (the supply's less the load's) x VDD, on a fall the supply's charge x VDD.
 """
 from __future__ import annotations
 
@@ -35,11 +35,19 @@ SLEWS = (0.0186, 0.0966, 0.3294, 1.263, 2.5074)        # ns, 20-80 %
 LOADS = (0.001, 0.0234, 0.0648, 0.18, 0.3)             # pF
 T0 = 0.1                                               # ns: first edge
 KEYS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+# settle_ns (ns, ns/pF): after a rising edge 4.8 ns at 0.3 pF, after a falling one 6.0 (the time every edge had
+# before). The slowest Z crossing measured past the input's ramp, with the Liberty of the previous release: 80 %
+# after 4.11 ns on a rise (dom_ao22_2, CLK, slow, 0.3 pF), 20 % after 5.37 ns on a fall (dom_ao22_1 precharge).
+SETTLE_RISE = (1.2, 12.0)
+SETTLE_FALL = (1.5, 15.0)
 
 
-def settle_ns(load_pf: float) -> float:
-    """Time left for Z to settle after an edge: generous at the largest load and the slow corner."""
-    return 1.5 + 15.0 * load_pf
+def settle_ns(load_pf: float, rising: bool) -> float:
+    """Time left after an edge of Z for Z to cross 80 % (20 %) and the cell's inner currents to die, with a margin
+    at the heaviest load, the weakest output and the slow corner. Z's own tail beyond it no longer matters: the
+    internal charge of a rise is measured with the load's taken off as it flows (add_char)."""
+    a, b = SETTLE_RISE if rising else SETTLE_FALL
+    return a + b * load_pf
 
 
 # The time step bound (ps) of table point (slew i, load j), STEP_PS[i][j]: a transient's points are at most this
@@ -49,11 +57,11 @@ def settle_ns(load_pf: float) -> float:
 # of the fastest Z edge (20-80 %) measured at that point at a 1 ps step on dom_ao21_1 (typ, slow), dom_and2_2
 # and dom_clkbuf_1 (typ), the strongest outputs; never below 5 ps, the bound every point had before. The
 # precision this gives against a 1 ps step is PRECISION below, held by tests/views/test_libchar.py.
-STEP_PS = ((5, 5, 5, 5, 5),
-           (5, 5, 7, 8, 8),
-           (5, 5, 8, 12, 12),
-           (5, 9, 12, 18, 25),
-           (6, 12, 16, 21, 28))
+STEP_PS = ((5, 7, 7, 12, 16),
+           (5, 8, 8, 12, 12),
+           (7, 7, 10, 14, 18),
+           (10, 10, 12, 18, 25),
+           (10, 12, 16, 21, 28))
 # the stated precision of a table entry against the same point at a 1 ps step: delays and transitions within the
 # larger of PRECISION_PS and PRECISION_REL, energies within the larger of PRECISION_PJ and PRECISION_REL (an
 # internal energy left after the load's C x VDD^2 is taken off can be near zero: 0.063 fJ on dom_or4_2 at slow)
@@ -71,88 +79,114 @@ def _alter_pwl(source: str, wave: str) -> str:
     return f"alter @{source}[pwl] = [ {wave[4:-1]} ]"
 
 
+def _edge(deck: Deck, owner, trig: str, z: str, rise: bool, labels: tuple[str, str]) -> tuple[str, str]:
+    """Z's edge after trig's (both rising or both falling): the delay (50 % to 50 %) and Z's 20-80 % transition."""
+    vdd = deck.c.vdd
+    half, lo, hi = vdd / 2, SLEW_LO * vdd, SLEW_HI * vdd
+    e, a, b = ("rise", lo, hi) if rise else ("fall", hi, lo)
+    return (deck.m(owner(labels[0]), f"trig {trig} val={half} {e}=1 targ {z} val={half} {e}=1"),
+            deck.m(owner(labels[1]), f"trig {z} val={a} {e}=1 targ {z} val={b} {e}=1"))
+
+
 def add_char(deck: Deck, d: Dut, ramp: float | None = None, load: float | None = None, step=None,
              points: list[tuple[int, int]] | None = None) -> list[Probe]:
-    """The Liberty runs of one DUT (its scenario writer: bench.Dut.scenarios): one circuit holding one instance
-    per scenario (each minimal evaluating pattern on CLK, each data pin; the buffer's A), run once per table
-    point: between the transients, `alter` gives every instance the point's load and its ramps their slew, and
-    each transient has the point's own stop time and step bound. The circuit is parsed and its models loaded
-    once. The session's ramp and load are not used. step: (i, j) -> ps, step_ps unless given; points: the table
-    points to run, every one unless given (a fine-step reference runs a few)."""
+    """The Liberty runs of one DUT (its scenario writer: bench.Dut.scenarios), one edge per run, in three circuits:
+    evaluate (an instance per minimal evaluating pattern, CLK rising from the precharged state), precharge (the
+    same patterns, CLK falling from the evaluated state, which the operating point at t = 0 holds settled) and the
+    data pins (an instance per pin, rising while CLK is high); the buffer's A rising and falling in one. Each
+    circuit runs once per table point: between the transients, `alter` gives every instance the point's load and
+    its ramp the point's slew, and each transient has the point's own stop time and step bound; a circuit is
+    parsed and its models loaded once. Each load hangs behind an ammeter: on Z's rise the internal charge is the
+    supply's less the load's, integrated together, so a window that ends before Z's tail has settled cuts both
+    alike; on Z's fall the load discharges to ground and the supply's charge is all internal. The session's ramp
+    and load are not used. step: (i, j) -> ps, step_ps unless given; points: the table points to run, every one
+    unless given (a fine-step reference runs a few)."""
     step_of = step or step_ps
-    vdd, half = deck.c.vdd, deck.c.vdd / 2
-    lo, hi = SLEW_LO * vdd, SLEW_HI * vdd
+    vdd = deck.c.vdd
     rb = bench.ramp_for_slew()
-    own = lambda sc, q: (f"{d.cell}/{d.view}", sc, q)
+    own = lambda sc: (lambda q: (f"{d.cell}/{d.view}", sc, q))
     t_clk, t_data = T0 + rb + 0.2, T0 + rb + 0.3
+    high = lambda: f"PWL(0n {vdd:.4f})"                     # high from t = 0
 
     def waves(kind, key, r, st):
         """The instance's sources at ramp r and settle st: (pin -> PWL text)."""
         if kind == "buffer":
             return {"A": pwl([(T0, 1), (T0 + r + st, 0)], vdd, r)}
-        if kind == "clk":
-            out = {"CLK": pwl([(t_clk, 1), (t_clk + r + st, 0)], vdd, r)}
-            out.update({p: pwl([(T0, 1)] if key[p] else [], vdd, rb) for p in d.inputs})
-            return out
+        if kind == "eval":
+            return {"CLK": pwl([(t_clk, 1)], vdd, r), **{p: pwl([(T0, 1)] if key[p] else [], vdd, rb) for p in d.inputs}}
+        if kind == "pre":
+            return {"CLK": f"PWL(0n {vdd:.4f} {T0:.4f}n {vdd:.4f} {T0 + r:.4f}n 0.0000)",
+                    **{p: high() if key[p] else pwl([], vdd, rb) for p in d.inputs}}
         v = bench.sensitizing(d.inputs, d.function, key)
-        out = {"CLK": pwl([(T0, 1)], vdd, rb)}
-        out.update({p: pwl([(t_data, 1)], vdd, r) if p == key else pwl([(T0, 1)] if v[p] else [], vdd, rb)
-                    for p in d.inputs})
-        return out
+        return {"CLK": pwl([(T0, 1)], vdd, rb),
+                **{p: pwl([(t_data, 1)], vdd, r) if p == key else pwl([(T0, 1)] if v[p] else [], vdd, rb)
+                   for p in d.inputs}}
 
-    kinds = ([("buffer", None)] if d.buffer else
-             [("clk", v) for v in bench.minimal_true(d.inputs, d.function)] + [("data", p) for p in d.inputs])
+    def stop_ns(kind, r, st):
+        """The run's end: its last edge plus its settling, rounded up to 10 ps plus 5 ps: stops on the step's grid
+        (dom_clkbuf_1's (3, 0) at 7.34 ns and 10 ps) or half a step off it (dom_and2_2 at 1 ps) made ngspice end
+        a run on a step of 0 or 1e-24 s ("Timestep too small" at the stop time, after every measurement)."""
+        end = {"buffer": T0 + 2 * (r + st), "eval": t_clk + r + st, "pre": T0 + r + st, "data": t_data + r + st}[kind]
+        return (math.ceil(round(end * 100, 6)) * 10 + 5) / 1000
+
+    patterns = [] if d.buffer else bench.minimal_true(d.inputs, d.function)
+    groups = ([("buffer", [("buffer", None)])] if d.buffer else
+              [("eval", [("eval", v) for v in patterns]), ("pre", [("pre", v) for v in patterns]),
+               ("data", [("data", p) for p in d.inputs])])
     points = points or [(i, j) for i in range(len(SLEWS)) for j in range(len(LOADS))]
-    probes, insts = [], []
-    for n, (i, j) in enumerate(points):
-        r, c, st = bench.ramp_for_slew(SLEWS[i]), LOADS[j], settle_ns(LOADS[j])
-        step = step_of(i, j)
-        # the stop rounded up to 10 ps, plus 5 ps: stops on the step's grid (dom_clkbuf_1's (3, 0) at 7.34 ns and
-        # 10 ps) or half a step off it (dom_and2_2 at a 1 ps step) made ngspice end a run on a step of 0 or 1e-24 s
-        # ("Timestep too small" at the stop time, after every measurement)
-        stop = (math.ceil(round(((T0 if d.buffer else t_clk) + 2 * (r + st)) * 100, 6)) * 10 + 5) / 1000
-        if n == 0:
-            # the circuit and its instances, at the first point. The session runs a transient of every circuit
-            # before its measurements: here a stub of one step; each point runs its own below.
-            deck.circuit("char", bench.MAX_STEP_PS / 1000)
-            for kind, key in kinds:
-                w = waves(kind, key, r, st)
-                insts.append((kind, key, w, *bench.instance(deck, d, w, c)))
-        for kind, key, now, t, nets in insts:      # the point's load and ramps
-            if n:
-                deck.meas.append(f"alter C{t}l = {c}p")
-            for p, w in waves(kind, key, r, st).items():
-                if w != now[p]:
-                    deck.meas.append(_alter_pwl(f"V{t}{p.lower()}", w))
-                    now[p] = w
-        deck.meas.append(f"tran {step / 1000:.6g}n {stop:.6g}n 0 {step:.6g}p")
-        for kind, key, _, t, nets in insts:
-            z = f"v({nets['Z']})"
-            if kind == "buffer":
-                t1 = T0 + r + st
-                sc, a = f"A@{i},{j}", f"v({nets['A']})"
-                probes.append(Probe(d, sc, {
-                    **bench.edges(deck, lambda q: own(sc, q), a, z, KEYS, ("A->Z rise", "Z rise", "A->Z fall", "Z fall")),
-                    "e_rise": deck.m(own(sc, "supply charge, rise"), f"integ i(V{t}dd) from={T0}n to={t1}n"),
-                    "e_fall": deck.m(own(sc, "supply charge, fall"), f"integ i(V{t}dd) from={t1}n to={t1 + r + st}n"),
-                }))
-            elif kind == "clk":
-                t_pre = t_clk + r + st
-                sc, k = f"CLK:{bench.bits(d.inputs, key)}@{i},{j}", f"v({nets['CLK']})"
-                probes.append(Probe(d, sc, {
-                    **bench.edges(deck, lambda q: own(sc, q), k, z, KEYS, ("CLK->Z rise", "Z rise", "CLK->Z fall", "Z fall")),
-                    "e_rise": deck.m(own(sc, "supply charge, evaluate"), f"integ i(V{t}dd) from={t_clk}n to={t_pre}n"),
-                    "e_fall": deck.m(own(sc, "supply charge, precharge"), f"integ i(V{t}dd) from={t_pre}n to={t_pre + r + st}n"),
-                }))
-            else:
-                sc, a = f"{key}@{i},{j}", f"v({nets[key]})"
-                probes.append(Probe(d, sc, {
-                    "cell_rise": deck.m(own(sc, f"{key}->Z rise"), f"trig {a} val={half} rise=1 targ {z} val={half} rise=1"),
-                    "rise_transition": deck.m(own(sc, "Z rise"), f"trig {z} val={lo} rise=1 targ {z} val={hi} rise=1"),
-                    "e_rise": deck.m(own(sc, "supply charge"), f"integ i(V{t}dd) from={t_data}n to={t_data + r + st}n"),
-                }))
+    names: dict[str, dict] = {}               # scenario -> its measurement names (a pattern's from two circuits)
+    for group, kinds in groups:
+        insts = []
+        for n, (i, j) in enumerate(points):
+            # a rise settles sooner than a precharge; the buffer's one run holds both edges
+            r, c, st = bench.ramp_for_slew(SLEWS[i]), LOADS[j], settle_ns(LOADS[j], group in ("eval", "data"))
+            if n == 0:
+                # the circuit and its instances, at the first point. The session runs a transient of every
+                # circuit before its measurements: here a stub of one step; each point runs its own below.
+                deck.circuit(f"char_{group}", bench.MAX_STEP_PS / 1000)
+                for kind, key in kinds:
+                    w = waves(kind, key, r, st)
+                    t, nets = bench.instance(deck, d, w, c)
+                    cap = deck.lines.pop()          # the load, behind an ammeter
+                    z = nets["Z"]
+                    deck.lines.extend([f"V{t}ld {z} {z}_ld 0", cap.replace(f" {z} ", f" {z}_ld ", 1)])
+                    insts.append((kind, key, w, t, nets))
+            for kind, key, now, t, nets in insts:      # the point's load and ramps
+                if n:
+                    deck.meas.append(f"alter C{t}l = {c}p")
+                for p, w in waves(kind, key, r, st).items():
+                    if w != now[p]:
+                        deck.meas.append(_alter_pwl(f"V{t}{p.lower()}", w))
+                        now[p] = w
+            step = step_of(i, j)
+            deck.meas.append(f"tran {step / 1000:.6g}n {stop_ns(group, r, st):.6g}n 0 {step:.6g}p")
+            for kind, key, _, t, nets in insts:
+                z = f"v({nets['Z']})"
+                deck.meas.append(f"let qi_{t} = i(V{t}dd) + i(V{t}ld)")     # the internal current
+                if kind == "buffer":
+                    sc, a, t1 = f"A@{i},{j}", f"v({nets['A']})", T0 + r + st
+                    m = names.setdefault(sc, {})
+                    m["cell_rise"], m["rise_transition"] = _edge(deck, own(sc), a, z, True, ("A->Z rise", "Z rise"))
+                    m["cell_fall"], m["fall_transition"] = _edge(deck, own(sc), a, z, False, ("A->Z fall", "Z fall"))
+                    m["e_rise"] = deck.m(own(sc)("internal charge, rise"), f"integ qi_{t} from={T0}n to={t1}n")
+                    m["e_fall"] = deck.m(own(sc)("supply charge, fall"), f"integ i(V{t}dd) from={t1}n to={t1 + r + st}n")
+                elif kind == "eval":
+                    sc, k = f"CLK:{bench.bits(d.inputs, key)}@{i},{j}", f"v({nets['CLK']})"
+                    m = names.setdefault(sc, {})
+                    m["cell_rise"], m["rise_transition"] = _edge(deck, own(sc), k, z, True, ("CLK->Z rise", "Z rise"))
+                    m["e_rise"] = deck.m(own(sc)("internal charge, evaluate"), f"integ qi_{t} from={t_clk}n to={t_clk + r + st}n")
+                elif kind == "pre":
+                    sc, k = f"CLK:{bench.bits(d.inputs, key)}@{i},{j}", f"v({nets['CLK']})"
+                    m = names.setdefault(sc, {})
+                    m["cell_fall"], m["fall_transition"] = _edge(deck, own(sc), k, z, False, ("CLK->Z fall", "Z fall"))
+                    m["e_fall"] = deck.m(own(sc)("supply charge, precharge"), f"integ i(V{t}dd) from={T0}n to={T0 + r + st}n")
+                else:
+                    sc, a = f"{key}@{i},{j}", f"v({nets[key]})"
+                    m = names.setdefault(sc, {})
+                    m["cell_rise"], m["rise_transition"] = _edge(deck, own(sc), a, z, True, (f"{key}->Z rise", "Z rise"))
+                    m["e_rise"] = deck.m(own(sc)("internal charge"), f"integ qi_{t} from={t_data}n to={t_data + r + st}n")
     deck.circ = "short"
-    return probes
+    return [Probe(d, sc, m) for sc, m in names.items()]
 
 
 @dataclass
@@ -195,9 +229,7 @@ def collect(ses: bench.Session, d: Dut, bench_fig) -> CellChar:
         worst = {ij: max(ps, key=lambda p: ses.get(p, "cell_rise")) for ij, ps in pts.items()}
         val = lambda key, scale=1e9: _grid(lambda i, j: round(ses.get(worst[(i, j)], key) * scale, 6), worst)
         tables = {"cell_rise": val("cell_rise"), "rise_transition": val("rise_transition")}
-        load_e = lambda i, j: LOADS[j] * vdd * vdd
-        power = {"rise_power": _grid(lambda i, j: round(-ses.get(worst[(i, j)], "e_rise") * vdd * 1e12 - load_e(i, j), 6),
-                                     worst)}
+        power = {"rise_power": _grid(lambda i, j: round(-ses.get(worst[(i, j)], "e_rise") * vdd * 1e12, 6), worst)}
         if "cell_fall" in next(iter(worst.values())).names:
             tables.update(cell_fall=val("cell_fall"), fall_transition=val("fall_transition"))
             power["fall_power"] = _grid(lambda i, j: round(-ses.get(worst[(i, j)], "e_fall") * vdd * 1e12, 6), worst)

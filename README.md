@@ -670,10 +670,13 @@ input cycle, input capacitance (data pins) lower, because the data inputs drive 
 The ACS slice (`reports/acs4.md`): the domino block (115 cells: 66 domino gates, 14 dom_clkbuf_1 -- 9 of
 ours, 5 that the resizer inserted, since its Liberty function is a buffer and it is not on the don't-use
 list --, 31 flip-flops and 4 kit inverters; 3108 um2 since issue 16 re-sized the clock buffer to 9 sites, 3050
-before) routes with 0 kit DRC errors and an LVS match; STA periods 2.279 ns typ / 3.649 ns slow (2.26 / 3.635
-before issue 16; the re-sized clock buffer is slower from A to Z at its new load, 176.5 against 152.2 ps at typ) against 1.546 / 2.445 ns for
-the static RTL with kit cells (90 cells, 922 um2); power at a 10 ns clock with the exhaustive simulation's
-activity 0.722 / 0.563 mW (0.684 / 0.533 before) against 0.411 / 0.332 mW.
+before) routes with 0 kit DRC errors and an LVS match; STA periods 2.226 ns typ / 3.562 ns slow against 1.546 /
+2.445 ns for the static RTL with kit cells (90 cells, 922 um2); power at a 10 ns clock with the exhaustive
+simulation's activity 0.720 / 0.562 mW against 0.411 / 0.332 mW. These are from `make acs-flow` on 2026-12-18
+(8 jobs, the working tree of the cheaper characterisation), with the Liberty that characterisation wrote; with
+the previous release's Liberty the same flow gave 2.279 / 3.649 ns and 0.722 / 0.563 mW (the flow is
+timing-driven, so the placement follows the Liberty; before the re-sized clock buffer, 2.26 / 3.635 ns and
+0.684 / 0.533 mW).
 The domino gates get half of the cycle (they evaluate in clk's low phase) and their clock reaches them through
 an inverter and a clock buffer; the static block spends the whole cycle. Both routed netlists pass all 16384
 cases. Flow wall time (printed by `make acs-flow`; the report holds no times): ORFS 83 s, DRC 65 s, LVS 15 s
@@ -968,29 +971,53 @@ capacitances and leakage (`when "!CLK"` precharge, `"CLK"` evaluate) from the be
 the area from the sites, the function `CLK*(network)`. Each (cell, corner) is one ngspice session on its Magic
 extraction; the sessions run one per core.
 
-*How it is simulated, and how precisely.* Inside a session one circuit holds one instance per scenario (each
-minimal evaluating pattern on CLK, each data pin; the buffer's A) and runs once per table point: between the
-transients, ngspice's `alter` gives every load capacitor the point's load and every ramp the point's slew, and
-each transient has the point's own stop time (the load's settling) and its own step bound `libchar.STEP_PS`:
-the smaller of a bound per slew (5, 8, 12, 25, 50 ps; it keeps the cell's inner edges, and so the energies)
-and a tenth of the fastest Z edge measured at that point at a 1 ps step on dom_ao21_1 (typ, slow), dom_and2_2 and
-dom_clkbuf_1 (typ), never below the 5 ps every point had before. Until this release every point ran at 5 ps in
-one circuit per slew shared by all five loads, for as long as the heaviest load needed. A bound coarser
-everywhere is wrong: at 20 ps the 20-35 ps edges at the lightest load moved by 15-30 % (ngspice's error control
-does not refine them; the measurement interpolates between points).
+*How it is simulated, and how precisely* (`libchar.add_char`). One edge per run, in three circuits: evaluate (an
+instance per minimal evaluating pattern, CLK rising from the precharged state), precharge (the same patterns, CLK
+falling from the evaluated state, which the operating point at t = 0 holds settled) and the data pins (an
+instance per pin, rising while CLK is high); the buffer's A rising and falling in one. Each circuit runs once per
+table point: between the transients ngspice's `alter` gives every load the point's value and every ramp the
+point's slew; each transient has its own stop time (`settle_ns`: after a rise 1.2 ns + 12 ns/pF, after a fall
+1.5 ns + 15 ns/pF, against the slowest Z crossing of the previous release, 80 % at 4.11 ns, 20 % at 5.37 ns, both
+slow and 0.3 pF) and its own step bound (`STEP_PS`: the smaller of a bound per slew that keeps the cell's inner
+edges, and so the energies, and a tenth of the fastest Z edge measured at that point at a 1 ps step on dom_ao21_1
+(typ, slow), dom_and2_2 and dom_clkbuf_1 (typ), coarser only where a coarser step held the precision on those four).
+A circuit is parsed and its models loaded once. Each load hangs behind an ammeter: a rise's internal energy is
+the supply's charge less the load's, integrated together, times VDD; a fall's is the supply's charge (the load
+discharges to ground). Before this release every point ran at 5 ps, in one circuit per slew holding every load
+and both clock edges, for as long as the heaviest load needed, and the rise's internal energy was the supply's
+charge less C_load x VDD. A bound coarser everywhere is wrong: at 20 ps the 20-35 ps edges at the lightest load
+moved by 15-30 % (ngspice's error control does not refine them; the measurement interpolates between points).
+
 Stated precision (`libchar.PRECISION_PS`, `PRECISION_PJ`, `PRECISION_REL`): every delay and transition within
-1.5 ps or 1.5 %, whichever is larger, and every energy within 0.1 fJ or 1.5 %, whichever is larger (an internal
-energy left after the load's C x VDD^2 is taken off can be near zero), of the same point at a 1 ps step. Measured on the four
-cell-corners above, every entry of the full tables (scripts run outside the repository on 2026-12-18): the worst
-delay or transition below 100 ps off by 0.79 ps, above 100 ps by 1.06 % (dom_ao21_1 typ, C -> Z rise transition
-at 1.263 ns, 0.0234 pF), the worst energy by 0.86 % (dom_clkbuf_1 typ). The old 5 ps bound was itself 0.79 ps
-(3.8 %) off the 1 ps step on dom_ao21_1's fastest edge, and its energies up to 0.29 %. `tests/views/test_libchar.py` holds dom_and2_1 at typ on five table points (its
-corners and centre) at 1 ps against the production step within that precision, shows four times the step bounds
-outside it, and tries the comparison on each side of each limit. The committed Liberty was regenerated with these
-steps (`python -m domino.cli views --jobs 4`, 2026-12-18, 8-core machine, other runs beside it): against the
-previous one, of 6750 table values a corner, delays and transitions below 100 ps moved by at most 0.73 ps, above
-it by at most 0.87 % (typ; 0.13 ps and 0.51 % at slow), energies by at most 0.76 % or 0.1 fJ: within the stated
-precision. The Verilog's specify delays, read from the Liberty, moved with it; LEF and datasheets are unchanged.
+1.5 ps or 1.5 %, whichever is larger, and every energy within 0.1 fJ or 1.5 %, whichever is larger, of the same
+run at a 1 ps step. Measured on the four cell-corners above, every entry of the full tables (scripts outside the
+repository, 2026-12-18): the worst delay or transition below 100 ps 1.30 ps off (dom_ao21_1 typ, CLK -> Z rise
+transition at 1.263 ns, 0.001 pF), above it 1.07 % (C -> Z rise transition, 2.507 ns, 0.0234 pF), the worst energy
+1.09 %. The old 5 ps bound was itself 0.79 ps (3.8 %) off a 1 ps step on dom_ao21_1's fastest edge.
+`tests/views/test_libchar.py` holds dom_and2_1 at typ on five table points (its corners and centre) at 1 ps against
+the production steps within the precision, shows four times the step bounds outside it, and tries the
+comparison on each side of each limit.
+
+*Cost* (2026-12-18, this 8-core machine, otherwise idle): every cell at both corners, 8 sessions side by side,
+414 CPU-seconds (11.5 a cell-corner, about 0.37 a table point less the bench's 2.3) against 2073 (57.6 a
+cell-corner, about 2.2 a table point) for the previous release's characterisation: 5.0 x. dom_ao21_1 at typ alone,
+pinned to one core, `farm-bench -n 3`: median 9.98 CPU-seconds against 49.7, 0.195 x (5.1 x).
+
+*What moved in the committed Liberty* (regenerated, `python -m domino.cli views --jobs 8`, against the previous
+release's; per corner 6750 values). Within the stated precision: every delay and transition but one kind below,
+every fall energy at typ but 8. Beyond it, each for a reason of the old runs, not of the step:
+- evaluate and data rise energies (`rise_power`): 70 values at typ (up to 15 %, dom_or4_2), 207 at slow (the old
+  values of dom_or4_2 and dom_ao22_2 at the heaviest loads were near zero or negative). The old energy took the
+  full C_load x VDD^2 off a window in which Z had not finished charging at heavy loads; the new one takes off the
+  charge the load actually took;
+- precharge energies (`fall_power`, CLK): 8 values at typ (up to 4.3 %), 36 at slow (up to 41 %, dom_ao22_2), all
+  at heavy loads: the old precharge began while Z was still rising from the evaluation, and the supply's last
+  charge into the load counted as internal precharge energy;
+- precharge delays (`cell_fall`, CLK) at slow: 10 values, up to 7.5 % slower (dom_ao22_2, 2.853 -> 3.066 ns at
+  the heaviest load): the old precharge began from a Z not yet at VDD (the settled state is what a timing arc
+  assumes); at typ none moved beyond the precision.
+The Verilog's specify delays, read from the Liberty, moved with it; LEF and datasheets are unchanged. The ACS
+slice's report (`reports/acs4.md`) was written again with this Liberty (`make acs-flow`).
 
 **Verilog** (`lib/retune_domino.v`, `domino/views/verilog.py`): a behavioural model per cell: Z = 0 while CLK is 0;
 while CLK is 1, Z rises when the function becomes 1 and stays 1 until the next precharge, as the real gate.

@@ -4,7 +4,7 @@ Written by `make acs-flow` (`python -m domino.cli acs-flow`). Both designs: the 
 
 | design | cells | cell area um2 | period typ / slow ns | power typ / slow mW | gate-level cases (errors) |
 |---|---|---|---|---|---|
-| acs4_domino | 115 | 3108.07 | 2.279 / 3.649 | 0.7217 / 0.5627 | 16384 (0) |
+| acs4_domino | 115 | 3108.07 | 2.226 / 3.562 | 0.7204 / 0.5618 | 16384 (0) |
 | acs4_static | 90 | 921.72 | 1.546 / 2.445 | 0.4106 / 0.3315 | 16384 (0) |
 
 Domino block, merged GDS: kit run_drc.py --no_density (deep): 0 errors ; kit run_lvs.py (deep) against the routed netlist's CDL plus the kit's and our CDL: match.
