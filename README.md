@@ -77,8 +77,9 @@ hot and contention corners and the fast kit controls, the typ Liberty standing i
 the ACS flow and the missing RC corners, the static block's area without its flip-flops,
 the clock pulse widths, the ACS period ratios (0.7 x and 0.6 x) and hold, never checked on the routed
 slice, the Monte Carlo sample count and the 8-bit ACS period. dom_or4_1's
-speed-target rows (0.45 x at typ and slow, its input capacitance and its precharge) are met. The CI time row is judged on the checkout's own CI record: after the clean-clone runs of 6b25bc9 (32.4 min on 8
-cores, 96.8 min on 2) it was met and the list printed 43 rows.
+speed-target rows (0.45 x at typ and slow, its input capacitance and its precharge) are met. The CI time rows
+are judged on the checkout's own CI record: after the clean-clone runs of 09a3b62 (15.3 min on 8 cores, 28.8 min
+on 2, both on 2026-12-18) both were met (60 / 100 min and 35 / 90 min) and the list printed 44 rows.
 
 ## Stages
 
@@ -550,6 +551,21 @@ background while the other tests run; ngspice runs one session per core. It prin
 the 12 slowest tests at the end, then the unmet list. Nothing is skipped on any number of cores. Every test's
 time is written to `build/test-times.xml`.
 
+- With the cheaper characterisation (clean clones, ../shared beside them, an empty HOME, both venvs created by
+  the run, `/usr/bin/time -v bash .ci/run`, 2026-12-18):
+  - **8 cores, clean clone of 09a3b62, nothing else running: green, 472 passed, none skipped, pytest 14:38 min,
+    `.ci/run` 919 s (15.3 min), 3,403 CPU-seconds** (user 3,218, system 186); the unmet list (44 rows) printed
+    last. Stage wall times: cells 45 s, truth check 159 s, views' characterisation 217 s, comparison table
+    266 s, benches 266 s.
+  - **2 cores (`taskset -c 0,1 bash .ci/run`, clean clone of 09a3b62, right after the 8-core run, nothing else
+    running): green, 472 passed, none skipped, pytest 28:09 min, `.ci/run` 1728 s (28.8 min), 3,155
+    CPU-seconds** (user 2,985, system 170); the unmet list (44 rows) printed last, the CI time rows met on the
+    run's own record. Stage wall times: cells 125 s, truth check 233 s, benches 509 s, comparison table 814 s,
+    views' characterisation 1069 s. Slowest: the ACS flow fixture 609 s, the two abutment arrays 117 + 100 s,
+    the dom_or4_1 replay's set-up 109 s. Against 96.8 min on 2 cores the day before (the characterisation then
+    4966 s).
+  - Before it, the same day: the clean clone of 4738b9a (the LVS work, the old characterisation; other runs on
+    the machine beside it): green, 457 passed, 18:41 min, 5,182 CPU-seconds, the views' characterisation 645 s.
 - With the sizing runs replayed (clean clones of 6b25bc9, ../shared beside them, an empty HOME, both venvs
   created by the run, `/usr/bin/time -v bash .ci/run`, 2026-12-17):
   - **8 cores, nothing else running: green, 406 passed, none skipped, pytest 31:00 min, `.ci/run` 1945 s
