@@ -1,10 +1,11 @@
 """The 4-bit add-compare-select slice: its Python reference model, the exhaustive test cases, the structural
 netlist made of our domino cells and kit flip-flops, and the Icarus check of the netlist against the cases.
 
-One ACS step on path metrics (the reference's ACSU, references/000_81e7aa90e535b05b.txt line 1975, scaled
-from 8-bit path metrics and 6-bit branch metrics to 4 and 3 bits):
+One ACS step on path metrics (the ACSU of the equaliser thesis, "Digitaler elektronischer Entzerrer für die
+optische Datenübertragung mit bis zu 43 Gbit/s", section 4.2.8, scaled from 8-bit path metrics and 6-bit
+branch metrics to 4 and 3 bits):
     S0 = PM0 + BM0,  S1 = PM1 + BM1      (4-bit + 3-bit: 5-bit sums, the carry kept, so no overflow)
-    D  = 1 when S1 <= S0                 (tie rule of the reference, line 1908: on equality S1 counts as
+    D  = 1 when S1 <= S0                 (tie rule of the thesis, section 4.2.6.1: on equality S1 counts as
                                           the smaller; its linear comparator starts with C_in = 1, Gl. 4.19)
     PM = S1 if D else S0                 (the smaller sum, 5 bits)
 Metric normalisation (keeping the metrics inside 4 bits over many steps) is outside this slice.

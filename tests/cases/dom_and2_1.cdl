@@ -1,4 +1,4 @@
-* dom_and2_1 written by hand from the circuit diagram of a footed domino AND2:
+* dom_and2_1 written from the circuit diagram of a footed domino AND2, not by the netlist writer:
 * precharge and keeper PMOS on the dynamic node X, a two-high NMOS stack on a clocked footer,
 * and a two-finger static output inverter. Not derived from any layout.
 .SUBCKT dom_and2_1 A B CLK Z VDD VSS

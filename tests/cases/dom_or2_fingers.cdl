@@ -1,4 +1,4 @@
-* dom_or2_1 drawn with fingers, written by hand: Z = A+B in evaluate.
+* dom_or2_1 with fingers, written from the circuit diagram, not by the netlist writer: Z = A+B in evaluate.
 * footer in 3 fingers (clk_nf=3), precharge on 2 of them (pre_nf=2), each network transistor in 2 fingers
 * (net_nf=2), inverter in 2 fingers; widths: stack 0.6, footer 0.7, precharge 0.4, keeper 0.15 x 0.26,
 * inverter 0.42 / 0.56.

@@ -1,4 +1,4 @@
-"""The CDL writer (from the spec's logic) is equivalent to a hand-written schematic."""
+"""The CDL writer (from the spec's logic) is equivalent to a schematic written from the circuit diagram."""
 from pathlib import Path
 
 import klayout.db as kdb
@@ -28,7 +28,7 @@ def same(a: str, b: str, tmp: Path) -> bool:
 
 
 def at_spec_start(name: str) -> spec.CellSpec:
-    """The spec at its own sizes (the hand-written CDL has them), not the sizing loop's result."""
+    """The spec at its own sizes (the circuit-diagram CDL has them), not the sizing loop's result."""
     s = spec.by_name(name)
     s.sizes = dict(s.start)
     return s
@@ -73,7 +73,7 @@ def fingered_or2() -> spec.CellSpec:
 
 
 def test_writer_matches_hand_written_fingers(tmp_path):
-    """Footer, precharge and network fingers as the hand-written schematic has them."""
+    """Footer, precharge and network fingers as the circuit-diagram schematic has them."""
     assert same(netlist.cdl(fingered_or2()), (CASES / "dom_or2_fingers.cdl").read_text(), tmp_path)
 
 

@@ -1,5 +1,5 @@
 """The comparison table's figures beside the kit (issue 16): the total transistor widths against counts made
-another way (a hand-written CDL and the kit's own CDL, both read by KLayout; Magic's extraction of the kit's GDS
+another way (a CDL written from the circuit diagram and the kit's own CDL, both read by KLayout; Magic's extraction of the kit's GDS
 and of our built cells), a width read in the wrong unit caught, and the light-load delays physical on one cell
 in a small session, whose light-load copies leave the bench-load figures unchanged to the digit. (The whole
 table's figures, rebuilt byte for byte and each with its precision: tests/project/test_reports.py.)"""
@@ -47,7 +47,7 @@ def kit_width_mismatches() -> list[str]:
             and abs(table.kit_width_um(c) - counted[c][0]) > 1e-9]
 
 
-# the sizes of the hand-written fingered OR2 (tests/cases/dom_or2_fingers.cdl, its header)
+# the sizes of the fingered OR2 written from the circuit diagram (tests/cases/dom_or2_fingers.cdl, its header)
 FINGERED_OR2 = {"stack_w": 0.6, "foot_w": 0.7, "pre_w": 0.4, "keep_w": 0.15, "keep_l": 0.26, "invn_w": 0.42,
                 "invp_w": 0.56, "inv_nf": 2, "clk_nf": 3, "pre_nf": 2, "net_nf": 2}
 
@@ -56,7 +56,7 @@ FINGERED_OR2 = {"stack_w": 0.6, "foot_w": 0.7, "pre_w": 0.4, "keep_w": 0.15, "ke
 @pytest.mark.parametrize("cell,cdl,devices", [("dom_and2_1", "dom_and2_1.cdl", 9),
                                               ("dom_or2_1", "dom_or2_fingers.cdl", 14)])
 def test_our_width_counts_every_device_of_the_hand_written_schematic(cell, cdl, devices):
-    """The hand-written schematics: dom_and2_1 at its spec's own sizes (two inverter fingers), dom_or2_1 with
+    """The schematics written from the circuit diagram: dom_and2_1 at its spec's own sizes (two inverter fingers), dom_or2_1 with
     footer, precharge, network and inverter fingers; the same total W over the same devices, every finger
     counted."""
     s = spec.by_name(cell)

@@ -193,7 +193,7 @@ stages after it, and the checks never import the generator they check.
     tests/                 mirror the packages: tests/<stage>/test_*.py; the foundation's at the top
       conftest.py          the session's long fixtures: the cells built, then the benches, the truth check,
                            the views and the comparison table side by side in the background
-      cases/               inputs the project writes itself (the ACS cases, a hand-written CDL, the network
+      cases/               inputs the project writes itself (the ACS cases, a CDL from the circuit diagram, the network
                            expressions both parsers are tested against)
       size/runs.py         the sizing runs the tests replay, and their recorder (`make size-fixtures`)
       size/fixtures/       their recorded verdicts, one JSON file a run (`domino/size/replay.py` reads them)
@@ -260,7 +260,7 @@ NMOS devices are bottom-aligned, PMOS devices are bottom-aligned above R2; the v
 the rules and the measured row facts (`build/<cell>/<cell>.place.json` records it). Wells, implants, rails and
 ties are drawn full width exactly as measured, so cells abut kit cells and each other, mirrored or not.
 
-### Drawing one cell by hand
+### Drawing one cell from the command line
 
     make venv && PYTHONPATH=. .venv/bin/python -c "from domino.cell import layout; layout.write_tech_inputs()"
     klayout -b -r macros/domino.rb \
@@ -377,7 +377,7 @@ in about 0.5 s, klayout-pex in about 7 s.
 ## Schematics not derived from layout
 
 `domino/cell/netlist.py` writes the CDL from the spec's expression: precharge, keeper, footer, the series/parallel
-stack, and `inv_nf` inverter fingers. `tests/cases/dom_and2_1.cdl` was written by hand; a test compares the two
+stack, and `inv_nf` inverter fingers. `tests/cases/dom_and2_1.cdl` was written from the circuit diagram, not by the netlist writer; a test compares the two
 with KLayout's `NetlistComparer`, and shows that the comparison fails when the footer is dropped or a width changes.
 
 ## LVS: what it compares, and what it cannot
@@ -456,7 +456,7 @@ facts; wire resistance and coupling: the extraction), and a swap of two pins tha
   or drive, a size the macro refuses (its own message), a bad sized result, bad options, a missing kit or tool:
   each one line, no traceback, nothing written; `PDK=nokit` is overridden once and the command works; the
   set-up check names what is missing; a hang guard that fires is an error naming the command;
-- the CDL writer equals the hand-written AND2 (and the comparison can fail);
+- the CDL writer equals the AND2 written from the circuit diagram (and the comparison can fail);
 - controls: kit `sg13g2_and2_1` passes our DRC and LVS wrappers; kit and2_1 against kit or2_1's schematic
   is read as a mismatch (run_lvs.py itself exits 0);
 - every cell: 0 DRC errors, LVS match, row facts obeyed, every signal pin holds a Via1 on a Metal2 track;
@@ -477,7 +477,7 @@ facts; wire resistance and coupling: the extraction), and a swap of two pins tha
   slow, the same cells with their keeper pass;
 - bad input: a measurement that never triggers (footer disconnected), a missing model section, a transient
   that cannot converge (two sources fighting) and a NaN each raise an error naming cell, corner and measurement;
-- the comparison table beside the kit (`tests/sim/test_table.py`): our width equals the hand-written
+- the comparison table beside the kit (`tests/sim/test_table.py`): our width equals the circuit-diagram
   dom_and2_1 CDL's as KLayout reads it (nine devices, the inverter fingers counted each) and what Magic extracts
   from every built cell; the kit's equals its own CDL as KLayout reads it, for every kit cell, and Magic's
   extraction of its GDS for the neighbours with fingered devices; `spice_value` reads the scale factors and

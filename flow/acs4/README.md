@@ -10,8 +10,8 @@ combinations) come from the same module. `config.mk` is the OpenROAD-flow-script
     S0 = PM0 + BM0,  S1 = PM1 + BM1     PM0, PM1: 4-bit path metrics; BM0, BM1: 3-bit branch metrics;
                                         5-bit sums, the carry kept, so no overflow can occur
     D  = 1 when S1 <= S0                the reference's tie rule: on equality S1 counts as the smaller
-                                        (references/000_81e7aa90e535b05b.txt line 1908); its linear
-                                        comparator starts with C_in = 1 (Gl. 4.19, lines 1934-1938)
+                                        (the equaliser thesis, section 4.2.6.1 "Linearer
+                                        Komparator"); its linear comparator starts with C_in = 1 (Gl. 4.19)
     PM = S1 if D else S0                the 5-bit survivor metric; D is the decision bit
 
 Normalising the metrics back into 4 bits across steps is not part of this slice.

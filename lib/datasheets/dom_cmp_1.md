@@ -1,6 +1,6 @@
 # dom_cmp_1
 
-Footed domino comparator bit for the linear (ripple) comparator of the reference equaliser (references/000_81e7aa90e535b05b.txt, Tabelle 4.10 and Gl. 4.17, lines 1912-1926). Pins: A = bit i of the first path metric (S0,i), BN = the complement of bit i of the second (S1,i, dual rail: a domino input must rise only, so the complement comes from the other rail, e.g. the Q_N of the launching flip-flop), C = the comparison carry from bit i-1 (C_in,i). Z = C_out,i = A*BN + C*(A + BN) during evaluate (CLK high): 1 when S0 > S1 on bits i..0, or equal there with C = 1; Z = 0 in precharge. The carry C arrives last in a ripple, so its transistors sit next to X.
+Footed domino comparator bit for the linear (ripple) comparator of the equaliser thesis ("Digitaler elektronischer Entzerrer für die optische Datenübertragung mit bis zu 43 Gbit/s"), section 4.2.6.1 "Linearer Komparator", Tabelle 4.10 and Gl. 4.17. Pins: A = bit i of the first path metric (S0,i), BN = the complement of bit i of the second (S1,i, dual rail: a domino input must rise only, so the complement comes from the other rail, e.g. the Q_N of the launching flip-flop), C = the comparison carry from bit i-1 (C_in,i). Z = C_out,i = A*BN + C*(A + BN) during evaluate (CLK high): 1 when S0 > S1 on bits i..0, or equal there with C = 1; Z = 0 in precharge. The carry C arrives last in a ripple, so its transistors sit next to X.
 
 **Function:** Z = CLK & ((C*A)+(C*BN)+(A*BN)) (Z = 0 while CLK = 0, precharge; in evaluate Z rises once and holds until CLK falls).
 **Size:** 12 sites of 0.48 um, 5.76 x 3.78 um, CoreSite rows of sg13g2_stdcell.
