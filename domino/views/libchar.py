@@ -34,7 +34,6 @@ from ..sim.bench import SLEW_HI, SLEW_LO, Deck, Dut, Probe, pwl
 SLEWS = (0.0186, 0.0966, 0.3294, 1.263, 2.5074)        # ns, 20-80 %
 LOADS = (0.001, 0.0234, 0.0648, 0.18, 0.3)             # pF
 T0 = 0.1                                               # ns: first edge
-KEYS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 # settle_ns (ns, ns/pF): after a rising edge 4.8 ns at 0.3 pF, after a falling one 6.0 (the time every edge had
 # before). The slowest Z crossing measured past the input's ramp, with the Liberty of the previous release: 80 %
 # after 4.11 ns on a rise (dom_ao22_2, CLK, slow, 0.3 pF), 20 % after 5.37 ns on a fall (dom_ao22_1 precharge).
@@ -52,11 +51,12 @@ def settle_ns(load_pf: float, rising: bool) -> float:
 
 # The time step bound (ps) of table point (slew i, load j), STEP_PS[i][j]: a transient's points are at most this
 # far apart, so the bound sets how finely an edge is sampled where a measurement interpolates it (ngspice's own
-# error control let a 20 ps bound misplace 20-35 ps edges by 15-30 %). Each bound is the smaller of the slew's,
-# (5, 8, 12, 25, 50) ps, which keeps the edges inside the cell (X follows CLK) and so the energies, and a tenth
-# of the fastest Z edge (20-80 %) measured at that point at a 1 ps step on dom_ao21_1 (typ, slow), dom_and2_2
-# and dom_clkbuf_1 (typ), the strongest outputs; never below 5 ps, the bound every point had before. The
-# precision this gives against a 1 ps step is PRECISION below, held by tests/views/test_libchar.py.
+# error control let a 20 ps bound misplace 20-35 ps edges by 15-30 %). Started from the smaller of a bound per
+# slew, (5, 8, 12, 25, 50) ps, which keeps the edges inside the cell (X follows CLK) and so the energies, and a
+# tenth of the fastest Z edge (20-80 %) measured at that point at a 1 ps step on dom_ao21_1 (typ, slow),
+# dom_and2_2 and dom_clkbuf_1 (typ), the strongest outputs; then made coarser where full tables of those four
+# still held the precision against their 1 ps runs. The precision is PRECISION below, held on dom_and2_1 by
+# tests/views/test_libchar.py.
 STEP_PS = ((5, 7, 7, 12, 16),
            (5, 8, 8, 12, 12),
            (7, 7, 10, 14, 18),
@@ -106,7 +106,7 @@ def add_char(deck: Deck, d: Dut, ramp: float | None = None, load: float | None =
     rb = bench.ramp_for_slew()
     own = lambda sc: (lambda q: (f"{d.cell}/{d.view}", sc, q))
     t_clk, t_data = T0 + rb + 0.2, T0 + rb + 0.3
-    high = lambda: f"PWL(0n {vdd:.4f})"                     # high from t = 0
+    high = f"PWL(0n {vdd:.4f})"                             # high from t = 0
 
     def waves(kind, key, r, st):
         """The instance's sources at ramp r and settle st: (pin -> PWL text)."""
@@ -116,7 +116,7 @@ def add_char(deck: Deck, d: Dut, ramp: float | None = None, load: float | None =
             return {"CLK": pwl([(t_clk, 1)], vdd, r), **{p: pwl([(T0, 1)] if key[p] else [], vdd, rb) for p in d.inputs}}
         if kind == "pre":
             return {"CLK": f"PWL(0n {vdd:.4f} {T0:.4f}n {vdd:.4f} {T0 + r:.4f}n 0.0000)",
-                    **{p: high() if key[p] else pwl([], vdd, rb) for p in d.inputs}}
+                    **{p: high if key[p] else pwl([], vdd, rb) for p in d.inputs}}
         v = bench.sensitizing(d.inputs, d.function, key)
         return {"CLK": pwl([(T0, 1)], vdd, rb),
                 **{p: pwl([(t_data, 1)], vdd, r) if p == key else pwl([(T0, 1)] if v[p] else [], vdd, rb)

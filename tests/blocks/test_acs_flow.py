@@ -7,6 +7,7 @@ import pytest
 
 from domino import LIB
 from domino.blocks import flow
+from domino.cell import netlist
 from domino.check import verify
 from tests.check import lvs_damages as damage
 
@@ -35,10 +36,11 @@ def test_a_library_header_swapped_fails_the_block_lvs(routed, routed_work, tmp_p
     work = routed_work / "domino"
     text = (work / f"{flow.DESIGN}_lvs.cdl").read_text()
     assert re.search(r"^X\S+ .* dom_maj3_1$", text, re.M | re.I), "no instance of dom_maj3_1's wrapper"
-    assert not re.search(r"^X\S+ .* dom_maj3_1__cdl$", (flow.results_dir(work) / "6_final.cdl").read_text(),
-                         re.M | re.I), "the routed netlist instantiates the library's subcircuit itself"
+    routed_cdl = (flow.results_dir(work) / "6_final.cdl").read_text()
+    assert not re.search(rf"^X\S+ .* dom_maj3_1{netlist.LIBRARY_SUFFIX}$", routed_cdl, re.M | re.I), \
+        "the routed netlist instantiates the library's subcircuit itself"
     bad = tmp_path / "swapped.cdl"
-    bad.write_text(damage.swap_header_ports(text, "dom_maj3_1__cdl", "A", "B"))
+    bad.write_text(damage.swap_header_ports(text, f"dom_maj3_1{netlist.LIBRARY_SUFFIX}", "A", "B"))
     assert bad.read_text() != text
     lvs = verify.run_lvs(flow.results_dir(work) / "6_final.gds", bad, flow.DESIGN, tmp_path / "lvs")
     assert not lvs.match and lvs.problems
