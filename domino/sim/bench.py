@@ -45,9 +45,23 @@ SESSION_GUARD_S = 3600
 BENCH_SLEW_NS = 0.0966
 BENCH_LOAD_PF = 0.0234
 SLEW_LO, SLEW_HI = 0.2, 0.8          # the kit Liberty's slew thresholds
-T_STOP_NS = 19.0      # the long circuit: hold (12 ns of evaluate), static cells, the buffer's DC ramp
-T_SHORT_NS = 9.5      # the short circuit: every other domino scenario ends by 8.3 ns
+T_STOP_NS = 19.0      # the long circuits: hold (12 ns of evaluate), static cells, the buffer's DC ramp
+T_SHORT_NS = 9.5      # the short circuits: every other domino scenario ends by 8.3 ns
+# Time step bounds (ps). A transient's points are at most this far apart; the instances of one circuit share them.
+# MAX_STEP_PS: circuits whose edges are measured (delays, transitions, the charge an edge draws): a measurement
+# interpolates the edge between points, and ngspice's own error control lets coarser points misplace it (on
+# dom_ao22_1 at typ a 20 ps bound moved CLK->Z by 1 %, the pin capacitances by 1.9 %, against a 1 ps run).
+# LEVEL_STEP_PS: circuits measured only for levels, extremes and a whole cycle's charge (non-evaluating cycle,
+# charge sharing, hold, the buffer's DC ramp), which ngspice's error control keeps within the stated precision of a
+# 1 ps run at this bound (figures.LEVEL_PRECISION_V and LEVEL_PRECISION_REL, held by tests/sim/test_bench.py).
 MAX_STEP_PS = 5
+LEVEL_STEP_PS = 20
+# The bench's circuits: name -> (stop ns, step bound ps).
+EDGES, LEVELS, HOLD, STATIC = "edges", "levels", "hold", "static"
+CIRCUITS = {EDGES: (T_SHORT_NS, MAX_STEP_PS),       # clk_*, data_*, the buffer's edge
+            LEVELS: (T_SHORT_NS, LEVEL_STEP_PS),    # noneval, cs_*
+            HOLD: (T_STOP_NS, LEVEL_STEP_PS),       # hold, the buffer's DC ramp
+            STATIC: (T_STOP_NS, MAX_STEP_PS)}       # the kit controls' arcs
 
 
 @dataclass(frozen=True)
@@ -189,25 +203,31 @@ def pwl(events: list[tuple[float, float]], vdd: float, ramp: float) -> str:
 
 
 class Deck:
-    """Several circuits in one ngspice session: 'short' (9.5 ns), 'long' (19 ns) and any made by `circuit`.
-    All instances of a circuit share one time step, so the few scenarios that need 19 ns run in their own
-    circuit instead of stretching the others (measured: 1.6x faster on dom_maj3_1's schematic). `circ` says
-    which circuit new lines go to; the circuits run one after the other, the models compiled once."""
+    """Several circuits in one ngspice session, each with its own stop time and step bound (CIRCUITS, or made by
+    `circuit`). All instances of a circuit share one time step, so scenarios of unlike length or unlike step
+    bound run in circuits of their own instead of dragging the others (measured: the 19 ns scenarios apart made
+    dom_maj3_1's schematic 1.6x faster). `circ` says which circuit new lines go to; the circuits run one after the
+    other, the models compiled once."""
     def __init__(self, corner: Corner):
         self.c = corner
-        self._lines: dict[str, list[str]] = {"short": [], "long": []}
-        self._meas: dict[str, list[str]] = {"short": [], "long": []}
-        self.stops: dict[str, float] = {"short": T_SHORT_NS, "long": T_STOP_NS}
-        self.circ = "short"
-        self.dc: list[str] = []
+        self._lines: dict[str, list[str]] = {}
+        self._meas: dict[str, list[str]] = {}
+        self.stops: dict[str, float] = {}
+        self.steps: dict[str, float] = {}
+        self.dc: dict[str, list[str]] = {}     # circuit -> the `op` probes read after its transient
         self.owner: dict[str, tuple[str, str, str]] = {}   # meas name -> (cell/view, scenario, quantity)
         self.n = 0
+        for name, (stop, step) in CIRCUITS.items():
+            self.circuit(name, stop, step)
+        self.circ = EDGES
 
-    def circuit(self, name: str, stop_ns: float):
-        """Make `name` the circuit new lines go to (created with its stop time; a later stop extends it)."""
+    def circuit(self, name: str, stop_ns: float, step_ps: float = MAX_STEP_PS):
+        """Make `name` the circuit new lines go to (created with its stop time and step bound; a later call
+        extends the stop and tightens the bound)."""
         self._lines.setdefault(name, [])
         self._meas.setdefault(name, [])
         self.stops[name] = max(self.stops.get(name, 0.0), stop_ns)
+        self.steps[name] = min(self.steps.get(name, step_ps), step_ps)
         self.circ = name
 
     @property
@@ -225,8 +245,7 @@ class Deck:
     def op(self, owner: tuple[str, str, str], expr: str) -> str:
         name = f"m{len(self.owner)}"
         self.owner[name] = owner
-        self.dc.append(f"let {name} = {expr}")
-        self.dc.append(f"print {name}")
+        self.dc.setdefault(self.circ, []).extend([f"let {name} = {expr}", f"print {name}"])
         return name
 
     def m(self, owner: tuple[str, str, str], text: str) -> str:
@@ -340,6 +359,7 @@ def add_domino(deck: Deck, d: Dut, ramp: float, load: float) -> list[Probe]:
     inst = lambda sc, clk_events, in_events: _domino_instance(deck, d, ramp, load, clk_events, in_events)
     own = lambda sc, q: (f"{d.cell}/{d.view}", sc, q)
 
+    deck.circ = LEVELS
     t, nets = inst("noneval", CLK2, {})
     probes.append(Probe(d, "noneval", {
         "q_vdd": deck.m(own("noneval", "supply charge"), f"integ i(V{t}dd) from=4n to=8n"),
@@ -359,7 +379,7 @@ def add_domino(deck: Deck, d: Dut, ramp: float, load: float) -> list[Probe]:
             "z_max": deck.m(own(sc, "Z maximum"), f"max v({nets[d.output]}) from=6.2n to=8n"),
         }))
 
-    deck.circ = "long"
+    deck.circ = HOLD
     t, nets = inst("hold", [(2.0, 1), (4.0, 0), (6.0, 1), (18.0, 0)], {})
     x = f"v(X{t}.{d.xnode})"
     probes.append(Probe(d, "hold", {
@@ -368,11 +388,11 @@ def add_domino(deck: Deck, d: Dut, ramp: float, load: float) -> list[Probe]:
         "z_max": deck.m(own("hold", "Z maximum"), f"max v({nets[d.output]}) from=6.2n to=18n"),
         "i_eval": deck.m(own("hold", "evaluate leakage"), f"avg i(V{t}dd) from=17n to=17.95n"),
     }))
-    deck.circ = "short"
+    deck.circ = EDGES
     return probes
 
 
-def add_static(deck: Deck, d: Dut, circuit: str = "long") -> list[Probe]:
+def add_static(deck: Deck, d: Dut, circuit: str = STATIC) -> list[Probe]:
     """One arc per (pin, table point) of a static cell: pin rises at 1 ns and falls at 9 ns (after the
     output has settled at the largest table load). `circuit`: the deck's circuit they go to (19 ns or longer)."""
     vdd, half = deck.c.vdd, deck.c.vdd / 2
@@ -412,18 +432,19 @@ def add_static(deck: Deck, d: Dut, circuit: str = "long") -> list[Probe]:
     return probes
 
 
-def add_buffer(deck: Deck, d: Dut, ramp: float, load: float, circuit: str = "long",
+def add_buffer(deck: Deck, d: Dut, ramp: float, load: float, circuit: str = EDGES,
                dc: bool = True) -> list[Probe]:
     """The clock buffer: A rises at 1 ns and falls at 5 ns (delays, Z transitions, energy of the cycle, A's
     capacitance; ends by 9 ns); a second copy sees A ramp slowly (8 ns) from 0 to VDD for its DC test: the
     switching threshold (A where Z crosses VDD/2) and the output levels with A held low and high (19 ns).
-    `circuit`: the deck's circuit they go to; dc=False: the edge alone (the comparison table's light load)."""
+    `circuit`: the deck's circuit the edge goes to (the DC ramp goes to HOLD); dc=False: the edge alone (the
+    comparison table's light load)."""
     vdd, half = deck.c.vdd, deck.c.vdd / 2
     own = lambda sc, q: (f"{d.cell}/{d.view}", sc, q)
     probes = []
-    deck.circ = circuit
-    for sc, wave in (("edge", pwl([(1.0, 1), (5.0, 0)], vdd, ramp)),
-                     ("dc", f"PWL(0n 0 9n 0 17n {vdd} 19n {vdd})"))[:2 if dc else 1]:
+    for sc, wave, circ in (("edge", pwl([(1.0, 1), (5.0, 0)], vdd, ramp), circuit),
+                           ("dc", f"PWL(0n 0 9n 0 17n {vdd} 19n {vdd})", HOLD))[:2 if dc else 1]:
+        deck.circ = circ
         t, nets = instance(deck, d, {"A": wave}, load)
         a, z = f"v({nets['A']})", f"v({nets['Z']})"
         if sc == "edge":
@@ -460,8 +481,9 @@ NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 def run_session(duts: list[Dut], corner: str | Corner, work: Path,
-                ramp_ns: float | None = None, load_pf: float = BENCH_LOAD_PF) -> Session:
-    """One ngspice process for one corner: every DUT and scenario in one deck, models loaded once."""
+                ramp_ns: float | None = None, load_pf: float = BENCH_LOAD_PF, step_ps: float | None = None) -> Session:
+    """One ngspice process for one corner: every DUT and scenario in one deck, models loaded once. step_ps: every
+    circuit's transient at this bound instead of its own (a reference at a finer step)."""
     c = CORNERS[corner] if isinstance(corner, str) else corner
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
@@ -482,21 +504,21 @@ def run_session(duts: list[Dut], corner: str | Corner, work: Path,
             probes += add_domino(deck, d, ramp, d.load_pf or load_pf)
         else:
             probes += add_static(deck, d)
-        deck.circ = "short"
+        deck.circ = EDGES
     cells = sorted({d.cell for d in duts})
     head = lambda what: [f"* retune-domino bench, corner {c.name} ({what}): {c.section} {c.vdd} V {c.temp} C; "
                          f"cells {' '.join(cells)}", f".lib cornerMOSlv.lib {c.section}", f".temp {c.temp}",
                          ".option method=gear", *defs.values()]
-    tran = lambda stop: f"tran {MAX_STEP_PS / 1000}n {stop:.4g}n 0 {MAX_STEP_PS}p"
+    tran = lambda stop, step: f"tran {step / 1000:.6g}n {stop:.4g}n 0 {step:.6g}p"
     circuits = [k for k, v in deck._lines.items() if v]
     control = []
     for n, k in enumerate(circuits):
         if n:   # a further circuit of the same session: sourced after the previous one's measurements
             (work / f"bench_{c.name}_{k}.cir").write_text("\n".join(head(k) + deck._lines[k] + [".end", ""]))
             control.append(f"source bench_{c.name}_{k}.cir")
-        control += [tran(deck.stops[k]), *deck._meas[k]]
-        if k == "short" and deck.dc:
-            control += ["op", *deck.dc]
+        control += [tran(deck.stops[k], step_ps or deck.steps[k]), *deck._meas[k]]
+        if deck.dc.get(k):
+            control += ["op", *deck.dc[k]]
     text = "\n".join(head(circuits[0] if circuits else "empty") + (deck._lines[circuits[0]] if circuits else []) + [
         ".control", *control, "echo BENCH-DONE", ".endc", ".end", ""])
     path = work / f"bench_{c.name}.sp"

@@ -179,6 +179,50 @@ def droop_problems(f: DominoFigures) -> list[str]:
     return [msg for excess, msg in droop_checks(f) if excess > 0]
 
 
+# The stated precision of a domino cell's bench figures against the same session at a 1 ps step (bench.run_session's
+# step_ps), each figure by the circuit that measures it. The edges circuit (bench.MAX_STEP_PS): delays, transitions,
+# the evaluating cycle's energy and the pin capacitances within EDGE_PRECISION_REL (worst measured 0.53 %, dom_maj3_1
+# sch Z rise transition at typ, on 7 cells at typ and slow). The levels and hold circuits (bench.LEVEL_STEP_PS): X
+# and Z levels and extremes within LEVEL_PRECISION_V (worst 2.0 mV, dom_ao22_1's charge-sharing dip; the droop
+# limits sit 120-180 mV from the rails), the non-evaluating cycle's energy within LEVEL_PRECISION_REL (worst
+# 1.3 %, dom_and4_1 pex), the evaluate leakage (an average over 0.95 ns of the hold) within EDGE_PRECISION_REL;
+# the precharge leakage is an operating point and the patterns are names: both equal.
+EDGE_PRECISION_REL = 0.01
+LEVEL_PRECISION_V = 0.003
+LEVEL_PRECISION_REL = 0.02
+_EDGE_FIGURES = ("d_clk_ps", "d_data_ps", "d_pre_ps", "tr_z_ps", "tf_z_ps", "e_eval_fj", "cap_ff", "leak_eval_nw")
+_LEVEL_FIGURES = ("cs_x_min", "cs_x_end", "cs_z_max", "hold_x_min", "hold_x_end", "hold_z_max")
+_EQUAL_FIGURES = ("clk_pattern", "cs_pattern", "leak_pre_nw")
+
+
+def precision_problems(ref: DominoFigures, got: DominoFigures) -> list[str]:
+    """Where `got` is off `ref` (the same cell, view and corner at a finer step) by more than the stated precision
+    (EDGE_PRECISION_REL, LEVEL_PRECISION_V, LEVEL_PRECISION_REL; the patterns and the precharge leakage equal).
+    A pin `ref` has and `got` lacks is a problem."""
+    out = []
+    where = f"{ref.cell}/{ref.view} {ref.corner}"
+
+    def check(name, r, g, limit, unit):
+        if g is None:
+            out.append(f"{where} {name}: not measured")
+        elif abs(g - r) > limit:
+            out.append(f"{where} {name}: {g:.6g} against {r:.6g}{unit} at the finer step, off by more than "
+                       f"{limit:.3g}{unit}")
+
+    for name in _EDGE_FIGURES + ("e_noneval_fj",):
+        rel = LEVEL_PRECISION_REL if name == "e_noneval_fj" else EDGE_PRECISION_REL
+        r, g = getattr(ref, name), getattr(got, name)
+        pairs = ([(f"{name}[{k}]", v, g.get(k)) for k, v in r.items()] if isinstance(r, dict) else [(name, r, g)])
+        for label, rv, gv in pairs:
+            check(label, rv, gv, rel * abs(rv), "")
+    for name in _LEVEL_FIGURES:
+        check(name, getattr(ref, name), getattr(got, name), LEVEL_PRECISION_V, " V")
+    for name in _EQUAL_FIGURES:
+        if getattr(ref, name) != getattr(got, name):
+            out.append(f"{where} {name}: {getattr(got, name)!r} against {getattr(ref, name)!r} at the finer step")
+    return out
+
+
 @dataclass
 class ControlPoint:
     cell: str

@@ -61,7 +61,7 @@ PRECISION = {
 # of the kit's Liberty tables (their loads are 0.001, 0.0234, 0.039, ... pF): measured, never interpolated.
 LIGHT_LOAD_PF = 0.004
 # The session's circuits (name, stop ns) that hold the light-load copies: apart from the bench-load circuits
-# ('short', 'long'), whose instances share a time step, so adding them moves none of the bench-load figures.
+# (bench.CIRCUITS), whose instances share a time step, so adding them moves none of the bench-load figures.
 # The domino delays and the buffer's edge end by 9 ns; the kit's static arcs need 19 ns (bench.add_static).
 LIGHT_CIRCUIT = ("light", bench.T_SHORT_NS)
 LIGHT_STATIC_CIRCUIT = ("light_static", bench.T_STOP_NS)

@@ -28,10 +28,18 @@ TRUTH_CLK = [(2.0, 1), (4.0, 0), (6.0, 1), (8.0, 0)]
 TRUTH_INPUT = [(1.5, 1), (4.3, 0), (5.5, 1), (7.0, 0)]
 TRUTH_STATIC_INPUT = [(0.5, 1)]
 TRUTH_SAMPLES = {"pre0": 1.9, "eval1": 3.9, "pre": 5.9, "eval2": 7.9}
+# The check's step bound (ps): Z is read as a level at the end of each phase, which ngspice's own error control keeps
+# within TRUTH_PRECISION_V of a 1 ps run whatever the bound (0.40 mV at most at 50 ps on 6 cells at typ and slow;
+# 0.47 mV at 200 and 400 ps on dom_or4_1, where the bound no longer sets the step); a level counts 20 % of VDD off
+# its rail (truth_mismatches).
+TRUTH_STEP_PS = 50
+TRUTH_PRECISION_V = 0.001
 
 
 def add_truth(deck: Deck, d: Dut, ramp: float, load: float) -> list[Probe]:
-    """Every input combination, each its own copy, on the TRUTH_* schedule."""
+    """Every input combination, each its own copy, on the TRUTH_* schedule, in a circuit of its own: Z is read as
+    a level at the end of each phase, so the circuit runs at its own step bound (TRUTH_STEP_PS)."""
+    deck.circuit("truth", bench.T_SHORT_NS, TRUTH_STEP_PS)
     probes = []
     for v in every_combination(d.inputs):
         sc = f"truth_{bits(d.inputs, v)}"
@@ -44,7 +52,28 @@ def add_truth(deck: Deck, d: Dut, ramp: float, load: float) -> list[Probe]:
         own = lambda q: (f"{d.cell}/{d.view}", sc, q)
         probes.append(Probe(d, sc, {k: deck.m(own(f"Z at {k}"), f"find {z} at={tt}n")
                                     for k, tt in TRUTH_SAMPLES.items()}))
+    deck.circ = bench.EDGES
     return probes
+
+
+def samples(s: Session) -> dict[tuple[str, str, str], float]:
+    """Every level the check read: (subcircuit, scenario, sample) -> Z in V."""
+    return {(p.dut.subckt, p.scenario, k): s.get(p, k) for p in s.probes if p.scenario.startswith("truth_")
+            for k in p.names}
+
+
+def precision_problems(ref: dict, got: dict) -> list[str]:
+    """Where the levels `got` (samples()) are off `ref` (the same cells at a finer step) by more than
+    TRUTH_PRECISION_V; a level `ref` holds and `got` lacks is a problem."""
+    out = []
+    for key, r in ref.items():
+        g = got.get(key)
+        if g is None:
+            out.append(f"{' '.join(key)}: not read")
+        elif abs(g - r) > TRUTH_PRECISION_V:
+            out.append(f"{' '.join(key)}: {g:.6g} V against {r:.6g} V at the finer step, off by more than "
+                       f"{TRUTH_PRECISION_V} V")
+    return out
 
 
 def truth_mismatches(s: Session, subckt: str, model: dict[tuple[str, str], dict]) -> list[str]:

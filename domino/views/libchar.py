@@ -185,7 +185,7 @@ def add_char(deck: Deck, d: Dut, ramp: float | None = None, load: float | None =
                     m = names.setdefault(sc, {})
                     m["cell_rise"], m["rise_transition"] = _edge(deck, own(sc), a, z, True, (f"{key}->Z rise", "Z rise"))
                     m["e_rise"] = deck.m(own(sc)("internal charge"), f"integ qi_{t} from={t_data}n to={t_data + r + st}n")
-    deck.circ = "short"
+    deck.circ = bench.EDGES
     return [Probe(d, sc, m) for sc, m in names.items()]
 
 

@@ -114,3 +114,83 @@ def test_fast_corner_is_available(built, tmp_path):
     f = figures.domino_figures(ses, duts[1].subckt)
     assert f.vdd == 1.32 and f.droop_ok
     assert all(abs(p.error) <= 0.10 for p in figures.control_points(ses, "sg13g2_and2_1"))
+
+
+# The bench's step bounds (bench.CIRCUITS: edges at MAX_STEP_PS, levels and hold at LEVEL_STEP_PS) against every
+# circuit at 1 ps, on dom_and2_1's extraction at typ: within the stated precision (figures.EDGE_PRECISION_REL,
+# LEVEL_PRECISION_V, LEVEL_PRECISION_REL); every circuit at four times the edges' bound is not.
+@pytest.fixture(scope="module")
+def and2_fine(built, tmp_path_factory):
+    d = figures.domino_duts(spec.by_name("dom_and2_1"), built["dom_and2_1"].gds, tmp_path_factory.mktemp("pex"),
+                            views_wanted=("pex",))
+    ses = bench.run_session(d, "typ", tmp_path_factory.mktemp("fine"), step_ps=1)
+    return d, figures.domino_figures(ses, d[0].subckt)
+
+
+def test_the_bench_steps_hold_the_stated_precision(and2_fine, tmp_path):
+    d, ref = and2_fine
+    got = figures.domino_figures(bench.run_session(d, "typ", tmp_path), d[0].subckt)
+    assert figures.precision_problems(ref, got) == []
+
+
+def test_four_times_the_edge_bound_fails_it(and2_fine, tmp_path):
+    d, ref = and2_fine
+    got = figures.domino_figures(bench.run_session(d, "typ", tmp_path, step_ps=4 * bench.MAX_STEP_PS), d[0].subckt)
+    assert figures.precision_problems(ref, got)
+
+
+def _fig(**change) -> figures.DominoFigures:
+    f = figures.DominoFigures(
+        cell="dom_and2_1", view="pex", corner="typ", vdd=1.2, d_clk_ps=100.0, clk_pattern="11",
+        d_data_ps={"A": 100.0, "B": 100.0}, d_pre_ps=100.0, tr_z_ps=100.0, tf_z_ps=100.0, e_eval_fj=100.0,
+        e_noneval_fj=100.0, cap_ff={"A": 100.0, "B": 100.0, "CLK": 100.0}, leak_pre_nw=1.0, leak_eval_nw=100.0,
+        cs_x_min=1.1, cs_x_end=1.19, cs_z_max=0.001, cs_pattern="10", hold_x_min=1.2, hold_x_end=1.2,
+        hold_z_max=0.001)
+    for k, v in change.items():
+        if "." in k:
+            name, pin = k.split(".")
+            getattr(f, name)[pin] = v
+        else:
+            setattr(f, k, v)
+    return f
+
+
+# one figure changed at a time (the others equal), just inside and just past its limit on each side
+EDGE = ["d_clk_ps", "d_data_ps.B", "d_pre_ps", "tr_z_ps", "tf_z_ps", "e_eval_fj", "cap_ff.CLK", "leak_eval_nw"]
+LEVEL = ["cs_x_min", "cs_x_end", "cs_z_max", "hold_x_min", "hold_x_end", "hold_z_max"]
+
+
+@pytest.mark.quick
+@pytest.mark.parametrize("name", EDGE)
+@pytest.mark.parametrize("factor, fails", [(1.0099, False), (1.0101, True), (0.9901, False), (0.9899, True)])
+def test_the_edge_figures_limit_on_each_side(name, factor, fails):
+    assert bool(figures.precision_problems(_fig(), _fig(**{name: 100.0 * factor}))) == fails
+
+
+@pytest.mark.quick
+@pytest.mark.parametrize("factor, fails", [(1.0199, False), (1.0201, True), (0.9801, False), (0.9799, True)])
+def test_the_non_evaluating_energy_limit_on_each_side(factor, fails):
+    assert bool(figures.precision_problems(_fig(), _fig(e_noneval_fj=100.0 * factor))) == fails
+
+
+@pytest.mark.quick
+@pytest.mark.parametrize("name", LEVEL)
+@pytest.mark.parametrize("delta, fails", [(0.00299, False), (0.00301, True), (-0.00299, False), (-0.00301, True)])
+def test_the_level_figures_limit_on_each_side(name, delta, fails):
+    ref = _fig()
+    got = _fig(**{name: getattr(ref, name) + delta})
+    assert bool(figures.precision_problems(ref, got)) == fails
+
+
+@pytest.mark.quick
+@pytest.mark.parametrize("change", [{"clk_pattern": "01"}, {"cs_pattern": "01"}, {"leak_pre_nw": 1.0000001}])
+def test_a_pattern_or_the_precharge_leakage_unlike_is_a_problem(change):
+    assert figures.precision_problems(_fig(), _fig(**change))
+
+
+@pytest.mark.quick
+def test_a_pin_not_measured_is_a_problem():
+    got = _fig()
+    del got.cap_ff["B"]
+    assert "cap_ff[B]: not measured" in figures.precision_problems(_fig(), got)[0]
+    assert figures.precision_problems(_fig(), _fig()) == []

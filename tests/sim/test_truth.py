@@ -4,7 +4,7 @@ models match every cell's truth table in Icarus on the same schedule (a wrong mo
 import pytest
 
 from domino.check import faults
-from domino.sim import truth
+from domino.sim import bench, truth
 from domino import corners, spec
 from domino.views import verilog
 
@@ -72,3 +72,27 @@ def test_a_wrong_verilog_model_is_caught(tmp_path):
     leaky.write_text(text.replace("else if (A & B) z = 1'b1;", "else z = A & B;", 1))
     bad, _ = truth.check_models([spec.by_name("dom_and2_1")], leaky, tmp_path / "b")
     assert any(b.startswith("MISMATCH dom_and2_1 A B=11 at eval2") for b in bad), bad
+
+
+# The check's step bound (truth.TRUTH_STEP_PS) against a 1 ps step: dom_or4_1 at typ (its extraction, every one of
+# its 16 combinations), the cell whose levels moved most at coarse bounds.
+def test_the_check_step_holds_the_stated_precision(built, tmp_path):
+    name = "dom_or4_1"
+    duts = truth.truth_duts([spec.by_name(name)], {name: built[name].gds}, tmp_path)
+    ref = truth.samples(bench.run_session(duts, "typ", tmp_path / "fine", step_ps=1))
+    got = truth.samples(bench.run_session(duts, "typ", tmp_path / "production"))
+    assert len(ref) == 16 * len(truth.TRUTH_SAMPLES) and set(got) == set(ref)
+    assert truth.precision_problems(ref, got) == []
+
+
+@pytest.mark.quick
+@pytest.mark.parametrize("got, fails", [(1.0 + 0.00099, False), (1.0 + 0.00101, True), (1.0 - 0.00101, True)])
+def test_the_level_limit_on_each_side(got, fails):
+    key = ("dom_and2_1_pex_truth", "truth_11", "eval2")
+    assert bool(truth.precision_problems({key: 1.0}, {key: got})) == fails
+
+
+@pytest.mark.quick
+def test_a_level_not_read_is_a_problem():
+    key = ("dom_and2_1_pex_truth", "truth_11", "eval2")
+    assert "not read" in truth.precision_problems({key: 1.0}, {})[0]

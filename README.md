@@ -310,12 +310,49 @@ the network too); clock fingers are the way to a stronger footer.
 One ngspice process per corner is the session (`ngspice -b`, the kit's `.spiceinit` beside the deck; no
 libngspice wrapper is needed because every scenario is part of one circuit): the kit models load once (0.15 s measured for `.lib cornerMOSlv.lib mos_tt` plus an `op`), and every cell and every scenario is its
 own small circuit with its own supply in that one deck; ngspice's own `meas` gives every figure. The session
-holds two circuits, run one after the other (the second `source`d in the control block after the first's
-measurements): a short one (9.5 ns) with every scenario that ends by 8.3 ns, and a long one (19 ns) with the
-hold scenario, the static kit cells and the buffer's DC ramp. All instances of one circuit share its time
-step (5 ps maximum, gear), so the few long scenarios no longer stretch the others: dom_maj3_1's schematic
-session went from 20.4 s to 13.1 s with the same figures (the hold scenario's measurements identical to the
-printed digits). `Deck.circuit` makes further circuits (the Liberty runs use one per input transition). Corners: typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C (the
+holds four circuits (`bench.CIRCUITS`), run one after the other (each further one `source`d in the control block
+after the previous one's measurements); all instances of one circuit share its time steps (gear), so each
+circuit has the stop time and the step bound its measurements need:
+
+| circuit | stop | step bound | scenarios | what is measured there |
+|---|---|---|---|---|
+| `edges` | 9.5 ns | 5 ps (`MAX_STEP_PS`) | clk_*, data_*, the buffer's edge | delays, transitions, the evaluating cycle's energy, pin capacitances |
+| `levels` | 9.5 ns | 20 ps (`LEVEL_STEP_PS`) | noneval, cs_* | the non-evaluating cycle's energy, X and Z extremes and levels, precharge leakage (an `op`) |
+| `hold` | 19 ns | 20 ps | hold, the buffer's DC ramp | X and Z in a 12 ns evaluate, evaluate leakage, the buffer's threshold and levels |
+| `static` | 19 ns | 5 ps | the kit controls' arcs | delays |
+
+A measured edge needs the fine bound (a measurement interpolates between points, and ngspice's own error control
+lets coarser points misplace it: on dom_ao22_1 at typ a 20 ps bound moved CLK->Z by 1 % and the pin capacitances
+by 1.9 %, against a 1 ps run); levels, extremes and a whole cycle's charge do not. The stated precision of the
+figures against the same session at 1 ps (`run_session(step_ps=1)`), in `figures.precision_problems`: delays,
+transitions, the evaluating energy, pin capacitances and evaluate leakage within 1 % (worst measured 0.53 %, a
+transition of dom_maj3_1's schematic at typ); X and Z levels within 3 mV (worst 2.0 mV, dom_ao22_1's
+charge-sharing dip; the droop limits lie 120-180 mV from the rails); the non-evaluating energy within 2 % (worst
+1.3 %, dom_and4_1 pex); the patterns and the precharge leakage equal. Measured on dom_and2_1, dom_and2_2,
+dom_and4_1, dom_or4_2, dom_maj3_1, dom_mux2_1, dom_ao22_1 and dom_clkbuf_1, typ and slow, both views (the buffer's
+threshold within 5 uV); `tests/sim/test_bench.py` holds dom_and2_1's extraction at typ within it and shows every
+circuit at 20 ps (four times the edges' bound) outside it. Each circuit is as long as its scenarios need: the
+hold scenario's 19 ns no longer stretches the others (dom_maj3_1's schematic 20.4 s to 13.1 s when the long
+circuit was split off). `Deck.circuit` makes further circuits (the Liberty runs use one per edge, the
+comparison table's light load its own, the truth check its own).
+
+*Cost* (2026-12-18, this 8-core machine, 8 one-cell sessions side by side, every cell at typ and slow, scripts
+outside the repository; ngspice's CPU-seconds, the release before the circuits were split against this one): the
+bench (schematic and extraction, every scenario) 12.21 against 8.84 CPU-seconds a cell-corner (1.38 x; 0.91-2.69 x
+by cell), the loop's screen (the schematic's bench) 6.74 against 3.81 (1.77 x), the truth check (every combination
+of the extraction, `truth.TRUTH_STEP_PS`) 6.98 against 1.40 (4.97 x). The comparison table runs the same circuits
+(its light-load copies in an edges circuit of their own), so its cost follows the bench's. What still bounds the
+bench is the edges circuit: its instances run both cycles at 5 ps, though only the second is measured (ngspice
+fixes a transient's step bound when it starts, and breakpoints every 5-10 ps in the measured windows took more
+points, not fewer: 3471 and 1857 against 1968 on dom_ao22_1). The kit models load in 0.24 s of a 4-15 s session,
+so screening a round's points in one session would save little; it is not done. Regenerated with these bounds
+(`make bench`, `python -m domino.cli table`, `views`; 2026-12-18), `reports/comparison.json` against the release
+before: every delay, transition, evaluating energy and capacitance within 0.09 % (d_pre of dom_or4_2 at typ
++0.37 ps), the non-evaluating energies within 1.2 % (dom_and4_2 -0.034 fJ), X levels within 1.5 mV (dom_ao22_2's
+charge-sharing dip), Z glitches (below 0.1 mV) within 15 uV, the evaluate leakage within 0.04 %, every one inside
+the stated precision; the Liberty tables unchanged, its pin capacitances and leakages (from the same bench) within
+0.1 %; the sizing loop's recorded runs (`make size-fixtures`) reach the same answers with the same counts
+(dom_or4_1: 643 screened, 3 confirmed). Corners: typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C (the
 kit's Liberty corners), fast = mos_ff 1.32 V -40 C available (`--corners typ,slow,fast`).
 
 Conditions: input slew 0.0966 ns (20-80 %, linear ramps) and 0.0234 pF on Z, a point of the kit's Liberty
@@ -932,7 +969,11 @@ slow and compared with its Verilog model (`make truth`, `domino/sim/truth.py`). 
 first evaluate and during the second (where Z must hold); Z is read at the end of every phase. The expected
 values are the committed models' in Icarus, with the corner's specify delays (typ: typ, slow: max) and the
 ngspice ramps as steps at their 50 % points; the extraction's Z must be within 20 % of that rail. The models
-themselves are checked against the specs' truth tables (`tests/sim/test_truth.py`).
+themselves are checked against the specs' truth tables (`tests/sim/test_truth.py`). The check's circuit runs at
+a 50 ps step bound (`truth.TRUTH_STEP_PS`): Z is read as a level, which ngspice's own error control keeps within
+1 mV of a 1 ps run (`truth.TRUTH_PRECISION_V`; measured at most 0.40 mV on 6 cells at typ and slow, 0.47 mV on
+dom_or4_1 at 200 and 400 ps, where the bound no longer sets the step, so no coarser bound fails it; the test
+holds dom_or4_1's 16 combinations at typ within it).
 
 ## The comparison table (`make table`, `reports/comparison.md`)
 

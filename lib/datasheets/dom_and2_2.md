@@ -50,4 +50,4 @@ Kit sg13g2_and2_2 (6 sites) at the same slew and load: slowest arc 303.2 ps (B c
 ## Droop
 
 Limit (every corner): X never below 85 % of VDD; Z never above 10 % of VDD while it should be low; X back within 2 % of VDD at the end of every evaluate phase.
-Measured (charge sharing, worst pattern; hold, 12 ns of evaluate): typ: X min 1.198 V (0.2 %), hold X min 1.200 V, Z max 0.000 V; slow: X min 1.078 V (0.2 %), hold X min 1.080 V, Z max 0.001 V.
+Measured (charge sharing, worst pattern; hold, 12 ns of evaluate): typ: X min 1.198 V (0.2 %), hold X min 1.200 V, Z max 0.000 V; slow: X min 1.078 V (0.2 %), hold X min 1.080 V, Z max 0.000 V.

@@ -17,7 +17,7 @@ Footed domino AND3. Z = A*B*C during evaluate (CLK high, '*' AND, '+' OR); Z = 0
 | A | input | 2.30 / 2.15 |
 | B | input | 2.29 / 2.15 |
 | C | input | 2.27 / 2.14 |
-| CLK | input (clock) | 2.62 / 2.47 |
+| CLK | input (clock) | 2.63 / 2.47 |
 | Z | output | |
 | VDD, VSS | supply (rails, abutting) | |
 
@@ -39,7 +39,7 @@ Footed domino AND3. Z = A*B*C during evaluate (CLK high, '*' AND, '+' OR); Z = 0
 ## Figures and the kit neighbour (sg13g2_and3_1)
 
 **typ** (mos_tt, 1.2 V, 25.0 C):
-CLK->Z 201.8 ps, latest data->Z 196.5 ps, precharge 315.7 ps, energy per evaluating cycle 61.1 fJ (non-evaluating 3.0 fJ), leakage 0.11 / 0.11 nW (precharge / evaluate).
+CLK->Z 201.8 ps, latest data->Z 196.5 ps, precharge 315.7 ps, energy per evaluating cycle 61.1 fJ (non-evaluating 2.9 fJ), leakage 0.11 / 0.11 nW (precharge / evaluate).
 Kit sg13g2_and3_1 (7 sites) at the same slew and load: slowest arc 219.9 ps (C cell_rise), 52.9 fJ per input cycle, largest input 3.77 fF.
 
 **slow** (mos_ss, 1.08 V, 125.0 C):

@@ -41,7 +41,7 @@ Footed domino AND3. Z = A*B*C during evaluate (CLK high, '*' AND, '+' OR); Z = 0
 ## Figures and the kit neighbour (sg13g2_and3_2)
 
 **typ** (mos_tt, 1.2 V, 25.0 C):
-CLK->Z 243.5 ps, latest data->Z 238.9 ps, precharge 381.5 ps, energy per evaluating cycle 101.8 fJ (non-evaluating 2.9 fJ), leakage 0.17 / 0.17 nW (precharge / evaluate).
+CLK->Z 243.5 ps, latest data->Z 238.9 ps, precharge 381.5 ps, energy per evaluating cycle 101.9 fJ (non-evaluating 2.9 fJ), leakage 0.17 / 0.17 nW (precharge / evaluate).
 Kit sg13g2_and3_2 (7 sites) at the same slew and load: slowest arc 252.6 ps (C cell_rise), 95.0 fJ per input cycle, largest input 3.76 fF.
 
 **slow** (mos_ss, 1.08 V, 125.0 C):
@@ -52,4 +52,4 @@ Kit sg13g2_and3_2 (7 sites) at the same slew and load: slowest arc 391.3 ps (C c
 ## Droop
 
 Limit (every corner): X never below 85 % of VDD; Z never above 10 % of VDD while it should be low; X back within 2 % of VDD at the end of every evaluate phase.
-Measured (charge sharing, worst pattern; hold, 12 ns of evaluate): typ: X min 1.194 V (0.5 %), hold X min 1.200 V, Z max 0.001 V; slow: X min 1.073 V (0.6 %), hold X min 1.080 V, Z max 0.001 V.
+Measured (charge sharing, worst pattern; hold, 12 ns of evaluate): typ: X min 1.194 V (0.5 %), hold X min 1.200 V, Z max 0.000 V; slow: X min 1.073 V (0.6 %), hold X min 1.080 V, Z max 0.001 V.

@@ -41,7 +41,7 @@ Footed domino AND4. Z = A*B*C*D during evaluate (CLK high, '*' AND, '+' OR); Z =
 ## Figures and the kit neighbour (sg13g2_and4_1)
 
 **typ** (mos_tt, 1.2 V, 25.0 C):
-CLK->Z 242.6 ps, latest data->Z 237.9 ps, precharge 328.2 ps, energy per evaluating cycle 62.4 fJ (non-evaluating 2.8 fJ), leakage 0.12 / 0.12 nW (precharge / evaluate).
+CLK->Z 242.5 ps, latest data->Z 237.9 ps, precharge 328.2 ps, energy per evaluating cycle 62.4 fJ (non-evaluating 2.8 fJ), leakage 0.12 / 0.12 nW (precharge / evaluate).
 Kit sg13g2_and4_1 (8 sites) at the same slew and load: slowest arc 271.7 ps (D cell_rise), 55.4 fJ per input cycle, largest input 3.68 fF.
 
 **slow** (mos_ss, 1.08 V, 125.0 C):
@@ -52,4 +52,4 @@ Kit sg13g2_and4_1 (8 sites) at the same slew and load: slowest arc 425.9 ps (D c
 ## Droop
 
 Limit (every corner): X never below 85 % of VDD; Z never above 10 % of VDD while it should be low; X back within 2 % of VDD at the end of every evaluate phase.
-Measured (charge sharing, worst pattern; hold, 12 ns of evaluate): typ: X min 1.186 V (1.2 %), hold X min 1.200 V, Z max 0.001 V; slow: X min 1.065 V (1.3 %), hold X min 1.080 V, Z max 0.001 V.
+Measured (charge sharing, worst pattern; hold, 12 ns of evaluate): typ: X min 1.186 V (1.2 %), hold X min 1.200 V, Z max 0.001 V; slow: X min 1.066 V (1.3 %), hold X min 1.080 V, Z max 0.001 V.

@@ -18,7 +18,7 @@ Footed domino AND4. Z = A*B*C*D during evaluate (CLK high, '*' AND, '+' OR); Z =
 | B | input | 1.93 / 1.79 |
 | C | input | 2.03 / 1.90 |
 | D | input | 2.03 / 1.91 |
-| CLK | input (clock) | 2.57 / 2.42 |
+| CLK | input (clock) | 2.58 / 2.42 |
 | Z | output | |
 | VDD, VSS | supply (rails, abutting) | |
 
@@ -41,7 +41,7 @@ Footed domino AND4. Z = A*B*C*D during evaluate (CLK high, '*' AND, '+' OR); Z =
 ## Figures and the kit neighbour (sg13g2_and4_2)
 
 **typ** (mos_tt, 1.2 V, 25.0 C):
-CLK->Z 290.3 ps, latest data->Z 286.5 ps, precharge 396.8 ps, energy per evaluating cycle 96.7 fJ (non-evaluating 2.9 fJ), leakage 0.12 / 0.11 nW (precharge / evaluate).
+CLK->Z 290.2 ps, latest data->Z 286.5 ps, precharge 396.8 ps, energy per evaluating cycle 96.7 fJ (non-evaluating 2.9 fJ), leakage 0.12 / 0.11 nW (precharge / evaluate).
 Kit sg13g2_and4_2 (9 sites) at the same slew and load: slowest arc 315.9 ps (D cell_rise), 97.9 fJ per input cycle, largest input 3.59 fF.
 
 **slow** (mos_ss, 1.08 V, 125.0 C):

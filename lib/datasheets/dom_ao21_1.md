@@ -39,15 +39,15 @@ Footed domino AO21. Z = (A*B)+C during evaluate (CLK high, '*' AND, '+' OR); Z =
 ## Figures and the kit neighbour (sg13g2_a21o_1)
 
 **typ** (mos_tt, 1.2 V, 25.0 C):
-CLK->Z 193.4 ps, latest data->Z 187.6 ps, precharge 294.4 ps, energy per evaluating cycle 59.5 fJ (non-evaluating 3.1 fJ), leakage 0.11 / 0.12 nW (precharge / evaluate).
+CLK->Z 193.4 ps, latest data->Z 187.6 ps, precharge 294.4 ps, energy per evaluating cycle 59.5 fJ (non-evaluating 3.0 fJ), leakage 0.11 / 0.12 nW (precharge / evaluate).
 Kit sg13g2_a21o_1 (7 sites) at the same slew and load: slowest arc 203.6 ps (A2 cell_fall), 53.7 fJ per input cycle, largest input 4.01 fF.
 
 **slow** (mos_ss, 1.08 V, 125.0 C):
-CLK->Z 290.9 ps, latest data->Z 279.6 ps, precharge 457.5 ps, energy per evaluating cycle 47.4 fJ (non-evaluating 2.4 fJ), leakage 0.67 / 0.76 nW (precharge / evaluate).
+CLK->Z 290.8 ps, latest data->Z 279.6 ps, precharge 457.5 ps, energy per evaluating cycle 47.4 fJ (non-evaluating 2.3 fJ), leakage 0.67 / 0.76 nW (precharge / evaluate).
 Kit sg13g2_a21o_1 (7 sites) at the same slew and load: slowest arc 307.1 ps (A2 cell_fall), 43.4 fJ per input cycle, largest input 3.84 fF.
 
 
 ## Droop
 
 Limit (every corner): X never below 85 % of VDD; Z never above 10 % of VDD while it should be low; X back within 2 % of VDD at the end of every evaluate phase.
-Measured (charge sharing, worst pattern; hold, 12 ns of evaluate): typ: X min 1.195 V (0.4 %), hold X min 1.200 V, Z max 0.000 V; slow: X min 1.076 V (0.4 %), hold X min 1.080 V, Z max 0.000 V.
+Measured (charge sharing, worst pattern; hold, 12 ns of evaluate): typ: X min 1.194 V (0.5 %), hold X min 1.200 V, Z max 0.000 V; slow: X min 1.076 V (0.4 %), hold X min 1.080 V, Z max 0.000 V.

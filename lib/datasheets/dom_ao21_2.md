@@ -39,7 +39,7 @@ Footed domino AO21. Z = (A*B)+C during evaluate (CLK high, '*' AND, '+' OR); Z =
 ## Figures and the kit neighbour (sg13g2_a21o_2)
 
 **typ** (mos_tt, 1.2 V, 25.0 C):
-CLK->Z 228.1 ps, latest data->Z 222.3 ps, precharge 377.4 ps, energy per evaluating cycle 94.8 fJ (non-evaluating 3.0 fJ), leakage 0.12 / 0.13 nW (precharge / evaluate).
+CLK->Z 228.1 ps, latest data->Z 222.3 ps, precharge 377.4 ps, energy per evaluating cycle 94.8 fJ (non-evaluating 2.9 fJ), leakage 0.12 / 0.13 nW (precharge / evaluate).
 Kit sg13g2_a21o_2 (8 sites) at the same slew and load: slowest arc 241.6 ps (A2 cell_fall), 96.4 fJ per input cycle, largest input 4.25 fF.
 
 **slow** (mos_ss, 1.08 V, 125.0 C):

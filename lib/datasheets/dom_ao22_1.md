@@ -39,7 +39,7 @@ Footed domino AO22. Z = (A*B)+(C*D) during evaluate (CLK high, '*' AND, '+' OR);
 ## Figures and the kit neighbour (sg13g2_a22oi_1)
 
 **typ** (mos_tt, 1.2 V, 25.0 C):
-CLK->Z 220.7 ps, latest data->Z 211.4 ps, precharge 331.6 ps, energy per evaluating cycle 54.5 fJ (non-evaluating 2.6 fJ), leakage 0.07 / 0.06 nW (precharge / evaluate).
+CLK->Z 220.7 ps, latest data->Z 211.4 ps, precharge 331.6 ps, energy per evaluating cycle 54.5 fJ (non-evaluating 2.5 fJ), leakage 0.07 / 0.06 nW (precharge / evaluate).
 Kit sg13g2_a22oi_1 (6 sites) at the same slew and load: slowest arc 185.2 ps (A2 cell_rise), 46.6 fJ per input cycle, largest input 5.22 fF.
 
 **slow** (mos_ss, 1.08 V, 125.0 C):
@@ -50,4 +50,4 @@ Kit sg13g2_a22oi_1 (6 sites) at the same slew and load: slowest arc 273.1 ps (A2
 ## Droop
 
 Limit (every corner): X never below 85 % of VDD; Z never above 10 % of VDD while it should be low; X back within 2 % of VDD at the end of every evaluate phase.
-Measured (charge sharing, worst pattern; hold, 12 ns of evaluate): typ: X min 1.184 V (1.4 %), hold X min 1.200 V, Z max 0.000 V; slow: X min 1.067 V (1.2 %), hold X min 1.080 V, Z max 0.001 V.
+Measured (charge sharing, worst pattern; hold, 12 ns of evaluate): typ: X min 1.182 V (1.5 %), hold X min 1.200 V, Z max 0.000 V; slow: X min 1.067 V (1.2 %), hold X min 1.080 V, Z max 0.001 V.

@@ -43,11 +43,11 @@ CLK->Z 355.0 ps, latest data->Z 347.3 ps, precharge 452.0 ps, energy per evaluat
 Kit sg13g2_a22oi_1 (6 sites) at the same slew and load: slowest arc 289.3 ps (A2 cell_rise), 80.4 fJ per input cycle, largest input 4.88 fF.
 
 **slow** (mos_ss, 1.08 V, 125.0 C):
-CLK->Z 541.0 ps, latest data->Z 528.6 ps, precharge 724.1 ps, energy per evaluating cycle 70.5 fJ (non-evaluating 2.1 fJ), leakage 0.32 / 0.32 nW (precharge / evaluate).
+CLK->Z 541.0 ps, latest data->Z 528.6 ps, precharge 724.1 ps, energy per evaluating cycle 70.5 fJ (non-evaluating 2.0 fJ), leakage 0.32 / 0.32 nW (precharge / evaluate).
 Kit sg13g2_a22oi_1 (6 sites) at the same slew and load: slowest arc 436.9 ps (A2 cell_rise), 65.1 fJ per input cycle, largest input 4.37 fF.
 
 
 ## Droop
 
 Limit (every corner): X never below 85 % of VDD; Z never above 10 % of VDD while it should be low; X back within 2 % of VDD at the end of every evaluate phase.
-Measured (charge sharing, worst pattern; hold, 12 ns of evaluate): typ: X min 1.182 V (1.5 %), hold X min 1.200 V, Z max 0.000 V; slow: X min 1.065 V (1.4 %), hold X min 1.080 V, Z max 0.002 V.
+Measured (charge sharing, worst pattern; hold, 12 ns of evaluate): typ: X min 1.180 V (1.7 %), hold X min 1.200 V, Z max 0.000 V; slow: X min 1.064 V (1.4 %), hold X min 1.080 V, Z max 0.002 V.

@@ -46,7 +46,7 @@ CLK->Z 251.0 ps, latest data->Z 245.2 ps, precharge 214.8 ps, energy per evaluat
 Kit sg13g2_a21o_1 (7 sites) at the same slew and load: slowest arc 203.6 ps (A2 cell_fall), 53.7 fJ per input cycle, largest input 4.01 fF.
 
 **slow** (mos_ss, 1.08 V, 125.0 C):
-CLK->Z 382.9 ps, latest data->Z 372.5 ps, precharge 325.3 ps, energy per evaluating cycle 52.7 fJ (non-evaluating 2.8 fJ), leakage 0.50 / 0.50 nW (precharge / evaluate).
+CLK->Z 382.9 ps, latest data->Z 372.5 ps, precharge 325.3 ps, energy per evaluating cycle 52.7 fJ (non-evaluating 2.7 fJ), leakage 0.50 / 0.50 nW (precharge / evaluate).
 Kit sg13g2_a21o_1 (7 sites) at the same slew and load: slowest arc 307.1 ps (A2 cell_fall), 43.4 fJ per input cycle, largest input 3.84 fF.
 
 

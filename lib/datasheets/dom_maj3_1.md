@@ -44,7 +44,7 @@ Footed domino majority (the carry of a full adder). Z = A*B + B*C + C*A during e
 ## Figures and the kit neighbour (sg13g2_a21o_1)
 
 **typ** (mos_tt, 1.2 V, 25.0 C):
-CLK->Z 195.2 ps, latest data->Z 185.8 ps, precharge 409.3 ps, energy per evaluating cycle 74.1 fJ (non-evaluating 3.2 fJ), leakage 0.18 / 0.18 nW (precharge / evaluate).
+CLK->Z 195.2 ps, latest data->Z 185.8 ps, precharge 409.3 ps, energy per evaluating cycle 74.1 fJ (non-evaluating 3.1 fJ), leakage 0.18 / 0.18 nW (precharge / evaluate).
 Kit sg13g2_a21o_1 (7 sites) at the same slew and load: slowest arc 203.6 ps (A2 cell_fall), 53.7 fJ per input cycle, largest input 4.01 fF.
 
 **slow** (mos_ss, 1.08 V, 125.0 C):

@@ -18,7 +18,7 @@ Footed domino 2:1 multiplexer with a dual-rail select. Pins: A, B data; S select
 | B | input | 1.85 / 1.76 |
 | S | input | 1.93 / 1.84 |
 | SN | input | 1.78 / 1.68 |
-| CLK | input (clock) | 2.85 / 2.70 |
+| CLK | input (clock) | 2.86 / 2.70 |
 | Z | output | |
 | VDD, VSS | supply (rails, abutting) | |
 
@@ -52,4 +52,4 @@ Kit sg13g2_mux2_1 (10 sites) at the same slew and load: slowest arc 333.6 ps (A1
 ## Droop
 
 Limit (every corner): X never below 85 % of VDD; Z never above 10 % of VDD while it should be low; X back within 2 % of VDD at the end of every evaluate phase.
-Measured (charge sharing, worst pattern; hold, 12 ns of evaluate): typ: X min 1.188 V (1.0 %), hold X min 1.200 V, Z max 0.000 V; slow: X min 1.070 V (0.9 %), hold X min 1.080 V, Z max 0.000 V.
+Measured (charge sharing, worst pattern; hold, 12 ns of evaluate): typ: X min 1.187 V (1.1 %), hold X min 1.200 V, Z max 0.000 V; slow: X min 1.070 V (0.9 %), hold X min 1.080 V, Z max 0.000 V.

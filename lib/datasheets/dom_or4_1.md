@@ -43,11 +43,11 @@ Footed domino OR4. Z = A+B+C+D during evaluate (CLK high, '*' AND, '+' OR); Z = 
 ## Figures and the kit neighbour (sg13g2_or4_1)
 
 **typ** (mos_tt, 1.2 V, 25.0 C):
-CLK->Z 140.2 ps, latest data->Z 140.6 ps, precharge 323.3 ps, energy per evaluating cycle 67.3 fJ (non-evaluating 5.2 fJ), leakage 0.14 / 0.20 nW (precharge / evaluate).
+CLK->Z 140.1 ps, latest data->Z 140.6 ps, precharge 323.3 ps, energy per evaluating cycle 67.3 fJ (non-evaluating 5.2 fJ), leakage 0.14 / 0.20 nW (precharge / evaluate).
 Kit sg13g2_or4_1 (8 sites) at the same slew and load: slowest arc 320.9 ps (A cell_fall), 56.6 fJ per input cycle, largest input 3.68 fF.
 
 **slow** (mos_ss, 1.08 V, 125.0 C):
-CLK->Z 209.2 ps, latest data->Z 201.4 ps, precharge 497.9 ps, energy per evaluating cycle 53.7 fJ (non-evaluating 4.0 fJ), leakage 1.00 / 1.40 nW (precharge / evaluate).
+CLK->Z 209.1 ps, latest data->Z 201.4 ps, precharge 497.9 ps, energy per evaluating cycle 53.7 fJ (non-evaluating 4.0 fJ), leakage 1.00 / 1.40 nW (precharge / evaluate).
 Kit sg13g2_or4_1 (8 sites) at the same slew and load: slowest arc 497.6 ps (A cell_fall), 45.7 fJ per input cycle, largest input 3.49 fF.
 
 

@@ -39,7 +39,7 @@ Footed domino OR4. Z = A+B+C+D during evaluate (CLK high, '*' AND, '+' OR); Z = 
 ## Figures and the kit neighbour (sg13g2_or4_2)
 
 **typ** (mos_tt, 1.2 V, 25.0 C):
-CLK->Z 359.2 ps, latest data->Z 339.6 ps, precharge 467.8 ps, energy per evaluating cycle 88.3 fJ (non-evaluating 2.1 fJ), leakage 0.06 / 0.11 nW (precharge / evaluate).
+CLK->Z 359.2 ps, latest data->Z 339.6 ps, precharge 468.2 ps, energy per evaluating cycle 88.3 fJ (non-evaluating 2.1 fJ), leakage 0.06 / 0.11 nW (precharge / evaluate).
 Kit sg13g2_or4_2 (9 sites) at the same slew and load: slowest arc 387.9 ps (A cell_fall), 99.2 fJ per input cycle, largest input 3.72 fF.
 
 **slow** (mos_ss, 1.08 V, 125.0 C):
@@ -50,4 +50,4 @@ Kit sg13g2_or4_2 (9 sites) at the same slew and load: slowest arc 600.0 ps (A ce
 ## Droop
 
 Limit (every corner): X never below 85 % of VDD; Z never above 10 % of VDD while it should be low; X back within 2 % of VDD at the end of every evaluate phase.
-Measured (charge sharing, worst pattern; hold, 12 ns of evaluate): typ: X min 1.200 V (0.0 %), hold X min 1.200 V, Z max 0.000 V; slow: X min 1.080 V (0.0 %), hold X min 1.080 V, Z max 0.003 V.
+Measured (charge sharing, worst pattern; hold, 12 ns of evaluate): typ: X min 1.200 V (0.0 %), hold X min 1.200 V, Z max 0.000 V; slow: X min 1.080 V (0.0 %), hold X min 1.080 V, Z max 0.002 V.
