@@ -8,7 +8,7 @@ JOBS    ?= $(shell nproc)
 export PDK := ihp-sg13g2
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv kpex cells array bench truth table size size-fixtures views acs acs-flow blind test test-quick unmet release clean
+.PHONY: all venv kpex cells array bench truth table size size-fixtures views acs acs-flow blind extremes test test-quick unmet release clean
 KPEXV   := .venv-kpex
 # klayout-pex wants Python 3.12: pyenv's (PYENV_ROOT, or /root/.pyenv where HOME is not root's), else python3.12.
 PY312   ?= $(firstword $(wildcard $(PYENV_ROOT)/versions/3.12*/bin/python /root/.pyenv/versions/3.12*/bin/python) \
@@ -89,6 +89,12 @@ acs-flow: views acs
 # time; its planted-damage tests must fail there and pass on an unchanged copy. Writes reports/blind_checks.md.
 blind: venv
 	$(VPY) -m domino.cli blind
+
+# Proof that every worst, least and greatest value is tested: on scratch copies (build/extremes/), one min written
+# for a max (or a pair taken the other way) at a time; its tests must fail there and pass on an unchanged copy.
+# Writes reports/extremes.md.
+extremes: venv
+	$(VPY) -m domino.cli extremes
 
 # The 12 slowest tests are printed; every test's time is written to build/test-times.xml (JUnit XML).
 test: venv kpex

@@ -33,6 +33,7 @@ NEEDS = {
     "acs-flow": ("kit", "klayout", "python", "magic", "ngspice", "make", "yosys", "openroad", "sta", "iverilog",
                  "vvp", "flow"),
     "blind": ("kit", "klayout", "python", "magic", "ngspice", "iverilog", "vvp", "sta", "openroad", "git"),
+    "extremes": ("kit", "git"),
 }
 TAKE_SPECS = ("build", "array", "bench", "truth", "table", "size", "views", "acs", "acs-flow", "blind")
 
@@ -172,6 +173,9 @@ def _main(argv=None) -> int:
     bl = sub.add_parser("blind", help="each checker's detection removed on a scratch copy: its damage tests "
                                       "must fail there; writes reports/blind_checks.md")
     bl.add_argument("--parallel", type=_count, default=3, help="scratch copies tested at a time")
+    ex = sub.add_parser("extremes", help="each worst, least and greatest value flipped on a scratch copy: its "
+                                         "tests must fail there; writes reports/extremes.md")
+    ex.add_argument("--parallel", type=_count, default=cores(), help="scratch copies tested at a time")
     un = sub.add_parser("unmet", help="print every row of brief.yaml not yet built or met (exit 0: it reports)")
     rl = sub.add_parser("release", help="the release archive of lib/ and the reports; refused (exit 1, the unmet "
                                         "list printed) while the unmet list holds a row")
@@ -227,6 +231,13 @@ def _main(argv=None) -> int:
         print(f"wrote {blindcheck.REPORT}")
         for p in problems:
             print(f"blind: {p}")
+        return 1 if problems else 0
+    if args.cmd == "extremes":
+        from .project import extremes
+        problems = extremes.run_all(args.parallel)
+        print(f"wrote {extremes.REPORT}")
+        for p in problems:
+            print(f"extremes: {p}")
         return 1 if problems else 0
     if args.cmd == "acs-flow":
         from .blocks import flow

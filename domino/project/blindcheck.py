@@ -8,6 +8,7 @@ stay small; everything else is the committed tree. Writes reports/blind_checks.m
 from __future__ import annotations
 
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -20,6 +21,9 @@ from pathlib import Path
 from .. import BUILD, REPORTS, ROOT, cores
 
 WORK = BUILD / "blind"
+# Hang guard (s) of one copy's tests, far above the longest measured (the LVS damage tests' copy, about 10 min on
+# 3 copies side by side): a copy that hangs has no outcome, which the verdict counts as a test that did not run.
+TESTS_GUARD_S = 3600
 REPORT = REPORTS / "blind_checks.md"
 KEEP = ("dom_and2_1", "dom_or4_1", "dom_maj3_1", "dom_ao21_1", "dom_ao22_1", "dom_clkbuf_1")  # the damage tests' cells
 
@@ -124,12 +128,12 @@ def copy_tracked(main: Path, untracked: bool = False) -> Path:
     return main
 
 
-def scratch_copy(dest: Path) -> Path:
-    """The tracked files copied to dest/main, ../shared beside it, only KEEP's cells."""
+def scratch_copy(dest: Path, keep: tuple | None = KEEP) -> Path:
+    """The tracked files copied to dest/main, ../shared beside it, only `keep`'s cells (every cell: None)."""
     shutil.rmtree(dest, ignore_errors=True)
     main = copy_tracked(dest / "main")
     for y in (main / "cells").glob("dom_*"):
-        if not y.name.startswith(tuple(k + "." for k in KEEP)):
+        if keep is not None and not y.name.startswith(tuple(k + "." for k in keep)):
             y.unlink()
     (dest / "shared").symlink_to((ROOT.parent / "shared").resolve())
     return main
@@ -165,18 +169,23 @@ def run_tests(main: Path, tests: list[str], jobs: int) -> tuple[tuple[dict, dict
     xml = main / "build" / "junit.xml"
     xml.parent.mkdir(parents=True, exist_ok=True)
     t0 = time.monotonic()
-    proc = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", f"--junitxml={xml}",
-                           *tests], cwd=main, env=env, capture_output=True, text=True)
+    try:
+        proc = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", f"--junitxml={xml}",
+                               *tests], cwd=main, env=env, capture_output=True, text=True, timeout=TESTS_GUARD_S)
+    except subprocess.TimeoutExpired as e:      # a hang: its tests did not run to an outcome, never a pass
+        (main / "build" / "pytest.log").write_text(f"hang guard: no outcome after {TESTS_GUARD_S} s\n{e.stdout or ''}")
+        return ({}, {}), -1, time.monotonic() - t0
     (main / "build" / "pytest.log").write_text(proc.stdout + proc.stderr)
     return (junit_results(xml) if xml.exists() else ({}, {})), proc.returncode, time.monotonic() - t0
 
 
-def _one(name: str, b: Blinding | None, tests: list[str], jobs: int) -> Outcome:
-    main = scratch_copy(WORK / name.replace(" ", "_").replace(":", "").replace("'", ""))
+def _one(name: str, b: Blinding | None, tests: list[str], jobs: int, work: Path = WORK,
+         keep: tuple | None = KEEP) -> Outcome:
+    main = scratch_copy(work / re.sub(r"[^A-Za-z0-9_.-]+", "_", name), keep)
     if b is not None:
         blind(main, b)
     (results, why), rc, seconds = run_tests(main, tests, jobs)
-    print(f"blind: {name}: rc {rc}, {seconds:.0f} s, "
+    print(f"{work.name}: {name}: rc {rc}, {seconds:.0f} s, "
           f"{sum(v == 'failed' for v in results.values())} of {len(results)} failed", flush=True)
     return Outcome(name, results, seconds, rc, why)
 

@@ -277,6 +277,36 @@ def m_droop_margin(root: Path, cell: str) -> tuple[float, str]:
     return pct, (msg if pct > 0 else f"inside every limit, nearest {-pct:.1f} % of VDD away")
 
 
+def m_drive2_vs_drive1(root: Path, cell: str) -> tuple[float, str]:
+    """A drive-2 cell's delays over its drive-1 cell's at every point of every delay table (CLK->Z rise and fall,
+    every data input's rise) of both Liberty files: the largest ratio, and where it is (> 1: slower there)."""
+    from ..views import libgen
+    one, two = f"{cell}_1", f"{cell}_2"
+    s = _spec(root, one)
+    _spec(root, two)
+    worst = None
+    for corner in LIBRARY_CORNERS:
+        path = libgen.lib_path(corner, root / "lib")
+        if not path.is_file():
+            raise Unmeasured(f"no {path.relative_to(root)}")
+        text = path.read_text()
+        for rel in [s.clock] + list(s.inputs):
+            for key in ("cell_rise", "cell_fall"):
+                try:
+                    i1, i2, a = libgen.table(text, one, rel, key)
+                    b = libgen.table(text, two, rel, key)[2]
+                except KeyError:
+                    if key == "cell_rise" or rel == s.clock:      # every arc has a rise, the clock a fall too
+                        raise Unmeasured(f"no {rel} {key} of {one} or {two} in {path.name}") from None
+                    continue
+                r = b / a
+                i, j = divmod(int(r.argmax()), r.shape[1])
+                here = (float(r[i, j]), f"{two} {rel}->Z {key} at ({i1[i]} ns, {i2[j]} pF), {corner}: {b[i, j]:.4f} "
+                                        f"against {one}'s {a[i, j]:.4f} ns")
+                worst = max(worst, here) if worst else here
+    return worst
+
+
 def m_acs_period_ratio(root: Path, report: str, domino: str, static: str, corner: str) -> tuple[float, str]:
     """Domino over static clock period from a block report's table (columns 'period typ / slow ns')."""
     path = root / report
@@ -313,7 +343,8 @@ def m_ci_minutes(root: Path) -> tuple[float, str, int]:
 MEASURES = {"delay_vs_neighbour": m_delay_vs_neighbour, "cap_vs_neighbour": m_cap_vs_neighbour,
             "precharge_ps": m_precharge_ps, "delay_vs_target": m_delay_vs_target,
             "transition_vs_target": m_transition_vs_target, "droop_margin": m_droop_margin,
-            "acs_period_ratio": m_acs_period_ratio, "ci_minutes": m_ci_minutes}
+            "acs_period_ratio": m_acs_period_ratio, "ci_minutes": m_ci_minutes,
+            "drive2_vs_drive1": m_drive2_vs_drive1}
 
 
 def _target(target: dict, cores: int | None) -> tuple[str, float]:
@@ -340,10 +371,13 @@ def _figure(root: Path, fig: dict) -> tuple[bool, str]:
 
 
 # ---------------------------------------------------------------- the list
-def rows(root: Path = ROOT, brief: Path | None = None) -> list[Row]:
+def rows(root: Path = ROOT, brief: Path | None = None, ids: set | None = None) -> list[Row]:
+    """Every row's answer (ids: only the rows of these ids)."""
     root = Path(root)
     out = []
     for r in load_brief(Path(brief) if brief else root / "brief.yaml"):
+        if ids is not None and r["id"] not in ids:
+            continue
         if "built" in r:
             why = _built(root, r["built"])
             out.append(Row(r["id"], r["what"], r["asked"], "not built" if why else "met", why or ""))

@@ -95,12 +95,9 @@ class KitFigures:
 def kit_figures(s: bench.Session, d: Dut) -> KitFigures:
     vdd = s.corner.vdd
     probes = [p for p in s.probes if p.dut.subckt == d.subckt]
-    worst, arc, wp = 0.0, "", probes[0]
-    for p in probes:
-        for k in ("cell_rise", "cell_fall"):
-            v = s.get(p, k) * 1e12
-            if v > worst:
-                worst, arc, wp = v, f"{p.scenario.split('@')[0]} {k}", p
+    # the slowest arc over every pin, table point and edge (the first of equals)
+    worst, arc, wp = max(((s.get(p, k) * 1e12, f"{p.scenario.split('@')[0]} {k}", p)
+                          for p in probes for k in ("cell_rise", "cell_fall")), key=lambda a: a[0])
     cap = max(-s.get(p, "q_pin") / vdd * 1e15 for p in probes)
     macro = kit.kit_macros()[d.cell]
     return KitFigures(d.cell, s.corner.name, d.loads[0], worst, arc, -s.get(wp, "q_vdd") * vdd * 1e15, cap,
@@ -139,8 +136,8 @@ def light_figures(s: bench.Session, d: Dut) -> dict:
         return {"light_clk_ps": None, "light_data_ps": None, "light_what": "A->Z",
                 "light_ps": max(s.get(e, "d_rise"), s.get(e, "d_fall")) * 1e12}
     clk = max(s.get(p, "d_clk") for p in probes if p.scenario.startswith("clk_")) * 1e12
-    pin, data = max(((p.scenario[5:], s.get(p, "d_data") * 1e12) for p in probes if p.scenario.startswith("data_")),
-                    key=lambda x: x[1])
+    pin, data = max(((p.scenario[5:].split(":")[0], s.get(p, "d_data") * 1e12) for p in probes
+                     if p.scenario.startswith("data_")), key=lambda x: x[1])
     return {"light_clk_ps": clk, "light_data_ps": data, "light_ps": max(clk, data),
             "light_what": "CLK->Z" if clk >= data else f"{pin}->Z"}
 

@@ -26,11 +26,19 @@ GRID = {"inv_nf": (1, 2, 3, 4, 5, 6),
         "out": ((0.42, 0.56), (0.5, 0.8), (0.6, 1.0), (0.7, 1.2)),     # (invn_w, invp_w) per finger
         "first": ((0.42, 0.56), (0.6, 0.9))}                           # (bufn_w, bufp_w)
 
+def clock_width_um(d: CellSpec) -> float:
+    """The clock devices' total width: every footer and precharge finger (dom_or4_1 has three footer fingers)."""
+    return d.size("clk_nf") * d.size("foot_w") + d.size("pre_nf") * d.size("pre_w")
+
+
+def widest_clock(specs: list[CellSpec]) -> CellSpec:
+    """The domino cell with the widest clock devices (the name breaks a tie)."""
+    return max((d for d in specs if not d.is_buffer), key=lambda d: (clock_width_um(d), d.name))
+
+
 def measured_load(s: CellSpec, work: Path) -> tuple[float, str, float]:
     """(load pF, the domino cell whose CLK pin was measured, its CLK capacitance fF)."""
-    dom = [d for d in all_specs() if not d.is_buffer]
-    # the clock devices' total width: every footer and precharge finger (dom_or4_1 has three footer fingers)
-    big = max(dom, key=lambda d: (d.size("clk_nf") * d.size("foot_w") + d.size("pre_nf") * d.size("pre_w"), d.name))
+    big = widest_clock(all_specs())
     duts = figures.domino_duts(big, None, work)
     ses = bench.run_session(duts, "typ", work / "clkcap")
     cap = figures.domino_figures(ses, duts[0].subckt).cap_ff["CLK"]

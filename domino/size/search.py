@@ -155,6 +155,21 @@ def binding(v: evaluate.Verdict, targets: Targets) -> str:
     return worst[1]
 
 
+def best_found(found: list[tuple]) -> tuple:
+    """Of the paths' answers (point, verdict, margin, limit margins), the best by the objective."""
+    return min(found, key=lambda t: score(t[1], t[0]))
+
+
+def closest_failure(fails: list[Infeasible], targets: Targets) -> Infeasible:
+    """Of the paths that ended infeasible, the one whose best point came closest (the least violation)."""
+    return min(fails, key=lambda e: (violation(e.best, targets) if e.best else float("inf"), str(e)))
+
+
+def extraction_ratio(pex: dict, sch: dict, qs: tuple) -> float:
+    """The largest extracted/schematic ratio of the figures `qs` over the corners (corner -> figures)."""
+    return max(pex[c][q] / sch[c][q] for c in pex for q in qs)
+
+
 def score(v: evaluate.Verdict, point: dict) -> tuple:
     typ = v.figures.get("pex", v.figures.get("sch", {})).get("typ", {})
     return (v.sites if v.sites is not None else 10 ** 6, typ.get("e_eval_fj", 1e9), typ.get("d_clk_ps", 1e9),
@@ -317,6 +332,10 @@ class Loop:
                 i += 1
                 continue
             n = min(ok)[1]
+            if score(vs[n], cands[n][2]) >= score(cur, p):
+                # each move lowers the objective, so the descent never comes back to a point and ends
+                raise RuntimeError(f"{self.spec.name}: the descent's move to {self._brief(cands[n][2])} does not "
+                                   "lower the objective")
             k, d, p = cands[n]
             cur = vs[n]
             self.trace.append({"step": "descend", "move": f"{k}{'+' if d > 0 else '-'}{STEPS[i] if k not in FINGERS else self.grid[k][2]}",
@@ -350,8 +369,8 @@ class Loop:
                 fails.append(e)
         if not found:
             # every path ended infeasible: report the one whose best point came closest
-            raise min(fails, key=lambda e: (violation(e.best, self.targets) if e.best else float("inf"), str(e)))
-        p, v, margin, limit_margin = min(found, key=lambda t: score(t[1], t[0]))
+            raise closest_failure(fails, self.targets)
+        p, v, margin, limit_margin = best_found(found)
         self.log(f"{self.spec.name}: accepted {self._brief(p)}, {v.sites} sites")
         return SearchResult(self.spec.name, p, v.sites, v.figures, len(self.screened), self.checked,
                             self.trace, round(time.monotonic() - t0, 1), dict(self.seconds), len(starts),
@@ -391,7 +410,7 @@ class Loop:
             if v.rejected_by == "pex":
                 # tighten the screen by how much slower the extraction was than the schematic
                 pex, sch = v.figures["pex"], v.figures["sch"]
-                ratio = lambda qs: max(pex[c][q] / sch[c][q] for c in pex for q in qs)
+                ratio = lambda qs: extraction_ratio(pex, sch, qs)
                 # the ratio belongs to the layout, so it replaces (never compounds) the margin
                 self.margin = round(max(self.margin * 1.01, ratio(("d_clk_ps", "d_data_ps"))), 4)
                 missed = {w for c in pex for w, got, want, _ in self.targets.limits(pex[c], c) if got > want}

@@ -18,21 +18,38 @@ def _expr(network: str) -> str:
     return re.sub(r"\s+", " ", network.replace("*", " & ").replace("+", " | ")).strip()
 
 
-def _mtm(typ: float, slow: float) -> str:
-    return f"{typ:.4f}:{typ:.4f}:{slow:.4f}"
+# The corner each value of a specify triplet min:typ:max is read from, by name: min from the fastest corner the
+# library is characterised at (typ: the kit's fast corner is not characterised), typ from typ, max from the slowest.
+TRIPLET_CORNERS = {"min": "typ", "typ": "typ", "max": "slow"}
+
+
+class TripletError(ValueError):
+    pass
+
+
+def triplet(values: dict[str, float], what: str) -> str:
+    """'min:typ:max' of values (corner -> ns) read by TRIPLET_CORNERS; a triplet out of order (min > typ or
+    typ > max: corners swapped or misnamed) is a TripletError naming `what`."""
+    lo, mid, hi = (values[TRIPLET_CORNERS[k]] for k in ("min", "typ", "max"))
+    if not lo <= mid <= hi:
+        raise TripletError(f"{what}: the specify triplet {lo:.4f}:{mid:.4f}:{hi:.4f} is not min <= typ <= max "
+                           f"(corners {TRIPLET_CORNERS})")
+    return f"{lo:.4f}:{mid:.4f}:{hi:.4f}"
 
 
 def cell_view(s: CellSpec, libs: dict[str, str]) -> dict:
     load, slew = figures.load_pf(s), bench.BENCH_SLEW_NS
-    at = lambda corner, rel, key: libgen.lookup(libs[corner], s.name, rel, key, slew, load)
+    corners = sorted(set(TRIPLET_CORNERS.values()))
+    at = lambda rel, key: triplet({c: libgen.lookup(libs[c], s.name, rel, key, slew, load) for c in corners},
+                                  f"{s.name} {rel} {key}")
     out = s.pins("output")[0].name          # the one output (the spec check sees to it)
     paths = []
     # a path from the clock (first) and from every data input; a fall arc from the clock, and from every input
     # of a cell without a clock (a domino cell's data inputs only make Z rise)
     for p in s.pins("input", "clock") + s.pins("input", "data"):
-        rise = _mtm(at("typ", p.name, "cell_rise"), at("slow", p.name, "cell_rise"))
+        rise = at(p.name, "cell_rise")
         has_fall = p.use == "clock" or not s.clock
-        fall = _mtm(at("typ", p.name, "cell_fall"), at("slow", p.name, "cell_fall")) if has_fall else rise
+        fall = at(p.name, "cell_fall") if has_fall else rise
         paths.append({"pin": p.name, "out": out, "rise": rise, "fall": fall})
     # the module's ports: the spec's, in its order, but the rails (a behavioural model has no supplies)
     return {"name": s.name, "ports": s.signal_pins, "inputs": [p.name for p in s.pins("input")],

@@ -194,3 +194,12 @@ def test_a_pin_not_measured_is_a_problem():
     del got.cap_ff["B"]
     assert "cap_ff[B]: not measured" in figures.precision_problems(_fig(), got)[0]
     assert figures.precision_problems(_fig(), _fig()) == []
+
+
+@pytest.mark.quick
+@pytest.mark.parametrize("first, second", [((9.5, 5), (19.0, 20)), ((19.0, 20), (9.5, 5))])
+def test_a_circuit_made_twice_keeps_the_longer_stop_and_the_finer_bound(first, second):
+    deck = bench.Deck(corners.CORNERS["typ"])
+    deck.circuit("x", *first)
+    deck.circuit("x", *second)
+    assert deck.stops["x"] == 19.0 and deck.steps["x"] == 5

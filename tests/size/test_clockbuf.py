@@ -1,5 +1,6 @@
 """The clock buffer: its load is measured from the CLK pins it drives (not typed in), its extraction meets the
 stated transition and its DC test at typ and slow, and the DC test fails on a buffer with a leaky output."""
+import dataclasses
 import json
 
 import pytest
@@ -41,3 +42,17 @@ def test_the_dc_test_fails_on_a_leaky_output(tmp_path):
     d.netlist = d.netlist.replace(".ends", "Rshort Z VDD 10k\n.ends")
     f = figures.buffer_figures(bench.run_session([d], "typ", tmp_path / "typ"), d.subckt)
     assert any("output levels" in p for p in f.dc_problems())
+
+
+@pytest.mark.quick
+@pytest.mark.parametrize("reverse", [False, True])
+def test_the_load_is_measured_on_the_widest_clock(reverse):
+    """Three cells whose clock devices differ (the widest in the middle, then first and last), and a tie broken by
+    the name."""
+    from domino.size import clockbuf
+    base = spec.by_name("dom_and2_1")
+    mk = lambda name, nf, w: dataclasses.replace(base, name=name, sizes={**base.sizes, "clk_nf": nf, "foot_w": w})
+    narrow, wide, mid = mk("dom_a", 1, 0.5), mk("dom_b", 3, 0.9), mk("dom_c", 1, 0.9)
+    specs = [narrow, wide, mid][::-1] if reverse else [wide, narrow, mid]
+    assert clockbuf.widest_clock(specs).name == "dom_b"
+    assert clockbuf.widest_clock([mk("dom_x", 1, 0.9), mk("dom_y", 1, 0.9)][::-1 if reverse else 1]).name == "dom_y"

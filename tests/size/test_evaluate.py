@@ -1,5 +1,7 @@
 """A sizing-loop point is accepted only after schematic screen, layout, DRC, LVS, extraction and the
 extracted netlist's delay and droop; each rejection names its check; verdicts are cached."""
+import pytest
+
 from domino.sim import bench, extract
 from domino.size import evaluate, targets
 from domino.cell import layout
@@ -96,3 +98,18 @@ def test_a_point_whose_bench_fails_is_rejected_not_fatal(tmp_path, monkeypatch):
     v = evaluate.screen(s, dict(s.sizes), LOOSE, work=tmp_path / "w", cache=tmp_path / "cache")
     assert v.rejected_by == "schematic" and "did not trigger" in v.reasons[0] and not v.figures
     assert search.violation(v, LOOSE) == float("inf")
+
+
+@pytest.mark.quick
+@pytest.mark.parametrize("key, value, excess", [
+    ("cs_x_min", 1.2 * 0.85 - 0.012, 0.012), ("cs_x_end", 1.2 * 0.98 - 0.006, 0.006), ("cs_z_max", 0.12 + 0.03, 0.03),
+    ("hold_x_min", 1.2 * 0.85 - 0.024, 0.024), ("hold_x_end", 1.2 * 1.02 + 0.018, 0.018), ("hold_z_max", 0.12 + 0.006, 0.006)])
+def test_the_droop_excess_is_the_term_furthest_past_its_limit(key, value, excess):
+    """One term past its limit at a time, placed at every position of the droop checks, the rest inside (0 when
+    none is past)."""
+    from domino.sim import figures
+    f = figures.DominoFigures("c", "pex", "typ", 1.2, 100.0, "11", {"A": 1.0}, 1.0, 1.0, 1.0, 1.0, 1.0, {"A": 1.0},
+                              0.1, 0.1, 1.19, 1.2, 0.0, "10", 1.2, 1.2, 0.0)
+    assert evaluate.droop_excess(f) == 0.0
+    setattr(f, key, value)
+    assert evaluate.droop_excess(f) == pytest.approx(excess / 1.2)

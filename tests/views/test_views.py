@@ -122,3 +122,27 @@ def test_datasheet_pins_come_from_the_spec_ports(and2_b_first, tmp_path):
     rows = re.search(r"## Pins\n\n.*?\n.*?\n((?:\|.*\n)+)", md).group(1).splitlines()
     assert [r.split(" | ")[:2] for r in rows] == [["| B", "input"], ["| A", "input"], ["| CLK", "input (clock)"],
                                                  ["| Z", "output"], ["| VDD, VSS", "supply (rails, abutting)"]]
+
+
+@pytest.mark.quick
+@pytest.mark.parametrize("typ, slow, fails", [(0.1, 0.2, False), (0.2, 0.1, True), (0.1, 0.1, False)])
+def test_a_specify_triplet_out_of_order_is_refused(typ, slow, fails):
+    """min and typ from typ, max from slow (verilog.TRIPLET_CORNERS): the faster corner first passes, the two given
+    the other way round are refused."""
+    if fails:
+        with pytest.raises(verilog.TripletError, match="not min <= typ <= max"):
+            verilog.triplet({"typ": typ, "slow": slow}, "x")
+    else:
+        assert verilog.triplet({"typ": typ, "slow": slow}, "x") == f"{typ:.4f}:{typ:.4f}:{slow:.4f}"
+
+
+@pytest.mark.quick
+def test_the_specify_triplets_come_from_named_corners_and_a_swapped_pair_is_caught():
+    libs = _committed_libs()
+    v = verilog.cell_view(spec.by_name("dom_or4_1"), libs)
+    for p in v["paths"]:
+        for edge in ("rise", "fall"):
+            lo, mid, hi = (float(x) for x in p[edge].split(":"))
+            assert lo == mid < hi, (p["pin"], edge)
+    with pytest.raises(verilog.TripletError, match="dom_or4_1 CLK cell_rise"):
+        verilog.cell_view(spec.by_name("dom_or4_1"), {"typ": libs["slow"], "slow": libs["typ"]})

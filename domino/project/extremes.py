@@ -1,0 +1,231 @@
+"""Every worst, least and greatest value the library judges, reports or writes to a view, with the test that fails
+when it is flipped (a min written for a max, the other element of a pair taken): FLIPS. `make extremes` flips each
+one on a scratch copy of the committed tree (blindcheck's harness) and runs its tests there, which must fail; an
+unchanged copy runs them all and must pass. Writes reports/extremes.md.
+
+NOT_FIGURES: the min() and max() of domino/ that choose no figure (a worker count, a division guard), each with
+its reason. tests/project/test_extremes.py holds FLIPS and NOT_FIGURES against every min( and max( of domino/."""
+from __future__ import annotations
+
+from concurrent.futures import ThreadPoolExecutor
+
+from .. import BUILD, REPORTS
+from . import blindcheck
+from .blindcheck import Blinding
+
+REPORT = REPORTS / "extremes.md"
+WORK = BUILD / "extremes"
+
+
+def flip(what: str, path: str, old: str, new: str, *tests: str) -> Blinding:
+    return Blinding(what, path, old, new, list(tests))
+
+
+SEARCH = "tests/size/test_search_choices.py"
+FIG = "tests/sim/test_figures_choices.py"
+CHAR = "tests/views/test_libchar.py"
+TABLE = "tests/sim/test_table_choices.py"
+UNMET = "tests/project/test_unmet_choices.py"
+FLIPS = [
+    # the sizing loop (domino/size/search.py)
+    flip("search: snap clamps a finger count into its range", "domino/size/search.py",
+         "return int(lo + step * round((min(max(v, lo), hi) - lo) / step))",
+         "return int(lo + step * round((max(min(v, lo), hi) - lo) / step))",
+         f"{SEARCH}::test_snap_clamps_a_finger_count_on_each_side"),
+    flip("search: snap clamps a width into its range", "domino/size/search.py",
+         "    n = round((min(max(v, lo), hi) - lo) / step)", "    n = round((max(min(v, lo), hi) - lo) / step)",
+         f"{SEARCH}::test_snap_clamps_to_the_grid_on_each_side"),
+    flip("search: the violation's worst delay excess", "domino/size/search.py",
+         "            worst = max(worst, *(got / want - 1", "            worst = min(worst, *(got / want - 1",
+         f"{SEARCH}::test_the_violation_and_the_binding_constraint_are_the_worst_term"),
+    flip("search: the violation's worst droop excess", "domino/size/search.py",
+         '            droop = max(droop, f.get("droop_excess"', '            droop = min(droop, f.get("droop_excess"',
+         f"{SEARCH}::test_the_violation_and_the_binding_constraint_are_the_worst_term"),
+    flip("search: the binding constraint, delays", "domino/size/search.py",
+         "                worst = max(worst, (val / tgt - 1,", "                worst = min(worst, (val / tgt - 1,",
+         f"{SEARCH}::test_the_violation_and_the_binding_constraint_are_the_worst_term"),
+    flip("search: the binding constraint, droop", "domino/size/search.py",
+         "                worst = max(worst, (10 * f.get(", "                worst = min(worst, (10 * f.get(",
+         f"{SEARCH}::test_the_violation_and_the_binding_constraint_are_the_worst_term"),
+    flip("search: the best path's answer", "domino/size/search.py",
+         "    return min(found, key=lambda t: score(t[1], t[0]))", "    return max(found, key=lambda t: score(t[1], t[0]))",
+         f"{SEARCH}::test_the_best_answer_and_the_closest_failure_are_chosen_by_the_objective",
+         f"{SEARCH}::test_the_best_path_wins"),
+    flip("search: the closest infeasible path", "domino/size/search.py",
+         "    return min(fails, key=lambda e:", "    return max(fails, key=lambda e:",
+         f"{SEARCH}::test_the_best_answer_and_the_closest_failure_are_chosen_by_the_objective"),
+    flip("search: the extraction ratio", "domino/size/search.py",
+         "    return max(pex[c][q] / sch[c][q] for c in pex for q in qs)",
+         "    return min(pex[c][q] / sch[c][q] for c in pex for q in qs)",
+         f"{SEARCH}::test_the_extraction_ratio_is_the_largest_over_corners_and_figures"),
+    flip("search: the drawable shrink with the least violation", "domino/size/search.py",
+         "                k, p = cands[min(ok)[1]]", "                k, p = cands[max(ok)[1]]",
+         f"{SEARCH}::test_an_undrawable_start_shrinks_by_the_move_with_the_least_violation"),
+    flip("search: the grow step's move", "domino/size/search.py",
+         "            j = min(range(len(cands)), key=lambda n:", "            j = max(range(len(cands)), key=lambda n:",
+         f"{SEARCH}::test_the_grow_step_takes_the_move_that_most_reduces_the_violation"),
+    flip("search: the descent's test of the best move", "domino/size/search.py",
+         "            if not ok or min(ok)[0] >= score(cur, p):", "            if not ok or max(ok)[0] >= score(cur, p):",
+         f"{SEARCH}::test_the_descent_finds_the_listed_answer_from_above"),
+    flip("search: the descent's move", "domino/size/search.py",
+         "            n = min(ok)[1]", "            n = max(ok)[1]",
+         f"{SEARCH}::test_the_descent_finds_the_listed_answer_from_above"),
+    flip("search: the delay margin learnt from extraction", "domino/size/search.py",
+         "                self.margin = round(max(self.margin * 1.01,", "                self.margin = round(min(self.margin * 1.01,",
+         f"{SEARCH}::test_an_extraction_slower_than_the_schematic_tightens_the_screen_to_the_listed_answer"),
+    flip("search: a stated limit's margin learnt from extraction", "domino/size/search.py",
+         "                        self.limit_margin[q] = round(max(old *",
+         "                        self.limit_margin[q] = round(min(old *",
+         f"{SEARCH}::test_a_precharge_limit_missed_after_extraction_learns_its_own_margin"),
+    flip("search: the report's lowest X", "domino/size/search.py",
+         '        x = min((f[c]["x_min"] for c in f), default="")', '        x = max((f[c]["x_min"] for c in f), default="")',
+         f"{SEARCH}::test_the_report_shows_the_lowest_x_over_corners"),
+    # the droop excess the sizing loop weighs (domino/size/evaluate.py)
+    flip("evaluate: the droop excess furthest past its limit", "domino/size/evaluate.py",
+         "    return max(0.0, *(excess for excess, _ in", "    return min(0.0, *(excess for excess, _ in",
+         "tests/size/test_evaluate.py::test_the_droop_excess_is_the_term_furthest_past_its_limit"),
+    # the Liberty tables (domino/views/libchar.py)
+    flip("Liberty: the precision's floor or share, the larger", "domino/views/libchar.py",
+         "                        limit = max(PRECISION_PS / 1000 if timing", "                        limit = min(PRECISION_PS / 1000 if timing",
+         f"{CHAR}::test_the_delay_limit_on_each_side", f"{CHAR}::test_the_energy_limit_on_each_side"),
+    # the comparison table's light load
+    flip("table: the buffer's slower light-load edge", "domino/sim/table.py",
+         '                "light_ps": max(s.get(e, "d_rise"), s.get(e, "d_fall")) * 1e12}',
+         '                "light_ps": min(s.get(e, "d_rise"), s.get(e, "d_fall")) * 1e12}',
+         f"{TABLE}::test_the_light_buffer_delay_is_its_slower_edge"),
+    flip("table: the slowest light-load evaluating pattern", "domino/sim/table.py",
+         '    clk = max(s.get(p, "d_clk") for p in probes', '    clk = min(s.get(p, "d_clk") for p in probes',
+         f"{TABLE}::test_the_light_clk_delay_is_the_slowest_pattern_and_the_slower_of_the_two"),
+    flip("table: the latest light-load data input", "domino/sim/table.py",
+         "    pin, data = max(((p.scenario[5:]", "    pin, data = min(((p.scenario[5:]",
+         f"{TABLE}::test_the_light_data_delay_is_the_latest_input_and_the_slower_of_the_two"),
+    flip("table: the slower of CLK->Z and data->Z at the light load", "domino/sim/table.py",
+         '"light_ps": max(clk, data),', '"light_ps": min(clk, data),',
+         f"{TABLE}::test_the_light_clk_delay_is_the_slowest_pattern_and_the_slower_of_the_two",
+         f"{TABLE}::test_the_light_data_delay_is_the_latest_input_and_the_slower_of_the_two"),
+    flip("table: which of the two is the slower", "domino/sim/table.py",
+         '"CLK->Z" if clk >= data else', '"CLK->Z" if clk < data else',
+         f"{TABLE}::test_the_light_clk_delay_is_the_slowest_pattern_and_the_slower_of_the_two"),
+    # the bench's circuits (domino/sim/bench.py)
+    flip("bench: a circuit's longest stop", "domino/sim/bench.py",
+         "        self.stops[name] = max(self.stops.get(name, 0.0), stop_ns)",
+         "        self.stops[name] = min(self.stops.get(name, 0.0), stop_ns)",
+         "tests/sim/test_bench.py::test_a_circuit_made_twice_keeps_the_longer_stop_and_the_finer_bound"),
+    flip("bench: a circuit's finest step bound", "domino/sim/bench.py",
+         "        self.steps[name] = min(self.steps.get(name, step_ps), step_ps)",
+         "        self.steps[name] = max(self.steps.get(name, step_ps), step_ps)",
+         "tests/sim/test_bench.py::test_a_circuit_made_twice_keeps_the_longer_stop_and_the_finer_bound"),
+    # the clock buffer's load, the comparison table's kit figures
+    flip("clock buffer: the widest clock it drives", "domino/size/clockbuf.py",
+         "    return max((d for d in specs if not d.is_buffer)", "    return min((d for d in specs if not d.is_buffer)",
+         "tests/size/test_clockbuf.py::test_the_load_is_measured_on_the_widest_clock"),
+    flip("table: the kit neighbour's slowest arc", "domino/sim/table.py",
+         "    worst, arc, wp = max(((s.get(p, k) * 1e12,", "    worst, arc, wp = min(((s.get(p, k) * 1e12,",
+         "tests/sim/test_table_choices.py::test_the_neighbours_slowest_arc_and_its_energy"),
+    flip("table: the kit neighbour's largest input capacitance", "domino/sim/table.py",
+         '    cap = max(-s.get(p, "q_pin") / vdd * 1e15 for p in probes)',
+         '    cap = min(-s.get(p, "q_pin") / vdd * 1e15 for p in probes)',
+         "tests/sim/test_table_choices.py::test_the_neighbours_largest_input_capacitance"),
+    # the unmet list's measures (domino/project/unmet.py)
+    flip("unmet: the slower of CLK->Z and the latest data input", "domino/project/unmet.py",
+         'if f["d_clk_ps"] >= data else', 'if f["d_clk_ps"] < data else',
+         f"{UNMET}::test_the_slower_of_clk_and_the_latest_data_input_against_the_neighbour"),
+    flip("unmet: the worst delay over its target", "domino/project/unmet.py",
+         "            worst = max(worst, (got / want, f\"{what} {corner}", "            worst = min(worst, (got / want, f\"{what} {corner}",
+         f"{UNMET}::test_the_worst_delay_over_its_target_is_the_rows_figure"),
+    flip("unmet: the clock buffer's slower transition", "domino/project/unmet.py",
+         '        got = max(f["tr_z_ps"], f["tf_z_ps"])', '        got = min(f["tr_z_ps"], f["tf_z_ps"])',
+         f"{UNMET}::test_the_clock_buffers_slower_transition_at_either_corner"),
+    flip("unmet: the clock buffer's worse corner", "domino/project/unmet.py",
+         "        worst = max(worst, (got / want, f\"Z transition", "        worst = min(worst, (got / want, f\"Z transition",
+         f"{UNMET}::test_the_clock_buffers_slower_transition_at_either_corner"),
+    flip("unmet: the droop's nearest limit", "domino/project/unmet.py",
+         "            worst = max(worst, (100 * excess / f.vdd,", "            worst = min(worst, (100 * excess / f.vdd,",
+         f"{UNMET}::test_every_droop_term_at_either_corner_is_the_rows_figure"),
+    flip("unmet: the CI time target of the most cores not above the run's", "domino/project/unmet.py",
+         '        return "max", float(target["by_cores"][max(fit)])', '        return "max", float(target["by_cores"][min(fit)])',
+         f"{UNMET}::test_the_ci_time_target_is_the_entry_of_the_most_cores_not_above_the_runs"),
+    flip("unmet: a drive-2 cell's slowest point against drive 1, within a table", "domino/project/unmet.py",
+         "                i, j = divmod(int(r.argmax()), r.shape[1])", "                i, j = divmod(int(r.argmin()), r.shape[1])",
+         f"{UNMET}::test_one_point_of_a_drive_2_cell_slower_than_drive_1_is_the_rows_figure"),
+    flip("unmet: a drive-2 cell's slowest point against drive 1, over tables and corners", "domino/project/unmet.py",
+         "                worst = max(worst, here) if worst else here", "                worst = min(worst, here) if worst else here",
+         f"{UNMET}::test_one_point_of_a_drive_2_cell_slower_than_drive_1_is_the_rows_figure"),
+    # the Verilog view's specify triplets
+    flip("Verilog: min from the fastest corner", "domino/views/verilog.py",
+         'TRIPLET_CORNERS = {"min": "typ", "typ": "typ", "max": "slow"}',
+         'TRIPLET_CORNERS = {"min": "slow", "typ": "typ", "max": "typ"}',
+         "tests/views/test_views.py::test_the_specify_triplets_come_from_named_corners_and_a_swapped_pair_is_caught"),
+    flip("Verilog: the triplet's order check", "domino/views/verilog.py",
+         "    if not lo <= mid <= hi:", "    if False:",
+         "tests/views/test_views.py::test_a_specify_triplet_out_of_order_is_refused"),
+    # the import layering's circle finder (Tarjan's lowest link)
+    flip("layering: the lowest link of a descendant", "domino/project/layering.py",
+         "                low[v] = min(low[v], low[w])", "                low[v] = max(low[v], low[w])",
+         "tests/project/test_layering.py::test_a_planted_circle_inside_a_stage_is_caught"),
+    flip("layering: the lowest link of a node on the stack", "domino/project/layering.py",
+         "                low[v] = min(low[v], index[w])", "                low[v] = max(low[v], index[w])",
+         "tests/project/test_layering.py::test_a_planted_circle_inside_a_stage_is_caught"),
+]
+
+# (path, the text on the line): why it chooses no figure
+NOT_FIGURES = {
+    ("domino/blocks/flow.py", "max(1, jobs // 2)"): "a worker count",
+    ("domino/cell/build.py", "max_workers=max(1, jobs)"): "a worker count",
+    ("domino/project/blindcheck.py", "max(2, cores() // parallel)"): "a worker count",
+    ("domino/size/replay.py", "ThreadPoolExecutor(max(1, jobs))"): "a worker count",
+    ("domino/size/search.py", "ThreadPoolExecutor(max(1, self.jobs))"): "a worker count",
+    ("domino/size/search.py", "n = max(1, min(self.jobs, len(pts)))"): "a worker count",
+    ("domino/size/sizing.py", "max(minutes, 1e-9)"): "a division guard in a log line (points per minute)",
+    ("domino/views/libchar.py", "ThreadPoolExecutor(max(1, jobs))"): "a worker count",
+}
+
+def verdicts(control: blindcheck.Outcome, flipped: list[tuple[Blinding, blindcheck.Outcome]]) -> list[str]:
+    """Problems with the exercise: a control test that does not pass, a flip none of whose cases fails in one of its
+    tests (a test may hold cases the flip does not touch: one case failing is the flip seen), a test that did not
+    run."""
+    problems = [f"control: {t} {v}" for t, v in control.results.items() if v != "passed"]
+    for f, o in flipped:
+        for t in f.tests:
+            ran = {k: v for k, v in o.results.items() if blindcheck.base(k) == t}
+            if not ran:
+                problems.append(f"{f.check}: {t} did not run")
+            elif not any(v == "failed" for v in ran.values()):
+                problems.append(f"{f.check}: {t} did not fail ({', '.join(sorted(set(ran.values())))})")
+    return problems
+
+
+def write_report(control, flipped, problems, path=REPORT) -> None:
+    """One row per flip and test: how many of its cases failed, and the first failure's message. No wall times."""
+    lines = ["# Extremes: each worst, least and greatest value fails its test once flipped", "",
+             "Written by `make extremes` (domino/project/extremes.py). Each row: a scratch copy of the committed tree, "
+             "one min written for a max (or the other way, or the other element of a pair taken), that choice's "
+             "tests run there. `seen` = at least one case of the test failed. The control row is the same copy "
+             "with no change.", "",
+             "| extreme flipped | where | test | cases failed | result | first failure |", "|---|---|---|---|---|---|",
+             f"| none (control) | - | {len(control.results)} cases | - | "
+             f"{'all passed' if all(v == 'passed' for v in control.results.values()) else 'FAILURES'} | |"]
+    for f, o in flipped:
+        for t in f.tests:
+            ran = {k: v for k, v in o.results.items() if blindcheck.base(k) == t}
+            bad = sorted(k for k, v in ran.items() if v == "failed")
+            msg = (o.messages.get(bad[0], "") if bad else "").replace("|", "\\|").replace("`", "'")
+            lines.append(f"| {f.check} | `{f.path}`: `{f.new.strip().splitlines()[0]}` | `{t}` | {len(bad)} of "
+                         f"{len(ran)} | {'seen' if bad else 'NOT SEEN'} | {'`' + msg + '`' if msg else ''} |")
+    lines += ["", f"Verdict: {'every flip was seen' if not problems else 'PROBLEMS'}"]
+    lines += [f"- {p}" for p in problems]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def run_all(parallel: int = 4) -> list[str]:
+    jobs = 1
+    every = sorted({t for f in FLIPS for t in f.tests})
+    with ThreadPoolExecutor(parallel) as pool:
+        # every cell kept: the tests read the specs and views of cells the blind checks do not keep
+        control = pool.submit(blindcheck._one, "control", None, every, jobs, WORK, None)
+        futs = [(f, pool.submit(blindcheck._one, f.check, f, f.tests, jobs, WORK, None)) for f in FLIPS]
+        control = control.result()
+        flipped = [(f, fut.result()) for f, fut in futs]
+    problems = verdicts(control, flipped)
+    write_report(control, flipped, problems)
+    return problems

@@ -93,6 +93,7 @@ on 2, both on 2026-12-18) both were met (60 / 100 min and 35 / 90 min) and the l
 | `make size` | `python -m domino.cli size $(SIZE)` (default `dom_and2_1 dom_or4_1`): the sizing loop, a progress line per point (`--no-oversized`: without the oversized start; the clock buffer has its own small search, `domino/size/clockbuf.py`) | `cells/<cell>.sized.json`, `reports/sizing_<cell>.md` (both committed) |
 | `make size-fixtures` | `python -m tests.size.runs`: the sizing runs the tests replay, each for real from an empty cache (`RUNS=` names some; default all three), a progress line per point | `tests/size/fixtures/<run>.json` (committed), `build/size-fixtures/` |
 | `make views` | every cell drawn with its committed sizes; LEF from the GDS, Liberty per corner from our characterisation, Verilog (delays from the Liberty), one datasheet per cell (quotes `reports/comparison.json`, so it runs `make table` first) | `lib/retune_domino.lef`, `lib/retune_domino_typ.lib`, `lib/retune_domino_slow.lib`, `lib/retune_domino.v`, `lib/datasheets/` (committed) |
+| `make extremes` | `python -m domino.cli extremes`: each worst, least and greatest value flipped on a scratch copy, its tests run there (see "Extremes") | `reports/extremes.md` (committed), `build/extremes/` |
 | `make blind` | `python -m domino.cli blind`: the proof that the damage tests can fail (see "Blind checks") | `reports/blind_checks.md` (committed), `build/blind/` |
 | `make kpex` | a Python 3.12 venv `.venv-kpex` with klayout-pex 0.6.12 (second extraction engine) | |
 | `make unmet` | `python -m domino.cli unmet`: every row of `brief.yaml` not yet built or met, measured beside target | printed (exit 0) |
@@ -565,6 +566,36 @@ facts; wire resistance and coupling: the extraction), and a swap of two pins tha
 - the blind-check harness (`tests/project/test_blindcheck.py`): every line it blinds is still in its source exactly once, a
   line that moved is refused, and its verdict flags a damage still caught, a failing control and a test that
   did not run.
+
+### Extremes (`make extremes`, `domino/project/extremes.py`)
+
+A worst, least or greatest value the library judges, reports or writes to a view gets a test that gives it
+unequal inputs in both orders (the extreme placed at each position in turn, one figure past its limit while the
+rest stay inside), and `make extremes` shows each such test fails when its choice is flipped: on a scratch copy of
+the committed tree (`build/extremes/`, every cell kept) one `min` is written for a `max` (or a pair taken the other
+way), that choice's tests run there and at least one case of each must fail; an unchanged copy runs them all and
+must pass. `reports/extremes.md` (committed) lists every flip, the test that saw it and its first failure;
+`tests/project/test_extremes.py` holds each flip's text in its source and the committed report against the list.
+The extremes covered so far, and their tests:
+
+| extremes | tests |
+|---|---|
+| the sizing loop: the violation's worst excess, the binding constraint, the grow step's move, the descent's move (a move that does not lower the objective is refused, so the descent always ends), the drawable shrink, the best path's answer, the closest infeasible path, the extraction ratio and the margins learnt from it, snapping into the grid, the report's lowest X; the droop excess furthest past its limit; the clock buffer's widest clock | `tests/size/test_search_choices.py` (a made-up landscape of two free widths whose answer is known by listing every point, given with the two widths' roles swapped), `tests/size/test_evaluate.py`, `tests/size/test_clockbuf.py` |
+| the comparison table: the neighbour's slowest arc (every pin and edge) with its energy, its largest input; at the light load our slowest evaluating pattern, latest data input, the slower of the two, the buffer's slower edge | `tests/sim/test_table_choices.py` (made-up sessions, `tests/sim/made_up.py`) |
+| the unmet list: the worst delay over its target, the slower of CLK->Z and the latest data input against the neighbour, the largest data input, the clock buffer's slower transition, the droop's nearest limit, a drive-2 cell's slowest point against drive 1, the CI time target of the most cores not above the run's | `tests/project/test_unmet_choices.py` |
+| the Verilog specify triplets (named corners, their order); the Liberty precision's floor or share; a bench circuit's longest stop and finest step; the import layering's lowest links | `tests/views/test_views.py`, `tests/views/test_libchar.py`, `tests/sim/test_bench.py`, `tests/project/test_layering.py` |
+
+Not covered yet, each a row of the unmet list: the bench figures' and the Liberty's choices over the input
+patterns (today the slowest minimal evaluating pattern gives CLK->Z and, with it, the precharge, the transitions,
+the energy and CLK's capacitance; each data input is run under one sensitizing pattern), the row facts' tap rows
+and pitch, the neighbour's slowest arc from the kit Liberty, and the check that every `min(` and `max(` of
+`domino/` has its flip (`patterns.every-arc-worst`, `extremes.every-choice-flipped`). Run on the extractions, with
+every evaluating pattern and every switching pattern, dom_ao22_1, dom_ao22_2 and dom_mux2_1 miss their delay
+targets after extraction (typ / slow: by 2.5 / 4.7, 1.6 / 2.2 and 1.7 / 3.0 %) and dom_or4_1 its precharge limit
+(by 8.2 / 7.0 %, the all-inputs-high precharge; measured 2026-12-18 on this release's cells, scripts outside the
+repository): that change needs those cells sized again and comes with it. A drive-2 cell slower than its drive-1
+cell at any point of a Liberty table is a row of the unmet list (`drive2.<cell>`): at the lightest load every
+drive-2 cell is, dom_or4_2 and dom_ao22_2 at most points.
 
 ### Blind checks (`make blind`, `domino/project/blindcheck.py`)
 
@@ -1079,7 +1110,9 @@ slice's report (`reports/acs4.md`) was written again with this Liberty (`make ac
 **Verilog** (`lib/retune_domino.v`, `domino/views/verilog.py`): a behavioural model per cell: Z = 0 while CLK is 0;
 while CLK is 1, Z rises when the function becomes 1 and stays 1 until the next precharge, as the real gate.
 The specify block's delays are the Liberty's tables at the bench slew and the cell's load, as
-min:typ:max = typ:typ:slow (compile with `iverilog -gspecify`). `truth.check_models` drives every cell through
+min:typ:max = typ:typ:slow (compile with `iverilog -gspecify`), each value read from the corner its place names
+(`verilog.TRIPLET_CORNERS`: min from the fastest corner characterised, typ from typ, max from the slowest); a
+triplet out of order (min > typ or typ > max, e.g. two corners swapped) is refused (`verilog.TripletError`). `truth.check_models` drives every cell through
 every input combination on the extraction check's schedule (`truth.model_samples`: two cycles, the inputs
 falling in precharge after the first and during evaluate in the second, where Z must hold) and compares Z at the
 end of every phase with the spec's truth table: 0 while CLK is low, f(inputs) while it is high.

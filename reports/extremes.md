@@ -1,0 +1,52 @@
+# Extremes: each worst, least and greatest value fails its test once flipped
+
+Written by `make extremes` (domino/project/extremes.py). Each row: a scratch copy of the committed tree, one min written for a max (or the other way, or the other element of a pair taken), that choice's tests run there. `seen` = at least one case of the test failed. The control row is the same copy with no change.
+
+| extreme flipped | where | test | cases failed | result | first failure |
+|---|---|---|---|---|---|
+| none (control) | - | 113 cases | - | all passed | |
+| search: snap clamps a finger count into its range | `domino/size/search.py`: `return int(lo + step * round((max(min(v, lo), hi) - lo) / step))` | `tests/size/test_search_choices.py::test_snap_clamps_a_finger_count_on_each_side` | 2 of 3 | seen | `AssertionError: assert 6 == 1` |
+| search: snap clamps a width into its range | `domino/size/search.py`: `n = round((max(min(v, lo), hi) - lo) / step)` | `tests/size/test_search_choices.py::test_snap_clamps_to_the_grid_on_each_side` | 3 of 4 | seen | `AssertionError: assert 0.6 == 0.3` |
+| search: the violation's worst delay excess | `domino/size/search.py`: `worst = min(worst, *(got / want - 1` | `tests/size/test_search_choices.py::test_the_violation_and_the_binding_constraint_are_the_worst_term` | 2 of 2 | seen | `assert -0.19 == 0.2 ± 2.0e-07` |
+| search: the violation's worst droop excess | `domino/size/search.py`: `droop = min(droop, f.get("droop_excess"` | `tests/size/test_search_choices.py::test_the_violation_and_the_binding_constraint_are_the_worst_term` | 2 of 2 | seen | `assert 0.0 == 5.0 ± 5.0e-06` |
+| search: the binding constraint, delays | `domino/size/search.py`: `worst = min(worst, (val / tgt - 1,` | `tests/size/test_search_choices.py::test_the_violation_and_the_binding_constraint_are_the_worst_term` | 2 of 2 | seen | `AssertionError: assert False` |
+| search: the binding constraint, droop | `domino/size/search.py`: `worst = min(worst, (10 * f.get(` | `tests/size/test_search_choices.py::test_the_violation_and_the_binding_constraint_are_the_worst_term` | 2 of 2 | seen | `AssertionError: assert False` |
+| search: the best path's answer | `domino/size/search.py`: `return max(found, key=lambda t: score(t[1], t[0]))` | `tests/size/test_search_choices.py::test_the_best_answer_and_the_closest_failure_are_chosen_by_the_objective` | 2 of 2 | seen | `AssertionError: assert Verdict(cell='dom_and2_1', point={'stack_w': 0.75, 'foot_w': 0.85, ` |
+| search: the best path's answer | `domino/size/search.py`: `return max(found, key=lambda t: score(t[1], t[0]))` | `tests/size/test_search_choices.py::test_the_best_path_wins` | 2 of 2 | seen | `AssertionError: assert (12 > 12)` |
+| search: the closest infeasible path | `domino/size/search.py`: `return max(fails, key=lambda e:` | `tests/size/test_search_choices.py::test_the_best_answer_and_the_closest_failure_are_chosen_by_the_objective` | 2 of 2 | seen | `AssertionError: assert Infeasible('far') is Infeasible('near')` |
+| search: the extraction ratio | `domino/size/search.py`: `return min(pex[c][q] / sch[c][q] for c in pex for q in qs)` | `tests/size/test_search_choices.py::test_the_extraction_ratio_is_the_largest_over_corners_and_figures` | 2 of 2 | seen | `assert 1.01 == 1.05 ± 1.0e-06` |
+| search: the drawable shrink with the least violation | `domino/size/search.py`: `k, p = cands[max(ok)[1]]` | `tests/size/test_search_choices.py::test_an_undrawable_start_shrinks_by_the_move_with_the_least_violation` | 2 of 2 | seen | `AssertionError: assert 'stack_w-0.2' == 'invp_w-0.2'` |
+| search: the grow step's move | `domino/size/search.py`: `j = max(range(len(cands)), key=lambda n:` | `tests/size/test_search_choices.py::test_the_grow_step_takes_the_move_that_most_reduces_the_violation` | 2 of 2 | seen | `domino.size.search.Infeasible: dom_and2_1: infeasible. Best reached: stack_w=0.3 foot_w=0.` |
+| search: the descent's test of the best move | `domino/size/search.py`: `if not ok or max(ok)[0] >= score(cur, p):` | `tests/size/test_search_choices.py::test_the_descent_finds_the_listed_answer_from_above` | 2 of 2 | seen | `AssertionError: assert {'stack_w': 0...w': 0.15, ...} == {'stack_w': 0...w': 0.15, ...}` |
+| search: the descent's move | `domino/size/search.py`: `n = max(ok)[1]` | `tests/size/test_search_choices.py::test_the_descent_finds_the_listed_answer_from_above` | 2 of 2 | seen | `RuntimeError: dom_and2_1: the descent's move to stack_w=0.6 foot_w=0.85 pre_w=0.3 keep_w=0` |
+| search: the delay margin learnt from extraction | `domino/size/search.py`: `self.margin = round(min(self.margin * 1.01,` | `tests/size/test_search_choices.py::test_an_extraction_slower_than_the_schematic_tightens_the_screen_to_the_listed_answer` | 2 of 2 | seen | `AssertionError: assert ['pex', 'pex'...', 'accepted'] == ['pex', 'accepted']` |
+| search: a stated limit's margin learnt from extraction | `domino/size/search.py`: `self.limit_margin[q] = round(min(old *` | `tests/size/test_search_choices.py::test_a_precharge_limit_missed_after_extraction_learns_its_own_margin` | 1 of 1 | seen | `AssertionError: assert {'d_pre_ps': 1.0303} == {'d_pre_ps': 1.04}` |
+| search: the report's lowest X | `domino/size/search.py`: `x = max((f[c]["x_min"] for c in f), default="")` | `tests/size/test_search_choices.py::test_the_report_shows_the_lowest_x_over_corners` | 2 of 2 | seen | `AssertionError: assert ('\| 1.02 \|' in '\| 0.75 0.85 0.3 0.15 0.33 0.3 0.9 2 1 1 1 \| 9 \| 90.` |
+| evaluate: the droop excess furthest past its limit | `domino/size/evaluate.py`: `return min(0.0, *(excess for excess, _ in` | `tests/size/test_evaluate.py::test_the_droop_excess_is_the_term_furthest_past_its_limit` | 6 of 6 | seen | `AssertionError: assert -0.14999999999999997 == 0.0` |
+| Liberty: the precision's floor or share, the larger | `domino/views/libchar.py`: `limit = min(PRECISION_PS / 1000 if timing` | `tests/views/test_libchar.py::test_the_delay_limit_on_each_side` | 1 of 6 | seen | `AssertionError: assert True == False` |
+| Liberty: the precision's floor or share, the larger | `domino/views/libchar.py`: `limit = min(PRECISION_PS / 1000 if timing` | `tests/views/test_libchar.py::test_the_energy_limit_on_each_side` | 2 of 6 | seen | `AssertionError: assert True == False` |
+| table: the buffer's slower light-load edge | `domino/sim/table.py`: `"light_ps": min(s.get(e, "d_rise"), s.get(e, "d_fall")) * 1e12}` | `tests/sim/test_table_choices.py::test_the_light_buffer_delay_is_its_slower_edge` | 2 of 2 | seen | `assert 40.0 == 60.0 ± 6.0e-05` |
+| table: the slowest light-load evaluating pattern | `domino/sim/table.py`: `clk = min(s.get(p, "d_clk") for p in probes` | `tests/sim/test_table_choices.py::test_the_light_clk_delay_is_the_slowest_pattern_and_the_slower_of_the_two` | 2 of 2 | seen | `assert (50.0 == 70.0 ± 7.0e-05` |
+| table: the latest light-load data input | `domino/sim/table.py`: `pin, data = min(((p.scenario[5:]` | `tests/sim/test_table_choices.py::test_the_light_data_delay_is_the_latest_input_and_the_slower_of_the_two` | 3 of 3 | seen | `assert (45.0 == 70.0 ± 7.0e-05` |
+| table: the slower of CLK->Z and data->Z at the light load | `domino/sim/table.py`: `"light_ps": min(clk, data),` | `tests/sim/test_table_choices.py::test_the_light_clk_delay_is_the_slowest_pattern_and_the_slower_of_the_two` | 2 of 2 | seen | `assert (45.0 == 70.0 ± 7.0e-05` |
+| table: the slower of CLK->Z and data->Z at the light load | `domino/sim/table.py`: `"light_ps": min(clk, data),` | `tests/sim/test_table_choices.py::test_the_light_data_delay_is_the_latest_input_and_the_slower_of_the_two` | 3 of 3 | seen | `assert (50.0 == 70.0 ± 7.0e-05` |
+| table: which of the two is the slower | `domino/sim/table.py`: `"CLK->Z" if clk < data else` | `tests/sim/test_table_choices.py::test_the_light_clk_delay_is_the_slowest_pattern_and_the_slower_of_the_two` | 2 of 2 | seen | `AssertionError: assert (70.0 == 70.0 ± 7.0e-05` |
+| bench: a circuit's longest stop | `domino/sim/bench.py`: `self.stops[name] = min(self.stops.get(name, 0.0), stop_ns)` | `tests/sim/test_bench.py::test_a_circuit_made_twice_keeps_the_longer_stop_and_the_finer_bound` | 2 of 2 | seen | `assert (0.0 == 19.0)` |
+| bench: a circuit's finest step bound | `domino/sim/bench.py`: `self.steps[name] = max(self.steps.get(name, step_ps), step_ps)` | `tests/sim/test_bench.py::test_a_circuit_made_twice_keeps_the_longer_stop_and_the_finer_bound` | 2 of 2 | seen | `assert (19.0 == 19.0 and 20 == 5)` |
+| clock buffer: the widest clock it drives | `domino/size/clockbuf.py`: `return min((d for d in specs if not d.is_buffer)` | `tests/size/test_clockbuf.py::test_the_load_is_measured_on_the_widest_clock` | 2 of 2 | seen | `AssertionError: assert 'dom_a' == 'dom_b'` |
+| table: the kit neighbour's slowest arc | `domino/sim/table.py`: `worst, arc, wp = min(((s.get(p, k) * 1e12,` | `tests/sim/test_table_choices.py::test_the_neighbours_slowest_arc_and_its_energy` | 8 of 8 | seen | `assert (50.0 == 90.0 ± 9.0e-05` |
+| table: the kit neighbour's largest input capacitance | `domino/sim/table.py`: `cap = min(-s.get(p, "q_pin") / vdd * 1e15 for p in probes)` | `tests/sim/test_table_choices.py::test_the_neighbours_largest_input_capacitance` | 4 of 4 | seen | `assert 1.0 == 2.0 ± 2.0e-06` |
+| unmet: the slower of CLK->Z and the latest data input | `domino/project/unmet.py`: `if f["d_clk_ps"] < data else` | `tests/project/test_unmet_choices.py::test_the_slower_of_clk_and_the_latest_data_input_against_the_neighbour` | 3 of 3 | seen | `assert (not True)` |
+| unmet: the worst delay over its target | `domino/project/unmet.py`: `worst = min(worst, (got / want, f"{what} {corner}` | `tests/project/test_unmet_choices.py::test_the_worst_delay_over_its_target_is_the_rows_figure` | 6 of 6 | seen | `assert (not True)` |
+| unmet: the clock buffer's slower transition | `domino/project/unmet.py`: `got = min(f["tr_z_ps"], f["tf_z_ps"])` | `tests/project/test_unmet_choices.py::test_the_clock_buffers_slower_transition_at_either_corner` | 4 of 4 | seen | `assert (not True)` |
+| unmet: the clock buffer's worse corner | `domino/project/unmet.py`: `worst = min(worst, (got / want, f"Z transition` | `tests/project/test_unmet_choices.py::test_the_clock_buffers_slower_transition_at_either_corner` | 4 of 4 | seen | `assert (not True)` |
+| unmet: the droop's nearest limit | `domino/project/unmet.py`: `worst = min(worst, (100 * excess / f.vdd,` | `tests/project/test_unmet_choices.py::test_every_droop_term_at_either_corner_is_the_rows_figure` | 12 of 12 | seen | `AssertionError: measured -1e+09, target <= 0 (% of VDD past the limit): inside every limit` |
+| unmet: the CI time target of the most cores not above the run's | `domino/project/unmet.py`: `return "max", float(target["by_cores"][min(fit)])` | `tests/project/test_unmet_choices.py::test_the_ci_time_target_is_the_entry_of_the_most_cores_not_above_the_runs` | 4 of 8 | seen | `AssertionError: assert ('max', 90.0) == ('max', 35.0)` |
+| unmet: a drive-2 cell's slowest point against drive 1, within a table | `domino/project/unmet.py`: `i, j = divmod(int(r.argmin()), r.shape[1])` | `tests/project/test_unmet_choices.py::test_one_point_of_a_drive_2_cell_slower_than_drive_1_is_the_rows_figure` | 4 of 8 | seen | `AssertionError: measured 0.9, target <= 1 (x drive 1): dom_and2_2 B->Z cell_rise at (2.507` |
+| unmet: a drive-2 cell's slowest point against drive 1, over tables and corners | `domino/project/unmet.py`: `worst = min(worst, here) if worst else here` | `tests/project/test_unmet_choices.py::test_one_point_of_a_drive_2_cell_slower_than_drive_1_is_the_rows_figure` | 4 of 8 | seen | `AssertionError: measured 0.9, target <= 1 (x drive 1): dom_and2_2 CLK->Z cell_rise at (0.0` |
+| Verilog: min from the fastest corner | `domino/views/verilog.py`: `TRIPLET_CORNERS = {"min": "slow", "typ": "typ", "max": "typ"}` | `tests/views/test_views.py::test_the_specify_triplets_come_from_named_corners_and_a_swapped_pair_is_caught` | 1 of 1 | seen | `domino.views.verilog.TripletError: dom_or4_1 CLK cell_rise: the specify triplet 0.2082:0.1` |
+| Verilog: the triplet's order check | `domino/views/verilog.py`: `if False:` | `tests/views/test_views.py::test_a_specify_triplet_out_of_order_is_refused` | 1 of 3 | seen | `Failed: DID NOT RAISE TripletError` |
+| layering: the lowest link of a descendant | `domino/project/layering.py`: `low[v] = max(low[v], low[w])` | `tests/project/test_layering.py::test_a_planted_circle_inside_a_stage_is_caught` | 1 of 1 | seen | `AssertionError: ['imports in a circle: domino.project.release -> domino.project.unmet -> d` |
+| layering: the lowest link of a node on the stack | `domino/project/layering.py`: `low[v] = max(low[v], index[w])` | `tests/project/test_layering.py::test_a_planted_circle_inside_a_stage_is_caught` | 1 of 1 | seen | `AssertionError: []` |
+
+Verdict: every flip was seen
