@@ -619,6 +619,15 @@ background while the other tests run; ngspice runs one session per core. It prin
 the 12 slowest tests at the end, then the unmet list. Nothing is skipped on any number of cores. Every test's
 time is written to `build/test-times.xml`.
 
+- With the bench's circuits split and the extremes' first part (clean clones of fb7de55, ../shared beside them, an
+  empty HOME, both venvs created by the run, `/usr/bin/time -v bash .ci/run`, 8 cores, nothing else running,
+  2026-12-18), two runs: **green, 689 passed, none skipped, `.ci/run` 2176 s (36.3 min), 6,978 CPU-seconds; and
+  2136 s (35.6 min), 7,040 CPU-seconds**; the unmet list (54 rows) printed last, its CI time row not met (above 35
+  min). Stage wall times (second run): cells 109 s, truth check 86 s, views' characterisation 413 s, benches 445 s,
+  comparison table 531 s; slowest tests: the ACS flow fixture 584 s, the abutment arrays 71 + 69 s. Against the
+  15.3 min and 3,403 CPU-seconds of 09a3b62 below (472 tests), the CPU-seconds doubled; the 217 tests added since
+  take about 160 s of it (the step-precision tests), the cells stage (unchanged code) took 109 s against 45 s, and
+  the cause of the rest was not found in this release. No 2-core run of fb7de55 was made.
 - With the cheaper characterisation (clean clones, ../shared beside them, an empty HOME, both venvs created by
   the run, `/usr/bin/time -v bash .ci/run`, 2026-12-18):
   - **8 cores, clean clone of 09a3b62, nothing else running: green, 472 passed, none skipped, pytest 14:38 min,
