@@ -225,19 +225,13 @@ def _main(argv=None) -> int:
         print("\n".join(lines))
         print(f"acs4: {n} cases checked in Icarus, {errors} mismatches")
         return 1 if errors or n != 2 ** 14 else 0
-    if args.cmd == "blind":
-        from .project import blindcheck
-        problems = blindcheck.run_all(args.parallel)
-        print(f"wrote {blindcheck.REPORT}")
+    if args.cmd in ("blind", "extremes"):       # both flip one line per scratch copy and write their report
+        from .project import blindcheck, extremes
+        mod = blindcheck if args.cmd == "blind" else extremes
+        problems = mod.run_all(args.parallel)
+        print(f"wrote {mod.REPORT}")
         for p in problems:
-            print(f"blind: {p}")
-        return 1 if problems else 0
-    if args.cmd == "extremes":
-        from .project import extremes
-        problems = extremes.run_all(args.parallel)
-        print(f"wrote {extremes.REPORT}")
-        for p in problems:
-            print(f"extremes: {p}")
+            print(f"{args.cmd}: {p}")
         return 1 if problems else 0
     if args.cmd == "acs-flow":
         from .blocks import flow

@@ -21,8 +21,8 @@ from pathlib import Path
 from .. import BUILD, REPORTS, ROOT, cores
 
 WORK = BUILD / "blind"
-# Hang guard (s) of one copy's tests, far above the longest measured (the LVS damage tests' copy, about 10 min on
-# 3 copies side by side): a copy that hangs has no outcome, which the verdict counts as a test that did not run.
+# Hang guard (s) of one copy's tests, far above any copy's run (minutes): a copy that hangs has no outcome, which
+# the verdicts count as a test that did not run, never as a pass.
 TESTS_GUARD_S = 3600
 REPORT = REPORTS / "blind_checks.md"
 KEEP = ("dom_and2_1", "dom_or4_1", "dom_maj3_1", "dom_ao21_1", "dom_ao22_1", "dom_clkbuf_1")  # the damage tests' cells

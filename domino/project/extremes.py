@@ -1,10 +1,9 @@
 """Every worst, least and greatest value the library judges, reports or writes to a view, with the test that fails
 when it is flipped (a min written for a max, the other element of a pair taken): FLIPS. `make extremes` flips each
 one on a scratch copy of the committed tree (blindcheck's harness) and runs its tests there, which must fail; an
-unchanged copy runs them all and must pass. Writes reports/extremes.md.
-
-NOT_FIGURES: the min() and max() of domino/ that choose no figure (a worker count, a division guard), each with
-its reason. tests/project/test_extremes.py holds FLIPS and NOT_FIGURES against every min( and max( of domino/."""
+unchanged copy runs them all and must pass. Writes reports/extremes.md. tests/project/test_extremes.py holds each
+flip's text in its source and the committed report against FLIPS. Not built yet (the unmet list's
+extremes.every-choice-flipped): a check that every min( and max( of domino/ is a flip or chooses no figure."""
 from __future__ import annotations
 
 from concurrent.futures import ThreadPoolExecutor
@@ -22,7 +21,6 @@ def flip(what: str, path: str, old: str, new: str, *tests: str) -> Blinding:
 
 
 SEARCH = "tests/size/test_search_choices.py"
-FIG = "tests/sim/test_figures_choices.py"
 CHAR = "tests/views/test_libchar.py"
 TABLE = "tests/sim/test_table_choices.py"
 UNMET = "tests/project/test_unmet_choices.py"
@@ -168,18 +166,6 @@ FLIPS = [
          "tests/project/test_layering.py::test_a_planted_circle_inside_a_stage_is_caught"),
 ]
 
-# (path, the text on the line): why it chooses no figure
-NOT_FIGURES = {
-    ("domino/blocks/flow.py", "max(1, jobs // 2)"): "a worker count",
-    ("domino/cell/build.py", "max_workers=max(1, jobs)"): "a worker count",
-    ("domino/project/blindcheck.py", "max(2, cores() // parallel)"): "a worker count",
-    ("domino/size/replay.py", "ThreadPoolExecutor(max(1, jobs))"): "a worker count",
-    ("domino/size/search.py", "ThreadPoolExecutor(max(1, self.jobs))"): "a worker count",
-    ("domino/size/search.py", "n = max(1, min(self.jobs, len(pts)))"): "a worker count",
-    ("domino/size/sizing.py", "max(minutes, 1e-9)"): "a division guard in a log line (points per minute)",
-    ("domino/views/libchar.py", "ThreadPoolExecutor(max(1, jobs))"): "a worker count",
-}
-
 def verdicts(control: blindcheck.Outcome, flipped: list[tuple[Blinding, blindcheck.Outcome]]) -> list[str]:
     """Problems with the exercise: a control test that does not pass, a flip none of whose cases fails in one of its
     tests (a test may hold cases the flip does not touch: one case failing is the flip seen), a test that did not
@@ -218,12 +204,11 @@ def write_report(control, flipped, problems, path=REPORT) -> None:
 
 
 def run_all(parallel: int = 4) -> list[str]:
-    jobs = 1
     every = sorted({t for f in FLIPS for t in f.tests})
     with ThreadPoolExecutor(parallel) as pool:
-        # every cell kept: the tests read the specs and views of cells the blind checks do not keep
-        control = pool.submit(blindcheck._one, "control", None, every, jobs, WORK, None)
-        futs = [(f, pool.submit(blindcheck._one, f.check, f, f.tests, jobs, WORK, None)) for f in FLIPS]
+        # one job a copy (quick tests); every cell kept: the tests read specs and views the blind checks drop
+        control = pool.submit(blindcheck._one, "control", None, every, 1, WORK, None)
+        futs = [(f, pool.submit(blindcheck._one, f.check, f, f.tests, 1, WORK, None)) for f in FLIPS]
         control = control.result()
         flipped = [(f, fut.result()) for f, fut in futs]
     problems = verdicts(control, flipped)

@@ -136,8 +136,8 @@ def light_figures(s: bench.Session, d: Dut) -> dict:
         return {"light_clk_ps": None, "light_data_ps": None, "light_what": "A->Z",
                 "light_ps": max(s.get(e, "d_rise"), s.get(e, "d_fall")) * 1e12}
     clk = max(s.get(p, "d_clk") for p in probes if p.scenario.startswith("clk_")) * 1e12
-    pin, data = max(((p.scenario[5:].split(":")[0], s.get(p, "d_data") * 1e12) for p in probes
-                     if p.scenario.startswith("data_")), key=lambda x: x[1])
+    pin, data = max(((p.scenario[5:], s.get(p, "d_data") * 1e12) for p in probes if p.scenario.startswith("data_")),
+                    key=lambda x: x[1])
     return {"light_clk_ps": clk, "light_data_ps": data, "light_ps": max(clk, data),
             "light_what": "CLK->Z" if clk >= data else f"{pin}->Z"}
 

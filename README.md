@@ -669,14 +669,14 @@ time is written to `build/test-times.xml`.
     CPU-seconds; stages: cells 115 s, truth 423 s, table 771 s, benches 788 s, characterisation 1414 s;
     `tests/size` 201 s; the unmet list 43 rows.
 
-- Issue 16 (clean clone of 1d9dd38, ../shared beside it, both venvs created by the run, 8 cores, nothing else
+- Three cells sized to beat their kit neighbours (clean clone of 1d9dd38, ../shared beside it, both venvs created by the run, 8 cores, nothing else
   running, 2026-12-17): **green, 396 passed, none skipped, pytest 68:21 min, `.ci/run` 4195 s (69.9 min): over
-  the customer's 60 minutes** (the CI time row of the unmet list, 44 rows printed last). The slowest test is the
+  the specification's 60 minutes** (the CI time row of the unmet list, 44 rows printed last). The slowest test is the
   full-grid sizing from dom_or4_1's spec start, 1647 s (643 points from an empty cache; the oversized path it
   replaced took 579 s in the run below), then the ACS flow fixture 647 s, the 1-vs-4-jobs sizing 361 s, the
   committed sizes rebuilt 204 s; stage wall times: cells 126 s, truth check 416 s, comparison table 745 s
   (with its light-load copies), benches 761 s, views' characterisation 1404 s. Not measured on 2 cores.
-- After the restructure (issue 15), this machine, 8 cores, nothing else running, 2026-12-17 (`.ci/run` on clean
+- After the tree was restructured by the flow's stages, this machine, 8 cores, nothing else running, 2026-12-17 (`.ci/run` on clean
   clones with a copy of ../shared beside them, both venvs created by the run). The machine ran about twice as
   slow that afternoon as in the runs below (the cell build 133 s against 44 s), so the same-hour run of the
   commit before the restructure is the comparison: **b378829: green, 352 passed, none skipped, pytest 48:18 min,
@@ -762,7 +762,7 @@ input cycle, input capacitance (data pins) lower, because the data inputs drive 
 
 The ACS slice (`reports/acs4.md`): the domino block (115 cells: 66 domino gates, 14 dom_clkbuf_1 -- 9 of
 ours, 5 that the resizer inserted, since its Liberty function is a buffer and it is not on the don't-use
-list --, 31 flip-flops and 4 kit inverters; 3108 um2 since issue 16 re-sized the clock buffer to 9 sites, 3050
+list --, 31 flip-flops and 4 kit inverters; 3108 um2 since the clock buffer was re-sized to 9 sites, 3050
 before) routes with 0 kit DRC errors and an LVS match; STA periods 2.226 ns typ / 3.562 ns slow against 1.546 /
 2.445 ns for the static RTL with kit cells (90 cells, 922 um2); power at a 10 ns clock with the exhaustive
 simulation's activity 0.720 / 0.562 mW against 0.411 / 0.332 mW. These are from `make acs-flow` on 2026-12-18
@@ -790,7 +790,7 @@ screen).
 - **Targets** come from the spec (`targets: {neighbour_fraction: 1.0}`): CLK->Z and the latest data->Z at most
   the slowest arc of the spec's kit neighbour, read from the kit Liberty at the bench's slew (0.0966 ns) and
   load (0.0234 pF) at the same corner (`domino/size/targets.py`). dom_and2_2 ... dom_mux2_1 (the cells not
-  re-sized by issue 16) keep these parity targets. A spec may instead take the neighbour's slowest arc as the
+  re-sized to beat their neighbours) keep these parity targets. A spec may instead take the neighbour's slowest arc as the
   comparison table measures it (`neighbour_measured: true`: our bench on the kit's own GDS, read from
   `reports/comparison.json`), and add two limits checked at the screen and after extraction like the delays:
   `input_cap_vs_neighbour` (every data input's capacitance at most that fraction of the neighbour's largest

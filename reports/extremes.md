@@ -4,7 +4,7 @@ Written by `make extremes` (domino/project/extremes.py). Each row: a scratch cop
 
 | extreme flipped | where | test | cases failed | result | first failure |
 |---|---|---|---|---|---|
-| none (control) | - | 113 cases | - | all passed | |
+| none (control) | - | 112 cases | - | all passed | |
 | search: snap clamps a finger count into its range | `domino/size/search.py`: `return int(lo + step * round((max(min(v, lo), hi) - lo) / step))` | `tests/size/test_search_choices.py::test_snap_clamps_a_finger_count_on_each_side` | 2 of 3 | seen | `AssertionError: assert 6 == 1` |
 | search: snap clamps a width into its range | `domino/size/search.py`: `n = round((max(min(v, lo), hi) - lo) / step)` | `tests/size/test_search_choices.py::test_snap_clamps_to_the_grid_on_each_side` | 3 of 4 | seen | `AssertionError: assert 0.6 == 0.3` |
 | search: the violation's worst delay excess | `domino/size/search.py`: `worst = min(worst, *(got / want - 1` | `tests/size/test_search_choices.py::test_the_violation_and_the_binding_constraint_are_the_worst_term` | 2 of 2 | seen | `assert -0.19 == 0.2 ± 2.0e-07` |
@@ -27,9 +27,9 @@ Written by `make extremes` (domino/project/extremes.py). Each row: a scratch cop
 | Liberty: the precision's floor or share, the larger | `domino/views/libchar.py`: `limit = min(PRECISION_PS / 1000 if timing` | `tests/views/test_libchar.py::test_the_energy_limit_on_each_side` | 2 of 6 | seen | `AssertionError: assert True == False` |
 | table: the buffer's slower light-load edge | `domino/sim/table.py`: `"light_ps": min(s.get(e, "d_rise"), s.get(e, "d_fall")) * 1e12}` | `tests/sim/test_table_choices.py::test_the_light_buffer_delay_is_its_slower_edge` | 2 of 2 | seen | `assert 40.0 == 60.0 ± 6.0e-05` |
 | table: the slowest light-load evaluating pattern | `domino/sim/table.py`: `clk = min(s.get(p, "d_clk") for p in probes` | `tests/sim/test_table_choices.py::test_the_light_clk_delay_is_the_slowest_pattern_and_the_slower_of_the_two` | 2 of 2 | seen | `assert (50.0 == 70.0 ± 7.0e-05` |
-| table: the latest light-load data input | `domino/sim/table.py`: `pin, data = min(((p.scenario[5:]` | `tests/sim/test_table_choices.py::test_the_light_data_delay_is_the_latest_input_and_the_slower_of_the_two` | 3 of 3 | seen | `assert (45.0 == 70.0 ± 7.0e-05` |
+| table: the latest light-load data input | `domino/sim/table.py`: `pin, data = min(((p.scenario[5:]` | `tests/sim/test_table_choices.py::test_the_light_data_delay_is_the_latest_input_and_the_slower_of_the_two` | 2 of 2 | seen | `assert (45.0 == 70.0 ± 7.0e-05` |
 | table: the slower of CLK->Z and data->Z at the light load | `domino/sim/table.py`: `"light_ps": min(clk, data),` | `tests/sim/test_table_choices.py::test_the_light_clk_delay_is_the_slowest_pattern_and_the_slower_of_the_two` | 2 of 2 | seen | `assert (45.0 == 70.0 ± 7.0e-05` |
-| table: the slower of CLK->Z and data->Z at the light load | `domino/sim/table.py`: `"light_ps": min(clk, data),` | `tests/sim/test_table_choices.py::test_the_light_data_delay_is_the_latest_input_and_the_slower_of_the_two` | 3 of 3 | seen | `assert (50.0 == 70.0 ± 7.0e-05` |
+| table: the slower of CLK->Z and data->Z at the light load | `domino/sim/table.py`: `"light_ps": min(clk, data),` | `tests/sim/test_table_choices.py::test_the_light_data_delay_is_the_latest_input_and_the_slower_of_the_two` | 2 of 2 | seen | `assert (50.0 == 70.0 ± 7.0e-05` |
 | table: which of the two is the slower | `domino/sim/table.py`: `"CLK->Z" if clk < data else` | `tests/sim/test_table_choices.py::test_the_light_clk_delay_is_the_slowest_pattern_and_the_slower_of_the_two` | 2 of 2 | seen | `AssertionError: assert (70.0 == 70.0 ± 7.0e-05` |
 | bench: a circuit's longest stop | `domino/sim/bench.py`: `self.stops[name] = min(self.stops.get(name, 0.0), stop_ns)` | `tests/sim/test_bench.py::test_a_circuit_made_twice_keeps_the_longer_stop_and_the_finer_bound` | 2 of 2 | seen | `assert (0.0 == 19.0)` |
 | bench: a circuit's finest step bound | `domino/sim/bench.py`: `self.steps[name] = max(self.steps.get(name, step_ps), step_ps)` | `tests/sim/test_bench.py::test_a_circuit_made_twice_keeps_the_longer_stop_and_the_finer_bound` | 2 of 2 | seen | `assert (19.0 == 19.0 and 20 == 5)` |
