@@ -78,8 +78,8 @@ the ACS flow and the missing RC corners, the static block's area without its fli
 the clock pulse widths, the ACS period ratios (0.7 x and 0.6 x) and hold, never checked on the routed
 slice, the Monte Carlo sample count and the 8-bit ACS period. dom_or4_1's
 speed-target rows (0.45 x at typ and slow, its input capacitance and its precharge) are met. The CI time rows
-are judged on the checkout's own CI record: after the clean-clone runs of 09a3b62 (15.3 min on 8 cores, 28.8 min
-on 2, both on 2026-12-18) both were met (60 / 100 min and 35 / 90 min) and the list printed 44 rows.
+are judged on the checkout's own CI record: after the clean-clone runs of 69c072c (30.3 min on 8 cores, 61.1 min
+on 2, both on 2026-12-18) both were met (60 / 100 min and 35 / 90 min).
 
 ## Stages
 
@@ -619,98 +619,14 @@ background while the other tests run; ngspice runs one session per core. It prin
 the 12 slowest tests at the end, then the unmet list. Nothing is skipped on any number of cores. Every test's
 time is written to `build/test-times.xml`.
 
-- With the bench's circuits split and the extremes' first part (clean clones of fb7de55, ../shared beside them, an
-  empty HOME, both venvs created by the run, `/usr/bin/time -v bash .ci/run`, 8 cores, nothing else running,
-  2026-12-18), two runs: **green, 689 passed, none skipped, `.ci/run` 2176 s (36.3 min), 6,978 CPU-seconds; and
-  2136 s (35.6 min), 7,040 CPU-seconds**; the unmet list (54 rows) printed last, its CI time row not met (above 35
-  min). Stage wall times (second run): cells 109 s, truth check 86 s, views' characterisation 413 s, benches 445 s,
-  comparison table 531 s; slowest tests: the ACS flow fixture 584 s, the abutment arrays 71 + 69 s. Against the
-  15.3 min and 3,403 CPU-seconds of 09a3b62 below (472 tests), the CPU-seconds doubled; the 217 tests added since
-  take about 160 s of it (the step-precision tests), the cells stage (unchanged code) took 109 s against 45 s, and
-  the cause of the rest was not found in this release. No 2-core run of fb7de55 was made.
-- With the cheaper characterisation (clean clones, ../shared beside them, an empty HOME, both venvs created by
-  the run, `/usr/bin/time -v bash .ci/run`, 2026-12-18):
-  - **8 cores, clean clone of 09a3b62, nothing else running: green, 472 passed, none skipped, pytest 14:38 min,
-    `.ci/run` 919 s (15.3 min), 3,403 CPU-seconds** (user 3,218, system 186); the unmet list (44 rows) printed
-    last. Stage wall times: cells 45 s, truth check 159 s, views' characterisation 217 s, comparison table
-    266 s, benches 266 s.
-  - **2 cores (`taskset -c 0,1 bash .ci/run`, clean clone of 09a3b62, right after the 8-core run, nothing else
-    running): green, 472 passed, none skipped, pytest 28:09 min, `.ci/run` 1728 s (28.8 min), 3,155
-    CPU-seconds** (user 2,985, system 170); the unmet list (44 rows) printed last, the CI time rows met on the
-    run's own record. Stage wall times: cells 125 s, truth check 233 s, benches 509 s, comparison table 814 s,
-    views' characterisation 1069 s. Slowest: the ACS flow fixture 609 s, the two abutment arrays 117 + 100 s,
-    the dom_or4_1 replay's set-up 109 s. Against 96.8 min on 2 cores the day before (the characterisation then
-    4966 s).
-  - Before it, the same day: the clean clone of 4738b9a (the LVS work, the old characterisation; other runs on
-    the machine beside it): green, 457 passed, 18:41 min, 5,182 CPU-seconds, the views' characterisation 645 s.
-- With the sizing runs replayed (clean clones of 6b25bc9, ../shared beside them, an empty HOME, both venvs
-  created by the run, `/usr/bin/time -v bash .ci/run`, 2026-12-17):
-  - **8 cores, nothing else running: green, 406 passed, none skipped, pytest 31:00 min, `.ci/run` 1945 s
-    (32.4 min), 10,798 CPU-seconds** (user 10,541, system 257); the unmet list (43 rows) printed last. Stage
-    wall times: cells 102 s, truth check 383 s, comparison table 675 s, benches 697 s, views'
-    characterisation 1259 s. Slowest: the ACS flow fixture 587 s, the two abutment arrays 98 + 95 s, the
-    dom_or4_1 replay with the committed cells judged again 92 s. `tests/size` took 218 s in all (JUnit times:
-    the dom_or4_1 replay 92 s, the full evaluation test 47 s, the 1-vs-4-jobs replay 22 s, the infeasible
-    replay 10 s, the point budget 9 s, the committed sizes' verdicts 1 s once judged); the four tests that
-    replaced the searches (the dom_or4_1 replay, the rebuild, 1 vs 4 jobs, the infeasible target) 125 s,
-    against 1647 + 204 + 361 s (and the infeasible run) before.
-  - **2 cores (`taskset -c 0,1 bash .ci/run`, started right after the 8-core run; for about 4 of its 97
-    minutes one replay test ran on the other six cores): green, 406 passed, none skipped, pytest 95:02 min,
-    `.ci/run` 5808 s (96.8 min), 11,345 CPU-seconds** (user 11,088, system 256); the unmet list (43 rows)
-    printed last. Stage wall times: cells 339 s, truth check 630 s, benches 1463 s, comparison table 1874 s,
-    views' characterisation 4966 s. Slowest: the ACS flow fixture 1439 s, the dom_or4_1 replay with the
-    committed cells judged again 690 s (it ran while the characterisation held both cores), the light-load
-    table test 306 s, the full evaluation test 287 s. `tests/size` took 1420 s in all; the four tests that
-    replaced the searches (the dom_or4_1 replay, the rebuild, 1 vs 4 jobs, the infeasible target) 739 s,
-    against 4880 + 503 + 387 + 474 s for the searches on 2 cores before. The ngspice stages (characterisation
-    4966 s) are now what sets the 2-core time.
-  - **8 cores again, clean clone of 5d61b35** (the wrong-verdict test in three plants, figures in the docs),
-    2026-12-18, nothing else running: green, 408 passed, none skipped, `.ci/run` 2119 s (35.3 min), 12,150
-    CPU-seconds; stages: cells 115 s, truth 423 s, table 771 s, benches 788 s, characterisation 1414 s;
-    `tests/size` 201 s; the unmet list 43 rows.
-
-- Three cells sized to beat their kit neighbours (clean clone of 1d9dd38, ../shared beside it, both venvs created by the run, 8 cores, nothing else
-  running, 2026-12-17): **green, 396 passed, none skipped, pytest 68:21 min, `.ci/run` 4195 s (69.9 min): over
-  the specification's 60 minutes** (the CI time row of the unmet list, 44 rows printed last). The slowest test is the
-  full-grid sizing from dom_or4_1's spec start, 1647 s (643 points from an empty cache; the oversized path it
-  replaced took 579 s in the run below), then the ACS flow fixture 647 s, the 1-vs-4-jobs sizing 361 s, the
-  committed sizes rebuilt 204 s; stage wall times: cells 126 s, truth check 416 s, comparison table 745 s
-  (with its light-load copies), benches 761 s, views' characterisation 1404 s. Not measured on 2 cores.
-- After the tree was restructured by the flow's stages, this machine, 8 cores, nothing else running, 2026-12-17 (`.ci/run` on clean
-  clones with a copy of ../shared beside them, both venvs created by the run). The machine ran about twice as
-  slow that afternoon as in the runs below (the cell build 133 s against 44 s), so the same-hour run of the
-  commit before the restructure is the comparison: **b378829: green, 352 passed, none skipped, pytest 48:18 min,
-  `.ci/run` 2971 s**, the unmet list (41 rows: the 40 below and the CI time row, which `make unmet` in a checkout
-  that ran no CI lists) printed last; stage wall times: cells 133 s, truth check 379 s, comparison table 536 s,
-  benches 752 s, views' characterisation 1340 s; slowest: the ACS flow fixture 583 s, the oversized-start sizing
-  579 s, the 1-vs-4-jobs sizing 369 s, the committed sizes rebuilt 197 s. **bf83c29 (before the restructure),
-  run right after it: green, 300 passed, pytest 49:23 min, `.ci/run` 3082 s**; cells 94 s, truth 304 s, table
-  433 s, benches 522 s, views' characterisation 952 s; slowest: the oversized-start sizing 594 s, the benches'
-  wait 522 s, the ACS flow fixture 396 s, the 1-vs-4-jobs sizing 379 s. An earlier run of the restructure
-  (fd4cdb3) took 3014 s with one failure (a test still importing the renamed `views/templates` module, which
-  resolved to the templates folder): with the tests in folders, the first test waiting for a background stage
-  came after a dozen long foreground files, so the stages started 12 minutes in; the stages now start as soon as
-  the cells are built when any test of the session waits for one, and the waiting tests run last
-  (`tests/conftest.py`).
-- This machine, 8 cores, nothing else running (`.ci/run` on a clean clone of 48579e3 with a copy of ../shared
-  beside it, both venvs created by the run; 2026-12-17): green, 300 passed, none skipped, pytest 20:55 min,
-  `.ci/run` 1304 s (21:44 min) in all, the unmet list (40 rows) printed last. Stage wall times: cells (draw,
-  DRC, LVS) 44 s, truth check 115 s, comparison table 200 s, benches 205 s, views' characterisation 392 s (in the
-  background). Slowest tests: the oversized-start sizing (dom_or4_1's oversized path, 257 points) 254 s, the
-  benches' wait 205 s, the ACS flow fixture 161 s, the 1-vs-4-jobs sizing 143 s, the committed sizes rebuilt
-  80 s, the two abutment arrays 44 + 33 s. An earlier clean-clone run of 6deb82e took 1721 s (299 passed); a
-  later one of 7cf7bf5 (a test's wording changed since 48579e3): green, 300 passed, none skipped, 1280 s; and of
-  400c696 (two small simplifications in search.py and unmet.py): green, 300 passed, none skipped, 1289 s.
-- Two cores (`taskset -c 0,1 .ci/run` on a clean clone of 95feeb4, which differs from 48579e3 in one README
-  line; ../shared beside it, both venvs created by the run, nothing else running; 2026-12-17): green, 300
-  passed, none skipped, pytest 48:59 min, `.ci/run` 2976 s (49:36 min) in all, the unmet list (40 rows) printed
-  last. Stage wall times: cells 133 s, truth check 118 s, benches 265 s, comparison table 343 s, views'
-  characterisation 1553 s (in the background). Slowest tests: the oversized-start sizing 648 s, the ACS flow
-  fixture 315 s, the benches' wait 265 s, the committed sizes rebuilt 220 s, the 1-vs-4-jobs sizing 164 s, the
-  infeasible-target run 152 s. The run before it (773c7a3) failed one test on 2 cores only: the cached-rerun
-  test counted every ngspice session and extraction in the process, and the characterisation still running
-  beside it on 2 cores added 2 sessions and 2 extractions; the counters now count only the test's own folder,
-  and tests no longer patch what the background stages read (the row facts' cell list, PDK_ROOT).
+- **8 cores**: clean clone of 69c072c, ../shared beside it, an empty HOME, both venvs created by the run,
+  `CI=true /usr/bin/time -v bash .ci/run`, nothing else running, 2026-12-18: **green, 688 passed, none skipped,
+  `.ci/run` 1820 s (30.3 min)**, 5,946 CPU-seconds; stage walls: cells 104 s, truth 81 s, characterisation 316 s,
+  benches 347 s, table 419 s; slowest: the ACS flow fixture 499 s.
+- **2 cores**: the same commit, `CI=true taskset -c 0,1 /usr/bin/time -v bash .ci/run`, right after it, the same day
+  (sizing runs and tests pinned to the other six cores beside it): **green, 688 passed, none skipped, `.ci/run`
+  3668 s (61.1 min)**, 6,434 CPU-seconds; stage walls: cells 308 s, truth 155 s, benches 690 s, table 1188 s,
+  characterisation 2053 s; slowest: the ACS flow fixture 1393 s, the two abutment arrays 239 + 221 s.
 
 ## Figures
 
