@@ -142,7 +142,7 @@ def test_four_times_the_edge_bound_fails_it(and2_fine, tmp_path):
 def _fig(**change) -> figures.DominoFigures:
     f = figures.DominoFigures(
         cell="dom_and2_1", view="pex", corner="typ", vdd=1.2, d_clk_ps=100.0, clk_pattern="11",
-        d_data_ps={"A": 100.0, "B": 100.0}, d_pre_ps=100.0, tr_z_ps=100.0, tf_z_ps=100.0, e_eval_fj=100.0,
+        d_data_ps={"A": 100.0, "B": 100.0}, d_pre_ps=100.0, pre_pattern="11", tr_z_ps=100.0, tf_z_ps=100.0, e_eval_fj=100.0,
         e_noneval_fj=100.0, cap_ff={"A": 100.0, "B": 100.0, "CLK": 100.0}, leak_pre_nw=1.0, leak_eval_nw=100.0,
         cs_x_min=1.1, cs_x_end=1.19, cs_z_max=0.001, cs_pattern="10", hold_x_min=1.2, hold_x_end=1.2,
         hold_z_max=0.001)
@@ -183,7 +183,8 @@ def test_the_level_figures_limit_on_each_side(name, delta, fails):
 
 
 @pytest.mark.quick
-@pytest.mark.parametrize("change", [{"clk_pattern": "01"}, {"cs_pattern": "01"}, {"leak_pre_nw": 1.0000001}])
+@pytest.mark.parametrize("change", [{"clk_pattern": "01"}, {"pre_pattern": "01"}, {"cs_pattern": "01"},
+                                    {"leak_pre_nw": 1.0000001}])
 def test_a_pattern_or_the_precharge_leakage_unlike_is_a_problem(change):
     assert figures.precision_problems(_fig(), _fig(**change))
 
