@@ -4,7 +4,7 @@ import json
 import klayout.db as kdb
 import pytest
 
-from domino import kit, spec
+from domino import ROOT, kit, spec
 from domino.cell import layout
 from domino.check import rowfacts, verify
 
@@ -105,3 +105,28 @@ def test_a_contact_one_nm_too_wide_fails_the_row_facts(drawn, tmp_path):
     bad = resized_tie_contact(drawn, 0.161, 0.16, tmp_path / "wide.gds")
     assert rowfacts.check_row_facts(bad, CELL, spec.by_name(CELL).port_names) == [
         "Cont.drawing: 1 contact(s) not the kit's 0.16 x 0.16 um: 0.161 x 0.16 um at (0.16, -0.08)"]
+
+
+# The tie pitch is the smallest gap between the ptap's tie contacts: on a copy of the kit's sg13g2_or4_1 with one
+# inner tie contact removed (gaps 0.48 and 0.96 um), measured in a child process (the session's background
+# stages read the kit layout this test edits).
+TIE_PROBE = """
+from domino import kit
+ly = kit.kit_layout()
+cell = ly.cell("sg13g2_or4_1")
+f = kit.measure_cell("sg13g2_or4_1")
+li = kit.layer_index(ly, "Cont.drawing")
+ties = [s for s in cell.shapes(li).each() if s.bbox().top * ly.dbu < f.ptap_y[1]]
+xs = sorted({s.bbox().left for s in ties})
+assert len(xs) >= 4, xs
+for s in [s for s in ties if s.bbox().left == xs[2]]:     # the kit draws some contacts twice, one on another
+    cell.shapes(li).erase(s)
+print("pitch", kit.measure_cell("sg13g2_or4_1").tie_pitch)
+"""
+
+
+@pytest.mark.quick
+def test_the_tie_pitch_is_the_smallest_gap_between_tie_contacts():
+    from tests.test_bad_input import run
+    rc, out, err = run(ROOT, "-c", TIE_PROBE, module=None)
+    assert rc == 0 and "pitch 0.48" in out, (rc, out, err)

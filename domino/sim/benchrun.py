@@ -68,6 +68,11 @@ def run_all(corners=LIBRARY_CORNERS, specs=None, work: Path | None = None,
         return list(pool.map(lambda c: run_corner(c, per_corner[c], work), corners))
 
 
+def highest_z(f: figures.DominoFigures) -> float:
+    """Z's highest level while it should stay low: the higher of the charge-sharing and the hold glitch (V)."""
+    return max(f.cs_z_max, f.hold_z_max)
+
+
 def write_report(results: list[CornerResult], path: Path = REPORT) -> Path:
     L = bench.DROOP_LIMIT
     _, missing = available_controls()
@@ -96,7 +101,7 @@ def write_report(results: list[CornerResult], path: Path = REPORT) -> Path:
                 f"| {f.d_pre_ps:.1f} ({f.pre_pattern}) | {f.tr_z_ps:.1f} / {f.tf_z_ps:.1f} | {f.e_eval_fj:.2f} / {f.e_noneval_fj:.2f} "
                 f"| {caps} | {f.leak_pre_nw:.3f} / {f.leak_eval_nw:.3f} "
                 f"| {f.cs_x_min:.3f} ({f.cs_pattern}) | {f.cs_x_end:.3f} | {f.hold_x_min:.3f} / {f.hold_x_end:.3f} "
-                f"| {max(f.cs_z_max, f.hold_z_max):.4f} | {'pass' if f.droop_ok else 'FAIL'} |")
+                f"| {highest_z(f):.4f} | {'pass' if f.droop_ok else 'FAIL'} |")
         if r.buffers:
             out += ["", f"Clock buffer at {r.corner} (its stated load; DC test: threshold within 15 % of VDD of "
                     "VDD/2, output levels within 1 % of the rails):", "",

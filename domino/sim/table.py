@@ -217,6 +217,21 @@ class BesideKit:
     width_ratio: float | None
 
 
+def latest_data_ps(f) -> float:
+    """The latest data input's delay (ps) of a cell's figures (the table's data->Z column)."""
+    return max(f.d_data_ps.values())
+
+
+def largest_data_cap_ff(f) -> float:
+    """The largest data-input capacitance (fF) of a cell's figures, CLK left out (the table's C in column)."""
+    return max(v for p, v in f.cap_ff.items() if p != "CLK")
+
+
+def buffer_delay_ps(f) -> float:
+    """The clock buffer's slower A->Z edge (ps)."""
+    return max(f.d_rise_ps, f.d_fall_ps)
+
+
 def beside_kit(spec: CellSpec, corner: str, ours, light: dict, kit_bench: KitFigures | None,
                kit_light: KitFigures | None) -> BesideKit:
     """The BesideKit record from our figures at the cell's load (DominoFigures or BufferFigures), our light-load
@@ -224,7 +239,7 @@ def beside_kit(spec: CellSpec, corner: str, ours, light: dict, kit_bench: KitFig
     if spec.is_buffer:
         cap_data, cap_clk = ours.cap_ff, None
     else:
-        cap_data, cap_clk = max(v for p, v in ours.cap_ff.items() if p != "CLK"), ours.cap_ff["CLK"]
+        cap_data, cap_clk = largest_data_cap_ff(ours), ours.cap_ff["CLK"]
     width = schematic_width_um(spec)
     kit_w = kit_width_um(spec.neighbour) if spec.neighbour else None
     ratio = lambda a, b: a / b if b else None
@@ -337,15 +352,15 @@ def write(results: dict, specs: list[CellSpec] | None = None, path: Path = REPOR
             kit_cols = (f"| {k.cell} | {k.sites} | {k.delay_ps:.1f} ({k.arc}) | {k.e_cycle_fj:.1f} | {k.cap_ff:.2f} "
                         if k else "| - | - | - | - | - ")
             if s.is_buffer:
-                d = max(f.d_rise_ps, f.d_fall_ps)
+                d = buffer_delay_ps(f)
                 ratio = f"{d / k.delay_ps:.2f}" if k else "-"
                 out.append(f"| {s.name} | {load:.4g} | {r['sites'][s.name]} | - | A->Z {d:.1f} (Z rise/fall "
                            f"{f.tr_z_ps:.0f}/{f.tf_z_ps:.0f}) | - | {f.e_cycle_fj:.1f} | {f.cap_ff:.2f} | - "
                            f"{kit_cols}| {ratio} |")
                 continue
             ratio = f"{f.d_clk_ps / k.delay_ps:.2f}" if k else "-"
-            cin = max(v for p, v in f.cap_ff.items() if p != "CLK")
-            out.append(f"| {s.name} | {load:.4g} | {r['sites'][s.name]} | {f.d_clk_ps:.1f} | {max(f.d_data_ps.values()):.1f} "
+            cin = largest_data_cap_ff(f)
+            out.append(f"| {s.name} | {load:.4g} | {r['sites'][s.name]} | {f.d_clk_ps:.1f} | {latest_data_ps(f):.1f} "
                        f"| {f.d_pre_ps:.1f} | {f.e_eval_fj:.1f} | {cin:.2f} ({f.cap_ff['CLK']:.2f}) "
                        f"| {f.cs_droop_pct:.1f} {kit_cols}| {ratio} |")
         out += [""] + _beside_kit_table(specs, r["beside_kit"], c) + [""]

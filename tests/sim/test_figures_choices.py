@@ -84,3 +84,12 @@ def test_the_charge_sharing_figures_are_the_deepest_dip_and_the_highest_glitch(o
     deep = CS[order.index(1.0)]
     assert f.cs_x_min == pytest.approx(0.9) and f.cs_x_end == pytest.approx(1.18) and f.cs_pattern == deep[3:]
     assert f.cs_z_max == pytest.approx(0.06)
+
+
+@pytest.mark.parametrize("cs, hold", [(0.02, 0.05), (0.05, 0.02)])
+def test_the_bench_reports_the_higher_z_glitch(cs, hold):
+    """The bench report's Z max column: the higher of the charge-sharing and the hold glitch, in both orders."""
+    from domino.sim import benchrun
+    f = _session()
+    f.cs_z_max, f.hold_z_max = cs, hold
+    assert benchrun.highest_z(f) == 0.05

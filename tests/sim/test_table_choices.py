@@ -2,6 +2,7 @@
 neighbour's slowest arc (over pins and edges) with its energy, its largest input capacitance; our light-load
 figures (the slowest CLK->Z pattern, the latest data input, the slower of the two; the buffer's slower edge)."""
 import itertools
+from types import SimpleNamespace
 
 import pytest
 
@@ -66,3 +67,17 @@ def test_the_light_buffer_delay_is_its_slower_edge(rise, fall):
     buf = made_up.dut("dom_clkbuf_1", "dom_clkbuf_1_pex_40", ("A",), clock=None, buffer=True)
     f = table.light_figures(made_up.session({"edge": {"d_rise": rise, "d_fall": fall}}, buf), buf)
     assert f["light_ps"] == pytest.approx(60.0)
+
+
+# the comparison table's columns for our cells: the latest data input, the largest data-input capacitance (CLK left
+# out, however large), the clock buffer's slower edge; unequal values in both orders
+@pytest.mark.parametrize("a, b", [(40.0, 55.0), (55.0, 40.0)])
+def test_the_tables_latest_input_and_largest_data_capacitance(a, b):
+    f = SimpleNamespace(d_data_ps={"A": a, "B": b}, cap_ff={"A": a / 10, "B": b / 10, "CLK": 9.0})
+    assert table.latest_data_ps(f) == 55.0
+    assert table.largest_data_cap_ff(f) == 5.5
+
+
+@pytest.mark.parametrize("rise, fall", [(60.0, 40.0), (40.0, 60.0)])
+def test_the_tables_buffer_delay_is_its_slower_edge(rise, fall):
+    assert table.buffer_delay_ps(SimpleNamespace(d_rise_ps=rise, d_fall_ps=fall)) == 60.0

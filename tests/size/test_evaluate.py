@@ -113,3 +113,17 @@ def test_the_droop_excess_is_the_term_furthest_past_its_limit(key, value, excess
     assert evaluate.droop_excess(f) == 0.0
     setattr(f, key, value)
     assert evaluate.droop_excess(f) == pytest.approx(excess / 1.2)
+
+
+@pytest.mark.quick
+@pytest.mark.parametrize("first, second", [("A", "B"), ("B", "A")])
+def test_the_summary_holds_the_latest_input_the_largest_data_capacitance_and_the_lowest_x(first, second):
+    """The figures a verdict keeps (evaluate._fig_summary), on unequal inputs in both orders: the later data input,
+    the larger data-input capacitance (CLK left out, however large), the lower of the charge-sharing and the hold X."""
+    from tests.sim.test_bench import _fig
+    f = _fig(**{f"d_data_ps.{first}": 120.0, f"d_data_ps.{second}": 90.0, f"cap_ff.{first}": 2.5,
+                f"cap_ff.{second}": 1.5, "cap_ff.CLK": 7.0})
+    for cs, hold in ((1.05, 1.15), (1.15, 1.05)):
+        f.cs_x_min, f.hold_x_min = cs, hold
+        s = evaluate._fig_summary(f)
+        assert (s["d_data_ps"], s["c_in_ff"], s["x_min"]) == (120.0, 2.5, 1.05)

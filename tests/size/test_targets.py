@@ -78,3 +78,39 @@ def test_measured_neighbour_missing_from_the_table_is_an_error(tmp_path):
     table.write_text(json.dumps({"typ": {"kit": {}}, "slow": {"kit": {}}}))
     with pytest.raises(ValueError, match="holds no sg13g2_or4_1 at 0.0234 pF"):
         targets.for_spec(s, table=table)
+
+
+def _figures(a: float, b: float):
+    """Made-up figures of a two-input cell whose A and B take the given delays (ps) and capacitances (a/50, b/50
+    fF); CLK's capacitance, larger than both, is never a data input's."""
+    from tests.sim.test_bench import _fig
+    return _fig(**{"d_data_ps.A": a, "d_data_ps.B": b, "cap_ff.A": a / 50, "cap_ff.B": b / 50, "cap_ff.CLK": 9.0,
+                   "d_clk_ps": 100.0, "d_pre_ps": 100.0})
+
+
+@pytest.mark.parametrize("a, b", [(140.0, 160.0), (160.0, 140.0)])
+def test_the_problems_read_the_latest_input_and_the_largest_data_capacitance(a, b):
+    """Targets.problems on unequal inputs in both orders: the later input is past the delay target and the larger
+    capacitance past the capacitance limit, whichever pin holds them."""
+    tg = targets.Targets(d_clk_ps={"typ": 150.0}, d_data_ps={"typ": 150.0}, c_in_ff={"typ": 3.1})
+    got = tg.problems(_figures(a, b))
+    assert got == ["data->Z 160.0 ps > target 150.0 ps at typ", "data-input capacitance 3.20 fF > target 3.1 fF at typ"]
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_the_neighbours_slowest_arc_is_the_slowest_of_every_pin_and_edge(corner):
+    """slowest_arc_ps against every input and edge of sg13g2_a21o_1 looked up one by one (numpy's interpolation over
+    the kit Liberty's own table): the largest of them, and not the smallest."""
+    import numpy as np
+    from domino import liberty
+    from domino.sim import bench
+    lib = liberty.kit_lib(corner)
+    out, func = liberty.output_pin(lib, "sg13g2_a21o_1")
+    each = []
+    for pin in liberty.function_to_python(func).inputs:
+        for key in ("cell_rise", "cell_fall"):
+            t = liberty.arc_tables(lib, "sg13g2_a21o_1", out, pin)[key]
+            rows = [np.interp(bench.BENCH_LOAD_PF, t.index_2, r) for r in np.array(t.values)]
+            each.append(1e3 * float(np.interp(bench.BENCH_SLEW_NS, t.index_1, rows)))
+    assert len(each) == 6 and max(each) > min(each) * 1.05
+    assert targets.slowest_arc_ps("sg13g2_a21o_1", corner) == pytest.approx(max(each), rel=1e-9)
