@@ -2,8 +2,8 @@
 when it is flipped (a min written for a max, the other element of a pair taken): FLIPS. `make extremes` flips each
 one on a scratch copy of the committed tree (blindcheck's harness) and runs its tests there, which must fail; an
 unchanged copy runs them all and must pass. Writes reports/extremes.md. tests/project/test_extremes.py holds each
-flip's text in its source and the committed report against FLIPS. Not built yet (the unmet list's
-extremes.every-choice-flipped): a check that every min( and max( of domino/ is a flip or chooses no figure."""
+flip's text in its source and the committed report against FLIPS, and every min( and max( of domino/ against FLIPS
+and NOT_FIGURES."""
 from __future__ import annotations
 
 from concurrent.futures import ThreadPoolExecutor
@@ -25,6 +25,8 @@ CHAR = "tests/views/test_libchar.py"
 TABLE = "tests/sim/test_table_choices.py"
 UNMET = "tests/project/test_unmet_choices.py"
 FIGS = "tests/sim/test_figures_choices.py"
+EVAL = "tests/size/test_evaluate.py"
+TARGETS = "tests/size/test_targets.py"
 FLIPS = [
     # the sizing loop (domino/size/search.py)
     flip("search: snap clamps a finger count into its range", "domino/size/search.py",
@@ -185,6 +187,62 @@ FLIPS = [
     flip("unmet: a drive-2 cell's slowest point against drive 1, over tables and corners", "domino/project/unmet.py",
          "                worst = max(worst, here) if worst else here", "                worst = min(worst, here) if worst else here",
          f"{UNMET}::test_one_point_of_a_drive_2_cell_slower_than_drive_1_is_the_rows_figure"),
+    flip("unmet: the latest data input against the neighbour", "domino/project/unmet.py",
+         '    data = max(f["d_data_ps"].values())', '    data = min(f["d_data_ps"].values())',
+         f"{UNMET}::test_the_slower_of_clk_and_the_latest_data_input_against_the_neighbour"),
+    flip("unmet: the largest data input against the neighbour", "domino/project/unmet.py",
+         '    c = max(v for p, v in f["cap_ff"].items() if p != "CLK")',
+         '    c = min(v for p, v in f["cap_ff"].items() if p != "CLK")',
+         f"{UNMET}::test_the_largest_data_input_against_the_neighbour"),
+    flip("unmet: the latest data input against its target", "domino/project/unmet.py",
+         '("data->Z", max(f["d_data_ps"].values()), tg.d_data_ps[corner])',
+         '("data->Z", min(f["d_data_ps"].values()), tg.d_data_ps[corner])',
+         f"{UNMET}::test_the_worst_delay_over_its_target_is_the_rows_figure"),
+    # the comparison table's columns and the bench report's
+    flip("table: the latest data input", "domino/sim/table.py",
+         "    return max(f.d_data_ps.values())", "    return min(f.d_data_ps.values())",
+         f"{TABLE}::test_the_tables_latest_input_and_largest_data_capacitance"),
+    flip("table: the largest data-input capacitance", "domino/sim/table.py",
+         '    return max(v for p, v in f.cap_ff.items() if p != "CLK")',
+         '    return min(v for p, v in f.cap_ff.items() if p != "CLK")',
+         f"{TABLE}::test_the_tables_latest_input_and_largest_data_capacitance"),
+    flip("table: the clock buffer's slower edge", "domino/sim/table.py",
+         "    return max(f.d_rise_ps, f.d_fall_ps)", "    return min(f.d_rise_ps, f.d_fall_ps)",
+         f"{TABLE}::test_the_tables_buffer_delay_is_its_slower_edge"),
+    flip("bench report: the higher Z glitch", "domino/sim/benchrun.py",
+         "    return max(f.cs_z_max, f.hold_z_max)", "    return min(f.cs_z_max, f.hold_z_max)",
+         f"{FIGS}::test_the_bench_reports_the_higher_z_glitch"),
+    # the figures a sizing verdict keeps and judges (domino/size/evaluate.py, targets.py)
+    flip("evaluate: the latest data input kept", "domino/size/evaluate.py",
+         '"d_data_ps": round(max(f.d_data_ps.values()), 2)', '"d_data_ps": round(min(f.d_data_ps.values()), 2)',
+         f"{EVAL}::test_the_summary_holds_the_latest_input_the_largest_data_capacitance_and_the_lowest_x"),
+    flip("evaluate: the largest data-input capacitance kept", "domino/size/evaluate.py",
+         '"c_in_ff": round(max(v for k, v in f.cap_ff.items() if k != "CLK"), 3)',
+         '"c_in_ff": round(min(v for k, v in f.cap_ff.items() if k != "CLK"), 3)',
+         f"{EVAL}::test_the_summary_holds_the_latest_input_the_largest_data_capacitance_and_the_lowest_x"),
+    flip("evaluate: the lowest X kept", "domino/size/evaluate.py",
+         '"x_min": round(min(f.cs_x_min, f.hold_x_min), 4)', '"x_min": round(max(f.cs_x_min, f.hold_x_min), 4)',
+         f"{EVAL}::test_the_summary_holds_the_latest_input_the_largest_data_capacitance_and_the_lowest_x"),
+    flip("targets: the latest data input judged", "domino/size/targets.py",
+         '"d_data_ps": max(f.d_data_ps.values()),', '"d_data_ps": min(f.d_data_ps.values()),',
+         f"{TARGETS}::test_the_problems_read_the_latest_input_and_the_largest_data_capacitance"),
+    flip("targets: the largest data-input capacitance judged", "domino/size/targets.py",
+         '"c_in_ff": max(v for k, v in f.cap_ff.items() if k != "CLK")',
+         '"c_in_ff": min(v for k, v in f.cap_ff.items() if k != "CLK")',
+         f"{TARGETS}::test_the_problems_read_the_latest_input_and_the_largest_data_capacitance"),
+    flip("targets: the neighbour's slowest arc", "domino/size/targets.py",
+         "        worst = max(worst, _interp(", "        worst = min(worst, _interp(",
+         f"{TARGETS}::test_the_neighbours_slowest_arc_is_the_slowest_of_every_pin_and_edge"),
+    # the row facts measured from the kit (domino/kit.py)
+    flip("row facts: the ptap is the lower full-width diffusion", "domino/kit.py",
+         "    ptap = min(full_w, key=lambda b: b.bottom)", "    ptap = max(full_w, key=lambda b: b.bottom)",
+         "tests/test_rowfacts.py::test_facts_are_self_consistent"),
+    flip("row facts: the ntap is the upper full-width diffusion", "domino/kit.py",
+         "    ntap = max(full_w, key=lambda b: b.bottom)", "    ntap = min(full_w, key=lambda b: b.bottom)",
+         "tests/test_rowfacts.py::test_facts_are_self_consistent"),
+    flip("row facts: the tie pitch is the smallest gap", "domino/kit.py",
+         "    pitch = min(b - a for a, b in zip(ties, ties[1:]))", "    pitch = max(b - a for a, b in zip(ties, ties[1:]))",
+         "tests/test_rowfacts.py::test_the_tie_pitch_is_the_smallest_gap_between_tie_contacts"),
     # the Verilog view's specify triplets
     flip("Verilog: min from the fastest corner", "domino/views/verilog.py",
          'TRIPLET_CORNERS = {"min": "typ", "typ": "typ", "max": "slow"}',
@@ -201,6 +259,23 @@ FLIPS = [
          "                low[v] = min(low[v], index[w])", "                low[v] = max(low[v], index[w])",
          "tests/project/test_layering.py::test_a_planted_circle_inside_a_stage_is_caught"),
 ]
+
+# Every other min( and max( of domino/ (the test that lists them holds this list against `git grep`): a count of
+# workers or a rate, or a value shown on a progress line; none chooses a figure that is judged, reported or
+# written to a view. (path, the text on its line, why it is no figure)
+NOT_FIGURES = [
+    ("domino/blocks/flow.py", "max(1, jobs // 2)", "the flow's worker count"),
+    ("domino/cell/build.py", "max_workers=max(1, jobs)", "the build's worker count"),
+    ("domino/project/blindcheck.py", "max(2, cores() // parallel)", "a copy's worker count"),
+    ("domino/size/replay.py", "ThreadPoolExecutor(max(1, jobs))", "the re-judgement's worker count"),
+    ("domino/size/search.py", "ThreadPoolExecutor(max(1, self.jobs))", "the loop's worker count"),
+    ("domino/size/search.py", "n = max(1, min(self.jobs, len(pts)))", "the loop's worker count"),
+    ("domino/size/sizing.py", "max(minutes, 1e-9)", "the points per minute on the run's last progress line"),
+    ("domino/views/libchar.py", "ThreadPoolExecutor(max(1, jobs))", "the characterisation's worker count"),
+    ("domino/sim/benchrun.py", "max(b.d_rise_ps, b.d_fall_ps)",
+     "the buffer's slower edge on the stage's progress line; the report's is the table's buffer_delay_ps"),
+]
+
 
 def verdicts(control: blindcheck.Outcome, flipped: list[tuple[Blinding, blindcheck.Outcome]]) -> list[str]:
     """Problems with the exercise: a control test that does not pass, a flip none of whose cases fails in one of its

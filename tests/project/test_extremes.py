@@ -57,3 +57,18 @@ def test_the_verdict_flags_a_flip_not_seen_and_a_failing_control():
     assert "did not run" in extremes.verdicts(control, [(f, Outcome("x", {}, 1, 4))])[0]
     broken = Outcome("control", {"tests/t.py::test_x[1]": "error"}, 1, 1)
     assert extremes.verdicts(broken, [(f, seen)])[0].startswith("control:")
+
+
+def test_every_min_and_max_of_the_package_is_a_flip_or_a_named_non_figure():
+    """`git grep` of min( and max( in domino/ (extremes.py's own flip texts aside): every call is the text of a
+    flip (FLIPS) or of a named non-figure (NOT_FIGURES, a worker count or a progress line), and every entry of
+    both lists still stands on a line of its file."""
+    sites = _sites()
+    assert len(sites) > 40
+    flips = [(f.path, f.old.strip()) for f in extremes.FLIPS]
+    named = [(p, text) for p, text, _ in extremes.NOT_FIGURES]
+    loose = [f"{path}: {text}" for path, text in sites
+             if not any(p == path and (old in text or text in old) for p, old in flips + named)]
+    assert not loose, "min( or max( with no flip and not named a non-figure:\n" + "\n".join(loose)
+    gone = [f"{p}: {t}" for p, t in named if not any(path == p and t in text for path, text in sites)]
+    assert not gone, gone
