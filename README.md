@@ -78,8 +78,8 @@ the ACS flow and the missing RC corners, the static block's area without its fli
 the clock pulse widths, the ACS period ratios (0.7 x and 0.6 x) and hold, never checked on the routed
 slice, the Monte Carlo sample count and the 8-bit ACS period. dom_or4_1's
 speed-target rows (0.45 x at typ and slow, its input capacitance and its precharge) are met. The CI time rows
-are judged on the checkout's own CI record: after the clean-clone runs of 69c072c (30.3 min on 8 cores, 61.1 min
-on 2, both on 2026-12-18) both were met (60 / 100 min and 35 / 90 min).
+are judged on the checkout's own CI record: after the clean-clone runs of 1495583 (34.3 min on 8 cores) and 69c072c
+(61.1 min on 2 cores), both on 2026-12-18, both were met (60 / 100 min and 35 / 90 min).
 
 ## Stages
 
@@ -626,12 +626,13 @@ background while the other tests run; ngspice runs one session per core. It prin
 the 12 slowest tests at the end, then the unmet list. Nothing is skipped on any number of cores. Every test's
 time is written to `build/test-times.xml`.
 
-- **8 cores**: clean clone of 69c072c, ../shared beside it, an empty HOME, both venvs created by the run,
-  `CI=true /usr/bin/time -v bash .ci/run`, nothing else running, 2026-12-18: **green, 688 passed, none skipped,
-  `.ci/run` 1820 s (30.3 min)**, 5,946 CPU-seconds; stage walls: cells 104 s, truth 81 s, characterisation 316 s,
-  benches 347 s, table 419 s; slowest: the ACS flow fixture 499 s.
-- **2 cores**: the same commit, `CI=true taskset -c 0,1 /usr/bin/time -v bash .ci/run`, right after it, the same day
-  (sizing runs and tests pinned to the other six cores beside it): **green, 688 passed, none skipped, `.ci/run`
+- **8 cores**: clean clone of 1495583, ../shared beside it, an empty HOME, both venvs created by the run,
+  `CI=true /usr/bin/time -v bash .ci/run`, nothing else running, 2026-12-18: **green, 728 passed, none skipped,
+  `.ci/run` 2055 s (34.3 min)**, 6,949 CPU-seconds; stage walls: cells 118 s, truth 103 s, characterisation 429 s,
+  benches 441 s, table 519 s; the unmet list (52 rows) printed last.
+- **2 cores**: clean clone of 69c072c (the same code but the every-min-and-max check and its tests),
+  `CI=true taskset -c 0,1 /usr/bin/time -v bash .ci/run`, the same day, right after that commit's own 8-core run
+  (30.3 min; sizing runs and tests pinned to the other six cores beside it): **green, 688 passed, none skipped, `.ci/run`
   3668 s (61.1 min)**, 6,434 CPU-seconds; stage walls: cells 308 s, truth 155 s, benches 690 s, table 1188 s,
   characterisation 2053 s; slowest: the ACS flow fixture 1393 s, the two abutment arrays 239 + 221 s.
 
