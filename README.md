@@ -639,7 +639,7 @@ time is written to `build/test-times.xml`.
 ## Figures
 
 Measured on this machine (8 cores) by `make` on 2026-12-16, every cell at its committed sizes (sized or, for
-dom_cmp_1, its spec's); dom_or4_1's row re-measured on 2026-12-17 after its issue-16 sizing (`python -m
+dom_cmp_1, its spec's); dom_or4_1's row re-measured on 2026-12-17 after its sizing to beat sg13g2_or4_1 (`python -m
 domino.cli build --jobs 8`, all 18 cells 0 DRC errors and LVS match in 104 s). Sites are 0.48 um; transistor counts include every inverter finger. DRC is the kit's
 run_drc.py `--no_density` with the extra rules on, flat mode; LVS is run_lvs.py deep mode. The DRC and LVS
 seconds are per cell with the 18 cells checked 8 at a time while a sizing run used the other cores.
@@ -719,7 +719,7 @@ screen).
   `reports/comparison.json`), and add two limits checked at the screen and after extraction like the delays:
   `input_cap_vs_neighbour` (every data input's capacitance at most that fraction of the neighbour's largest
   input capacitance, as the table measures it) and `precharge_ps` (CLK falling -> Z falling, per corner). The
-  three cells of issue 16 state them (see "The cell set").
+  three cells sized to beat their kit neighbours state them (see "The cell set").
 - **Screen** (cheap, prunes): the macro run (sites, or the macro's refusal: the row height limits) then the
   schematic at typ and slow (each point and corner its own ngspice run). **Accept** only after
   `evaluate.evaluate`: kit DRC 0 errors, kit LVS match, Magic extraction, extracted delay and droop at both
@@ -763,8 +763,8 @@ load:
 | cell | sites (at the spec's sizes) | sizes | CLK->Z typ / slow ps | data->Z typ / slow ps | target ps | X min typ / slow V (limit 1.02 / 0.918) | E eval typ fJ |
 |---|---|---|---|---|---|---|---|
 | dom_and2_1 | 8 (8) | stack 0.80, foot 0.85, pre 0.30, keeper 0.15/0.33, inverter 2 x (0.90 P, 0.30 N) | 168.1 / 251.1 | 166.0 / 245.0 | 171.4 / 254.5 | 1.195 / 1.076 | 60.1 |
-| dom_or4_1 (before issue 16) | 9 (11) | stack 0.60, foot 0.55, pre 0.30, keeper 0.20/0.13, inverter 1 x (0.70 P, 0.30 N) | 261.3 / 393.1 | 250.6 / 372.1 | 299.5 / 455.7 | 1.200 / 1.080 | 58.6 |
-| dom_or4_1 (issue 16) | 13 | stack 0.70, foot 3 x 0.50, pre 0.35, keeper 0.15/0.38, inverter 2 x (1.10 P, 0.30 N) | 140.1 / 209.2 | 140.6 / 201.4 | 144.4 / 223.9 | 1.200 / 1.080 | 67.3 |
+| dom_or4_1 (at parity, before) | 9 (11) | stack 0.60, foot 0.55, pre 0.30, keeper 0.20/0.13, inverter 1 x (0.70 P, 0.30 N) | 261.3 / 393.1 | 250.6 / 372.1 | 299.5 / 455.7 | 1.200 / 1.080 | 58.6 |
+| dom_or4_1 (at 0.45 x its neighbour) | 13 | stack 0.70, foot 3 x 0.50, pre 0.35, keeper 0.15/0.38, inverter 2 x (1.10 P, 0.30 N) | 140.1 / 209.2 | 140.6 / 201.4 | 144.4 / 223.9 | 1.200 / 1.080 | 67.3 |
 
 Benchmark (this machine, 8 cores, empty cache), per path: dom_and2_1's spec path 5.9 min, 297 points
 (50 points/min; layout 661 s, schematic simulation 1232 s, DRC 18.2, LVS 6.6, extraction 0.5, extracted
@@ -858,7 +858,7 @@ same slew, load and corner (its Liberty). The statement of work suggests 60 %. N
 full-grid sizing of dom_and2_1 reached 0.98 of its neighbour (168.1 vs 171.4 ps typ) with the row's height
 limit binding, and 60 % (102.8 ps) is reported infeasible on the loop's narrowed test grid.
 
-**Issue 16: three cells sized to beat their neighbours.** With clock and network fingers in the template (and
+**Three cells sized to beat their neighbours.** With clock and network fingers in the template (and
 in the loop's grid), three specs state faster targets before sizing, on the Magic extraction at the bench point,
 typ and slow: dom_or4_1 at most 0.45 x sg13g2_or4_1, dom_and2_1 at most 0.80 x sg13g2_and2_1, dom_maj3_1 at most
 0.80 x sg13g2_a21o_1 (each neighbour's slowest arc as the comparison table measures it), every data input's
@@ -890,7 +890,7 @@ Sizing results (`cells/<cell>.sized.json`, `reports/sizing_<cell>.md`; delays on
 
 | cell | sites | CLK->Z typ / slow ps | latest data->Z typ / slow ps | target typ / slow ps | starts searched |
 |---|---|---|---|---|---|
-| dom_and2_1 | 8 | 168.13 / 251.11 | 165.95 / 245.03 | 171.4 / 254.5 (parity; issue 16's 140.2 / 209.5 with its input limit INFEASIBLE) | spec + oversized |
+| dom_and2_1 | 8 | 168.13 / 251.11 | 165.95 / 245.03 | 171.4 / 254.5 (parity; the spec's 140.2 / 209.5 with its input limit INFEASIBLE) | spec + oversized |
 | dom_and2_2 | 10 | 195.69 / 294.58 | 193.02 / 288.96 | 198.5 / 295.3 | spec start only |
 | dom_and3_1 | 10 | 201.84 / 304.2 | 196.53 / 296.58 | 208.0 / 316.6 | spec start only |
 | dom_and3_2 | 11 | 243.5 / 371.29 | 238.87 / 364.8 | 244.2 / 373.9 | spec + oversized (the spec's start ended infeasible by 0.45 %; the oversized start was accepted) |
@@ -900,14 +900,14 @@ Sizing results (`cells/<cell>.sized.json`, `reports/sizing_<cell>.md`; delays on
 | dom_ao21_2 | 10 | 228.08 / 345.01 | 222.27 / 334.51 | 235.2 / 350.3 | spec start only |
 | dom_ao22_1 | 9 | 220.7 / 332.96 | 211.45 / 317.81 | 226.0 / 334.4 | spec start only |
 | dom_ao22_2 | 9 | 355.0 / 541.01 | 347.26 / 528.58 | 360.9 / 546.6 | spec start only |
-| dom_maj3_1 | 14 | 195.15 / 292.47 | 185.82 / 278.42 | 196.9 / 292.8 (parity; issue 16's 162.9 / 245.7 with its input limit INFEASIBLE) | spec start only |
+| dom_maj3_1 | 14 | 195.15 / 292.47 | 185.82 / 278.42 | 196.9 / 292.8 (parity; the spec's 162.9 / 245.7 with its input limit INFEASIBLE) | spec start only |
 | dom_mux2_1 | 10 | 199.02 / 301.09 | 195.39 / 292.22 | 204.8 / 306.4 | spec start only |
 | dom_or2_1 | 8 | 185.15 / 274.38 | 176.62 / 258.58 | 187.6 / 280.0 | spec start only |
 | dom_or2_2 | 9 | 227.78 / 342.27 | 223.43 / 331.21 | 230.2 / 343.3 | spec start only |
 | dom_or4_1 | 13 | 140.14 / 209.15 | 140.64 / 201.41 | 144.4 / 223.9 (0.45 x or4_1, measured; input and precharge limits met) | spec + oversized (the spec's path) |
 | dom_or4_2 | 10 | 359.23 / 547.41 | 339.59 / 517.54 | 363.0 / 552.5 | spec start only |
 | dom_cmp_1 | 12 (spec sizes) | INFEASIBLE | | 196.9 / 292.8 | spec start only |
-| dom_clkbuf_1 | 9 | Z transition 60.1 / 95.29 ps (fall; rise 56.86 / 88.42) at 39.56 fF | | 96.6 / 96.6 | its own grid (clockbuf.py); re-sized for issue 16: 8 CLK pins of dom_or4_1 (3.695 fF each, its 3-finger footer) instead of dom_cmp_1's (2.666 fF), 5 output fingers instead of 3 (the grid's 1-4 fingers could not reach the 96.6 ps transition at the new load: the best extraction fell in 98.2 ps at slow) |
+| dom_clkbuf_1 | 9 | Z transition 60.1 / 95.29 ps (fall; rise 56.86 / 88.42) at 39.56 fF | | 96.6 / 96.6 | its own grid (clockbuf.py); re-sized for the library it drives: 8 CLK pins of dom_or4_1 (3.695 fF each, its 3-finger footer) instead of dom_cmp_1's (2.666 fF), 5 output fingers instead of 3 (the grid's 1-4 fingers could not reach the 96.6 ps transition at the new load: the best extraction fell in 98.2 ps at slow) |
 
 **dom_cmp_1 is infeasible at parity with sg13g2_a21o_1** from the spec's start: the best point (stack 0.85,
 footer 0.85, precharge 0.30, keeper 0.15/0.63, 3 x (0.95 P / 0.30 N)) is 279.7 ps on the schematic at slow
@@ -950,7 +950,7 @@ about the 7 digits ngspice's `meas` gives), so a rebuild of the same cells gives
 datasheets print what the table prints. Coarser rounding (ps 0.01, fJ 0.001, fF 0.001, V 1e-4, nW 1e-3) moved 8
 printed figures of the table and 13 of the datasheets by one in their last digit (a value rounded twice).
 
-Beside the kit (issue 16), each corner has a second table, and `reports/comparison.json` a `beside_kit` entry per
+Beside the kit, each corner has a second table, and `reports/comparison.json` a `beside_kit` entry per
 corner and cell (`table.BesideKit`; the `ours` and `kit` entries are unchanged):
 - **at the light load, 0.004 pF on Z** (`table.LIGHT_LOAD_PF`; not a point of the kit's Liberty tables: measured,
   never interpolated), at the bench slew (0.0966 ns) and each corner (typ, slow): our CLK->Z (slowest minimal
