@@ -251,8 +251,6 @@ NOT_FIGURES = [
     ("domino/size/search.py", "n = max(1, min(self.jobs, len(pts)))", "the loop's worker count"),
     ("domino/size/sizing.py", "max(minutes, 1e-9)", "the points per minute on the run's last progress line"),
     ("domino/views/libchar.py", "ThreadPoolExecutor(max(1, jobs))", "the characterisation's worker count"),
-    ("domino/sim/benchrun.py", "max(b.d_rise_ps, b.d_fall_ps)",
-     "the buffer's slower edge on the stage's progress line; the report's is the table's buffer_delay_ps"),
 ]
 
 

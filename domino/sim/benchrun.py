@@ -11,7 +11,7 @@ from .. import BUILD, REPORTS, kit, log, write_atomic
 from ..corners import LIBRARY_CORNERS
 from ..spec import all_specs
 from ..cell import layout
-from . import bench, figures
+from . import bench, figures, table
 
 REPORT = REPORTS / "bench.md"
 CONTROL_CELLS = ["sg13g2_and2_1", "sg13g2_or4_1", "sg13g2_a21o_1", "sg13g2_fa_1", "sg13g2_mux2_1"]
@@ -44,7 +44,7 @@ def run_corner(corner: str, duts: list, work: Path) -> CornerResult:
     ctl = [p for c in controls for p in figures.control_points(ses, c)]
     buf = [figures.buffer_figures(ses, d.subckt) for d in duts if d.buffer]
     for b in buf:
-        log(f"bench {corner}: {b.cell:12s} {b.view:3s} A->Z {max(b.d_rise_ps, b.d_fall_ps):6.1f} ps  "
+        log(f"bench {corner}: {b.cell:12s} {b.view:3s} A->Z {table.buffer_delay_ps(b):6.1f} ps  "
             f"{'ok' if not b.dc_problems() else 'DC FAIL ' + '; '.join(b.dc_problems())}")
     log(f"bench {corner}: done in {ses.seconds:.1f} s")
     return CornerResult(corner, ses.seconds, dom, ctl, buf)
