@@ -135,6 +135,9 @@ class CellSpec:
     drive: int = 1                               # benches and targets at drive x the bench load
     kind: str = "domino"                         # 'domino', or 'buffer' (the static clock buffer, Z = A)
     bench: dict = field(default_factory=dict)    # buffer: its stated load and slew target
+    # groups of data inputs of which at most one is high in an evaluate phase (the two rails of a dual-rail
+    # signal: dom_mux2_1's S and SN); an input pattern with two of a group high never occurs and is not simulated
+    exclusive: list = field(default_factory=list)
 
     def __post_init__(self):
         if not isinstance(self.ports, (list, tuple)) or not all(isinstance(p, Port) for p in self.ports):
@@ -194,8 +197,18 @@ class CellSpec:
     def function(self, values: dict[str, int]) -> int:
         return evaluate(self.tree, values)
 
+    def can_occur(self, values: dict[str, int]) -> bool:
+        """An input pattern that can occur in an evaluate phase: no two inputs of one exclusive group high."""
+        return occurs(values, self.exclusive)
 
-SPEC_KEYS = ("name", "description", "kind", "network", "ports", "drive", "neighbour", "sizes", "targets", "bench")
+
+def occurs(values: dict[str, int], exclusive=()) -> bool:
+    """No two inputs of one exclusive group high in `values`."""
+    return all(sum(values[i] for i in group) <= 1 for group in exclusive)
+
+
+SPEC_KEYS = ("name", "description", "kind", "network", "ports", "drive", "neighbour", "sizes", "targets", "bench",
+             "exclusive")
 REQUIRED_KEYS = ("name", "network", "ports")
 KINDS = ("domino", "buffer")
 RESERVED_NETS = ("CLK", "Z", "X", "VDD", "VSS")
@@ -272,6 +285,26 @@ def _check(data, path: Path) -> None:
         if data.get(k) is not None and not isinstance(data[k], what):
             raise SpecError(f"{where}: {k} must be a {'text' if what is str else 'mapping'}, not {data[k]!r}")
     check_sizes(data.get("sizes") or {}, kind, inputs, where)
+    _check_exclusive(data.get("exclusive"), inputs, where)
+
+
+def _check_exclusive(groups, inputs: list[str], where: str) -> None:
+    """`exclusive`: a list of groups, each two or more of the cell's data inputs, no input in two groups."""
+    if groups is None:
+        return
+    if not isinstance(groups, list) or not all(isinstance(g, list) for g in groups):
+        raise SpecError(f"{where}: exclusive must be a list of groups of data inputs (e.g. [[S, SN]]), not {groups!r}")
+    seen = []
+    for g in groups:
+        bad = [str(i) for i in g if i not in inputs]
+        if bad:
+            raise SpecError(f"{where}: exclusive group {g}: {', '.join(bad)} not a data input ({', '.join(inputs)})")
+        if len(g) < 2 or len(set(g)) != len(g):
+            raise SpecError(f"{where}: exclusive group {g} must name two or more different data inputs")
+        twice = [i for i in g if i in seen]
+        if twice:
+            raise SpecError(f"{where}: exclusive: {', '.join(twice)} in two groups")
+        seen += g
 
 
 def _check_ports(ports, used: list[str], kind: str, where: str) -> list[str]:
@@ -359,7 +392,7 @@ def load(path: Path) -> CellSpec:
                     sizes=dict(start), description=data.get("description") or "",
                     targets=dict(data.get("targets") or {}), neighbour=data.get("neighbour") or "",
                     start=start, drive=data.get("drive", 1), kind=data.get("kind", "domino"),
-                    bench=dict(data.get("bench") or {}))
+                    bench=dict(data.get("bench") or {}), exclusive=[list(g) for g in data.get("exclusive") or []])
     sized = sized_path(spec.name, path.parent)
     if sized.exists():      # the sizing loop's accepted point, committed next to the spec
         data = read_sized(sized, spec)

@@ -2,10 +2,13 @@
 scenario as its own small test circuit in that one deck, figures taken with ngspice's own `meas`.
 
 Domino cells (CLK, inputs, Z):
-  clk_<pattern>  inputs of a minimal evaluating pattern ready before CLK rises: CLK->Z delay (evaluate),
-                 Z rise transition, precharge delay CLK falling -> Z falling, Z fall transition, energy of an
-                 evaluating cycle, CLK pin capacitance.  The worst (slowest) minimal pattern is reported.
-  data_<pin>     CLK already high, the other inputs ready, <pin> rising late: <pin>->Z delay, <pin> capacitance.
+  clk_<pattern>  inputs of an evaluating pattern ready before CLK rises, one instance for every evaluating
+                 pattern that can occur (spec `exclusive`): CLK->Z delay (evaluate), Z rise transition,
+                 precharge delay CLK falling -> Z falling, Z fall transition, energy of an evaluating cycle,
+                 CLK pin capacitance. Each figure is its own worst over the patterns (figures.py).
+  data_<pin>_<pattern>  CLK already high, the other inputs ready, <pin> rising late: <pin>->Z delay, <pin>
+                 capacitance; one instance for every pattern of the other inputs under which <pin> alone
+                 switches Z (the pattern's bits with <pin> high), each figure its own worst per pin.
   noneval        inputs low: energy of a non-evaluating cycle, leakage in precharge.
   cs_<pattern>   droop (a): cycle 1 evaluates with every input high (inner nodes discharged), the inputs fall in
                  precharge (coupling inner nodes below 0 V), then cycle 2 applies a maximal non-evaluating
@@ -30,6 +33,7 @@ from typing import Callable
 
 from .. import cores, kit, preflight
 from ..corners import CORNERS, Corner
+from ..spec import occurs
 
 # ngspice processes at once: one per core. Each runs one thread (set num_threads=1 in its .spiceinit): with
 # ngspice's default OpenMP threads, 8 sessions side by side took 20-90 s each against 1.6 s alone on this 8-vCPU
@@ -110,6 +114,7 @@ class Dut:
     mode: str = "bench"            # what the DUT is run for: 'bench' (the figures), 'truth' (every input
                                    # combination, sim/truth.py) or 'char' (the Liberty tables, views/libchar.py)
     buffer: bool = False           # the static clock buffer (Z = A, no clock)
+    exclusive: list = field(default_factory=list)   # groups of inputs never high together (spec `exclusive`)
     # Its own scenario writer, (deck, dut, ramp ns, load pF) -> probes, for a DUT run for something other than
     # the bench's figures (the truth check, the characterisation): the stages above this module bring their
     # scenarios with the DUT, so this module never imports them.
@@ -170,6 +175,31 @@ def minimal_true(inputs, f) -> list[dict]:
 def maximal_false(inputs, f) -> list[dict]:
     """Non-evaluating patterns to which no input can be added: the most inner capacitance on X."""
     return [v for v in every_combination(inputs) if not f(v) and all(f({**v, i: 1}) for i in inputs if not v[i])]
+
+
+def evaluating(inputs, f, exclusive=()) -> list[dict]:
+    """Every evaluating pattern that can occur (no two inputs of an exclusive group high), in counting order."""
+    return [v for v in every_combination(inputs) if f(v) and occurs(v, exclusive)]
+
+
+def sensitizing_all(inputs, f, pin, exclusive=()) -> list[dict]:
+    """Every pattern of the other inputs under which `pin` alone switches the output, `pin` high included in
+    what can occur (exclusive); each a full pattern with `pin` high, in counting order."""
+    out = []
+    for v in every_combination(inputs):
+        if v[pin] and occurs(v, exclusive) and f(v) != f({**v, pin: 0}):
+            out.append(v)
+    return out
+
+
+def data_scenario(pin: str, inputs, v: dict) -> str:
+    """The name of a data scenario: data_<pin>_<the pattern's bits, pin high>."""
+    return f"data_{pin}_{bits(inputs, v)}"
+
+
+def scenario_pin(scenario: str) -> str:
+    """The data pin of a data scenario's name (data_<pin>_<bits>)."""
+    return scenario.split("_")[1]
 
 
 def sensitizing(inputs, f, pin) -> dict | None:
@@ -324,7 +354,7 @@ def add_domino_delays(deck: Deck, d: Dut, ramp: float, load: float) -> list[Prob
     inst = lambda sc, clk_events, in_events: _domino_instance(deck, d, ramp, load, clk_events, in_events)
     own = lambda sc, q: (f"{d.cell}/{d.view}", sc, q)
 
-    for v in minimal_true(d.inputs, d.function):
+    for v in evaluating(d.inputs, d.function, d.exclusive):
         sc = f"clk_{bits(d.inputs, v)}"
         t, nets = inst(sc, CLK2, _ready([p for p in d.inputs if v[p]]))
         z, clk = f"v({nets[d.output]})", f"v({nets['CLK']})"
@@ -336,11 +366,8 @@ def add_domino_delays(deck: Deck, d: Dut, ramp: float, load: float) -> list[Prob
         }
         probes.append(Probe(d, sc, names))
 
-    for pin in d.inputs:
-        v = sensitizing(d.inputs, d.function, pin)
-        if v is None:
-            continue
-        sc = f"data_{pin}"
+    for pin, v in ((pin, v) for pin in d.inputs for v in sensitizing_all(d.inputs, d.function, pin, d.exclusive)):
+        sc = data_scenario(pin, d.inputs, v)
         ev = _ready([p for p in d.inputs if p != pin and v[p]])
         ev[pin] = [(2.5, 1), (4.3, 0), (6.5, 1), (8.3, 0)]
         t, nets = inst(sc, CLK2, ev)

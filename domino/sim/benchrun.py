@@ -81,13 +81,16 @@ def write_report(results: list[CornerResult], path: Path = REPORT) -> Path:
            f"{bench.BENCH_LOAD_PF} pF (drive 1; drive 2 cells twice that); a kit Liberty table point. Corners: "
            + ", ".join(f"{c.name} = {c.section} {c.vdd} V {c.temp:g} C" for c in corners.CORNERS.values()
                        if c.name in {r.corner for r in results}) + ".",
-           "sch = schematic written from the spec; pex = Magic extraction of the generated layout.", "",
+           "sch = schematic written from the spec; pex = Magic extraction of the generated layout.",
+           "Every figure is its own worst: the clock's over every evaluating pattern that can occur (the pattern "
+           "of the slowest evaluate and of the slowest precharge in brackets), each data input's over every "
+           "pattern of the other inputs under which it alone switches Z.", "",
            f"Droop limit (every corner): X never below {100 * (1 - L.x_peak):.0f} % of VDD; Z never above "
            f"{100 * L.z_glitch:.0f} % of VDD while it should be low; X back within {100 * L.x_hold:.0f} % of VDD "
            "at the end of every evaluate phase. Reasons in `domino/sim/bench.py` (DroopLimit).", ""]
     for r in results:
         out += [f"## Corner {r.corner} (one ngspice session)", "",
-                "| cell | view | CLK->Z ps (pattern) | data->Z ps | precharge ps | Z rise/fall ps | E eval / non-eval fJ "
+                "| cell | view | CLK->Z ps (pattern) | data->Z ps | precharge ps (pattern) | Z rise/fall ps | E eval / non-eval fJ "
                 "| C in fF | leakage pre / eval nW | charge-sharing X min V (pattern) | X end V | hold X min / end V | Z max V | droop |",
                 "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
         for f in r.domino:
@@ -95,7 +98,7 @@ def write_report(results: list[CornerResult], path: Path = REPORT) -> Path:
             caps = " ".join(f"{k}:{v:.2f}" for k, v in f.cap_ff.items())
             out.append(
                 f"| {f.cell} | {f.view} | {f.d_clk_ps:.1f} ({f.clk_pattern}) | {data} "
-                f"| {f.d_pre_ps:.1f} | {f.tr_z_ps:.1f} / {f.tf_z_ps:.1f} | {f.e_eval_fj:.2f} / {f.e_noneval_fj:.2f} "
+                f"| {f.d_pre_ps:.1f} ({f.pre_pattern}) | {f.tr_z_ps:.1f} / {f.tf_z_ps:.1f} | {f.e_eval_fj:.2f} / {f.e_noneval_fj:.2f} "
                 f"| {caps} | {f.leak_pre_nw:.3f} / {f.leak_eval_nw:.3f} "
                 f"| {f.cs_x_min:.3f} ({f.cs_pattern}) | {f.cs_x_end:.3f} | {f.hold_x_min:.3f} / {f.hold_x_end:.3f} "
                 f"| {highest_z(f):.4f} | {'pass' if f.droop_ok else 'FAIL'} |")

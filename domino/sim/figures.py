@@ -60,7 +60,7 @@ def domino_duts(spec: CellSpec, gds: Path | None, work: Path, keeper_fault: bool
             text = bench.keeper_off(text, x)
         duts.append(Dut(cell=spec.name, subckt=sub, netlist=text, ports=bench.subckt_ports(text, sub),
                         inputs=list(spec.inputs), output="Z", function=spec.function, clock=spec.clock,
-                        xnode=x, view=view + ("+keeper-off" if keeper_fault else ""),
+                        exclusive=list(spec.exclusive), xnode=x, view=view + ("+keeper-off" if keeper_fault else ""),
                         load_pf=load_pf(spec), mode=mode))
     return duts
 
@@ -121,6 +121,7 @@ class DominoFigures:
     hold_x_min: float
     hold_x_end: float
     hold_z_max: float
+    pre_pattern: str = ""          # the evaluating pattern of the slowest precharge (a report written before it: "")
     droop_problems: list[str] = field(default_factory=list)
 
     @property
@@ -138,10 +139,17 @@ def domino_figures(s: Session, subckt: str) -> DominoFigures:
     vdd = s.corner.vdd
     g = s.get
     clk = [p for p in probes if p.scenario.startswith("clk_")]
+    # every clock figure is its own worst over the evaluating patterns (the slowest evaluate, the slowest
+    # precharge, the slowest edges, the largest energy and CLK charge need not come from one pattern)
     worst = max(clk, key=lambda p: g(p, "d_clk"))
-    data = {p.scenario[5:]: g(p, "d_data") * 1e12 for p in probes if p.scenario.startswith("data_")}
-    cap = {p.scenario[5:]: -g(p, "q_pin") / vdd * 1e15 for p in probes if p.scenario.startswith("data_")}
-    cap["CLK"] = -g(worst, "q_clk") / vdd * 1e15
+    worst_pre = max(clk, key=lambda p: g(p, "d_pre"))
+    data_probes = [p for p in probes if p.scenario.startswith("data_")]
+    pins = list(dict.fromkeys(bench.scenario_pin(p.scenario) for p in data_probes))
+    of_pin = lambda pin: [p for p in data_probes if bench.scenario_pin(p.scenario) == pin]
+    # per pin, the latest arrival and the largest charge over its switching patterns
+    data = {pin: max(g(p, "d_data") for p in of_pin(pin)) * 1e12 for pin in pins}
+    cap = {pin: max(-g(p, "q_pin") for p in of_pin(pin)) / vdd * 1e15 for pin in pins}
+    cap["CLK"] = max(-g(p, "q_clk") for p in clk) / vdd * 1e15
     non = next(p for p in probes if p.scenario == "noneval")
     energy = lambda p: (-g(p, "q_vdd") - g(p, "q_clk")) * vdd * 1e15
     cs = [p for p in probes if p.scenario.startswith("cs_")]
@@ -150,8 +158,9 @@ def domino_figures(s: Session, subckt: str) -> DominoFigures:
     fig = DominoFigures(
         cell=d.cell, view=d.view, corner=s.corner.name, vdd=vdd,
         d_clk_ps=g(worst, "d_clk") * 1e12, clk_pattern=worst.scenario[4:], d_data_ps=data,
-        d_pre_ps=g(worst, "d_pre") * 1e12, tr_z_ps=g(worst, "tr_z") * 1e12, tf_z_ps=g(worst, "tf_z") * 1e12,
-        e_eval_fj=energy(worst), e_noneval_fj=energy(non), cap_ff=cap,
+        d_pre_ps=g(worst_pre, "d_pre") * 1e12, pre_pattern=worst_pre.scenario[4:],
+        tr_z_ps=max(g(p, "tr_z") for p in clk) * 1e12, tf_z_ps=max(g(p, "tf_z") for p in clk) * 1e12,
+        e_eval_fj=max(energy(p) for p in clk), e_noneval_fj=energy(non), cap_ff=cap,
         leak_pre_nw=-g(non, "i_pre") * vdd * 1e9, leak_eval_nw=-g(hold, "i_eval") * vdd * 1e9,
         cs_x_min=g(cs_worst, "x_min"), cs_x_end=g(cs_worst, "x_end"), cs_z_max=max(g(p, "z_max") for p in cs),
         cs_pattern=cs_worst.scenario[3:],
@@ -192,7 +201,7 @@ LEVEL_PRECISION_V = 0.003
 LEVEL_PRECISION_REL = 0.02
 _EDGE_FIGURES = ("d_clk_ps", "d_data_ps", "d_pre_ps", "tr_z_ps", "tf_z_ps", "e_eval_fj", "cap_ff", "leak_eval_nw")
 _LEVEL_FIGURES = ("cs_x_min", "cs_x_end", "cs_z_max", "hold_x_min", "hold_x_end", "hold_z_max")
-_EQUAL_FIGURES = ("clk_pattern", "cs_pattern", "leak_pre_nw")
+_EQUAL_FIGURES = ("clk_pattern", "pre_pattern", "cs_pattern", "leak_pre_nw")
 
 
 def precision_problems(ref: DominoFigures, got: DominoFigures) -> list[str]:

@@ -127,8 +127,8 @@ def at_light_load(d: Dut, load_pf: float = LIGHT_LOAD_PF) -> Dut:
 
 
 def light_figures(s: bench.Session, d: Dut) -> dict:
-    """A light-load copy of ours: light_clk_ps (the slowest minimal evaluating pattern), light_data_ps (the
-    latest input), light_ps, the slower of the two, and light_what, which one (CLK->Z or <pin>->Z); the clock
+    """A light-load copy of ours: light_clk_ps (the slowest evaluating pattern), light_data_ps (the latest input
+    over its switching patterns), light_ps, the slower of the two, and light_what, which one (CLK->Z or <pin>->Z); the clock
     buffer has no clock: its slower A->Z edge."""
     probes = [p for p in s.probes if p.dut.subckt == d.subckt]
     if d.buffer:
@@ -136,7 +136,8 @@ def light_figures(s: bench.Session, d: Dut) -> dict:
         return {"light_clk_ps": None, "light_data_ps": None, "light_what": "A->Z",
                 "light_ps": max(s.get(e, "d_rise"), s.get(e, "d_fall")) * 1e12}
     clk = max(s.get(p, "d_clk") for p in probes if p.scenario.startswith("clk_")) * 1e12
-    pin, data = max(((p.scenario[5:], s.get(p, "d_data") * 1e12) for p in probes if p.scenario.startswith("data_")),
+    pin, data = max(((bench.scenario_pin(p.scenario), s.get(p, "d_data") * 1e12) for p in probes
+                     if p.scenario.startswith("data_")),
                     key=lambda x: x[1])
     return {"light_clk_ps": clk, "light_data_ps": data, "light_ps": max(clk, data),
             "light_what": "CLK->Z" if clk >= data else f"{pin}->Z"}

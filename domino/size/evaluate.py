@@ -105,7 +105,7 @@ def inputs() -> dict:
 
 def point_key(spec: CellSpec, point: dict, targets: Targets, corners: tuple) -> str:
     blob = json.dumps({"cell": spec.name, "network": spec.network, "ports": [asdict(p) for p in spec.ports],
-                       "drive": spec.drive, "point": point, "targets": asdict(targets), "corners": list(corners),
+                       "drive": spec.drive, "exclusive": spec.exclusive, "point": point, "targets": asdict(targets), "corners": list(corners),
                        "inputs": inputs()}, sort_keys=True)
     return hashlib.sha256(blob.encode()).hexdigest()[:24]
 
@@ -183,7 +183,8 @@ def evaluate(spec: CellSpec, point: dict, targets: Targets, corners=LIBRARY_CORN
         v.cached = True
         return v
     v = Verdict(spec.name, point, key)
-    cand = CellSpec(spec.name, spec.network, ports=list(spec.ports), sizes=dict(point), drive=spec.drive)
+    cand = CellSpec(spec.name, spec.network, ports=list(spec.ports), sizes=dict(point), drive=spec.drive,
+                    exclusive=spec.exclusive)
     if checked is not None and (checked.params != cand.macro_params() or not (checked.drc and checked.lvs)
                                 or Path(checked.cdl).read_text() != netlist.cdl(cand)):
         raise ValueError(f"{spec.name}: the build given as checked is not this point's drawing and schematic, "

@@ -6,10 +6,12 @@ points of each, the ends, the bench's point and two between, so the bench point 
 
 Arcs of a domino cell (the related pin's transition is the table's first index; the others switch at the
 bench slew):
-  CLK -> Z rise (evaluate) with the inputs of a minimal evaluating pattern ready (the slowest pattern at each
-  point), CLK -> Z fall (precharge) of the same pattern from its settled evaluated state, and <pin> -> Z rise for
-  each input arriving while CLK is high, the other inputs at a sensitizing pattern. Z never falls on a data input
-  (it falls only in precharge).
+  CLK -> Z rise (evaluate) with the inputs of an evaluating pattern ready, CLK -> Z fall (precharge) of an
+  evaluating pattern from its settled evaluated state, each run for every evaluating pattern that can occur
+  (spec `exclusive`), and <pin> -> Z rise for each input arriving while CLK is high, run for every pattern of
+  the other inputs under which it alone switches Z. Every entry (delay, transition, energy) at every table
+  point is its own worst over the arc's patterns: the slowest, or the largest energy. Z never falls on a data
+  input (it falls only in precharge).
 The buffer: A -> Z rise and fall.
 
 One ngspice session per cell and corner (the sessions side by side, one per core); inside it one edge per run,
@@ -117,9 +119,9 @@ def add_char(deck: Deck, d: Dut, ramp: float | None = None, load: float | None =
         if kind == "pre":
             return {"CLK": f"PWL(0n {vdd:.4f} {T0:.4f}n {vdd:.4f} {T0 + r:.4f}n 0.0000)",
                     **{p: high if key[p] else pwl([], vdd, rb) for p in d.inputs}}
-        v = bench.sensitizing(d.inputs, d.function, key)
+        pin, v = key
         return {"CLK": pwl([(T0, 1)], vdd, rb),
-                **{p: pwl([(t_data, 1)], vdd, r) if p == key else pwl([(T0, 1)] if v[p] else [], vdd, rb)
+                **{p: pwl([(t_data, 1)], vdd, r) if p == pin else pwl([(T0, 1)] if v[p] else [], vdd, rb)
                    for p in d.inputs}}
 
     def stop_ns(kind, r, st):
@@ -129,10 +131,12 @@ def add_char(deck: Deck, d: Dut, ramp: float | None = None, load: float | None =
         end = {"buffer": T0 + 2 * (r + st), "eval": t_clk + r + st, "pre": T0 + r + st, "data": t_data + r + st}[kind]
         return (math.ceil(round(end * 100, 6)) * 10 + 5) / 1000
 
-    patterns = [] if d.buffer else bench.minimal_true(d.inputs, d.function)
+    patterns = [] if d.buffer else bench.evaluating(d.inputs, d.function, d.exclusive)
+    switching = [] if d.buffer else [(p, v) for p in d.inputs
+                                     for v in bench.sensitizing_all(d.inputs, d.function, p, d.exclusive)]
     groups = ([("buffer", [("buffer", None)])] if d.buffer else
               [("eval", [("eval", v) for v in patterns]), ("pre", [("pre", v) for v in patterns]),
-               ("data", [("data", p) for p in d.inputs])])
+               ("data", [("data", k) for k in switching])])
     points = points or [(i, j) for i in range(len(SLEWS)) for j in range(len(LOADS))]
     names: dict[str, dict] = {}               # scenario -> its measurement names (a pattern's from two circuits)
     for group, kinds in groups:
@@ -181,9 +185,10 @@ def add_char(deck: Deck, d: Dut, ramp: float | None = None, load: float | None =
                     m["cell_fall"], m["fall_transition"] = _edge(deck, own(sc), k, z, False, ("CLK->Z fall", "Z fall"))
                     m["e_fall"] = deck.m(own(sc)("supply charge, precharge"), f"integ i(V{t}dd) from={T0}n to={T0 + r + st}n")
                 else:
-                    sc, a = f"{key}@{i},{j}", f"v({nets[key]})"
+                    pin, v = key
+                    sc, a = f"{pin}:{bench.bits(d.inputs, v)}@{i},{j}", f"v({nets[pin]})"
                     m = names.setdefault(sc, {})
-                    m["cell_rise"], m["rise_transition"] = _edge(deck, own(sc), a, z, True, (f"{key}->Z rise", "Z rise"))
+                    m["cell_rise"], m["rise_transition"] = _edge(deck, own(sc), a, z, True, (f"{pin}->Z rise", "Z rise"))
                     m["e_rise"] = deck.m(own(sc)("internal charge"), f"integ qi_{t} from={t_data}n to={t_data + r + st}n")
     deck.circ = bench.EDGES
     return [Probe(d, sc, m) for sc, m in names.items()]
@@ -223,16 +228,28 @@ def collect(ses: bench.Session, d: Dut, bench_fig) -> CellChar:
         i, j = (int(x) for x in p.scenario.split("@")[1].split(","))
         by.setdefault(pin, {}).setdefault((i, j), []).append(p)
     arcs = []
+    patterns: dict = {}          # (pin, table key) -> {(i, j): the pattern holding that entry}
     for pin in ([d.clock] if d.clock else []) + list(d.inputs):      # the clock's arc first, then the data's
         pts = by[pin]
-        # the slowest pattern at each point (several minimal evaluating patterns on CLK)
-        worst = {ij: max(ps, key=lambda p: ses.get(p, "cell_rise")) for ij, ps in pts.items()}
-        val = lambda key, scale=1e9: _grid(lambda i, j: round(ses.get(worst[(i, j)], key) * scale, 6), worst)
-        tables = {"cell_rise": val("cell_rise"), "rise_transition": val("rise_transition")}
-        power = {"rise_power": _grid(lambda i, j: round(-ses.get(worst[(i, j)], "e_rise") * vdd * 1e12, 6), worst)}
-        if "cell_fall" in next(iter(worst.values())).names:
-            tables.update(cell_fall=val("cell_fall"), fall_transition=val("fall_transition"))
-            power["fall_power"] = _grid(lambda i, j: round(-ses.get(worst[(i, j)], "e_fall") * vdd * 1e12, 6), worst)
+
+        def worst(key, scale):
+            """The table of `key`: every entry its own worst over the arc's patterns at its point, the slowest
+            delay and transition, the largest energy (they need not come from one pattern); which pattern holds
+            each entry is kept in extra['pattern'][(pin, key)]."""
+            held = {}
+
+            def at(i, j):
+                p = max(pts[(i, j)], key=lambda p: ses.get(p, key) * scale)
+                held[(i, j)] = p.scenario.split("@")[0].partition(":")[2]
+                return round(ses.get(p, key) * scale, 6)
+            grid = _grid(at, pts)
+            patterns[(pin, key)] = held
+            return grid
+        tables = {"cell_rise": worst("cell_rise", 1e9), "rise_transition": worst("rise_transition", 1e9)}
+        power = {"rise_power": worst("e_rise", -vdd * 1e12)}
+        if "cell_fall" in next(iter(pts.values()))[0].names:
+            tables.update(cell_fall=worst("cell_fall", 1e9), fall_transition=worst("fall_transition", 1e9))
+            power["fall_power"] = worst("e_fall", -vdd * 1e12)
         arcs.append(Arc(pin, tables, power))
     if d.buffer:
         caps = {"A": round(bench_fig.cap_ff * 1e-3, 6)}
@@ -240,7 +257,7 @@ def collect(ses: bench.Session, d: Dut, bench_fig) -> CellChar:
     else:
         caps = {p: round(v * 1e-3, 6) for p, v in bench_fig.cap_ff.items()}
         leak = {"!CLK": round(bench_fig.leak_pre_nw * 1e3, 3), "CLK": round(bench_fig.leak_eval_nw * 1e3, 3)}
-    return CellChar(d.cell, ses.corner.name, vdd, arcs, caps, leak, ses.seconds)
+    return CellChar(d.cell, ses.corner.name, vdd, arcs, caps, leak, ses.seconds, extra={"pattern": patterns})
 
 
 def characterise(s: CellSpec, gds: Path, corner: str, work: Path, step=None, points=None) -> CellChar:

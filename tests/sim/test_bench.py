@@ -142,7 +142,7 @@ def test_four_times_the_edge_bound_fails_it(and2_fine, tmp_path):
 def _fig(**change) -> figures.DominoFigures:
     f = figures.DominoFigures(
         cell="dom_and2_1", view="pex", corner="typ", vdd=1.2, d_clk_ps=100.0, clk_pattern="11",
-        d_data_ps={"A": 100.0, "B": 100.0}, d_pre_ps=100.0, tr_z_ps=100.0, tf_z_ps=100.0, e_eval_fj=100.0,
+        d_data_ps={"A": 100.0, "B": 100.0}, d_pre_ps=100.0, pre_pattern="11", tr_z_ps=100.0, tf_z_ps=100.0, e_eval_fj=100.0,
         e_noneval_fj=100.0, cap_ff={"A": 100.0, "B": 100.0, "CLK": 100.0}, leak_pre_nw=1.0, leak_eval_nw=100.0,
         cs_x_min=1.1, cs_x_end=1.19, cs_z_max=0.001, cs_pattern="10", hold_x_min=1.2, hold_x_end=1.2,
         hold_z_max=0.001)
@@ -183,7 +183,8 @@ def test_the_level_figures_limit_on_each_side(name, delta, fails):
 
 
 @pytest.mark.quick
-@pytest.mark.parametrize("change", [{"clk_pattern": "01"}, {"cs_pattern": "01"}, {"leak_pre_nw": 1.0000001}])
+@pytest.mark.parametrize("change", [{"clk_pattern": "01"}, {"pre_pattern": "01"}, {"cs_pattern": "01"},
+                                    {"leak_pre_nw": 1.0000001}])
 def test_a_pattern_or_the_precharge_leakage_unlike_is_a_problem(change):
     assert figures.precision_problems(_fig(), _fig(**change))
 
@@ -203,3 +204,44 @@ def test_a_circuit_made_twice_keeps_the_longer_stop_and_the_finer_bound(first, s
     deck.circuit("x", *first)
     deck.circuit("x", *second)
     assert deck.stops["x"] == 19.0 and deck.steps["x"] == 5
+
+
+# The charge-sharing argument: the bench simulates only the maximal non-evaluating patterns (bench.maximal_false),
+# those to which no input can be added without evaluating. Any other non-evaluating pattern is one of them with
+# inputs taken away, which leaves fewer inner nodes joined to X, so it shares less charge. Shown here on the
+# extractions of the two cells with the most non-evaluating patterns that are not maximal (dom_ao22_1: 9 against 4
+# maximal, dom_maj3_1: 4 against 3), at typ and slow: every non-evaluating pattern simulated as a charge-sharing
+# scenario (in a child process: the session's background benches read bench.maximal_false) dips X no deeper and
+# lifts Z no higher than the maximal ones, within the levels' stated precision.
+CS_PROBE = """
+import json, sys
+from pathlib import Path
+from domino import spec
+from domino.sim import bench, figures
+cell, gds, work = sys.argv[1], sys.argv[2], Path(sys.argv[3])
+s = spec.by_name(cell)
+d = figures.domino_duts(s, Path(gds), work / "pex", views_wanted=("pex",))
+out = {}
+for corner in ("typ", "slow"):
+    maximal = figures.domino_figures(bench.run_session(d, corner, work / f"max_{corner}"), d[0].subckt)
+    only_maximal = bench.maximal_false
+    bench.maximal_false = lambda inputs, f: [v for v in bench.every_combination(inputs) if not f(v)]
+    every = figures.domino_figures(bench.run_session(d, corner, work / f"all_{corner}"), d[0].subckt)
+    bench.maximal_false = only_maximal
+    out[corner] = {k: (getattr(maximal, k), getattr(every, k)) for k in ("cs_x_min", "cs_z_max", "cs_pattern")}
+print("CS", json.dumps(out))
+"""
+
+
+@pytest.mark.parametrize("cell", ["dom_ao22_1", "dom_maj3_1"])
+def test_the_charge_sharing_patterns_bound_every_non_evaluating_pattern(cell, built, tmp_path):
+    import json
+    from domino import ROOT
+    from tests.test_bad_input import run
+    rc, out, err = run(ROOT, "-c", CS_PROBE, cell, str(built[cell].gds), str(tmp_path), module=None)
+    assert rc == 0 and "CS " in out, (rc, out[-2000:], err[-2000:])
+    res = json.loads(out.split("CS ", 1)[1])
+    for corner, r in res.items():
+        (x_max_pats, x_every), (z_max_pats, z_every) = r["cs_x_min"], r["cs_z_max"]
+        assert x_every >= x_max_pats - figures.LEVEL_PRECISION_V, (corner, r)
+        assert z_every <= z_max_pats + figures.LEVEL_PRECISION_V, (corner, r)

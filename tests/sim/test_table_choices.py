@@ -43,7 +43,7 @@ OURS = made_up.dut("dom_x", "dom_x_pex_40", ("A", "B"))
 
 def _light(slow_at: str, value: float):
     sc = {"clk_01": {"d_clk": 50e-12}, "clk_11": {"d_clk": 50e-12},
-          "data_A": {"d_data": 45e-12}, "data_B": {"d_data": 45e-12}}
+          "data_A_10": {"d_data": 45e-12}, "data_A_11": {"d_data": 45e-12}, "data_B_11": {"d_data": 45e-12}}
     sc[slow_at]["d_clk" if slow_at.startswith("clk_") else "d_data"] = value
     return table.light_figures(made_up.session(sc, OURS), OURS)
 
@@ -55,7 +55,7 @@ def test_the_light_clk_delay_is_the_slowest_pattern_and_the_slower_of_the_two(at
     assert f["light_ps"] == pytest.approx(70.0) and f["light_what"] == "CLK->Z"
 
 
-@pytest.mark.parametrize("at", ["data_A", "data_B"])
+@pytest.mark.parametrize("at", ["data_A_10", "data_A_11", "data_B_11"])
 def test_the_light_data_delay_is_the_latest_input_and_the_slower_of_the_two(at):
     f = _light(at, 70e-12)
     assert f["light_data_ps"] == pytest.approx(70.0) and f["light_clk_ps"] == pytest.approx(50.0)

@@ -49,7 +49,7 @@ RUNS = {
     # dom_or4_1 from its spec's start, the spec's path alone, the full grid: the path that found its committed
     # answer (643 points screened, 3 confirmed); the budget, a count, is the long test's.
     "dom_or4_1_spec_path": ("dom_or4_1", lambda: dict(start="spec", grid=search.GRID, paths=("given",),
-                                                      max_points=680)),
+                                                      max_points=1000)),
     # dom_and2_1 on a grid narrowed around its committed point, at the targets it met (the 1-vs-4-jobs test)
     "dom_and2_1_narrow": ("dom_and2_1", lambda: dict(grid=narrow(AND2, {"stack_w": (0.7, 0.8), "invp_w": (0.8, 0.9)}),
                                                      tg=committed_targets("dom_and2_1"))),

@@ -361,9 +361,11 @@ tables. CLK: precharge 2 ns, evaluate 2 ns (12 ns in the hold scenario). Views: 
 spec), `pex` (Magic extraction, devices plus capacitance, ports by name), `kpex` (klayout-pex 2.5D).
 
 What is measured (figures per cell, view and corner in `reports/bench.md`):
-- CLK->Z evaluate delay with the inputs ready before CLK rises; every minimal evaluating pattern is run and
-  the slowest reported; precharge delay CLK falling -> Z falling; Z rise and fall transitions (20-80 %);
-- data->Z delay of each input arriving 0.5 ns into evaluate, the others holding a sensitizing pattern;
+- CLK->Z evaluate delay with the inputs ready before CLK rises; precharge delay CLK falling -> Z falling; Z
+  rise and fall transitions (20-80 %): every evaluating pattern that can occur is run and each figure is its own
+  worst over them (the report names the pattern of the slowest evaluate and of the slowest precharge);
+- data->Z delay of each input arriving 0.5 ns into evaluate, run under every pattern of the other inputs under
+  which it alone switches Z, the latest reported (and the largest charge for its capacitance);
 - energy per cycle (precharge + evaluate, 4 ns) for an evaluating and a non-evaluating cycle: supply charge
   plus the charge the CLK source delivers on its rising edge, times VDD (input pins' charge belongs to
   their drivers);
@@ -584,8 +586,8 @@ The extremes covered so far, and their tests:
 | the comparison table: the neighbour's slowest arc (every pin and edge) with its energy, its largest input; at the light load our slowest evaluating pattern, latest data input, the slower of the two, the buffer's slower edge | `tests/sim/test_table_choices.py` (made-up sessions, `tests/sim/made_up.py`) |
 | the unmet list: the worst delay over its target, the slower of CLK->Z and the latest data input against the neighbour, the largest data input, the clock buffer's slower transition, the droop's nearest limit, a drive-2 cell's slowest point against drive 1, the CI time target of the most cores not above the run's | `tests/project/test_unmet_choices.py` |
 | the Verilog specify triplets (named corners, their order); the Liberty precision's floor or share; a bench circuit's longest stop and finest step; the import layering's lowest links | `tests/views/test_views.py`, `tests/views/test_libchar.py`, `tests/sim/test_bench.py`, `tests/project/test_layering.py` |
-| the bench's figures: CLK->Z the slowest minimal evaluating pattern, its precharge, Z edges, energy and CLK charge going with it; the deepest charge-sharing dip and the highest glitch; the bench report's higher Z glitch | `tests/sim/test_figures_choices.py` (made-up sessions) |
-| the Liberty: at every table point the slowest minimal evaluating pattern | `tests/views/test_libchar.py` |
+| the bench's figures over the input patterns: the slowest evaluate and the slowest precharge (each with its pattern), the slowest Z edges, the largest evaluating energy and CLK charge over every evaluating pattern; each data input's latest arrival and largest charge over its switching patterns; the deepest charge-sharing dip and the highest glitch; the bench report's higher Z glitch | `tests/sim/test_figures_choices.py` (made-up sessions, three unequal values in every order) |
+| every Liberty entry at every table point: the slowest delay and transition, the largest energy over the arc's patterns | `tests/views/test_libchar.py` (made-up sessions; and dom_or4_1 and dom_maj3_1 characterised, whose slowest precharge is every input high at each point tried) |
 | the comparison table's columns: the latest data input, the largest data-input capacitance (CLK left out), the buffer's slower edge | `tests/sim/test_table_choices.py` |
 | what a sizing verdict keeps and judges: the latest input, the largest data-input capacitance, the lowest X; the neighbour's slowest arc from the kit Liberty (every pin and edge) | `tests/size/test_evaluate.py`, `tests/size/test_targets.py` |
 | the row facts: the ptap the lower and the ntap the upper full-width diffusion, the tie pitch the smallest gap (a copy of the kit's sg13g2_or4_1 with one tie removed) | `tests/test_rowfacts.py` |
@@ -593,16 +595,16 @@ The extremes covered so far, and their tests:
 Every `min(` and `max(` of `domino/` is one of these flips or is named in `extremes.NOT_FIGURES` (worker counts
 and the progress lines' figures), which `tests/project/test_extremes.py` holds against `git grep`.
 
-Not built yet (the unmet list's `patterns.every-arc-worst`): each figure its own worst over every evaluating and
-every switching pattern, in the bench and the Liberty. Today the slowest minimal evaluating pattern gives CLK->Z
-and, with it, the precharge, the transitions, the energy and CLK's capacitance, and each data input is run under
-one sensitizing pattern; with every input high the precharge of dom_or4_1 and dom_maj3_1 is slower than the
-table holds. Built and measured on 2026-12-18, not in this release: with every pattern, dom_ao22_1, dom_ao22_2
-and dom_mux2_1 were sized again and accepted (9, 9 and 12 sites), but dom_or4_1's sizing from its spec's start
-ended infeasible (494 points; its last confirmation 0.9 % over on data->Z and 1.2 % over its precharge limit at
-typ), and the tests that judge dom_or4_1 as a cell that meets its targets need it. A drive-2 cell slower than its
-drive-1 cell at any point of a Liberty table is a row of the unmet list (`drive2.<cell>`): at the lightest load
-every drive-2 cell is, dom_or4_2 and dom_ao22_2 at most points.
+Which patterns are simulated. An evaluating pattern is one that makes Z rise; one "can occur" unless it holds two
+inputs of a group the spec names `exclusive` (dom_mux2_1's S and SN, the two rails of the select). The bench and
+the Liberty run every evaluating pattern that can occur for CLK->Z and for the precharge (dom_or4_1: 15 patterns,
+where the minimal ones are 4), and every pattern of the other inputs under which a data input alone switches Z
+for that input's arc. Charge sharing is run on the maximal non-evaluating patterns only (bench.maximal_false): a
+pattern with an input taken away joins fewer inner nodes to X; `tests/sim/test_bench.py` simulates every
+non-evaluating pattern of dom_ao22_1 and dom_maj3_1 at typ and slow and finds no deeper dip and no higher glitch
+than the maximal ones give. A drive-2 cell slower than its drive-1 cell at any point of a Liberty table is a row of
+the unmet list (`drive2.<cell>`): at the lightest load every drive-2 cell is, dom_or4_2 and dom_ao22_2 at most
+points.
 
 ### Blind checks (`make blind`, `domino/project/blindcheck.py`)
 
@@ -851,6 +853,11 @@ clock, output or rail). The schematic netlists, the LEF (DIRECTION, USE), the Li
 true`; the function `CLK*(network)` when the cell has a clock), the Verilog module and its specify paths and the
 datasheet's pin table all read the ports; nothing else makes up a pin list.
 
+`exclusive: [[S, SN]]` (dom_mux2_1) names groups of data inputs of which at most one is high in an evaluate
+phase: the two rails of one dual-rail signal. A pattern with two of a group high never occurs, so the benches and
+the Liberty do not run it (the truth check still runs every combination against the Verilog model). The spec
+check refuses a group that names anything but two or more different data inputs, or an input in two groups.
+
 Drive 2 (`drive: 2` in the spec) means the benches, the targets and the table use twice the bench load
 (0.0468 pF) and the neighbour's `_2` cell at that load. Delay targets are stated in each spec before sizing:
 `neighbour_fraction: 1.0`, CLK->Z and the latest data->Z no slower than the kit neighbour's slowest arc at the
@@ -983,18 +990,19 @@ w to 0.01 nm), ratios 1e-4.
 **Liberty** (`lib/retune_domino_typ.lib`, `lib/retune_domino_slow.lib`; `domino/views/libchar.py`, `domino/views/libgen.py`,
 template `domino/views/templates/lib.j2`): NLDM tables over 5 input transitions x 5 loads spanning the kit's own
 index range (0.0186, 0.0966, 0.3294, 1.263, 2.5074 ns x 0.001, 0.0234, 0.0648, 0.18, 0.3 pF; the bench point is
-on the grid). Arcs: CLK -> Z rise (evaluate; the slowest minimal evaluating pattern at each point) and fall
-(precharge), each data input -> Z rise (the pin rising while CLK is high, the others at a sensitizing
-pattern; Z never falls on a data input), all `positive_unate`; the buffer A -> Z rise and fall. Internal
+on the grid). Arcs: CLK -> Z rise (evaluate) and fall (precharge), each
+run under every evaluating pattern that can occur, each data input -> Z rise (the pin rising while CLK is high,
+run under every pattern of the others under which it alone switches Z; Z never falls on a data input); every
+entry (delay, transition, energy) is its own worst over the arc's patterns at its point, all `positive_unate`; the buffer A -> Z rise and fall. Internal
 energy tables (pJ: supply charge x VDD over the phase, less C_load x VDD^2 on the phase that charges Z), pin
 capacitances and leakage (`when "!CLK"` precharge, `"CLK"` evaluate) from the bench, `clock : true` on CLK,
 the area from the sites, the function `CLK*(network)`. Each (cell, corner) is one ngspice session on its Magic
 extraction; the sessions run one per core.
 
 *How it is simulated, and how precisely* (`libchar.add_char`). One edge per run, in three circuits: evaluate (an
-instance per minimal evaluating pattern, CLK rising from the precharged state), precharge (the same patterns, CLK
+instance per evaluating pattern, CLK rising from the precharged state), precharge (the same patterns, CLK
 falling from the evaluated state, which the operating point at t = 0 holds settled) and the data pins (an
-instance per pin, rising while CLK is high); the buffer's A rising and falling in one. Each circuit runs once per
+instance per pin and switching pattern, rising while CLK is high); the buffer's A rising and falling in one. Each circuit runs once per
 table point: between the transients ngspice's `alter` gives every load the point's value and every ramp the
 point's slew; each transient has its own stop time (`settle_ns`: after a rise 1.2 ns + 12 ns/pF, after a fall
 1.5 ns + 15 ns/pF, against the slowest Z crossing of the previous release, 80 % at 4.11 ns, 20 % at 5.37 ns, both
