@@ -22,9 +22,9 @@ from ..check import verify
 from ..cell import layout, netlist
 from ..sim import bench, figures
 
-GRID = {"inv_nf": (1, 2, 3, 4, 5, 6),
+GRID = {"inv_nf": (1, 2, 3, 4, 5, 6, 7, 8),      # the macro draws 1..8 output fingers
         "out": ((0.42, 0.56), (0.5, 0.8), (0.6, 1.0), (0.7, 1.2)),     # (invn_w, invp_w) per finger
-        "first": ((0.42, 0.56), (0.6, 0.9))}                           # (bufn_w, bufp_w)
+        "first": ((0.42, 0.56), (0.6, 0.9), (0.7, 1.1))}               # (bufn_w, bufp_w)
 
 def clock_width_um(d: CellSpec) -> float:
     """The clock devices' total width: every footer and precharge finger (dom_or4_1 has three footer fingers)."""

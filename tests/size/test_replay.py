@@ -1,20 +1,23 @@
-"""The sizing loop's recorded runs: dom_or4_1 replayed on the full grid from its spec's start converges to the
-committed cell, its decisive points judged again for real equal their recorded verdicts; a fixture that is
-stale, garbled, missing, short of a point, holding a point the replay never reads, or holding a wrong verdict
-fails.
+"""The sizing loop's recorded runs on the full grid, each from its spec's start: dom_mux2_1's converges to the
+committed cell and dom_or4_1's ends infeasible, as each was recorded; their decisive points judged again for real
+equal their recorded verdicts; a fixture that is stale, garbled, missing, short of a point, holding a point the
+replay never reads, or holding a wrong verdict fails.
 
-The run (tests/size/runs.py, `dom_or4_1_spec_path`): the path from the spec's own start alone (`paths=("given",)`),
-on `search.GRID` unchanged (checked against the grid of the committed sizing), with a point budget of 680 screened
-points; the recorded run screened 643 points and confirmed 3 (`make size-fixtures` records it again, from an
-empty cache, in about 25 minutes on 8 cores). The decisive points (`replay.decisive`): the accepted point (kit
-DRC, kit LVS, extraction, both corners) and its one-step-cheaper neighbour in each parameter, screened again by
-the loop's own batch drawing and ngspice.
+The runs (tests/size/runs.py): the path from the spec's own start alone (`paths=("given",)`), on `search.GRID`
+unchanged (checked against the grid of the committed sizing), each with a point budget by count.
+`dom_mux2_1_spec_path` screened 337 points and confirmed 2, the run that found its committed cell;
+`dom_or4_1_spec_path` screened 494 and confirmed 3 and ended infeasible: with every input pattern simulated, the
+all-high precharge is past the spec's precharge limit (stated on the minimal pattern's measurement before the
+patterns) at every point the path reached, and its data->Z at typ with it. dom_or4_1 keeps the sizes it had, judged
+against the targets it still meets (its delays and input capacitance; tests/size/test_search.py), and the unmet
+list keeps its precharge rows. `make size-fixtures` records a run again from an empty cache. The decisive points
+(`replay.decisive`): of an accepted run, the accepted point (kit DRC, kit LVS, extraction, both corners) and its
+one-step-cheaper neighbour in each parameter; of an infeasible run, the best point reached and every one-step
+neighbour at the finest step; each screened again by the loop's own batch drawing and ngspice.
 
-The oversized start (every width 3x the spec's, 6 inverter fingers) no longer converges to the committed cell:
-with the finger counts in the grid, that path reached 3 footer fingers but its best confirmed point missed the
-typ data->Z target by 1.3 ps (145.7 against 144.4) and it ended infeasible. brief.yaml keeps that as a row of
-the unmet list (sow.accept.oversized-start, the statement of work's acceptance line) until a test shows it
-converging again."""
+The oversized start (every width 3x the spec's, 6 inverter fingers) is not shown to converge to the committed
+cell: brief.yaml keeps that as a row of the unmet list (sow.accept.oversized-start, the statement of work's
+acceptance line) until a test shows it."""
 import json
 import shutil
 from dataclasses import asdict
@@ -24,14 +27,15 @@ import pytest
 
 from domino import cores, spec
 from domino.project import layering
-from domino.size import evaluate, replay, search
+from domino.size import evaluate, replay, search, targets
 from domino.size.targets import Targets
 from tests.size import runs
 from tests.size.runs import edited_copy, fixture_path, judged_again, replayed
 
-CELL = "dom_or4_1"
-RUN = "dom_or4_1_spec_path"
-BUDGET = 680          # screened points; the recorded run needs 643
+CELL = "dom_mux2_1"
+RUN = "dom_mux2_1_spec_path"
+BUDGET = 400          # screened points; the recorded run needs 337
+OR4, OR4_RUN = "dom_or4_1", "dom_or4_1_spec_path"
 
 # the grid and steps the committed sizing searched (README, "The sizing loop"): the test must not narrow them
 COMMITTED_GRID = {
@@ -50,19 +54,19 @@ COMMITTED_GRID = {
 
 
 @pytest.fixture(scope="module")
-def or4(tmp_path_factory, real_cache, committed_verdicts):
-    """dom_or4_1's run replayed, and its decisive points judged for real: the accepted point, the committed cell,
+def acc(tmp_path_factory, real_cache, committed_verdicts):
+    """dom_mux2_1's run replayed, and its decisive points judged for real: the accepted point, the committed cell,
     in the session's cache of real confirmations (`committed_verdicts` judged it there), the neighbours
     screened by the loop's batch macro runs on every core."""
-    tmp = tmp_path_factory.mktemp("or4_replay")
+    tmp = tmp_path_factory.mktemp("mux2_replay")
     outcome, fx, lines = replayed(RUN, tmp / "out")
     items, real = judged_again(spec.by_name(CELL), replay.decisive(outcome), cores(), real_cache, tmp / "real")
     return outcome, fx, lines, items, real, tmp
 
 
-def test_spec_start_converges_to_the_committed_cell(or4):
+def test_spec_start_converges_to_the_committed_cell(acc):
     assert search.GRID == COMMITTED_GRID and search.STEPS == (0.20, 0.10, 0.05)
-    outcome, fx, lines, items, real, tmp = or4
+    outcome, fx, lines, items, real, tmp = acc
     assert outcome.rc == 0, lines[-3:]
     fx.check_all_read()                              # the replay took the recorded path, point for point
     got = json.loads((tmp / "out" / f"{CELL}.sized.json").read_text())
@@ -72,10 +76,10 @@ def test_spec_start_converges_to_the_committed_cell(or4):
     assert got["paths"] == 1 and not got["oversized_path"] and got["points_screened"] <= BUDGET
     assert outcome.loop.fresh == 0                    # the replay drew and simulated nothing
     # the decisive points: the accepted confirmation and each parameter's one-step-cheaper neighbour that the
-    # grid holds (keep_w, invn_w, pre_nf and net_nf sit at their minimum), judged for real
+    # grid holds (pre_w, keep_w, invn_w, pre_nf and net_nf sit at their minimum), judged for real
     assert [d.why for d in items if d.full] == ["accepted"] and items[0].point == committed["sizes"]
     assert {d.why for d in items if not d.full} == {f"{k} one step cheaper" for k in (
-        "stack_w", "foot_w", "pre_w", "keep_l", "invp_w", "inv_nf", "clk_nf")}
+        "stack_w", "foot_w", "keep_l", "invp_w", "inv_nf", "clk_nf")}
     # each neighbour was rejected by the loop: by a check, or by the objective (no better than the accepted point)
     res = outcome.result
     mine = outcome.loop.screened[json.dumps([res.margin, res.limit_margin, res.accepted] if res.limit_margin
@@ -84,6 +88,38 @@ def test_spec_start_converges_to_the_committed_cell(or4):
                for d in items[1:])
     assert replay.differences(items, real) == []
     assert real[0].accepted and all(not v.cached for v in real[1:])
+
+
+@pytest.fixture(scope="module")
+def or4(tmp_path_factory, real_cache):
+    """dom_or4_1's run replayed, and its decisive points judged for real (the one confirmation among them in the
+    session's cache of real confirmations, the screens here)."""
+    tmp = tmp_path_factory.mktemp("or4_replay")
+    outcome, fx, lines = replayed(OR4_RUN, tmp / "out")
+    items, real = judged_again(spec.by_name(OR4), replay.decisive(outcome), cores(), real_cache, tmp / "real")
+    return outcome, fx, lines, items, real, tmp
+
+
+def test_dom_or4_1_from_its_spec_start_is_infeasible_as_recorded(or4):
+    """The spec's targets (0.45 x the neighbour, the input capacitance and the precharge limits) are reported
+    infeasible, not relaxed: the replay takes the recorded path to the same best point, writes the INFEASIBLE
+    report and no sizes, and every one-step neighbour of that point judged for real misses as recorded."""
+    outcome, fx, lines, items, real, tmp = or4
+    assert outcome.rc == 1 and outcome.result is None, lines[-3:]
+    fx.check_all_read()
+    assert outcome.loop.fresh == 0 and len(outcome.loop.screened) <= 1000
+    assert outcome.loop.targets == targets.for_spec(spec.by_name(OR4))
+    assert not (tmp / "out" / f"{OR4}.sized.json").exists()
+    report = (tmp / "out" / f"sizing_{OR4}.md").read_text()
+    assert report.startswith(f"# Sizing report: {OR4} -- INFEASIBLE") and "precharge (ps) {'typ': 333.5" in report
+    best = {k: outcome.infeasible.best.point[k] for k in search.GRID}
+    assert [d.point for d in items if d.why == "best reached"] == [best]
+    near = [q for _, _, q in search.moves(best, search.STEPS[-1], outcome.loop.grid)]
+    assert sorted(json.dumps(d.point, sort_keys=True) for d in items if d.why != "best reached") == sorted(
+        {json.dumps(q, sort_keys=True) for q in near})
+    assert all(not d.recorded.accepted for d in items)
+    assert replay.differences(items, real) == []
+    assert not any(v.accepted for v in real)
 
 
 def _halve_typ_clk(v):
@@ -106,11 +142,11 @@ WRONG = {"accepted typ CLK->Z halved": ("accepted", _halve_typ_clk),
 
 
 @pytest.mark.parametrize("wrong", WRONG)
-def test_a_wrong_verdict_is_caught_by_the_real_judgement(or4, tmp_path, wrong):
+def test_a_wrong_verdict_is_caught_by_the_real_judgement(acc, tmp_path, wrong):
     """One decisive point's recorded verdict made wrong in a copy of the fixture (a factor of 2, the figure's
     last digit, two corners swapped) while every other verdict stays right: the replay reads the copy, takes the
     same path to the same answer, and the real judgement names that point alone."""
-    outcome, fx, lines, items, real, tmp = or4
+    outcome, fx, lines, items, real, tmp = acc
     which, plant = WRONG[wrong]
     target = items[0] if which == "accepted" else next(d for d in items[1:] if d.recorded.rejected_by == "schematic")
 
