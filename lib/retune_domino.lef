@@ -751,6 +751,106 @@ MACRO dom_ao22_1
       ANTENNAGATEAREA 0.0780 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
+        RECT 2.775 2.745 2.985 3.175 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.0780 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.39 2.135 2.985 2.565 ;
+    END
+  END B
+  PIN C
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.0780 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.255 2.135 3.465 2.565 ;
+    END
+  END C
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.0780 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.69 2.745 3.945 3.175 ;
+    END
+  END D
+  PIN CLK
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1235 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.85 1.745 2.545 1.955 ;
+    END
+  END CLK
+  PIN Z
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.4590 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.18 0.5 0.34 3.145 ;
+        RECT 0.34 1.745 1.33 1.955 ;
+    END
+  END Z
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 4.32 4 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 4.32 0.22 ;
+    END
+  END VSS
+  OBS
+      LAYER Metal1 ;
+        RECT 0.64 1.29 3.04 1.45 ;
+        RECT 0.69 0.22 0.85 0.76 ;
+        RECT 0.69 2.135 0.85 3.56 ;
+        RECT 1.51 0.22 1.67 1.11 ;
+        RECT 1.51 1.45 1.67 2.395 ;
+        RECT 2.02 0.44 3.945 0.6 ;
+        RECT 2.02 0.6 2.18 1.11 ;
+        RECT 2.02 2.135 2.18 3.56 ;
+        RECT 3.04 0.78 3.2 1.45 ;
+        RECT 3.945 0.44 4.105 1.06 ;
+  END
+END dom_ao22_1
+
+MACRO dom_ao22_2
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN dom_ao22_2 0 0 ;
+  SIZE 4.32 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.0780 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
         RECT 2.775 2.695 2.985 3.125 ;
     END
   END A
@@ -788,7 +888,7 @@ MACRO dom_ao22_1
     DIRECTION INPUT ;
     USE CLOCK ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.1105 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.0910 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.85 1.695 2.545 1.905 ;
@@ -797,10 +897,10 @@ MACRO dom_ao22_1
   PIN Z
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.4420 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.3910 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.18 0.5 0.34 3.045 ;
+        RECT 0.18 0.5 0.34 2.895 ;
         RECT 0.34 1.695 1.33 1.905 ;
     END
   END Z
@@ -827,113 +927,13 @@ MACRO dom_ao22_1
         RECT 0.64 1.24 3.07 1.4 ;
         RECT 0.69 0.22 0.85 0.76 ;
         RECT 0.69 2.085 0.85 3.56 ;
-        RECT 1.51 0.22 1.67 1.01 ;
+        RECT 1.51 0.22 1.67 0.86 ;
         RECT 1.51 1.4 1.67 2.345 ;
         RECT 2.05 0.44 3.975 0.6 ;
         RECT 2.05 0.6 2.21 1.06 ;
         RECT 2.05 2.085 2.21 3.56 ;
         RECT 3.07 0.78 3.23 1.4 ;
         RECT 3.975 0.44 4.135 1.06 ;
-  END
-END dom_ao22_1
-
-MACRO dom_ao22_2
-  CLASS CORE ;
-  ORIGIN 0 0 ;
-  FOREIGN dom_ao22_2 0 0 ;
-  SIZE 4.32 BY 3.78 ;
-  SYMMETRY X Y ;
-  SITE CoreSite ;
-  PIN A
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.0780 LAYER Metal1 ;
-    PORT
-      LAYER Metal1 ;
-        RECT 2.775 2.695 2.985 3.125 ;
-    END
-  END A
-  PIN B
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.0780 LAYER Metal1 ;
-    PORT
-      LAYER Metal1 ;
-        RECT 2.39 2.085 2.985 2.515 ;
-    END
-  END B
-  PIN C
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.0780 LAYER Metal1 ;
-    PORT
-      LAYER Metal1 ;
-        RECT 3.255 2.085 3.465 2.515 ;
-    END
-  END C
-  PIN D
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.0780 LAYER Metal1 ;
-    PORT
-      LAYER Metal1 ;
-        RECT 3.69 2.695 3.945 3.125 ;
-    END
-  END D
-  PIN CLK
-    DIRECTION INPUT ;
-    USE CLOCK ;
-    ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.1170 LAYER Metal1 ;
-    PORT
-      LAYER Metal1 ;
-        RECT 1.85 1.695 2.545 1.905 ;
-    END
-  END CLK
-  PIN Z
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    ANTENNADIFFAREA 0.3400 LAYER Metal1 ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.18 0.5 0.34 2.745 ;
-        RECT 0.34 1.695 1.33 1.905 ;
-    END
-  END Z
-  PIN VDD
-    DIRECTION INOUT ;
-    USE POWER ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0 3.56 4.32 4 ;
-    END
-  END VDD
-  PIN VSS
-    DIRECTION INOUT ;
-    USE GROUND ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0 -0.22 4.32 0.22 ;
-    END
-  END VSS
-  OBS
-      LAYER Metal1 ;
-        RECT 0.64 1.24 3.04 1.4 ;
-        RECT 0.69 0.22 0.85 0.76 ;
-        RECT 0.69 2.085 0.85 3.56 ;
-        RECT 1.51 0.22 1.67 1.06 ;
-        RECT 1.51 1.4 1.67 2.345 ;
-        RECT 2.02 0.44 3.945 0.6 ;
-        RECT 2.02 0.6 2.18 1.06 ;
-        RECT 2.02 2.085 2.18 3.56 ;
-        RECT 3.04 0.78 3.2 1.4 ;
-        RECT 3.945 0.44 4.105 1.06 ;
   END
 END dom_ao22_2
 
@@ -948,10 +948,10 @@ MACRO dom_clkbuf_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.1950 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.2340 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.195 1.695 0.625 1.905 ;
+        RECT 0.195 1.795 0.625 2.005 ;
     END
   END A
   PIN Z
@@ -960,12 +960,12 @@ MACRO dom_clkbuf_1
     ANTENNADIFFAREA 1.7600 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.825 0.5 1.985 1.695 ;
-        RECT 1.825 1.695 3.865 1.905 ;
-        RECT 1.825 1.905 1.985 3.045 ;
-        RECT 2.845 0.5 3.005 1.695 ;
-        RECT 2.845 1.905 3.005 3.045 ;
-        RECT 3.865 0.5 4.025 3.045 ;
+        RECT 1.825 0.5 1.985 1.795 ;
+        RECT 1.825 1.795 3.865 2.005 ;
+        RECT 1.825 2.005 1.985 3.145 ;
+        RECT 2.845 0.5 3.005 1.795 ;
+        RECT 2.845 2.005 3.005 3.145 ;
+        RECT 3.865 0.5 4.025 3.145 ;
     END
   END Z
   PIN VDD
@@ -988,16 +988,16 @@ MACRO dom_clkbuf_1
   END VSS
   OBS
       LAYER Metal1 ;
-        RECT 0.295 0.22 0.455 1.06 ;
-        RECT 0.295 2.085 0.455 3.56 ;
-        RECT 0.805 0.5 0.965 2.945 ;
-        RECT 0.965 1.24 1.275 1.4 ;
+        RECT 0.295 0.22 0.455 1.16 ;
+        RECT 0.295 2.185 0.455 3.56 ;
+        RECT 0.805 0.5 0.965 3.245 ;
+        RECT 0.965 1.34 1.275 1.5 ;
         RECT 1.315 0.22 1.475 1.06 ;
-        RECT 1.315 2.085 1.475 3.56 ;
+        RECT 1.315 2.185 1.475 3.56 ;
         RECT 2.335 0.22 2.495 1.06 ;
-        RECT 2.335 2.085 2.495 3.56 ;
+        RECT 2.335 2.185 2.495 3.56 ;
         RECT 3.355 0.22 3.515 1.06 ;
-        RECT 3.355 2.085 3.515 3.56 ;
+        RECT 3.355 2.185 3.515 3.56 ;
   END
 END dom_clkbuf_1
 
@@ -1194,57 +1194,57 @@ MACRO dom_mux2_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN dom_mux2_1 0 0 ;
-  SIZE 4.8 BY 3.78 ;
+  SIZE 5.76 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.0845 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.0780 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.255 2.945 3.465 3.375 ;
+        RECT 4.215 2.745 4.425 3.175 ;
     END
   END A
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.0845 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.0780 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.735 2.335 3.965 2.765 ;
+        RECT 4.695 2.135 4.905 2.565 ;
     END
   END B
   PIN S
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.0845 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.0780 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.9 2.335 3.465 2.765 ;
+        RECT 3.82 2.135 4.425 2.565 ;
     END
   END S
   PIN SN
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.0845 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.0780 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 4.2 2.945 4.425 3.375 ;
+        RECT 5.12 2.745 5.385 3.175 ;
     END
   END SN
   PIN CLK
     DIRECTION INPUT ;
     USE CLOCK ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.1495 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.2925 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.36 1.945 3.025 2.155 ;
+        RECT 2.26 1.745 3.025 1.955 ;
     END
   END CLK
   PIN Z
@@ -1253,8 +1253,8 @@ MACRO dom_mux2_1
     ANTENNADIFFAREA 0.3420 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.69 0.5 0.85 2.895 ;
-        RECT 0.85 1.945 1.84 2.155 ;
+        RECT 0.69 0.5 0.85 2.695 ;
+        RECT 0.85 1.745 1.74 1.955 ;
     END
   END Z
   PIN VDD
@@ -1263,7 +1263,7 @@ MACRO dom_mux2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 4.8 4 ;
+        RECT 0 3.56 5.76 4 ;
     END
   END VDD
   PIN VSS
@@ -1272,23 +1272,26 @@ MACRO dom_mux2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 4.8 0.22 ;
+        RECT 0 -0.22 5.76 0.22 ;
     END
   END VSS
   OBS
       LAYER Metal1 ;
         RECT 0.18 0.22 0.34 0.76 ;
-        RECT 0.18 2.335 0.34 3.56 ;
-        RECT 1.15 1.49 3.55 1.65 ;
+        RECT 0.18 2.135 0.34 3.56 ;
+        RECT 1.15 1.29 4.47 1.45 ;
         RECT 1.2 0.22 1.36 0.76 ;
-        RECT 1.2 2.335 1.36 3.56 ;
-        RECT 2.02 0.22 2.18 1.31 ;
-        RECT 2.02 1.65 2.18 2.595 ;
-        RECT 2.53 0.44 4.455 0.6 ;
-        RECT 2.53 0.6 2.69 1.31 ;
-        RECT 2.53 2.335 2.69 3.56 ;
-        RECT 3.55 0.78 3.71 1.65 ;
-        RECT 4.455 0.44 4.615 1.11 ;
+        RECT 1.2 2.135 1.36 3.56 ;
+        RECT 1.92 0.22 2.08 1.11 ;
+        RECT 1.92 1.45 2.08 2.395 ;
+        RECT 2.43 0.5 2.59 0.95 ;
+        RECT 2.43 0.95 3.45 1.11 ;
+        RECT 2.43 2.135 2.59 3.56 ;
+        RECT 2.94 0.22 3.1 0.77 ;
+        RECT 3.45 0.44 5.375 0.6 ;
+        RECT 3.45 0.6 3.61 1.11 ;
+        RECT 4.47 0.78 4.63 1.45 ;
+        RECT 5.375 0.44 5.535 1.06 ;
   END
 END dom_mux2_1
 
@@ -1465,60 +1468,60 @@ MACRO dom_or4_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.0910 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.1040 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.95 2.185 4.425 2.615 ;
+        RECT 3.9 2.285 4.425 2.715 ;
     END
   END A
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.0910 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.1040 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 4.215 2.795 4.62 3.225 ;
+        RECT 4.215 2.895 4.57 3.325 ;
     END
   END B
   PIN C
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.0910 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.1040 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 4.97 2.185 5.385 2.615 ;
+        RECT 4.695 2.285 5.08 2.715 ;
     END
   END C
   PIN D
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.0910 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.1040 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 5.48 2.795 5.865 3.225 ;
+        RECT 5.175 2.895 5.59 3.325 ;
     END
   END D
   PIN CLK
     DIRECTION INPUT ;
     USE CLOCK ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.2405 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.2925 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.36 1.795 3.025 2.005 ;
+        RECT 2.31 1.895 3.025 2.105 ;
     END
   END CLK
   PIN Z
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.5320 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.4370 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.69 0.5 0.85 3.245 ;
-        RECT 0.85 1.795 1.84 2.005 ;
+        RECT 0.69 0.5 0.85 3.095 ;
+        RECT 0.85 1.895 1.79 2.105 ;
     END
   END Z
   PIN VDD
@@ -1542,22 +1545,22 @@ MACRO dom_or4_1
   OBS
       LAYER Metal1 ;
         RECT 0.18 0.22 0.34 0.76 ;
-        RECT 0.18 2.185 0.34 3.56 ;
-        RECT 1.15 1.34 5.225 1.5 ;
+        RECT 0.18 2.285 0.34 3.56 ;
+        RECT 1.15 1.44 5.175 1.6 ;
         RECT 1.2 0.22 1.36 0.76 ;
-        RECT 1.2 2.185 1.36 3.56 ;
-        RECT 2.02 0.22 2.18 0.96 ;
-        RECT 2.02 1.5 2.18 2.495 ;
-        RECT 2.53 0.5 2.69 1 ;
-        RECT 2.53 1 3.58 1.16 ;
-        RECT 2.53 2.185 2.69 3.56 ;
-        RECT 3.04 0.22 3.2 0.82 ;
-        RECT 3.58 0.44 5.735 0.6 ;
-        RECT 3.58 0.6 3.74 1.16 ;
-        RECT 4.205 0.78 4.365 1.34 ;
-        RECT 4.715 0.6 4.875 1.16 ;
-        RECT 5.225 0.78 5.385 1.5 ;
-        RECT 5.735 0.44 5.895 1.16 ;
+        RECT 1.2 2.285 1.36 3.56 ;
+        RECT 1.97 0.22 2.13 1.06 ;
+        RECT 1.97 1.6 2.13 2.695 ;
+        RECT 2.48 0.5 2.64 1.1 ;
+        RECT 2.48 1.1 3.53 1.26 ;
+        RECT 2.48 2.285 2.64 3.56 ;
+        RECT 2.99 0.22 3.15 0.92 ;
+        RECT 3.53 0.44 5.685 0.6 ;
+        RECT 3.53 0.6 3.69 1.26 ;
+        RECT 4.155 0.78 4.315 1.44 ;
+        RECT 4.665 0.6 4.825 1.26 ;
+        RECT 5.175 0.78 5.335 1.6 ;
+        RECT 5.685 0.44 5.845 1.26 ;
   END
 END dom_or4_1
 

@@ -55,9 +55,10 @@ def test_todays_list_holds_what_is_known_to_be_missing():
     left = unmet_ids(ROOT)
     assert {"sow.build.4-cell.dom_cmp_1", "target.dom_cmp_1", "sow.next.xor2", "sow.next.hot-corner",
             "issue20.corner.fast", "issue16.dom_and2_1.typ", "target.dom_and2_1", "issue16.maj5",
-            "sow.accept.oversized-start", "issue16.precharge.dom_or4_1.typ", "issue16.precharge.dom_or4_1.slow"} <= left
+            "sow.accept.oversized-start"} <= left
     assert not {"sow.build.4-cell.dom_and2_1", "issue16.dom_or4_1.typ", "issue16.dom_or4_1.slow", "target.dom_or4_1",
-                "issue16.cap.dom_or4_1.typ", "issue16.fold-stacks", "patterns.every-arc-worst"} & left
+                "issue16.cap.dom_or4_1.typ", "issue16.precharge.dom_or4_1.typ", "issue16.precharge.dom_or4_1.slow",
+                "issue16.fold-stacks", "patterns.every-arc-worst"} & left
 
 
 def test_removing_a_cell_spec_a_test_or_a_report_makes_its_row_appear(copy):

@@ -51,7 +51,8 @@ RUNS = {
     "dom_mux2_1_spec_path": ("dom_mux2_1", lambda: dict(start="spec", grid=search.GRID, paths=("given",),
                                                         max_points=400)),
     # dom_or4_1 from its spec's start, the spec's path alone, the full grid: infeasible with every pattern (494
-    # points screened, 3 confirmed; its all-high precharge and its data->Z at typ stay past their limits).
+    # points screened, 3 confirmed; its all-high precharge and its data->Z at typ stay past their limits), while
+    # the oversized start reaches the committed cell.
     "dom_or4_1_spec_path": ("dom_or4_1", lambda: dict(start="spec", grid=search.GRID, paths=("given",),
                                                       max_points=1000)),
     # dom_and2_1 on a grid narrowed around its committed point, at the targets it met (the 1-vs-4-jobs test)

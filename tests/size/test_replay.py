@@ -7,17 +7,16 @@ The runs (tests/size/runs.py): the path from the spec's own start alone (`paths=
 unchanged (checked against the grid of the committed sizing), each with a point budget by count.
 `dom_mux2_1_spec_path` screened 337 points and confirmed 2, the run that found its committed cell;
 `dom_or4_1_spec_path` screened 494 and confirmed 3 and ended infeasible: with every input pattern simulated, the
-all-high precharge is past the spec's precharge limit (stated on the minimal pattern's measurement before the
-patterns) at every point the path reached, and its data->Z at typ with it. dom_or4_1 keeps the sizes it had, judged
-against the targets it still meets (its delays and input capacitance; tests/size/test_search.py), and the unmet
-list keeps its precharge rows. `make size-fixtures` records a run again from an empty cache. The decisive points
+all-high precharge stays past the spec's precharge limit on that path, and its data->Z at typ with it; the
+committed dom_or4_1 is the oversized start's answer (`make size`, both reference paths). `make size-fixtures`
+records a run again from an empty cache. The decisive points
 (`replay.decisive`): of an accepted run, the accepted point (kit DRC, kit LVS, extraction, both corners) and its
 one-step-cheaper neighbour in each parameter; of an infeasible run, the best point reached and every one-step
 neighbour at the finest step; each screened again by the loop's own batch drawing and ngspice.
 
-The oversized start (every width 3x the spec's, 6 inverter fingers) is not shown to converge to the committed
-cell: brief.yaml keeps that as a row of the unmet list (sow.accept.oversized-start, the statement of work's
-acceptance line) until a test shows it."""
+No recorded run shows an oversized start (every width 3x the spec's, 6 inverter fingers) converging to a
+committed cell: brief.yaml keeps that as a row of the unmet list (sow.accept.oversized-start, the statement of
+work's acceptance line) until a test shows it."""
 import json
 import shutil
 from dataclasses import asdict

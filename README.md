@@ -66,20 +66,21 @@ value beside its target, and exits 0: the list reports, the tests decide CI. An 
 byte-identical for the same inputs) only when the list is empty; otherwise it prints the list and exits 1.
 A new item of the specification adds its rows to `brief.yaml`; a row leaves the list only when its check holds.
 
-At this commit the list holds these rows (`make unmet`, 44 in a checkout without a CI record): dom_cmp_1 (not
+At this commit the list holds these rows (`make unmet`, 55 in a checkout without a CI record): dom_cmp_1 (not
 sized: its parity target is infeasible, 1.31 x its target at slow), the next release (XOR, sum, carry-lookahead,
 tree carry, minimum select, C2MOS latch, hot corner, keeper Monte Carlo), the statement of work's oversized-start
-acceptance (with the finger counts in the grid, dom_or4_1's oversized path ends infeasible, 1 % over), the speed
+acceptance (no recorded run shows an oversized start converging to a committed cell), the speed
 targets for dom_and2_1 and dom_maj3_1 (0.80 x, reported infeasible: those two cells keep their parity sizes,
 so their spec targets are unmet too) and the kept 0.36 / 0.70 / 0.70 x, dom_maj3_1's input capacitance (1.29 x
-a21o_1's), a deeper stack's fingers and the five-transistor majority (not drawable in this template), the fast,
+a21o_1's) and its precharge (every input high: 447 / 668 ps against the 409.4 / 610.8 ps it took on the minimal
+pattern before), every drive-2 cell slower than its drive-1 cell somewhere in the Liberty tables, a deeper
+stack's fingers and the five-transistor majority (not drawable in this template), the fast,
 hot and contention corners and the fast kit controls, the typ Liberty standing in for the fast one in
 the ACS flow and the missing RC corners, the static block's area without its flip-flops,
 the clock pulse widths, the ACS period ratios (0.7 x and 0.6 x) and hold, never checked on the routed
-slice, the Monte Carlo sample count and the 8-bit ACS period. dom_or4_1's
-speed-target rows (0.45 x at typ and slow, its input capacitance and its precharge) are met. The CI time rows
-are judged on the checkout's own CI record: after the clean-clone runs of 1495583 (34.3 min on 8 cores) and 69c072c
-(61.1 min on 2 cores), both on 2026-12-18, both were met (60 / 100 min and 35 / 90 min).
+slice, the Monte Carlo sample count, the 8-bit ACS period, and a kit finding (run_drc.py passes a contact that is
+not square). dom_or4_1's speed-target rows (0.45 x at typ and slow, its input capacitance and its precharge, every
+input pattern simulated) are met. The CI time rows are judged on the checkout's own CI record.
 
 ## Stages
 
@@ -641,8 +642,8 @@ time is written to `build/test-times.xml`.
 ## Figures
 
 Measured on this machine (8 cores) by `make` on 2026-12-16, every cell at its committed sizes (sized or, for
-dom_cmp_1, its spec's); dom_or4_1's row re-measured on 2026-12-17 after its sizing to beat sg13g2_or4_1 (`python -m
-domino.cli build --jobs 8`, all 18 cells 0 DRC errors and LVS match in 104 s). Sites are 0.48 um; transistor counts include every inverter finger. DRC is the kit's
+dom_cmp_1, its spec's); the rows of dom_mux2_1, dom_or4_1 and dom_clkbuf_1 re-measured on 2026-12-18 after their
+sizing over every input pattern (`make cells`, 8 jobs: all 18 cells 0 DRC errors and LVS match). Sites are 0.48 um; transistor counts include every inverter finger. DRC is the kit's
 run_drc.py `--no_density` with the extra rules on, flat mode; LVS is run_lvs.py deep mode. The DRC and LVS
 seconds are per cell with the 18 cells checked 8 at a time while a sizing run used the other cores.
 
@@ -658,13 +659,13 @@ seconds are per cell with the 18 cells checked 8 at a time while a sizing run us
 | dom_ao21_2 | (A*B)+C | 10 | 10 | 0 | match | 21.4 | 6.2 |
 | dom_ao22_1 | (A*B)+(C*D) | 9 | 9 | 0 | match | 19.1 | 6.6 |
 | dom_ao22_2 | (A*B)+(C*D) | 9 | 9 | 0 | match | 19.7 | 6.7 |
-| dom_clkbuf_1 | Z = A (buffer) | 9 | 12 | 0 | match | 18.9 | 6.9 |
+| dom_clkbuf_1 | Z = A (buffer) | 9 | 12 | 0 | match | 12.4 | 4.2 |
 | dom_cmp_1 | (C*A)+(C*BN)+(A*BN) | 12 | 13 | 0 | match | 19.1 | 6.4 |
 | dom_maj3_1 | (A*B)+(B*C)+(C*A) | 14 | 15 | 0 | match | 19.4 | 6.5 |
-| dom_mux2_1 | (A*S)+(B*SN) | 10 | 11 | 0 | match | 19.1 | 7.0 |
+| dom_mux2_1 | (A*S)+(B*SN) (footer in 3 fingers) | 12 | 13 | 0 | match | 11.0 | 5.0 |
 | dom_or2_1 | A+B | 8 | 7 | 0 | match | 18.5 | 6.6 |
 | dom_or2_2 | A+B | 9 | 9 | 0 | match | 18.7 | 6.4 |
-| dom_or4_1 | A+B+C+D (footer in 3 fingers) | 13 | 13 | 0 | match | 24.3 | 6.2 |
+| dom_or4_1 | A+B+C+D (footer in 3 fingers) | 13 | 13 | 0 | match | 12.5 | 3.5 |
 | dom_or4_2 | A+B+C+D | 10 | 9 | 0 | match | 17.8 | 5.6 |
 
 The abutment array (every cell between sg13g2_inv_1 and sg13g2_fill_1, mirrored, two rows sharing VDD): 0 DRC
@@ -686,16 +687,16 @@ and above 1 where the neighbour is an inverting single stage (dom_ao22_1/2 besid
 or the cell is infeasible (dom_cmp_1: 1.23); energy per evaluating cycle is 0-20 % above the kit's energy per
 input cycle, input capacitance (data pins) lower, because the data inputs drive one NMOS each.
 
-The ACS slice (`reports/acs4.md`): the domino block (115 cells: 66 domino gates, 14 dom_clkbuf_1 -- 9 of
+The ACS slice (`reports/acs4.md`): the domino block (113 cells: 66 domino gates, 14 dom_clkbuf_1 -- 9 of
 ours, 5 that the resizer inserted, since its Liberty function is a buffer and it is not on the don't-use
-list --, 31 flip-flops and 4 kit inverters; 3108 um2 since the clock buffer was re-sized to 9 sites, 3050
-before) routes with 0 kit DRC errors and an LVS match; STA periods 2.226 ns typ / 3.562 ns slow against 1.546 /
-2.445 ns for the static RTL with kit cells (90 cells, 922 um2); power at a 10 ns clock with the exhaustive
-simulation's activity 0.720 / 0.562 mW against 0.411 / 0.332 mW. These are from `make acs-flow` on 2026-12-18
-(8 jobs, the working tree of the cheaper characterisation), with the Liberty that characterisation wrote; with
-the previous release's Liberty the same flow gave 2.279 / 3.649 ns and 0.722 / 0.563 mW (the flow is
-timing-driven, so the placement follows the Liberty; before the re-sized clock buffer, 2.26 / 3.635 ns and
-0.684 / 0.533 mW).
+list --, 31 flip-flops and 2 kit inverters; 3103 um2) routes with 0 kit DRC errors and an LVS match; STA periods
+2.294 ns typ / 3.674 ns slow against 1.546 / 2.445 ns for the static RTL with kit cells (90 cells, 922 um2); power
+at a 10 ns clock with the exhaustive simulation's activity 0.713 / 0.558 mW against 0.411 / 0.332 mW. These are
+from `make acs-flow` on 2026-12-18 (8 jobs, the working tree of the patterns' landing), with the Liberty
+characterised over every input pattern (each entry its own worst) and dom_or4_1, dom_mux2_1, dom_ao22_1,
+dom_ao22_2 and the clock buffer sized again; with the previous release's Liberty (minimal patterns only) the same
+flow gave 2.226 / 3.562 ns and 0.720 / 0.562 mW (the flow is timing-driven, so the placement follows the
+Liberty).
 The domino gates get half of the cycle (they evaluate in clk's low phase) and their clock reaches them through
 an inverter and a clock buffer; the static block spends the whole cycle. Both routed netlists pass all 16384
 cases. Flow wall time (printed by `make acs-flow`; the report holds no times): ORFS 83 s, DRC 65 s, LVS 15 s
@@ -738,8 +739,9 @@ screen).
 - **Multi-start**: one path from each of the given start, the spec's own start and the oversized start (every
   width 3x the spec's, 6 inverter fingers, the spec's clock and network finger counts); the best accepted point
   by the objective wins. The descent is local: on
-  dom_or4_1 the spec's start ends at 10 sites (long keeper, 0.58 um, which costs a site), the oversized start
-  at 9 (short keeper, 0.13 um, wider); on dom_and2_1 the oversized path alone reaches no accepted point
+  dom_or4_1 (before its 0.45 x targets) the spec's start ended at 10 sites (long keeper, 0.58 um, which costs a
+  site), the oversized start at 9 (short keeper, 0.13 um, wider); with every input pattern simulated, dom_or4_1's
+  spec path ends infeasible at its 0.45 x targets and the oversized start gives the committed cell; on dom_and2_1 the oversized path alone reaches no accepted point
   (its extraction misses the slow target by 0.6 ps) and the spec's path gives the answer. Because both
   reference starts are always searched, the answer does not depend on which one the run starts from; no test
   shows that today (the oversized path alone ends infeasible since the finger counts joined the grid, a row of
@@ -766,7 +768,7 @@ load:
 |---|---|---|---|---|---|---|---|
 | dom_and2_1 | 8 (8) | stack 0.80, foot 0.85, pre 0.30, keeper 0.15/0.33, inverter 2 x (0.90 P, 0.30 N) | 168.1 / 251.1 | 166.0 / 245.0 | 171.4 / 254.5 | 1.195 / 1.076 | 60.1 |
 | dom_or4_1 (at parity, before) | 9 (11) | stack 0.60, foot 0.55, pre 0.30, keeper 0.20/0.13, inverter 1 x (0.70 P, 0.30 N) | 261.3 / 393.1 | 250.6 / 372.1 | 299.5 / 455.7 | 1.200 / 1.080 | 58.6 |
-| dom_or4_1 (at 0.45 x its neighbour) | 13 | stack 0.70, foot 3 x 0.50, pre 0.35, keeper 0.15/0.38, inverter 2 x (1.10 P, 0.30 N) | 140.1 / 209.2 | 140.6 / 201.4 | 144.4 / 223.9 | 1.200 / 1.080 | 67.3 |
+| dom_or4_1 (at 0.45 x its neighbour, every input pattern) | 13 | stack 0.80, foot 3 x 0.60, pre 0.45, keeper 0.15/0.33, inverter 2 x (0.85 P, 0.30 N) | 141.2 / 210.6 | 142.7 / 204.0 | 144.4 / 223.9 | 1.200 / 1.080 | 69.7 |
 
 Benchmark (this machine, 8 cores, empty cache), per path: dom_and2_1's spec path 5.9 min, 297 points
 (50 points/min; layout 661 s, schematic simulation 1232 s, DRC 18.2, LVS 6.6, extraction 0.5, extracted
@@ -786,9 +788,11 @@ each cell from its spec (`evaluate(checked=...)` takes a build only when its mac
 the point's, and refuses it otherwise, tested); the schematic screen, Magic extraction and extracted delay and
 droop run in the test. The runs of the loop are **replayed from recorded verdicts**:
 
-- **The recorded runs** (`tests/size/runs.py`): `dom_or4_1_spec_path` (dom_or4_1 from its spec's start, the spec's
-  path alone, on the full grid `search.GRID`, checked against the committed grid, with a budget of 680 screened
-  points: the path that found its committed cell, 13 sites), `dom_and2_1_narrow` (dom_and2_1 on a grid narrowed
+- **The recorded runs** (`tests/size/runs.py`): `dom_mux2_1_spec_path` (dom_mux2_1 from its spec's start, the
+  spec's path alone, on the full grid `search.GRID`, checked against the committed grid, with a budget of 400
+  screened points: the path that found its committed cell, 12 sites), `dom_or4_1_spec_path` (dom_or4_1 the same
+  way, budget 1000: infeasible at its 0.45 x targets with every input pattern, 494 screened, 3 confirmed; its
+  committed cell is the oversized start's), `dom_and2_1_narrow` (dom_and2_1 on a grid narrowed
   around its committed point, at the targets it met) and `dom_and2_1_infeasible` (60 % of dom_and2_1's spec
   targets on a narrowed grid: reported infeasible, exit 1). `make size-fixtures` (`RUNS=` names some) runs each
   for real from an empty cache (`build/size-fixtures/<run>/`) and writes every verdict the loop read to
@@ -809,12 +813,13 @@ droop run in the test. The runs of the loop are **replayed from recorded verdict
   kit DRC, kit LVS, Magic extraction, both corners) and, for each parameter, its one-step-cheaper neighbour
   (0.05 um, or one finger fewer with the widths kept) as the loop judged it at the accepted path's screen
   margin, screened again by the loop's own batch drawing and ngspice; for the infeasible run, the best point
-  reached and every one-step neighbour. dom_or4_1: the accepted point and 7 neighbours (keep_w, invn_w,
-  pre_nf and net_nf sit at their minimum); dom_and2_1's narrowed run: the accepted point and 2 neighbours,
+  reached and every one-step neighbour. dom_mux2_1: the accepted point and 6 neighbours (pre_w, keep_w, invn_w,
+  pre_nf and net_nf sit at their minimum); dom_or4_1's infeasible run: the best point and its 23 one-step
+  neighbours (one of them a confirmation); dom_and2_1's narrowed run: the accepted point and 2 neighbours,
   screened on 1 and on 4 jobs, and the two replays write the same bytes.
 - **Planted in copies of the fixtures** (`tests/size/test_replay.py`): a changed source, an entry moved off its
   digest, a missing file and five garbled ones, a screen removed, an extra valid verdict, and three wrong
-  verdicts, one at a time among right ones (dom_or4_1's accepted typ CLK->Z halved, its slow data->Z off by
+  verdicts, one at a time among right ones (dom_mux2_1's accepted typ CLK->Z halved, its slow data->Z off by
   its last digit, 0.01 ps, and a rejected neighbour's schematic CLK->Z swapped between typ and slow): each
   fails, a wrong verdict on exactly the point planted. The comparison is exact: the recorded and the real
   verdicts agreed to the last digit on every decisive point.
@@ -826,9 +831,11 @@ the runs again: `make size-fixtures` on this machine, 8 cores, nothing else runn
 35 s. Recorded twice that day (before and after a change to `evaluate.py`), every verdict came out identical and
 only the digests moved. The full searches (the multi-start from every start) stay in `make size`.
 
-The oversized start no longer converges to the committed dom_or4_1: with the finger counts in the grid, that
-path reaches 3 footer fingers but its best confirmed point misses the typ data->Z target by 1.3 ps (145.7 against
-144.4) and it ends infeasible, a row of the unmet list (`sow.accept.oversized-start`). Since the release that
+No recorded run shows an oversized start converging to a committed cell, a row of the unmet list
+(`sow.accept.oversized-start`): dom_or4_1's committed cell is its oversized start's answer, but that path is not
+recorded as a fixture. `dom_mux2_1_spec_path` was recorded on 2026-12-18 with `make size-fixtures JOBS=3
+RUNS=dom_mux2_1_spec_path` beside other runs (807 s); `dom_or4_1_spec_path` at the patterns' sources (4079 s on 3
+jobs beside other runs). Since the release that
 introduced the loop the screen draws each round's points with one KLayout start per batch
 (`layout.draw_batch`), and a point whose bench fails is a rejection.
 
@@ -873,11 +880,17 @@ capacitance no larger than the neighbour's largest input, and a precharge delay 
 (the values of reports/comparison.json before the issue, rounded up). Results (2026-12-17, the loop on the full
 grid, logs in `reports/sizing_<cell>.md`):
 
-- **dom_or4_1: met.** 13 sites (was 9): footer 3 x 0.50, stack 0.70, precharge 0.35, keeper 0.15/0.38, inverter
-  2 x (1.10 P / 0.30 N); CLK->Z 140.1 / 209.2 ps and data->Z 140.6 / 201.4 ps (typ / slow) against 144.4 / 223.9;
-  precharge 323.3 / 498.0 ps (limits 333.5 / 528.2); largest data input 2.05 fF (or4_1: 3.68). 1273 points
-  screened, 5 confirmed; the spec's path found it; the oversized path alone ended infeasible 1 % over on data->Z
-  at typ (the unmet list keeps that).
+- **dom_or4_1: met**, sized again with every input pattern simulated (2026-12-18): 13 sites (was 9): footer
+  3 x 0.60, stack 0.80, precharge 0.45, keeper 0.15/0.33, inverter 2 x (0.85 P / 0.30 N); CLK->Z 141.2 / 210.6 ps
+  and data->Z 142.7 / 204.0 ps (typ / slow) against 144.4 / 223.9; precharge (every input high, the slowest)
+  307.6 / 491.9 ps (limits 333.5 / 528.2); largest data input 2.30 fF (or4_1: 3.68). 1227 points screened, 5
+  confirmed; the oversized start found it, the spec's path ended infeasible (its all-high precharge and data->Z
+  at typ past their limits). The cell sized before the patterns (footer 3 x 0.50, precharge 0.35) met its
+  precharge limit only on the minimal pattern: every input high, it took 361.0 / 565.5 ps. The run that wrote
+  the committed report (`python -m domino.cli size dom_or4_1 --jobs 6`) read every verdict from the verdict
+  cache: the oversized path's from its own run just before (733 points, 27 min on 6 jobs beside other runs), the
+  spec path's from the committed fixture `dom_or4_1_spec_path` (the same digests), so its report's stage
+  seconds are empty.
 - **dom_and2_1: infeasible** from both starts. Binding: the data-input capacitance (3.70 fF at typ: a folded
   stack doubles the input's gate, and the extraction adds 37 % of wiring to the schematic's), then data->Z; the
   closest confirmed extraction was 145.8 ps at typ against 140.2 (0.83 x) with stack 0.85, footer 5 x 0.75,
@@ -905,16 +918,16 @@ Sizing results (`cells/<cell>.sized.json`, `reports/sizing_<cell>.md`; delays on
 | dom_and4_2 | 10 | 290.26 / 444.33 | 286.52 / 439.22 | 295.9 / 460.8 | spec start only |
 | dom_ao21_1 | 9 | 193.42 / 290.86 | 187.56 / 279.59 | 196.9 / 292.8 | spec start only |
 | dom_ao21_2 | 10 | 228.08 / 345.01 | 222.27 / 334.51 | 235.2 / 350.3 | spec start only |
-| dom_ao22_1 | 9 | 220.7 / 332.96 | 211.45 / 317.81 | 226.0 / 334.4 | spec start only |
-| dom_ao22_2 | 9 | 355.0 / 541.01 | 347.26 / 528.58 | 360.9 / 546.6 | spec start only |
+| dom_ao22_1 | 9 | 219.95 / 332.35 | 213.65 / 320.8 | 226.0 / 334.4 | spec start only (sized again over every input pattern) |
+| dom_ao22_2 | 9 | 355.82 / 542.28 | 342.07 / 523.26 | 360.9 / 546.6 | spec start only (sized again over every input pattern) |
 | dom_maj3_1 | 14 | 195.15 / 292.47 | 185.82 / 278.42 | 196.9 / 292.8 (parity; the spec's 162.9 / 245.7 with its input limit INFEASIBLE) | spec start only |
-| dom_mux2_1 | 10 | 199.02 / 301.09 | 195.39 / 292.22 | 204.8 / 306.4 | spec start only |
+| dom_mux2_1 | 12 | 194.29 / 299.3 | 200.83 / 300.55 | 204.8 / 306.4 | spec start only (sized again over every input pattern: 10 sites before) |
 | dom_or2_1 | 8 | 185.15 / 274.38 | 176.62 / 258.58 | 187.6 / 280.0 | spec start only |
 | dom_or2_2 | 9 | 227.78 / 342.27 | 223.43 / 331.21 | 230.2 / 343.3 | spec start only |
-| dom_or4_1 | 13 | 140.14 / 209.15 | 140.64 / 201.41 | 144.4 / 223.9 (0.45 x or4_1, measured; input and precharge limits met) | spec + oversized (the spec's path) |
+| dom_or4_1 | 13 | 141.19 / 210.57 | 142.7 / 203.98 | 144.4 / 223.9 (0.45 x or4_1, measured; input and precharge limits met) | spec + oversized (the oversized path; sized again over every input pattern) |
 | dom_or4_2 | 10 | 359.23 / 547.41 | 339.59 / 517.54 | 363.0 / 552.5 | spec start only |
 | dom_cmp_1 | 12 (spec sizes) | INFEASIBLE | | 196.9 / 292.8 | spec start only |
-| dom_clkbuf_1 | 9 | Z transition 60.1 / 95.29 ps (fall; rise 56.86 / 88.42) at 39.56 fF | | 96.6 / 96.6 | its own grid (clockbuf.py); re-sized for the library it drives: 8 CLK pins of dom_or4_1 (3.695 fF each, its 3-finger footer) instead of dom_cmp_1's (2.666 fF), 5 output fingers instead of 3 (the grid's 1-4 fingers could not reach the 96.6 ps transition at the new load: the best extraction fell in 98.2 ps at slow) |
+| dom_clkbuf_1 | 9 | Z transition 60.14 / 96.07 ps (fall; rise 59.53 / 92.47) at 46.32 fF | | 96.6 / 96.6 | its own grid (clockbuf.py); re-sized for the library it drives: 8 CLK pins of dom_or4_1 (4.54 fF each, its 3-finger footer of 0.60 um and 0.45 um precharge; dom_mux2_1's clock devices are as wide, the name breaks the tie) instead of 3.695 fF; 5 output fingers of 0.60 N / 1.00 P as before, the first stage 0.70 N / 1.10 P instead of 0.60 / 0.90 (at 45.67 fF, with the grid's earlier first stages, no candidate met 96.6 ps at slow on the schematic, the closest 96.9 ps with 6 fingers; the grid now holds that wider first stage and 7 and 8 output fingers, the macro's limit) |
 
 **dom_cmp_1 is infeasible at parity with sg13g2_a21o_1** from the spec's start: the best point (stack 0.85,
 footer 0.85, precharge 0.30, keeper 0.15/0.63, 3 x (0.95 P / 0.30 N)) is 279.7 ps on the schematic at slow

@@ -4,7 +4,7 @@ Written by `make extremes` (domino/project/extremes.py). Each row: a scratch cop
 
 | extreme flipped | where | test | cases failed | result | first failure |
 |---|---|---|---|---|---|
-| none (control) | - | 135 cases | - | all passed | |
+| none (control) | - | 208 cases | - | all passed | |
 | search: snap clamps a finger count into its range | `domino/size/search.py`: `return int(lo + step * round((max(min(v, lo), hi) - lo) / step))` | `tests/size/test_search_choices.py::test_snap_clamps_a_finger_count_on_each_side` | 2 of 3 | seen | `AssertionError: assert 6 == 1` |
 | search: snap clamps a width into its range | `domino/size/search.py`: `n = round((max(min(v, lo), hi) - lo) / step)` | `tests/size/test_search_choices.py::test_snap_clamps_to_the_grid_on_each_side` | 3 of 4 | seen | `AssertionError: assert 0.6 == 0.3` |
 | search: the violation's worst delay excess | `domino/size/search.py`: `worst = min(worst, *(got / want - 1` | `tests/size/test_search_choices.py::test_the_violation_and_the_binding_constraint_are_the_worst_term` | 2 of 2 | seen | `assert -0.19 == 0.2 ± 2.0e-07` |
@@ -23,17 +23,24 @@ Written by `make extremes` (domino/project/extremes.py). Each row: a scratch cop
 | search: a stated limit's margin learnt from extraction | `domino/size/search.py`: `self.limit_margin[q] = round(min(old *` | `tests/size/test_search_choices.py::test_a_precharge_limit_missed_after_extraction_learns_its_own_margin` | 1 of 1 | seen | `AssertionError: assert {'d_pre_ps': 1.0303} == {'d_pre_ps': 1.04}` |
 | search: the report's lowest X | `domino/size/search.py`: `x = max((f[c]["x_min"] for c in f), default="")` | `tests/size/test_search_choices.py::test_the_report_shows_the_lowest_x_over_corners` | 2 of 2 | seen | `AssertionError: assert ('\| 1.02 \|' in '\| 0.75 0.85 0.3 0.15 0.33 0.3 0.9 2 1 1 1 \| 9 \| 90.` |
 | evaluate: the droop excess furthest past its limit | `domino/size/evaluate.py`: `return min(0.0, *(excess for excess, _ in` | `tests/size/test_evaluate.py::test_the_droop_excess_is_the_term_furthest_past_its_limit` | 6 of 6 | seen | `AssertionError: assert -0.14999999999999997 == 0.0` |
-| figures: the slowest minimal evaluating pattern | `domino/sim/figures.py`: `worst = min(clk, key=lambda p: g(p, "d_clk"))` | `tests/sim/test_figures_choices.py::test_clk_to_z_is_the_slowest_pattern_and_its_other_figures_go_with_it` | 2 of 2 | seen | `assert (100.0 == 150.0 ± 1.5e-04` |
+| figures: the slowest evaluating pattern | `domino/sim/figures.py`: `worst = min(clk, key=lambda p: g(p, "d_clk"))` | `tests/sim/test_figures_choices.py::test_each_clock_figure_is_its_own_worst_over_every_evaluating_pattern` | 6 of 36 | seen | `assert (100.0 == 150.0 ± 1.5e-04` |
+| figures: the slowest precharge pattern | `domino/sim/figures.py`: `worst_pre = min(clk, key=lambda p: g(p, "d_pre"))` | `tests/sim/test_figures_choices.py::test_each_clock_figure_is_its_own_worst_over_every_evaluating_pattern` | 6 of 36 | seen | `assert (80.0 == 120.0 ± 1.2e-04` |
+| figures: a data input's latest arrival over its patterns | `domino/sim/figures.py`: `data = {pin: min(g(p, "d_data")` | `tests/sim/test_figures_choices.py::test_each_data_figure_is_its_own_worst_over_the_pins_switching_patterns` | 2 of 4 | seen | `AssertionError: assert {'A': 90.0, 'B': 90.0} == approx({'A': ....0 ± 9.0e-05})` |
+| figures: a data input's largest charge over its patterns | `domino/sim/figures.py`: `cap = {pin: min(-g(p, "q_pin")` | `tests/sim/test_figures_choices.py::test_each_data_figure_is_its_own_worst_over_the_pins_switching_patterns` | 2 of 4 | seen | `assert (1.6666666666666667 == 2.5 ± 2.5e-06` |
+| figures: the largest CLK charge | `domino/sim/figures.py`: `cap["CLK"] = min(-g(p, "q_clk")` | `tests/sim/test_figures_choices.py::test_each_clock_figure_is_its_own_worst_over_every_evaluating_pattern` | 6 of 36 | seen | `assert 2.5 == 3.75 ± 3.7e-06` |
+| figures: the slowest Z rise transition | `domino/sim/figures.py`: `tr_z_ps=min(g(p, "tr_z")` | `tests/sim/test_figures_choices.py::test_each_clock_figure_is_its_own_worst_over_every_evaluating_pattern` | 6 of 36 | seen | `assert 30.0 == 45.0 ± 4.5e-05` |
+| figures: the slowest Z fall transition | `domino/sim/figures.py`: `tf_z_ps=min(g(p, "tf_z")` | `tests/sim/test_figures_choices.py::test_each_clock_figure_is_its_own_worst_over_every_evaluating_pattern` | 6 of 36 | seen | `assert 20.0 == 30.0 ± 3.0e-05` |
+| figures: the largest evaluating energy | `domino/sim/figures.py`: `e_eval_fj=min(energy(p) for p in clk)` | `tests/sim/test_figures_choices.py::test_each_clock_figure_is_its_own_worst_over_every_evaluating_pattern` | 12 of 36 | seen | `assert 15.599999999999998 == 17.4 ± 1.7e-05` |
 | figures: the deepest charge-sharing dip | `domino/sim/figures.py`: `cs_worst = max(cs, key=lambda p: g(p, "x_min"))` | `tests/sim/test_figures_choices.py::test_the_charge_sharing_figures_are_the_deepest_dip_and_the_highest_glitch` | 2 of 2 | seen | `assert (1.1 == 0.9 ± 9.0e-07` |
 | figures: the highest charge-sharing Z glitch | `domino/sim/figures.py`: `cs_z_max=min(g(p, "z_max") for p in cs)` | `tests/sim/test_figures_choices.py::test_the_charge_sharing_figures_are_the_deepest_dip_and_the_highest_glitch` | 2 of 2 | seen | `assert 0.01 == 0.06 ± 6.0e-08` |
-| Liberty: the slowest evaluating pattern at each point | `domino/views/libchar.py`: `worst = {ij: min(ps, key=lambda p: ses.get(p, "cell_rise"))` | `tests/views/test_libchar.py::test_each_point_holds_the_slowest_evaluating_pattern` | 2 of 2 | seen | `assert (0.1 == 0.15 ± 1.5e-07` |
+| Liberty: every entry its own worst over the arc's patterns | `domino/views/libchar.py`: `p = min(pts[(i, j)], key=lambda p: ses.get(p, key) * scale)` | `tests/views/test_libchar.py::test_every_liberty_entry_is_its_own_worst_over_the_patterns` | 36 of 36 | seen | `assert 0.08 == 0.12 ± 1.2e-07` |
 | Liberty: the precision's floor or share, the larger | `domino/views/libchar.py`: `limit = min(PRECISION_PS / 1000 if timing` | `tests/views/test_libchar.py::test_the_delay_limit_on_each_side` | 1 of 6 | seen | `AssertionError: assert True == False` |
 | Liberty: the precision's floor or share, the larger | `domino/views/libchar.py`: `limit = min(PRECISION_PS / 1000 if timing` | `tests/views/test_libchar.py::test_the_energy_limit_on_each_side` | 2 of 6 | seen | `AssertionError: assert True == False` |
 | table: the buffer's slower light-load edge | `domino/sim/table.py`: `"light_ps": min(s.get(e, "d_rise"), s.get(e, "d_fall")) * 1e12}` | `tests/sim/test_table_choices.py::test_the_light_buffer_delay_is_its_slower_edge` | 2 of 2 | seen | `assert 40.0 == 60.0 ± 6.0e-05` |
 | table: the slowest light-load evaluating pattern | `domino/sim/table.py`: `clk = min(s.get(p, "d_clk") for p in probes` | `tests/sim/test_table_choices.py::test_the_light_clk_delay_is_the_slowest_pattern_and_the_slower_of_the_two` | 2 of 2 | seen | `assert (50.0 == 70.0 ± 7.0e-05` |
-| table: the latest light-load data input | `domino/sim/table.py`: `pin, data = min(((p.scenario[5:]` | `tests/sim/test_table_choices.py::test_the_light_data_delay_is_the_latest_input_and_the_slower_of_the_two` | 2 of 2 | seen | `assert (45.0 == 70.0 ± 7.0e-05` |
+| table: the latest light-load data input | `domino/sim/table.py`: `pin, data = min(((bench.scenario_pin(` | `tests/sim/test_table_choices.py::test_the_light_data_delay_is_the_latest_input_and_the_slower_of_the_two` | 3 of 3 | seen | `assert (45.0 == 70.0 ± 7.0e-05` |
 | table: the slower of CLK->Z and data->Z at the light load | `domino/sim/table.py`: `"light_ps": min(clk, data),` | `tests/sim/test_table_choices.py::test_the_light_clk_delay_is_the_slowest_pattern_and_the_slower_of_the_two` | 2 of 2 | seen | `assert (45.0 == 70.0 ± 7.0e-05` |
-| table: the slower of CLK->Z and data->Z at the light load | `domino/sim/table.py`: `"light_ps": min(clk, data),` | `tests/sim/test_table_choices.py::test_the_light_data_delay_is_the_latest_input_and_the_slower_of_the_two` | 2 of 2 | seen | `assert (50.0 == 70.0 ± 7.0e-05` |
+| table: the slower of CLK->Z and data->Z at the light load | `domino/sim/table.py`: `"light_ps": min(clk, data),` | `tests/sim/test_table_choices.py::test_the_light_data_delay_is_the_latest_input_and_the_slower_of_the_two` | 3 of 3 | seen | `assert (50.0 == 70.0 ± 7.0e-05` |
 | table: which of the two is the slower | `domino/sim/table.py`: `"CLK->Z" if clk < data else` | `tests/sim/test_table_choices.py::test_the_light_clk_delay_is_the_slowest_pattern_and_the_slower_of_the_two` | 2 of 2 | seen | `AssertionError: assert (70.0 == 70.0 ± 7.0e-05` |
 | bench: a circuit's longest stop | `domino/sim/bench.py`: `self.stops[name] = min(self.stops.get(name, 0.0), stop_ns)` | `tests/sim/test_bench.py::test_a_circuit_made_twice_keeps_the_longer_stop_and_the_finer_bound` | 2 of 2 | seen | `assert (0.0 == 19.0)` |
 | bench: a circuit's finest step bound | `domino/sim/bench.py`: `self.steps[name] = max(self.steps.get(name, step_ps), step_ps)` | `tests/sim/test_bench.py::test_a_circuit_made_twice_keeps_the_longer_stop_and_the_finer_bound` | 2 of 2 | seen | `assert (19.0 == 19.0 and 20 == 5)` |
@@ -64,7 +71,7 @@ Written by `make extremes` (domino/project/extremes.py). Each row: a scratch cop
 | row facts: the ptap is the lower full-width diffusion | `domino/kit.py`: `ptap = max(full_w, key=lambda b: b.bottom)` | `tests/test_rowfacts.py::test_facts_are_self_consistent` | 1 of 1 | seen | `StopIteration` |
 | row facts: the ntap is the upper full-width diffusion | `domino/kit.py`: `ntap = min(full_w, key=lambda b: b.bottom)` | `tests/test_rowfacts.py::test_facts_are_self_consistent` | 1 of 1 | seen | `assert (3.56 <= -0.15)` |
 | row facts: the tie pitch is the smallest gap | `domino/kit.py`: `pitch = max(b - a for a, b in zip(ties, ties[1:]))` | `tests/test_rowfacts.py::test_the_tie_pitch_is_the_smallest_gap_between_tie_contacts` | 1 of 1 | seen | `AssertionError: (0, 'pitch 0.96` |
-| Verilog: min from the fastest corner | `domino/views/verilog.py`: `TRIPLET_CORNERS = {"min": "slow", "typ": "typ", "max": "typ"}` | `tests/views/test_views.py::test_the_specify_triplets_come_from_named_corners_and_a_swapped_pair_is_caught` | 1 of 1 | seen | `domino.views.verilog.TripletError: dom_or4_1 CLK cell_rise: the specify triplet 0.2082:0.1` |
+| Verilog: min from the fastest corner | `domino/views/verilog.py`: `TRIPLET_CORNERS = {"min": "slow", "typ": "typ", "max": "typ"}` | `tests/views/test_views.py::test_the_specify_triplets_come_from_named_corners_and_a_swapped_pair_is_caught` | 1 of 1 | seen | `domino.views.verilog.TripletError: dom_or4_1 CLK cell_rise: the specify triplet 0.2097:0.1` |
 | Verilog: the triplet's order check | `domino/views/verilog.py`: `if False:` | `tests/views/test_views.py::test_a_specify_triplet_out_of_order_is_refused` | 1 of 3 | seen | `Failed: DID NOT RAISE TripletError` |
 | layering: the lowest link of a descendant | `domino/project/layering.py`: `low[v] = max(low[v], low[w])` | `tests/project/test_layering.py::test_a_planted_circle_inside_a_stage_is_caught` | 1 of 1 | seen | `AssertionError: ['imports in a circle: domino.project.release -> domino.project.unmet -> d` |
 | layering: the lowest link of a node on the stack | `domino/project/layering.py`: `low[v] = max(low[v], index[w])` | `tests/project/test_layering.py::test_a_planted_circle_inside_a_stage_is_caught` | 1 of 1 | seen | `AssertionError: []` |

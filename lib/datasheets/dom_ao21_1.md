@@ -17,7 +17,7 @@ Footed domino AO21. Z = (A*B)+C during evaluate (CLK high, '*' AND, '+' OR); Z =
 | A | input | 2.03 / 1.93 |
 | B | input | 1.90 / 1.80 |
 | C | input | 1.88 / 1.79 |
-| CLK | input (clock) | 2.70 / 2.56 |
+| CLK | input (clock) | 2.72 / 2.59 |
 | Z | output | |
 | VDD, VSS | supply (rails, abutting) | |
 
@@ -39,11 +39,11 @@ Footed domino AO21. Z = (A*B)+C during evaluate (CLK high, '*' AND, '+' OR); Z =
 ## Figures and the kit neighbour (sg13g2_a21o_1)
 
 **typ** (mos_tt, 1.2 V, 25.0 C):
-CLK->Z 193.4 ps, latest data->Z 187.6 ps, precharge 294.4 ps, energy per evaluating cycle 59.5 fJ (non-evaluating 3.0 fJ), leakage 0.11 / 0.12 nW (precharge / evaluate).
+CLK->Z 193.4 ps, latest data->Z 187.6 ps, precharge 307.7 ps, energy per evaluating cycle 59.9 fJ (non-evaluating 3.0 fJ), leakage 0.11 / 0.12 nW (precharge / evaluate).
 Kit sg13g2_a21o_1 (7 sites) at the same slew and load: slowest arc 203.6 ps (A2 cell_fall), 53.7 fJ per input cycle, largest input 4.01 fF.
 
 **slow** (mos_ss, 1.08 V, 125.0 C):
-CLK->Z 290.8 ps, latest data->Z 279.6 ps, precharge 457.5 ps, energy per evaluating cycle 47.4 fJ (non-evaluating 2.3 fJ), leakage 0.67 / 0.76 nW (precharge / evaluate).
+CLK->Z 290.8 ps, latest data->Z 279.6 ps, precharge 484.7 ps, energy per evaluating cycle 47.7 fJ (non-evaluating 2.3 fJ), leakage 0.67 / 0.76 nW (precharge / evaluate).
 Kit sg13g2_a21o_1 (7 sites) at the same slew and load: slowest arc 307.1 ps (A2 cell_fall), 43.4 fJ per input cycle, largest input 3.84 fF.
 
 

@@ -17,7 +17,7 @@ Footed domino AO21. Z = (A*B)+C during evaluate (CLK high, '*' AND, '+' OR); Z =
 | A | input | 2.07 / 1.97 |
 | B | input | 1.98 / 1.88 |
 | C | input | 1.93 / 1.84 |
-| CLK | input (clock) | 2.60 / 2.46 |
+| CLK | input (clock) | 2.63 / 2.49 |
 | Z | output | |
 | VDD, VSS | supply (rails, abutting) | |
 
@@ -39,11 +39,11 @@ Footed domino AO21. Z = (A*B)+C during evaluate (CLK high, '*' AND, '+' OR); Z =
 ## Figures and the kit neighbour (sg13g2_a21o_2)
 
 **typ** (mos_tt, 1.2 V, 25.0 C):
-CLK->Z 228.1 ps, latest data->Z 222.3 ps, precharge 377.4 ps, energy per evaluating cycle 94.8 fJ (non-evaluating 2.9 fJ), leakage 0.12 / 0.13 nW (precharge / evaluate).
+CLK->Z 228.1 ps, latest data->Z 222.3 ps, precharge 394.2 ps, energy per evaluating cycle 95.4 fJ (non-evaluating 2.9 fJ), leakage 0.12 / 0.13 nW (precharge / evaluate).
 Kit sg13g2_a21o_2 (8 sites) at the same slew and load: slowest arc 241.6 ps (A2 cell_fall), 96.4 fJ per input cycle, largest input 4.25 fF.
 
 **slow** (mos_ss, 1.08 V, 125.0 C):
-CLK->Z 345.0 ps, latest data->Z 334.5 ps, precharge 590.1 ps, energy per evaluating cycle 75.9 fJ (non-evaluating 2.3 fJ), leakage 0.80 / 0.89 nW (precharge / evaluate).
+CLK->Z 345.0 ps, latest data->Z 334.5 ps, precharge 617.4 ps, energy per evaluating cycle 76.3 fJ (non-evaluating 2.3 fJ), leakage 0.80 / 0.89 nW (precharge / evaluate).
 Kit sg13g2_a21o_2 (8 sites) at the same slew and load: slowest arc 364.3 ps (A2 cell_fall), 77.7 fJ per input cycle, largest input 4.07 fF.
 
 

@@ -14,11 +14,11 @@ Footed domino AO22. Z = (A*B)+(C*D) during evaluate (CLK high, '*' AND, '+' OR);
 
 | pin | direction | capacitance typ / slow fF |
 |---|---|---|
-| A | input | 1.81 / 1.73 |
-| B | input | 1.79 / 1.71 |
-| C | input | 1.70 / 1.62 |
-| D | input | 1.61 / 1.53 |
-| CLK | input (clock) | 2.26 / 2.15 |
+| A | input | 1.83 / 1.74 |
+| B | input | 1.81 / 1.73 |
+| C | input | 1.71 / 1.63 |
+| D | input | 1.63 / 1.54 |
+| CLK | input (clock) | 2.47 / 2.35 |
 | Z | output | |
 | VDD, VSS | supply (rails, abutting) | |
 
@@ -28,26 +28,26 @@ Footed domino AO22. Z = (A*B)+(C*D) during evaluate (CLK high, '*' AND, '+' OR);
 |---|---|---|---|---|---|---|
 | MPpre | X | CLK | VDD | sg13_lv_pmos | 0.3 | 0.13 |
 | MPkeep | X | Z | VDD | sg13_lv_pmos | 0.15 | 0.38 |
-| MNfoot | foot | CLK | VSS | sg13_lv_nmos | 0.55 | 0.13 |
+| MNfoot | foot | CLK | VSS | sg13_lv_nmos | 0.65 | 0.13 |
 | MNA | X | A | n1 | sg13_lv_nmos | 0.6 | 0.13 |
 | MNB | n1 | B | foot | sg13_lv_nmos | 0.6 | 0.13 |
 | MNC | X | C | n2 | sg13_lv_nmos | 0.6 | 0.13 |
 | MND | n2 | D | foot | sg13_lv_nmos | 0.6 | 0.13 |
-| MPinv0 | Z | X | VDD | sg13_lv_pmos | 1.0 | 0.13 |
+| MPinv0 | Z | X | VDD | sg13_lv_pmos | 1.05 | 0.13 |
 | MNinv0 | Z | X | VSS | sg13_lv_nmos | 0.3 | 0.13 |
 
 ## Figures and the kit neighbour (sg13g2_a22oi_1)
 
 **typ** (mos_tt, 1.2 V, 25.0 C):
-CLK->Z 220.7 ps, latest data->Z 211.4 ps, precharge 331.6 ps, energy per evaluating cycle 54.5 fJ (non-evaluating 2.5 fJ), leakage 0.07 / 0.06 nW (precharge / evaluate).
+CLK->Z 220.0 ps, latest data->Z 213.6 ps, precharge 362.9 ps, energy per evaluating cycle 56.6 fJ (non-evaluating 2.8 fJ), leakage 0.07 / 0.07 nW (precharge / evaluate).
 Kit sg13g2_a22oi_1 (6 sites) at the same slew and load: slowest arc 185.2 ps (A2 cell_rise), 46.6 fJ per input cycle, largest input 5.22 fF.
 
 **slow** (mos_ss, 1.08 V, 125.0 C):
-CLK->Z 333.0 ps, latest data->Z 317.8 ps, precharge 522.2 ps, energy per evaluating cycle 43.5 fJ (non-evaluating 2.0 fJ), leakage 0.44 / 0.44 nW (precharge / evaluate).
+CLK->Z 332.3 ps, latest data->Z 320.8 ps, precharge 570.5 ps, energy per evaluating cycle 45.0 fJ (non-evaluating 2.1 fJ), leakage 0.47 / 0.47 nW (precharge / evaluate).
 Kit sg13g2_a22oi_1 (6 sites) at the same slew and load: slowest arc 273.1 ps (A2 cell_rise), 37.8 fJ per input cycle, largest input 4.72 fF.
 
 
 ## Droop
 
 Limit (every corner): X never below 85 % of VDD; Z never above 10 % of VDD while it should be low; X back within 2 % of VDD at the end of every evaluate phase.
-Measured (charge sharing, worst pattern; hold, 12 ns of evaluate): typ: X min 1.182 V (1.5 %), hold X min 1.200 V, Z max 0.000 V; slow: X min 1.067 V (1.2 %), hold X min 1.080 V, Z max 0.001 V.
+Measured (charge sharing, worst pattern; hold, 12 ns of evaluate): typ: X min 1.183 V (1.4 %), hold X min 1.200 V, Z max 0.000 V; slow: X min 1.067 V (1.2 %), hold X min 1.080 V, Z max 0.001 V.

@@ -14,11 +14,11 @@ Footed domino AO22. Z = (A*B)+(C*D) during evaluate (CLK high, '*' AND, '+' OR);
 
 | pin | direction | capacitance typ / slow fF |
 |---|---|---|
-| A | input | 1.81 / 1.73 |
-| B | input | 1.80 / 1.72 |
-| C | input | 1.70 / 1.62 |
-| D | input | 1.62 / 1.53 |
-| CLK | input (clock) | 2.36 / 2.25 |
+| A | input | 1.81 / 1.72 |
+| B | input | 1.79 / 1.70 |
+| C | input | 1.70 / 1.61 |
+| D | input | 1.61 / 1.52 |
+| CLK | input (clock) | 1.98 / 1.89 |
 | Z | output | |
 | VDD, VSS | supply (rails, abutting) | |
 
@@ -28,26 +28,26 @@ Footed domino AO22. Z = (A*B)+(C*D) during evaluate (CLK high, '*' AND, '+' OR);
 |---|---|---|---|---|---|---|
 | MPpre | X | CLK | VDD | sg13_lv_pmos | 0.3 | 0.13 |
 | MPkeep | X | Z | VDD | sg13_lv_pmos | 0.15 | 0.38 |
-| MNfoot | foot | CLK | VSS | sg13_lv_nmos | 0.6 | 0.13 |
+| MNfoot | foot | CLK | VSS | sg13_lv_nmos | 0.4 | 0.13 |
 | MNA | X | A | n1 | sg13_lv_nmos | 0.6 | 0.13 |
 | MNB | n1 | B | foot | sg13_lv_nmos | 0.6 | 0.13 |
 | MNC | X | C | n2 | sg13_lv_nmos | 0.6 | 0.13 |
 | MND | n2 | D | foot | sg13_lv_nmos | 0.6 | 0.13 |
-| MPinv0 | Z | X | VDD | sg13_lv_pmos | 0.7 | 0.13 |
+| MPinv0 | Z | X | VDD | sg13_lv_pmos | 0.85 | 0.13 |
 | MNinv0 | Z | X | VSS | sg13_lv_nmos | 0.3 | 0.13 |
 
 ## Figures and the kit neighbour (sg13g2_a22oi_1)
 
 **typ** (mos_tt, 1.2 V, 25.0 C):
-CLK->Z 355.0 ps, latest data->Z 347.3 ps, precharge 452.0 ps, energy per evaluating cycle 88.2 fJ (non-evaluating 2.7 fJ), leakage 0.06 / 0.05 nW (precharge / evaluate).
+CLK->Z 355.8 ps, latest data->Z 342.1 ps, precharge 484.1 ps, energy per evaluating cycle 89.5 fJ (non-evaluating 2.2 fJ), leakage 0.06 / 0.06 nW (precharge / evaluate).
 Kit sg13g2_a22oi_1 (6 sites) at the same slew and load: slowest arc 289.3 ps (A2 cell_rise), 80.4 fJ per input cycle, largest input 4.88 fF.
 
 **slow** (mos_ss, 1.08 V, 125.0 C):
-CLK->Z 541.0 ps, latest data->Z 528.6 ps, precharge 724.1 ps, energy per evaluating cycle 70.5 fJ (non-evaluating 2.0 fJ), leakage 0.32 / 0.32 nW (precharge / evaluate).
+CLK->Z 542.3 ps, latest data->Z 523.3 ps, precharge 773.6 ps, energy per evaluating cycle 71.5 fJ (non-evaluating 1.7 fJ), leakage 0.38 / 0.38 nW (precharge / evaluate).
 Kit sg13g2_a22oi_1 (6 sites) at the same slew and load: slowest arc 436.9 ps (A2 cell_rise), 65.1 fJ per input cycle, largest input 4.37 fF.
 
 
 ## Droop
 
 Limit (every corner): X never below 85 % of VDD; Z never above 10 % of VDD while it should be low; X back within 2 % of VDD at the end of every evaluate phase.
-Measured (charge sharing, worst pattern; hold, 12 ns of evaluate): typ: X min 1.180 V (1.7 %), hold X min 1.200 V, Z max 0.000 V; slow: X min 1.064 V (1.4 %), hold X min 1.080 V, Z max 0.002 V.
+Measured (charge sharing, worst pattern; hold, 12 ns of evaluate): typ: X min 1.181 V (1.6 %), hold X min 1.200 V, Z max 0.000 V; slow: X min 1.065 V (1.3 %), hold X min 1.080 V, Z max 0.002 V.

@@ -4,7 +4,7 @@ Precharge clock buffer: a static non-inverting buffer (Z = A) that drives the CL
 
 **Function:** Z = A.
 **Size:** 9 sites of 0.48 um, 4.32 x 3.78 um, CoreSite rows of sg13g2_stdcell.
-**Figures below:** Magic extraction, input slew 0.0966 ns (20-80 %), load 0.039559 pF on Z.
+**Figures below:** Magic extraction, input slew 0.0966 ns (20-80 %), load 0.046316 pF on Z.
 
 | layout | waveform (typ) |
 |---|---|
@@ -14,7 +14,7 @@ Precharge clock buffer: a static non-inverting buffer (Z = A) that drives the CL
 
 | pin | direction | capacitance typ / slow fF |
 |---|---|---|
-| A | input | 3.47 / 3.30 |
+| A | input | 4.08 / 3.88 |
 | Z | output | |
 | VDD, VSS | supply (rails, abutting) | |
 
@@ -22,8 +22,8 @@ Precharge clock buffer: a static non-inverting buffer (Z = A) that drives the CL
 
 | name | drain | gate | source | model | W um | L um |
 |---|---|---|---|---|---|---|
-| MPbuf | Y | A | VDD | sg13_lv_pmos | 0.9 | 0.13 |
-| MNbuf | Y | A | VSS | sg13_lv_nmos | 0.6 | 0.13 |
+| MPbuf | Y | A | VDD | sg13_lv_pmos | 1.1 | 0.13 |
+| MNbuf | Y | A | VSS | sg13_lv_nmos | 0.7 | 0.13 |
 | MPinv0 | Z | Y | VDD | sg13_lv_pmos | 1.0 | 0.13 |
 | MNinv0 | Z | Y | VSS | sg13_lv_nmos | 0.6 | 0.13 |
 | MPinv1 | Z | Y | VDD | sg13_lv_pmos | 1.0 | 0.13 |
@@ -38,12 +38,12 @@ Precharge clock buffer: a static non-inverting buffer (Z = A) that drives the CL
 ## Figures and the kit neighbour (sg13g2_buf_2)
 
 **typ** (mos_tt, 1.2 V, 25.0 C):
-A->Z 155.6 / 176.5 ps (rise / fall), Z transition 56.9 / 60.1 ps, energy per cycle 100.4 fJ, switching threshold 0.722 V, Z low / high 0.0000 / 1.2000 V.
-Kit sg13g2_buf_2 (5 sites) at the same slew and load: slowest arc 156.5 ps (A cell_fall), 81.9 fJ per input cycle, largest input 3.99 fF.
+A->Z 150.8 / 166.4 ps (rise / fall), Z transition 59.5 / 60.1 ps, energy per cycle 111.2 fJ, switching threshold 0.716 V, Z low / high 0.0000 / 1.2000 V.
+Kit sg13g2_buf_2 (5 sites) at the same slew and load: slowest arc 165.5 ps (A cell_rise), 91.8 fJ per input cycle, largest input 3.99 fF.
 
 **slow** (mos_ss, 1.08 V, 125.0 C):
-A->Z 225.4 / 254.2 ps (rise / fall), Z transition 88.4 / 95.3 ps, energy per cycle 80.7 fJ, switching threshold 0.696 V, Z low / high 0.0000 / 1.0800 V.
-Kit sg13g2_buf_2 (5 sites) at the same slew and load: slowest arc 226.7 ps (A cell_fall), 66.2 fJ per input cycle, largest input 3.81 fF.
+A->Z 216.9 / 239.3 ps (rise / fall), Z transition 92.5 / 96.1 ps, energy per cycle 89.5 fJ, switching threshold 0.687 V, Z low / high 0.0000 / 1.0800 V.
+Kit sg13g2_buf_2 (5 sites) at the same slew and load: slowest arc 239.7 ps (A cell_rise), 74.2 fJ per input cycle, largest input 3.81 fF.
 
 
 ## DC test

@@ -17,7 +17,7 @@ Footed domino comparator bit for the linear (ripple) comparator of the equaliser
 | A | input | 4.73 / 4.45 |
 | BN | input | 3.52 / 3.30 |
 | C | input | 4.15 / 3.89 |
-| CLK | input (clock) | 3.19 / 3.00 |
+| CLK | input (clock) | 3.21 / 3.04 |
 | Z | output | |
 | VDD, VSS | supply (rails, abutting) | |
 
@@ -42,11 +42,11 @@ Footed domino comparator bit for the linear (ripple) comparator of the equaliser
 ## Figures and the kit neighbour (sg13g2_a21o_1)
 
 **typ** (mos_tt, 1.2 V, 25.0 C):
-CLK->Z 251.0 ps, latest data->Z 245.2 ps, precharge 214.8 ps, energy per evaluating cycle 66.3 fJ (non-evaluating 3.6 fJ), leakage 0.10 / 0.09 nW (precharge / evaluate).
+CLK->Z 251.0 ps, latest data->Z 245.2 ps, precharge 221.6 ps, energy per evaluating cycle 66.7 fJ (non-evaluating 3.6 fJ), leakage 0.10 / 0.09 nW (precharge / evaluate).
 Kit sg13g2_a21o_1 (7 sites) at the same slew and load: slowest arc 203.6 ps (A2 cell_fall), 53.7 fJ per input cycle, largest input 4.01 fF.
 
 **slow** (mos_ss, 1.08 V, 125.0 C):
-CLK->Z 382.9 ps, latest data->Z 372.5 ps, precharge 325.3 ps, energy per evaluating cycle 52.7 fJ (non-evaluating 2.7 fJ), leakage 0.50 / 0.50 nW (precharge / evaluate).
+CLK->Z 382.9 ps, latest data->Z 372.5 ps, precharge 337.8 ps, energy per evaluating cycle 52.9 fJ (non-evaluating 2.7 fJ), leakage 0.50 / 0.50 nW (precharge / evaluate).
 Kit sg13g2_a21o_1 (7 sites) at the same slew and load: slowest arc 307.1 ps (A2 cell_fall), 43.4 fJ per input cycle, largest input 3.84 fF.
 
 

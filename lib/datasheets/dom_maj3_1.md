@@ -15,9 +15,9 @@ Footed domino majority (the carry of a full adder). Z = A*B + B*C + C*A during e
 | pin | direction | capacitance typ / slow fF |
 |---|---|---|
 | A | input | 5.16 / 4.77 |
-| B | input | 4.31 / 3.98 |
+| B | input | 4.69 / 4.30 |
 | C | input | 4.62 / 4.22 |
-| CLK | input (clock) | 2.75 / 2.56 |
+| CLK | input (clock) | 2.77 / 2.62 |
 | Z | output | |
 | VDD, VSS | supply (rails, abutting) | |
 
@@ -44,11 +44,11 @@ Footed domino majority (the carry of a full adder). Z = A*B + B*C + C*A during e
 ## Figures and the kit neighbour (sg13g2_a21o_1)
 
 **typ** (mos_tt, 1.2 V, 25.0 C):
-CLK->Z 195.2 ps, latest data->Z 185.8 ps, precharge 409.3 ps, energy per evaluating cycle 74.1 fJ (non-evaluating 3.1 fJ), leakage 0.18 / 0.18 nW (precharge / evaluate).
+CLK->Z 195.2 ps, latest data->Z 185.8 ps, precharge 447.2 ps, energy per evaluating cycle 75.6 fJ (non-evaluating 3.1 fJ), leakage 0.18 / 0.18 nW (precharge / evaluate).
 Kit sg13g2_a21o_1 (7 sites) at the same slew and load: slowest arc 203.6 ps (A2 cell_fall), 53.7 fJ per input cycle, largest input 4.01 fF.
 
 **slow** (mos_ss, 1.08 V, 125.0 C):
-CLK->Z 292.5 ps, latest data->Z 278.4 ps, precharge 610.7 ps, energy per evaluating cycle 58.6 fJ (non-evaluating 2.4 fJ), leakage 1.24 / 1.25 nW (precharge / evaluate).
+CLK->Z 292.5 ps, latest data->Z 278.4 ps, precharge 668.1 ps, energy per evaluating cycle 59.9 fJ (non-evaluating 2.4 fJ), leakage 1.24 / 1.25 nW (precharge / evaluate).
 Kit sg13g2_a21o_1 (7 sites) at the same slew and load: slowest arc 307.1 ps (A2 cell_fall), 43.4 fJ per input cycle, largest input 3.84 fF.
 
 

@@ -16,7 +16,7 @@ Footed domino OR2. Z = A+B during evaluate (CLK high, '*' AND, '+' OR); Z = 0 in
 |---|---|---|
 | A | input | 1.82 / 1.75 |
 | B | input | 1.78 / 1.70 |
-| CLK | input (clock) | 2.25 / 2.15 |
+| CLK | input (clock) | 2.26 / 2.15 |
 | Z | output | |
 | VDD, VSS | supply (rails, abutting) | |
 
@@ -35,11 +35,11 @@ Footed domino OR2. Z = A+B during evaluate (CLK high, '*' AND, '+' OR); Z = 0 in
 ## Figures and the kit neighbour (sg13g2_or2_1)
 
 **typ** (mos_tt, 1.2 V, 25.0 C):
-CLK->Z 185.2 ps, latest data->Z 176.6 ps, precharge 318.8 ps, energy per evaluating cycle 53.2 fJ (non-evaluating 2.5 fJ), leakage 0.07 / 0.09 nW (precharge / evaluate).
+CLK->Z 185.2 ps, latest data->Z 176.6 ps, precharge 329.0 ps, energy per evaluating cycle 53.7 fJ (non-evaluating 2.5 fJ), leakage 0.07 / 0.09 nW (precharge / evaluate).
 Kit sg13g2_or2_1 (5 sites) at the same slew and load: slowest arc 196.0 ps (A cell_fall), 50.2 fJ per input cycle, largest input 3.44 fF.
 
 **slow** (mos_ss, 1.08 V, 125.0 C):
-CLK->Z 274.4 ps, latest data->Z 258.6 ps, precharge 506.0 ps, energy per evaluating cycle 42.6 fJ (non-evaluating 1.9 fJ), leakage 0.47 / 0.63 nW (precharge / evaluate).
+CLK->Z 274.4 ps, latest data->Z 258.6 ps, precharge 525.7 ps, energy per evaluating cycle 42.9 fJ (non-evaluating 1.9 fJ), leakage 0.47 / 0.63 nW (precharge / evaluate).
 Kit sg13g2_or2_1 (5 sites) at the same slew and load: slowest arc 296.9 ps (A cell_fall), 40.6 fJ per input cycle, largest input 3.30 fF.
 
 

@@ -16,7 +16,7 @@ Footed domino OR2. Z = A+B during evaluate (CLK high, '*' AND, '+' OR); Z = 0 in
 |---|---|---|
 | A | input | 1.82 / 1.75 |
 | B | input | 1.81 / 1.74 |
-| CLK | input (clock) | 2.52 / 2.40 |
+| CLK | input (clock) | 2.53 / 2.41 |
 | Z | output | |
 | VDD, VSS | supply (rails, abutting) | |
 
@@ -37,11 +37,11 @@ Footed domino OR2. Z = A+B during evaluate (CLK high, '*' AND, '+' OR); Z = 0 in
 ## Figures and the kit neighbour (sg13g2_or2_2)
 
 **typ** (mos_tt, 1.2 V, 25.0 C):
-CLK->Z 227.8 ps, latest data->Z 223.4 ps, precharge 334.2 ps, energy per evaluating cycle 90.8 fJ (non-evaluating 2.8 fJ), leakage 0.10 / 0.12 nW (precharge / evaluate).
+CLK->Z 227.8 ps, latest data->Z 223.4 ps, precharge 345.1 ps, energy per evaluating cycle 91.1 fJ (non-evaluating 2.8 fJ), leakage 0.10 / 0.12 nW (precharge / evaluate).
 Kit sg13g2_or2_2 (6 sites) at the same slew and load: slowest arc 239.1 ps (A cell_fall), 92.9 fJ per input cycle, largest input 3.56 fF.
 
 **slow** (mos_ss, 1.08 V, 125.0 C):
-CLK->Z 342.3 ps, latest data->Z 331.2 ps, precharge 528.1 ps, energy per evaluating cycle 72.8 fJ (non-evaluating 2.2 fJ), leakage 0.58 / 0.74 nW (precharge / evaluate).
+CLK->Z 342.3 ps, latest data->Z 331.2 ps, precharge 548.6 ps, energy per evaluating cycle 73.1 fJ (non-evaluating 2.2 fJ), leakage 0.58 / 0.74 nW (precharge / evaluate).
 Kit sg13g2_or2_2 (6 sites) at the same slew and load: slowest arc 362.3 ps (A cell_fall), 75.0 fJ per input cycle, largest input 3.41 fF.
 
 

@@ -18,7 +18,7 @@ Footed domino OR4. Z = A+B+C+D during evaluate (CLK high, '*' AND, '+' OR); Z = 
 | B | input | 1.76 / 1.69 |
 | C | input | 1.69 / 1.61 |
 | D | input | 1.71 / 1.63 |
-| CLK | input (clock) | 1.88 / 1.80 |
+| CLK | input (clock) | 1.89 / 1.81 |
 | Z | output | |
 | VDD, VSS | supply (rails, abutting) | |
 
@@ -39,11 +39,11 @@ Footed domino OR4. Z = A+B+C+D during evaluate (CLK high, '*' AND, '+' OR); Z = 
 ## Figures and the kit neighbour (sg13g2_or4_2)
 
 **typ** (mos_tt, 1.2 V, 25.0 C):
-CLK->Z 359.2 ps, latest data->Z 339.6 ps, precharge 468.2 ps, energy per evaluating cycle 88.3 fJ (non-evaluating 2.1 fJ), leakage 0.06 / 0.11 nW (precharge / evaluate).
+CLK->Z 359.2 ps, latest data->Z 339.6 ps, precharge 507.3 ps, energy per evaluating cycle 89.7 fJ (non-evaluating 2.1 fJ), leakage 0.06 / 0.11 nW (precharge / evaluate).
 Kit sg13g2_or4_2 (9 sites) at the same slew and load: slowest arc 387.9 ps (A cell_fall), 99.2 fJ per input cycle, largest input 3.72 fF.
 
 **slow** (mos_ss, 1.08 V, 125.0 C):
-CLK->Z 547.4 ps, latest data->Z 517.5 ps, precharge 752.2 ps, energy per evaluating cycle 70.8 fJ (non-evaluating 1.6 fJ), leakage 0.32 / 0.68 nW (precharge / evaluate).
+CLK->Z 547.4 ps, latest data->Z 517.5 ps, precharge 817.3 ps, energy per evaluating cycle 71.8 fJ (non-evaluating 1.6 fJ), leakage 0.32 / 0.68 nW (precharge / evaluate).
 Kit sg13g2_or4_2 (9 sites) at the same slew and load: slowest arc 600.0 ps (A cell_fall), 79.9 fJ per input cycle, largest input 3.53 fF.
 
 
