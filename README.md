@@ -629,10 +629,11 @@ background while the other tests run; ngspice runs one session per core. It prin
 the 12 slowest tests at the end, then the unmet list. Nothing is skipped on any number of cores. Every test's
 time is written to `build/test-times.xml`.
 
-- **8 cores**: clean clone of 1495583, ../shared beside it, an empty HOME, both venvs created by the run,
-  `CI=true /usr/bin/time -v bash .ci/run`, nothing else running, 2026-12-18: **green, 728 passed, none skipped,
-  `.ci/run` 2055 s (34.3 min)**, 6,949 CPU-seconds; stage walls: cells 118 s, truth 103 s, characterisation 429 s,
-  benches 441 s, table 519 s; the unmet list (52 rows) printed last.
+- **8 cores**: clean clone of 54e34cf (every input pattern in the bench and the Liberty), ../shared beside it, an
+  empty HOME, both venvs created by the run, `CI=true /usr/bin/time -v bash .ci/run`, nothing else running,
+  2026-12-18: **green, 814 passed, none skipped, `.ci/run` 1396 s (23.3 min)**, 5,234 CPU-seconds; stage walls:
+  cells 58 s, truth 51 s, benches 339 s, characterisation 349 s, table 377 s; the unmet list (53 rows) printed
+  last.
 - **2 cores**: clean clone of 69c072c (the same code but the every-min-and-max check and its tests),
   `CI=true taskset -c 0,1 /usr/bin/time -v bash .ci/run`, the same day, right after that commit's own 8-core run
   (30.3 min; sizing runs and tests pinned to the other six cores beside it): **green, 688 passed, none skipped, `.ci/run`
