@@ -6,6 +6,7 @@ import re
 import pytest
 
 from domino.sim import bench, benchrun, figures
+from tests.sim.made_up import figure_set
 from domino import corners, spec
 
 
@@ -139,22 +140,6 @@ def test_four_times_the_edge_bound_fails_it(and2_fine, tmp_path):
     assert figures.precision_problems(ref, got)
 
 
-def _fig(**change) -> figures.DominoFigures:
-    f = figures.DominoFigures(
-        cell="dom_and2_1", view="pex", corner="typ", vdd=1.2, d_clk_ps=100.0, clk_pattern="11",
-        d_data_ps={"A": 100.0, "B": 100.0}, d_pre_ps=100.0, pre_pattern="11", tr_z_ps=100.0, tf_z_ps=100.0, e_eval_fj=100.0,
-        e_noneval_fj=100.0, cap_ff={"A": 100.0, "B": 100.0, "CLK": 100.0}, leak_pre_nw=1.0, leak_eval_nw=100.0,
-        cs_x_min=1.1, cs_x_end=1.19, cs_z_max=0.001, cs_pattern="10", hold_x_min=1.2, hold_x_end=1.2,
-        hold_z_max=0.001)
-    for k, v in change.items():
-        if "." in k:
-            name, pin = k.split(".")
-            getattr(f, name)[pin] = v
-        else:
-            setattr(f, k, v)
-    return f
-
-
 # one figure changed at a time (the others equal), just inside and just past its limit on each side
 EDGE = ["d_clk_ps", "d_data_ps.B", "d_pre_ps", "tr_z_ps", "tf_z_ps", "e_eval_fj", "cap_ff.CLK", "leak_eval_nw"]
 LEVEL = ["cs_x_min", "cs_x_end", "cs_z_max", "hold_x_min", "hold_x_end", "hold_z_max"]
@@ -164,21 +149,21 @@ LEVEL = ["cs_x_min", "cs_x_end", "cs_z_max", "hold_x_min", "hold_x_end", "hold_z
 @pytest.mark.parametrize("name", EDGE)
 @pytest.mark.parametrize("factor, fails", [(1.0099, False), (1.0101, True), (0.9901, False), (0.9899, True)])
 def test_the_edge_figures_limit_on_each_side(name, factor, fails):
-    assert bool(figures.precision_problems(_fig(), _fig(**{name: 100.0 * factor}))) == fails
+    assert bool(figures.precision_problems(figure_set(), figure_set(**{name: 100.0 * factor}))) == fails
 
 
 @pytest.mark.quick
 @pytest.mark.parametrize("factor, fails", [(1.0199, False), (1.0201, True), (0.9801, False), (0.9799, True)])
 def test_the_non_evaluating_energy_limit_on_each_side(factor, fails):
-    assert bool(figures.precision_problems(_fig(), _fig(e_noneval_fj=100.0 * factor))) == fails
+    assert bool(figures.precision_problems(figure_set(), figure_set(e_noneval_fj=100.0 * factor))) == fails
 
 
 @pytest.mark.quick
 @pytest.mark.parametrize("name", LEVEL)
 @pytest.mark.parametrize("delta, fails", [(0.00299, False), (0.00301, True), (-0.00299, False), (-0.00301, True)])
 def test_the_level_figures_limit_on_each_side(name, delta, fails):
-    ref = _fig()
-    got = _fig(**{name: getattr(ref, name) + delta})
+    ref = figure_set()
+    got = figure_set(**{name: getattr(ref, name) + delta})
     assert bool(figures.precision_problems(ref, got)) == fails
 
 
@@ -186,15 +171,15 @@ def test_the_level_figures_limit_on_each_side(name, delta, fails):
 @pytest.mark.parametrize("change", [{"clk_pattern": "01"}, {"pre_pattern": "01"}, {"cs_pattern": "01"},
                                     {"leak_pre_nw": 1.0000001}])
 def test_a_pattern_or_the_precharge_leakage_unlike_is_a_problem(change):
-    assert figures.precision_problems(_fig(), _fig(**change))
+    assert figures.precision_problems(figure_set(), figure_set(**change))
 
 
 @pytest.mark.quick
 def test_a_pin_not_measured_is_a_problem():
-    got = _fig()
+    got = figure_set()
     del got.cap_ff["B"]
-    assert "cap_ff[B]: not measured" in figures.precision_problems(_fig(), got)[0]
-    assert figures.precision_problems(_fig(), _fig()) == []
+    assert "cap_ff[B]: not measured" in figures.precision_problems(figure_set(), got)[0]
+    assert figures.precision_problems(figure_set(), figure_set()) == []
 
 
 @pytest.mark.quick

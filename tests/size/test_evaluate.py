@@ -7,6 +7,7 @@ from domino.size import evaluate, targets
 from domino.cell import layout
 from domino import spec
 from domino.check import verify
+from tests.sim import made_up
 
 LOOSE = targets.Targets(d_clk_ps={"typ": 1000, "slow": 1500}, d_data_ps={"typ": 1000, "slow": 1500})
 IMPOSSIBLE = targets.Targets(d_clk_ps={"typ": 10, "slow": 15}, d_data_ps={"typ": 1000, "slow": 1500})
@@ -120,9 +121,8 @@ def test_the_droop_excess_is_the_term_furthest_past_its_limit(key, value, excess
 def test_the_summary_holds_the_latest_input_the_largest_data_capacitance_and_the_lowest_x(first, second):
     """The figures a verdict keeps (evaluate._fig_summary), on unequal inputs in both orders: the later data input,
     the larger data-input capacitance (CLK left out, however large), the lower of the charge-sharing and the hold X."""
-    from tests.sim.test_bench import _fig
-    f = _fig(**{f"d_data_ps.{first}": 120.0, f"d_data_ps.{second}": 90.0, f"cap_ff.{first}": 2.5,
-                f"cap_ff.{second}": 1.5, "cap_ff.CLK": 7.0})
+    f = made_up.figure_set(**{f"d_data_ps.{first}": 120.0, f"d_data_ps.{second}": 90.0, f"cap_ff.{first}": 2.5,
+                              f"cap_ff.{second}": 1.5, "cap_ff.CLK": 7.0})
     for cs, hold in ((1.05, 1.15), (1.15, 1.05)):
         f.cs_x_min, f.hold_x_min = cs, hold
         s = evaluate._fig_summary(f)

@@ -6,6 +6,7 @@ import pytest
 
 from domino import spec
 from domino.size import search, targets
+from tests.sim import made_up
 
 pytestmark = pytest.mark.quick
 
@@ -83,9 +84,8 @@ def test_measured_neighbour_missing_from_the_table_is_an_error(tmp_path):
 def _figures(a: float, b: float):
     """Made-up figures of a two-input cell whose A and B take the given delays (ps) and capacitances (a/50, b/50
     fF); CLK's capacitance, larger than both, is never a data input's."""
-    from tests.sim.test_bench import _fig
-    return _fig(**{"d_data_ps.A": a, "d_data_ps.B": b, "cap_ff.A": a / 50, "cap_ff.B": b / 50, "cap_ff.CLK": 9.0,
-                   "d_clk_ps": 100.0, "d_pre_ps": 100.0})
+    return made_up.figure_set(**{"d_data_ps.A": a, "d_data_ps.B": b, "cap_ff.A": a / 50, "cap_ff.B": b / 50,
+                                 "cap_ff.CLK": 9.0, "d_clk_ps": 100.0, "d_pre_ps": 100.0})
 
 
 @pytest.mark.parametrize("a, b", [(140.0, 160.0), (160.0, 140.0)])
