@@ -634,11 +634,10 @@ time is written to `build/test-times.xml`.
   2026-12-18: **green, 814 passed, none skipped, `.ci/run` 1396 s (23.3 min)**, 5,234 CPU-seconds; stage walls:
   cells 58 s, truth 51 s, benches 339 s, characterisation 349 s, table 377 s; the unmet list (53 rows) printed
   last.
-- **2 cores**: clean clone of 69c072c (the same code but the every-min-and-max check and its tests),
-  `CI=true taskset -c 0,1 /usr/bin/time -v bash .ci/run`, the same day, right after that commit's own 8-core run
-  (30.3 min; sizing runs and tests pinned to the other six cores beside it): **green, 688 passed, none skipped, `.ci/run`
-  3668 s (61.1 min)**, 6,434 CPU-seconds; stage walls: cells 308 s, truth 155 s, benches 690 s, table 1188 s,
-  characterisation 2053 s; slowest: the ACS flow fixture 1393 s, the two abutment arrays 239 + 221 s.
+- **2 cores**: clean clone of 54e34cf, `CI=true taskset -c 0,1 /usr/bin/time -v bash .ci/run`, the same day, right
+  after that commit's 8-core run (sizing trials pinned to the other six cores beside it): **green, 814 passed, none
+  skipped, `.ci/run` 2579 s (43.0 min)**, 4,735 CPU-seconds; stage walls: cells 180 s, truth 90 s, benches 517 s,
+  table 950 s, characterisation 1678 s; slowest: the ACS flow fixture 703 s, dom_or4_1's infeasible replay 192 s.
 
 ## Figures
 
