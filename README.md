@@ -741,11 +741,14 @@ screen).
   by the objective wins. The descent is local: on
   dom_or4_1 (before its 0.45 x targets) the spec's start ended at 10 sites (long keeper, 0.58 um, which costs a
   site), the oversized start at 9 (short keeper, 0.13 um, wider); with every input pattern simulated, dom_or4_1's
-  spec path ends infeasible at its 0.45 x targets and the oversized start gives the committed cell; on dom_and2_1 the oversized path alone reaches no accepted point
-  (its extraction misses the slow target by 0.6 ps) and the spec's path gives the answer. Because both
-  reference starts are always searched, the answer does not depend on which one the run starts from; no test
-  shows that today (the oversized path alone ends infeasible since the finger counts joined the grid, a row of
-  the unmet list), and it would not prove that no better point exists.
+  spec path ends infeasible at its 0.45 x targets and the oversized start gives the committed cell. On
+  dom_and2_1, at the parity targets its committed cell met, on the full grid (`sizing.run` with `paths=("spec",)`
+  and `("oversized",)` at 54e34cf, 3 and 6 jobs, 2026-12-18/19): the spec's start alone ends at 10 sites (576
+  points screened) and the oversized start alone at 13 (549); neither
+  finds the committed 8-site cell (one footer finger of 0.85 um, sized before the finger counts joined the grid),
+  which still passes every check. So the answer can depend on the start, and a path can stop above a cheaper
+  point: no test shows convergence from the oversized start (a row of the unmet list), and none would prove that
+  no better point exists.
 - **Deterministic**: every choice is ordered by a key and every point is simulated alone, so 1 job and N jobs
   write the same bytes (tested). Verdicts are cached in `build/cache/` by their digest (`evaluate.point_key`:
   the cell, the point, the targets, the corners, the tools, our deciding sources, the macro and the kit's files,
