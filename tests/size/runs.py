@@ -102,6 +102,15 @@ def judged_again(s, items: list, jobs: int, real_cache: Path, work: Path) -> tup
     return items, real
 
 
+def replayed_and_judged(name: str, tmp: Path, real_cache: Path):
+    """The run replayed from its fixture into tmp/out and its decisive points judged for real on every core
+    (confirmations in `real_cache`, screens in tmp/real): (outcome, fixture, log lines, items, real verdicts)."""
+    outcome, fx, lines = replayed(name, tmp / "out")
+    items, real = judged_again(spec.by_name(RUNS[name][0]), replay.decisive(outcome), cores(), real_cache,
+                               tmp / "real")
+    return outcome, fx, lines, items, real
+
+
 def record(name: str, jobs: int) -> int:
     work = BUILD / "size-fixtures" / name
     shutil.rmtree(work, ignore_errors=True)

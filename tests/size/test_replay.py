@@ -24,12 +24,12 @@ from pathlib import Path
 
 import pytest
 
-from domino import cores, spec
+from domino import spec
 from domino.project import layering
 from domino.size import evaluate, replay, search, targets
 from domino.size.targets import Targets
 from tests.size import runs
-from tests.size.runs import edited_copy, fixture_path, judged_again, replayed
+from tests.size.runs import edited_copy, fixture_path, replayed, replayed_and_judged
 
 CELL = "dom_mux2_1"
 RUN = "dom_mux2_1_spec_path"
@@ -58,9 +58,7 @@ def acc(tmp_path_factory, real_cache, committed_verdicts):
     in the session's cache of real confirmations (`committed_verdicts` judged it there), the neighbours
     screened by the loop's batch macro runs on every core."""
     tmp = tmp_path_factory.mktemp("mux2_replay")
-    outcome, fx, lines = replayed(RUN, tmp / "out")
-    items, real = judged_again(spec.by_name(CELL), replay.decisive(outcome), cores(), real_cache, tmp / "real")
-    return outcome, fx, lines, items, real, tmp
+    return (*replayed_and_judged(RUN, tmp, real_cache), tmp)
 
 
 def test_spec_start_converges_to_the_committed_cell(acc):
@@ -94,9 +92,7 @@ def or4(tmp_path_factory, real_cache):
     """dom_or4_1's run replayed, and its decisive points judged for real (the one confirmation among them in the
     session's cache of real confirmations, the screens here)."""
     tmp = tmp_path_factory.mktemp("or4_replay")
-    outcome, fx, lines = replayed(OR4_RUN, tmp / "out")
-    items, real = judged_again(spec.by_name(OR4), replay.decisive(outcome), cores(), real_cache, tmp / "real")
-    return outcome, fx, lines, items, real, tmp
+    return (*replayed_and_judged(OR4_RUN, tmp, real_cache), tmp)
 
 
 def test_dom_or4_1_from_its_spec_start_is_infeasible_as_recorded(or4):
