@@ -70,9 +70,11 @@ size: venv
 # Record the sizing runs the tests replay (tests/size/runs.py): each run for real from an empty cache, every verdict
 # it read written to tests/size/fixtures/<run>.json. RUNS names some of them (default: all). A test fails on a
 # fixture that an input has outdated (a source, the macro, the kit, a tool) and names this command.
+# CACHE names a verdict cache to read the verdicts already judged at the same inputs from (default: none).
 RUNS    ?=
+CACHE   ?=
 size-fixtures: venv
-	$(VPY) -m tests.size.runs --jobs $(JOBS) $(RUNS)
+	$(VPY) -m tests.size.runs --jobs $(JOBS) $(if $(CACHE),--cache $(CACHE)) $(RUNS)
 
 # Stage: the 4-bit ACS slice: its model's exhaustive cases (tests/cases/acs4_cases.txt), the structural netlist
 # of our cells and kit flip-flops (flow/acs4/acs4_domino.v), every case in Icarus with lib/retune_domino.v.

@@ -12,8 +12,9 @@ point the fixture does not hold is refused the same way (the loop took another p
 so is a fixture holding verdicts the replay never read (`Fixture.check_all_read`).
 
 The decisive points (`decisive`): for an accepted run, the accepted point (its confirmation) and, for each
-parameter, its one-step-cheaper neighbour (the finest step; a finger count by its own step, the widths kept), as
-the loop judged it at the accepted path's screen margin; for an infeasible run, the best point reached and every
+parameter, its one-step-cheaper neighbour (the finest step; a finger count by its own step, the widths kept), by
+its confirmation where the loop confirmed it, else as the loop screened it at the accepted path's last screen
+margin (the polish's); for an infeasible run, the best point reached and every
 one-step neighbour at the finest step. `reevaluate` judges them for real (the batch drawing at the given job
 count, ngspice, and for a confirmation the kit's DRC and LVS and the extraction); `differences` names every
 field where the real verdict is not the recorded one.
@@ -187,10 +188,10 @@ def decisive(outcome) -> list[Decisive]:
     near = [(why, q) for n, (why, q) in enumerate(near) if q not in [r for _, r in near[:n]]]   # a finger move's
     for why, q in near:                                                      # two forms can snap to one point
         key = json.dumps([margin, limit, q] if limit else [margin, q], sort_keys=True)
-        if key in loop.screened:
-            out.append(Decisive(why, q, tg, False, loop.screened[key]))
-        elif json.dumps(q, sort_keys=True) in loop.confirmed:      # confirmed and rejected before, then banned
+        if json.dumps(q, sort_keys=True) in loop.confirmed:   # confirmed and rejected (by the polish, or banned)
             out.append(Decisive(why, q, loop.targets, True, loop.confirmed[json.dumps(q, sort_keys=True)]))
+        elif key in loop.screened:
+            out.append(Decisive(why, q, tg, False, loop.screened[key]))
         else:
             raise ValueError(f"{loop.spec.name}: {why} ({_brief(q)}) was not judged by the loop at its margin {margin}")
     return out

@@ -22,6 +22,7 @@ Every choice is ordered by a key and each point is its own ngspice run, so 1 job
 """
 from __future__ import annotations
 
+import itertools
 import json
 import shutil
 import time
@@ -53,9 +54,18 @@ GRID = {
 }
 # A finger count and the width it multiplies: a move of the count comes with and without that width rescaled.
 FINGERS = {"inv_nf": ("invn_w", "invp_w"), "clk_nf": ("foot_w",), "pre_nf": ("pre_w",), "net_nf": ("stack_w",)}
+# The floor plan: the finger counts that set the row's columns, and so most of the sites (the precharge sits on
+# the clock's fingers and adds no column: its count stays free within a floor plan).
+FLOOR = ("inv_nf", "clk_nf", "net_nf")
 STEPS = (0.20, 0.10, 0.05)
 OVERSIZE = 3.0        # the oversized start: every width this many times the spec's, the most fingers
 CONFIRMS = 6          # confirm attempts before the loop gives up
+POLISH_CONFIRMS = 12  # confirmations the polish of an accepted point may spend
+# A neighbour's extracted/schematic ratio differs from the point's own (measured on dom_and2_1's 8-site cells:
+# 1.0895 to 1.0943); the polish screens at the point's own ratio less this, so a neighbour the extraction
+# would accept is not lost to that difference.
+NEIGHBOUR_SLACK = 1.01
+PLAN_ROUNDS = 10      # rounds of moves the floor-plan pass's grow may spend on one floor plan before giving it up
 PATHS = ("given", "spec", "oversized")   # the multi-start's paths, in the order they are searched
 
 
@@ -99,6 +109,40 @@ def moves(point: dict, step: float = STEPS[-1], grid: dict = GRID):
             q = {**point, k: snap(k, v, grid)}
             if q != point:
                 yield k, d, q
+
+
+def trades(point: dict, grid: dict = GRID):
+    """Every trade at the finest step, in a fixed order: one width or length up and another down (a move the
+    one-step descent cannot make when each half alone is worse)."""
+    singles = [(k, d, q) for k, d, q in moves(point, STEPS[-1], grid) if k not in FINGERS]
+    for ka, da, qa in singles:
+        for kb, db, qb in singles:
+            if da > 0 > db and ka != kb:
+                yield f"{ka}+{kb}-", {**qa, kb: qb[kb]}
+
+
+def floor_plans(grid: dict = GRID) -> list[dict]:
+    """Every floor plan the grid holds, in a fixed order."""
+    ranges = [range(grid[k][0], grid[k][1] + 1, grid[k][2]) for k in FLOOR]
+    return [dict(zip(FLOOR, c)) for c in itertools.product(*ranges)]
+
+
+def refit(point: dict, plan: dict, total_kept: bool, grid: dict = GRID) -> dict:
+    """The point on another floor plan: each finger count changed, its widths kept (per finger) or rescaled so
+    that the total width is kept (snapped to the grid); the precharge on no more fingers than the clock has (the
+    macro refuses more, params.rb)."""
+    q = {**point, **plan}
+    if q["pre_nf"] > q["clk_nf"]:
+        q["pre_nf"] = q["clk_nf"]
+    for k in (*FLOOR, "pre_nf"):
+        if total_kept and q[k] != point[k]:
+            q.update({w: snap(w, point[w] * point[k] / q[k], grid) for w in FINGERS[k]})
+    return q
+
+
+def pinned(grid: dict, plan: dict) -> dict:
+    """The grid with the floor plan fixed (the widths and the keeper length free)."""
+    return {**grid, **{k: (plan[k], plan[k], grid[k][2]) for k in FLOOR}}
 
 
 class Infeasible(RuntimeError):
@@ -204,6 +248,7 @@ class Loop:
         self.replay = replay
         self.screened: dict[str, evaluate.Verdict] = {}
         self.confirmed: dict[str, evaluate.Verdict] = {}    # every confirmed point's verdict, by point
+        self.given_up: dict[tuple, tuple] = {}    # the floor-plan pass's plans given up, and at which margins
         self.trace: list[dict] = []
         self.checked = 0
         self.seconds: dict[str, float] = {}
@@ -278,35 +323,39 @@ class Loop:
         f = v.figures["sch"]["typ"]
         return f"ok {v.sites} sites, E {f['e_eval_fj']} fJ, CLK->Z {f['d_clk_ps']} ps (schematic, typ)"
 
-    def shrink_to_drawable(self, p: dict) -> dict:
+    def shrink_to_drawable(self, p: dict, grid: dict | None = None) -> dict:
         """A point the macro cannot draw (an oversized start) has no figures to grow on: take the drawable
         one-step shrink with the least violation; when none is drawable, shrink every width by the coarse step
         (and drop a finger) at once, and look again."""
+        grid = grid or self.grid
         for _ in range(50):
             v = self.screen([p])[0]
             if v.rejected_by != "layout":
                 return p
-            cands = [(k, q) for k, d, q in moves(p, STEPS[0], self.grid) if d < 0]
+            cands = [(k, q) for k, d, q in moves(p, STEPS[0], grid) if d < 0]
             vs = self.screen([q for _, q in cands])
             ok = [(violation(w, self.targets), n) for n, w in enumerate(vs) if w.rejected_by != "layout"]
             if ok:
                 k, p = cands[min(ok)[1]]
                 self.trace.append({"step": "shrink", "move": f"{k}-{STEPS[0]}", "point": p})
                 continue
-            p = {k: (snap(k, p[k] - (self.grid[k][2] if k in FINGERS else STEPS[0]), self.grid)) for k in GRID}
+            p = {k: (snap(k, p[k] - (grid[k][2] if k in FINGERS else STEPS[0]), grid)) for k in GRID}
             self.trace.append({"step": "shrink", "move": "all-", "point": p})
         raise Infeasible(f"{self.spec.name}: no drawable point below {self._brief(p)}")
 
-    def grow(self, p: dict, banned: set) -> dict:
+    def grow(self, p: dict, banned: set, grid: dict | None = None, rounds: int | None = None) -> dict:
+        """rounds: the most rounds of moves (each one screening a neighbourhood) before the grow gives up."""
+        grid = grid or self.grid
         tg = scaled(self.targets, self.margin, self.limit_margin)
-        p = self.shrink_to_drawable(p)
+        p = self.shrink_to_drawable(p, grid)
         v = self.screen([p])[0]
         best_seen = v
         i = 0
         while v.rejected_by:
-            if i == len(STEPS):
+            if i == len(STEPS) or rounds == 0:
                 raise Infeasible(self._infeasible(best_seen, tg), best_seen, self.margin, self.limit_margin)
-            cands = [(k, d, q) for k, d, q in moves(p, STEPS[i], self.grid) if json.dumps(q, sort_keys=True) not in banned]
+            rounds = None if rounds is None else rounds - 1
+            cands = [(k, d, q) for k, d, q in moves(p, STEPS[i], grid) if json.dumps(q, sort_keys=True) not in banned]
             vs = self.screen([q for *_, q in cands])
             j = min(range(len(cands)), key=lambda n: (not (vs[n].rejected_by in (None, "schematic")),
                                                       violation(vs[n], tg), n), default=None)
@@ -321,11 +370,12 @@ class Loop:
                                "verdict": v.rejected_by or "ok", "violation": violation(v, tg)})
         return p
 
-    def descend(self, p: dict, banned: set) -> dict:
+    def descend(self, p: dict, banned: set, grid: dict | None = None) -> dict:
+        grid = grid or self.grid
         cur = self.screen([p])[0]
         i = 0
         while i < len(STEPS):
-            cands = [(k, d, q) for k, d, q in moves(p, STEPS[i], self.grid) if json.dumps(q, sort_keys=True) not in banned]
+            cands = [(k, d, q) for k, d, q in moves(p, STEPS[i], grid) if json.dumps(q, sort_keys=True) not in banned]
             vs = self.screen([q for *_, q in cands])
             ok = [(score(v, q), n) for n, (v, (*_, q)) in enumerate(zip(vs, cands)) if not v.rejected_by]
             if not ok or min(ok)[0] >= score(cur, p):
@@ -338,9 +388,56 @@ class Loop:
                                    "lower the objective")
             k, d, p = cands[n]
             cur = vs[n]
-            self.trace.append({"step": "descend", "move": f"{k}{'+' if d > 0 else '-'}{STEPS[i] if k not in FINGERS else self.grid[k][2]}",
+            self.trace.append({"step": "descend", "move": f"{k}{'+' if d > 0 else '-'}{STEPS[i] if k not in FINGERS else grid[k][2]}",
                                "point": p, "sites": cur.sites, "e_eval_fj": cur.figures["sch"]["typ"]["e_eval_fj"]})
         return p
+
+    def floor_plan_pass(self, p: dict, banned: set) -> dict:
+        """Every other floor plan that could hold the cell in no more sites than `p` (a point that passes the
+        screen), searched on its own: its start is `p` refitted to it (the total width kept, or the widths kept per
+        finger where the macro cannot draw that), grown and descended with the floor plan
+        fixed (a grow that has not met the screen in PLAN_ROUNDS rounds gives the plan up). The floor plans are
+        taken by their start's sites (then violation, then the plan); the first whose
+        start needs more sites than the best point so far ends the pass. Returns the best point by the
+        objective. A descent is local: from a floor plan of more sites it cannot reach one of fewer, which this
+        pass reaches from any start."""
+        tg = scaled(self.targets, self.margin, self.limit_margin)
+        best, bv = p, self.screen([p])[0]
+        self.trace.append({"step": "floor plans", "point": p, "sites": bv.sites})
+        here = tuple(p[k] for k in FLOOR)
+        plans = [plan for plan in floor_plans(self.grid) if tuple(plan.values()) != here]
+        # each plan's start: the total width kept (the drive, nearest the targets), or where the macro cannot draw
+        # that, the widths kept per finger (a refusal costs a macro run, no simulation)
+        first = [refit(p, plan, True, self.grid) for plan in plans]
+        self.screen([q for q in first if json.dumps(q, sort_keys=True) not in banned])
+        starts = []
+        for plan, q in zip(plans, first):
+            if json.dumps(q, sort_keys=True) in banned or self.screen([q])[0].rejected_by == "layout":
+                q = refit(p, plan, False, self.grid)
+            if json.dumps(q, sort_keys=True) not in banned:
+                starts.append((plan, q))
+        vs = self.screen([q for _, q in starts])
+        order = [(v.sites, violation(v, tg), tuple(plan.values()), q)
+                 for (plan, q), v in zip(starts, vs) if v.rejected_by != "layout"]
+        for sites, _, plan, q in sorted(order, key=lambda t: t[:3]):
+            if sites > bv.sites:
+                break
+            if self._tighter_than(self.given_up.get(plan)):
+                continue
+            fixed = pinned(self.grid, dict(zip(FLOOR, plan)))
+            try:
+                r = self.descend(self.grow(q, banned, fixed, PLAN_ROUNDS), banned, fixed)
+            except Infeasible:
+                self.given_up[plan] = (self.margin, dict(self.limit_margin))
+                self.trace.append({"step": "floor plan", "move": "/".join(map(str, plan)), "point": q,
+                                   "verdict": "infeasible"})
+                continue
+            rv = self.screen([r])[0]
+            self.trace.append({"step": "floor plan", "move": "/".join(map(str, plan)), "point": r,
+                               "verdict": "ok", "sites": rv.sites})
+            if score(rv, r) < score(bv, best):
+                best, bv = r, rv
+        return best
 
     def run(self, start: dict, oversized_path: bool = True, paths: tuple = PATHS) -> SearchResult:
         """Multi-start: one path from each of the given start, the spec's own start and the oversized start
@@ -376,12 +473,24 @@ class Loop:
                             self.trace, round(time.monotonic() - t0, 1), dict(self.seconds), len(starts),
                             named["oversized"] in starts, margin, limit_margin)
 
+    def _tighter_than(self, margins: tuple | None) -> bool:
+        """The screen now is at least as tight as at these margins (a delay margin and the limits')."""
+        if margins is None:
+            return False
+        m, lm = margins
+        return self.margin >= m and all(self.limit_margin.get(q, 1.0) >= v for q, v in lm.items())
+
     def _path(self, p: dict) -> tuple[dict, evaluate.Verdict, float, dict]:
         banned: set = set()
+        # a floor plan the pass gave up at some margins stays given up at tighter ones (the margins only grow
+        # along a path): the plan -> the margins it was given up at
+        self.given_up: dict[tuple, tuple] = {}
         for _ in range(CONFIRMS):
             try:
-                p = self.grow(p, banned)
-                p = self.descend(p, banned)
+                p = self.descend(self.grow(p, banned), banned)
+                # the descent is local: every floor plan of no more sites, then the polish of the best point
+                # over every parameter (which also judges each one-step neighbour of the answer)
+                p = self.descend(self.floor_plan_pass(p, banned), banned)
             except Infeasible as e:
                 # the margin is only an estimate of the extraction: before giving up, the real check judges
                 # the best point the tightened screen reached (when it met the real targets on the schematic)
@@ -390,18 +499,10 @@ class Loop:
                                                                     sort_keys=True) in banned:
                     raise
                 p = best_p
-            self.log(f"{self.spec.name}: confirming {self._brief(p)} (layout, DRC, LVS, extraction)")
-            full = {**p, "l": self.spec.size("l")}
-            v = (self.replay.verdict(self.spec, full, self.targets, full=True) if self.replay
-                 else evaluate.evaluate(self.spec, full, self.targets, cache=self.cache))
-            self.confirmed[json.dumps(p, sort_keys=True)] = v
-            self._account(v)
-            self.checked += 1
-            self.trace.append({"step": "confirm", "point": p, "verdict": "accepted" if v.accepted else v.rejected_by,
-                               "reasons": v.reasons, "sites": v.sites})
+            v = self.confirm(p)
             if v.accepted:
                 self.log(f"{self.spec.name}: path accepted {v.sites} sites")
-                return p, v, self.margin, dict(self.limit_margin)
+                return self.polish(p, v)
             self.log(f"{self.spec.name}: rejected by {v.rejected_by}: {'; '.join(v.reasons)}")
             banned.add(json.dumps(p, sort_keys=True))
             if v.rejected_by in ("drc", "lvs", "extraction") or (v.rejected_by == "pex" and "pex" not in v.figures):
@@ -421,6 +522,58 @@ class Loop:
                 self.log(f"{self.spec.name}: screen margin now {self.margin}"
                          + (f", limits {json.dumps(self.limit_margin, sort_keys=True)}" if self.limit_margin else ""))
         raise Infeasible(f"{self.spec.name}: no accepted point after {CONFIRMS} confirmations")
+
+    def confirm(self, p: dict, step: str = "confirm") -> evaluate.Verdict:
+        """The real check of a point (layout, kit DRC, kit LVS, extraction, extracted figures) at the real
+        targets."""
+        self.log(f"{self.spec.name}: confirming {self._brief(p)} (layout, DRC, LVS, extraction)")
+        full = {**p, "l": self.spec.size("l")}
+        v = (self.replay.verdict(self.spec, full, self.targets, full=True) if self.replay
+             else evaluate.evaluate(self.spec, full, self.targets, cache=self.cache))
+        self.confirmed[json.dumps(p, sort_keys=True)] = v
+        self._account(v)
+        self.checked += 1
+        self.trace.append({"step": step, "point": p, "verdict": "accepted" if v.accepted else v.rejected_by,
+                           "reasons": v.reasons, "sites": v.sites})
+        return v
+
+    def own_margins(self, v: evaluate.Verdict) -> tuple[float, dict]:
+        """The screen margins an accepted point's own extraction measures (its extracted/schematic ratios less
+        NEIGHBOUR_SLACK, at least 1): the delays', and each stated limit's."""
+        pex, sch = v.figures["pex"], v.figures["sch"]
+        ratio = lambda qs: round(max(1.0, extraction_ratio(pex, sch, qs) / NEIGHBOUR_SLACK), 4)
+        return ratio(("d_clk_ps", "d_data_ps")), {q: ratio((q,)) for q in ("c_in_ff", "d_pre_ps") if getattr(self.targets, q)}
+
+    def polish(self, p: dict, v: evaluate.Verdict) -> tuple[dict, evaluate.Verdict, float, dict]:
+        """From an accepted point, a descent judged by the real check: every one-step neighbour and every trade
+        (`trades`) at the finest step is screened at the accepted point's own extraction ratios (not the path's margin, which the points
+        it was learnt on set), and those better by the objective are confirmed in its order; the first accepted
+        becomes the point, until none is (or POLISH_CONFIRMS confirmations are spent). Two paths that reach one
+        point go on alike from it, whatever margins each learnt on the way."""
+        spent = 0
+        while True:
+            self.margin, self.limit_margin = self.own_margins(v)
+            cur = self.screen([p])[0]
+            cands = [q for _, _, q in moves(p, STEPS[-1], self.grid)] + [q for _, q in trades(p, self.grid)]
+            better = sorted((score(w, q), n, q) for n, (q, w) in enumerate(zip(cands, self.screen(cands)))
+                            if not w.rejected_by and score(w, q) < score(cur, p))
+            self.trace.append({"step": "polish", "point": p, "sites": v.sites, "margin": self.margin,
+                               "candidates": len(better)})
+            for _, _, q in better:
+                key = json.dumps(q, sort_keys=True)
+                if key in self.confirmed:
+                    w = self.confirmed[key]
+                else:
+                    if spent == POLISH_CONFIRMS:
+                        self.log(f"{self.spec.name}: the polish spent its {POLISH_CONFIRMS} confirmations")
+                        return p, v, self.margin, dict(self.limit_margin)
+                    spent += 1
+                    w = self.confirm(q, "polish confirm")
+                if w.accepted:
+                    p, v = q, w
+                    break
+            else:
+                return p, v, self.margin, dict(self.limit_margin)
 
     def _infeasible(self, v: evaluate.Verdict, tg: Targets) -> str:
         return (f"{self.spec.name}: infeasible. Best reached: {self._brief(v.point)} "

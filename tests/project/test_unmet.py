@@ -54,9 +54,8 @@ def test_the_brief_has_a_row_for_every_item_of_the_statement_of_work():
 def test_todays_list_holds_what_is_known_to_be_missing():
     left = unmet_ids(ROOT)
     assert {"sow.build.4-cell.dom_cmp_1", "target.dom_cmp_1", "sow.next.xor2", "sow.next.hot-corner",
-            "issue20.corner.fast", "issue16.dom_and2_1.typ", "target.dom_and2_1", "issue16.maj5",
-            "sow.accept.oversized-start"} <= left
-    assert not {"sow.build.4-cell.dom_and2_1", "issue16.dom_or4_1.typ", "issue16.dom_or4_1.slow", "target.dom_or4_1",
+            "issue20.corner.fast", "issue16.dom_and2_1.typ", "target.dom_and2_1", "issue16.maj5"} <= left
+    assert not {"sow.accept.oversized-start", "sow.build.4-cell.dom_and2_1", "issue16.dom_or4_1.typ", "issue16.dom_or4_1.slow", "target.dom_or4_1",
                 "issue16.cap.dom_or4_1.typ", "issue16.precharge.dom_or4_1.typ", "issue16.precharge.dom_or4_1.slow",
                 "issue16.fold-stacks", "patterns.every-arc-worst"} & left
 

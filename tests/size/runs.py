@@ -5,7 +5,10 @@ program) runs each named run for real from an empty cache (build/size-fixtures/<
 it read to tests/size/fixtures/<run>.json (`replay.write`); the tests replay it (`replay.Fixture`) and judge its
 decisive points for real. A run that stops on its point budget writes no fixture.
 
-    python -m tests.size.runs [--jobs N] [RUN ...]      (all runs when none is named)
+    python -m tests.size.runs [--jobs N] [--cache DIR] [RUN ...]      (all runs when none is named)
+
+--cache DIR: a verdict cache to read from and write to instead of the run's empty one (a verdict is kept under
+the digest of every input that decides it, so one found there is the verdict the run would compute).
 """
 from __future__ import annotations
 
@@ -26,9 +29,9 @@ def narrow(point: dict, free: dict) -> dict:
     return g
 
 
-# dom_and2_1's committed point (its parity sizing) with the clock and network finger counts it was drawn with
-AND2 = {"stack_w": 0.75, "foot_w": 0.85, "pre_w": 0.3, "keep_w": 0.15, "keep_l": 0.33, "invn_w": 0.3,
-        "invp_w": 0.9, "inv_nf": 2, "clk_nf": 1, "pre_nf": 1, "net_nf": 1}
+# dom_and2_1's committed point (its parity sizing), with its finger counts
+AND2 = {"stack_w": 0.85, "foot_w": 0.85, "pre_w": 0.3, "keep_w": 0.15, "keep_l": 0.33, "invn_w": 0.3,
+        "invp_w": 0.8, "inv_nf": 2, "clk_nf": 1, "pre_nf": 1, "net_nf": 1}
 
 
 def committed_targets(cell: str) -> targets.Targets:
@@ -45,21 +48,25 @@ def sixty_percent(cell: str) -> targets.Targets:
 
 
 # run -> (cell, the loop's settings). Targets are computed when the run is, from the committed files they name.
+# Each full-grid run is one path alone; its budget, a count, is about 1.3 x the points it screened when recorded.
+FULL = dict(grid=search.GRID)
+MUX2_BUDGET, OR4_BUDGET = 1100, 5000
 RUNS = {
-    # dom_mux2_1 from its spec's start, the spec's path alone, the full grid: the path that found its committed
-    # answer (337 points screened, 2 confirmed); the budget, a count, is the long test's.
-    "dom_mux2_1_spec_path": ("dom_mux2_1", lambda: dict(start="spec", grid=search.GRID, paths=("given",),
-                                                        max_points=400)),
-    # dom_or4_1 from its spec's start, the spec's path alone, the full grid: infeasible with every pattern (494
-    # points screened, 3 confirmed; its all-high precharge and its data->Z at typ stay past their limits), while
-    # the oversized start reaches the committed cell.
-    "dom_or4_1_spec_path": ("dom_or4_1", lambda: dict(start="spec", grid=search.GRID, paths=("given",),
-                                                      max_points=1000)),
+    # dom_mux2_1 from its spec's start: the path that finds its committed answer
+    "dom_mux2_1_spec_path": ("dom_mux2_1", lambda: dict(FULL, start="spec", paths=("given",), max_points=MUX2_BUDGET)),
+    # dom_or4_1 (0.45 x its neighbour, the input capacitance and precharge limits) from each start alone
+    "dom_or4_1_spec_path": ("dom_or4_1", lambda: dict(FULL, start="spec", paths=("given",), max_points=OR4_BUDGET)),
+    "dom_or4_1_oversized_path": ("dom_or4_1", lambda: dict(FULL, paths=("oversized",), max_points=OR4_BUDGET)),
+    # dom_and2_1 at the parity targets its committed cell met, from each start alone
+    "dom_and2_1_spec_path": ("dom_and2_1", lambda: dict(FULL, start="spec", paths=("given",), max_points=1500,
+                                                        tg=committed_targets("dom_and2_1"))),
+    "dom_and2_1_oversized_path": ("dom_and2_1", lambda: dict(FULL, paths=("oversized",), max_points=1800,
+                                                             tg=committed_targets("dom_and2_1"))),
     # dom_and2_1 on a grid narrowed around its committed point, at the targets it met (the 1-vs-4-jobs test)
-    "dom_and2_1_narrow": ("dom_and2_1", lambda: dict(grid=narrow(AND2, {"stack_w": (0.7, 0.8), "invp_w": (0.8, 0.9)}),
+    "dom_and2_1_narrow": ("dom_and2_1", lambda: dict(grid=narrow(AND2, {"stack_w": (0.8, 0.9), "invp_w": (0.75, 0.85)}),
                                                      tg=committed_targets("dom_and2_1"))),
     # dom_and2_1 at 60 % of its spec's delay targets, on a narrowed grid: infeasible (exit 1)
-    "dom_and2_1_infeasible": ("dom_and2_1", lambda: dict(grid=narrow(AND2, {"stack_w": (0.7, 0.8), "inv_nf": (2, 3)}),
+    "dom_and2_1_infeasible": ("dom_and2_1", lambda: dict(grid=narrow(AND2, {"stack_w": (0.8, 0.9), "inv_nf": (2, 3)}),
                                                          tg=sixty_percent("dom_and2_1"))),
 }
 
@@ -111,31 +118,36 @@ def replayed_and_judged(name: str, tmp: Path, real_cache: Path):
     return outcome, fx, lines, items, real
 
 
-def record(name: str, jobs: int) -> int:
+def record(name: str, jobs: int, cache: Path | None = None) -> int:
     work = BUILD / "size-fixtures" / name
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
     t0 = time.monotonic()
-    outcome = run(name, work, jobs, log=lambda line: print(f"[{name}] {line}", flush=True))
+    outcome = run(name, work, jobs, cache=cache, log=lambda line: print(f"[{name}] {line}", flush=True))
     if outcome.rc == 2:
         print(f"{name}: the run passed its point budget: no fixture written", file=sys.stderr)
         return 1
     path = replay.write(replay.FIXTURES / f"{name}.json", name, outcome.loop)
     print(f"{name}: exit {outcome.rc}, {len(outcome.loop.screened)} screened and {len(outcome.loop.confirmed)} "
-          f"confirmed verdicts in {time.monotonic() - t0:.0f} s on {jobs} jobs; wrote {path}", flush=True)
+          f"confirmed verdicts ({outcome.loop.fresh} judged here, the rest read from {cache or 'its own cache'}) "
+          f"in {time.monotonic() - t0:.0f} s on {jobs} jobs; wrote {path}", flush=True)
     return 0
 
 
 def main(argv: list[str]) -> int:
-    jobs = cores()
-    if argv[:1] == ["--jobs"]:
-        jobs, argv = int(argv[1]), argv[2:]
+    jobs, cache = cores(), None
+    while argv[:1] in (["--jobs"], ["--cache"]):
+        if argv[0] == "--jobs":
+            jobs = int(argv[1])
+        else:
+            cache = Path(argv[1])
+        argv = argv[2:]
     names = argv or list(RUNS)
     unknown = [n for n in names if n not in RUNS]
     if unknown:
         print(f"size-fixtures: unknown run {', '.join(unknown)} (runs: {', '.join(RUNS)})", file=sys.stderr)
         return 2
-    return max(record(n, jobs) for n in names)
+    return max(record(n, jobs, cache) for n in names)
 
 
 if __name__ == "__main__":

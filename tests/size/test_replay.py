@@ -1,22 +1,19 @@
-"""The sizing loop's recorded runs on the full grid, each from its spec's start: dom_mux2_1's converges to the
-committed cell and dom_or4_1's ends infeasible, as each was recorded; their decisive points judged again for real
-equal their recorded verdicts; a fixture that is stale, garbled, missing, short of a point, holding a point the
-replay never reads, or holding a wrong verdict fails.
+"""The sizing loop's recorded runs on the full grid, each from one start alone: dom_or4_1 and dom_and2_1 from the
+oversized start and from their spec's start, dom_mux2_1 from its spec's start; each converges to its committed
+cell, as each was recorded; their decisive points judged again for real equal their recorded verdicts; a fixture
+that is stale, garbled, missing, short of a point, holding a point the replay never reads, or holding a wrong
+verdict fails.
 
-The runs (tests/size/runs.py): the path from the spec's own start alone (`paths=("given",)`), on `search.GRID`
-unchanged (checked against the grid of the committed sizing), each with a point budget by count.
-`dom_mux2_1_spec_path` screened 337 points and confirmed 2, the run that found its committed cell;
-`dom_or4_1_spec_path` screened 494 and confirmed 3 and ended infeasible: with every input pattern simulated, the
-all-high precharge stays past the spec's precharge limit on that path, and its data->Z at typ with it; the
-committed dom_or4_1 is the oversized start's answer (`make size`, both reference paths). `make size-fixtures`
-records a run again from an empty cache. The decisive points
-(`replay.decisive`): of an accepted run, the accepted point (kit DRC, kit LVS, extraction, both corners) and its
-one-step-cheaper neighbour in each parameter; of an infeasible run, the best point reached and every one-step
-neighbour at the finest step; each screened again by the loop's own batch drawing and ngspice.
-
-No recorded run shows an oversized start (every width 3x the spec's, 6 inverter fingers) converging to a
-committed cell: brief.yaml keeps that as a row of the unmet list (sow.accept.oversized-start, the statement of
-work's acceptance line) until a test shows it."""
+The runs (tests/size/runs.py): one path alone (`paths=("given",)` from the spec's start, or `("oversized",)`:
+every width 3x the spec's, 6 inverter fingers), on `search.GRID` unchanged (checked against the grid of the
+committed sizing), each with a point budget by count. Each path descends from its start, searches every other
+floor plan of no more sites (the floor-plan pass) and polishes its accepted point by confirmations
+(`search.Loop.polish`); two starts meet at one cell only because both passes reach the same floor plan and both
+polishes the same point, which is what these runs show for these cells and targets, not a proof for others.
+`make size-fixtures` records a run again. The decisive points (`replay.decisive`): the accepted point (kit DRC,
+kit LVS, extraction, both corners) and its one-step-cheaper neighbour in each parameter, each with the verdict
+that decided it (a confirmation where the polish confirmed it, else its screen), judged again by the loop's own
+batch drawing and ngspice, and the kit's checks for a confirmation."""
 import json
 import shutil
 from dataclasses import asdict
@@ -26,15 +23,15 @@ import pytest
 
 from domino import spec
 from domino.project import layering
-from domino.size import evaluate, replay, search, targets
+from domino.size import evaluate, replay, search
 from domino.size.targets import Targets
 from tests.size import runs
 from tests.size.runs import edited_copy, fixture_path, replayed, replayed_and_judged
 
-CELL = "dom_mux2_1"
-RUN = "dom_mux2_1_spec_path"
-BUDGET = 400          # screened points; the recorded run needs 337
-OR4, OR4_RUN = "dom_or4_1", "dom_or4_1_spec_path"
+# run -> its cell and its budget (screened points; the recorded run's own count is in tests/size/runs.py)
+SPEC_PATHS = ("dom_mux2_1_spec_path", "dom_or4_1_spec_path", "dom_and2_1_spec_path")
+OVERSIZED_PATHS = ("dom_or4_1_oversized_path", "dom_and2_1_oversized_path")
+RUN = "dom_mux2_1_spec_path"          # the run the wrong verdicts are planted in
 
 # the grid and steps the committed sizing searched (README, "The sizing loop"): the test must not narrow them
 COMMITTED_GRID = {
@@ -53,68 +50,75 @@ COMMITTED_GRID = {
 
 
 @pytest.fixture(scope="module")
-def acc(tmp_path_factory, real_cache, committed_verdicts):
-    """dom_mux2_1's run replayed, and its decisive points judged for real: the accepted point, the committed cell,
-    in the session's cache of real confirmations (`committed_verdicts` judged it there), the neighbours
-    screened by the loop's batch macro runs on every core."""
-    tmp = tmp_path_factory.mktemp("mux2_replay")
-    return (*replayed_and_judged(RUN, tmp, real_cache), tmp)
+def judged(tmp_path_factory, real_cache, committed_verdicts):
+    """A recorded run replayed, and its decisive points judged for real, once a module: the accepted point, a
+    committed cell, in the session's cache of real confirmations (`committed_verdicts` judged it there), the
+    neighbours screened by the loop's batch macro runs on every core."""
+    done = {}
+
+    def get(run):
+        if run not in done:
+            tmp = tmp_path_factory.mktemp(run)
+            done[run] = (*replayed_and_judged(run, tmp, real_cache), tmp)
+        return done[run]
+    return get
 
 
-def test_spec_start_converges_to_the_committed_cell(acc):
+def _converges_to_the_committed_cell(run, judged):
     assert search.GRID == COMMITTED_GRID and search.STEPS == (0.20, 0.10, 0.05)
-    outcome, fx, lines, items, real, tmp = acc
+    cell, settings = runs.RUNS[run]
+    outcome, fx, lines, items, real, tmp = judged(run)
     assert outcome.rc == 0, lines[-3:]
     fx.check_all_read()                              # the replay took the recorded path, point for point
-    got = json.loads((tmp / "out" / f"{CELL}.sized.json").read_text())
-    committed = json.loads(spec.sized_path(CELL).read_text())
+    got = json.loads((tmp / "out" / f"{cell}.sized.json").read_text())
+    committed = json.loads(spec.sized_path(cell).read_text())
     assert got["sizes"] == committed["sizes"] and got["sites"] == committed["sites"], (got["sizes"], got["sites"])
     assert got["targets"] == committed["targets"] and got["figures"] == committed["figures"]
-    assert got["paths"] == 1 and not got["oversized_path"] and got["points_screened"] <= BUDGET
+    assert got["paths"] == 1 and got["points_screened"] <= settings()["max_points"]
     assert outcome.loop.fresh == 0                    # the replay drew and simulated nothing
     # the decisive points: the accepted confirmation and each parameter's one-step-cheaper neighbour that the
-    # grid holds (pre_w, keep_w, invn_w, pre_nf and net_nf sit at their minimum), judged for real
-    assert [d.why for d in items if d.full] == ["accepted"] and items[0].point == committed["sizes"]
-    assert {d.why for d in items if not d.full} == {f"{k} one step cheaper" for k in (
-        "stack_w", "foot_w", "keep_l", "invp_w", "inv_nf", "clk_nf")}
-    # each neighbour was rejected by the loop: by a check, or by the objective (no better than the accepted point)
+    # grid holds, judged for real
+    assert [d.why for d in items if d.why == "accepted"] == ["accepted"] and items[0].point == committed["sizes"]
+    cheaper = {k for k, (lo, hi, step) in search.GRID.items()
+               if committed["sizes"][k] - (step if k in search.FINGERS else search.STEPS[-1]) >= lo - 1e-9}
+    assert {d.why for d in items[1:]} == {f"{k} one step cheaper" for k in cheaper}
+    # each neighbour was rejected by the loop: by a check (the polish's confirmation among them), or by the
+    # objective (no better than the accepted point)
     res = outcome.result
     mine = outcome.loop.screened[json.dumps([res.margin, res.limit_margin, res.accepted] if res.limit_margin
                                             else [res.margin, res.accepted], sort_keys=True)]
     assert all(d.recorded.rejected_by or search.score(d.recorded, d.point) > search.score(mine, res.accepted)
                for d in items[1:])
     assert replay.differences(items, real) == []
-    assert real[0].accepted and all(not v.cached for v in real[1:])
+    assert real[0].accepted and all(not v.cached for d, v in zip(items[1:], real[1:]) if not d.full)
+    return outcome
 
 
-@pytest.fixture(scope="module")
-def or4(tmp_path_factory, real_cache):
-    """dom_or4_1's run replayed, and its decisive points judged for real (the one confirmation among them in the
-    session's cache of real confirmations, the screens here)."""
-    tmp = tmp_path_factory.mktemp("or4_replay")
-    return (*replayed_and_judged(OR4_RUN, tmp, real_cache), tmp)
+def _started_from(run, judged, start: dict) -> bool:
+    """The run's one path started from this point (the loop's own log line)."""
+    lines = judged(run)[2]
+    brief = " ".join(f"{k}={start[k]}" for k in search.GRID)
+    return f"{runs.RUNS[run][0]}: path 1/1 from {brief}" in lines
 
 
-def test_dom_or4_1_from_its_spec_start_is_infeasible_as_recorded(or4):
-    """The spec's targets (0.45 x the neighbour, the input capacitance and the precharge limits) are reported
-    infeasible, not relaxed: the replay takes the recorded path to the same best point, writes the INFEASIBLE
-    report and no sizes, and every one-step neighbour of that point judged for real misses as recorded."""
-    outcome, fx, lines, items, real, tmp = or4
-    assert outcome.rc == 1 and outcome.result is None, lines[-3:]
-    fx.check_all_read()
-    assert outcome.loop.fresh == 0 and len(outcome.loop.screened) <= 1000
-    assert outcome.loop.targets == targets.for_spec(spec.by_name(OR4))
-    assert not (tmp / "out" / f"{OR4}.sized.json").exists()
-    report = (tmp / "out" / f"sizing_{OR4}.md").read_text()
-    assert report.startswith(f"# Sizing report: {OR4} -- INFEASIBLE") and "precharge (ps) {'typ': 333.5" in report
-    best = {k: outcome.infeasible.best.point[k] for k in search.GRID}
-    assert [d.point for d in items if d.why == "best reached"] == [best]
-    near = [q for _, _, q in search.moves(best, search.STEPS[-1], outcome.loop.grid)]
-    assert sorted(json.dumps(d.point, sort_keys=True) for d in items if d.why != "best reached") == sorted(
-        {json.dumps(q, sort_keys=True) for q in near})
-    assert all(not d.recorded.accepted for d in items)
-    assert replay.differences(items, real) == []
-    assert not any(v.accepted for v in real)
+@pytest.mark.parametrize("run", SPEC_PATHS)
+def test_spec_start_converges_to_the_committed_cell(run, judged):
+    _converges_to_the_committed_cell(run, judged)
+    s = spec.by_name(runs.RUNS[run][0])
+    assert _started_from(run, judged, search.canon({**spec.DEFAULT_SIZES, **s.start}))
+
+
+@pytest.mark.parametrize("run", OVERSIZED_PATHS)
+def test_oversized_start_converges_to_the_committed_cell(run, judged):
+    """The statement of work's acceptance: from the oversized start alone the loop ends on the committed cell,
+    the cell its spec's start alone ends on (test_spec_start_converges_to_the_committed_cell)."""
+    _converges_to_the_committed_cell(run, judged)
+    s = spec.by_name(runs.RUNS[run][0])
+    big = search.canon(search.oversized(s.start))
+    assert _started_from(run, judged, big) and big != search.canon({**spec.DEFAULT_SIZES, **s.start})
+    assert big["inv_nf"] == search.GRID["inv_nf"][1] and all(big[w] >= 3 * s.start[w] - 1e-9 or
+                                                             big[w] == search.GRID[w][1] for w in s.start if w.endswith("_w"))
+    assert json.loads((judged(run)[-1] / "out" / f"{s.name}.sized.json").read_text())["oversized_path"]
 
 
 def _halve_typ_clk(v):
@@ -137,11 +141,11 @@ WRONG = {"accepted typ CLK->Z halved": ("accepted", _halve_typ_clk),
 
 
 @pytest.mark.parametrize("wrong", WRONG)
-def test_a_wrong_verdict_is_caught_by_the_real_judgement(acc, tmp_path, wrong):
+def test_a_wrong_verdict_is_caught_by_the_real_judgement(judged, tmp_path, wrong):
     """One decisive point's recorded verdict made wrong in a copy of the fixture (a factor of 2, the figure's
     last digit, two corners swapped) while every other verdict stays right: the replay reads the copy, takes the
     same path to the same answer, and the real judgement names that point alone."""
-    outcome, fx, lines, items, real, tmp = acc
+    outcome, fx, lines, items, real, tmp = judged(RUN)
     which, plant = WRONG[wrong]
     target = items[0] if which == "accepted" else next(d for d in items[1:] if d.recorded.rejected_by == "schematic")
 

@@ -171,3 +171,31 @@ def test_a_build_of_another_drawing_is_refused_as_checked(built, tmp_path):
         with pytest.raises(ValueError, match="not this point's drawing"):
             evaluate.evaluate(s, p, committed_targets("dom_and2_1"), cache=tmp_path / str(n), checked=b)
         assert not (tmp_path / str(n)).exists()
+
+
+@pytest.mark.quick
+def test_floor_plans_are_every_column_setting_finger_count():
+    plans = search.floor_plans()
+    assert plans == search.floor_plans() and len(plans) == 6 * 3 * 2        # inverter 1-6, clock 1/3/5, network 1-2
+    assert len({tuple(p.values()) for p in plans}) == len(plans)
+    assert all(set(p) == {"inv_nf", "clk_nf", "net_nf"} and p["clk_nf"] % 2 for p in plans)
+    assert "pre_nf" not in search.FLOOR        # the precharge sits on the clock's fingers: no column of its own
+
+
+@pytest.mark.quick
+def test_refit_keeps_the_widths_or_the_total_width_and_pinned_fixes_the_floor_plan():
+    p = search.canon({**spec.DEFAULT_SIZES, "foot_w": 0.9, "clk_nf": 3, "pre_nf": 2, "invp_w": 0.9, "invn_w": 0.6,
+                      "inv_nf": 2})
+    plan = {"inv_nf": 1, "clk_nf": 1, "net_nf": 1}
+    kept = search.refit(p, plan, total_kept=False)
+    assert {k: kept[k] for k in search.FLOOR} == plan and (kept["foot_w"], kept["invp_w"], kept["pre_w"]) == (0.9, 0.9, 0.65)
+    assert kept["pre_nf"] == 1                   # no more precharge fingers than clock fingers
+    total = search.refit(p, plan, total_kept=True)
+    # 3 x 0.9 um of footer and 2 x 0.65 um of precharge on one finger each, 2 x 0.9 um of inverter PMOS on one:
+    # each clamped to the grid's largest; 2 x 0.6 um of inverter NMOS, 1.2 um, clamped to 0.95
+    assert (total["foot_w"], total["pre_w"], total["invp_w"], total["invn_w"]) == (0.95, 1.2, 1.2, 0.95)
+    wider = search.refit(total, {"inv_nf": 2, "clk_nf": 3, "net_nf": 1}, total_kept=True)
+    assert (wider["foot_w"], wider["pre_nf"], wider["invp_w"]) == (0.3, 1, 0.6)    # 0.95 / 3 on the 0.05 um grid
+    fixed = search.pinned(search.GRID, plan)
+    assert all(q[k] == plan[k] for _, _, q in search.moves(kept, 0.05, fixed) for k in search.FLOOR)
+    assert {k for k, _, _ in search.moves(kept, 0.05, fixed)} == set(search.GRID) - set(search.FLOOR)

@@ -49,6 +49,12 @@ class Landscape:
         v.figures["sch"] = _figures(p, self.slow_param, 1.0)
         if full:
             v.figures["pex"] = _figures(p, self.slow_param, self.pex_factor)
+        return self.judged(v, tg, full)
+
+    @staticmethod
+    def judged(v: evaluate.Verdict, tg: targets.Targets, full: bool) -> evaluate.Verdict:
+        """The verdict's figures judged against the targets: the schematic's by a screen, the extraction's by a
+        confirmation."""
         view = "pex" if full else "sch"
         v.reasons = [f"{w} {got} > {want}" for c in ("typ", "slow")
                      for w, got, want, _ in tg.limits(v.figures[view][c], c) if got > want]
@@ -82,9 +88,13 @@ LOW, HIGH = {"stack_w": 0.30, "invp_w": 0.30}, {"stack_w": 0.60, "invp_w": 0.60}
 @pytest.mark.parametrize("slow_param", ["stack_w", "invp_w"])
 def test_the_descent_finds_the_listed_answer_from_above(slow_param):
     """From the largest point every move is a shrink: the best screen-passing move by the objective, step after
-    step, ends on the listed answer, with the stronger lever first or second in the moves' order."""
+    step, ends on the listed answer, with the stronger lever first or second in the moves' order. The descent
+    itself reaches it (the point the floor-plan pass starts from), not only the floor-plan pass or the polish
+    after it."""
     res = _loop(slow_param).run({**AND2, **HIGH}, paths=("given",))
     assert res.accepted == _listed_answer(slow_param)
+    reached = [t["point"] for t in res.log if t["step"] == "floor plans"]
+    assert reached and {k: reached[0][k] for k in search.GRID} == _listed_answer(slow_param)
 
 
 @pytest.mark.parametrize("slow_param", ["stack_w", "invp_w"])
@@ -110,11 +120,17 @@ def test_the_best_path_wins(slow_param):
 def test_an_extraction_slower_than_the_schematic_tightens_the_screen_to_the_listed_answer(slow_param):
     """The confirmation misses the targets the screen met: the margin learnt is the extraction's ratio, and the
     loop ends on the cheapest point that passes after extraction, confirmed once it is tightened (one rejection,
-    then the answer: a margin learnt 1 % at a time would take several)."""
-    res = _loop(slow_param, pex_factor=1.04).run({**AND2, **HIGH}, paths=("given",))
+    then the answer: a margin learnt 1 % at a time would take several). The polish then screens the answer's
+    neighbours at its own ratio less the neighbours' slack, and confirms none: none better passes."""
+    loop = _loop(slow_param, pex_factor=1.04)
+    logged = []
+    loop.log = logged.append
+    res = loop.run({**AND2, **HIGH}, paths=("given",))
     assert res.accepted == _listed_answer(slow_param, pex_factor=1.04)
-    assert res.margin == 1.04
+    assert "dom_and2_1: screen margin now 1.04" in logged
+    assert res.margin == round(1.04 / search.NEIGHBOUR_SLACK, 4)
     assert [t["verdict"] for t in res.log if t["step"] == "confirm"] == ["pex", "accepted"]
+    assert [t["step"] for t in res.log if "confirm" in t["step"]] == ["confirm", "confirm"]
 
 
 def _verdict(sites, e, d_typ, d_slow=None, x=1.1, droop=None):
@@ -196,3 +212,76 @@ def test_a_precharge_limit_missed_after_extraction_learns_its_own_margin():
 @pytest.mark.parametrize("v, want", [(0, 1), (9, 6), (3, 3)])
 def test_snap_clamps_a_finger_count_on_each_side(v, want):
     assert search.snap("inv_nf", v) == want
+
+
+# ------------------------------------------------ a floor plan the descent cannot reach, found by the floor-plan pass
+
+PLAN_FREE = {"stack_w": (0.30, 0.60), "invp_w": (0.30, 0.60), "inv_nf": (1, 3)}
+INV_DELAY = {1: 1.2, 2: 1.0, 3: 0.8}       # fewer inverter fingers: slower, and 3 sites fewer a finger
+PLAN_STARTS = {"smallest, 1 finger": {"stack_w": 0.30, "invp_w": 0.30, "inv_nf": 1},
+               "smallest, 3 fingers": {"stack_w": 0.30, "invp_w": 0.30, "inv_nf": 3},
+               "largest, 3 fingers": {"stack_w": 0.60, "invp_w": 0.60, "inv_nf": 3}}
+
+
+class PlanLandscape(Landscape):
+    """The landscape with the inverter's finger count free: each finger drives more and costs 3 sites. The
+    cheapest point that meets the targets has 1 finger and the widest devices; a descent on 2 or 3 fingers
+    stops there (one finger fewer at its widths misses the targets)."""
+    def __init__(self):
+        super().__init__("stack_w")
+
+    def verdict(self, s, point: dict, tg: targets.Targets, full: bool) -> evaluate.Verdict:
+        v = super().verdict(s, point, tg, full)
+        p = {k: point[k] for k in search.GRID}
+        v.sites = _sites(p) + 3 * (p["inv_nf"] - 1)
+        for f in v.figures.values():
+            for c in f.values():
+                c["d_clk_ps"] = c["d_data_ps"] = round(c["d_clk_ps"] * INV_DELAY[p["inv_nf"]], 2)
+                c["e_eval_fj"] = round(c["e_eval_fj"] + 10 * p["invp_w"] * (p["inv_nf"] - 1), 3)
+        return self.judged(v, tg, full)
+
+
+def _plan_answer() -> tuple:
+    """Every point of the grid with the finger count free, listed: the cheapest that meets the targets."""
+    grid, land, s = narrow(AND2, PLAN_FREE), PlanLandscape(), spec.by_name("dom_and2_1")
+    vals = lambda k: [round(grid[k][0] + n * grid[k][2], 3) for n in range(round((grid[k][1] - grid[k][0]) / grid[k][2]) + 1)]
+    ok = []
+    for a, b, n in itertools.product(vals("stack_w"), vals("invp_w"), vals("inv_nf")):
+        p = {**AND2, "stack_w": a, "invp_w": b, "inv_nf": int(n)}
+        v = land.verdict(s, p, TARGET, True)
+        if v.accepted:
+            ok.append((search.score(v, p), p))
+    return min(ok)
+
+
+# each start alone: the local descent's end (its floor plan, its sites), before the floor-plan pass
+LOCAL_ENDS = {"smallest, 1 finger": (2, 15), "smallest, 3 fingers": (3, 16), "largest, 3 fingers": (1, 14)}
+
+
+@pytest.mark.parametrize("start", PLAN_STARTS)
+def test_the_floor_plan_pass_reaches_the_listed_answer_from_each_start_alone(start):
+    """From each start alone the local descent stops on a floor plan of its own (2, 3 or 1 fingers); the
+    floor-plan pass then searches every floor plan of no more sites and ends on the listed answer, the same from
+    every start."""
+    loop = search.Loop(spec.by_name("dom_and2_1"), TARGET, jobs=1, log=lambda *a: None, grid=narrow(AND2, PLAN_FREE),
+                       replay=PlanLandscape())
+    res = loop.run({**AND2, **PLAN_STARTS[start]}, paths=("given",))
+    (sites, *_), want = _plan_answer()
+    assert res.accepted == want and res.sites == sites == 14 and want["inv_nf"] == 1
+    local = next(t for t in res.log if t["step"] == "floor plans")
+    assert (local["point"]["inv_nf"], local["sites"]) == LOCAL_ENDS[start]
+    searched = [t["move"] for t in res.log if t["step"] == "floor plan"]
+    # a floor plan is searched only while its start can be drawn in no more sites than the best point so far
+    assert ("1/1/1" in searched) == (local["point"]["inv_nf"] != 1)
+    assert "3/1/1" not in searched
+
+
+@pytest.mark.parametrize("pex_factor, want", [(0.99, 1.0), (1.04, round(1.04 / search.NEIGHBOUR_SLACK, 4))])
+def test_the_polish_margin_is_the_extraction_ratio_less_the_slack_and_never_below_one(pex_factor, want):
+    """An accepted point's own margins: its extracted/schematic ratio less NEIGHBOUR_SLACK, the larger of that
+    and 1, for an extraction faster than the schematic (the floor wins) and one slower (the ratio wins)."""
+    tg = targets.Targets(TARGET.d_clk_ps, TARGET.d_data_ps, d_pre_ps={"typ": 51.0, "slow": 51.0})
+    v = evaluate.Verdict("dom_and2_1", dict(AND2), "made-up", sites=9)
+    v.figures["sch"], v.figures["pex"] = _figures(AND2, "stack_w", 1.0), _figures(AND2, "stack_w", pex_factor)
+    margin, limits = _loop("stack_w", target=tg).own_margins(v)
+    assert margin == pytest.approx(want, abs=2e-4) and limits == {"d_pre_ps": pytest.approx(want, abs=2e-4)}

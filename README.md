@@ -157,7 +157,8 @@ stages after it, and the checks never import the generator they check.
       targets.py           a spec's delay targets (Targets), from its kit neighbour's Liberty (rule in the spec)
       evaluate.py          one point judged for real (schematic screen, layout, DRC, LVS, extraction, extracted
                            delay and droop), the rejecting check named, verdicts cached
-      search.py            the loop (shrink, grow, descend, confirm; multi-start) and its report
+      search.py            the loop (shrink, grow, descend, floor-plan pass, confirm, polish; multi-start)
+                           and its report
       sizing.py            one cell's sizing run: start point, targets, outputs, exit status
       replay.py            recorded runs: a run's verdicts as a fixture, its gate, the replay, the decisive
                            points judged again for real
@@ -730,10 +731,20 @@ screen).
 - **Search**: a start the macro cannot draw is first shrunk until it can be; grow (most violation-reducing
   one-step move) until the screen passes; descend (best screen-passing move by the objective) at steps 0.20,
   0.10, 0.05 um (a finger count by its step, either keeping the finger's width or the total width: the
-  inverter's widths, the footer's, the precharge's, the network's); confirm. If the
+  inverter's widths, the footer's, the precharge's, the network's); then the **floor-plan pass**
+  (`Loop.floor_plan_pass`): every other floor plan (inverter, clock and network finger counts, `search.FLOOR`;
+  36 on the grid) whose start needs no more sites than the point reached, the start being that point refitted
+  to the plan (the total width kept, or the widths per finger where the macro cannot draw that), grown and
+  descended with the plan fixed (a plan that has not met the screen in `PLAN_ROUNDS` = 10 rounds of moves is
+  given up, and stays given up at tighter margins); the best point by the objective is descended once more
+  and confirmed. If the
   extraction misses a target that the schematic met, the screen's targets are tightened to the measured
   extracted/schematic ratio of the stated figures (the margin; the real targets never change) and the loop grows and descends
-  again. If grow cannot improve at the finest step, the path ends; if no path reached an accepted point, the
+  again. An accepted point is **polished** (`Loop.polish`): its one-step neighbours at the finest step and
+  every trade (one width up 0.05 um, another down) are screened at the point's own extracted/schematic ratio
+  less 1 % (`NEIGHBOUR_SLACK`: a neighbour's ratio differs from the point's; never below 1), and those better by
+  the objective are confirmed in its order; the first accepted becomes the point, until none is (at most
+  `POLISH_CONFIRMS` = 12 confirmations). If grow cannot improve at the finest step, the path ends; if no path reached an accepted point, the
   loop exits 1 and prints the best point, its violation, the binding constraint and the targets; nothing is
   written.
 - **Multi-start**: one path from each of the given start, the spec's own start and the oversized start (every

@@ -4,24 +4,25 @@ Written by `make extremes` (domino/project/extremes.py). Each row: a scratch cop
 
 | extreme flipped | where | test | cases failed | result | first failure |
 |---|---|---|---|---|---|
-| none (control) | - | 208 cases | - | all passed | |
+| none (control) | - | 210 cases | - | all passed | |
 | search: snap clamps a finger count into its range | `domino/size/search.py`: `return int(lo + step * round((max(min(v, lo), hi) - lo) / step))` | `tests/size/test_search_choices.py::test_snap_clamps_a_finger_count_on_each_side` | 2 of 3 | seen | `AssertionError: assert 6 == 1` |
 | search: snap clamps a width into its range | `domino/size/search.py`: `n = round((max(min(v, lo), hi) - lo) / step)` | `tests/size/test_search_choices.py::test_snap_clamps_to_the_grid_on_each_side` | 3 of 4 | seen | `AssertionError: assert 0.6 == 0.3` |
 | search: the violation's worst delay excess | `domino/size/search.py`: `worst = min(worst, *(got / want - 1` | `tests/size/test_search_choices.py::test_the_violation_and_the_binding_constraint_are_the_worst_term` | 2 of 2 | seen | `assert -0.19 == 0.2 ± 2.0e-07` |
 | search: the violation's worst droop excess | `domino/size/search.py`: `droop = min(droop, f.get("droop_excess"` | `tests/size/test_search_choices.py::test_the_violation_and_the_binding_constraint_are_the_worst_term` | 2 of 2 | seen | `assert 0.0 == 5.0 ± 5.0e-06` |
 | search: the binding constraint, delays | `domino/size/search.py`: `worst = min(worst, (val / tgt - 1,` | `tests/size/test_search_choices.py::test_the_violation_and_the_binding_constraint_are_the_worst_term` | 2 of 2 | seen | `AssertionError: assert False` |
 | search: the binding constraint, droop | `domino/size/search.py`: `worst = min(worst, (10 * f.get(` | `tests/size/test_search_choices.py::test_the_violation_and_the_binding_constraint_are_the_worst_term` | 2 of 2 | seen | `AssertionError: assert False` |
-| search: the best path's answer | `domino/size/search.py`: `return max(found, key=lambda t: score(t[1], t[0]))` | `tests/size/test_search_choices.py::test_the_best_answer_and_the_closest_failure_are_chosen_by_the_objective` | 2 of 2 | seen | `AssertionError: assert Verdict(cell='dom_and2_1', point={'stack_w': 0.75, 'foot_w': 0.85, ` |
+| search: the best path's answer | `domino/size/search.py`: `return max(found, key=lambda t: score(t[1], t[0]))` | `tests/size/test_search_choices.py::test_the_best_answer_and_the_closest_failure_are_chosen_by_the_objective` | 2 of 2 | seen | `AssertionError: assert Verdict(cell='dom_and2_1', point={'stack_w': 0.85, 'foot_w': 0.85, ` |
 | search: the best path's answer | `domino/size/search.py`: `return max(found, key=lambda t: score(t[1], t[0]))` | `tests/size/test_search_choices.py::test_the_best_path_wins` | 2 of 2 | seen | `AssertionError: assert (12 > 12)` |
 | search: the closest infeasible path | `domino/size/search.py`: `return max(fails, key=lambda e:` | `tests/size/test_search_choices.py::test_the_best_answer_and_the_closest_failure_are_chosen_by_the_objective` | 2 of 2 | seen | `AssertionError: assert Infeasible('far') is Infeasible('near')` |
 | search: the extraction ratio | `domino/size/search.py`: `return min(pex[c][q] / sch[c][q] for c in pex for q in qs)` | `tests/size/test_search_choices.py::test_the_extraction_ratio_is_the_largest_over_corners_and_figures` | 2 of 2 | seen | `assert 1.01 == 1.05 ± 1.0e-06` |
 | search: the drawable shrink with the least violation | `domino/size/search.py`: `k, p = cands[max(ok)[1]]` | `tests/size/test_search_choices.py::test_an_undrawable_start_shrinks_by_the_move_with_the_least_violation` | 2 of 2 | seen | `AssertionError: assert 'stack_w-0.2' == 'invp_w-0.2'` |
 | search: the grow step's move | `domino/size/search.py`: `j = max(range(len(cands)), key=lambda n:` | `tests/size/test_search_choices.py::test_the_grow_step_takes_the_move_that_most_reduces_the_violation` | 2 of 2 | seen | `domino.size.search.Infeasible: dom_and2_1: infeasible. Best reached: stack_w=0.3 foot_w=0.` |
-| search: the descent's test of the best move | `domino/size/search.py`: `if not ok or max(ok)[0] >= score(cur, p):` | `tests/size/test_search_choices.py::test_the_descent_finds_the_listed_answer_from_above` | 2 of 2 | seen | `AssertionError: assert {'stack_w': 0...w': 0.15, ...} == {'stack_w': 0...w': 0.15, ...}` |
+| search: the descent's test of the best move | `domino/size/search.py`: `if not ok or max(ok)[0] >= score(cur, p):` | `tests/size/test_search_choices.py::test_the_descent_finds_the_listed_answer_from_above` | 2 of 2 | seen | `AssertionError: assert ([{'stack_w': 0.6, 'foot_w': 0.85, 'pre_w': 0.3, 'keep_w': 0.15, ..` |
 | search: the descent's move | `domino/size/search.py`: `n = max(ok)[1]` | `tests/size/test_search_choices.py::test_the_descent_finds_the_listed_answer_from_above` | 2 of 2 | seen | `RuntimeError: dom_and2_1: the descent's move to stack_w=0.6 foot_w=0.85 pre_w=0.3 keep_w=0` |
 | search: the delay margin learnt from extraction | `domino/size/search.py`: `self.margin = round(min(self.margin * 1.01,` | `tests/size/test_search_choices.py::test_an_extraction_slower_than_the_schematic_tightens_the_screen_to_the_listed_answer` | 2 of 2 | seen | `AssertionError: assert ['pex', 'pex'...', 'accepted'] == ['pex', 'accepted']` |
 | search: a stated limit's margin learnt from extraction | `domino/size/search.py`: `self.limit_margin[q] = round(min(old *` | `tests/size/test_search_choices.py::test_a_precharge_limit_missed_after_extraction_learns_its_own_margin` | 1 of 1 | seen | `AssertionError: assert {'d_pre_ps': 1.0303} == {'d_pre_ps': 1.04}` |
-| search: the report's lowest X | `domino/size/search.py`: `x = max((f[c]["x_min"] for c in f), default="")` | `tests/size/test_search_choices.py::test_the_report_shows_the_lowest_x_over_corners` | 2 of 2 | seen | `AssertionError: assert ('\| 1.02 \|' in '\| 0.75 0.85 0.3 0.15 0.33 0.3 0.9 2 1 1 1 \| 9 \| 90.` |
+| search: the polish's own margin, at least 1 | `domino/size/search.py`: `ratio = lambda qs: round(min(1.0, extraction_ratio(` | `tests/size/test_search_choices.py::test_the_polish_margin_is_the_extraction_ratio_less_the_slack_and_never_below_one` | 2 of 2 | seen | `assert (0.9803 == 1.0 ± 2.0e-04` |
+| search: the report's lowest X | `domino/size/search.py`: `x = max((f[c]["x_min"] for c in f), default="")` | `tests/size/test_search_choices.py::test_the_report_shows_the_lowest_x_over_corners` | 2 of 2 | seen | `AssertionError: assert ('\| 1.02 \|' in '\| 0.85 0.85 0.3 0.15 0.33 0.3 0.8 2 1 1 1 \| 9 \| 90.` |
 | evaluate: the droop excess furthest past its limit | `domino/size/evaluate.py`: `return min(0.0, *(excess for excess, _ in` | `tests/size/test_evaluate.py::test_the_droop_excess_is_the_term_furthest_past_its_limit` | 6 of 6 | seen | `AssertionError: assert -0.14999999999999997 == 0.0` |
 | figures: the slowest evaluating pattern | `domino/sim/figures.py`: `worst = min(clk, key=lambda p: g(p, "d_clk"))` | `tests/sim/test_figures_choices.py::test_each_clock_figure_is_its_own_worst_over_every_evaluating_pattern` | 6 of 36 | seen | `assert (100.0 == 150.0 ± 1.5e-04` |
 | figures: the slowest precharge pattern | `domino/sim/figures.py`: `worst_pre = min(clk, key=lambda p: g(p, "d_pre"))` | `tests/sim/test_figures_choices.py::test_each_clock_figure_is_its_own_worst_over_every_evaluating_pattern` | 6 of 36 | seen | `assert (80.0 == 120.0 ± 1.2e-04` |
