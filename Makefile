@@ -63,9 +63,16 @@ views: venv table
 
 # Stage: the sizing loop on the cells named in SIZE (fewest sites meeting the spec's targets and the droop limit);
 # writes cells/<cell>.sized.json and reports/sizing_<cell>.md. Exits non-zero on an infeasible target.
+# PATHS chooses the starts (comma-separated from given, spec, oversized; default all three: one alone follows that
+# start by itself), SIZE_CACHE a verdict cache (default build/cache/; a new folder runs from an empty cache),
+# SIZE_OUT a folder for the sized JSON and report instead of cells/ and reports/.
 SIZE    ?= dom_and2_1 dom_or4_1
+PATHS   ?=
+SIZE_CACHE ?=
+SIZE_OUT ?=
 size: venv
-	$(VPY) -m domino.cli size $(SIZE) --jobs $(JOBS)
+	$(VPY) -m domino.cli size $(SIZE) --jobs $(JOBS) $(if $(PATHS),--paths $(PATHS)) \
+	    $(if $(SIZE_CACHE),--cache $(SIZE_CACHE)) $(if $(SIZE_OUT),--out $(SIZE_OUT))
 
 # Record the sizing runs the tests replay (tests/size/runs.py): each run for real from an empty cache, every verdict
 # it read written to tests/size/fixtures/<run>.json. RUNS names some of them (default: all). A test fails on a

@@ -87,6 +87,16 @@ def _check_inputs(args) -> list:
                 spec.check_sizes(start, s.kind, s.inputs, where="--start")
     if args.cmd == "size" and args.out and Path(args.out).exists() and not Path(args.out).is_dir():
         raise spec.SpecError(f"--out {args.out}: not a folder")
+    if args.cmd == "size" and args.paths is not None:
+        from .size import search
+        asked = args.paths.split(",")
+        if not asked or set(asked) - set(search.PATHS) or len(set(asked)) != len(asked):
+            raise spec.SpecError(f"--paths {args.paths!r}: a comma-separated choice of {', '.join(search.PATHS)}, "
+                                 "each once")
+        if args.no_oversized and "oversized" in asked:
+            raise spec.SpecError("--paths names oversized and --no-oversized leaves it out")
+    if args.cmd == "size" and args.cache and Path(args.cache).exists() and not Path(args.cache).is_dir():
+        raise spec.SpecError(f"--cache {args.cache}: not a folder")
     return named or every
 
 
@@ -157,6 +167,11 @@ def _main(argv=None) -> int:
     z.add_argument("--no-oversized", action="store_true",
                    help="leave the oversized start out of the multi-start (cheaper; said in the sized JSON)")
     z.add_argument("--out", default=None, help="folder for the sized JSON and the report (default: cells/, reports/)")
+    z.add_argument("--paths", default=None,
+                   help="which starts the multi-start searches, comma-separated from given, spec, oversized "
+                        "(default: all three, or given and spec with --no-oversized); one alone follows that start")
+    z.add_argument("--cache", default=None,
+                   help="the verdict cache (default build/cache/); a new folder runs from an empty cache")
     sub.add_parser("truth", help="every cell's extraction against its Verilog model (lib/), every input combination, "
                                  "typ and slow")
     sub.add_parser("table", help="every cell beside its kit neighbour (same benches, extracted layouts, both "
@@ -270,10 +285,12 @@ def _main(argv=None) -> int:
         print(f"release: every row of the brief is met; wrote {path}")
         return 0
     if args.cmd == "size":
-        from .size import sizing
+        from .size import evaluate, search, sizing
         rc = 0
+        paths = tuple(args.paths.split(",")) if args.paths else search.PATHS
+        cache = Path(args.cache) if args.cache else evaluate.CACHE
         for name in args.cells:
-            rc |= sizing.size_cell(name, jobs=args.jobs, start=args.start, out=args.out,
+            rc |= sizing.size_cell(name, jobs=args.jobs, start=args.start, out=args.out, cache=cache, paths=paths,
                                    oversized_path=not args.no_oversized, max_points=args.max_points)
         return rc
     return 2

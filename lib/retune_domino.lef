@@ -18,7 +18,7 @@ MACRO dom_and2_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.1040 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.1105 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 3.245 2.945 3.465 3.375 ;
@@ -28,7 +28,7 @@ MACRO dom_and2_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.1040 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.1105 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 2.85 2.335 3.465 2.765 ;
@@ -47,10 +47,10 @@ MACRO dom_and2_1
   PIN Z
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.4560 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.4180 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.69 0.5 0.85 3.195 ;
+        RECT 0.69 0.5 0.85 3.095 ;
         RECT 0.85 1.945 1.79 2.155 ;
     END
   END Z
@@ -1194,67 +1194,67 @@ MACRO dom_mux2_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN dom_mux2_1 0 0 ;
-  SIZE 5.76 BY 3.78 ;
+  SIZE 4.8 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.0780 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.0910 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 4.215 2.745 4.425 3.175 ;
+        RECT 3.255 2.845 3.465 3.275 ;
     END
   END A
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.0780 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.0910 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 4.695 2.135 4.905 2.565 ;
+        RECT 3.735 2.235 3.965 2.665 ;
     END
   END B
   PIN S
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.0780 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.0910 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.82 2.135 4.425 2.565 ;
+        RECT 2.9 2.235 3.465 2.665 ;
     END
   END S
   PIN SN
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.0780 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.0910 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 5.12 2.745 5.385 3.175 ;
+        RECT 4.2 2.845 4.425 3.275 ;
     END
   END SN
   PIN CLK
     DIRECTION INPUT ;
     USE CLOCK ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.2925 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.1365 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.26 1.745 3.025 1.955 ;
+        RECT 2.36 1.845 3.025 2.055 ;
     END
   END CLK
   PIN Z
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.3420 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.3800 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.69 0.5 0.85 2.695 ;
-        RECT 0.85 1.745 1.74 1.955 ;
+        RECT 0.69 0.5 0.85 2.895 ;
+        RECT 0.85 1.845 1.84 2.055 ;
     END
   END Z
   PIN VDD
@@ -1263,7 +1263,7 @@ MACRO dom_mux2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 5.76 4 ;
+        RECT 0 3.56 4.8 4 ;
     END
   END VDD
   PIN VSS
@@ -1272,26 +1272,23 @@ MACRO dom_mux2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 5.76 0.22 ;
+        RECT 0 -0.22 4.8 0.22 ;
     END
   END VSS
   OBS
       LAYER Metal1 ;
         RECT 0.18 0.22 0.34 0.76 ;
-        RECT 0.18 2.135 0.34 3.56 ;
-        RECT 1.15 1.29 4.47 1.45 ;
+        RECT 0.18 2.235 0.34 3.56 ;
+        RECT 1.15 1.39 3.55 1.55 ;
         RECT 1.2 0.22 1.36 0.76 ;
-        RECT 1.2 2.135 1.36 3.56 ;
-        RECT 1.92 0.22 2.08 1.11 ;
-        RECT 1.92 1.45 2.08 2.395 ;
-        RECT 2.43 0.5 2.59 0.95 ;
-        RECT 2.43 0.95 3.45 1.11 ;
-        RECT 2.43 2.135 2.59 3.56 ;
-        RECT 2.94 0.22 3.1 0.77 ;
-        RECT 3.45 0.44 5.375 0.6 ;
-        RECT 3.45 0.6 3.61 1.11 ;
-        RECT 4.47 0.78 4.63 1.45 ;
-        RECT 5.375 0.44 5.535 1.06 ;
+        RECT 1.2 2.235 1.36 3.56 ;
+        RECT 2.02 0.22 2.18 1.21 ;
+        RECT 2.02 1.55 2.18 2.495 ;
+        RECT 2.53 0.44 4.455 0.6 ;
+        RECT 2.53 0.6 2.69 1.21 ;
+        RECT 2.53 2.235 2.69 3.56 ;
+        RECT 3.55 0.78 3.71 1.55 ;
+        RECT 4.455 0.44 4.615 1.16 ;
   END
 END dom_mux2_1
 

@@ -246,8 +246,13 @@ def test_a_bad_sized_json_is_a_spec_error(repo, text, words):
     (("bench", "--corners", "typ,hot"), ("unknown corner(s) hot",)),
     (("size", "dom_and2_1", "--start", "{x"), ("--start", "JSON object")),
     (("size", "dom_and2_1", "--start", '{"stack_w": 0.333}'), ("--start", "stack_w=0.333", "off the 0.005 um grid")),
+    (("size", "dom_and2_1", "--paths", "spec,nokit"), ("--paths 'spec,nokit'", "given, spec, oversized")),
+    (("size", "dom_and2_1", "--paths", ""), ("--paths ''", "given, spec, oversized")),
+    (("size", "dom_and2_1", "--paths", "spec,spec"), ("--paths 'spec,spec'", "each once")),
+    (("size", "dom_and2_1", "--paths", "oversized", "--no-oversized"), ("--paths names oversized",)),
     (("nosuch",), ("invalid choice: 'nosuch'",)),
-], ids=["jobs", "corners", "start json", "start grid", "verb"])
+], ids=["jobs", "corners", "start json", "start grid", "paths unknown", "paths empty", "paths twice",
+        "paths against no-oversized", "verb"])
 def test_bad_options_are_one_line(repo, args, words):
     refused(repo, *args, words=words)
 

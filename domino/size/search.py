@@ -153,6 +153,11 @@ class Infeasible(RuntimeError):
         self.best, self.margin, self.limit_margin = best, margin, dict(limit_margin or {})
 
 
+class GeneratorFault(Infeasible):
+    """A confirmation rejected by DRC, LVS or the extraction itself: the generator drew something wrong, not a
+    sizing question; the path stops and says so."""
+
+
 class PointBudgetExceeded(RuntimeError):
     """The run would screen more points than its budget (a count) allows. An error of the run, not a verdict on
     the targets: nothing is accepted or reported infeasible because of it."""
@@ -212,6 +217,29 @@ def closest_failure(fails: list[Infeasible], targets: Targets) -> Infeasible:
 def extraction_ratio(pex: dict, sch: dict, qs: tuple) -> float:
     """The largest extracted/schematic ratio of the figures `qs` over the corners (corner -> figures)."""
     return max(pex[c][q] / sch[c][q] for c in pex for q in qs)
+
+
+def learnt(margins: tuple, v: evaluate.Verdict, targets: Targets) -> tuple[float, dict]:
+    """The screen margins (the delays', each stated limit's) after a confirmation the extraction rejected: the
+    delays' raised to the measured extracted/schematic ratio of the stated figures, at least 1 % above the old
+    (the margins only grow, so a search ends), each stated limit's to its own ratio (1 % above the old when the
+    extraction missed that limit)."""
+    margin, limit_margin = margins
+    pex, sch = v.figures["pex"], v.figures["sch"]
+    ratio = lambda qs: extraction_ratio(pex, sch, qs)
+    # the ratio belongs to the layout, so it replaces (never compounds) the margin
+    m = round(max(margin * 1.01, ratio(("d_clk_ps", "d_data_ps"))), 4)
+    missed = {w for c in pex for w, got, want, _ in targets.limits(pex[c], c) if got > want}
+    lm = dict(limit_margin)
+    for q, what in (("c_in_ff", "data-input capacitance"), ("d_pre_ps", "precharge")):
+        if getattr(targets, q):
+            old = lm.get(q, 1.0)
+            lm[q] = round(max(old * (1.01 if what in missed else 1.0), ratio((q,))), 4)
+    return m, lm
+
+
+def floor_plan_of(point: dict) -> tuple:
+    return tuple(point[k] for k in FLOOR)
 
 
 def score(v: evaluate.Verdict, point: dict) -> tuple:
@@ -441,12 +469,11 @@ class Loop:
 
     def run(self, start: dict, oversized_path: bool = True, paths: tuple = PATHS) -> SearchResult:
         """Multi-start: one path from each of the given start, the spec's own start and the oversized start
-        (each path with its own margin); the best accepted point by the objective wins. Local descent stops in
-        different places from different starts (measured: on dom_or4_1 the spec's start ends at 10 sites with a
-        long keeper, the oversized start at 9 with a short one); the two reference starts are always searched,
-        so the answer does not depend on which of them the run was started from. oversized_path=False leaves the
-        oversized start out (a cheaper run: its answer is then only as good as the other paths'). paths: which
-        of PATHS to search (a test runs ("given",) alone to follow one path from its start)."""
+        (each path with its own margin); the best accepted point by the objective wins. A descent alone is local
+        and stops in different places from different starts; the floor-plan pass and the polish bring each path
+        to the same cell where the recorded runs show it (dom_and2_1 and dom_or4_1 from either start alone), and
+        where two paths still differ the better wins. oversized_path=False leaves the oversized start out (a
+        cheaper run). paths: which of PATHS to search (one alone follows that start by itself)."""
         if not paths or set(paths) - set(PATHS):
             raise ValueError(f"paths: a non-empty choice of {PATHS}, not {paths}")
         t0 = time.monotonic()
@@ -485,6 +512,20 @@ class Loop:
         # a floor plan the pass gave up at some margins stays given up at tighter ones (the margins only grow
         # along a path): the plan -> the margins it was given up at
         self.given_up: dict[tuple, tuple] = {}
+        # each floor plan an extraction rejected a point of -> the margins its own rejections measured
+        self.plan_margins: dict[tuple, tuple] = {}
+        try:
+            return self._confirmed_path(p, banned)
+        except GeneratorFault:
+            raise
+        except Infeasible:
+            self.path_margins = (self.margin, dict(self.limit_margin))
+            got = self.plan_retry(banned)
+            if got is None:
+                raise
+            return self.polish(*got)
+
+    def _confirmed_path(self, p: dict, banned: set) -> tuple[dict, evaluate.Verdict, float, dict]:
         for _ in range(CONFIRMS):
             try:
                 p = self.descend(self.grow(p, banned), banned)
@@ -507,21 +548,60 @@ class Loop:
             banned.add(json.dumps(p, sort_keys=True))
             if v.rejected_by in ("drc", "lvs", "extraction") or (v.rejected_by == "pex" and "pex" not in v.figures):
                 # the generator drew something wrong: not a sizing question, stop and say so
-                raise Infeasible(f"{self.spec.name}: {self._brief(p)} rejected by {v.rejected_by}: {v.reasons}", v)
+                raise GeneratorFault(f"{self.spec.name}: {self._brief(p)} rejected by {v.rejected_by}: {v.reasons}", v)
             if v.rejected_by == "pex":
-                # tighten the screen by how much slower the extraction was than the schematic
-                pex, sch = v.figures["pex"], v.figures["sch"]
-                ratio = lambda qs: extraction_ratio(pex, sch, qs)
-                # the ratio belongs to the layout, so it replaces (never compounds) the margin
-                self.margin = round(max(self.margin * 1.01, ratio(("d_clk_ps", "d_data_ps"))), 4)
-                missed = {w for c in pex for w, got, want, _ in self.targets.limits(pex[c], c) if got > want}
-                for q, what in (("c_in_ff", "data-input capacitance"), ("d_pre_ps", "precharge")):
-                    if getattr(self.targets, q):
-                        old = self.limit_margin.get(q, 1.0)
-                        self.limit_margin[q] = round(max(old * (1.01 if what in missed else 1.0), ratio((q,))), 4)
+                # tighten the screen by how much slower the extraction was than the schematic: the path's
+                # margins, and the point's floor plan's own
+                self.margin, self.limit_margin = learnt((self.margin, self.limit_margin), v, self.targets)
+                plan = floor_plan_of(p)
+                self.plan_margins[plan] = learnt(self.plan_margins.get(plan, (1.0, {})), v, self.targets)
                 self.log(f"{self.spec.name}: screen margin now {self.margin}"
                          + (f", limits {json.dumps(self.limit_margin, sort_keys=True)}" if self.limit_margin else ""))
         raise Infeasible(f"{self.spec.name}: no accepted point after {CONFIRMS} confirmations")
+
+    def plan_retry(self, banned: set) -> tuple[dict, evaluate.Verdict] | None:
+        """After a path ends infeasible: the path's margins are the largest any rejection measured, and can shut
+        out a floor plan whose layout extracts faster than the plan they were learnt on. Each floor plan an
+        extraction rejected a point of, whose own margins are below the path's, is searched alone at them
+        (the least delay margin first): grown and descended with the plan fixed from its last rejected point, the
+        answer confirmed; a rejection raises that plan's margins as the path's are raised. Returns the first
+        accepted (point, verdict), or None when every such plan is searched out or CONFIRMS confirmations are
+        spent."""
+        spent = 0
+        for plan in sorted(self.plan_margins, key=lambda k: (self.plan_margins[k][0], k)):
+            if not self._below_path(self.plan_margins[plan]):
+                continue        # searched at these margins by the path itself
+            # from the plan's last rejected point (the confirmations in the order they were made)
+            q = [json.loads(key) for key in self.confirmed
+                 if key in banned and floor_plan_of(json.loads(key)) == plan][-1]
+            fixed = pinned(self.grid, dict(zip(FLOOR, plan)))
+            while spent < CONFIRMS and self._below_path(self.plan_margins[plan]):
+                self.margin, self.limit_margin = self.plan_margins[plan]
+                self.log(f"{self.spec.name}: floor plan {'/'.join(map(str, plan))} alone at its own screen margin "
+                         f"{self.margin}" + (f", limits {json.dumps(self.limit_margin, sort_keys=True)}"
+                                             if self.limit_margin else ""))
+                try:
+                    r = self.descend(self.grow(q, banned, fixed), banned, fixed)
+                except Infeasible:
+                    break
+                if json.dumps(r, sort_keys=True) in banned:
+                    break
+                spent += 1
+                v = self.confirm(r, "plan confirm")
+                if v.accepted:
+                    return r, v
+                banned.add(json.dumps(r, sort_keys=True))
+                if v.rejected_by != "pex" or "pex" not in v.figures:
+                    raise GeneratorFault(f"{self.spec.name}: {self._brief(r)} rejected by {v.rejected_by}: "
+                                         f"{v.reasons}", v)
+                self.plan_margins[plan] = learnt(self.plan_margins[plan], v, self.targets)
+                q = r
+        return None
+
+    def _below_path(self, margins: tuple) -> bool:
+        """Some margin of these is below the path's (the screen at them is looser somewhere)."""
+        (m, lm), (pm, plm) = margins, self.path_margins
+        return m < pm or any(lm.get(q, 1.0) < plm.get(q, 1.0) for q in lm.keys() | plm.keys())
 
     def confirm(self, p: dict, step: str = "confirm") -> evaluate.Verdict:
         """The real check of a point (layout, kit DRC, kit LVS, extraction, extracted figures) at the real

@@ -7,10 +7,12 @@ answer are judged again for real (`replay.decisive`); the full grid is replayed 
 budget and the committed sizes are judged for real."""
 import dataclasses
 import json
+import subprocess
+import sys
 
 import pytest
 
-from domino import REPORTS, cores, spec
+from domino import REPORTS, ROOT, cores, spec
 from domino.size import evaluate, replay, search, sizing, targets
 from tests.size.conftest import SIZED
 from tests.size.runs import AND2, committed_targets, judged_again, narrow, replayed, sixty_percent
@@ -101,6 +103,22 @@ def test_point_budget_exceeded_is_an_error_naming_the_budget(tmp_path, capsys):
             assert "paths" in str(e)
         else:
             raise AssertionError(f"paths={paths} was accepted")
+
+
+def test_make_size_follows_one_start_alone_in_the_cache_it_is_given(tmp_path):
+    """`domino.cli size --paths oversized --cache DIR` (make size PATHS=oversized SIZE_CACHE=DIR): one path, from
+    the oversized start, its verdicts in DIR (an empty cache there); stopped by a budget of one point (exit 2,
+    nothing written)."""
+    cache, out = tmp_path / "empty cache", tmp_path / "out"
+    proc = subprocess.run([sys.executable, "-m", "domino.cli", "size", "dom_and2_1", "--paths", "oversized",
+                           "--cache", str(cache), "--out", str(out), "--max-points", "1", "--jobs", "1"],
+                          cwd=ROOT, capture_output=True, text=True, timeout=600)
+    assert proc.returncode == 2 and "point budget of 1 screened points is exceeded" in proc.stderr, proc.stderr
+    big = search.canon(search.oversized(spec.by_name("dom_and2_1").start))
+    brief = " ".join(f"{k}={big[k]}" for k in search.GRID)
+    assert f"dom_and2_1: path 1/1 from {brief}" in proc.stdout, proc.stdout[-2000:]
+    assert len(list((cache / "dom_and2_1" / "screen").glob("*.json"))) == 1
+    assert not out.exists() or not any(out.iterdir())
 
 
 def test_same_sizes_and_bytes_on_1_and_4_jobs(tmp_path, real_cache, committed_verdicts):

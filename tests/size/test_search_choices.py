@@ -285,3 +285,47 @@ def test_the_polish_margin_is_the_extraction_ratio_less_the_slack_and_never_belo
     v.figures["sch"], v.figures["pex"] = _figures(AND2, "stack_w", 1.0), _figures(AND2, "stack_w", pex_factor)
     margin, limits = _loop("stack_w", target=tg).own_margins(v)
     assert margin == pytest.approx(want, abs=2e-4) and limits == {"d_pre_ps": pytest.approx(want, abs=2e-4)}
+
+
+class TwoPlanLandscape(Landscape):
+    """Two floor plans (1 or 2 inverter fingers) whose layouts extract differently: 1 finger is slower on the
+    schematic (x1.15) but extracts 2 % slower than it, 2 fingers are faster (x1.0) and cost 3 sites more but
+    extract 50 % slower, so no 2-finger point meets the targets after extraction."""
+    INV, PEX, EXTRA = {1: 1.15, 2: 1.0}, {1: 1.02, 2: 1.5}, {1: 0, 2: 3}
+
+    def __init__(self):
+        super().__init__("stack_w")
+
+    def verdict(self, s, point: dict, tg: targets.Targets, full: bool) -> evaluate.Verdict:
+        p = {k: point[k] for k in search.GRID}
+        nf = p["inv_nf"]
+        v = evaluate.Verdict(s.name, dict(point), "made-up", sites=_sites(p) + self.EXTRA[nf])
+        v.figures["sch"] = _figures(p, "stack_w", self.INV[nf])
+        if full:
+            v.figures["pex"] = _figures(p, "stack_w", self.INV[nf] * self.PEX[nf])
+        return self.judged(v, tg, full)
+
+
+TWO_PLANS = {"stack_w": (0.30, 0.60), "invp_w": (0.30, 0.60), "inv_nf": (1, 2)}
+
+
+@pytest.mark.parametrize("start", [{"stack_w": 0.30, "invp_w": 0.30, "inv_nf": 1},
+                                   {"stack_w": 0.60, "invp_w": 0.60, "inv_nf": 2}], ids=["smallest", "largest"])
+def test_a_path_ended_infeasible_searches_again_the_floor_plan_that_extracts_faster(start):
+    """The path's margin is the largest ratio any rejection measured: 1 finger's rejection (2 %) and then
+    2 fingers' (50 %) leave no point passing the screen, and the path ends infeasible. The 1-finger plan, searched
+    alone at its own margin, gives the listed answer (the cheapest point of either plan that meets the targets
+    after extraction)."""
+    loop = search.Loop(spec.by_name("dom_and2_1"), TARGET, jobs=1, log=lambda *a: None,
+                       grid=narrow(AND2, TWO_PLANS), replay=TwoPlanLandscape())
+    res = loop.run({**AND2, **start}, paths=("given",))
+    land, grid, s = TwoPlanLandscape(), narrow(AND2, TWO_PLANS), spec.by_name("dom_and2_1")
+    vals = lambda k: [round(grid[k][0] + n * grid[k][2], 3) for n in range(round((grid[k][1] - grid[k][0]) / grid[k][2]) + 1)]
+    ok = [(search.score(v, p), p) for a, b, n in itertools.product(vals("stack_w"), vals("invp_w"), vals("inv_nf"))
+          for p in [{**AND2, "stack_w": a, "invp_w": b, "inv_nf": int(n)}] for v in [land.verdict(s, p, TARGET, True)]
+          if v.accepted]
+    assert res.accepted == min(ok)[1] and res.accepted["inv_nf"] == 1
+    confirms = [(t["step"], t["point"]["inv_nf"], t["verdict"]) for t in res.log if "confirm" in t["step"]]
+    # the path rejected both plans' points, then the retry of the 1-finger plan was accepted
+    assert {c[1] for c in confirms if c[0] == "confirm"} == {1, 2} and all(c[2] == "pex" for c in confirms if c[0] == "confirm")
+    assert [c for c in confirms if c[0] == "plan confirm"][-1] == ("plan confirm", 1, "accepted")

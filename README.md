@@ -91,8 +91,8 @@ input pattern simulated) are met. The CI time rows are judged on the checkout's 
 | `make bench` | `python -m domino.cli bench`: ngspice benches of every cell (schematic and Magic extraction) and of the kit controls, one ngspice session per corner (typ and slow, in parallel) | `reports/bench.md` (committed), `build/bench/` |
 | `make truth` | `python -m domino.cli truth`: every cell's Magic extraction at every input combination, both phases, typ and slow, against its Verilog model in `lib/retune_domino.v` (Icarus, same schedule) | exit 1 and a MISMATCH line each on failure |
 | `make table` | `python -m domino.cli table`: every cell beside its nearest kit cell, both measured by the same benches on extracted layouts, same slew, load and corner; both again at a light load (0.004 pF), the input capacitances and the total transistor widths | `reports/comparison.md`, `reports/comparison.json` (committed) |
-| `make size` | `python -m domino.cli size $(SIZE)` (default `dom_and2_1 dom_or4_1`): the sizing loop, a progress line per point (`--no-oversized`: without the oversized start; the clock buffer has its own small search, `domino/size/clockbuf.py`) | `cells/<cell>.sized.json`, `reports/sizing_<cell>.md` (both committed) |
-| `make size-fixtures` | `python -m tests.size.runs`: the sizing runs the tests replay, each for real from an empty cache (`RUNS=` names some; default all three), a progress line per point | `tests/size/fixtures/<run>.json` (committed), `build/size-fixtures/` |
+| `make size` | `python -m domino.cli size $(SIZE)` (default `dom_and2_1 dom_or4_1`): the sizing loop, a progress line per point (`--no-oversized`: without the oversized start; `PATHS=oversized` (`--paths`, comma-separated from given, spec, oversized): those starts only, one alone following that start by itself; `SIZE_CACHE=DIR` (`--cache`): the verdict cache, a new folder for a run from an empty cache; `SIZE_OUT=DIR` (`--out`): write there instead; the clock buffer has its own small search, `domino/size/clockbuf.py`) | `cells/<cell>.sized.json`, `reports/sizing_<cell>.md` (both committed) |
+| `make size-fixtures` | `python -m tests.size.runs`: the sizing runs the tests replay, each for real from an empty cache (`RUNS=` names some; default all; `CACHE=DIR`: read the verdicts already judged at the same inputs from DIR), a progress line per point | `tests/size/fixtures/<run>.json` (committed), `build/size-fixtures/` |
 | `make views` | every cell drawn with its committed sizes; LEF from the GDS, Liberty per corner from our characterisation, Verilog (delays from the Liberty), one datasheet per cell (quotes `reports/comparison.json`, so it runs `make table` first) | `lib/retune_domino.lef`, `lib/retune_domino_typ.lib`, `lib/retune_domino_slow.lib`, `lib/retune_domino.v`, `lib/datasheets/` (committed) |
 | `make extremes` | `python -m domino.cli extremes`: each worst, least and greatest value flipped on a scratch copy, its tests run there (see "Extremes") | `reports/extremes.md` (committed), `build/extremes/` |
 | `make blind` | `python -m domino.cli blind`: the proof that the damage tests can fail (see "Blind checks") | `reports/blind_checks.md` (committed), `build/blind/` |
@@ -740,7 +740,12 @@ screen).
   and confirmed. If the
   extraction misses a target that the schematic met, the screen's targets are tightened to the measured
   extracted/schematic ratio of the stated figures (the margin; the real targets never change) and the loop grows and descends
-  again. An accepted point is **polished** (`Loop.polish`): its one-step neighbours at the finest step and
+  again. The path's margin is the largest ratio any rejection measured, and each floor plan keeps its own; a
+  path that would end infeasible first searches again, alone and with the plan fixed, each floor plan whose
+  own margins are below the path's (`Loop.plan_retry`, the least margin first, from its last rejected point;
+  at most `CONFIRMS` = 6 confirmations): a layout that extracts faster is not shut out by a margin learnt on
+  another floor plan. This runs only where a path would otherwise end infeasible; a path that ends on an
+  accepted point is not searched again this way. An accepted point is **polished** (`Loop.polish`): its one-step neighbours at the finest step and
   every trade (one width up 0.05 um, another down) are screened at the point's own extracted/schematic ratio
   less 1 % (`NEIGHBOUR_SLACK`: a neighbour's ratio differs from the point's; never below 1), and those better by
   the objective are confirmed in its order; the first accepted becomes the point, until none is (at most
@@ -924,7 +929,7 @@ Sizing results (`cells/<cell>.sized.json`, `reports/sizing_<cell>.md`; delays on
 
 | cell | sites | CLK->Z typ / slow ps | latest data->Z typ / slow ps | target typ / slow ps | starts searched |
 |---|---|---|---|---|---|
-| dom_and2_1 | 8 | 168.13 / 251.11 | 165.95 / 245.03 | 171.4 / 254.5 (parity; the spec's 140.2 / 209.5 with its input limit INFEASIBLE) | spec + oversized |
+| dom_and2_1 | 8 | 169.74 / 252.85 | 166.93 / 246.31 | 171.4 / 254.5 (parity; the spec's 140.2 / 209.5 with its input limit INFEASIBLE) | spec + oversized, each alone converging to this cell (re-sized with the floor-plan pass and polish: footer 0.85, inverter 0.80 P instead of 0.90, 59.5 fJ instead of 60.1) |
 | dom_and2_2 | 10 | 195.69 / 294.58 | 193.02 / 288.96 | 198.5 / 295.3 | spec start only |
 | dom_and3_1 | 10 | 201.84 / 304.2 | 196.53 / 296.58 | 208.0 / 316.6 | spec start only |
 | dom_and3_2 | 11 | 243.5 / 371.29 | 238.87 / 364.8 | 244.2 / 373.9 | spec + oversized (the spec's start ended infeasible by 0.45 %; the oversized start was accepted) |
@@ -935,13 +940,13 @@ Sizing results (`cells/<cell>.sized.json`, `reports/sizing_<cell>.md`; delays on
 | dom_ao22_1 | 9 | 219.95 / 332.35 | 213.65 / 320.8 | 226.0 / 334.4 | spec start only (sized again over every input pattern) |
 | dom_ao22_2 | 9 | 355.82 / 542.28 | 342.07 / 523.26 | 360.9 / 546.6 | spec start only (sized again over every input pattern) |
 | dom_maj3_1 | 14 | 195.15 / 292.47 | 185.82 / 278.42 | 196.9 / 292.8 (parity; the spec's 162.9 / 245.7 with its input limit INFEASIBLE) | spec start only |
-| dom_mux2_1 | 12 | 194.29 / 299.3 | 200.83 / 300.55 | 204.8 / 306.4 | spec start only (sized again over every input pattern: 10 sites before) |
+| dom_mux2_1 | 10 | 203.27 / 306.18 | 197.32 / 295.41 | 204.8 / 306.4 | spec start only (re-sized with the floor-plan pass and polish: 12 sites before, with a 3-finger footer) |
 | dom_or2_1 | 8 | 185.15 / 274.38 | 176.62 / 258.58 | 187.6 / 280.0 | spec start only |
 | dom_or2_2 | 9 | 227.78 / 342.27 | 223.43 / 331.21 | 230.2 / 343.3 | spec start only |
 | dom_or4_1 | 13 | 141.19 / 210.57 | 142.7 / 203.98 | 144.4 / 223.9 (0.45 x or4_1, measured; input and precharge limits met) | spec + oversized (the oversized path; sized again over every input pattern) |
 | dom_or4_2 | 10 | 359.23 / 547.41 | 339.59 / 517.54 | 363.0 / 552.5 | spec start only |
 | dom_cmp_1 | 12 (spec sizes) | INFEASIBLE | | 196.9 / 292.8 | spec start only |
-| dom_clkbuf_1 | 9 | Z transition 60.14 / 96.07 ps (fall; rise 59.53 / 92.47) at 46.32 fF | | 96.6 / 96.6 | its own grid (clockbuf.py); re-sized for the library it drives: 8 CLK pins of dom_or4_1 (4.54 fF each, its 3-finger footer of 0.60 um and 0.45 um precharge; dom_mux2_1's clock devices are as wide, the name breaks the tie) instead of 3.695 fF; 5 output fingers of 0.60 N / 1.00 P as before, the first stage 0.70 N / 1.10 P instead of 0.60 / 0.90 (at 45.67 fF, with the grid's earlier first stages, no candidate met 96.6 ps at slow on the schematic, the closest 96.9 ps with 6 fingers; the grid now holds that wider first stage and 7 and 8 output fingers, the macro's limit) |
+| dom_clkbuf_1 | 9 | Z transition 60.14 / 96.07 ps (fall; rise 59.53 / 92.47) at 46.32 fF | | 96.6 / 96.6 | its own grid (clockbuf.py); re-sized for the library it drives: 8 CLK pins of dom_or4_1 (4.54 fF each, its 3-finger footer of 0.60 um and 0.45 um precharge, the widest clock devices of the library) instead of 3.695 fF; 5 output fingers of 0.60 N / 1.00 P as before, the first stage 0.70 N / 1.10 P instead of 0.60 / 0.90 (at 45.67 fF, with the grid's earlier first stages, no candidate met 96.6 ps at slow on the schematic, the closest 96.9 ps with 6 fingers; the grid now holds that wider first stage and 7 and 8 output fingers, the macro's limit) |
 
 **dom_cmp_1 is infeasible at parity with sg13g2_a21o_1** from the spec's start: the best point (stack 0.85,
 footer 0.85, precharge 0.30, keeper 0.15/0.63, 3 x (0.95 P / 0.30 N)) is 279.7 ps on the schematic at slow
