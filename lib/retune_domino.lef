@@ -1465,60 +1465,60 @@ MACRO dom_or4_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.1040 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.0845 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.9 2.285 4.425 2.715 ;
+        RECT 3.95 2.135 4.425 2.565 ;
     END
   END A
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.1040 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.0845 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 4.215 2.895 4.57 3.325 ;
+        RECT 4.215 2.745 4.62 3.175 ;
     END
   END B
   PIN C
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.1040 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.0845 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 4.695 2.285 5.08 2.715 ;
+        RECT 4.97 2.135 5.385 2.565 ;
     END
   END C
   PIN D
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.1040 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.0845 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 5.175 2.895 5.59 3.325 ;
+        RECT 5.48 2.745 5.865 3.175 ;
     END
   END D
   PIN CLK
     DIRECTION INPUT ;
     USE CLOCK ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.2925 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.2470 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.31 1.895 3.025 2.105 ;
+        RECT 2.36 1.745 3.025 1.955 ;
     END
   END CLK
   PIN Z
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.4370 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.5130 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.69 0.5 0.85 3.095 ;
-        RECT 0.85 1.895 1.79 2.105 ;
+        RECT 0.69 0.5 0.85 3.145 ;
+        RECT 0.85 1.745 1.84 1.955 ;
     END
   END Z
   PIN VDD
@@ -1542,22 +1542,22 @@ MACRO dom_or4_1
   OBS
       LAYER Metal1 ;
         RECT 0.18 0.22 0.34 0.76 ;
-        RECT 0.18 2.285 0.34 3.56 ;
-        RECT 1.15 1.44 5.175 1.6 ;
+        RECT 0.18 2.135 0.34 3.56 ;
+        RECT 1.15 1.29 5.225 1.45 ;
         RECT 1.2 0.22 1.36 0.76 ;
-        RECT 1.2 2.285 1.36 3.56 ;
-        RECT 1.97 0.22 2.13 1.06 ;
-        RECT 1.97 1.6 2.13 2.695 ;
-        RECT 2.48 0.5 2.64 1.1 ;
-        RECT 2.48 1.1 3.53 1.26 ;
-        RECT 2.48 2.285 2.64 3.56 ;
-        RECT 2.99 0.22 3.15 0.92 ;
-        RECT 3.53 0.44 5.685 0.6 ;
-        RECT 3.53 0.6 3.69 1.26 ;
-        RECT 4.155 0.78 4.315 1.44 ;
-        RECT 4.665 0.6 4.825 1.26 ;
-        RECT 5.175 0.78 5.335 1.6 ;
-        RECT 5.685 0.44 5.845 1.26 ;
+        RECT 1.2 2.135 1.36 3.56 ;
+        RECT 2.02 0.22 2.18 0.96 ;
+        RECT 2.02 1.45 2.18 2.495 ;
+        RECT 2.53 0.5 2.69 0.95 ;
+        RECT 2.53 0.95 3.58 1.11 ;
+        RECT 2.53 2.135 2.69 3.56 ;
+        RECT 3.04 0.22 3.2 0.77 ;
+        RECT 3.58 0.44 5.735 0.6 ;
+        RECT 3.58 0.6 3.74 1.11 ;
+        RECT 4.205 0.78 4.365 1.29 ;
+        RECT 4.715 0.6 4.875 1.11 ;
+        RECT 5.225 0.78 5.385 1.45 ;
+        RECT 5.735 0.44 5.895 1.11 ;
   END
 END dom_or4_1
 

@@ -60,7 +60,7 @@ FLOOR = ("inv_nf", "clk_nf", "net_nf")
 STEPS = (0.20, 0.10, 0.05)
 OVERSIZE = 3.0        # the oversized start: every width this many times the spec's, the most fingers
 CONFIRMS = 6          # confirm attempts before the loop gives up
-POLISH_CONFIRMS = 12  # confirmations the polish of an accepted point may spend
+POLISH_CONFIRMS = 30  # confirmations the polish of an accepted point may spend
 # A neighbour's extracted/schematic ratio differs from the point's own (measured on dom_and2_1's 8-site cells:
 # 1.0895 to 1.0943); the polish screens at the point's own ratio less this, so a neighbour the extraction
 # would accept is not lost to that difference.

@@ -50,13 +50,14 @@ def sixty_percent(cell: str) -> targets.Targets:
 # run -> (cell, the loop's settings). Targets are computed when the run is, from the committed files they name.
 # Each full-grid run is one path alone; its budget, a count, is about 1.3 x the points it screened when recorded.
 FULL = dict(grid=search.GRID)
-MUX2_BUDGET, OR4_BUDGET = 1100, 5000
+MUX2_BUDGET, OR4_SPEC_BUDGET, OR4_OVERSIZED_BUDGET = 1100, 1750, 2300
 RUNS = {
     # dom_mux2_1 from its spec's start: the path that finds its committed answer
     "dom_mux2_1_spec_path": ("dom_mux2_1", lambda: dict(FULL, start="spec", paths=("given",), max_points=MUX2_BUDGET)),
     # dom_or4_1 (0.45 x its neighbour, the input capacitance and precharge limits) from each start alone
-    "dom_or4_1_spec_path": ("dom_or4_1", lambda: dict(FULL, start="spec", paths=("given",), max_points=OR4_BUDGET)),
-    "dom_or4_1_oversized_path": ("dom_or4_1", lambda: dict(FULL, paths=("oversized",), max_points=OR4_BUDGET)),
+    "dom_or4_1_spec_path": ("dom_or4_1", lambda: dict(FULL, start="spec", paths=("given",), max_points=OR4_SPEC_BUDGET)),
+    "dom_or4_1_oversized_path": ("dom_or4_1", lambda: dict(FULL, paths=("oversized",),
+                                                             max_points=OR4_OVERSIZED_BUDGET)),
     # dom_and2_1 at the parity targets its committed cell met, from each start alone
     "dom_and2_1_spec_path": ("dom_and2_1", lambda: dict(FULL, start="spec", paths=("given",), max_points=1500,
                                                         tg=committed_targets("dom_and2_1"))),

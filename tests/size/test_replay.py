@@ -7,8 +7,9 @@ verdict fails.
 The runs (tests/size/runs.py): one path alone (`paths=("given",)` from the spec's start, or `("oversized",)`:
 every width 3x the spec's, 6 inverter fingers), on `search.GRID` unchanged (checked against the grid of the
 committed sizing), each with a point budget by count. Each path descends from its start, searches every other
-floor plan of no more sites (the floor-plan pass) and polishes its accepted point by confirmations
-(`search.Loop.polish`); two starts meet at one cell only because both passes reach the same floor plan and both
+floor plan of no more sites (the floor-plan pass), where it would end infeasible searches again each floor plan
+whose own extraction margin is below the path's (`search.Loop.plan_retry`: dom_or4_1 from its spec's start), and
+polishes its accepted point by confirmations (`search.Loop.polish`); two starts meet at one cell only because both passes reach the same floor plan and both
 polishes the same point, which is what these runs show for these cells and targets, not a proof for others.
 `make size-fixtures` records a run again. The decisive points (`replay.decisive`): the accepted point (kit DRC,
 kit LVS, extraction, both corners) and its one-step-cheaper neighbour in each parameter, each with the verdict
@@ -28,7 +29,8 @@ from domino.size.targets import Targets
 from tests.size import runs
 from tests.size.runs import edited_copy, fixture_path, replayed, replayed_and_judged
 
-# run -> its cell and its budget (screened points; the recorded run's own count is in tests/size/runs.py)
+# the one-path runs, each ending on its cell's committed point (from the oversized start: the statement of work's
+# acceptance; the unmet list reads these lines)
 SPEC_PATHS = ("dom_mux2_1_spec_path", "dom_or4_1_spec_path", "dom_and2_1_spec_path")
 OVERSIZED_PATHS = ("dom_or4_1_oversized_path", "dom_and2_1_oversized_path")
 RUN = "dom_mux2_1_spec_path"          # the run the wrong verdicts are planted in

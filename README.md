@@ -68,8 +68,7 @@ A new item of the specification adds its rows to `brief.yaml`; a row leaves the 
 
 At this commit the list holds these rows (`make unmet`, 55 in a checkout without a CI record): dom_cmp_1 (not
 sized: its parity target is infeasible, 1.31 x its target at slow), the next release (XOR, sum, carry-lookahead,
-tree carry, minimum select, C2MOS latch, hot corner, keeper Monte Carlo), the statement of work's oversized-start
-acceptance (no recorded run shows an oversized start converging to a committed cell), the speed
+tree carry, minimum select, C2MOS latch, hot corner, keeper Monte Carlo), the speed
 targets for dom_and2_1 and dom_maj3_1 (0.80 x, reported infeasible: those two cells keep their parity sizes,
 so their spec targets are unmet too) and the kept 0.36 / 0.70 / 0.70 x, dom_maj3_1's input capacitance (1.29 x
 a21o_1's) and its precharge (every input high: 447 / 668 ps against the 409.4 / 610.8 ps it took on the minimal
@@ -749,22 +748,22 @@ screen).
   every trade (one width up 0.05 um, another down) are screened at the point's own extracted/schematic ratio
   less 1 % (`NEIGHBOUR_SLACK`: a neighbour's ratio differs from the point's; never below 1), and those better by
   the objective are confirmed in its order; the first accepted becomes the point, until none is (at most
-  `POLISH_CONFIRMS` = 12 confirmations). If grow cannot improve at the finest step, the path ends; if no path reached an accepted point, the
+  `POLISH_CONFIRMS` = 30 confirmations; with 12, dom_or4_1's oversized path stopped two steps short of the cell its spec's path reached). If grow cannot improve at the finest step, the path ends; if no path reached an accepted point, the
   loop exits 1 and prints the best point, its violation, the binding constraint and the targets; nothing is
   written.
 - **Multi-start**: one path from each of the given start, the spec's own start and the oversized start (every
   width 3x the spec's, 6 inverter fingers, the spec's clock and network finger counts); the best accepted point
-  by the objective wins. The descent is local: on
-  dom_or4_1 (before its 0.45 x targets) the spec's start ended at 10 sites (long keeper, 0.58 um, which costs a
-  site), the oversized start at 9 (short keeper, 0.13 um, wider); with every input pattern simulated, dom_or4_1's
-  spec path ends infeasible at its 0.45 x targets and the oversized start gives the committed cell. On
-  dom_and2_1, at the parity targets its committed cell met, on the full grid (`sizing.run` with `paths=("spec",)`
-  and `("oversized",)` at 54e34cf, 3 and 6 jobs, 2026-12-18/19): the spec's start alone ends at 10 sites (576
-  points screened) and the oversized start alone at 13 (549); neither
-  finds the committed 8-site cell (one footer finger of 0.85 um, sized before the finger counts joined the grid),
-  which still passes every check. So the answer can depend on the start, and a path can stop above a cheaper
-  point: no test shows convergence from the oversized start (a row of the unmet list), and none would prove that
-  no better point exists.
+  by the objective wins. Each start alone (`make size PATHS=spec` or `PATHS=oversized`; the recorded runs
+  below, on the full grid, from caches holding the verdicts of the same inputs, 2026-12-19/20, this machine):
+  dom_and2_1 at the parity targets its committed cell met, from its spec's start 1145 points screened and 6
+  confirmed, from the oversized start 1365 and 5, both ending on the committed 8-site cell; dom_or4_1 at its
+  0.45 x targets, from its spec's start 1343 and 16 (the path ends infeasible at the margin its third rejection
+  learnt, and the floor-plan retry finds the cell), from the oversized start 1754 and 23, both ending
+  on the committed 13-site cell; dom_mux2_1 from its spec's start 846 and 7 (10 sites). The loop before the
+  floor-plan pass, the polish and the retry ended elsewhere: dom_and2_1 at 10 sites from its spec's start
+  (576 points) and 13 from the oversized start (549), dom_or4_1 infeasible from its spec's start (494) and at
+  the 13-site cell committed before from the oversized one, dom_mux2_1 at 12 sites (337). The new passes cost
+  about 2 to 2.5 times the points.
 - **Deterministic**: every choice is ordered by a key and every point is simulated alone, so 1 job and N jobs
   write the same bytes (tested). Verdicts are cached in `build/cache/` by their digest (`evaluate.point_key`:
   the cell, the point, the targets, the corners, the tools, our deciding sources, the macro and the kit's files,
@@ -778,7 +777,7 @@ screen).
 - **ngspice** runs single-threaded (`set num_threads=1` added to the kit's .spiceinit copy), one process per
   core: with ngspice's default OpenMP threads 8 sessions side by side took 20-90 s each against 1.6 s alone.
 
-Results of the first two cells, from the release that introduced the loop (committed;
+Results of the first two cells, from the release that introduced the loop and (the last two rows) from today's loop (committed;
 `reports/sizing_<cell>.md` lists the path and every point screened with the check that rejected it; every
 cell's result is in "The cell set" below). Delays on the Magic extraction at 0.0966 ns input slew and 0.0234 pF
 load:
@@ -788,6 +787,8 @@ load:
 | dom_and2_1 | 8 (8) | stack 0.80, foot 0.85, pre 0.30, keeper 0.15/0.33, inverter 2 x (0.90 P, 0.30 N) | 168.1 / 251.1 | 166.0 / 245.0 | 171.4 / 254.5 | 1.195 / 1.076 | 60.1 |
 | dom_or4_1 (at parity, before) | 9 (11) | stack 0.60, foot 0.55, pre 0.30, keeper 0.20/0.13, inverter 1 x (0.70 P, 0.30 N) | 261.3 / 393.1 | 250.6 / 372.1 | 299.5 / 455.7 | 1.200 / 1.080 | 58.6 |
 | dom_or4_1 (at 0.45 x its neighbour, every input pattern) | 13 | stack 0.80, foot 3 x 0.60, pre 0.45, keeper 0.15/0.33, inverter 2 x (0.85 P, 0.30 N) | 141.2 / 210.6 | 142.7 / 204.0 | 144.4 / 223.9 | 1.200 / 1.080 | 69.7 |
+| dom_and2_1 (re-sized: floor-plan pass and polish) | 8 | stack 0.85, foot 0.85, pre 0.30, keeper 0.15/0.33, inverter 2 x (0.80 P, 0.30 N) | 169.7 / 252.9 | 166.9 / 246.3 | 171.4 / 254.5 | 1.194 / 1.075 | 59.5 |
+| dom_or4_1 (re-sized: floor-plan pass, retry and polish) | 13 | stack 0.65, foot 3 x 0.50, pre 0.40, keeper 0.15/0.38, inverter 2 x (1.05 P, 0.30 N) | 142.9 / 214.3 | 144.3 / 207.2 | 144.4 / 223.9 | 1.200 / 1.080 | 68.1 |
 
 Benchmark (this machine, 8 cores, empty cache), per path: dom_and2_1's spec path 5.9 min, 297 points
 (50 points/min; layout 661 s, schematic simulation 1232 s, DRC 18.2, LVS 6.6, extraction 0.5, extracted
@@ -807,13 +808,17 @@ each cell from its spec (`evaluate(checked=...)` takes a build only when its mac
 the point's, and refuses it otherwise, tested); the schematic screen, Magic extraction and extracted delay and
 droop run in the test. The runs of the loop are **replayed from recorded verdicts**:
 
-- **The recorded runs** (`tests/size/runs.py`): `dom_mux2_1_spec_path` (dom_mux2_1 from its spec's start, the
-  spec's path alone, on the full grid `search.GRID`, checked against the committed grid, with a budget of 400
-  screened points: the path that found its committed cell, 12 sites), `dom_or4_1_spec_path` (dom_or4_1 the same
-  way, budget 1000: infeasible at its 0.45 x targets with every input pattern, 494 screened, 3 confirmed; its
-  committed cell is the oversized start's), `dom_and2_1_narrow` (dom_and2_1 on a grid narrowed
-  around its committed point, at the targets it met) and `dom_and2_1_infeasible` (60 % of dom_and2_1's spec
-  targets on a narrowed grid: reported infeasible, exit 1). `make size-fixtures` (`RUNS=` names some) runs each
+- **The recorded runs** (`tests/size/runs.py`), each one path alone on the full grid `search.GRID` (checked
+  against the committed grid) with a point budget about 1.3 x the points it screened when recorded:
+  `dom_and2_1_spec_path` and `dom_and2_1_oversized_path` (dom_and2_1 at the parity targets its committed cell
+  met, from its spec's start and from the oversized start), `dom_or4_1_spec_path` and
+  `dom_or4_1_oversized_path` (dom_or4_1 at its 0.45 x targets, the same two starts), `dom_mux2_1_spec_path`
+  (from its spec's start), each ending on its cell's committed point; `dom_and2_1_narrow` (dom_and2_1 on a grid
+  narrowed around its committed point, at the targets it met) and `dom_and2_1_infeasible` (60 % of
+  dom_and2_1's spec targets on a narrowed grid: reported infeasible, exit 1). The tests
+  `test_spec_start_converges_to_the_committed_cell` and `test_oversized_start_converges_to_the_committed_cell`
+  replay the one-path runs and assert the committed sizes, sites, targets and figures, the start the log names,
+  and every recorded verdict read. `make size-fixtures` (`RUNS=` names some) runs each
   for real from an empty cache (`build/size-fixtures/<run>/`) and writes every verdict the loop read to
   `tests/size/fixtures/<run>.json` (committed): the point, the targets it was judged against (the screen
   margin of the moment), screen or confirmation, the verdict without its seconds, each under its digest.
@@ -832,10 +837,12 @@ droop run in the test. The runs of the loop are **replayed from recorded verdict
   kit DRC, kit LVS, Magic extraction, both corners) and, for each parameter, its one-step-cheaper neighbour
   (0.05 um, or one finger fewer with the widths kept) as the loop judged it at the accepted path's screen
   margin, screened again by the loop's own batch drawing and ngspice; for the infeasible run, the best point
-  reached and every one-step neighbour. dom_mux2_1: the accepted point and 6 neighbours (pre_w, keep_w, invn_w,
-  pre_nf and net_nf sit at their minimum); dom_or4_1's infeasible run: the best point and its 23 one-step
-  neighbours (one of them a confirmation); dom_and2_1's narrowed run: the accepted point and 2 neighbours,
-  screened on 1 and on 4 jobs, and the two replays write the same bytes.
+  reached and every one-step neighbour. The accepted point and its neighbours where the grid holds one below
+  it (each with the verdict that decided it: a confirmation where the polish confirmed it): dom_mux2_1 and
+  dom_and2_1 from either start, 5 (pre_w, keep_w, invn_w, clk_nf, pre_nf and net_nf sit at their minimum;
+  on dom_and2_1 one of them a confirmation); dom_or4_1 from either start, 7 (two of them confirmations);
+  dom_and2_1's narrowed run: the accepted point and 2 neighbours, screened on 1 and on 4 jobs, and the two
+  replays write the same bytes.
 - **Planted in copies of the fixtures** (`tests/size/test_replay.py`): a changed source, an entry moved off its
   digest, a missing file and five garbled ones, a screen removed, an extra valid verdict, and three wrong
   verdicts, one at a time among right ones (dom_mux2_1's accepted typ CLK->Z halved, its slow data->Z off by
@@ -845,18 +852,29 @@ droop run in the test. The runs of the loop are **replayed from recorded verdict
 
 What the replay does not show: that the loop, run for real, still takes the recorded path. A fixture is current
 only while every input of its digest is; any change to them fails the tests until `make size-fixtures` records
-the runs again: `make size-fixtures` on this machine, 8 cores, nothing else running, 2026-12-17, the sources of
-6b25bc9: dom_or4_1_spec_path 1816 s (643 screened, 3 confirmed), dom_and2_1_narrow 169 s, dom_and2_1_infeasible
-35 s. Recorded twice that day (before and after a change to `evaluate.py`), every verdict came out identical and
-only the digests moved. The full searches (the multi-start from every start) stay in `make size`.
+the runs again (`CACHE=DIR` reads the verdicts already judged at the same inputs from a cache). The runs were
+recorded on this machine (8 cores) on 2026-12-19/20 with `python -m tests.size.runs --cache DIR RUN` beside
+other runs, each from a cache seeded with the previous recording's verdicts where the inputs were the same:
+dom_and2_1_spec_path 1361 s and dom_and2_1_oversized_path 1598 s on 1 job, dom_mux2_1_spec_path 1709 s on 1
+job, dom_or4_1_spec_path 3522 s then 2744 s on 3 jobs (recorded again once the retry was added),
+dom_or4_1_oversized_path in three runs on one cache (about 110 min on 3 jobs, stopped to give it more
+jobs, 3423 s on 6 jobs, then 1206 s on 7 jobs once the polish's cap was raised from 12 to 30 confirmations); dom_and2_1_narrow and dom_and2_1_infeasible recorded again on 2026-12-19 (the search
+changed; their verdicts did not). The full searches (the multi-start from every start) stay in `make size`.
 
-No recorded run shows an oversized start converging to a committed cell, a row of the unmet list
-(`sow.accept.oversized-start`): dom_or4_1's committed cell is its oversized start's answer, but that path is not
-recorded as a fixture. `dom_mux2_1_spec_path` was recorded on 2026-12-18 with `make size-fixtures JOBS=3
-RUNS=dom_mux2_1_spec_path` beside other runs (807 s); `dom_or4_1_spec_path` at the patterns' sources (4079 s on 3
-jobs beside other runs). Since the release that
-introduced the loop the screen draws each round's points with one KLayout start per batch
-(`layout.draw_batch`), and a point whose bench fails is a rejection.
+What the convergence tests show, and what they do not. They show that at these targets, with today's
+sources, kit and tools, the loop started from the spec's start alone and from the oversized start alone ends on
+the same committed cell for dom_and2_1 and dom_or4_1 (the statement of work's acceptance), and from its spec's
+start on dom_mux2_1's. They do not show that a committed cell is the cheapest point of the grid: the loop is a
+local search (grow, descend, a floor-plan pass that gives a floor plan up after `PLAN_ROUNDS` rounds of moves,
+a retry of the floor plans a path's margin shut out, a polish of one-step moves and trades), its screen is a
+schematic estimate corrected by a learnt margin, and the grid (11 parameters, about 1.2 x 10^10 points) is
+never listed. Only the made-up landscapes of `tests/size/test_search_choices.py`, where every point is listed,
+compare the loop's answer with the cheapest point. Which cells were sized with this loop: dom_and2_1 and
+dom_or4_1 from each start alone and from both (2026-12-19/20), dom_mux2_1 from its spec's start (2026-12-19);
+the other cells keep the sizes an earlier loop gave them (their sizing reports name it), and dom_and2_1's
+spec-target INFEASIBLE report was not run again. Since the release that introduced the loop the screen draws
+each round's points with one KLayout start per batch (`layout.draw_batch`), and a point whose bench fails is a
+rejection.
 
 ## The cell set (`cells/*.yaml`)
 
@@ -899,7 +917,14 @@ capacitance no larger than the neighbour's largest input, and a precharge delay 
 (the values of reports/comparison.json before the issue, rounded up). Results (2026-12-17, the loop on the full
 grid, logs in `reports/sizing_<cell>.md`):
 
-- **dom_or4_1: met**, sized again with every input pattern simulated (2026-12-18): 13 sites (was 9): footer
+- **dom_or4_1: met**, re-sized with the floor-plan pass, the retry and the polish (2026-12-20): 13 sites,
+  footer 3 x 0.50, stack 0.65, precharge 0.40, keeper 0.15/0.38, inverter 2 x (1.05 P / 0.30 N); CLK->Z
+  142.9 / 214.3 ps and data->Z 144.3 / 207.2 ps (typ / slow) against 144.4 / 223.9; precharge 319.5 / 507.6 ps
+  (limits 333.5 / 528.2); largest data input 1.93 fF; 68.1 fJ (the cell before: 69.7). Each start alone ends
+  on it (see "Multi-start"); the committed result and report are the multi-start from both starts on the two
+  runs' merged caches (2952 points screened, 30 confirmed, nothing evaluated again, so the report's stage
+  seconds are empty). Before that, sized again with every input pattern simulated
+  (2026-12-18): 13 sites (was 9): footer
   3 x 0.60, stack 0.80, precharge 0.45, keeper 0.15/0.33, inverter 2 x (0.85 P / 0.30 N); CLK->Z 141.2 / 210.6 ps
   and data->Z 142.7 / 204.0 ps (typ / slow) against 144.4 / 223.9; precharge (every input high, the slowest)
   307.6 / 491.9 ps (limits 333.5 / 528.2); largest data input 2.30 fF (or4_1: 3.68). 1227 points screened, 5
@@ -943,7 +968,7 @@ Sizing results (`cells/<cell>.sized.json`, `reports/sizing_<cell>.md`; delays on
 | dom_mux2_1 | 10 | 203.27 / 306.18 | 197.32 / 295.41 | 204.8 / 306.4 | spec start only (re-sized with the floor-plan pass and polish: 12 sites before, with a 3-finger footer) |
 | dom_or2_1 | 8 | 185.15 / 274.38 | 176.62 / 258.58 | 187.6 / 280.0 | spec start only |
 | dom_or2_2 | 9 | 227.78 / 342.27 | 223.43 / 331.21 | 230.2 / 343.3 | spec start only |
-| dom_or4_1 | 13 | 141.19 / 210.57 | 142.7 / 203.98 | 144.4 / 223.9 (0.45 x or4_1, measured; input and precharge limits met) | spec + oversized (the oversized path; sized again over every input pattern) |
+| dom_or4_1 | 13 | 142.91 / 214.25 | 144.33 / 207.24 | 144.4 / 223.9 (0.45 x or4_1, measured; input and precharge limits met) | spec + oversized, each alone converging to this cell (re-sized with the floor-plan pass, retry and polish: stack 0.65, footer 3 x 0.50, precharge 0.40, keeper 0.15/0.38, inverter 2 x (1.05 P, 0.30 N), 68.1 fJ instead of 69.7; before: stack 0.80, footer 3 x 0.60, precharge 0.45, keeper 0.15/0.33, inverter 2 x (0.85 P, 0.30 N)) |
 | dom_or4_2 | 10 | 359.23 / 547.41 | 339.59 / 517.54 | 363.0 / 552.5 | spec start only |
 | dom_cmp_1 | 12 (spec sizes) | INFEASIBLE | | 196.9 / 292.8 | spec start only |
 | dom_clkbuf_1 | 9 | Z transition 60.14 / 96.07 ps (fall; rise 59.53 / 92.47) at 46.32 fF | | 96.6 / 96.6 | its own grid (clockbuf.py); re-sized for the library it drives: 8 CLK pins of dom_or4_1 (4.54 fF each, its 3-finger footer of 0.60 um and 0.45 um precharge, the widest clock devices of the library) instead of 3.695 fF; 5 output fingers of 0.60 N / 1.00 P as before, the first stage 0.70 N / 1.10 P instead of 0.60 / 0.90 (at 45.67 fF, with the grid's earlier first stages, no candidate met 96.6 ps at slow on the schematic, the closest 96.9 ps with 6 fingers; the grid now holds that wider first stage and 7 and 8 output fingers, the macro's limit) |

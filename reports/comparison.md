@@ -26,7 +26,7 @@ Second table of each corner: both sides again at a light load of 0.004 pF on Z (
 | dom_mux2_1 | 0.0234 | 10 | 203.3 | 197.3 | 314.2 | 60.5 | 2.07 (2.65) | 1.1 | sg13g2_mux2_1 | 10 | 220.0 (A1 cell_fall) | 54.4 | 6.98 | 0.92 |
 | dom_or2_1 | 0.0234 | 8 | 185.2 | 176.6 | 329.0 | 53.7 | 1.82 (2.26) | 0.0 | sg13g2_or2_1 | 5 | 196.0 (A cell_fall) | 50.2 | 3.44 | 0.94 |
 | dom_or2_2 | 0.0468 | 9 | 227.8 | 223.4 | 345.1 | 91.1 | 1.82 (2.53) | 0.0 | sg13g2_or2_2 | 6 | 239.1 (A cell_fall) | 92.9 | 3.56 | 0.95 |
-| dom_or4_1 | 0.0234 | 13 | 141.2 | 142.7 | 307.6 | 69.7 | 2.29 (5.44) | 0.0 | sg13g2_or4_1 | 8 | 320.9 (A cell_fall) | 56.6 | 3.68 | 0.44 |
+| dom_or4_1 | 0.0234 | 13 | 142.9 | 144.3 | 319.5 | 68.1 | 1.93 (4.68) | 0.0 | sg13g2_or4_1 | 8 | 320.9 (A cell_fall) | 56.6 | 3.68 | 0.45 |
 | dom_or4_2 | 0.0468 | 10 | 359.2 | 339.6 | 507.3 | 89.7 | 1.76 (1.89) | 0.0 | sg13g2_or4_2 | 9 | 387.9 (A cell_fall) | 99.2 | 3.72 | 0.93 |
 
 typ, at 0.004 pF on Z; input capacitance at the row's load; transistor width:
@@ -49,7 +49,7 @@ typ, at 0.004 pF on Z; input capacitance at the row's load; transistor width:
 | dom_mux2_1 | sg13g2_mux2_1 | 146.9 | 141.0 | 159.7 (A1 cell_fall) | 0.92 (CLK->Z) | 2.07 | 2.65 | 6.98 | 0.30 | 6.00 | 10.21 | 0.59 |
 | dom_or2_1 | sg13g2_or2_1 | 122.8 | 114.2 | 142.9 (A cell_fall) | 0.86 (CLK->Z) | 1.82 | 2.26 | 3.44 | 0.53 | 3.55 | 4.64 | 0.77 |
 | dom_or2_2 | sg13g2_or2_2 | 119.0 | 114.6 | 168.3 (A cell_fall) | 0.71 (CLK->Z) | 1.82 | 2.53 | 3.56 | 0.51 | 4.25 | 6.50 | 0.65 |
-| dom_or4_1 | sg13g2_or4_1 | 101.6 | 103.1 | 249.2 (A cell_fall) | 0.41 (A->Z) | 2.29 | 5.44 | 3.68 | 0.62 | 7.90 | 8.06 | 0.98 |
+| dom_or4_1 | sg13g2_or4_1 | 108.2 | 109.6 | 249.2 (A cell_fall) | 0.44 (A->Z) | 1.93 | 4.68 | 3.68 | 0.52 | 7.35 | 8.06 | 0.91 |
 | dom_or4_2 | sg13g2_or4_2 | 161.0 | 141.2 | 291.5 (A cell_fall) | 0.55 (CLK->Z) | 1.76 | 1.89 | 3.72 | 0.47 | 4.25 | 9.92 | 0.43 |
 
 ## slow: mos_ss, 1.08 V, 125 C
@@ -72,7 +72,7 @@ typ, at 0.004 pF on Z; input capacitance at the row's load; transistor width:
 | dom_mux2_1 | 0.0234 | 10 | 306.2 | 295.4 | 489.6 | 48.1 | 1.96 (2.51) | 1.0 | sg13g2_mux2_1 | 10 | 333.6 (A1 cell_fall) | 44.2 | 6.63 | 0.92 |
 | dom_or2_1 | 0.0234 | 8 | 274.4 | 258.6 | 525.7 | 42.9 | 1.75 (2.15) | 0.0 | sg13g2_or2_1 | 5 | 296.9 (A cell_fall) | 40.6 | 3.30 | 0.92 |
 | dom_or2_2 | 0.0468 | 9 | 342.3 | 331.2 | 548.6 | 73.1 | 1.75 (2.41) | 0.0 | sg13g2_or2_2 | 6 | 362.3 (A cell_fall) | 75.0 | 3.41 | 0.94 |
-| dom_or4_1 | 0.0234 | 13 | 210.6 | 204.0 | 491.9 | 55.5 | 2.20 (5.15) | 0.0 | sg13g2_or4_1 | 8 | 497.6 (A cell_fall) | 45.7 | 3.49 | 0.42 |
+| dom_or4_1 | 0.0234 | 13 | 214.2 | 207.2 | 507.6 | 54.3 | 1.85 (4.44) | 0.0 | sg13g2_or4_1 | 8 | 497.6 (A cell_fall) | 45.7 | 3.49 | 0.43 |
 | dom_or4_2 | 0.0468 | 10 | 547.4 | 517.5 | 817.3 | 71.8 | 1.69 (1.81) | 0.0 | sg13g2_or4_2 | 9 | 600.0 (A cell_fall) | 79.9 | 3.53 | 0.91 |
 
 slow, at 0.004 pF on Z; input capacitance at the row's load; transistor width:
@@ -95,7 +95,7 @@ slow, at 0.004 pF on Z; input capacitance at the row's load; transistor width:
 | dom_mux2_1 | sg13g2_mux2_1 | 218.8 | 208.0 | 236.4 (A1 cell_fall) | 0.93 (CLK->Z) | 1.96 | 2.51 | 6.63 | 0.30 | 6.00 | 10.21 | 0.59 |
 | dom_or2_1 | sg13g2_or2_1 | 177.5 | 161.5 | 210.7 (A cell_fall) | 0.84 (CLK->Z) | 1.75 | 2.15 | 3.30 | 0.53 | 3.55 | 4.64 | 0.77 |
 | dom_or2_2 | sg13g2_or2_2 | 172.6 | 161.4 | 249.0 (A cell_fall) | 0.69 (CLK->Z) | 1.75 | 2.41 | 3.41 | 0.51 | 4.25 | 6.50 | 0.65 |
-| dom_or4_1 | sg13g2_or4_1 | 149.0 | 142.4 | 382.8 (A cell_fall) | 0.39 (CLK->Z) | 2.20 | 5.15 | 3.49 | 0.63 | 7.90 | 8.06 | 0.98 |
+| dom_or4_1 | sg13g2_or4_1 | 160.2 | 153.2 | 382.8 (A cell_fall) | 0.42 (CLK->Z) | 1.85 | 4.44 | 3.49 | 0.53 | 7.35 | 8.06 | 0.91 |
 | dom_or4_2 | sg13g2_or4_2 | 239.3 | 208.1 | 446.0 (A cell_fall) | 0.54 (CLK->Z) | 1.69 | 1.81 | 3.53 | 0.48 | 4.25 | 9.92 | 0.43 |
 
 No sg13g2_fa_1 exists in this kit: the carry (dom_maj3_1) and the comparator bit (dom_cmp_1) are set beside sg13g2_a21o_1, the kit's nearest AND-OR cell; dom_ao22 beside sg13g2_a22oi_1 (the kit has no a22o); dom_clkbuf_1 beside sg13g2_buf_2.
