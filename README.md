@@ -66,7 +66,7 @@ value beside its target, and exits 0: the list reports, the tests decide CI. An 
 byte-identical for the same inputs) only when the list is empty; otherwise it prints the list and exits 1.
 A new item of the specification adds its rows to `brief.yaml`; a row leaves the list only when its check holds.
 
-At this commit the list holds these rows (`make unmet`, 55 in a checkout without a CI record): dom_cmp_1 (not
+At this commit the list holds these rows (`make unmet`, 54 in a checkout without a CI record): dom_cmp_1 (not
 sized: its parity target is infeasible, 1.31 x its target at slow), the next release (XOR, sum, carry-lookahead,
 tree carry, minimum select, C2MOS latch, hot corner, keeper Monte Carlo), the speed
 targets for dom_and2_1 and dom_maj3_1 (0.80 x, reported infeasible: those two cells keep their parity sizes,
@@ -643,13 +643,15 @@ time is written to `build/test-times.xml`.
 
 Measured on this machine (8 cores) by `make` on 2026-12-16, every cell at its committed sizes (sized or, for
 dom_cmp_1, its spec's); the rows of dom_mux2_1, dom_or4_1 and dom_clkbuf_1 re-measured on 2026-12-18 after their
-sizing over every input pattern (`make cells`, 8 jobs: all 18 cells 0 DRC errors and LVS match). Sites are 0.48 um; transistor counts include every inverter finger. DRC is the kit's
+sizing over every input pattern (`make cells`, 8 jobs: all 18 cells 0 DRC errors and LVS match), and those of
+dom_and2_1, dom_mux2_1 and dom_or4_1 on 2026-12-20 after their re-sizing (`make cells JOBS=4` beside a sizing
+run on 7 jobs, working tree of 28ba896: all 18 cells 0 DRC errors and LVS match). Sites are 0.48 um; transistor counts include every inverter finger. DRC is the kit's
 run_drc.py `--no_density` with the extra rules on, flat mode; LVS is run_lvs.py deep mode. The DRC and LVS
 seconds are per cell with the 18 cells checked 8 at a time while a sizing run used the other cores.
 
 | cell | function (evaluate) | sites | transistors | DRC errors | LVS | DRC s | LVS s |
 |---|---|---|---|---|---|---|---|
-| dom_and2_1 | A*B | 8 | 9 | 0 | match | 21.0 | 6.4 |
+| dom_and2_1 | A*B | 8 | 9 | 0 | match | 20.1 | 7.2 |
 | dom_and2_2 | A*B | 10 | 11 | 0 | match | 20.3 | 6.8 |
 | dom_and3_1 | A*B*C | 10 | 10 | 0 | match | 21.1 | 6.6 |
 | dom_and3_2 | A*B*C | 11 | 12 | 0 | match | 20.7 | 6.6 |
@@ -662,10 +664,10 @@ seconds are per cell with the 18 cells checked 8 at a time while a sizing run us
 | dom_clkbuf_1 | Z = A (buffer) | 9 | 12 | 0 | match | 12.4 | 4.2 |
 | dom_cmp_1 | (C*A)+(C*BN)+(A*BN) | 12 | 13 | 0 | match | 19.1 | 6.4 |
 | dom_maj3_1 | (A*B)+(B*C)+(C*A) | 14 | 15 | 0 | match | 19.4 | 6.5 |
-| dom_mux2_1 | (A*S)+(B*SN) (footer in 3 fingers) | 12 | 13 | 0 | match | 11.0 | 5.0 |
+| dom_mux2_1 | (A*S)+(B*SN) | 10 | 11 | 0 | match | 20.7 | 6.1 |
 | dom_or2_1 | A+B | 8 | 7 | 0 | match | 18.5 | 6.6 |
 | dom_or2_2 | A+B | 9 | 9 | 0 | match | 18.7 | 6.4 |
-| dom_or4_1 | A+B+C+D (footer in 3 fingers) | 13 | 13 | 0 | match | 12.5 | 3.5 |
+| dom_or4_1 | A+B+C+D (footer in 3 fingers) | 13 | 13 | 0 | match | 22.9 | 6.9 |
 | dom_or4_2 | A+B+C+D | 10 | 9 | 0 | match | 17.8 | 5.6 |
 
 The abutment array (every cell between sg13g2_inv_1 and sg13g2_fill_1, mirrored, two rows sharing VDD): 0 DRC
@@ -682,21 +684,21 @@ evaluate, in the clean-clone CI run of aa9dac3). The re-simulation check, comput
 Liberty's run evaluates from a first precharge, the bench's from a second cycle).
 
 Beside the kit (`reports/comparison.md`, typ, same slew and load, both extracted): our cells are 8-14 sites
-against the kit's 5-10; CLK->Z over the kit's slowest arc is 0.81 (dom_or4_1) to 0.97 for the sized cells,
+against the kit's 5-10; CLK->Z over the kit's slowest arc is 0.45 (dom_or4_1) to 0.97 for the sized cells,
 and above 1 where the neighbour is an inverting single stage (dom_ao22_1/2 beside sg13g2_a22oi_1: 1.19/1.23)
 or the cell is infeasible (dom_cmp_1: 1.23); energy per evaluating cycle is 0-20 % above the kit's energy per
 input cycle, input capacitance (data pins) lower, because the data inputs drive one NMOS each.
 
-The ACS slice (`reports/acs4.md`): the domino block (113 cells: 66 domino gates, 14 dom_clkbuf_1 -- 9 of
+The ACS slice (`reports/acs4.md`): the domino block (115 cells: 66 domino gates, 14 dom_clkbuf_1 -- 9 of
 ours, 5 that the resizer inserted, since its Liberty function is a buffer and it is not on the don't-use
-list --, 31 flip-flops and 2 kit inverters; 3103 um2) routes with 0 kit DRC errors and an LVS match; STA periods
-2.294 ns typ / 3.674 ns slow against 1.546 / 2.445 ns for the static RTL with kit cells (90 cells, 922 um2); power
-at a 10 ns clock with the exhaustive simulation's activity 0.713 / 0.558 mW against 0.411 / 0.332 mW. These are
-from `make acs-flow` on 2026-12-18 (8 jobs, the working tree of the patterns' landing), with the Liberty
-characterised over every input pattern (each entry its own worst) and dom_or4_1, dom_mux2_1, dom_ao22_1,
-dom_ao22_2 and the clock buffer sized again; with the previous release's Liberty (minimal patterns only) the same
-flow gave 2.226 / 3.562 ns and 0.720 / 0.562 mW (the flow is timing-driven, so the placement follows the
-Liberty).
+list --, 31 flip-flops and 4 kit inverters; 3101 um2) routes with 0 kit DRC errors and an LVS match; STA periods
+2.343 ns typ / 3.756 ns slow against 1.546 / 2.445 ns for the static RTL with kit cells (90 cells, 922 um2); power
+at a 10 ns clock with the exhaustive simulation's activity 0.721 / 0.563 mW against 0.411 / 0.332 mW. These are
+from `python -m domino.cli acs-flow --jobs 8` on 2026-12-20 (the working tree of 28ba896, its views regenerated,
+extremes running beside it), with dom_and2_1, dom_mux2_1 and dom_or4_1 re-sized by today's loop; with the cells
+before that re-sizing the same flow gave 2.294 / 3.674 ns and 0.713 / 0.558 mW, and with the previous release's
+Liberty (minimal patterns only) 2.226 / 3.562 ns and 0.720 / 0.562 mW (the flow is timing-driven, so the
+placement follows the Liberty). The domino block is slower than the static one: 1.52 x its period at typ.
 The domino gates get half of the cycle (they evaluate in clk's low phase) and their clock reaches them through
 an inverter and a clock buffer; the static block spends the whole cycle. Both routed netlists pass all 16384
 cases. Flow wall time (printed by `make acs-flow`; the report holds no times): ORFS 83 s, DRC 65 s, LVS 15 s
@@ -971,7 +973,7 @@ Sizing results (`cells/<cell>.sized.json`, `reports/sizing_<cell>.md`; delays on
 | dom_or4_1 | 13 | 142.91 / 214.25 | 144.33 / 207.24 | 144.4 / 223.9 (0.45 x or4_1, measured; input and precharge limits met) | spec + oversized, each alone converging to this cell (re-sized with the floor-plan pass, retry and polish: stack 0.65, footer 3 x 0.50, precharge 0.40, keeper 0.15/0.38, inverter 2 x (1.05 P, 0.30 N), 68.1 fJ instead of 69.7; before: stack 0.80, footer 3 x 0.60, precharge 0.45, keeper 0.15/0.33, inverter 2 x (0.85 P, 0.30 N)) |
 | dom_or4_2 | 10 | 359.23 / 547.41 | 339.59 / 517.54 | 363.0 / 552.5 | spec start only |
 | dom_cmp_1 | 12 (spec sizes) | INFEASIBLE | | 196.9 / 292.8 | spec start only |
-| dom_clkbuf_1 | 9 | Z transition 60.14 / 96.07 ps (fall; rise 59.53 / 92.47) at 46.32 fF | | 96.6 / 96.6 | its own grid (clockbuf.py); re-sized for the library it drives: 8 CLK pins of dom_or4_1 (4.54 fF each, its 3-finger footer of 0.60 um and 0.45 um precharge, the widest clock devices of the library) instead of 3.695 fF; 5 output fingers of 0.60 N / 1.00 P as before, the first stage 0.70 N / 1.10 P instead of 0.60 / 0.90 (at 45.67 fF, with the grid's earlier first stages, no candidate met 96.6 ps at slow on the schematic, the closest 96.9 ps with 6 fingers; the grid now holds that wider first stage and 7 and 8 output fingers, the macro's limit) |
+| dom_clkbuf_1 | 9 | Z transition 60.14 / 96.07 ps (fall; rise 59.53 / 92.47) at 46.32 fF | | 96.6 / 96.6 | its own grid (clockbuf.py); re-sized for the library it drives: 8 CLK pins of dom_or4_1 as it was then (4.54 fF each, its 3-finger footer of 0.60 um and 0.45 um precharge, the widest clock devices of the library; dom_or4_1 re-sized since, 3 x 0.50 um and 0.40 um, is still the widest and a lighter load, and the buffer was not sized again) instead of 3.695 fF; 5 output fingers of 0.60 N / 1.00 P as before, the first stage 0.70 N / 1.10 P instead of 0.60 / 0.90 (at 45.67 fF, with the grid's earlier first stages, no candidate met 96.6 ps at slow on the schematic, the closest 96.9 ps with 6 fingers; the grid now holds that wider first stage and 7 and 8 output fingers, the macro's limit) |
 
 **dom_cmp_1 is infeasible at parity with sg13g2_a21o_1** from the spec's start: the best point (stack 0.85,
 footer 0.85, precharge 0.30, keeper 0.15/0.63, 3 x (0.95 P / 0.30 N)) is 279.7 ps on the schematic at slow

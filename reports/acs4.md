@@ -4,9 +4,9 @@ Written by `make acs-flow` (`python -m domino.cli acs-flow`). Both designs: the 
 
 | design | cells | cell area um2 | period typ / slow ns | power typ / slow mW | gate-level cases (errors) |
 |---|---|---|---|---|---|
-| acs4_domino | 113 | 3102.62 | 2.294 / 3.674 | 0.7133 / 0.5578 | 16384 (0) |
+| acs4_domino | 115 | 3100.81 | 2.343 / 3.756 | 0.7206 / 0.5631 | 16384 (0) |
 | acs4_static | 90 | 921.72 | 1.546 / 2.445 | 0.4106 / 0.3315 | 16384 (0) |
 
 Domino block, merged GDS: kit run_drc.py --no_density (deep): 0 errors ; kit run_lvs.py (deep) against the routed netlist's CDL plus the kit's and our CDL: match.
 
-Instances: acs4_domino: dom_and2_1 5, dom_and2_2 1, dom_and3_1 1, dom_and3_2 1, dom_and4_1 1, dom_and4_2 1, dom_ao21_1 1, dom_ao21_2 1, dom_ao22_1 24, dom_ao22_2 1, dom_clkbuf_1 14, dom_cmp_1 8, dom_maj3_1 8, dom_mux2_1 5, dom_or2_1 5, dom_or2_2 1, dom_or4_1 1, dom_or4_2 1, sg13g2_dfrbp_1 31, sg13g2_inv_1 1, sg13g2_inv_4 1; acs4_static: sg13g2_a21o_1 3, sg13g2_a21o_2 1, sg13g2_a21oi_1 11, sg13g2_a221oi_1 1, sg13g2_a22oi_1 2, sg13g2_and2_1 2, sg13g2_and3_1 2, sg13g2_and4_1 2, sg13g2_buf_4 5, sg13g2_inv_1 1, sg13g2_mux2_2 1, sg13g2_nand2_1 16, sg13g2_nand2b_1 2, sg13g2_nand3_1 4, sg13g2_nor2_1 11, sg13g2_nor2b_1 3, sg13g2_nor3_1 2, sg13g2_nor4_2 1, sg13g2_o21ai_1 7, sg13g2_or2_1 1, sg13g2_or3_1 1, sg13g2_xnor2_1 7, sg13g2_xor2_1 4.
+Instances: acs4_domino: dom_and2_1 5, dom_and2_2 1, dom_and3_1 1, dom_and3_2 1, dom_and4_1 1, dom_and4_2 1, dom_ao21_1 1, dom_ao21_2 1, dom_ao22_1 24, dom_ao22_2 1, dom_clkbuf_1 14, dom_cmp_1 8, dom_maj3_1 8, dom_mux2_1 5, dom_or2_1 5, dom_or2_2 1, dom_or4_1 1, dom_or4_2 1, sg13g2_dfrbp_1 31, sg13g2_inv_1 2, sg13g2_inv_4 2; acs4_static: sg13g2_a21o_1 3, sg13g2_a21o_2 1, sg13g2_a21oi_1 11, sg13g2_a221oi_1 1, sg13g2_a22oi_1 2, sg13g2_and2_1 2, sg13g2_and3_1 2, sg13g2_and4_1 2, sg13g2_buf_4 5, sg13g2_inv_1 1, sg13g2_mux2_2 1, sg13g2_nand2_1 16, sg13g2_nand2b_1 2, sg13g2_nand3_1 4, sg13g2_nor2_1 11, sg13g2_nor2b_1 3, sg13g2_nor3_1 2, sg13g2_nor4_2 1, sg13g2_o21ai_1 7, sg13g2_or2_1 1, sg13g2_or3_1 1, sg13g2_xnor2_1 7, sg13g2_xor2_1 4.

@@ -4,7 +4,7 @@ Written by `make extremes` (domino/project/extremes.py). Each row: a scratch cop
 
 | extreme flipped | where | test | cases failed | result | first failure |
 |---|---|---|---|---|---|
-| none (control) | - | 210 cases | - | all passed | |
+| none (control) | - | 212 cases | - | all passed | |
 | search: snap clamps a finger count into its range | `domino/size/search.py`: `return int(lo + step * round((max(min(v, lo), hi) - lo) / step))` | `tests/size/test_search_choices.py::test_snap_clamps_a_finger_count_on_each_side` | 2 of 3 | seen | `AssertionError: assert 6 == 1` |
 | search: snap clamps a width into its range | `domino/size/search.py`: `n = round((max(min(v, lo), hi) - lo) / step)` | `tests/size/test_search_choices.py::test_snap_clamps_to_the_grid_on_each_side` | 3 of 4 | seen | `AssertionError: assert 0.6 == 0.3` |
 | search: the violation's worst delay excess | `domino/size/search.py`: `worst = min(worst, *(got / want - 1` | `tests/size/test_search_choices.py::test_the_violation_and_the_binding_constraint_are_the_worst_term` | 2 of 2 | seen | `assert -0.19 == 0.2 ± 2.0e-07` |
@@ -19,8 +19,9 @@ Written by `make extremes` (domino/project/extremes.py). Each row: a scratch cop
 | search: the grow step's move | `domino/size/search.py`: `j = max(range(len(cands)), key=lambda n:` | `tests/size/test_search_choices.py::test_the_grow_step_takes_the_move_that_most_reduces_the_violation` | 2 of 2 | seen | `domino.size.search.Infeasible: dom_and2_1: infeasible. Best reached: stack_w=0.3 foot_w=0.` |
 | search: the descent's test of the best move | `domino/size/search.py`: `if not ok or max(ok)[0] >= score(cur, p):` | `tests/size/test_search_choices.py::test_the_descent_finds_the_listed_answer_from_above` | 2 of 2 | seen | `AssertionError: assert ([{'stack_w': 0.6, 'foot_w': 0.85, 'pre_w': 0.3, 'keep_w': 0.15, ..` |
 | search: the descent's move | `domino/size/search.py`: `n = max(ok)[1]` | `tests/size/test_search_choices.py::test_the_descent_finds_the_listed_answer_from_above` | 2 of 2 | seen | `RuntimeError: dom_and2_1: the descent's move to stack_w=0.6 foot_w=0.85 pre_w=0.3 keep_w=0` |
-| search: the delay margin learnt from extraction | `domino/size/search.py`: `self.margin = round(min(self.margin * 1.01,` | `tests/size/test_search_choices.py::test_an_extraction_slower_than_the_schematic_tightens_the_screen_to_the_listed_answer` | 2 of 2 | seen | `AssertionError: assert ['pex', 'pex'...', 'accepted'] == ['pex', 'accepted']` |
-| search: a stated limit's margin learnt from extraction | `domino/size/search.py`: `self.limit_margin[q] = round(min(old *` | `tests/size/test_search_choices.py::test_a_precharge_limit_missed_after_extraction_learns_its_own_margin` | 1 of 1 | seen | `AssertionError: assert {'d_pre_ps': 1.0303} == {'d_pre_ps': 1.04}` |
+| search: the delay margin learnt from extraction | `domino/size/search.py`: `m = round(min(margin * 1.01,` | `tests/size/test_search_choices.py::test_an_extraction_slower_than_the_schematic_tightens_the_screen_to_the_listed_answer` | 2 of 2 | seen | `AssertionError: assert ['pex', 'pex'...', 'accepted'] == ['pex', 'accepted']` |
+| search: a stated limit's margin learnt from extraction | `domino/size/search.py`: `lm[q] = round(min(old *` | `tests/size/test_search_choices.py::test_a_precharge_limit_missed_after_extraction_learns_its_own_margin` | 1 of 1 | seen | `AssertionError: assert {'d_pre_ps': 1.0303} == {'d_pre_ps': 1.04}` |
+| search: a floor plan searched again only below the path's margins | `domino/size/search.py`: `return m > pm or any(` | `tests/size/test_search_choices.py::test_a_path_ended_infeasible_searches_again_the_floor_plan_that_extracts_faster` | 2 of 2 | seen | `domino.size.search.Infeasible: dom_and2_1: infeasible. Best reached: stack_w=0.6 foot_w=0.` |
 | search: the polish's own margin, at least 1 | `domino/size/search.py`: `ratio = lambda qs: round(min(1.0, extraction_ratio(` | `tests/size/test_search_choices.py::test_the_polish_margin_is_the_extraction_ratio_less_the_slack_and_never_below_one` | 2 of 2 | seen | `assert (0.9803 == 1.0 ± 2.0e-04` |
 | search: the report's lowest X | `domino/size/search.py`: `x = max((f[c]["x_min"] for c in f), default="")` | `tests/size/test_search_choices.py::test_the_report_shows_the_lowest_x_over_corners` | 2 of 2 | seen | `AssertionError: assert ('\| 1.02 \|' in '\| 0.85 0.85 0.3 0.15 0.33 0.3 0.8 2 1 1 1 \| 9 \| 90.` |
 | evaluate: the droop excess furthest past its limit | `domino/size/evaluate.py`: `return min(0.0, *(excess for excess, _ in` | `tests/size/test_evaluate.py::test_the_droop_excess_is_the_term_furthest_past_its_limit` | 6 of 6 | seen | `AssertionError: assert -0.14999999999999997 == 0.0` |
@@ -54,8 +55,8 @@ Written by `make extremes` (domino/project/extremes.py). Each row: a scratch cop
 | unmet: the clock buffer's worse corner | `domino/project/unmet.py`: `worst = min(worst, (got / want, f"Z transition` | `tests/project/test_unmet_choices.py::test_the_clock_buffers_slower_transition_at_either_corner` | 4 of 4 | seen | `assert (not True)` |
 | unmet: the droop's nearest limit | `domino/project/unmet.py`: `worst = min(worst, (100 * excess / f.vdd,` | `tests/project/test_unmet_choices.py::test_every_droop_term_at_either_corner_is_the_rows_figure` | 12 of 12 | seen | `AssertionError: measured -1e+09, target <= 0 (% of VDD past the limit): inside every limit` |
 | unmet: the CI time target of the most cores not above the run's | `domino/project/unmet.py`: `return "max", float(target["by_cores"][min(fit)])` | `tests/project/test_unmet_choices.py::test_the_ci_time_target_is_the_entry_of_the_most_cores_not_above_the_runs` | 4 of 8 | seen | `AssertionError: assert ('max', 90.0) == ('max', 35.0)` |
-| unmet: a drive-2 cell's slowest point against drive 1, within a table | `domino/project/unmet.py`: `i, j = divmod(int(r.argmin()), r.shape[1])` | `tests/project/test_unmet_choices.py::test_one_point_of_a_drive_2_cell_slower_than_drive_1_is_the_rows_figure` | 4 of 8 | seen | `AssertionError: measured 0.9, target <= 1 (x drive 1): dom_and2_2 B->Z cell_rise at (2.507` |
-| unmet: a drive-2 cell's slowest point against drive 1, over tables and corners | `domino/project/unmet.py`: `worst = min(worst, here) if worst else here` | `tests/project/test_unmet_choices.py::test_one_point_of_a_drive_2_cell_slower_than_drive_1_is_the_rows_figure` | 4 of 8 | seen | `AssertionError: measured 0.9, target <= 1 (x drive 1): dom_and2_2 CLK->Z cell_rise at (0.0` |
+| unmet: a drive-2 cell's slowest point against drive 1, within a table | `domino/project/unmet.py`: `i, j = divmod(int(r.argmin()), r.shape[1])` | `tests/project/test_unmet_choices.py::test_one_point_of_a_drive_2_cell_slower_than_drive_1_is_the_rows_figure` | 4 of 8 | seen | `AssertionError: measured 0.9, target <= 1 (x drive 1): dom_and2_2 CLK->Z cell_fall at (0.0` |
+| unmet: a drive-2 cell's slowest point against drive 1, over tables and corners | `domino/project/unmet.py`: `worst = min(worst, here) if worst else here` | `tests/project/test_unmet_choices.py::test_one_point_of_a_drive_2_cell_slower_than_drive_1_is_the_rows_figure` | 4 of 8 | seen | `AssertionError: measured 0.9, target <= 1 (x drive 1): dom_and2_2 A->Z cell_rise at (1.263` |
 | unmet: the latest data input against the neighbour | `domino/project/unmet.py`: `data = min(f["d_data_ps"].values())` | `tests/project/test_unmet_choices.py::test_the_slower_of_clk_and_the_latest_data_input_against_the_neighbour` | 2 of 3 | seen | `assert (not True)` |
 | unmet: the largest data input against the neighbour | `domino/project/unmet.py`: `c = min(v for p, v in f["cap_ff"].items() if p != "CLK")` | `tests/project/test_unmet_choices.py::test_the_largest_data_input_against_the_neighbour` | 2 of 3 | seen | `assert not True == True` |
 | unmet: the latest data input against its target | `domino/project/unmet.py`: `("data->Z", min(f["d_data_ps"].values()), tg.d_data_ps[corner])` | `tests/project/test_unmet_choices.py::test_the_worst_delay_over_its_target_is_the_rows_figure` | 4 of 6 | seen | `assert (not True)` |
@@ -72,7 +73,7 @@ Written by `make extremes` (domino/project/extremes.py). Each row: a scratch cop
 | row facts: the ptap is the lower full-width diffusion | `domino/kit.py`: `ptap = max(full_w, key=lambda b: b.bottom)` | `tests/test_rowfacts.py::test_facts_are_self_consistent` | 1 of 1 | seen | `StopIteration` |
 | row facts: the ntap is the upper full-width diffusion | `domino/kit.py`: `ntap = min(full_w, key=lambda b: b.bottom)` | `tests/test_rowfacts.py::test_facts_are_self_consistent` | 1 of 1 | seen | `assert (3.56 <= -0.15)` |
 | row facts: the tie pitch is the smallest gap | `domino/kit.py`: `pitch = max(b - a for a, b in zip(ties, ties[1:]))` | `tests/test_rowfacts.py::test_the_tie_pitch_is_the_smallest_gap_between_tie_contacts` | 1 of 1 | seen | `AssertionError: (0, 'pitch 0.96` |
-| Verilog: min from the fastest corner | `domino/views/verilog.py`: `TRIPLET_CORNERS = {"min": "slow", "typ": "typ", "max": "typ"}` | `tests/views/test_views.py::test_the_specify_triplets_come_from_named_corners_and_a_swapped_pair_is_caught` | 1 of 1 | seen | `domino.views.verilog.TripletError: dom_or4_1 CLK cell_rise: the specify triplet 0.2097:0.1` |
+| Verilog: min from the fastest corner | `domino/views/verilog.py`: `TRIPLET_CORNERS = {"min": "slow", "typ": "typ", "max": "typ"}` | `tests/views/test_views.py::test_the_specify_triplets_come_from_named_corners_and_a_swapped_pair_is_caught` | 1 of 1 | seen | `domino.views.verilog.TripletError: dom_or4_1 CLK cell_rise: the specify triplet 0.2132:0.1` |
 | Verilog: the triplet's order check | `domino/views/verilog.py`: `if False:` | `tests/views/test_views.py::test_a_specify_triplet_out_of_order_is_refused` | 1 of 3 | seen | `Failed: DID NOT RAISE TripletError` |
 | layering: the lowest link of a descendant | `domino/project/layering.py`: `low[v] = max(low[v], low[w])` | `tests/project/test_layering.py::test_a_planted_circle_inside_a_stage_is_caught` | 1 of 1 | seen | `AssertionError: ['imports in a circle: domino.project.release -> domino.project.unmet -> d` |
 | layering: the lowest link of a node on the stack | `domino/project/layering.py`: `low[v] = max(low[v], index[w])` | `tests/project/test_layering.py::test_a_planted_circle_inside_a_stage_is_caught` | 1 of 1 | seen | `AssertionError: []` |

@@ -14,11 +14,11 @@ Footed domino OR4. Z = A+B+C+D during evaluate (CLK high, '*' AND, '+' OR); Z = 
 
 | pin | direction | capacitance typ / slow fF |
 |---|---|---|
-| A | input | 2.25 / 2.16 |
-| B | input | 2.30 / 2.20 |
-| C | input | 2.20 / 2.11 |
-| D | input | 2.23 / 2.14 |
-| CLK | input (clock) | 5.44 / 5.15 |
+| A | input | 1.87 / 1.80 |
+| B | input | 1.93 / 1.85 |
+| C | input | 1.84 / 1.76 |
+| D | input | 1.85 / 1.77 |
+| CLK | input (clock) | 4.68 / 4.44 |
 | Z | output | |
 | VDD, VSS | supply (rails, abutting) | |
 
@@ -26,28 +26,28 @@ Footed domino OR4. Z = A+B+C+D during evaluate (CLK high, '*' AND, '+' OR); Z = 
 
 | name | drain | gate | source | model | W um | L um |
 |---|---|---|---|---|---|---|
-| MPpre | X | CLK | VDD | sg13_lv_pmos | 0.45 | 0.13 |
-| MPkeep | X | Z | VDD | sg13_lv_pmos | 0.15 | 0.33 |
-| MNfoot | foot | CLK | VSS | sg13_lv_nmos | 0.6 | 0.13 |
-| MNfoot1 | foot | CLK | VSS | sg13_lv_nmos | 0.6 | 0.13 |
-| MNfoot2 | foot | CLK | VSS | sg13_lv_nmos | 0.6 | 0.13 |
-| MNA | X | A | foot | sg13_lv_nmos | 0.8 | 0.13 |
-| MNB | X | B | foot | sg13_lv_nmos | 0.8 | 0.13 |
-| MNC | X | C | foot | sg13_lv_nmos | 0.8 | 0.13 |
-| MND | X | D | foot | sg13_lv_nmos | 0.8 | 0.13 |
-| MPinv0 | Z | X | VDD | sg13_lv_pmos | 0.85 | 0.13 |
+| MPpre | X | CLK | VDD | sg13_lv_pmos | 0.4 | 0.13 |
+| MPkeep | X | Z | VDD | sg13_lv_pmos | 0.15 | 0.38 |
+| MNfoot | foot | CLK | VSS | sg13_lv_nmos | 0.5 | 0.13 |
+| MNfoot1 | foot | CLK | VSS | sg13_lv_nmos | 0.5 | 0.13 |
+| MNfoot2 | foot | CLK | VSS | sg13_lv_nmos | 0.5 | 0.13 |
+| MNA | X | A | foot | sg13_lv_nmos | 0.65 | 0.13 |
+| MNB | X | B | foot | sg13_lv_nmos | 0.65 | 0.13 |
+| MNC | X | C | foot | sg13_lv_nmos | 0.65 | 0.13 |
+| MND | X | D | foot | sg13_lv_nmos | 0.65 | 0.13 |
+| MPinv0 | Z | X | VDD | sg13_lv_pmos | 1.05 | 0.13 |
 | MNinv0 | Z | X | VSS | sg13_lv_nmos | 0.3 | 0.13 |
-| MPinv1 | Z | X | VDD | sg13_lv_pmos | 0.85 | 0.13 |
+| MPinv1 | Z | X | VDD | sg13_lv_pmos | 1.05 | 0.13 |
 | MNinv1 | Z | X | VSS | sg13_lv_nmos | 0.3 | 0.13 |
 
 ## Figures and the kit neighbour (sg13g2_or4_1)
 
 **typ** (mos_tt, 1.2 V, 25.0 C):
-CLK->Z 141.2 ps, latest data->Z 142.7 ps, precharge 307.6 ps, energy per evaluating cycle 69.7 fJ (non-evaluating 6.1 fJ), leakage 0.13 / 0.19 nW (precharge / evaluate).
+CLK->Z 142.9 ps, latest data->Z 144.3 ps, precharge 319.5 ps, energy per evaluating cycle 68.1 fJ (non-evaluating 5.2 fJ), leakage 0.14 / 0.19 nW (precharge / evaluate).
 Kit sg13g2_or4_1 (8 sites) at the same slew and load: slowest arc 320.9 ps (A cell_fall), 56.6 fJ per input cycle, largest input 3.68 fF.
 
 **slow** (mos_ss, 1.08 V, 125.0 C):
-CLK->Z 210.6 ps, latest data->Z 204.0 ps, precharge 491.9 ps, energy per evaluating cycle 55.5 fJ (non-evaluating 4.7 fJ), leakage 0.81 / 1.28 nW (precharge / evaluate).
+CLK->Z 214.2 ps, latest data->Z 207.2 ps, precharge 507.6 ps, energy per evaluating cycle 54.3 fJ (non-evaluating 4.0 fJ), leakage 0.96 / 1.31 nW (precharge / evaluate).
 Kit sg13g2_or4_1 (8 sites) at the same slew and load: slowest arc 497.6 ps (A cell_fall), 45.7 fJ per input cycle, largest input 3.49 fF.
 
 
