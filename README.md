@@ -746,12 +746,13 @@ screen).
   own margins are below the path's (`Loop.plan_retry`, the least margin first, from its last rejected point;
   at most `CONFIRMS` = 6 confirmations): a layout that extracts faster is not shut out by a margin learnt on
   another floor plan. This runs only where a path would otherwise end infeasible; a path that ends on an
-  accepted point is not searched again this way. An accepted point is **polished** (`Loop.polish`): its one-step neighbours at the finest step and
-  every trade (one width up 0.05 um, another down) are screened at the point's own extracted/schematic ratio
+  accepted point is not searched again this way. An accepted point is **polished** (`Loop.polish`): its
+  one-step neighbours at the finest step and every trade (one width up 0.05 um, another down) are screened at the point's own extracted/schematic ratio
   less 1 % (`NEIGHBOUR_SLACK`: a neighbour's ratio differs from the point's; never below 1), and those better by
   the objective are confirmed in its order; the first accepted becomes the point, until none is (at most
-  `POLISH_CONFIRMS` = 30 confirmations; with 12, dom_or4_1's oversized path stopped two steps short of the cell its spec's path reached). If grow cannot improve at the finest step, the path ends; if no path reached an accepted point, the
-  loop exits 1 and prints the best point, its violation, the binding constraint and the targets; nothing is
+  `POLISH_CONFIRMS` = 30 confirmations; with 12, dom_or4_1's oversized path stopped two steps short of the
+  cell its spec's path reached). If grow cannot improve at the finest step, the path ends; if no path reached
+  an accepted point, the loop exits 1 and prints the best point, its violation, the binding constraint and the targets; nothing is
   written.
 - **Multi-start**: one path from each of the given start, the spec's own start and the oversized start (every
   width 3x the spec's, 6 inverter fingers, the spec's clock and network finger counts); the best accepted point
@@ -764,8 +765,8 @@ screen).
   on the committed 13-site cell; dom_mux2_1 from its spec's start 846 and 7 (10 sites). The loop before the
   floor-plan pass, the polish and the retry ended elsewhere: dom_and2_1 at 10 sites from its spec's start
   (576 points) and 13 from the oversized start (549), dom_or4_1 infeasible from its spec's start (494) and at
-  the 13-site cell committed before from the oversized one, dom_mux2_1 at 12 sites (337). The new passes cost
-  about 2 to 2.5 times the points.
+  the 13-site cell committed before from the oversized one (733), dom_mux2_1 at 12 sites (337). The new
+  passes cost 2 to 2.7 times the points.
 - **Deterministic**: every choice is ordered by a key and every point is simulated alone, so 1 job and N jobs
   write the same bytes (tested). Verdicts are cached in `build/cache/` by their digest (`evaluate.point_key`:
   the cell, the point, the targets, the corners, the tools, our deciding sources, the macro and the kit's files,
