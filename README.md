@@ -661,7 +661,7 @@ seconds are per cell with the 18 cells checked 8 at a time while a sizing run us
 | dom_ao21_2 | (A*B)+C | 10 | 10 | 0 | match | 21.4 | 6.2 |
 | dom_ao22_1 | (A*B)+(C*D) | 9 | 9 | 0 | match | 19.1 | 6.6 |
 | dom_ao22_2 | (A*B)+(C*D) | 9 | 9 | 0 | match | 19.7 | 6.7 |
-| dom_clkbuf_1 | Z = A (buffer) | 9 | 12 | 0 | match | 12.4 | 4.2 |
+| dom_clkbuf_1 | Z = A (buffer) | 8 | 10 | 0 | match | 23.2 | 7.0 |
 | dom_cmp_1 | (C*A)+(C*BN)+(A*BN) | 12 | 13 | 0 | match | 19.1 | 6.4 |
 | dom_maj3_1 | (A*B)+(B*C)+(C*A) | 14 | 15 | 0 | match | 19.4 | 6.5 |
 | dom_mux2_1 | (A*S)+(B*SN) | 10 | 11 | 0 | match | 20.7 | 6.1 |
@@ -974,7 +974,7 @@ Sizing results (`cells/<cell>.sized.json`, `reports/sizing_<cell>.md`; delays on
 | dom_or4_1 | 13 | 142.91 / 214.25 | 144.33 / 207.24 | 144.4 / 223.9 (0.45 x or4_1, measured; input and precharge limits met) | spec + oversized, each alone converging to this cell (re-sized with the floor-plan pass, retry and polish: stack 0.65, footer 3 x 0.50, precharge 0.40, keeper 0.15/0.38, inverter 2 x (1.05 P, 0.30 N), 68.1 fJ instead of 69.7; before: stack 0.80, footer 3 x 0.60, precharge 0.45, keeper 0.15/0.33, inverter 2 x (0.85 P, 0.30 N)) |
 | dom_or4_2 | 10 | 359.23 / 547.41 | 339.59 / 517.54 | 363.0 / 552.5 | spec start only |
 | dom_cmp_1 | 12 (spec sizes) | INFEASIBLE | | 196.9 / 292.8 | spec start only |
-| dom_clkbuf_1 | 9 | Z transition 60.14 / 96.07 ps (fall; rise 59.53 / 92.47) at 46.32 fF | | 96.6 / 96.6 | its own grid (clockbuf.py); re-sized for the library it drives: 8 CLK pins of dom_or4_1 as it was then (4.54 fF each, its 3-finger footer of 0.60 um and 0.45 um precharge, the widest clock devices of the library; dom_or4_1 re-sized since, 3 x 0.50 um and 0.40 um, is still the widest and a lighter load, and the buffer was not sized again) instead of 3.695 fF; 5 output fingers of 0.60 N / 1.00 P as before, the first stage 0.70 N / 1.10 P instead of 0.60 / 0.90 (at 45.67 fF, with the grid's earlier first stages, no candidate met 96.6 ps at slow on the schematic, the closest 96.9 ps with 6 fingers; the grid now holds that wider first stage and 7 and 8 output fingers, the macro's limit) |
+| dom_clkbuf_1 | 8 | Z transition 58.62 / 94.27 ps (fall; rise 60.21 / 93.21) at 40.61 fF | | 96.6 / 96.6 | its own grid (clockbuf.py); re-sized (2026-12-20, `python -m domino.cli size dom_clkbuf_1 --jobs 8`, 96 candidates, 17 passing the screen) for the library it drives: 8 CLK pins of dom_or4_1 re-sized (3.827 fF each, its 3-finger footer of 0.50 um and 0.40 um precharge, the widest clock devices of the library) instead of 4.54 fF; 4 output fingers of 0.60 N / 1.00 P instead of 5, the first stage 0.70 N / 1.10 P as before |
 
 **dom_cmp_1 is infeasible at parity with sg13g2_a21o_1** from the spec's start: the best point (stack 0.85,
 footer 0.85, precharge 0.30, keeper 0.15/0.63, 3 x (0.95 P / 0.30 N)) is 279.7 ps on the schematic at slow
