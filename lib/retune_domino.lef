@@ -941,7 +941,7 @@ MACRO dom_clkbuf_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN dom_clkbuf_1 0 0 ;
-  SIZE 4.32 BY 3.78 ;
+  SIZE 3.84 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN A
@@ -957,15 +957,13 @@ MACRO dom_clkbuf_1
   PIN Z
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 1.7600 LAYER Metal1 ;
+    ANTENNADIFFAREA 1.2160 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.825 0.5 1.985 1.795 ;
-        RECT 1.825 1.795 3.865 2.005 ;
+        RECT 1.825 1.795 2.845 2.005 ;
         RECT 1.825 2.005 1.985 3.145 ;
-        RECT 2.845 0.5 3.005 1.795 ;
-        RECT 2.845 2.005 3.005 3.145 ;
-        RECT 3.865 0.5 4.025 3.145 ;
+        RECT 2.845 0.5 3.005 3.145 ;
     END
   END Z
   PIN VDD
@@ -974,7 +972,7 @@ MACRO dom_clkbuf_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 4.32 4 ;
+        RECT 0 3.56 3.84 4 ;
     END
   END VDD
   PIN VSS
@@ -983,7 +981,7 @@ MACRO dom_clkbuf_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 4.32 0.22 ;
+        RECT 0 -0.22 3.84 0.22 ;
     END
   END VSS
   OBS

@@ -203,7 +203,7 @@ module dom_clkbuf_1 (A, Z);
   output Z;
   buf (Z, A);
   specify
-    (A => Z) = (0.1503:0.1503:0.2159, 0.1655:0.1655:0.2378);
+    (A => Z) = (0.1423:0.1423:0.2027, 0.1543:0.1543:0.2210);
   endspecify
 endmodule
 `endcelldefine

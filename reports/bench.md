@@ -49,8 +49,8 @@ Clock buffer at typ (its stated load; DC test: threshold within 15 % of VDD of V
 
 | cell | view | load pF | A->Z rise / fall ps | Z rise / fall ps | E cycle fJ | C in fF | threshold V | Z low / high V | leakage nW | DC test |
 |---|---|---|---|---|---|---|---|---|---|---|
-| dom_clkbuf_1 | sch | 0.04632 | 143.0 / 157.0 | 57.9 / 57.8 | 107.40 | 3.62 | 0.710 | 0.0000 / 1.2000 | 0.383 | pass |
-| dom_clkbuf_1 | pex | 0.04632 | 150.8 / 166.4 | 59.5 / 60.1 | 111.19 | 4.08 | 0.716 | 0.0000 / 1.2000 | 0.383 | pass |
+| dom_clkbuf_1 | sch | 0.04061 | 135.8 / 146.9 | 59.1 / 56.9 | 91.81 | 3.62 | 0.702 | 0.0000 / 1.2000 | 0.314 | pass |
+| dom_clkbuf_1 | pex | 0.04061 | 142.6 / 155.1 | 60.2 / 58.6 | 94.56 | 4.08 | 0.707 | 0.0000 / 1.2000 | 0.314 | pass |
 
 Kit controls at typ: delay measured by the same bench vs the kit's Liberty (input transition index, load index).
 
@@ -148,8 +148,8 @@ Clock buffer at slow (its stated load; DC test: threshold within 15 % of VDD of 
 
 | cell | view | load pF | A->Z rise / fall ps | Z rise / fall ps | E cycle fJ | C in fF | threshold V | Z low / high V | leakage nW | DC test |
 |---|---|---|---|---|---|---|---|---|---|---|
-| dom_clkbuf_1 | sch | 0.04632 | 203.8 / 224.3 | 89.8 / 92.6 | 86.61 | 3.43 | 0.679 | 0.0000 / 1.0800 | 2.246 | pass |
-| dom_clkbuf_1 | pex | 0.04632 | 216.9 / 239.3 | 92.5 / 96.1 | 89.52 | 3.88 | 0.687 | 0.0000 / 1.0800 | 2.246 | pass |
+| dom_clkbuf_1 | sch | 0.04061 | 192.3 / 209.4 | 91.7 / 91.9 | 74.13 | 3.43 | 0.669 | 0.0000 / 1.0800 | 1.822 | pass |
+| dom_clkbuf_1 | pex | 0.04061 | 203.4 / 222.3 | 93.2 / 94.3 | 76.18 | 3.89 | 0.676 | 0.0000 / 1.0800 | 1.822 | pass |
 
 Kit controls at slow: delay measured by the same bench vs the kit's Liberty (input transition index, load index).
 

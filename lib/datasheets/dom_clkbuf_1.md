@@ -3,8 +3,8 @@
 Precharge clock buffer: a static non-inverting buffer (Z = A) that drives the CLK pins of a group of domino cells. Stated load: the CLK pins of 8 domino cells of this library (the largest measured CLK pin capacitance, times 8) plus 10 fF of wire. Target: a Z transition (20-80 %) no slower than the 0.0966 ns input slew every domino bench assumes, at typ and slow. No dynamic node: its DC test is the switching threshold (within 15 % of VDD/2) and full output levels (within 1 % of the rails).
 
 **Function:** Z = A.
-**Size:** 9 sites of 0.48 um, 4.32 x 3.78 um, CoreSite rows of sg13g2_stdcell.
-**Figures below:** Magic extraction, input slew 0.0966 ns (20-80 %), load 0.046316 pF on Z.
+**Size:** 8 sites of 0.48 um, 3.84 x 3.78 um, CoreSite rows of sg13g2_stdcell.
+**Figures below:** Magic extraction, input slew 0.0966 ns (20-80 %), load 0.040613 pF on Z.
 
 | layout | waveform (typ) |
 |---|---|
@@ -14,7 +14,7 @@ Precharge clock buffer: a static non-inverting buffer (Z = A) that drives the CL
 
 | pin | direction | capacitance typ / slow fF |
 |---|---|---|
-| A | input | 4.08 / 3.88 |
+| A | input | 4.08 / 3.89 |
 | Z | output | |
 | VDD, VSS | supply (rails, abutting) | |
 
@@ -32,18 +32,16 @@ Precharge clock buffer: a static non-inverting buffer (Z = A) that drives the CL
 | MNinv2 | Z | Y | VSS | sg13_lv_nmos | 0.6 | 0.13 |
 | MPinv3 | Z | Y | VDD | sg13_lv_pmos | 1.0 | 0.13 |
 | MNinv3 | Z | Y | VSS | sg13_lv_nmos | 0.6 | 0.13 |
-| MPinv4 | Z | Y | VDD | sg13_lv_pmos | 1.0 | 0.13 |
-| MNinv4 | Z | Y | VSS | sg13_lv_nmos | 0.6 | 0.13 |
 
 ## Figures and the kit neighbour (sg13g2_buf_2)
 
 **typ** (mos_tt, 1.2 V, 25.0 C):
-A->Z 150.8 / 166.4 ps (rise / fall), Z transition 59.5 / 60.1 ps, energy per cycle 111.2 fJ, switching threshold 0.716 V, Z low / high 0.0000 / 1.2000 V.
-Kit sg13g2_buf_2 (5 sites) at the same slew and load: slowest arc 165.5 ps (A cell_rise), 91.8 fJ per input cycle, largest input 3.99 fF.
+A->Z 142.6 / 155.1 ps (rise / fall), Z transition 60.2 / 58.6 ps, energy per cycle 94.6 fJ, switching threshold 0.707 V, Z low / high 0.0000 / 1.2000 V.
+Kit sg13g2_buf_2 (5 sites) at the same slew and load: slowest arc 157.7 ps (A cell_fall), 83.4 fJ per input cycle, largest input 3.99 fF.
 
 **slow** (mos_ss, 1.08 V, 125.0 C):
-A->Z 216.9 / 239.3 ps (rise / fall), Z transition 92.5 / 96.1 ps, energy per cycle 89.5 fJ, switching threshold 0.687 V, Z low / high 0.0000 / 1.0800 V.
-Kit sg13g2_buf_2 (5 sites) at the same slew and load: slowest arc 239.7 ps (A cell_rise), 74.2 fJ per input cycle, largest input 3.81 fF.
+A->Z 203.4 / 222.3 ps (rise / fall), Z transition 93.2 / 94.3 ps, energy per cycle 76.2 fJ, switching threshold 0.676 V, Z low / high 0.0000 / 1.0800 V.
+Kit sg13g2_buf_2 (5 sites) at the same slew and load: slowest arc 228.7 ps (A cell_fall), 67.5 fJ per input cycle, largest input 3.81 fF.
 
 
 ## DC test
