@@ -691,16 +691,14 @@ input cycle, input capacitance (data pins) lower, because the data inputs drive 
 
 The ACS slice (`reports/acs4.md`): the domino block (115 cells: 66 domino gates, 14 dom_clkbuf_1 -- 9 of
 ours, 5 that the resizer inserted, since its Liberty function is a buffer and it is not on the don't-use
-list --, 31 flip-flops and 4 kit inverters; 3101 um2) routes with 0 kit DRC errors and an LVS match; STA periods
-2.343 ns typ / 3.756 ns slow against 1.546 / 2.445 ns for the static RTL with kit cells (90 cells, 922 um2); power
-at a 10 ns clock with the exhaustive simulation's activity 0.721 / 0.563 mW against 0.411 / 0.332 mW. These are
-from `python -m domino.cli acs-flow --jobs 8` on 2026-12-20 (the working tree of 28ba896, its views regenerated,
-extremes running beside it), with dom_and2_1, dom_mux2_1 and dom_or4_1 re-sized by today's loop and the clock
-buffer of 9 sites it had before (its re-sizing to 8 sites for dom_or4_1's lighter CLK pin came after: the flow has
-not been run with it, so these figures are not yet the committed library's); with the cells
-before that re-sizing the same flow gave 2.294 / 3.674 ns and 0.713 / 0.558 mW, and with the previous release's
-Liberty (minimal patterns only) 2.226 / 3.562 ns and 0.720 / 0.562 mW (the flow is timing-driven, so the
-placement follows the Liberty). The domino block is slower than the static one: 1.52 x its period at typ.
+list --, 31 flip-flops and 4 kit inverters; 3075 um2) routes with 0 kit DRC errors and an LVS match; STA periods
+2.318 ns typ / 3.713 ns slow against 1.546 / 2.445 ns for the static RTL with kit cells (90 cells, 922 um2); power
+at a 10 ns clock with the exhaustive simulation's activity 0.701 / 0.547 mW against 0.411 / 0.332 mW. These are
+from `python -m domino.cli acs-flow --jobs 8` on 2026-12-20 (the working tree of 495651e, nothing else running),
+with dom_and2_1, dom_mux2_1, dom_or4_1 and the clock buffer re-sized by today's loop; with the cells before that
+re-sizing the same flow gave 2.294 / 3.674 ns and 0.713 / 0.558 mW, and with the previous release's Liberty
+(minimal patterns only) 2.226 / 3.562 ns and 0.720 / 0.562 mW (the flow is timing-driven, so the placement
+follows the Liberty). The domino block is slower than the static one: 1.50 x its period at typ.
 The domino gates get half of the cycle (they evaluate in clk's low phase) and their clock reaches them through
 an inverter and a clock buffer; the static block spends the whole cycle. Both routed netlists pass all 16384
 cases. Flow wall time (printed by `make acs-flow`; the report holds no times): ORFS 83 s, DRC 65 s, LVS 15 s

@@ -4,7 +4,7 @@ Written by `make acs-flow` (`python -m domino.cli acs-flow`). Both designs: the 
 
 | design | cells | cell area um2 | period typ / slow ns | power typ / slow mW | gate-level cases (errors) |
 |---|---|---|---|---|---|
-| acs4_domino | 115 | 3100.81 | 2.343 / 3.756 | 0.7206 / 0.5631 | 16384 (0) |
+| acs4_domino | 115 | 3075.41 | 2.318 / 3.713 | 0.7006 / 0.547 | 16384 (0) |
 | acs4_static | 90 | 921.72 | 1.546 / 2.445 | 0.4106 / 0.3315 | 16384 (0) |
 
 Domino block, merged GDS: kit run_drc.py --no_density (deep): 0 errors ; kit run_lvs.py (deep) against the routed netlist's CDL plus the kit's and our CDL: match.
