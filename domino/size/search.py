@@ -432,7 +432,7 @@ class Loop:
         tg = scaled(self.targets, self.margin, self.limit_margin)
         best, bv = p, self.screen([p])[0]
         self.trace.append({"step": "floor plans", "point": p, "sites": bv.sites})
-        here = tuple(p[k] for k in FLOOR)
+        here = floor_plan_of(p)
         plans = [plan for plan in floor_plans(self.grid) if tuple(plan.values()) != here]
         # each plan's start: the total width kept (the drive, nearest the targets), or where the macro cannot draw
         # that, the widths kept per finger (a refusal costs a macro run, no simulation)
